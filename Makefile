@@ -1,0 +1,34 @@
+# rx16: 16 Gb/s NRZ receiver slice on ASAP7. `make lane` runs the transistor lane at the typical
+# corner; `make test` runs the project's tests and the whole sign-off. Both set themselves up.
+PYTHON ?= python3
+CORNER ?= tt
+SIGNOFF_CONFIG := signoff/rx16.toml
+export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
+
+.PHONY: setup lane test pytest signoff channel plots clean
+
+# Python packages the project imports (the EDA tools come with this kind of machine).
+setup: build/.setup
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+# The transistor lane at one corner, outside the sign-off command: errors, bits, inner eye, energy.
+lane: setup
+	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+# The sign-off command runs every bench at its corners; only SIGNOFF PASS is signed off.
+signoff: setup
+	signoff run $(SIGNOFF_CONFIG)
+
+test: pytest signoff
+
+# Generated files, with their generators.
+channel: setup
+	$(PYTHON) tools/channel_fit.py
+
+clean:
+	rm -rf build

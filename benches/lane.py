@@ -1,0 +1,456 @@
+#!/usr/bin/env python3
+"""rx16 lane bench: PRBS7 through the bench transmitter, the channel, the pads and every block.
+
+Under the sign-off command (bench `lane`) it reads $SIGNOFF_HEADER (models, temperature, vdd and
+the corner's parameters) and $SIGNOFF_NETLIST (every leaf block), works in $SIGNOFF_DIR and prints
+`name = number` figures. By hand (`make lane`, or `python3 benches/lane.py --corner tt`) it writes
+the same header with tools/spice_header.py and takes the leaf blocks from cells/.
+
+What it does, at the corner it is given:
+ 1. Codes from its own block runs (the logic does not train them yet, so they are the bench's):
+    - front end: the channel's pulse response through rx_term and the CTLE, once for each peaking
+      code, at the CTLE output loaded by the two T/Hs; picks the peaking code and the sampling
+      instant that leave the most eye after the first DFE tap, and h0, h1 there;
+    - interpolator: ck0's falling edge (the even T/H's sampling instant) against the bench clock
+      for a set of codes, from a PI + clkgen run; picks the code nearest the wanted instant;
+    - slicer: its threshold at two DAC codes, by bisection on a DC input, giving the LSB;
+      thresholds are then +h1 and -h1 for the data slicers and h0 + h1 for the error slicers.
+ 2. The lane (cells/rx_lane.sp): 16 preamble bits and 127 PRBS7 bits from the fixed seed; the
+    demux words, taken at each clk1g edge, are compared with the bits sent by latency search alone.
+ 3. Prints bit_errors, bits_compared, inner_eye_mv (at the data slicers' clock edges, T/H outputs),
+    energy_pj_per_bit (all supply current of the slice), h0_mv and h1_mv (least-squares cursors at
+    the slicer inputs, DR-10), the codes used and error_bit_mismatches (the error path, checked
+    against the sign of the T/H output less the error threshold).
+A failed simulation exits non-zero; no figure is printed from a run that did not finish.
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+from rx16 import measure, wave  # noqa: E402
+from rx16.prbs import prbs7  # noqa: E402
+from rx16.tx import tx_subckt  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI                 # 8 GHz clocks, half rate
+PREAMBLE = 16
+PRBS_BITS = 127
+LEAVES = ["rx_term", "ctle", "th", "slicer", "dfe_sel", "demux", "pi", "clkgen", "bias"]
+SLICERS = ["dhe", "dle", "ee", "dho", "dlo", "eo"]
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
+                   r"Unable to open|singular matrix|Too (few|many) parameters", re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measurement of the bench failed: no figure may be printed."""
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    header: str
+    netlist: str
+    folder: Path
+    extra: list = field(default_factory=list)   # bench-only files to include (bring-up models)
+
+    def deck(self, title, body):
+        """A complete deck: title, header, cells, the lane wiring, bench parts and the body."""
+        parts = [f"* {title}", self.header, self.netlist, (ROOT / "cells" / "rx_lane.sp").read_text()]
+        parts += [Path(p).read_text() for p in self.extra]
+        parts += [(ROOT / "benches" / "channel.sp").read_text(), (ROOT / "benches" / "lib" / "iq_source.sp").read_text()]
+        return "\n".join(parts + [body, ".end", ""])
+
+
+def ngspice(setup, name, text):
+    """Run one deck in the bench's folder with one thread; raise BenchError unless it finished."""
+    path = setup.folder / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "tools" / "spiceinit"))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, env=env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (setup.folder / f"{name}.log").write_text(log)
+    bad = ERROR.search(log)
+    if done.returncode or bad or "Simulation executed" not in log and "No. of Data Rows" not in log:
+        raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {setup.folder / (name + '.log')}")
+    return log
+
+
+def read(setup, name, columns):
+    scale, data = wave.read_wrdata(setup.folder / f"{name}.dat", columns)
+    return scale, data
+
+
+def code_pins(prefix, code, width):
+    """Pins of a code as tie nodes: a 1 is tied to vdd, a 0 to vss (static codes from the logic)."""
+    if not 0 <= code < 2 ** width:
+        raise BenchError(f"code {prefix} = {code} is outside 0..{2 ** width - 1}")
+    return ["vdd" if code >> bit & 1 else "0" for bit in range(width - 1, -1, -1)]
+
+
+# ---------------------------------------------------------------- 1a. front end and peaking code
+
+def frontend(setup, t_launch=0.2e-9, span=3.0e-9):
+    """Pulse responses at the CTLE output (T/H pair as load, tracking) for each peaking code.
+
+    One deck holds five copies of transmitter, channel, rx_term and CTLE: one sends a lone 1 in
+    zeros for each peaking code, one sends zeros alone; the pulse response is half their
+    difference, which takes out the start-up step through the AC coupling.
+    """
+    n_lead = 8
+    bits_pulse = [0] * n_lead + [1] + [0] * 40
+    bits_zero = [0] * len(bits_pulse)
+    lines = [tx_subckt(bits_pulse, ui=UI, t0=t_launch, name="fe_txp"), tx_subckt(bits_zero, ui=UI, t0=t_launch, name="fe_txz")]
+    lines += ["vdd vdd 0 {vdd}"]
+    copies = [("p0", 0, "fe_txp"), ("p1", 1, "fe_txp"), ("p2", 2, "fe_txp"), ("p3", 3, "fe_txp"), ("z", 0, "fe_txz")]
+    for tag, pk, tx in copies:
+        pk1, pk0 = code_pins("pk", pk, 2)
+        lines += [
+            f"xtx_{tag} tx{tag}p tx{tag}n {tx}",
+            f"xch_{tag} tx{tag}p tx{tag}n pad{tag}p pad{tag}n channel",
+            f"xterm_{tag} pad{tag}p pad{tag}n tin{tag}p tin{tag}n vcm{tag} vdd 0 rx_term",
+            f"xbias_{tag} ref{tag} vbn{tag} vdd 0 bias",
+            f"iref_{tag} vdd ref{tag} 20u",
+            f"xctle_{tag} tin{tag}p tin{tag}n eq{tag}p eq{tag}n {pk1} {pk0} 0 vbn{tag} vdd 0 ctle",
+            f"xthe_{tag} eq{tag}p eq{tag}n the{tag}p the{tag}n vdd 0 vdd 0 th",
+            f"xtho_{tag} eq{tag}p eq{tag}n tho{tag}p tho{tag}n vdd 0 vdd 0 th",
+        ]
+    tstop = t_launch + span
+    names = [f"v(eq{tag}p,eq{tag}n)" for tag, _, _ in copies]
+    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(f"v(eq{tag}p) v(eq{tag}n)" for tag, _, _ in copies),
+              ".control", "set wr_singlescale", "run", "wrdata frontend.dat " + " ".join(names), "quit", ".endc"]
+    ngspice(setup, "frontend", setup.deck("rx16 lane: front-end pulse responses", "\n".join(lines)))
+    t, data = read(setup, "frontend", names)
+    zero = data[names[-1]]
+    t_bit = t_launch + n_lead * UI           # the pulse bit leaves the transmitter here
+    return {pk: (t - t_bit, (data[names[pk]] - zero) / 2) for pk in range(4)}
+
+
+def best_sampling(t, p):
+    """The instant and cursors that leave the most eye after the first DFE tap.
+
+    Eye left = h0 - |h(-1)| - sum of |h2..h8|; searched over one UI around the pulse's peak.
+    """
+    peak = t[np.argmax(p)]
+    best = None
+    for ts in np.linspace(peak - UI / 2, peak + UI / 2, 65):
+        cursors = np.interp(ts + UI * np.arange(-1, 9), t, p)
+        eye = cursors[1] - abs(cursors[0]) - np.sum(np.abs(cursors[3:]))
+        if best is None or eye > best[0]:
+            best = (eye, ts, cursors)
+    eye, ts, cursors = best
+    return {"t_sample": ts, "eye_after_tap": eye, "h_m1": cursors[0], "h0": cursors[1], "h1": cursors[2]}
+
+
+# ---------------------------------------------------------------- 1b. interpolator code table
+
+def pi_table(setup, codes=tuple(range(0, 128, 16)), cycles=3):
+    """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
+
+    The code is stepped by the bench on pins registered inside the PI on ckr; each code is held
+    for `cycles` clk1g periods and the edges of its last period are kept. ck0 carries its lane
+    load: the wire, both T/Hs and six slicers (as in rx_lane).
+    """
+    hold = cycles * 1e-9
+    t_reset = 0.3e-9
+    lines = ["vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias", "xiq ckip ckin ckqp ckqn bench_iq",
+             f"vrst rstn_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rrst rstn_s rstn 100"]
+    for bit in range(7):
+        points, level = ["0 0"], 0
+        for index, code in enumerate(codes):
+            new = code >> bit & 1
+            if new != level:
+                start = t_reset + index * hold + 0.25e-9
+                points += [f"{start:.5g} {'{vdd}' if level else 0}", f"{start + 20e-12:.5g} {'{vdd}' if new else 0}"]
+                level = new
+        lines.append(f"vpc{bit} pc{bit}_s 0 pwl({' '.join(points)})")
+        lines.append(f"rpc{bit} pc{bit}_s pc{bit} 100")
+    lines += ["xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr piop pion vbn vdd 0 pi",
+              "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
+              "xclk piop pion rstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
+              "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
+              "xthe vcmx vcmx the_p the_n ck0 ck180 vdd 0 th", "xtho vcmx vcmx tho_p tho_n ck180 ck0 vdd 0 th",
+              "vcmx vcmx 0 0.45"]
+    zeros = " ".join(["0"] * 9)
+    for name, src, ck in [("dhe", "the", "ck180"), ("dle", "the", "ck180"), ("ee", "the", "ck180"),
+                          ("dho", "tho", "ck0"), ("dlo", "tho", "ck0"), ("eo", "tho", "ck0")]:
+        lines.append(f"xs_{name} {src}_p {src}_n {ck} q_{name} qb_{name} {zeros} vdd 0 slicer")
+    tstop = t_reset + len(codes) * hold + 0.3e-9
+    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckip) v(ckin)", ".control", "set wr_singlescale", "run",
+              "wrdata pitable.dat v(ck0) v(ckip,ckin)", "quit", ".endc"]
+    ngspice(setup, "pitable", setup.deck("rx16 lane: interpolator code table", "\n".join(lines)))
+    t, data = read(setup, "pitable", ["v(ck0)", "v(ckip,ckin)"])
+    ref = wave.crossings(t, data["v(ckip,ckin)"], 0.0, "rise")
+    falls = wave.crossings(t, data["v(ck0)"], setup.vdd / 2, "fall")
+    table = {}
+    for index, code in enumerate(codes):
+        end = t_reset + (index + 1) * hold + 0.25e-9
+        window = falls[(falls > end - 1e-9) & (falls < end - 0.1e-9)]
+        if len(window) < 4:
+            raise BenchError(f"pitable: code {code} gave {len(window)} ck0 falls in its last nanosecond")
+        phases = [(f - ref[ref <= f][-1]) % PERIOD for f in window]
+        table[code] = float(np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
+    return table
+
+
+def pick_code(table, wanted):
+    """The code whose ck0 fall lies nearest `wanted` (mod one 8 GHz period), interpolating the table."""
+    codes = sorted(table)
+    phases = np.unwrap([table[c] * 2 * np.pi / PERIOD for c in codes] + [table[codes[0]] * 2 * np.pi / PERIOD])
+    steps = codes + [codes[0] + 128]
+    fine = np.arange(128 + 1)
+    curve = np.interp(fine, steps, phases) * PERIOD / (2 * np.pi)
+    error = (curve - wanted + PERIOD / 2) % PERIOD - PERIOD / 2
+    code = int(fine[np.argmin(np.abs(error))]) % 128
+    return code, float(np.min(np.abs(error)))
+
+
+# ---------------------------------------------------------------- 1c. slicer LSB
+
+def slicer_threshold(setup, code, lo=-0.5, hi=0.5, steps=12):
+    """The DC differential input at which the slicer's decision flips, at one DAC code (bisection)."""
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        pins = " ".join(code_pins("c", code, 9))
+        body = "\n".join([
+            "vdd vdd 0 {vdd}", f"vip ip 0 {0.45 + mid / 2:.6f}", f"vin in 0 {0.45 - mid / 2:.6f}",
+            "vck ck_s 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)", "rck ck_s ck 50",
+            f"xs ip in ck q qb {pins} vdd 0 slicer", "cq q 0 2f", "cqb qb 0 2f",
+            ".tran 1p 0.48n 0 1p", ".control", "run", "meas tran qend find v(q) at=0.47n", "quit", ".endc"])
+        log = ngspice(setup, "slicer", setup.deck("rx16 lane: slicer threshold", body))
+        match = re.search(r"qend\s*=\s*(\S+)", log)
+        if not match:
+            raise BenchError("slicer: no decision was measured")
+        if float(match[1]) > setup.vdd / 2:
+            hi = mid
+        else:
+            lo = mid
+    return (lo + hi) / 2
+
+
+# ---------------------------------------------------------------- 2. the lane
+
+@dataclass
+class Codes:
+    pc: int
+    pk: int
+    slicers: dict
+
+    def text(self):
+        return f"pc={self.pc} pk={self.pk} " + " ".join(f"{k}={v}" for k, v in self.slicers.items())
+
+
+def lane_deck(setup, codes, bits, t_launch, tstop):
+    pins = ["padp padn ckip ckin ckqp ckqn ref rstn", " ".join(code_pins("pc", codes.pc, 7)),
+            " ".join(code_pins("pk", codes.pk, 2)), "0 0 0"]
+    pins += [" ".join(code_pins(name, codes.slicers[name], 9)) for name in SLICERS]
+    qd = " ".join(f"qd{i}" for i in range(7, -1, -1))
+    qe = " ".join(f"qe{i}" for i in range(7, -1, -1))
+    lines = [tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "xtx txp txn lane_tx", "xch txp txn padp padn channel",
+             "xiq ckip ckin ckqp ckqn bench_iq", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
+             "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
+             "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
+    probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
+    probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
+    saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
+    saves += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
+    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(saves), ".control", "set wr_singlescale", "run",
+              "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
+    return "\n".join(lines), probes
+
+
+def run_lane(setup, codes, lsb):
+    bits = prbs7(PREAMBLE + PRBS_BITS)
+    t_launch = 0.6e-9        # after reset release and the dividers' first cycles
+    latency_budget = 4e-9    # channel delay, T/H, slicers, select latch, demux and a word
+    tstop = t_launch + len(bits) * UI + latency_budget
+    body, probes = lane_deck(setup, codes, bits, t_launch, tstop)
+    ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
+    t, d = read(setup, "lane", probes)
+    half = setup.vdd / 2
+
+    # demux words at each clk1g edge, in time order; q0 the earliest bit
+    edges = np.sort(np.concatenate([wave.crossings(t, d["v(clk1g)"], half, "rise"), wave.crossings(t, d["v(clk1g)"], half, "fall")]))
+    edges = edges[edges > t_launch]
+    words = np.array([[wave.sample(t, d[f"v(qd{i})"], [e])[0] > half for i in range(8)] for e in edges], dtype=int)
+    ewords = np.array([[wave.sample(t, d[f"v(qe{i})"], [e])[0] > half for i in range(8)] for e in edges], dtype=int)
+    received = measure.words_to_bits(words)
+    errs_rx = measure.words_to_bits(ewords)
+    # Compare the PRBS part alone: the preamble is sent, never counted.
+    errors, compared, latency = measure.compare_prbs(bits[PREAMBLE:], received, max_latency=len(received) - PRBS_BITS,
+                                                     min_bits=PRBS_BITS)
+    latency -= PREAMBLE          # from here on: stream position i carries sent bit i - latency
+
+    # T/H outputs at the data slicers' clock edges: even slicers evaluate on ck180's rise, odd on ck0's
+    s_even = wave.crossings(t, d["v(xl.ck180)"], half, "rise")
+    s_odd = wave.crossings(t, d["v(xl.ck0)"], half, "rise")
+    times = np.sort(np.concatenate([s_even, s_odd]))
+    times = times[(times > t_launch) & (times < t[-1])]
+    is_even = np.isin(times, s_even)
+    v_even = wave.sample(t, d["v(xl.the_p,xl.the_n)"], times[is_even])
+    v_odd = wave.sample(t, d["v(xl.tho_p,xl.tho_n)"], times[~is_even])
+    samples = np.empty(len(times))
+    samples[is_even], samples[~is_even] = v_even, v_odd
+    offset = align(samples, bits)
+    index = np.arange(len(samples)) + offset
+    keep = (index >= PREAMBLE) & (index < len(bits))
+    sb = np.array(bits)
+    eye = measure.inner_eye(samples[keep], sb[index[keep]], sb[index[keep] - 1])
+    cursors = measure.fit_cursors(samples[keep], sb[index[keep]], pre=1, post=3)
+
+    # energy: every supply current of the slice flows from vdd (the 20 uA reference included)
+    t0, t1 = t_launch + 1e-9, tstop - 0.5e-9
+    energy = measure.energy_per_bit(t, d["i(vdd)"], setup.vdd, t0, t1, 1 / UI, current_is="into_plus")
+
+    # error path: each demuxed error bit against the sign of its own T/H sample less its threshold
+    thr = {name: (codes.slicers[name] - 256) * lsb for name in ("ee", "eo")}
+    err_mis, err_cmp = error_path(errs_rx, latency, samples, offset, is_even, thr, len(bits))
+    return {"bit_errors": errors, "bits_compared": compared, "latency_bits": latency, "inner_eye_mv": eye * 1e3,
+            "energy_pj_per_bit": energy * 1e12, "h0_mv": cursors["h0"] * 1e3, "h1_mv": cursors["h1"] * 1e3,
+            "hm1_mv": cursors["h_m1"] * 1e3, "error_bit_mismatches": err_mis, "error_bits_compared": err_cmp,
+            "samples": samples, "sample_index": index, "is_even": is_even}
+
+
+def align(samples, bits):
+    """Index offset m that makes sample k the T/H sample of sent bit k + m (best sign agreement)."""
+    sent = 2 * np.array(bits) - 1
+    best = None
+    for m in range(-len(samples) + PREAMBLE, len(bits)):
+        idx = np.arange(len(samples)) + m
+        ok = (idx >= 0) & (idx < len(bits))
+        if ok.sum() < PRBS_BITS:
+            continue
+        score = np.mean(np.sign(samples[ok]) == sent[idx[ok]])
+        if best is None or score > best[0]:
+            best = (score, m)
+    if best is None or best[0] < 0.75:
+        raise BenchError("the T/H samples do not follow the bits sent at any offset: the eye is closed or absent")
+    return best[1]
+
+
+def error_path(errs_rx, latency, samples, offset, is_even, thr, nbits):
+    """Error bits from the demux against sign(sample - threshold) of the same bit (issue of the
+    error path: an error bit must reach the logic beside its own data bit)."""
+    # stream position i carries bit i - latency; bit k is sample k - offset
+    guard = 0.005
+    errs, refs = [], []
+    for i, e in enumerate(errs_rx):
+        k = i - latency
+        s = k - offset
+        if k < PREAMBLE or k >= nbits or not 0 <= s < len(samples):
+            continue
+        errs.append(e)
+        refs.append((samples[s], thr["ee"] if is_even[s] else thr["eo"]))
+    if not refs:
+        raise BenchError("no error bit could be paired with its T/H sample")
+    values = np.array([r[0] for r in refs])
+    thresholds = np.array([r[1] for r in refs])
+    return measure.error_slicer_check(np.array(errs), values, thresholds, guard)
+
+
+# ---------------------------------------------------------------- main
+
+def choose_codes(setup, log):
+    pulses = frontend(setup)
+    picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
+    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
+    pick = picks[pk]
+    log["frontend"] = {str(k): {kk: float(vv) for kk, vv in v.items()} for k, v in picks.items()}
+    table = pi_table(setup)
+    log["pi_table_ps"] = {str(k): v * 1e12 for k, v in table.items()}
+    # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and peaks
+    # t_sample later; the bench clock's I crossing is the time reference of the table.
+    t_launch = 0.6e-9
+    wanted = (t_launch + pick["t_sample"]) % PERIOD
+    pc, miss = pick_code(table, wanted)
+    lo = slicer_threshold(setup, 256 - 64)
+    hi = slicer_threshold(setup, 256 + 64)
+    lsb = (hi - lo) / 128
+    if not 0.2e-3 < lsb < 10e-3:
+        raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
+    h0, h1 = pick["h0"], pick["h1"]
+    steps = lambda v: int(round(v / lsb))  # noqa: E731
+    slicers = {"dhe": 256 + steps(h1), "dle": 256 - steps(h1), "ee": 256 + steps(h0 + h1),
+               "dho": 256 + steps(h1), "dlo": 256 - steps(h1), "eo": 256 + steps(h0 + h1)}
+    for name, code in slicers.items():
+        if not 0 <= code < 512:
+            raise BenchError(f"threshold code {name} = {code} is outside the DAC")
+    log.update({"slicers": slicers, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3, "slicer_offset_mv": (hi + lo) / 2 * 1e3,
+                "h0_frontend_mv": h0 * 1e3, "h1_frontend_mv": h1 * 1e3, "t_sample_ps": pick["t_sample"] * 1e12})
+    return Codes(pc, pk, slicers), lsb
+
+
+def make_setup(args):
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        import spice_header
+        header = spice_header.header(args.corner, args.set)
+        vdd = float(spice_header.corners()[args.corner]["vdd"])
+        files = [ROOT / "cells" / f"{name}.sp" for name in LEAVES if name not in args.behavioural]
+        netlist = "\n".join(f.read_text() for f in files)
+        folder = Path(args.dir or ROOT / "build" / "lane" / "-".join([args.corner, *args.set, *(["bu-" + "-".join(args.behavioural)] if args.behavioural else [])]))
+        corner = args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    extra = [ROOT / "benches" / "bringup" / "behavioural.sp"] if args.behavioural else []
+    return Setup(corner, vdd, header, netlist, folder, extra)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="rx16 transistor lane bench")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], help="corner parameter override, NAME=VALUE")
+    parser.add_argument("--behavioural", default="", help="bring-up: comma-separated blocks taken from the behavioural models, or 'all'")
+    parser.add_argument("--dir")
+    parser.add_argument("--reuse-codes", action="store_true", help="while designing: take the codes of the folder's last run")
+    args = parser.parse_args(argv)
+    args.behavioural = LEAVES if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
+    unknown = set(args.behavioural) - set(LEAVES)
+    if unknown:
+        parser.error(f"no block {', '.join(sorted(unknown))}")
+    setup = make_setup(args)
+    log = {"corner": setup.corner, "behavioural": args.behavioural}
+    try:
+        if args.reuse_codes:
+            old = json.loads((setup.folder / "lane.json").read_text())
+            log.update({k: old[k] for k in ("pk", "pc", "lsb_mv", "slicers")})
+            codes, lsb = Codes(old["pc"], old["pk"], old["slicers"]), old["lsb_mv"] * 1e-3
+        else:
+            codes, lsb = choose_codes(setup, log)
+        log["codes"] = codes.text()
+        result = run_lane(setup, codes, lsb)
+    except (BenchError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        (setup.folder / "lane.json").write_text(json.dumps(log, indent=1))
+        return 1
+    np.savez(setup.folder / "eye.npz", samples=result.pop("samples"), index=result.pop("sample_index"),
+             is_even=result.pop("is_even"), bits=np.array(prbs7(PREAMBLE + PRBS_BITS)))
+    log["result"] = result
+    (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
+    print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
+    for name in ("pk", "pc"):
+        print(f"code_{name} = {log[name]}")
+    print(f"lsb_mv = {log['lsb_mv']:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

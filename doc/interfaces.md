@@ -1,0 +1,71 @@
+# rx16 block interfaces
+
+The contract between the leaf blocks in cells/ and the lane that wires them (cells/rx_lane.sp).
+Blocks follow *rx16 architecture*, section "Blocks and ports"; this page fixes what that table
+leaves open: port order, levels, clock phases and loads. Every block is a hand-written ngspice
+subcircuit on ASAP7 (BSIM-CMG through OSDI, device names start with N, `l=20n nfin=N`).
+
+## Conventions for every cell file
+
+- One block a file, `cells/NAME.sp`, holding `.subckt NAME ...`. Helper subcircuits inside a file
+  carry the block's name as a prefix (`pi_dff`, `dmx_latch`): ngspice keeps the first definition
+  of a name, so two files must never define the same helper.
+- Supplies are the ports `vdd` and `vss`; no block has a source inside it.
+- Every ideal resistor is `R... a b {VALUE*rspread}`, every ideal capacitor `C... a b
+  {VALUE*cspread}`; every internal net carries `C... net vss {0.15f*wscale*cspread}`.
+- The reason for each size stands in a short comment beside the device.
+- Buses are written MSB first: `c[8:0]` is `c8 c7 ... c0`.
+
+## Ports (port order as written here)
+
+| block | subcircuit line |
+|---|---|
+| rx_term | `.subckt rx_term padp padn inp inn vcm vdd vss` |
+| ctle    | `.subckt ctle inp inn outp outn pk1 pk0 cal vbn vdd vss` |
+| th      | `.subckt th inp inn outp outn ck ckb vdd vss` |
+| slicer  | `.subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss` |
+| dfe_sel | `.subckt dfe_sel dhe dle dho dlo ee eo frc fval ck0 ck180 de do ye yo vdd vss` |
+| demux   | `.subckt demux de do ck0 ck180 ck4 ck2 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss` |
+| pi      | `.subckt pi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr outp outn vbn vdd vss` |
+| clkgen  | `.subckt clkgen inp inn rstn ck0 ck180 ck4 ck2 clk1g ckr vdd vss` |
+| bias    | `.subckt bias iref vbn vdd vss` |
+
+## Levels
+
+- Pads: AC-coupled, common mode set by rx_term's `vcm` (about 0.45 V, a resistive divider).
+- ctle input common mode = vcm; ctle output common mode 0.40 to 0.55 V at every corner, which the
+  T/H passes and the slicer's NMOS input pair accepts.
+- Digital controls (pk, cal, c, pc, frc, fval, rstn) are full-swing CMOS, static in the lane.
+- pi output: differential CML into clkgen's input; its swing and common mode are pi's datasheet
+  and clkgen accepts them.
+- bias: the bench sinks 20 uA into `iref` from a current source; `vbn` is an NMOS mirror gate.
+
+## Clock phases (half rate: 8 GHz clocks, 16 Gb/s data, UI = 62.5 ps)
+
+Time 0 is a falling edge of ck0.
+
+| what | even path | odd path |
+|---|---|---|
+| T/H (`th` port ck) | ck0: tracks while ck0 = 1, samples at the ck0 fall (t = 0) | ck180: samples at the ck180 fall (t = 62.5 ps) |
+| slicers (`slicer` port ck) | ck180: evaluate while ck180 = 1 (0 to 62.5 ps), SR latch holds otherwise | ck0: evaluate 62.5 to 125 ps |
+| dfe_sel select latch | transparent while ck0 = 1 (62.5 to 125 ps), holds while ck0 = 0 | transparent while ck180 = 1 |
+| error latch (a copy of the select latch) | same as the data's: `ye` aligned with `de` | `yo` aligned with `do` |
+
+- slicer: `q` = 1 when v(inp) - v(inn) exceeds the threshold of code c (offset binary, 256 = 0,
+  threshold = (c - 256) * LSB, LSB about 1.5 mV, range at least +-300 mV at every corner).
+  `q`/`qb` come from its SR latch and hold through the StrongARM's reset phase.
+- dfe_sel: de = (previous odd bit) ? dhe : dle; do = (previous even bit) ? dho : dlo; frc = 1
+  replaces the previous bit with fval (trim). ye/yo are ee/eo through the same latch phases.
+- The even bit is the earlier of each pair, so q0 of the demux is an even bit.
+- clkgen: ck4 toggles on rising edges of ck0, ck2 on rising edges of ck4, clk1g on rising edges
+  of ck2, all dividers held in a known state while rstn = 0. ckr is the PI's register clock
+  (clk1g, buffered).
+- demux: 1:8 from de/do (each changing every 125 ps) to q[7:0] at 2 GHz; q0 is the earliest bit;
+  q changes on the ck2 edge opposite to the one that clocks clk1g.
+
+## Loads between blocks (architecture's floorplan sketch, 0.2 fF/um, at least 0.15 fF)
+
+in to ctle 10 um (2 fF), ctle to th 10 um (2 fF), th to slicers 5 um (1 fF), pi to clkgen 10 um
+(2 fF), ck0/ck180 to th and slicers 30 um each (6 fF), clkgen to demux 20 um (4 fF), demux to
+the logic 20 um (4 fF); each is `{C*wscale*cspread}` in rx_lane.sp. A block's own bench loads
+its outputs with its next stage, or with these wires plus the next stage's input capacitance.
