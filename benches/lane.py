@@ -29,6 +29,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,6 +65,7 @@ class Setup:
     netlist: str
     folder: Path
     extra: list = field(default_factory=list)   # bench-only files to include (bring-up models)
+    seconds: dict = field(default_factory=dict)  # wall time of each simulation, for the record
 
     def deck(self, title, body):
         """A complete deck: title, header, cells, the lane wiring, bench parts and the body."""
@@ -79,7 +81,9 @@ def ngspice(setup, name, text):
     path.write_text(text)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "tools" / "spiceinit"))
+    start = time.process_time(), time.monotonic()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, env=env, capture_output=True, text=True)
+    setup.seconds[name] = setup.seconds.get(name, 0) + round(time.monotonic() - start[1], 1)
     log = done.stdout + done.stderr
     (setup.folder / f"{name}.log").write_text(log)
     bad = ERROR.search(log)
@@ -442,6 +446,7 @@ def main(argv=None):
     np.savez(setup.folder / "eye.npz", samples=result.pop("samples"), index=result.pop("sample_index"),
              is_even=result.pop("is_even"), bits=np.array(prbs7(PREAMBLE + PRBS_BITS)))
     log["result"] = result
+    log["seconds"] = setup.seconds
     (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
     for name in ("pk", "pc"):
