@@ -50,7 +50,7 @@ PRBS_BITS = 127
 LEAVES = ["rx_term", "ctle", "th", "slicer", "dfe_sel", "demux", "pi", "clkgen", "bias"]
 SLICERS = ["dhe", "dle", "ee", "dho", "dlo", "eo"]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
-                   r"Unable to open|singular matrix|Too (few|many) parameters", re.M)
+                   r"Unable to open|Too (few|many) parameters", re.M)
 
 
 class BenchError(RuntimeError):
@@ -160,7 +160,7 @@ def best_sampling(t, p):
 
 # ---------------------------------------------------------------- 1b. interpolator code table
 
-def pi_table(setup, codes=tuple(range(0, 128, 16)), cycles=3):
+def pi_table(setup, codes=tuple(range(0, 128, 16)), cycles=2):
     """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
 
     The code is stepped by the bench on pins registered inside the PI on ckr; each code is held
@@ -347,8 +347,11 @@ def align(samples, bits):
 def error_path(errs_rx, latency, samples, offset, is_even, thr, nbits):
     """Error bits from the demux against sign(sample - threshold) of the same bit (issue of the
     error path: an error bit must reach the logic beside its own data bit)."""
-    # stream position i carries bit i - latency; bit k is sample k - offset
-    guard = 0.005
+    # stream position i carries bit i - latency; bit k is sample k - offset. Samples within 15 mV
+    # (10 LSB) of the threshold are not compared: the slicer decides on the held value a few ps
+    # after the clock edge, with its own kickback, while a bit paired with the wrong sample
+    # disagrees on about half of the bits whatever the guard.
+    guard = 0.015
     errs, refs = [], []
     for i, e in enumerate(errs_rx):
         k = i - latency

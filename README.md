@@ -1,0 +1,52 @@
+# rx16: a 16 Gb/s NRZ receiver slice on ASAP7
+
+rx16 is product IP: the receive slice of an accelerator's host link, from a differential pair of
+pads to a 16-bit word at 1 GHz, at 16 Gb/s NRZ over a 16 dB FR-4 stripline, on the ASAP7
+predictive FinFET kit at 0.7 V +-5% over -20 to 105 C. It follows the ESD co-design link of
+*The effect of on-chip ESD protection on reliable high-speed I/O link equalization power
+consumption* (A. C. Faust, 2011, chapters 2-3) with two departures: a T-coil absorbs the 250 fF of
+pad and ESD capacitance, the remedy that the thesis's conclusion names, and the clock is
+recovered by a baud-rate Mueller-Muller loop on a phase interpolator instead of an ideal clock at
+the pulse peak.
+
+## Block diagram
+
+```
+ bench TX (PRBS7, 800 mVppd into 100 ohm, 3.5 dB de-emphasis) -> 100 nF -> FR-4 stripline, 16 dB at 8 GHz
+   padp/padn
+   rx_term   pad C, T-coil, ESD C at the centre tap, 50 ohm to vcm
+   ctle      source-degenerated stage, pk[1:0], cal opens the input and shorts the gates
+   th x2     CMOS track-and-holds, even on ck0, odd on ck180 (8 GHz, half rate)
+   slicer x6 StrongARM + SR latch, 9-bit resistor threshold DAC: +h1, -h1, error at dLev
+   dfe_sel   unrolled first tap: previous bit picks the +h1 or -h1 decision; error bits latched alike
+   demux x2  1:8 data, 1:8 errors -> 8 + 8 bits at 2 GHz
+   bench I/Q 8 GHz -> pi (CML, 7-bit, code registered on ckr) -> clkgen (CML-to-CMOS, /2 /4 /8)
+   logic (clk1g: retimer, PRBS checker, registers, trim -> MM CDR + sign-sign LMS)   [not built yet]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands
+
+    make lane     # the transistor lane at the typical corner: errors, bits, inner eye, energy
+    make test     # the project's tests, then `signoff run signoff/rx16.toml`, whole
+
+Both install the Python packages they need (requirements.txt) on first use. The EDA tools come
+with this kind of machine: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under
+$PDK_ROOT, and `signoff`, the project's sign-off command, which this project needs and does not
+contain. `signoff run` ends in one verdict line, and only **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
+
+## Layout of the tree
+
+| path | what |
+|---|---|
+| cells/ | one leaf block a file, hand-written ngspice subcircuits; rx_lane.sp wires them |
+| benches/ | lane.py (the lane bench), rl.sp (return loss), channel.sp (generated), lib/ bench sources, dev/ design benches, bringup/ behavioural stand-ins |
+| rx16/ | the project's Python: bench transmitter, channel fit, the lane's measurements |
+| tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots |
+| tests/ | pytest tests; faults/ planted bugs; cases/ inputs the project wrote |
+| signoff/ | rx16.toml (benches, cells, faults), rx16.limits.toml (the specification's locked copy), pending |
+| doc/ | interfaces, review table, bring-up record, design failures, plots |
