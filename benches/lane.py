@@ -132,14 +132,15 @@ def frontend(setup, t_launch=0.2e-9, span=3.0e-9):
             f"xtho_{tag} eq{tag}p eq{tag}n tho{tag}p tho{tag}n vdd 0 vdd 0 th",
         ]
     tstop = t_launch + span
-    names = [f"v(eq{tag}p,eq{tag}n)" for tag, _, _ in copies]
+    names = [f"v(eq{tag}p,eq{tag}n)" for tag, _, _ in copies] + ["v(eqzp)", "v(eqzn)"]
     lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(f"v(eq{tag}p) v(eq{tag}n)" for tag, _, _ in copies),
               ".control", "set wr_singlescale", "run", "wrdata frontend.dat " + " ".join(names), "quit", ".endc"]
     ngspice(setup, "frontend", setup.deck("rx16 lane: front-end pulse responses", "\n".join(lines)))
     t, data = read(setup, "frontend", names)
-    zero = data[names[-1]]
+    zero = data[names[4]]
     t_bit = t_launch + n_lead * UI           # the pulse bit leaves the transmitter here
-    return {pk: (t - t_bit, (data[names[pk]] - zero) / 2) for pk in range(4)}
+    common = float(np.mean((data["v(eqzp)"] + data["v(eqzn)"])[t > t_launch] / 2))
+    return {pk: (t - t_bit, (data[names[pk]] - zero) / 2) for pk in range(4)}, common
 
 
 def best_sampling(t, p):
@@ -206,7 +207,7 @@ def pi_table(setup, codes=tuple(range(0, 128, 16)), cycles=2):
             raise BenchError(f"pitable: code {code} gave {len(window)} ck0 falls in its last nanosecond")
         phases = [(f - ref[ref <= f][-1]) % PERIOD for f in window]
         table[code] = float(np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
-    return table
+    return table, float(ref[0] % PERIOD)
 
 
 def pick_code(table, wanted):
@@ -223,13 +224,14 @@ def pick_code(table, wanted):
 
 # ---------------------------------------------------------------- 1c. slicer LSB
 
-def slicer_threshold(setup, code, lo=-0.5, hi=0.5, steps=12):
-    """The DC differential input at which the slicer's decision flips, at one DAC code (bisection)."""
+def slicer_threshold(setup, code, common, lo=-0.5, hi=0.5, steps=12):
+    """The DC differential input at which the slicer's decision flips, at one DAC code (bisection),
+    at the input common mode the CTLE gives at this corner (the DAC's scale depends on it)."""
     for _ in range(steps):
         mid = (lo + hi) / 2
         pins = " ".join(code_pins("c", code, 9))
         body = "\n".join([
-            "vdd vdd 0 {vdd}", f"vip ip 0 {0.45 + mid / 2:.6f}", f"vin in 0 {0.45 - mid / 2:.6f}",
+            "vdd vdd 0 {vdd}", f"vip ip 0 {common + mid / 2:.6f}", f"vin in 0 {common - mid / 2:.6f}",
             "vck ck_s 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)", "rck ck_s ck 50",
             f"xs ip in ck q qb {pins} vdd 0 slicer", "cq q 0 2f", "cqb qb 0 2f",
             ".tran 1p 0.48n 0 1p", ".control", "run", "meas tran qend find v(q) at=0.47n", "quit", ".endc"])
@@ -370,20 +372,21 @@ def error_path(errs_rx, latency, samples, offset, is_even, thr, nbits):
 # ---------------------------------------------------------------- main
 
 def choose_codes(setup, log):
-    pulses = frontend(setup)
+    pulses, common = frontend(setup)
     picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
     pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
     pick = picks[pk]
     log["frontend"] = {str(k): {kk: float(vv) for kk, vv in v.items()} for k, v in picks.items()}
-    table = pi_table(setup)
+    table, t_ref = pi_table(setup)
     log["pi_table_ps"] = {str(k): v * 1e12 for k, v in table.items()}
     # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and peaks
-    # t_sample later; the bench clock's I crossing is the time reference of the table.
+    # t_sample later; the table holds ck0's falls after the bench clock's I crossings (t_ref mod
+    # one period), and the lane runs the same bench clock.
     t_launch = 0.6e-9
-    wanted = (t_launch + pick["t_sample"]) % PERIOD
+    wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
     pc, miss = pick_code(table, wanted)
-    lo = slicer_threshold(setup, 256 - 64)
-    hi = slicer_threshold(setup, 256 + 64)
+    lo = slicer_threshold(setup, 256 - 64, common)
+    hi = slicer_threshold(setup, 256 + 64, common)
     lsb = (hi - lo) / 128
     if not 0.2e-3 < lsb < 10e-3:
         raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
@@ -394,7 +397,7 @@ def choose_codes(setup, log):
     for name, code in slicers.items():
         if not 0 <= code < 512:
             raise BenchError(f"threshold code {name} = {code} is outside the DAC")
-    log.update({"slicers": slicers, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3, "slicer_offset_mv": (hi + lo) / 2 * 1e3,
+    log.update({"ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3, "slicer_offset_mv": (hi + lo) / 2 * 1e3,
                 "h0_frontend_mv": h0 * 1e3, "h1_frontend_mv": h1 * 1e3, "t_sample_ps": pick["t_sample"] * 1e12})
     return Codes(pc, pk, slicers), lsb
 
