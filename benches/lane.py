@@ -171,6 +171,7 @@ def pi_table(setup, codes=tuple(range(0, 128, 16)), cycles=2):
     hold = cycles * 1e-9
     t_reset = 0.3e-9
     lines = ["vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias", "xiq ckip ckin ckqp ckqn bench_iq",
+             ".nodeset v(ref)=0.4 v(vbn)=0.4",
              f"vrst rstn_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rrst rstn_s rstn 100"]
     for bit in range(7):
         points, level = ["0 0"], 0
@@ -266,6 +267,7 @@ def lane_deck(setup, codes, bits, t_launch, tstop):
     qe = " ".join(f"qe{i}" for i in range(7, -1, -1))
     lines = [tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "xtx txp txn lane_tx", "xch txp txn padp padn channel",
              "xiq ckip ckin ckqp ckqn bench_iq", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
+             ".nodeset v(ref)=0.4 v(xl.vbn)=0.4",   # the mirror's operating point, found from there
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
