@@ -166,7 +166,7 @@ def pi_table(setup, codes=tuple(range(0, 128, 16)), cycles=2):
 
     The code is stepped by the bench on pins registered inside the PI on ckr; each code is held
     for `cycles` clk1g periods and the edges of its last period are kept. ck0 carries its lane
-    load: the wire, both T/Hs and six slicers (as in rx_lane).
+    load: the wire, both T/Hs and the other blocks' clock pins as a lumped capacitance.
     """
     hold = cycles * 1e-9
     t_reset = 0.3e-9
@@ -189,10 +189,10 @@ def pi_table(setup, codes=tuple(range(0, 128, 16)), cycles=2):
               "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
               "xthe vcmx vcmx the_p the_n ck0 ck180 vdd 0 th", "xtho vcmx vcmx tho_p tho_n ck180 ck0 vdd 0 th",
               "vcmx vcmx 0 0.45"]
-    zeros = " ".join(["0"] * 9)
-    for name, src, ck in [("dhe", "the", "ck180"), ("dle", "the", "ck180"), ("ee", "the", "ck180"),
-                          ("dho", "tho", "ck0"), ("dlo", "tho", "ck0"), ("eo", "tho", "ck0")]:
-        lines.append(f"xs_{name} {src}_p {src}_n {ck} q_{name} qb_{name} {zeros} vdd 0 slicer")
+    # The six slicers, dfe_sel and both demuxes load each of ck0 and ck180 by about 3.5 fF of clock
+    # pins (slicer 0.87 fF each by charge over a rising edge at tt, dfe_sel 0.65 fF, demux 0.06 fF):
+    # lumped here, so that this block run costs the PI and clkgen alone.
+    lines += ["cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
     tstop = t_reset + len(codes) * hold + 0.3e-9
     lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckip) v(ckin)", ".control", "set wr_singlescale", "run",
               "wrdata pitable.dat v(ck0) v(ckip,ckin)", "quit", ".endc"]
@@ -267,7 +267,6 @@ def lane_deck(setup, codes, bits, t_launch, tstop):
     qe = " ".join(f"qe{i}" for i in range(7, -1, -1))
     lines = [tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "xtx txp txn lane_tx", "xch txp txn padp padn channel",
              "xiq ckip ckin ckqp ckqn bench_iq", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
-             ".nodeset v(ref)=0.4 v(xl.vbn)=0.4",   # the mirror's operating point, found from there
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]

@@ -1,0 +1,370 @@
+# rx16 design failures
+
+Each design failure met while building the lane: its symptom, cause and fix, by block. Figures
+are at the typical corner unless a note says otherwise, from the design benches it names
+(benches/dev/) or from the lane bench.
+
+## Lane integration
+
+### The lane's operating point failed with the interpolator's bias node set
+- Symptom: the whole transistor lane stopped before its transient: gmin and source stepping
+  failed and the transient operating point gave up with NaN on the transmitter's nodes.
+- Cause: a `.nodeset` of the bias mirror's nodes at 0.4 V, which the interpolator's own bench
+  needed, held the lane's operating-point search away from its solution (the same lane without
+  it converges by dynamic gmin stepping); the PI and clkgen bench keeps it.
+- Fix: the lane deck sets no nodeset.
+
+### The lane's interpolator code was picked against the wrong time reference
+- Symptom: the first transistor lanes sampled where the fitted h1 at the slicer inputs was four to
+  five times the CTLE output's at the picked instant.
+- Cause: the code table holds ck0's falls after the bench clock's I crossings, and the wanted
+  instant was taken against time zero; the I crossing is 50 ps into each period.
+- Fix: the wanted instant is taken against the table's own I crossing.
+
+### The behavioural demux paired each even bit with the wrong odd bit
+- Symptom: 30 errors in 127 bits on the behavioural bring-up lane, bits swapped in pairs.
+- Cause: it took de on ck0's rising edge, where the select latch opens and de changes.
+- Fix: de is taken at ck0's fall, while it holds (and do at ck180's fall).
+
+## Input network and CTLE
+
+
+One note each: symptom, cause, fix. Figures are from the design benches named.
+
+### Peaking capped near 7 dB with a switched degeneration capacitor
+- Symptom: with the peaking code switching extra source capacitance through NMOS switches,
+  peaking at 8 GHz reached only 4.2 to 7.4 dB over the four codes at tt (ctle_ac), and the
+  high-frequency gain sat about 3.5 dB under g_m R_L.
+- Cause: each switch's on-resistance stays in series with its capacitor; at 8 GHz the
+  degeneration cannot fall below that resistance, which was comparable to 1/g_m (38 ohm).
+- Fix: one fixed degeneration capacitor with no switch in its path; the code switches resistors
+  in parallel with the degeneration resistor instead (a switch there only adds to a resistor).
+  Peaking is now 6.6 to 9.1 dB at tt.
+
+### Output common mode outside 0.40-0.55 V with mirror-only tails
+- Symptom: 0.411 V at ss and 0.553 V at ff (ctle_ac), the ff value over the window.
+- Cause: a mirrored tail current is fixed, so the load drop follows R (+-20%) while the output
+  follows vdd (+-5%); no single drop fits both ends (it needs 0.231 V or more at ff and
+  0.221 V or less at ss).
+- Fix: part of each tail is a resistor to vss; its current rises as R falls and as the sources
+  rise with vdd and vcm. Now 0.443 V ss, 0.483 V tt, 0.526 V ff.
+
+### Bias diode of the wrong flavour for the PI
+- Symptom: the first bias diode was slvt (4 fins, vbn 0.28 V) to match slvt CTLE tails, while
+  the PI's tails, which share vbn, are lvt sized for an lvt diode at 10 uA a fin; at 0.28 V an
+  lvt tail carries roughly a quarter of its intended current.
+- Cause: one vbn serves two blocks; the mirror holds only between devices of one flavour.
+- Fix: the diode is nmos_lvt, 2 fins (vbn 0.40 V at tt), and the CTLE's mirror tails are lvt too
+  (100 fins, 50 x the diode).
+
+### Series input switches slowing the signal
+- Symptom: the first cut (24 + 24 fins a side) measured 264 ohm at tt and 388 ohm at ss from
+  the operating point, a pole near 29 GHz at ss with the 14-16 fF gate.
+- Cause: at the 0.45 V common mode the NMOS half of the gate has only 0.25 V of drive.
+- Fix: 48 + 48 fins, about half the resistance; the extra capacitance costs 0.2 dB of return
+  loss at ss, which has margin.
+
+### rl deck measured nothing
+- Symptom: `.meas ac ... max db(2*v(padp,padn)-1)` failed with "no such vector"; written as
+  par('...') ngspice stopped with "no such function 'db'"; with no output line, ngspice in batch
+  mode ran no analysis at all ("no .plot, .print or .fourier lines").
+- Cause: a netlist .meas takes a saved vector, not an expression of vectors; batch mode needs an
+  output line; with a .print line only the printed vectors are saved.
+- Fix: two controlled sources, reading the pads and the source and driving nothing of the
+  receiver, form S11 on a node of its own; the deck prints that node and measures vdb of it.
+  Checked on known loads in rxfe_rlcheck (60 ohm with 300 fF: 8.2 dB at 8 GHz; 100 ohm a side:
+  9.54 dB; 50 ohm: no reflection).
+
+### Candidate faults the rl row does not catch
+- Symptom: the T-coil's coupling sign reversed gave 10.0 dB at ss and the ESD capacitance moved
+  to the pad 10.1 dB: both slips pass the 8 dB row.
+- Cause: the coil has about 8 dB of margin at ss (15.8 dB), more than either slip costs.
+- Fix: none to the design (it is not weakened so a fault gets caught); the planted fault is a
+  termination sized per side to the 100 ohm differential value, 6.7 dB at ss.
+
+## Track-and-hold and slicer
+
+
+One note each: symptom, cause, fix. Benches named are under benches/dev/.
+
+### Device lines written with an M prefix
+- Symptom: every bench run failed at once with "model type mismatch" on each transistor.
+- Cause: the kit's BSIM-CMG models are loaded through OSDI and need instance names starting
+  with N (project tool notes, "ngspice 45 with ASAP7").
+- Fix: all devices in th and slicer are `N...`.
+
+### Threshold DAC, first cut: reference pair at a lower common mode
+- Symptom: slicer_dac at tt gave 0.90 mV a code near zero but 300 mV at code 56 and -300 mV
+  at 456 (expansive), for a planned 1.5 mV a code.
+- Cause: the ladders' outputs sat at vdd/2 = 0.35 V, 0.1 V below the input pair's common mode;
+  near threshold the reference pair's gm is a fraction of the input pair's and grows fast with
+  its gate voltage.
+- Fix: a resistor pair to vdd and vss behind each ladder scales it and sets the reference
+  common mode at 0.643*vdd = 0.45 V, the input's.
+
+### Threshold DAC, second cut: reference pair above the input's common mode
+- Symptom: with the reference common mode at 0.525 V and a reference pair 5/4 of the input pair,
+  the LSB was 3.2 mV (planned 1.5).
+- Cause: the same gm-against-common-mode slope, the other way.
+- Fix: reference pair equal to the input pair at the same common mode, so the threshold is
+  v(refp) - v(refn) itself; the divider sets 1.5 mV a code (tt: 1.495 mV measured).
+
+### SR latch made the slicer repeat its last decision
+- Symptom: slicer_ckq with +-15 mV alternating each cycle gave the same decision every cycle
+  (op fell each time); at +-40 mV it followed. The DC bisection of slicer_dac had not shown it,
+  since there every decision repeats the last one.
+- Cause: a NAND SR latch driven straight from op/on: the gate whose output is about to switch
+  couples its Miller charge into that StrongARM output only, which depends on what the latch
+  holds: hysteresis between 15 and 40 mV.
+- Fix: op/on drive equal inverters (opi, oni); q is set by a PMOS on `on` (off until on has
+  fallen by |Vtp|, so almost no state-dependent charge) and reset by an NMOS on opi; qb the
+  mirror; a weak rvt keeper holds through the reset. +-15 mV alternating now toggles q.
+
+### NOR SR latch too slow
+- Symptom: the intermediate fix (inverters into a NOR SR latch) gave clk-to-q about 38 ps for
+  a rising q at 15 mV, tt, against a loop budget of 50 ps for slicer + mux + latch at ss.
+- Cause: q rose only after qb fell: three stages, the last a stack of two PMOS.
+- Fix: the driven latch above: 21.1 ps rising, 22.8 ps falling at tt.
+
+### DAC's ends compressed (a symptom of the latch above)
+- Symptom: with the NAND latch, slicer_dac at tt put codes 0 and 511 at -309/+308 mV, against
+  +-382 mV from the ladder (codes 56 and 456 were on the line).
+- Cause: the latch's hysteresis steering the bisection, not the DAC: after the latch fix, with
+  nothing else changed, the ends read -385/+381 mV. Kickback into the reference nodes was ruled
+  out: over 12 ns of clocking at code 511 their difference moved by 3 uV from the operating point.
+- Fix: the latch fix.
+
+### Open: decision memory of 0.6 mV (tt) to 1.4 mV (ss) left
+- Symptom: slicer_dac at tt reads codes 255/256/257 at -2.09/+0.58/+2.09 mV while the DAC's
+  own operating point gives -1.48/-0.02/+1.48 mV; 383/384 read 189.3/192.4 mV against
+  190.3/191.8. The bench's DNL (0.77 LSB at 255-256, 1.04 at 383-384) is this memory, not the
+  ladder's (0.01 LSB from the operating points). At ss the bench reads 255/256/257 at
+  +0.30/+1.40/-0.30 mV: not monotonic, the memory (about 1.4 mV) larger than the LSB (1.19 mV).
+- Cause (likely): what is left of the latch's state-dependent charge on op/on (the set PMOS's
+  overlap capacitance to q); a 400 fF reference capacitor did not change it.
+- Fix (not done): drive the set PMOS from a second inverter stage, or measure the threshold
+  with a fresh latch state each step (the bench reads the fourth decision of a DC input).
+
+### T/H did not settle at ss
+- Symptom: th_hold at ss read a held value 3.7 mV short of a 50 mV input after a 100 mV step
+  (7%), against 0.4 mV at tt.
+- Cause: 4-fin transmission gates: at 0.665 V and 105 C the NMOS has only about 0.2 V of
+  gate drive at the 0.45 V common mode, and the track window is cut by the clock buffer's delay.
+- Fix: 6-fin gates and a 2.5 fF hold capacitor (was 3 fF): 0.3 mV at ss in the same bench.
+
+### Hold "droop" that was the bench
+- Symptom: th_hold first read the held sample moving 5-7 mV (tt) and 23 mV (ss) toward the
+  new input within 20 ps of the sampling edge, then flat; 14 mV at ss even with the slicers'
+  clocks stopped, so neither kickback nor leakage.
+- Cause: the bench stepped the input 10 ps after the nominal edge, while the clock buffers put
+  the real edge 8 ps (tt) to 14 ps (ss) later: the switches were still on.
+- Fix: the input steps mid-bit (31 ps after the edge), as data does, and the figures are read
+  at 25 ps (decision) and 55 ps; the bench prints the buffer's delay.
+
+### Open: threshold scale follows the input common mode
+- Symptom: slicer_dac, LSB at input common modes 0.40 / 0.45 / 0.55 V: tt 2.29 / 1.51 / 0.64 mV,
+  ss 1.75 / 1.19 / 0.55 mV; the range at 0.55 V is +-208 mV (tt) and +-179 mV (ss), short of
+  +-300 mV.
+- Cause: the threshold is the reference difference scaled by the ratio of the two pairs' gm;
+  the reference common mode is fixed at 0.643*vdd while the input's moves, and near threshold
+  the gm ratio moves steeply with the gap.
+- Fix (not done): derive the reference common mode from the T/H output's (a replica divider
+  off the CTLE's common mode), or hold the CTLE's output common mode at 0.643*vdd +-20 mV.
+
+### Open: the slicers' kickback moves the held sample
+- Symptom: th_hold, held 50 mV sample 25 ps after the edge: 0.4 mV off at tt, 0.8 mV at ss,
+  3.9 mV (8%) at ff, toward zero; a further 1-3 mV by 55 ps.
+- Cause: the three slicers' input pairs kick the 4-5 fF hold node as they regenerate; at ff
+  they regenerate before 25 ps. A slicer near its threshold can resolve after the others have
+  kicked.
+- Fix (not done): a larger hold capacitor (input capacitance allows about 2 fF more), or
+  isolate each slicer's input pair (a cross-coupled neutralising pair or a smaller input pair).
+
+## dfe_sel and demux
+
+
+One note a failure met while designing the unrolled first tap's select latches (dfe_sel) and the
+1:8 demultiplexer (demux): symptom, cause, fix.
+
+### The design bench's bit check passed with nothing checked
+
+- Symptom: the first dfe_sel bench printed 0 errors in 308 checks; a copy with two expected bits
+  flipped on purpose also printed 0.
+- Cause: in an ngspice `.control` block `>` is output redirection, not a comparison:
+  `let bit = v(de)[k] > vdd/2` tried to write a file and left `bit` undefined, so no `if` fired.
+  The same slip made every transition-time figure span the whole period.
+- Fix: compare with `gt`. The copy with two flipped bits now prints 2 mismatches, at the
+  flipped bits; the real deck prints 0.
+
+### Vectors lost after `linearize`
+
+- Symptom: `RHS "vdd/2" invalid` errors after the check had started.
+- Cause: `linearize` makes a new current plot; vectors made with `let` before it stay in the
+  old plot.
+- Fix: run the `meas` on the raw plot first, then `linearize`, then make every `let` vector
+  that the check needs.
+
+### Demux bench clocks at half their rate
+
+- Symptom: about half the demux output bits were wrong, and the wrong bits were spread with no
+  pattern.
+- Cause: the bench wrote ck4 with a 500 ps period and ck2 with a 1000 ps period (two ck0
+  periods taken for one UI pair), so the demux ran with the wrong clocks. The demux itself was
+  not at fault.
+- Fix: ck4 period 4 UI (250 ps), ck2 period 8 UI (500 ps); the expected words were already
+  worked out for those rates.
+
+### dfe_sel bench too slow to sweep
+
+- Symptom: one 175-bit dfe_sel run took 11 minutes at the typical corner.
+- Cause: every output was loaded with a whole demux (two instances, about 600 devices) and the
+  time step was 0.5 ps.
+- Fix: load each output with 2 fF (1 fF of wire, and the demux input and the other path's select
+  gates, about 0.5 fF each) and use a 1 ps step: 48 s a run, short enough to sweep the slicer
+  arrival time.
+
+### dfe_sel errors at the slow corner from the bench's own clock drivers
+
+- Symptom: at ss with doubled wires the dfe_sel bench failed at every slicer arrival time, the
+  error-bit latches (no mux) as well as the data latches.
+- Cause: the bench's clock drivers (nfin 2 then 6) into 14 fF of wire left ck0 and ck180 as
+  triangles between 0.06 and 0.50 V at 0.665 V; the latches never fully opened or closed. The
+  data drivers were also slow (40 ps edges), which made the slicer outputs arrive before the
+  clock at the pins, a hold fault no real slicer can cause.
+- Fix: bench clock drivers nfin 4 then 16 and data drivers nfin 2 then 4 (clkgen must deliver
+  full-swing clocks with about 10 ps edges at the pins), and the slicer outputs placed 45 ps
+  after the evaluation starts at the source, about 30 ps at the pins.
+
+### Select loop too slow at ss with doubled wires
+
+- Symptom: with clean bench clocks, dfe_sel still made 20 to 29 errors in 308 bits at ss with
+  doubled wires, only on the data bits where the +h1 and -h1 slicers disagree (the error-bit
+  latches, with no mux, were right). The latch clock-to-output was about 47 ps, and de settled
+  up to 74 ps after ck0 rose.
+- Cause: the loop that must close in one UI (62.5 ps) was latch output -> force AOI22 ->
+  inverter -> select AOI22 -> transmission gate -> output inverter, and the output inverter
+  also drove the 2 fF (4.8 fF at ss, wires doubled) output wire. Each decision settled later
+  than the one before until the next latch closed first.
+- Fix: the select mux takes the previous bit straight from the other latch's inner nodes (q
+  and x = !q), with no gate between; force moved off the loop to the data side (with frc = 1
+  both mux inputs carry fval ? dh : dl); the outputs de/do/ye/yo leave through their own
+  two-inverter buffers, so no wire loads the loop.
+
+## Clock path (pi, clkgen)
+
+
+One note a failure: symptom, cause, fix. Figures at tt unless stated.
+
+### PI tails in triode, a third of the current
+- Symptom: PI output swing 0.12 V where 0.38 V was planned; supply 0.47 mA for 1.28 mA of tails.
+- Cause: one shared lvt pair of 16 fins needed 0.56 V of Vgs for 1.28 mA; from a 0.6 V gate
+  that left 0.04 V across the tails.
+- Fix: 20 uA units (0.64 mA in all), slvt input devices, input common mode raised to 0.55 V.
+
+### Series switches cannot steer the tails
+- Symptom: (sizing) an lvt switch conducts about 9 uA a fin at 50 mV; steering 0.64-1.28 mA
+  through series switches at 0.7 V would need hundreds of fins.
+- Cause: 0.7 V supply, no headroom for a switch between tail and pair.
+- Fix: each unit tail is steered by its gate (vbn or vss), from gate drivers supplied by vbn;
+  the pair signs are set by transmission-gate muxes on the pair inputs, not in the current path.
+
+### Tail gates settled in 200 ps
+- Symptom: the ck0 fall moved by 1-4 ps between the first and second period after a code step.
+- Cause: the vbn-supplied gate drivers were lvt PMOS with |Vgs| = vbn = 0.4 V, two in series.
+- Fix: slvt PMOS of 2 fins in the drivers.
+
+### Phase jumped in the middle of each quadrant (INL 34 deg)
+- Symptom: 8-code steps of 12, 10, 5, 3 ps in a quadrant where 7.8 ps each is ideal.
+- Cause: the pairs switched fully on 20 ps input edges, so their currents were square waves;
+  a weighted sum of squares keeps the edge of the larger one until the weights cross.
+- Fix: a low-pass at each pair input (mux resistance and 30 fF, about 25 ps), 3 kohm source
+  degeneration in each unit pair, and a 20 ps output pole: the pairs see and sum near-sines.
+
+### clkgen held its output at a 60 mV input
+- Symptom: ck0 stuck high when the PI's linearised output fell to 80 mV differential.
+- Cause: the cross-coupled pair sat right after the first gain stage and latched.
+- Fix: a third inverter stage before the cross-coupled pair; clkgen toggles at 60 mV a side.
+
+### Operating point of the chain failed (NaN at vbn)
+- Symptom: "Transient op failed, timestep too small" with PI and clkgen together; a plain `op`
+  of the same deck converged after gmin stepping.
+- Cause: every clkgen stage sits at its trip point at the operating point (self-biased input),
+  which put the cross-coupled pair at its metastable point; the transient's first Newton
+  attempt diverged.
+- Fix: cross-coupled pair removed (the two identical chains keep the edges complementary), and
+  the benches run `op` before `tran`, which then starts from that solution.
+
+### ck0 duty 46%
+- Symptom: ck0 and ck180 high 46% of the period with equal P and N fins in the last stage.
+- Cause: the lvt PMOS is weaker than the NMOS at 0.7 V.
+- Fix: 16 P fins against 14 N in the 30 fF driver: 49.7% from a sine input (about 1.4% a fin).
+
+### A code jump of 8 dropped a ck0 edge
+- Symptom: in the every-8th-code table run, a slot with no ck0 fall at codes 40 and 64.
+- Cause: the bench jumped 8 codes in one step, moving 8 cells (and once a sign with weight 8),
+  which the thermometer design never does in the lane (one code a step).
+- Fix: the table bench passes through c - 1 before each multiple of 32; glitch slots are
+  counted and left out of the INL instead of aborting the run.
+
+### Open: code steps at carries disturb the phase for 100-250 ps (not fixed)
+- Symptom: in the 128-code table (tt) the codes at multiples of 8 read 3-25 ps off their
+  neighbours 130-255 ps after registration (INL 47 deg with them, 11 deg without); in the
+  running bench the step 31 -> 32 moved ck0 by 0.95 ps as intended but left one 27 ps high pulse
+  190 ps later; the output common mode stepped by 47 mV 90 ps after the ckr edge.
+- Cause (as far as seen): at a carry most decode inputs change at once, cells glitch between A
+  and B (and through both off), the total tail current and the output common mode move, and
+  clkgen's two single-ended self-biased chains have no common-mode rejection, so a common-mode
+  move becomes phase; its 0.2 ns coupling time constant stretches it.
+- Fix (to do): a differential first stage in clkgen (a CML pair with resistor loads ahead of
+  the self-biased inverters), and a glitch-free decode (register the thermometer outputs, or
+  drive the two tails of a cell from one node with make-before-break).
+
+## Channel and bench transmitter
+
+
+### A short ladder with the matched-line split misses the target at mid frequencies
+- Symptom: with Rdc, the skin chain (R ~ sqrt(f)) and the dielectric chain (G ~ f) set by the
+  matched-line formula loss = 8.686 (R/2Z0 + G Z0/2) and only three scale factors fitted, the
+  24-section ladder read 3.8 dB at 1 GHz against 3.3 dB, 0.09 dB at 10 MHz against 0.46 dB,
+  0.9 dB off at 16 GHz, and the fit drove Rdc to zero.
+- Cause: the ladder keeps only 120 ps of the line's delay (the rest is the lossless T line), so
+  its wL is only a few times R below a few GHz; the low-loss formula no longer holds and the split
+  between conductor and dielectric loss moves.
+- Fix: start from the formula, then fit Rdc and every skin and dielectric branch on its own
+  (non-negative) to the target in dB. Largest error over 10 MHz..16 GHz: 0.04 dB.
+
+### A lossless ladder is not a clean known answer for the inverse FFT
+- Symptom: the known-answer test of the pulse response (no loss: the far end is the source / 2)
+  read 0.62 for 0.5 with 1 ps edges, 0.55 with 20 ps edges.
+- Cause: 24 lumped sections of 5 ps have a cut-off at 64 GHz and a phase error that adds up
+  (about 0.9 rad at 30 GHz): the edge rings. Not a fault of the FFT; the lossy channel has
+  30 dB of loss at 16 GHz, so the channel's own response is not touched (ngspice and the FFT agree).
+- Fix: the known answer uses a one-section ladder of 0.01 ps (and one with 100 ohm in series,
+  which must give a quarter of the source), so only the T line's delay and the 50 ohm divider
+  are left.
+
+## The lane's measurement code (rx16/measure.py, rx16/wave.py)
+
+
+### A factor of 2 in energy per bit passed the tests
+- Symptom: energy_per_bit with its trapezoid doubled, or divided by twice the bits, still passed
+  the known-answer test (1 mA at 0.7 V over 10 ns at 16 Gb/s = 0.04375 pJ/b).
+- Cause: pytest.approx keeps its default absolute tolerance of 1e-12 when only rel is given; an
+  answer in joules per bit (4e-14) is inside that tolerance whatever its value.
+- Fix: the test compares in pJ with abs=0; every comparison of a value near 1e-12 or below
+  (times in seconds, energies) now states abs=0. Checked by re-running the tests on the doubled code.
+
+### A pairs file read as a single-scale file
+- Symptom: a headerless `time v(a) time v(b)` file read with three names returned the second time
+  column as a vector: 4 columns fit the single-scale layout for 3 vectors.
+- Cause: the layout was chosen by column count alone.
+- Fix: a single-scale file with a column equal to the scale column is refused.
+
+### A latency comparing a few bits beat the true latency
+- Symptom: compare_prbs with max_latency near the capture's length returned 0 errors at a latency
+  comparing 1 to 3 bits, over the true latency with 2 errors in 100 bits.
+- Cause: the search ranks latencies by error count, and a latency at the end of the capture
+  compares only a handful of bits.
+- Fix: min_bits is a required keyword; latencies comparing fewer bits are not candidates, and none
+  left raises. The lane passes the 127 bits it must compare.
+
