@@ -161,8 +161,11 @@ def best_sampling(t, p):
 
 # ---------------------------------------------------------------- 1b. interpolator code table
 
-def pi_table(setup, codes=tuple(range(0, 128, 16)), cycles=2):
+def pi_table(setup, codes=(0, 32, 64, 96), cycles=2):
     """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
+
+    One code a quadrant: within a quadrant the table at every 16th code lay within about 1 ps of
+    the line through its ends (tt), against 62.5 ps of UI; the lane checks the instant it got.
 
     The code is stepped by the bench on pins registered inside the PI on ckr; each code is held
     for `cycles` clk1g periods and the edges of its last period are kept. ck0 carries its lane
@@ -254,6 +257,7 @@ class Codes:
     pc: int
     pk: int
     slicers: dict
+    wanted: float = None     # the even T/H's sampling instant the code was picked for, after I's crossing
 
     def text(self):
         return f"pc={self.pc} pk={self.pk} " + " ".join(f"{k}={v}" for k, v in self.slicers.items())
@@ -270,8 +274,9 @@ def lane_deck(setup, codes, bits, t_launch, tstop):
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
-    probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
-    saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
+    probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)] + ["v(ckip,ckin)"]
+    saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)",
+             "v(ckip)", "v(ckin)"]
     saves += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
     lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(saves), ".control", "set wr_singlescale", "run",
               "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
@@ -281,7 +286,7 @@ def lane_deck(setup, codes, bits, t_launch, tstop):
 def run_lane(setup, codes, lsb):
     bits = prbs7(PREAMBLE + PRBS_BITS)
     t_launch = 0.6e-9        # after reset release and the dividers' first cycles
-    latency_budget = 4e-9    # channel delay, T/H, slicers, select latch, demux and a word
+    latency_budget = 3e-9    # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word
     tstop = t_launch + len(bits) * UI + latency_budget
     body, probes = lane_deck(setup, codes, bits, t_launch, tstop)
     ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
@@ -317,6 +322,14 @@ def run_lane(setup, codes, lsb):
     eye = measure.inner_eye(samples[keep], sb[index[keep]], sb[index[keep] - 1])
     cursors = measure.fit_cursors(samples[keep], sb[index[keep]], pre=1, post=3)
 
+    # the sampling instant the interpolator gave, against the one its code was picked for
+    refs = wave.crossings(t, d["v(ckip,ckin)"], 0.0, "rise")
+    falls = wave.crossings(t, d["v(xl.ck0)"], half, "fall")
+    falls = falls[(falls > t_launch + 1e-9) & (falls > refs[0])]
+    phases = np.array([(f - refs[refs <= f][-1]) % PERIOD for f in falls])
+    got = float(np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
+    phase_error = None if codes.wanted is None else (got - codes.wanted + PERIOD / 2) % PERIOD - PERIOD / 2
+
     # energy: every supply current of the slice flows from vdd (the 20 uA reference included)
     t0, t1 = t_launch + 1e-9, tstop - 0.5e-9
     energy = measure.energy_per_bit(t, d["i(vdd)"], setup.vdd, t0, t1, 1 / UI, current_is="into_plus")
@@ -327,6 +340,7 @@ def run_lane(setup, codes, lsb):
     return {"bit_errors": errors, "bits_compared": compared, "latency_bits": latency, "inner_eye_mv": eye * 1e3,
             "energy_pj_per_bit": energy * 1e12, "h0_mv": cursors["h0"] * 1e3, "h1_mv": cursors["h1"] * 1e3,
             "hm1_mv": cursors["h_m1"] * 1e3, "error_bit_mismatches": err_mis, "error_bits_compared": err_cmp,
+            "ck0_phase_ps": got * 1e12, **({} if phase_error is None else {"pi_phase_error_ps": phase_error * 1e12}),
             "samples": samples, "sample_index": index, "is_even": is_even}
 
 
@@ -398,9 +412,9 @@ def choose_codes(setup, log):
     for name, code in slicers.items():
         if not 0 <= code < 512:
             raise BenchError(f"threshold code {name} = {code} is outside the DAC")
-    log.update({"ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3, "slicer_offset_mv": (hi + lo) / 2 * 1e3,
+    log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3, "slicer_offset_mv": (hi + lo) / 2 * 1e3,
                 "h0_frontend_mv": h0 * 1e3, "h1_frontend_mv": h1 * 1e3, "t_sample_ps": pick["t_sample"] * 1e12})
-    return Codes(pc, pk, slicers), lsb
+    return Codes(pc, pk, slicers, wanted), lsb
 
 
 def make_setup(args):
@@ -440,8 +454,8 @@ def main(argv=None):
     try:
         if args.reuse_codes:
             old = json.loads((setup.folder / "lane.json").read_text())
-            log.update({k: old[k] for k in ("pk", "pc", "lsb_mv", "slicers")})
-            codes, lsb = Codes(old["pc"], old["pk"], old["slicers"]), old["lsb_mv"] * 1e-3
+            log.update({k: old[k] for k in ("pk", "pc", "lsb_mv", "slicers", "wanted_ps") if k in old})
+            codes, lsb = Codes(old["pc"], old["pk"], old["slicers"], log.get("wanted_ps", 0) * 1e-12 or None), old["lsb_mv"] * 1e-3
         else:
             codes, lsb = choose_codes(setup, log)
         log["codes"] = codes.text()

@@ -27,7 +27,10 @@ PROBES += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
 
 def main(folder, out, title=None):
     folder = Path(folder)
-    t, d = wave.read_wrdata(folder / "lane.dat", PROBES)
+    try:
+        t, d = wave.read_wrdata(folder / "lane.dat", PROBES + ["v(ckip,ckin)"])
+    except ValueError:      # a run from before the lane saved the bench clock
+        t, d = wave.read_wrdata(folder / "lane.dat", PROBES)
     eye = np.load(folder / "eye.npz")
     samples, index, bits = eye["samples"], eye["index"], eye["bits"]
     keep = (index >= 16) & (index < len(bits))

@@ -55,7 +55,7 @@ Clb2 lb2 vss {0.15f*wscale*cspread}
 .control
 set noaskquit
 let vs = @vdd[dc]
-* (common mode, code) pairs: the brief's codes at 0.45 V, the major carries for DNL,
+* (common mode, code) pairs: the codes of the threshold scan at 0.45 V, the major carries for DNL,
 * then LSB and range at the ends of the CTLE's common-mode range
 let cms = vector(21)
 let codes = vector(21)
