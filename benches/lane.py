@@ -104,6 +104,20 @@ def code_pins(prefix, code, width):
     return ["vdd" if code >> bit & 1 else "0" for bit in range(width - 1, -1, -1)]
 
 
+def pi_register_ic(prefix, code, vdd):
+    """`.ic` of the interpolator's code register (its slave latches r0..r6 and r0b..r6b) at `code`.
+
+    The register has no reset, so at the operating point each slave latch is a bistable loop
+    holding nothing, and the lane's operating point failed on it at some codes; the bench starts
+    the register holding the code that its pins carry, as if the logic had loaded it before.
+    """
+    parts = []
+    for bit in range(7):
+        one = code >> bit & 1
+        parts += [f"v({prefix}r{bit})={vdd if one else 0}", f"v({prefix}r{bit}b)={0 if one else vdd}"]
+    return ".ic " + " ".join(parts)
+
+
 # ---------------------------------------------------------------- 1a. front end and peaking code
 
 def frontend(setup, t_launch=0.2e-9, span=3.0e-9):
@@ -186,7 +200,8 @@ def pi_table(setup, codes=(0, 32, 64, 96), cycles=2):
                 level = new
         lines.append(f"vpc{bit} pc{bit}_s 0 pwl({' '.join(points)})")
         lines.append(f"rpc{bit} pc{bit}_s pc{bit} 100")
-    lines += ["xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr piop pion vbn vdd 0 pi",
+    lines += [pi_register_ic("xpi.", codes[0], setup.vdd),
+              "xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr piop pion vbn vdd 0 pi",
               "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
               "xclk piop pion rstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
               "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
@@ -272,7 +287,7 @@ def lane_deck(setup, codes, bits, t_launch, tstop):
     lines = [tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "xtx txp txn lane_tx", "xch txp txn padp padn channel",
              "xiq ckip ckin ckqp ckqn bench_iq", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
-             "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
+             "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane", pi_register_ic("xl.xpi.", codes.pc, setup.vdd)]
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
     probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)] + ["v(ckip,ckin)"]
     saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)",
