@@ -1,7 +1,5 @@
 """Tests of rx16.measure on signals with known answers."""
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -15,14 +13,7 @@ from rx16.wave import read_wrdata
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def waves(tmp_path_factory):
-    """The folder where ngspice has run tests/cases/rc_waves.cir (waveforms are made, not stored)."""
-    folder = tmp_path_factory.mktemp("rc_waves")
-    shutil.copy(CASES / "rc_waves.cir", folder)
-    done = subprocess.run(["ngspice", "-b", "rc_waves.cir"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
+# waves: the ngspice run of tests/cases/rc_waves.cir, a fixture in conftest.py
 
 
 # --- compare_prbs and words_to_bits -------------------------------------------------------------

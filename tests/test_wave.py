@@ -1,7 +1,5 @@
 """Tests of rx16.wave on waveforms with known answers (tests/cases/rc_waves.cir wrote the files)."""
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +10,7 @@ from rx16.wave import crossings, read_wrdata, sample
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def waves(tmp_path_factory):
-    """The folder where ngspice has run tests/cases/rc_waves.cir (waveforms are made, not stored)."""
-    folder = tmp_path_factory.mktemp("rc_waves")
-    shutil.copy(CASES / "rc_waves.cir", folder)
-    done = subprocess.run(["ngspice", "-b", "rc_waves.cir"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
+# waves: the ngspice run of tests/cases/rc_waves.cir, a fixture in conftest.py
 # rc_waves.cir: v(a) is 0 -> 0.7 V, rising 20-30 ps, falling 70-80 ps, period 100 ps, 200 ps long.
 RISE_A = [25e-12, 125e-12]  # 0.35 V is the middle of each linear 10 ps edge
 FALL_A = [75e-12, 175e-12]

@@ -4,7 +4,12 @@ import math
 import numpy as np
 import pytest
 
-import pi_table as pt
+import importlib.util
+from pathlib import Path
+
+_spec = importlib.util.spec_from_file_location("pi_table", Path(__file__).resolve().parent.parent / "benches" / "dev" / "pi_table.py")
+pt = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(pt)
 
 
 def square(t, delay, period=125e-12, duty=0.5):

@@ -9,6 +9,12 @@ pad and ESD capacitance, the remedy that the thesis's conclusion names, and the 
 recovered by a baud-rate Mueller-Muller loop on a phase interpolator instead of an ideal clock at
 the pulse peak.
 
+The project is signed off by `signoff`, a sign-off command that this project needs and does not
+contain (`signoff run signoff/rx16.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
+is signed off. Today it ends SIGNOFF OPEN: what fails stands in signoff/pending, which CI prints.
+This state is a first cut. The whole transistor lane carries PRBS7 at the typical corner. The
+logic, the real-number model, the corners and most block benches are not built yet.
+
 ## Block diagram
 
 ```
@@ -35,9 +41,28 @@ RESULTS_TABLE
 
 Both install the Python packages they need (requirements.txt) on first use. The EDA tools come
 with this kind of machine: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under
-$PDK_ROOT, and `signoff`, the project's sign-off command, which this project needs and does not
-contain. `signoff run` ends in one verdict line, and only **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
+$PDK_ROOT, and `signoff`. `.ci/run` checks that they are there, installs the rest, runs
+`make test` and prints signoff/pending.
+
+How the lane gets its codes: the logic that will train them on the model is not written yet, so
+the lane bench (benches/lane.py) calculates them from its own block runs at the corner. It takes
+the CTLE peaking code and sampling instant from the front end's pulse responses. It takes the
+interpolator code from a PI and clkgen run at one code a quadrant. It takes the slicer
+thresholds (+h1, -h1, and h0 + h1 for the error slicers) from the DAC's LSB, found by bisection.
+signoff/pending keeps this open (lane_codes_from_logic).
+
+## What was run and what was not
+
+- Run: `.ci/run` on a clean clone (CI_RUN_DATE), giving the table above. The pytest suite
+  (PYTEST_LINE). Bring-up lanes at tt with behavioural stand-ins swapped out one block at a time
+  (*rx16 lane bring-up*). Each block's own design benches in benches/dev/ (see *rx16 design
+  failures*).
+- Not run or not built: the logic, the model and their benches. The offset, pi, pistep, dfeloop
+  and budget benches. Mismatch. Layout. Each is a row of signoff/pending.
+- The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
+  jitter is simulated.
+- The lane at ss and with doubled wires at tt errs after the T/H while its eye is open. At ff the
+  lane does not reach an operating point. Both are open in signoff/pending.
 
 ## Layout of the tree
 

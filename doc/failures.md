@@ -6,20 +6,29 @@ are at the typical corner unless a note says otherwise, from the design benches 
 
 ## Lane integration
 
-### The lane's operating point failed with the interpolator's bias node set
-- Symptom: the whole transistor lane stopped before its transient: gmin and source stepping
-  failed and the transient operating point gave up with NaN on the transmitter's nodes.
-- Cause: a `.nodeset` of the bias mirror's nodes at 0.4 V, which the interpolator's own bench
-  needed, held the lane's operating-point search away from its solution (the same lane without
-  it converges by dynamic gmin stepping); the PI and clkgen bench keeps it.
-- Fix: the lane deck sets no nodeset.
+### The lane's operating point failed on the interpolator's code register
+- Symptom: the whole transistor lane stopped before its transient (gmin and source stepping and
+  the transient operating point all failed, NaN everywhere) at some interpolator codes and net
+  orders and not at others: it converged by hand at code 122 and failed under the sign-off
+  command at code 123. A `.nodeset` of the bias mirror's nodes, which the interpolator's own
+  bench used, made it fail at code 122 too.
+- Cause: the code register inside the interpolator has no reset; with its clock held low by the
+  dividers' reset, each slave latch is a bistable loop that holds nothing at the operating point.
+  Setting only those fourteen nodes (`.ic`, released at time 0) let the same failing deck
+  converge by dynamic gmin stepping; clamping ck0 and ck180 instead did not.
+- Fix: the lane and the code-table decks start the register holding the code its pins carry, as
+  if the logic had loaded it, and set no nodeset. The product's fix, a reset on the register, is
+  open (signoff/pending). At the fast corner the code table's operating point still fails with
+  the register set, so a further cause remains there.
 
 ### The lane's interpolator code was picked against the wrong time reference
-- Symptom: the first transistor lanes sampled where the fitted h1 at the slicer inputs was four to
-  five times the CTLE output's at the picked instant.
+- Symptom: in the bring-up lanes with transistor T/Hs the least-squares h1 at the slicer inputs
+  was 43-53 mV against 10 mV at the CTLE output at the picked instant.
 - Cause: the code table holds ck0's falls after the bench clock's I crossings, and the wanted
   instant was taken against time zero; the I crossing is 50 ps into each period.
-- Fix: the wanted instant is taken against the table's own I crossing.
+- Fix: the wanted instant is taken against the table's own I crossing; the whole transistor lane
+  then gave h1 = 23.5 mV at the slicer inputs (tt), and the lane prints how far the instant it got
+  lies from the one it wanted (pi_phase_error_ps).
 
 ### The behavioural demux paired each even bit with the wrong odd bit
 - Symptom: 30 errors in 127 bits on the behavioural bring-up lane, bits swapped in pairs.
