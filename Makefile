@@ -30,5 +30,12 @@ test: pytest signoff
 channel: setup
 	$(PYTHON) tools/channel_fit.py
 
+# The eye at the data slicers' inputs from the last `make lane` (or LANE_DIR, e.g. a sign-off run's
+# build/signoff/rx16/spec/lane/tt), and the channel's loss with its generator.
+LANE_DIR ?= build/lane/$(CORNER)
+plots: setup
+	$(PYTHON) tools/plot_eye.py $(LANE_DIR) doc/eye_$(CORNER).png
+	$(PYTHON) tools/channel_fit.py
+
 clean:
 	rm -rf build

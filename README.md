@@ -32,7 +32,31 @@ logic, the real-number model, the corners and most block benches are not built y
 
 ## Results
 
-RESULTS_TABLE
+All figures are from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores, 1734 s; SIGNOFF
+OPEN). They come from the schematic: ngspice transients of the hand-written transistor blocks with
+ideal R and C and estimated wire loads. No figure is from a layout or from the model, which is
+not built yet. The bench is `lane` unless the row names another.
+
+| row | limit | value | corner | source | run |
+|---|---|---|---|---|---|
+| prbs_errors_typical | 0 errors | 0 errors | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
+| prbs_bits_typical | >= 127 bits | 127 bits | tt | schematic | lane |
+| inner eye (at the data slicers' clock edges) | >= 30 mV at ss | 238.7 mV at tt; 232.9 mV at ss | tt, ss | schematic | lane |
+| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.195 pJ/b | tt | schematic | lane |
+| h0, h1 at the slicer inputs (least squares on the PRBS run) | h0 80-150 mV (budget) | h0 145.7 mV, h1 22.1 mV, h(-1) 2.1 mV | tt | schematic | lane |
+| error_path (error bits against their own T/H samples) | 0 | 0 of 102 | tt | schematic | lane |
+| return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
+| cal_gate_leak (gates during cal with live data) | <= 300 uV | 19.4 uV (worst, ss) | tt, ss, ff | schematic | calshort |
+| prbs_errors (every corner) | 0 errors | 0 at tt; 29 at ss; ff stops at its operating point | all | schematic | lane; open in signoff/pending |
+| energy_wire2x (stretch) | <= 1.0 pJ/b | 0.202 pJ/b | tt, wires x2 | schematic | lane |
+| prbs_errors_wire2x (stretch) | 0 errors | 28 at tt, 0 at ss | tt, ss, wires x2 | schematic | lane |
+
+At ss, 29 bits err while the eye at the T/H outputs is 233 mV open, so the fault lies after the
+T/H; it is not found yet. The planted fault (tests/faults/rl_term_per_side_100.patch:
+each side of the termination at 100 ohm) is caught by return_loss, at 6.7 dB at ss. The plots
+are the channel's loss (doc/channel_loss.png, from its generator) and the eye at the data
+slicers' inputs at tt (doc/eye_tt.png), drawn by tools/plot_eye.py (`make plots LANE_DIR=...`)
+from the CI run's own lane waveforms. Every other row of the specification is open. signoff/pending lists each one with its reason.
 
 ## Two commands
 
@@ -53,9 +77,9 @@ signoff/pending keeps this open (lane_codes_from_logic).
 
 ## What was run and what was not
 
-- Run: `.ci/run` on a clean clone (CI_RUN_DATE), giving the table above. The pytest suite
-  (PYTEST_LINE). Bring-up lanes at tt with behavioural stand-ins swapped out one block at a time
-  (*rx16 lane bring-up*). Each block's own design benches in benches/dev/ (see *rx16 design
+- Run: `.ci/run` on a clean clone (2026-12-20, 1734 s on 8 cores), which gave the table above.
+  The pytest suite (137 tests). Bring-up lanes at tt, with behavioural stand-ins swapped out
+  one block at a time (*rx16 lane bring-up*). Each block's own design benches in benches/dev/ (see *rx16 design
   failures*).
 - Not run or not built: the logic, the model and their benches. The offset, pi, pistep, dfeloop
   and budget benches. Mismatch. Layout. Each is a row of signoff/pending.
@@ -68,7 +92,7 @@ signoff/pending keeps this open (lane_codes_from_logic).
 
 | path | what |
 |---|---|
-| cells/ | one leaf block a file, hand-written ngspice subcircuits; rx_lane.sp wires them |
+| cells/ | one leaf block a file, ngspice subcircuits written by hand (pi.sp by tools/gen_pi.py); rx_lane.sp wires them |
 | benches/ | lane.py (the lane bench), rl.sp (return loss), channel.sp (generated), lib/ bench sources, dev/ design benches, bringup/ behavioural stand-ins |
 | rx16/ | the project's Python: bench transmitter, channel fit, the lane's measurements |
 | tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots |
