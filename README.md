@@ -32,7 +32,7 @@ logic, the real-number model, the corners and most block benches are not built y
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores, 1734 s; SIGNOFF
+All figures are from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores, 1775 s; SIGNOFF
 OPEN). They come from the schematic: ngspice transients of the hand-written transistor blocks with
 ideal R and C and estimated wire loads. No figure is from a layout or from the model, which is
 not built yet. The bench is `lane` unless the row names another.
@@ -77,7 +77,7 @@ signoff/pending keeps this open (lane_codes_from_logic).
 
 ## What was run and what was not
 
-- Run: `.ci/run` on a clean clone (2026-12-20, 1734 s on 8 cores), which gave the table above.
+- Run: `.ci/run` on a clean clone (2026-12-20, 1775 s on 8 cores; an earlier clean-clone run took 1734 s with the same figures), which gave the table above.
   The pytest suite (137 tests). Bring-up lanes at tt, with behavioural stand-ins swapped out
   one block at a time (*rx16 lane bring-up*). Each block's own design benches in benches/dev/ (see *rx16 design
   failures*).
