@@ -36,12 +36,7 @@ def deck():
     iq = (ROOT / "benches" / "lib" / "iq_source.sp").read_text()
     lines = ["clk_check: bench_iq -> pi -> clkgen, reset release, one code step",
              ".include header.spice", ".include cells.spice", iq,
-             "Vpi vddpi 0 {vdd}", "Vck vddck 0 {vdd}", "Vss vss 0 0",
-             "* the lane's bias block: the bench sinks 20 uA into iref",
-             "Ib vddpi iref 20u", "Xbias iref vbn vddpi vss bias",
-             "* the operating point needs a start for the bias nodes (it failed at iref without)",
-             ".nodeset v(iref)=0.4 v(vbn)=0.4",
-             "Xiq ckip ckin ckqp ckqn bench_iq"]
+             *pt.SOURCES]
     lines += code_sources(31, 32, STEP_AT)
     lines += ["Xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr outp outn vbn vddpi vss pi",
               "Cwp outp vss {2f*wscale*cspread}", "Cwn outn vss {2f*wscale*cspread}",

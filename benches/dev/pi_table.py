@@ -98,18 +98,22 @@ def slots(step, last=127):
     return out
 
 
+# Supplies, the lane's bias block and the bench clock, shared with clk_check.py.
+SOURCES = ["Vpi vddpi 0 {vdd}", "Vck vddck 0 {vdd}", "Vss vss 0 0",
+           "* the lane's bias block: the bench sinks 20 uA into iref",
+           "Ib vddpi iref 20u", "Xbias iref vbn vddpi vss bias",
+           "* the operating point needs a start for the bias nodes (it failed at iref without)",
+           ".nodeset v(iref)=0.4 v(vbn)=0.4",
+           "Xiq ckip ckin ckqp ckqn bench_iq"]
+
+
 def deck(codes):
     iq = (ROOT / "benches" / "lib" / "iq_source.sp").read_text()
     n = len(codes)
     stop = T0 + n * SLOT + 20e-12
     lines = ["pi_table: bench_iq -> pi -> clkgen, codes stepped on a 4 GHz bench ckr",
              ".include header.spice", ".include cells.spice", iq,
-             "Vpi vddpi 0 {vdd}", "Vck vddck 0 {vdd}", "Vss vss 0 0",
-             "* the lane's bias block: the bench sinks 20 uA into iref",
-             "Ib vddpi iref 20u", "Xbias iref vbn vddpi vss bias",
-             "* the operating point needs a start for the bias nodes (it failed at iref without)",
-             ".nodeset v(iref)=0.4 v(vbn)=0.4",
-             "Xiq ckip ckin ckqp ckqn bench_iq",
+             *SOURCES,
              f"Vckr sckr 0 PULSE(0 {{vdd}} {T0 - 10e-12:.4g} 20p 20p 105p 250p)",
              "Rckr sckr ckr 200"]
     for i in range(7):
