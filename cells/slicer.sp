@@ -31,7 +31,7 @@ Nrs4  b   ck  vdd vdd pmos_lvt l=20n nfin=1    $ as Nrs3
 * (op falls: decision 0); qb the mirror. The PMOS stay off until on/op have fallen by |Vtp|,
 * so the latch's state puts almost no charge on the StrongARM's outputs: a NAND latch fed from
 * op/on directly did, and made the slicer repeat its last decision below about 30 mV
-* (doc/failures). The keeper holds q/qb through the reset, when all four drivers are off.
+* (rx16 design failures). The keeper holds q/qb through the reset, when all four drivers are off.
 Nio1p opi op  vdd vdd pmos_slvt l=20n nfin=3    $ opi rises when op falls; the same load on op whatever q holds; slvt for speed at ss
 Nio1n opi op  vss vss nmos_slvt l=20n nfin=2    $ 2 fins: light load on op
 Nio2p oni on  vdd vdd pmos_slvt l=20n nfin=3    $ as Nio1p
