@@ -1,47 +1,181 @@
-rx16: cases from the second review of the plan
-==============================================
+rx16 review table
+=================
 
-The second review read the plan and the specification; nothing in it was simulated. Each case
-below held for the plan. Where the part exists, the shortest run that shows the case is named,
-with its row in the project's own configuration (signoff/rx16.toml); where it does not, the rule
-is written into the part's description (rx16 logic and model plan) and the case stands in
-signoff/pending.
+Every finding of the reviews so far, in one table: the plan's review (*rx16 plan: design
+review*, DR-1 to DR-14), the second review of the plan (R2-1 to R2-4) and the review of the first
+lane (LR-1 to LR-10). Severity: **high**, a binding row fails or bad data passes unseen; **medium**,
+a cost or a margin the specification needs; **low**, a record or a lesser margin. "Not built yet"
+means exactly that; each such finding also stands in signoff/pending under its id. Figures are
+from the schematic and name their run; "CI" is the clean-clone ``.ci/run`` that the README's
+results table quotes.
 
-1. Trim on live data
---------------------
-*Held for the plan.* Reset is released while the far end sends, and the plan's cal switch
-shorted the CTLE input across the 50 ohm termination: a 10 ohm switch leaves about 44 mV of the
-+-267 mV data at the gates, so trim could stop tens of millivolts off. The CTLE now opens series
-switches between the termination and its gates during cal and shorts the gates together, and to a
-common mode made inside the cell, on the gate side (cells/ctle.sp). The calshort deck sends 1010
-data at 16 Gb/s through 50 ohm and rx_term with cal = 1: the gates stay within 0.2 uV at tt,
-19.4 uV at ss and 0.002 uV at ff while 470-585 mVpp arrives at the input (rows cal_gate_leak,
-at most 300 uV, and cal_live_input, at least 400 mV, every corner). The rl deck runs with the
-series switches in place. *Still open:* a transistor trim with the transmitter on needs the offset
-bench, which is not built (pending: review2-1-transistor-trim).
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 45 40
 
-2. h1 adaptation cancels half of the MM detector
--------------------------------------------------
-*Held for the plan, by analysis.* With errors taken against dLev +- h1, the detector's first term
-e[k]d[k-1] is the h1 update itself, which LMS drives to zero on average; only -h(-1) is left,
-which pushes earlier or not at all. *Not built yet:* the rule is in the plan for cdr_mm (a
-register-set constant push towards later sampling, so that the loop balances at a small positive
-h(-1) with restoring force both ways, checked by phase drift over many LMS time constants in a
-model run) and the case stands in signoff/pending (review2-2-mm-late-push).
-
-3. Error bits two bits away from their data
---------------------------------------------
-*Held for the plan.* An error bit that bypasses the select latch stays in its slicer's SR latch
-only until the next evaluation, and a demux latch open while ck0 is high would close on data k
-beside error k+2. The error bits now pass through copies of the select latches, on the same
-phases as their data (dfe_sel outputs ye, yo; cells/dfe_sel.sp), and the lane compares each
-demuxed error bit, aligned with its data bit, against the sign of the T/H output less the error
-threshold (figure error_bit_mismatches; row error_path at the typical corner).
-
-4. Training time from one start phase
--------------------------------------
-*Held for the plan.* The model has a fixed channel delay, clock delay and reset code, so each
-corner would train from one phase only, and a start half a UI from the lock point can time out or
-settle dLev below its floor. *Not built yet:* the rule is in the plan for the model bench (at each
-corner, train from at least 8 start phases spread over one UI, print the worst time, fail if any
-run is flagged or unlocked), and the case stands in signoff/pending (review2-4-start-phases).
+   * - case
+     - severity
+     - fix or reason
+     - test or run that covers it
+   * - DR-1
+     - high
+     - The error slicer alternates between dLev + h1 and dLev - h1 (lms logic).
+     - Not built yet: a logic-bench case with a known pulse; model and RTL converging to the
+       pulse's h0 and h1.
+   * - DR-2
+     - high
+     - cal opens series switches between the termination and the CTLE gates and shorts the gates
+       on their side (cells/ctle.sp); the T/Hs keep clocking.
+     - rl runs with the cal switches in place (row return_loss). Offset bench with mismatch on
+       every ctle, th and slicer device: not built yet.
+   * - DR-3
+     - high
+     - pc registered on ckr inside the interpolator, thermometer cells, quadrant flips at zero
+       weight (cells/pi.sp, tools/gen_pi.py).
+     - Not built yet: pistep bench at every corner (row pi_step_glitches).
+   * - DR-4
+     - high
+     - Select latch transparent opposite its slicer's evaluation; the select mux takes the previous
+       bit from the other latch's inner nodes (cells/dfe_sel.sp).
+     - Not built yet: dfeloop bench at every corner (row dfe_loop_slack).
+   * - DR-5
+     - high
+     - train_time only from a locked, unflagged run; the lane refuses flagged codes.
+     - Not built yet: model-bench test on the too-lossy channel.
+   * - DR-6
+     - high
+     - 9-bit DAC with range >= +-300 mV (cells/slicer.sp); lms freezes on a saturated sum.
+     - Not built yet: offset-bench case at the largest threshold; logic-bench saturating-slicer
+       case. The DAC's range at 0.55 V input common mode is short (pending
+       slicer_dac_common_mode).
+   * - DR-7
+     - high
+     - DAC weights from ideal resistors, transistors only as switches (cells/slicer.sp).
+     - Not built yet: offset bench prints DNL over the seeds.
+   * - DR-8
+     - medium
+     - One ctle -> th -> slicer chain a seed, one vote a step.
+     - Not built yet: offset bench's CPU seconds.
+   * - DR-9
+     - medium
+     - Fractional proportional step, at most four cycles of latency, the lane's code the circular
+       mean of the last 64 cycles.
+     - Not built yet: model dither figure; model_eye_agreement.
+   * - DR-10
+     - medium
+     - The T/H pair is benched on the CTLE with its slicers; the lane's pulse is taken at the
+       slicer inputs (LR-3).
+     - The lane prints h0, h1, h(-1) of its front-end pulse at the slicer inputs beside the
+       least-squares ones of its PRBS run. The model's side: not built yet.
+   * - DR-11
+     - low
+     - The bench transmitter starts at its mid level.
+     - tests/test_tx.py (0 V differential until bit 0); the lane's first bits.
+   * - DR-12
+     - low
+     - Asynchronous-assert reset in the logic.
+     - Not built yet: Icarus reset test with a stopped clock.
+   * - DR-13
+     - low
+     - The budget prints "not reached" with its best SISIR.
+     - Not built yet: budget test on a pulse with a large precursor.
+   * - DR-14
+     - low
+     - 800 mVppd is the swing into a matched 100 ohm load.
+     - tests/test_tx.py checks the launch into 100 ohm.
+   * - R2-1 trim on live data
+     - high
+     - The CTLE's series switches open during cal and the gates are shorted on their side, so the
+       far end may send while trim runs.
+     - Rows cal_gate_leak (at most 300 uV) and cal_live_input (at least 400 mV), every corner
+       (bench calshort). The transistor trim with the transmitter on needs the offset bench: not
+       built yet (pending review2-1-transistor-trim).
+   * - R2-2 h1 adaptation cancels half of MM
+     - high
+     - A register-set push towards later sampling in cdr_mm, so the loop balances at a small
+       positive h(-1) (rule in *rx16 logic and model plan*).
+     - Not built yet: a long model run shows no phase drift (pending review2-2-mm-late-push).
+   * - R2-3 error bits two bits away
+     - high
+     - The error bits pass through copies of the select latches on their data's phases
+       (cells/dfe_sel.sp, ye/yo).
+     - Rows error_path and error_path_bits: each demuxed error bit against the sign of its own
+       T/H sample less the error threshold, every corner (bench lane).
+   * - R2-4 one start phase
+     - medium
+     - The model bench trains from at least 8 start phases over one UI and fails on any flagged
+       or unlocked run.
+     - Not built yet (pending review2-4-start-phases).
+   * - LR-1
+     - high
+     - Not fixed in the lane. Tried: a demux whose every capture is clocked by ck0 or ck180, with ck4
+       and ck2 only retimed on ck0 to pick the loading edge; it timed clean but the lane found no
+       operating point with it (*rx16 design failures*, dfe_sel and demux). It waits for LR-2.
+     - Its timing bench (not kept with it) gave at least 12.6 ps of setup and hold slack on every
+       capture at tt, ss and ff and failed at ss with doubled wires. The ss lane still errs:
+       rows prbs_errors and error_path_corners stand in signoff/pending (demux_ck4_timing).
+   * - LR-2
+     - high
+     - Not fixed. Found in part: clkgen's self-biased input holds ck0/ck180 at its trip point at DC,
+       the reset NANDs' order, and the interpolator's 128 unit pairs. Tried: a register reset and a
+       DC-coupled CML input; the whole path still found no operating point (*rx16 design failures*,
+       clock path). The lane keeps `.ic` on the register.
+     - The ff lane stops at its code table's operating point (prbs_errors at ff, pending
+       lane_ff_operating_point, pi_register_reset); the crossed-corner table (*Crossed corners: each block's
+       shortest bench*) lists the clock-path decks that find none.
+   * - LR-3
+     - high
+     - The lane takes its sampling instant, h0, h1, h(-1) and its +-h1 and error thresholds from the
+       pulse at the slicer inputs: four copies of transmitter, channel, rx_term, CTLE, the T/H pair
+       on bench clocks with clkgen's edges and the six real slicers, launched a quarter UI apart
+       (benches/lane.py, frontend).
+     - The lane prints h0_pulse_mv, h1_pulse_mv and hm1_pulse_mv beside its least-squares h0_mv,
+       h1_mv and hm1_mv, at every corner. Lane at tt (10-fin T/H, frontend run): pulse 161.4 /
+       12.2 / 5.5 mV against least squares 154.3 / 13.0 / 4.1 mV; 0 errors in 127 bits.
+   * - LR-4
+     - medium
+     - Breakpoint-free bench clock and transmitter (B sources with the same waveform), a 3 ps
+       maximum step, bit 0 launched at 0.1 ns, 2.5 ns of latency budget; what each lever gave is
+       in *rx16 design failures*, "Lane run time".
+     - Lane transient 558-570 CPU s at tt and 562 CPU s at ss (one core each, schematic), against
+       1274-1293; T/H samples within 2.5 mV (1.3 mV rms) of the 1 ps run, not the 1 mV asked.
+       The lane prints cpu_tran_s and cpu_s at every corner.
+   * - LR-5
+     - medium
+     - Not built yet: mismatch on pi, clkgen and th.
+     - The pi bench with the offset bench's 32 seeds: worst spacing error of the two paths'
+       sampling instants at ss (project row, at most 2.5 ps). Not built yet.
+   * - LR-6
+     - low
+     - This table replaces the two earlier ones.
+     - Read at the next review.
+   * - LR-7
+     - medium
+     - Every bench prints its CPU seconds (lane: cpu_s and cpu_tran_s; rl and calshort: cpu_s from
+       ngspice's own line, by benches/cpu_time.py). The code table holds each code one clk1g
+       cycle (two or three where a corner's clock path needs it). Not built yet: the pi, pistep,
+       offset and model benches that the budget also counts.
+     - The README's results give the whole CI time and the sum of the benches' CPU seconds from the
+       clean-clone run.
+   * - LR-8
+     - high
+     - Outside the interpolator the code is a phase modulo 128: circular mean and dither, an
+       unwrapped clock phase in the model.
+     - Not built yet: a test of the mean on codes that straddle the wrap; a model case at
+       300 ppm with no slipped bit.
+   * - LR-9
+     - high
+     - First-order DAC settling in the model; a settle count in trim and lms of at least six
+       time constants at ss.
+     - Not built yet: a logic-bench case with 1.5 times the slow corner's time constant; the
+       slicer alone at ss stepping its code every 5 ns.
+   * - LR-10
+     - medium
+     - Found: about 85% of the h1 the T/H adds is its tracking delay (the held pulse is the CTLE's
+       delayed by 8.0 ps at tt, 12.75 ps at ss), not charge sharing (the even T/H alone matches
+       the pair within 0.34 mV in h1; a 10 ps gap between the T/H clocks changed the eye by
+       0.1 mV). Fix: 10-fin T/H switches (cells/th.sp); the lane samples at the slicer inputs'
+       own best instant (LR-3). No gap and no separate T/H clocks are needed.
+     - benches/dev/th_frontend.py at tt and ss (pair, single, gap=10): at ss the eye after the first
+       tap rose from 142.1 to 146.2 mV and h1 fell from 13.9 to 10.3 mV with 10 fins; the lane
+       prints the pulse at the slicer inputs at every corner.
