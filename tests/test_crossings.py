@@ -1,0 +1,116 @@
+"""Tests of what benches/dev/crossings.py reads and judges: known answers, both orders, and
+missing or garbled input, which must fail."""
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+_spec = importlib.util.spec_from_file_location("crossings", Path(__file__).resolve().parent.parent / "benches" / "dev" / "crossings.py")
+cr = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cr)
+
+CTLE_LOG = """v(op) = 4.8272272413e-01
+v(on) = 4.8172272416e-01
+"""
+for code, (gdc, g8) in enumerate([(-0.1, 6.5), (-0.8, 6.6), (-1.5, 6.7), (-2.4, 6.8)]):
+    CTLE_LOG += (f"gdc                 =  {gdc + 9:e}\n"          # meas lines first, as ngspice prints them
+                 f"code {code}\n"
+                 f"gdc = {gdc:e}\ng8 = {g8:e}\ngmax = 7.9e+00\nf3 = {40e9 - code * 1e9:e}\ncin1g = 1.7e-14\n")
+
+
+def test_value_reads_name_equals_number_and_takes_the_last():
+    text = "return_loss_db      =  1.57944e+01\nx = 2\nreturn_loss_db = 1.2e+01 at= 8e9\n"
+    assert cr.value(text, "return_loss_db") == 12.0
+    assert cr.value(text, "return_loss_db", 0) == pytest.approx(15.7944)
+    assert cr.value("v(vbn) = 3.96e-01\n", "v(vbn)") == pytest.approx(0.396)
+
+
+def test_value_missing_or_garbled_fails():
+    with pytest.raises(cr.BenchError):
+        cr.value("return_loss = 15\n", "return_loss_db")
+    with pytest.raises(cr.BenchError):
+        cr.value("return_loss_db = nan\n", "return_loss_db")
+    with pytest.raises(cr.BenchError):
+        cr.value("", "dfe_errors")
+    # a name inside another name is not it
+    with pytest.raises(cr.BenchError):
+        cr.value("xdfe_errors = 0\n", "dfe_errors")
+
+
+def test_echoed_reads_the_numbers_after_a_word():
+    line = "input_mV -49.9962 sample_error_mV_at_25ps 0.41271 -0.41378 droop_mV_25_to_55ps 2.86616 -2.86504\n"
+    assert cr.echoed(line, "sample_error_mV_at_25ps", 2) == [0.41271, -0.41378]
+    assert cr.echoed(line, "droop_mV_25_to_55ps", 2) == [2.86616, -2.86504]
+    assert cr.echoed("ckq_rise_ps 17.569 ckq_fall_ps 18.4123\n", "ckq_fall_ps") == [18.4123]
+
+
+def test_echoed_missing_or_short_fails():
+    with pytest.raises(cr.BenchError):
+        cr.echoed("sample_error_mV_at_25ps 0.4\n", "sample_error_mV_at_25ps", 2)
+    with pytest.raises(cr.BenchError):
+        cr.echoed("ckq_rise_ps\n", "ckq_rise_ps")
+    with pytest.raises(cr.BenchError):
+        cr.echoed("ckq_rise_ps nan\n", "ckq_rise_ps")
+
+
+def test_ctle_codes_reads_each_code_from_its_own_print():
+    codes = cr.ctle_codes(CTLE_LOG)
+    assert [codes[c]["gdc"] for c in range(4)] == [-0.1, -0.8, -1.5, -2.4]   # not the meas lines (+9)
+    assert codes[3]["g8"] - codes[3]["gdc"] == pytest.approx(9.2)
+    assert codes[0]["f3"] == 40e9 and codes[3]["f3"] == 37e9
+
+
+def test_ctle_codes_missing_code_fails():
+    with pytest.raises(cr.BenchError):
+        cr.ctle_codes(CTLE_LOG.split("code 3")[0])
+    with pytest.raises(cr.BenchError):
+        cr.ctle_codes(CTLE_LOG.replace("g8 = 6.800000e+00\n", ""))
+
+
+def test_check_judges_every_value_in_both_orders():
+    peak = cr.Check("peaking", "dB", 6, 10)
+    assert peak.judge([6.6, 7.3, 8.2, 9.2])
+    assert not peak.judge([5.1, 9.0]) and not peak.judge([9.0, 5.1])
+    assert not peak.judge([9.0, 11.9]) and not peak.judge([11.9, 9.0])
+    assert peak.judge(6.0) and peak.judge(10.0) and not peak.judge(10.01)
+
+
+def test_check_one_sided_and_exact_limits():
+    rl = cr.Check("rl", "dB", lo=8)
+    assert rl.judge(15.8) and not rl.judge(7.9) and not rl.judge(-15.8)   # a sign slip fails
+    assert rl.limit() == ">= 8 dB"
+    bits = cr.Check("bits", "bits", 0, 0)
+    assert bits.judge(0) and not bits.judge(1) and bits.limit() == "= 0 bits"
+    assert cr.Check("leak", "uV", hi=300).limit() == "<= 300 uV"
+
+
+def test_check_missing_or_garbled_value_fails():
+    c = cr.Check("x", "V", 0, 1)
+    assert not c.judge([]) and not c.judge(math.nan) and not c.judge([0.5, math.inf]) and not c.judge(["0.5"])
+
+
+def test_bench_that_cannot_run_is_a_failed_row(monkeypatch):
+    def broken(crossing, folder):
+        raise cr.BenchError("sim: deck at ss_cold failed (Timestep too small)")
+    rows = cr.run_one("ctle", "ss_cold", "ctle_ac", broken, "cmd", "2026-01-01")
+    assert len(rows) == 1 and rows[0]["result"] == "FAIL" and "Timestep too small" in rows[0]["value"]
+
+
+def test_table_round_trip_keeps_other_blocks(tmp_path):
+    table = tmp_path / "crossings.md"
+    ok = [dict(block="ctle", crossing="ss_cold", bench="ctle_ac", figure="peaking", value="7 dB",
+               limit="6 to 10 dB (architecture)", result="pass", run="2026-01-01, `cmd`, 1 CPU s"),
+          dict(block="clkgen", crossing="tt_cold", bench="clk_check", figure="did not run",
+               value="exit 1: no operating point", limit="runs", result="FAIL", run="2026-01-01, `cmd`, 9 CPU s")]
+    cr.write_table(ok, table)
+    back = cr.read_rows(table)
+    assert back == sorted(ok, key=cr.order)
+    text = table.read_text()
+    assert text.startswith("# Crossed corners") and "Generated by" in text
+    assert "2 rows, 1 failed" in text and "- rx_term at ss_cold: not run" in text
+
+
+def test_unknown_crossing_stops_before_any_run(tmp_path):
+    with pytest.raises(SystemExit):
+        cr.main(["--block", "bias", "--crossing", "nokit", "--table", str(tmp_path / "t.md")])
