@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Clock path while running: bench_iq -> pi -> clkgen with clkgen's own ckr, at one corner.
 
-    python3 benches/dev/clk_check.py CORNER
+    python3 benches/dev/clk_check.py CORNER      # tt, ss, ff or a crossing (tools/spice_header.py)
 
 rstn is released at 0.5 ns; the code is 31 and the bench moves it to 32 at 2.6 ns (pair A's sign
 flips there, at zero weight), registered on the next ckr rise. Prints ck0/ck180 duty, the delay
@@ -103,7 +103,8 @@ def main(argv=None):
     lows = r[1:n] - f[:n - 1]
     print(f"ck0 high min/max ps = {highs.min() * 1e12:.1f} / {highs.max() * 1e12:.1f}; low min/max = {lows.min() * 1e12:.1f} / {lows.max() * 1e12:.1f}")
     m = t > 1.0e-9
-    vdd = {"tt": 0.70, "ss": 0.665, "ff": 0.735}.get(args.corner, float("nan"))
+    import spice_header  # noqa: E402
+    vdd = spice_header.resolve(args.corner)[2]  # the corner's or crossing's supply
     print(f"pi_supply_ma = {-v['ipi'][m].mean() * 1e3:.3f} ({-v['ipi'][m].mean() * vdd * 1e3:.3f} mW)")
     print(f"clkgen_supply_ma = {-v['ick'][m].mean() * 1e3:.3f} ({-v['ick'][m].mean() * vdd * 1e3:.3f} mW)")
     diff = (v["outp"] - v["outn"])[m]

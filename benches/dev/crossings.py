@@ -148,8 +148,8 @@ def bench_ctle_cal(crossing, folder):
     log = run_deck(dev_deck("ctle_cal"), "ctle_cal", crossing, folder)
     leak = 1e6 * max(abs(value(log, "gate_cal_max")), abs(value(log, "gate_cal_min")))
     live = 1e3 * value(log, "in_pp")
-    return [(Check("gate voltage with cal = 1 (as cal_gate_leak)", "uV", hi=300, source="the project's row cal_gate_leak"), [leak], f"{leak:.1f} uV"),
-            (Check("data at the CTLE input meanwhile (as cal_live_input)", "mV", lo=400, source="the project's row cal_live_input"), [live], f"{live:.0f} mV")]
+    return [(Check("gate voltage with cal = 1 (as cal_gate_leak)", "uV", hi=300, source="project row cal_gate_leak"), [leak], f"{leak:.1f} uV"),
+            (Check("data at the CTLE input meanwhile (as cal_live_input)", "mV", lo=400, source="project row cal_live_input"), [live], f"{live:.0f} mV")]
 
 
 BIAS_DECK = """bias: operating point with the bench's 20 uA reference
@@ -177,7 +177,7 @@ def bench_th_hold(crossing, folder):
     log = run_deck(dev_deck("th_hold"), "th_hold", crossing, folder)
     err = echoed(log, "sample_error_mV_at_25ps", 2)
     droop = echoed(log, "droop_mV_25_to_55ps", 2)
-    target = "the project's design target (10% of the 50 mV input); no specification limit"
+    target = "design target, 10% of the 50 mV input; no specification limit"
     return [(Check("held error 25 ps after the edge, both steps", "mV", -5, 5, target), err, ", ".join(f"{x:+.2f}" for x in err) + " mV"),
             (Check("droop 25 to 55 ps, both steps", "mV", -5, 5, target), droop, ", ".join(f"{x:+.2f}" for x in droop) + " mV")]
 

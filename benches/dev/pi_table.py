@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Code -> ck0 fall time of the chain bench_iq -> pi -> clkgen, at one corner, in one transient.
 
-    python3 benches/dev/pi_table.py CORNER [--step 8] [--out table.csv]
+    python3 benches/dev/pi_table.py CORNER [--step 8] [--out table.csv]   # CORNER: tt, ss, ff or a crossing
 
 The bench steps the code through pc sources (full-swing, 20 ps edges behind 200 ohm) and
 registers it with its own 4 GHz ckr (the PI's register clock; clkgen runs with its dividers
@@ -159,7 +159,8 @@ def main(argv=None):
     sim.run(path, args.corner, cells=[ROOT / "cells" / "bias.sp", ROOT / "cells" / "pi.sp", ROOT / "cells" / "clkgen.sp"], folder=folder)
     data = np.loadtxt(folder / "pi_table.txt")
     t, ck0, ipi, ick, outp, outn = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
-    vdd = {"tt": 0.70, "ss": 0.665, "ff": 0.735}.get(args.corner)
+    import spice_header  # noqa: E402
+    vdd = spice_header.resolve(args.corner)[2]  # the corner's or crossing's supply
     level = (ck0.max() + ck0.min()) / 2
     falls = edge_per_slot(crossings(t, ck0, level, rising=False), len(codes))
     keep = [m for _, m in plan]
