@@ -281,6 +281,29 @@ def order(row):
     return (names.index(row["block"]), corners.index(row["crossing"]) if row["crossing"] in corners else 99)
 
 
+NOTES = """
+- rx_term: benches/rl.sp with its own header and cells: differential return loss at the pads with
+  the CTLE (cal = 0) attached, worst from 10 MHz to 8 GHz.
+- ctle: ctle_ac (operating point, then AC at each pk code, two real T/Hs as load) and ctle_cal
+  (cal = 1 with +-267 mV data arriving: the same figures as the calshort bench's rows).
+  Peaking is the gain at 8 GHz less the DC gain. The limit is read for every code: each pk
+  code's peaking lies in 6-10 dB and its DC gain in -3..0 dB, as signoff/pending reads it at ff.
+- bias: an operating point of bias alone with the bench's 20 uA sunk into iref.
+- th: th_hold, one T/H with three slicers, +-50 mV input; held error and droop have no
+  specification or architecture limit, so the row holds them to 10% of the input.
+- slicer: slicer_ckq, +-15 mV alternating each cycle: a clk-to-q under half a period (62.5 ps)
+  shows that it decides each bit; the select loop's 50 ps budget is the dfeloop bench's.
+- dfe_sel, demux: their design benches' bit checks (dfe_sel_tb, demux_tb), ideal-edged bench
+  clocks through real drivers; a check that compared no bit fails.
+- pi: pi_table --step 16, eight codes (each a multiple of 16, so each at a carry) and three
+  unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
+  all-codes INL. The deck sets a .nodeset on the bias nodes (a design bench).
+- clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
+  operating point fails before it prints a duty.
+- The lane, slicer_dac, th_pair and the other design benches were not run at the crossings.
+"""
+
+
 def write_table(rows, path=TABLE):
     rows = sorted(rows, key=order)
     failed = [r for r in rows if r["result"] != "pass"]
@@ -305,6 +328,7 @@ def write_table(rows, path=TABLE):
     lines.append("|" + "---|" * len(COLUMNS))
     for r in rows:
         lines.append("| " + " | ".join(r[c] for c in COLUMNS) + " |")
+    lines += ["", "## Benches and readings", ""] + NOTES.strip("\n").splitlines()
     lines += ["", "## Not run", ""]
     if missing:
         for b, c in missing:
@@ -319,7 +343,11 @@ def main(argv=None):
     parser.add_argument("--block", action="append", choices=list(BLOCKS), help="this block only (repeatable)")
     parser.add_argument("--crossing", action="append", help="this crossing or locked corner only (repeatable)")
     parser.add_argument("--table", default=str(TABLE), help="the table to update")
+    parser.add_argument("--rewrite", action="store_true", help="run nothing: write the table again from its own rows")
     args = parser.parse_args(argv)
+    if args.rewrite:
+        write_table(read_rows(Path(args.table)), Path(args.table))
+        return 0
     blocks = args.block or list(BLOCKS)
     crossings = args.crossing or CROSSINGS
     for c in crossings:

@@ -91,6 +91,27 @@ One note each: symptom, cause, fix. Figures are from the design benches named.
 - Fix: none to the design (it is not weakened so a fault gets caught); the planted fault is a
   termination sized per side to the 100 ohm differential value, 6.7 dB at ss.
 
+### Open: peaking and DC gain leave their windows at the crossed corners
+- Symptom: ctle_ac at the crossings (benches/dev/crossings.py, doc/crossings.md), pk = 0..3:
+  peaking at 8 GHz 9.0-11.9 dB with fast transistors and R, C +20% (ff_rc_hi), 4.0-5.8 dB
+  with slow ones and R, C -20% (ss_rc_lo) and 4.6-6.9 dB at ff, 0.665 V, 105 C, against 6-10 dB; DC gain +0.7 dB at pk = 0 at ss
+  and -20 C, +0.1 dB at tt and -20 C, +0.7 dB at ff_rc_hi, and -3.1 / -3.2 dB at pk = 3 at ff,
+  0.665 V, 105 C and at ss_rc_lo, against -3..0 dB. The locked corners pass but for ff's
+  peaking (5.1-7.7 dB, already listed).
+- Cause (by hand): the 8 GHz gain is near g_m R_L and the DC gain near g_m R_L / (1 + g_m R_deg),
+  with g_m R_deg about 3.8 at tt: both follow g_m times the spread of R (and the peaking, on the
+  zero's rising slope, R_s C_s too). The locked corners pair slow transistors with R and C +20%,
+  which partly cancel; the crossings pair them the other way. One code's peaking spans 5.0 dB
+  over the corners and its DC gain 2.2 dB, beside a code span of 2.3-2.9 dB: no resizing fits
+  every code into the 4 dB and 3 dB windows. A degeneration capacitor 3x and 5x larger (design
+  runs, not kept), which puts 8 GHz past the pole, still left 7 dB between the 8 GHz gains at
+  ss_rc_lo and ff_rc_hi.
+- Fix (not done): a tail current that makes g_m track 1/R (a resistor-referenced constant-g_m
+  bias in place of the fixed reference) so the gains follow ratios of resistors; or the
+  architecture reads the window for the code chosen at each corner (as the lane picks pk), in
+  which case ss_rc_lo alone misses (its most peaking code gives 5.8 dB). Listed in
+  signoff/pending.
+
 ## Track-and-hold and slicer
 
 
