@@ -114,3 +114,11 @@ def test_table_round_trip_keeps_other_blocks(tmp_path):
 def test_unknown_crossing_stops_before_any_run(tmp_path):
     with pytest.raises(SystemExit):
         cr.main(["--block", "bias", "--crossing", "nokit", "--table", str(tmp_path / "t.md")])
+
+
+def test_reason_names_a_missing_operating_point_and_else_the_first_error():
+    log = ('Note: Transient op started\nError: Transient op failed, timestep too small\n\n'
+           'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "r_ck0"\n')
+    assert cr.reason(log, "x") == "no operating point (ngspice: timestep too small at node r_ck0)"
+    assert cr.reason("Warning: a\nError: no such vector v(q)\nError: later\n", "x") == "Error: no such vector v(q)"
+    assert cr.reason("", "exit 1: sim failed") == "exit 1: sim failed"

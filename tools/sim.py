@@ -3,6 +3,9 @@
 
     python3 tools/sim.py DECK CORNER [--set wscale=2] [--cells cells/ctle.sp ...] [--dir build/sim/NAME]
 
+CORNER is a locked corner (tt, ss, ff) or a named crossing (ss_cold, ff_hot, ...); --set changes
+vdd, temp or a corner parameter (tools/spice_header.py).
+
 The run folder gets header.spice (tools/spice_header.py), cells.spice (the named cell files, or
 every file in cells/ when none is named) and the deck, which must .include both by those names
 (as the benches do). ngspice runs with one thread; its log is run.log in that folder. Exits
@@ -36,7 +39,8 @@ def run(deck, corner, overrides=(), cells=None, folder=None):
     (folder / "run.log").write_text(text)
     bad = ERROR.search(text)
     if done.returncode or bad or "Doing analysis" not in text and "analysis" not in text.lower():
-        raise SystemExit(f"sim: {deck} at {corner} failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); see {folder}/run.log")
+        why = text[bad.start():].strip().splitlines()[0] if bad else f"exit {done.returncode}"
+        raise SystemExit(f"sim: {deck} at {corner} failed ({why}); see {folder}/run.log")
     return text
 
 
@@ -44,7 +48,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck")
     parser.add_argument("corner")
-    parser.add_argument("--set", action="append", default=[])
+    parser.add_argument("--set", action="append", default=[], help="change vdd, temp or a corner parameter, NAME=VALUE")
     parser.add_argument("--cells", nargs="*")
     parser.add_argument("--dir")
     args = parser.parse_args(argv)

@@ -106,6 +106,15 @@ SPEC = "specification"
 ARCH = "architecture, blocks and ports"
 
 
+def reason(log, fallback):
+    """A short reason for a run that failed, from its ngspice log."""
+    if re.search(r"Transient op failed|operating point could not be simulated|gmin stepping failed.*\n.*source stepping failed", log):
+        node = re.search(r'trouble with node "([^"]+)"', log)
+        return "no operating point (ngspice: timestep too small" + (f" at node {node[1]})" if node else ")")
+    first = re.search(r"^\s*(Error|Fatal)\b.*$", log, re.M)
+    return first[0].strip() if first else fallback
+
+
 def deck_with_includes(title, body):
     return f"{title}\n.include header.spice\n.include cells.spice\n{body}"
 
@@ -117,7 +126,8 @@ def run_deck(deck_text, name, crossing, folder, cells=None):
     try:
         return sim.run(path, crossing, cells=cells, folder=folder)
     except SystemExit as stop:
-        raise BenchError(str(stop).replace(str(ROOT) + "/", "")) from None
+        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+        raise BenchError(reason(log, str(stop).replace(str(ROOT) + "/", ""))) from None
 
 
 def dev_deck(name):
@@ -199,10 +209,13 @@ def bench_bits(name, prefix):
 
 
 def run_script(args, crossing):
+    """A design script run at the crossing; it keeps its own folder, build/sim/NAME-CROSSING."""
     done = subprocess.run([sys.executable, *args], cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         last = (done.stderr.strip().splitlines() or ["no message"])[-1]
-        raise BenchError(f"exit {done.returncode}: {last.replace(str(ROOT) + '/', '')}")
+        log = ROOT / "build" / "sim" / f"{Path(args[0]).stem}-{crossing}" / "run.log"
+        fallback = f"exit {done.returncode}: {last.replace(str(ROOT) + '/', '')}"
+        raise BenchError(reason(log.read_text() if log.is_file() else "", fallback))
     return done.stdout
 
 
@@ -251,7 +264,7 @@ def run_one(block, crossing, bench_name, bench, command, date):
     except BenchError as error:
         results, failure = [], str(error)
     cpu = cpu_children() - start
-    run = f"{date}, `{command}`, {cpu:.0f} CPU s"
+    run = f"{date}, `{command}`, {cpu:.1f} CPU s"
     if failure is not None:
         return [dict(block=block, crossing=crossing, bench=bench_name, figure="did not run",
                      value=failure.replace("|", "/"), limit="runs", result="FAIL", run=run)]
@@ -324,6 +337,11 @@ def write_table(rows, path=TABLE):
         lines.append(f"| {name} | {base} | " + ", ".join(f"{k} = {v:g}" for k, v in changes.items()) + " |")
     lines += ["", f"{len(rows)} rows, {len(failed)} failed. A limit marked specification or architecture is",
               "theirs; the others say what the bench shows and why it was chosen.", ""]
+    if failed:
+        lines += ["Failed rows, in short:", ""]
+        lines += [f"- {r['block']} at {r['crossing']} ({r['bench']}): {r['figure']} {r['value']}"
+                  + ("" if r["figure"] == "did not run" else f", limit {r['limit'].split(' (')[0]}") for r in failed]
+        lines.append("")
     lines.append("| " + " | ".join(COLUMNS) + " |")
     lines.append("|" + "---|" * len(COLUMNS))
     for r in rows:
