@@ -122,3 +122,17 @@ def test_reason_names_a_missing_operating_point_and_else_the_first_error():
     assert cr.reason(log, "x") == "no operating point (ngspice: timestep too small at node r_ck0)"
     assert cr.reason("Warning: a\nError: no such vector v(q)\nError: later\n", "x") == "Error: no such vector v(q)"
     assert cr.reason("", "exit 1: sim failed") == "exit 1: sim failed"
+
+
+def test_merge_replaces_the_same_rows_and_keeps_the_rest(tmp_path):
+    def row(block, crossing, value):
+        return dict(block=block, crossing=crossing, bench="b", figure="f", value=value,
+                    limit="runs", result="pass", run="r")
+    main, other = tmp_path / "main.md", tmp_path / "other.md"
+    cr.write_table([row("ctle", "ss_cold", "old"), row("bias", "tt_hot", "kept")], main)
+    cr.write_table([row("ctle", "ss_cold", "new"), row("ctle", "tt", "added")], other)
+    assert cr.main(["--table", str(main), "--merge", str(other)]) == 0
+    values = {(r["block"], r["crossing"]): r["value"] for r in cr.read_rows(main)}
+    assert values == {("ctle", "ss_cold"): "new", ("bias", "tt_hot"): "kept", ("ctle", "tt"): "added"}
+    with pytest.raises(SystemExit):
+        cr.main(["--table", str(main), "--merge", str(tmp_path / "missing.md")])

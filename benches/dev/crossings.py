@@ -362,9 +362,18 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", help="this crossing or locked corner only (repeatable)")
     parser.add_argument("--table", default=str(TABLE), help="the table to update")
     parser.add_argument("--rewrite", action="store_true", help="run nothing: write the table again from its own rows")
+    parser.add_argument("--merge", action="append", default=[],
+                        help="run nothing: take the rows of this table (a run kept apart) in place of the same block, crossing and bench")
     args = parser.parse_args(argv)
-    if args.rewrite:
-        write_table(read_rows(Path(args.table)), Path(args.table))
+    if args.rewrite or args.merge:
+        rows = read_rows(Path(args.table))
+        for other in args.merge:
+            new = read_rows(Path(other))
+            if not new:
+                raise SystemExit(f"crossings: no rows in {other}")
+            keys = {(r["block"], r["crossing"], r["bench"]) for r in new}
+            rows = [r for r in rows if (r["block"], r["crossing"], r["bench"]) not in keys] + new
+        write_table(rows, Path(args.table))
         return 0
     blocks = args.block or list(BLOCKS)
     crossings = args.crossing or CROSSINGS
