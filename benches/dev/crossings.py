@@ -313,6 +313,11 @@ NOTES = """
   all-codes INL. The deck sets a .nodeset on the bias nodes (a design bench).
 - clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
   operating point fails before it prints a duty.
+- Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
+  at tt; pi and clkgen were not run at the locked corners for this table.
+- Cost: the six crossings took about 99 CPU minutes on one core (2026-12-20), 73 of them in
+  pi and clkgen, whose failed operating points ran 6-9 CPU minutes of gmin and source stepping
+  each; the plan was about 52. rx_term, ctle, bias, th and slicer take about 4 CPU minutes.
 - The lane, slicer_dac, th_pair and the other design benches were not run at the crossings.
 """
 
@@ -352,7 +357,7 @@ def write_table(rows, path=TABLE):
         for b, c in missing:
             lines.append(f"- {b} at {c}: not run in the runs recorded here.")
     else:
-        lines.append("- Every block ran at every crossing (see the table for those that failed to run).")
+        lines.append("- Every block was started at every crossing; a row that says \"did not run\" is a failure with its reason.")
     path.write_text("\n".join(lines) + "\n")
 
 

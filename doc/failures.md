@@ -369,11 +369,13 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   the self-biased inverters), and a glitch-free decode (register the thermometer outputs, or
   drive the two tails of a cell from one node with make-before-break).
 
-### Open: the code-table deck finds no operating point at four crossings
+### Open: the clock-path decks find no operating point at most crossings
 - Symptom: pi_table --step 16 (bias, pi and clkgen) stopped at its operating point at ss and
   -20 C, tt and -20 C, ff with R, C +20% (-20 C) and ff at 0.665 V and 105 C ("Transient op
-  failed, timestep too small", ngspice naming iref), after 4-6 CPU minutes of gmin and source
-  stepping, with the deck's .nodeset on iref and vbn. Where it ran (tt, 105 C: 53 deg and one
+  failed, timestep too small", ngspice naming iref), after 6-8 CPU minutes of gmin and source
+  stepping, with the deck's .nodeset on iref and vbn. clk_check (the same chain with its reset
+  released at 0.5 ns) stopped the same way at five of the six crossings and ran at tt and
+  -20 C (ck0 duty 51.35%). Where it ran (tt, 105 C: 53 deg and one
   glitch slot; ss with R, C -20%: 72 deg and three) the eight carry codes read as at tt (41 deg,
   two glitch slots): the open note above.
 - Cause: not found. bias alone converges at every crossing (0.36-0.43 V at vbn), and bias with
