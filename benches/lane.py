@@ -27,6 +27,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -49,6 +50,12 @@ PREAMBLE = 16
 PRBS_BITS = 127
 LEAVES = ["rx_term", "ctle", "th", "slicer", "dfe_sel", "demux", "pi", "clkgen", "bias"]
 SLICERS = ["dhe", "dle", "ee", "dho", "dlo", "eo"]
+# The lane transient's cost (CPU s a corner) is set here; see doc/failures.md, "Lane run time".
+T_LAUNCH = 0.6e-9        # bit 0 leaves the transmitter (s); the mid level before it (DR-11)
+LATENCY_BUDGET = 3e-9    # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word
+LANE_STEP, LANE_TMAX = 0.5e-12, 1e-12   # .tran print step and maximum step (s)
+LANE_OPTIONS = ""        # .options of the lane deck
+LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
 
@@ -66,6 +73,7 @@ class Setup:
     folder: Path
     extra: list = field(default_factory=list)   # bench-only files to include (bring-up models)
     seconds: dict = field(default_factory=dict)  # wall time of each simulation, for the record
+    cpu: dict = field(default_factory=dict)      # CPU seconds of each simulation's ngspice
 
     def deck(self, title, body):
         """A complete deck: title, header, cells, the lane wiring, bench parts and the body."""
@@ -81,15 +89,23 @@ def ngspice(setup, name, text):
     path.write_text(text)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "tools" / "spiceinit"))
-    start = time.process_time(), time.monotonic()
+    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, env=env, capture_output=True, text=True)
-    setup.seconds[name] = setup.seconds.get(name, 0) + round(time.monotonic() - start[1], 1)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup.seconds[name] = setup.seconds.get(name, 0) + round(time.monotonic() - start, 1)
+    setup.cpu[name] = setup.cpu.get(name, 0) + child_cpu(before, after)
     log = done.stdout + done.stderr
     (setup.folder / f"{name}.log").write_text(log)
     bad = ERROR.search(log)
     if done.returncode or bad or "Simulation executed" not in log and "No. of Data Rows" not in log:
         raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {setup.folder / (name + '.log')}")
     return log
+
+
+def child_cpu(before, after):
+    """CPU seconds (user + system) that the children reaped between two getrusage readings used."""
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def read(setup, name, columns):
@@ -175,18 +191,21 @@ def best_sampling(t, p):
 
 # ---------------------------------------------------------------- 1b. interpolator code table
 
-def pi_table(setup, codes=(0, 32, 64, 96), cycles=2):
+def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
     """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
 
     One code a quadrant: within a quadrant the table at every 16th code lay within about 1 ps of
     the line through its ends (tt), against 62.5 ps of UI; the lane checks the instant it got.
 
-    The code is stepped by the bench on pins registered inside the PI on ckr; each code is held
-    for `cycles` clk1g periods and the edges of its last period are kept. ck0 carries its lane
-    load: the wire, both T/Hs and the other blocks' clock pins as a lumped capacitance.
+    The code is stepped by the bench on pins registered inside the PI on ckr (clk1g, buffered),
+    one code a clk1g cycle: pins change half a cycle before the ckr rise that takes them, and the
+    ck0 falls from `settle` after that rise to the end of its cycle are kept (after a code step,
+    ck0's phase settles to 0.3 ps in 0.5 ns at tt). ck0 carries its lane load: the wire, both T/Hs
+    and the other blocks' clock pins as a lumped capacitance.
     """
-    hold = cycles * 1e-9
-    t_reset = 0.3e-9
+    cycle = 1e-9                          # clk1g
+    first_rise = t_reset + 0.25e-9        # ckr's first rise after reset release (tt, checked below)
+    change = [first_rise + (index - 0.5) * cycle for index in range(len(codes))]
     lines = ["vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias", "xiq ckip ckin ckqp ckqn bench_iq",
              ".nodeset v(ref)=0.4 v(vbn)=0.4",
              f"vrst rstn_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rrst rstn_s rstn 100"]
@@ -195,7 +214,7 @@ def pi_table(setup, codes=(0, 32, 64, 96), cycles=2):
         for index, code in enumerate(codes):
             new = code >> bit & 1
             if new != level:
-                start = t_reset + index * hold + 0.25e-9
+                start = max(change[index], 0)
                 points += [f"{start:.5g} {'{vdd}' if level else 0}", f"{start + 20e-12:.5g} {'{vdd}' if new else 0}"]
                 level = new
         lines.append(f"vpc{bit} pc{bit}_s 0 pwl({' '.join(points)})")
@@ -211,19 +230,37 @@ def pi_table(setup, codes=(0, 32, 64, 96), cycles=2):
     # pins (slicer 0.87 fF each by charge over a rising edge at tt, dfe_sel 0.65 fF, demux 0.06 fF):
     # lumped here, so that this block run costs the PI and clkgen alone.
     lines += ["cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
-    tstop = t_reset + len(codes) * hold + 0.3e-9
-    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckip) v(ckin)", ".control", "set wr_singlescale", "run",
-              "wrdata pitable.dat v(ck0) v(ckip,ckin)", "quit", ".endc"]
+    tstop = first_rise + len(codes) * cycle
+    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckr) v(ckip) v(ckin)", ".control", "set wr_singlescale",
+              "run", "wrdata pitable.dat v(ck0) v(ckr) v(ckip,ckin)", "quit", ".endc"]
     ngspice(setup, "pitable", setup.deck("rx16 lane: interpolator code table", "\n".join(lines)))
-    t, data = read(setup, "pitable", ["v(ck0)", "v(ckip,ckin)"])
-    ref = wave.crossings(t, data["v(ckip,ckin)"], 0.0, "rise")
-    falls = wave.crossings(t, data["v(ck0)"], setup.vdd / 2, "fall")
+    t, data = read(setup, "pitable", ["v(ck0)", "v(ckr)", "v(ckip,ckin)"])
+    return table_from_waves(t, data["v(ck0)"], data["v(ckr)"], data["v(ckip,ckin)"], setup.vdd, codes, change, settle, cycle)
+
+
+def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, cycle):
+    """The table {code: ck0 fall after the reference's rising crossing (s, mod one period)} and the
+    first reference crossing (mod one period). Code i is taken by the first ckr rise after its pins
+    change at change[i] (code 0: the first ckr rise); its ck0 falls from `settle` after that rise
+    to the next rise (or the end of the run) are averaged on the circle. `cycle` is ckr's period."""
+    ref = wave.crossings(t, ref_wave, 0.0, "rise")
+    falls = wave.crossings(t, ck0, vdd / 2, "fall")
+    rises = wave.crossings(t, ckr, vdd / 2, "rise")
+    if len(ref) == 0 or len(rises) == 0:
+        raise BenchError("pitable: no bench clock crossing or no ckr rise")
     table = {}
     for index, code in enumerate(codes):
-        end = t_reset + (index + 1) * hold + 0.25e-9
-        window = falls[(falls > end - 1e-9) & (falls < end - 0.1e-9)]
-        if len(window) < 4:
-            raise BenchError(f"pitable: code {code} gave {len(window)} ck0 falls in its last nanosecond")
+        after = rises[rises > max(change[index], 0)]
+        if len(after) == 0:
+            raise BenchError(f"pitable: no ckr rise took code {code}")
+        taken = after[0]
+        following = after[1] if len(after) > 1 else min(t[-1], taken + cycle)
+        if index and not 0.1 * cycle < taken - change[index] < 0.9 * cycle:
+            raise BenchError(f"pitable: code {code} changed {1e12 * (taken - change[index]):.0f} ps before the ckr "
+                             "rise that took it: too near the edge to know which rise took it")
+        window = falls[(falls > taken + settle) & (falls < following) & (falls > ref[0])]
+        if len(window) < 3:
+            raise BenchError(f"pitable: code {code} gave {len(window)} settled ck0 falls in its cycle")
         phases = [(f - ref[ref <= f][-1]) % PERIOD for f in window]
         table[code] = float(np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
     return table, float(ref[0] % PERIOD)
@@ -243,26 +280,32 @@ def pick_code(table, wanted):
 
 # ---------------------------------------------------------------- 1c. slicer LSB
 
-def slicer_threshold(setup, code, common, lo=-0.5, hi=0.5, steps=12):
-    """The DC differential input at which the slicer's decision flips, at one DAC code (bisection),
-    at the input common mode the CTLE gives at this corner (the DAC's scale depends on it)."""
+def slicer_threshold(setup, codes, common, lo=-0.5, hi=0.5, steps=12):
+    """The DC differential input at which the slicer's decision flips, at each DAC code (bisection),
+    at the input common mode the CTLE gives at this corner (the DAC's scale depends on it).
+
+    One deck a bisection step holds one slicer a code, each with its own DC input and load, so the
+    codes cost one ngspice run a step between them."""
+    bounds = {code: [lo, hi] for code in codes}
     for _ in range(steps):
-        mid = (lo + hi) / 2
-        pins = " ".join(code_pins("c", code, 9))
-        body = "\n".join([
-            "vdd vdd 0 {vdd}", f"vip ip 0 {common + mid / 2:.6f}", f"vin in 0 {common - mid / 2:.6f}",
-            "vck ck_s 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)", "rck ck_s ck 50",
-            f"xs ip in ck q qb {pins} vdd 0 slicer", "cq q 0 2f", "cqb qb 0 2f",
-            ".tran 1p 0.48n 0 1p", ".control", "run", "meas tran qend find v(q) at=0.47n", "quit", ".endc"])
-        log = ngspice(setup, "slicer", setup.deck("rx16 lane: slicer threshold", body))
-        match = re.search(r"qend\s*=\s*(\S+)", log)
-        if not match:
-            raise BenchError("slicer: no decision was measured")
-        if float(match[1]) > setup.vdd / 2:
-            hi = mid
-        else:
-            lo = mid
-    return (lo + hi) / 2
+        lines = ["vdd vdd 0 {vdd}", "vck ck_s 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)", "rck ck_s ck 50"]
+        for index, code in enumerate(codes):
+            mid = sum(bounds[code]) / 2
+            pins = " ".join(code_pins("c", code, 9))
+            lines += [f"vip{index} ip{index} 0 {common + mid / 2:.6f}", f"vin{index} in{index} 0 {common - mid / 2:.6f}",
+                      f"xs{index} ip{index} in{index} ck q{index} qb{index} {pins} vdd 0 slicer",
+                      f"cq{index} q{index} 0 2f", f"cqb{index} qb{index} 0 2f"]
+        lines += [".tran 1p 0.48n 0 1p", ".control", "run"]
+        lines += [f"meas tran qend{index} find v(q{index}) at=0.47n" for index in range(len(codes))]
+        lines += ["quit", ".endc"]
+        log = ngspice(setup, "slicer", setup.deck("rx16 lane: slicer threshold", "\n".join(lines)))
+        for index, code in enumerate(codes):
+            match = re.search(rf"^qend{index}\s*=\s*(\S+)", log, re.M)
+            if not match:
+                raise BenchError(f"slicer: no decision was measured at code {code}")
+            mid = sum(bounds[code]) / 2
+            bounds[code][1 if float(match[1]) > setup.vdd / 2 else 0] = mid
+    return [sum(bounds[code]) / 2 for code in codes]
 
 
 # ---------------------------------------------------------------- 2. the lane
@@ -287,22 +330,23 @@ def lane_deck(setup, codes, bits, t_launch, tstop):
     lines = [tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "xtx txp txn lane_tx", "xch txp txn padp padn channel",
              "xiq ckip ckin ckqp ckqn bench_iq", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
-             "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane", pi_register_ic("xl.xpi.", codes.pc, setup.vdd)]
+             "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
+    lines += [pi_register_ic("xl.xpi.", codes.pc, setup.vdd)] if LANE_IC else []
+    lines += [f".options {LANE_OPTIONS}"] if LANE_OPTIONS else []
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
     probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)] + ["v(ckip,ckin)"]
     saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)",
              "v(ckip)", "v(ckin)"]
     saves += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
-    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(saves), ".control", "set wr_singlescale", "run",
-              "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
+    lines += [f".tran {LANE_STEP:.4g} {tstop:.4g} 0 {LANE_TMAX:.4g}", ".save " + " ".join(saves), ".control",
+              "set wr_singlescale", "run", "rusage all", "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
     return "\n".join(lines), probes
 
 
 def run_lane(setup, codes, lsb):
     bits = prbs7(PREAMBLE + PRBS_BITS)
-    t_launch = 0.6e-9        # after reset release and the dividers' first cycles
-    latency_budget = 3e-9    # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word
-    tstop = t_launch + len(bits) * UI + latency_budget
+    t_launch = T_LAUNCH
+    tstop = t_launch + len(bits) * UI + LATENCY_BUDGET
     body, probes = lane_deck(setup, codes, bits, t_launch, tstop)
     ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
     t, d = read(setup, "lane", probes)
@@ -412,11 +456,10 @@ def choose_codes(setup, log):
     # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and peaks
     # t_sample later; the table holds ck0's falls after the bench clock's I crossings (t_ref mod
     # one period), and the lane runs the same bench clock.
-    t_launch = 0.6e-9
+    t_launch = T_LAUNCH
     wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
     pc, miss = pick_code(table, wanted)
-    lo = slicer_threshold(setup, 256 - 64, common)
-    hi = slicer_threshold(setup, 256 + 64, common)
+    lo, hi = slicer_threshold(setup, (256 - 64, 256 + 64), common)
     lsb = (hi - lo) / 128
     if not 0.2e-3 < lsb < 10e-3:
         raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
@@ -473,6 +516,7 @@ def main(argv=None):
             codes, lsb = Codes(old["pc"], old["pk"], old["slicers"], log.get("wanted_ps", 0) * 1e-12 or None), old["lsb_mv"] * 1e-3
         else:
             codes, lsb = choose_codes(setup, log)
+            (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))  # codes, before the lane
         log["codes"] = codes.text()
         result = run_lane(setup, codes, lsb)
     except (BenchError, ValueError) as error:
@@ -483,6 +527,7 @@ def main(argv=None):
              is_even=result.pop("is_even"), bits=np.array(prbs7(PREAMBLE + PRBS_BITS)))
     log["result"] = result
     log["seconds"] = setup.seconds
+    log["cpu_seconds"] = setup.cpu
     (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
     for name in ("pk", "pc"):
@@ -490,6 +535,8 @@ def main(argv=None):
     print(f"lsb_mv = {log['lsb_mv']:.4f}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_tran_s = {setup.cpu['lane']:.1f}")
+    print(f"cpu_s = {sum(setup.cpu.values()):.1f}")
     return 0
 
 
