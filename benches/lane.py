@@ -55,6 +55,7 @@ T_LAUNCH = 0.6e-9        # bit 0 leaves the transmitter (s); the mid level befor
 LATENCY_BUDGET = 3e-9    # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word
 LANE_STEP, LANE_TMAX = 0.5e-12, 1e-12   # .tran print step and maximum step (s)
 LANE_OPTIONS = ""        # .options of the lane deck
+LANE_SMOOTH = False      # bench clock and transmitter as breakpoint-free B sources (breakpoint_free)
 LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
@@ -321,14 +322,65 @@ class Codes:
         return f"pc={self.pc} pk={self.pk} " + " ".join(f"{k}={v}" for k, v in self.slicers.items())
 
 
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5p, 20f, 3meg, 0.35); ValueError otherwise."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip(), re.I)
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
+
+
+def breakpoint_free(text, rename=None):
+    """The PULSE and PWL voltage sources of `text` as behavioural sources of the same waveform.
+
+    ngspice sets a breakpoint at every corner of a PULSE or PWL source, lands a time point on it
+    and cuts the next step to a tenth of the step before; the bench clock and transmitter put a
+    corner every 10 ps or so, which set most of the lane's time points. A B source of
+    pwl(time, ...) gives the same voltage at every time point and sets none; the steps then follow
+    the truncation error alone. `rename` maps subcircuit names to new ones (the lane's copies).
+    """
+    def source(name, plus, minus, x, points, before=""):
+        if len(points) % 2 or len(points) < 4 or any(b <= a for a, b in zip(points[0::2], points[2::2])):
+            raise BenchError(f"source {name}: a PWL needs pairs of rising time and value")
+        pairs = [f"{points[i]:.9g}, {points[i + 1]:.9g}" for i in range(0, len(points), 2)]
+        lines = [f"B{name[1:]} {plus} {minus} V={before}pwl({x}"]
+        for start in range(0, len(pairs), 6):
+            lines.append("+ , " + ", ".join(pairs[start:start + 6]))
+        return "\n".join(lines + ["+ )"])
+
+    def pwl(match):
+        return source(match[1], match[2], match[3], "time", [spice_number(v) for v in match[4].replace("+", " ").split()])
+
+    def pulse(match):
+        values = [spice_number(v) for v in match[4].split()]
+        if len(values) != 7:
+            raise BenchError(f"source {match[1]}: a PULSE needs all seven values")
+        v1, v2, td, tr, tf, pw, per = values
+        phase = f"(time-{td:.9g})-{per:.9g}*floor((time-{td:.9g})/{per:.9g})"
+        return source(match[1], match[2], match[3], phase, [0, v1, tr, v2, tr + pw, v2, tr + pw + tf, v1, per, v1],
+                      f"(time < {td:.9g}) ? {v1:.9g} : ")   # v1 until the first edge, as PULSE
+
+    text = re.sub(r"^(V\w+)\s+(\S+)\s+(\S+)\s+PWL\(((?:[^)]|\n)*)\)[ \t]*$", pwl, text, flags=re.M | re.I)
+    text = re.sub(r"^(V\w+)\s+(\S+)\s+(\S+)\s+PULSE\(([^)]*)\)[ \t]*$", pulse, text, flags=re.M | re.I)
+    for old, new in (rename or {}).items():
+        text = re.sub(rf"^(\.subckt|\.ends)\s+{old}\b", rf"\1 {new}", text, flags=re.M | re.I)
+    return text
+
+
 def lane_deck(setup, codes, bits, t_launch, tstop):
     pins = ["padp padn ckip ckin ckqp ckqn ref rstn", " ".join(code_pins("pc", codes.pc, 7)),
             " ".join(code_pins("pk", codes.pk, 2)), "0 0 0"]
     pins += [" ".join(code_pins(name, codes.slicers[name], 9)) for name in SLICERS]
     qd = " ".join(f"qd{i}" for i in range(7, -1, -1))
     qe = " ".join(f"qe{i}" for i in range(7, -1, -1))
-    lines = [tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "xtx txp txn lane_tx", "xch txp txn padp padn channel",
-             "xiq ckip ckin ckqp ckqn bench_iq", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
+    tx, iq = tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "bench_iq"
+    if LANE_SMOOTH:
+        tx = breakpoint_free(tx)
+        iq = "lane_iq"
+        tx += "\n" + breakpoint_free((ROOT / "benches" / "lib" / "iq_source.sp").read_text(), {"bench_iq": iq})
+    lines = [tx, "xtx txp txn lane_tx", "xch txp txn padp padn channel",
+             f"xiq ckip ckin ckqp ckqn {iq}", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
     lines += [pi_register_ic("xl.xpi.", codes.pc, setup.vdd)] if LANE_IC else []

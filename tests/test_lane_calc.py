@@ -1,6 +1,7 @@
 """The lane bench's own calculations (benches/lane.py): sampling instant, interpolator code,
 sample alignment and code pins, each on a signal with a known answer."""
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -146,3 +147,53 @@ def test_child_cpu_adds_user_and_system_time_of_the_children():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     assert 0.25 < lane.child_cpu(before, after) < 1.0
     assert lane.child_cpu(after, after) == 0
+
+
+# ---- the lane's breakpoint-free bench sources
+
+def test_spice_number_reads_scale_suffixes():
+    assert lane.spice_number("1.5p") == pytest.approx(1.5e-12)
+    assert lane.spice_number("20f") == pytest.approx(20e-15)
+    assert lane.spice_number("3meg") == pytest.approx(3e6)
+    assert lane.spice_number("3m") == pytest.approx(3e-3)      # milli, not mega
+    assert lane.spice_number("-0.05") == pytest.approx(-0.05)
+    assert lane.spice_number("92.5000p") == pytest.approx(92.5e-12)
+    for bad in ("", "p", "1.2.3", "abc"):
+        with pytest.raises(ValueError):
+            lane.spice_number(bad)
+
+
+def test_breakpoint_free_sources_give_the_same_waveform(tmp_path):
+    """A PULSE whose delay is longer than its low time (Q of the bench clock) and the lane's PWL
+    transmitter, each beside its B-source copy in one ngspice run: equal at every time point,
+    before the first edge too (a modulo of time alone gave 0.4 V there in place of 0.7 V)."""
+    import subprocess
+    bits = prbs7(40)
+    tx = lane.tx_subckt(bits, ui=UI, t0=0.1e-9, name="ta")
+    pulse = ".subckt pa a b\nVqn a 0 PULSE(0.70 0.40 71.25p 20p 20p 42.5p 125p)\nRq a b 50\n.ends pa\n"
+    converted = lane.breakpoint_free(tx.replace(".subckt ta", ".subckt tb").replace(".ends ta", ".ends tb")) + \
+        lane.breakpoint_free(pulse, {"pa": "pb"})
+    assert "PWL" not in converted.upper().replace("PWL(TIME", "").replace("PWL((TIME", "")
+    assert ".subckt pb" in converted and ".subckt pa" not in converted
+    deck = "\n".join(["* breakpoint-free sources", tx, converted, pulse, "xa ap an ta", "xb bp bn tb", "ra ap an 100",
+                      "rb bp bn 100", "xp p1 p2 pa", "xq q1 q2 pb", "rp p2 0 1k", "rq q2 0 1k", ".tran 0.5p 3.2n 0 0.5p",
+                      ".control", "run", "let d1 = abs(v(ap) - v(bp))", "let d2 = abs(v(an) - v(bn))",
+                      "let d3 = abs(v(p1) - v(q1))", "meas tran m1 max d1", "meas tran m2 max d2", "meas tran m3 max d3",
+                      "meas tran swing pp v(ap)", "quit", ".endc", ".end", ""])
+    (tmp_path / "bp.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "bp.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(re.findall(r"^(m\d|swing)\s*=\s*(\S+)", done.stdout + done.stderr, re.M))
+    assert set(found) == {"m1", "m2", "m3", "swing"}, done.stdout + done.stderr
+    assert float(found["swing"]) > 0.3                              # the run carried the bits
+    assert max(float(found[k]) for k in ("m1", "m2", "m3")) < 1e-9
+
+
+def test_breakpoint_free_refuses_garbled_sources():
+    with pytest.raises(lane.BenchError):
+        lane.breakpoint_free("V1 a 0 PULSE(0 1 0 1p 1p 5p)\n")               # six values
+    with pytest.raises(lane.BenchError):
+        lane.breakpoint_free("V1 a 0 PWL(0 0 1p)\n")                         # odd count
+    with pytest.raises(lane.BenchError):
+        lane.breakpoint_free("V1 a 0 PWL(0 0 2p 1 1p 0)\n")                  # time going back
+    with pytest.raises(ValueError):
+        lane.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")

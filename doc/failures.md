@@ -30,6 +30,32 @@ are at the typical corner unless a note says otherwise, from the design benches 
   then gave h1 = 23.5 mV at the slicer inputs (tt), and the lane prints how far the instant it got
   lies from the one it wanted (pi_phase_error_ps).
 
+### The code table averaged each code while it still settled
+- Symptom: the 4-code table at tt read 17.32, 47.55, 81.28 and 110.11 ps, where the ck0 falls
+  late in each code's hold lay at 17.31, 48.57, 79.92 and 111.22 ps: 1.0-1.4 ps off at codes 32,
+  64 and 96 (lane bench, code-table run, schematic).
+- Cause: the bench changed the code pins at the ckr rise itself; the register took each code one
+  clk1g cycle later, at the start of the window that the table averaged, so the first ck0 falls
+  after the step (up to 27 ps off, settling to 0.3 ps in 0.5 ns) entered the mean.
+- Fix: the pins change half a clk1g cycle before the ckr rise that takes them, the table finds
+  that rise in the run and keeps the falls from 0.5 ns after it to the next rise; one clk1g cycle
+  a code. The table now reads 17.33, 48.75, 79.81 and 111.40 ps (tt), within 0.2 ps of the
+  settled falls above, from a 4.45 ns run in place of 8.6 ns.
+
+### KLU: the lane's operating point went NaN
+- Symptom: with `.options klu` the lane's transient operating point failed after dynamic gmin,
+  true gmin and source stepping, with NaN at every node, the channel's included; at code 123 with
+  and without the register's `.ic`, and with rshunt = 1e12. A plain `op` of the same deck at code
+  64 with no `.ic` converged under KLU in 18 CPU s (1410 iterations).
+- Cause (as far as seen, not proven): during dynamic gmin stepping KLU reported a singular matrix
+  at a dozen unrelated nodes (latch internals, BSIM-CMG thermal nodes, ck180), and a solve of a
+  singular matrix fills every node with NaN, where Sparse's pivoting carried on. The steps reach
+  those near-singular matrices through the bistable loops that have no reset (the interpolator's
+  code register above).
+- Fix: none yet; the lane runs on Sparse 1.3. KLU would save little in the transient anyway: at
+  tt each Newton iteration of the lane costs about 21-23 ms of device evaluation (load) and 3 ms
+  of Sparse's factorisation. Retry once the register has its reset.
+
 ### The behavioural demux paired each even bit with the wrong odd bit
 - Symptom: 30 errors in 127 bits on the behavioural bring-up lane, bits swapped in pairs.
 - Cause: it took de on ck0's rising edge, where the select latch opens and de changes.
