@@ -51,11 +51,15 @@ PRBS_BITS = 127
 LEAVES = ["rx_term", "ctle", "th", "slicer", "dfe_sel", "demux", "pi", "clkgen", "bias"]
 SLICERS = ["dhe", "dle", "ee", "dho", "dlo", "eo"]
 # The lane transient's cost (CPU s a corner) is set here; see doc/failures.md, "Lane run time".
-T_LAUNCH = 0.6e-9        # bit 0 leaves the transmitter (s); the mid level before it (DR-11)
-LATENCY_BUDGET = 3e-9    # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word
-LANE_STEP, LANE_TMAX = 0.5e-12, 1e-12   # .tran print step and maximum step (s)
-LANE_OPTIONS = ""        # .options of the lane deck
-LANE_SMOOTH = False      # bench clock and transmitter as breakpoint-free B sources (breakpoint_free)
+T_LAUNCH = 0.1e-9        # bit 0 leaves the transmitter (s), mid level before it (DR-11); 0.6 ns less
+                         # 4 clock periods, so the code table's phases hold; the 16 preamble bits
+                         # reach the pads 1.2 ns later, after the dividers' reset is released (0.3 ns)
+LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word: the
+                         # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
+                         # half period more is kept for slower corners
+LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
+LANE_OPTIONS = "rshunt=1e12"   # 1 pS from every node: the operating point with the B sources
+LANE_SMOOTH = True       # bench clock and transmitter as breakpoint-free B sources (breakpoint_free)
 LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
@@ -571,6 +575,8 @@ def main(argv=None):
             (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))  # codes, before the lane
         log["codes"] = codes.text()
         result = run_lane(setup, codes, lsb)
+        if not setup.cpu.get("lane", 0) > 0:
+            raise BenchError("no CPU time was recorded for the lane's transient")
     except (BenchError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         (setup.folder / "lane.json").write_text(json.dumps(log, indent=1))
