@@ -79,6 +79,7 @@ class Setup:
     extra: list = field(default_factory=list)   # bench-only files to include (bring-up models)
     seconds: dict = field(default_factory=dict)  # wall time of each simulation, for the record
     cpu: dict = field(default_factory=dict)      # CPU seconds of each simulation's ngspice
+    notes: list = field(default_factory=list)    # what the bench chose on its own, for the record
 
     def deck(self, title, body):
         """A complete deck: title, header, cells, the lane wiring, bench parts and the body."""
@@ -197,20 +198,32 @@ def best_sampling(t, p):
 # ---------------------------------------------------------------- 1b. interpolator code table
 
 def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
+    """The code table from one clk1g cycle a code, or from two where one does not fit the run
+    (see pi_table_run); the second run is made only then."""
+    try:
+        return pi_table_run(setup, codes, t_reset, settle, 1)
+    except BenchError as error:
+        setup.notes.append(f"pitable: one cycle a code did not fit ({error}); two cycles a code")
+        return pi_table_run(setup, codes, t_reset, settle, 2)
+
+
+def pi_table_run(setup, codes, t_reset, settle, cycles):
     """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
 
     One code a quadrant: within a quadrant the table at every 16th code lay within about 1 ps of
     the line through its ends (tt), against 62.5 ps of UI; the lane checks the instant it got.
 
     The code is stepped by the bench on pins registered inside the PI on ckr (clk1g, buffered),
-    one code a clk1g cycle: pins change half a cycle before the ckr rise that takes them, and the
-    ck0 falls from `settle` after that rise to the end of its cycle are kept (after a code step,
-    ck0's phase settles to 0.3 ps in 0.5 ns at tt). ck0 carries its lane load: the wire, both T/Hs
-    and the other blocks' clock pins as a lumped capacitance.
+    one code each `cycles` clk1g cycles: pins change half a cycle before a ckr rise at tt, and the
+    ck0 falls from `settle` after the rise that took the code to the rise that took the next are
+    kept (after a code step, ck0's phase settles to 0.3 ps in 0.5 ns at tt). At ss ck0 starts
+    later and a quadrant step drops ck0 edges, which stretches ckr's cycle; a run whose rises do not
+    fit the schedule raises BenchError. ck0 carries its lane load: the wire, both T/Hs and the
+    other blocks' clock pins as a lumped capacitance.
     """
-    cycle = 1e-9                          # clk1g
+    hold = cycles * 1e-9                  # clk1g cycles a code
     first_rise = t_reset + 0.25e-9        # ckr's first rise after reset release (tt, checked below)
-    change = [first_rise + (index - 0.5) * cycle for index in range(len(codes))]
+    change = [first_rise + index * hold - 0.5e-9 for index in range(len(codes))]
     lines = ["vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias", "xiq ckip ckin ckqp ckqn bench_iq",
              ".nodeset v(ref)=0.4 v(vbn)=0.4",
              f"vrst rstn_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rrst rstn_s rstn 100"]
@@ -235,37 +248,43 @@ def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
     # pins (slicer 0.87 fF each by charge over a rising edge at tt, dfe_sel 0.65 fF, demux 0.06 fF):
     # lumped here, so that this block run costs the PI and clkgen alone.
     lines += ["cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
-    tstop = first_rise + len(codes) * cycle
+    tstop = first_rise + len(codes) * hold
     lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckr) v(ckip) v(ckin)", ".control", "set wr_singlescale",
               "run", "wrdata pitable.dat v(ck0) v(ckr) v(ckip,ckin)", "quit", ".endc"]
     ngspice(setup, "pitable", setup.deck("rx16 lane: interpolator code table", "\n".join(lines)))
     t, data = read(setup, "pitable", ["v(ck0)", "v(ckr)", "v(ckip,ckin)"])
-    return table_from_waves(t, data["v(ck0)"], data["v(ckr)"], data["v(ckip,ckin)"], setup.vdd, codes, change, settle, cycle)
+    return table_from_waves(t, data["v(ck0)"], data["v(ckr)"], data["v(ckip,ckin)"], setup.vdd, codes, change, settle)
 
 
-def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, cycle):
+def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, guard=0.1e-9):
     """The table {code: ck0 fall after the reference's rising crossing (s, mod one period)} and the
     first reference crossing (mod one period). Code i is taken by the first ckr rise after its pins
-    change at change[i] (code 0: the first ckr rise); its ck0 falls from `settle` after that rise
-    to the next rise (or the end of the run) are averaged on the circle. `cycle` is ckr's period."""
+    change at change[i] (code 0: the first ckr rise, which must come before code 1's change); its
+    ck0 falls from `settle` after that rise to the rise that takes the next code (or the end of the
+    run) are averaged on the circle. A change within `guard` of a ckr rise, two codes taken by one
+    rise, or fewer than 3 falls in a window raise BenchError."""
     ref = wave.crossings(t, ref_wave, 0.0, "rise")
     falls = wave.crossings(t, ck0, vdd / 2, "fall")
     rises = wave.crossings(t, ckr, vdd / 2, "rise")
     if len(ref) == 0 or len(rises) == 0:
         raise BenchError("pitable: no bench clock crossing or no ckr rise")
-    table = {}
+    taken = []
     for index, code in enumerate(codes):
-        after = rises[rises > max(change[index], 0)]
+        start = change[index] if index else -1.0
+        after = rises[rises > start]
         if len(after) == 0:
             raise BenchError(f"pitable: no ckr rise took code {code}")
-        taken = after[0]
-        following = after[1] if len(after) > 1 else min(t[-1], taken + cycle)
-        if index and not 0.1 * cycle < taken - change[index] < 0.9 * cycle:
-            raise BenchError(f"pitable: code {code} changed {1e12 * (taken - change[index]):.0f} ps before the ckr "
-                             "rise that took it: too near the edge to know which rise took it")
-        window = falls[(falls > taken + settle) & (falls < following) & (falls > ref[0])]
+        if index and np.min(np.abs(rises - change[index])) < guard:
+            raise BenchError(f"pitable: code {code} changed within {guard * 1e12:.0f} ps of a ckr rise")
+        if index and after[0] <= taken[-1] or index + 1 < len(codes) and after[0] >= change[index + 1]:
+            raise BenchError(f"pitable: code {code} was not taken by a ckr rise of its own")
+        taken.append(after[0])
+    table = {}
+    for index, code in enumerate(codes):
+        end = taken[index + 1] if index + 1 < len(codes) else t[-1]
+        window = falls[(falls > taken[index] + settle) & (falls < end) & (falls > ref[0])]
         if len(window) < 3:
-            raise BenchError(f"pitable: code {code} gave {len(window)} settled ck0 falls in its cycle")
+            raise BenchError(f"pitable: code {code} gave {len(window)} settled ck0 falls")
         phases = [(f - ref[ref <= f][-1]) % PERIOD for f in window]
         table[code] = float(np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
     return table, float(ref[0] % PERIOD)
@@ -586,6 +605,7 @@ def main(argv=None):
     log["result"] = result
     log["seconds"] = setup.seconds
     log["cpu_seconds"] = setup.cpu
+    log["notes"] = setup.notes
     (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
     for name in ("pk", "pc"):

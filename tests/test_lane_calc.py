@@ -117,12 +117,12 @@ def test_code_table_takes_each_code_after_its_ckr_rise_and_settling(phases):
     codes = (0, 32, 64, 96)
     change = [0.45e-9 + (i - 0.5) * 1e-9 for i in range(4)]
     t, ck0, ckr, ref = code_table_waves(phases, change)
-    table, t_ref = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9, 1e-9)
+    table, t_ref = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
     assert t_ref == pytest.approx(50e-12, abs=0.1e-12)
     for code, phase in zip(codes, phases):
         assert table[code] == pytest.approx(phase, abs=0.2e-12)   # the 10 ps settling is left out
     # with no settling time the kicked falls enter the mean and move it by more than 1 ps
-    table, _ = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.0, 1e-9)
+    table, _ = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.0)
     assert abs(table[32] - phases[1]) > 1e-12
 
 
@@ -131,11 +131,11 @@ def test_code_table_refuses_a_change_at_a_ckr_edge_and_missing_waves():
     change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.98e-9]      # 20 ps before the rise at 1.45 ns
     t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12), change)
     with pytest.raises(lane.BenchError):
-        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9, 1e-9)
+        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
     with pytest.raises(lane.BenchError):
-        lane.table_from_waves(t, ck0, np.zeros_like(ckr), ref, 0.7, codes, [c + 0.5e-9 for c in change], 0.5e-9, 1e-9)
+        lane.table_from_waves(t, ck0, np.zeros_like(ckr), ref, 0.7, codes, [c + 0.5e-9 for c in change], 0.5e-9)
     with pytest.raises(lane.BenchError):
-        lane.table_from_waves(t, np.zeros_like(ck0), ckr, ref, 0.7, codes, [0.45e-9 + (i - 0.5) * 1e-9 for i in range(2)], 0.5e-9, 1e-9)
+        lane.table_from_waves(t, np.zeros_like(ck0), ckr, ref, 0.7, codes, [0.45e-9 + (i - 0.5) * 1e-9 for i in range(2)], 0.5e-9)
 
 
 def test_child_cpu_adds_user_and_system_time_of_the_children():
@@ -197,3 +197,13 @@ def test_breakpoint_free_refuses_garbled_sources():
         lane.breakpoint_free("V1 a 0 PWL(0 0 2p 1 1p 0)\n")                  # time going back
     with pytest.raises(ValueError):
         lane.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")
+
+
+def test_code_table_refuses_two_codes_taken_by_one_rise():
+    """A slow clock start (ss): ckr first rises after code 1's pins changed, so code 0 is never
+    held alone; the table must not take code 1's falls for code 0's."""
+    codes = (0, 32)
+    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.5e-9]
+    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12), change, first_rise=1.3e-9)
+    with pytest.raises(lane.BenchError):
+        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)

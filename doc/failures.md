@@ -61,6 +61,64 @@ are at the typical corner unless a note says otherwise, from the design benches 
 - Cause: it took de on ck0's rising edge, where the select latch opens and de changes.
 - Fix: de is taken at ck0's fall, while it holds (and do at ck180's fall).
 
+## Lane run time
+
+The lane's transient cost 1274-1293 CPU s a corner and the whole lane bench 1630 s (the first
+review's runs). What each lever gave, at tt on the schematic. Counts of time points and Newton
+iterations do not depend on the machine; CPU seconds do: one iteration of the lane (about 2,000
+BSIM-CMG devices) cost 21-30 ms of device evaluation and 3 ms of Sparse's factorisation here,
+the more the more other runs shared the machine.
+
+First 1.0-1.2 ns of the lane (short runs, launch at 0.1 ns):
+
+| variant | time points a ns | iterations a point | iterations a ns |
+|---|---|---|---|
+| `.tran 0.5p T 0 1p` (before) | 1241 | 3.0 | 3744 |
+| maximum step 2 ps | 762 | 3.3 | 2504 |
+| maximum step 3 ps | 613 | 3.4 | 2097 |
+| maximum step 4 ps | failed: timestep too small at the channel's lossless line (`minbreak` too) | | |
+| breakpoint-free bench sources, 2 ps | 513 | 3.6 | 1854 |
+| breakpoint-free bench sources, 3 ps | 348 | 3.9 | 1361 |
+| vntol 1e-5 and abstol 1e-10, 3 ps | the operating point failed | | |
+| `.options klu` | the operating point went NaN (below) | | |
+
+The operating point itself took 2,300-3,300 iterations (dynamic gmin stepping), 55-90 CPU s.
+Launching bit 0 at 0.1 ns in place of 0.6 ns and stopping 2.5 ns after the last bit in place of
+3 ns took the transient from 12.54 to 11.54 ns; the last bit's word is taken 10.86 ns after bit 0
+leaves (tt). What is saved was already only what the bench reads.
+
+Whole lane at tt, against the run before (0 errors in 127 bits in every run):
+
+| run | time points | iterations | cpu_tran_s | T/H samples, max and rms change | inner eye mV | energy pJ/b | h0, h1 mV | error path |
+|---|---|---|---|---|---|---|---|---|
+| before: 1 ps, 12.54 ns | | | 1274-1293 (review) | | 238.70 | 0.19537 | 145.71, 22.12 | 0 of 102 |
+| 2 ps, 11.54 ns | 8765 | 31180 | 919 | 1.0, 0.7 mV | 239.91 | 0.19570 | 146.37, 22.07 | 0 of 101 |
+| breakpoint-free sources, 3 ps, rshunt 1e12, 11.54 ns (chosen) | 3864 | 17009 | 558 | 2.5, 1.3 mV | 240.18 | 0.19574 | 146.74, 21.91 | 0 of 102 |
+
+### Every corner of the bench clock and transmitter set a time point
+- Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
+  and a 2 ps maximum step saved only 39% of them.
+- Cause: ngspice sets a breakpoint at every corner of a PULSE or PWL source, lands a time point
+  on it and cuts the next step to a tenth of the step before, then grows it by at most 2x a
+  step. The bench clock (8 corners a period) and the transmitter (2 a bit) put a corner every
+  10 ps or so, so most steps were the climb back from a breakpoint.
+- Fix: the lane builds its bench clock and transmitter as B sources of pwl(time) with the same
+  voltage at every instant (checked to 1e-13 V against the PULSE and PWL sources in a test), which
+  set no breakpoints; the steps then follow the truncation error. A PULSE is v1 until its first
+  edge, which a plain modulo of time gets wrong (the Q clock started at 0.4 V in place of 0.7 V).
+
+### The operating point failed with the B sources
+- Symptom: the same lane deck with B sources in place of the PULSE and PWL sources failed its
+  operating point at code 123 (gmin and source stepping), with "singular matrix" at the thermal
+  node of a device in the interpolator's code register; so did the plain deck with vntol 1e-5
+  and abstol 1e-10. The plain deck converged.
+- Cause: the BSIM-CMG thermal nodes (self-heating off) hang on almost nothing, and the register's
+  slave latches are bistable (see the register's note above); which pivots Sparse takes depends
+  on the order of the matrix and the tolerances, and some orders end on a singular matrix.
+- Fix: `.options rshunt=1e12` (1 pS from every node to ground) in the lane deck; the operating
+  point then converges with the B sources, and the run matches one with 100 pS to 0.03 mV in
+  every T/H sample, so the shunt moves nothing that the bench reads.
+
 ## Input network and CTLE
 
 
