@@ -21,6 +21,9 @@ What it does, at the corner it is given:
     energy_pj_per_bit (all supply current of the slice), h0_mv and h1_mv (least-squares cursors at
     the slicer inputs, DR-10), the codes used and error_bit_mismatches (the error path, checked
     against the sign of the T/H output less the error threshold).
+ 4. Prints cpu_tran_s, the CPU seconds of the lane's transient run, and cpu_s, of all its ngspice
+    runs (getrusage of the children: user and system time). The transient's cost is set by the
+    constants below T_LAUNCH; doc/failures.md ("Lane run time") has what each lever gave.
 A failed simulation exits non-zero; no figure is printed from a run that did not finish.
 """
 import argparse
