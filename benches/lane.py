@@ -201,13 +201,14 @@ def best_sampling(t, p):
 # ---------------------------------------------------------------- 1b. interpolator code table
 
 def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
-    """The code table from one clk1g cycle a code, or from two where one does not fit the run
-    (see pi_table_run); the second run is made only then."""
-    try:
-        return pi_table_run(setup, codes, t_reset, settle, 1)
-    except BenchError as error:
-        setup.notes.append(f"pitable: one cycle a code did not fit ({error}); two cycles a code")
-        return pi_table_run(setup, codes, t_reset, settle, 2)
+    """The code table from one clk1g cycle a code, or from two or three where fewer do not fit the
+    run (see pi_table_run); a longer run is made only then."""
+    for cycles in (1, 2):
+        try:
+            return pi_table_run(setup, codes, t_reset, settle, cycles)
+        except BenchError as error:
+            setup.notes.append(f"pitable: {cycles} clk1g cycle(s) a code did not fit: {error}")
+    return pi_table_run(setup, codes, t_reset, settle, 3)
 
 
 def pi_table_run(setup, codes, t_reset, settle, cycles):
@@ -259,37 +260,42 @@ def pi_table_run(setup, codes, t_reset, settle, cycles):
     return table_from_waves(t, data["v(ck0)"], data["v(ckr)"], data["v(ckip,ckin)"], setup.vdd, codes, change, settle)
 
 
-def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, guard=0.1e-9):
+def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, guard=0.1e-9, spread=1.5e-12, span=0.6e-9):
     """The table {code: ck0 fall after the reference's rising crossing (s, mod one period)} and the
-    first reference crossing (mod one period). Code i is taken by the first ckr rise after its pins
-    change at change[i] (code 0: the first ckr rise, which must come before code 1's change); its
-    ck0 falls from `settle` after that rise to the rise that takes the next code (or the end of the
-    run) are averaged on the circle. A change within `guard` of a ckr rise, two codes taken by one
-    rise, or fewer than 3 falls in a window raise BenchError."""
+    first reference crossing (mod one period).
+
+    Code 0 holds from the first ckr rise, which must come before code 1's pins change; code i is
+    in force from the first ckr rise more than `guard` after its pins change at change[i] (a rise
+    nearer than that may take it or not), and the next code may be in force from the first rise
+    after change[i + 1] - guard. The ck0 falls in the last `span` before the second, and at least
+    `settle` after the first, are averaged on the circle (at ss a quadrant step drops ck0 edges and
+    ck0 settles over about 1 ns). Fewer than 3 falls, or a fall more than `spread` from their mean
+    (not settled, or two codes in one window), raise BenchError."""
     ref = wave.crossings(t, ref_wave, 0.0, "rise")
     falls = wave.crossings(t, ck0, vdd / 2, "fall")
     rises = wave.crossings(t, ckr, vdd / 2, "rise")
     if len(ref) == 0 or len(rises) == 0:
         raise BenchError("pitable: no bench clock crossing or no ckr rise")
-    taken = []
-    for index, code in enumerate(codes):
-        start = change[index] if index else -1.0
-        after = rises[rises > start]
-        if len(after) == 0:
-            raise BenchError(f"pitable: no ckr rise took code {code}")
-        if index and np.min(np.abs(rises - change[index])) < guard:
-            raise BenchError(f"pitable: code {code} changed within {guard * 1e12:.0f} ps of a ckr rise")
-        if index and after[0] <= taken[-1] or index + 1 < len(codes) and after[0] >= change[index + 1]:
-            raise BenchError(f"pitable: code {code} was not taken by a ckr rise of its own")
-        taken.append(after[0])
+
+    def first_rise_after(time):
+        after = rises[rises > time]
+        return after[0] if len(after) else t[-1]
+
+    if len(codes) > 1 and rises[0] > change[1] - guard:
+        raise BenchError(f"pitable: ckr first rose after code {codes[1]}'s pins changed: code {codes[0]} never held alone")
     table = {}
     for index, code in enumerate(codes):
-        end = taken[index + 1] if index + 1 < len(codes) else t[-1]
-        window = falls[(falls > taken[index] + settle) & (falls < end) & (falls > ref[0])]
+        start = rises[0] if index == 0 else first_rise_after(change[index] + guard)
+        end = first_rise_after(change[index + 1] - guard) if index + 1 < len(codes) else t[-1]
+        window = falls[(falls > max(start + settle, end - span)) & (falls < end) & (falls > ref[0])]
         if len(window) < 3:
             raise BenchError(f"pitable: code {code} gave {len(window)} settled ck0 falls")
-        phases = [(f - ref[ref <= f][-1]) % PERIOD for f in window]
-        table[code] = float(np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
+        phases = np.array([(f - ref[ref <= f][-1]) % PERIOD for f in window])
+        mean = float(np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
+        off = (phases - mean + PERIOD / 2) % PERIOD - PERIOD / 2
+        if np.max(np.abs(off)) > spread:
+            raise BenchError(f"pitable: code {code}'s ck0 falls spread {np.max(np.abs(off)) * 1e12:.1f} ps about their mean")
+        table[code] = mean
     return table, float(ref[0] % PERIOD)
 
 

@@ -89,15 +89,15 @@ def test_code_pins_msb_first_and_range():
 
 # ---- the interpolator code table's measurement (pi_table) and the bench's CPU accounting
 
-def code_table_waves(phases, change, first_rise=0.45e-9, kick=10e-12, dt=0.05e-12):
+def code_table_waves(phases, change, first_rise=0.45e-9, kick=10e-12, dt=0.05e-12, extra=0):
     """Bench clock with rising zero crossings at 50 ps + m * 125 ps; ckr rising at first_rise + k ns;
     ck0 falling `phases[i]` after each reference crossing from the ckr rise that takes code i
     (the first after change[i]), its first two falls after each step off by `kick` (settling)."""
     period = 125e-12
-    t = np.arange(0, first_rise + len(phases) * 1e-9, dt)
+    t = np.arange(0, first_rise + (len(phases) + extra) * 1e-9, dt)
     ref = np.sin(2 * np.pi * (t - 50e-12) / period)
     ckr = np.where(np.mod(t - first_rise, 1e-9) < 0.5e-9, 0.7, 0.0) * (t >= first_rise)
-    rises = first_rise + 1e-9 * np.arange(len(phases) + 1)
+    rises = first_rise + 1e-9 * np.arange(len(phases) + extra + 1)
     taken = [rises[rises > max(c, 0)][0] for c in change]
     falls = []
     for m in range(int(t[-1] / period) + 2):
@@ -121,17 +121,26 @@ def test_code_table_takes_each_code_after_its_ckr_rise_and_settling(phases):
     assert t_ref == pytest.approx(50e-12, abs=0.1e-12)
     for code, phase in zip(codes, phases):
         assert table[code] == pytest.approx(phase, abs=0.2e-12)   # the 10 ps settling is left out
-    # with no settling time the kicked falls enter the mean and move it by more than 1 ps
-    table, _ = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.0)
-    assert abs(table[32] - phases[1]) > 1e-12
-
-
-def test_code_table_refuses_a_change_at_a_ckr_edge_and_missing_waves():
-    codes = (0, 32)
-    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.98e-9]      # 20 ps before the rise at 1.45 ns
-    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12), change)
+    # with no settling time and the whole cycle kept, the kicked falls enter: refused as unsettled
     with pytest.raises(lane.BenchError):
-        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
+        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.0, span=1e-9)
+
+
+def test_code_table_waits_a_cycle_after_a_change_near_a_ckr_edge():
+    """Pins that change 20 ps before a ckr rise may be taken there or a cycle later: the table
+    keeps only the falls after the later rise, so it reads the right phase either way."""
+    codes = (0, 32, 64)
+    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.98e-9, 0.45e-9 + 2.5e-9]   # 20 ps before the rise at 1.45 ns
+    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12, 80e-12), change, extra=1)
+    table, _ = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
+    for code, phase in zip(codes, (17e-12, 48e-12, 80e-12)):
+        assert table[code] == pytest.approx(phase, abs=0.2e-12)
+
+
+def test_code_table_refuses_missing_waves():
+    codes = (0, 32)
+    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.5e-9]
+    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12), change)
     with pytest.raises(lane.BenchError):
         lane.table_from_waves(t, ck0, np.zeros_like(ckr), ref, 0.7, codes, [c + 0.5e-9 for c in change], 0.5e-9)
     with pytest.raises(lane.BenchError):
