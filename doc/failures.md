@@ -37,10 +37,25 @@ are at the typical corner unless a note says otherwise, from the design benches 
 - Cause: the bench changed the code pins at the ckr rise itself; the register took each code one
   clk1g cycle later, at the start of the window that the table averaged, so the first ck0 falls
   after the step (up to 27 ps off, settling to 0.3 ps in 0.5 ns) entered the mean.
-- Fix: the pins change half a clk1g cycle before the ckr rise that takes them, the table finds
-  that rise in the run and keeps the falls from 0.5 ns after it to the next rise; one clk1g cycle
-  a code. The table now reads 17.33, 48.75, 79.81 and 111.40 ps (tt), within 0.2 ps of the
-  settled falls above, from a 4.45 ns run in place of 8.6 ns.
+- Fix: the pins change half a clk1g cycle before the ckr rise that takes them at tt; the table
+  finds in the run the ckr rise after which each code is surely in force and the one before which
+  the next may be, keeps the falls in the last 0.6 ns between them (and at least 0.5 ns after the
+  first), and refuses a window whose falls spread more than 1.5 ps. One clk1g cycle a code: the
+  table reads 17.33, 48.75, 79.81 and 111.40 ps (tt), within 0.2 ps of the settled falls above,
+  from a 4.45 ns run in place of 8.6 ns.
+
+### At ss one cycle a code did not fit the code table's run
+- Symptom: at ss ck0 started about 1.0 ns after time 0 (1.26 ns with doubled wires) and ckr's
+  first rise came after code 32's pins had changed, so code 0 was never held alone; each quadrant
+  step dropped two or three ck0 edges, which stretched ckr's cycle to 1.28 ns (1.79 ns with doubled
+  wires), and after a step ck0's phase took about 1 ns to settle within 0.5 ps (94.5 to 81.3 ps).
+  A first cut that averaged the falls from 0.5 ns after the take read code 32 2 ps late and moved
+  the picked code from 96 to 94 (lane bench, ss, schematic).
+- Cause: the clock path's slow start and dropped edges at a quadrant step (see the clock path's
+  note on code jumps); a schedule of one clk1g cycle a code assumes tt's timing.
+- Fix: the table refuses such runs (code 0 not alone, fewer than 3 falls, a spread over 1.5 ps)
+  and repeats with two, then three cycles a code; at ss two cycles read 49.63, 81.30, 112.46 and
+  19.26 ps with the falls within 0.4 ps of their mean.
 
 ### KLU: the lane's operating point went NaN
 - Symptom: with `.options klu` the lane's transient operating point failed after dynamic gmin,
