@@ -61,8 +61,9 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
-LANE_OPTIONS = "rshunt=1e12"   # 1 pS from every node: the operating point with the B sources
+LANE_OPTIONS = "rshunt=1e10 pivtol=1e-20"   # the operating point with the B sources (doc/failures.md)
 LANE_SMOOTH = True       # bench clock and transmitter as breakpoint-free B sources (breakpoint_free)
+LANE_OP_FIRST = False    # a DC operating point before the transient's own
 LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
@@ -423,7 +424,7 @@ def lane_deck(setup, codes, bits, t_launch, tstop):
              "v(ckip)", "v(ckin)"]
     saves += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
     lines += [f".tran {LANE_STEP:.4g} {tstop:.4g} 0 {LANE_TMAX:.4g}", ".save " + " ".join(saves), ".control",
-              "set wr_singlescale", "run", "rusage all", "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
+              "set wr_singlescale", *(["op"] if LANE_OP_FIRST else []), "run", "rusage all", "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
     return "\n".join(lines), probes
 
 
@@ -607,7 +608,8 @@ def main(argv=None):
             raise BenchError("no CPU time was recorded for the lane's transient")
     except (BenchError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
-        (setup.folder / "lane.json").write_text(json.dumps(log, indent=1))
+        log.update({"cpu_seconds": setup.cpu, "notes": setup.notes})
+        (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
         return 1
     np.savez(setup.folder / "eye.npz", samples=result.pop("samples"), index=result.pop("sample_index"),
              is_even=result.pop("is_even"), bits=np.array(prbs7(PREAMBLE + PRBS_BITS)))
