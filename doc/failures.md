@@ -102,13 +102,27 @@ Launching bit 0 at 0.1 ns in place of 0.6 ns and stopping 2.5 ns after the last 
 3 ns took the transient from 12.54 to 11.54 ns; the last bit's word is taken 10.86 ns after bit 0
 leaves (tt). What is saved was already only what the bench reads.
 
-Whole lane at tt, against the run before (0 errors in 127 bits in every run):
+Whole lane at tt, against the run before (0 errors in 127 bits in every run; the T/H samples
+compared bit by bit with that run's):
 
 | run | time points | iterations | cpu_tran_s | T/H samples, max and rms change | inner eye mV | energy pJ/b | h0, h1 mV | error path |
 |---|---|---|---|---|---|---|---|---|
-| before: 1 ps, 12.54 ns | | | 1274-1293 (review) | | 238.70 | 0.19537 | 145.71, 22.12 | 0 of 102 |
-| 2 ps, 11.54 ns | 8765 | 31180 | 919 | 1.0, 0.7 mV | 239.91 | 0.19570 | 146.37, 22.07 | 0 of 101 |
-| breakpoint-free sources, 3 ps, rshunt 1e12, 11.54 ns (chosen) | 3864 | 17009 | 558 | 2.5, 1.3 mV | 240.18 | 0.19574 | 146.74, 21.91 | 0 of 102 |
+| before: PULSE/PWL sources, 1 ps, 12.54 ns, code 123 | | | 1274-1293 (review) | | 238.70 | 0.19537 | 145.71, 22.12 | 0 of 102 |
+| 2 ps, 11.54 ns, code 123 | 8765 | 31180 | 919 | 1.0, 0.7 mV | 239.91 | 0.19570 | 146.37, 22.07 | 0 of 101 |
+| B sources, 2.5 ps, rshunt 1e12, code 123 | 4635 | 19336 | 649 | 2.0, 1.2 mV | 240.90 | 0.19575 | 146.87, 22.09 | 0 of 101 |
+| B sources, 3 ps, rshunt 1e12, code 123 | 3864 | 17009 | 558 | 2.5, 1.3 mV | 240.18 | 0.19574 | 146.74, 21.91 | 0 of 102 |
+| B sources, 3 ps, rshunt 1e10, code 123 | 3864 | 16978 | 505 | 2.5, 1.3 mV (0.03 mV from 1e12) | 240.17 | 0.19568 | 146.73, 21.90 | 0 of 102 |
+
+With the corrected code table the bench picks code 122 at tt (below, "The code table averaged
+each code while it still settled"); at that code, PULSE/PWL sources at 3 ps cost 801 CPU s (7130
+points, 25877 iterations: eye 237.98 mV, 0.19573 pJ/b, h0 145.31, h1 23.27 mV) and B sources at
+3 ps with rshunt 1e10 525 CPU s (3864 points, 16998 iterations: eye 239.39 mV, 0.19569 pJ/b, h0
+145.60, h1 23.13 mV, error path 0 of 101), the two within 1.5 mV (0.7 mV rms) of each other in
+every T/H sample. At ss (code 96, the chosen settings) the transient took 562 CPU s (3864
+points, 15638 iterations) and gave 30 errors in 127 bits (29 before, LR-1's previous-bit
+failure), eye 236.3 mV, h1 46.9 mV. The chosen settings were not run at ff: the code table's
+operating point fails there, and the lane's too with the tt codes (the clock path, LR-2).
+Which of these runs lies nearest the exact waveform was not measured (no run finer than 1 ps).
 
 ### Every corner of the bench clock and transmitter set a time point
 - Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
@@ -123,16 +137,21 @@ Whole lane at tt, against the run before (0 errors in 127 bits in every run):
   edge, which a plain modulo of time gets wrong (the Q clock started at 0.4 V in place of 0.7 V).
 
 ### The operating point failed with the B sources
-- Symptom: the same lane deck with B sources in place of the PULSE and PWL sources failed its
-  operating point at code 123 (gmin and source stepping), with "singular matrix" at the thermal
-  node of a device in the interpolator's code register; so did the plain deck with vntol 1e-5
-  and abstol 1e-10. The plain deck converged.
-- Cause: the BSIM-CMG thermal nodes (self-heating off) hang on almost nothing, and the register's
-  slave latches are bistable (see the register's note above); which pivots Sparse takes depends
-  on the order of the matrix and the tolerances, and some orders end on a singular matrix.
-- Fix: `.options rshunt=1e12` (1 pS from every node to ground) in the lane deck; the operating
-  point then converges with the B sources, and the run matches one with 100 pS to 0.03 mV in
-  every T/H sample, so the shunt moves nothing that the bench reads.
+- Symptom: with B sources in place of the PULSE and PWL sources the lane's operating point failed
+  (gmin and source stepping, then the transient operating point) with "singular matrix" at a
+  BSIM-CMG thermal node inside the interpolator's code register: at tt code 123 with no shunt, at
+  tt code 122 and ss code 96 with rshunt 1e12, at ss code 96 with rshunt 1e10. It converged at tt
+  code 123 with rshunt 1e12 or 1e10, at tt code 122 with 1e10, and at ss code 96 with rshunt 1e10
+  and pivtol 1e-20 (and with 1e10 and a DC `op` run first). The plain deck with vntol 1e-5 and
+  abstol 1e-10 failed too; with PULSE and PWL sources and no options it converged in every run.
+- Cause (as far as seen): the thermal nodes (self-heating off) hang on almost nothing, and the
+  register's slave latches are bistable, held only by `.ic` (the register's note above); whether
+  Sparse finds a pivot it accepts there depends on the matrix's order and the tolerances.
+- Fix: `.options rshunt=1e10 pivtol=1e-20` in the lane deck: 100 pS from every node to ground
+  (a run with 1 pS matched it within 0.03 mV in every T/H sample) and Sparse takes small pivots
+  in place of declaring the matrix singular. Open: this rests on few runs; the register's reset
+  is the real fix, and the lane's operating point is to be checked again at every corner once it
+  has one.
 
 ## Input network and CTLE
 
