@@ -142,7 +142,8 @@ Which of these runs lies nearest the exact waveform was not measured (no run fin
   BSIM-CMG thermal node inside the interpolator's code register: at tt code 123 with no shunt, at
   tt code 122 and ss code 96 with rshunt 1e12, at ss code 96 with rshunt 1e10. It converged at tt
   code 123 with rshunt 1e12 or 1e10, at tt code 122 with 1e10, and at ss code 96 with rshunt 1e10
-  and pivtol 1e-20 (and with 1e10 and a DC `op` run first). The plain deck with vntol 1e-5 and
+  and pivtol 1e-20 (with 1e10 and a DC `op` run first too, but that run's transient was still
+  going at 970 CPU s and was stopped). The plain deck with vntol 1e-5 and
   abstol 1e-10 failed too; with PULSE and PWL sources and no options it converged in every run.
 - Cause (as far as seen): the thermal nodes (self-heating off) hang on almost nothing, and the
   register's slave latches are bistable, held only by `.ic` (the register's note above); whether
