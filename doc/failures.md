@@ -118,7 +118,8 @@ each code while it still settled"); at that code, PULSE/PWL sources at 3 ps cost
 points, 25877 iterations: eye 237.98 mV, 0.19573 pJ/b, h0 145.31, h1 23.27 mV) and B sources at
 3 ps with rshunt 1e10 525 CPU s (3864 points, 16998 iterations: eye 239.39 mV, 0.19569 pJ/b, h0
 145.60, h1 23.13 mV, error path 0 of 101), the two within 1.5 mV (0.7 mV rms) of each other in
-every T/H sample. At ss (code 96, the chosen settings) the transient took 562 CPU s (3864
+every T/H sample; adding pivtol 1e-20 (the chosen settings) changed no sample and no count, and
+that run took 570 CPU s (the same 16998 iterations: the machine's load moves CPU s by about 10%). At ss (code 96, the chosen settings) the transient took 562 CPU s (3864
 points, 15638 iterations) and gave 30 errors in 127 bits (29 before, LR-1's previous-bit
 failure), eye 236.3 mV, h1 46.9 mV. The chosen settings were not run at ff: the code table's
 operating point fails there, and the lane's too with the tt codes (the clock path, LR-2).
