@@ -30,10 +30,130 @@ are at the typical corner unless a note says otherwise, from the design benches 
   then gave h1 = 23.5 mV at the slicer inputs (tt), and the lane prints how far the instant it got
   lies from the one it wanted (pi_phase_error_ps).
 
+### The code table averaged each code while it still settled
+- Symptom: the 4-code table at tt read 17.32, 47.55, 81.28 and 110.11 ps, where the ck0 falls
+  late in each code's hold lay at 17.31, 48.57, 79.92 and 111.22 ps: 1.0-1.4 ps off at codes 32,
+  64 and 96 (lane bench, code-table run, schematic).
+- Cause: the bench changed the code pins at the ckr rise itself; the register took each code one
+  clk1g cycle later, at the start of the window that the table averaged, so the first ck0 falls
+  after the step (up to 27 ps off, settling to 0.3 ps in 0.5 ns) entered the mean.
+- Fix: the pins change half a clk1g cycle before the ckr rise that takes them at tt; the table
+  finds in the run the ckr rise after which each code is surely in force and the one before which
+  the next may be, keeps the falls in the last 0.6 ns between them (and at least 0.5 ns after the
+  first), and refuses a window whose falls spread more than 1.5 ps. One clk1g cycle a code: the
+  table reads 17.33, 48.75, 79.81 and 111.40 ps (tt), within 0.2 ps of the settled falls above,
+  from a 4.45 ns run in place of 8.6 ns.
+
+### At ss one cycle a code did not fit the code table's run
+- Symptom: at ss ck0 started about 1.0 ns after time 0 (1.26 ns with doubled wires) and ckr's
+  first rise came after code 32's pins had changed, so code 0 was never held alone; each quadrant
+  step dropped two or three ck0 edges, which stretched ckr's cycle to 1.28 ns (1.79 ns with doubled
+  wires), and after a step ck0's phase took about 1 ns to settle within 0.5 ps (94.5 to 81.3 ps).
+  A first cut that averaged the falls from 0.5 ns after the take read code 32 2 ps late and moved
+  the picked code from 96 to 94 (lane bench, ss, schematic).
+- Cause: the clock path's slow start and dropped edges at a quadrant step (see the clock path's
+  note on code jumps); a schedule of one clk1g cycle a code assumes tt's timing.
+- Fix: the table refuses such runs (code 0 not alone, fewer than 3 falls, a spread over 1.5 ps)
+  and repeats with two, then three cycles a code; at ss two cycles read 49.63, 81.30, 112.46 and
+  19.26 ps with the falls within 0.4 ps of their mean.
+
+### KLU: the lane's operating point went NaN
+- Symptom: with `.options klu` the lane's transient operating point failed after dynamic gmin,
+  true gmin and source stepping, with NaN at every node, the channel's included; at code 123 with
+  and without the register's `.ic`, and with rshunt = 1e12. A plain `op` of the same deck at code
+  64 with no `.ic` converged under KLU in 18 CPU s (1410 iterations).
+- Cause (as far as seen, not proven): during dynamic gmin stepping KLU reported a singular matrix
+  at a dozen unrelated nodes (latch internals, BSIM-CMG thermal nodes, ck180), and a solve of a
+  singular matrix fills every node with NaN, where Sparse's pivoting carried on. The steps reach
+  those near-singular matrices through the bistable loops that have no reset (the interpolator's
+  code register above).
+- Fix: none yet; the lane runs on Sparse 1.3. KLU would save little in the transient anyway: at
+  tt each Newton iteration of the lane costs about 21-23 ms of device evaluation (load) and 3 ms
+  of Sparse's factorisation. Retry once the register has its reset.
+
 ### The behavioural demux paired each even bit with the wrong odd bit
 - Symptom: 30 errors in 127 bits on the behavioural bring-up lane, bits swapped in pairs.
 - Cause: it took de on ck0's rising edge, where the select latch opens and de changes.
 - Fix: de is taken at ck0's fall, while it holds (and do at ck180's fall).
+
+## Lane run time
+
+The lane's transient cost 1274-1293 CPU s a corner and the whole lane bench 1630 s (the first
+review's runs). What each lever gave, at tt on the schematic. Counts of time points and Newton
+iterations do not depend on the machine; CPU seconds do: one iteration of the lane (about 2,000
+BSIM-CMG devices) cost 21-30 ms of device evaluation and 3 ms of Sparse's factorisation here,
+the more the more other runs shared the machine.
+
+First 1.0-1.2 ns of the lane (short runs, launch at 0.1 ns):
+
+| variant | time points a ns | iterations a point | iterations a ns |
+|---|---|---|---|
+| `.tran 0.5p T 0 1p` (before) | 1241 | 3.0 | 3744 |
+| maximum step 2 ps | 762 | 3.3 | 2504 |
+| maximum step 3 ps | 613 | 3.4 | 2097 |
+| maximum step 4 ps | failed: timestep too small at the channel's lossless line (`minbreak` too) | | |
+| breakpoint-free bench sources, 2 ps | 513 | 3.6 | 1854 |
+| breakpoint-free bench sources, 3 ps | 348 | 3.9 | 1361 |
+| vntol 1e-5 and abstol 1e-10, 3 ps | the operating point failed | | |
+| `.options klu` | the operating point went NaN (below) | | |
+
+The operating point itself took 2,300-3,300 iterations (dynamic gmin stepping), 55-90 CPU s.
+Launching bit 0 at 0.1 ns in place of 0.6 ns and stopping 2.5 ns after the last bit in place of
+3 ns took the transient from 12.54 to 11.54 ns; the last bit's word is taken 10.86 ns after bit 0
+leaves (tt). What is saved was already only what the bench reads.
+
+Whole lane at tt, against the run before (0 errors in 127 bits in every run; the T/H samples
+compared bit by bit with that run's):
+
+| run | time points | iterations | cpu_tran_s | T/H samples, max and rms change | inner eye mV | energy pJ/b | h0, h1 mV | error path |
+|---|---|---|---|---|---|---|---|---|
+| before: PULSE/PWL sources, 1 ps, 12.54 ns, code 123 | | | 1274-1293 (review) | | 238.70 | 0.19537 | 145.71, 22.12 | 0 of 102 |
+| 2 ps, 11.54 ns, code 123 | 8765 | 31180 | 919 | 1.0, 0.7 mV | 239.91 | 0.19570 | 146.37, 22.07 | 0 of 101 |
+| B sources, 2.5 ps, rshunt 1e12, code 123 | 4635 | 19336 | 649 | 2.0, 1.2 mV | 240.90 | 0.19575 | 146.87, 22.09 | 0 of 101 |
+| B sources, 3 ps, rshunt 1e12, code 123 | 3864 | 17009 | 558 | 2.5, 1.3 mV | 240.18 | 0.19574 | 146.74, 21.91 | 0 of 102 |
+| B sources, 3 ps, rshunt 1e10, code 123 | 3864 | 16978 | 505 | 2.5, 1.3 mV (0.03 mV from 1e12) | 240.17 | 0.19568 | 146.73, 21.90 | 0 of 102 |
+
+With the corrected code table the bench picks code 122 at tt (below, "The code table averaged
+each code while it still settled"); at that code, PULSE/PWL sources at 3 ps cost 801 CPU s (7130
+points, 25877 iterations: eye 237.98 mV, 0.19573 pJ/b, h0 145.31, h1 23.27 mV) and B sources at
+3 ps with rshunt 1e10 525 CPU s (3864 points, 16998 iterations: eye 239.39 mV, 0.19569 pJ/b, h0
+145.60, h1 23.13 mV, error path 0 of 101), the two within 1.5 mV (0.7 mV rms) of each other in
+every T/H sample; adding pivtol 1e-20 (the chosen settings) changed no sample and no count, and
+that run took 570 CPU s (the same 16998 iterations: the machine's load moves CPU s by about 10%). At ss (code 96, the chosen settings) the transient took 562 CPU s (3864
+points, 15638 iterations) and gave 30 errors in 127 bits (29 before, LR-1's previous-bit
+failure), eye 236.3 mV, h1 46.9 mV. The chosen settings were not run at ff: the code table's
+operating point fails there, and the lane's too with the tt codes (the clock path, LR-2).
+Which of these runs lies nearest the exact waveform was not measured (no run finer than 1 ps).
+
+### Every corner of the bench clock and transmitter set a time point
+- Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
+  and a 2 ps maximum step saved only 39% of them.
+- Cause: ngspice sets a breakpoint at every corner of a PULSE or PWL source, lands a time point
+  on it and cuts the next step to a tenth of the step before, then grows it by at most 2x a
+  step. The bench clock (8 corners a period) and the transmitter (2 a bit) put a corner every
+  10 ps or so, so most steps were the climb back from a breakpoint.
+- Fix: the lane builds its bench clock and transmitter as B sources of pwl(time) with the same
+  voltage at every instant (checked to 1e-13 V against the PULSE and PWL sources in a test), which
+  set no breakpoints; the steps then follow the truncation error. A PULSE is v1 until its first
+  edge, which a plain modulo of time gets wrong (the Q clock started at 0.4 V in place of 0.7 V).
+
+### The operating point failed with the B sources
+- Symptom: with B sources in place of the PULSE and PWL sources the lane's operating point failed
+  (gmin and source stepping, then the transient operating point) with "singular matrix" at a
+  BSIM-CMG thermal node inside the interpolator's code register: at tt code 123 with no shunt, at
+  tt code 122 and ss code 96 with rshunt 1e12, at ss code 96 with rshunt 1e10. It converged at tt
+  code 123 with rshunt 1e12 or 1e10, at tt code 122 with 1e10, and at ss code 96 with rshunt 1e10
+  and pivtol 1e-20 (with 1e10 and a DC `op` run first too, but that run's transient was still
+  going at 970 CPU s and was stopped). The plain deck with vntol 1e-5 and
+  abstol 1e-10 failed too; with PULSE and PWL sources and no options it converged in every run.
+- Cause (as far as seen): the thermal nodes (self-heating off) hang on almost nothing, and the
+  register's slave latches are bistable, held only by `.ic` (the register's note above); whether
+  Sparse finds a pivot it accepts there depends on the matrix's order and the tolerances.
+- Fix: `.options rshunt=1e10 pivtol=1e-20` in the lane deck: 100 pS from every node to ground
+  (a run with 1 pS matched it within 0.03 mV in every T/H sample) and Sparse takes small pivots
+  in place of declaring the matrix singular. Open: this rests on few runs; the register's reset
+  is the real fix, and the lane's operating point is to be checked again at every corner once it
+  has one.
 
 ## Input network and CTLE
 
