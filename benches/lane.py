@@ -27,6 +27,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -120,15 +121,23 @@ def pi_register_ic(prefix, code, vdd):
 
 # ---------------------------------------------------------------- 1a. front end and peaking code
 
-def frontend(setup, t_launch=0.2e-9, span=3.0e-9):
+FE_LEAD = 8          # zeros before the pulse bit: the start-up step through the AC coupling settles
+FE_PHASES = 6        # launch shifts across one UI in the slicer-input deck (10.4 ps apart)
+FE_TAPS = (-1, 8)    # cursors kept at each instant: h(-1) .. h8
+FE_SI_LEAD = 6       # zeros before the pulse bit in the slicer-input deck (its zero copy takes out the step)
+FE_STEP = "0.5p {tstop:.4g} 0 2p"   # its time step: 2 ps at most, as the lane's T/H samples allow (tool notes)
+
+
+def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
     """Pulse responses at the CTLE output (T/H pair as load, tracking) for each peaking code.
 
     One deck holds five copies of transmitter, channel, rx_term and CTLE: one sends a lone 1 in
     zeros for each peaking code, one sends zeros alone; the pulse response is half their
-    difference, which takes out the start-up step through the AC coupling.
+    difference, which takes out the start-up step through the AC coupling. The lane picks its
+    peaking code here (a copy with the slicers costs ten of these); the instant and the
+    thresholds come from frontend(), at the slicer inputs.
     """
-    n_lead = 8
-    bits_pulse = [0] * n_lead + [1] + [0] * 40
+    bits_pulse = [0] * FE_LEAD + [1] + [0] * 40
     bits_zero = [0] * len(bits_pulse)
     lines = [tx_subckt(bits_pulse, ui=UI, t0=t_launch, name="fe_txp"), tx_subckt(bits_zero, ui=UI, t0=t_launch, name="fe_txz")]
     lines += ["vdd vdd 0 {vdd}"]
@@ -152,25 +161,211 @@ def frontend(setup, t_launch=0.2e-9, span=3.0e-9):
     ngspice(setup, "frontend", setup.deck("rx16 lane: front-end pulse responses", "\n".join(lines)))
     t, data = read(setup, "frontend", names)
     zero = data[names[4]]
-    t_bit = t_launch + n_lead * UI           # the pulse bit leaves the transmitter here
+    t_bit = t_launch + FE_LEAD * UI          # the pulse bit leaves the transmitter here
     common = float(np.mean((data["v(eqzp)"] + data["v(eqzn)"])[t > t_launch] / 2))
     return {pk: (t - t_bit, (data[names[pk]] - zero) / 2) for pk in range(4)}, common
 
 
-def best_sampling(t, p):
+# The slicer-input deck's clocks: bench drivers, two CMOS inverters a copy from one pulse source a
+# phase through 100 ohm; the second stage is clkgen's 8 GHz driver (16 P, 14 N fins), so the edges
+# at the pins (about 10 ps with the lane's loads) and the drive match the lane's.
+FE_CLOCK = """.subckt fe_ckbuf in out vdd vss
+Np1 x in vdd vdd pmos_lvt l=20n nfin=3
+Nn1 x in vss vss nmos_lvt l=20n nfin=2
+Np2 out x vdd vdd pmos_lvt l=20n nfin=16
+Nn2 out x vss vss nmos_lvt l=20n nfin=14
+Cx x vss {0.15f*wscale*cspread}
+.ends fe_ckbuf
+"""
+
+
+def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9):
+    """Deck body of the slicer-input pulse: `phases` copies of transmitter, channel, rx_term, CTLE,
+    the T/H pair with its own bench clocks and the six slicers at their codes, each sending a lone 1
+    in zeros launched `j / phases` of a UI later than the one before, and one copy sending zeros.
+
+    Returns (body, copies, probes): copies is a list of (tag, launch shift in s, pulse or not).
+    """
+    pk1, pk0 = code_pins("pk", pk, 2)
+    bits_pulse = [0] * FE_SI_LEAD + [1] + [0] * n_tail
+    copies = [(f"p{j}", j * UI / phases, True) for j in range(phases)] + [("z", 0.0, False)]
+    half = UI - 15e-12
+    first = ck0_fall - UI - 7.5e-12       # ck0's source rises one UI before its fall
+    lines = [FE_CLOCK, "vdd vdd 0 {vdd}",
+             f"vck0 ck0s 0 pulse(0 {{vdd}} {first:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck0 ck0s ck0r 100",
+             f"vck180 ck180s 0 pulse({{vdd}} 0 {first:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck180 ck180s ck180r 100"]
+    probes = []
+    for tag, shift, pulse in copies:
+        bits = bits_pulse if pulse else [0] * len(bits_pulse)
+        lines += [tx_subckt(bits, ui=UI, t0=t_launch + shift, name=f"fe_tx{tag}"),
+                  f"xtx_{tag} tx{tag}p tx{tag}n fe_tx{tag}",
+                  f"xch_{tag} tx{tag}p tx{tag}n pad{tag}p pad{tag}n channel",
+                  f"xterm_{tag} pad{tag}p pad{tag}n tin{tag}p tin{tag}n vcm{tag} vdd 0 rx_term",
+                  f"cw_tin{tag}p tin{tag}p 0 {{2f*wscale*cspread}}", f"cw_tin{tag}n tin{tag}n 0 {{2f*wscale*cspread}}",
+                  f"xbias_{tag} ref{tag} vbn{tag} vdd 0 bias", f"iref_{tag} vdd ref{tag} 20u",
+                  f"xctle_{tag} tin{tag}p tin{tag}n eq{tag}p eq{tag}n {pk1} {pk0} 0 vbn{tag} vdd 0 ctle",
+                  f"cw_eq{tag}p eq{tag}p 0 {{2f*wscale*cspread}}", f"cw_eq{tag}n eq{tag}n 0 {{2f*wscale*cspread}}",
+                  f"xck0_{tag} ck0r ck0{tag} vdd 0 fe_ckbuf", f"xck180_{tag} ck180r ck180{tag} vdd 0 fe_ckbuf",
+                  # the clock wires as in the lane, and dfe_sel's and the demuxes' clock pins (0.8 fF)
+                  f"cw_ck0{tag} ck0{tag} 0 {{6f*wscale*cspread+0.8f*cspread}}",
+                  f"cw_ck180{tag} ck180{tag} 0 {{6f*wscale*cspread+0.8f*cspread}}",
+                  f"xthe_{tag} eq{tag}p eq{tag}n the{tag}p the{tag}n ck0{tag} ck180{tag} vdd 0 th",
+                  f"xtho_{tag} eq{tag}p eq{tag}n tho{tag}p tho{tag}n ck180{tag} ck0{tag} vdd 0 th"]
+        for side in ("the", "tho"):
+            for pol in "pn":
+                lines.append(f"cw_{side}{tag}{pol} {side}{tag}{pol} 0 {{1f*wscale*cspread}}")
+        for name in SLICERS:
+            src, ck = ("the", f"ck180{tag}") if name.endswith("e") else ("tho", f"ck0{tag}")
+            pins = " ".join(code_pins(name, slicers[name], 9))
+            # q and qb: dfe_sel's gates and 1 fF of wire, about 2.5 fF
+            lines += [f"xs_{name}{tag} {src}{tag}p {src}{tag}n {ck} q{name}{tag} qb{name}{tag} {pins} vdd 0 slicer",
+                      f"cq_{name}{tag} q{name}{tag} 0 {{2.5f*cspread}}", f"cqb_{name}{tag} qb{name}{tag} 0 {{2.5f*cspread}}"]
+        probes += [f"v(the{tag}p,the{tag}n)", f"v(tho{tag}p,tho{tag}n)", f"v(ck0{tag})", f"v(ck180{tag})"]
+    saves = [p.replace(",", ") v(") for p in probes]
+    lines += [".tran " + FE_STEP.format(tstop=tstop), ".save " + " ".join(saves),
+              ".control", "set wr_singlescale", "run", "wrdata frontend_si.dat " + " ".join(probes), "quit", ".endc"]
+    return "\n".join(lines), copies, probes
+
+
+def hold_samples(t, v_even, v_odd, ck0, ck180, vdd, t_from):
+    """The two T/Hs' held values at their own hold instants (their clock's fall), in time order:
+    (times, values, is_even). The even T/H holds at ck0's falls, the odd at ck180's."""
+    fe = wave.crossings(t, ck0, vdd / 2, "fall")
+    fo = wave.crossings(t, ck180, vdd / 2, "fall")
+    fe, fo = fe[(fe > t_from) & (fe < t[-1])], fo[(fo > t_from) & (fo < t[-1])]
+    if fe.size < 4 or fo.size < 4:
+        raise BenchError("frontend: the T/H clocks have too few falling edges")
+    times = np.concatenate([fe, fo])
+    values = np.concatenate([wave.sample(t, v_even, fe), wave.sample(t, v_odd, fo)])
+    even = np.concatenate([np.ones(fe.size, bool), np.zeros(fo.size, bool)])
+    order = np.argsort(times)
+    times, values, even = times[order], values[order], even[order]
+    if np.any(np.diff(times) < 0.5 * UI) or np.any(np.diff(times) > 1.5 * UI) or np.any(even[1:] == even[:-1]):
+        raise BenchError("frontend: the T/H hold instants do not alternate one UI apart")
+    return times, values, even
+
+
+def sampled_pulse(copies, zero, taps=FE_TAPS):
+    """Cursors of the pulse at the slicer inputs as a function of the sampling instant.
+
+    copies: one (times, values, t_bit) a pulse copy: its T/H hold instants, the differential T/H
+    outputs held there (a lone 1 in zeros) and when its pulse bit left the transmitter. zero:
+    (times, values, t_launch_zero, t_launch_copy) is not used that way: it is (times, values,
+    shift) of the copy sending zeros, where shift is its launch against the copies' (so that its
+    baseline can be read at each copy's own delay after launch).
+
+    For each copy and hold instant n, the instant tau = times[n] - t_bit and the cursors
+    h_j = (v[n + j] - baseline[n + j]) / 2 for j in taps[0]..taps[1] (h0 at index -taps[0]).
+    The baseline of a copy launched d later than the zero copy is the zero copy's held value at
+    the same delay after launch: its held values are interpolated over the same T/H's samples
+    two UI apart. Returns (tau, cursors) sorted by tau, cursors of shape (len(tau), n_taps).
+    """
+    zt, zv, zshift = zero
+    zt, zv = _vector_pair(zt, zv, "zero copy")
+    lo, hi = taps
+    if lo > 0 or hi < 1:
+        raise ValueError("taps must span at least h0 and h1")
+    rows, taus = [], []
+    for times, values, t_bit, shift in copies:
+        times, values = _vector_pair(times, values, "pulse copy")
+        if times.size != zt.size or np.any(np.abs(times - zt) > 1e-12):
+            raise ValueError("a pulse copy's hold instants differ from the zero copy's")
+        d = shift - zshift
+        if not 0 <= d < 2 * UI:
+            raise ValueError(f"launch shift {d * 1e12:.2f} ps is outside 0..2 UI")
+        base = np.full(zv.size, np.nan)
+        # same T/H two samples earlier lies 2 UI earlier: value at time t - d, by linear interpolation
+        base[2:] = zv[2:] - (zv[2:] - zv[:-2]) * d / (2 * UI)
+        pulse = (values - base) / 2
+        for n in range(2 - lo, zv.size - hi):
+            taus.append(times[n] - t_bit)
+            rows.append(pulse[n + lo:n + hi + 1])
+    if not rows:
+        raise ValueError("no hold instant has all its cursors inside the copies")
+    taus, rows = np.array(taus), np.array(rows)
+    if not np.all(np.isfinite(rows)):
+        raise ValueError("non-finite cursor values")
+    order = np.argsort(taus, kind="stable")
+    return taus[order], rows[order]
+
+
+def _vector_pair(t, v, name):
+    t, v = wave._vector(t, f"{name} times"), wave._vector(v, f"{name} values")
+    if t.size != v.size or t.size < 4:
+        raise ValueError(f"{name}: times and values must be equal in length, at least 4")
+    return t, v
+
+
+def best_instant(taus, cursors, h0_index=1, points=65):
     """The instant and cursors that leave the most eye after the first DFE tap.
 
-    Eye left = h0 - |h(-1)| - sum of |h2..h8|; searched over one UI around the pulse's peak.
+    taus (sorted, s) and cursors (one row a tau: h(-h0_index) .. hN) are interpolated linearly in
+    tau on a grid of `points` instants a UI; eye left = h0 - sum of |precursors| - sum of
+    |h2 .. hN|. Searched over one UI around the largest h0.
     """
-    peak = t[np.argmax(p)]
+    taus = wave._vector(taus, "taus")
+    cursors = np.asarray(cursors, dtype=float)
+    if cursors.ndim != 2 or cursors.shape[0] != taus.size or cursors.shape[1] < h0_index + 2 or taus.size < 2:
+        raise ValueError("cursors must have one row a tau and at least h0 and h1")
+    if not np.all(np.isfinite(cursors)) or np.any(np.diff(taus) < 0):
+        raise ValueError("taus must be sorted and every cursor finite")
+    peak = taus[np.argmax(cursors[:, h0_index])]
+    grid = np.linspace(max(peak - UI / 2, taus[0]), min(peak + UI / 2, taus[-1]), points)
     best = None
-    for ts in np.linspace(peak - UI / 2, peak + UI / 2, 65):
-        cursors = np.interp(ts + UI * np.arange(-1, 9), t, p)
-        eye = cursors[1] - abs(cursors[0]) - np.sum(np.abs(cursors[3:]))
+    for ts in grid:
+        c = np.array([np.interp(ts, taus, cursors[:, i]) for i in range(cursors.shape[1])])
+        eye = c[h0_index] - np.sum(np.abs(c[:h0_index])) - np.sum(np.abs(c[h0_index + 2:]))
         if best is None or eye > best[0]:
-            best = (eye, ts, cursors)
-    eye, ts, cursors = best
-    return {"t_sample": ts, "eye_after_tap": eye, "h_m1": cursors[0], "h0": cursors[1], "h1": cursors[2]}
+            best = (eye, ts, c)
+    eye, ts, c = best
+    out = {"t_sample": float(ts), "eye_after_tap": float(eye), "h0": float(c[h0_index]), "h1": float(c[h0_index + 1])}
+    if h0_index >= 1:
+        out["h_m1"] = float(c[h0_index - 1])
+    return out
+
+
+def best_sampling(t, p):
+    """The instant and cursors that leave the most eye after the first DFE tap, on a pulse p(t)
+    known at every instant (the CTLE output's): eye left = h0 - |h(-1)| - sum of |h2..h8|;
+    searched over one UI around the pulse's peak."""
+    t, p = wave._vector(t, "t"), wave._vector(p, "p")
+    peak = t[np.argmax(p)]
+    taus = np.linspace(peak - UI / 2, peak + UI / 2, 65)
+    cursors = np.array([np.interp(ts + UI * np.arange(-1, 9), t, p) for ts in taus])
+    return best_instant(taus, cursors, h0_index=1, points=65)
+
+
+def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
+    """The pulse at the slicer inputs, sampled at the T/H pair's own hold instants (LR-3, DR-10).
+
+    `phases` copies of the whole front end (transmitter to the six slicers, with the T/H clocks)
+    send a lone 1 launched 1/phases of a UI apart, one copy sends zeros; the cursors of each copy at
+    each hold instant give h(-1) .. h8 against the instant. `guess` is the CTLE output's best
+    instant after launch, which sets how long the transient runs. Returns best_instant()'s dict
+    (t_sample: the T/H's clock fall after the bit's launch) and the table of instants and cursors.
+    """
+    t_bit0 = t_launch + FE_SI_LEAD * UI
+    tstop = t_bit0 + guess + (FE_TAPS[1] + 3) * UI
+    n_tail = int(np.ceil((tstop - t_bit0) / UI))
+    body, copies, probes = frontend_deck(pk, slicers, phases, t_launch, tstop, n_tail)
+    ngspice(setup, "frontend_si", setup.deck("rx16 lane: pulse at the slicer inputs", body))
+    t, d = read(setup, "frontend_si", probes)
+    t_from = t_bit0 + guess - 4 * UI
+    sets = {}
+    for tag, shift, _ in copies:
+        sets[tag] = hold_samples(t, d[f"v(the{tag}p,the{tag}n)"], d[f"v(tho{tag}p,tho{tag}n)"], d[f"v(ck0{tag})"],
+                                 d[f"v(ck180{tag})"], setup.vdd, t_from)
+    zt, zv, _ = sets["z"]
+    pulses = []
+    for tag, shift, pulse in copies:
+        if pulse:
+            times, values, _ = sets[tag]
+            n = min(times.size, zt.size)
+            pulses.append((times[:n], values[:n], t_bit0 + shift, shift))
+    n = min(zt.size, *(p[0].size for p in pulses))
+    taus, cursors = sampled_pulse([(a[:n], b[:n], c, s) for a, b, c, s in pulses], (zt[:n], zv[:n], 0.0))
+    pick = best_instant(taus, cursors, h0_index=-FE_TAPS[0])
+    return pick, taus, cursors
 
 
 # ---------------------------------------------------------------- 1b. interpolator code table
@@ -401,34 +596,61 @@ def error_path(errs_rx, latency, samples, offset, is_even, thr, nbits):
 
 # ---------------------------------------------------------------- main
 
-def choose_codes(setup, log):
-    pulses, common = frontend(setup)
-    picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
-    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
-    pick = picks[pk]
-    log["frontend"] = {str(k): {kk: float(vv) for kk, vv in v.items()} for k, v in picks.items()}
-    table, t_ref = pi_table(setup)
-    log["pi_table_ps"] = {str(k): v * 1e12 for k, v in table.items()}
-    # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and peaks
-    # t_sample later; the table holds ck0's falls after the bench clock's I crossings (t_ref mod
-    # one period), and the lane runs the same bench clock.
-    t_launch = 0.6e-9
-    wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
-    pc, miss = pick_code(table, wanted)
-    lo = slicer_threshold(setup, 256 - 64, common)
-    hi = slicer_threshold(setup, 256 + 64, common)
-    lsb = (hi - lo) / 128
-    if not 0.2e-3 < lsb < 10e-3:
-        raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
-    h0, h1 = pick["h0"], pick["h1"]
+def children_cpu():
+    """CPU seconds of every finished child process (ngspice runs), user and system."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
+def threshold_codes(h0, h1, lsb):
+    """Slicer codes: data at +h1 and -h1, error at h0 + h1 (DR-1's first threshold), each path."""
     steps = lambda v: int(round(v / lsb))  # noqa: E731
     slicers = {"dhe": 256 + steps(h1), "dle": 256 - steps(h1), "ee": 256 + steps(h0 + h1),
                "dho": 256 + steps(h1), "dlo": 256 - steps(h1), "eo": 256 + steps(h0 + h1)}
     for name, code in slicers.items():
         if not 0 <= code < 512:
             raise BenchError(f"threshold code {name} = {code} is outside the DAC")
-    log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3, "slicer_offset_mv": (hi + lo) / 2 * 1e3,
-                "h0_frontend_mv": h0 * 1e3, "h1_frontend_mv": h1 * 1e3, "t_sample_ps": pick["t_sample"] * 1e12})
+    return slicers
+
+
+def choose_codes(setup, log):
+    # Front end, first the CTLE output for every peaking code (which code), then the slicer inputs
+    # for that code (which instant, which thresholds): the T/H pair and its load add most of the
+    # first post-cursor (LR-3), so the CTLE output's h1 is not the slicers'.
+    cpu0 = children_cpu()
+    pulses, common = ctle_pulses(setup)
+    picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
+    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
+    log["frontend_ctle"] = {str(k): {kk: float(vv) for kk, vv in v.items()} for k, v in picks.items()}
+    cpu_fe = children_cpu() - cpu0
+    lo = slicer_threshold(setup, 256 - 64, common)
+    hi = slicer_threshold(setup, 256 + 64, common)
+    lsb = (hi - lo) / 128
+    if not 0.2e-3 < lsb < 10e-3:
+        raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
+    # the slicers in the slicer-input deck sit at the codes the CTLE output's pulse gives
+    first = threshold_codes(picks[pk]["h0"], picks[pk]["h1"], lsb)
+    cpu1 = children_cpu()
+    pick, taus, cursors = frontend(setup, pk, first, picks[pk]["t_sample"])
+    cpu_fe += children_cpu() - cpu1
+    np.savez(setup.folder / "frontend_si.npz", taus=taus, cursors=cursors)
+    slicers = threshold_codes(pick["h0"], pick["h1"], lsb)
+    table, t_ref = pi_table(setup)
+    log["pi_table_ps"] = {str(k): v * 1e12 for k, v in table.items()}
+    # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and is
+    # held t_sample later; the table holds ck0's falls after the bench clock's I crossings (t_ref
+    # mod one period), and the lane runs the same bench clock.
+    t_launch = 0.6e-9
+    wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
+    pc, miss = pick_code(table, wanted)
+    log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers,
+                "slicers_in_frontend": first, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3,
+                "slicer_offset_mv": (hi + lo) / 2 * 1e3,
+                "h0_ctle_mv": picks[pk]["h0"] * 1e3, "h1_ctle_mv": picks[pk]["h1"] * 1e3,
+                "t_sample_ctle_ps": picks[pk]["t_sample"] * 1e12,
+                "h0_pulse_mv": pick["h0"] * 1e3, "h1_pulse_mv": pick["h1"] * 1e3, "hm1_pulse_mv": pick["h_m1"] * 1e3,
+                "eye_after_tap_pulse_mv": pick["eye_after_tap"] * 1e3, "t_sample_ps": pick["t_sample"] * 1e12,
+                "frontend_cpu_s": cpu_fe})
     return Codes(pc, pk, slicers, wanted), lsb
 
 
@@ -487,6 +709,11 @@ def main(argv=None):
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
     for name in ("pk", "pc"):
         print(f"code_{name} = {log[name]}")
+    # the pulse at the slicer inputs (front end with the T/H pair, its clocks and slicers) at the
+    # instant the lane picked, beside the least-squares cursors of the lane run below
+    for name in ("h0_pulse_mv", "h1_pulse_mv", "hm1_pulse_mv", "h0_ctle_mv", "h1_ctle_mv", "t_sample_ps", "frontend_cpu_s"):
+        if name in log:
+            print(f"{name} = {log[name]:.6g}")
     print(f"lsb_mv = {log['lsb_mv']:.4f}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
