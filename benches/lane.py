@@ -9,8 +9,11 @@ the same header with tools/spice_header.py and takes the leaf blocks from cells/
 What it does, at the corner it is given:
  1. Codes from its own block runs (the logic does not train them yet, so they are the bench's):
     - front end: the channel's pulse response through rx_term and the CTLE, once for each peaking
-      code, at the CTLE output loaded by the two T/Hs; picks the peaking code and the sampling
-      instant that leave the most eye after the first DFE tap, and h0, h1 there;
+      code, at the CTLE output loaded by the two T/Hs, picks the peaking code; then the pulse at the
+      slicer inputs for that code (transmitter to the T/H pair with its bench clocks and the six
+      slicers, several copies launched a fraction of a UI apart, sampled at the T/Hs' own hold
+      instants) gives the sampling instant (ck0's fall after the bit's launch) that leaves the most
+      eye after the first DFE tap, and h(-1), h0, h1 there (LR-3, DR-10);
     - interpolator: ck0's falling edge (the even T/H's sampling instant) against the bench clock
       for a set of codes, from a PI + clkgen run; picks the code nearest the wanted instant;
     - slicer: its threshold at two DAC codes, by bisection on a DC input, giving the LSB;
@@ -19,8 +22,10 @@ What it does, at the corner it is given:
     demux words, taken at each clk1g edge, are compared with the bits sent by latency search alone.
  3. Prints bit_errors, bits_compared, inner_eye_mv (at the data slicers' clock edges, T/H outputs),
     energy_pj_per_bit (all supply current of the slice), h0_mv and h1_mv (least-squares cursors at
-    the slicer inputs, DR-10), the codes used and error_bit_mismatches (the error path, checked
-    against the sign of the T/H output less the error threshold).
+    the slicer inputs, DR-10) beside h0_pulse_mv, h1_pulse_mv and hm1_pulse_mv (the front end's
+    pulse at the slicer inputs at the picked instant) and frontend_cpu_s (the front-end decks' CPU
+    seconds), the codes used and error_bit_mismatches (the error path, checked against the sign of
+    the T/H output less the error threshold).
 A failed simulation exits non-zero; no figure is printed from a run that did not finish.
 """
 import argparse
@@ -179,16 +184,16 @@ Cx x vss {0.15f*wscale*cspread}
 """
 
 
-def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9):
+def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9, span=UI):
     """Deck body of the slicer-input pulse: `phases` copies of transmitter, channel, rx_term, CTLE,
     the T/H pair with its own bench clocks and the six slicers at their codes, each sending a lone 1
-    in zeros launched `j / phases` of a UI later than the one before, and one copy sending zeros.
+    in zeros launched `span / phases` later than the one before, and one copy sending zeros.
 
     Returns (body, copies, probes): copies is a list of (tag, launch shift in s, pulse or not).
     """
     pk1, pk0 = code_pins("pk", pk, 2)
     bits_pulse = [0] * FE_SI_LEAD + [1] + [0] * n_tail
-    copies = [(f"p{j}", j * UI / phases, True) for j in range(phases)] + [("z", 0.0, False)]
+    copies = [(f"p{j}", j * span / phases, True) for j in range(phases)] + [("z", 0.0, False)]
     half = UI - 15e-12
     first = ck0_fall - UI - 7.5e-12       # ck0's source rises one UI before its fall
     lines = [FE_CLOCK, "vdd vdd 0 {vdd}",
@@ -248,11 +253,9 @@ def hold_samples(t, v_even, v_odd, ck0, ck180, vdd, t_from):
 def sampled_pulse(copies, zero, taps=FE_TAPS):
     """Cursors of the pulse at the slicer inputs as a function of the sampling instant.
 
-    copies: one (times, values, t_bit) a pulse copy: its T/H hold instants, the differential T/H
-    outputs held there (a lone 1 in zeros) and when its pulse bit left the transmitter. zero:
-    (times, values, t_launch_zero, t_launch_copy) is not used that way: it is (times, values,
-    shift) of the copy sending zeros, where shift is its launch against the copies' (so that its
-    baseline can be read at each copy's own delay after launch).
+    copies: one (times, values, t_bit, shift) a pulse copy: its T/H hold instants, the differential
+    T/H outputs held there (a lone 1 in zeros), when its pulse bit left the transmitter and its
+    launch shift. zero: (times, values, shift) of the copy sending zeros, at the same hold instants.
 
     For each copy and hold instant n, the instant tau = times[n] - t_bit and the cursors
     h_j = (v[n + j] - baseline[n + j]) / 2 for j in taps[0]..taps[1] (h0 at index -taps[0]).
@@ -296,24 +299,39 @@ def _vector_pair(t, v, name):
     return t, v
 
 
+def cubic_at(x, xs, ys):
+    """ys(x) by the cubic through the four nodes of xs (sorted, unevenly spaced allowed) around x;
+    linear where fewer than four are left. A peak between nodes is kept, where a straight line
+    between nodes would cut it (the copies' instants lie 10-16 ps apart)."""
+    i = int(np.clip(np.searchsorted(xs, x) - 2, 0, max(len(xs) - 4, 0)))
+    nx, ny = xs[i:i + 4], ys[i:i + 4]
+    if nx.size < 4:
+        return float(np.interp(x, xs, ys))
+    total = 0.0
+    for j in range(4):
+        others = np.delete(nx, j)
+        total += ny[j] * np.prod((x - others) / (nx[j] - others))
+    return float(total)
+
+
 def best_instant(taus, cursors, h0_index=1, points=65):
     """The instant and cursors that leave the most eye after the first DFE tap.
 
-    taus (sorted, s) and cursors (one row a tau: h(-h0_index) .. hN) are interpolated linearly in
-    tau on a grid of `points` instants a UI; eye left = h0 - sum of |precursors| - sum of
+    taus (sorted, s) and cursors (one row a tau: h(-h0_index) .. hN) are interpolated (cubic_at)
+    in tau on a grid of `points` instants a UI; eye left = h0 - sum of |precursors| - sum of
     |h2 .. hN|. Searched over one UI around the largest h0.
     """
     taus = wave._vector(taus, "taus")
     cursors = np.asarray(cursors, dtype=float)
     if cursors.ndim != 2 or cursors.shape[0] != taus.size or cursors.shape[1] < h0_index + 2 or taus.size < 2:
         raise ValueError("cursors must have one row a tau and at least h0 and h1")
-    if not np.all(np.isfinite(cursors)) or np.any(np.diff(taus) < 0):
-        raise ValueError("taus must be sorted and every cursor finite")
+    if not np.all(np.isfinite(cursors)) or np.any(np.diff(taus) <= 0):
+        raise ValueError("taus must rise strictly and every cursor be finite")
     peak = taus[np.argmax(cursors[:, h0_index])]
     grid = np.linspace(max(peak - UI / 2, taus[0]), min(peak + UI / 2, taus[-1]), points)
     best = None
     for ts in grid:
-        c = np.array([np.interp(ts, taus, cursors[:, i]) for i in range(cursors.shape[1])])
+        c = np.array([cubic_at(ts, taus, cursors[:, i]) for i in range(cursors.shape[1])])
         eye = c[h0_index] - np.sum(np.abs(c[:h0_index])) - np.sum(np.abs(c[h0_index + 2:]))
         if best is None or eye > best[0]:
             best = (eye, ts, c)

@@ -194,3 +194,24 @@ def test_hold_samples_takes_each_t_h_at_its_own_fall():
         lane.hold_samples(t, even_out, odd_out, ck0, ck0, 0.7, 0.3e-9)
     with pytest.raises(lane.BenchError):                 # a clock that never moves
         lane.hold_samples(t, even_out, odd_out, 0 * t, ck180, 0.7, 0.3e-9)
+
+
+def test_best_instant_between_the_copies_instants():
+    """Four copies a UI (15.6 ps apart): the pick still lands within 2 ps of the continuous best
+    and its eye within 1 mV, where straight lines between the instants would cut the peak."""
+    t = np.linspace(0, 1.5e-9, 6001)
+    whole = lane.best_sampling(t, skewed(t))
+    copies, zero = copies_of(skewed, phases=4)
+    got = lane.best_instant(*lane.sampled_pulse(copies, zero))
+    assert got["t_sample"] == pytest.approx(whole["t_sample"], abs=2e-12)
+    assert got["eye_after_tap"] == pytest.approx(whole["eye_after_tap"], abs=1e-3)
+    taus, rows = lane.sampled_pulse(copies, zero)
+    with pytest.raises(ValueError):                      # a repeated instant
+        lane.best_instant(np.repeat(taus[:3], 2), np.repeat(rows[:3], 2, axis=0))
+
+
+def test_cubic_at_is_exact_on_a_cubic_and_refuses_nothing_silently():
+    xs = np.array([0.0, 1.0, 2.5, 3.0, 4.5, 6.0])
+    f = lambda x: 2 - x + 0.5 * x ** 2 - 0.1 * x ** 3   # noqa: E731
+    for x in (0.3, 2.7, 5.9):
+        assert lane.cubic_at(x, xs, f(xs)) == pytest.approx(f(x), abs=1e-12)
