@@ -127,7 +127,7 @@ def pi_register_ic(prefix, code, vdd):
 # ---------------------------------------------------------------- 1a. front end and peaking code
 
 FE_LEAD = 8          # zeros before the pulse bit: the start-up step through the AC coupling settles
-FE_PHASES = 6        # launch shifts across one UI in the slicer-input deck (10.4 ps apart)
+FE_PHASES = 4        # launch shifts across one UI in the slicer-input deck (15.6 ps apart, cubics between)
 FE_TAPS = (-1, 8)    # cursors kept at each instant: h(-1) .. h8
 FE_SI_LEAD = 6       # zeros before the pulse bit in the slicer-input deck (its zero copy takes out the step)
 FE_STEP = "0.5p {tstop:.4g} 0 2p"   # its time step: 2 ps at most, as the lane's T/H samples allow (tool notes)

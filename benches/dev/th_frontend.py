@@ -13,7 +13,9 @@ UI apart. It compares, at one corner:
           (G < 0: overlap); the slicers keep ck0/ck180.
 and prints, for the pair, the delay that best maps the CTLE pulse onto the slicer-input pulse and
 the split of the added h1 at the CTLE's instant into that delay and what is left (shape).
-`--th FILE` runs a candidate T/H in place of cells/th.sp. Run folders: build/th_frontend/.
+`--th FILE` runs a candidate T/H in place of cells/th.sp; `--plot FILE.png` draws the pair's
+slicer-input pulse over the CTLE output's, with both picked instants. Run folders:
+build/th_frontend/.
 
     python3 benches/dev/th_frontend.py --corner ss pair single gap=10 gap=0
 """
@@ -140,12 +142,38 @@ def run_single(setup, state):
     return rows
 
 
+def plot(path, corner, tc, pc, t_ctle, taus, cur, t_si):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
+    ax.plot(tc * 1e12, pc * 1e3, color="0.5", label="CTLE output (T/Hs tracking as load)")
+    fine = np.linspace(taus[0], taus[-1], 600)
+    ax.plot(fine * 1e12, [lane.cubic_at(x, taus, cur[:, 1]) * 1e3 for x in fine], color="C0",
+            label="slicer inputs, held at the T/H's clock fall")
+    ax.plot(taus * 1e12, cur[:, 1] * 1e3, ".", color="C0", ms=3)
+    for t, c, name in ((t_ctle, "0.5", "CTLE pick"), (t_si, "C0", "slicer-input pick")):
+        ax.axvline(t * 1e12, color=c, ls=":", lw=1)
+        for k in (-1, 1):
+            ax.axvline((t + k * UI) * 1e12, color=c, ls=":", lw=0.5)
+    ax.set_xlim((t_si - 3 * UI) * 1e12, (t_si + 4 * UI) * 1e12)
+    ax.set_xlabel("sampling instant after the bit's launch (ps)")
+    ax.set_ylabel("pulse (mV, differential)")
+    ax.set_title(f"rx16 pulse at the CTLE output and at the slicer inputs, {corner} (schematic)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    print(f"plot: {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--set", action="append", default=[])
     parser.add_argument("--th", help="a candidate T/H subcircuit file in place of cells/th.sp")
     parser.add_argument("--dir")
+    parser.add_argument("--plot", help="PNG of the pair's slicer-input pulse against the CTLE output's")
     parser.add_argument("runs", nargs="*", default=["pair"])
     args = parser.parse_args(argv)
     tag = args.corner + ("-" + Path(args.th).stem if args.th else "")
@@ -171,6 +199,8 @@ def main(argv=None):
             print(f"{run}: slicer-input pulse = CTLE pulse delayed {fit[1] * 1e12:.2f} ps (rms {fit[0] * 1e3:.2f} mV); at the "
                   f"CTLE's instant h(-1) {at[0] * 1e3:.2f} h0 {at[1] * 1e3:.2f} h1 {at[2] * 1e3:.2f} mV (CTLE h1 {h1c * 1e3:.2f}): "
                   f"added h1 {(at[2] - h1c) * 1e3:.2f} = delay {(h1d - h1c) * 1e3:.2f} + shape {(at[2] - h1d) * 1e3:.2f} mV")
+            if args.plot and run == "pair":
+                plot(args.plot, args.corner, tc, pc, t_ctle, taus, cur, pick["t_sample"])
         elif run == "single":
             rows = run_single(setup, state)
             pair = np.load(setup.folder / "pair.npz")

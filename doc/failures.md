@@ -189,6 +189,50 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
 - Fix (not done): a larger hold capacitor (input capacitance allows about 2 fF more), or
   isolate each slicer's input pair (a cross-coupled neutralising pair or a smaller input pair).
 
+### The lane's instant and thresholds came from the CTLE output, not the slicer inputs
+- Symptom: the lane placed its instant and +-h1 thresholds from the pulse at the CTLE output
+  (h1 6.5-9.6 mV), while the least-squares h1 at the slicer inputs in the lane was 22 mV (tt) and
+  48 mV (ss) (LR-3).
+- Cause: the T/H pair delays the pulse. The pulse at the slicer inputs (lane front end, T/H pair
+  on bench clocks, six slicers; hold instant = the T/H clock's fall at the pins) is the CTLE
+  output's pulse delayed by 8.0 ps at tt and 12.75 ps at ss (rms misfit 1.9 and 3.3 mV): the
+  tracking time constant of switch and hold node. The CTLE's best instant, put on ck0's fall,
+  samples the slicer-input pulse that much early, on the steep fall one UI later: there h1 is
+  27.5 mV (tt) and 37.5 mV (ss). Of the added 18.0 / 31.1 mV, the delay makes 14.4 / 27.0 mV and
+  the change of shape 3.6 / 4.0 mV.
+- Fix: the lane (benches/lane.py, frontend()) takes its instant, h0, h1 and thresholds from the
+  pulse at the slicer inputs, sampled at the T/Hs' own hold instants: h(-1) 5.7, h0 159.7,
+  h1 13.3 mV at tt; 7.7, 167.8, 13.9 mV at ss (4 launch shifts a UI, cursors interpolated by
+  cubics). Figures: schematic, the lane's front-end decks, tt and ss, wires x1.
+
+### What the T/H pair adds to h1: tracking bandwidth, not charge sharing
+- Symptom: DR-10 and LR-10 expected the closing hold node to share charge with the opening one
+  on the CTLE output (10-20% of the previous sample) and asked whether a gap between the T/H
+  clocks is needed.
+- Cause (found): at ss, the even T/H alone (the odd one held off, still loading the CTLE) gives
+  the same pulse as the pair within 0.3 mV at h(-1), h0 and h1 (0.11 mV at h1): charge sharing
+  between the two hold nodes adds about nothing. th_pair (50 ohm source, 48 bits) reads a
+  one-sample memory term of 2.4% at ss. What the T/H adds is its tracking lag (above) and a
+  little low-pass loss: at the slicer inputs' own instant the eye left after the first tap is
+  142.1 mV against 151.5 mV at the CTLE output (ss), 124.2 against 128.2 mV (tt).
+  With each T/H on its own NMOS and PMOS bench clocks, a 10 ps gap between one closing and the
+  other opening left the eye after the tap where it was (146.9 against 146.8 mV, ss; h1 13.8
+  against 12.7 mV at the picked instants).
+- Fix: the instant (above); no break-before-make clocks are needed against sharing, so ck0 and
+  ck180 keep driving the T/Hs as they are. The tracking lag is cut with larger switches: 10 fins
+  instead of 6 bring the lag to 6.0 ps (tt) and 9.75 ps (ss) and the added h1 at the CTLE's
+  instant from 18.0 to 13.0 mV (tt) and 31.1 to 21.8 mV (ss), of which the change of shape from
+  3.6 to 2.8 and 4.0 to 2.8 mV; at the slicer inputs' own instant the eye after the tap rises
+  from 124.2 to 126.4 mV (tt) and 142.1 to 146.2 mV (ss), h0 from 159.7 to 161.3 and 167.8 to
+  172.8 mV, h1 from 13.3 to 12.1 and 13.9 to 10.3 mV. 8 fins gave 144.8 and 12 fins 147.1 mV at
+  ss: past 10 the gain is under 1 mV while the clock and input load keep growing. th_hold with
+  10 fins: sample error at 25 ps 0.31 / 0.18 / 2.84 mV (tt / ss / ff; 0.41 / 0.77 / 3.86 with
+  6), input capacitance while tracking 5.3 / 5.8 / 5.0 fF a side (4.7 / 5.2 / 4.2). A smaller
+  hold capacitor was not taken: the slicers' kickback (below) asks for a larger one.
+  Runs: schematic, the lane's front-end decks (4 launch shifts a UI; the odd T/H held off with 8
+  over 2 UI; T/H clocks of their own), tt and ss, wires x1; the design bench
+  benches/dev/th_frontend.py holds these variants.
+
 ## dfe_sel and demux
 
 
