@@ -173,7 +173,8 @@ def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
 
 # The slicer-input deck's clocks: bench drivers, two CMOS inverters a copy from one pulse source a
 # phase through 100 ohm; the second stage is clkgen's 8 GHz driver (16 P, 14 N fins), so the edges
-# at the pins (about 10 ps with the lane's loads) and the drive match the lane's.
+# at the pins and the drive match the lane's: 11.0 ps falling, 12.9 ps rising (20-80%) at tt with
+# the T/H pair, the six slicers and the wires (schematic, this deck).
 FE_CLOCK = """.subckt fe_ckbuf in out vdd vss
 Np1 x in vdd vdd pmos_lvt l=20n nfin=3
 Nn1 x in vss vss nmos_lvt l=20n nfin=2

@@ -201,9 +201,10 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   27.5 mV (tt) and 37.5 mV (ss). Of the added 18.0 / 31.1 mV, the delay makes 14.4 / 27.0 mV and
   the change of shape 3.6 / 4.0 mV.
 - Fix: the lane (benches/lane.py, frontend()) takes its instant, h0, h1 and thresholds from the
-  pulse at the slicer inputs, sampled at the T/Hs' own hold instants: h(-1) 5.7, h0 159.7,
-  h1 13.3 mV at tt; 7.7, 167.8, 13.9 mV at ss (4 launch shifts a UI, cursors interpolated by
-  cubics). Figures: schematic, the lane's front-end decks, tt and ss, wires x1.
+  pulse at the slicer inputs, sampled at the T/Hs' own hold instants: with the 6-fin T/H,
+  h(-1) 5.7, h0 159.7, h1 13.3 mV at tt; 7.7, 167.8, 13.9 mV at ss (4 launch shifts a UI,
+  cursors interpolated by cubics). Figures: schematic, the lane's front-end decks, tt and ss,
+  wires x1.
 
 ### What the T/H pair adds to h1: tracking bandwidth, not charge sharing
 - Symptom: DR-10 and LR-10 expected the closing hold node to share charge with the opening one
@@ -212,7 +213,7 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
 - Cause (found): at ss, the even T/H alone (the odd one held off, still loading the CTLE) gives
   the same pulse as the pair within 0.3 mV at h(-1), h0 and h1 (0.11 mV at h1): charge sharing
   between the two hold nodes adds about nothing. th_pair (50 ohm source, 48 bits) reads a
-  one-sample memory term of 2.4% at ss. What the T/H adds is its tracking lag (above) and a
+  one-sample memory term of 0.14% at tt and 2.4% at ss. What the T/H adds is its tracking lag (above) and a
   little low-pass loss: at the slicer inputs' own instant the eye left after the first tap is
   142.1 mV against 151.5 mV at the CTLE output (ss), 124.2 against 128.2 mV (tt).
   With each T/H on its own NMOS and PMOS bench clocks, a 10 ps gap between one closing and the
