@@ -193,7 +193,7 @@ def main(argv=None):
             taus, cur, pick = run_pair(setup, state, run.replace("=", ""), gap)
             h0 = cur[:, 1]
             fit = min((np.sqrt(np.mean((np.interp(taus - dl, tc, pc) - h0) ** 2)), dl) for dl in np.arange(-20e-12, 40e-12, 0.25e-12))
-            at = [np.interp(t_ctle, taus, cur[:, i]) for i in range(3)]
+            at = [lane.cubic_at(t_ctle, taus, cur[:, i]) for i in range(3)]
             h1c = np.interp(t_ctle + UI, tc, pc)
             h1d = np.interp(t_ctle - fit[1] + UI, tc, pc)
             print(f"{run}: slicer-input pulse = CTLE pulse delayed {fit[1] * 1e12:.2f} ps (rms {fit[0] * 1e3:.2f} mV); at the "
@@ -208,7 +208,7 @@ def main(argv=None):
             ts = lane.best_instant(taus, cur)["t_sample"]
             for k in (-1, 0, 1, 2):
                 x = ts + k * UI
-                a, b = np.interp(x, taus, cur[:, 1]), np.interp(x, rows[:, 0], rows[:, 1])
+                a, b = lane.cubic_at(x, taus, cur[:, 1]), lane.cubic_at(x, rows[:, 0], rows[:, 1])
                 print(f"single: h{k} at the pair's instant: pair {a * 1e3:.2f} mV, even T/H alone {b * 1e3:.2f} mV, "
                       f"difference {(a - b) * 1e3:.2f} mV")
         else:
