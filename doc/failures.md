@@ -230,9 +230,18 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   10 fins: sample error at 25 ps 0.31 / 0.18 / 2.84 mV (tt / ss / ff; 0.41 / 0.77 / 3.86 with
   6), input capacitance while tracking 5.3 / 5.8 / 5.0 fF a side (4.7 / 5.2 / 4.2). A smaller
   hold capacitor was not taken: the slicers' kickback (below) asks for a larger one.
+  With 10 fins, the even T/H alone again matched the pair at ss (h1 0.34 mV, h0 0.78 mV apart).
   Runs: schematic, the lane's front-end decks (4 launch shifts a UI; the odd T/H held off with 8
   over 2 UI; T/H clocks of their own), tt and ss, wires x1; the design bench
-  benches/dev/th_frontend.py holds these variants.
+  benches/dev/th_frontend.py holds these variants (doc/pulse_ss.png: its pulse plot at ss).
+- Whole lane at tt after both fixes (lane bench, schematic): 0 errors in 127 bits, least-squares
+  h(-1) 4.1, h0 154.3, h1 13.0 mV at the slicer inputs (22.1 mV h1 before) beside the front
+  end's pulse 5.5, 161.4, 12.2 mV; inner eye 254.7 mV (238.7 before).
+- Open: the T/H clock's edge. On clocks of their own (the same buffer driving only the T/H gates
+  and 3 fF, so sharper edges than ck0 with three slicer tails), the T/H pair left 146.8 mV of eye
+  after the tap against 142.1 mV on ck0/ck180 (6 fins, ss), and 151.2 mV with 10 fins (146.2 on
+  ck0/ck180; the CTLE output itself 151.6 mV). Separate T/H clock drivers in phase with ck0 and
+  ck180 (no gap) would take that; clkgen is not changed here.
 
 ## dfe_sel and demux
 
