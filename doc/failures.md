@@ -239,9 +239,10 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   end's pulse 5.5, 161.4, 12.2 mV; inner eye 254.7 mV (238.7 before).
 - Open: the T/H clock's edge. On clocks of their own (the same buffer driving only the T/H gates
   and 3 fF, so sharper edges than ck0 with three slicer tails), the T/H pair left 146.8 mV of eye
-  after the tap against 142.1 mV on ck0/ck180 (6 fins, ss), and 151.2 mV with 10 fins (146.2 on
-  ck0/ck180; the CTLE output itself 151.6 mV). Separate T/H clock drivers in phase with ck0 and
-  ck180 (no gap) would take that; clkgen is not changed here.
+  after the tap against 142.1 mV on ck0/ck180 (6 fins, ss, no gap), and 151.2 mV with 10 fins
+  (run with a 10 ps gap, which with 6 fins changed nothing; 146.2 mV on ck0/ck180; the CTLE
+  output itself 151.6 mV). Separate T/H clock drivers in phase with ck0 and ck180 (no gap) would
+  take that; clkgen is not changed here.
 
 ## dfe_sel and demux
 
