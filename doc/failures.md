@@ -222,8 +222,8 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
 - Fix: the instant (above); no break-before-make clocks are needed against sharing, so ck0 and
   ck180 keep driving the T/Hs as they are. The tracking lag is cut with larger switches: 10 fins
   instead of 6 bring the lag to 6.0 ps (tt) and 9.75 ps (ss) and the added h1 at the CTLE's
-  instant from 18.0 to 13.0 mV (tt) and 31.1 to 21.8 mV (ss), of which the change of shape from
-  3.6 to 2.8 and 4.0 to 2.8 mV; at the slicer inputs' own instant the eye after the tap rises
+  instant from 18.0 to 12.3 mV (tt) and 31.1 to 21.7 mV (ss), of which the change of shape from
+  3.6 to 2.6 and 4.0 to 2.5 mV; at the slicer inputs' own instant the eye after the tap rises
   from 124.2 to 126.4 mV (tt) and 142.1 to 146.2 mV (ss), h0 from 159.7 to 161.3 and 167.8 to
   172.8 mV, h1 from 13.3 to 12.1 and 13.9 to 10.3 mV. 8 fins gave 144.8 and 12 fins 147.1 mV at
   ss: past 10 the gain is under 1 mV while the clock and input load keep growing. th_hold with
