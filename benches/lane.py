@@ -185,14 +185,10 @@ Cx x vss {0.15f*wscale*cspread}
 """
 
 
-def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9, span=UI,
-                  clocks_from=0.0):
+def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9, span=UI):
     """Deck body of the slicer-input pulse: `phases` copies of transmitter, channel, rx_term, CTLE,
     the T/H pair with its own bench clocks and the six slicers at their codes, each sending a lone 1
     in zeros launched `span / phases` later than the one before, and one copy sending zeros.
-    The clocks start toggling at the first whole period after `clocks_from` (ck0 falls at ck0_fall
-    plus whole periods); before that the even T/H holds and the odd one tracks, and the time step
-    is free to grow while the step through the AC coupling crosses the channel.
 
     Returns (body, copies, probes): copies is a list of (tag, launch shift in s, pulse or not).
     """
@@ -201,7 +197,6 @@ def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9,
     copies = [(f"p{j}", j * span / phases, True) for j in range(phases)] + [("z", 0.0, False)]
     half = UI - 15e-12
     first = ck0_fall - UI - 7.5e-12       # ck0's source rises one UI before its fall
-    first += PERIOD * max(0, int(np.floor((clocks_from - first) / PERIOD)))
     lines = [FE_CLOCK, "vdd vdd 0 {vdd}",
              f"vck0 ck0s 0 pulse(0 {{vdd}} {first:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck0 ck0s ck0r 100",
              f"vck180 ck180s 0 pulse({{vdd}} 0 {first:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck180 ck180s ck180r 100"]
@@ -371,12 +366,10 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
     t_bit0 = t_launch + FE_SI_LEAD * UI
     tstop = t_bit0 + guess + (FE_TAPS[1] + 3) * UI
     n_tail = int(np.ceil((tstop - t_bit0) / UI))
-    t_from = t_bit0 + guess - 4 * UI
-    # clocks from five periods before the first hold instant used: the slicers' latches and the
-    # T/Hs are in their periodic state by then
-    body, copies, probes = frontend_deck(pk, slicers, phases, t_launch, tstop, n_tail, clocks_from=t_from - 5 * PERIOD)
+    body, copies, probes = frontend_deck(pk, slicers, phases, t_launch, tstop, n_tail)
     ngspice(setup, "frontend_si", setup.deck("rx16 lane: pulse at the slicer inputs", body))
     t, d = read(setup, "frontend_si", probes)
+    t_from = t_bit0 + guess - 4 * UI
     sets = {}
     for tag, shift, _ in copies:
         sets[tag] = hold_samples(t, d[f"v(the{tag}p,the{tag}n)"], d[f"v(tho{tag}p,tho{tag}n)"], d[f"v(ck0{tag})"],
