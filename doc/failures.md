@@ -230,7 +230,8 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   10 fins: sample error at 25 ps 0.31 / 0.18 / 2.84 mV (tt / ss / ff; 0.41 / 0.77 / 3.86 with
   6), input capacitance while tracking 5.3 / 5.8 / 5.0 fF a side (4.7 / 5.2 / 4.2). A smaller
   hold capacitor was not taken: the slicers' kickback (below) asks for a larger one.
-  With 10 fins, the even T/H alone again matched the pair at ss (h1 0.34 mV, h0 0.78 mV apart).
+  With 10 fins, the even T/H alone again matched the pair: h1 0.34 mV and h0 0.78 mV apart at ss,
+  0.11 and 0.63 mV at tt (h(-1) 1.6 mV apart at tt, at the first instants of its table).
   Runs: schematic, the lane's front-end decks (4 launch shifts a UI; the odd T/H held off with 8
   over 2 UI; T/H clocks of their own), tt and ss, wires x1; the design bench
   benches/dev/th_frontend.py holds these variants (doc/pulse_ss.png: its pulse plot at ss).
