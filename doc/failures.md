@@ -242,7 +242,8 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   and 3 fF, so sharper edges than ck0 with three slicer tails), the T/H pair left 146.8 mV of eye
   after the tap against 142.1 mV on ck0/ck180 (6 fins, ss, no gap), and 151.2 mV with 10 fins
   (run with a 10 ps gap, which with 6 fins changed nothing; 146.2 mV on ck0/ck180; the CTLE
-  output itself 151.6 mV). Separate T/H clock drivers in phase with ck0 and ck180 (no gap) would
+  output itself 151.6 mV); at tt 128.5 against 126.2 mV (10 fins; CTLE output 128.2 mV).
+  Separate T/H clock drivers in phase with ck0 and ck180 (no gap) would
   take that; clkgen is not changed here.
 
 ## dfe_sel and demux
