@@ -66,8 +66,8 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
-LANE_OPTIONS = "rshunt=1e10 pivtol=1e-20"   # the operating point with the B sources (doc/failures.md)
-LANE_SMOOTH = True       # bench clock and transmitter as breakpoint-free B sources (breakpoint_free)
+LANE_OPTIONS = ""       # none: with the PULSE and PWL sources the operating point needs none (doc/failures.md)
+LANE_SMOOTH = False      # breakpoint-free B sources (breakpoint_free): off, the tt lane then found no operating point
 LANE_OP_FIRST = False    # a DC operating point before the transient's own
 LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
