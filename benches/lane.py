@@ -9,8 +9,11 @@ the same header with tools/spice_header.py and takes the leaf blocks from cells/
 What it does, at the corner it is given:
  1. Codes from its own block runs (the logic does not train them yet, so they are the bench's):
     - front end: the channel's pulse response through rx_term and the CTLE, once for each peaking
-      code, at the CTLE output loaded by the two T/Hs; picks the peaking code and the sampling
-      instant that leave the most eye after the first DFE tap, and h0, h1 there;
+      code, at the CTLE output loaded by the two T/Hs, picks the peaking code; then the pulse at the
+      slicer inputs for that code (transmitter to the T/H pair with its bench clocks and the six
+      slicers, several copies launched a fraction of a UI apart, sampled at the T/Hs' own hold
+      instants) gives the sampling instant (ck0's fall after the bit's launch) that leaves the most
+      eye after the first DFE tap, and h(-1), h0, h1 there (LR-3, DR-10);
     - interpolator: ck0's falling edge (the even T/H's sampling instant) against the bench clock
       for a set of codes, from a PI + clkgen run; picks the code nearest the wanted instant;
     - slicer: its threshold at two DAC codes, by bisection on a DC input, giving the LSB;
@@ -19,14 +22,20 @@ What it does, at the corner it is given:
     demux words, taken at each clk1g edge, are compared with the bits sent by latency search alone.
  3. Prints bit_errors, bits_compared, inner_eye_mv (at the data slicers' clock edges, T/H outputs),
     energy_pj_per_bit (all supply current of the slice), h0_mv and h1_mv (least-squares cursors at
-    the slicer inputs, DR-10), the codes used and error_bit_mismatches (the error path, checked
-    against the sign of the T/H output less the error threshold).
+    the slicer inputs, DR-10) beside h0_pulse_mv, h1_pulse_mv and hm1_pulse_mv (the front end's
+    pulse at the slicer inputs at the picked instant) and frontend_cpu_s (the front-end decks' CPU
+    seconds), the codes used and error_bit_mismatches (the error path, checked against the sign of
+    the T/H output less the error threshold).
+ 4. Prints cpu_tran_s, the CPU seconds of the lane's transient run, and cpu_s, of all its ngspice
+    runs (getrusage of the children: user and system time). The transient's cost is set by the
+    constants below T_LAUNCH; doc/failures.md ("Lane run time") has what each lever gave.
 A failed simulation exits non-zero; no figure is printed from a run that did not finish.
 """
 import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -49,6 +58,18 @@ PREAMBLE = 16
 PRBS_BITS = 127
 LEAVES = ["rx_term", "ctle", "th", "slicer", "dfe_sel", "demux", "pi", "clkgen", "bias"]
 SLICERS = ["dhe", "dle", "ee", "dho", "dlo", "eo"]
+# The lane transient's cost (CPU s a corner) is set here; see doc/failures.md, "Lane run time".
+T_LAUNCH = 0.1e-9        # bit 0 leaves the transmitter (s), mid level before it (DR-11); 0.6 ns less
+                         # 4 clock periods, so the code table's phases hold; the 16 preamble bits
+                         # reach the pads 1.2 ns later, after the dividers' reset is released (0.3 ns)
+LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word: the
+                         # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
+                         # half period more is kept for slower corners
+LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
+LANE_OPTIONS = ""       # none: with the PULSE and PWL sources the operating point needs none (doc/failures.md)
+LANE_SMOOTH = False      # breakpoint-free B sources (breakpoint_free): off, the tt lane then found no operating point
+LANE_OP_FIRST = False    # a DC operating point before the transient's own
+LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
 
@@ -66,6 +87,8 @@ class Setup:
     folder: Path
     extra: list = field(default_factory=list)   # bench-only files to include (bring-up models)
     seconds: dict = field(default_factory=dict)  # wall time of each simulation, for the record
+    cpu: dict = field(default_factory=dict)      # CPU seconds of each simulation's ngspice
+    notes: list = field(default_factory=list)    # what the bench chose on its own, for the record
 
     def deck(self, title, body):
         """A complete deck: title, header, cells, the lane wiring, bench parts and the body."""
@@ -81,15 +104,23 @@ def ngspice(setup, name, text):
     path.write_text(text)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "tools" / "spiceinit"))
-    start = time.process_time(), time.monotonic()
+    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, env=env, capture_output=True, text=True)
-    setup.seconds[name] = setup.seconds.get(name, 0) + round(time.monotonic() - start[1], 1)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup.seconds[name] = setup.seconds.get(name, 0) + round(time.monotonic() - start, 1)
+    setup.cpu[name] = setup.cpu.get(name, 0) + child_cpu(before, after)
     log = done.stdout + done.stderr
     (setup.folder / f"{name}.log").write_text(log)
     bad = ERROR.search(log)
     if done.returncode or bad or "Simulation executed" not in log and "No. of Data Rows" not in log:
         raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {setup.folder / (name + '.log')}")
     return log
+
+
+def child_cpu(before, after):
+    """CPU seconds (user + system) that the children reaped between two getrusage readings used."""
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def read(setup, name, columns):
@@ -120,15 +151,23 @@ def pi_register_ic(prefix, code, vdd):
 
 # ---------------------------------------------------------------- 1a. front end and peaking code
 
-def frontend(setup, t_launch=0.2e-9, span=3.0e-9):
+FE_LEAD = 8          # zeros before the pulse bit: the start-up step through the AC coupling settles
+FE_PHASES = 4        # launch shifts across one UI in the slicer-input deck (15.6 ps apart, cubics between)
+FE_TAPS = (-1, 8)    # cursors kept at each instant: h(-1) .. h8
+FE_SI_LEAD = 6       # zeros before the pulse bit in the slicer-input deck (its zero copy takes out the step)
+FE_STEP = "0.5p {tstop:.4g} 0 2p"   # its time step: 2 ps at most, as the lane's T/H samples allow (tool notes)
+
+
+def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
     """Pulse responses at the CTLE output (T/H pair as load, tracking) for each peaking code.
 
     One deck holds five copies of transmitter, channel, rx_term and CTLE: one sends a lone 1 in
     zeros for each peaking code, one sends zeros alone; the pulse response is half their
-    difference, which takes out the start-up step through the AC coupling.
+    difference, which takes out the start-up step through the AC coupling. The lane picks its
+    peaking code here (a copy with the slicers costs ten of these); the instant and the
+    thresholds come from frontend(), at the slicer inputs.
     """
-    n_lead = 8
-    bits_pulse = [0] * n_lead + [1] + [0] * 40
+    bits_pulse = [0] * FE_LEAD + [1] + [0] * 40
     bits_zero = [0] * len(bits_pulse)
     lines = [tx_subckt(bits_pulse, ui=UI, t0=t_launch, name="fe_txp"), tx_subckt(bits_zero, ui=UI, t0=t_launch, name="fe_txz")]
     lines += ["vdd vdd 0 {vdd}"]
@@ -152,41 +191,257 @@ def frontend(setup, t_launch=0.2e-9, span=3.0e-9):
     ngspice(setup, "frontend", setup.deck("rx16 lane: front-end pulse responses", "\n".join(lines)))
     t, data = read(setup, "frontend", names)
     zero = data[names[4]]
-    t_bit = t_launch + n_lead * UI           # the pulse bit leaves the transmitter here
+    t_bit = t_launch + FE_LEAD * UI          # the pulse bit leaves the transmitter here
     common = float(np.mean((data["v(eqzp)"] + data["v(eqzn)"])[t > t_launch] / 2))
     return {pk: (t - t_bit, (data[names[pk]] - zero) / 2) for pk in range(4)}, common
 
 
-def best_sampling(t, p):
+# The slicer-input deck's clocks: bench drivers, two CMOS inverters a copy from one pulse source a
+# phase through 100 ohm; the second stage is clkgen's 8 GHz driver (16 P, 14 N fins), so the edges
+# at the pins and the drive match the lane's: 11.0 ps falling, 12.9 ps rising (20-80%) at tt with
+# the T/H pair, the six slicers and the wires (schematic, this deck).
+FE_CLOCK = """.subckt fe_ckbuf in out vdd vss
+Np1 x in vdd vdd pmos_lvt l=20n nfin=3
+Nn1 x in vss vss nmos_lvt l=20n nfin=2
+Np2 out x vdd vdd pmos_lvt l=20n nfin=16
+Nn2 out x vss vss nmos_lvt l=20n nfin=14
+Cx x vss {0.15f*wscale*cspread}
+.ends fe_ckbuf
+"""
+
+
+def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9, span=UI):
+    """Deck body of the slicer-input pulse: `phases` copies of transmitter, channel, rx_term, CTLE,
+    the T/H pair with its own bench clocks and the six slicers at their codes, each sending a lone 1
+    in zeros launched `span / phases` later than the one before, and one copy sending zeros.
+
+    Returns (body, copies, probes): copies is a list of (tag, launch shift in s, pulse or not).
+    """
+    pk1, pk0 = code_pins("pk", pk, 2)
+    bits_pulse = [0] * FE_SI_LEAD + [1] + [0] * n_tail
+    copies = [(f"p{j}", j * span / phases, True) for j in range(phases)] + [("z", 0.0, False)]
+    half = UI - 15e-12
+    first = ck0_fall - UI - 7.5e-12       # ck0's source rises one UI before its fall
+    lines = [FE_CLOCK, "vdd vdd 0 {vdd}",
+             f"vck0 ck0s 0 pulse(0 {{vdd}} {first:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck0 ck0s ck0r 100",
+             f"vck180 ck180s 0 pulse({{vdd}} 0 {first:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck180 ck180s ck180r 100"]
+    probes = []
+    for tag, shift, pulse in copies:
+        bits = bits_pulse if pulse else [0] * len(bits_pulse)
+        lines += [tx_subckt(bits, ui=UI, t0=t_launch + shift, name=f"fe_tx{tag}"),
+                  f"xtx_{tag} tx{tag}p tx{tag}n fe_tx{tag}",
+                  f"xch_{tag} tx{tag}p tx{tag}n pad{tag}p pad{tag}n channel",
+                  f"xterm_{tag} pad{tag}p pad{tag}n tin{tag}p tin{tag}n vcm{tag} vdd 0 rx_term",
+                  f"cw_tin{tag}p tin{tag}p 0 {{2f*wscale*cspread}}", f"cw_tin{tag}n tin{tag}n 0 {{2f*wscale*cspread}}",
+                  f"xbias_{tag} ref{tag} vbn{tag} vdd 0 bias", f"iref_{tag} vdd ref{tag} 20u",
+                  f"xctle_{tag} tin{tag}p tin{tag}n eq{tag}p eq{tag}n {pk1} {pk0} 0 vbn{tag} vdd 0 ctle",
+                  f"cw_eq{tag}p eq{tag}p 0 {{2f*wscale*cspread}}", f"cw_eq{tag}n eq{tag}n 0 {{2f*wscale*cspread}}",
+                  f"xck0_{tag} ck0r ck0{tag} vdd 0 fe_ckbuf", f"xck180_{tag} ck180r ck180{tag} vdd 0 fe_ckbuf",
+                  # the clock wires as in the lane, and dfe_sel's and the demuxes' clock pins (0.8 fF)
+                  f"cw_ck0{tag} ck0{tag} 0 {{6f*wscale*cspread+0.8f*cspread}}",
+                  f"cw_ck180{tag} ck180{tag} 0 {{6f*wscale*cspread+0.8f*cspread}}",
+                  f"xthe_{tag} eq{tag}p eq{tag}n the{tag}p the{tag}n ck0{tag} ck180{tag} vdd 0 th",
+                  f"xtho_{tag} eq{tag}p eq{tag}n tho{tag}p tho{tag}n ck180{tag} ck0{tag} vdd 0 th"]
+        for side in ("the", "tho"):
+            for pol in "pn":
+                lines.append(f"cw_{side}{tag}{pol} {side}{tag}{pol} 0 {{1f*wscale*cspread}}")
+        for name in SLICERS:
+            src, ck = ("the", f"ck180{tag}") if name.endswith("e") else ("tho", f"ck0{tag}")
+            pins = " ".join(code_pins(name, slicers[name], 9))
+            # q and qb: dfe_sel's gates and 1 fF of wire, about 2.5 fF
+            lines += [f"xs_{name}{tag} {src}{tag}p {src}{tag}n {ck} q{name}{tag} qb{name}{tag} {pins} vdd 0 slicer",
+                      f"cq_{name}{tag} q{name}{tag} 0 {{2.5f*cspread}}", f"cqb_{name}{tag} qb{name}{tag} 0 {{2.5f*cspread}}"]
+        probes += [f"v(the{tag}p,the{tag}n)", f"v(tho{tag}p,tho{tag}n)", f"v(ck0{tag})", f"v(ck180{tag})"]
+    saves = [p.replace(",", ") v(") for p in probes]
+    lines += [".tran " + FE_STEP.format(tstop=tstop), ".save " + " ".join(saves),
+              ".control", "set wr_singlescale", "run", "wrdata frontend_si.dat " + " ".join(probes), "quit", ".endc"]
+    return "\n".join(lines), copies, probes
+
+
+def hold_samples(t, v_even, v_odd, ck0, ck180, vdd, t_from):
+    """The two T/Hs' held values at their own hold instants (their clock's fall), in time order:
+    (times, values, is_even). The even T/H holds at ck0's falls, the odd at ck180's."""
+    fe = wave.crossings(t, ck0, vdd / 2, "fall")
+    fo = wave.crossings(t, ck180, vdd / 2, "fall")
+    fe, fo = fe[(fe > t_from) & (fe < t[-1])], fo[(fo > t_from) & (fo < t[-1])]
+    if fe.size < 4 or fo.size < 4:
+        raise BenchError("frontend: the T/H clocks have too few falling edges")
+    times = np.concatenate([fe, fo])
+    values = np.concatenate([wave.sample(t, v_even, fe), wave.sample(t, v_odd, fo)])
+    even = np.concatenate([np.ones(fe.size, bool), np.zeros(fo.size, bool)])
+    order = np.argsort(times)
+    times, values, even = times[order], values[order], even[order]
+    if np.any(np.diff(times) < 0.5 * UI) or np.any(np.diff(times) > 1.5 * UI) or np.any(even[1:] == even[:-1]):
+        raise BenchError("frontend: the T/H hold instants do not alternate one UI apart")
+    return times, values, even
+
+
+def sampled_pulse(copies, zero, taps=FE_TAPS):
+    """Cursors of the pulse at the slicer inputs as a function of the sampling instant.
+
+    copies: one (times, values, t_bit, shift) a pulse copy: its T/H hold instants, the differential
+    T/H outputs held there (a lone 1 in zeros), when its pulse bit left the transmitter and its
+    launch shift. zero: (times, values, shift) of the copy sending zeros, at the same hold instants.
+
+    For each copy and hold instant n, the instant tau = times[n] - t_bit and the cursors
+    h_j = (v[n + j] - baseline[n + j]) / 2 for j in taps[0]..taps[1] (h0 at index -taps[0]).
+    The baseline of a copy launched d later than the zero copy is the zero copy's held value at
+    the same delay after launch: its held values are interpolated over the same T/H's samples
+    two UI apart. Returns (tau, cursors) sorted by tau, cursors of shape (len(tau), n_taps).
+    """
+    zt, zv, zshift = zero
+    zt, zv = _vector_pair(zt, zv, "zero copy")
+    lo, hi = taps
+    if lo > 0 or hi < 1:
+        raise ValueError("taps must span at least h0 and h1")
+    rows, taus = [], []
+    for times, values, t_bit, shift in copies:
+        times, values = _vector_pair(times, values, "pulse copy")
+        if times.size != zt.size or np.any(np.abs(times - zt) > 1e-12):
+            raise ValueError("a pulse copy's hold instants differ from the zero copy's")
+        d = shift - zshift
+        if not 0 <= d < 2 * UI:
+            raise ValueError(f"launch shift {d * 1e12:.2f} ps is outside 0..2 UI")
+        base = np.full(zv.size, np.nan)
+        # same T/H two samples earlier lies 2 UI earlier: value at time t - d, by linear interpolation
+        base[2:] = zv[2:] - (zv[2:] - zv[:-2]) * d / (2 * UI)
+        pulse = (values - base) / 2
+        for n in range(2 - lo, zv.size - hi):
+            taus.append(times[n] - t_bit)
+            rows.append(pulse[n + lo:n + hi + 1])
+    if not rows:
+        raise ValueError("no hold instant has all its cursors inside the copies")
+    taus, rows = np.array(taus), np.array(rows)
+    if not np.all(np.isfinite(rows)):
+        raise ValueError("non-finite cursor values")
+    order = np.argsort(taus, kind="stable")
+    return taus[order], rows[order]
+
+
+def _vector_pair(t, v, name):
+    t, v = wave._vector(t, f"{name} times"), wave._vector(v, f"{name} values")
+    if t.size != v.size or t.size < 4:
+        raise ValueError(f"{name}: times and values must be equal in length, at least 4")
+    return t, v
+
+
+def cubic_at(x, xs, ys):
+    """ys(x) by the cubic through the four nodes of xs (sorted, unevenly spaced allowed) around x;
+    linear where fewer than four are left. A peak between nodes is kept, where a straight line
+    between nodes would cut it (the copies' instants lie 10-16 ps apart)."""
+    i = int(np.clip(np.searchsorted(xs, x) - 2, 0, max(len(xs) - 4, 0)))
+    nx, ny = xs[i:i + 4], ys[i:i + 4]
+    if nx.size < 4:
+        return float(np.interp(x, xs, ys))
+    total = 0.0
+    for j in range(4):
+        others = np.delete(nx, j)
+        total += ny[j] * np.prod((x - others) / (nx[j] - others))
+    return float(total)
+
+
+def best_instant(taus, cursors, h0_index=1, points=65):
     """The instant and cursors that leave the most eye after the first DFE tap.
 
-    Eye left = h0 - |h(-1)| - sum of |h2..h8|; searched over one UI around the pulse's peak.
+    taus (sorted, s) and cursors (one row a tau: h(-h0_index) .. hN) are interpolated (cubic_at)
+    in tau on a grid of `points` instants a UI; eye left = h0 - sum of |precursors| - sum of
+    |h2 .. hN|. Searched over one UI around the largest h0.
     """
-    peak = t[np.argmax(p)]
+    taus = wave._vector(taus, "taus")
+    cursors = np.asarray(cursors, dtype=float)
+    if cursors.ndim != 2 or cursors.shape[0] != taus.size or cursors.shape[1] < h0_index + 2 or taus.size < 2:
+        raise ValueError("cursors must have one row a tau and at least h0 and h1")
+    if not np.all(np.isfinite(cursors)) or np.any(np.diff(taus) <= 0):
+        raise ValueError("taus must rise strictly and every cursor be finite")
+    peak = taus[np.argmax(cursors[:, h0_index])]
+    grid = np.linspace(max(peak - UI / 2, taus[0]), min(peak + UI / 2, taus[-1]), points)
     best = None
-    for ts in np.linspace(peak - UI / 2, peak + UI / 2, 65):
-        cursors = np.interp(ts + UI * np.arange(-1, 9), t, p)
-        eye = cursors[1] - abs(cursors[0]) - np.sum(np.abs(cursors[3:]))
+    for ts in grid:
+        c = np.array([cubic_at(ts, taus, cursors[:, i]) for i in range(cursors.shape[1])])
+        eye = c[h0_index] - np.sum(np.abs(c[:h0_index])) - np.sum(np.abs(c[h0_index + 2:]))
         if best is None or eye > best[0]:
-            best = (eye, ts, cursors)
-    eye, ts, cursors = best
-    return {"t_sample": ts, "eye_after_tap": eye, "h_m1": cursors[0], "h0": cursors[1], "h1": cursors[2]}
+            best = (eye, ts, c)
+    eye, ts, c = best
+    out = {"t_sample": float(ts), "eye_after_tap": float(eye), "h0": float(c[h0_index]), "h1": float(c[h0_index + 1])}
+    if h0_index >= 1:
+        out["h_m1"] = float(c[h0_index - 1])
+    return out
+
+
+def best_sampling(t, p):
+    """The instant and cursors that leave the most eye after the first DFE tap, on a pulse p(t)
+    known at every instant (the CTLE output's): eye left = h0 - |h(-1)| - sum of |h2..h8|;
+    searched over one UI around the pulse's peak."""
+    t, p = wave._vector(t, "t"), wave._vector(p, "p")
+    peak = t[np.argmax(p)]
+    taus = np.linspace(peak - UI / 2, peak + UI / 2, 65)
+    cursors = np.array([np.interp(ts + UI * np.arange(-1, 9), t, p) for ts in taus])
+    return best_instant(taus, cursors, h0_index=1, points=65)
+
+
+def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
+    """The pulse at the slicer inputs, sampled at the T/H pair's own hold instants (LR-3, DR-10).
+
+    `phases` copies of the whole front end (transmitter to the six slicers, with the T/H clocks)
+    send a lone 1 launched 1/phases of a UI apart, one copy sends zeros; the cursors of each copy at
+    each hold instant give h(-1) .. h8 against the instant. `guess` is the CTLE output's best
+    instant after launch, which sets how long the transient runs. Returns best_instant()'s dict
+    (t_sample: the T/H's clock fall after the bit's launch) and the table of instants and cursors.
+    """
+    t_bit0 = t_launch + FE_SI_LEAD * UI
+    tstop = t_bit0 + guess + (FE_TAPS[1] + 3) * UI
+    n_tail = int(np.ceil((tstop - t_bit0) / UI))
+    body, copies, probes = frontend_deck(pk, slicers, phases, t_launch, tstop, n_tail)
+    ngspice(setup, "frontend_si", setup.deck("rx16 lane: pulse at the slicer inputs", body))
+    t, d = read(setup, "frontend_si", probes)
+    t_from = t_bit0 + guess - 4 * UI
+    sets = {}
+    for tag, shift, _ in copies:
+        sets[tag] = hold_samples(t, d[f"v(the{tag}p,the{tag}n)"], d[f"v(tho{tag}p,tho{tag}n)"], d[f"v(ck0{tag})"],
+                                 d[f"v(ck180{tag})"], setup.vdd, t_from)
+    zt, zv, _ = sets["z"]
+    pulses = []
+    for tag, shift, pulse in copies:
+        if pulse:
+            times, values, _ = sets[tag]
+            n = min(times.size, zt.size)
+            pulses.append((times[:n], values[:n], t_bit0 + shift, shift))
+    n = min(zt.size, *(p[0].size for p in pulses))
+    taus, cursors = sampled_pulse([(a[:n], b[:n], c, s) for a, b, c, s in pulses], (zt[:n], zv[:n], 0.0))
+    pick = best_instant(taus, cursors, h0_index=-FE_TAPS[0])
+    return pick, taus, cursors
 
 
 # ---------------------------------------------------------------- 1b. interpolator code table
 
-def pi_table(setup, codes=(0, 32, 64, 96), cycles=2):
+def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
+    """The code table from one clk1g cycle a code, or from two or three where fewer do not fit the
+    run (see pi_table_run); a longer run is made only then."""
+    for cycles in (1, 2):
+        try:
+            return pi_table_run(setup, codes, t_reset, settle, cycles)
+        except BenchError as error:
+            setup.notes.append(f"pitable: {cycles} clk1g cycle(s) a code did not fit: {error}")
+    return pi_table_run(setup, codes, t_reset, settle, 3)
+
+
+def pi_table_run(setup, codes, t_reset, settle, cycles):
     """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
 
     One code a quadrant: within a quadrant the table at every 16th code lay within about 1 ps of
     the line through its ends (tt), against 62.5 ps of UI; the lane checks the instant it got.
 
-    The code is stepped by the bench on pins registered inside the PI on ckr; each code is held
-    for `cycles` clk1g periods and the edges of its last period are kept. ck0 carries its lane
-    load: the wire, both T/Hs and the other blocks' clock pins as a lumped capacitance.
+    The code is stepped by the bench on pins registered inside the PI on ckr (clk1g, buffered),
+    one code each `cycles` clk1g cycles: pins change half a cycle before a ckr rise at tt, and the
+    ck0 falls from `settle` after the rise that took the code to the rise that took the next are
+    kept (after a code step, ck0's phase settles to 0.3 ps in 0.5 ns at tt). At ss ck0 starts
+    later and a quadrant step drops ck0 edges, which stretches ckr's cycle; a run whose rises do not
+    fit the schedule raises BenchError. ck0 carries its lane load: the wire, both T/Hs and the
+    other blocks' clock pins as a lumped capacitance.
     """
-    hold = cycles * 1e-9
-    t_reset = 0.3e-9
+    hold = cycles * 1e-9                  # clk1g cycles a code
+    first_rise = t_reset + 0.25e-9        # ckr's first rise after reset release (tt, checked below)
+    change = [first_rise + index * hold - 0.5e-9 for index in range(len(codes))]
     lines = ["vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias", "xiq ckip ckin ckqp ckqn bench_iq",
              ".nodeset v(ref)=0.4 v(vbn)=0.4",
              f"vrst rstn_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rrst rstn_s rstn 100"]
@@ -195,7 +450,7 @@ def pi_table(setup, codes=(0, 32, 64, 96), cycles=2):
         for index, code in enumerate(codes):
             new = code >> bit & 1
             if new != level:
-                start = t_reset + index * hold + 0.25e-9
+                start = max(change[index], 0)
                 points += [f"{start:.5g} {'{vdd}' if level else 0}", f"{start + 20e-12:.5g} {'{vdd}' if new else 0}"]
                 level = new
         lines.append(f"vpc{bit} pc{bit}_s 0 pwl({' '.join(points)})")
@@ -211,21 +466,50 @@ def pi_table(setup, codes=(0, 32, 64, 96), cycles=2):
     # pins (slicer 0.87 fF each by charge over a rising edge at tt, dfe_sel 0.65 fF, demux 0.06 fF):
     # lumped here, so that this block run costs the PI and clkgen alone.
     lines += ["cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
-    tstop = t_reset + len(codes) * hold + 0.3e-9
-    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckip) v(ckin)", ".control", "set wr_singlescale", "run",
-              "wrdata pitable.dat v(ck0) v(ckip,ckin)", "quit", ".endc"]
+    tstop = first_rise + len(codes) * hold
+    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckr) v(ckip) v(ckin)", ".control", "set wr_singlescale",
+              "run", "wrdata pitable.dat v(ck0) v(ckr) v(ckip,ckin)", "quit", ".endc"]
     ngspice(setup, "pitable", setup.deck("rx16 lane: interpolator code table", "\n".join(lines)))
-    t, data = read(setup, "pitable", ["v(ck0)", "v(ckip,ckin)"])
-    ref = wave.crossings(t, data["v(ckip,ckin)"], 0.0, "rise")
-    falls = wave.crossings(t, data["v(ck0)"], setup.vdd / 2, "fall")
+    t, data = read(setup, "pitable", ["v(ck0)", "v(ckr)", "v(ckip,ckin)"])
+    return table_from_waves(t, data["v(ck0)"], data["v(ckr)"], data["v(ckip,ckin)"], setup.vdd, codes, change, settle)
+
+
+def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, guard=0.1e-9, spread=1.5e-12, span=0.6e-9):
+    """The table {code: ck0 fall after the reference's rising crossing (s, mod one period)} and the
+    first reference crossing (mod one period).
+
+    Code 0 holds from the first ckr rise, which must come before code 1's pins change; code i is
+    in force from the first ckr rise more than `guard` after its pins change at change[i] (a rise
+    nearer than that may take it or not), and the next code may be in force from the first rise
+    after change[i + 1] - guard. The ck0 falls in the last `span` before the second, and at least
+    `settle` after the first, are averaged on the circle (at ss a quadrant step drops ck0 edges and
+    ck0 settles over about 1 ns). Fewer than 3 falls, or a fall more than `spread` from their mean
+    (not settled, or two codes in one window), raise BenchError."""
+    ref = wave.crossings(t, ref_wave, 0.0, "rise")
+    falls = wave.crossings(t, ck0, vdd / 2, "fall")
+    rises = wave.crossings(t, ckr, vdd / 2, "rise")
+    if len(ref) == 0 or len(rises) == 0:
+        raise BenchError("pitable: no bench clock crossing or no ckr rise")
+
+    def first_rise_after(time):
+        after = rises[rises > time]
+        return after[0] if len(after) else t[-1]
+
+    if len(codes) > 1 and rises[0] > change[1] - guard:
+        raise BenchError(f"pitable: ckr first rose after code {codes[1]}'s pins changed: code {codes[0]} never held alone")
     table = {}
     for index, code in enumerate(codes):
-        end = t_reset + (index + 1) * hold + 0.25e-9
-        window = falls[(falls > end - 1e-9) & (falls < end - 0.1e-9)]
-        if len(window) < 4:
-            raise BenchError(f"pitable: code {code} gave {len(window)} ck0 falls in its last nanosecond")
-        phases = [(f - ref[ref <= f][-1]) % PERIOD for f in window]
-        table[code] = float(np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
+        start = rises[0] if index == 0 else first_rise_after(change[index] + guard)
+        end = first_rise_after(change[index + 1] - guard) if index + 1 < len(codes) else t[-1]
+        window = falls[(falls > max(start + settle, end - span)) & (falls < end) & (falls > ref[0])]
+        if len(window) < 3:
+            raise BenchError(f"pitable: code {code} gave {len(window)} settled ck0 falls")
+        phases = np.array([(f - ref[ref <= f][-1]) % PERIOD for f in window])
+        mean = float(np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
+        off = (phases - mean + PERIOD / 2) % PERIOD - PERIOD / 2
+        if np.max(np.abs(off)) > spread:
+            raise BenchError(f"pitable: code {code}'s ck0 falls spread {np.max(np.abs(off)) * 1e12:.1f} ps about their mean")
+        table[code] = mean
     return table, float(ref[0] % PERIOD)
 
 
@@ -243,26 +527,32 @@ def pick_code(table, wanted):
 
 # ---------------------------------------------------------------- 1c. slicer LSB
 
-def slicer_threshold(setup, code, common, lo=-0.5, hi=0.5, steps=12):
-    """The DC differential input at which the slicer's decision flips, at one DAC code (bisection),
-    at the input common mode the CTLE gives at this corner (the DAC's scale depends on it)."""
+def slicer_threshold(setup, codes, common, lo=-0.5, hi=0.5, steps=12):
+    """The DC differential input at which the slicer's decision flips, at each DAC code (bisection),
+    at the input common mode the CTLE gives at this corner (the DAC's scale depends on it).
+
+    One deck a bisection step holds one slicer a code, each with its own DC input and load, so the
+    codes cost one ngspice run a step between them."""
+    bounds = {code: [lo, hi] for code in codes}
     for _ in range(steps):
-        mid = (lo + hi) / 2
-        pins = " ".join(code_pins("c", code, 9))
-        body = "\n".join([
-            "vdd vdd 0 {vdd}", f"vip ip 0 {common + mid / 2:.6f}", f"vin in 0 {common - mid / 2:.6f}",
-            "vck ck_s 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)", "rck ck_s ck 50",
-            f"xs ip in ck q qb {pins} vdd 0 slicer", "cq q 0 2f", "cqb qb 0 2f",
-            ".tran 1p 0.48n 0 1p", ".control", "run", "meas tran qend find v(q) at=0.47n", "quit", ".endc"])
-        log = ngspice(setup, "slicer", setup.deck("rx16 lane: slicer threshold", body))
-        match = re.search(r"qend\s*=\s*(\S+)", log)
-        if not match:
-            raise BenchError("slicer: no decision was measured")
-        if float(match[1]) > setup.vdd / 2:
-            hi = mid
-        else:
-            lo = mid
-    return (lo + hi) / 2
+        lines = ["vdd vdd 0 {vdd}", "vck ck_s 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)", "rck ck_s ck 50"]
+        for index, code in enumerate(codes):
+            mid = sum(bounds[code]) / 2
+            pins = " ".join(code_pins("c", code, 9))
+            lines += [f"vip{index} ip{index} 0 {common + mid / 2:.6f}", f"vin{index} in{index} 0 {common - mid / 2:.6f}",
+                      f"xs{index} ip{index} in{index} ck q{index} qb{index} {pins} vdd 0 slicer",
+                      f"cq{index} q{index} 0 2f", f"cqb{index} qb{index} 0 2f"]
+        lines += [".tran 1p 0.48n 0 1p", ".control", "run"]
+        lines += [f"meas tran qend{index} find v(q{index}) at=0.47n" for index in range(len(codes))]
+        lines += ["quit", ".endc"]
+        log = ngspice(setup, "slicer", setup.deck("rx16 lane: slicer threshold", "\n".join(lines)))
+        for index, code in enumerate(codes):
+            match = re.search(rf"^qend{index}\s*=\s*(\S+)", log, re.M)
+            if not match:
+                raise BenchError(f"slicer: no decision was measured at code {code}")
+            mid = sum(bounds[code]) / 2
+            bounds[code][1 if float(match[1]) > setup.vdd / 2 else 0] = mid
+    return [sum(bounds[code]) / 2 for code in codes]
 
 
 # ---------------------------------------------------------------- 2. the lane
@@ -278,31 +568,83 @@ class Codes:
         return f"pc={self.pc} pk={self.pk} " + " ".join(f"{k}={v}" for k, v in self.slicers.items())
 
 
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5p, 20f, 3meg, 0.35); ValueError otherwise."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip(), re.I)
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
+
+
+def breakpoint_free(text, rename=None):
+    """The PULSE and PWL voltage sources of `text` as behavioural sources of the same waveform.
+
+    ngspice sets a breakpoint at every corner of a PULSE or PWL source, lands a time point on it
+    and cuts the next step to a tenth of the step before; the bench clock and transmitter put a
+    corner every 10 ps or so, which set most of the lane's time points. A B source of
+    pwl(time, ...) gives the same voltage at every time point and sets none; the steps then follow
+    the truncation error alone. `rename` maps subcircuit names to new ones (the lane's copies).
+    """
+    def source(name, plus, minus, x, points, before=""):
+        if len(points) % 2 or len(points) < 4 or any(b <= a for a, b in zip(points[0::2], points[2::2])):
+            raise BenchError(f"source {name}: a PWL needs pairs of rising time and value")
+        pairs = [f"{points[i]:.9g}, {points[i + 1]:.9g}" for i in range(0, len(points), 2)]
+        lines = [f"B{name[1:]} {plus} {minus} V={before}pwl({x}"]
+        for start in range(0, len(pairs), 6):
+            lines.append("+ , " + ", ".join(pairs[start:start + 6]))
+        return "\n".join(lines + ["+ )"])
+
+    def pwl(match):
+        return source(match[1], match[2], match[3], "time", [spice_number(v) for v in match[4].replace("+", " ").split()])
+
+    def pulse(match):
+        values = [spice_number(v) for v in match[4].split()]
+        if len(values) != 7:
+            raise BenchError(f"source {match[1]}: a PULSE needs all seven values")
+        v1, v2, td, tr, tf, pw, per = values
+        phase = f"(time-{td:.9g})-{per:.9g}*floor((time-{td:.9g})/{per:.9g})"
+        return source(match[1], match[2], match[3], phase, [0, v1, tr, v2, tr + pw, v2, tr + pw + tf, v1, per, v1],
+                      f"(time < {td:.9g}) ? {v1:.9g} : ")   # v1 until the first edge, as PULSE
+
+    text = re.sub(r"^(V\w+)\s+(\S+)\s+(\S+)\s+PWL\(((?:[^)]|\n)*)\)[ \t]*$", pwl, text, flags=re.M | re.I)
+    text = re.sub(r"^(V\w+)\s+(\S+)\s+(\S+)\s+PULSE\(([^)]*)\)[ \t]*$", pulse, text, flags=re.M | re.I)
+    for old, new in (rename or {}).items():
+        text = re.sub(rf"^(\.subckt|\.ends)\s+{old}\b", rf"\1 {new}", text, flags=re.M | re.I)
+    return text
+
+
 def lane_deck(setup, codes, bits, t_launch, tstop):
     pins = ["padp padn ckip ckin ckqp ckqn ref rstn", " ".join(code_pins("pc", codes.pc, 7)),
             " ".join(code_pins("pk", codes.pk, 2)), "0 0 0"]
     pins += [" ".join(code_pins(name, codes.slicers[name], 9)) for name in SLICERS]
     qd = " ".join(f"qd{i}" for i in range(7, -1, -1))
     qe = " ".join(f"qe{i}" for i in range(7, -1, -1))
-    lines = [tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "xtx txp txn lane_tx", "xch txp txn padp padn channel",
-             "xiq ckip ckin ckqp ckqn bench_iq", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
+    tx, iq = tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "bench_iq"
+    if LANE_SMOOTH:
+        tx = breakpoint_free(tx)
+        iq = "lane_iq"
+        tx += "\n" + breakpoint_free((ROOT / "benches" / "lib" / "iq_source.sp").read_text(), {"bench_iq": iq})
+    lines = [tx, "xtx txp txn lane_tx", "xch txp txn padp padn channel",
+             f"xiq ckip ckin ckqp ckqn {iq}", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
-             "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane", pi_register_ic("xl.xpi.", codes.pc, setup.vdd)]
+             "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
+    lines += [pi_register_ic("xl.xpi.", codes.pc, setup.vdd)] if LANE_IC else []
+    lines += [f".options {LANE_OPTIONS}"] if LANE_OPTIONS else []
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
     probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)] + ["v(ckip,ckin)"]
     saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)",
              "v(ckip)", "v(ckin)"]
     saves += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
-    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(saves), ".control", "set wr_singlescale", "run",
-              "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
+    lines += [f".tran {LANE_STEP:.4g} {tstop:.4g} 0 {LANE_TMAX:.4g}", ".save " + " ".join(saves), ".control",
+              "set wr_singlescale", *(["op"] if LANE_OP_FIRST else []), "run", "rusage all", "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
     return "\n".join(lines), probes
 
 
 def run_lane(setup, codes, lsb):
     bits = prbs7(PREAMBLE + PRBS_BITS)
-    t_launch = 0.6e-9        # after reset release and the dividers' first cycles
-    latency_budget = 3e-9    # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word
-    tstop = t_launch + len(bits) * UI + latency_budget
+    t_launch = T_LAUNCH
+    tstop = t_launch + len(bits) * UI + LATENCY_BUDGET
     body, probes = lane_deck(setup, codes, bits, t_launch, tstop)
     ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
     t, d = read(setup, "lane", probes)
@@ -401,34 +743,60 @@ def error_path(errs_rx, latency, samples, offset, is_even, thr, nbits):
 
 # ---------------------------------------------------------------- main
 
-def choose_codes(setup, log):
-    pulses, common = frontend(setup)
-    picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
-    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
-    pick = picks[pk]
-    log["frontend"] = {str(k): {kk: float(vv) for kk, vv in v.items()} for k, v in picks.items()}
-    table, t_ref = pi_table(setup)
-    log["pi_table_ps"] = {str(k): v * 1e12 for k, v in table.items()}
-    # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and peaks
-    # t_sample later; the table holds ck0's falls after the bench clock's I crossings (t_ref mod
-    # one period), and the lane runs the same bench clock.
-    t_launch = 0.6e-9
-    wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
-    pc, miss = pick_code(table, wanted)
-    lo = slicer_threshold(setup, 256 - 64, common)
-    hi = slicer_threshold(setup, 256 + 64, common)
-    lsb = (hi - lo) / 128
-    if not 0.2e-3 < lsb < 10e-3:
-        raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
-    h0, h1 = pick["h0"], pick["h1"]
+def children_cpu():
+    """CPU seconds of every finished child process (ngspice runs), user and system."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
+def threshold_codes(h0, h1, lsb):
+    """Slicer codes: data at +h1 and -h1, error at h0 + h1 (DR-1's first threshold), each path."""
     steps = lambda v: int(round(v / lsb))  # noqa: E731
     slicers = {"dhe": 256 + steps(h1), "dle": 256 - steps(h1), "ee": 256 + steps(h0 + h1),
                "dho": 256 + steps(h1), "dlo": 256 - steps(h1), "eo": 256 + steps(h0 + h1)}
     for name, code in slicers.items():
         if not 0 <= code < 512:
             raise BenchError(f"threshold code {name} = {code} is outside the DAC")
-    log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3, "slicer_offset_mv": (hi + lo) / 2 * 1e3,
-                "h0_frontend_mv": h0 * 1e3, "h1_frontend_mv": h1 * 1e3, "t_sample_ps": pick["t_sample"] * 1e12})
+    return slicers
+
+
+def choose_codes(setup, log):
+    # Front end, first the CTLE output for every peaking code (which code), then the slicer inputs
+    # for that code (which instant, which thresholds): the T/H pair and its load add most of the
+    # first post-cursor (LR-3), so the CTLE output's h1 is not the slicers'.
+    cpu0 = children_cpu()
+    pulses, common = ctle_pulses(setup)
+    picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
+    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
+    log["frontend_ctle"] = {str(k): {kk: float(vv) for kk, vv in v.items()} for k, v in picks.items()}
+    cpu_fe = children_cpu() - cpu0
+    lo, hi = slicer_threshold(setup, (256 - 64, 256 + 64), common)
+    lsb = (hi - lo) / 128
+    if not 0.2e-3 < lsb < 10e-3:
+        raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
+    # the slicers in the slicer-input deck sit at the codes the CTLE output's pulse gives
+    first = threshold_codes(picks[pk]["h0"], picks[pk]["h1"], lsb)
+    cpu1 = children_cpu()
+    pick, taus, cursors = frontend(setup, pk, first, picks[pk]["t_sample"])
+    cpu_fe += children_cpu() - cpu1
+    np.savez(setup.folder / "frontend_si.npz", taus=taus, cursors=cursors)
+    slicers = threshold_codes(pick["h0"], pick["h1"], lsb)
+    table, t_ref = pi_table(setup)
+    log["pi_table_ps"] = {str(k): v * 1e12 for k, v in table.items()}
+    # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and is
+    # held t_sample later; the table holds ck0's falls after the bench clock's I crossings (t_ref
+    # mod one period), and the lane runs the same bench clock.
+    t_launch = T_LAUNCH
+    wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
+    pc, miss = pick_code(table, wanted)
+    log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers,
+                "slicers_in_frontend": first, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3,
+                "slicer_offset_mv": (hi + lo) / 2 * 1e3,
+                "h0_ctle_mv": picks[pk]["h0"] * 1e3, "h1_ctle_mv": picks[pk]["h1"] * 1e3,
+                "t_sample_ctle_ps": picks[pk]["t_sample"] * 1e12,
+                "h0_pulse_mv": pick["h0"] * 1e3, "h1_pulse_mv": pick["h1"] * 1e3, "hm1_pulse_mv": pick["h_m1"] * 1e3,
+                "eye_after_tap_pulse_mv": pick["eye_after_tap"] * 1e3, "t_sample_ps": pick["t_sample"] * 1e12,
+                "frontend_cpu_s": cpu_fe})
     return Codes(pc, pk, slicers, wanted), lsb
 
 
@@ -473,23 +841,36 @@ def main(argv=None):
             codes, lsb = Codes(old["pc"], old["pk"], old["slicers"], log.get("wanted_ps", 0) * 1e-12 or None), old["lsb_mv"] * 1e-3
         else:
             codes, lsb = choose_codes(setup, log)
+            (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))  # codes, before the lane
         log["codes"] = codes.text()
         result = run_lane(setup, codes, lsb)
+        if not setup.cpu.get("lane", 0) > 0:
+            raise BenchError("no CPU time was recorded for the lane's transient")
     except (BenchError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
-        (setup.folder / "lane.json").write_text(json.dumps(log, indent=1))
+        log.update({"cpu_seconds": setup.cpu, "notes": setup.notes})
+        (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
         return 1
     np.savez(setup.folder / "eye.npz", samples=result.pop("samples"), index=result.pop("sample_index"),
              is_even=result.pop("is_even"), bits=np.array(prbs7(PREAMBLE + PRBS_BITS)))
     log["result"] = result
     log["seconds"] = setup.seconds
+    log["cpu_seconds"] = setup.cpu
+    log["notes"] = setup.notes
     (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
     for name in ("pk", "pc"):
         print(f"code_{name} = {log[name]}")
+    # the pulse at the slicer inputs (front end with the T/H pair, its clocks and slicers) at the
+    # instant the lane picked, beside the least-squares cursors of the lane run below
+    for name in ("h0_pulse_mv", "h1_pulse_mv", "hm1_pulse_mv", "h0_ctle_mv", "h1_ctle_mv", "t_sample_ps", "frontend_cpu_s"):
+        if name in log:
+            print(f"{name} = {log[name]:.6g}")
     print(f"lsb_mv = {log['lsb_mv']:.4f}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_tran_s = {setup.cpu['lane']:.1f}")
+    print(f"cpu_s = {sum(setup.cpu.values()):.1f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """The lane bench's own calculations (benches/lane.py): sampling instant, interpolator code,
 sample alignment and code pins, each on a signal with a known answer."""
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -84,3 +85,263 @@ def test_code_pins_msb_first_and_range():
     for bad in (-1, 512):
         with pytest.raises(lane.BenchError):
             lane.code_pins("c", bad, 9)
+
+
+# ---- the interpolator code table's measurement (pi_table) and the bench's CPU accounting
+
+def code_table_waves(phases, change, first_rise=0.45e-9, kick=10e-12, dt=0.05e-12, extra=0):
+    """Bench clock with rising zero crossings at 50 ps + m * 125 ps; ckr rising at first_rise + k ns;
+    ck0 falling `phases[i]` after each reference crossing from the ckr rise that takes code i
+    (the first after change[i]), its first two falls after each step off by `kick` (settling)."""
+    period = 125e-12
+    t = np.arange(0, first_rise + (len(phases) + extra) * 1e-9, dt)
+    ref = np.sin(2 * np.pi * (t - 50e-12) / period)
+    ckr = np.where(np.mod(t - first_rise, 1e-9) < 0.5e-9, 0.7, 0.0) * (t >= first_rise)
+    rises = first_rise + 1e-9 * np.arange(len(phases) + extra + 1)
+    taken = [rises[rises > max(c, 0)][0] for c in change]
+    falls = []
+    for m in range(int(t[-1] / period) + 2):
+        r = 50e-12 + m * period
+        index = max([i for i in range(len(phases)) if taken[i] <= r] or [0])
+        late = sum(1 for f in falls if f > taken[index]) < 2 and index > 0
+        falls.append(r + phases[index] + (kick if late else 0))
+    falls = np.array(falls)
+    # ck0: high for the 62.5 ps before each fall, low after it (fall at 50 %)
+    since = t[:, None] - falls[None, :]
+    ck0 = np.where(((since > -62.5e-12) & (since <= 0)).any(axis=1), 0.7, 0.0)
+    return t, ck0, ckr, ref
+
+
+@pytest.mark.parametrize("phases", [(17.3e-12, 48.6e-12, 79.9e-12, 111.2e-12), (111.2e-12, 17.3e-12, 79.9e-12, 48.6e-12)])
+def test_code_table_takes_each_code_after_its_ckr_rise_and_settling(phases):
+    codes = (0, 32, 64, 96)
+    change = [0.45e-9 + (i - 0.5) * 1e-9 for i in range(4)]
+    t, ck0, ckr, ref = code_table_waves(phases, change)
+    table, t_ref = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
+    assert t_ref == pytest.approx(50e-12, abs=0.1e-12)
+    for code, phase in zip(codes, phases):
+        assert table[code] == pytest.approx(phase, abs=0.2e-12)   # the 10 ps settling is left out
+    # with no settling time and the whole cycle kept, the kicked falls enter: refused as unsettled
+    with pytest.raises(lane.BenchError):
+        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.0, span=1e-9)
+
+
+def test_code_table_waits_a_cycle_after_a_change_near_a_ckr_edge():
+    """Pins that change 20 ps before a ckr rise may be taken there or a cycle later: the table
+    keeps only the falls after the later rise, so it reads the right phase either way."""
+    codes = (0, 32, 64)
+    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.98e-9, 0.45e-9 + 2.5e-9]   # 20 ps before the rise at 1.45 ns
+    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12, 80e-12), change, extra=1)
+    table, _ = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
+    for code, phase in zip(codes, (17e-12, 48e-12, 80e-12)):
+        assert table[code] == pytest.approx(phase, abs=0.2e-12)
+
+
+def test_code_table_refuses_missing_waves():
+    codes = (0, 32)
+    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.5e-9]
+    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12), change)
+    with pytest.raises(lane.BenchError):
+        lane.table_from_waves(t, ck0, np.zeros_like(ckr), ref, 0.7, codes, [c + 0.5e-9 for c in change], 0.5e-9)
+    with pytest.raises(lane.BenchError):
+        lane.table_from_waves(t, np.zeros_like(ck0), ckr, ref, 0.7, codes, [0.45e-9 + (i - 0.5) * 1e-9 for i in range(2)], 0.5e-9)
+
+
+def test_child_cpu_adds_user_and_system_time_of_the_children():
+    import resource
+    import subprocess
+    import sys
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"], check=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    assert 0.25 < lane.child_cpu(before, after) < 1.0
+    assert lane.child_cpu(after, after) == 0
+
+
+# ---- the lane's breakpoint-free bench sources
+
+def test_spice_number_reads_scale_suffixes():
+    assert lane.spice_number("1.5p") == pytest.approx(1.5e-12)
+    assert lane.spice_number("20f") == pytest.approx(20e-15)
+    assert lane.spice_number("3meg") == pytest.approx(3e6)
+    assert lane.spice_number("3m") == pytest.approx(3e-3)      # milli, not mega
+    assert lane.spice_number("-0.05") == pytest.approx(-0.05)
+    assert lane.spice_number("92.5000p") == pytest.approx(92.5e-12)
+    for bad in ("", "p", "1.2.3", "abc"):
+        with pytest.raises(ValueError):
+            lane.spice_number(bad)
+
+
+def test_breakpoint_free_sources_give_the_same_waveform(tmp_path):
+    """A PULSE whose delay is longer than its low time (Q of the bench clock) and the lane's PWL
+    transmitter, each beside its B-source copy in one ngspice run: equal at every time point,
+    before the first edge too (a modulo of time alone gave 0.4 V there in place of 0.7 V)."""
+    import subprocess
+    bits = prbs7(40)
+    tx = lane.tx_subckt(bits, ui=UI, t0=0.1e-9, name="ta")
+    pulse = ".subckt pa a b\nVqn a 0 PULSE(0.70 0.40 71.25p 20p 20p 42.5p 125p)\nRq a b 50\n.ends pa\n"
+    converted = lane.breakpoint_free(tx.replace(".subckt ta", ".subckt tb").replace(".ends ta", ".ends tb")) + \
+        lane.breakpoint_free(pulse, {"pa": "pb"})
+    assert "PWL" not in converted.upper().replace("PWL(TIME", "").replace("PWL((TIME", "")
+    assert ".subckt pb" in converted and ".subckt pa" not in converted
+    deck = "\n".join(["* breakpoint-free sources", tx, converted, pulse, "xa ap an ta", "xb bp bn tb", "ra ap an 100",
+                      "rb bp bn 100", "xp p1 p2 pa", "xq q1 q2 pb", "rp p2 0 1k", "rq q2 0 1k", ".tran 0.5p 3.2n 0 0.5p",
+                      ".control", "run", "let d1 = abs(v(ap) - v(bp))", "let d2 = abs(v(an) - v(bn))",
+                      "let d3 = abs(v(p1) - v(q1))", "meas tran m1 max d1", "meas tran m2 max d2", "meas tran m3 max d3",
+                      "meas tran swing pp v(ap)", "quit", ".endc", ".end", ""])
+    (tmp_path / "bp.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "bp.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(re.findall(r"^(m\d|swing)\s*=\s*(\S+)", done.stdout + done.stderr, re.M))
+    assert set(found) == {"m1", "m2", "m3", "swing"}, done.stdout + done.stderr
+    assert float(found["swing"]) > 0.3                              # the run carried the bits
+    assert max(float(found[k]) for k in ("m1", "m2", "m3")) < 1e-9
+
+
+def test_breakpoint_free_refuses_garbled_sources():
+    with pytest.raises(lane.BenchError):
+        lane.breakpoint_free("V1 a 0 PULSE(0 1 0 1p 1p 5p)\n")               # six values
+    with pytest.raises(lane.BenchError):
+        lane.breakpoint_free("V1 a 0 PWL(0 0 1p)\n")                         # odd count
+    with pytest.raises(lane.BenchError):
+        lane.breakpoint_free("V1 a 0 PWL(0 0 2p 1 1p 0)\n")                  # time going back
+    with pytest.raises(ValueError):
+        lane.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")
+
+
+def test_code_table_refuses_two_codes_taken_by_one_rise():
+    """A slow clock start (ss): ckr first rises after code 1's pins changed, so code 0 is never
+    held alone; the table must not take code 1's falls for code 0's."""
+    codes = (0, 32)
+    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.5e-9]
+    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12), change, first_rise=1.3e-9)
+    with pytest.raises(lane.BenchError):
+        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
+# ---- the pulse at the slicer inputs, from copies launched a fraction of a UI apart
+
+def skewed(tau):
+    """A pulse with a known, unequal pre- and post-cursor: peak 0.12 V at 300 ps, a slower fall."""
+    tau = np.asarray(tau, dtype=float)
+    width = np.where(tau < 300e-12, 30e-12, 55e-12)
+    return 0.12 * np.exp(-0.5 * ((tau - 300e-12) / width) ** 2)
+
+
+def copies_of(pulse, phases=4, n=40, t0=0.7e-9, t_bit=0.8e-9, base=lambda t: -0.3 + 0.02 * (t - 1e-9) / 1e-9):
+    """Hold instants one UI apart and each copy's held values: baseline + twice the pulse
+    (a lone 1 against zeros moves the sample by 2 h); the zero copy holds the baseline."""
+    times = t0 + UI * np.arange(n)
+    copies = []
+    for j in range(phases):
+        shift = j * UI / phases
+        copies.append((times, base(times - shift) + 2 * pulse(times - t_bit - shift), t_bit + shift, shift))
+    return copies, (times, base(times), 0.0)
+
+
+def test_sampled_pulse_gives_the_known_cursors_at_each_instant():
+    copies, zero = copies_of(skewed)
+    taus, cursors = lane.sampled_pulse(copies, zero)
+    assert np.all(np.diff(taus) > 0)
+    assert np.diff(taus).max() == pytest.approx(UI / 4, abs=1e-15)
+    for tau, row in zip(taus, cursors):
+        want = skewed(tau + UI * np.arange(-1, 9))
+        assert row == pytest.approx(want, abs=1e-9)     # h0 is the pulse, not twice it
+
+
+def test_sampled_pulse_keeps_pre_and_post_cursor_apart():
+    copies, zero = copies_of(skewed)
+    taus, cursors = lane.sampled_pulse(copies, zero)
+    at = np.argmin(np.abs(taus - 300e-12))
+    tau = taus[at]
+    assert abs(tau - 300e-12) <= UI / 8
+    h_m1, h0, h1 = cursors[at, :3]
+    assert h0 == pytest.approx(float(skewed(tau)), abs=1e-9) and h0 > 0.11
+    assert h1 == pytest.approx(float(skewed(tau + UI)), abs=1e-9)
+    assert h_m1 == pytest.approx(float(skewed(tau - UI)), abs=1e-9)
+    assert h1 > 2 * h_m1                                 # the slow fall is after the peak
+    # a pulse of the other sign gives cursors of the other sign
+    neg, zero = copies_of(lambda t: -skewed(t))
+    assert lane.sampled_pulse(neg, zero)[1][at, 1] == pytest.approx(-h0, abs=1e-9)
+
+
+def test_sampled_pulse_refuses_garbled_input():
+    copies, zero = copies_of(skewed)
+    times, values, t_bit, shift = copies[1]
+    with pytest.raises(ValueError):
+        lane.sampled_pulse([(times, np.where(np.arange(times.size) == 9, np.nan, values), t_bit, shift)], zero)
+    with pytest.raises(ValueError):
+        lane.sampled_pulse([(times[:-1], values[:-1], t_bit, shift)], zero)
+    with pytest.raises(ValueError):
+        lane.sampled_pulse([(times + 5e-12, values, t_bit, shift)], zero)
+    with pytest.raises(ValueError):
+        lane.sampled_pulse([(times, values, t_bit, -UI)], zero)
+    with pytest.raises(ValueError):
+        lane.sampled_pulse([], zero)
+
+
+def test_best_instant_matches_the_continuous_search():
+    """On the copies' table the pick lies within a grid step of best_sampling on the whole pulse."""
+    t = np.linspace(0, 1.5e-9, 6001)
+    whole = lane.best_sampling(t, skewed(t))
+    copies, zero = copies_of(skewed, phases=16)
+    got = lane.best_instant(*lane.sampled_pulse(copies, zero))
+    assert got["t_sample"] == pytest.approx(whole["t_sample"], abs=UI / 16)
+    assert got["eye_after_tap"] == pytest.approx(whole["eye_after_tap"], abs=1e-3)
+    assert got["h1"] == pytest.approx(float(skewed(got["t_sample"] + UI)), abs=2e-3)
+
+
+def test_best_instant_trades_h0_for_precursor_either_way():
+    """Two instants, the larger h0 with a large precursor: the other wins, in both orders."""
+    taus = np.array([0.0, 1e-12, 2e-12])
+    rows = np.array([[0.00, 0.10, 0.02], [0.05, 0.13, 0.01], [0.00, 0.10, 0.02]])
+    assert lane.best_instant(taus, rows, points=3)["h0"] == pytest.approx(0.10)
+    rows2 = np.array([[0.05, 0.13, 0.01], [0.0, 0.10, 0.02], [0.05, 0.13, 0.01]])
+    assert lane.best_instant(taus, rows2, points=3)["t_sample"] == pytest.approx(1e-12, abs=0)
+    with pytest.raises(ValueError):
+        lane.best_instant(taus[::-1], rows)
+    with pytest.raises(ValueError):
+        lane.best_instant(taus, rows[:, :1])
+
+
+def clock(t, first_fall, high, vdd=0.7, edge=10e-12):
+    """An 8 GHz clock falling at first_fall + k * PERIOD, high `high` of each period, linear edges."""
+    phase = (t - first_fall) % lane.PERIOD
+    rise_at = lane.PERIOD - high
+    v = np.where(phase < edge, 1 - phase / edge, 0.0)
+    v = np.where((phase >= rise_at) & (phase < rise_at + edge), (phase - rise_at) / edge, v)
+    v = np.where(phase >= rise_at + edge, 1.0, v)
+    return vdd * v
+
+
+def test_hold_samples_takes_each_t_h_at_its_own_fall():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    ck0, ck180 = clock(t, 0.1e-9, UI), clock(t, 0.1e-9 + UI, UI)
+    even_out, odd_out = 0.05 + 0 * t, -0.07 + 0 * t
+    times, values, even = lane.hold_samples(t, even_out, odd_out, ck0, ck180, 0.7, 0.3e-9)
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, UI), abs=0.3e-12)
+    assert values[even] == pytest.approx(0.05) and values[~even] == pytest.approx(-0.07)
+    first_even = times[even][0]
+    assert (first_even - 0.1e-9 - 5e-12) % lane.PERIOD == pytest.approx(0, abs=0.3e-12)   # mid-fall
+    with pytest.raises(lane.BenchError):                 # both T/Hs on one clock: no alternation
+        lane.hold_samples(t, even_out, odd_out, ck0, ck0, 0.7, 0.3e-9)
+    with pytest.raises(lane.BenchError):                 # a clock that never moves
+        lane.hold_samples(t, even_out, odd_out, 0 * t, ck180, 0.7, 0.3e-9)
+
+
+def test_best_instant_between_the_copies_instants():
+    """Four copies a UI (15.6 ps apart): the pick still lands within 2 ps of the continuous best
+    and its eye within 1 mV, where straight lines between the instants would cut the peak."""
+    t = np.linspace(0, 1.5e-9, 6001)
+    whole = lane.best_sampling(t, skewed(t))
+    copies, zero = copies_of(skewed, phases=4)
+    got = lane.best_instant(*lane.sampled_pulse(copies, zero))
+    assert got["t_sample"] == pytest.approx(whole["t_sample"], abs=2e-12)
+    assert got["eye_after_tap"] == pytest.approx(whole["eye_after_tap"], abs=1e-3)
+    taus, rows = lane.sampled_pulse(copies, zero)
+    with pytest.raises(ValueError):                      # a repeated instant
+        lane.best_instant(np.repeat(taus[:3], 2), np.repeat(rows[:3], 2, axis=0))
+
+
+def test_cubic_at_is_exact_on_a_cubic_and_refuses_nothing_silently():
+    xs = np.array([0.0, 1.0, 2.5, 3.0, 4.5, 6.0])
+    f = lambda x: 2 - x + 0.5 * x ** 2 - 0.1 * x ** 3   # noqa: E731
+    for x in (0.3, 2.7, 5.9):
+        assert lane.cubic_at(x, xs, f(xs)) == pytest.approx(f(x), abs=1e-12)

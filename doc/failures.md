@@ -30,10 +30,152 @@ are at the typical corner unless a note says otherwise, from the design benches 
   then gave h1 = 23.5 mV at the slicer inputs (tt), and the lane prints how far the instant it got
   lies from the one it wanted (pi_phase_error_ps).
 
+### The code table averaged each code while it still settled
+- Symptom: the 4-code table at tt read 17.32, 47.55, 81.28 and 110.11 ps, where the ck0 falls
+  late in each code's hold lay at 17.31, 48.57, 79.92 and 111.22 ps: 1.0-1.4 ps off at codes 32,
+  64 and 96 (lane bench, code-table run, schematic).
+- Cause: the bench changed the code pins at the ckr rise itself; the register took each code one
+  clk1g cycle later, at the start of the window that the table averaged, so the first ck0 falls
+  after the step (up to 27 ps off, settling to 0.3 ps in 0.5 ns) entered the mean.
+- Fix: the pins change half a clk1g cycle before the ckr rise that takes them at tt; the table
+  finds in the run the ckr rise after which each code is surely in force and the one before which
+  the next may be, keeps the falls in the last 0.6 ns between them (and at least 0.5 ns after the
+  first), and refuses a window whose falls spread more than 1.5 ps. One clk1g cycle a code: the
+  table reads 17.33, 48.75, 79.81 and 111.40 ps (tt), within 0.2 ps of the settled falls above,
+  from a 4.45 ns run in place of 8.6 ns.
+
+### At ss one cycle a code did not fit the code table's run
+- Symptom: at ss ck0 started about 1.0 ns after time 0 (1.26 ns with doubled wires) and ckr's
+  first rise came after code 32's pins had changed, so code 0 was never held alone; each quadrant
+  step dropped two or three ck0 edges, which stretched ckr's cycle to 1.28 ns (1.79 ns with doubled
+  wires), and after a step ck0's phase took about 1 ns to settle within 0.5 ps (94.5 to 81.3 ps).
+  A first cut that averaged the falls from 0.5 ns after the take read code 32 2 ps late and moved
+  the picked code from 96 to 94 (lane bench, ss, schematic).
+- Cause: the clock path's slow start and dropped edges at a quadrant step (see the clock path's
+  note on code jumps); a schedule of one clk1g cycle a code assumes tt's timing.
+- Fix: the table refuses such runs (code 0 not alone, fewer than 3 falls, a spread over 1.5 ps)
+  and repeats with two, then three cycles a code; at ss two cycles read 49.63, 81.30, 112.46 and
+  19.26 ps with the falls within 0.4 ps of their mean.
+
+### KLU: the lane's operating point went NaN
+- Symptom: with `.options klu` the lane's transient operating point failed after dynamic gmin,
+  true gmin and source stepping, with NaN at every node, the channel's included; at code 123 with
+  and without the register's `.ic`, and with rshunt = 1e12. A plain `op` of the same deck at code
+  64 with no `.ic` converged under KLU in 18 CPU s (1410 iterations).
+- Cause (as far as seen, not proven): during dynamic gmin stepping KLU reported a singular matrix
+  at a dozen unrelated nodes (latch internals, BSIM-CMG thermal nodes, ck180), and a solve of a
+  singular matrix fills every node with NaN, where Sparse's pivoting carried on. The steps reach
+  those near-singular matrices through the bistable loops that have no reset (the interpolator's
+  code register above).
+- Fix: none yet; the lane runs on Sparse 1.3. KLU would save little in the transient anyway: at
+  tt each Newton iteration of the lane costs about 21-23 ms of device evaluation (load) and 3 ms
+  of Sparse's factorisation. Retry once the register has its reset.
+
+### The merged lane found no operating point with the B sources at tt
+- Symptom: with the 10-fin T/H and the slicer-input front end merged beside the breakpoint-free
+  B sources and `.options rshunt=1e10 pivtol=1e-20`, the tt lane stopped at its operating point
+  ("trouble with node xch.xp.t2", the channel's lossless line), and so did the same deck with
+  rshunt 1e12 alone and with no options. The same deck with the PULSE and PWL sources and no
+  options converged by dynamic gmin stepping (op-only runs of the tt lane deck at its codes,
+  schematic).
+- Cause: not found beyond this: the operating point of the whole lane rests on a thin margin
+  (see the clock path's notes); which source form and which options let Newton through
+  depends on the deck.
+- Fix: the lane runs on the PULSE and PWL sources with no options (LANE_SMOOTH off, no
+  LANE_OPTIONS), a 3 ps maximum step: about 800 CPU s of transient at tt, over the 600 s asked
+  (listed in signoff/pending, lane_transient_cpu). The B-source builder stays in the bench,
+  tested, for when the operating point no longer rests on it.
+
+### A bench reference clamp did not help
+- Symptom: "trouble with node ref" (the bias diode fed by the bench's ideal 20 uA) in the ff
+  code-table deck. A clamp diode from ref to vdd (a reference's compliance) let that one deck
+  converge, and the lane then failed at tt and ff with "trouble with dref_clamp-instance".
+- Cause: not found; the clamp moved the trouble without removing it.
+- Fix: none kept; the bench reference is the ideal 20 uA as before.
+
 ### The behavioural demux paired each even bit with the wrong odd bit
 - Symptom: 30 errors in 127 bits on the behavioural bring-up lane, bits swapped in pairs.
 - Cause: it took de on ck0's rising edge, where the select latch opens and de changes.
 - Fix: de is taken at ck0's fall, while it holds (and do at ck180's fall).
+
+## Lane run time
+
+The lane's transient cost 1274-1293 CPU s a corner and the whole lane bench 1630 s (the first
+review's runs). What each lever gave, at tt on the schematic. Counts of time points and Newton
+iterations do not depend on the machine; CPU seconds do: one iteration of the lane (about 2,000
+BSIM-CMG devices) cost 21-30 ms of device evaluation and 3 ms of Sparse's factorisation here,
+the more the more other runs shared the machine.
+
+First 1.0-1.2 ns of the lane (short runs, launch at 0.1 ns):
+
+| variant | time points a ns | iterations a point | iterations a ns |
+|---|---|---|---|
+| `.tran 0.5p T 0 1p` (before) | 1241 | 3.0 | 3744 |
+| maximum step 2 ps | 762 | 3.3 | 2504 |
+| maximum step 3 ps | 613 | 3.4 | 2097 |
+| maximum step 4 ps | failed: timestep too small at the channel's lossless line (`minbreak` too) | | |
+| breakpoint-free bench sources, 2 ps | 513 | 3.6 | 1854 |
+| breakpoint-free bench sources, 3 ps | 348 | 3.9 | 1361 |
+| vntol 1e-5 and abstol 1e-10, 3 ps | the operating point failed | | |
+| `.options klu` | the operating point went NaN (below) | | |
+
+The operating point itself took 2,300-3,300 iterations (dynamic gmin stepping), 55-90 CPU s.
+Launching bit 0 at 0.1 ns in place of 0.6 ns and stopping 2.5 ns after the last bit in place of
+3 ns took the transient from 12.54 to 11.54 ns; the last bit's word is taken 10.86 ns after bit 0
+leaves (tt). What is saved was already only what the bench reads.
+
+Whole lane at tt, against the run before (0 errors in 127 bits in every run; the T/H samples
+compared bit by bit with that run's):
+
+| run | time points | iterations | cpu_tran_s | T/H samples, max and rms change | inner eye mV | energy pJ/b | h0, h1 mV | error path |
+|---|---|---|---|---|---|---|---|---|
+| before: PULSE/PWL sources, 1 ps, 12.54 ns, code 123 | | | 1274-1293 (review) | | 238.70 | 0.19537 | 145.71, 22.12 | 0 of 102 |
+| 2 ps, 11.54 ns, code 123 | 8765 | 31180 | 919 | 1.0, 0.7 mV | 239.91 | 0.19570 | 146.37, 22.07 | 0 of 101 |
+| B sources, 2.5 ps, rshunt 1e12, code 123 | 4635 | 19336 | 649 | 2.0, 1.2 mV | 240.90 | 0.19575 | 146.87, 22.09 | 0 of 101 |
+| B sources, 3 ps, rshunt 1e12, code 123 | 3864 | 17009 | 558 | 2.5, 1.3 mV | 240.18 | 0.19574 | 146.74, 21.91 | 0 of 102 |
+| B sources, 3 ps, rshunt 1e10, code 123 | 3864 | 16978 | 505 | 2.5, 1.3 mV (0.03 mV from 1e12) | 240.17 | 0.19568 | 146.73, 21.90 | 0 of 102 |
+
+With the corrected code table the bench picks code 122 at tt (below, "The code table averaged
+each code while it still settled"); at that code, PULSE/PWL sources at 3 ps cost 801 CPU s (7130
+points, 25877 iterations: eye 237.98 mV, 0.19573 pJ/b, h0 145.31, h1 23.27 mV) and B sources at
+3 ps with rshunt 1e10 525 CPU s (3864 points, 16998 iterations: eye 239.39 mV, 0.19569 pJ/b, h0
+145.60, h1 23.13 mV, error path 0 of 101), the two within 1.5 mV (0.7 mV rms) of each other in
+every T/H sample; adding pivtol 1e-20 (the chosen settings) changed no sample and no count, and
+that run took 570 CPU s (the same 16998 iterations: the machine's load moves CPU s by about 10%). At ss (code 96, the chosen settings) the transient took 562 CPU s (3864
+points, 15638 iterations) and gave 30 errors in 127 bits (29 before, LR-1's previous-bit
+failure), eye 236.3 mV, h1 46.9 mV. The chosen settings were not run at ff: the code table's
+operating point fails there, and the lane's too with the tt codes (the clock path, LR-2).
+Which of these runs lies nearest the exact waveform was not measured (no run finer than 1 ps).
+
+### Every corner of the bench clock and transmitter set a time point
+- Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
+  and a 2 ps maximum step saved only 39% of them.
+- Cause: ngspice sets a breakpoint at every corner of a PULSE or PWL source, lands a time point
+  on it and cuts the next step to a tenth of the step before, then grows it by at most 2x a
+  step. The bench clock (8 corners a period) and the transmitter (2 a bit) put a corner every
+  10 ps or so, so most steps were the climb back from a breakpoint.
+- Fix: the lane builds its bench clock and transmitter as B sources of pwl(time) with the same
+  voltage at every instant (checked to 1e-13 V against the PULSE and PWL sources in a test), which
+  set no breakpoints; the steps then follow the truncation error. A PULSE is v1 until its first
+  edge, which a plain modulo of time gets wrong (the Q clock started at 0.4 V in place of 0.7 V).
+
+### The operating point failed with the B sources
+- Symptom: with B sources in place of the PULSE and PWL sources the lane's operating point failed
+  (gmin and source stepping, then the transient operating point) with "singular matrix" at a
+  BSIM-CMG thermal node inside the interpolator's code register: at tt code 123 with no shunt, at
+  tt code 122 and ss code 96 with rshunt 1e12, at ss code 96 with rshunt 1e10. It converged at tt
+  code 123 with rshunt 1e12 or 1e10, at tt code 122 with 1e10, and at ss code 96 with rshunt 1e10
+  and pivtol 1e-20 (with 1e10 and a DC `op` run first too, but that run's transient was still
+  going at 970 CPU s and was stopped). The plain deck with vntol 1e-5 and
+  abstol 1e-10 failed too; with PULSE and PWL sources and no options it converged in every run.
+- Cause (as far as seen): the thermal nodes (self-heating off) hang on almost nothing, and the
+  register's slave latches are bistable, held only by `.ic` (the register's note above); whether
+  Sparse finds a pivot it accepts there depends on the matrix's order and the tolerances.
+- Fix: `.options rshunt=1e10 pivtol=1e-20` in the lane deck: 100 pS from every node to ground
+  (a run with 1 pS matched it within 0.03 mV in every T/H sample) and Sparse takes small pivots
+  in place of declaring the matrix singular. Open: this rests on few runs; the register's reset
+  is the real fix, and the lane's operating point is to be checked again at every corner once it
+  has one.
 
 ## Input network and CTLE
 
@@ -90,6 +232,27 @@ One note each: symptom, cause, fix. Figures are from the design benches named.
 - Cause: the coil has about 8 dB of margin at ss (15.8 dB), more than either slip costs.
 - Fix: none to the design (it is not weakened so a fault gets caught); the planted fault is a
   termination sized per side to the 100 ohm differential value, 6.7 dB at ss.
+
+### Open: peaking and DC gain leave their windows at the crossed corners
+- Symptom: ctle_ac at the crossings (benches/dev/crossings.py, doc/crossings.md), pk = 0..3:
+  peaking at 8 GHz 9.0-11.9 dB with fast transistors and R, C +20% (ff_rc_hi), 4.0-5.8 dB
+  with slow ones and R, C -20% (ss_rc_lo) and 4.6-6.9 dB at ff, 0.665 V, 105 C, against 6-10 dB; DC gain +0.7 dB at pk = 0 at ss
+  and -20 C, +0.1 dB at tt and -20 C, +0.7 dB at ff_rc_hi, and -3.1 / -3.2 dB at pk = 3 at ff,
+  0.665 V, 105 C and at ss_rc_lo, against -3..0 dB. The locked corners pass but for ff's
+  peaking (5.1-7.7 dB, already listed).
+- Cause (by hand): the 8 GHz gain is near g_m R_L and the DC gain near g_m R_L / (1 + g_m R_deg),
+  with g_m R_deg about 3.8 at tt: both follow g_m times the spread of R (and the peaking, on the
+  zero's rising slope, R_s C_s too). The locked corners pair slow transistors with R and C +20%,
+  which partly cancel; the crossings pair them the other way. One code's peaking spans 5.0 dB
+  over the corners and its DC gain 2.2 dB, beside a code span of 2.3-2.9 dB: no resizing fits
+  every code into the 4 dB and 3 dB windows. A degeneration capacitor 3x and 5x larger (design
+  runs, not kept), which puts 8 GHz past the pole, still left 7 dB between the 8 GHz gains at
+  ss_rc_lo and ff_rc_hi.
+- Fix (not done): a tail current that makes g_m track 1/R (a resistor-referenced constant-g_m
+  bias in place of the fixed reference) so the gains follow ratios of resistors; or the
+  architecture reads the window for the code chosen at each corner (as the lane picks pk), in
+  which case ss_rc_lo alone misses (its most peaking code gives 5.8 dB). Listed in
+  signoff/pending.
 
 ## Track-and-hold and slicer
 
@@ -189,6 +352,63 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
 - Fix (not done): a larger hold capacitor (input capacitance allows about 2 fF more), or
   isolate each slicer's input pair (a cross-coupled neutralising pair or a smaller input pair).
 
+### The lane's instant and thresholds came from the CTLE output, not the slicer inputs
+- Symptom: the lane placed its instant and +-h1 thresholds from the pulse at the CTLE output
+  (h1 6.5-9.6 mV), while the least-squares h1 at the slicer inputs in the lane was 22 mV (tt) and
+  48 mV (ss) (LR-3).
+- Cause: the T/H pair delays the pulse. The pulse at the slicer inputs (lane front end, T/H pair
+  on bench clocks, six slicers; hold instant = the T/H clock's fall at the pins) is the CTLE
+  output's pulse delayed by 8.0 ps at tt and 12.75 ps at ss (rms misfit 1.9 and 3.3 mV): the
+  tracking time constant of switch and hold node. The CTLE's best instant, put on ck0's fall,
+  samples the slicer-input pulse that much early, on the steep fall one UI later: there h1 is
+  27.5 mV (tt) and 37.5 mV (ss). Of the added 18.0 / 31.1 mV, the delay makes 14.4 / 27.0 mV and
+  the change of shape 3.6 / 4.0 mV.
+- Fix: the lane (benches/lane.py, frontend()) takes its instant, h0, h1 and thresholds from the
+  pulse at the slicer inputs, sampled at the T/Hs' own hold instants: with the 6-fin T/H,
+  h(-1) 5.7, h0 159.7, h1 13.3 mV at tt; 7.7, 167.8, 13.9 mV at ss (4 launch shifts a UI,
+  cursors interpolated by cubics). Figures: schematic, the lane's front-end decks, tt and ss,
+  wires x1.
+
+### What the T/H pair adds to h1: tracking bandwidth, not charge sharing
+- Symptom: DR-10 and LR-10 expected the closing hold node to share charge with the opening one
+  on the CTLE output (10-20% of the previous sample) and asked whether a gap between the T/H
+  clocks is needed.
+- Cause (found): at ss, the even T/H alone (the odd one held off, still loading the CTLE) gives
+  the same pulse as the pair within 0.3 mV at h(-1), h0 and h1 (0.11 mV at h1): charge sharing
+  between the two hold nodes adds about nothing. th_pair (50 ohm source, 48 bits) reads a
+  one-sample memory term of 0.14% at tt and 2.4% at ss. What the T/H adds is its tracking lag (above) and a
+  little low-pass loss: at the slicer inputs' own instant the eye left after the first tap is
+  142.1 mV against 151.5 mV at the CTLE output (ss), 124.2 against 128.2 mV (tt).
+  With each T/H on its own NMOS and PMOS bench clocks, a 10 ps gap between one closing and the
+  other opening left the eye after the tap where it was (146.9 against 146.8 mV, ss; h1 13.8
+  against 12.7 mV at the picked instants).
+- Fix: the instant (above); no break-before-make clocks are needed against sharing, so ck0 and
+  ck180 keep driving the T/Hs as they are. The tracking lag is cut with larger switches: 10 fins
+  instead of 6 bring the lag to 6.0 ps (tt) and 9.75 ps (ss) and the added h1 at the CTLE's
+  instant from 18.0 to 12.3 mV (tt) and 31.1 to 21.7 mV (ss), of which the change of shape from
+  3.6 to 2.6 and 4.0 to 2.5 mV; at the slicer inputs' own instant the eye after the tap rises
+  from 124.2 to 126.4 mV (tt) and 142.1 to 146.2 mV (ss), h0 from 159.7 to 161.3 and 167.8 to
+  172.8 mV, h1 from 13.3 to 12.1 and 13.9 to 10.3 mV. 8 fins gave 144.8 and 12 fins 147.1 mV at
+  ss: past 10 the gain is under 1 mV while the clock and input load keep growing. th_hold with
+  10 fins: sample error at 25 ps 0.31 / 0.18 / 2.84 mV (tt / ss / ff; 0.41 / 0.77 / 3.86 with
+  6), input capacitance while tracking 5.3 / 5.8 / 5.0 fF a side (4.7 / 5.2 / 4.2). A smaller
+  hold capacitor was not taken: the slicers' kickback (below) asks for a larger one.
+  With 10 fins, the even T/H alone again matched the pair: h1 0.34 mV and h0 0.78 mV apart at ss,
+  0.11 and 0.63 mV at tt (h(-1) 1.6 mV apart at tt, at the first instants of its table).
+  Runs: schematic, the lane's front-end decks (4 launch shifts a UI; the odd T/H held off with 8
+  over 2 UI; T/H clocks of their own), tt and ss, wires x1; the design bench
+  benches/dev/th_frontend.py holds these variants (doc/pulse_ss.png: its pulse plot at ss).
+- Whole lane at tt after both fixes (lane bench, schematic): 0 errors in 127 bits, least-squares
+  h(-1) 4.1, h0 154.3, h1 13.0 mV at the slicer inputs (22.1 mV h1 before) beside the front
+  end's pulse 5.5, 161.4, 12.2 mV; inner eye 254.7 mV (238.7 before).
+- Open: the T/H clock's edge. On clocks of their own (the same buffer driving only the T/H gates
+  and 3 fF, so sharper edges than ck0 with three slicer tails), the T/H pair left 146.8 mV of eye
+  after the tap against 142.1 mV on ck0/ck180 (6 fins, ss, no gap), and 151.2 mV with 10 fins
+  (run with a 10 ps gap, which with 6 fins changed nothing; 146.2 mV on ck0/ck180; the CTLE
+  output itself 151.6 mV); at tt 128.5 against 126.2 mV (10 fins; CTLE output 128.2 mV).
+  Separate T/H clock drivers in phase with ck0 and ck180 (no gap) would
+  take that; clkgen is not changed here.
+
 ## dfe_sel and demux
 
 
@@ -259,6 +479,49 @@ One note a failure met while designing the unrolled first tap's select latches (
   both mux inputs carry fval ? dh : dl); the outputs de/do/ye/yo leave through their own
   two-inverter buffers, so no wire loads the loop.
 
+### Open: no operating point at -20 C (crossed corners)
+- Symptom: at the crossings (doc/crossings.md) demux_tb found no operating point at ss, tt and
+  ff with R, C +20%, all at -20 C, and dfe_sel_tb none at ss at -20 C ("Transient op failed,
+  timestep too small", ngspice naming the bench clock driver's node r_ck0). The same decks
+  converge at ss (105 C); the bench's clock driver alone converges at ss at -20 C.
+- Cause: not found. Seen only with the block in the deck, and only cold; a suspect is the
+  latches, which have no reset at the operating point, so a bistable loop can sit at its
+  metastable point.
+- Fix: none yet; the crossings table reruns them
+  with `python3 benches/dev/crossings.py --block demux --block dfe_sel`.
+
+### The bit checks printed 0 errors after a failed operating point
+- Symptom: dfe_sel_tb at ss, -20 C printed dfe_errors = 0 and dfe_checked = 308, and demux_tb
+  demux_errors = 0 of 288, though their transients never started.
+- Cause: with no data each `let bit = v(...)[k] gt vdd/2` fails, `if bit ne 0` finds no
+  mismatch, and the count of checked bits goes up anyway.
+- Fix: the crossings script takes no figure from a run whose log holds an ngspice error (the
+  check in tools/sim.py) and fails the row with its reason. The benches themselves still count
+  a bit they could not read (dfe_sel_tb is generated by dfe_make.py; not changed here).
+
+### Open: a retimed demux timed clean but the lane found no operating point with it (LR-1)
+- Symptom: LR-1 stands: 29 errors in 127 bits in the ss lane (30 with the faster lane settings),
+  every one the same path's previous bit, on samples far from their thresholds.
+- Cause: stage 1 captured on ck4 and stage 2 on ck2, so each capture edge sat a divider's delay
+  after ck0 (68.5 ps at tt in the lane, 80 ps at ss, 119-131 ps at ss with doubled wires), and
+  that delay had to land inside the data's window.
+- Attempt (not kept): a demux whose every capture is clocked by ck0 or ck180 (stage 0 and the
+  first stage-1 flip-flops at the pins, the rest on local two-inverter copies, a 4-deep shift
+  register on ck180, q loaded by ck0's pulse gated by an enable), with ck4 and ck2 only retimed
+  on ck0 to pick the loading edge, and a timing bench of clkgen (from the bench's I pair),
+  six slicers, dfe_sel and both demuxes that measures each capture's setup and hold slack less
+  the flip-flop's own requirement. That bench gave at least 12.6 ps of slack on every capture at
+  tt, ss and ff (worst: the retiming flip-flop's hold at ff) and 0 mismatched bits. It failed at
+  ss with doubled wires: the retiming flip-flop that takes ck4 stuck at vdd and ck0 reached only
+  0.63 V under the added clock pins. And the lane found no operating point with it at ss (four
+  versions) and at tt (with the faster lane settings), where the first demux converges: at the
+  operating point ck0 and ck180 sit at clkgen's trip point (LR-2), so every latch on them is half
+  open, and the retimed demux has more of them. The timing bench itself started from a supply
+  ramp for that reason.
+- Fix: not done. The retimed demux waits for a clock path whose operating point holds ck0 and
+  ck180 at the rails (LR-2); then the timing bench and its rows (at least 10 ps, every corner and
+  with doubled wires) come back with it. Listed in signoff/pending (demux_ck4_timing, LR-1).
+
 ## Clock path (pi, clkgen)
 
 
@@ -327,6 +590,46 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 - Fix (to do): a differential first stage in clkgen (a CML pair with resistor loads ahead of
   the self-biased inverters), and a glitch-free decode (register the thermometer outputs, or
   drive the two tails of a cell from one node with make-before-break).
+
+### Open: the clock-path decks find no operating point at most crossings
+- Symptom: pi_table --step 16 (bias, pi and clkgen) stopped at its operating point at ss and
+  -20 C, tt and -20 C, ff with R, C +20% (-20 C) and ff at 0.665 V and 105 C ("Transient op
+  failed, timestep too small", ngspice naming iref), after 6-8 CPU minutes of gmin and source
+  stepping, with the deck's .nodeset on iref and vbn. clk_check (the same chain with its reset
+  released at 0.5 ns) stopped the same way at five of the six crossings and ran at tt and
+  -20 C (ck0 duty 51.35%). Where it ran (tt, 105 C: 53 deg and one
+  glitch slot; ss with R, C -20%: 72 deg and three) the eight carry codes read as at tt (41 deg,
+  two glitch slots): the open note above.
+- Cause: not found. bias alone converges at every crossing (0.36-0.43 V at vbn), and bias with
+  pi alone (clkgen left out, op only) fails the same way at ss and -20 C, so the interpolator
+  is the suspect: its code register has no reset (listed in signoff/pending), and its gate
+  drivers are supplied from vbn.
+- Fix: none yet; `python3 benches/dev/crossings.py --block pi --block clkgen` reruns the rows.
+
+### Open: the clock path's operating point (LR-2), a reset and a DC-coupled input tried
+- Symptom: clkgen alone (CML inputs at DC, rstn = 0) has no operating point at ff -20 C, ff 60 C
+  and tt -20 C; the ff lane and code table stop there; the lane needs `.ic` on the
+  interpolator's code register, which has no reset.
+- Cause, as far as found (design runs, schematic): (1) behind its coupling capacitor the input
+  cannot set clkgen at DC, so each chain's self-biased first inverter and the two after it sit at
+  their trip points, three stages at their highest gain in cascade, and ck0/ck180 with them;
+  (2) reset NANDs with rstn on the lower NMOS leave a node held only by subthreshold currents,
+  most abrupt cold; (3) with the interpolator's 128 unit pairs attached, gmin stepping fails where
+  one unit's four devices pass, whatever the off tails, the bias or the input levels.
+- Attempt (not kept): an asynchronous reset on the register (rstn after ckr, code 0, rstn on the
+  upper NMOS of each reset NAND), a DC-coupled slvt CML pair (resistor loads and tail) ahead of
+  the CMOS stages, a cross-coupled pair off in reset, and a 32/28-fin output stage (ck0 only
+  reached 0.04-0.57 V at ss with the 16/14 one). clkgen alone then gave ck0 duty 49.1-51.7% and
+  ck180's fall 62.43 ps after ck0's at every corner and crossing. But bias + pi + clkgen still
+  needed source stepping, converged at tt, tt 105 C, ss, ff 105 C 0.665 V and the two R, C
+  crossings (op only) and failed at ff, ss -20 C, tt -20 C and ff 60 C, and the transient's own
+  operating point failed at tt; the whole lane then failed at tt too, where today's converges.
+  rshunt 1e9-1e12, pivtol 1e-20, more gmin and source steps, KLU and the transient operating
+  point (optran) did not get it through.
+- Fix: not done. Next: find what drives Newton to NaN in the whole path (the kit's FinFET model
+  through OSDI has no voltage limiting; the thermal nodes of the devices hang on almost
+  nothing), then the reset and the DC-coupled input come back. Listed in signoff/pending
+  (pi_register_reset, lane_ff_operating_point, LR-2).
 
 ## Channel and bench transmitter
 
