@@ -67,6 +67,12 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
 LANE_OPTIONS = ""       # none: with the PULSE and PWL sources the operating point needs none (doc/failures.md)
+# What the lane's transient tries, in order, when ngspice finds no operating point: the bench
+# sources as PULSE and PWL or as breakpoint-free B sources, and solver options. The circuit is the
+# same in each; which one lets Newton through depends on the corner (doc/failures.md, "The merged
+# lane found no operating point with the B sources at tt").
+SOLVER_TRIES = ((False, ""), (True, "rshunt=1e10 pivtol=1e-20"), (False, "rshunt=1e10 pivtol=1e-20"))
+OP_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed")
 LANE_SMOOTH = False      # breakpoint-free B sources (breakpoint_free): off, the tt lane then found no operating point
 LANE_OP_FIRST = False    # a DC operating point before the transient's own
 LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
@@ -89,6 +95,7 @@ class Setup:
     seconds: dict = field(default_factory=dict)  # wall time of each simulation, for the record
     cpu: dict = field(default_factory=dict)      # CPU seconds of each simulation's ngspice
     notes: list = field(default_factory=list)    # what the bench chose on its own, for the record
+    solver: str = ""                              # the bench sources and options the lane ran with
 
     def deck(self, title, body):
         """A complete deck: title, header, cells, the lane wiring, bench parts and the body."""
@@ -121,6 +128,16 @@ def ngspice(setup, name, text):
 def child_cpu(before, after):
     """CPU seconds (user + system) that the children reaped between two getrusage readings used."""
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def op_failed(setup, name):
+    """True when the run's log says that ngspice found no operating point (and nothing else)."""
+    log = setup.folder / f"{name}.log"
+    return log.is_file() and bool(OP_FAILED.search(log.read_text()))
+
+
+def solver_text(smooth, options):
+    return ("B sources" if smooth else "PULSE and PWL sources") + (f", .options {options}" if options else ", no options")
 
 
 def read(setup, name, columns):
@@ -417,15 +434,24 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
 def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
     """The code table from one clk1g cycle a code, or from two or three where fewer do not fit the
     run (see pi_table_run); a longer run is made only then."""
-    for cycles in (1, 2):
+    for options in ("", SOLVER_TRIES[1][1]):
         try:
-            return pi_table_run(setup, codes, t_reset, settle, cycles)
+            for cycles in (1, 2):
+                try:
+                    return pi_table_run(setup, codes, t_reset, settle, cycles, options)
+                except BenchError as error:
+                    if op_failed(setup, "pitable"):
+                        raise
+                    setup.notes.append(f"pitable: {cycles} clk1g cycle(s) a code did not fit: {error}")
+            return pi_table_run(setup, codes, t_reset, settle, 3, options)
         except BenchError as error:
-            setup.notes.append(f"pitable: {cycles} clk1g cycle(s) a code did not fit: {error}")
-    return pi_table_run(setup, codes, t_reset, settle, 3)
+            if not op_failed(setup, "pitable"):
+                raise
+            setup.notes.append(f"pitable: no operating point with {solver_text(False, options)}: {error}")
+    raise BenchError("pitable: no operating point with either solver setting (see notes in lane.json)")
 
 
-def pi_table_run(setup, codes, t_reset, settle, cycles):
+def pi_table_run(setup, codes, t_reset, settle, cycles, options=""):
     """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
 
     One code a quadrant: within a quadrant the table at every 16th code lay within about 1 ps of
@@ -467,6 +493,7 @@ def pi_table_run(setup, codes, t_reset, settle, cycles):
     # lumped here, so that this block run costs the PI and clkgen alone.
     lines += ["cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
     tstop = first_rise + len(codes) * hold
+    lines += [f".options {options}"] if options else []
     lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckr) v(ckip) v(ckin)", ".control", "set wr_singlescale",
               "run", "wrdata pitable.dat v(ck0) v(ckr) v(ckip,ckin)", "quit", ".endc"]
     ngspice(setup, "pitable", setup.deck("rx16 lane: interpolator code table", "\n".join(lines)))
@@ -614,14 +641,16 @@ def breakpoint_free(text, rename=None):
     return text
 
 
-def lane_deck(setup, codes, bits, t_launch, tstop):
+def lane_deck(setup, codes, bits, t_launch, tstop, smooth=None, options=None):
+    smooth = LANE_SMOOTH if smooth is None else smooth
+    options = LANE_OPTIONS if options is None else options
     pins = ["padp padn ckip ckin ckqp ckqn ref rstn", " ".join(code_pins("pc", codes.pc, 7)),
             " ".join(code_pins("pk", codes.pk, 2)), "0 0 0"]
     pins += [" ".join(code_pins(name, codes.slicers[name], 9)) for name in SLICERS]
     qd = " ".join(f"qd{i}" for i in range(7, -1, -1))
     qe = " ".join(f"qe{i}" for i in range(7, -1, -1))
     tx, iq = tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "bench_iq"
-    if LANE_SMOOTH:
+    if smooth:
         tx = breakpoint_free(tx)
         iq = "lane_iq"
         tx += "\n" + breakpoint_free((ROOT / "benches" / "lib" / "iq_source.sp").read_text(), {"bench_iq": iq})
@@ -630,7 +659,7 @@ def lane_deck(setup, codes, bits, t_launch, tstop):
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
     lines += [pi_register_ic("xl.xpi.", codes.pc, setup.vdd)] if LANE_IC else []
-    lines += [f".options {LANE_OPTIONS}"] if LANE_OPTIONS else []
+    lines += [f".options {options}"] if options else []
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
     probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)] + ["v(ckip,ckin)"]
     saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)",
@@ -645,8 +674,18 @@ def run_lane(setup, codes, lsb):
     bits = prbs7(PREAMBLE + PRBS_BITS)
     t_launch = T_LAUNCH
     tstop = t_launch + len(bits) * UI + LATENCY_BUDGET
-    body, probes = lane_deck(setup, codes, bits, t_launch, tstop)
-    ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
+    for smooth, options in SOLVER_TRIES:
+        body, probes = lane_deck(setup, codes, bits, t_launch, tstop, smooth, options)
+        try:
+            ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
+            break
+        except BenchError as error:
+            if not op_failed(setup, "lane"):
+                raise
+            setup.notes.append(f"lane: no operating point with {solver_text(smooth, options)}: {error}")
+    else:
+        raise BenchError(f"lane: no operating point with any of {len(SOLVER_TRIES)} solver settings (see notes in lane.json)")
+    setup.solver = solver_text(smooth, options)
     t, d = read(setup, "lane", probes)
     half = setup.vdd / 2
 
@@ -857,8 +896,10 @@ def main(argv=None):
     log["seconds"] = setup.seconds
     log["cpu_seconds"] = setup.cpu
     log["notes"] = setup.notes
+    log["solver"] = setup.solver
     (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
+    print(f"# lane transient with {setup.solver}; cpu_tran_s counts every try")
     for name in ("pk", "pc"):
         print(f"code_{name} = {log[name]}")
     # the pulse at the slicer inputs (front end with the T/H pair, its clocks and slicers) at the

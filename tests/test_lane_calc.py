@@ -345,3 +345,32 @@ def test_cubic_at_is_exact_on_a_cubic_and_refuses_nothing_silently():
     f = lambda x: 2 - x + 0.5 * x ** 2 - 0.1 * x ** 3   # noqa: E731
     for x in (0.3, 2.7, 5.9):
         assert lane.cubic_at(x, xs, f(xs)) == pytest.approx(f(x), abs=1e-12)
+
+
+# ---- the lane's retry when ngspice finds no operating point
+
+class _Setup:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+@pytest.mark.parametrize("text, failed", [
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"ref\"\n", True),
+    ("Error: The operating point could not be simulated successfully.\n", True),
+    ("Error: Transient op failed, timestep too small\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.2e-09\n", False),   # a failure in the run itself
+    ("Simulation executed\n", False),
+])
+def test_op_failed_reads_only_operating_point_failures(tmp_path, text, failed):
+    (tmp_path / "lane.log").write_text(text)
+    assert lane.op_failed(_Setup(tmp_path), "lane") is failed
+
+
+def test_op_failed_is_false_without_a_log(tmp_path):
+    assert lane.op_failed(_Setup(tmp_path), "lane") is False
+
+
+def test_solver_tries_start_with_the_plain_sources_and_differ():
+    assert lane.SOLVER_TRIES[0] == (False, "")
+    assert len(set(lane.SOLVER_TRIES)) == len(lane.SOLVER_TRIES)
+    assert lane.solver_text(True, "rshunt=1e10") == "B sources, .options rshunt=1e10"
