@@ -134,12 +134,14 @@ results table quotes.
        12.2 / 5.5 mV against least squares 154.3 / 13.0 / 4.1 mV; 0 errors in 127 bits.
    * - LR-4
      - medium
-     - Breakpoint-free bench clock and transmitter (B sources with the same waveform), a 3 ps
-       maximum step, bit 0 launched at 0.1 ns, 2.5 ns of latency budget; what each lever gave is
-       in *rx16 design failures*, "Lane run time".
-     - Lane transient 558-570 CPU s at tt and 562 CPU s at ss (one core each, schematic), against
-       1274-1293; T/H samples within 2.5 mV (1.3 mV rms) of the 1 ps run, not the 1 mV asked.
-       The lane prints cpu_tran_s and cpu_s at every corner.
+     - Bit 0 launched at 0.1 ns, 2.5 ns of latency budget, a 3 ps maximum step; breakpoint-free B
+       sources reach the target but then the merged tt lane found no operating point, so the lane
+       runs on PULSE and PWL sources and tries the B sources only when needed (*rx16 design
+       failures*, "Lane run time"). Not met: open as lane_transient_cpu.
+     - The lane prints cpu_tran_s and cpu_s at every corner: 904 CPU s at tt, 1429 at ss (three
+       tries), by hand under load; B sources alone gave 558-570 s at tt and 562 s at ss, against
+       1274-1293 before. T/H samples of the 3 ps runs lie within 2.5 mV (1.3 mV rms) of the 1 ps
+       run at tt.
    * - LR-5
      - medium
      - Not built yet: mismatch on pi, clkgen and th.

@@ -12,8 +12,11 @@ the pulse peak.
 The project is signed off by `signoff`, a sign-off command that this project needs and does not
 contain (`signoff run signoff/rx16.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
 is signed off. Today it ends SIGNOFF OPEN: what fails stands in signoff/pending, which CI prints.
-This state is a first cut. The whole transistor lane carries PRBS7 at the typical corner. The
-logic, the real-number model, the corners and most block benches are not built yet.
+This state: the whole transistor lane carries PRBS7 at the typical corner with its sampling
+instant and thresholds taken from the pulse at the slicer inputs. At the slow corner it still
+errs (the demux's captures rest on the dividers' delay), and at the fast corner its clock path
+finds no operating point in ngspice. The logic, the real-number model and most block benches are
+not built yet.
 
 ## Block diagram
 
@@ -32,31 +35,39 @@ logic, the real-number model, the corners and most block benches are not built y
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores, 1775 s; SIGNOFF
-OPEN). They come from the schematic: ngspice transients of the hand-written transistor blocks with
-ideal R and C and estimated wire loads. No figure is from a layout or from the model, which is
-not built yet. The bench is `lane` unless the row names another.
+All figures are from one run of `.ci/run` on a clean clone with the specification beside it
+(2026-12-20, 8 cores, 2411 s, SIGNOFF OPEN, lock PASS, 192 tests passed), on a machine that ran
+two more lanes by hand meanwhile. They come from the schematic: ngspice transients of the
+hand-written transistor blocks with ideal R and C and estimated wire loads. No figure is from a
+layout or from the model, which is not built yet. The bench is `lane` unless the row names another.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
 | prbs_errors_typical | 0 errors | 0 errors | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
 | prbs_bits_typical | >= 127 bits | 127 bits | tt | schematic | lane |
-| inner eye (at the data slicers' clock edges) | >= 30 mV at ss | 238.7 mV at tt; 232.9 mV at ss | tt, ss | schematic | lane |
-| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.195 pJ/b | tt | schematic | lane |
-| h0, h1 at the slicer inputs (least squares on the PRBS run) | h0 80-150 mV (budget) | h0 145.7 mV, h1 22.1 mV, h(-1) 2.1 mV | tt | schematic | lane |
-| error_path (error bits against their own T/H samples) | 0 | 0 of 102 | tt | schematic | lane |
+| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 290.3 mV at ss; 254.7 mV at tt | ss, tt | schematic | lane |
+| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.196 pJ/b | tt | schematic | lane |
+| h(-1), h0, h1 at the slicer inputs | h0 80-150 mV (budget) | least squares on the PRBS run 4.5, 154.6, 12.7 mV; front-end pulse 5.5, 161.4, 12.2 mV | tt | schematic | lane |
+| error_path (error bits against their own T/H samples) | 0 | 0 of 103 | tt | schematic | lane |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
-| cal_gate_leak (gates during cal with live data) | <= 300 uV | 19.4 uV (worst, ss) | tt, ss, ff | schematic | calshort |
-| prbs_errors (every corner) | 0 errors | 0 at tt; 29 at ss; ff stops at its operating point | all | schematic | lane; open in signoff/pending |
-| energy_wire2x (stretch) | <= 1.0 pJ/b | 0.202 pJ/b | tt, wires x2 | schematic | lane |
-| prbs_errors_wire2x (stretch) | 0 errors | 28 at tt, 0 at ss | tt, ss, wires x2 | schematic | lane |
+| cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
+| prbs_errors, error_path_corners (every corner) | 0 | tt 0 and 0; ss 29 and 12 (LR-1); ff stops at its code table's operating point (LR-2) | all | schematic | lane; open in signoff/pending |
+| inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 279.7 mV at ss; 0.203 pJ/b at tt | ss, tt, wires x2 | schematic | lane |
+| prbs_errors_wire2x (stretch) | 0 errors | 28 at tt, 0 at ss, ff stops | all, wires x2 | schematic | lane |
 
-At ss, 29 bits err while the eye at the T/H outputs is 233 mV open, so the fault lies after the
-T/H; it is not found yet. The planted fault (tests/faults/rl_term_per_side_100.patch:
-each side of the termination at 100 ohm) is caught by return_loss, at 6.7 dB at ss. The plots
-are the channel's loss (doc/channel_loss.png, from its generator) and the eye at the data
-slicers' inputs at tt (doc/eye_tt.png), drawn by tools/plot_eye.py (`make plots LANE_DIR=...`)
-from the CI run's own lane waveforms. Every other row of the specification is open. signoff/pending lists each one with its reason.
+CPU seconds (each bench prints its own): the lane bench took 1697 s at tt (transient 1000 s),
+2295 s at ss (transient 1426 s, after two tries that found no operating point), 2021 s and 2237 s
+at tt and ss with doubled wires, and 608 s and 664 s at ff before stopping; rl and calshort 0.04-3.5
+s a run. All benches together: about 9,530 CPU s (159 CPU minutes, under the 240 allowed), but
+the whole CI took 2411 s, over the 30 minutes it aims at, with the slow-corner lane its longest
+run; the lane's transient (LR-4) and the whole bench (LR-7) stay open in signoff/pending.
+
+The planted fault (tests/faults/rl_term_per_side_100.patch: each side of the termination at
+100 ohm) is caught by return_loss. The plots are the channel's loss (doc/channel_loss.png, from
+its generator), the eye at the data slicers' inputs at tt (doc/eye_tt.png, drawn by tools/plot_eye.py
+from that CI run's lane waveforms: `make plots LANE_DIR=...`), and the pulse at the CTLE output against the slicer
+inputs at ss (doc/pulse_ss.png, benches/dev/th_frontend.py). Every other row of the
+specification is open; signoff/pending lists each one with its reason.
 
 ## Two commands
 
@@ -70,32 +81,42 @@ $PDK_ROOT, and `signoff`. `.ci/run` checks that they are there, installs the res
 
 How the lane gets its codes: the logic that will train them on the model is not written yet, so
 the lane bench (benches/lane.py) calculates them from its own block runs at the corner. It takes
-the CTLE peaking code and sampling instant from the front end's pulse responses. It takes the
-interpolator code from a PI and clkgen run at one code a quadrant. It takes the slicer
-thresholds (+h1, -h1, and h0 + h1 for the error slicers) from the DAC's LSB, found by bisection.
-signoff/pending keeps this open (lane_codes_from_logic).
+the CTLE peaking code from the pulse at the CTLE output, and the sampling instant, h0, h1 and
+h(-1) from the pulse at the slicer inputs: four copies of transmitter, channel, rx_term, CTLE, the
+T/H pair on bench clocks and the six slicers, launched a quarter UI apart. It takes the
+interpolator code from a PI and clkgen run at one code a quadrant, and the slicer thresholds
+(+h1, -h1, and h0 + h1 for the error slicers) from the DAC's LSB, found by bisection. Where
+ngspice finds no operating point for the lane or the code table, the bench tries the same
+circuit with the bench sources in another form and with solver options, and says which it ran
+with. signoff/pending keeps the codes open (lane_codes_from_logic).
 
 ## What was run and what was not
 
-- Run: `.ci/run` on a clean clone (2026-12-20, 1775 s on 8 cores; an earlier clean-clone run took 1734 s with the same figures), which gave the table above.
-  The pytest suite (137 tests). Bring-up lanes at tt, with behavioural stand-ins swapped out
-  one block at a time (*rx16 lane bring-up*). Each block's own design benches in benches/dev/ (see *rx16 design
-  failures*).
+- Run: `.ci/run` on a clean clone with the specification beside it (2026-12-20, 2411 s), which
+  gave the table above. The pytest suite (192 tests). Lanes by hand at tt, ss and ff while merging. The
+  crossed corners: each block's shortest bench at ss -20 C, ff 105 C and 0.665 V, tt -20 C and
+  105 C, and with R and C +20% on ff and -20% on ss transistors (*Crossed corners: each block's
+  shortest bench*, doc/crossings.md: 146 rows, 26 failed, all listed).
+- Tried and not kept (records in *rx16 design failures*): a demux whose every capture is clocked
+  by ck0 or ck180, with its timing bench (at least 12.6 ps of slack at tt, ss, ff), and a clock
+  path with a reset on the interpolator's register and a DC-coupled clkgen input. With either, the
+  lane found no operating point where it finds one today.
 - Not run or not built: the logic, the model and their benches. The offset, pi, pistep, dfeloop
   and budget benches. Mismatch. Layout. Each is a row of signoff/pending.
 - The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
   jitter is simulated.
-- The lane at ss and with doubled wires at tt errs after the T/H while its eye is open. At ff the
-  lane does not reach an operating point. Both are open in signoff/pending.
+- The slow-corner lane errs on the same path's previous bit (LR-1), and the fast-corner lane stops
+  at its code table's operating point (LR-2); the lane's transient took 904 CPU s at
+  tt and 1429 at ss (two tries without an operating point first), over the 600 asked. All are open in signoff/pending.
 
 ## Layout of the tree
 
 | path | what |
 |---|---|
 | cells/ | one leaf block a file, ngspice subcircuits written by hand (pi.sp by tools/gen_pi.py); rx_lane.sp wires them |
-| benches/ | lane.py (the lane bench), rl.sp (return loss), channel.sp (generated), lib/ bench sources, dev/ design benches, bringup/ behavioural stand-ins |
+| benches/ | lane.py (the lane bench), rl.sp (return loss), calshort.sp (cal on live data), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
 | rx16/ | the project's Python: bench transmitter, channel fit, the lane's measurements |
 | tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots |
 | tests/ | pytest tests; faults/ planted bugs; cases/ inputs the project wrote |
 | signoff/ | rx16.toml (benches, cells, faults), rx16.limits.toml (the specification's locked copy), pending |
-| doc/ | interfaces, review table, bring-up record, design failures, plots |
+| doc/ | interfaces, review table (design_review.rst), crossed corners (generated), bring-up record, design failures, plots |

@@ -82,8 +82,10 @@ are at the typical corner unless a note says otherwise, from the design benches 
   (see the clock path's notes); which source form and which options let Newton through
   depends on the deck.
 - Fix: the lane runs on the PULSE and PWL sources with no options (LANE_SMOOTH off, no
-  LANE_OPTIONS), a 3 ps maximum step: about 800 CPU s of transient at tt, over the 600 s asked
-  (listed in signoff/pending, lane_transient_cpu). The B-source builder stays in the bench,
+  LANE_OPTIONS), a 3 ps maximum step: 904 CPU s of transient at tt, over the 600 s asked
+  (listed in signoff/pending, lane_transient_cpu). Where ngspice finds no operating point the
+  lane tries the B sources with rshunt 1e10 and pivtol 1e-20, then the PULSE and PWL sources with
+  them: at ss the third converged (1429 CPU s with the two failed tries; 29 errors, LR-1). The B-source builder stays in the bench,
   tested, for when the operating point no longer rests on it.
 
 ### A bench reference clamp did not help
