@@ -66,15 +66,12 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
-LANE_OPTIONS = ""       # none: with the PULSE and PWL sources the operating point needs none (doc/failures.md)
 # What the lane's transient tries, in order, when ngspice finds no operating point: the bench
 # sources as PULSE and PWL or as breakpoint-free B sources, and solver options. The circuit is the
 # same in each; which one lets Newton through depends on the corner (doc/failures.md, "The merged
 # lane found no operating point with the B sources at tt").
 SOLVER_TRIES = ((False, ""), (True, "rshunt=1e10 pivtol=1e-20"), (False, "rshunt=1e10 pivtol=1e-20"))
 OP_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed")
-LANE_SMOOTH = False      # breakpoint-free B sources (breakpoint_free): off, the tt lane then found no operating point
-LANE_OP_FIRST = False    # a DC operating point before the transient's own
 LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
@@ -641,9 +638,8 @@ def breakpoint_free(text, rename=None):
     return text
 
 
-def lane_deck(setup, codes, bits, t_launch, tstop, smooth=None, options=None):
-    smooth = LANE_SMOOTH if smooth is None else smooth
-    options = LANE_OPTIONS if options is None else options
+def lane_deck(setup, codes, bits, t_launch, tstop, smooth, options):
+    """The lane deck, its bench sources breakpoint-free B sources if `smooth`, with `options`."""
     pins = ["padp padn ckip ckin ckqp ckqn ref rstn", " ".join(code_pins("pc", codes.pc, 7)),
             " ".join(code_pins("pk", codes.pk, 2)), "0 0 0"]
     pins += [" ".join(code_pins(name, codes.slicers[name], 9)) for name in SLICERS]
@@ -666,7 +662,7 @@ def lane_deck(setup, codes, bits, t_launch, tstop, smooth=None, options=None):
              "v(ckip)", "v(ckin)"]
     saves += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
     lines += [f".tran {LANE_STEP:.4g} {tstop:.4g} 0 {LANE_TMAX:.4g}", ".save " + " ".join(saves), ".control",
-              "set wr_singlescale", *(["op"] if LANE_OP_FIRST else []), "run", "rusage all", "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
+              "set wr_singlescale", "run", "rusage all", "wrdata lane.dat " + " ".join(probes), "quit", ".endc"]
     return "\n".join(lines), probes
 
 

@@ -81,8 +81,8 @@ are at the typical corner unless a note says otherwise, from the design benches 
 - Cause: not found beyond this: the operating point of the whole lane rests on a thin margin
   (see the clock path's notes); which source form and which options let Newton through
   depends on the deck.
-- Fix: the lane runs on the PULSE and PWL sources with no options (LANE_SMOOTH off, no
-  LANE_OPTIONS), a 3 ps maximum step: 904 CPU s of transient at tt, over the 600 s asked
+- Fix: the lane runs first on the PULSE and PWL sources with no options (the first of
+  SOLVER_TRIES in benches/lane.py), a 3 ps maximum step: 904 CPU s of transient at tt, over the 600 s asked
   (listed in signoff/pending, lane_transient_cpu). Where ngspice finds no operating point the
   lane tries the B sources with rshunt 1e10 and pivtol 1e-20, then the PULSE and PWL sources with
   them: at ss the third converged (1429 CPU s with the two failed tries; 29 errors, LR-1). The B-source builder stays in the bench,
