@@ -72,7 +72,6 @@ LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
 # lane found no operating point with the B sources at tt").
 SOLVER_TRIES = ((False, ""), (True, "rshunt=1e10 pivtol=1e-20"), (False, "rshunt=1e10 pivtol=1e-20"))
 OP_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed")
-LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
 
@@ -147,20 +146,6 @@ def code_pins(prefix, code, width):
     if not 0 <= code < 2 ** width:
         raise BenchError(f"code {prefix} = {code} is outside 0..{2 ** width - 1}")
     return ["vdd" if code >> bit & 1 else "0" for bit in range(width - 1, -1, -1)]
-
-
-def pi_register_ic(prefix, code, vdd):
-    """`.ic` of the interpolator's code register (its slave latches r0..r6 and r0b..r6b) at `code`.
-
-    The register has no reset, so at the operating point each slave latch is a bistable loop
-    holding nothing, and the lane's operating point failed on it at some codes; the bench starts
-    the register holding the code that its pins carry, as if the logic had loaded it before.
-    """
-    parts = []
-    for bit in range(7):
-        one = code >> bit & 1
-        parts += [f"v({prefix}r{bit})={vdd if one else 0}", f"v({prefix}r{bit}b)={0 if one else vdd}"]
-    return ".ic " + " ".join(parts)
 
 
 # ---------------------------------------------------------------- 1a. front end and peaking code
@@ -466,7 +451,6 @@ def pi_table_run(setup, codes, t_reset, settle, cycles, options=""):
     first_rise = t_reset + 0.25e-9        # ckr's first rise after reset release (tt, checked below)
     change = [first_rise + index * hold - 0.5e-9 for index in range(len(codes))]
     lines = ["vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias", "xiq ckip ckin ckqp ckqn bench_iq",
-             ".nodeset v(ref)=0.4 v(vbn)=0.4",
              f"vrst rstn_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rrst rstn_s rstn 100"]
     for bit in range(7):
         points, level = ["0 0"], 0
@@ -478,8 +462,7 @@ def pi_table_run(setup, codes, t_reset, settle, cycles, options=""):
                 level = new
         lines.append(f"vpc{bit} pc{bit}_s 0 pwl({' '.join(points)})")
         lines.append(f"rpc{bit} pc{bit}_s pc{bit} 100")
-    lines += [pi_register_ic("xpi.", codes[0], setup.vdd),
-              "xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr piop pion vbn vdd 0 pi",
+    lines += ["xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn piop pion vbn vdd 0 pi",
               "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
               "xclk piop pion rstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
               "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
@@ -654,7 +637,6 @@ def lane_deck(setup, codes, bits, t_launch, tstop, smooth, options):
              f"xiq ckip ckin ckqp ckqn {iq}", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
-    lines += [pi_register_ic("xl.xpi.", codes.pc, setup.vdd)] if LANE_IC else []
     lines += [f".options {options}"] if options else []
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
     probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)] + ["v(ckip,ckin)"]

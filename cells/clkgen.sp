@@ -1,7 +1,8 @@
 * clkgen: CML-to-CMOS from the PI, 8 GHz CMOS buffers ck0/ck180, /2 /4 /8 with reset, ckr.
 *
 * inp/inn: the PI's CML output (any common mode: AC-coupled here). ck0 is in phase with inp.
-* rstn = 0 holds every divider with q = 0 (ck4 = ck2 = clk1g = ckr = 0) at any clock level.
+* rstn = 0 holds every divider with q = 0 (ck4 = ck2 = clk1g = ckr = 0) at any clock level,
+* and ck0 = ck180 = 0: nothing clocked by them sits half open at the operating point.
 * ck4 toggles on rising ck0, ck2 on rising ck4, clk1g on rising ck2; ckr = clk1g buffered.
 * Loads assumed: ck0, ck180 30 fF each; ck4, ck2 8 fF; clk1g 6 fF; ckr the PI's register.
 
@@ -63,10 +64,17 @@ Cb b vss {0.15f*wscale*cspread}
 * ---- CML to CMOS ----
 Xrxp inp ap vdd vss clkgen_rx
 Xrxn inn an vdd vss clkgen_rx
-Np2p bp ap vdd vdd pmos_lvt l=20n nfin=2  $ second gain stage: at its input's trip point too
-Nn2p bp ap vss vss nmos_lvt l=20n nfin=2
+* second gain stage: a NAND with rstn, so that in reset bp = bn = 1 and ck0 = ck180 = 0 (LR-2);
+* as an inverter it left the stages after the self-biased one at their trip points at the
+* operating point, a chain of gain in the thousands that ngspice could not solve cold
+Np2p bp ap vdd vdd pmos_lvt l=20n nfin=2  $ as the inverter it replaces
+Npr2p bp rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset pull-up, off in use
+Nn2p bp ap xp vss nmos_lvt l=20n nfin=4  $ two in series at twice the fins: the inverter's pull-down
+Nnr2p xp rstn vss vss nmos_lvt l=20n nfin=4
 Np2n bn an vdd vdd pmos_lvt l=20n nfin=2
-Nn2n bn an vss vss nmos_lvt l=20n nfin=2
+Npr2n bn rstn vdd vdd pmos_lvt l=20n nfin=1
+Nn2n bn an xn vss nmos_lvt l=20n nfin=4
+Nnr2n xn rstn vss vss nmos_lvt l=20n nfin=4
 Np3p cp bp vdd vdd pmos_lvt l=20n nfin=2  $ third stage: rail to rail from 0.1 V of input swing
 Nn3p cp bp vss vss nmos_lvt l=20n nfin=2
 Np3n cn bn vdd vdd pmos_lvt l=20n nfin=2
@@ -98,6 +106,8 @@ Cap ap vss {0.15f*wscale*cspread}
 Can an vss {0.15f*wscale*cspread}
 Cbp bp vss {0.15f*wscale*cspread}
 Cbn bn vss {0.15f*wscale*cspread}
+Cxp xp vss {0.15f*wscale*cspread}
+Cxn xn vss {0.15f*wscale*cspread}
 Ccp cp vss {0.15f*wscale*cspread}
 Ccn cn vss {0.15f*wscale*cspread}
 Cq4 q4 vss {0.15f*wscale*cspread}
