@@ -71,10 +71,11 @@ LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
 # same in each; which one lets Newton through depends on the corner (doc/failures.md, "The merged
 # lane found no operating point with the B sources at tt").
 # A run that stops with its time step too small in mid-transient (NaN from one device evaluation;
-# the kit's FinFET model has no voltage limiting) is retried the same way: Gear integration ran a
-# clkgen deck through the time point where the trapezoidal rule's run stopped.
-SOLVER_TRIES = ((False, ""), (False, "method=gear"), (True, "rshunt=1e10 pivtol=1e-20"),
-                (False, "rshunt=1e10 pivtol=1e-20"))
+# the kit's FinFET model has no voltage limiting) is retried the same way; Gear integration, last,
+# ran a clkgen deck through the time point where the trapezoidal rule's run stopped.
+SOLVER_TRIES = ((False, ""), (True, "rshunt=1e10 pivtol=1e-20"), (False, "rshunt=1e10 pivtol=1e-20"),
+                (False, "method=gear"))
+LANE_IC = True           # start the interpolator's register at its code (pi_register_ic)
 SOLVER_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed|"
                            r"Timestep too small")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
@@ -152,6 +153,20 @@ def code_pins(prefix, code, width):
     if not 0 <= code < 2 ** width:
         raise BenchError(f"code {prefix} = {code} is outside 0..{2 ** width - 1}")
     return ["vdd" if code >> bit & 1 else "0" for bit in range(width - 1, -1, -1)]
+
+
+def pi_register_ic(prefix, code, vdd):
+    """`.ic` of the interpolator's code register (its slave latches r0..r6 and r0b..r6b) at `code`.
+
+    The register has no reset, so at the operating point each slave latch is a bistable loop
+    holding nothing, and the lane's operating point failed on it at some codes; the bench starts
+    the register holding the code that its pins carry, as if the logic had loaded it before.
+    """
+    parts = []
+    for bit in range(7):
+        one = code >> bit & 1
+        parts += [f"v({prefix}r{bit})={vdd if one else 0}", f"v({prefix}r{bit}b)={0 if one else vdd}"]
+    return ".ic " + " ".join(parts)
 
 
 # ---------------------------------------------------------------- 1a. front end and peaking code
@@ -422,7 +437,7 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
 def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
     """The code table from one clk1g cycle a code, or from two or three where fewer do not fit the
     run (see pi_table_run); a longer run is made only then."""
-    tries = list(dict.fromkeys(options for smooth, options in SOLVER_TRIES))   # the PULSE forms
+    tries = ("", SOLVER_TRIES[1][1])   # its two settings as before; Gear is the lane's last try, for a mid-run stop
     for options in tries:
         try:
             for cycles in (1, 2):
@@ -458,6 +473,7 @@ def pi_table_run(setup, codes, t_reset, settle, cycles, options=""):
     first_rise = t_reset + 0.25e-9        # ckr's first rise after reset release (tt, checked below)
     change = [first_rise + index * hold - 0.5e-9 for index in range(len(codes))]
     lines = ["vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias", "xiq ckip ckin ckqp ckqn bench_iq",
+             ".nodeset v(ref)=0.4 v(vbn)=0.4",
              f"vrst rstn_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rrst rstn_s rstn 100"]
     for bit in range(7):
         points, level = ["0 0"], 0
@@ -469,7 +485,8 @@ def pi_table_run(setup, codes, t_reset, settle, cycles, options=""):
                 level = new
         lines.append(f"vpc{bit} pc{bit}_s 0 pwl({' '.join(points)})")
         lines.append(f"rpc{bit} pc{bit}_s pc{bit} 100")
-    lines += ["xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn piop pion vbn vdd 0 pi",
+    lines += [pi_register_ic("xpi.", codes[0], setup.vdd),
+              "xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr piop pion vbn vdd 0 pi",
               "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
               "xclk piop pion rstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
               "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
@@ -644,6 +661,7 @@ def lane_deck(setup, codes, bits, t_launch, tstop, smooth, options):
              f"xiq ckip ckin ckqp ckqn {iq}", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
+    lines += [pi_register_ic("xl.xpi.", codes.pc, setup.vdd)] if LANE_IC else []
     lines += [f".options {options}"] if options else []
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
     probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)] + ["v(ckip,ckin)"]

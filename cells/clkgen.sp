@@ -1,8 +1,7 @@
 * clkgen: CML-to-CMOS from the PI, 8 GHz CMOS buffers ck0/ck180, /2 /4 /8 with reset, ckr.
 *
 * inp/inn: the PI's CML output (any common mode: AC-coupled here). ck0 is in phase with inp.
-* rstn = 0 holds every divider with q = 0 (ck4 = ck2 = clk1g = ckr = 0) at any clock level,
-* and ck0 = ck180 = 0: nothing clocked by them sits half open at the operating point.
+* rstn = 0 holds every divider with q = 0 (ck4 = ck2 = clk1g = ckr = 0) at any clock level.
 * ck4 toggles on rising ck0, ck2 on rising ck4, clk1g on rising ck2; ckr = clk1g buffered.
 * Loads assumed: ck0, ck180 30 fF each; ck4, ck2 8 fF; clk1g 6 fF; ckr the PI's register.
 
@@ -51,16 +50,10 @@ Np y a vdd vdd pmos_lvt l=20n nfin=2  $ gain about 5 at the trip point from 0.15
 Nn y a vss vss nmos_lvt l=20n nfin=2
 Ca a vss {0.15f*wscale*cspread}
 .ends clkgen_rx
-* 8 GHz buffer from the third gain stage to a 30 fF clock line; its first stage is a NAND with
-* rstn, so ck0 = ck180 = 0 in reset (LR-2). Gated here, on a full-swing input, it adds no offset
-* to the chain; gated at the second stage (4 + 4 fins in series) its trip point sat 15-18 mV
-* below the self-biased stage's and ck0 stuck high at ss.
-.subckt clkgen_drv a y rstn vdd vss
+* 8 GHz buffer from the third gain stage to a 30 fF clock line
+.subckt clkgen_drv a y vdd vss
 Np1 b a vdd vdd pmos_lvt l=20n nfin=4  $ taper about 4x
-Npr b rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset pull-up, off in use
-Nn1 b a xr vss nmos_lvt l=20n nfin=8  $ two in series at twice the fins: the 4-fin pull-down
-Nnr xr rstn vss vss nmos_lvt l=20n nfin=8
-Cxr xr vss {0.15f*wscale*cspread}
+Nn1 b a vss vss nmos_lvt l=20n nfin=4
 Np2 y b vdd vdd pmos_lvt l=20n nfin=16  $ 30 fF at 8 GHz; 16 P against 14 N sets ck0 duty to 50% (46% at 14/14)
 Nn2 y b vss vss nmos_lvt l=20n nfin=14  $ 1.4% of duty a fin against Np2
 Cb b vss {0.15f*wscale*cspread}
@@ -82,8 +75,8 @@ Nn3n cn bn vss vss nmos_lvt l=20n nfin=2
 * the operating point failed to converge; the two chains are identical, so the edges stay
 * complementary.
 * ---- clock buffers: cn is inn inverted three times, so ck0 (two more) is in phase with inp ----
-Xd0 cn ck0 rstn vdd vss clkgen_drv
-Xd180 cp ck180 rstn vdd vss clkgen_drv
+Xd0 cn ck0 vdd vss clkgen_drv
+Xd180 cp ck180 vdd vss clkgen_drv
 * ---- dividers ----
 Xf4 q4b ck0 q4 q4b rstn vdd vss clkgen_dffr
 Xf2 q2b q4 q2 q2b rstn vdd vss clkgen_dffr

@@ -65,7 +65,7 @@ cw_qe6 qe6 vss {4f*wscale*cspread}   $ demux to the logic, 20 um
 cw_qe7 qe7 vss {4f*wscale*cspread}   $ demux to the logic, 20 um
 
 * clock path: interpolator and clock generator
-xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn pio_p pio_n vbn vdd vss pi
+xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr pio_p pio_n vbn vdd vss pi
 cw_piop pio_p vss {2f*wscale*cspread}  $ pi to clkgen, 10 um
 cw_pion pio_n vss {2f*wscale*cspread}
 xclk pio_p pio_n rstn ck0 ck180 ck4 ck2 clk1g ckr vdd vss clkgen

@@ -116,10 +116,12 @@ results table quotes.
        rows prbs_errors and error_path_corners stand in signoff/pending (demux_ck4_timing).
    * - LR-2
      - high
-     - Not fixed. Found in part: clkgen's self-biased input holds ck0/ck180 at its trip point at DC,
-       the reset NANDs' order, and the interpolator's 128 unit pairs. Tried: a register reset and a
-       DC-coupled CML input; the whole path still found no operating point (*rx16 design failures*,
-       clock path). The lane keeps `.ic` on the register.
+     - Not fixed. Found: clkgen's self-biased input holds five inverters at their trip points at
+       DC; gating each clock driver's first stage with rstn (ck0 = ck180 = 0 in reset) and a
+       reset on the interpolator's register made clkgen converge at every corner and temperature
+       tried and the code table at tt, ss and ff, but the whole lane then converged at tt only:
+       with both clocks low dfe_sel's select loop has no stable state. Not kept; the lane keeps
+       `.ic` on the register (*rx16 design failures*, clock path, second attempt).
      - The ff lane stops at its code table's operating point (prbs_errors at ff, pending
        lane_ff_operating_point, pi_register_reset); the crossed-corner table (*Crossed corners: each block's
        shortest bench*) lists the clock-path decks that find none.

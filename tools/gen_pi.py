@@ -74,8 +74,7 @@ HEAD = """\
 *
 * ckip/ckin, ckqp/ckqn: quadrature CML clocks (Q lags I by 90 degrees), common mode about
 *   0.55 V, 0.3 V single-ended swing (the bench source, bench_iq).
-* pc6..pc0: full-swing CMOS code, registered on ckr rising (pi_dffr).
-* rstn: active low, asynchronous; holds the register at code 0 (the lane's reset, as clkgen's).
+* pc6..pc0: full-swing CMOS code, registered on ckr rising (pi_dff).
 * outp/outn: CML output into clkgen (AC-coupled there), phase lags I by code * 2.8125 degrees.
 * vbn: gate of the 20 uA diode in bias (nmos_lvt l=20n nfin=2, 10 uA a fin); a unit tail is
 *   nmos_lvt nfin=2, 20 uA; 32 units = 0.64 mA steered between pairs A (I) and B (Q).
@@ -157,27 +156,25 @@ Cx1 x1 vss {0.15f*wscale*cspread}
 Np y a vbn vdd pmos_slvt l=20n nfin=2  $ slvt: |Vgs| = vbn turns it on fast, 0 off
 Nn y a vss vss nmos_slvt l=20n nfin=1  $ slvt: its gate swings only to vbn (about 0.4 V)
 .ends pi_gdrv
-* positive-edge flip-flop with active-low asynchronous reset to q = 0 (LR-2): with rstn = 0 both
-* latches are forced at any clock level, so the register has one operating point and the lane
-* starts at code 0 until the first ckr rise after reset takes the pins
-.subckt pi_dffr d ck ckb q qb rstn vdd vss
+* positive-edge flip-flop: master transparent while ck = 0, slave while ck = 1
+.subckt pi_dff d ck ckb q qb vdd vss
 Nt1n d ckb m1 vss nmos_lvt l=20n nfin=1  $ master input gate
 Nt1p d ck m1 vdd pmos_lvt l=20n nfin=1
-Xi1 m1 rstn m2 vdd vss pi_nand2  $ reset forces m2 = 1
+Xi1 m1 m2 vdd vss pi_inv
 Xi2 m2 m3 vdd vss pi_inv
 Nt2n m3 ck m1 vss nmos_lvt l=20n nfin=1  $ master keeper gate
 Nt2p m3 ckb m1 vdd pmos_lvt l=20n nfin=1
 Nt3n m2 ck s1 vss nmos_lvt l=20n nfin=1  $ slave input gate
 Nt3p m2 ckb s1 vdd pmos_lvt l=20n nfin=1
 Xi3 s1 q vdd vss pi_inv
-Xi4 q rstn qb vdd vss pi_nand2  $ reset forces qb = 1, and through the keeper s1 = 1, q = 0
+Xi4 q qb vdd vss pi_inv
 Nt4n qb ckb s1 vss nmos_lvt l=20n nfin=1  $ slave keeper gate
 Nt4p qb ck s1 vdd pmos_lvt l=20n nfin=1
 Cm1 m1 vss {0.15f*wscale*cspread}
 Cm2 m2 vss {0.15f*wscale*cspread}
 Cm3 m3 vss {0.15f*wscale*cspread}
 Cs1 s1 vss {0.15f*wscale*cspread}
-.ends pi_dffr
+.ends pi_dff
 """
 
 
@@ -190,12 +187,12 @@ def netlist():
         body.append(f"X{name} {' '.join(pins)} {sub}")
         nets.update(pins)
 
-    body.append(".subckt pi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn outp outn vbn vdd vss")
-    body.append("* ---- code register on ckr: one local clock buffer, seven flip-flops reset to code 0 by rstn ----")
+    body.append(".subckt pi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr outp outn vbn vdd vss")
+    body.append("* ---- code register on ckr: one local clock buffer, seven flip-flops ----")
     x("ckb", "pi_inv", "ckr", "ck_b", "vdd", "vss")
     x("ckt", "pi_inv", "ck_b", "ck_t", "vdd", "vss")
     for i in range(7):
-        x(f"r{i}", "pi_dffr", f"pc{i}", "ck_t", "ck_b", f"r{i}", f"r{i}b", "rstn", "vdd", "vss")
+        x(f"r{i}", "pi_dff", f"pc{i}", "ck_t", "ck_b", f"r{i}", f"r{i}b", "vdd", "vss")
     body.append("* ---- predecode: h = r4 r3 (row a of 8 cells), l = r2 r1 r0 (column b), r5 = odd quadrant ----")
     # E[a] = (h == a)
     x("e0", "pi_nor2", "r4", "r3", "e0", "vdd", "vss")
@@ -264,7 +261,7 @@ def netlist():
     body.append("Clp outp vss {22f*cspread}  $ tau about 20 ps with the 650 ohm and the drains: filters the sum of the two pairs to near-sine (INL)")
     body.append("Cln outn vss {22f*cspread}")
     body.append("Cvbn vbn vss {300f*cspread}  $ holds vbn while tail gates switch: a vbn dip moves the output common mode, which clkgen turns into phase")
-    ports = {"ckip", "ckin", "ckqp", "ckqn", "ckr", "rstn", "outp", "outn", "vbn", "vdd", "vss"} | {f"pc{i}" for i in range(7)}
+    ports = {"ckip", "ckin", "ckqp", "ckqn", "ckr", "outp", "outn", "vbn", "vdd", "vss"} | {f"pc{i}" for i in range(7)}
     body.append("* ---- wire load on every internal net ----")
     for net in sorted(nets - ports):
         body.append(f"Cw_{net} {net} vss {{0.15f*wscale*cspread}}")

@@ -109,7 +109,7 @@ ada [w0 w1 w2 w3 w4 w5 w6 w7] [q0 q1 q2 q3 q4 q5 q6 q7] bu_dac
 .ends demux
 
 * interpolator: out = cos(theta) I + sin(theta) Q, theta = 2 pi code / 128 (later with the code)
-.subckt pi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn outp outn vbn vdd vss
+.subckt pi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr outp outn vbn vdd vss
 bth th vss v = '6.2831853/128*(64*v(pc6) + 32*v(pc5) + 16*v(pc4) + 8*v(pc3) + 4*v(pc2)
 + + 2*v(pc1) + v(pc0))/v(vdd)'
 bw w vss v = 'cos(v(th))*v(ckip, ckin) + sin(v(th))*v(ckqp, ckqn)'

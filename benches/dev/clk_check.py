@@ -38,7 +38,7 @@ def deck():
              ".include header.spice", ".include cells.spice", iq,
              *pt.SOURCES]
     lines += code_sources(31, 32, STEP_AT)
-    lines += ["Xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn outp outn vbn vddpi vss pi",
+    lines += ["Xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr outp outn vbn vddpi vss pi",
               "Cwp outp vss {2f*wscale*cspread}", "Cwn outn vss {2f*wscale*cspread}",
               "Vrst rstn 0 PWL(0 0 500p 0 520p {vdd})",
               "Xck outp outn rstn ck0 ck180 ck4 ck2 clk1g ckr vddck vss clkgen",

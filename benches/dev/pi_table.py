@@ -102,6 +102,8 @@ def slots(step, last=127):
 SOURCES = ["Vpi vddpi 0 {vdd}", "Vck vddck 0 {vdd}", "Vss vss 0 0",
            "* the lane's bias block: the bench sinks 20 uA into iref",
            "Ib vddpi iref 20u", "Xbias iref vbn vddpi vss bias",
+           "* the operating point needs a start for the bias nodes (it failed at iref without)",
+           ".nodeset v(iref)=0.4 v(vbn)=0.4",
            "Xiq ckip ckin ckqp ckqn bench_iq"]
 
 
@@ -121,7 +123,7 @@ def deck(codes):
             pts.append(f"{t:.5g} {{vdd*{bits(codes[k - 1])[i]}}} {t + 20e-12:.5g} {{vdd*{bits(codes[k])[i]}}}")
         lines.append(f"Vp{i} sp{i} 0 PWL({' '.join(pts)})")
         lines.append(f"Rp{i} sp{i} pc{i} 200")
-    lines += ["Xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn outp outn vbn vddpi vss pi",
+    lines += ["Xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr outp outn vbn vddpi vss pi",
               "Cwp outp vss {2f*wscale*cspread}", "Cwn outn vss {2f*wscale*cspread}",
               "Vrst rstn 0 PWL(0 0 200p 0 220p {vdd})",
               "Xck outp outn rstn ck0 ck180 ck4 ck2 clk1g ckro vddck vss clkgen",

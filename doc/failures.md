@@ -633,6 +633,48 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   nothing), then the reset and the DC-coupled input come back. Listed in signoff/pending
   (pi_register_reset, lane_ff_operating_point, LR-2).
 
+### Open: the clock path's operating point (LR-2), a reset clock state tried (second attempt)
+- Symptom: clkgen alone (CML inputs at DC, rstn = 0, op only) found no operating point at tt 25 C,
+  tt and ff -20 C and ff 60 C; bias + pi + clkgen (the code table's deck) none at tt, ss -20 C,
+  tt -20 C and ff 105 C 0.665 V without the `.ic` and `.nodeset`, and with the `.ic` none at ff.
+  Where it fails, the last Newton iterate is NaN at every node, the supply included: one device
+  evaluation gives NaN and the linear solve spreads it; in a transient the same shows as a time
+  step cut to 6e-24 s, after which no smaller step recovers.
+- Cause found in clkgen (design runs, schematic): the self-biased first stage rests at its trip
+  point, so the second and third stages and both stages of each clock driver rest at theirs too:
+  five inverters at their highest gain in cascade, a solution that any added conductance (gmin
+  stepping, rshunt 1 Mohm) throws to a rail. The chain alone and the dividers alone (clock from a
+  DC source) each converged; together they failed, also with the dividers' clock taken from a
+  source, so it is the deck's conditioning, not only half-open divider latches. The kit's FinFET
+  model (OSDI) has no voltage limiting, so an overshooting Newton step gives NaN.
+- Attempt (not kept): each clock driver's first stage a NAND with rstn (ck0 = ck180 = 0 in reset;
+  the self-biased stage and the two after it still at their trip points), and an asynchronous
+  reset to code 0 on the interpolator's register (rstn after ckr), with no `.ic` or `.nodeset`
+  in the lane. clkgen alone then converged at tt 25, -20 and 60 C, ff -20 and 60 C, ss -20 and
+  25 C, and the code table's deck at tt, ss and ff, but not at ss or tt at -20 C (a 1 Mohm path
+  on every interpolator tail did not help). The whole lane converged only at tt (with its third
+  solver setting: 0 errors in 127 bits, inner eye 257.7 mV, 0.196 pJ/b, error path 0 of 98
+  compared) and at neither ss nor ff with any setting, where the landed lane runs at ss. With the
+  old clkgen and the register reset, the lane failed at ss and the code table at tt and ff. A
+  first cut gated the second gain stage instead (4 + 4 fins in series): its trip point sat
+  15-18 mV below the self-biased stage's, and at ss, where the first stage swings about +-20 mV at
+  code 31, ck0 stuck high after reset; gated on the driver's full-swing input it adds no offset.
+- What stops the lane with both clocks low, bisected at ff (op only): without dfe_sel and the
+  demuxes it converges, with the slicers too; with dfe_sel, with or without the demuxes, it does
+  not, nor with frc = 1 held in reset (a run with a demux drawn to hold no state in reset was
+  stopped after 5.5 CPU minutes without an operating point, not to its end). dfe_sel
+  alone with both clocks low fails at ff when one path's decisions invert (dh = 0, dl = 1) and
+  the other's do not: both select latches pass, so the select loop is a ring with no stable
+  state; with frc = 1 it converges alone.
+- Fix: not done. A latch that holds a state, or a loop of them, at the operating point is what
+  ngspice cannot solve here, and a clock reset state that frees one loop closes another. Next:
+  a reset state for every latch of the slice in which no loop holds (dfe_sel's select latches
+  included), then the driver gate and the register reset come back (design runs above).
+  Listed in signoff/pending (LR-2, pi_register_reset, lane_ff_operating_point).
+- Kept: the lane retries its solver settings when the time step collapses in mid-run as well as
+  at the operating point (a tt lane of the attempt stopped at 4.08 ns), with Gear integration
+  last: it ran a clkgen deck through the time point where the trapezoidal rule stopped.
+
 ## Channel and bench transmitter
 
 
