@@ -36,8 +36,8 @@ not built yet.
 ## Results
 
 All figures are from one run of `.ci/run` on a clean clone with the specification beside it
-(2026-12-20, 8 cores, 2411 s, SIGNOFF OPEN, lock PASS, 192 tests passed), on a machine that ran
-two more lanes by hand meanwhile. They come from the schematic: ngspice transients of the
+(2026-12-20, 8 cores, 1723 s, SIGNOFF OPEN, lock PASS, 194 tests passed), on a machine that ran
+up to four design simulations of another branch meanwhile. They come from the schematic: ngspice transients of the
 hand-written transistor blocks with ideal R and C and estimated wire loads. No figure is from a
 layout or from the model, which is not built yet. The bench is `lane` unless the row names another.
 
@@ -51,16 +51,19 @@ layout or from the model, which is not built yet. The bench is `lane` unless the
 | error_path (error bits against their own T/H samples) | 0 | 0 of 103 | tt | schematic | lane |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
-| prbs_errors, error_path_corners (every corner) | 0 | tt 0 and 0; ss 29 and 12 (LR-1); ff stops at its code table's operating point (LR-2) | all | schematic | lane; open in signoff/pending |
+| prbs_errors, error_path_corners (every corner) | 0 | tt 0 and 0; ss 29 and 12 of 96 (LR-1); ff stops at its code table's operating point (LR-2) | all | schematic | lane; open in signoff/pending |
 | inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 279.7 mV at ss; 0.203 pJ/b at tt | ss, tt, wires x2 | schematic | lane |
-| prbs_errors_wire2x (stretch) | 0 errors | 28 at tt, 0 at ss, ff stops | all, wires x2 | schematic | lane |
+| prbs_errors_wire2x (stretch) | 0 errors | 28 at tt, 0 at ss, ff stops at its code table | all, wires x2 | schematic | lane |
 
-CPU seconds (each bench prints its own): the lane bench took 1697 s at tt (transient 1000 s),
-2295 s at ss (transient 1426 s, after two tries that found no operating point), 2021 s and 2237 s
-at tt and ss with doubled wires, and 608 s and 664 s at ff before stopping; rl and calshort 0.04-3.5
-s a run. All benches together: about 9,530 CPU s (159 CPU minutes, under the 240 allowed), but
-the whole CI took 2411 s, over the 30 minutes it aims at, with the slow-corner lane its longest
-run; the lane's transient (LR-4) and the whole bench (LR-7) stay open in signoff/pending.
+CPU seconds (each bench prints its own): the lane bench took 1123 s at tt (transient 634 s),
+1500 s at ss (transient 901 s, counting two tries that found no operating point before the one
+that ran), 1341 s and 1507 s at tt and ss with doubled wires (transients 634 s and 587 s), and
+432 s and 467 s at ff and ff with doubled wires before stopping at the code table; rl and
+calshort a few seconds a run. All benches together: about 6,400 CPU s (107 CPU minutes, under the
+240 allowed), and the whole CI took 1723 s, inside its 30 minutes. The lane's transient is still
+over 600 CPU s at tt and ss (LR-4), and the ss bench with doubled wires over 1500 s (LR-7): both
+stay open in signoff/pending. The same decks took 904-1000 s of transient at tt in the runs of
+the previous merge; the machine's load differed, and nothing in the tt lane's deck changed.
 
 The planted fault (tests/faults/rl_term_per_side_100.patch: each side of the termination at
 100 ohm) is caught by return_loss. The plots are the channel's loss (doc/channel_loss.png, from
@@ -86,28 +89,32 @@ h(-1) from the pulse at the slicer inputs: four copies of transmitter, channel, 
 T/H pair on bench clocks and the six slicers, launched a quarter UI apart. It takes the
 interpolator code from a PI and clkgen run at one code a quadrant, and the slicer thresholds
 (+h1, -h1, and h0 + h1 for the error slicers) from the DAC's LSB, found by bisection. Where
-ngspice finds no operating point for the lane or the code table, the bench tries the same
-circuit with the bench sources in another form and with solver options, and says which it ran
-with. signoff/pending keeps the codes open (lane_codes_from_logic).
+ngspice's solver stops for the lane or the code table (no operating point, or a time step
+collapsed in mid-run), the bench tries the same circuit with the bench sources in another form
+and with solver options (Gear integration last, the lane only), and says which it ran with. signoff/pending keeps the codes open (lane_codes_from_logic).
 
 ## What was run and what was not
 
-- Run: `.ci/run` on a clean clone with the specification beside it (2026-12-20, 2411 s), which
-  gave the table above. The pytest suite (192 tests). Lanes by hand at tt, ss and ff while merging. The
+- Run: `.ci/run` on a clean clone with the specification beside it (2026-12-20, 1723 s), which
+  gave the table above. The pytest suite (194 tests). Lanes by hand at tt, ss and ff of the two
+  clock-path attempts below, and op-only bisections of the lane deck at ff. The
   crossed corners: each block's shortest bench at ss -20 C, ff 105 C and 0.665 V, tt -20 C and
   105 C, and with R and C +20% on ff and -20% on ss transistors (*Crossed corners: each block's
   shortest bench*, doc/crossings.md: 146 rows, 26 failed, all listed).
 - Tried and not kept (records in *rx16 design failures*): a demux whose every capture is clocked
-  by ck0 or ck180, with its timing bench (at least 12.6 ps of slack at tt, ss, ff), and a clock
-  path with a reset on the interpolator's register and a DC-coupled clkgen input. With either, the
-  lane found no operating point where it finds one today.
+  by ck0 or ck180, with its timing bench (at least 12.6 ps of slack at tt, ss, ff); a clock path
+  with a reset on the interpolator's register and a DC-coupled clkgen input; and, this time, the
+  register reset with each clock driver gated by rstn (ck0 = ck180 = 0 in reset), which made
+  clkgen and the code table converge where they did not, but the whole lane only at tt (dfe_sel's
+  select loop with both clocks low). With each, the lane found no operating point where it finds
+  one today.
 - Not run or not built: the logic, the model and their benches. The offset, pi, pistep, dfeloop
   and budget benches. Mismatch. Layout. Each is a row of signoff/pending.
 - The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
   jitter is simulated.
 - The slow-corner lane errs on the same path's previous bit (LR-1), and the fast-corner lane stops
-  at its code table's operating point (LR-2); the lane's transient took 904 CPU s at
-  tt and 1429 at ss (two tries without an operating point first), over the 600 asked. All are open in signoff/pending.
+  at its code table's operating point (LR-2); the lane's transient took 634 CPU s at
+  tt and 901 at ss (two tries without an operating point first), over the 600 asked. All are open in signoff/pending.
 
 ## Layout of the tree
 
