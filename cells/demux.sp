@@ -1,102 +1,177 @@
-* demux: 1:8 demultiplexer of rx16 (rx16 architecture, "Blocks and ports"; interface page).
-* de changes while ck0 = 1, do while ck180 = 1 (each a bit every 125 ps, the even bit the earlier).
-* Stage 0: de goes through a latch transparent while ck0 = 0, so it changes beside do, half a
-*          period after ck0 rises; ck4 (ck0 rise + 5..40 ps) then samples both mid-bit.
-* Stage 1 (ck4): on ck4 rise the pair (e, o) goes into r1; on ck4 fall the next pair into r2
-*          and r1 into r1d; g = {r2o, r2e, r1do, r1de} is 4 bits in order, changing on ck4 fall.
-* Stage 2 (ck2, ck4 rise + 5..40 ps, mid-way between g's changes): on ck2 rise g into s1; on
-*          ck2 fall g into q[7:4] and s1 into q[3:0]. q changes only on ck2 fall, q0 earliest.
-* Flip-flops are static transmission-gate master-slave; ck4 and ck2 get one local two-inverter
-* buffer each so clkgen sees one gate per pin. All devices lvt, l = 20 nm.
+* demux: 1:8 demultiplexer of rx16 (rx16 architecture, "Blocks and ports"; interface page; LR-1).
+* de holds the even bit around ck0's fall, do the odd bit around ck0's rise (dfe_sel's latches:
+* de changes while ck0 = 1, do while ck180 = 1; the even bit is the earlier of a pair).
+* Every capture is clocked by k0 or k180, ck0 and ck180 through four local inverters (tb, about
+* 15 ps at tt), and each takes a signal launched half a period earlier on the other one: setup
+* and hold are both about half a period less a clock-to-output, at any corner, by construction.
+*   de: e0 on k180; e0 -> e1 -> e2 -> e3 through k0 half-steps, so e3..e0 = 4 even bits.
+*   do: o0 on k0; o0 -> o3 the same way on k180 half-steps.
+*   q: q6 q4 q2 q0 <- e0..e3 on k0, q7 q5 q3 q1 <- o0..o3 62.5 ps later on k180, each once a
+*      word, when its load enable says (le, lo). q0 is the earliest bit.
+* ck4 and ck2 only pick the loading edge; no capture is clocked by them (LR-1):
+*   a4 = ck4 taken on k0: ck4 toggles D4 after each ck0 rise (35-125 ps over the corners), and
+*        k0 rises 125 ps + tb later, so setup is 125 + tb - D4 and hold D4 - tb.
+*   b  = ck2 taken on k0 only at the rises where ck4 is low, those that launch ck2: there ck2 has
+*        had 250 ps - D2 to settle and holds D2 - tb after (D2 = 55-185 ps); at the other rises,
+*        where ck2 may be moving, b keeps its value (the mux takes b while ck4 = 1).
+*   a4d: a4 one k0 period later (through a k180 half-step).
+*   After a rise L that launches ck2's rise, the four k0 cycles are (b, a4) = 00, 01, 10, 11:
+*   le = !(b | a4d) is 1 in the second, a whole period ahead of the k0 rise L + 250 ps at which
+*   q[0,2,4,6] load; lo = !(bh | a4dh), the same from b and a4d taken on k180, is 1 a whole
+*   period ahead of the k180 rise L + 312.5 ps at which q[1,3,5,7] load. An enable that falls just after its load edge changes no mux output:
+*   q has just taken the very value the mux passed. q then changes 250-310 ps after the k0 rise that
+*   launched clk1g's edge (clk1g edges lie D1 = 75-250 ps after it): the logic sees q stable
+*   from about 60 ps after each clk1g edge's previous q change to the next (timing bench).
+* Reset: clkgen holds ck0 = ck180 = ck4 = ck2 = 0. Every latch here passes while its two clock
+* gates are both 0 (TG PMOS on the other phase) and its keeper is off, the b and q muxes then
+* select their inputs (ck4 = 0, le = lo = 1), so no loop holds a state at the operating point.
+* All devices lvt, l = 20 nm; every internal net carries 0.15 fF of wire (times wscale).
 
 .subckt dmx_inv a y vdd vss nf=1
 Np y a vdd vdd pmos_lvt l=20n nfin={nf}
 Nn y a vss vss nmos_lvt l=20n nfin={nf}
 .ends dmx_inv
 
-* clocked inverter y = !a while en = 1 (enb = 0), high impedance otherwise; nfin 1: keepers only
+.subckt dmx_nor2 a b y vdd vss
+Np1 x a vdd vdd pmos_lvt l=20n nfin=2  $ two in series: twice the fins
+Np2 y b x vdd pmos_lvt l=20n nfin=2
+Nn1 y a vss vss nmos_lvt l=20n nfin=1
+Nn2 y b vss vss nmos_lvt l=20n nfin=1
+Cx x vss {0.15f*wscale*cspread}
+.ends dmx_nor2
+
+* keeper: y = !a while en = 1 and enb = 0, off otherwise (also with en = 0 and enb = 1 in reset):
+* an inverter behind a gate, so no node hangs between two off devices at the operating point
 .subckt dmx_cinv a en enb y vdd vss
-Np1 p a vdd vdd pmos_lvt l=20n nfin=1
-Np2 y enb p vdd pmos_lvt l=20n nfin=1
-Nn2 y en n vss nmos_lvt l=20n nfin=1
-Nn1 n a vss vss nmos_lvt l=20n nfin=1
-Cp p vss {0.15f*wscale*cspread}
-Cn n vss {0.15f*wscale*cspread}
+Np k a vdd vdd pmos_lvt l=20n nfin=1   $ keeper: minimum, so the input gate overrides it
+Nn k a vss vss nmos_lvt l=20n nfin=1
+Ntn k en y vss nmos_lvt l=20n nfin=1
+Ntp k enb y vdd pmos_lvt l=20n nfin=1
+Ck k vss {0.15f*wscale*cspread}
 .ends dmx_cinv
 
-* transmission gate a <-> b, on while en = 1; nfin 1 drives one inverter and a keeper
+* transmission gate a <-> b: NMOS on while en = 1, PMOS on while enb = 0
 .subckt dmx_tg a b en enb vdd vss
-Nn a en b vss nmos_lvt l=20n nfin=1
+Nn a en b vss nmos_lvt l=20n nfin=1  $ drives one inverter and a keeper
 Np a enb b vdd pmos_lvt l=20n nfin=1
 .ends dmx_tg
 
-* latch q = d, transparent while ckp = 1 (ckn = 0)
-.subckt dmx_latch d ckp ckn q vdd vss
-Xt d x ckp ckn vdd vss dmx_tg
-Xi x xb vdd vss dmx_inv nf=1
-Xk xb ckn ckp x vdd vss dmx_cinv
-* output inverter nfin 2: the two ck4 flip-flops' input gates and 1 um of wire
-Xo xb q vdd vss dmx_inv nf=2
-Cx x vss {0.15f*wscale*cspread}
-Cxb xb vss {0.15f*wscale*cspread}
-.ends dmx_latch
-
-* flip-flop q = d taken on the rising edge of ckp (ckn its complement); nfo sizes the output
-.subckt dmx_dff d ckp ckn q vdd vss nfo=1
-* master, transparent while ckp = 0
-Xt1 d m ckn ckp vdd vss dmx_tg
-Xi1 m mb vdd vss dmx_inv nf=1
-Xk1 mb ckp ckn m vdd vss dmx_cinv
-* slave, transparent while ckp = 1
-Xt2 mb s ckp ckn vdd vss dmx_tg
-Xk2 q ckn ckp s vdd vss dmx_cinv
-Xo s q vdd vss dmx_inv nf={nfo}
+* flip-flop o = d taken on p's rise. q is the other phase (q = !p in use), pn and qn their
+* inverses from the clock buffers' third stage. Master gate on q (NMOS) and p (PMOS), slave gate
+* on p and q: with p = q = 0 (reset) both pass and both keepers are off.
+.subckt dmx_ff d p q pn qn o vdd vss nfo=1
+Xt1 d m q p vdd vss dmx_tg
+Xi1 m mb vdd vss dmx_inv
+Xk1 mb p pn m vdd vss dmx_cinv
+Xt2 mb s p q vdd vss dmx_tg
+Xo s o vdd vss dmx_inv nf={nfo}
+Xk2 o q qn s vdd vss dmx_cinv
 Cm m vss {0.15f*wscale*cspread}
 Cmb mb vss {0.15f*wscale*cspread}
 Cs s vss {0.15f*wscale*cspread}
-.ends dmx_dff
+.ends dmx_ff
+
+* y = s ? x1 : x0 (sn = !s)
+.subckt dmx_mux x0 x1 s sn y vdd vss
+Xt0 x0 y sn s vdd vss dmx_tg
+Xt1 x1 y s sn vdd vss dmx_tg
+Cy y vss {0.15f*wscale*cspread}
+.ends dmx_mux
 
 .subckt demux de do ck0 ck180 ck4 ck2 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
-* stage 0: de re-timed half a period; ck180 = 1 is ck0 = 0 (the two pins are complementary)
-Xl0 de ck180 ck0 der vdd vss dmx_latch
-* clock buffers: ck4 drives 6 flip-flops (24 TG/keeper gates a phase), ck2 drives 12
-Xb4a ck4 c4n vdd vss dmx_inv nf=2
-Xb4b c4n c4p vdd vss dmx_inv nf=3
-Xb2a ck2 c2n vdd vss dmx_inv nf=2
-Xb2b c2n c2p vdd vss dmx_inv nf=4
-* stage 1 on ck4
-Xr1e der c4p c4n r1e vdd vss dmx_dff
-Xr1o do  c4p c4n r1o vdd vss dmx_dff
-Xr2e der c4n c4p g2 vdd vss dmx_dff
-Xr2o do  c4n c4p g3 vdd vss dmx_dff
-Xr3e r1e c4n c4p g0 vdd vss dmx_dff
-Xr3o r1o c4n c4p g1 vdd vss dmx_dff
-* stage 2 on ck2: s1 on the rise, the outputs on the fall (nfo 3: 20 um of wire, 4 fF, and the logic)
-Xs0 g0 c2p c2n s0 vdd vss dmx_dff
-Xs1 g1 c2p c2n s1 vdd vss dmx_dff
-Xs2 g2 c2p c2n s2 vdd vss dmx_dff
-Xs3 g3 c2p c2n s3 vdd vss dmx_dff
-Xq0 s0 c2n c2p q0 vdd vss dmx_dff nfo=3
-Xq1 s1 c2n c2p q1 vdd vss dmx_dff nfo=3
-Xq2 s2 c2n c2p q2 vdd vss dmx_dff nfo=3
-Xq3 s3 c2n c2p q3 vdd vss dmx_dff nfo=3
-Xq4 g0 c2n c2p q4 vdd vss dmx_dff nfo=3
-Xq5 g1 c2n c2p q5 vdd vss dmx_dff nfo=3
-Xq6 g2 c2n c2p q6 vdd vss dmx_dff nfo=3
-Xq7 g3 c2n c2p q7 vdd vss dmx_dff nfo=3
-Cder der vss {0.15f*wscale*cspread}
+* ---- local clocks: four inverters a pin, the pins see one minimum gate each ----
+Xc0a ck0 c0a vdd vss dmx_inv nf=1      $ pin load: one fin a side on clkgen's 30 fF line
+Xc0b c0a c0b vdd vss dmx_inv nf=3      $ taper about 3x a stage
+Xc0c c0b n0 vdd vss dmx_inv nf=8       $ n0 = !k0: the last stage, 15 keeper gates, 1 fF of wire
+Xc0d n0 k0 vdd vss dmx_inv nf=20       $ k0: 29 flip-flops, 3 gates each, and 4 fF: 15 ps edges at ss
+Xc1a ck180 c1a vdd vss dmx_inv nf=1    $ ck180 the same way, so k0 and k180 stay complementary
+Xc1b c1a c1b vdd vss dmx_inv nf=3
+Xc1c c1b n180 vdd vss dmx_inv nf=8
+Xc1d n180 k180 vdd vss dmx_inv nf=20
+Xc4a ck4 c4n vdd vss dmx_inv nf=1      $ ck4: a4 and b's mux select
+Xc4b c4n c4p vdd vss dmx_inv nf=1
+* ---- word phase from ck4 and ck2 (see the header) ----
+Xa4 c4p k0 k180 n0 n180 a4 vdd vss dmx_ff
+Xmb ck2 b c4p c4n ub vdd vss dmx_mux   $ ck2 at the rises that launch it, b kept at the others
+Xb ub k0 k180 n0 n180 b vdd vss dmx_ff
+Xa4h a4 k180 k0 n180 n0 a4h vdd vss dmx_ff
+Xa4d a4h k0 k180 n0 n180 a4d vdd vss dmx_ff
+Xnle b a4d le0 vdd vss dmx_nor2        $ le: q[0,2,4,6] load at the next k0 rise
+Xle1 le0 len vdd vss dmx_inv nf=2
+Xle2 len le vdd vss dmx_inv nf=3       $ le and len: four muxes each, the lo flip-flop and 0.6 fF
+Xbh b k180 k0 n180 n0 bh vdd vss dmx_ff
+Xa4dh a4d k180 k0 n180 n0 a4dh vdd vss dmx_ff
+Xnlo bh a4dh lo0 vdd vss dmx_nor2      $ lo = le half a period on: q[1,3,5,7] at the next k180 rise
+Xlo1 lo0 lon vdd vss dmx_inv nf=2
+Xlo2 lon lo vdd vss dmx_inv nf=3
+* ---- even bits: de on k180, then half-steps ----
+Xe0 de k180 k0 n180 n0 e0 vdd vss dmx_ff nfo=2
+Xe0h e0 k0 k180 n0 n180 e0h vdd vss dmx_ff nfo=2
+Xe1 e0h k180 k0 n180 n0 e1 vdd vss dmx_ff nfo=2
+Xe1h e1 k0 k180 n0 n180 e1h vdd vss dmx_ff nfo=2
+Xe2 e1h k180 k0 n180 n0 e2 vdd vss dmx_ff nfo=2
+Xe2h e2 k0 k180 n0 n180 e2h vdd vss dmx_ff nfo=2
+Xe3 e2h k180 k0 n180 n0 e3 vdd vss dmx_ff nfo=2
+* ---- odd bits: do on k0, then half-steps ----
+Xo0 do k0 k180 n0 n180 o0 vdd vss dmx_ff nfo=2
+Xo0h o0 k180 k0 n180 n0 o0h vdd vss dmx_ff nfo=2
+Xo1 o0h k0 k180 n0 n180 o1 vdd vss dmx_ff nfo=2
+Xo1h o1 k180 k0 n180 n0 o1h vdd vss dmx_ff nfo=2
+Xo2 o1h k0 k180 n0 n180 o2 vdd vss dmx_ff nfo=2
+Xo2h o2 k180 k0 n180 n0 o2h vdd vss dmx_ff nfo=2
+Xo3 o2h k0 k180 n0 n180 o3 vdd vss dmx_ff nfo=2
+* ---- outputs, loaded once a word (nfo 3: 20 um of wire, 4 fF, and the logic) ----
+Xm0 q0 e3 le len u0 vdd vss dmx_mux
+Xq0 u0 k0 k180 n0 n180 q0 vdd vss dmx_ff nfo=3
+Xm2 q2 e2 le len u2 vdd vss dmx_mux
+Xq2 u2 k0 k180 n0 n180 q2 vdd vss dmx_ff nfo=3
+Xm4 q4 e1 le len u4 vdd vss dmx_mux
+Xq4 u4 k0 k180 n0 n180 q4 vdd vss dmx_ff nfo=3
+Xm6 q6 e0 le len u6 vdd vss dmx_mux
+Xq6 u6 k0 k180 n0 n180 q6 vdd vss dmx_ff nfo=3
+Xm1 q1 o3 lo lon u1 vdd vss dmx_mux
+Xq1 u1 k180 k0 n180 n0 q1 vdd vss dmx_ff nfo=3
+Xm3 q3 o2 lo lon u3 vdd vss dmx_mux
+Xq3 u3 k180 k0 n180 n0 q3 vdd vss dmx_ff nfo=3
+Xm5 q5 o1 lo lon u5 vdd vss dmx_mux
+Xq5 u5 k180 k0 n180 n0 q5 vdd vss dmx_ff nfo=3
+Xm7 q7 o0 lo lon u7 vdd vss dmx_mux
+Xq7 u7 k180 k0 n180 n0 q7 vdd vss dmx_ff nfo=3
+* ---- wire ----
+Ck0 k0 vss {4f*wscale*cspread}         $ local clock lines, about 20 um each
+Ck180 k180 vss {4f*wscale*cspread}
+Cn0 n0 vss {1f*wscale*cspread}
+Cn180 n180 vss {1f*wscale*cspread}
+Cc0a c0a vss {0.15f*wscale*cspread}
+Cc0b c0b vss {0.15f*wscale*cspread}
+Cc1a c1a vss {0.15f*wscale*cspread}
+Cc1b c1b vss {0.15f*wscale*cspread}
 Cc4n c4n vss {0.15f*wscale*cspread}
 Cc4p c4p vss {0.15f*wscale*cspread}
-Cc2n c2n vss {0.15f*wscale*cspread}
-Cc2p c2p vss {0.15f*wscale*cspread}
-Cr1e r1e vss {0.15f*wscale*cspread}
-Cr1o r1o vss {0.15f*wscale*cspread}
-Cg0 g0 vss {0.15f*wscale*cspread}
-Cg1 g1 vss {0.15f*wscale*cspread}
-Cg2 g2 vss {0.15f*wscale*cspread}
-Cg3 g3 vss {0.15f*wscale*cspread}
-Cs0 s0 vss {0.15f*wscale*cspread}
-Cs1 s1 vss {0.15f*wscale*cspread}
-Cs2 s2 vss {0.15f*wscale*cspread}
-Cs3 s3 vss {0.15f*wscale*cspread}
+Ca4 a4 vss {0.15f*wscale*cspread}
+Cb b vss {0.15f*wscale*cspread}
+Ca4h a4h vss {0.15f*wscale*cspread}
+Ca4d a4d vss {0.15f*wscale*cspread}
+Cle0 le0 vss {0.15f*wscale*cspread}
+Cbh bh vss {0.15f*wscale*cspread}
+Ca4dh a4dh vss {0.15f*wscale*cspread}
+Clo0 lo0 vss {0.15f*wscale*cspread}
+Cle le vss {0.6f*wscale*cspread}       $ le, len, lo, lon: across four muxes each
+Clen len vss {0.6f*wscale*cspread}
+Clo lo vss {0.6f*wscale*cspread}
+Clon lon vss {0.6f*wscale*cspread}
+Ce0 e0 vss {0.15f*wscale*cspread}
+Ce0h e0h vss {0.15f*wscale*cspread}
+Ce1 e1 vss {0.15f*wscale*cspread}
+Ce1h e1h vss {0.15f*wscale*cspread}
+Ce2 e2 vss {0.15f*wscale*cspread}
+Ce2h e2h vss {0.15f*wscale*cspread}
+Ce3 e3 vss {0.15f*wscale*cspread}
+Co0 o0 vss {0.15f*wscale*cspread}
+Co0h o0h vss {0.15f*wscale*cspread}
+Co1 o1 vss {0.15f*wscale*cspread}
+Co1h o1h vss {0.15f*wscale*cspread}
+Co2 o2 vss {0.15f*wscale*cspread}
+Co2h o2h vss {0.15f*wscale*cspread}
+Co3 o3 vss {0.15f*wscale*cspread}
 .ends demux

@@ -1,0 +1,174 @@
+"""Tests of the capture-timing measurement (rx16/timing.py) on made waveforms with known answers."""
+import numpy as np
+import pytest
+
+from rx16 import timing
+
+PS = 1e-12
+T = np.arange(0, 1000) * PS          # 1 ps grid, 1 ns
+
+
+def square(period, rise_at, high, t=T, edge=2 * PS, vdd=1.0):
+    """A clock of `period` whose 2 ps edges start at rise_at + k period and `high` later: each
+    crosses half way 1 ps after it starts."""
+    phase = (t - rise_at) % period
+    v = np.clip(phase / edge, 0, 1)
+    v = np.where(phase > high, np.clip(1 - (phase - high) / edge, 0, 1), v)
+    return vdd * v
+
+
+def step(at, t=T, edge=2 * PS, up=True):
+    v = np.clip((t - at) / edge + 0.5, 0, 1)
+    return v if up else 1 - v
+
+
+def test_edge_pairs_orders_the_two_crossings():
+    # rising clock high 60 ps of 100: its complement falls 10 ps after the rise (overlap)
+    p = square(100 * PS, 100 * PS, 60 * PS)
+    q = square(100 * PS, 160 * PS, 50 * PS)     # rises at 160, falls at 210 = 10 ps after p's rise at 200
+    early, late = timing.edge_pairs(T, p, q, 0.5, 150 * PS, 800 * PS)
+    assert np.allclose(early[:3], [201 * PS, 301 * PS, 401 * PS], atol=0.2 * PS)
+    assert np.allclose(late - early, 10 * PS, atol=0.2 * PS)
+    # the other order: the complement falls 8 ps before the rise (underlap); early is then the fall
+    q2 = square(100 * PS, 142 * PS, 50 * PS)    # falls at 192
+    early2, late2 = timing.edge_pairs(T, p, q2, 0.5, 150 * PS, 800 * PS)
+    assert np.allclose(late2[:3], [201 * PS, 301 * PS, 401 * PS], atol=0.2 * PS)
+    assert np.allclose(late2 - early2, 8 * PS, atol=0.2 * PS)
+
+
+def test_edge_pairs_refuses_clocks_that_are_not_a_pair():
+    p = square(100 * PS, 100 * PS, 50 * PS)
+    with pytest.raises(ValueError):
+        timing.edge_pairs(T, p, p, 0.5)               # p never falls near its own rise
+    with pytest.raises(ValueError):
+        timing.edge_pairs(T, p, np.zeros_like(T), 0.5)  # no edges at all
+
+
+def test_slack_known_answer():
+    early = np.array([200, 300, 400]) * PS
+    late = early + 5 * PS
+    changes = np.array([160, 240, 380]) * PS     # input changes
+    settled = np.array([170, 390]) * PS          # inner node: 10 ps after the 1st change, 10 after the 3rd
+    setup, hold = timing.slack(early, late, settled, changes)
+    assert setup[0] == pytest.approx(30 * PS)     # 200 - 170
+    assert np.all(np.isnan(timing.slack(early, late, settled, [])[0]))   # no input change: no figure
+    assert setup[1] == pytest.approx(60 * PS)     # 300 - 240: the inner node never followed it
+    assert setup[2] == pytest.approx(10 * PS)     # 400 - 390
+    assert hold[0] == pytest.approx(35 * PS)      # 240 - 205
+    assert hold[1] == pytest.approx(75 * PS)      # 380 - 305
+    assert np.isnan(hold[2])
+    assert timing.worst(setup, "s") == pytest.approx(10 * PS)
+    assert timing.worst(hold, "h") == pytest.approx(35 * PS)
+
+
+def test_slack_late_capture_is_negative():
+    # the input changes 5 ps before the edge but the inner node only follows 20 ps after it (the
+    # master had closed): the flip-flop took it a period late, which must not read as a margin
+    early = np.array([200, 300]) * PS
+    late = early + 2 * PS
+    changes = np.array([150, 195]) * PS
+    settled = np.array([160, 220]) * PS
+    setup, _ = timing.slack(early, late, settled, changes)
+    assert setup[0] == pytest.approx(-20 * PS)
+    # an inner node that never followed (a glitch undone): the input's change counts
+    setup, _ = timing.slack(early, late, [160 * PS], [150 * PS, 195 * PS, 197 * PS])
+    assert setup[0] == pytest.approx(3 * PS)
+
+
+def test_slack_takes_the_earlier_crossing_for_setup_and_the_later_for_hold():
+    # a 20 ps spread between the two clocks costs setup if the spread were taken the other way:
+    early = np.array([200 * PS])
+    late = np.array([220 * PS])
+    setup, hold = timing.slack(early, late, [190 * PS], [185 * PS, 230 * PS])
+    assert setup[0] == pytest.approx(10 * PS)     # from the earlier crossing, not 30
+    assert hold[0] == pytest.approx(10 * PS)      # from the later crossing, not 30
+
+
+def test_slack_on_waves_through_all_crossings():
+    ck = square(100 * PS, 100 * PS, 50 * PS)
+    ckb = 1 - ck
+    d = step(262 * PS) * (1 - step(437 * PS))    # rises at 262, falls at 437
+    early, late = timing.edge_pairs(T, ck, ckb, 0.5, 150 * PS)
+    c = timing.all_crossings(T, d, 0.5)
+    assert np.allclose(c, [262 * PS, 437 * PS], atol=0.2 * PS)
+    setup, hold = timing.slack(early, late, c, c)
+    assert timing.worst(setup, "s") == pytest.approx(39 * PS, abs=0.3 * PS)   # 301 - 262
+    assert timing.worst(hold, "h") == pytest.approx(36 * PS, abs=0.3 * PS)    # 437 - 401
+
+
+def test_slack_refuses_garbled_edges():
+    with pytest.raises(ValueError):
+        timing.slack([200 * PS, 300 * PS], [195 * PS, 305 * PS], [], [])      # late before early
+    with pytest.raises(ValueError):
+        timing.slack([300 * PS, 200 * PS], [305 * PS, 205 * PS], [], [])      # not in time order
+    with pytest.raises(ValueError):
+        timing.slack([200 * PS], [205 * PS, 305 * PS], [], [])                # unpaired
+    with pytest.raises(ValueError):
+        timing.slack([200 * PS], [205 * PS], [np.nan], [])
+
+
+def test_worst_refuses_nothing_checked():
+    with pytest.raises(ValueError):
+        timing.worst([np.nan, np.nan], "stage")
+
+
+def test_window_slack_known_answer_and_both_orders():
+    edges = np.array([500, 1000]) * PS
+    changes = np.array([250, 260, 740, 1200]) * PS
+    setup, hold = timing.window_slack(edges, changes, 400 * PS)
+    assert setup == pytest.approx(np.array([240, 260]) * PS)
+    assert hold == pytest.approx(np.array([240, 200]) * PS)
+    # the worst is found whichever edge holds it
+    setup2, hold2 = timing.window_slack(edges[::-1], changes, 400 * PS)
+    assert timing.worst(setup2, "s") == pytest.approx(240 * PS)
+    assert timing.worst(hold2, "h") == pytest.approx(200 * PS)
+
+
+def test_mismatches_known_answer():
+    want = [None, None, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1]
+    got = np.array([1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1])       # want[4:] with the 3rd bit flipped
+    got[2] ^= 1
+    bad, n, offset = timing.mismatches(want, got, min_bits=8)
+    assert (bad, n, offset) == (1, 12, 4)
+    # received starting before expected: negative offset
+    bad, n, offset = timing.mismatches(want[6:], np.r_[[1, 1, 1], np.array(want[6:], int)], min_bits=8)
+    assert (bad, offset) == (0, -3)
+
+
+def test_mismatches_counts_a_stale_bit_stream():
+    # one slot of each 8-bit word carries its path's previous bit (the LR-1 failure): about half
+    # of those slots differ at every alignment, where a whole stream late by 2 is only latency
+    rng = np.random.default_rng(1)
+    want = [int(b) for b in rng.integers(0, 2, 64)]
+    late = np.array(want[:2] + want[:-2])
+    assert timing.mismatches(want, late[10:], min_bits=40)[0] == 0
+    stale = np.array(want)
+    stale[2::8] = np.array(want)[0::8][:stale[2::8].size]
+    bad, _, _ = timing.mismatches(want, stale, min_bits=40)
+    assert bad == int(np.count_nonzero(stale != np.array(want)))
+    assert bad > 2
+
+
+def test_mismatches_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        timing.mismatches([1, 0, 2], np.array([1, 0]), min_bits=1)
+    with pytest.raises(ValueError):
+        timing.mismatches([1, 0], np.array([]), min_bits=1)
+    with pytest.raises(ValueError):
+        timing.mismatches([1, 0], np.array([1, 0]), min_bits=5)
+
+
+def test_dfe_bits_known_answer():
+    # slicers agree: that bit; disagree: +h1 slicer after a 1, -h1 slicer after a 0
+    dh = [0, 1, 0, 0, 1, 0]
+    dl = [1, 1, 1, 0, 1, 1]
+    assert timing.dfe_bits(dh, dl) == [None, 1, 0, 0, 1, 0]
+    # the two slicers swapped give other bits (a swapped select would show)
+    assert timing.dfe_bits(dl, dh) != timing.dfe_bits(dh, dl)
+
+
+def test_dfe_bits_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        timing.dfe_bits([0, 1], [1])
+    with pytest.raises(ValueError):
+        timing.dfe_bits([0, 2], [1, 1])
