@@ -66,12 +66,17 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
-# What the lane's transient tries, in order, when ngspice finds no operating point: the bench
+# What the lane's transient tries, in order, when ngspice's solver stops: the bench
 # sources as PULSE and PWL or as breakpoint-free B sources, and solver options. The circuit is the
 # same in each; which one lets Newton through depends on the corner (doc/failures.md, "The merged
 # lane found no operating point with the B sources at tt").
-SOLVER_TRIES = ((False, ""), (True, "rshunt=1e10 pivtol=1e-20"), (False, "rshunt=1e10 pivtol=1e-20"))
-OP_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed")
+# A run that stops with its time step too small in mid-transient (NaN from one device evaluation;
+# the kit's FinFET model has no voltage limiting) is retried the same way: Gear integration ran a
+# clkgen deck through the time point where the trapezoidal rule's run stopped.
+SOLVER_TRIES = ((False, ""), (False, "method=gear"), (True, "rshunt=1e10 pivtol=1e-20"),
+                (False, "rshunt=1e10 pivtol=1e-20"))
+SOLVER_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed|"
+                           r"Timestep too small")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
 
@@ -126,10 +131,11 @@ def child_cpu(before, after):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def op_failed(setup, name):
-    """True when the run's log says that ngspice found no operating point (and nothing else)."""
+def solver_failed(setup, name):
+    """True when the run's log says that ngspice's solver stopped: no operating point, or a time
+    step too small in the transient (and not a deck or a measurement error)."""
     log = setup.folder / f"{name}.log"
-    return log.is_file() and bool(OP_FAILED.search(log.read_text()))
+    return log.is_file() and bool(SOLVER_FAILED.search(log.read_text()))
 
 
 def solver_text(smooth, options):
@@ -416,21 +422,22 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
 def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
     """The code table from one clk1g cycle a code, or from two or three where fewer do not fit the
     run (see pi_table_run); a longer run is made only then."""
-    for options in ("", SOLVER_TRIES[1][1]):
+    tries = list(dict.fromkeys(options for smooth, options in SOLVER_TRIES))   # the PULSE forms
+    for options in tries:
         try:
             for cycles in (1, 2):
                 try:
                     return pi_table_run(setup, codes, t_reset, settle, cycles, options)
                 except BenchError as error:
-                    if op_failed(setup, "pitable"):
+                    if solver_failed(setup, "pitable"):
                         raise
                     setup.notes.append(f"pitable: {cycles} clk1g cycle(s) a code did not fit: {error}")
             return pi_table_run(setup, codes, t_reset, settle, 3, options)
         except BenchError as error:
-            if not op_failed(setup, "pitable"):
+            if not solver_failed(setup, "pitable"):
                 raise
-            setup.notes.append(f"pitable: no operating point with {solver_text(False, options)}: {error}")
-    raise BenchError("pitable: no operating point with either solver setting (see notes in lane.json)")
+            setup.notes.append(f"pitable: the solver stopped with {solver_text(False, options)}: {error}")
+    raise BenchError(f"pitable: the solver stopped with each of {len(tries)} solver settings (see notes in lane.json)")
 
 
 def pi_table_run(setup, codes, t_reset, settle, cycles, options=""):
@@ -658,11 +665,11 @@ def run_lane(setup, codes, lsb):
             ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
             break
         except BenchError as error:
-            if not op_failed(setup, "lane"):
+            if not solver_failed(setup, "lane"):
                 raise
-            setup.notes.append(f"lane: no operating point with {solver_text(smooth, options)}: {error}")
+            setup.notes.append(f"lane: the solver stopped with {solver_text(smooth, options)}: {error}")
     else:
-        raise BenchError(f"lane: no operating point with any of {len(SOLVER_TRIES)} solver settings (see notes in lane.json)")
+        raise BenchError(f"lane: the solver stopped with each of {len(SOLVER_TRIES)} solver settings (see notes in lane.json)")
     setup.solver = solver_text(smooth, options)
     t, d = read(setup, "lane", probes)
     half = setup.vdd / 2

@@ -51,10 +51,16 @@ Np y a vdd vdd pmos_lvt l=20n nfin=2  $ gain about 5 at the trip point from 0.15
 Nn y a vss vss nmos_lvt l=20n nfin=2
 Ca a vss {0.15f*wscale*cspread}
 .ends clkgen_rx
-* 8 GHz buffer from the third gain stage to a 30 fF clock line
-.subckt clkgen_drv a y vdd vss
+* 8 GHz buffer from the third gain stage to a 30 fF clock line; its first stage is a NAND with
+* rstn, so ck0 = ck180 = 0 in reset (LR-2). Gated here, on a full-swing input, it adds no offset
+* to the chain; gated at the second stage (4 + 4 fins in series) its trip point sat 15-18 mV
+* below the self-biased stage's and ck0 stuck high at ss.
+.subckt clkgen_drv a y rstn vdd vss
 Np1 b a vdd vdd pmos_lvt l=20n nfin=4  $ taper about 4x
-Nn1 b a vss vss nmos_lvt l=20n nfin=4
+Npr b rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset pull-up, off in use
+Nn1 b a xr vss nmos_lvt l=20n nfin=8  $ two in series at twice the fins: the 4-fin pull-down
+Nnr xr rstn vss vss nmos_lvt l=20n nfin=8
+Cxr xr vss {0.15f*wscale*cspread}
 Np2 y b vdd vdd pmos_lvt l=20n nfin=16  $ 30 fF at 8 GHz; 16 P against 14 N sets ck0 duty to 50% (46% at 14/14)
 Nn2 y b vss vss nmos_lvt l=20n nfin=14  $ 1.4% of duty a fin against Np2
 Cb b vss {0.15f*wscale*cspread}
@@ -64,17 +70,10 @@ Cb b vss {0.15f*wscale*cspread}
 * ---- CML to CMOS ----
 Xrxp inp ap vdd vss clkgen_rx
 Xrxn inn an vdd vss clkgen_rx
-* second gain stage: a NAND with rstn, so that in reset bp = bn = 1 and ck0 = ck180 = 0 (LR-2);
-* as an inverter it left the stages after the self-biased one at their trip points at the
-* operating point, a chain of gain in the thousands that ngspice could not solve cold
-Np2p bp ap vdd vdd pmos_lvt l=20n nfin=2  $ as the inverter it replaces
-Npr2p bp rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset pull-up, off in use
-Nn2p bp ap xp vss nmos_lvt l=20n nfin=4  $ two in series at twice the fins: the inverter's pull-down
-Nnr2p xp rstn vss vss nmos_lvt l=20n nfin=4
+Np2p bp ap vdd vdd pmos_lvt l=20n nfin=2  $ second gain stage: at its input's trip point too
+Nn2p bp ap vss vss nmos_lvt l=20n nfin=2
 Np2n bn an vdd vdd pmos_lvt l=20n nfin=2
-Npr2n bn rstn vdd vdd pmos_lvt l=20n nfin=1
-Nn2n bn an xn vss nmos_lvt l=20n nfin=4
-Nnr2n xn rstn vss vss nmos_lvt l=20n nfin=4
+Nn2n bn an vss vss nmos_lvt l=20n nfin=2
 Np3p cp bp vdd vdd pmos_lvt l=20n nfin=2  $ third stage: rail to rail from 0.1 V of input swing
 Nn3p cp bp vss vss nmos_lvt l=20n nfin=2
 Np3n cn bn vdd vdd pmos_lvt l=20n nfin=2
@@ -83,8 +82,8 @@ Nn3n cn bn vss vss nmos_lvt l=20n nfin=2
 * the operating point failed to converge; the two chains are identical, so the edges stay
 * complementary.
 * ---- clock buffers: cn is inn inverted three times, so ck0 (two more) is in phase with inp ----
-Xd0 cn ck0 vdd vss clkgen_drv
-Xd180 cp ck180 vdd vss clkgen_drv
+Xd0 cn ck0 rstn vdd vss clkgen_drv
+Xd180 cp ck180 rstn vdd vss clkgen_drv
 * ---- dividers ----
 Xf4 q4b ck0 q4 q4b rstn vdd vss clkgen_dffr
 Xf2 q2b q4 q2 q2b rstn vdd vss clkgen_dffr
@@ -106,8 +105,6 @@ Cap ap vss {0.15f*wscale*cspread}
 Can an vss {0.15f*wscale*cspread}
 Cbp bp vss {0.15f*wscale*cspread}
 Cbn bn vss {0.15f*wscale*cspread}
-Cxp xp vss {0.15f*wscale*cspread}
-Cxn xn vss {0.15f*wscale*cspread}
 Ccp cp vss {0.15f*wscale*cspread}
 Ccn cn vss {0.15f*wscale*cspread}
 Cq4 q4 vss {0.15f*wscale*cspread}

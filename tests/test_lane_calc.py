@@ -358,16 +358,18 @@ class _Setup:
     ("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"ref\"\n", True),
     ("Error: The operating point could not be simulated successfully.\n", True),
     ("Error: Transient op failed, timestep too small\n", True),
-    ("doAnalyses: TRAN:  Timestep too small; time = 3.2e-09\n", False),   # a failure in the run itself
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.2e-09\n", True),   # stopped in the run itself
     ("Simulation executed\n", False),
+    ("Error: unknown subckt: xl.xpi\n", False),                           # a deck error is no solver's
+    ("Error: no such vector v(ck0)\n", False),
 ])
-def test_op_failed_reads_only_operating_point_failures(tmp_path, text, failed):
+def test_solver_failed_reads_only_solver_stops(tmp_path, text, failed):
     (tmp_path / "lane.log").write_text(text)
-    assert lane.op_failed(_Setup(tmp_path), "lane") is failed
+    assert lane.solver_failed(_Setup(tmp_path), "lane") is failed
 
 
-def test_op_failed_is_false_without_a_log(tmp_path):
-    assert lane.op_failed(_Setup(tmp_path), "lane") is False
+def test_solver_failed_is_false_without_a_log(tmp_path):
+    assert lane.solver_failed(_Setup(tmp_path), "lane") is False
 
 
 def test_solver_tries_start_with_the_plain_sources_and_differ():
