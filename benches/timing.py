@@ -12,9 +12,10 @@ The deck, cheap but with every capture's real clocks:
    and loads; both T/Hs hang on ck0 and ck180 as clock load.
  - data: each path's three slicers read one ideal sample-and-hold (two bench switches on the real
    ck0 and ck180, so the sample follows the clock at every corner) of a four-level pattern from
-   PRBS7: +-200 mV and +-60 mV against data thresholds of +-DATA_CODE LSB (about 130 mV) and an
-   error threshold of 0. A +-60 mV bit makes the +h1 and -h1 slicers disagree, so dfe_sel's
-   select loop decides it from the previous bit; the data slicers, dfe_sel and the demuxes are
+   PRBS7: +-300 mV and +-30 mV against data thresholds of +-DATA_CODE LSB (about 200 mV) and an
+   error threshold of 0. A +-30 mV bit makes the +h1 and -h1 slicers disagree, so dfe_sel's
+   select loop decides it from the previous bit (the bits it must give are worked out from the
+   slicers' own decisions, which also covers the DAC still settling from the supply ramp); the data slicers, dfe_sel and the demuxes are
    the real cells at the corner.
  - demux outputs: 4 fF of wire and a logic input each, read at every clk1g edge as the lane does.
 The supply ramps from 0 V in the first 100 ps, with rstn low until RESET: the deck's operating
@@ -53,8 +54,9 @@ T_FIRST = 0.67e-9       # the first pair's even level is taken at ck0's rise nea
 TSTOP = T_FIRST + PAIRS * PERIOD + 1.4e-9   # the last bits through the demux to a clk1g edge
 SETTLE = 1.2e-9         # slack and bits are counted from here: the clock path's self-bias settles
 MIN_BITS = 40           # each demux must give at least 5 words of the pattern after SETTLE
-DATA_CODE = 87          # data thresholds 256 +- 87 LSB: +-130 mV at tt
-BIG, SMALL = 0.200, 0.060
+DATA_CODE = 133         # data thresholds 256 +- 133 LSB: +-200 mV at tt, reached after the DAC settles
+BIG, SMALL = 0.300, 0.030   # the slicers' DAC settles from the supply ramp in 2-3 ns (its time constant):
+                            # the +-30 mV bits split the +h1 and -h1 slicers once it passes 40 mV
 STEP, TMAX = "0.5p", "2p"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters|singular matrix", re.M)

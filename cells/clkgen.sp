@@ -56,13 +56,13 @@ Ca a vss {0.15f*wscale*cspread}
 * to the chain; gated at the second stage (4 + 4 fins in series) its trip point sat 15-18 mV
 * below the self-biased stage's and ck0 stuck high at ss.
 .subckt clkgen_drv a y rstn vdd vss
-Np1 b a vdd vdd pmos_lvt l=20n nfin=4  $ taper about 4x
+Np1 b a vdd vdd pmos_lvt l=20n nfin=5  $ taper about 4.5x into the last stage; the third gain stage sees 15 fins
 Npr b rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset pull-up, off in use
-Nn1 b a xr vss nmos_lvt l=20n nfin=8  $ two in series at twice the fins: the 4-fin pull-down
-Nnr xr rstn vss vss nmos_lvt l=20n nfin=8
+Nn1 b a xr vss nmos_lvt l=20n nfin=10  $ two in series at twice the fins: a 5-fin pull-down
+Nnr xr rstn vss vss nmos_lvt l=20n nfin=10
 Cxr xr vss {0.15f*wscale*cspread}
-Np2 y b vdd vdd pmos_lvt l=20n nfin=16  $ 30 fF at 8 GHz; 16 P against 14 N sets ck0 duty to 50% (46% at 14/14)
-Nn2 y b vss vss nmos_lvt l=20n nfin=14  $ 1.4% of duty a fin against Np2
+Np2 y b vdd vdd pmos_lvt l=20n nfin=24  $ rail to rail at ss with doubled wires (16 fins: 0.01-0.64 V of 0.665); P:N 8:7 as 16/14 for 50% duty
+Nn2 y b vss vss nmos_lvt l=20n nfin=21  $ with Np2
 Cb b vss {0.15f*wscale*cspread}
 .ends clkgen_drv
 
@@ -89,11 +89,11 @@ Xf4 q4b ck0 q4 q4b rstn vdd vss clkgen_dffr
 Xf2 q2b q4 q2 q2b rstn vdd vss clkgen_dffr
 Xf1 q1b q2 q1 q1b rstn vdd vss clkgen_dffr
 Xb4a q4 q4x vdd vss clkgen_inv
-Np4 ck4 q4x vdd vdd pmos_lvt l=20n nfin=3  $ 8 fF of demux pins and wire
-Nn4 ck4 q4x vss vss nmos_lvt l=20n nfin=3
+Np4 ck4 q4x vdd vdd pmos_lvt l=20n nfin=6  $ 8 fF of demux pins and wire; 3 fins gave 0.03-0.62 V triangles at ss, wires x2
+Nn4 ck4 q4x vss vss nmos_lvt l=20n nfin=6
 Xb2a q2 q2x vdd vss clkgen_inv
-Np2 ck2 q2x vdd vdd pmos_lvt l=20n nfin=3  $ 8 fF of demux pins and wire
-Nn2 ck2 q2x vss vss nmos_lvt l=20n nfin=3
+Np2 ck2 q2x vdd vdd pmos_lvt l=20n nfin=6  $ as ck4's
+Nn2 ck2 q2x vss vss nmos_lvt l=20n nfin=6
 Xb1a q1 q1x vdd vss clkgen_inv
 Np1 clk1g q1x vdd vdd pmos_lvt l=20n nfin=3  $ the logic's clock pin and 4 fF of wire
 Nn1 clk1g q1x vss vss nmos_lvt l=20n nfin=3

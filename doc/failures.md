@@ -523,11 +523,89 @@ One note a failure met while designing the unrolled first tap's select latches (
 - Fix: not done. The retimed demux waits for a clock path whose operating point holds ck0 and
   ck180 at the rails (LR-2); then the timing bench and its rows (at least 10 ps, every corner and
   with doubled wires) come back with it. Listed in signoff/pending (demux_ck4_timing, LR-1).
+- Since: clkgen now holds ck0 = ck180 = 0 in reset, and a second retimed demux (below) holds no
+  state there; its timing bench and rows are back (capture_*, demux_bits).
+
+### The first demux had no operating point in the timing bench
+- Symptom: the timing bench (clkgen from a bench sine, both T/Hs, the six slicers, dfe_sel and both
+  demuxes) found no operating point at tt, ss or ss with doubled wires with the first demux
+  ("trouble with node rstn"); without the demuxes an `op` of the same deck converged at tt.
+- Cause: the first demux's static flip-flops have no reset; in reset ck4 = ck2 = 0 keeps every
+  slave closed, each a loop that holds a state with nothing to set it.
+- Fix: the retimed demux: every latch passes in reset (its gate's PMOS is on the other clock
+  phase, both 0 in reset) with its keeper off, and its muxes then select their inputs.
+
+### Retimed demux: local clock buffers too weak
+- Symptom: at ss the local k0 and k180 swung 0.06-0.65 V as triangles, and the flip-flops on k180
+  (a4h) stuck at vdd.
+- Cause: a last stage of nfin 6 for 29 flip-flops (87 clock gates) and 4 fF of wire.
+- Fix: four stages of nfin 1, 3, 8 and 20: rail to rail at every corner; the pins still see one
+  minimum inverter.
+
+### Retimed demux: keepers left nodes between two off devices in reset
+- Symptom: with four-transistor clocked keepers the tt bench's operating point ran for minutes
+  and failed, and clkgen with the two demuxes alone ran 2.5 CPU minutes without converging; with
+  each keeper an inverter behind a transmission gate the same clkgen-and-demux deck converged in
+  about a minute.
+- Cause: in reset every keeper is off, so the node between its two series clock devices hangs
+  between two off devices, set by leakage alone: over a hundred such nodes in the two demuxes
+  (the kit's model has no voltage limiting).
+- Fix: keeper = a minimum inverter, always driven, behind a minimum transmission gate.
+
+### Retimed demux: the load enables arrived half a period before their edge
+- Symptom: at ss the q flip-flops kept their reset value; their inputs switched to the new word
+  about 20 ps before the k0 rise that should take it, and the k180 flip-flop that takes le had a
+  setup of -81 ps (its input settled a period late).
+- Cause: le was taken on k180 and used at the next k0 rise, half a period on, through a minimum
+  NOR driving eight mux gates: the enable had half a period less a clock-to-output, a NOR and an
+  inverter.
+- Fix: le straight from the NOR (k0 domain) a whole period before its k0 load edge, through two
+  inverters (nfin 2, 3); lo is le taken on k180, a whole period before its k180 load edge. An
+  enable that falls just after its edge changes no mux output, as q has just taken that value.
+
+### The timing bench measured setup at a node that had not followed
+- Symptom: the q flip-flops above showed 40 ps of setup while they missed every load.
+- Cause: setup was taken from the master's inner node's last crossing before the edge; when the
+  input came too late the inner node crossed only in the next period, and the figure came from
+  an older change.
+- Fix: setup from the inner node's first crossing after the input's last change before the edge,
+  negative when that is after the edge (rx16/timing.py, tested with a late change).
+
+### Timing bench: no operating point with the supply up at time zero
+- Symptom: with the retimed demux the bench's transient found no operating point at tt, ss, ss
+  with doubled wires or ff; at ff none also without the demuxes, with frc = 1 and with rshunt
+  1e10, pivtol 1e-20, ngspice naming dfe_sel's node xsel.xme.n2; without dfe_sel it converged.
+- Cause: the slicers' SR latches and dfe_sel's select loop (both latches pass in reset, so the
+  two AOI22s close a loop) hold states at the operating point; not found further.
+- Fix (bench): the supply ramps from 0 V over the first 100 ps with rstn low, so the operating
+  point is the unpowered one. The lane still starts from its operating point.
+
+### Timing bench: the data slicers' thresholds had not settled at ss
+- Symptom: the ss run stopped with the +h1 and -h1 slicers agreeing on every bit (+-60 mV bits
+  against +-130 mV thresholds): dhe = dle = ee throughout, dfe_sel's select untested.
+- Cause: from the supply ramp the threshold DAC settles with its own time constant (3.2 ns at
+  ss, LR-9), longer than the run.
+- Fix: bits of +-30 and +-300 mV against +-200 mV thresholds, and the bits dfe_sel must give
+  worked out from the slicers' own decisions (rx16/timing.py, dfe_bits); the bench stops if the
+  two data slicers disagree on fewer than 8 bits.
+
+### Timing bench: ideal switches stopped the operating point
+- Symptom: the bench's sample-and-hold of its levels on ngspice sw switches ended the operating
+  point ("trouble with bsw-instance").
+- Fix: a smooth switch, a B source of 1 mS while its clock is high, into 5 fF.
 
 ## Clock path (pi, clkgen)
 
 
 One note a failure: symptom, cause, fix. Figures at tt unless stated.
+
+### ck0 and ck4 short of the rails at ss with doubled wires
+- Symptom: in the capture timing bench at ss with doubled wires ck0 swung 0.011-0.642 V of
+  0.665 V and ck4 0.033-0.620 V as slow ramps; the demux's flip-flop that takes ck4 missed its
+  k0 edge (ck4 buffered crossed 17 ps before it, about 170 ps after the ck0 rise that launched it).
+- Cause: the 16/14-fin ck0 and ck180 drivers and the 3-fin ck4 and ck2 drivers against the
+  lane's wires doubled (12 and 8 fF) and the T/Hs' and slicers' clock gates.
+- Fix: ck0 and ck180 last stage 24/21 fins (first stage 5 P, 10 + 10 N), ck4 and ck2 6 fins.
 
 ### PI tails in triode, a third of the current
 - Symptom: PI output swing 0.12 V where 0.38 V was planned; supply 0.47 mA for 1.28 mA of tails.
