@@ -179,8 +179,9 @@ def setup(args):
 
 
 # ---------------------------------------------------------------- the demux's captures
-# Flip-flop instance: (input net, clocked on k0's rise or k180's). Nets are inside the demux.
-K0, K180 = ("k0", "k180"), ("k180", "k0")
+# Flip-flop instance: (input net, clocked on k0's rise or k180's). Nets are inside the demux; the
+# edge is that of the masters' clocks (k0d, k180d), where the capture ends.
+K0, K180 = ("k0d", "k180d"), ("k180d", "k0d")
 STAGES = {
     # dfe_sel's select latches to the demux's first flip-flops
     "sel_to_demux": {"xe0": ("de", K180), "xo0": ("do", K0)},
@@ -191,7 +192,7 @@ STAGES = {
     # the word into q, once a word
     "demux_load": {f"xq{i}": (f"u{i}", K0 if i % 2 == 0 else K180) for i in range(8)},
     # ck4 and ck2 into the k0 domain: the word phase
-    "demux_phase": {"xa4": ("c4p", K0), "xb": ("ub", K0), "xa4h": ("a4", K180), "xa4d": ("a4h", K0),
+    "demux_phase": {"xa4": ("c4d", K0), "xb": ("ub", K0), "xa4h": ("a4", K180), "xa4d": ("a4h", K0),
                     "xbh": ("b", K180), "xa4dh": ("a4d", K180)},
 }
 DEMUXES = {"xdmd": ("de", "do"), "xdme": ("ye", "yo")}
@@ -201,7 +202,7 @@ def stage_probes():
     """Nodes to save: each flip-flop's input and master inner node, the local clocks."""
     names = []
     for dm, (d_even, d_odd) in DEMUXES.items():
-        names += [f"{dm}.k0", f"{dm}.k180"]
+        names += [f"{dm}.k0", f"{dm}.k180", f"{dm}.k0d", f"{dm}.k180d"]
         for flops in STAGES.values():
             for inst, (net, _) in flops.items():
                 names.append(net_name(dm, net))

@@ -1,30 +1,35 @@
 * demux: 1:8 demultiplexer of rx16 (rx16 architecture, "Blocks and ports"; interface page; LR-1).
 * de holds the even bit around ck0's fall, do the odd bit around ck0's rise (dfe_sel's latches:
 * de changes while ck0 = 1, do while ck180 = 1; the even bit is the earlier of a pair).
-* Every capture is clocked by k0 or k180, ck0 and ck180 through four local inverters (tb, about
-* 15 ps at tt), and each takes a signal launched half a period earlier on the other one: setup
-* and hold are both about half a period less a clock-to-output, at any corner, by construction.
+* Every capture is clocked by k0 or k180 (ck0 and ck180 through four local inverters; the
+* masters close on k0d and k180d, two inverters later), and each takes a signal launched on the
+* other one half a period earlier, or on its own a period earlier: no capture rests on a
+* divider's delay landing inside a window, at any corner or wire load (timing bench, LR-1).
 *   de: e0 on k180; e0 -> e1 -> e2 -> e3 through k0 half-steps, so e3..e0 = 4 even bits.
 *   do: o0 on k0; o0 -> o3 the same way on k180 half-steps.
 *   q: q6 q4 q2 q0 <- e0..e3 on k0, q7 q5 q3 q1 <- o0..o3 62.5 ps later on k180, each once a
 *      word, when its load enable says (le, lo). q0 is the earliest bit.
-* ck4 and ck2 only pick the loading edge; no capture is clocked by them (LR-1):
-*   a4 = ck4 taken on k0: ck4 toggles D4 after each ck0 rise (35-125 ps over the corners), and
-*        k0 rises 125 ps + tb later, so setup is 125 + tb - D4 and hold D4 - tb.
+* ck4 and ck2 only pick the loading edge; no capture is clocked by them:
+*   a4 = ck4 taken on k0: ck4 toggles D4 after each ck0 rise (50 ps at tt, 80 at ss, about 125
+*        at ss with doubled wires, timing bench), and k0 rises 125 ps + the local buffers later.
 *   b  = ck2 taken on k0 only at the rises where ck4 is low, those that launch ck2: there ck2 has
-*        had 250 ps - D2 to settle and holds D2 - tb after (D2 = 55-185 ps); at the other rises,
-*        where ck2 may be moving, b keeps its value (the mux takes b while ck4 = 1).
-*   a4d: a4 one k0 period later (through a k180 half-step).
+*        had 250 ps less its delay D2 (80-185 ps) to settle, and holds D2 after; at the other
+*        rises, where ck2 may be moving, b keeps its value (the mux takes b while ck4 = 1).
+*   a4d: a4 one k0 period later (through a k180 half-step); bh, a4dh: b and a4d on k180.
+*   b, a4d, bh and a4dh run wholly on k0d/k180d, so the enables fall only after the q masters
+*   have closed: an enable falling earlier passes q's old value back into a master still open.
 *   After a rise L that launches ck2's rise, the four k0 cycles are (b, a4) = 00, 01, 10, 11:
 *   le = !(b | a4d) is 1 in the second, a whole period ahead of the k0 rise L + 250 ps at which
-*   q[0,2,4,6] load; lo = !(bh | a4dh), the same from b and a4d taken on k180, is 1 a whole
-*   period ahead of the k180 rise L + 312.5 ps at which q[1,3,5,7] load. An enable that falls just after its load edge changes no mux output:
-*   q has just taken the very value the mux passed. q then changes 250-310 ps after the k0 rise that
-*   launched clk1g's edge (clk1g edges lie D1 = 75-250 ps after it): the logic sees q stable
-*   from about 60 ps after each clk1g edge's previous q change to the next (timing bench).
+*   q[0,2,4,6] load; lo = !(bh | a4dh), the same half a period on, is 1 a whole period ahead of
+*   the k180 rise L + 312.5 ps at which q[1,3,5,7] load. An enable that falls just after its load
+*   edge changes no mux output: q has just taken the very value the mux passed.
+*   q changes about 250-310 ps after the k0 rise that launched clk1g's edge; clk1g's edges lie
+*   110-250 ps after that rise (tt to ss with doubled wires), so the logic sees q still at least
+*   about 150 ps before and after each clk1g edge (architecture: a 300 ps window).
 * Reset: clkgen holds ck0 = ck180 = ck4 = ck2 = 0. Every latch here passes while its two clock
 * gates are both 0 (TG PMOS on the other phase) and its keeper is off, the b and q muxes then
-* select their inputs (ck4 = 0, le = lo = 1), so no loop holds a state at the operating point.
+* select their inputs (ck4 = 0, le = lo = 1), so no loop holds a state at the operating point;
+* each keeper is an inverter behind a gate, so no node hangs between two off devices.
 * All devices lvt, l = 20 nm; every internal net carries 0.15 fF of wire (times wscale).
 
 .subckt dmx_inv a y vdd vss nf=1
@@ -33,10 +38,10 @@ Nn y a vss vss nmos_lvt l=20n nfin={nf}
 .ends dmx_inv
 
 .subckt dmx_nor2 a b y vdd vss
-Np1 x a vdd vdd pmos_lvt l=20n nfin=2  $ two in series: twice the fins
-Np2 y b x vdd pmos_lvt l=20n nfin=2
-Nn1 y a vss vss nmos_lvt l=20n nfin=1
-Nn2 y b vss vss nmos_lvt l=20n nfin=1
+Np1 x a vdd vdd pmos_lvt l=20n nfin=6  $ two in series: twice the fins of a 3-fin inverter
+Np2 y b x vdd pmos_lvt l=20n nfin=6
+Nn1 y a vss vss nmos_lvt l=20n nfin=3  $ drives four mux gates, an inverter and 0.6 fF
+Nn2 y b vss vss nmos_lvt l=20n nfin=3
 Cx x vss {0.15f*wscale*cspread}
 .ends dmx_nor2
 
@@ -51,19 +56,22 @@ Ck k vss {0.15f*wscale*cspread}
 .ends dmx_cinv
 
 * transmission gate a <-> b: NMOS on while en = 1, PMOS on while enb = 0
-.subckt dmx_tg a b en enb vdd vss
-Nn a en b vss nmos_lvt l=20n nfin=1  $ drives one inverter and a keeper
-Np a enb b vdd pmos_lvt l=20n nfin=1
+.subckt dmx_tg a b en enb vdd vss nf=1
+Nn a en b vss nmos_lvt l=20n nfin={nf}  $ drives one inverter and a keeper
+Np a enb b vdd pmos_lvt l=20n nfin={nf}
 .ends dmx_tg
 
 * flip-flop o = d taken on p's rise. q is the other phase (q = !p in use), pn and qn their
-* inverses from the clock buffers' third stage. Master gate on q (NMOS) and p (PMOS), slave gate
-* on p and q: with p = q = 0 (reset) both pass and both keepers are off.
-.subckt dmx_ff d p q pn qn o vdd vss nfo=1
-Xt1 d m q p vdd vss dmx_tg
-Xi1 m mb vdd vss dmx_inv
-Xk1 mb p pn m vdd vss dmx_cinv
-Xt2 mb s p q vdd vss dmx_tg
+* inverses from the clock buffers' third stage; pd, qd, pnd, qnd the same two inverters later,
+* for the master: it closes that much after the slave opens, which moves the capture later by
+* about a clock-to-output's share (setup up, hold down by the same; every hold here is half a
+* period and more). Master gate on qd (NMOS) and pd (PMOS), slave gate on p and q: with all
+* clocks 0 (reset) both pass and both keepers are off.
+.subckt dmx_ff d p q pn qn pd qd pnd qnd o vdd vss nfo=1
+Xt1 d m qd pd vdd vss dmx_tg nf=2        $ nfin 2 gates and master inverter: clock-to-output and
+Xi1 m mb vdd vss dmx_inv nf=2            $ setup time within half a period at ss, wires x2
+Xk1 mb pd pnd m vdd vss dmx_cinv
+Xt2 mb s p q vdd vss dmx_tg nf=2
 Xo s o vdd vss dmx_inv nf={nfo}
 Xk2 o q qn s vdd vss dmx_cinv
 Cm m vss {0.15f*wscale*cspread}
@@ -82,80 +90,89 @@ Cy y vss {0.15f*wscale*cspread}
 * ---- local clocks: four inverters a pin, the pins see one minimum gate each ----
 Xc0a ck0 c0a vdd vss dmx_inv nf=1      $ pin load: one fin a side on clkgen's 30 fF line
 Xc0b c0a c0b vdd vss dmx_inv nf=3      $ taper about 3x a stage
-Xc0c c0b n0 vdd vss dmx_inv nf=8       $ n0 = !k0: the last stage, 15 keeper gates, 1 fF of wire
-Xc0d n0 k0 vdd vss dmx_inv nf=20       $ k0: 29 flip-flops, 3 gates each, and 4 fF: 15 ps edges at ss
+Xc0c c0b n0 vdd vss dmx_inv nf=10       $ n0 = !k0: the last stage, 15 keeper gates, 1 fF of wire
+Xc0d n0 k0 vdd vss dmx_inv nf=28       $ k0: 35 flip-flops, 4-5 fins each, and 4 fF
 Xc1a ck180 c1a vdd vss dmx_inv nf=1    $ ck180 the same way, so k0 and k180 stay complementary
 Xc1b c1a c1b vdd vss dmx_inv nf=3
-Xc1c c1b n180 vdd vss dmx_inv nf=8
-Xc1d n180 k180 vdd vss dmx_inv nf=20
+Xc1c c1b n180 vdd vss dmx_inv nf=10
+Xc1d n180 k180 vdd vss dmx_inv nf=28
+Xc0e k0 n0d vdd vss dmx_inv nf=10       $ k0d, n0d: k0 two inverters later, for the masters
+Xc0f n0d k0d vdd vss dmx_inv nf=28
+Xc1e k180 n180d vdd vss dmx_inv nf=10
+Xc1f n180d k180d vdd vss dmx_inv nf=28
 Xc4a ck4 c4n vdd vss dmx_inv nf=1      $ ck4: a4 and b's mux select
 Xc4b c4n c4p vdd vss dmx_inv nf=1
 * ---- word phase from ck4 and ck2 (see the header) ----
-Xa4 c4p k0 k180 n0 n180 a4 vdd vss dmx_ff
+Xc4c c4p c4q vdd vss dmx_inv nf=2      $ c4d: ck4 two more inverters on, for a4's hold at ff
+Xc4d c4q c4d vdd vss dmx_inv nf=2
+Xa4 c4d k0 k180 n0 n180 k0d k180d n0d n180d a4 vdd vss dmx_ff
 Xmb ck2 b c4p c4n ub vdd vss dmx_mux   $ ck2 at the rises that launch it, b kept at the others
-Xb ub k0 k180 n0 n180 b vdd vss dmx_ff
-Xa4h a4 k180 k0 n180 n0 a4h vdd vss dmx_ff
-Xa4d a4h k0 k180 n0 n180 a4d vdd vss dmx_ff
-Xnle b a4d le0 vdd vss dmx_nor2        $ le: q[0,2,4,6] load at the next k0 rise
-Xle1 le0 len vdd vss dmx_inv nf=2
-Xle2 len le vdd vss dmx_inv nf=3       $ le and len: four muxes each, the lo flip-flop and 0.6 fF
-Xbh b k180 k0 n180 n0 bh vdd vss dmx_ff
-Xa4dh a4d k180 k0 n180 n0 a4dh vdd vss dmx_ff
-Xnlo bh a4dh lo0 vdd vss dmx_nor2      $ lo = le half a period on: q[1,3,5,7] at the next k180 rise
-Xlo1 lo0 lon vdd vss dmx_inv nf=2
-Xlo2 lon lo vdd vss dmx_inv nf=3
+Xb ub k0d k180d n0d n180d k0d k180d n0d n180d b vdd vss dmx_ff nfo=2
+Xa4h a4 k180 k0 n180 n0 k180d k0d n180d n0d a4h vdd vss dmx_ff
+Xa4d a4h k0d k180d n0d n180d k0d k180d n0d n180d a4d vdd vss dmx_ff nfo=2
+Xnle b a4d le vdd vss dmx_nor2         $ le: q[0,2,4,6] load at the next k0 rise
+Xle1 le len vdd vss dmx_inv nf=3       $ len: four mux gates and 0.6 fF
+Xbh b k180d k0d n180d n0d k180d k0d n180d n0d bh vdd vss dmx_ff nfo=2
+Xa4dh a4d k180d k0d n180d n0d k180d k0d n180d n0d a4dh vdd vss dmx_ff nfo=2
+Xnlo bh a4dh lo vdd vss dmx_nor2       $ lo = le half a period on: q[1,3,5,7] at the next k180 rise
+Xlo1 lo lon vdd vss dmx_inv nf=3
 * ---- even bits: de on k180, then half-steps ----
-Xe0 de k180 k0 n180 n0 e0 vdd vss dmx_ff nfo=2
-Xe0h e0 k0 k180 n0 n180 e0h vdd vss dmx_ff nfo=2
-Xe1 e0h k180 k0 n180 n0 e1 vdd vss dmx_ff nfo=2
-Xe1h e1 k0 k180 n0 n180 e1h vdd vss dmx_ff nfo=2
-Xe2 e1h k180 k0 n180 n0 e2 vdd vss dmx_ff nfo=2
-Xe2h e2 k0 k180 n0 n180 e2h vdd vss dmx_ff nfo=2
-Xe3 e2h k180 k0 n180 n0 e3 vdd vss dmx_ff nfo=2
+Xe0 de k180 k0 n180 n0 k180d k0d n180d n0d e0 vdd vss dmx_ff nfo=2
+Xe0h e0 k0 k180 n0 n180 k0d k180d n0d n180d e0h vdd vss dmx_ff nfo=2
+Xe1 e0h k180 k0 n180 n0 k180d k0d n180d n0d e1 vdd vss dmx_ff nfo=2
+Xe1h e1 k0 k180 n0 n180 k0d k180d n0d n180d e1h vdd vss dmx_ff nfo=2
+Xe2 e1h k180 k0 n180 n0 k180d k0d n180d n0d e2 vdd vss dmx_ff nfo=2
+Xe2h e2 k0 k180 n0 n180 k0d k180d n0d n180d e2h vdd vss dmx_ff nfo=2
+Xe3 e2h k180 k0 n180 n0 k180d k0d n180d n0d e3 vdd vss dmx_ff nfo=2
 * ---- odd bits: do on k0, then half-steps ----
-Xo0 do k0 k180 n0 n180 o0 vdd vss dmx_ff nfo=2
-Xo0h o0 k180 k0 n180 n0 o0h vdd vss dmx_ff nfo=2
-Xo1 o0h k0 k180 n0 n180 o1 vdd vss dmx_ff nfo=2
-Xo1h o1 k180 k0 n180 n0 o1h vdd vss dmx_ff nfo=2
-Xo2 o1h k0 k180 n0 n180 o2 vdd vss dmx_ff nfo=2
-Xo2h o2 k180 k0 n180 n0 o2h vdd vss dmx_ff nfo=2
-Xo3 o2h k0 k180 n0 n180 o3 vdd vss dmx_ff nfo=2
+Xo0 do k0 k180 n0 n180 k0d k180d n0d n180d o0 vdd vss dmx_ff nfo=2
+Xo0h o0 k180 k0 n180 n0 k180d k0d n180d n0d o0h vdd vss dmx_ff nfo=2
+Xo1 o0h k0 k180 n0 n180 k0d k180d n0d n180d o1 vdd vss dmx_ff nfo=2
+Xo1h o1 k180 k0 n180 n0 k180d k0d n180d n0d o1h vdd vss dmx_ff nfo=2
+Xo2 o1h k0 k180 n0 n180 k0d k180d n0d n180d o2 vdd vss dmx_ff nfo=2
+Xo2h o2 k180 k0 n180 n0 k180d k0d n180d n0d o2h vdd vss dmx_ff nfo=2
+Xo3 o2h k0 k180 n0 n180 k0d k180d n0d n180d o3 vdd vss dmx_ff nfo=2
 * ---- outputs, loaded once a word (nfo 3: 20 um of wire, 4 fF, and the logic) ----
 Xm0 q0 e3 le len u0 vdd vss dmx_mux
-Xq0 u0 k0 k180 n0 n180 q0 vdd vss dmx_ff nfo=3
+Xq0 u0 k0 k180 n0 n180 k0d k180d n0d n180d q0 vdd vss dmx_ff nfo=3
 Xm2 q2 e2 le len u2 vdd vss dmx_mux
-Xq2 u2 k0 k180 n0 n180 q2 vdd vss dmx_ff nfo=3
+Xq2 u2 k0 k180 n0 n180 k0d k180d n0d n180d q2 vdd vss dmx_ff nfo=3
 Xm4 q4 e1 le len u4 vdd vss dmx_mux
-Xq4 u4 k0 k180 n0 n180 q4 vdd vss dmx_ff nfo=3
+Xq4 u4 k0 k180 n0 n180 k0d k180d n0d n180d q4 vdd vss dmx_ff nfo=3
 Xm6 q6 e0 le len u6 vdd vss dmx_mux
-Xq6 u6 k0 k180 n0 n180 q6 vdd vss dmx_ff nfo=3
+Xq6 u6 k0 k180 n0 n180 k0d k180d n0d n180d q6 vdd vss dmx_ff nfo=3
 Xm1 q1 o3 lo lon u1 vdd vss dmx_mux
-Xq1 u1 k180 k0 n180 n0 q1 vdd vss dmx_ff nfo=3
+Xq1 u1 k180 k0 n180 n0 k180d k0d n180d n0d q1 vdd vss dmx_ff nfo=3
 Xm3 q3 o2 lo lon u3 vdd vss dmx_mux
-Xq3 u3 k180 k0 n180 n0 q3 vdd vss dmx_ff nfo=3
+Xq3 u3 k180 k0 n180 n0 k180d k0d n180d n0d q3 vdd vss dmx_ff nfo=3
 Xm5 q5 o1 lo lon u5 vdd vss dmx_mux
-Xq5 u5 k180 k0 n180 n0 q5 vdd vss dmx_ff nfo=3
+Xq5 u5 k180 k0 n180 n0 k180d k0d n180d n0d q5 vdd vss dmx_ff nfo=3
 Xm7 q7 o0 lo lon u7 vdd vss dmx_mux
-Xq7 u7 k180 k0 n180 n0 q7 vdd vss dmx_ff nfo=3
+Xq7 u7 k180 k0 n180 n0 k180d k0d n180d n0d q7 vdd vss dmx_ff nfo=3
 * ---- wire ----
 Ck0 k0 vss {4f*wscale*cspread}         $ local clock lines, about 20 um each
 Ck180 k180 vss {4f*wscale*cspread}
 Cn0 n0 vss {1f*wscale*cspread}
 Cn180 n180 vss {1f*wscale*cspread}
+Ck0d k0d vss {4f*wscale*cspread}
+Ck180d k180d vss {4f*wscale*cspread}
+Cn0d n0d vss {1f*wscale*cspread}
+Cn180d n180d vss {1f*wscale*cspread}
 Cc0a c0a vss {0.15f*wscale*cspread}
 Cc0b c0b vss {0.15f*wscale*cspread}
 Cc1a c1a vss {0.15f*wscale*cspread}
 Cc1b c1b vss {0.15f*wscale*cspread}
 Cc4n c4n vss {0.15f*wscale*cspread}
 Cc4p c4p vss {0.15f*wscale*cspread}
+Cc4q c4q vss {0.15f*wscale*cspread}
+Cc4d c4d vss {0.15f*wscale*cspread}
 Ca4 a4 vss {0.15f*wscale*cspread}
 Cb b vss {0.15f*wscale*cspread}
 Ca4h a4h vss {0.15f*wscale*cspread}
 Ca4d a4d vss {0.15f*wscale*cspread}
-Cle0 le0 vss {0.15f*wscale*cspread}
 Cbh bh vss {0.15f*wscale*cspread}
 Ca4dh a4dh vss {0.15f*wscale*cspread}
-Clo0 lo0 vss {0.15f*wscale*cspread}
+
 Cle le vss {0.6f*wscale*cspread}       $ le, len, lo, lon: across four muxes each
 Clen len vss {0.6f*wscale*cspread}
 Clo lo vss {0.6f*wscale*cspread}
