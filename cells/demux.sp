@@ -23,9 +23,10 @@
 *   q[0,2,4,6] load; lo = !(bh | a4dh), the same half a period on, is 1 a whole period ahead of
 *   the k180 rise L + 312.5 ps at which q[1,3,5,7] load. An enable that falls just after its load
 *   edge changes no mux output: q has just taken the very value the mux passed.
-*   q changes about 250-310 ps after the k0 rise that launched clk1g's edge; clk1g's edges lie
-*   110-250 ps after that rise (tt to ss with doubled wires), so the logic sees q still at least
-*   about 150 ps before and after each clk1g edge (architecture: a 300 ps window).
+*   q changes about 250-310 ps after the ck0 rise that launches clk1g's edge, and clk1g's edges
+*   lie 110-250 ps after that rise (tt to ss with doubled wires): q is still from at least 226 ps
+*   before to 119 ps after each clk1g edge, a window of about 435 ps (timing bench; architecture:
+*   at least 300 ps).
 * Reset: clkgen holds ck0 = ck180 = ck4 = ck2 = 0. Every latch here passes while its two clock
 * gates are both 0 (TG PMOS on the other phase) and its keeper is off, the b and q muxes then
 * select their inputs (ck4 = 0, le = lo = 1), so no loop holds a state at the operating point;

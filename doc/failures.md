@@ -539,8 +539,8 @@ One note a failure met while designing the unrolled first tap's select latches (
 - Symptom: at ss the local k0 and k180 swung 0.06-0.65 V as triangles, and the flip-flops on k180
   (a4h) stuck at vdd.
 - Cause: a last stage of nfin 6 for 29 flip-flops (87 clock gates) and 4 fF of wire.
-- Fix: four stages of nfin 1, 3, 8 and 20: rail to rail at every corner; the pins still see one
-  minimum inverter.
+- Fix: four stages of nfin 1, 3, 8 and 20 (10 and 28 in the end, below): rail to rail at every
+  corner; the pins still see one minimum inverter.
 
 ### Retimed demux: keepers left nodes between two off devices in reset
 - Symptom: with four-transistor clocked keepers the tt bench's operating point ran for minutes
@@ -562,6 +562,26 @@ One note a failure met while designing the unrolled first tap's select latches (
 - Fix: le straight from the NOR (k0 domain) a whole period before its k0 load edge, through two
   inverters (nfin 2, 3); lo is le taken on k180, a whole period before its k180 load edge. An
   enable that falls just after its edge changes no mux output, as q has just taken that value.
+
+### Retimed demux: half a period less 40 ps of clock-to-output at ss with doubled wires
+- Symptom: at ss with doubled wires the half-period steps had 9 ps of setup against 89 ps of
+  hold; the q flip-flops about 0 ps (e3 through the load mux); the ck4 capture (a4) 3.6 ps; and
+  q never loaded. At ff hold was 58 ps and more on the same steps.
+- Cause: about 40 ps of clock-to-output there (minimum transmission gates, slow local clock
+  edges) out of the 62.5 ps half period; the hold side had the rest.
+- Fix: each master closes on k0d/k180d, two inverters after its slave opens on k0/k180, so every
+  capture ends later by that much (setup gains, hold loses the same); nfin 2 input and slave
+  gates and master inverter; local clocks 1-3-10-28 fins. At ss with doubled wires the worst
+  capture then has 16.4 ps of setup (a4), at ff 14.8 ps of hold (b).
+
+### Retimed demux: the enables' fall passed q's old value into a master still open
+- Symptom: with the later masters, the q flip-flops on k180 had 8.6 ps of hold at ff.
+- Cause: lo fell a clock-to-output and a NOR after the load edge, from flip-flops whose slaves
+  open on the undelayed clock, and switched the mux back to q before q had changed, while the q
+  master was still open on the later clock.
+- Fix: the flip-flops behind the enables (b, a4d, bh, a4dh) run wholly on k0d/k180d, so an
+  enable falls only after the q masters have closed (15.3 ps of hold at ff). a4, whose hold at ff
+  fell to 10.2 ps with the later masters, takes ck4 two inverters (nfin 2) later (c4d).
 
 ### The timing bench measured setup at a node that had not followed
 - Symptom: the q flip-flops above showed 40 ps of setup while they missed every load.
