@@ -614,6 +614,19 @@ One note a failure met while designing the unrolled first tap's select latches (
   point ("trouble with bsw-instance").
 - Fix: a smooth switch, a B source of 1 mS while its clock is high, into 5 fF.
 
+### Open: the ss lane found no operating point with the retimed demux
+- Symptom: with the retimed demux as first committed (captures on k0/k180, before the later
+  masters) the tt lane ran (0 errors in 127 bits, 0 of 98 error bits, inner eye 263 mV,
+  0.214 pJ/b, 1456 CPU s of transient) but only on its fourth solver setting (PULSE and PWL
+  sources, rshunt 1e10, pivtol 1e-20); the ss lane found no operating point with any of the four
+  ("Timestep too small; initial timepoint: trouble with node xch.xp.t2", 586 CPU s).
+- Cause: not found. A suspect: in reset each demux latch passes through its PMOS alone (its
+  NMOS gate is the other phase, 0 in reset), so a 0 arrives as about a threshold voltage and
+  dozens of inverters sit near their switching point at the operating point.
+- Fix: not done. Next: gate each transmission gate's NMOS with the inverse of its PMOS gate's
+  phase (k0's inverse in place of k180; equal in use, 1 in reset), so every latch passes full
+  levels in reset, and rerun the timing bench and the lane at ss.
+
 ## Clock path (pi, clkgen)
 
 
