@@ -614,7 +614,7 @@ One note a failure met while designing the unrolled first tap's select latches (
   point ("trouble with bsw-instance").
 - Fix: a smooth switch, a B source of 1 mS while its clock is high, into 5 fF.
 
-### Open: the ss lane found no operating point with the retimed demux
+### The ss lane found no operating point with the first retimed demux
 - Symptom: with the retimed demux as first committed (captures on k0/k180, before the later
   masters) the tt lane ran (0 errors in 127 bits, 0 of 98 error bits, inner eye 263 mV,
   0.214 pJ/b, 1456 CPU s of transient) but only on its fourth solver setting (PULSE and PWL
@@ -623,9 +623,12 @@ One note a failure met while designing the unrolled first tap's select latches (
 - Cause: not found. A suspect: in reset each demux latch passes through its PMOS alone (its
   NMOS gate is the other phase, 0 in reset), so a 0 arrives as about a threshold voltage and
   dozens of inverters sit near their switching point at the operating point.
-- Fix: not done. Next: gate each transmission gate's NMOS with the inverse of its PMOS gate's
-  phase (k0's inverse in place of k180; equal in use, 1 in reset), so every latch passes full
-  levels in reset, and rerun the timing bench and the lane at ss.
+- Fix: none aimed at it. With the final demux (later masters, nfin 2 gates, 28-fin local
+  clocks) the ss lane found its operating point on the first setting (0 errors in 127 bits, 0 of
+  103 error bits, inner eye 288 mV, 0.190 pJ/b, 783 CPU s) and the tt lane on the third (B
+  sources, rshunt 1e10, pivtol 1e-20; 0 errors, 0 of 98, 262 mV, 0.230 pJ/b, 886 CPU s), both
+  on the codes of the first runs. If it comes back: gate each transmission gate's NMOS with the
+  inverse of its PMOS gate's phase (1 in reset), so every latch passes full levels in reset.
 
 ## Clock path (pi, clkgen)
 
