@@ -10,16 +10,17 @@ The deck, cheap but with every capture's real clocks:
    interpolator itself costs 30 CPU s a simulated ns and sets only the phase); rstn releases the
    dividers at RESET, as in the lane. ck0, ck180, ck4, ck2, clk1g and ckr carry the lane's wires
    and loads; both T/Hs hang on ck0 and ck180 as clock load.
- - data: each path's three slicers read one ideal sample-and-hold (two bench switches on the real
-   ck0 and ck180, so the sample follows the clock at every corner) of a four-level pattern from
+ - data: each path's three slicers read one ideal sample-and-hold (two smooth bench switches, B
+   sources, on the real ck0 and ck180, so the sample follows the clock at every corner) of a
+   four-level pattern from
    PRBS7: +-300 mV and +-30 mV against data thresholds of +-DATA_CODE LSB (about 200 mV) and an
    error threshold of 0. A +-30 mV bit makes the +h1 and -h1 slicers disagree, so dfe_sel's
    select loop decides it from the previous bit (the bits it must give are worked out from the
-   slicers' own decisions, which also covers the DAC still settling from the supply ramp); the data slicers, dfe_sel and the demuxes are
-   the real cells at the corner.
+   slicers' own decisions, which also covers the DAC still settling from the supply ramp); the
+   slicers, dfe_sel and the demuxes are the real cells at the corner.
  - demux outputs: 4 fF of wire and a logic input each, read at every clk1g edge as the lane does.
 The supply ramps from 0 V in the first 100 ps, with rstn low until RESET: the deck's operating
-point is then the unpowered one, which ngspice always finds. With the supply up at time zero it
+point is then the unpowered one, which ngspice found at every corner run. With the supply up at time zero it
 found none at any corner (doc/failures.md, "dfe_sel and demux"): the slicers' SR latches and
 dfe_sel's select loop hold states at the operating point, and the kit's model has no voltage
 limiting; the demux alone with clkgen converges (it holds no state in reset).
