@@ -108,23 +108,25 @@ results table quotes.
      - Not built yet (pending review2-4-start-phases).
    * - LR-1
      - high
-     - Not fixed in the lane. Tried: a demux whose every capture is clocked by ck0 or ck180, with ck4
-       and ck2 only retimed on ck0 to pick the loading edge; it timed clean but the lane found no
-       operating point with it (*rx16 design failures*, dfe_sel and demux). It waits for LR-2.
-     - Its timing bench (not kept with it) gave at least 12.6 ps of setup and hold slack on every
-       capture at tt, ss and ff and failed at ss with doubled wires. The ss lane still errs:
-       rows prbs_errors and error_path_corners stand in signoff/pending (demux_ck4_timing).
+     - Fixed: a retimed demux whose every capture is clocked by local copies of ck0 or ck180 and
+       takes a signal launched half a period earlier on the other one; ck4 and ck2 only pick the
+       loading edge. In reset every latch passes and no keeper holds (cells/demux.sp). clkgen's
+       ck0/ck180 drivers grew to 24/21 fins and ck4/ck2 to 6 so the clocks reach the rails at ss
+       with doubled wires (*rx16 design failures*, dfe_sel and demux).
+     - The timing bench (benches/timing.py: clkgen from a bench sine, both T/Hs, the six slicers,
+       dfe_sel and both demuxes): rows capture_* at least 10 ps setup and hold at every corner and
+       with doubled wires, demux_bits 0; design runs gave at least 14.8 ps. prbs_errors and
+       error_path_corners at ss (lane).
    * - LR-2
      - high
-     - Not fixed. Found: clkgen's self-biased input holds five inverters at their trip points at
-       DC; gating each clock driver's first stage with rstn (ck0 = ck180 = 0 in reset) and a
-       reset on the interpolator's register made clkgen converge at every corner and temperature
-       tried and the code table at tt, ss and ff, but the whole lane then converged at tt only:
-       with both clocks low dfe_sel's select loop has no stable state. Not kept; the lane keeps
-       `.ic` on the register (*rx16 design failures*, clock path, second attempt).
-     - The ff lane stops at its code table's operating point (prbs_errors at ff, pending
-       lane_ff_operating_point, pi_register_reset); the crossed-corner table (*Crossed corners: each block's
-       shortest bench*) lists the clock-path decks that find none.
+     - Partly fixed: clkgen's self-biased input held five inverters at their trip points at DC;
+       each clock driver's first stage is now gated by rstn (ck0 = ck180 = 0 in reset), the
+       interpolator's register resets to code 0, and no bench that a row reads sets `.ic` or
+       `.nodeset`. Open: with both clocks low dfe_sel's select loop has no stable state, and the
+       ff lane finds no operating point (*rx16 design failures*, clock path, second attempt).
+     - The lane at every corner (prbs_errors at ff, pending lane_ff_operating_point); the
+       crossed-corner table (*Crossed corners: each block's shortest bench*) lists the clock-path
+       decks that find none (run before this change).
    * - LR-3
      - high
      - The lane takes its sampling instant, h0, h1, h(-1) and its +-h1 and error thresholds from the

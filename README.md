@@ -12,10 +12,11 @@ the pulse peak.
 The project is signed off by `signoff`, a sign-off command that this project needs and does not
 contain (`signoff run signoff/rx16.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
 is signed off. Today it ends SIGNOFF OPEN: what fails stands in signoff/pending, which CI prints.
-This state: the whole transistor lane carries PRBS7 at the typical corner with its sampling
-instant and thresholds taken from the pulse at the slicer inputs. At the slow corner it still
-errs (the demux's captures rest on the dividers' delay), and at the fast corner its clock path
-finds no operating point in ngspice. The logic, the real-number model and most block benches are
+This state: the whole transistor lane carries PRBS7 at the typical and slow corners with its
+sampling instant and thresholds taken from the pulse at the slicer inputs; the demux captures
+on the 8 GHz clocks alone, and the clock path and the interpolator's register reset to a known
+state. At the fast corner the lane still finds no operating point in ngspice (dfe_sel's select
+loop with both clocks low). The logic, the real-number model and most block benches are
 not built yet.
 
 ## Block diagram

@@ -26,7 +26,7 @@ subcircuit on ASAP7 (BSIM-CMG through OSDI, device names start with N, `l=20n nf
 | slicer  | `.subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss` |
 | dfe_sel | `.subckt dfe_sel dhe dle dho dlo ee eo frc fval ck0 ck180 de do ye yo vdd vss` |
 | demux   | `.subckt demux de do ck0 ck180 ck4 ck2 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss` |
-| pi      | `.subckt pi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr outp outn vbn vdd vss` |
+| pi      | `.subckt pi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn outp outn vbn vdd vss` |
 | clkgen  | `.subckt clkgen inp inn rstn ck0 ck180 ck4 ck2 clk1g ckr vdd vss` |
 | bias    | `.subckt bias iref vbn vdd vss` |
 
@@ -58,10 +58,13 @@ Time 0 is a falling edge of ck0.
   replaces the previous bit with fval (trim). ye/yo are ee/eo through the same latch phases.
 - The even bit is the earlier of each pair, so q0 of the demux is an even bit.
 - clkgen: ck4 toggles on rising edges of ck0, ck2 on rising edges of ck4, clk1g on rising edges
-  of ck2, all dividers held in a known state while rstn = 0. ckr is the PI's register clock
-  (clk1g, buffered).
+  of ck2, all dividers held in a known state while rstn = 0, and ck0 = ck180 = 0 then (LR-2).
+  ckr is the PI's register clock (clk1g, buffered).
+- pi: rstn = 0 holds its code register at code 0 (asynchronous); the first ckr rise after the
+  release takes the pins.
 - demux: 1:8 from de/do (each changing every 125 ps) to q[7:0] at 2 GHz; q0 is the earliest bit;
-  q changes on the ck2 edge opposite to the one that clocks clk1g.
+  every capture is on local copies of ck0/ck180, ck4 and ck2 only pick the loading edge; q stays
+  still for about 430 ps around each clk1g edge (timing bench).
 
 ## Loads between blocks (architecture's floorplan sketch, 0.2 fF/um, at least 0.15 fF)
 
