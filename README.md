@@ -37,34 +37,36 @@ not built yet.
 ## Results
 
 All figures are from one run of `.ci/run` on a clean clone with the specification beside it
-(2026-12-20, 8 cores, 1723 s, SIGNOFF OPEN, lock PASS, 194 tests passed), on a machine that ran
-up to four design simulations of another branch meanwhile. They come from the schematic: ngspice transients of the
-hand-written transistor blocks with ideal R and C and estimated wire loads. No figure is from a
-layout or from the model, which is not built yet. The bench is `lane` unless the row names another.
+(2026-12-20, 8 cores, 1504 s, SIGNOFF OPEN, lock PASS, 208 tests passed), on a machine that ran
+one design bench (clkgen at the crossings) meanwhile. They come from the schematic: ngspice
+transients of the hand-written transistor blocks with ideal R and C and estimated wire loads. No
+figure is from a layout or from the model, which is not built yet. The bench is `lane` unless the
+row names another.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
 | prbs_errors_typical | 0 errors | 0 errors | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
 | prbs_bits_typical | >= 127 bits | 127 bits | tt | schematic | lane |
-| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 290.3 mV at ss; 254.7 mV at tt | ss, tt | schematic | lane |
-| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.196 pJ/b | tt | schematic | lane |
-| h(-1), h0, h1 at the slicer inputs | h0 80-150 mV (budget) | least squares on the PRBS run 4.5, 154.6, 12.7 mV; front-end pulse 5.5, 161.4, 12.2 mV | tt | schematic | lane |
-| error_path (error bits against their own T/H samples) | 0 | 0 of 103 | tt | schematic | lane |
+| prbs_errors, prbs_bits (every corner) | 0 errors, 127 bits | tt 0 of 127, ss 0 of 127; ff finds no operating point (LR-2) | all | schematic | lane; open in signoff/pending |
+| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 288.1 mV at ss; 262.2 mV at tt | ss, tt | schematic | lane |
+| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.230 pJ/b at tt (0.190 at ss) | tt | schematic | lane |
+| h(-1), h0, h1 at the slicer inputs | h0 80-150 mV (budget) | least squares on the PRBS run 4.9, 158.6, 12.2 mV; front-end pulse 5.5, 161.4, 12.2 mV | tt | schematic | lane |
+| error_path (error bits against their own T/H samples) | 0 | 0 of 98 at tt, 0 of 103 at ss | tt, ss | schematic | lane; error_path_bits (>= 100) is 98 at tt, open in signoff/pending |
+| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 14.83 ps (ck4/ck2 hold, ff); 16.36 ps with doubled wires (ss); q held 119-311 ps about each clk1g edge | tt, ss, ff, each also with doubled wires | schematic | timing |
+| demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
-| prbs_errors, error_path_corners (every corner) | 0 | tt 0 and 0; ss 29 and 12 of 96 (LR-1); ff stops at its code table's operating point (LR-2) | all | schematic | lane; open in signoff/pending |
-| inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 279.7 mV at ss; 0.203 pJ/b at tt | ss, tt, wires x2 | schematic | lane |
-| prbs_errors_wire2x (stretch) | 0 errors | 28 at tt, 0 at ss, ff stops at its code table | all, wires x2 | schematic | lane |
+| inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 272.2 mV and 0.208 pJ/b at ss; tt and ff with doubled wires find no operating point | ss, wires x2 | schematic | lane |
+| prbs_errors_wire2x (stretch) | 0 errors | 0 at ss; tt and ff find no operating point | all, wires x2 | schematic | lane |
 
-CPU seconds (each bench prints its own): the lane bench took 1123 s at tt (transient 634 s),
-1500 s at ss (transient 901 s, counting two tries that found no operating point before the one
-that ran), 1341 s and 1507 s at tt and ss with doubled wires (transients 634 s and 587 s), and
-432 s and 467 s at ff and ff with doubled wires before stopping at the code table; rl and
-calshort a few seconds a run. All benches together: about 6,400 CPU s (107 CPU minutes, under the
-240 allowed), and the whole CI took 1723 s, inside its 30 minutes. The lane's transient is still
-over 600 CPU s at tt and ss (LR-4), and the ss bench with doubled wires over 1500 s (LR-7): both
-stay open in signoff/pending. The same decks took 904-1000 s of transient at tt in the runs of
-the previous merge; the machine's load differed, and nothing in the tt lane's deck changed.
+CPU seconds (each bench prints its own): the lane bench took 1240 s at tt (transient 713 s,
+counting a first try without an operating point), 1399 s at ss (transient 752 s) and 1315 s at
+ss with doubled wires (transient 666 s); at ff, and at tt and ff with doubled wires, it stopped
+after four solver settings without an operating point (1223-1340 s). The timing bench took
+181-219 s a corner; rl and calshort a few seconds a run. All benches together: about 9,000 CPU s
+(150 CPU minutes, under the 240 allowed), and the whole CI took 1504 s, inside its 30 minutes.
+The lane's transient is still over 600 CPU s (LR-4); signoff/pending keeps it and the CI time
+open until the fast-corner lanes run.
 
 The planted fault (tests/faults/rl_term_per_side_100.patch: each side of the termination at
 100 ohm) is caught by return_loss. The plots are the channel's loss (doc/channel_loss.png, from
@@ -96,34 +98,35 @@ and with solver options (Gear integration last, the lane only), and says which i
 
 ## What was run and what was not
 
-- Run: `.ci/run` on a clean clone with the specification beside it (2026-12-20, 1723 s), which
-  gave the table above. The pytest suite (194 tests). Lanes by hand at tt, ss and ff of the two
-  clock-path attempts below, and op-only bisections of the lane deck at ff. The
-  crossed corners: each block's shortest bench at ss -20 C, ff 105 C and 0.665 V, tt -20 C and
-  105 C, and with R and C +20% on ff and -20% on ss transistors (*Crossed corners: each block's
-  shortest bench*, doc/crossings.md: 146 rows, 26 failed, all listed).
-- Tried and not kept (records in *rx16 design failures*): a demux whose every capture is clocked
-  by ck0 or ck180, with its timing bench (at least 12.6 ps of slack at tt, ss, ff); a clock path
-  with a reset on the interpolator's register and a DC-coupled clkgen input; and, this time, the
-  register reset with each clock driver gated by rstn (ck0 = ck180 = 0 in reset), which made
-  clkgen and the code table converge where they did not, but the whole lane only at tt (dfe_sel's
-  select loop with both clocks low). With each, the lane found no operating point where it finds
-  one today.
+- Run: `.ci/run` on a clean clone with the specification beside it (2026-12-20, 1504 s), which
+  gave the table above, and one before it on the clock path as it was (1723 s). The pytest suite
+  (208 tests). Lanes by hand at tt, ss and ff of the clock-path attempts below, op-only
+  bisections of the lane deck at ff, and the timing bench at tt, ss and ff with and without
+  doubled wires. The crossed corners: each block's shortest bench at ss -20 C, ff 105 C and
+  0.665 V, tt -20 C and 105 C, and with R and C +20% on ff and -20% on ss transistors (*Crossed
+  corners: each block's shortest bench*, doc/crossings.md: 146 rows, 27 failed, all listed).
+  clkgen's rows there were rerun on today's clock path; the other blocks' rows, pi's included,
+  come from the runs before it and were not rerun.
+- Tried and not kept (records in *rx16 design failures*): a first retimed demux, and a clock path
+  with a DC-coupled clkgen input. Gating clkgen's second gain stage instead of the drivers'
+  first stage stuck ck0 at ss.
 - Not run or not built: the logic, the model and their benches. The offset, pi, pistep, dfeloop
   and budget benches. Mismatch. Layout. Each is a row of signoff/pending.
 - The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
   jitter is simulated.
-- The slow-corner lane errs on the same path's previous bit (LR-1), and the fast-corner lane stops
-  at its code table's operating point (LR-2); the lane's transient took 634 CPU s at
-  tt and 901 at ss (two tries without an operating point first), over the 600 asked. All are open in signoff/pending.
+- The fast-corner lane, and the tt and ff lanes with doubled wires, find no operating point
+  (LR-2: dfe_sel's select loop with both clocks low in reset); clkgen's duty at the crossings is
+  outside 48-52 % where clk_check runs (clkgen_duty); 98 error bits are compared at tt where 100
+  are asked (error_path_bits); the lane's transient took 713 CPU s at tt and 752 at ss, over the
+  600 asked. All are open in signoff/pending.
 
 ## Layout of the tree
 
 | path | what |
 |---|---|
 | cells/ | one leaf block a file, ngspice subcircuits written by hand (pi.sp by tools/gen_pi.py); rx_lane.sp wires them |
-| benches/ | lane.py (the lane bench), rl.sp (return loss), calshort.sp (cal on live data), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
-| rx16/ | the project's Python: bench transmitter, channel fit, the lane's measurements |
+| benches/ | lane.py (the lane bench), timing.py (capture slack of dfe_sel and the demuxes), rl.sp (return loss), calshort.sp (cal on live data), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
+| rx16/ | the project's Python: bench transmitter, channel fit, the lane's and the timing bench's measurements |
 | tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots |
 | tests/ | pytest tests; faults/ planted bugs; cases/ inputs the project wrote |
 | signoff/ | rx16.toml (benches, cells, faults), rx16.limits.toml (the specification's locked copy), pending |

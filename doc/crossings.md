@@ -14,7 +14,7 @@ ranges that the locked corners do not reach. Outside the sign-off command's run.
 | ff_rc_hi | ff | rspread = 1.2, cspread = 1.2 |
 | ss_rc_lo | ss | rspread = 0.8, cspread = 0.8 |
 
-146 rows, 26 failed. A limit marked specification or architecture is
+146 rows, 27 failed. A limit marked specification or architecture is
 theirs; the others say what the bench shows and why it was chosen.
 
 Failed rows, in short:
@@ -40,11 +40,12 @@ Failed rows, in short:
 - pi at ff_rc_hi (pi_table --step 16): did not run exit 1: sim: build/sim/pi_table-ff_rc_hi/pi_table.sp at ff_rc_hi failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ff_rc_hi/run.log
 - pi at ss_rc_lo (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 72.0 deg, limit <= 15 deg
 - pi at ss_rc_lo (pi_table --step 16): slots with a missing or extra ck0 edge 3 of 8, limit = 0 slots
-- clkgen at ss_cold (clk_check): did not run exit 1: sim: build/sim/clk_check-ss_cold/clk_check.sp at ss_cold failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-ss_cold/run.log
-- clkgen at ff_hot (clk_check): did not run exit 1: sim: build/sim/clk_check-ff_hot/clk_check.sp at ff_hot failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-ff_hot/run.log
-- clkgen at tt_hot (clk_check): did not run exit 1: sim: build/sim/clk_check-tt_hot/clk_check.sp at tt_hot failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-tt_hot/run.log
-- clkgen at ff_rc_hi (clk_check): did not run exit 1: sim: build/sim/clk_check-ff_rc_hi/clk_check.sp at ff_rc_hi failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-ff_rc_hi/run.log
-- clkgen at ss_rc_lo (clk_check): did not run exit 1: sim: build/sim/clk_check-ss_rc_lo/clk_check.sp at ss_rc_lo failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-ss_rc_lo/run.log
+- clkgen at ss_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
+- clkgen at ff_hot (clk_check): ck0, ck180 duty (operating point found) 52.89, 52.88 %, limit 48 to 52 %
+- clkgen at tt_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
+- clkgen at tt_hot (clk_check): ck0, ck180 duty (operating point found) 53.32, 53.20 %, limit 48 to 52 %
+- clkgen at ff_rc_hi (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
+- clkgen at ss_rc_lo (clk_check): ck0, ck180 duty (operating point found) 46.18, 54.62 %, limit 48 to 52 %
 
 | block | crossing | bench | figure | value | limit | result | run |
 |---|---|---|---|---|---|---|---|
@@ -188,12 +189,12 @@ Failed rows, in short:
 | pi | ff_rc_hi | pi_table --step 16 | did not run | exit 1: sim: build/sim/pi_table-ff_rc_hi/pi_table.sp at ff_rc_hi failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ff_rc_hi/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 347 CPU s |
 | pi | ss_rc_lo | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 72.0 deg | <= 15 deg (specification) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 171 CPU s |
 | pi | ss_rc_lo | pi_table --step 16 | slots with a missing or extra ck0 edge | 3 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 171 CPU s |
-| clkgen | ss_cold | clk_check | did not run | exit 1: sim: build/sim/clk_check-ss_cold/clk_check.sp at ss_cold failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-ss_cold/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 420 CPU s |
-| clkgen | ff_hot | clk_check | did not run | exit 1: sim: build/sim/clk_check-ff_hot/clk_check.sp at ff_hot failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-ff_hot/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 547 CPU s |
-| clkgen | tt_cold | clk_check | ck0, ck180 duty (operating point found) | 51.35, 49.79 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 186 CPU s |
-| clkgen | tt_hot | clk_check | did not run | exit 1: sim: build/sim/clk_check-tt_hot/clk_check.sp at tt_hot failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-tt_hot/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 505 CPU s |
-| clkgen | ff_rc_hi | clk_check | did not run | exit 1: sim: build/sim/clk_check-ff_rc_hi/clk_check.sp at ff_rc_hi failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-ff_rc_hi/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 355 CPU s |
-| clkgen | ss_rc_lo | clk_check | did not run | exit 1: sim: build/sim/clk_check-ss_rc_lo/clk_check.sp at ss_rc_lo failed (Error: Transient op failed, timestep too small); see build/sim/clk_check-ss_rc_lo/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 400 CPU s |
+| clkgen | ss_cold | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 329.9 CPU s |
+| clkgen | ff_hot | clk_check | ck0, ck180 duty (operating point found) | 52.89, 52.88 % | 48 to 52 % (architecture, blocks and ports) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 186.4 CPU s |
+| clkgen | tt_cold | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 273.2 CPU s |
+| clkgen | tt_hot | clk_check | ck0, ck180 duty (operating point found) | 53.32, 53.20 % | 48 to 52 % (architecture, blocks and ports) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 160.6 CPU s |
+| clkgen | ff_rc_hi | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 415.9 CPU s |
+| clkgen | ss_rc_lo | clk_check | ck0, ck180 duty (operating point found) | 46.18, 54.62 % | 48 to 52 % (architecture, blocks and ports) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 144.8 CPU s |
 
 ## Benches and readings
 

@@ -785,6 +785,17 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   well as at the operating point (a tt lane of the attempt stopped at 4.08 ns), with Gear
   integration last: it ran a clkgen deck through the time point where the trapezoidal rule stopped.
 
+### Open: clkgen's duty with the gated, larger drivers
+- Symptom: clk_check at the crossings (doc/crossings.md) now finds an operating point at three of
+  six (one before) but gives ck0/ck180 duty 52.9 % (ff, 105 C, 0.665 V), 53.3 % (tt, 105 C) and
+  46.2/54.6 % (ss, R and C -20 %), outside 48-52 %; at tt itself clk_check found no operating
+  point, while the lane's code table at tt converges.
+- Cause: not found. Suspects: the first driver stage is now a NAND (10 + 10 series NMOS against 5
+  PMOS) and the last 24/21 fins, sized for the rails at ss with doubled wires, not re-balanced for
+  duty; the 16/14 ratio that gave 49.7 % was kept only in proportion.
+- Fix: none yet; listed (clkgen_duty). Re-balance the first stage's P/N and the last stage's
+  ratio against ck180's fall at 62.5 +- 2.5 ps, then rerun `crossings.py --block clkgen`.
+
 ## Channel and bench transmitter
 
 
