@@ -520,9 +520,8 @@ One note a failure met while designing the unrolled first tap's select latches (
   operating point ck0 and ck180 sit at clkgen's trip point (LR-2), so every latch on them is half
   open, and the retimed demux has more of them. The timing bench itself started from a supply
   ramp for that reason.
-- Fix: not done. The retimed demux waits for a clock path whose operating point holds ck0 and
-  ck180 at the rails (LR-2); then the timing bench and its rows (at least 10 ps, every corner and
-  with doubled wires) come back with it. Listed in signoff/pending (demux_ck4_timing, LR-1).
+- Fix: not done then. The retimed demux waited for a clock path whose operating point holds ck0
+  and ck180 at the rails (LR-2), and the timing bench and its rows for it.
 - Since: clkgen now holds ck0 = ck180 = 0 in reset, and a second retimed demux (below) holds no
   state there; its timing bench and rows are back (capture_*, demux_bits).
 
@@ -722,7 +721,7 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   drivers are supplied from vbn.
 - Fix: none yet; `python3 benches/dev/crossings.py --block pi --block clkgen` reruns the rows.
 
-### Open: the clock path's operating point (LR-2), a reset and a DC-coupled input tried
+### The clock path's operating point (LR-2), first attempt: a reset and a DC-coupled input
 - Symptom: clkgen alone (CML inputs at DC, rstn = 0) has no operating point at ff -20 C, ff 60 C
   and tt -20 C; the ff lane and code table stop there; the lane needs `.ic` on the
   interpolator's code register, which has no reset.
@@ -742,10 +741,7 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   operating point failed at tt; the whole lane then failed at tt too, where today's converges.
   rshunt 1e9-1e12, pivtol 1e-20, more gmin and source steps, KLU and the transient operating
   point (optran) did not get it through.
-- Fix: not done. Next: find what drives Newton to NaN in the whole path (the kit's FinFET model
-  through OSDI has no voltage limiting; the thermal nodes of the devices hang on almost
-  nothing), then the reset and the DC-coupled input come back. Listed in signoff/pending
-  (pi_register_reset, lane_ff_operating_point, LR-2).
+- Fix: not done then; the second attempt below found the cause in clkgen and kept a reset.
 
 ### The clock path's operating point (LR-2): a reset clock state (second attempt, kept)
 - Symptom: clkgen alone (CML inputs at DC, rstn = 0, op only) found no operating point at tt 25 C,
