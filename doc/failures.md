@@ -781,6 +781,31 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   well as at the operating point (a tt lane of the attempt stopped at 4.08 ns), with Gear
   integration last: it ran a clkgen deck through the time point where the trapezoidal rule stopped.
 
+### The fast-corner lane's operating point (LR-2): third attempt, not kept
+- Symptom: the ff lane (-20 C) finds no operating point with plain Newton, gmin or source
+  stepping, whichever solver setting; with dfe_sel and both demuxes taken out it converges.
+- Found (design runs, schematic, op only at ff): with the digital blocks out, the six slicers'
+  output latches rest at their metastable point (q = qb = 0.359 V at 0.735 V): in reset the
+  StrongARM outputs are precharged, all four latch drivers are off and only the symmetric keeper
+  holds q, so the operating point is the symmetric one, and every gate behind it sits near its
+  trip point.
+- Tried, none kept:
+  - an asymmetric keeper (lvt on q's pull-down and qb's pull-up, rvt elsewhere) gives q = 0 at
+    the operating point of the reduced deck, but the whole lane still fails, with dfe_sel alone
+    or with the demuxes alone put back; also at tt (plain sources, no options), where the CI lane
+    converges only on its second setting;
+  - ck0 and ck180 from ideal DC sources instead of clkgen, both low or complementary: fails;
+  - ngspice's node damping option: fails;
+  - ngspice's transient operating point with a 1 ns supply ramp converges at ff in 36 s (3 ns)
+    and 162 s (12 ns, the slicers' DAC references settled to 0.1 mV), but its end state is not the
+    lane's DC state: the channel's 100 nF coupling capacitor and its 1 ns line do not settle in
+    it (pads at 2 mV against the termination's 0.45 V, the CTLE cut off), so a transient started
+    from it is not the lane at its operating point.
+- Not fixed; the ff lane stays listed (lane_ff_operating_point). Three attempts are now recorded
+  (this one and the two above). What is left to try: a reset state in dfe_sel and the demux in
+  which every latch passes through both devices of its gate (an inverted copy of the other clock
+  on the NMOS gate), so no node rests on a PMOS passing a low level.
+
 ### Open: clkgen's duty with the gated, larger drivers
 - Symptom: clk_check at the crossings (doc/crossings.md) now finds an operating point at three of
   six (one before) but gives ck0/ck180 duty 52.9 % (ff, 105 C, 0.665 V), 53.3 % (tt, 105 C) and
