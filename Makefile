@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane test pytest signoff channel plots clean
+.PHONY: setup lane budget test pytest signoff channel plots clean
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -16,6 +16,10 @@ build/.setup: requirements.txt
 # The transistor lane at one corner, outside the sign-off command: errors, bits, inner eye, energy.
 lane: setup
 	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+# The co-design budget at tt (SISIR and DFE taps against receiver capacitance) and its plot.
+budget: setup
+	$(PYTHON) benches/budget.py --plot doc/budget_tt.png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
