@@ -77,8 +77,12 @@ results table quotes.
      - Not built yet: Icarus reset test with a stopped clock.
    * - DR-13
      - low
-     - The budget prints "not reached" with its best SISIR.
-     - Not built yet: budget test on a pulse with a large precursor.
+     - The budget prints "not reached" with its best SISIR, never a tap count, where 10 taps fall
+       short; it counts the taps at the MM lock point, the slice's own sampling instant, and at
+       the pulse peak.
+     - tests/test_budget.py (a 50 mV precursor: not reached, best 5.98 dB, no dfe_taps_at_design
+       figure); bench budget at tt (design run, 2026-12-20): 3 taps at 250 fF at the lock point
+       and at the peak (row budget_taps).
    * - DR-14
      - low
      - 800 mVppd is the swing into a matched 100 ohm load.

@@ -100,6 +100,19 @@ are at the typical corner unless a note says otherwise, from the design benches 
 - Cause: it took de on ck0's rising edge, where the select latch opens and de changes.
 - Fix: de is taken at ck0's fall, while it holds (and do at ck180's fall).
 
+### Open: the peaking code was picked on pulses that carry a pedestal
+- Symptom: the budget bench, reading the front-end pulses of the clean-clone CI lane at tt, found
+  the pulses of peaking codes 1, 2 and 3 standing at 6.2, 13.4 and 20.9 mV before the pulse bit
+  reached the CTLE (1.8 ns into the run), where code 0's stands at 0.0 mV.
+- Cause: the front-end deck has one copy sending zeros, at code 0, and takes it from every code's
+  pulse; the steady level of a run of zeros through the CTLE differs with the code's DC gain. With
+  the pedestal counted in h(-1) and h2..h8, the eye left after the first tap read 128.2, 84.7,
+  35.0 and -16.6 mV for codes 0-3, so the lane picked code 0; with the pedestal (the level at
+  1.8 ns) taken out, the four read 128.2, 128.3, 128.7 and 127.1 mV (the same formula, same run).
+- Fix: one copy sending zeros for each peaking code, as the budget bench has one for each
+  capacitance; not yet made in the lane bench (signoff/pending). The note on the peaking range at
+  ff, which reads the lane's code 0 as the channel's need, rests on the same pick.
+
 ## Lane run time
 
 The lane's transient cost 1274-1293 CPU s a corner and the whole lane bench 1630 s (the first
@@ -841,3 +854,13 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 - Fix: min_bits is a required keyword; latencies comparing fewer bits are not candidates, and none
   left raises. The lane passes the 127 bits it must compare.
 
+
+## Co-design budget (benches/budget.py, rx16/budget.py)
+
+### A bench with no corners still runs at every corner
+- Symptom: `signoff sim signoff/rx16.toml budget`, its bench declared with no_corners, ran the
+  script at tt, ss and ff side by side (55-67 CPU s each, the same figures).
+- Cause: no_corners excuses a command that reads no header and prints the same at every corner;
+  it does not stop the runs.
+- Fix: the bench writes the typical corner's header itself and prints the same everywhere, as its
+  row asks; CI pays about 3 CPU minutes for it. While designing, give `--corner tt`.
