@@ -91,8 +91,7 @@ def test_large_precursor_never_reaches():
 
 def test_receive_pole_step():
     t = np.arange(0, 200e-12, 0.25e-12)
-    v = np.where(t > 0, 1.0, 0.0)
-    v[1] = 1.0  # a step within the first interval, taken as a ramp there
+    v = np.where(t > 0, 1.0, 0.0)  # the step is a ramp over the first interval
     tf, y = budget.receive_pole(t, v)
     w = 2 * np.pi * budget.POLE_HZ
     assert budget.POLE_HZ == pytest.approx(11.2e9)
