@@ -100,7 +100,7 @@ are at the typical corner unless a note says otherwise, from the design benches 
 - Cause: it took de on ck0's rising edge, where the select latch opens and de changes.
 - Fix: de is taken at ck0's fall, while it holds (and do at ck180's fall).
 
-### Open: the peaking code was picked on pulses that carry a pedestal
+### Open: the peaking code is picked on pulses that carry a pedestal
 - Symptom: the budget bench, reading the front-end pulses of the clean-clone CI lane at tt, found
   the pulses of peaking codes 1, 2 and 3 standing at 6.2, 13.4 and 20.9 mV before the pulse bit
   reached the CTLE (1.8 ns into the run), where code 0's stands at 0.0 mV.
@@ -109,9 +109,20 @@ are at the typical corner unless a note says otherwise, from the design benches 
   the pedestal counted in h(-1) and h2..h8, the eye left after the first tap read 128.2, 84.7,
   35.0 and -16.6 mV for codes 0-3, so the lane picked code 0; with the pedestal (the level at
   1.8 ns) taken out, the four read 128.2, 128.3, 128.7 and 127.1 mV (the same formula, same run).
-- Fix: one copy sending zeros for each peaking code, as the budget bench has one for each
-  capacitance; not yet made in the lane bench (signoff/pending). The note on the peaking range at
-  ff, which reads the lane's code 0 as the channel's need, rests on the same pick.
+- Fix, written and not kept: one copy sending zeros for each peaking code (eight copies), as the
+  budget bench has one for each capacitance. With it the tt bench picked pk = 2 (eye after the tap
+  at the CTLE output 132.2 mV against 128.2 at pk = 0; at the slicer inputs h0 155.3, h1 3.0 mV)
+  and pc = 124, and the lane's transient then found no operating point with any of its four solver
+  settings (design run), where the pk = 0 codes converge on the second; the ss pick stayed pk = 0
+  and ran as before (0 of 127, eye 288.1 mV, error path 0 of 103, 683 CPU s). The fix waits for
+  an operating point that does not hang on the codes (lane_ff_operating_point); listed as
+  lane_pk_pedestal. The note on the peaking range at ff, which reads the lane's code 0 as the
+  channel's need, rests on the same pick.
+- Found while at it: an `op` alone and the operating point that starts a `.tran` are not the same
+  trial in ngspice here: the tt lane deck with the CI's codes and settings converged as the
+  transient's operating point and failed as an `op`. The third attempt's variants (skewed slicer
+  keeper, frc = 1, every demux and select latch passing through both devices in reset) were rerun
+  as the transient's operating point at ff: each still fails.
 
 ## Lane run time
 
@@ -161,6 +172,18 @@ points, 15638 iterations) and gave 30 errors in 127 bits (29 before, LR-1's prev
 failure), eye 236.3 mV, h1 46.9 mV. The chosen settings were not run at ff: the code table's
 operating point fails there, and the lane's too with the tt codes (the clock path, LR-2).
 Which of these runs lies nearest the exact waveform was not measured (no run finer than 1 ps).
+
+With the retimed demux and the reset clock state (design runs, codes of the clean-clone CI lane,
+2026-12-20): a maximum step of 5 ps ran the ss lane's transient in 566 CPU s (PULSE and PWL
+sources, first setting) with 0 errors in 127, eye 286.8 mV against 288.1 at 3 ps, 0.1906 against
+0.190 pJ/b, error path 0 of 102; at tt a maximum step of 4 or 5 ps stopped every solver setting:
+with the B sources at 1.10 ns, where the first edges arrive through the channel's lossless line
+(time step 5e-24 s at the node behind it), with the PULSE sources at the operating point. At tt,
+3.5 ns runs with abstol 1e-10 took the same 5,232 iterations; vntol 1e-5, reltol 2e-3 or abstol
+1e-9 made the operating point fail. The lane stays at 3 ps (LR-4 open, lane_transient_cpu).
+Holding code 0 1 ns longer in the code table, so that ckr's rises at ss fit one cycle a code,
+did not save the second run there: code 32's ck0 falls then spread 3.3 ps (still settling from the
+quadrant step); not kept.
 
 ### Every corner of the bench clock and transmitter set a time point
 - Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
@@ -814,10 +837,14 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
     lane's DC state: the channel's 100 nF coupling capacitor and its 1 ns line do not settle in
     it (pads at 2 mV against the termination's 0.45 V, the CTLE cut off), so a transient started
     from it is not the lane at its operating point.
+- These were op-only decks at first; an `op` alone and a transient's operating point differ here
+  (see the peaking-code note), so the skewed keeper, frc = 1 and latches passing through both
+  devices in reset (an inverted copy of the other clock on each NMOS gate) were rerun as the
+  transient's operating point of the ff lane: each still fails.
 - Not fixed; the ff lane stays listed (lane_ff_operating_point). Three attempts are now recorded
-  (this one and the two above). What is left to try: a reset state in dfe_sel and the demux in
-  which every latch passes through both devices of its gate (an inverted copy of the other clock
-  on the NMOS gate), so no node rests on a PMOS passing a low level.
+  (this one and the two above). What is left: finding which device evaluation first gives NaN
+  (the kit's model has no voltage limiting), and an operating point that does not hang on the
+  codes the lane is given (the tt lane fails with the codes of the corrected peaking pick).
 
 ### Open: clkgen's duty with the gated, larger drivers
 - Symptom: clk_check at the crossings (doc/crossings.md) now finds an operating point at three of
