@@ -126,8 +126,11 @@ results table quotes.
      - Partly fixed: clkgen's self-biased input held five inverters at their trip points at DC;
        each clock driver's first stage is now gated by rstn (ck0 = ck180 = 0 in reset), the
        interpolator's register resets to code 0, and no bench that a row reads sets `.ic` or
-       `.nodeset`. Open: with both clocks low dfe_sel's select loop has no stable state, and the
-       ff lane finds no operating point (*rx16 design failures*, clock path, second attempt).
+       `.nodeset`. Open: the ff lane finds no operating point after three recorded attempts (the
+       third found the slicers' output latches resting at their metastable point in reset; a
+       skewed keeper, frc = 1, latches passing through both devices in reset, node damping and
+       ngspice's transient operating point did not get it through), and at tt the lane's
+       operating point hangs on its codes (*rx16 design failures*, clock path, third attempt).
      - The lane at every corner (prbs_errors at ff, pending lane_ff_operating_point); the
        crossed-corner table (*Crossed corners: each block's shortest bench*) lists the clock-path
        decks that find none (run before this change).
