@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane budget test pytest signoff channel plots clean
+.PHONY: setup lane budget test pytest signoff channel touchstone plots clean
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -33,6 +33,12 @@ test: pytest signoff
 # Generated files, with their generators.
 channel: setup
 	$(PYTHON) tools/channel_fit.py
+
+# Touchstone views for a link tool, generated into build/touchstone and never committed: the
+# channel as a single-ended 4-port (channel.s4p) and the pads, rx_term with the CTLE, at CORNER as
+# a single-ended 2-port (pad_$(CORNER).s2p, an ngspice AC run); 50 ohm a port, 10 MHz to 32 GHz.
+touchstone: setup
+	$(PYTHON) tools/write_touchstone.py --corner $(CORNER) --out build/touchstone
 
 # The eye at the data slicers' inputs from the last `make lane` (or LANE_DIR, e.g. a sign-off run's
 # build/signoff/rx16/spec/lane/tt), and the channel's loss with its generator.
