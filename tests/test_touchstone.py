@@ -44,6 +44,8 @@ def test_mixed_mode_of_two_through_lines():
     assert abs(mm.s[0, 3, 0]) < 1e-12 and abs(mm.s[0, 1, 2]) < 1e-12   # SCD21, SDC21
     assert abs(mm.s[0, 0, 0]) < 1e-12                           # SDD11
     assert np.allclose(mm.z0[0], [100, 100, 25, 25])
+    mm = touchstone.check_pair(touchstone.read(CASES / "touchstone_4port.s4p", 4))   # the same, from a file
+    assert np.allclose(mm.s[:, 1, 0], 1) and np.allclose(mm.s[:, 3, 0], 0)
 
 
 @pytest.mark.parametrize("order, flip", [((0, 2, 1, 3), False),   # in+, out+, in-, out-

@@ -27,6 +27,7 @@ import spice_header  # noqa: E402
 CHANNEL_NETLIST = ROOT / "benches" / "channel.sp"
 PAD_DECK = ROOT / "benches" / "pad_sparam.sp"
 PAD_CELLS = [ROOT / "cells" / name for name in ("rx_term.sp", "ctle.sp", "bias.sp")]
+FORMAT = dict(format_spec_A="{:.10g}", format_spec_B="{:.10g}", format_spec_freq="{:.10g}")  # digits to spare
 COMMAND = "make touchstone (python3 tools/write_touchstone.py)"
 
 
@@ -75,7 +76,7 @@ def write_channel(out, rev, netlist=CHANNEL_NETLIST):
         f"|SDD21| at 8 GHz: {at8:.3f} dB; worst |SDD11| to 16 GHz: {rl:.1f} dB at {f_rl / 1e9:.3g} GHz.",
     ])
     path = Path(out) / "channel.s4p"
-    ntwk.write_touchstone(str(path), skrf_comment=False)
+    ntwk.write_touchstone(str(path), skrf_comment=False, **FORMAT)
     return path, at8
 
 
@@ -104,7 +105,7 @@ def write_pad(out, rev, corner="tt", deck=PAD_DECK, cells=PAD_CELLS):
         f"Worst differential return loss to 8 GHz: {-rl:.2f} dB at {f_rl / 1e9:.3g} GHz.",
     ])
     path = Path(out) / f"pad_{corner}.s2p"
-    ntwk.write_touchstone(str(path), skrf_comment=False)
+    ntwk.write_touchstone(str(path), skrf_comment=False, **FORMAT)
     return path, -rl, f_rl
 
 
