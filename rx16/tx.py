@@ -84,12 +84,18 @@ def _pwl(points):
     return text
 
 
-def tx_subckt(bits, ui=UI, t0=T0, name="bench_tx", edge=EDGE):
+def tx_subckt(bits, ui=UI, t0=T0, name="bench_tx", edge=EDGE, vcm=VCM, ramp=None):
     """SPICE text of `.subckt NAME outp outn` sending `bits` (0/1 ints), bit k centred on the
-    50 % point bit_time(k, ui, t0) of its edge."""
+    50 % point bit_time(k, ui, t0) of its edge, about a common mode `vcm`. With `ramp` (s), both
+    sides start at 0 V and rise to the common mode by then (a bench powering up with the slice,
+    so the coupling capacitors start uncharged); the ramp must end before bit 0's edge starts."""
     bits = _check(bits, ui, t0, edge)
     if not name or not name.replace("_", "").isalnum():
         raise ValueError(f"tx: {name!r} is not a subcircuit name")
+    if not isinstance(vcm, numbers.Real) or isinstance(vcm, bool) or not 0 <= vcm <= 1.0:
+        raise ValueError(f"tx: vcm = {vcm!r} V is not a common mode (0 to 1 V)")
+    if ramp is not None and not (isinstance(ramp, numbers.Real) and 0 < ramp < t0 - edge / 2):
+        raise ValueError(f"tx: ramp = {ramp!r} s must be positive and end before bit 0's edge starts")
     lev = levels(bits)
     amp = SWING_OC / 4  # a side, open circuit: +-0.4 V about VCM gives 1.6 Vppd differential
     pts = [(0.0, 0.0)]
@@ -100,11 +106,15 @@ def tx_subckt(bits, ui=UI, t0=T0, name="bench_tx", edge=EDGE):
             pts += [(t - edge / 2, prev), (t + edge / 2, x)]
         prev = x
     pts.append((bit_time(len(bits), ui, t0) + ui, prev))
-    sp = [(t, VCM + amp * x) for t, x in pts]
-    sn = [(t, VCM - amp * x) for t, x in pts]
+    sp = [(t, vcm + amp * x) for t, x in pts]
+    sn = [(t, vcm - amp * x) for t, x in pts]
+    if ramp is not None:                       # 0 V at t = 0, the mid level from `ramp` on
+        sp = [(0.0, 0.0), (ramp, vcm)] + sp[1:]
+        sn = [(0.0, 0.0), (ramp, vcm)] + sn[1:]
     out = [
         f"* bench transmitter: {len(bits)} bits, UI {ui * 1e12:g} ps, bit 0 at {t0 * 1e12:g} ps (50 % of its edge),",
-        f"* {edge * 1e12:g} ps 0-100 % edges, de-emphasis {DEEMPH_DB:g} dB, 1.6 Vppd open circuit, 50 ohm + 150 fF a side",
+        f"* {edge * 1e12:g} ps 0-100 % edges, de-emphasis {DEEMPH_DB:g} dB, 1.6 Vppd open circuit, 50 ohm + 150 fF a side,",
+        f"* common mode {vcm:g} V" + (f", from 0 V over the first {ramp * 1e12:g} ps" if ramp is not None else ""),
         f".subckt {name} outp outn",
         "Vtxp sp 0 PWL(",
     ] + _pwl(sp) + [

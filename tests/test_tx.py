@@ -76,3 +76,33 @@ wrdata launch.txt v(outp,outn)
     # bit 0 (a one) crosses half its level a few ps after its edge's 50 % point, not before
     cross = t[np.argmax(v > want[0] / 2)]
     assert tx.bit_time(0) < cross < tx.bit_time(0) + 6e-12
+
+
+def _source_points(text, name):
+    """(times, volts) of the PWL source `name` in a tx_subckt text."""
+    body = text.split(f"{name} ")[1].split(")")[0].split("PWL(")[1].replace("+", " ").split()
+    vals = [float(x[:-1]) * 1e-12 if x.endswith("p") else float(x) for x in body]
+    return np.array(vals[0::2]), np.array(vals[1::2])
+
+
+def test_common_mode_and_power_up_ramp():
+    """vcm moves both sides by the same amount; with a ramp both start at 0 V and reach the common
+    mode at the ramp's end, and the bits are unchanged after it; a ramp into bit 0's edge raises."""
+    bits = [1, 0, 0, 1]
+    base = tx.tx_subckt(bits, t0=1e-9)
+    moved = tx.tx_subckt(bits, t0=1e-9, vcm=0.45, ramp=0.1e-9)
+    tb, vb = _source_points(base, "Vtxp")
+    tm, vm = _source_points(moved, "Vtxp")
+    tn, vn = _source_points(moved, "Vtxn")
+    assert vb[0] == pytest.approx(0.35, abs=1e-9) and vm[0] == 0.0 and vn[0] == 0.0
+    assert tm[1] == pytest.approx(0.1e-9, abs=1e-15) and vm[1] == pytest.approx(0.45, abs=1e-9)
+    assert vn[1] == pytest.approx(0.45, abs=1e-9)
+    # after the ramp: the same points, 0.1 V higher (not 0.1 V lower, not the swing scaled)
+    assert np.allclose(tm[2:], tb[1:], rtol=0, atol=1e-16)
+    assert np.allclose(vm[2:] - vb[1:], 0.1, rtol=0, atol=1e-9)
+    # the differential waveform is untouched
+    _, vbn = _source_points(base, "Vtxn")
+    assert np.allclose((vm - vn)[2:], (vb - vbn)[1:], rtol=0, atol=1e-9)
+    for bad in (dict(ramp=2e-9), dict(ramp=0.0), dict(ramp=-1e-12), dict(vcm=1.5), dict(vcm="0.45")):
+        with pytest.raises(ValueError):
+            tx.tx_subckt(bits, t0=1e-9, **bad)
