@@ -1,0 +1,38 @@
+// retimer: the two demuxes' 8-bit half-words (2 GHz) taken on both clk1g edges into one
+// 16-bit data word and one 16-bit error word a clk1g cycle, bit 0 the earliest.
+//
+// q changes on the demux's ck2 edge between two clk1g edges and holds about 430 ps around each
+// of them (demux header, timing bench rows capture_q_to_logic_*), so both edges take it cleanly.
+// The half-word taken on the falling edge is the earlier one; it is held to the next rising
+// edge, where the later one joins it. Latency: one rising edge after the later half-word.
+module retimer (
+    input  logic        clk,
+    input  logic        rst_n,      // synchronised reset, asserted asynchronously
+    input  logic [7:0]  qd,         // data half-word from the data demux, q[0] earliest
+    input  logic [7:0]  qe,         // error half-word from the error demux, aligned with qd
+    output logic [15:0] d,          // data word, d[0] earliest
+    output logic [15:0] e           // error word, e[k] beside d[k]
+);
+    logic [7:0] qd_fall;            // earlier half-words, taken on the falling edge
+    logic [7:0] qe_fall;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            qd_fall <= '0;
+            qe_fall <= '0;
+        end else begin
+            qd_fall <= qd;
+            qe_fall <= qe;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            d <= '0;
+            e <= '0;
+        end else begin
+            d <= {qd, qd_fall};
+            e <= {qe, qe_fall};
+        end
+    end
+endmodule

@@ -1,0 +1,108 @@
+// rx16_logic: the slice's logic at clk1g: it takes the demuxed data and error bits, trims the
+// slicers, adapts dLev and h1, recovers the clock on the interpolator code and checks PRBS7,
+// with the slice's analog controls as outputs and an APB3 port for its registers.
+//
+// Codes on the slicer pins (offset binary, 256 = zero threshold): the register overrides when
+// set, the trim's trial codes while training is in trim, otherwise trim + threshold from lms.
+// pc: the override when set (the loop's phase follows it), otherwise cdr_mm's.
+module rx16_logic #(
+    parameter int T_TRIM  = 4000,       // clk1g cycles: 4 us
+    parameter int T_ADAPT = 16000       // 16 us
+) (
+    input  logic        clk1g,
+    input  logic        rstn,           // the slice's reset, active low, asynchronous
+    // from the demuxes
+    input  logic [7:0]  qd,
+    input  logic [7:0]  qe,
+    // to the interpolator, the slicers, the CTLE and dfe_sel
+    output logic [6:0]  pc,
+    output logic [8:0]  c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo,
+    output logic [1:0]  pk,
+    output logic        cal,
+    output logic        frc,
+    output logic        fval,
+    // status pins
+    output logic        locked,
+    output logic        flag,           // training stopped on a time-out (trim or too lossy)
+    // APB3, clocked by clk1g
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr
+);
+    logic        rst_n;
+    logic [15:0] d, e;
+    logic        train_en, prbs_en, pc_ovr, code_ovr, lms_hold, cdr_hold, restart, prbs_clr;
+    logic [6:0]  votes, pc_val;
+    logic [7:0]  settle, block, dlev_init, dlev_floor, kp, ki;
+    logic signed [7:0] push;
+    logic [8:0]  o_dhe, o_dle, o_ee, o_dho, o_dlo, o_eo;
+    logic [2:0]  state;
+    logic        trim_start, adapt_start, adapt_en, flag_lossy, flag_trim;
+    logic        trim_busy, trim_done, trim_fval;
+    logic [8:0]  t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo;
+    logic        mode, use_word, lms_sat, lms_settled;
+    logic signed [9:0] dlev, h1;
+    logic [8:0]  l_dhe, l_dle, l_ee, l_dho, l_dlo, l_eo;
+    logic [6:0]  cdr_pc;
+    logic signed [17:0] freq;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [1:0]  vote;           // the detector's output, kept for benches that probe it
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic        prbs_lock;
+    logic [15:0] prbs_errors;
+
+    seq #(.T_TRIM(T_TRIM), .T_ADAPT(T_ADAPT)) u_seq (
+        .clk(clk1g), .rstn, .rst_n, .train_en, .restart, .trim_done, .lms_settled, .lms_sat,
+        .dlev, .dlev_floor, .state, .trim_start, .adapt_start, .cal, .frc, .adapt_en, .locked,
+        .flag_lossy, .flag_trim);
+
+    retimer u_retimer (.clk(clk1g), .rst_n, .qd, .qe, .d, .e);
+
+    trim u_trim (
+        .clk(clk1g), .rst_n, .start(trim_start), .votes, .settle, .d, .e, .busy(trim_busy),
+        .done(trim_done), .fval(trim_fval), .c_dhe(t_dhe), .c_dle(t_dle), .c_ee(t_ee),
+        .c_dho(t_dho), .c_dlo(t_dlo), .c_eo(t_eo));
+
+    lms u_lms (
+        .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en && !lms_hold), .d, .e, .settle,
+        .block, .dlev_init, .t_dhe, .t_dle, .t_ee, .t_dho, .t_dlo, .t_eo, .mode, .use_word,
+        .dlev, .h1, .sat(lms_sat), .settled(lms_settled), .c_dhe(l_dhe), .c_dle(l_dle),
+        .c_ee(l_ee), .c_dho(l_dho), .c_dlo(l_dlo), .c_eo(l_eo));
+
+    cdr_mm u_cdr (
+        .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en && !cdr_hold), .load(pc_ovr),
+        .load_pc(pc_val), .d, .e, .mode, .use_word, .kp, .ki, .push, .pc(cdr_pc), .vote, .freq);
+
+    prbs_chk u_prbs (
+        .clk(clk1g), .rst_n, .en(prbs_en), .clr(prbs_clr), .d, .locked(prbs_lock),
+        .errors(prbs_errors));
+
+    regs u_regs (
+        .clk(clk1g), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+        .pslverr, .train_en, .prbs_en, .pk, .pc_ovr, .code_ovr, .lms_hold, .cdr_hold, .restart,
+        .prbs_clr, .votes, .settle, .block, .dlev_init, .dlev_floor, .kp, .ki, .push, .pc_val,
+        .o_dhe, .o_dle, .o_ee, .o_dho, .o_dlo, .o_eo, .st_state(state), .st_locked(locked),
+        .st_flag_lossy(flag_lossy), .st_flag_trim(flag_trim), .st_lms_sat(lms_sat),
+        .st_lms_settled(lms_settled), .st_prbs_lock(prbs_lock), .st_trim_done(trim_done),
+        .st_prbs_errors(prbs_errors), .st_dlev(dlev), .st_h1(h1), .st_pc(pc), .st_freq(freq),
+        .t_dhe, .t_dle, .t_ee, .t_dho, .t_dlo, .t_eo);
+
+    assign pc   = pc_ovr ? pc_val : cdr_pc;
+    assign fval = frc && trim_fval;
+    assign flag = flag_lossy || flag_trim;
+
+    always_comb begin
+        if (code_ovr) begin
+            c_dhe = o_dhe; c_dle = o_dle; c_ee = o_ee; c_dho = o_dho; c_dlo = o_dlo; c_eo = o_eo;
+        end else if (cal || trim_busy) begin
+            c_dhe = t_dhe; c_dle = t_dle; c_ee = t_ee; c_dho = t_dho; c_dlo = t_dlo; c_eo = t_eo;
+        end else begin
+            c_dhe = l_dhe; c_dle = l_dle; c_ee = l_ee; c_dho = l_dho; c_dlo = l_dlo; c_eo = l_eo;
+        end
+    end
+endmodule

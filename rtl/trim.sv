@@ -1,0 +1,154 @@
+// trim: offset trim of the six slicers by successive approximation on each threshold code,
+// with cal = 1 (the CTLE's input shorted, threshold 0) and dfe_sel's previous bit forced.
+//
+// Two passes, even and odd paths together: fval = 1 selects the +h1 data slicers (dhe, dho),
+// trimmed with the error slicers (ee, eo); fval = 0 the -h1 ones (dle, dlo). A pass is nine
+// steps of successive approximation, MSB first (a trial bit is kept where most votes say the
+// input lies above the threshold, so the code that nulls the offset is higher), then the
+// half-LSB round: the result r and r + 1 are voted once more and the code whose share of ones
+// is nearer one half is kept (r on a tie): 11 steps a pass. Each step writes the codes, waits
+// `settle` clk1g cycles (the DAC's settling and the path from the code pins through slicer,
+// dfe_sel, demux and retimer), then takes `votes` decisions a slicer, eight a word: the even
+// slicers' on even bits, the odd ones' on odd bits. A step lasts settle + ceil(votes/8) + 2
+// cycles. Results stay on the pins after the trim; 256 (zero) before the first.
+module trim (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,          // pulse: begin a trim
+    input  logic [6:0]  votes,          // decisions a step a slicer (0 is taken as 1)
+    input  logic [7:0]  settle,         // clk1g cycles after each code write
+    input  logic [15:0] d,              // data word, even path on even bits
+    input  logic [15:0] e,              // error word
+    output logic        busy,
+    output logic        done,           // a trim has completed since reset or the last start
+    output logic        fval,           // the forced previous bit
+    output logic [8:0]  c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo
+);
+    typedef enum logic [2:0] {IDLE, SETTLE, VOTE, DECIDE, DONE} state_t;
+    localparam logic [3:0] ROUND_R  = 4'd15;   // step names after bit 0
+    localparam logic [3:0] ROUND_R1 = 4'd14;
+
+    state_t      state;
+    logic        pass;                  // 0: fval = 1 (dh, e slicers), 1: fval = 0 (dl slicers)
+    logic [3:0]  step;                  // 8..0: trial bit; ROUND_R, ROUND_R1: the round
+    logic [7:0]  wait_cnt;
+    logic [6:0]  left;                  // votes still to take in this step
+    logic [8:0]  res [4];               // this pass: 0 even data, 1 odd data, 2 ee, 3 eo
+    logic [7:0]  ones [4];              // ones counted this step
+    logic [7:0]  ones_r [4];            // ones at r in the round
+    logic [8:0]  r_dhe, r_dho, r_ee, r_eo, r_dle, r_dlo;   // results
+
+    logic [7:0]  nvotes;
+    logic [7:0]  take;                  // which of this word's eight decisions a slicer count
+    logic [3:0]  add [4];
+    logic [8:0]  res_next [4];
+    logic [3:0]  step_next;
+    logic [8:0]  code [4];              // trial codes of this step
+
+    assign nvotes = (votes == 7'd0) ? 8'd1 : {1'b0, votes};
+    assign busy   = (state == SETTLE) || (state == VOTE) || (state == DECIDE);
+    assign done   = (state == DONE);
+    assign fval   = ~pass;
+
+    function automatic logic [8:0] trial(input logic [8:0] r, input logic [3:0] st);
+        if (st == ROUND_R) trial = r;
+        else if (st == ROUND_R1) trial = (r == 9'd511) ? r : r + 9'd1;
+        else trial = r | (9'd1 << st);
+    endfunction
+
+    always_comb begin
+        for (int i = 0; i < 8; i++) take[i] = (7'(i) < left);
+        for (int s = 0; s < 4; s++) add[s] = '0;
+        for (int i = 0; i < 8; i++) begin
+            add[0] = add[0] + {3'b0, take[i] & d[2 * i]};
+            add[1] = add[1] + {3'b0, take[i] & d[2 * i + 1]};
+            add[2] = add[2] + {3'b0, take[i] & e[2 * i]};
+            add[3] = add[3] + {3'b0, take[i] & e[2 * i + 1]};
+        end
+        step_next = (step == 4'd0) ? ROUND_R : (step == ROUND_R) ? ROUND_R1 : step - 4'd1;
+        for (int s = 0; s < 4; s++) begin
+            code[s]     = trial(res[s], step);
+            res_next[s] = res[s];
+            if (step == ROUND_R1) begin
+                // |ones_r - n/2| > |ones - n/2| with ones_r >= n/2 >= ones: r + 1 is nearer
+                if ({1'b0, ones_r[s]} + {1'b0, ones[s]} > {1'b0, nvotes}) res_next[s] = code[s];
+            end else if (step != ROUND_R) begin
+                if ({ones[s], 1'b0} > {1'b0, nvotes}) res_next[s] = code[s];
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state    <= IDLE;
+            pass     <= 1'b0;
+            step     <= 4'd8;
+            wait_cnt <= '0;
+            left     <= '0;
+            for (int s = 0; s < 4; s++) begin
+                res[s]    <= '0;
+                ones[s]   <= '0;
+                ones_r[s] <= '0;
+            end
+            r_dhe <= 9'd256; r_dho <= 9'd256; r_ee <= 9'd256;
+            r_eo  <= 9'd256; r_dle <= 9'd256; r_dlo <= 9'd256;
+        end else if (start) begin
+            state    <= SETTLE;
+            pass     <= 1'b0;
+            step     <= 4'd8;
+            wait_cnt <= settle;
+            for (int s = 0; s < 4; s++) res[s] <= '0;
+        end else begin
+            case (state)
+                SETTLE:
+                    if (wait_cnt != 0) wait_cnt <= wait_cnt - 8'd1;
+                    else begin
+                        state <= VOTE;
+                        left  <= nvotes[6:0];
+                        for (int s = 0; s < 4; s++) ones[s] <= '0;
+                    end
+                VOTE: begin
+                    for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {4'b0, add[s]};
+                    if (left <= 7'd8) begin
+                        left  <= '0;
+                        state <= DECIDE;
+                    end else left <= left - 7'd8;
+                end
+                DECIDE: begin
+                    wait_cnt <= settle;
+                    if (step == ROUND_R) for (int s = 0; s < 4; s++) ones_r[s] <= ones[s];
+                    if (step != ROUND_R1) begin
+                        step  <= step_next;
+                        state <= SETTLE;
+                        for (int s = 0; s < 4; s++) res[s] <= res_next[s];
+                    end else if (!pass) begin
+                        r_dho <= res_next[1];
+                        r_dhe <= res_next[0];
+                        r_ee  <= res_next[2];
+                        r_eo  <= res_next[3];
+                        pass  <= 1'b1;
+                        step  <= 4'd8;
+                        state <= SETTLE;
+                        for (int s = 0; s < 4; s++) res[s] <= '0;
+                    end else begin
+                        r_dle <= res_next[0];
+                        r_dlo <= res_next[1];
+                        pass  <= 1'b0;
+                        state <= DONE;
+                    end
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // Pins: the trial codes of the pass under way, results elsewhere.
+    always_comb begin
+        c_dhe = r_dhe; c_dho = r_dho; c_ee = r_ee; c_eo = r_eo; c_dle = r_dle; c_dlo = r_dlo;
+        if (busy && !pass) begin
+            c_dhe = code[0]; c_dho = code[1]; c_ee = code[2]; c_eo = code[3];
+        end else if (busy) begin
+            c_dle = code[0]; c_dlo = code[1];
+        end
+    end
+endmodule
