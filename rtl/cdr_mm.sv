@@ -10,9 +10,9 @@
 // push, in 1/256 of a vote, is added to the vote (second review, case 2): the loop balances at
 // a small positive h(-1). Positive means later sampling: pc up (the interpolator's phase lags
 // by pc * 2.8125 degrees).
-// Loop, per word: u = 256 vote + push; freq += ki u / 256 (2^-16 code a cycle); phase +=
-// kp u + freq (2^-16 code), the step held under one code, so pc moves at most one code a
-// clk1g cycle (DR-9). Latency from the retimer's word to pc: the vote register, then the
+// Loop, per word: u = 256 vote + push; freq += ki u / 256 and phase += kp u + freq, both in
+// 2^-16 code (kp = 64: a quarter code a vote), the step held under one code, so pc moves at
+// most one code a clk1g cycle (DR-9). Latency from the retimer's word to pc: the vote register, then the
 // phase register: two cycles, three with the interpolator's register (at most four, DR-9).
 module cdr_mm (
     input  logic        clk,
@@ -61,12 +61,12 @@ module cdr_mm (
             if (vv[k])     pd = (ee[k] == dd[k + 1]) ? pd - 6'sd1 : pd + 6'sd1;
         end
         u       = (11'sd256 * 11'(vote)) + 11'(push);
-        prop    = 20'($signed({1'b0, kp}) * u);                 // 2^-8 code
-        dfreq   = 20'(($signed({1'b0, ki}) * u) >>> 8);         // 2^-16 code a cycle
+        prop    = $signed({12'b0, kp}) * 20'(u);                // 2^-16 code
+        dfreq   = ($signed({12'b0, ki}) * 20'(u)) >>> 8;        // 2^-16 code a cycle
         freq_nx = 20'(freq) + dfreq;
         if (freq_nx > 20'(STEP_MAX)) freq_nx = 20'(STEP_MAX);
         if (freq_nx < -20'(STEP_MAX)) freq_nx = -20'(STEP_MAX);
-        step = (28'(prop) <<< 8) + 28'(freq);
+        step = 28'(prop) + 28'(freq);
         if (step > 28'(STEP_MAX)) step = 28'(STEP_MAX);
         if (step < -28'(STEP_MAX)) step = -28'(STEP_MAX);
     end

@@ -1,0 +1,95 @@
+// Self-checking bench of lms: a known pulse, y[k] = h0 a[k] + h1 a[k-1] + noise (codes), into
+// ideal slicers at the codes lms sets (trims at 256, so a code's threshold is code - 256),
+// through a 4-cycle path from the code pins to the words, with the unrolled first tap as
+// dfe_sel makes it (the previous decision picks the +h1 or the -h1 slicer). dLev and h1
+// converge to h0 and h1 within a few codes and settle; with an error slicer's trim near the
+// top of the DAC (and their offset with it) the sum saturates, the registers freeze and the
+// status bit sets.
+`timescale 1ns/1ps
+module lms_tb;
+    localparam int LAT = 4;
+    logic clk = 0, rst_n = 0, start = 0, en = 0;
+    logic [15:0] d, e;
+    logic [7:0] settle = 8'd40, block = 8'd128, dlev_init = 8'd64;
+    logic [8:0] t_ee = 9'd256;           // the error slicers' trim, and their zero in this model
+    logic mode, use_word, sat, settled;
+    logic signed [9:0] dlev, h1;
+    logic [8:0] c [6];                   // dhe dle ee dho dlo eo
+    logic [8:0] pipe [LAT][6];
+    int h0_true, h1_true;
+    real sigma = 2.0;
+    int seed = 5;
+    logic a_last = 0;                    // previous symbol
+    logic d_last = 0;                    // previous decision
+    int fails = 0;
+
+    lms dut (.clk, .rst_n, .start, .en, .d, .e, .settle, .block, .dlev_init,
+             .t_dhe(9'd256), .t_dle(9'd256), .t_ee, .t_dho(9'd256), .t_dlo(9'd256), .t_eo(9'd256),
+             .mode, .use_word, .dlev, .h1, .sat, .settled,
+             .c_dhe(c[0]), .c_dle(c[1]), .c_ee(c[2]), .c_dho(c[3]), .c_dlo(c[4]), .c_eo(c[5]));
+    always #0.5 clk = ~clk;
+
+    // One word of symbols through the channel and the slicers at the codes of LAT cycles ago.
+    always @(posedge clk) begin
+        logic a;
+        real y;
+        int p;                           // path: 0 even, 3 odd (index of its +h1 slicer)
+        for (int i = LAT - 1; i > 0; i--) for (int s = 0; s < 6; s++) pipe[i][s] <= pipe[i - 1][s];
+        for (int s = 0; s < 6; s++) pipe[0][s] <= c[s];
+        for (int k = 0; k < 16; k++) begin
+            a = 1'($urandom(seed));
+            y = (a ? 1.0 : -1.0) * h0_true + (a_last ? 1.0 : -1.0) * h1_true
+                + sigma * $itor($dist_normal(seed, 0, 1000)) / 1000.0;
+            p = (k % 2) ? 3 : 0;
+            d[k] <= y > $itor(int'(pipe[LAT - 1][d_last ? p : p + 1]) - 256);
+            e[k] <= y > $itor(int'(pipe[LAT - 1][p + 2]) - int'(t_ee));   // ee and eo trimmed at t_ee
+            d_last = y > $itor(int'(pipe[LAT - 1][d_last ? p : p + 1]) - 256);
+            a_last = a;
+        end
+    end
+
+    task automatic check(input logic cond, input string what);
+        if (!cond) begin
+            fails++;
+            $display("FAIL: %s (dLev %0d, h1 %0d, sat %0d, settled %0d)", what, dlev, h1, sat, settled);
+        end
+    endtask
+
+    task automatic train(input int h0, input int h1v, input int cycles);
+        h0_true = h0; h1_true = h1v;
+        @(negedge clk); start = 1; en = 1; @(negedge clk); start = 0;
+        repeat (cycles) @(negedge clk);
+    endtask
+
+    int dl0, h10;
+    initial begin
+        for (int i = 0; i < LAT; i++) for (int s = 0; s < 6; s++) pipe[i][s] = 9'd256;
+        h0_true = 60; h1_true = 15;
+        #2.2 rst_n = 1;
+        // 1. h0 60, h1 15 codes (90 and 22 mV), from dLev 64, h1 0.
+        train(60, 15, 12000);
+        $display("h0 60 h1 15: dLev %0d h1 %0d settled %0d sat %0d", dlev, h1, settled, sat);
+        check(dlev >= 57 && dlev <= 63, "dLev within 3 codes of h0 = 60");
+        check(h1 >= 12 && h1 <= 18, "h1 within 3 codes of 15");
+        check(settled && !sat, "settled, not saturated");
+        // 2. A larger tap and a smaller cursor: h0 40, h1 28.
+        train(40, 28, 12000);
+        $display("h0 40 h1 28: dLev %0d h1 %0d settled %0d sat %0d", dlev, h1, settled, sat);
+        check(dlev >= 37 && dlev <= 43, "dLev within 3 codes of h0 = 40");
+        check(h1 >= 25 && h1 <= 31, "h1 within 3 codes of 28");
+        check(settled && !sat, "settled, not saturated");
+        // 3. The error slicers' trim at 420: dLev + h1 would need 420 + 100 > 511.
+        t_ee = 9'd420;
+        train(80, 20, 12000);
+        $display("saturating: dLev %0d h1 %0d settled %0d sat %0d, ee code %0d", dlev, h1, settled, sat, c[2]);
+        check(sat, "a saturated sum sets the status bit");
+        check(!settled, "a saturated run is not settled");
+        check(420 + dlev + h1 <= 511 && 420 + dlev + h1 >= 505, "frozen at the DAC's end");
+        dl0 = dlev; h10 = h1;
+        repeat (5000) @(negedge clk);
+        check(dlev == dl0 && h1 == h10, "frozen registers do not move");
+        if (fails == 0) $display("PASS lms");
+        else $display("FAIL lms: %0d checks", fails);
+        $finish;
+    end
+endmodule
