@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane test pytest signoff channel plots clean
+.PHONY: setup lane test pytest signoff channel plots clean lint synth reset
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -25,6 +25,20 @@ signoff: setup
 	signoff run $(SIGNOFF_CONFIG)
 
 test: pytest signoff
+
+# The logic: Verilator's lint, Yosys synthesis with no latch, and the reset test (bench reset).
+RTL_SRC ?= $(sort $(wildcard rtl/*.sv))
+RTL_TOP ?= rx16_logic
+lint:
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SRC)
+
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL_SRC) --top $(RTL_TOP); synth -top $(RTL_TOP); select -assert-none t:$$*latch* t:$$*LATCH*; tee -q -o build/synth/stat.txt stat'
+	@grep -E '^ +[0-9]+ +(cells|.*DFF.*)$$' build/synth/stat.txt
+
+reset:
+	$(PYTHON) benches/reset.py
 
 # Generated files, with their generators.
 channel: setup

@@ -1,7 +1,8 @@
 // regs: APB3 register block in the clk1g domain (PCLK = clk1g): enables, code overrides, the
 // trim's votes and settle count, the adaptation and loop settings, status and flags. The map
 // is the table in the registers page (doc/registers.md); no wait states (pready = 1);
-// pslverr on an address outside the map or a write to a read-only register.
+// pslverr on an address outside the map or a write to a read-only register. In reset prdata
+// and pslverr are 0 whatever the bus does.
 module regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -65,7 +66,7 @@ module regs (
     assign mapped    = (paddr[1:0] == 2'b00) && (word <= A_TRIM2);
     assign read_only = (word >= A_STATUS);
     assign pready    = 1'b1;
-    assign pslverr   = psel && penable && (!mapped || (pwrite && read_only));
+    assign pslverr   = rst_n && psel && penable && (!mapped || (pwrite && read_only));
     assign wr        = psel && penable && pwrite && mapped && !read_only;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -149,6 +150,6 @@ module regs (
             A_TRIM2:  rd = {7'b0, t_eo, 7'b0, t_dlo};
             default:  rd = '0;
         endcase
-        prdata = (psel && !pwrite && mapped) ? rd : 32'b0;
+        prdata = (rst_n && psel && !pwrite && mapped) ? rd : 32'b0;
     end
 endmodule

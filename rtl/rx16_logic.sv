@@ -96,13 +96,11 @@ module rx16_logic #(
     assign fval = frc && trim_fval;
     assign flag = flag_lossy || flag_trim;
 
-    always_comb begin
-        if (code_ovr) begin
-            c_dhe = o_dhe; c_dle = o_dle; c_ee = o_ee; c_dho = o_dho; c_dlo = o_dlo; c_eo = o_eo;
-        end else if (cal || trim_busy) begin
-            c_dhe = t_dhe; c_dle = t_dle; c_ee = t_ee; c_dho = t_dho; c_dlo = t_dlo; c_eo = t_eo;
-        end else begin
-            c_dhe = l_dhe; c_dle = l_dle; c_ee = l_ee; c_dho = l_dho; c_dlo = l_dlo; c_eo = l_eo;
-        end
-    end
+    // Written as selects, not if-else, so an unknown select shows in four-state simulation.
+    assign c_dhe = code_ovr ? o_dhe : (cal || trim_busy) ? t_dhe : l_dhe;
+    assign c_dle = code_ovr ? o_dle : (cal || trim_busy) ? t_dle : l_dle;
+    assign c_ee  = code_ovr ? o_ee  : (cal || trim_busy) ? t_ee  : l_ee;
+    assign c_dho = code_ovr ? o_dho : (cal || trim_busy) ? t_dho : l_dho;
+    assign c_dlo = code_ovr ? o_dlo : (cal || trim_busy) ? t_dlo : l_dlo;
+    assign c_eo  = code_ovr ? o_eo  : (cal || trim_busy) ? t_eo  : l_eo;
 endmodule

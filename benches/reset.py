@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""rx16 reset test (bench `reset`, DR-12): rx16_logic in Icarus, four-state, from an asserted reset.
+
+benches/reset_tb.sv holds every input but rstn at X through the reset, with clk1g first unknown
+and still, then running, then stopped for 100 ns, then running; after the release the APB bus
+is idle and the demux bits stay X. At four checks it prints the output bits that are X or Z.
+This script compiles rtl/*.sv with the bench, runs it in $SIGNOFF_DIR (build/reset by hand) and
+prints `unknown_outputs = N`, the most unknown output bits at any check, and cpu_s. A missing
+tool, a failed compile or run, or a log without its four checks and its closing line exits
+non-zero and prints no figure.
+
+Four-state simulation is optimistic where an unknown select meets an if or a case: an unreset
+register whose X reaches the outputs only through such a branch can pass. The logic's output
+selects are written as ?: for that reason.
+"""
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECKS = 4
+CHECK = re.compile(r"^reset check: (?P<when>[^:]+): (?P<n>\S+) of (?P<total>\S+) output bits unknown$")
+FINISHED = "reset test finished"
+
+
+def unknown_outputs(log):
+    """The most unknown output bits at any of the bench's checks; ValueError on a garbled log."""
+    counts, totals, finished = [], set(), False
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("reset check:"):
+            if finished:
+                raise ValueError("reset: a check after the closing line")
+            found = CHECK.match(line)
+            if not found or not found["n"].isdigit() or not found["total"].isdigit():
+                raise ValueError(f"reset: garbled check line {line!r}")
+            n, total = int(found["n"]), int(found["total"])
+            if total == 0 or n > total:
+                raise ValueError(f"reset: impossible count in {line!r}")
+            counts.append(n)
+            totals.add(total)
+        elif line == FINISHED:
+            finished = True
+    if len(counts) != CHECKS:
+        raise ValueError(f"reset: {len(counts)} checks in the log, {CHECKS} expected")
+    if len(totals) != 1:
+        raise ValueError("reset: the checks count different numbers of output bits")
+    if not finished:
+        raise ValueError("reset: the bench did not finish")
+    return max(counts)
+
+
+def run(cmd, cwd, log):
+    done = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.stderr.write(done.stdout + done.stderr)
+        sys.exit(f"reset: {cmd[0]} exited with {done.returncode} (log: {log})")
+    return done.stdout
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "reset"))
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            sys.exit(f"reset: {tool} is not on PATH; the reset test cannot run")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        sys.exit("reset: no RTL in rtl/")
+    sources.append(ROOT / "benches" / "reset_tb.sv")
+    run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(work / "reset.vvp")] + [str(s) for s in sources],
+        work, work / "compile.log")
+    out = run(["vvp", "-n", str(work / "reset.vvp")], work, work / "run.log")
+    try:
+        n = unknown_outputs(out)
+    except ValueError as err:
+        sys.exit(str(err))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(out.strip())
+    print(f"unknown_outputs = {n}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
+
+
+if __name__ == "__main__":
+    main()
