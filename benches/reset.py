@@ -9,9 +9,12 @@ prints `unknown_outputs = N`, the most unknown output bits at any check, and cpu
 tool, a failed compile or run, or a log without its four checks and its closing line exits
 non-zero and prints no figure.
 
-Four-state simulation is optimistic where an unknown select meets an if or a case: an unreset
-register whose X reaches the outputs only through such a branch can pass. The logic's output
-selects are written as ?: for that reason.
+What it cannot see: four-state simulation takes the else branch of an if on an unknown
+condition, so an unreset register whose X reaches the outputs only through an if or a case can
+pass (the logic's output selects are ?: for that reason); and a select between sources that hold
+equal values in and just after reset shows nothing whatever its select holds (planted: the code
+override's enable without its reset gives 0 unknown bits, every code source holding 256 then).
+The planted fault that it must catch is lms's h1 register without its reset (54 unknown bits).
 """
 import os
 import re

@@ -8,16 +8,25 @@
 // -= sign(e) in mode 1, each step 2^-FRAC of a code (the registers carry FRAC fraction bits).
 // Data slicers sit at +-h1 (dh = trim + h1, dl = trim - h1). An update that would take any code
 // outside 0..511 is not made: the registers freeze and `sat` stays set until the next start
-// (DR-6). `settled`: over the last WIN words neither dLev nor h1 moved more than BAND codes.
+// (DR-6). `settled`: in each of the last QUIET windows of WIN words neither dLev nor h1 moved
+// more than BAND codes and each mode used at least MIN_USED decisions. One quiet window can be
+// luck on a closed eye; and with h1 far enough below zero the data stick at one level (the +h1
+// slicer decides 1 on everything after a 1), mode 1 never finds a 0 before a 1, and dLev and
+// h1 stand still with nothing learnt (doc/failures.md, logic).
+// `hold` stops the updates alone (and is never counted settled): the alternation and the
+// filter that cdr_mm reads go on.
 module lms #(
     parameter int FRAC = 6,             // 64 decisions a code: dither about +-1 code at lock
     parameter int WIN  = 512,           // words a settling window
-    parameter int BAND = 4              // codes of movement a window still counted settled
+    parameter int BAND = 4,             // codes of movement a window still counted quiet
+    parameter int QUIET = 2,            // quiet windows in a row to count settled
+    parameter int MIN_USED = 64         // decisions each mode must use in a quiet window
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,          // pulse: dLev = dlev_init, h1 = 0, flags cleared
-    input  logic        en,             // adapt
+    input  logic        en,             // alternate and filter (the slice is adapting)
+    input  logic        hold,           // no updates: dLev and h1 held (register), filtering goes on
     input  logic [15:0] d,              // data word, d[0] earliest
     input  logic [15:0] e,              // error word, e[k] beside d[k]
     input  logic [7:0]  settle,         // words discarded after each alternation
@@ -44,6 +53,11 @@ module lms #(
     logic                out_nx, out_now;
     logic [$clog2(WIN)-1:0] win_cnt;
     logic signed [9:0]   dmin, dmax, hmin, hmax;
+    logic [1:0]          quiet;         // quiet windows in a row, held at QUIET
+    logic [7:0]          used0, used1;  // decisions used this window in each mode, held at 255
+    logic [4:0]          nvalid;
+    logic [8:0]          used_nx;
+    logic                quiet_now;
 
     assign dlev     = 10'(dlev_acc >>> FRAC);
     assign h1       = 10'(h1_acc >>> FRAC);
@@ -80,6 +94,11 @@ module lms #(
             if (valid[k]) sum = e[k] ? sum + 6'sd1 : sum - 6'sd1;
         dlev_nx = dlev_acc + W'(sum);
         h1_nx   = mode ? h1_acc - W'(sum) : h1_acc + W'(sum);
+        nvalid = '0;
+        for (int k = 0; k < 16; k++) nvalid = nvalid + {4'b0, valid[k]};
+        used_nx = {1'b0, mode ? used1 : used0} + {4'b0, nvalid};
+        quiet_now = !sat && !hold && (dmax - dmin <= 10'(BAND)) && (hmax - hmin <= 10'(BAND))
+                    && used0 >= 8'(MIN_USED) && used1 >= 8'(MIN_USED);
         out_now = out_of_range(dlev, h1, t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo);
         out_nx  = out_of_range(10'(dlev_nx >>> FRAC), 10'(h1_nx >>> FRAC),
                                t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo);
@@ -95,6 +114,9 @@ module lms #(
             cnt      <= '0;
             sat      <= 1'b0;
             settled  <= 1'b0;
+            quiet    <= '0;
+            used0    <= '0;
+            used1    <= '0;
             win_cnt  <= '0;
             dmin <= '0; dmax <= '0; hmin <= '0; hmax <= '0;
         end else if (start) begin
@@ -105,6 +127,9 @@ module lms #(
             cnt      <= settle;
             sat      <= 1'b0;
             settled  <= 1'b0;
+            quiet    <= '0;
+            used0    <= '0;
+            used1    <= '0;
             win_cnt  <= '0;
             dmin <= 10'({2'b0, dlev_init}); dmax <= 10'({2'b0, dlev_init});
             hmin <= '0; hmax <= '0;
@@ -121,7 +146,7 @@ module lms #(
                 cnt     <= settle;
             end
             if (out_now) sat <= 1'b1;
-            if (!discard && !sat && !out_now) begin
+            if (!discard && !hold && !sat && !out_now) begin
                 if (out_nx) sat <= 1'b1;
                 else begin
                     dlev_acc <= dlev_nx;
@@ -130,11 +155,19 @@ module lms #(
             end
             // Settling windows on the codes.
             if (win_cnt == $clog2(WIN)'(WIN - 1)) begin
-                settled <= !sat && (dmax - dmin <= 10'(BAND)) && (hmax - hmin <= 10'(BAND));
+                if (!quiet_now) quiet <= '0;
+                else if (quiet != 2'(QUIET)) quiet <= quiet + 2'd1;
+                settled <= quiet_now && (quiet >= 2'(QUIET - 1));
                 win_cnt <= '0;
+                used0   <= '0;
+                used1   <= '0;
                 dmin <= dlev; dmax <= dlev; hmin <= h1; hmax <= h1;
             end else begin
                 win_cnt <= win_cnt + 1'b1;
+                if (!discard) begin
+                    if (mode) used1 <= used_nx[8] ? 8'hff : used_nx[7:0];
+                    else      used0 <= used_nx[8] ? 8'hff : used_nx[7:0];
+                end
                 if (dlev < dmin) dmin <= dlev;
                 if (dlev > dmax) dmax <= dlev;
                 if (h1 < hmin) hmin <= h1;

@@ -69,7 +69,7 @@ module rx16_logic #(
         .c_dho(t_dho), .c_dlo(t_dlo), .c_eo(t_eo));
 
     lms u_lms (
-        .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en && !lms_hold), .d, .e, .settle,
+        .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en), .hold(lms_hold), .d, .e, .settle,
         .block, .dlev_init, .t_dhe, .t_dle, .t_ee, .t_dho, .t_dlo, .t_eo, .mode, .use_word,
         .dlev, .h1, .sat(lms_sat), .settled(lms_settled), .c_dhe(l_dhe), .c_dle(l_dle),
         .c_ee(l_ee), .c_dho(l_dho), .c_dlo(l_dlo), .c_eo(l_eo));

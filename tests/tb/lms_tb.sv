@@ -2,13 +2,13 @@
 // ideal slicers at the codes lms sets (trims at 256, so a code's threshold is code - 256),
 // through a 4-cycle path from the code pins to the words, with the unrolled first tap as
 // dfe_sel makes it (the previous decision picks the +h1 or the -h1 slicer). dLev and h1
-// converge to h0 and h1 within a few codes and settle; with an error slicer's trim near the
-// top of the DAC (and their offset with it) the sum saturates, the registers freeze and the
-// status bit sets.
+// converge to h0 and h1 within a few codes and settle; held, they stay while the error slicers
+// alternate on; with the error slicers' trim (and their offset) near the top of the DAC the sum
+// saturates, the registers freeze and the status bit sets.
 `timescale 1ns/1ps
 module lms_tb;
     localparam int LAT = 4;
-    logic clk = 0, rst_n = 0, start = 0, en = 0;
+    logic clk = 0, rst_n = 0, start = 0, en = 0, hold = 0;
     logic [15:0] d, e;
     logic [7:0] settle = 8'd40, block = 8'd128, dlev_init = 8'd64;
     logic [8:0] t_ee = 9'd256;           // the error slicers' trim, and their zero in this model
@@ -23,7 +23,7 @@ module lms_tb;
     logic d_last = 0;                    // previous decision
     int fails = 0;
 
-    lms dut (.clk, .rst_n, .start, .en, .d, .e, .settle, .block, .dlev_init,
+    lms dut (.clk, .rst_n, .start, .en, .hold, .d, .e, .settle, .block, .dlev_init,
              .t_dhe(9'd256), .t_dle(9'd256), .t_ee, .t_dho(9'd256), .t_dlo(9'd256), .t_eo(9'd256),
              .mode, .use_word, .dlev, .h1, .sat, .settled,
              .c_dhe(c[0]), .c_dle(c[1]), .c_ee(c[2]), .c_dho(c[3]), .c_dlo(c[4]), .c_eo(c[5]));
@@ -78,6 +78,17 @@ module lms_tb;
         check(dlev >= 37 && dlev <= 43, "dLev within 3 codes of h0 = 40");
         check(h1 >= 25 && h1 <= 31, "h1 within 3 codes of 28");
         check(settled && !sat, "settled, not saturated");
+        // Held: dLev and h1 stay while the pulse changes; the alternation goes on; not settled.
+        hold = 1; dl0 = dlev; h10 = h1; h0_true = 30;
+        begin
+            int toggles;
+            logic m0;
+            toggles = 0; m0 = mode;
+            repeat (3000) begin @(negedge clk); if (mode != m0) begin toggles++; m0 = mode; end end
+            check(dlev == dl0 && h1 == h10, "held registers do not move");
+            check(toggles >= 10 && !settled, "held: the error slicers still alternate, not settled");
+        end
+        hold = 0;
         // 3. The error slicers' trim at 420: dLev + h1 would need 420 + 100 > 511.
         t_ee = 9'd420;
         train(80, 20, 12000);

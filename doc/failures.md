@@ -841,3 +841,40 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 - Fix: min_bits is a required keyword; latencies comparing fewer bits are not candidates, and none
   left raises. The lane passes the 127 bits it must compare.
 
+
+## Logic (rtl/)
+
+One note a failure met while writing the slice's logic and its Icarus benches: symptom, cause,
+fix.
+
+### cdr_mm's proportional step held every cycle at one code
+
+- Symptom: in the phase-detector bench the loop dithered 9 codes either side of its lock at
+  every kp from 16 to 64, the same figures for each; with a phase ramp the frequency register
+  read 0.12 code a cycle for a 0.05 ramp.
+- Cause: kp times the detector output was already in 2^-16 code, and it was shifted up 8 bits
+  more: a quarter code a vote became 64 codes, and the step clamp under one code held every
+  step at its limit. kp did nothing, and the loop was a one-code bang-bang loop.
+- Fix: the step is kp u + freq in 2^-16 code. With kp 64: lock within 0.1 code of the
+  detector's zero, dither within 2 codes, the ramp tracked within 2.4 codes with the frequency
+  register at 0.0496 code a cycle.
+
+### lms locked on a closed eye
+
+- Symptom: in the wiring bench, a pulse of 8 codes (under the floor of 16) after a restart ended
+  locked with dLev 28 and h1 -28 instead of flagged.
+- Cause: h1 went far enough below zero that the +h1 data slicer (now at -28) decided 1 on every
+  bit after a 1: the data stuck at 1, mode 1 (a 0 before a 1) found no decision to use, and
+  mode 0's threshold dLev + h1 sat at the median of the samples, so dLev and h1 moved together
+  by the noise alone. One 512-word window where neither moved more than 4 codes counted as
+  settled, and dLev 28 passed the floor.
+- Fix: settled needs two quiet windows in a row, each with at least 64 decisions used in both
+  modes. The same run now ends in the too-lossy flag at the 16 us time-out; the good pulse
+  still locks 2.0 us after the trim.
+
+### Read data unknown in reset
+
+- Symptom: the first reset test counted 33 unknown output bits in reset: prdata and pslverr.
+- Cause: both were decoded from psel, paddr and pwrite alone, unknown while the bus is.
+- Fix: in reset prdata and pslverr are 0 whatever the bus does (gated by the synchronised
+  reset); after the release the bench holds the bus idle, as any bus in reset does.
