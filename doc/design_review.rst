@@ -19,9 +19,11 @@ results table quotes.
      - test or run that covers it
    * - DR-1
      - high
-     - The error slicer alternates between dLev + h1 and dLev - h1 (lms logic).
-     - Not built yet: a logic-bench case with a known pulse; model and RTL converging to the
-       pulse's h0 and h1.
+     - The error slicer alternates between dLev + h1 and dLev - h1 (rtl/lms.sv); settled needs
+       two quiet windows with decisions used in both modes.
+     - lms's own bench (tests/tb/lms_tb.sv): known pulses of h0 60, h1 15 and h0 40, h1 28 codes
+       end at those codes. Not built yet: the logic-bench case on the model; model and RTL
+       converging to the pulse's h0 and h1.
    * - DR-2
      - high
      - cal opens series switches between the termination and the CTLE gates and shorts the gates
@@ -45,8 +47,9 @@ results table quotes.
    * - DR-6
      - high
      - 9-bit DAC with range >= +-300 mV (cells/slicer.sp); lms freezes on a saturated sum.
-     - Not built yet: offset-bench case at the largest threshold; logic-bench saturating-slicer
-       case. The DAC's range at 0.55 V input common mode is short (pending
+     - lms's own bench: a sum at the DAC's end sets the status bit and freezes dLev and h1. Not
+       built yet: offset-bench case at the largest threshold; logic-bench saturating-slicer
+       case on the model. The DAC's range at 0.55 V input common mode is short (pending
        slicer_dac_common_mode).
    * - DR-7
      - high
@@ -59,8 +62,10 @@ results table quotes.
    * - DR-9
      - medium
      - Fractional proportional step, at most four cycles of latency, the lane's code the circular
-       mean of the last 64 cycles.
-     - Not built yet: model dither figure; model_eye_agreement.
+       mean of the last 64 cycles. The loop (rtl/cdr_mm.sv): two cycles from the word to pc,
+       three with the interpolator's register; at most one code a cycle.
+     - cdr_mm's own bench (tests/tb/cdr_mm_tb.sv): dither within 2 codes, never over one code a
+       cycle. Not built yet: model dither figure; model_eye_agreement.
    * - DR-10
      - medium
      - The T/H pair is benched on the CTLE with its slicers; the lane's pulse is taken at the
@@ -73,8 +78,10 @@ results table quotes.
      - tests/test_tx.py (0 V differential until bit 0); the lane's first bits.
    * - DR-12
      - low
-     - Asynchronous-assert reset in the logic.
-     - Not built yet: Icarus reset test with a stopped clock.
+     - Asynchronous-assert, synchronous-release reset in the logic (rtl/seq.sv).
+     - Bench reset (row reset_unknowns): Icarus, every input but rstn unknown, 100 ns of stopped
+       clk1g inside the reset: 0 of 102 output bits unknown at each of its four checks; its
+       planted fault (lms's h1 without its reset) gives 54.
    * - DR-13
      - low
      - The budget prints "not reached" with its best SISIR.
@@ -94,7 +101,9 @@ results table quotes.
      - high
      - A register-set push towards later sampling in cdr_mm, so the loop balances at a small
        positive h(-1) (rule in *rx16 logic and model plan*).
-     - Not built yet: a long model run shows no phase drift (pending review2-2-mm-late-push).
+     - cdr_mm's own bench: the largest push locks 2.1 codes later, still restored from the late
+       side. Not built yet: a long model run shows no phase drift (pending
+       review2-2-mm-late-push).
    * - R2-3 error bits two bits away
      - high
      - The error bits pass through copies of the select latches on their data's phases
@@ -167,14 +176,17 @@ results table quotes.
      - high
      - Outside the interpolator the code is a phase modulo 128: circular mean and dither, an
        unwrapped clock phase in the model.
-     - Not built yet: a test of the mean on codes that straddle the wrap; a model case at
-       300 ppm with no slipped bit.
+     - cdr_mm's own bench locks across the 127-to-0 step by the shorter way. Not built yet: a
+       test of the mean on codes that straddle the wrap; a model case at 300 ppm with no
+       slipped bit.
    * - LR-9
      - high
      - First-order DAC settling in the model; a settle count in trim and lms of at least six
        time constants at ss.
-     - Not built yet: a logic-bench case with 1.5 times the slow corner's time constant; the
-       slicer alone at ss stepping its code every 5 ns.
+     - trim's own bench (tests/tb/trim_tb.sv): with a 4.8-cycle time constant (1.5 times the
+       slow corner's) the reset settle count (40) trims exactly, a count of 2 misses by up to
+       73 codes. Not built yet: the logic-bench case on the model; the slicer alone at ss
+       stepping its code every 5 ns.
    * - LR-10
      - medium
      - Found: about 85% of the h1 the T/H adds is its tracking delay (the held pulse is the CTLE's

@@ -1,6 +1,7 @@
-// cdr_mm: baud-rate clock recovery: a sign-sign Mueller-Muller detector on lms's filtered
-// errors, a majority vote a word, a register-set push towards later sampling, and a
-// second-order loop on the interpolator code pc (a phase modulo 128, LR-8).
+// cdr_mm: Mueller-Muller clock recovery on the interpolator code.
+//
+// A sign-sign detector on lms's filtered errors, a majority vote a word, a register-set push
+// towards later sampling, and a second-order loop on pc, a phase modulo 128 (LR-8).
 //
 // Detector, bit k, with a = +-1 from d and sign(e) from e, where an error counts only where
 // lms uses it (valid: d[k] = 1, d[k-1] as the mode asks, not settling):

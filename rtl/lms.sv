@@ -1,5 +1,6 @@
-// lms: sign-sign adaptation of the data level dLev and the first tap h1 with an alternating
-// error slicer (DR-1), and the six slicers' codes: trim + threshold.
+// lms: sign-sign adaptation of dLev and h1 with an alternating error slicer (DR-1).
+//
+// It also sets the six slicers' codes: trim + threshold.
 //
 // The error slicers (ee, eo) alternate in blocks of `block` words between dLev + h1 (mode 0:
 // decisions used only where d[k] = 1 and d[k-1] = 1) and dLev - h1 (mode 1: d[k] = 1,
@@ -12,7 +13,7 @@
 // more than BAND codes and each mode used at least MIN_USED decisions. One quiet window can be
 // luck on a closed eye; and with h1 far enough below zero the data stick at one level (the +h1
 // slicer decides 1 on everything after a 1), mode 1 never finds a 0 before a 1, and dLev and
-// h1 stand still with nothing learnt (doc/failures.md, logic).
+// h1 stand still with nothing learnt (*rx16 design failures*, Logic).
 // `hold` stops the updates alone (and is never counted settled): the alternation and the
 // filter that cdr_mm reads go on.
 module lms #(

@@ -1,5 +1,6 @@
-// prbs_chk: self-synchronising PRBS7 (x^7 + x^6 + 1) checker on the 16-bit data words, with a
-// saturating error count and a lock flag.
+// prbs_chk: a self-synchronising PRBS7 checker with a saturating error count.
+//
+// PRBS7 is x^7 + x^6 + 1, checked on the 16-bit data words; `locked` says it has the phase.
 //
 // Unlocked, every bit is predicted from the seven received bits before it, b[k] = b[k-6] ^
 // b[k-7], so the checker takes the pattern's phase from the data itself. After LOCK_WORDS

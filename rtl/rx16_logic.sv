@@ -1,6 +1,8 @@
-// rx16_logic: the slice's logic at clk1g: it takes the demuxed data and error bits, trims the
-// slicers, adapts dLev and h1, recovers the clock on the interpolator code and checks PRBS7,
-// with the slice's analog controls as outputs and an APB3 port for its registers.
+// rx16_logic: the top of the slice's logic, which wires its modules at clk1g.
+//
+// It takes the demuxed data and error bits, trims the slicers, adapts dLev and h1, recovers the
+// clock on the interpolator code and checks PRBS7, with the slice's analog controls as outputs
+// and an APB3 port for its registers.
 //
 // Codes on the slicer pins (offset binary, 256 = zero threshold): the register overrides when
 // set, the trim's trial codes while training is in trim, otherwise trim + threshold from lms.

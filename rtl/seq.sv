@@ -1,5 +1,6 @@
-// seq: the slice's reset and training sequence: reset -> trim -> CDR and LMS together ->
-// locked, with the trim and lock-and-adapt time-outs.
+// seq: the logic's reset and its training sequence.
+//
+// reset -> trim -> CDR and LMS together -> locked, with the trim and lock-and-adapt time-outs.
 //
 // rstn asserts the logic's reset at once, with clk1g stopped too (clkgen holds its dividers,
 // so clk1g stops while the slice is in reset: DR-12), and releases it on the second clk1g

@@ -1,5 +1,7 @@
-// trim: offset trim of the six slicers by successive approximation on each threshold code,
-// with cal = 1 (the CTLE's input shorted, threshold 0) and dfe_sel's previous bit forced.
+// trim: offset trim of the six slicers by successive approximation.
+//
+// It searches each threshold code with cal = 1 (the CTLE's input shorted, threshold 0) and
+// dfe_sel's previous bit forced.
 //
 // Two passes, even and odd paths together: fval = 1 selects the +h1 data slicers (dhe, dho),
 // trimmed with the error slicers (ee, eo); fval = 0 the -h1 ones (dle, dlo). A pass is nine

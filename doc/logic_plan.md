@@ -1,8 +1,10 @@
-# rx16 logic and model plan (not written yet)
+# rx16 logic and model plan
 
 The logic (rtl/, SystemVerilog at clk1g) and the real-number model (model/) follow *rx16
-architecture*, section "Logic and model"; none of it is written yet, and every part stands in
-signoff/pending. These rules, from reviews of the plan, bind them when they are written:
+architecture*, section "Logic and model". The logic is written, with its module benches and the
+reset test; its register map is *rx16 logic registers*. The model, the logic bench on it and the
+logic's flow are not written yet and stand in signoff/pending. These rules, from reviews of the
+plan, bind them:
 
 - cdr_mm: the detector e[k]d[k-1] - e[k-1]d[k] takes the same filtered errors as lms, whose h1
   update drives the first term's mean to zero. A register-set constant push towards later
