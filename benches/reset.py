@@ -13,8 +13,11 @@ What it cannot see: four-state simulation takes the else branch of an if on an u
 condition, so an unreset register whose X reaches the outputs only through an if or a case can
 pass (the logic's output selects are ?: for that reason); and a select between sources that hold
 equal values in and just after reset shows nothing whatever its select holds (planted: the code
-override's enable without its reset gives 0 unknown bits, every code source holding 256 then).
-The planted fault that it must catch is lms's h1 register without its reset (54 unknown bits).
+override's enable without its reset gives 0 unknown bits, every code source holding 256 then;
+so does lms's h1 register, whose codes are behind the trim's on the pins until training loads
+h1). tests/test_rtl.py checks every flip-flop's reset on the synthesised netlist besides. The
+planted fault that this test must catch is cdr_mm's phase register without its reset (pc, 7
+unknown bits).
 """
 import os
 import re

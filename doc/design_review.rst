@@ -81,7 +81,8 @@ results table quotes.
      - Asynchronous-assert, synchronous-release reset in the logic (rtl/seq.sv).
      - Bench reset (row reset_unknowns): Icarus, every input but rstn unknown, 100 ns of stopped
        clk1g inside the reset: 0 of 102 output bits unknown at each of its four checks; its
-       planted fault (lms's h1 without its reset) gives 54.
+       planted fault (cdr_mm's phase without its reset) gives 7. Every flip-flop of the
+       synthesised logic has its asynchronous reset (tests/test_rtl.py).
    * - DR-13
      - low
      - The budget prints "not reached" with its best SISIR.

@@ -12,9 +12,12 @@
 // a small positive h(-1). Positive means later sampling: pc up (the interpolator's phase lags
 // by pc * 2.8125 degrees).
 // Loop, per word: u = 256 vote + push; freq += ki u / 256 and phase += kp u + freq, both in
-// 2^-16 code (kp = 64: a quarter code a vote), the step held under one code, so pc moves at
-// most one code a clk1g cycle (DR-9). Latency from the retimer's word to pc: the vote register, then the
-// phase register: two cycles, three with the interpolator's register (at most four, DR-9).
+// 2^-16 code (kp = 64: a quarter code a vote). The proportional step is held to half a code
+// and freq to half a code a cycle (488 ppm), so pc moves at most one code a clk1g cycle
+// (DR-9). Three registers from the retimer's word to pc: the word's four counts of +1 and -1
+// terms, then the vote and its steps, then the phase and the frequency; four cycles with the
+// interpolator's register (at most four, DR-9). The steps for a vote of +1, 0 and -1 change
+// only on register writes and are registered apart.
 module cdr_mm (
     input  logic        clk,
     input  logic        rst_n,
@@ -33,7 +36,7 @@ module cdr_mm (
     output logic signed [1:0] vote,     // registered detector output
     output logic signed [17:0] freq     // 2^-16 code a cycle
 );
-    localparam logic signed [17:0] STEP_MAX = 18'sd65535;   // under one code a cycle
+
 
     logic [22:0]        phase;          // 7 code bits, 16 fraction bits: wraps modulo 128
     logic               d_last;         // d[15] of the previous word
@@ -43,33 +46,52 @@ module cdr_mm (
     logic [15:0]        valid;
     logic [16:0]        vv;             // valid at vv[k+1], valid[-1] at vv[0]
     logic [16:0]        ee;
-    logic signed [5:0]  pd;             // -32..32 fits
-    logic signed [10:0] u;
-    logic signed [19:0] prop, dfreq;
-    logic signed [19:0] freq_nx;
-    logic signed [27:0] step;
+    logic [15:0]        t1, t1s, t2, t2s;   // terms present, and their signs (1: +1)
+    logic [4:0]         up1, dn1, up2, dn2; // the word's +1 and -1 counts of each term, registered
+    logic               use_r;          // and whether lms used the word
+    logic [5:0]         up, down;
+    logic signed [13:0] kp_hi, ki_hi;   // kp push and ki push in two halves of push (signed
+    logic [11:0]        kp_lo, ki_lo;   // high nibble, unsigned low nibble), registered
+    logic signed [19:0] kpush, kipush;  // kp push and ki push / 256 (2^-16 code), registered
+    logic signed [19:0] p_up, p_dn, p_0;    // proportional steps for a vote of +1, -1, 0
+    logic signed [19:0] f_up, f_dn;         // frequency steps for a vote of +1, -1 (0: kipush)
+    logic signed [19:0] prop, dfreq;    // this word's steps, registered
+    logic signed [17:0] freq_nx;
 
     assign pc = phase[22:16];
 
+    // Ones in a 16-bit word, as a tree of adders (four levels, not a chain of sixteen).
+    function automatic logic [4:0] pop16(input logic [15:0] x);
+        logic [15:0] a;                 // eight 2-bit sums
+        logic [11:0] b;                 // four 3-bit sums
+        logic [7:0]  c;                 // two 4-bit sums
+        for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, x[2 * i]} + {1'b0, x[2 * i + 1]};
+        for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
+        for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
+        return {1'b0, c[3:0]} + {1'b0, c[7:4]};
+    endfunction
+
+    // Held to half a code, -32768..32767 (2^-16 code): a value whose bits 19..15 differ is
+    // outside, and goes to the end of its sign.
+    function automatic logic signed [19:0] half(input logic signed [19:0] x);
+        if (x[19:15] == {5{x[15]}}) half = x;
+        else half = x[19] ? -20'sd32768 : 20'sd32767;
+    endfunction
+
     always_comb begin
         dd    = {d, d_last};
-        valid = {16{use_word}} & d & (mode ? ~dd[15:0] : dd[15:0]);
+        valid = d & (mode ? ~dd[15:0] : dd[15:0]);     // use_word applied to the counts
         vv    = {valid, v_last};
         ee    = {e, e_last};
-        pd    = '0;
-        for (int k = 0; k < 16; k++) begin
-            if (vv[k + 1]) pd = (ee[k + 1] == dd[k]) ? pd + 6'sd1 : pd - 6'sd1;
-            if (vv[k])     pd = (ee[k] == dd[k + 1]) ? pd - 6'sd1 : pd + 6'sd1;
-        end
-        u       = (11'sd256 * 11'(vote)) + 11'(push);
-        prop    = $signed({12'b0, kp}) * 20'(u);                // 2^-16 code
-        dfreq   = ($signed({12'b0, ki}) * 20'(u)) >>> 8;        // 2^-16 code a cycle
-        freq_nx = 20'(freq) + dfreq;
-        if (freq_nx > 20'(STEP_MAX)) freq_nx = 20'(STEP_MAX);
-        if (freq_nx < -20'(STEP_MAX)) freq_nx = -20'(STEP_MAX);
-        step = 28'(prop) + 28'(freq);
-        if (step > 28'(STEP_MAX)) step = 28'(STEP_MAX);
-        if (step < -28'(STEP_MAX)) step = -28'(STEP_MAX);
+        // e[k] a[k-1] where valid[k]; - e[k-1] a[k] where valid[k-1]
+        t1    = vv[16:1];
+        t1s   = ~(ee[16:1] ^ dd[15:0]);
+        t2    = vv[15:0];
+        t2s   = ee[15:0] ^ dd[16:1];
+        up    = use_r ? {1'b0, up1} + {1'b0, up2} : 6'd0;
+        down  = use_r ? {1'b0, dn1} + {1'b0, dn2} : 6'd0;
+        // |freq| and |prop| are each at most half a code: their sum moves pc one code at most
+        freq_nx = 18'(half(20'(freq) + dfreq));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -77,18 +99,58 @@ module cdr_mm (
             phase  <= '0;
             freq   <= '0;
             vote   <= '0;
+            prop   <= '0;
+            dfreq  <= '0;
+            up1    <= '0;
+            dn1    <= '0;
+            up2    <= '0;
+            dn2    <= '0;
             d_last <= 1'b0;
             e_last <= 1'b0;
             v_last <= 1'b0;
+            use_r  <= 1'b0;
+            kp_hi  <= '0;
+            ki_hi  <= '0;
+            kp_lo  <= '0;
+            ki_lo  <= '0;
+            kpush  <= '0;
+            kipush <= '0;
+            p_up   <= '0;
+            p_dn   <= '0;
+            p_0    <= '0;
+            f_up   <= '0;
+            f_dn   <= '0;
         end else begin
+            // kp push = 16 kp push[7:4] + kp push[3:0]: two short products, then their sum
+            kp_hi  <= $signed({1'b0, kp}) * $signed({{10{push[7]}}, push[7:4]});
+            ki_hi  <= $signed({1'b0, ki}) * $signed({{10{push[7]}}, push[7:4]});
+            kp_lo  <= kp * {8'b0, push[3:0]};
+            ki_lo  <= ki * {8'b0, push[3:0]};
+            kpush  <= (20'(kp_hi) <<< 4) + $signed({8'b0, kp_lo});
+            kipush <= ((20'(ki_hi) <<< 4) + $signed({8'b0, ki_lo})) >>> 8;
+            p_up   <= half(kpush + $signed({4'b0, kp, 8'b0}));
+            p_dn   <= half(kpush - $signed({4'b0, kp, 8'b0}));
+            p_0    <= half(kpush);
+            f_up   <= kipush + $signed({12'b0, ki});
+            f_dn   <= kipush - $signed({12'b0, ki});
             d_last <= d[15];
             e_last <= e[15];
-            v_last <= valid[15];
-            vote   <= (pd > 0) ? 2'sd1 : (pd < 0) ? -2'sd1 : 2'sd0;
+            v_last <= valid[15] && use_word;
+            use_r  <= use_word;
+            // 1: the word's counts
+            up1    <= pop16(t1 & t1s);
+            dn1    <= pop16(t1 & ~t1s);
+            up2    <= pop16(t2 & t2s);
+            dn2    <= pop16(t2 & ~t2s);
+            // 2: the vote and its steps
+            vote   <= (up > down) ? 2'sd1 : (up < down) ? -2'sd1 : 2'sd0;
+            prop   <= (up > down) ? p_up : (up < down) ? p_dn : p_0;
+            dfreq  <= (up > down) ? f_up : (up < down) ? f_dn : kipush;
+            // 3: the phase and the frequency
             if (start) freq <= '0;
-            else if (en) freq <= 18'(freq_nx);
+            else if (en) freq <= freq_nx;
             if (load) phase <= {load_pc, 16'b0};
-            else if (en) phase <= phase + 23'(step);
+            else if (en) phase <= phase + 23'(prop) + 23'(freq);
         end
     end
 endmodule

@@ -6,14 +6,15 @@
 // decisions used only where d[k] = 1 and d[k-1] = 1) and dLev - h1 (mode 1: d[k] = 1,
 // d[k-1] = 0). After each alternation the first `settle` words are discarded while the DAC
 // settles (LR-9). On every used decision dLev += sign(e) and h1 += sign(e) in mode 0,
-// -= sign(e) in mode 1, each step 2^-FRAC of a code (the registers carry FRAC fraction bits).
-// Data slicers sit at +-h1 (dh = trim + h1, dl = trim - h1). An update that would take any code
-// outside 0..511 is not made: the registers freeze and `sat` stays set until the next start
-// (DR-6). `settled`: in each of the last QUIET windows of WIN words neither dLev nor h1 moved
-// more than BAND codes and each mode used at least MIN_USED decisions. One quiet window can be
-// luck on a closed eye; and with h1 far enough below zero the data stick at one level (the +h1
-// slicer decides 1 on everything after a 1), mode 1 never finds a 0 before a 1, and dLev and
-// h1 stand still with nothing learnt (*rx16 design failures*, Logic).
+// -= sign(e) in mode 1, each step 2^-FRAC of a code (the registers carry FRAC fraction bits);
+// a word's signs are summed in one cycle and added in the next. Data slicers sit at +-h1
+// (dh = trim + h1, dl = trim - h1). When any code sum comes within 6 codes of the DAC's ends
+// (below 6 or above 505) the registers freeze and `sat` stays set until the next start (DR-6).
+// The codes follow dLev and h1 two cycles later. `settled`: in each of the last QUIET windows of WIN words neither
+// dLev nor h1 moved more than BAND codes and each mode used at least MIN_USED decisions. One
+// quiet window can be luck on a closed eye; and with h1 far enough below zero the data stick at
+// one level (the +h1 slicer decides 1 on everything after a 1), mode 1 never finds a 0 before
+// a 1, and dLev and h1 stand still with nothing learnt (*rx16 design failures*, Logic).
 // `hold` stops the updates alone (and is never counted settled): the alternation and the
 // filter that cdr_mm reads go on.
 module lms #(
@@ -49,37 +50,25 @@ module lms #(
     logic                discard;
     logic [7:0]          cnt;
     logic [15:0]         dprev, valid;
-    logic signed [5:0]   sum;           // -16..16
-    logic signed [W-1:0] dlev_nx, h1_nx;
-    logic                out_nx, out_now;
+    logic [4:0]          nvalid;
+    logic [4:0]          pos_r, neg_r;  // this word's +1 and -1 signs, registered: the update
+    logic [4:0]          nvalid_r;      // runs a cycle later
+    logic                mode_r;
+    logic                at_end;        // a code sum within 6 codes of the DAC's ends
+    logic signed [9:0]   h1_r;          // registered h1, dLev + h1 and dLev - h1 for the codes
+    logic                at_end_r;
     logic [$clog2(WIN)-1:0] win_cnt;
     logic signed [9:0]   dmin, dmax, hmin, hmax;
     logic [1:0]          quiet;         // quiet windows in a row, held at QUIET
     logic [7:0]          used0, used1;  // decisions used this window in each mode, held at 255
-    logic [4:0]          nvalid;
     logic [8:0]          used_nx;
     logic                quiet_now;
+    logic signed [11:0]  s [8];         // code sums: dhe dho dle dlo, ee +h1, ee -h1, eo +h1, eo -h1
+    logic signed [11:0]  lv_p, lv_m;
 
     assign dlev     = 10'(dlev_acc >>> FRAC);
     assign h1       = 10'(h1_acc >>> FRAC);
     assign use_word = en && !discard;
-
-    // Would this pair of registers put any code outside 0..511?
-    function automatic logic out_of_range(input logic signed [9:0] lv, input logic signed [9:0] t1,
-            input logic [8:0] dh, input logic [8:0] dl, input logic [8:0] ee, input logic [8:0] dho,
-            input logic [8:0] dlo, input logic [8:0] eo);
-        logic signed [11:0] s [8];
-        s[0] = $signed({3'b0, dh})  + 12'(t1);
-        s[1] = $signed({3'b0, dho}) + 12'(t1);
-        s[2] = $signed({3'b0, dl})  - 12'(t1);
-        s[3] = $signed({3'b0, dlo}) - 12'(t1);
-        s[4] = $signed({3'b0, ee})  + 12'(lv) + 12'(t1);
-        s[5] = $signed({3'b0, ee})  + 12'(lv) - 12'(t1);
-        s[6] = $signed({3'b0, eo})  + 12'(lv) + 12'(t1);
-        s[7] = $signed({3'b0, eo})  + 12'(lv) - 12'(t1);
-        out_of_range = 1'b0;
-        for (int i = 0; i < 8; i++) if (s[i] < 0 || s[i] > 12'sd511) out_of_range = 1'b1;
-    endfunction
 
     function automatic logic [8:0] clamp(input logic signed [11:0] v);
         if (v < 0) clamp = 9'd0;
@@ -87,22 +76,38 @@ module lms #(
         else clamp = v[8:0];
     endfunction
 
+    // Ones in a 16-bit word, as a tree of adders (four levels, not a chain of sixteen).
+    function automatic logic [4:0] pop16(input logic [15:0] x);
+        logic [15:0] a;                 // eight 2-bit sums
+        logic [11:0] b;                 // four 3-bit sums
+        logic [7:0]  c;                 // two 4-bit sums
+        for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, x[2 * i]} + {1'b0, x[2 * i + 1]};
+        for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
+        for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
+        return {1'b0, c[3:0]} + {1'b0, c[7:4]};
+    endfunction
+
     always_comb begin
-        dprev = {d[14:0], d_last};
-        valid = d & (mode ? ~dprev : dprev);
-        sum   = '0;
-        for (int k = 0; k < 16; k++)
-            if (valid[k]) sum = e[k] ? sum + 6'sd1 : sum - 6'sd1;
-        dlev_nx = dlev_acc + W'(sum);
-        h1_nx   = mode ? h1_acc - W'(sum) : h1_acc + W'(sum);
-        nvalid = '0;
-        for (int k = 0; k < 16; k++) nvalid = nvalid + {4'b0, valid[k]};
-        used_nx = {1'b0, mode ? used1 : used0} + {4'b0, nvalid};
+        dprev  = {d[14:0], d_last};
+        valid  = d & (mode ? ~dprev : dprev);
+        nvalid = pop16(valid);
+        used_nx = {1'b0, mode_r ? used1 : used0} + {4'b0, nvalid_r};
         quiet_now = !sat && !hold && (dmax - dmin <= 10'(BAND)) && (hmax - hmin <= 10'(BAND))
                     && used0 >= 8'(MIN_USED) && used1 >= 8'(MIN_USED);
-        out_now = out_of_range(dlev, h1, t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo);
-        out_nx  = out_of_range(10'(dlev_nx >>> FRAC), 10'(h1_nx >>> FRAC),
-                               t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo);
+        // Each update moves dLev and h1 by at most a quarter code, so a code sum moves at most
+        // 2 codes (both integer parts may step). The sums come from registered dLev +- h1 and
+        // the check is registered, so it stops the third update after the registers it saw:
+        // freezing within 6 codes of the ends keeps every sum inside 0..511.
+        s[0] = $signed({3'b0, t_dhe}) + 12'(h1_r);
+        s[1] = $signed({3'b0, t_dho}) + 12'(h1_r);
+        s[2] = $signed({3'b0, t_dle}) - 12'(h1_r);
+        s[3] = $signed({3'b0, t_dlo}) - 12'(h1_r);
+        s[4] = $signed({3'b0, t_ee}) + lv_p;
+        s[5] = $signed({3'b0, t_ee}) + lv_m;
+        s[6] = $signed({3'b0, t_eo}) + lv_p;
+        s[7] = $signed({3'b0, t_eo}) + lv_m;
+        at_end = 1'b0;
+        for (int i = 0; i < 8; i++) if (s[i] < 12'sd6 || s[i] > 12'sd505) at_end = 1'b1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -113,6 +118,11 @@ module lms #(
             mode     <= 1'b0;
             discard  <= 1'b1;
             cnt      <= '0;
+            pos_r    <= '0;
+            neg_r    <= '0;
+            nvalid_r <= '0;
+            mode_r   <= 1'b0;
+            at_end_r <= 1'b0;
             sat      <= 1'b0;
             settled  <= 1'b0;
             quiet    <= '0;
@@ -126,6 +136,10 @@ module lms #(
             mode     <= 1'b0;
             discard  <= 1'b1;
             cnt      <= settle;
+            pos_r    <= '0;
+            neg_r    <= '0;
+            nvalid_r <= '0;
+            at_end_r <= 1'b0;
             sat      <= 1'b0;
             settled  <= 1'b0;
             quiet    <= '0;
@@ -146,13 +160,16 @@ module lms #(
                 mode    <= ~mode;
                 cnt     <= settle;
             end
-            if (out_now) sat <= 1'b1;
-            if (!discard && !hold && !sat && !out_now) begin
-                if (out_nx) sat <= 1'b1;
-                else begin
-                    dlev_acc <= dlev_nx;
-                    h1_acc   <= h1_nx;
-                end
+            // This word's signs, used in the next cycle.
+            pos_r    <= discard ? 5'd0 : pop16(valid & e);
+            neg_r    <= discard ? 5'd0 : pop16(valid & ~e);
+            nvalid_r <= discard ? 5'd0 : nvalid;
+            mode_r   <= mode;
+            at_end_r <= at_end;
+            if (at_end_r) sat <= 1'b1;
+            else if (!hold && !sat) begin
+                dlev_acc <= dlev_acc + W'(pos_r) - W'(neg_r);
+                h1_acc   <= mode_r ? h1_acc - W'(pos_r) + W'(neg_r) : h1_acc + W'(pos_r) - W'(neg_r);
             end
             // Settling windows on the codes.
             if (win_cnt == $clog2(WIN)'(WIN - 1)) begin
@@ -165,10 +182,8 @@ module lms #(
                 dmin <= dlev; dmax <= dlev; hmin <= h1; hmax <= h1;
             end else begin
                 win_cnt <= win_cnt + 1'b1;
-                if (!discard) begin
-                    if (mode) used1 <= used_nx[8] ? 8'hff : used_nx[7:0];
-                    else      used0 <= used_nx[8] ? 8'hff : used_nx[7:0];
-                end
+                if (mode_r) used1 <= used_nx[8] ? 8'hff : used_nx[7:0];
+                else        used0 <= used_nx[8] ? 8'hff : used_nx[7:0];
                 if (dlev < dmin) dmin <= dlev;
                 if (dlev > dmax) dmax <= dlev;
                 if (h1 < hmin) hmin <= h1;
@@ -177,13 +192,25 @@ module lms #(
         end
     end
 
-    // Codes: trim + threshold. The error slicers take the mode's threshold.
-    always_comb begin
-        c_dhe = clamp($signed({3'b0, t_dhe}) + 12'(h1));
-        c_dho = clamp($signed({3'b0, t_dho}) + 12'(h1));
-        c_dle = clamp($signed({3'b0, t_dle}) - 12'(h1));
-        c_dlo = clamp($signed({3'b0, t_dlo}) - 12'(h1));
-        c_ee  = clamp($signed({3'b0, t_ee}) + 12'(dlev) + (mode ? -12'(h1) : 12'(h1)));
-        c_eo  = clamp($signed({3'b0, t_eo}) + 12'(dlev) + (mode ? -12'(h1) : 12'(h1)));
+    // Codes: trim + threshold, two registers after dLev and h1 (the error slicers take the
+    // mode's threshold).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            h1_r  <= '0;
+            lv_p  <= '0;
+            lv_m  <= '0;
+            c_dhe <= 9'd256; c_dho <= 9'd256; c_dle <= 9'd256;
+            c_dlo <= 9'd256; c_ee  <= 9'd256; c_eo  <= 9'd256;
+        end else begin
+            h1_r  <= h1;
+            lv_p  <= 12'(dlev) + 12'(h1);
+            lv_m  <= 12'(dlev) - 12'(h1);
+            c_dhe <= clamp(s[0]);
+            c_dho <= clamp(s[1]);
+            c_dle <= clamp(s[2]);
+            c_dlo <= clamp(s[3]);
+            c_ee  <= clamp(mode ? s[5] : s[4]);
+            c_eo  <= clamp(mode ? s[7] : s[6]);
+        end
     end
 endmodule

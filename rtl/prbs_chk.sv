@@ -7,8 +7,9 @@
 // words with no wrong prediction it locks and runs on its own predictions, so each received
 // error counts once (predicting from received bits would count it three times: as itself and
 // at both taps). UNLOCK_WORDS words in a row with UNLOCK_ERRS or more errors drop the lock and
-// it takes the phase from the data again. An inverted PRBS7 never locks: with two taps every
-// prediction of the inverted pattern is wrong.
+// it takes the phase from the data again. A word's errors are counted two cycles after it
+// comes. An inverted PRBS7 never locks: with two taps every prediction of the inverted
+// pattern is wrong.
 module prbs_chk #(
     parameter int LOCK_WORDS   = 4,     // 64 clean bits: a random stream passes with p = 2^-57
     parameter int UNLOCK_WORDS = 4,
@@ -26,10 +27,24 @@ module prbs_chk #(
     logic [22:0] seq;                   // hist then this word's reference bits, oldest first
     logic [15:0] ref_bits;
     logic [15:0] wrong;
-    logic [4:0]  nwrong;
+    logic [15:0] wrong_r;               // a word's wrong bits, registered
+    logic        taken1, checked1;      // with whether it was taken, and checked while locked
+    logic [4:0]  nwrong_r;              // their count, a cycle later
+    logic        taken_r, checked_r;
     logic [2:0]  good_words;
     logic [2:0]  bad_words;
     logic [16:0] sum;
+
+    // Ones in a 16-bit word, as a tree of adders (four levels, not a chain of sixteen).
+    function automatic logic [4:0] pop16(input logic [15:0] x);
+        logic [15:0] a;                 // eight 2-bit sums
+        logic [11:0] b;                 // four 3-bit sums
+        logic [7:0]  c;                 // two 4-bit sums
+        for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, x[2 * i]} + {1'b0, x[2 * i + 1]};
+        for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
+        for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
+        return {1'b0, c[3:0]} + {1'b0, c[7:4]};
+    endfunction
 
     // Reference bits: from the received bits while unlocked, from its own predictions locked.
     always_comb begin
@@ -39,37 +54,48 @@ module prbs_chk #(
             seq[k + 7]  = locked ? ref_bits[k] : d[k];
         end
         wrong  = ref_bits ^ d;
-        nwrong = '0;
-        for (int k = 0; k < 16; k++) nwrong = nwrong + {4'b0, wrong[k]};
-        sum = {1'b0, errors} + {12'b0, nwrong};
+        sum = {1'b0, errors} + {12'b0, nwrong_r};
     end
 
+    // A word's wrong bits are registered, counted in the next cycle and acted on in the one after.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             hist       <= '0;
+            wrong_r    <= '0;
+            taken1     <= 1'b0;
+            checked1   <= 1'b0;
+            nwrong_r   <= '0;
+            taken_r    <= 1'b0;
+            checked_r  <= 1'b0;
             locked     <= 1'b0;
             good_words <= '0;
             bad_words  <= '0;
             errors     <= '0;
-        end else if (en) begin
-            hist <= seq[22:16];
-            if (!locked) begin
+        end else begin
+            taken1    <= en;
+            checked1  <= locked;        // checked against its own predictions
+            if (en) begin
+                hist    <= seq[22:16];
+                wrong_r <= wrong;
+            end
+            taken_r   <= taken1;
+            checked_r <= checked1;
+            nwrong_r  <= pop16(wrong_r);
+            if (taken_r && !locked && !checked_r) begin
                 bad_words <= '0;
-                if (nwrong != 0) good_words <= '0;
+                if (nwrong_r != 0) good_words <= '0;
                 else if (good_words == 3'(LOCK_WORDS - 1)) locked <= 1'b1;
                 else good_words <= good_words + 3'd1;
-            end else begin
+            end else if (taken_r && locked && checked_r) begin
                 good_words <= '0;
-                if (nwrong < 5'(UNLOCK_ERRS)) bad_words <= '0;
+                if (nwrong_r < 5'(UNLOCK_ERRS)) bad_words <= '0;
                 else if (bad_words == 3'(UNLOCK_WORDS - 1)) begin
                     locked    <= 1'b0;
                     bad_words <= '0;
                 end else bad_words <= bad_words + 3'd1;
             end
             if (clr) errors <= '0;
-            else if (locked) errors <= sum[16] ? 16'hffff : sum[15:0];
-        end else if (clr) begin
-            errors <= '0;
+            else if (taken_r && checked_r) errors <= sum[16] ? 16'hffff : sum[15:0];
         end
     end
 endmodule

@@ -17,9 +17,17 @@ module retimer (
 );
     logic [7:0] qd_fall;            // earlier half-words, taken on the falling edge
     logic [7:0] qe_fall;
+    logic       rst_n_f;            // rst_n released again on a falling edge
 
+    // rst_n is released on a rising edge; the falling-edge flip-flops take their release from
+    // the falling edge after it, so their recovery time is a whole cycle, not half of one.
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n) rst_n_f <= 1'b0;
+        else        rst_n_f <= 1'b1;
+    end
+
+    always_ff @(negedge clk or negedge rst_n_f) begin
+        if (!rst_n_f) begin
             qd_fall <= '0;
             qe_fall <= '0;
         end else begin

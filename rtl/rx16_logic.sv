@@ -46,7 +46,8 @@ module rx16_logic #(
     logic [2:0]  state;
     logic        trim_start, adapt_start, adapt_en, flag_lossy, flag_trim;
     logic        trim_busy, trim_done, trim_fval;
-    logic [8:0]  t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo;
+    logic [8:0]  p_dhe, p_dle, p_ee, p_dho, p_dlo, p_eo;   // the trim's pins: trial codes
+    logic [8:0]  t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo;   // the trim's results
     logic        mode, use_word, lms_sat, lms_settled;
     logic signed [9:0] dlev, h1;
     logic [8:0]  l_dhe, l_dle, l_ee, l_dho, l_dlo, l_eo;
@@ -67,8 +68,9 @@ module rx16_logic #(
 
     trim u_trim (
         .clk(clk1g), .rst_n, .start(trim_start), .votes, .settle, .d, .e, .busy(trim_busy),
-        .done(trim_done), .fval(trim_fval), .c_dhe(t_dhe), .c_dle(t_dle), .c_ee(t_ee),
-        .c_dho(t_dho), .c_dlo(t_dlo), .c_eo(t_eo));
+        .done(trim_done), .fval(trim_fval), .c_dhe(p_dhe), .c_dle(p_dle), .c_ee(p_ee),
+        .c_dho(p_dho), .c_dlo(p_dlo), .c_eo(p_eo), .r_dhe(t_dhe), .r_dle(t_dle), .r_ee(t_ee),
+        .r_dho(t_dho), .r_dlo(t_dlo), .r_eo(t_eo));
 
     lms u_lms (
         .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en), .hold(lms_hold), .d, .e, .settle,
@@ -99,10 +101,10 @@ module rx16_logic #(
     assign flag = flag_lossy || flag_trim;
 
     // Written as selects, not if-else, so an unknown select shows in four-state simulation.
-    assign c_dhe = code_ovr ? o_dhe : (cal || trim_busy) ? t_dhe : l_dhe;
-    assign c_dle = code_ovr ? o_dle : (cal || trim_busy) ? t_dle : l_dle;
-    assign c_ee  = code_ovr ? o_ee  : (cal || trim_busy) ? t_ee  : l_ee;
-    assign c_dho = code_ovr ? o_dho : (cal || trim_busy) ? t_dho : l_dho;
-    assign c_dlo = code_ovr ? o_dlo : (cal || trim_busy) ? t_dlo : l_dlo;
-    assign c_eo  = code_ovr ? o_eo  : (cal || trim_busy) ? t_eo  : l_eo;
+    assign c_dhe = code_ovr ? o_dhe : (cal || trim_busy) ? p_dhe : l_dhe;
+    assign c_dle = code_ovr ? o_dle : (cal || trim_busy) ? p_dle : l_dle;
+    assign c_ee  = code_ovr ? o_ee  : (cal || trim_busy) ? p_ee  : l_ee;
+    assign c_dho = code_ovr ? o_dho : (cal || trim_busy) ? p_dho : l_dho;
+    assign c_dlo = code_ovr ? o_dlo : (cal || trim_busy) ? p_dlo : l_dlo;
+    assign c_eo  = code_ovr ? o_eo  : (cal || trim_busy) ? p_eo  : l_eo;
 endmodule

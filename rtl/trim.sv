@@ -12,7 +12,8 @@
 // `settle` clk1g cycles (the DAC's settling and the path from the code pins through slicer,
 // dfe_sel, demux and retimer), then takes `votes` decisions a slicer, eight a word: the even
 // slicers' on even bits, the odd ones' on odd bits. A step lasts settle + ceil(votes/8) + 2
-// cycles. Results stay on the pins after the trim; 256 (zero) before the first.
+// cycles. Results stay on the pins after the trim; 256 (zero) before the first. The results
+// are also outputs of their own, registers, for lms's sums.
 module trim (
     input  logic        clk,
     input  logic        rst_n,
@@ -24,7 +25,8 @@ module trim (
     output logic        busy,
     output logic        done,           // a trim has completed since reset or the last start
     output logic        fval,           // the forced previous bit
-    output logic [8:0]  c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo
+    output logic [8:0]  c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo,   // pins: trial codes, then results
+    output logic [8:0]  r_dhe, r_dle, r_ee, r_dho, r_dlo, r_eo    // results (registers)
 );
     typedef enum logic [2:0] {IDLE, SETTLE, VOTE, DECIDE, DONE} state_t;
     localparam logic [3:0] ROUND_R  = 4'd15;   // step names after bit 0
@@ -38,10 +40,10 @@ module trim (
     logic [8:0]  res [4];               // this pass: 0 even data, 1 odd data, 2 ee, 3 eo
     logic [7:0]  ones [4];              // ones counted this step
     logic [7:0]  ones_r [4];            // ones at r in the round
-    logic [8:0]  r_dhe, r_dho, r_ee, r_eo, r_dle, r_dlo;   // results
 
     logic [7:0]  nvotes;
     logic [7:0]  take;                  // which of this word's eight decisions a slicer count
+    logic [7:0]  ev_d, od_d, ev_e, od_e;   // the four slicers' eight decisions of this word
     logic [3:0]  add [4];
     logic [8:0]  res_next [4];
     logic [3:0]  step_next;
@@ -52,6 +54,15 @@ module trim (
     assign done   = (state == DONE);
     assign fval   = ~pass;
 
+    // Ones in an 8-bit word, as a tree of adders.
+    function automatic logic [3:0] pop8(input logic [7:0] x);
+        logic [7:0] a;                  // four 2-bit sums
+        logic [5:0] b;                  // two 3-bit sums
+        for (int i = 0; i < 4; i++) a[2 * i +: 2] = {1'b0, x[2 * i]} + {1'b0, x[2 * i + 1]};
+        for (int i = 0; i < 2; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
+        return {1'b0, b[2:0]} + {1'b0, b[5:3]};
+    endfunction
+
     function automatic logic [8:0] trial(input logic [8:0] r, input logic [3:0] st);
         if (st == ROUND_R) trial = r;
         else if (st == ROUND_R1) trial = (r == 9'd511) ? r : r + 9'd1;
@@ -60,13 +71,16 @@ module trim (
 
     always_comb begin
         for (int i = 0; i < 8; i++) take[i] = (7'(i) < left);
-        for (int s = 0; s < 4; s++) add[s] = '0;
         for (int i = 0; i < 8; i++) begin
-            add[0] = add[0] + {3'b0, take[i] & d[2 * i]};
-            add[1] = add[1] + {3'b0, take[i] & d[2 * i + 1]};
-            add[2] = add[2] + {3'b0, take[i] & e[2 * i]};
-            add[3] = add[3] + {3'b0, take[i] & e[2 * i + 1]};
+            ev_d[i] = d[2 * i];
+            od_d[i] = d[2 * i + 1];
+            ev_e[i] = e[2 * i];
+            od_e[i] = e[2 * i + 1];
         end
+        add[0] = pop8(take & ev_d);
+        add[1] = pop8(take & od_d);
+        add[2] = pop8(take & ev_e);
+        add[3] = pop8(take & od_e);
         step_next = (step == 4'd0) ? ROUND_R : (step == ROUND_R) ? ROUND_R1 : step - 4'd1;
         for (int s = 0; s < 4; s++) begin
             code[s]     = trial(res[s], step);

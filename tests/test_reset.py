@@ -56,7 +56,7 @@ def test_the_unreset_register_fault_is_caught(tmp_path):
     copy = tmp_path / "copy"
     for part in ("rtl", "benches", "tests"):
         shutil.copytree(ROOT / part, copy / part)
-    patch = ROOT / "tests" / "faults" / "reset_lms_h1_unreset.patch"
+    patch = ROOT / "tests" / "faults" / "reset_cdr_phase_unreset.patch"
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     done = run_bench(copy, tmp_path / "run")

@@ -68,7 +68,7 @@ def test_the_reset_check_finds_an_unreset_register(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
     shutil.copy(ROOT / "Makefile", copy / "Makefile")
-    patch = ROOT / "tests" / "faults" / "reset_lms_h1_unreset.patch"
+    patch = ROOT / "tests" / "faults" / "reset_cdr_phase_unreset.patch"
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     done = subprocess.run(["make", "-s", "synth"], cwd=copy, capture_output=True, text=True)

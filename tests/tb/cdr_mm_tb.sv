@@ -4,7 +4,7 @@
 // lms's converged levels (data at +-h1, error at h0 +- h1 with lms's alternation), and pc
 // reaching the samples 4 cycles late. pc moves the shorter way round to P from either side,
 // never more than one code a cycle, locks there with no push and later with a push, and
-// tracks a phase ramp with its frequency register.
+// tracks a phase ramp with its frequency register; the push's products are exact.
 `timescale 1ns/1ps
 module cdr_mm_tb;
     localparam int LAT = 4;
@@ -94,6 +94,9 @@ module cdr_mm_tb;
     endtask
 
     real m0, mp, w0, wp, mr, wr;
+    logic [7:0] kps [5] = '{8'd64, 8'd255, 8'd1, 8'd200, 8'd17};
+    logic [7:0] kis [5] = '{8'd16, 8'd255, 8'd3, 8'd99, 8'd0};
+    logic signed [7:0] pushes [5] = '{8'sd127, -8'sd128, -8'sd1, -8'sd77, 8'sd15};
     initial begin
         for (int i = 0; i < LAT; i++) pc_pipe[i] = '0;
         target = 40.0;
@@ -136,6 +139,14 @@ module cdr_mm_tb;
         check(wr <= 4.0, "tracks the ramp within 4 codes");
         check($itor(freq) / 65536.0 > 0.035 && $itor(freq) / 65536.0 < 0.065, "freq near 0.05 code a cycle");
         check(big_steps == 0, "never more than one code a cycle");
+        // 5. The push products, made in two halves of push: kp push and floor(ki push / 256).
+        en = 0;
+        foreach (pushes[i]) begin
+            kp = kps[i]; ki = kis[i]; push = pushes[i];
+            repeat (3) @(negedge clk);
+            check(dut.kpush == int'(kps[i]) * int'(pushes[i]), $sformatf("kp %0d push %0d: kpush %0d", kps[i], pushes[i], dut.kpush));
+            check(dut.kipush == ((int'(kis[i]) * int'(pushes[i])) >>> 8), $sformatf("ki %0d push %0d: kipush %0d", kis[i], pushes[i], dut.kipush));
+        end
         if (fails == 0) $display("PASS cdr_mm");
         else $display("FAIL cdr_mm: %0d checks", fails);
         $finish;

@@ -48,6 +48,11 @@ module lms_tb;
         end
     end
 
+    // No code sum may leave the DAC's range, even for a cycle: the sums behind the pins.
+    int overflow = 0;
+    always @(negedge clk) if (rst_n && (int'(t_ee) + dlev + h1 > 511 || int'(t_ee) + dlev - h1 < 0
+                                        || 256 + h1 > 511 || 256 - h1 < 0)) overflow++;
+
     task automatic check(input logic cond, input string what);
         if (!cond) begin
             fails++;
@@ -99,6 +104,7 @@ module lms_tb;
         dl0 = dlev; h10 = h1;
         repeat (5000) @(negedge clk);
         check(dlev == dl0 && h1 == h10, "frozen registers do not move");
+        check(overflow == 0, $sformatf("no code sum outside 0..511 (%0d cycles were)", overflow));
         if (fails == 0) $display("PASS lms");
         else $display("FAIL lms: %0d checks", fails);
         $finish;

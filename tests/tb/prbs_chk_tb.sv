@@ -38,7 +38,8 @@ module prbs_chk_tb;
 
     int first_lock;
     initial begin
-        // 1. Clean PRBS7: locks after four clean words (the first word primes the history).
+        // 1. Clean PRBS7: locked after 7 words: the first primes the history, four are clean,
+        // and a word's count is acted on two cycles after it comes.
         st = 7'h7f; restart();
         first_lock = -1;
         for (int w = 0; w < 200; w++) begin
@@ -46,7 +47,7 @@ module prbs_chk_tb;
             @(negedge clk);
             if (locked && first_lock < 0) first_lock = w;
         end
-        check(first_lock >= 3 && first_lock <= 5, $sformatf("clean PRBS7 locks in 4-6 words (took %0d)", first_lock + 1));
+        check(first_lock == 6, $sformatf("clean PRBS7 locks in 7 words (took %0d)", first_lock + 1));
         check(errors == 0, "clean PRBS7 gives 0 errors");
         // 2. One flipped bit counts once; then two in one word count two.
         d = prbs_word() ^ 16'h0020; @(negedge clk);
@@ -86,6 +87,7 @@ module prbs_chk_tb;
         for (int w = 0; w < 10; w++) begin d = prbs_word(); @(negedge clk); end
         check(locked, "locks again");
         for (int w = 0; w < 21844; w++) begin d = prbs_word() ^ 16'h0421; @(negedge clk); end
+        repeat (2) begin d = prbs_word(); @(negedge clk); end   // a word's errors count two cycles later
         check(errors == 65532 && locked, "three errors a word count 3 each, lock kept");
         for (int w = 0; w < 6; w++) begin d = prbs_word() ^ 16'h0421; @(negedge clk); end
         check(errors == 16'hffff, "the count saturates at 65535");

@@ -17,10 +17,11 @@ module retimer_tb;
             hd[j] = 8'(j * 37 + 5);
             he[j] = ~8'(j * 11 + 3);
         end
-        #3.1 rst_n = 1;
+        // released at 2.1 ns: the falling-edge flip-flops leave reset at the fall at 3 ns
+        #2.1 rst_n = 1;
         // half-word j is still around the edge at 4 + j/2 ns (j even: a falling edge) and
         // changes 250 ps after it, as q does between clk1g edges
-        #0.65;
+        #1.65;
         for (int j = 0; j < 64; j++) begin
             qd = hd[j]; qe = he[j];
             #0.5;

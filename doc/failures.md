@@ -872,6 +872,30 @@ fix.
   modes. The same run now ends in the too-lossy flag at the 16 us time-out; the good pulse
   still locks 2.0 us after the trim.
 
+### The first cut could not run at 1 GHz
+
+- Symptom: a quick timing estimate (Yosys with the flow's Kogge-Stone adders, the kit's RVT
+  slow-corner libraries without the flow's excluded cells, OpenROAD's repair_design and
+  repair_timing with the platform's wire RC, no placement, ideal clock) gave 3.5 ns of
+  negative slack on the whole logic; module by module, before gate sizing, 4.2 ns paths in
+  cdr_mm, 2.3 ns in lms and 1.5 ns in prbs_chk.
+- Cause: every count of ones was a chain of sixteen adders; lms checked its next dLev and h1
+  (count, accumulator add, eight code sums and their range compares, the freeze enable) in
+  one cycle; cdr_mm multiplied kp and ki by the detector's output at 20 by 20 bits as written
+  and put two adds and two clamps before the phase; prbs_chk added its count in the cycle of
+  its predictions; lms summed its codes on the trim's selected pins; the lms-used flag ran from
+  seq's state through lms into cdr_mm's counts.
+- Fix: counts as adder trees; lms counts a word's signs in one cycle and updates in the next,
+  freezes on a registered check of registered sums (within 6 codes of the DAC's ends, so that
+  no sum leaves 0..511 while the check catches up) and registers its codes from the trim's
+  result registers; cdr_mm registers the word's counts, then the vote with its steps chosen
+  from registered candidates (the products with push in two short halves, registered), then
+  the phase and frequency, each step held to half a code so no clamp follows the phase adder
+  (three registers to pc, four cycles to the interpolator's register); prbs_chk counts a word's
+  errors a cycle later. The same estimate: worst slack +1 ps on the whole logic before the last
+  change (the push products), every module bench passing with its figures unchanged. The flow
+  (its placement, wires and 5% derate) is the judge; the margin is thin.
+
 ### Read data unknown in reset
 
 - Symptom: the first reset test counted 33 unknown output bits in reset: prdata and pslverr.

@@ -23,10 +23,10 @@ modules are described in their files' headers (*rx16 architecture*, "Logic").
 | 0x0C | LMS_CFG | RW | 7:0 | block | 128 | words an error threshold is used between alternations (0 is taken as 1) |
 | | | | 15:8 | dlev_init | 64 | dLev at the start of adaptation, codes (96 mV at 1.5 mV a code) |
 | | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (24 mV); below it, or unsettled at the time-out: too lossy |
-| 0x10 | CDR_CFG | RW | 7:0 | kp | 64 | proportional step, 1/256 code a vote (a quarter code) |
-| | | | 15:8 | ki | 16 | integral step, 2^-16 code a cycle a vote |
+| 0x10 | CDR_CFG | RW | 7:0 | kp | 64 | proportional step, 1/256 code a vote (a quarter code); the step with the push is held to half a code |
+| | | | 15:8 | ki | 16 | integral step, 2^-16 code a cycle a vote; the frequency is held to half a code a cycle (488 ppm) |
 | | | | 23:16 | push | 16 | signed, 1/256 of a vote towards later sampling (second review, case 2) |
-| 0x14 | PC_OVR | RW | 6:0 | pc | 0 | the interpolator code while pc_ovr = 1 |
+| 0x14 | PC_OVR | RW | 6:0 | pc | 0 | the interpolator code while pc_ovr = 1; the pins follow a write at once, so step it a code a write (a larger step can glitch the clock, DR-3) |
 | 0x18 | CODE_OVR0 | RW | 8:0, 24:16 | dhe, dle | 256, 256 | slicer codes while code_ovr = 1 (offset binary, 256 = 0) |
 | 0x1C | CODE_OVR1 | RW | 8:0, 24:16 | ee, dho | 256, 256 | as CODE_OVR0 |
 | 0x20 | CODE_OVR2 | RW | 8:0, 24:16 | dlo, eo | 256, 256 | as CODE_OVR0 |
@@ -34,7 +34,7 @@ modules are described in their files' headers (*rx16 architecture*, "Logic").
 | | | | 3 | locked | 0 | as the locked pin |
 | | | | 4 | flag_lossy | 0 | dLev unsettled in 16 us, or settled below its floor: training stopped |
 | | | | 5 | flag_trim | 0 | trim unfinished in 4 us: training stopped |
-| | | | 6 | lms_sat | 0 | a code sum reached the DAC's end: dLev and h1 frozen until the next start (DR-6) |
+| | | | 6 | lms_sat | 0 | a code sum came within 6 codes of the DAC's ends: dLev and h1 frozen until the next start (DR-6) |
 | | | | 7 | lms_settled | 0 | two quiet 512-word windows, decisions used in both modes |
 | | | | 8 | prbs_lock | 0 | the PRBS7 checker is locked |
 | | | | 9 | trim_done | 0 | a trim has ended since reset or restart |
@@ -42,7 +42,7 @@ modules are described in their files' headers (*rx16 architecture*, "Logic").
 | 0x2C | ADAPT | RO | 9:0, 25:16 | dlev, h1 | 0, 0 | signed codes |
 | 0x30 | LOOP | RO | 6:0 | pc | 0 | the interpolator code the loop drives |
 | | | | 31:14 | freq | 0 | signed, 2^-16 code a cycle |
-| 0x34 | TRIM0 | RO | 8:0, 24:16 | dhe, dle | 256, 256 | trim results (trial codes while trim runs) |
+| 0x34 | TRIM0 | RO | 8:0, 24:16 | dhe, dle | 256, 256 | trim results (a pass's results when the pass ends) |
 | 0x38 | TRIM1 | RO | 8:0, 24:16 | ee, dho | 256, 256 | as TRIM0 |
 | 0x3C | TRIM2 | RO | 8:0, 24:16 | dlo, eo | 256, 256 | as TRIM0 |
 
@@ -58,11 +58,20 @@ modules are described in their files' headers (*rx16 architecture*, "Logic").
   Settings that make 22 steps exceed 4000 cycles (settle and votes near their maxima) end in
   the trim time-out by construction.
 - kp = 64, ki = 16: in the phase-detector bench (tests/tb/cdr_mm_tb.sv, 1.5 DAC codes of h(-1)
-  a PI code, 3 codes rms of noise) the loop locks within 0.1 code, dithers within 2 codes
-  (DR-9 asks +-3) and tracks a 0.05 code a cycle ramp within 2.4 codes. The model bench sets
-  them, and push, for the slice's own pulse and jitter.
+  a PI code, 3 codes rms of noise) the loop locks within 0.2 code of the detector's zero,
+  dithers within 2 codes (DR-9 asks +-3) and tracks a 0.05 code a cycle ramp within 2.7 codes;
+  the largest push (127) moves the lock 2.1 codes later. The model bench sets them, and push,
+  for the slice's own pulse and jitter.
 - dlev_init = 64, dlev_floor = 16: inside the 80-150 mV main cursor that the architecture
   budgets (53-100 codes), and a floor at which the eye left for the error slicers is gone.
+
+## Latencies
+
+- pc: three clk1g cycles from the retimer's word (the later half-word's clk1g edge) to the pins,
+  four to the interpolator's register (DR-9: at most four); at most one code a cycle.
+- Slicer codes: lms's codes follow dLev and h1 two cycles later; the trim's trial codes are on
+  the pins from the cycle after each step's decision.
+- Words: each half-word is in the retimer's word at the clk1g rise after the later half-word.
 
 ## Pins of rx16_logic
 
