@@ -15,9 +15,10 @@
 // 2^-16 code (kp = 64: a quarter code a vote). The proportional step is held to half a code
 // and freq to half a code a cycle (488 ppm), so pc moves at most one code a clk1g cycle
 // (DR-9). Three registers from the retimer's word to pc: the word's four counts of +1 and -1
-// terms, then the vote and its steps, then the phase and the frequency; four cycles with the
-// interpolator's register (at most four, DR-9). The steps for a vote of +1, 0 and -1 change
-// only on register writes and are registered apart.
+// terms, then the vote and its steps (the phase step takes the frequency of a cycle before), then
+// the phase and the frequency; four cycles with the interpolator's register (at most four,
+// DR-9). The steps for a vote of +1, 0 and -1 change only on register writes and are
+// registered apart; their products with push are made by shift and add.
 module cdr_mm (
     input  logic        clk,
     input  logic        rst_n,
@@ -50,12 +51,18 @@ module cdr_mm (
     logic [4:0]         up1, dn1, up2, dn2; // the word's +1 and -1 counts of each term, registered
     logic               use_r;          // and whether lms used the word
     logic [5:0]         up, down;
-    logic signed [13:0] kp_hi, ki_hi;   // kp push and ki push in two halves of push (signed
-    logic [11:0]        kp_lo, ki_lo;   // high nibble, unsigned low nibble), registered
+    logic [2:0]         mbit;           // bit of push that the products take this cycle, 7 to 0
+    logic signed [19:0] kacc, iacc;     // kp push and ki push, a bit of push a cycle, MSB first
+    logic signed [19:0] kterm, iterm;   // kp and ki where this bit of push is 1, else 0
+    logic signed [19:0] kbase, ibase;   // the sums so far, doubled (0 at bit 7)
+    logic signed [19:0] ksum, isum;     // and with this bit's term: one adder, add or subtract
     logic signed [19:0] kpush, kipush;  // kp push and ki push / 256 (2^-16 code), registered
     logic signed [19:0] p_up, p_dn, p_0;    // proportional steps for a vote of +1, -1, 0
     logic signed [19:0] f_up, f_dn;         // frequency steps for a vote of +1, -1 (0: kipush)
-    logic signed [19:0] prop, dfreq;    // this word's steps, registered
+    logic signed [19:0] s_up, s_dn, s_0;    // phase steps for a vote of +1, -1, 0: registered
+                                            // beside the counts (freq a cycle old), not after
+    logic signed [19:0] step, dfreq;    // this word's steps, registered: the phase step (the
+                                        // proportional one and the frequency of that cycle)
     logic signed [17:0] freq_nx;
 
     assign pc = phase[22:16];
@@ -79,6 +86,12 @@ module cdr_mm (
     endfunction
 
     always_comb begin
+        kterm = push[mbit] ? $signed({12'b0, kp}) : 20'sd0;
+        iterm = push[mbit] ? $signed({12'b0, ki}) : 20'sd0;
+        kbase = (mbit == 3'd7) ? 20'sd0 : kacc <<< 1;
+        ibase = (mbit == 3'd7) ? 20'sd0 : iacc <<< 1;
+        ksum  = (mbit == 3'd7) ? kbase - kterm : kbase + kterm;
+        isum  = (mbit == 3'd7) ? ibase - iterm : ibase + iterm;
         dd    = {d, d_last};
         valid = d & (mode ? ~dd[15:0] : dd[15:0]);     // use_word applied to the counts
         vv    = {valid, v_last};
@@ -90,7 +103,8 @@ module cdr_mm (
         t2s   = ee[15:0] ^ dd[16:1];
         up    = use_r ? {1'b0, up1} + {1'b0, up2} : 6'd0;
         down  = use_r ? {1'b0, dn1} + {1'b0, dn2} : 6'd0;
-        // |freq| and |prop| are each at most half a code: their sum moves pc one code at most
+        // |freq| and the proportional step are each at most half a code: their sum moves pc
+        // one code at most
         freq_nx = 18'(half(20'(freq) + dfreq));
     end
 
@@ -99,7 +113,7 @@ module cdr_mm (
             phase  <= '0;
             freq   <= '0;
             vote   <= '0;
-            prop   <= '0;
+            step   <= '0;
             dfreq  <= '0;
             up1    <= '0;
             dn1    <= '0;
@@ -109,10 +123,9 @@ module cdr_mm (
             e_last <= 1'b0;
             v_last <= 1'b0;
             use_r  <= 1'b0;
-            kp_hi  <= '0;
-            ki_hi  <= '0;
-            kp_lo  <= '0;
-            ki_lo  <= '0;
+            mbit   <= 3'd7;
+            kacc   <= '0;
+            iacc   <= '0;
             kpush  <= '0;
             kipush <= '0;
             p_up   <= '0;
@@ -120,17 +133,25 @@ module cdr_mm (
             p_0    <= '0;
             f_up   <= '0;
             f_dn   <= '0;
+            s_up   <= '0;
+            s_dn   <= '0;
+            s_0    <= '0;
         end else begin
-            // kp push = 16 kp push[7:4] + kp push[3:0]: two short products, then their sum
-            kp_hi  <= $signed({1'b0, kp}) * $signed({{10{push[7]}}, push[7:4]});
-            ki_hi  <= $signed({1'b0, ki}) * $signed({{10{push[7]}}, push[7:4]});
-            kp_lo  <= kp * {8'b0, push[3:0]};
-            ki_lo  <= ki * {8'b0, push[3:0]};
-            kpush  <= (20'(kp_hi) <<< 4) + $signed({8'b0, kp_lo});
-            kipush <= ((20'(ki_hi) <<< 4) + $signed({8'b0, ki_lo})) >>> 8;
+            // kp push and ki push by shift and add, one bit of push a cycle from push[7], which
+            // weighs -128, over and over: a product is new 8 to 16 cycles after a register write
+            mbit <= mbit - 3'd1;
+            kacc <= ksum;
+            iacc <= isum;
+            if (mbit == 3'd0) begin
+                kpush  <= ksum;
+                kipush <= isum >>> 8;
+            end
             p_up   <= half(kpush + $signed({4'b0, kp, 8'b0}));
             p_dn   <= half(kpush - $signed({4'b0, kp, 8'b0}));
             p_0    <= half(kpush);
+            s_up   <= p_up + 20'(freq);
+            s_dn   <= p_dn + 20'(freq);
+            s_0    <= p_0 + 20'(freq);
             f_up   <= kipush + $signed({12'b0, ki});
             f_dn   <= kipush - $signed({12'b0, ki});
             d_last <= d[15];
@@ -144,13 +165,13 @@ module cdr_mm (
             dn2    <= pop16(t2 & ~t2s);
             // 2: the vote and its steps
             vote   <= (up > down) ? 2'sd1 : (up < down) ? -2'sd1 : 2'sd0;
-            prop   <= (up > down) ? p_up : (up < down) ? p_dn : p_0;
+            step   <= (up > down) ? s_up : (up < down) ? s_dn : s_0;
             dfreq  <= (up > down) ? f_up : (up < down) ? f_dn : kipush;
             // 3: the phase and the frequency
             if (start) freq <= '0;
             else if (en) freq <= freq_nx;
             if (load) phase <= {load_pc, 16'b0};
-            else if (en) phase <= phase + 23'(prop) + 23'(freq);
+            else if (en) phase <= phase + 23'(step);
         end
     end
 endmodule

@@ -139,11 +139,11 @@ module cdr_mm_tb;
         check(wr <= 4.0, "tracks the ramp within 4 codes");
         check($itor(freq) / 65536.0 > 0.035 && $itor(freq) / 65536.0 < 0.065, "freq near 0.05 code a cycle");
         check(big_steps == 0, "never more than one code a cycle");
-        // 5. The push products, made in two halves of push: kp push and floor(ki push / 256).
+        // 5. The push products, by shift and add: kp push and floor(ki push / 256).
         en = 0;
         foreach (pushes[i]) begin
             kp = kps[i]; ki = kis[i]; push = pushes[i];
-            repeat (3) @(negedge clk);
+            repeat (20) @(negedge clk);
             check(dut.kpush == int'(kps[i]) * int'(pushes[i]), $sformatf("kp %0d push %0d: kpush %0d", kps[i], pushes[i], dut.kpush));
             check(dut.kipush == ((int'(kis[i]) * int'(pushes[i])) >>> 8), $sformatf("ki %0d push %0d: kipush %0d", kis[i], pushes[i], dut.kipush));
         end

@@ -872,7 +872,7 @@ fix.
   modes. The same run now ends in the too-lossy flag at the 16 us time-out; the good pulse
   still locks 2.0 us after the trim.
 
-### The first cut could not run at 1 GHz
+### Open: the logic at 1 GHz
 
 - Symptom: a quick timing estimate (Yosys with the flow's Kogge-Stone adders, the kit's RVT
   slow-corner libraries without the flow's excluded cells, OpenROAD's repair_design and
@@ -884,17 +884,23 @@ fix.
   one cycle; cdr_mm multiplied kp and ki by the detector's output at 20 by 20 bits as written
   and put two adds and two clamps before the phase; prbs_chk added its count in the cycle of
   its predictions; lms summed its codes on the trim's selected pins; the lms-used flag ran from
-  seq's state through lms into cdr_mm's counts.
-- Fix: counts as adder trees; lms counts a word's signs in one cycle and updates in the next,
-  freezes on a registered check of registered sums (within 6 codes of the DAC's ends, so that
-  no sum leaves 0..511 while the check catches up) and registers its codes from the trim's
-  result registers; cdr_mm registers the word's counts, then the vote with its steps chosen
-  from registered candidates (the products with push in two short halves, registered), then
-  the phase and frequency, each step held to half a code so no clamp follows the phase adder
-  (three registers to pc, four cycles to the interpolator's register); prbs_chk counts a word's
-  errors a cycle later. The same estimate: worst slack +1 ps on the whole logic before the last
-  change (the push products), every module bench passing with its figures unchanged. The flow
-  (its placement, wires and 5% derate) is the judge; the margin is thin.
+  seq's state through lms into cdr_mm's counts; the retimer's falling-edge flip-flops had half
+  a cycle of reset recovery.
+- Fix so far: counts as adder trees; lms counts a word's signs in one cycle and updates in the
+  next, freezes on a registered check of registered sums (within 6 codes of the DAC's ends, so
+  that no sum leaves 0..511 while the check catches up) and registers its codes from the
+  trim's result registers; cdr_mm registers the word's counts, then the vote with its phase
+  step chosen from registered candidates (each already summed with the frequency), then the
+  phase and frequency, each step held to half a code so no clamp follows the phase adder
+  (three registers to pc, four cycles to the interpolator's register), and makes its products
+  with push by shift and add, a bit a cycle; prbs_chk counts a word's errors two cycles on;
+  the falling-edge flip-flops leave reset on a falling edge. Every module bench passes with
+  its figures unchanged.
+- Still open: the same estimate now gives -86 ps on the whole logic (cdr_mm's registers), and
+  between versions moved from +37 to -100 ps as the mapping shifted. With any one of cdr_mm's
+  paths taken out in turn (the phase adder, the frequency adder, the step select, the counts)
+  the module alone stayed at -30 to -100 ps: no single path is the cause. The flow
+  (placement, wires, 5% derate) is the judge and is not built; no margin is shown.
 
 ### Read data unknown in reset
 
