@@ -15,10 +15,10 @@
 // 2^-16 code (kp = 64: a quarter code a vote). The proportional step is held to half a code
 // and freq to half a code a cycle (488 ppm), so pc moves at most one code a clk1g cycle
 // (DR-9). Three registers from the retimer's word to pc: the word's four counts of +1 and -1
-// terms, then the vote and its steps (the phase step takes the frequency of a cycle before), then
-// the phase and the frequency; four cycles with the interpolator's register (at most four,
-// DR-9). The steps for a vote of +1, 0 and -1 change only on register writes and are
-// registered apart; their products with push are made by shift and add.
+// terms, then the vote and its steps (the phase step takes the frequency of two cycles
+// before), then the phase and the frequency; four cycles with the interpolator's register (at
+// most four, DR-9). The steps for a vote of +1, 0 and -1 change only on register writes and
+// are registered apart; their products with push are made by shift and add.
 module cdr_mm (
     input  logic        clk,
     input  logic        rst_n,
@@ -37,8 +37,6 @@ module cdr_mm (
     output logic signed [1:0] vote,     // registered detector output
     output logic signed [17:0] freq     // 2^-16 code a cycle
 );
-
-
     logic [22:0]        phase;          // 7 code bits, 16 fraction bits: wraps modulo 128
     logic               d_last;         // d[15] of the previous word
     logic               e_last;         // e[15]
@@ -61,8 +59,8 @@ module cdr_mm (
     logic signed [19:0] f_up, f_dn;         // frequency steps for a vote of +1, -1 (0: kipush)
     logic signed [19:0] s_up, s_dn, s_0;    // phase steps for a vote of +1, -1, 0: registered
                                             // beside the counts (freq a cycle old), not after
-    logic signed [19:0] step, dfreq;    // this word's steps, registered: the phase step (the
-                                        // proportional one and the frequency of that cycle)
+    logic signed [19:0] step, dfreq;    // this word's phase step (proportional and frequency)
+                                        // and frequency step, registered
     logic signed [17:0] freq_nx;
 
     assign pc = phase[22:16];

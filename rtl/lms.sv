@@ -10,11 +10,12 @@
 // a word's signs are summed in one cycle and added in the next. Data slicers sit at +-h1
 // (dh = trim + h1, dl = trim - h1). When any code sum comes within 6 codes of the DAC's ends
 // (below 6 or above 505) the registers freeze and `sat` stays set until the next start (DR-6).
-// The codes follow dLev and h1 two cycles later. `settled`: in each of the last QUIET windows of WIN words neither
-// dLev nor h1 moved more than BAND codes and each mode used at least MIN_USED decisions. One
-// quiet window can be luck on a closed eye; and with h1 far enough below zero the data stick at
-// one level (the +h1 slicer decides 1 on everything after a 1), mode 1 never finds a 0 before
-// a 1, and dLev and h1 stand still with nothing learnt (*rx16 design failures*, Logic).
+// The codes follow dLev and h1 two cycles later. `settled`: in each of the last QUIET windows
+// of WIN words neither dLev nor h1 moved more than BAND codes and each mode used at least
+// MIN_USED decisions. One quiet window can be luck on a closed eye; and with h1 far enough
+// below zero the data stick at one level (the +h1 slicer decides 1 on everything after a 1),
+// mode 1 never finds a 0 before a 1, and dLev and h1 stand still with nothing learnt
+// (*rx16 design failures*, Logic).
 // `hold` stops the updates alone (and is never counted settled): the alternation and the
 // filter that cdr_mm reads go on.
 module lms #(
@@ -28,7 +29,7 @@ module lms #(
     input  logic        rst_n,
     input  logic        start,          // pulse: dLev = dlev_init, h1 = 0, flags cleared
     input  logic        en,             // alternate and filter (the slice is adapting)
-    input  logic        hold,           // no updates: dLev and h1 held (register), filtering goes on
+    input  logic        hold,           // no updates (register): dLev and h1 held, filtering on
     input  logic [15:0] d,              // data word, d[0] earliest
     input  logic [15:0] e,              // error word, e[k] beside d[k]
     input  logic [7:0]  settle,         // words discarded after each alternation
@@ -51,8 +52,8 @@ module lms #(
     logic [7:0]          cnt;
     logic [15:0]         dprev, valid;
     logic [4:0]          nvalid;
-    logic [4:0]          pos_r, neg_r;  // this word's +1 and -1 signs, registered: the update
-    logic [4:0]          nvalid_r;      // runs a cycle later
+    logic [4:0]          pos_r, neg_r;  // this word's +1 and -1 signs and its used decisions,
+    logic [4:0]          nvalid_r;      // registered: the update runs a cycle later
     logic                mode_r;
     logic                at_end;        // a code sum within 6 codes of the DAC's ends
     logic signed [9:0]   h1_r;          // registered h1, dLev + h1 and dLev - h1 for the codes

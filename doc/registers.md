@@ -59,7 +59,7 @@ modules are described in their files' headers (*rx16 architecture*, "Logic").
   the trim time-out by construction.
 - kp = 64, ki = 16: in the phase-detector bench (tests/tb/cdr_mm_tb.sv, 1.5 DAC codes of h(-1)
   a PI code, 3 codes rms of noise) the loop locks within 0.2 code of the detector's zero,
-  dithers within 2 codes (DR-9 asks +-3) and tracks a 0.05 code a cycle ramp within 2.7 codes;
+  dithers within 2 codes (DR-9 asks +-3) and tracks a 0.05 code a cycle ramp within 2.6 codes;
   the largest push (127) moves the lock 2.1 codes later. The model bench sets them, and push,
   for the slice's own pulse and jitter.
 - dlev_init = 64, dlev_floor = 16: inside the 80-150 mV main cursor that the architecture
