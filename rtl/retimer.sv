@@ -10,6 +10,7 @@
 module retimer (
     input  logic        clk,
     input  logic        rst_n,      // synchronised reset, asserted asynchronously
+    input  logic        rstn,       // the slice's reset, for the falling-edge synchroniser
     input  logic [7:0]  qd,         // data half-word from the data demux, q[0] earliest
     input  logic [7:0]  qe,         // error half-word from the error demux, aligned with qd
     output logic [15:0] d,          // data word, d[0] earliest
@@ -17,14 +18,17 @@ module retimer (
 );
     logic [7:0] qd_fall;            // earlier half-words, taken on the falling edge
     logic [7:0] qe_fall;
-    logic       rst_n_f;            // rst_n released again on a falling edge
+    logic [1:0] sync_f;             // rstn synchronised on falling edges
+    logic       rst_n_f;
 
-    // rst_n is released on a rising edge; the falling-edge flip-flops take their release from
-    // the falling edge after it, so their recovery time is a whole cycle, not half of one.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) rst_n_f <= 1'b0;
-        else        rst_n_f <= 1'b1;
+    // rst_n is released on a rising edge; the falling-edge flip-flops have a synchroniser of
+    // their own on the falling edge, so their reset recovery is a whole cycle, not half of one,
+    // and does not wait on rst_n's fan-out. It asserts with rstn, clock or no clock (DR-12).
+    always_ff @(negedge clk or negedge rstn) begin
+        if (!rstn) sync_f <= 2'b00;
+        else       sync_f <= {sync_f[0], 1'b1};
     end
+    assign rst_n_f = sync_f[1];
 
     always_ff @(negedge clk or negedge rst_n_f) begin
         if (!rst_n_f) begin

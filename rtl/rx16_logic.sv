@@ -64,7 +64,7 @@ module rx16_logic #(
         .dlev, .dlev_floor, .state, .trim_start, .adapt_start, .cal, .frc, .adapt_en, .locked,
         .flag_lossy, .flag_trim);
 
-    retimer u_retimer (.clk(clk1g), .rst_n, .qd, .qe, .d, .e);
+    retimer u_retimer (.clk(clk1g), .rst_n, .rstn, .qd, .qe, .d, .e);
 
     trim u_trim (
         .clk(clk1g), .rst_n, .start(trim_start), .votes, .settle, .d, .e, .busy(trim_busy),

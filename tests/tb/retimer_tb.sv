@@ -9,7 +9,7 @@ module retimer_tb;
     int fails = 0, words = 0;
     logic [7:0] hd [64], he [64];
 
-    retimer dut (.clk, .rst_n, .qd, .qe, .d, .e);
+    retimer dut (.clk, .rst_n, .rstn(rst_n), .qd, .qe, .d, .e);
     always #0.5 clk = ~clk;         // rises at 0.5 + n, falls at 1 + n
 
     initial begin
@@ -17,11 +17,11 @@ module retimer_tb;
             hd[j] = 8'(j * 37 + 5);
             he[j] = ~8'(j * 11 + 3);
         end
-        // released at 2.1 ns: the falling-edge flip-flops leave reset at the fall at 3 ns
-        #2.1 rst_n = 1;
+        // released at 1.1 ns: the falling-edge synchroniser lets go at the fall at 3 ns
+        #1.1 rst_n = 1;
         // half-word j is still around the edge at 4 + j/2 ns (j even: a falling edge) and
         // changes 250 ps after it, as q does between clk1g edges
-        #1.65;
+        #2.65;
         for (int j = 0; j < 64; j++) begin
             qd = hd[j]; qe = he[j];
             #0.5;

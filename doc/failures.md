@@ -885,7 +885,7 @@ fix.
   and put two adds and two clamps before the phase; prbs_chk added its count in the cycle of
   its predictions; lms summed its codes on the trim's selected pins; the lms-used flag ran from
   seq's state through lms into cdr_mm's counts; the retimer's falling-edge flip-flops had half
-  a cycle of reset recovery.
+  a cycle of reset recovery behind the whole reset fan-out.
 - Fix so far: counts as adder trees; lms counts a word's signs in one cycle and updates in the
   next, freezes on a registered check of registered sums (within 6 codes of the DAC's ends, so
   that no sum leaves 0..511 while the check catches up) and registers its codes from the
@@ -894,13 +894,14 @@ fix.
   phase and frequency, each step held to half a code so no clamp follows the phase adder
   (three registers to pc, four cycles to the interpolator's register), and makes its products
   with push by shift and add, a bit a cycle; prbs_chk counts a word's errors two cycles on;
-  the falling-edge flip-flops leave reset on a falling edge. Every module bench passes with
-  its figures unchanged.
-- Still open: the same estimate now gives -86 ps on the whole logic (cdr_mm's registers), and
-  between versions moved from +37 to -100 ps as the mapping shifted. With any one of cdr_mm's
-  paths taken out in turn (the phase adder, the frequency adder, the step select, the counts)
-  the module alone stayed at -30 to -100 ps: no single path is the cause. The flow
-  (placement, wires, 5% derate) is the judge and is not built; no margin is shown.
+  the retimer's falling-edge flip-flops have their own synchroniser of rstn on the falling
+  edge. Every module bench passes with its figures unchanged.
+- Still open: the same estimate now gives -47 ps on the whole logic with RVT cells (cdr_mm's
+  registers) and +33 ps with LVT cells, and between versions moved from +37 to -100 ps (RVT) as
+  the mapping shifted. With any one of cdr_mm's paths taken out in turn (the phase adder, the
+  frequency adder, the step select, the counts) the module alone stayed at -30 to -100 ps: no
+  single path is the cause. The flow (placement, wires, 5% derate) is the judge and is not
+  built; no margin is shown.
 
 ### Read data unknown in reset
 
