@@ -62,8 +62,8 @@ results table quotes.
    * - DR-9
      - medium
      - Fractional proportional step, at most four cycles of latency, the lane's code the circular
-       mean of the last 64 cycles. The loop (rtl/cdr_mm.sv): two cycles from the word to pc,
-       three with the interpolator's register; at most one code a cycle.
+       mean of the last 64 cycles. The loop (rtl/cdr_mm.sv): three cycles from the word to pc,
+       four with the interpolator's register; at most one code a cycle.
      - cdr_mm's own bench (tests/tb/cdr_mm_tb.sv): dither within 2 codes, never over one code a
        cycle. Not built yet: model dither figure; model_eye_agreement.
    * - DR-10

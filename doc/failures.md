@@ -903,9 +903,11 @@ fix.
   single path is the cause. The flow (placement, wires, 5% derate) is the judge and is not
   built; no margin is shown.
 
-### Read data unknown in reset
+### Bus outputs unknown in reset
 
-- Symptom: the first reset test counted 33 unknown output bits in reset: prdata and pslverr.
-- Cause: both were decoded from psel, paddr and pwrite alone, unknown while the bus is.
+- Symptom: with the bus ungated the reset test counts 1 unknown output bit in reset, pslverr;
+  prdata shows none only because its address decode is a case statement, which four-state
+  simulation sends to its default on an unknown address.
+- Cause: both were decoded from psel, penable, paddr and pwrite alone, unknown while the bus is.
 - Fix: in reset prdata and pslverr are 0 whatever the bus does (gated by the synchronised
   reset); after the release the bench holds the bus idle, as any bus in reset does.
