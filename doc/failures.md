@@ -874,11 +874,11 @@ fix.
 
 ### Open: the logic at 1 GHz
 
-- Symptom: a quick timing estimate (Yosys with the flow's Kogge-Stone adders, the kit's RVT
-  slow-corner libraries without the flow's excluded cells, OpenROAD's repair_design and
-  repair_timing with the platform's wire RC, no placement, ideal clock) gave 3.5 ns of
-  negative slack on the whole logic; module by module, before gate sizing, 4.2 ns paths in
-  cdr_mm, 2.3 ns in lms and 1.5 ns in prbs_chk.
+- Symptom: a quick timing estimate (Yosys and ABC on the kit's RVT slow-corner libraries
+  without the flow's excluded cells, OpenROAD's repair_design, no placement, ideal clock) gave
+  3.5 ns of negative slack on the whole logic; module by module, 4.2 ns paths in cdr_mm,
+  2.3 ns in lms and 1.5 ns in prbs_chk. Later estimates add the flow's Kogge-Stone adders and
+  repair_timing with the platform's wire RC.
 - Cause: every count of ones was a chain of sixteen adders; lms checked its next dLev and h1
   (count, accumulator add, eight code sums and their range compares, the freeze enable) in
   one cycle; cdr_mm multiplied kp and ki by the detector's output at 20 by 20 bits as written
