@@ -50,6 +50,8 @@ module cdr_mm (
     logic               use_r;          // and whether lms used the word
     logic [5:0]         up, down;
     logic [2:0]         mbit;           // bit of push that the products take this cycle, 7 to 0
+    logic [7:0]         pbits;          // push, kp and ki as taken for this sweep; pbits shifts
+    logic [7:0]         kp_c, ki_c;     // left, so its bit 7 is the bit of this cycle
     logic signed [19:0] kacc, iacc;     // kp push and ki push, a bit of push a cycle, MSB first
     logic signed [19:0] kterm, iterm;   // kp and ki where this bit of push is 1, else 0
     logic signed [19:0] kbase, ibase;   // the sums so far, doubled (0 at bit 7)
@@ -84,8 +86,8 @@ module cdr_mm (
     endfunction
 
     always_comb begin
-        kterm = push[mbit] ? $signed({12'b0, kp}) : 20'sd0;
-        iterm = push[mbit] ? $signed({12'b0, ki}) : 20'sd0;
+        kterm = pbits[7] ? $signed({12'b0, kp_c}) : 20'sd0;
+        iterm = pbits[7] ? $signed({12'b0, ki_c}) : 20'sd0;
         kbase = (mbit == 3'd7) ? 20'sd0 : kacc <<< 1;
         ibase = (mbit == 3'd7) ? 20'sd0 : iacc <<< 1;
         ksum  = (mbit == 3'd7) ? kbase - kterm : kbase + kterm;
@@ -122,6 +124,9 @@ module cdr_mm (
             v_last <= 1'b0;
             use_r  <= 1'b0;
             mbit   <= 3'd7;
+            pbits  <= '0;
+            kp_c   <= '0;
+            ki_c   <= '0;
             kacc   <= '0;
             iacc   <= '0;
             kpush  <= '0;
@@ -136,13 +141,18 @@ module cdr_mm (
             s_0    <= '0;
         end else begin
             // kp push and ki push by shift and add, one bit of push a cycle from push[7], which
-            // weighs -128, over and over: a product is new 8 to 16 cycles after a register write
-            mbit <= mbit - 3'd1;
-            kacc <= ksum;
-            iacc <= isum;
+            // weighs -128, over and over, each sweep on the values taken at its start: a
+            // product is new 9 to 17 cycles after a register write
+            mbit  <= mbit - 3'd1;
+            kacc  <= ksum;
+            iacc  <= isum;
+            pbits <= {pbits[6:0], 1'b0};
             if (mbit == 3'd0) begin
                 kpush  <= ksum;
                 kipush <= isum >>> 8;
+                pbits  <= push;         // the next sweep's operands
+                kp_c   <= kp;
+                ki_c   <= ki;
             end
             p_up   <= half(kpush + $signed({4'b0, kp, 8'b0}));
             p_dn   <= half(kpush - $signed({4'b0, kp, 8'b0}));

@@ -42,7 +42,8 @@ module trim (
     logic [7:0]  ones_r [4];            // ones at r in the round
 
     logic [7:0]  nvotes;
-    logic [7:0]  take;                  // which of this word's eight decisions a slicer count
+    logic [7:0]  take;                  // which of this word's eight decisions a slicer count,
+                                        // registered with left
     logic [7:0]  ev_d, od_d, ev_e, od_e;   // the four slicers' eight decisions of this word
     logic [3:0]  add [4];
     logic [8:0]  res_next [4];
@@ -63,6 +64,11 @@ module trim (
         return {1'b0, b[2:0]} + {1'b0, b[5:3]};
     endfunction
 
+    // The first n of eight decisions (all eight from n = 8 up).
+    function automatic logic [7:0] first(input logic [6:0] n);
+        for (int i = 0; i < 8; i++) first[i] = (7'(i) < n);
+    endfunction
+
     function automatic logic [8:0] trial(input logic [8:0] r, input logic [3:0] st);
         if (st == ROUND_R) trial = r;
         else if (st == ROUND_R1) trial = (r == 9'd511) ? r : r + 9'd1;
@@ -70,7 +76,6 @@ module trim (
     endfunction
 
     always_comb begin
-        for (int i = 0; i < 8; i++) take[i] = (7'(i) < left);
         for (int i = 0; i < 8; i++) begin
             ev_d[i] = d[2 * i];
             od_d[i] = d[2 * i + 1];
@@ -101,6 +106,7 @@ module trim (
             step     <= 4'd8;
             wait_cnt <= '0;
             left     <= '0;
+            take     <= '0;
             for (int s = 0; s < 4; s++) begin
                 res[s]    <= '0;
                 ones[s]   <= '0;
@@ -121,14 +127,19 @@ module trim (
                     else begin
                         state <= VOTE;
                         left  <= nvotes[6:0];
+                        take  <= first(nvotes[6:0]);
                         for (int s = 0; s < 4; s++) ones[s] <= '0;
                     end
                 VOTE: begin
                     for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {4'b0, add[s]};
                     if (left <= 7'd8) begin
                         left  <= '0;
+                        take  <= '0;
                         state <= DECIDE;
-                    end else left <= left - 7'd8;
+                    end else begin
+                        left <= left - 7'd8;
+                        take <= first(left - 7'd8);
+                    end
                 end
                 DECIDE: begin
                     wait_cnt <= settle;

@@ -893,15 +893,17 @@ fix.
   step chosen from registered candidates (each already summed with the frequency), then the
   phase and frequency, each step held to half a code so no clamp follows the phase adder
   (three registers to pc, four cycles to the interpolator's register), and makes its products
-  with push by shift and add, a bit a cycle; prbs_chk counts a word's errors two cycles on;
-  the retimer's falling-edge flip-flops have their own synchroniser of rstn on the falling
+  with push by shift and add, a bit a cycle, on operands taken at each sweep's start; trim
+  registers which decisions of a word it counts; prbs_chk counts a word's errors two cycles
+  on; the retimer's falling-edge flip-flops have their own synchroniser of rstn on the falling
   edge. Every module bench passes with its figures unchanged.
-- Still open: the same estimate now gives -47 ps on the whole logic with RVT cells (cdr_mm's
-  registers) and +33 ps with LVT cells, and between versions moved from +37 to -100 ps (RVT) as
-  the mapping shifted. With any one of cdr_mm's paths taken out in turn (the phase adder, the
-  frequency adder, the step select, the counts) the module alone stayed at -30 to -100 ps: no
-  single path is the cause. The flow (placement, wires, 5% derate) is the judge and is not
-  built; no margin is shown.
+- Tried and not kept: cdr_mm choosing its next phase among three sums (one a vote) after the
+  counts, to save the step register: synthesis put the counts' compare in front of a carry
+  chain, -331 ps.
+- Still open: the same estimate now gives -12 ps on the whole logic with RVT cells (cdr_mm's
+  phase adder; cdr_mm's frequency and shift-and-add next at +3 to +11 ps) and +25 ps with LVT
+  cells, and between versions moved by tens of picoseconds as the mapping shifted. The flow
+  (placement, wires, 5% derate) is the judge and is not built; no margin is shown.
 
 ### Bus outputs unknown in reset
 
