@@ -897,9 +897,9 @@ fix.
   registers which decisions of a word it counts; prbs_chk counts a word's errors two cycles
   on; the retimer's falling-edge flip-flops have their own synchroniser of rstn on the falling
   edge. Every module bench passes with its figures unchanged.
-- Tried and not kept: cdr_mm choosing its next phase among three sums (one a vote) after the
-  counts, to save the step register: synthesis put the counts' compare in front of a carry
-  chain, -331 ps.
+- Tried and not kept: cdr_mm choosing its next phase among three sums (one for each vote)
+  after the counts, to save the step register: synthesis put the counts' compare in front of
+  a carry chain, -331 ps.
 - Still open: the same estimate now gives -12 ps on the whole logic with RVT cells (cdr_mm's
   phase adder; cdr_mm's frequency and shift-and-add next at +3 to +11 ps) and +25 ps with LVT
   cells, and between versions moved by tens of picoseconds as the mapping shifted. The flow
