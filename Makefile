@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane test pytest signoff channel plots clean
+.PHONY: setup lane model model-eye test pytest signoff channel plots clean
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -16,6 +16,16 @@ build/.setup: requirements.txt
 # The transistor lane at one corner, outside the sign-off command: errors, bits, inner eye, energy.
 lane: setup
 	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+# The real-number model at one corner: its block runs, fit and parameters (MODEL_DIR), then the
+# model alone with a lane run's codes and bits, its inner eye beside the lane's (LANE_JSON).
+MODEL_DIR ?= build/model/$(CORNER)
+LANE_JSON ?= build/lane/$(CORNER)/lane.json
+model: setup
+	$(PYTHON) benches/model_params.py --corner $(CORNER) --dir $(MODEL_DIR)
+
+model-eye: setup
+	$(PYTHON) benches/model_eye.py --params $(MODEL_DIR) --lane-json $(LANE_JSON)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -51,7 +51,7 @@ def build(params_dir, folder, top="tb_eye", top_file=None):
     params = Path(params_dir) / "rx16_params.svh"
     if not params.is_file():
         raise ModelError(f"no parameter file {params}: run benches/model_params.py first")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(ROOT / "model" / f"{name}.sv") for name in MODEL]
     sources.append(str(top_file or ROOT / "model" / f"{top}.sv"))
@@ -118,6 +118,37 @@ def words_bits(path):
     if not words:
         raise ModelError(f"{path}: no words")
     return measure.words_to_bits(np.array(words))
+
+
+PULSE_LEAD = 6      # zeros before the pulse bit, as the front end's deck (benches/lane.py, FE_SI_LEAD)
+
+
+def sv_pulse(binary, folder, params, pk, t_sample, taps=(-1, 0, 1)):
+    """The model's pulse at the slicer inputs, as the front end takes it: a lone 1 in zeros and
+    zeros alone, each through the model; half their difference at the held values whose clock
+    falls t_sample after the pulse bit's launch (the launch shifted so that ck0 falls there, code 0).
+    Returns {j: h_j} for j in taps (V)."""
+    folder = Path(folder)
+    ch, pi, th = params["ch"], params["pi"], params["th"]
+    t0 = float(ch["tx_t0"])
+    shift = (pi["t_ref"] + pi["phases"][0] - t0 - PULSE_LEAD * UI - t_sample) % (2 * UI)
+    t_bit = t0 + shift + PULSE_LEAD * UI
+    tstop = t_bit + t_sample + (max(taps) + 4) * UI
+    held = {}
+    for name, bits in (("pulse", [0] * PULSE_LEAD + [1] + [0] * 40), ("zero", [0] * (PULSE_LEAD + 41))):
+        (folder / "bits.mem").write_text("\n".join(str(b) for b in bits) + "\n")
+        plus = ["+pc=0", f"+pk={pk}"] + [f"+{k}=256" for k in SLICERS] + [f"+tstop={tstop:.6e}", f"+shift={shift:.6e}"]
+        run(binary, folder, plus)
+        held[name] = read_samples(folder / "samples.txt")
+    _, tp, vp = held["pulse"]
+    _, tz, vz = held["zero"]
+    if tp.size != tz.size or np.any(np.abs(tp - tz) > 1e-15):
+        raise ModelError("pulse check: the two runs' hold instants differ")
+    want = t_bit + t_sample + th["t_ap"]
+    n = int(np.argmin(np.abs(tp - want)))
+    if abs(tp[n] - want) > 1e-12 or n + min(taps) < 0 or n + max(taps) >= tp.size:
+        raise ModelError(f"pulse check: no hold instant at {want * 1e12:.1f} ps")
+    return {j: float(vp[n + j] - vz[n + j]) / 2 for j in taps}
 
 
 def codes_from_lane(path):

@@ -32,9 +32,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import lane  # noqa: E402
+import model_eye  # noqa: E402
 from rx16 import model_fit, wave  # noqa: E402
 
-DAC_CODES = (64, 160, 256, 352, 448)   # the DAC's code-to-threshold table: five codes over +-290 mV
+# the DAC's code-to-threshold table: over +-240 mV, denser about the mid code, where every bit
+# switches (256 is the zero threshold, and trim and the data thresholds land near it)
+DAC_CODES = (64, 160, 232, 250, 255, 256, 257, 262, 280, 352, 448)
 PI_CODES = (0, 32, 64, 96)             # one a quadrant: within one the line between them lay within
                                        # about 1 ps at tt (benches/lane.py, pi_table_run)
 DAC_STEP = (256, 352)                  # the settling run's code step: 96 codes, about 140 mV
@@ -70,29 +73,57 @@ def dac_settling(setup, common):
     return t[keep] - DAC_T_STEP, v[keep] - before
 
 
-def characterise(setup):
-    """Every block run at the corner; returns (arrays, record) of what they gave."""
-    arrays, rec = {}, {"corner": setup.corner, "vdd": setup.vdd}
+def run_ctle(setup, arrays, rec):
     pulses, common = lane.ctle_pulses(setup)
     for pk, (t, p) in pulses.items():
         arrays[f"ctle_t{pk}"], arrays[f"ctle_p{pk}"] = t, p
     picks = {pk: lane.best_sampling(*pulses[pk]) for pk in pulses}
     pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
     rec.update(pk=pk, ctle_common_mode_v=common, ctle_picks={str(k): v for k, v in picks.items()})
-    thresholds = lane.slicer_threshold(setup, DAC_CODES, common)
+
+
+def run_dac(setup, arrays, rec):
+    thresholds = lane.slicer_threshold(setup, DAC_CODES, rec["ctle_common_mode_v"])
     rec.update(dac_codes=list(DAC_CODES), dac_thresholds_v=thresholds)
-    lsb = float(np.polyfit(DAC_CODES, thresholds, 1)[0])
+
+
+def run_frontend(setup, arrays, rec):
+    lsb = float(np.polyfit(rec["dac_codes"], rec["dac_thresholds_v"], 1)[0])
     if not 0.2e-3 < lsb < 10e-3:
         raise lane.BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
-    first = lane.threshold_codes(picks[pk]["h0"], picks[pk]["h1"], lsb)
-    pick, taus, cursors = lane.frontend(setup, pk, first, picks[pk]["t_sample"])
+    pk = rec["pk"]
+    pick = rec["ctle_picks"][str(pk)]
+    first = lane.threshold_codes(pick["h0"], pick["h1"], lsb)
+    fe, taus, cursors = lane.frontend(setup, pk, first, pick["t_sample"])
     arrays["fe_taus"], arrays["fe_cursors"] = taus, cursors
-    rec.update(frontend_pick=pick, frontend_slicers=first, frontend_taps=list(lane.FE_TAPS))
+    rec.update(frontend_pick=fe, frontend_slicers=first, frontend_taps=list(lane.FE_TAPS))
+
+
+def run_pi(setup, arrays, rec):
     table, t_ref = lane.pi_table(setup, PI_CODES)
     rec.update(pi_table_s={str(k): v for k, v in table.items()}, pi_ref_s=t_ref)
-    t, v = dac_settling(setup, common)
+
+
+def run_dacstep(setup, arrays, rec):
+    t, v = dac_settling(setup, rec["ctle_common_mode_v"])
     arrays["dac_t"], arrays["dac_v"] = t, v
-    rec.update(dac_step=list(DAC_STEP), cpu_seconds=setup.cpu, notes=setup.notes)
+    rec.update(dac_step=list(DAC_STEP))
+
+
+RUNS = {"ctle": run_ctle, "dac": run_dac, "frontend": run_frontend, "pi": run_pi, "dacstep": run_dacstep}
+
+
+def characterise(setup, arrays=None, rec=None, only=None):
+    """The block runs at the corner (all, or those named in `only` on top of earlier results);
+    returns (arrays, record) of what they gave."""
+    arrays = {} if arrays is None else arrays
+    rec = {"corner": setup.corner, "vdd": setup.vdd} if rec is None else rec
+    for name, step in RUNS.items():
+        if only is None or name in only:
+            step(setup, arrays, rec)
+    rec["tx_t0"] = lane.T_LAUNCH
+    rec["cpu_seconds"] = {**rec.get("cpu_seconds", {}), **setup.cpu}
+    rec["notes"] = rec.get("notes", []) + setup.notes
     return arrays, rec
 
 
@@ -113,17 +144,27 @@ def make_setup(corner, sets, folder):
     return lane.make_setup(args)
 
 
-def report(params, rec):
+def sv_check(folder, params, rec):
+    """The SystemVerilog model's own pulse at the slicer inputs at the front end's instant
+    (Verilator; a missing Verilator or a failed build fails the bench)."""
+    binary = model_eye.build(folder, Path(folder) / "pulse")
+    got = model_eye.sv_pulse(binary, Path(folder) / "pulse", params, int(rec["pk"]), rec["frontend_pick"]["t_sample"])
+    return {"h_m1": got[-1], "h0": got[0], "h1": got[1]}
+
+
+def report(params, rec, sv):
     """The model's pulse at the slicer inputs beside the front end's, at the front end's instant."""
     fe = rec["frontend_pick"]
-    mine = params["check"]["model_pulse"]
+    py = params["check"]["model_pulse"]
     print(f"# model parameters at {rec['corner']} from its block runs; pulse at the slicer inputs at"
-          f" the front end's instant {fe['t_sample'] * 1e12:.1f} ps after launch (model: Python form of the equations)")
+          f" the front end's instant, {fe['t_sample'] * 1e12:.1f} ps after launch: front end (schematic),"
+          " the model (Verilator) and the model's equations in Python")
     for key, name in (("h0", "h0"), ("h1", "h1"), ("h_m1", "hm1")):
-        ref, got = fe[key] * 1e3, mine[key] * 1e3
+        ref, got = fe[key] * 1e3, sv[key] * 1e3
         print(f"{name}_frontend_mv = {ref:.3f}")
         print(f"{name}_model_mv = {got:.3f}")
         print(f"{name}_diff_pct = {100 * (got - ref) / ref:.2f}")
+        print(f"{name}_python_mv = {py[key] * 1e3:.3f}")
     for key, value in params["summary"].items():
         print(f"{key} = {value:.6g}")
 
@@ -134,6 +175,8 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], help="corner parameter override, NAME=VALUE")
     parser.add_argument("--dir", help="run folder (default build/model/CORNER)")
     parser.add_argument("--refit", help="fit again from the raw results in this folder, no simulation")
+    parser.add_argument("--redo", help="while designing: rerun these block runs (comma-separated: "
+                        + ", ".join(RUNS) + ") on top of the folder's earlier results")
     args = parser.parse_args(argv)
     try:
         if args.refit:
@@ -143,16 +186,23 @@ def main(argv=None):
             folder = Path(args.dir or ROOT / "build" / "model" / "-".join([args.corner, *args.set]))
             setup = make_setup(args.corner, args.set, folder)
             folder = setup.folder
-            arrays, rec = characterise(setup)
+            if args.redo:
+                only = args.redo.split(",")
+                if set(only) - set(RUNS):
+                    raise ValueError(f"no block run {', '.join(sorted(set(only) - set(RUNS)))}")
+                arrays, rec = characterise(setup, *load_raw(folder), only=only)
+            else:
+                arrays, rec = characterise(setup)
             np.savez(folder / "raw.npz", **arrays)
             (folder / "raw.json").write_text(json.dumps(rec, indent=1, default=float))
         params = model_fit.fit_all(arrays, rec)
         (folder / "params.json").write_text(json.dumps(params, indent=1, default=float))
         (folder / "rx16_params.svh").write_text(model_fit.svh(params))
-    except (lane.BenchError, ValueError) as error:
+        sv = sv_check(folder, params, rec)
+    except (lane.BenchError, model_eye.ModelError, ValueError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
-    report(params, rec)
+    report(params, rec, sv)
     print(f"# parameters in {folder / 'rx16_params.svh'}")
     return 0
 

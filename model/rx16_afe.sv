@@ -16,6 +16,7 @@ module rx16_afe import rx16_model_pkg::*, rx16_params_pkg::*; (
   output int         tx_index,
   input  real        noise_v,             // slicer input noise, rms (V)
   input  real        rj,                  // sampling-clock jitter, rms (s)
+  input  real        tx_shift,            // transmitter launch later by this (s): the data's phase
   input  real        ppm, sj_ui, sj_hz,   // transmitter frequency offset and sinusoidal jitter
   input  logic       lossy,               // the too-lossy channel
   input  real        os_dhe, os_dle, os_ee, os_dho, os_dlo, os_eo,   // slicer offsets (V)
@@ -34,7 +35,7 @@ module rx16_afe import rx16_model_pkg::*, rx16_params_pkg::*; (
   initial t = 0.0;
   always_ff @(posedge tick) t <= t + DT;
 
-  rx16_channel u_ch (.tick, .t, .txd, .td, .ppm, .sj_ui, .sj_hz, .lossy, .tx_index, .v_pad);
+  rx16_channel u_ch (.tick, .t, .txd, .td, .shift(tx_shift), .ppm, .sj_ui, .sj_hz, .lossy, .tx_index, .v_pad);
   rx16_ctle    u_ctle (.tick, .u(v_pad), .pk, .cal, .td, .y(y_ctle));
   rx16_clocks  u_clk (.tick, .t, .pc, .rj, .t_edge, .even_edge, .clk1g, .q_load, .code_u);
   rx16_th      u_th (.tick, .t, .u(y_ctle), .t_edge, .even_edge, .y_even, .y_odd, .stb_even, .stb_odd, .t_hold);

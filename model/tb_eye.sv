@@ -1,7 +1,7 @@
 // rx16 model bench: the slice with static codes (from the plusargs), the bits of bits.mem sent once,
 // every held T/H value written to samples.txt (path, time, value) for the inner eye, and the data
 // words at each clk1g edge to words.txt. Model only: no logic.
-//   +pc=N +pk=N +dhe=N +dle=N +ee=N +dho=N +dlo=N +eo=N +tstop=SECONDS [+noise=V] [+rj=S] [+lossy]
+//   +pc=N +pk=N +dhe=N +dle=N +ee=N +dho=N +dlo=N +eo=N +tstop=SECONDS [+noise=V] [+rj=S] [+shift=S] [+lossy]
 `timescale 1ns/1ps
 module tb_eye;
   logic tick = 1'b0;
@@ -15,14 +15,14 @@ module tb_eye;
   logic [7:0] qd, qe;
   logic clk1g, stb_even, stb_odd, txd, lossy;
   int tx_index, f_s, f_w, v;
-  real t, y_even, y_odd, tstop, noise, rj;
+  real t, y_even, y_odd, tstop, noise, rj, shift;
   longint code_u;
 
   assign txd = (tx_index < nbits) ? bits[tx_index] : 1'b0;
 
   rx16_afe dut (.tick, .pc, .pk, .cal(1'b0), .frc(1'b0), .fval(1'b0),
                 .dhe(c[0]), .dle(c[1]), .ee(c[2]), .dho(c[3]), .dlo(c[4]), .eo(c[5]),
-                .qd, .qe, .clk1g, .txd, .tx_index, .noise_v(noise), .rj, .ppm(0.0), .sj_ui(0.0), .sj_hz(0.0),
+                .qd, .qe, .clk1g, .txd, .tx_index, .noise_v(noise), .rj, .tx_shift(shift), .ppm(0.0), .sj_ui(0.0), .sj_hz(0.0),
                 .lossy, .os_dhe(0.0), .os_dle(0.0), .os_ee(0.0), .os_dho(0.0), .os_dlo(0.0), .os_eo(0.0),
                 .t, .y_even, .y_odd, .stb_even, .stb_odd, .code_u);
 
@@ -44,6 +44,7 @@ module tb_eye;
     if (!$value$plusargs("tstop=%f", tstop)) $fatal(1, "tb_eye: +tstop= is missing");
     if (!$value$plusargs("noise=%f", noise)) noise = 0.0;
     if (!$value$plusargs("rj=%f", rj)) rj = 0.0;
+    if (!$value$plusargs("shift=%f", shift)) shift = 0.0;
     lossy = $test$plusargs("lossy");
     f_s = $fopen("samples.txt", "w");
     f_w = $fopen("words.txt", "w");

@@ -7,9 +7,10 @@ The model (model/*.sv) steps time by DT = UI/32. Its blocks, and the equations f
       v_pad(t) = sum_k a_k p(t - t_k),
   p the pulse of one UI at unit level, from the ladder's own ABCD (rx16/channel.py), by FFT.
 - rx_term + ctle, a pole-zero form for each peaking code pk, with a delay:
-      H(s) = K (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)(1 + s/wp3)) exp(-s td),
+      H(s) = K (1 + s/wz) / ((1 + s/wp)(1 + s/(Q w0) + (s/w0)^2)) exp(-s td),
   fitted so that the channel and H give the CTLE output pulse of the ctle_pulses run; in the
-  model it is the sum of three first-order sections, H(s) = sum_i c_i / (1 + s/wp_i).
+  model it is the sum of three first-order sections, H(s) = sum_i r_i / (s - p_i), one real pole
+  and a conjugate pair.
 - th pair: each T/H tracks its input with one pole while its clock is high and holds from its
   clock's fall plus an aperture t_ap; what the slicers see carries a share beta of the other
   T/H's last sample (charge sharing on the common CTLE output, DR-10):
@@ -89,36 +90,37 @@ def lane_pulse_levels():
 
 # ---------------------------------------------------------------- rx_term + ctle
 
-def ctle_h(f, k, fz, fp, td=0.0):
+def ctle_h(f, c):
+    """H(f) of the rx_term + CTLE form, c = dict(k, fz, fp, f0, q, td):
+    k (1 + s/wz) / ((1 + s/wp)(1 + s/(q w0) + (s/w0)^2)) exp(-s td)."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    h = k * (1 + s / (2 * np.pi * fz)) * np.exp(-s * td)
-    for p in fp:
-        h = h / (1 + s / (2 * np.pi * p))
-    return h
+    w0 = 2 * np.pi * c["f0"]
+    return (c["k"] * (1 + s / (2 * np.pi * c["fz"])) / (1 + s / (2 * np.pi * c["fp"]))
+            / (1 + s / (c["q"] * w0) + (s / w0) ** 2) * np.exp(-s * c["td"]))
 
 
-def ctle_sections(k, fz, fp):
-    """H(s) = k (1 + s/wz) / prod(1 + s/wp_i) as sum_i c_i / (1 + s/wp_i): the c_i (distinct poles)."""
-    fp = np.asarray(fp, dtype=float)
-    if len(set(np.round(fp, 3))) != fp.size:
+def ctle_poles(c):
+    """The form's poles p_i and residues r_i (rad/s, complex; delay left out): H(s) = sum r_i / (s - p_i).
+    The model steps one state a pole; the pair's states are conjugate, so their sum is real."""
+    wz, wp, w0, q = 2 * np.pi * c["fz"], 2 * np.pi * c["fp"], 2 * np.pi * c["f0"], c["q"]
+    num = np.array([c["k"] / wz, c["k"]])                              # k (1 + s/wz)
+    den = np.polymul([1 / wp, 1], [1 / w0 ** 2, 1 / (q * w0), 1])      # (1 + s/wp)(1 + s/(q w0) + s^2/w0^2)
+    poles = np.roots(den)
+    if np.min(np.abs(np.subtract.outer(poles, poles)) + np.eye(3) * 1e30) < 1e-6 * np.max(np.abs(poles)):
         raise ValueError("ctle: poles must be distinct")
-    out = []
-    for i, p in enumerate(fp):
-        c = k * (1 - p / fz)
-        for j, q in enumerate(fp):
-            if j != i:
-                c /= 1 - p / q
-        out.append(c)
-    return np.array(out)
+    if np.any(poles.real >= 0):
+        raise ValueError("ctle: a pole is not in the left half plane")
+    residues = np.polyval(num, poles) / np.polyval(np.polyder(den), poles)
+    return poles, residues
 
 
-def ctle_output(lad, k, fz, fp, td, dt):
+def ctle_output(lad, c, dt):
     """The CTLE output for the lane's pulse input, on t = 0, dt, ... after the pulse bit's launch."""
     n, t, f = grid(dt)
     l0, l1 = lane_pulse_levels()
     s = 2j * np.pi * f
     x = pulse_spectrum(f) * (l0 + l1 * np.exp(-s * UI))
-    return t, np.fft.irfft(channel_transfer(lad, f) * ctle_h(f, k, fz, fp, td) * x, n) / dt
+    return t, np.fft.irfft(channel_transfer(lad, f) * ctle_h(f, c) * x, n) / dt
 
 
 def zero_copy_spectrum(f, t_off):
@@ -134,11 +136,11 @@ def zero_copy_spectrum(f, t_off):
 
 
 def fit_ctle(lad, t_ng, p_ng, zero=None):
-    """K, fz, fp1..3 and td so that the channel and H give the ngspice CTLE output pulse p_ng(t_ng).
+    """k, fz, fp, f0, q and td so that the channel and H give the ngspice CTLE output pulse p_ng(t_ng).
     Fitted from 0.3 ns before the peak to 2 ns after it. The lane's pulse for a peaking code is
     taken against one zero copy at code 0 (benches/lane.py, ctle_pulses), so for another code it
     also holds half the difference of the two codes' responses to the zero copy's start-up step:
-    `zero` = (k, fz, fp, td) of code 0's fit puts that term in the model."""
+    `zero` = code 0's fit puts that term in the model."""
     t_ng, p_ng = _vector(t_ng, "ctle pulse times"), _vector(p_ng, "ctle pulse")
     if t_ng.size != p_ng.size or t_ng.size < 100:
         raise ValueError("ctle pulse: times and values differ in length or are too few")
@@ -153,18 +155,14 @@ def fit_ctle(lad, t_ng, p_ng, zero=None):
     base = hch * pulse_spectrum(f) * (l0 + l1 * np.exp(-s * UI))
     t_off = 1e-9
     xz = hch * zero_copy_spectrum(f, t_off)
-    hz = 0 if zero is None else ctle_h(f, *zero)
+    hz = 0 if zero is None else ctle_h(f, zero)
     tgrid = np.arange(n) * dt
 
     def unpack(x):
-        # poles kept apart (a ratio of at least 1.3) so the sections' residues stay well conditioned
-        f1 = np.exp(x[2])
-        f2 = f1 * np.exp(x[3])
-        return x[0], np.exp(x[1]), (f1, f2, f2 * np.exp(x[4])), x[5] * 1e-12
+        return {"k": x[0], "fz": np.exp(x[1]), "fp": np.exp(x[2]), "f0": np.exp(x[3]), "q": x[4], "td": x[5] * 1e-12}
 
     def model(x):
-        k, fz, fp, td = unpack(x)
-        h = ctle_h(f, k, fz, fp, td)
+        h = ctle_h(f, unpack(x))
         y = np.fft.irfft(base * h, n) / dt
         if zero is not None:   # the start-up step's share, integrated from its derivative's response
             y = y + np.interp(tgrid + t_off, tgrid, np.cumsum(np.fft.irfft(xz * (h - hz), n)))
@@ -173,15 +171,22 @@ def fit_ctle(lad, t_ng, p_ng, zero=None):
     def err(x):
         return (model(x) - pp) * 1e3
 
-    r = np.log(1.3)
-    x0 = np.array([0.8, np.log(3e9), np.log(8e9), np.log(2.5), np.log(2.5), 0.0])
-    lo = [0.05, np.log(0.3e9), np.log(1e9), r, r, -40]
-    hi = [3.0, np.log(30e9), np.log(40e9), np.log(30), np.log(30), 80]
-    res = least_squares(err, x0, bounds=(lo, hi), x_scale="jac", max_nfev=2000)
-    k, fz, fp, td = unpack(res.x)
-    rms = float(np.sqrt(np.mean((model(res.x) - pp) ** 2)))
-    return {"k": float(k), "fz": float(fz), "fp": [float(p) for p in fp], "td": float(td), "rms_v": rms,
-            "peak_v": float(pp.max()), "c": [float(c) for c in ctle_sections(k, fz, fp)]}
+    lo = [0.05, np.log(0.3e9), np.log(1e9), np.log(3e9), 0.3, -40]
+    hi = [3.0, np.log(30e9), np.log(1e12), np.log(200e9), 3.0, 80]
+    best = None
+    for fz0 in (2e9, 4e9, 8e9):              # a few starts: the zero and the pair trade against each other
+        for f00 in (15e9, 30e9):
+            x0 = [0.9, np.log(fz0), np.log(30e9), np.log(f00), 0.7, 0.0]
+            res = least_squares(err, x0, bounds=(lo, hi), x_scale="jac", max_nfev=2000)
+            if best is None or res.cost < best.cost:
+                best = res
+    c = {key: float(v) for key, v in unpack(best.x).items()}
+    c["rms_v"] = float(np.sqrt(np.mean((model(best.x) - pp) ** 2)))
+    c["peak_v"] = float(pp.max())
+    poles, residues = ctle_poles(c)
+    c.update(pole_re=poles.real.tolist(), pole_im=poles.imag.tolist(), res_re=residues.real.tolist(),
+             res_im=residues.imag.tolist())
+    return c
 
 
 # ---------------------------------------------------------------- th pair
@@ -298,12 +303,12 @@ def fit_all(arrays, rec, lad=None):
             lad = channel.read_fit((Path(__file__).resolve().parent.parent / "benches" / "channel.sp").read_text())
         pk_pick = int(rec["pk"])
         ctle = {0: fit_ctle(lad, arrays["ctle_t0"], arrays["ctle_p0"])}
-        zero = (ctle[0]["k"], ctle[0]["fz"], ctle[0]["fp"], ctle[0]["td"])
+        zero = ctle[0]
         for pk in range(1, 4):
             ctle[pk] = fit_ctle(lad, arrays[f"ctle_t{pk}"], arrays[f"ctle_p{pk}"], zero)
         fe = rec["frontend_pick"]
         c = ctle[pk_pick]
-        t, u = ctle_output(lad, c["k"], c["fz"], c["fp"], c["td"], DT / FINE)
+        t, u = ctle_output(lad, c, DT / FINE)
         th = fit_th(t, u, arrays["fe_taus"], arrays["fe_cursors"], fe["t_sample"], tuple(rec["frontend_taps"]))
         mp = th_cursors(t, u, fe["t_sample"], th)
         tau_dac, dac_amp = dac_tau(arrays["dac_t"], arrays["dac_v"])
@@ -312,8 +317,10 @@ def fit_all(arrays, rec, lad=None):
         t_ref = float(rec["pi_ref_s"])
     except KeyError as error:
         raise ValueError(f"block results lack {error}") from None
-    if np.any(np.diff(dac_codes) <= 0) or np.any(np.diff(dac_v) <= 0):
-        raise ValueError("dac table: codes and thresholds must rise together")
+    if len(dac_codes) < 2 or np.any(np.diff(dac_codes) <= 0) or not dac_v[-1] - dac_v[0] > 0:
+        raise ValueError("dac table: codes must rise, and the threshold from the first to the last")
+    if len(dac_codes) != len(dac_v) or not np.all(np.isfinite(dac_v)):
+        raise ValueError("dac table: one finite threshold a code")
     tp, p = channel_pulse(lad)
     lossy = channel.Ladder(lad.rdc * LOSSY_SCALE, lad.rk_total * LOSSY_SCALE, lad.gm_total * LOSSY_SCALE,
                            sections=lad.sections, td=lad.td, corners=lad.corners)
@@ -336,9 +343,18 @@ def fit_all(arrays, rec, lad=None):
                     "th_aperture_ps": th["t_ap"] * 1e12, "th_gain": th["g"], "th_beta": th["beta"],
                     "th_fit_rms_mv": th["rms_v"] * 1e3, "dac_tau_ns": tau_dac * 1e9,
                     "dac_lsb_mv": float(np.polyfit(dac_codes, dac_v, 1)[0] * 1e3),
-                    "dac_offset_mv": float(np.interp(256, dac_codes, dac_v) * 1e3)},
+                    "dac_offset_mv": float(np.interp(256, dac_codes, dac_v) * 1e3),
+                    "dac_worst_step_lsb": worst_step(dac_codes, dac_v)},
     }
     return params
+
+
+def worst_step(codes, v):
+    """The largest departure from one LSB (the table's end-to-end slope) of a step between
+    adjacent codes of the table, in LSB (a DNL, where the table has adjacent codes); 0 if none."""
+    lsb = (v[-1] - v[0]) / (codes[-1] - codes[0])
+    steps = [abs((v[i + 1] - v[i]) / lsb - 1) for i in range(len(codes) - 1) if codes[i + 1] - codes[i] == 1]
+    return float(max(steps)) if steps else 0.0
 
 
 def _arr(values, fmt="{:.9e}", per_line=8):
@@ -362,8 +378,10 @@ def svh(params):
             f"localparam real CH_PL [0:CH_N-1] = {_arr(ch['p_lossy'])};   // loss x{ch['lossy_scale']:g}: {ch['lossy_loss_db']:.1f} dB at 8 GHz",
             f"localparam real TX_T0 = {ch['tx_t0']:.12e};",
             f"localparam real CTLE_TD [0:3] = {_arr([c['td'] for c in ctle])};",
-            f"localparam real CTLE_C [0:3][0:2] = '{{{', '.join(_arr(c['c']) for c in ctle)}}};",
-            f"localparam real CTLE_TAU [0:3][0:2] = '{{{', '.join(_arr([1 / (2 * np.pi * p) for p in c['fp']]) for c in ctle)}}};",
+            f"localparam real CTLE_PRE [0:3][0:2] = '{{{', '.join(_arr(c['pole_re']) for c in ctle)}}};",
+            f"localparam real CTLE_PIM [0:3][0:2] = '{{{', '.join(_arr(c['pole_im']) for c in ctle)}}};",
+            f"localparam real CTLE_RRE [0:3][0:2] = '{{{', '.join(_arr(c['res_re']) for c in ctle)}}};",
+            f"localparam real CTLE_RIM [0:3][0:2] = '{{{', '.join(_arr(c['res_im']) for c in ctle)}}};",
             f"localparam real TH_TAU = {th['tau']:.9e};",
             f"localparam real TH_TAP = {th['t_ap']:.9e};",
             f"localparam real TH_G = {th['g']:.9e};",

@@ -1,4 +1,7 @@
-"""The model's equations in Python (rx16/model_fit.py) and the model bench's record readers
+"""Times here are in seconds: every comparison of one states abs (pytest.approx's default 1e-12
+would pass any of them).
+
+The model's equations in Python (rx16/model_fit.py) and the model bench's record readers
 (benches/model_eye.py, benches/model_params.py): known answers, and garbled or missing input."""
 import json
 import sys
@@ -21,7 +24,7 @@ PERIOD = 125e-12
 def test_dac_tau_known_answer(tau):
     t = np.linspace(0, 16e-9, 4000)
     got, amp = mf.dac_tau(t, 0.14 * (1 - np.exp(-t / tau)))
-    assert got == pytest.approx(tau, rel=1e-3)
+    assert got == pytest.approx(tau, rel=1e-3, abs=0)
     assert amp == pytest.approx(0.14, rel=1e-3)
 
 
@@ -69,7 +72,7 @@ def test_lossless_channel_known_answer():
     wide (its edges ring a little on the ladder's cut-off and the 150 fF at the source)."""
     lad = channel.Ladder(0.0, np.zeros(6), np.zeros(6))
     t, p = mf.channel_pulse(lad)
-    assert np.sum(p) * (t[1] - t[0]) == pytest.approx(0.5 * UI, rel=5e-3)
+    assert np.sum(p) * (t[1] - t[0]) == pytest.approx(0.5 * UI, rel=5e-3, abs=0)
     from rx16 import wave
     half = np.concatenate([wave.crossings(t, p, 0.25, "rise")[:1], wave.crossings(t, p, 0.25, "fall")[-1:]])
     delay = channel.TD_LADDER + channel.TD_TLINE + 25.0 * 150e-15   # and the source's 25 ohm x 150 fF
@@ -100,7 +103,7 @@ def test_fit_th_recovers_known_parameters():
     taus = np.linspace(1.17e-9, 1.25e-9, 6)
     cursors = np.array([mf.th_cursors(t, u, ts, true) for ts in taus])
     got = mf.fit_th(t, u, taus, cursors, 1.21e-9)
-    assert got["tau"] == pytest.approx(4e-12, rel=0.05)
+    assert got["tau"] == pytest.approx(4e-12, rel=0.05, abs=0)
     assert got["t_ap"] == pytest.approx(-2e-12, abs=0.2e-12)
     assert got["g"] == pytest.approx(1.02, rel=0.01)
     assert got["beta"] == pytest.approx(0.05, abs=0.005)
@@ -108,15 +111,18 @@ def test_fit_th_recovers_known_parameters():
         mf.fit_th(t, u, taus, cursors[:, :5], 1.21e-9)
 
 
-def test_ctle_sections_sum_to_the_pole_zero_form():
-    k, fz, fp = 0.9, 3e9, (10e9, 30e9, 90e9)
-    c = mf.ctle_sections(k, fz, fp)
+def test_ctle_poles_sum_to_the_pole_zero_form():
+    c = {"k": 0.9, "fz": 3e9, "fp": 10e9, "f0": 20e9, "q": 1.5, "td": 0.0}
+    poles, residues = mf.ctle_poles(c)
+    assert np.sum(np.abs(poles.imag) > 0) == 2                      # a conjugate pair and a real pole
+    assert np.min(np.abs(poles)) == pytest.approx(2 * np.pi * 10e9, rel=1e-9, abs=0)
     f = np.array([0.0, 1e9, 8e9, 20e9])
     s = 2j * np.pi * f
-    summed = sum(ci / (1 + s / (2 * np.pi * p)) for ci, p in zip(c, fp))
-    assert summed == pytest.approx(mf.ctle_h(f, k, fz, fp), rel=1e-9)
+    summed = sum(r / (s - p) for p, r in zip(poles, residues))
+    assert summed == pytest.approx(mf.ctle_h(f, c), rel=1e-9, abs=0)
+    assert summed[0].real == pytest.approx(0.9, rel=1e-9, abs=0)     # DC gain k
     with pytest.raises(ValueError):
-        mf.ctle_sections(k, fz, (10e9, 10e9, 90e9))
+        mf.ctle_poles({**c, "q": -1.0})                              # right half plane
 
 
 def test_svh_refuses_missing_parameters():
