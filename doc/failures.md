@@ -841,3 +841,49 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 - Fix: min_bits is a required keyword; latencies comparing fewer bits are not candidates, and none
   left raises. The lane passes the 127 bits it must compare.
 
+
+## Real-number model (model/)
+
+### The CTLE fits of peaking codes 1-3 missed by 4-19 mV rms
+- Symptom: the pole-zero fit of the CTLE output pulse held 0.46 mV rms at code 0 and 5.6, 12.3 and
+  19.3 mV at codes 1-3, whatever the form; those pulses sat 6.2, 13.4 and 20.8 mV above zero two
+  UI before their peak and 7.1, 14.5 and 22.5 mV after it (tt).
+- Cause: the lane's ctle_pulses takes each code's pulse against one zero copy, run at code 0. The
+  zero copy's start-up step (mid level, then -1 and the repeated level) reaches the CTLE about
+  0.6 ns before the pulse, so for another code the pulse also holds half the two codes' different
+  responses to that step, still settling when the pulse arrives (their DC gains differ: 0.87 to
+  0.70 from code 0 to 3).
+- Fix (model): the fit puts that term in: half of (H_pk - H_0) on the zero copy's input, H_0 being
+  code 0's fit. Codes 1-3 then fit to 0.25-0.55 mV rms.
+- Open (lane): the lane picks its peaking code on these pulses, where the step's share counts as
+  ISI: h(-1) 11.1 / 17.8 / 24.9 mV at codes 1-3 against 5.3 mV at code 0. On the fitted model with
+  the step taken out, the eye after the first tap at the CTLE output is 123.8, 126.6, 130.2 and
+  131.1 mV for codes 0-3 (tt): code 0 is picked because of the bench, not the channel. A zero copy
+  for each code in ctle_pulses is the fix (benches/lane.py, not changed here).
+
+### The model's first CTLE form: three real poles
+- Symptom: with K (1 + s/wz) over three real poles the fit of code 0 left 0.46 mV rms, and the
+  T/H fit behind it took a 3.7 ps pole, a -2 ps aperture and beta 0.014 to make up for it:
+  h(-1) at the slicer inputs 12 % under the front end's.
+- Cause: the CTLE output's rising edge needs a complex pole pair (Q about 1.5 near 18 GHz: rx_term's
+  T-coil and the CTLE's own peaking).
+- Fix: a real pole and a conjugate pair (each a complex state in the model, stepped exactly):
+  0.25 mV rms; the T/H fit then reads a 6.0 ps pole, no aperture and beta 0.0012, as the T/H's
+  design runs found, and h(-1) is within 2 %.
+
+### Verilator would not take the model
+- Symptom: "Too many preprocessor tokens on a line (>40000)" on the channel table; "Internal:
+  Unexpected Call" on the DAC table's interpolation.
+- Cause: the 3,000-number table on one line; an int'() cast of a function argument inside a real
+  expression.
+- Fix: eight numbers a line; the interpolation weight computed as real'() of integer differences.
+
+### Open: the threshold DAC steps back at the mid code
+- Symptom: in the model's DAC table run (the lane's slicer_threshold at tt, input common mode
+  0.485 V, 12 bisection steps) the threshold is +1.34 mV at code 255, +2.56 mV at 256 and -1.34 mV
+  at 257, where the line through 250 (-5.25 mV) and 262 (+5.25 mV) gives -0.87, 0 and +0.87 mV: a
+  step of -3.1 LSB from 256 to 257 (1.25 mV a code), against a DNL of at most 0.5 LSB (DR-7).
+  Trim and the data thresholds land near 256.
+- Cause: not found (the slicer is not changed here); a run with 14 bisection steps gave the same
+  (255: +1.31, 256: +2.59, 257: -1.25 mV).
+- The model takes the table as measured.
