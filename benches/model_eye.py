@@ -207,7 +207,7 @@ def main(argv=None):
     print(f"model_bit_errors = {errors}")
     print(f"model_bits_compared = {compared}")
     print(f"model_latency_bits = {latency - PREAMBLE}")
-    if lane_eye is not None:
+    if lane_eye is not None and not args.lossy:
         print(f"lane_eye_mv = {lane_eye:.3f}")
         print(f"model_eye_error_pct = {100 * (eye * 1e3 - lane_eye) / lane_eye:.2f}")
     return 0

@@ -125,6 +125,16 @@ def test_ctle_poles_sum_to_the_pole_zero_form():
         mf.ctle_poles({**c, "q": -1.0})                              # right half plane
 
 
+def test_worst_step_either_order():
+    """The largest departure from one LSB between adjacent codes, wherever it lies in the table."""
+    codes = [0, 255, 256, 257, 512]
+    v = [-0.256, -0.001, 0.0, 0.003, 0.256]               # 256 -> 257 is 3 mV: 2 LSB off
+    assert mf.worst_step(codes, v) == pytest.approx(2.0, abs=1e-9)
+    v = [-0.256, -0.003, 0.0, 0.001, 0.256]               # now 255 -> 256
+    assert mf.worst_step(codes, v) == pytest.approx(2.0, abs=1e-9)
+    assert mf.worst_step([0, 256, 512], [-0.256, 0.0, 0.256]) == 0.0
+
+
 def test_svh_refuses_missing_parameters():
     with pytest.raises(ValueError):
         mf.svh({"corner": "tt", "dt": 1e-12})
@@ -151,10 +161,11 @@ def test_eye_from_samples_known_answer():
     eye, cur = model_eye.eye_from_samples(t + 1e-12, v, bits, 1e-10)
     assert eye == pytest.approx(0.2, abs=1e-9)
     assert cur["h0"] == pytest.approx(0.1, abs=1e-9) and cur["h1"] == pytest.approx(0.02, abs=1e-9)
+    one = next(k for k in range(40, 143) if bits[k] == 1)
     v2 = v.copy()
-    v2[60] -= 0.05                                        # one low 1 or high 0 closes it by 50 mV
+    v2[one] -= 0.05                                       # one low 1 closes it by 50 mV
     eye2, _ = model_eye.eye_from_samples(t + 1e-12, v2, bits, 1e-10)
-    assert eye2 == pytest.approx(0.15, abs=1e-9) if bits[60] else eye2 == pytest.approx(0.2, abs=1e-9)
+    assert eye2 == pytest.approx(0.15, abs=1e-9)
 
 
 def test_read_samples_refuses_garbled_or_short(tmp_path):
