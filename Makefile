@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane model model-eye test pytest signoff channel plots clean
+.PHONY: setup lane model model-eye model-plot test pytest signoff channel plots clean
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -26,6 +26,10 @@ model: setup
 
 model-eye: setup
 	$(PYTHON) benches/model_eye.py --params $(MODEL_DIR) --lane-json $(LANE_JSON)
+
+# The model's pulse and eye beside the lane's (after model and model-eye; LANE_DIR as for plots).
+model-plot: setup
+	$(PYTHON) tools/plot_model.py $(MODEL_DIR) $(LANE_DIR) doc/model_$(CORNER).png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
