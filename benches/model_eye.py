@@ -15,7 +15,6 @@ A build or run that fails, or a record that is short, exits non-zero with no fig
 """
 import argparse
 import json
-import os
 import shutil
 import subprocess
 import sys

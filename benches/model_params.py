@@ -5,22 +5,23 @@ At the corner given by $SIGNOFF_HEADER / $SIGNOFF_NETLIST (or tools/spice_header
 runs the block decks, one ngspice thread each, one after another, reusing the lane bench's own
 functions (benches/lane.py):
   - ctle_pulses: the CTLE output pulse for each peaking code (channel, rx_term, CTLE, T/H load);
-  - slicer_threshold: the threshold at five DAC codes (the DAC's code-to-threshold table);
+  - slicer_threshold: the threshold at eleven DAC codes (the DAC's code-to-threshold table);
   - frontend: the pulse at the slicer inputs through the T/H pair with its clocks and slicer load,
     sampled at the T/Hs' own hold instants (h(-1)..h8 against the instant: LR-3, DR-10);
   - pi_table: ck0's fall against the bench clock at a few codes (LR-8);
   - dac_settling (here): one slicer clocked at 8 GHz, its code stepped, the DAC reference
     followed to its end: the first-order time constant (LR-9).
 It saves what they gave (raw.npz, raw.json), fits the model (rx16/model_fit.py) and writes the
-parameters as model/rx16_params.svh's generated copy in the run folder (rx16_params.svh,
-params.json), then prints the model's pulse at the slicer inputs beside the front end's.
+parameters into the run folder (rx16_params.svh, which model/rx16_params_pkg.sv includes, and
+params.json), then builds the model (Verilator) and prints its pulse at the slicer inputs beside
+the front end's, with the difference in %. A failed simulation, fit or build exits non-zero.
 
     python3 benches/model_params.py --corner tt            # block runs, fit, parameters
     python3 benches/model_params.py --refit build/model/tt # fit again from a folder's raw data
+    python3 benches/model_params.py --corner tt --redo dac # rerun one block run on the folder's others
 """
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -33,14 +34,14 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import lane  # noqa: E402
 import model_eye  # noqa: E402
-from rx16 import model_fit, wave  # noqa: E402
+from rx16 import model_fit  # noqa: E402
 
 # the DAC's code-to-threshold table: over +-240 mV, denser about the mid code, where every bit
 # switches (256 is the zero threshold, and trim and the data thresholds land near it)
 DAC_CODES = (64, 160, 232, 250, 255, 256, 257, 262, 280, 352, 448)
 PI_CODES = (0, 32, 64, 96)             # one a quadrant: within one the line between them lay within
                                        # about 1 ps at tt (benches/lane.py, pi_table_run)
-DAC_STEP = (256, 352)                  # the settling run's code step: 96 codes, about 140 mV
+DAC_STEP = (256, 352)                  # the settling run's code step: 96 codes, about 120 mV
 DAC_T_STEP = 1.0e-9                    # when the code pins change
 DAC_T_STOP = 16.0e-9                   # five time constants at ss (3.2 ns) after the step
 

@@ -364,7 +364,7 @@ def _arr(values, fmt="{:.9e}", per_line=8):
 
 
 def svh(params):
-    """The parameter file the model includes (model/rx16_params.svh is its form): numbers only."""
+    """The parameter file the model includes (rx16_params.svh, through model/rx16_params_pkg.sv): numbers only."""
     try:
         ch, th, dac, pi = params["ch"], params["th"], params["dac"], params["pi"]
         ctle = [params["ctle"][str(k)] for k in range(4)]
