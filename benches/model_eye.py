@@ -150,6 +150,14 @@ def sv_pulse(binary, folder, params, pk, t_sample, taps=(-1, 0, 1)):
     return {j: float(vp[n + j] - vz[n + j]) / 2 for j in taps}
 
 
+def final_code(out):
+    """The unwrapped interpolator code the bench printed at its end."""
+    for line in out.splitlines():
+        if line.startswith("code_u "):
+            return int(line.split()[1])
+    raise ModelError("the model run printed no final code")
+
+
 def codes_from_lane(path):
     log = json.loads(Path(path).read_text())
     try:
@@ -167,6 +175,9 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default PARAMS/eye)")
     parser.add_argument("--noise", type=float, default=0.0, help="slicer input noise, V rms")
     parser.add_argument("--lossy", action="store_true")
+    parser.add_argument("--bits", type=int, default=PREAMBLE + PRBS_BITS, help="bits sent: the PRBS7 from its seed")
+    parser.add_argument("--ppm", type=float, default=0.0, help="transmitter frequency offset (ppm, - slower)")
+    parser.add_argument("--ramp-ns", type=float, default=0.0, help="step pc by +1 every this many ns (open loop)")
     args = parser.parse_args(argv)
     try:
         lane_eye = None
@@ -183,17 +194,22 @@ def main(argv=None):
         t_launch = float(params["ch"]["tx_t0"])
         folder = Path(args.dir or Path(args.params) / "eye")
         binary = build(args.params, folder)
-        bits = prbs7(PREAMBLE + PRBS_BITS)
+        if not PREAMBLE + PRBS_BITS <= args.bits <= 65536:
+            raise ModelError("--bits: from 143 to 65536")
+        bits = prbs7(args.bits)
         (folder / "bits.mem").write_text("\n".join(str(b) for b in bits) + "\n")
-        tstop = t_launch + len(bits) * UI + 2.5e-9
-        plus = [f"+{k}={v}" for k, v in codes.items()] + [f"+tstop={tstop:.6e}", f"+noise={args.noise:.6e}"]
+        tstop = t_launch + len(bits) * UI * (1 - args.ppm * 1e-6) + 2.5e-9
+        plus = [f"+{k}={v}" for k, v in codes.items()] + [f"+tstop={tstop:.6e}", f"+noise={args.noise:.6e}",
+                                                          f"+ppm={args.ppm:.6e}", f"+ramp_ns={args.ramp_ns:.6e}"]
         plus += ["+lossy"] if args.lossy else []
-        run(binary, folder, plus)
+        out = run(binary, folder, plus)
+        code_u = final_code(out)
         side, t, v = read_samples(folder / "samples.txt")
-        eye, cur = eye_from_samples(t, v, bits, t_launch)
+        first = t < t_launch + (PREAMBLE + PRBS_BITS) * UI + 2.5e-9     # the lane's 143 bits
+        eye, cur = eye_from_samples(t[first], v[first], bits[:PREAMBLE + PRBS_BITS], t_launch)
         received = words_bits(folder / "words.txt")
-        errors, compared, latency = measure.compare_prbs(bits[PREAMBLE:], received, max_latency=len(received) - PRBS_BITS,
-                                                         min_bits=PRBS_BITS)
+        errors, compared, latency = measure.compare_prbs(bits[PREAMBLE:], received, max_latency=PREAMBLE + 64,
+                                                         min_bits=len(bits) - 2 * PREAMBLE - 64)
     except (ModelError, ValueError, OSError, KeyError) as error:
         print(f"model_eye: {error}", file=sys.stderr)
         return 1
@@ -206,7 +222,9 @@ def main(argv=None):
     print(f"model_bit_errors = {errors}")
     print(f"model_bits_compared = {compared}")
     print(f"model_latency_bits = {latency - PREAMBLE}")
-    if lane_eye is not None and not args.lossy:
+    print(f"model_final_code_unwrapped = {code_u}")
+    plain = not args.lossy and args.ppm == 0 and args.ramp_ns == 0 and args.bits == PREAMBLE + PRBS_BITS
+    if lane_eye is not None and plain:
         print(f"lane_eye_mv = {lane_eye:.3f}")
         print(f"model_eye_error_pct = {100 * (eye * 1e3 - lane_eye) / lane_eye:.2f}")
     return 0

@@ -1,13 +1,16 @@
 // rx16 model bench: the slice with static codes (from the plusargs), the bits of bits.mem sent once,
 // every held T/H value written to samples.txt (path, time, value) for the inner eye, and the data
-// words at each clk1g edge to words.txt. Model only: no logic.
-//   +pc=N +pk=N +dhe=N +dle=N +ee=N +dho=N +dlo=N +eo=N +tstop=SECONDS [+noise=V] [+rj=S] [+shift=S] [+lossy]
+// words at each clk1g edge to words.txt. Model only: no logic. With +ramp_ns=R the bench steps pc
+// by +1 on the first clk1g rise after every R ns (an open-loop ramp that follows a frequency offset
+// given by +ppm; a negative ppm, a slower transmitter, asks for a rising code).
+//   +pc=N +pk=N +dhe=N +dle=N +ee=N +dho=N +dlo=N +eo=N +tstop=SECONDS
+//   [+noise=V] [+rj=S] [+shift=S] [+ppm=P] [+ramp_ns=R] [+lossy]
 `timescale 1ns/1ps
 module tb_eye;
   logic tick = 1'b0;
   always #1 tick = ~tick;      // one model step a period; model time is the model's own
 
-  logic bits [0:4095];
+  logic bits [0:65535];
   int nbits;
   logic [6:0] pc;
   logic [1:0] pk;
@@ -15,14 +18,14 @@ module tb_eye;
   logic [7:0] qd, qe;
   logic clk1g, stb_even, stb_odd, txd, lossy;
   int tx_index, f_s, f_w, v;
-  real t, y_even, y_odd, tstop, noise, rj, shift;
+  real t, y_even, y_odd, tstop, noise, rj, shift, ppm, ramp, next_step;
   longint code_u;
 
   assign txd = (tx_index < nbits) ? bits[tx_index] : 1'b0;
 
   rx16_afe dut (.tick, .pc, .pk, .cal(1'b0), .frc(1'b0), .fval(1'b0),
                 .dhe(c[0]), .dle(c[1]), .ee(c[2]), .dho(c[3]), .dlo(c[4]), .eo(c[5]),
-                .qd, .qe, .clk1g, .txd, .tx_index, .noise_v(noise), .rj, .tx_shift(shift), .ppm(0.0), .sj_ui(0.0), .sj_hz(0.0),
+                .qd, .qe, .clk1g, .txd, .tx_index, .noise_v(noise), .rj, .tx_shift(shift), .ppm, .sj_ui(0.0), .sj_hz(0.0),
                 .lossy, .os_dhe(0.0), .os_dle(0.0), .os_ee(0.0), .os_dho(0.0), .os_dlo(0.0), .os_eo(0.0),
                 .t, .y_even, .y_odd, .stb_even, .stb_odd, .code_u);
 
@@ -33,10 +36,10 @@ module tb_eye;
   endfunction
 
   initial begin
-    for (int i = 0; i < 4096; i++) bits[i] = 1'bx;
+    for (int i = 0; i < 65536; i++) bits[i] = 1'bx;
     $readmemb("bits.mem", bits);
     nbits = 0;
-    while (nbits < 4096 && !$isunknown(bits[nbits])) nbits++;
+    while (nbits < 65536 && !$isunknown(bits[nbits])) nbits++;
     if (nbits == 0) $fatal(1, "tb_eye: bits.mem holds no bits");
     pc = 7'(arg("pc")); pk = 2'(arg("pk"));
     c[0] = 9'(arg("dhe")); c[1] = 9'(arg("dle")); c[2] = 9'(arg("ee"));
@@ -45,6 +48,9 @@ module tb_eye;
     if (!$value$plusargs("noise=%f", noise)) noise = 0.0;
     if (!$value$plusargs("rj=%f", rj)) rj = 0.0;
     if (!$value$plusargs("shift=%f", shift)) shift = 0.0;
+    if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
+    if (!$value$plusargs("ramp_ns=%f", ramp)) ramp = 0.0;
+    next_step = ramp * 1e-9;
     lossy = $test$plusargs("lossy");
     f_s = $fopen("samples.txt", "w");
     f_w = $fopen("words.txt", "w");
@@ -56,9 +62,12 @@ module tb_eye;
     if (stb_odd) $fdisplay(f_s, "1 %.6e %.9e", dut.u_th.t_hold, y_odd);
     if (t > tstop) begin
       $fdisplay(f_s, "# end %.6e", t);
+      $display("code_u %0d", code_u);
       $fclose(f_s); $fclose(f_w);
       $finish;
     end
   end
   always @(clk1g) $fdisplay(f_w, "%.6e %b %b", t, qd, qe);
+  always @(posedge clk1g)
+    if (ramp > 0.0 && t >= next_step) begin pc <= pc + 7'd1; next_step <= next_step + ramp * 1e-9; end
 endmodule

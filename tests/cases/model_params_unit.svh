@@ -1,10 +1,10 @@
 // rx16 model: hand-written parameters with round numbers, for the model's unit tests
 // (tests/test_model_units.py); not a corner's.
 localparam real DT = 1.953125e-12;
-localparam int CH_N = 4;
+localparam int CH_N = 34;              // a channel of its own: a flat UI-wide pulse of 0.5, 1 ns on
 localparam real CH_T0 = 1.0e-9;
-localparam real CH_P [0:CH_N-1] = '{0.0, 0.5, 0.5, 0.0};
-localparam real CH_PL [0:CH_N-1] = '{0.0, 0.25, 0.25, 0.0};
+localparam real CH_P [0:CH_N-1] = '{0.0, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.0};
+localparam real CH_PL [0:CH_N-1] = '{0.0, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.25, 0.0};
 localparam real TX_T0 = 1.0e-10;
 localparam real CTLE_TD [0:3] = '{0.0, 0.0, 0.0, 0.0};
 localparam real CTLE_PRE [0:3][0:2] = '{'{-6.0e12, -1.0e12, -1.0e12}, '{-6.0e12, -1.0e12, -1.0e12}, '{-6.0e12, -1.0e12, -1.0e12}, '{-6.0e12, -1.0e12, -1.0e12}};
