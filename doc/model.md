@@ -32,7 +32,9 @@ transmitter, a launch shift (the data's phase against the bench clock), the too-
 and an offset for each slicer. Assertions stop the run on an unknown pin, a value out of range
 (a NaN included) or a sampling edge that is not ahead.
 
-## At the typical corner (schematic block runs, 2026-12-20)
+## Against the transistors (schematic block runs, 2026-12-20)
+
+### Typical corner
 
 Pulse at the slicer inputs at the front end's own instant (1218.0 ps after launch):
 
@@ -52,13 +54,39 @@ Inner eye with the clean-clone CI lane's codes (pc 126, pk 0, data 265/247, erro
 in 127 bits; least-squares cursors of the model's samples h0 160.9, h1 10.4, h(-1) 5.2 mV (lane
 158.6, 12.2, 4.9 mV). A model figure is an estimate from 143 bits with no noise.
 
+### Slow corner
+
+| | front end (schematic) | model (Verilator) | difference |
+|---|---|---|---|
+| h0 | 172.81 mV | 172.37 mV | -0.25 % |
+| h1 | 10.26 mV | 9.76 mV | -4.9 % |
+| h(-1) | 8.02 mV | 7.21 mV | -10.1 % |
+
+Fits: CTLE 0.32 mV rms, T/H pole 8.2 ps, aperture -2.0 ps, gain 1.018, beta -0.012 (0.33 mV
+rms); DAC 1.28 mV a code, time constant 3.28 ns. The code table needed two clk1g cycles a code.
+Inner eye with the CI lane's codes (pc 99, pk 0, data 264/248, error 391): 296.6 mV against the
+lane's 288.1 mV (+3.0 %); 0 errors in 127 bits. The lane's least-squares h1 at ss is 22.3 mV
+against its own front end's 10.3 mV and the model's 9.6 mV (at tt all three agree within 2 mV):
+the model follows the front end, whose T/Hs run on bench clock buffers, while the lane's run on
+clkgen's ck0 and ck180; see Open.
+
+### The interpolator's wrap (LR-8)
+
+A transmitter 300 ppm slow and pc ramped +1 every 3.2552 ns (open loop, one code of the data's
+drift) through three 127 -> 0 wraps: no bit slipped in 20,000 PRBS7 bits, at tt (unwrapped code
+126 -> 510) and with the unit test's parameters; without the ramp the same run errs. 20,000 bits
+(1.25 us) take 14 s of CPU at tt, most of it the channel's sum over its 7 ns pulse.
+
 ## Open
 
 - ck180's fall is taken half a period after ck0's: the code table run records ck0 alone (clkgen
-  duty 50 +- 2 % allows +-2.5 ps).
+  duty 50 +- 2 % allows +-2.5 ps). The T/H's parameters come from the front end deck, whose
+  T/Hs run on bench clock buffers; at ss the lane's h1 on clkgen's clocks is twice the front
+  end's (above). A T/H fit on the lane's own clocks is the next step.
 - The code table has four codes; the all-codes pi bench that shows its interpolation error is not
   built.
 - The slicers' decision memory and kickback (*rx16 design failures*, "Track-and-hold and slicer")
   and the select loop's timing are not modelled; noise is a bench input, not from a noise run.
 - The too-lossy channel is one fixed scale (R and G x2), chosen by a pin.
-- Characterised at tt (and ss where the section above says so); ff not run.
+- The DAC table steps back at the mid code (+2.6 mV at 256, -1.3 mV at 257 at tt; *rx16 design
+  failures*, "Real-number model"): the model takes it as measured.
