@@ -75,7 +75,7 @@ clkgen's ck0 and ck180; see Open.
 A transmitter 300 ppm slow and pc ramped +1 every 3.2552 ns (open loop, one code of the data's
 drift) through three 127 -> 0 wraps: no bit slipped in 20,000 PRBS7 bits, at tt (unwrapped code
 126 -> 510) and with the unit test's parameters; without the ramp the same run errs. 20,000 bits
-(1.25 us) take 1.4 s of CPU at tt once built (the build about 14 s), most of it the channel's sum over its 7 ns pulse: a 20 us training run about 22 s.
+(1.25 us) take 1.6 s of CPU at tt once built (the build about 14 s), most of it the channel's sum over its 7 ns pulse: a 20 us training run about 25 s.
 
 ## Open
 
