@@ -125,12 +125,14 @@ PULSE_LEAD = 6      # zeros before the pulse bit, as the front end's deck (bench
 def sv_pulse(binary, folder, params, pk, t_sample, taps=(-1, 0, 1)):
     """The model's pulse at the slicer inputs, as the front end takes it: a lone 1 in zeros and
     zeros alone, each through the model; half their difference at the held values whose clock
-    falls t_sample after the pulse bit's launch (the launch shifted so that ck0 falls there, code 0).
+    falls t_sample after the pulse bit's launch (the launch shifted so that ck0 falls there, code 0,
+    less the even T/H's shift between the lane's clocks and the front end's, and without its gain
+    ratio: that deck's clocks).
     Returns {j: h_j} for j in taps (V)."""
     folder = Path(folder)
     ch, pi, th = params["ch"], params["pi"], params["th"]
     t0 = float(ch["tx_t0"])
-    shift = (pi["t_ref"] + pi["phases"][0] - t0 - PULSE_LEAD * UI - t_sample) % (2 * UI)
+    shift = (pi["t_ref"] + pi["phases"][0] + pi["shift_e"] - t0 - PULSE_LEAD * UI - t_sample) % (2 * UI)
     t_bit = t0 + shift + PULSE_LEAD * UI
     tstop = t_bit + t_sample + (max(taps) + 4) * UI
     held = {}
@@ -147,7 +149,7 @@ def sv_pulse(binary, folder, params, pk, t_sample, taps=(-1, 0, 1)):
     n = int(np.argmin(np.abs(tp - want)))
     if abs(tp[n] - want) > 1e-12 or n + min(taps) < 0 or n + max(taps) >= tp.size:
         raise ModelError(f"pulse check: no hold instant at {want * 1e12:.1f} ps")
-    return {j: float(vp[n + j] - vz[n + j]) / 2 for j in taps}
+    return {j: float(vp[n + j] - vz[n + j]) / 2 / th["g_clk"] for j in taps}   # on the front end's clocks
 
 
 def final_code(out):

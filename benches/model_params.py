@@ -74,6 +74,98 @@ def dac_settling(setup, common):
     return t[keep] - DAC_T_STEP, v[keep] - before
 
 
+AP_RAMP = (0.3e-9, 1.5e-9, 2.7e-9)   # the T/Hs' differential input rises, then falls back, over these
+AP_RAMP_V = 0.24                     # by this much (V differential): 0.2 mV a ps, inside the T/H's range
+AP_UP = (0.9e-9, 1.45e-9)            # falls kept on the rise (the dividers out of reset, ck0 settled)
+AP_DOWN = (1.55e-9, 2.65e-9)         # and on the fall
+AP_STOP = 2.7e-9
+
+
+def aperture_deck(common):
+    """Deck body: one T/H pair on the lane's clocks (bench I/Q, interpolator at code 0, clkgen,
+    the lane's clock loads as in the code table's run) and one on the front end deck's bench clock
+    buffers (benches/lane.py, FE_CLOCK), both fed the same slow differential ramp up and down at
+    the CTLE's common mode, their outputs loaded alike (wire and three slicer inputs, 1.6 fF a side)."""
+    t0, tp, t1 = AP_RAMP
+    half = AP_RAMP_V / 4
+    first = 0.5e-9 - lane.UI - 7.5e-12          # the front end copy's ck0 falls at 0.5 ns + m period
+    lines = [lane.FE_CLOCK, "vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias",
+             "xiq ckip ckin ckqp ckqn bench_iq",
+             "vrst rstn_s 0 pwl(0 0 0.2n 0 0.22n {vdd})", "rrst rstn_s rstn 100",
+             f"vrp inp 0 pwl(0 {common - half:.6f} {t0:.4g} {common - half:.6f} {tp:.4g} {common + half:.6f}"
+             f" {t1:.4g} {common - half:.6f})",
+             f"vrn inn 0 pwl(0 {common + half:.6f} {t0:.4g} {common + half:.6f} {tp:.4g} {common - half:.6f}"
+             f" {t1:.4g} {common + half:.6f})",
+             "xpi ckip ckin ckqp ckqn 0 0 0 0 0 0 0 ckr rstn piop pion vbn vdd 0 pi",
+             "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
+             "xclk piop pion rstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
+             "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
+             "cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f",        # the other blocks' clock pins, as the code table
+             "xthe inp inn lep len ck0 ck180 vdd 0 th", "xtho inp inn lop lon ck180 ck0 vdd 0 th",
+             f"vfck0 fck0s 0 pulse(0 {{vdd}} {first:.5g} 15p 15p {lane.UI - 15e-12:.5g} {lane.PERIOD:.5g})",
+             "rfck0 fck0s fck0r 100",
+             f"vfck180 fck180s 0 pulse({{vdd}} 0 {first:.5g} 15p 15p {lane.UI - 15e-12:.5g} {lane.PERIOD:.5g})",
+             "rfck180 fck180s fck180r 100",
+             "xfck0 fck0r fck0 vdd 0 fe_ckbuf", "xfck180 fck180r fck180 vdd 0 fe_ckbuf",
+             "cw_fck0 fck0 0 {6f*wscale*cspread+0.8f*cspread+2.6f}", "cw_fck180 fck180 0 {6f*wscale*cspread+0.8f*cspread+2.6f}",
+             "xfthe inp inn fep fen fck0 fck180 vdd 0 th", "xftho inp inn fop fon fck180 fck0 vdd 0 th"]
+    for node in ("lep", "len", "lop", "lon", "fep", "fen", "fop", "fon"):
+        lines.append(f"cl_{node} {node} 0 {{1f*wscale*cspread+0.6f}}")
+    probes = ["v(ck0)", "v(ck180)", "v(fck0)", "v(fck180)", "v(lep,len)", "v(lop,lon)", "v(fep,fen)", "v(fop,fon)"]
+    lines += [f".tran 0.5p {AP_STOP:.4g} 0 1p", ".save " + " ".join(p.replace(",", ") v(") for p in probes),
+              ".control", "set wr_singlescale", "run", "wrdata aperture.dat " + " ".join(probes), "quit", ".endc"]
+    return "\n".join(lines), probes
+
+
+def aperture(t, v_held, falls):
+    """A T/H's sampling instant against its clock's falls, and its gain, from its held values
+    (20 ps after each fall) on the ramp up and on the ramp down: held = g r(fall + a) + c for an
+    input r rising at +k and falling at -k, so the two lines' slopes give g and their offsets a
+    (c, the pedestal, is common to both). Returns (a, g)."""
+    t0, tp, t1 = AP_RAMP
+    k = AP_RAMP_V / (tp - t0)
+    held = np.interp(np.asarray(falls) + 20e-12, t, v_held)
+    fits = []
+    for lo, hi in (AP_UP, AP_DOWN):
+        sel = (falls > lo) & (falls < hi)
+        if sel.sum() < 3:
+            raise lane.BenchError("aperture: fewer than three falls on a ramp")
+        slope, icpt = np.polyfit(falls[sel], held[sel], 1)
+        if np.max(np.abs(held[sel] - (slope * falls[sel] + icpt))) > 0.3e-3:
+            raise lane.BenchError("aperture: the held values do not follow the ramp within 0.3 mV")
+        fits.append((slope, icpt))
+    (b_up, a_up), (b_dn, a_dn) = fits
+    g = (b_up - b_dn) / (2 * k)
+    # up: g k (f + a - t0) + g v0 + c;  down: -g k (f + a - t1) + g v1 + c;  v0 = v1 = -V/2
+    a = ((a_up - a_dn) / g + k * (t0 + t1)) / (2 * k)
+    return float(a), float(g)
+
+
+def run_aperture(setup, arrays, rec):
+    """How much earlier or later the T/Hs sample on the lane's clocks than on the front end deck's,
+    each path against its own clock fall (the odd one's on the lane's clocks half a period after
+    ck0's, as the model takes it): the shift the model adds to the code table's instants."""
+    common = rec["ctle_common_mode_v"]
+    body, probes = aperture_deck(common)
+    lane.ngspice(setup, "aperture", setup.deck("rx16 model: T/H sampling instants on the lane's and the bench's clocks", body))
+    t, d = lane.read(setup, "aperture", probes)
+    half = setup.vdd / 2
+    out = {}
+    for tag, c0, c180, even, odd in (("lane", "v(ck0)", "v(ck180)", "v(lep,len)", "v(lop,lon)"),
+                                     ("fe", "v(fck0)", "v(fck180)", "v(fep,fen)", "v(fop,fon)")):
+        f0 = lane.wave.crossings(t, d[c0], half, "fall")
+        f180 = lane.wave.crossings(t, d[c180], half, "fall")
+        f0, f180 = f0[f0 > AP_UP[0]], f180[f180 > AP_UP[0]]
+        ref_odd = f0 + lane.UI if tag == "lane" else f180
+        a_e, g_e = aperture(t, d[even], f0)
+        a_o, g_o = aperture(t, d[odd], ref_odd)
+        out[tag] = ((a_e, a_o), (g_e, g_o))
+        if tag == "lane":
+            out["ck180"] = float(np.mean([f180[f180 > f][0] - f for f in f0 if np.any(f180 > f)]))
+    rec.update(aperture_lane_s=out["lane"][0], aperture_fe_s=out["fe"][0], th_gain_lane=out["lane"][1],
+               th_gain_fe=out["fe"][1], ck180_after_ck0_s=out["ck180"])
+
+
 def run_ctle(setup, arrays, rec):
     pulses, common = lane.ctle_pulses(setup)
     for pk, (t, p) in pulses.items():
@@ -111,7 +203,8 @@ def run_dacstep(setup, arrays, rec):
     rec.update(dac_step=list(DAC_STEP))
 
 
-RUNS = {"ctle": run_ctle, "dac": run_dac, "frontend": run_frontend, "pi": run_pi, "dacstep": run_dacstep}
+RUNS = {"ctle": run_ctle, "dac": run_dac, "frontend": run_frontend, "pi": run_pi, "dacstep": run_dacstep,
+        "aperture": run_aperture}
 
 
 def characterise(setup, arrays=None, rec=None, only=None):

@@ -1,5 +1,8 @@
 // rx16 model: interpolator and clock generator. ck0 falls at
 //   t_m = t_ref + m PERIOD + phi(u) + j_m,       ck180 half a period later,
+// and the T/Hs hold s_e after ck0's fall and s_o after ck180's: what their sampling on these
+// clocks (clkgen's edges and its ck180) adds to or takes from their sampling on the front end
+// deck's bench clocks, where the T/H model was fitted (a ramp through both, at the corner);
 // phi interpolated on the measured code-to-ck0-fall table (absolute from the bench clock's I
 // crossings, the chain PI -> clkgen -> T/H clock as one); u is the code unwrapped: pc is taken
 // on clk1g's rise and a step of k codes modulo 128 moves u by k, so 127 -> 0 moves the sample by
@@ -11,13 +14,14 @@ module rx16_clocks import rx16_model_pkg::*, rx16_params_pkg::*; (
   input  real        t,
   input  logic [6:0] pc,
   input  real        rj,          // rms sampling-clock jitter (s)
-  output real        t_edge,      // next falling edge of ck0 or ck180
+  output real        t_edge,      // next sampling edge: ck0's or ck180's fall, with s_e or s_o
   output logic       even_edge,   // it is ck0's
   output logic       clk1g,
   output logic       q_load,
   output longint     code_u       // the unwrapped code in force
 );
   longint m;
+  real t_ck0;                     // the last ck0 fall
   logic [6:0] pc_last;
   logic started;
   int falls;
@@ -40,7 +44,7 @@ module rx16_clocks import rx16_model_pkg::*, rx16_params_pkg::*; (
 
   initial begin
     m = 0; started = 1'b0; falls = 0; s = 64'h2545F4914F6CDD1D; code_u = 0; pc_last = '0;
-    clk1g = 1'b0; q_load = 1'b0; even_edge = 1'b1; t_edge = PI_TREF + PI_PHASE[0];
+    clk1g = 1'b0; q_load = 1'b0; even_edge = 1'b1; t_ck0 = PI_TREF + PI_PHASE[0]; t_edge = t_ck0 + PI_SHIFT_E;
   end
 
   always_ff @(posedge tick) begin
@@ -53,11 +57,12 @@ module rx16_clocks import rx16_model_pkg::*, rx16_params_pkg::*; (
       code_u <= u;
       pc_last <= pc;
       started <= 1'b1;
-      t_edge <= PI_TREF + phi(u);
+      t_ck0 <= PI_TREF + phi(u);
+      t_edge <= PI_TREF + phi(u) + PI_SHIFT_E;
     end else if (t_edge + UI / 2.0 <= t) begin  // the edge has passed: publish the next one
       s <= rng_next(rng_next(s));
       if (even_edge) begin
-        t_edge <= t_edge + PERIOD / 2.0 + ((rj > 0.0) ? jit(s) : 0.0);
+        t_edge <= t_ck0 + PERIOD / 2.0 + PI_SHIFT_O + ((rj > 0.0) ? jit(s) : 0.0);
         even_edge <= 1'b0;
         falls <= falls + 1;
         if (falls % 4 == 0) begin
@@ -72,7 +77,8 @@ module rx16_clocks import rx16_model_pkg::*, rx16_params_pkg::*; (
         if (falls % 4 == 2) q_load <= 1'b1;
       end else begin
         m <= m + 1;
-        t_edge <= PI_TREF + real'(m + 1) * PERIOD + phi(u) + ((rj > 0.0) ? jit(s) : 0.0);
+        t_ck0 <= PI_TREF + real'(m + 1) * PERIOD + phi(u) + ((rj > 0.0) ? jit(s) : 0.0);
+        t_edge <= PI_TREF + real'(m + 1) * PERIOD + phi(u) + PI_SHIFT_E + ((rj > 0.0) ? jit(s) : 0.0);
         even_edge <= 1'b1;
       end
     end

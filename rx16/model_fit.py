@@ -20,6 +20,9 @@ The model (model/*.sv) steps time by DT = UI/32. Its blocks, and the equations f
   order settling with time constant tau_dac (LR-9) from the DAC step run.
 - pi and clocks: ck0 falls at t_ref + m PERIOD + phi(code), phi interpolated on the measured
   table, the code unwrapped (one PERIOD added at each 127 -> 0 step: LR-8); ck180 half a period on.
+  Each T/H holds s_e (s_o) after its clock's fall plus t_ap, with its gain times g_clk: s and
+  g_clk the difference of its sampling instant and the ratio of its gain on the lane's clocks to
+  those on the front end deck's, both from a slow ramp up and down.
 
 Every function raises ValueError on missing, garbled or non-finite input.
 """
@@ -315,6 +318,9 @@ def fit_all(arrays, rec, lad=None):
         codes, phases = pi_phases(rec["pi_table_s"])
         dac_codes, dac_v = [int(x) for x in rec["dac_codes"]], [float(x) for x in rec["dac_thresholds_v"]]
         t_ref = float(rec["pi_ref_s"])
+        (lane_e, lane_o), (fe_e, fe_o) = rec["aperture_lane_s"], rec["aperture_fe_s"]
+        shift_e, shift_o = float(lane_e - fe_e), float(lane_o - fe_o)
+        g_clk = float(np.mean(rec["th_gain_lane"]) / np.mean(rec["th_gain_fe"]))
     except KeyError as error:
         raise ValueError(f"block results lack {error}") from None
     if len(dac_codes) < 2 or np.any(np.diff(dac_codes) <= 0) or not dac_v[-1] - dac_v[0] > 0:
@@ -335,13 +341,15 @@ def fit_all(arrays, rec, lad=None):
                "p_lossy": pl[first:last + 1].tolist(), "lossy_scale": LOSSY_SCALE,
                "lossy_loss_db": float(lossy.loss_db(np.array([channel.F0]))[0]), "tx_t0": float(rec.get("tx_t0", TX_T0))},
         "ctle": {str(k): v for k, v in ctle.items()},
-        "th": th, "dac": {"codes": dac_codes, "v": dac_v, "tau": tau_dac},
-        "pi": {"codes": codes, "phases": phases, "t_ref": t_ref},
+        "th": {**th, "g_clk": g_clk}, "dac": {"codes": dac_codes, "v": dac_v, "tau": tau_dac},
+        "pi": {"codes": codes, "phases": phases, "t_ref": t_ref, "shift_e": shift_e, "shift_o": shift_o,
+               "ck180_after_ck0": float(rec.get("ck180_after_ck0_s", float("nan")))},
         "check": {"model_pulse": {"h_m1": float(mp[0]), "h0": float(mp[1]), "h1": float(mp[2])},
                   "ctle_rms_v": {str(k): v["rms_v"] for k, v in ctle.items()}, "th_rms_v": th["rms_v"]},
         "summary": {"ctle_fit_rms_mv": ctle[pk_pick]["rms_v"] * 1e3, "th_tau_ps": th["tau"] * 1e12,
                     "th_aperture_ps": th["t_ap"] * 1e12, "th_gain": th["g"], "th_beta": th["beta"],
-                    "th_fit_rms_mv": th["rms_v"] * 1e3, "dac_tau_ns": tau_dac * 1e9,
+                    "th_fit_rms_mv": th["rms_v"] * 1e3, "th_shift_even_ps": shift_e * 1e12,
+                    "th_shift_odd_ps": shift_o * 1e12, "th_gain_clocks": g_clk, "dac_tau_ns": tau_dac * 1e9,
                     "dac_lsb_mv": float(np.polyfit(dac_codes, dac_v, 1)[0] * 1e3),
                     "dac_offset_mv": float(np.interp(256, dac_codes, dac_v) * 1e3),
                     "dac_worst_step_lsb": worst_step(dac_codes, dac_v)},
@@ -386,6 +394,7 @@ def svh(params):
             f"localparam real TH_TAP = {th['t_ap']:.9e};",
             f"localparam real TH_G = {th['g']:.9e};",
             f"localparam real TH_BETA = {th['beta']:.9e};",
+            f"localparam real TH_G_CLK = {th['g_clk']:.9e};   // its gain on the lane's clocks over the front end's",
             f"localparam int DAC_N = {len(dac['codes'])};",
             f"localparam int DAC_CODE [0:DAC_N-1] = {_arr(dac['codes'], '{:d}')};",
             f"localparam real DAC_V [0:DAC_N-1] = {_arr(dac['v'])};",
@@ -394,6 +403,8 @@ def svh(params):
             f"localparam int PI_CODE [0:PI_N-1] = {_arr(pi['codes'], '{:d}')};",
             f"localparam real PI_PHASE [0:PI_N-1] = {_arr(pi['phases'])};",
             f"localparam real PI_TREF = {pi['t_ref']:.12e};",
+            f"localparam real PI_SHIFT_E = {pi['shift_e']:.9e};   // the T/Hs' sampling on the lane's clocks less on the front end's",
+            f"localparam real PI_SHIFT_O = {pi['shift_o']:.9e};",
         ]
     except (KeyError, TypeError, IndexError) as error:
         raise ValueError(f"parameters lack {error}") from None

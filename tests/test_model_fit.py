@@ -190,3 +190,31 @@ def test_codes_from_lane_refuses_missing(tmp_path):
     path.write_text(json.dumps({"pc": 3, "pk": 0}))
     with pytest.raises(model_eye.ModelError):
         model_eye.codes_from_lane(path)
+
+
+@pytest.mark.parametrize("a_true", [-5.5e-12, 3e-12])
+def test_aperture_known_answer(a_true):
+    """Held values of a T/H of gain 1.04 with a 2 mV pedestal, sampling a_true after each clock
+    fall, on the bench's ramp up and down: the sampling instant and the gain come back, and a
+    later instant reads later (not swapped)."""
+    t0, tp, t1 = model_params.AP_RAMP
+    k = model_params.AP_RAMP_V / (tp - t0)
+    v0 = -model_params.AP_RAMP_V / 2
+
+    def ramp(x):
+        return np.where(x < tp, v0 + k * (x - t0), v0 + k * (t1 - x))
+
+    falls = np.arange(0.95e-9, 2.65e-9, PERIOD)
+    t = np.arange(0, 2.8e-9, 0.5e-12)
+    held = np.zeros_like(t)
+    for f in falls:                                       # each held value from its fall on
+        held[t >= f] = 1.04 * ramp(f + a_true) + 2e-3
+    a, g = model_params.aperture(t, held, falls)
+    assert a == pytest.approx(a_true, abs=0.05e-12)
+    assert g == pytest.approx(1.04, abs=1e-3)
+
+
+def test_aperture_refuses_too_few_falls():
+    t = np.arange(0, 2.8e-9, 0.5e-12)
+    with pytest.raises(model_params.lane.BenchError, match="fewer than three"):
+        model_params.aperture(t, np.zeros_like(t), np.array([1.0e-9, 1.1e-9, 2.0e-9]))
