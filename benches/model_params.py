@@ -74,11 +74,11 @@ def dac_settling(setup, common):
     return t[keep] - DAC_T_STEP, v[keep] - before
 
 
-AP_RAMP = (0.3e-9, 1.5e-9, 2.7e-9)   # the T/Hs' differential input rises, then falls back, over these
+AP_RAMP = (1.5e-9, 2.7e-9, 3.9e-9)   # the T/Hs' differential input rises, then falls back, over these
 AP_RAMP_V = 0.24                     # by this much (V differential): 0.2 mV a ps, inside the T/H's range
-AP_UP = (0.9e-9, 1.45e-9)            # falls kept on the rise (the dividers out of reset, ck0 settled)
-AP_DOWN = (1.55e-9, 2.65e-9)         # and on the fall
-AP_STOP = 2.7e-9
+AP_UP = (1.8e-9, 2.65e-9)            # falls kept on the rise: at ss ck0's first fall comes 0.9 ns after
+AP_DOWN = (2.75e-9, 3.85e-9)         # the reset's release and its period settles within 0.5 ns more
+AP_STOP = 3.9e-9
 
 
 def aperture_deck(common):
@@ -117,14 +117,18 @@ def aperture_deck(common):
     return "\n".join(lines), probes
 
 
-def aperture(t, v_held, falls):
-    """A T/H's sampling instant against its clock's falls, and its gain, from its held values
-    (20 ps after each fall) on the ramp up and on the ramp down: held = g r(fall + a) + c for an
-    input r rising at +k and falling at -k, so the two lines' slopes give g and their offsets a
-    (c, the pedestal, is common to both). Returns (a, g)."""
+def aperture(t, v_held, falls, read=None):
+    """A T/H's sampling instant against `falls`, and its gain, from its held values (20 ps after
+    each of its own clock's falls, `read`, the same falls if not given) on the ramp up and on the
+    ramp down: held = g r(fall + a) + c for an input r rising at +k and falling at -k, so the two
+    lines' slopes give g and their offsets a (c, the pedestal, is common to both). Returns (a, g)."""
     t0, tp, t1 = AP_RAMP
     k = AP_RAMP_V / (tp - t0)
-    held = np.interp(np.asarray(falls) + 20e-12, t, v_held)
+    falls = np.asarray(falls)
+    read = falls if read is None else np.asarray(read)
+    if read.shape != falls.shape or np.any(np.abs(read - falls) > 20e-12):
+        raise lane.BenchError("aperture: a clock's falls lie more than 20 ps from where the model puts them")
+    held = np.interp(read + 20e-12, t, v_held)
     fits = []
     for lo, hi in (AP_UP, AP_DOWN):
         sel = (falls > lo) & (falls < hi)
@@ -147,7 +151,17 @@ def run_aperture(setup, arrays, rec):
     ck0's, as the model takes it): the shift the model adds to the code table's instants."""
     common = rec["ctle_common_mode_v"]
     body, probes = aperture_deck(common)
-    lane.ngspice(setup, "aperture", setup.deck("rx16 model: T/H sampling instants on the lane's and the bench's clocks", body))
+    for options in ("", lane.SOLVER_TRIES[1][1], "method=gear"):     # the code table's settings, then Gear
+        try:
+            lane.ngspice(setup, "aperture", setup.deck("rx16 model: T/H sampling instants on the lane's and the"
+                                                       " bench's clocks", (f".options {options}\n" if options else "") + body))
+            break
+        except lane.BenchError as error:
+            if not lane.solver_failed(setup, "aperture"):
+                raise
+            setup.notes.append(f"aperture: the solver stopped with {options or 'no options'}: {error}")
+    else:
+        raise lane.BenchError("aperture: the solver stopped with each of its settings")
     t, d = lane.read(setup, "aperture", probes)
     half = setup.vdd / 2
     out = {}
@@ -155,13 +169,16 @@ def run_aperture(setup, arrays, rec):
                                      ("fe", "v(fck0)", "v(fck180)", "v(fep,fen)", "v(fop,fon)")):
         f0 = lane.wave.crossings(t, d[c0], half, "fall")
         f180 = lane.wave.crossings(t, d[c180], half, "fall")
-        f0, f180 = f0[f0 > AP_UP[0]], f180[f180 > AP_UP[0]]
-        ref_odd = f0 + lane.UI if tag == "lane" else f180
-        a_e, g_e = aperture(t, d[even], f0)
-        a_o, g_o = aperture(t, d[odd], ref_odd)
+        f0 = f0[f0 > AP_UP[0] - lane.UI]
+        f180 = np.array([f180[f180 > f][0] for f in f0 if np.any(f180 > f)])   # the fall after each ck0 fall
+        f0, f180 = f0[:f180.size], f180
+        keep = f180 > AP_UP[0]
+        ref_odd = f0[keep] + lane.UI if tag == "lane" else f180[keep]
+        a_e, g_e = aperture(t, d[even], f0[f0 > AP_UP[0]])
+        a_o, g_o = aperture(t, d[odd], ref_odd, f180[keep])
         out[tag] = ((a_e, a_o), (g_e, g_o))
         if tag == "lane":
-            out["ck180"] = float(np.mean([f180[f180 > f][0] - f for f in f0 if np.any(f180 > f)]))
+            out["ck180"] = float(np.mean(f180 - f0))
     rec.update(aperture_lane_s=out["lane"][0], aperture_fe_s=out["fe"][0], th_gain_lane=out["lane"][1],
                th_gain_fe=out["fe"][1], ck180_after_ck0_s=out["ck180"])
 

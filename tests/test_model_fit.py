@@ -204,8 +204,8 @@ def test_aperture_known_answer(a_true):
     def ramp(x):
         return np.where(x < tp, v0 + k * (x - t0), v0 + k * (t1 - x))
 
-    falls = np.arange(0.95e-9, 2.65e-9, PERIOD)
-    t = np.arange(0, 2.8e-9, 0.5e-12)
+    falls = np.arange(1.85e-9, 3.85e-9, PERIOD)
+    t = np.arange(0, 4.0e-9, 0.5e-12)
     held = np.zeros_like(t)
     for f in falls:                                       # each held value from its fall on
         held[t >= f] = 1.04 * ramp(f + a_true) + 2e-3
@@ -215,6 +215,6 @@ def test_aperture_known_answer(a_true):
 
 
 def test_aperture_refuses_too_few_falls():
-    t = np.arange(0, 2.8e-9, 0.5e-12)
+    t = np.arange(0, 4.0e-9, 0.5e-12)
     with pytest.raises(model_params.lane.BenchError, match="fewer than three"):
-        model_params.aperture(t, np.zeros_like(t), np.array([1.0e-9, 1.1e-9, 2.0e-9]))
+        model_params.aperture(t, np.zeros_like(t), np.array([1.9e-9, 2.0e-9, 3.0e-9]))

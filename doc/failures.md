@@ -887,3 +887,14 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 - Cause: not found (the slicer is not changed here); a run with 14 bisection steps gave the same
   (255: +1.31, 256: +2.59, 257: -1.25 mV).
 - The model takes the table as measured.
+
+### The T/Hs' instants on the lane's clocks: the first ramp came before ss's clocks settled
+- Symptom: the aperture run (a T/H pair on the interpolator and clkgen, one on the front end's
+  bench clock buffers, a ramp up and down through both) read the lane pair's held values off the
+  ramp's line by more than 0.3 mV at ss, and found no ck180 fall within 20 ps of ck0's plus half a
+  period.
+- Cause: at ss ck0's first fall comes 0.9 ns after the reset's release (1.12 ns) and its period
+  settles over three more (118, 122, 124 ps), inside the first ramp's rising part (0.3-1.5 ns).
+- Fix: the ramp rises from 1.5 ns and falls back to 3.9 ns; falls from 1.8 ns are kept.
+- At ff the first deck found no operating point ("trouble with node ref"); the run now tries the
+  code table's solver options, then Gear, as the lane does.

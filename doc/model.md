@@ -19,9 +19,9 @@ The bench steps the model by DT = UI/32 on each rise of `tick`; model time is re
 |---|---|---|
 | rx16_channel | a_k = 0.8 V (+-1) (1 or 10^(-3.5/20) for a repeated bit); t_k = T0 + shift + k UI (1 - ppm) + SJ; v(t) = sum_k a_k p(t - t_k - td) | p: the channel's ladder (rx16/channel.py) from a 50 ohm source with 150 fF into 50 ohm, by FFT at DT; the too-lossy table: the ladder's R and G doubled (about 32 dB at 8 GHz) |
 | rx16_ctle | H(s) = K (1 + s/wz) / ((1 + s/wp)(1 + s/(Q w0) + (s/w0)^2)) exp(-s td), one a peaking code; a state a pole, stepped exactly for an input linear over DT | the CTLE output pulse of `ctle_pulses` (channel, rx_term, CTLE, T/H pair as load), through the channel model |
-| rx16_th | tau dv/dt = u - v while tracking, held from the clock's fall + t_ap; y_k = g v + beta y_(k-1) | the front end's pulse at the slicer inputs (`frontend`: T/H pair with its clocks and slicers), rows within one UI of its instant (LR-3, DR-10) |
+| rx16_th | tau dv/dt = u - v while tracking, held from the clock's fall + t_ap; y_k = g g_clk v + beta y_(k-1) | the front end's pulse at the slicer inputs (`frontend`: T/H pair with its clocks and slicers), rows within one UI of its instant (LR-3, DR-10) |
 | rx16_slicer | q = (y + n > v_th + os); tau_dac dv_th/dt = thr(c) - v_th; thr interpolated on the code table | `slicer_threshold` at eleven codes, denser about 256; tau_dac from a slicer clocked at 8 GHz stepping its code 256 -> 352 (LR-9) |
-| rx16_clocks | ck0 falls at t_ref + m PERIOD + phi(u), ck180 half a period on; u the code unwrapped (a 127 -> 0 step is one code: LR-8); clk1g every fourth ck0 fall, pc taken on its rise | `pi_table` (PI -> clkgen -> T/H clock, ck0's fall against the bench clock's I crossing) at codes 0, 32, 64, 96 |
+| rx16_clocks | ck0 falls at t_ref + m PERIOD + phi(u), ck180 half a period on; each T/H holds s_e (s_o) after its clock's fall, plus its aperture; u the code unwrapped (a 127 -> 0 step is one code: LR-8); clk1g every fourth ck0 fall, pc taken on its rise | `pi_table` (PI -> clkgen -> T/H clock, ck0's fall against the bench clock's I crossing) at codes 0, 32, 64, 96; s_e, s_o and the T/H's gain on these clocks from the aperture run: a T/H pair on the interpolator and clkgen and one on the front end deck's bench clock buffers, a ramp up and down through both |
 | rx16_dfe_sel | d_k = (frc ? fval : d_(k-1)) ? dh_k : dl_k; e_k beside d_k | - |
 | rx16_demux | 8 bits a word, q[0] the earliest, loaded midway between clk1g edges | - |
 
@@ -34,55 +34,59 @@ and an offset for each slicer. Assertions stop the run on an unknown pin, a valu
 
 ## Against the transistors (schematic block runs, 2026-12-20)
 
-### Typical corner
+The model's pulse at the slicer inputs is checked against the front end's at its own instant:
+"model" is the Verilator model (on the lane's clocks, with the even T/H's shift taken out, so its
+odd samples keep the odd path's own shift), "equations" the same equations in Python on the front
+end's clocks. Its eye is the model alone with the clean-clone CI lane's codes and its 16 + 127
+bits, beside that lane's (transistors, same codes and bits); a model figure is an estimate from
+143 bits with no noise.
 
-Pulse at the slicer inputs at the front end's own instant (1218.0 ps after launch):
+| | tt front end | tt model | tt equations | ss front end | ss model | ss equations |
+|---|---|---|---|---|---|---|
+| h0 (mV) | 161.36 | 161.21 (-0.1 %) | 161.33 | 172.81 | 172.37 (-0.3 %) | 172.47 |
+| h1 (mV) | 12.13 | 11.17 (-7.9 %) | 11.32 | 10.26 | 9.14 (-10.9 %) | 9.70 |
+| h(-1) (mV) | 5.47 | 5.68 (+3.8 %) | 5.51 | 8.02 | 7.54 (-6.0 %) | 7.15 |
 
-| | front end (schematic) | model (Verilator) | difference |
-|---|---|---|---|
-| h0 | 161.36 mV | 161.21 mV | -0.10 % |
-| h1 | 12.13 mV | 11.39 mV | -6.0 % |
-| h(-1) | 5.47 mV | 5.57 mV | +1.8 % |
+| fit | tt | ss |
+|---|---|---|
+| CTLE pulse, codes 0-3 (mV rms) | 0.25, 0.29, 0.41, 0.53 | 0.32, 0.38, 0.53, 0.70 |
+| T/H pole, aperture, gain, beta | 5.97 ps, -0.03 ps, 1.027, 0.0012 | 8.21 ps, -2.01 ps, 1.018, -0.012 |
+| T/H fit over the front end's cursors (mV rms) | 0.34 | 0.33 |
+| T/H shift on the lane's clocks, even / odd (ps) | -3.75 / -3.59 | -5.29 / -4.92 |
+| T/H gain on the lane's clocks over the front end's | 1.021 | 1.017 |
+| ck180's fall after ck0's, lane's clocks (ps) | 62.39 | 62.35 |
+| DAC LSB, threshold at 256, time constant | 1.252 mV, +2.56 mV, 2.27 ns | 1.278 mV, +3.05 mV, 3.28 ns |
 
-Fits: CTLE pulse 0.25 mV rms (code 0; 0.25-0.55 mV over the four codes), T/H pole 5.97 ps,
-aperture -0.03 ps, gain 1.027, beta 0.0012 (the T/H pair's charge sharing is negligible at tt, as
-the design runs found), 0.34 mV rms over the front end's cursors; DAC 1.25 mV a code, time constant
-2.27 ns.
+| model alone, CI lane's codes | tt | ss |
+|---|---|---|
+| codes (pc, pk, data, error) | 126, 0, 265/247, 385 | 99, 0, 264/248, 391 |
+| inner eye, model / lane (mV) | 268.4 / 262.2 (+2.4 %) | 293.7 / 288.1 (+1.9 %) |
+| least-squares h(-1), h0, h1, model (mV) | 3.0, 160.6, 16.6 | 3.2, 168.6, 20.0 |
+| the same, lane (mV) | 4.9, 158.6, 12.2 | 4.1, 168.2, 22.3 |
+| bit errors (model) | 0 of 127 | 0 of 127 |
 
-Inner eye with the clean-clone CI lane's codes (pc 126, pk 0, data 265/247, error 385) and its
-16 + 127 bits, model alone: 266.5 mV against the transistor lane's 262.2 mV (+1.6 %); 0 errors
-in 127 bits; least-squares cursors of the model's samples h0 160.9, h1 10.4, h(-1) 5.2 mV (lane
-158.6, 12.2, 4.9 mV). A model figure is an estimate from 143 bits with no noise.
-
-### Slow corner
-
-| | front end (schematic) | model (Verilator) | difference |
-|---|---|---|---|
-| h0 | 172.81 mV | 172.37 mV | -0.25 % |
-| h1 | 10.26 mV | 9.76 mV | -4.9 % |
-| h(-1) | 8.02 mV | 7.21 mV | -10.1 % |
-
-Fits: CTLE 0.32 mV rms, T/H pole 8.2 ps, aperture -2.0 ps, gain 1.018, beta -0.012 (0.33 mV
-rms); DAC 1.28 mV a code, time constant 3.28 ns. The code table needed two clk1g cycles a code.
-Inner eye with the CI lane's codes (pc 99, pk 0, data 264/248, error 391): 296.6 mV against the
-lane's 288.1 mV (+3.0 %); 0 errors in 127 bits. The lane's least-squares h1 at ss is 22.3 mV
-against its own front end's 10.3 mV and the model's 9.6 mV (at tt all three agree within 2 mV):
-the model follows the front end, whose T/Hs run on bench clock buffers, while the lane's run on
-clkgen's ck0 and ck180; see Open.
+The front end deck clocks its T/Hs from bench buffers; the lane clocks them from clkgen, whose
+edges make them sample 3.6-5.3 ps earlier (the aperture run's ramp). Without that shift the model
+gave the lane's h1 at tt (10.4 against 12.2 mV) but half of it at ss (9.6 against 22.3 mV); with
+it, 16.6 and 20.0 mV. Part of the rest at tt is the code table's interpolation: the lane's ck0
+fell 1.07 ps later at code 126 than the four-code table puts it (the model samples earlier,
+which raises h1 by about 1.5 mV).
 
 ### The interpolator's wrap (LR-8)
 
 A transmitter 300 ppm slow and pc ramped +1 every 3.2552 ns (open loop, one code of the data's
 drift) through three 127 -> 0 wraps: no bit slipped in 20,000 PRBS7 bits, at tt (unwrapped code
 126 -> 510) and with the unit test's parameters; without the ramp the same run errs. 20,000 bits
-(1.25 us) take 1.6 s of CPU at tt once built (the build about 14 s), most of it the channel's sum over its 7 ns pulse: a 20 us training run about 25 s.
+(1.25 us) take 1.6 s of CPU at tt once built (the build about 14 s), most of it the channel's sum
+over its 7 ns pulse: a 20 us training run about 25 s.
 
 ## Open
 
-- ck180's fall is taken half a period after ck0's: the code table run records ck0 alone (clkgen
-  duty 50 +- 2 % allows +-2.5 ps). The T/H's parameters come from the front end deck, whose
-  T/Hs run on bench clock buffers; at ss the lane's h1 on clkgen's clocks is twice the front
-  end's (above). A T/H fit on the lane's own clocks is the next step.
+- ck180's fall is taken half a period after ck0's (the aperture run's clkgen gave 62.39 ps at
+  tt and 62.35 ps at ss at code 0); the odd T/H's shift carries the rest.
+- The shift on the lane's clocks comes from a slow ramp, the T/H fit from pulses on the bench's
+  clocks; at tt the model's h1 is 4.4 mV over the lane's. A pulse run on the lane's own clocks
+  would tell the two apart.
 - The code table has four codes; the all-codes pi bench that shows its interpolation error is not
   built.
 - The slicers' decision memory and kickback (*rx16 design failures*, "Track-and-hold and slicer")
