@@ -80,6 +80,22 @@ drift) through three 127 -> 0 wraps: no bit slipped in 20,000 PRBS7 bits, at tt 
 (1.25 us) take 1.6 s of CPU at tt once built (the build about 14 s), most of it the channel's sum
 over its 7 ns pulse: a 20 us training run about 25 s.
 
+## With the logic
+
+`model/tb_train.sv` closes the model on the logic (rtl/rx16_logic.sv, its registers at reset
+values) from reset, PRBS7 without end. Runs of 22 us with the logic of its own branch as it stood
+on 2026-12-20 (Verilator, no noise, one start phase each; model figures, estimates):
+
+| case | result |
+|---|---|
+| tt, launch shift 0 | locked at 4.71 us, no flag; pc 121 (the code went down through 0 to 127: unwrapped -6), codes 273/233 data, 400 error; no PRBS error counted after 2 us |
+| tt, launch shift half a UI | locked, no flag; pc 89-90 (32 codes from the first: the half UI) |
+| ss, launch shift 0 | locked, no flag; pc 88-89, codes 290/216 data, 333 error |
+| tt, too-lossy channel (R and G x2, 32 dB at 8 GHz) | locked and no flag, with the eye closed: dLev settled near 42 codes (the main cursor, 58 mV, above the 16-code floor), the code ran away (unwrapped -6644 at 22 us) and the PRBS errors grew: the time-out flag that the specification asks for (DR-5) does not come |
+
+The last is the logic's (its lossy criterion is dLev against a floor) and is for the model bench
+and the logic to settle; the model's too-lossy channel may also need to be lossier.
+
 ## Open
 
 - ck180's fall is taken half a period after ck0's (the aperture run's clkgen gave 62.39 ps at
