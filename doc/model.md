@@ -72,6 +72,12 @@ it, 16.6 and 20.0 mV. Part of the rest at tt is the code table's interpolation: 
 fell 1.07 ps later at code 126 than the four-code table puts it (the model samples earlier,
 which raises h1 by about 1.5 mV).
 
+At ff the model's pulse against the front end's: h0 127.33 / 127.47 mV (-0.1 %), h1 19.36 /
+19.63 mV (-1.4 %), h(-1) 5.31 / 5.14 mV (+3.5 %); CTLE fit 0.14 mV rms, T/H 3.92 ps, +0.46 ps,
+1.010, beta 0.015 (0.20 mV rms), shift -3.60 / -3.43 ps and gain x1.028 on the lane's clocks
+(the aperture run needed the code table's second solver setting), DAC 1.207 mV a code, +2.08 mV
+at 256, 1.46 ns. The ff lane finds no operating point, so there is no eye to hold it to.
+
 ### The interpolator's wrap (LR-8)
 
 A transmitter 300 ppm slow and pc ramped +1 every 3.2552 ns (open loop, one code of the data's
