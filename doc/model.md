@@ -43,14 +43,14 @@ bits, beside that lane's (transistors, same codes and bits); a model figure is a
 
 | | tt front end | tt model | tt equations | ss front end | ss model | ss equations |
 |---|---|---|---|---|---|---|
-| h0 (mV) | 161.36 | 161.21 (-0.1 %) | 161.33 | 172.81 | 172.37 (-0.3 %) | 172.47 |
-| h1 (mV) | 12.13 | 11.17 (-7.9 %) | 11.32 | 10.26 | 9.14 (-10.9 %) | 9.70 |
-| h(-1) (mV) | 5.47 | 5.68 (+3.8 %) | 5.51 | 8.02 | 7.54 (-6.0 %) | 7.15 |
+| h0 (mV) | 161.38 | 161.23 (-0.1 %) | 161.35 | 172.81 | 172.37 (-0.3 %) | 172.47 |
+| h1 (mV) | 12.18 | 11.23 (-7.8 %) | 11.38 | 10.26 | 9.14 (-10.9 %) | 9.70 |
+| h(-1) (mV) | 5.48 | 5.70 (+3.9 %) | 5.52 | 8.02 | 7.54 (-6.0 %) | 7.15 |
 
 | fit | tt | ss |
 |---|---|---|
 | CTLE pulse, codes 0-3 (mV rms) | 0.25, 0.29, 0.41, 0.53 | 0.32, 0.38, 0.53, 0.70 |
-| T/H pole, aperture, gain, beta | 5.97 ps, -0.03 ps, 1.027, 0.0012 | 8.21 ps, -2.01 ps, 1.018, -0.012 |
+| T/H pole, aperture, gain, beta | 6.00 ps, +0.005 ps, 1.027, 0.0015 | 8.21 ps, -2.01 ps, 1.018, -0.012 |
 | T/H fit over the front end's cursors (mV rms) | 0.34 | 0.33 |
 | T/H shift on the lane's clocks, even / odd (ps) | -3.75 / -3.59 | -5.29 / -4.92 |
 | T/H gain on the lane's clocks over the front end's | 1.021 | 1.017 |
@@ -61,9 +61,14 @@ bits, beside that lane's (transistors, same codes and bits); a model figure is a
 |---|---|---|
 | codes (pc, pk, data, error) | 126, 0, 265/247, 385 | 99, 0, 264/248, 391 |
 | inner eye, model / lane (mV) | 268.4 / 262.2 (+2.4 %) | 293.7 / 288.1 (+1.9 %) |
-| least-squares h(-1), h0, h1, model (mV) | 3.0, 160.6, 16.6 | 3.2, 168.6, 20.0 |
+| least-squares h(-1), h0, h1, model (mV) | 3.0, 160.6, 16.7 | 3.2, 168.6, 20.0 |
 | the same, lane (mV) | 4.9, 158.6, 12.2 | 4.1, 168.2, 22.3 |
 | bit errors (model) | 0 of 127 | 0 of 127 |
+| CPU of the block runs (s) | 898 | 1038 |
+
+The block runs' CPU: the slicer-input pulse 317 / 182 s, the code table 172 / 467 s (two clk1g
+cycles a code at ss), the aperture run 188 / 131 s, the DAC table 190 / 224 s (tt / ss); the fit
+and the model's build and pulse check add about a minute.
 
 The front end deck clocks its T/Hs from bench buffers; the lane clocks them from clkgen, whose
 edges make them sample 3.6-5.3 ps earlier (the aperture run's ramp). Without that shift the model
@@ -106,6 +111,8 @@ and the logic to settle; the model's too-lossy channel may also need to be lossi
 
 - ck180's fall is taken half a period after ck0's (the aperture run's clkgen gave 62.39 ps at
   tt and 62.35 ps at ss at code 0); the odd T/H's shift carries the rest.
+- The code table and the aperture run both simulate the interpolator and clkgen; one deck could
+  give both and save about 150 CPU s a corner.
 - The shift on the lane's clocks comes from a slow ramp, the T/H fit from pulses on the bench's
   clocks; at tt the model's h1 is 4.4 mV over the lane's. A pulse run on the lane's own clocks
   would tell the two apart.
