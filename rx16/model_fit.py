@@ -41,7 +41,7 @@ SPAN = 16e-9                 # FFT record; the channel's pulse tail (skin effect
 P_FLOOR = 3e-4               # the channel table ends where |p| stays below this share of its peak:
                              # 0.1 % of the DC gain is left out (1.1 % at 1e-3)
 PIPE_TICKS = 2               # registered stages between the channel's output and the T/H (model/)
-LOSSY_SCALE = 2.0            # the too-lossy channel: the ladder's R and G doubled (about 32 dB at 8 GHz)
+LOSSY_SCALE = 2.0            # the too-lossy channel: the ladder's R and G doubled (33.3 dB at 8 GHz)
 ZERO_LEAD = 8                # bits of the zero copy before the pulse bit (benches/lane.py, FE_LEAD)
 TX_T0 = 0.1e-9               # bit 0 leaves the transmitter here, as in the lane (benches/lane.py)
 

@@ -17,7 +17,7 @@ The bench steps the model by DT = UI/32 on each rise of `tick`; model time is re
 
 | model | equations | parameters from |
 |---|---|---|
-| rx16_channel | a_k = 0.8 V (+-1) (1 or 10^(-3.5/20) for a repeated bit); t_k = T0 + shift + k UI (1 - ppm) + SJ; v(t) = sum_k a_k p(t - t_k - td) | p: the channel's ladder (rx16/channel.py) from a 50 ohm source with 150 fF into 50 ohm, by FFT at DT; the too-lossy table: the ladder's R and G doubled (about 32 dB at 8 GHz) |
+| rx16_channel | a_k = 0.8 V (+-1) (1 or 10^(-3.5/20) for a repeated bit); t_k = T0 + shift + k UI (1 - ppm) + SJ; v(t) = sum_k a_k p(t - t_k - td) | p: the channel's ladder (rx16/channel.py) from a 50 ohm source with 150 fF into 50 ohm, by FFT at DT; the too-lossy table: the ladder's R and G doubled (33.3 dB at 8 GHz) |
 | rx16_ctle | H(s) = K (1 + s/wz) / ((1 + s/wp)(1 + s/(Q w0) + (s/w0)^2)) exp(-s td), one a peaking code; a state a pole, stepped exactly for an input linear over DT | the CTLE output pulse of `ctle_pulses` (channel, rx_term, CTLE, T/H pair as load), through the channel model |
 | rx16_th | tau dv/dt = u - v while tracking, held from the clock's fall + t_ap; y_k = g g_clk v + beta y_(k-1) | the front end's pulse at the slicer inputs (`frontend`: T/H pair with its clocks and slicers), rows within one UI of its instant (LR-3, DR-10) |
 | rx16_slicer | q = (y + n > v_th + os); tau_dac dv_th/dt = thr(c) - v_th; thr interpolated on the code table | `slicer_threshold` at eleven codes, denser about 256; tau_dac from a slicer clocked at 8 GHz stepping its code 256 -> 352 (LR-9) |
@@ -102,7 +102,8 @@ on 2026-12-20 (Verilator, no noise, one start phase each; model figures, estimat
 | tt, launch shift 0 | locked at 4.71 us, no flag; pc 121 (the code went down through 0 to 127: unwrapped -6), codes 273/233 data, 400 error; no PRBS error counted after 2 us |
 | tt, launch shift half a UI | locked, no flag; pc 89-90 (32 codes from the first: the half UI) |
 | ss, launch shift 0 | locked, no flag; pc 88-89, codes 290/216 data, 333 error |
-| tt, too-lossy channel (R and G x2, 32 dB at 8 GHz) | locked and no flag, with the eye closed: dLev settled near 42 codes (the main cursor, 58 mV, above the 16-code floor), the code ran away (unwrapped -6644 at 22 us) and the PRBS errors grew: the time-out flag that the specification asks for (DR-5) does not come |
+| tt, too-lossy channel (R and G x2, 33.3 dB at 8 GHz) | locked and no flag, with the eye closed: dLev settled near 42 codes (the main cursor, 58 mV, above the 16-code floor), the code ran away (unwrapped -6644 at 22 us) and the PRBS errors grew: the time-out flag that the specification asks for (DR-5) does not come |
+| tt, R and G x3 (51.6 dB; parameters made for this run only) | locked at 3.17 us and no flag, the code running away (unwrapped -6986 at 22 us), error thresholds 1-2 codes from the data ones |
 
 The last is the logic's (its lossy criterion is dLev against a floor) and is for the model bench
 and the logic to settle; the model's too-lossy channel may also need to be lossier.
