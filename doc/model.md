@@ -94,8 +94,8 @@ over its 7 ns pulse: a 20 us training run about 25 s.
 ## With the logic
 
 `model/tb_train.sv` closes the model on the logic (rtl/rx16_logic.sv, its registers at reset
-values) from reset, PRBS7 without end. Runs of 22 us with the logic of its own branch as it stood
-on 2026-12-20 (Verilator, no noise, one start phase each; model figures, estimates):
+values) from reset, PRBS7 without end. Runs of 22 us with the logic as it stood on 2026-12-20,
+before its merge (Verilator, no noise, one start phase each; model figures, estimates):
 
 | case | result |
 |---|---|
@@ -105,8 +105,8 @@ on 2026-12-20 (Verilator, no noise, one start phase each; model figures, estimat
 | tt, too-lossy channel (R and G x2, 33.3 dB at 8 GHz) | locked and no flag, with the eye closed: dLev settled near 42 codes (the main cursor, 58 mV, above the 16-code floor), the code ran away (unwrapped -6644 at 22 us) and the PRBS errors grew: the time-out flag that the specification asks for (DR-5) does not come |
 | tt, R and G x3 (51.6 dB; parameters made for this run only) | locked at 3.17 us and no flag, the code running away (unwrapped -6986 at 22 us), error thresholds 1-2 codes from the data ones |
 
-The last is the logic's (its lossy criterion is dLev against a floor) and is for the model bench
-and the logic to settle; the model's too-lossy channel may also need to be lossier.
+The last two are the logic's (its lossy criterion is dLev against a floor, and locked rises with
+the eye closed) and are for the model bench and the logic to settle.
 
 ## Open
 
