@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane budget test pytest signoff channel touchstone plots clean lint synth reset
+.PHONY: setup lane budget model model-eye model-plot test pytest signoff channel touchstone plots clean lint synth reset
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -20,6 +20,20 @@ lane: setup
 # The co-design budget at tt (SISIR and DFE taps against receiver capacitance) and its plot.
 budget: setup
 	$(PYTHON) benches/budget.py --plot doc/budget_tt.png
+
+# The real-number model at one corner: its block runs, fit and parameters (MODEL_DIR), then the
+# model alone with a lane run's codes and bits, its inner eye beside the lane's (LANE_JSON).
+MODEL_DIR ?= build/model/$(CORNER)
+LANE_JSON ?= build/lane/$(CORNER)/lane.json
+model: setup
+	$(PYTHON) benches/model_params.py --corner $(CORNER) --dir $(MODEL_DIR)
+
+model-eye: setup
+	$(PYTHON) benches/model_eye.py --params $(MODEL_DIR) --lane-json $(LANE_JSON)
+
+# The model's pulse and eye beside the lane's (after model and model-eye; LANE_DIR as for plots).
+model-plot: setup
+	$(PYTHON) tools/plot_model.py $(MODEL_DIR) $(LANE_DIR) doc/model_$(CORNER).png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

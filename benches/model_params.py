@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+"""rx16 model characterisation: block runs at one corner, and the model's parameters from them.
+
+At the corner given by $SIGNOFF_HEADER / $SIGNOFF_NETLIST (or tools/spice_header.py by hand) it
+runs the block decks, one ngspice thread each, one after another, reusing the lane bench's own
+functions (benches/lane.py):
+  - ctle_pulses: the CTLE output pulse for each peaking code (channel, rx_term, CTLE, T/H load);
+  - slicer_threshold: the threshold at eleven DAC codes (the DAC's code-to-threshold table);
+  - frontend: the pulse at the slicer inputs through the T/H pair with its clocks and slicer load,
+    sampled at the T/Hs' own hold instants (h(-1)..h8 against the instant: LR-3, DR-10);
+  - pi_table: ck0's fall against the bench clock at a few codes (LR-8);
+  - dac_settling (here): one slicer clocked at 8 GHz, its code stepped, the DAC reference
+    followed to its end: the first-order time constant (LR-9).
+It saves what they gave (raw.npz, raw.json), fits the model (rx16/model_fit.py) and writes the
+parameters into the run folder (rx16_params.svh, which model/rx16_params_pkg.sv includes, and
+params.json), then builds the model (Verilator) and prints its pulse at the slicer inputs beside
+the front end's, with the difference in %. A failed simulation, fit or build exits non-zero.
+
+    python3 benches/model_params.py --corner tt            # block runs, fit, parameters
+    python3 benches/model_params.py --refit build/model/tt # fit again from a folder's raw data
+    python3 benches/model_params.py --corner tt --redo dac # rerun one block run on the folder's others
+"""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import lane  # noqa: E402
+import model_eye  # noqa: E402
+from rx16 import model_fit  # noqa: E402
+
+# the DAC's code-to-threshold table: over +-240 mV, denser about the mid code, where every bit
+# switches (256 is the zero threshold, and trim and the data thresholds land near it)
+DAC_CODES = (64, 160, 232, 250, 255, 256, 257, 262, 280, 352, 448)
+PI_CODES = (0, 32, 64, 96)             # one a quadrant: within one the line between them lay within
+                                       # about 1 ps at tt (benches/lane.py, pi_table_run)
+DAC_STEP = (256, 352)                  # the settling run's code step: 96 codes, about 120 mV
+DAC_T_STEP = 1.0e-9                    # when the code pins change
+DAC_T_STOP = 16.0e-9                   # five time constants at ss (3.2 ns) after the step
+
+
+def dac_settling(setup, common):
+    """The threshold DAC's reference, v(refp) - v(refn) inside one slicer clocked at 8 GHz with a
+    DC input at the CTLE's common mode, after a code step from DAC_STEP[0] to DAC_STEP[1].
+    Returns (t after the step, reference - its value before the step), in s and V."""
+    lo, hi = DAC_STEP
+    lines = ["vdd vdd 0 {vdd}", "vck ck_s 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)", "rck ck_s ck 50",
+             f"vip ip 0 {common:.6f}", f"vin in 0 {common:.6f}"]
+    pins = []
+    for bit in range(8, -1, -1):
+        a, b = lo >> bit & 1, hi >> bit & 1
+        if a == b:
+            pins.append("vdd" if a else "0")
+            continue
+        v0, v1 = ("{vdd}", "0") if a else ("0", "{vdd}")
+        lines += [f"vc{bit} c{bit}_s 0 pwl(0 {v0} {DAC_T_STEP:.4g} {v0} {DAC_T_STEP + 20e-12:.4g} {v1})",
+                  f"rc{bit} c{bit}_s c{bit} 100"]
+        pins.append(f"c{bit}")
+    lines += [f"xs ip in ck q qb {' '.join(pins)} vdd 0 slicer", "cq q 0 2f", "cqb qb 0 2f",
+              f".tran 2p {DAC_T_STOP:.4g} 0 2p", ".save v(xs.refp) v(xs.refn)",
+              ".control", "set wr_singlescale", "run", "wrdata dacstep.dat v(xs.refp,xs.refn)", "quit", ".endc"]
+    lane.ngspice(setup, "dacstep", setup.deck("rx16 model: threshold DAC settling", "\n".join(lines)))
+    t, d = lane.read(setup, "dacstep", ["v(xs.refp,xs.refn)"])
+    v = d["v(xs.refp,xs.refn)"]
+    before = float(np.mean(v[(t > DAC_T_STEP - 0.5e-9) & (t < DAC_T_STEP)]))
+    keep = t >= DAC_T_STEP
+    return t[keep] - DAC_T_STEP, v[keep] - before
+
+
+AP_RAMP = (1.5e-9, 2.7e-9, 3.9e-9)   # the T/Hs' differential input rises, then falls back, over these
+AP_RAMP_V = 0.24                     # by this much (V differential): 0.2 mV a ps, inside the T/H's range
+AP_UP = (1.8e-9, 2.65e-9)            # falls kept on the rise: at ss ck0's first fall comes 0.9 ns after
+AP_DOWN = (2.75e-9, 3.85e-9)         # the reset's release and its period settles within 0.5 ns more
+AP_STOP = 3.9e-9
+
+
+def aperture_deck(common):
+    """Deck body: one T/H pair on the lane's clocks (bench I/Q, interpolator at code 0, clkgen,
+    the lane's clock loads as in the code table's run) and one on the front end deck's bench clock
+    buffers (benches/lane.py, FE_CLOCK), both fed the same slow differential ramp up and down at
+    the CTLE's common mode, their outputs loaded alike (wire and three slicer inputs, 1.6 fF a side)."""
+    t0, tp, t1 = AP_RAMP
+    half = AP_RAMP_V / 4
+    first = 0.5e-9 - lane.UI - 7.5e-12          # the front end copy's ck0 falls at 0.5 ns + m period
+    lines = [lane.FE_CLOCK, "vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias",
+             "xiq ckip ckin ckqp ckqn bench_iq",
+             "vrst rstn_s 0 pwl(0 0 0.2n 0 0.22n {vdd})", "rrst rstn_s rstn 100",
+             f"vrp inp 0 pwl(0 {common - half:.6f} {t0:.4g} {common - half:.6f} {tp:.4g} {common + half:.6f}"
+             f" {t1:.4g} {common - half:.6f})",
+             f"vrn inn 0 pwl(0 {common + half:.6f} {t0:.4g} {common + half:.6f} {tp:.4g} {common - half:.6f}"
+             f" {t1:.4g} {common + half:.6f})",
+             "xpi ckip ckin ckqp ckqn 0 0 0 0 0 0 0 ckr rstn piop pion vbn vdd 0 pi",
+             "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
+             "xclk piop pion rstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
+             "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
+             "cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f",        # the other blocks' clock pins, as the code table
+             "xthe inp inn lep len ck0 ck180 vdd 0 th", "xtho inp inn lop lon ck180 ck0 vdd 0 th",
+             f"vfck0 fck0s 0 pulse(0 {{vdd}} {first:.5g} 15p 15p {lane.UI - 15e-12:.5g} {lane.PERIOD:.5g})",
+             "rfck0 fck0s fck0r 100",
+             f"vfck180 fck180s 0 pulse({{vdd}} 0 {first:.5g} 15p 15p {lane.UI - 15e-12:.5g} {lane.PERIOD:.5g})",
+             "rfck180 fck180s fck180r 100",
+             "xfck0 fck0r fck0 vdd 0 fe_ckbuf", "xfck180 fck180r fck180 vdd 0 fe_ckbuf",
+             "cw_fck0 fck0 0 {6f*wscale*cspread+0.8f*cspread+2.6f}", "cw_fck180 fck180 0 {6f*wscale*cspread+0.8f*cspread+2.6f}",
+             "xfthe inp inn fep fen fck0 fck180 vdd 0 th", "xftho inp inn fop fon fck180 fck0 vdd 0 th"]
+    for node in ("lep", "len", "lop", "lon", "fep", "fen", "fop", "fon"):
+        lines.append(f"cl_{node} {node} 0 {{1f*wscale*cspread+0.6f}}")
+    probes = ["v(ck0)", "v(ck180)", "v(fck0)", "v(fck180)", "v(lep,len)", "v(lop,lon)", "v(fep,fen)", "v(fop,fon)"]
+    lines += [f".tran 0.5p {AP_STOP:.4g} 0 1p", ".save " + " ".join(p.replace(",", ") v(") for p in probes),
+              ".control", "set wr_singlescale", "run", "wrdata aperture.dat " + " ".join(probes), "quit", ".endc"]
+    return "\n".join(lines), probes
+
+
+def aperture(t, v_held, falls, read=None):
+    """A T/H's sampling instant against `falls`, and its gain, from its held values (20 ps after
+    each of its own clock's falls, `read`, the same falls if not given) on the ramp up and on the
+    ramp down: held = g r(fall + a) + c for an input r rising at +k and falling at -k, so the two
+    lines' slopes give g and their offsets a (c, the pedestal, is common to both). Returns (a, g)."""
+    t0, tp, t1 = AP_RAMP
+    k = AP_RAMP_V / (tp - t0)
+    falls = np.asarray(falls)
+    read = falls if read is None else np.asarray(read)
+    if read.shape != falls.shape or np.any(np.abs(read - falls) > 20e-12):
+        raise lane.BenchError("aperture: a clock's falls lie more than 20 ps from where the model puts them")
+    held = np.interp(read + 20e-12, t, v_held)
+    fits = []
+    for lo, hi in (AP_UP, AP_DOWN):
+        sel = (falls > lo) & (falls < hi)
+        if sel.sum() < 3:
+            raise lane.BenchError("aperture: fewer than three falls on a ramp")
+        slope, icpt = np.polyfit(falls[sel], held[sel], 1)
+        if np.max(np.abs(held[sel] - (slope * falls[sel] + icpt))) > 0.3e-3:
+            raise lane.BenchError("aperture: the held values do not follow the ramp within 0.3 mV")
+        fits.append((slope, icpt))
+    (b_up, a_up), (b_dn, a_dn) = fits
+    g = (b_up - b_dn) / (2 * k)
+    # up: g k (f + a - t0) + g v0 + c;  down: -g k (f + a - t1) + g v1 + c;  v0 = v1 = -V/2
+    a = ((a_up - a_dn) / g + k * (t0 + t1)) / (2 * k)
+    return float(a), float(g)
+
+
+def run_aperture(setup, arrays, rec):
+    """How much earlier or later the T/Hs sample on the lane's clocks than on the front end deck's,
+    each path against its own clock fall (the odd one's on the lane's clocks half a period after
+    ck0's, as the model takes it): the shift the model adds to the code table's instants."""
+    common = rec["ctle_common_mode_v"]
+    body, probes = aperture_deck(common)
+    for options in ("", lane.SOLVER_TRIES[1][1], "method=gear"):     # the code table's settings, then Gear
+        try:
+            lane.ngspice(setup, "aperture", setup.deck("rx16 model: T/H sampling instants on the lane's and the"
+                                                       " bench's clocks", (f".options {options}\n" if options else "") + body))
+            break
+        except lane.BenchError as error:
+            if not lane.solver_failed(setup, "aperture"):
+                raise
+            setup.notes.append(f"aperture: the solver stopped with {options or 'no options'}: {error}")
+    else:
+        raise lane.BenchError("aperture: the solver stopped with each of its settings")
+    t, d = lane.read(setup, "aperture", probes)
+    half = setup.vdd / 2
+    out = {}
+    for tag, c0, c180, even, odd in (("lane", "v(ck0)", "v(ck180)", "v(lep,len)", "v(lop,lon)"),
+                                     ("fe", "v(fck0)", "v(fck180)", "v(fep,fen)", "v(fop,fon)")):
+        f0 = lane.wave.crossings(t, d[c0], half, "fall")
+        f180 = lane.wave.crossings(t, d[c180], half, "fall")
+        f0 = f0[f0 > AP_UP[0] - lane.UI]
+        f180 = np.array([f180[f180 > f][0] for f in f0 if np.any(f180 > f)])   # the fall after each ck0 fall
+        f0, f180 = f0[:f180.size], f180
+        keep = f180 > AP_UP[0]
+        ref_odd = f0[keep] + lane.UI if tag == "lane" else f180[keep]
+        a_e, g_e = aperture(t, d[even], f0[f0 > AP_UP[0]])
+        a_o, g_o = aperture(t, d[odd], ref_odd, f180[keep])
+        out[tag] = ((a_e, a_o), (g_e, g_o))
+        if tag == "lane":
+            out["ck180"] = float(np.mean(f180 - f0))
+    rec.update(aperture_lane_s=out["lane"][0], aperture_fe_s=out["fe"][0], th_gain_lane=out["lane"][1],
+               th_gain_fe=out["fe"][1], ck180_after_ck0_s=out["ck180"])
+
+
+def run_ctle(setup, arrays, rec):
+    pulses, common = lane.ctle_pulses(setup)
+    for pk, (t, p) in pulses.items():
+        arrays[f"ctle_t{pk}"], arrays[f"ctle_p{pk}"] = t, p
+    picks = {pk: lane.best_sampling(*pulses[pk]) for pk in pulses}
+    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
+    rec.update(pk=pk, ctle_common_mode_v=common, ctle_picks={str(k): v for k, v in picks.items()})
+
+
+def run_dac(setup, arrays, rec):
+    thresholds = lane.slicer_threshold(setup, DAC_CODES, rec["ctle_common_mode_v"])
+    rec.update(dac_codes=list(DAC_CODES), dac_thresholds_v=thresholds)
+
+
+def run_frontend(setup, arrays, rec):
+    lsb = float(np.polyfit(rec["dac_codes"], rec["dac_thresholds_v"], 1)[0])
+    if not 0.2e-3 < lsb < 10e-3:
+        raise lane.BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
+    pk = rec["pk"]
+    pick = rec["ctle_picks"][str(pk)]
+    first = lane.threshold_codes(pick["h0"], pick["h1"], lsb)
+    fe, taus, cursors = lane.frontend(setup, pk, first, pick["t_sample"])
+    arrays["fe_taus"], arrays["fe_cursors"] = taus, cursors
+    rec.update(frontend_pick=fe, frontend_slicers=first, frontend_taps=list(lane.FE_TAPS))
+
+
+def run_pi(setup, arrays, rec):
+    table, t_ref = lane.pi_table(setup, PI_CODES)
+    rec.update(pi_table_s={str(k): v for k, v in table.items()}, pi_ref_s=t_ref)
+
+
+def run_dacstep(setup, arrays, rec):
+    t, v = dac_settling(setup, rec["ctle_common_mode_v"])
+    arrays["dac_t"], arrays["dac_v"] = t, v
+    rec.update(dac_step=list(DAC_STEP))
+
+
+RUNS = {"ctle": run_ctle, "dac": run_dac, "frontend": run_frontend, "pi": run_pi, "dacstep": run_dacstep,
+        "aperture": run_aperture}
+
+
+def characterise(setup, arrays=None, rec=None, only=None):
+    """The block runs at the corner (all, or those named in `only` on top of earlier results);
+    returns (arrays, record) of what they gave."""
+    arrays = {} if arrays is None else arrays
+    rec = {"corner": setup.corner, "vdd": setup.vdd} if rec is None else rec
+    for name, step in RUNS.items():
+        if only is None or name in only:
+            step(setup, arrays, rec)
+    rec["tx_t0"] = lane.T_LAUNCH
+    rec["cpu_seconds"] = {**rec.get("cpu_seconds", {}), **setup.cpu}
+    rec["notes"] = rec.get("notes", []) + setup.notes
+    return arrays, rec
+
+
+def load_raw(folder):
+    """The block runs' results saved in `folder` (raw.npz, raw.json); ValueError when missing or garbled."""
+    folder = Path(folder)
+    try:
+        rec = json.loads((folder / "raw.json").read_text())
+        with np.load(folder / "raw.npz") as data:
+            arrays = {k: data[k] for k in data.files}
+    except (OSError, ValueError) as error:
+        raise ValueError(f"no block results in {folder}: {error}") from None
+    return arrays, rec
+
+
+def make_setup(corner, sets, folder):
+    args = argparse.Namespace(corner=corner, set=sets, behavioural=[], dir=str(folder))
+    return lane.make_setup(args)
+
+
+def sv_check(folder, params, rec):
+    """The SystemVerilog model's own pulse at the slicer inputs at the front end's instant
+    (Verilator; a missing Verilator or a failed build fails the bench)."""
+    binary = model_eye.build(folder, Path(folder) / "pulse")
+    got = model_eye.sv_pulse(binary, Path(folder) / "pulse", params, int(rec["pk"]), rec["frontend_pick"]["t_sample"])
+    return {"h_m1": got[-1], "h0": got[0], "h1": got[1]}
+
+
+def report(params, rec, sv):
+    """The model's pulse at the slicer inputs beside the front end's, at the front end's instant."""
+    fe = rec["frontend_pick"]
+    py = params["check"]["model_pulse"]
+    print(f"# model parameters at {rec['corner']} from its block runs; pulse at the slicer inputs at"
+          f" the front end's instant, {fe['t_sample'] * 1e12:.1f} ps after launch: front end (schematic),"
+          " the model (Verilator) and the model's equations in Python")
+    for key, name in (("h0", "h0"), ("h1", "h1"), ("h_m1", "hm1")):
+        ref, got = fe[key] * 1e3, sv[key] * 1e3
+        print(f"{name}_frontend_mv = {ref:.3f}")
+        print(f"{name}_model_mv = {got:.3f}")
+        print(f"{name}_diff_pct = {100 * (got - ref) / ref:.2f}")
+        print(f"{name}_python_mv = {py[key] * 1e3:.3f}")
+    for key, value in params["summary"].items():
+        print(f"{key} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="rx16 model characterisation")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], help="corner parameter override, NAME=VALUE")
+    parser.add_argument("--dir", help="run folder (default build/model/CORNER)")
+    parser.add_argument("--refit", help="fit again from the raw results in this folder, no simulation")
+    parser.add_argument("--redo", help="while designing: rerun these block runs (comma-separated: "
+                        + ", ".join(RUNS) + ") on top of the folder's earlier results")
+    args = parser.parse_args(argv)
+    try:
+        if args.refit:
+            folder = Path(args.refit)
+            arrays, rec = load_raw(folder)
+        else:
+            folder = Path(args.dir or ROOT / "build" / "model" / "-".join([args.corner, *args.set]))
+            setup = make_setup(args.corner, args.set, folder)
+            folder = setup.folder
+            if args.redo:
+                only = args.redo.split(",")
+                if set(only) - set(RUNS):
+                    raise ValueError(f"no block run {', '.join(sorted(set(only) - set(RUNS)))}")
+                arrays, rec = characterise(setup, *load_raw(folder), only=only)
+            else:
+                arrays, rec = characterise(setup)
+            np.savez(folder / "raw.npz", **arrays)
+            (folder / "raw.json").write_text(json.dumps(rec, indent=1, default=float))
+        params = model_fit.fit_all(arrays, rec)
+        (folder / "params.json").write_text(json.dumps(params, indent=1, default=float))
+        (folder / "rx16_params.svh").write_text(model_fit.svh(params))
+        sv = sv_check(folder, params, rec)
+    except (lane.BenchError, model_eye.ModelError, ValueError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    report(params, rec, sv)
+    print(f"# parameters in {folder / 'rx16_params.svh'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

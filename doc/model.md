@@ -1,0 +1,126 @@
+# rx16 real-number model (model/)
+
+The slice's analog blocks as real-number SystemVerilog for Verilator, one model a block, each
+written as its equations (*rx16 architecture*, section "Logic and model"). Its parameters are
+never data from elsewhere: `benches/model_params.py` runs the blocks' decks at a corner
+(reusing the lane bench's own functions) and fits them (`rx16/model_fit.py`, which holds the
+same equations in Python), writing `rx16_params.svh` into the run folder; the model includes it
+through `model/rx16_params_pkg.sv`. A missing or garbled parameter file stops the build.
+
+    make model CORNER=tt                 # block runs, fit, parameters; the model's pulse beside the front end's
+    make model-eye CORNER=tt LANE_JSON=PATH/lane.json   # the model alone with a lane run's codes
+    python3 benches/model_params.py --refit build/model/tt   # fit again from saved block results
+
+## Blocks and their equations
+
+The bench steps the model by DT = UI/32 on each rise of `tick`; model time is real seconds.
+
+| model | equations | parameters from |
+|---|---|---|
+| rx16_channel | a_k = 0.8 V (+-1) (1 or 10^(-3.5/20) for a repeated bit); t_k = T0 + shift + k UI (1 - ppm) + SJ; v(t) = sum_k a_k p(t - t_k - td) | p: the channel's ladder (rx16/channel.py) from a 50 ohm source with 150 fF into 50 ohm, by FFT at DT; the too-lossy table: the ladder's R and G doubled (33.3 dB at 8 GHz) |
+| rx16_ctle | H(s) = K (1 + s/wz) / ((1 + s/wp)(1 + s/(Q w0) + (s/w0)^2)) exp(-s td), one a peaking code; a state a pole, stepped exactly for an input linear over DT | the CTLE output pulse of `ctle_pulses` (channel, rx_term, CTLE, T/H pair as load), through the channel model |
+| rx16_th | tau dv/dt = u - v while tracking, held from the clock's fall + t_ap; y_k = g g_clk v + beta y_(k-1) | the front end's pulse at the slicer inputs (`frontend`: T/H pair with its clocks and slicers), rows within one UI of its instant (LR-3, DR-10) |
+| rx16_slicer | q = (y + n > v_th + os); tau_dac dv_th/dt = thr(c) - v_th; thr interpolated on the code table | `slicer_threshold` at eleven codes, denser about 256; tau_dac from a slicer clocked at 8 GHz stepping its code 256 -> 352 (LR-9) |
+| rx16_clocks | ck0 falls at t_ref + m PERIOD + phi(u), ck180 half a period on; each T/H holds s_e (s_o) after its clock's fall, plus its aperture; u the code unwrapped (a 127 -> 0 step is one code: LR-8); clk1g every fourth ck0 fall, pc taken on its rise | `pi_table` (PI -> clkgen -> T/H clock, ck0's fall against the bench clock's I crossing) at codes 0, 32, 64, 96; s_e, s_o and the T/H's gain on these clocks from the aperture run: a T/H pair on the interpolator and clkgen and one on the front end deck's bench clock buffers, a ramp up and down through both |
+| rx16_dfe_sel | d_k = (frc ? fval : d_(k-1)) ? dh_k : dl_k; e_k beside d_k | - |
+| rx16_demux | 8 bits a word, q[0] the earliest, loaded midway between clk1g edges | - |
+
+`rx16_afe` wires them with the pins the logic drives and reads (pc, pk, cal, frc, fval, the six
+9-bit codes, qd, qe, clk1g) and the bench's inputs: the bit stream (txd at tx_index), slicer
+noise (V rms), sampling jitter (s rms), frequency offset and sinusoidal jitter of the
+transmitter, a launch shift (the data's phase against the bench clock), the too-lossy channel,
+and an offset for each slicer. Assertions stop the run on an unknown pin, a value out of range
+(a NaN included) or a sampling edge that is not ahead.
+
+## Against the transistors (schematic block runs, 2026-12-20)
+
+The model's pulse at the slicer inputs is checked against the front end's at its own instant:
+"model" is the Verilator model (on the lane's clocks, with the even T/H's shift taken out, so its
+odd samples keep the odd path's own shift), "equations" the same equations in Python on the front
+end's clocks. Its eye is the model alone with the clean-clone CI lane's codes and its 16 + 127
+bits, beside that lane's (transistors, same codes and bits); a model figure is an estimate from
+143 bits with no noise.
+
+| | tt front end | tt model | tt equations | ss front end | ss model | ss equations |
+|---|---|---|---|---|---|---|
+| h0 (mV) | 161.38 | 161.23 (-0.1 %) | 161.35 | 172.81 | 172.37 (-0.3 %) | 172.47 |
+| h1 (mV) | 12.18 | 11.23 (-7.8 %) | 11.38 | 10.26 | 9.14 (-10.9 %) | 9.70 |
+| h(-1) (mV) | 5.48 | 5.70 (+3.9 %) | 5.52 | 8.02 | 7.54 (-6.0 %) | 7.15 |
+
+| fit | tt | ss |
+|---|---|---|
+| CTLE pulse, codes 0-3 (mV rms) | 0.25, 0.29, 0.41, 0.53 | 0.32, 0.38, 0.53, 0.70 |
+| T/H pole, aperture, gain, beta | 6.00 ps, +0.005 ps, 1.027, 0.0015 | 8.21 ps, -2.01 ps, 1.018, -0.012 |
+| T/H fit over the front end's cursors (mV rms) | 0.34 | 0.33 |
+| T/H shift on the lane's clocks, even / odd (ps) | -3.75 / -3.59 | -5.29 / -4.92 |
+| T/H gain on the lane's clocks over the front end's | 1.021 | 1.017 |
+| ck180's fall after ck0's, lane's clocks (ps) | 62.39 | 62.35 |
+| DAC LSB, threshold at 256, time constant | 1.252 mV, +2.56 mV, 2.27 ns | 1.278 mV, +3.05 mV, 3.28 ns |
+
+| model alone, CI lane's codes | tt | ss |
+|---|---|---|
+| codes (pc, pk, data, error) | 126, 0, 265/247, 385 | 99, 0, 264/248, 391 |
+| inner eye, model / lane (mV) | 268.4 / 262.2 (+2.4 %) | 293.7 / 288.1 (+1.9 %) |
+| least-squares h(-1), h0, h1, model (mV) | 3.0, 160.6, 16.7 | 3.2, 168.6, 20.0 |
+| the same, lane (mV) | 4.9, 158.6, 12.2 | 4.1, 168.2, 22.3 |
+| bit errors (model) | 0 of 127 | 0 of 127 |
+| CPU of the block runs (s) | 898 | 1038 |
+
+The block runs' CPU: the slicer-input pulse 317 / 182 s, the code table 172 / 467 s (two clk1g
+cycles a code at ss), the aperture run 188 / 131 s, the DAC table 190 / 224 s (tt / ss); the fit
+and the model's build and pulse check add about a minute.
+
+The front end deck clocks its T/Hs from bench buffers; the lane clocks them from clkgen, whose
+edges make them sample 3.6-5.3 ps earlier (the aperture run's ramp). Without that shift the model
+gave the lane's h1 at tt (10.4 against 12.2 mV) but half of it at ss (9.6 against 22.3 mV); with
+it, 16.6 and 20.0 mV. Part of the rest at tt is the code table's interpolation: the lane's ck0
+fell 1.07 ps later at code 126 than the four-code table puts it (the model samples earlier,
+which raises h1 by about 1.5 mV).
+
+At ff the model's pulse against the front end's: h0 127.33 / 127.47 mV (-0.1 %), h1 19.36 /
+19.63 mV (-1.4 %), h(-1) 5.31 / 5.14 mV (+3.5 %); CTLE fit 0.14 mV rms, T/H 3.92 ps, +0.46 ps,
+1.010, beta 0.015 (0.20 mV rms), shift -3.60 / -3.43 ps and gain x1.028 on the lane's clocks
+(the aperture run needed the code table's second solver setting), DAC 1.207 mV a code, +2.08 mV
+at 256, 1.46 ns. The ff lane finds no operating point, so there is no eye to hold it to.
+
+### The interpolator's wrap (LR-8)
+
+A transmitter 300 ppm slow and pc ramped +1 every 3.2552 ns (open loop, one code of the data's
+drift) through three 127 -> 0 wraps: no bit slipped in 20,000 PRBS7 bits, at tt (unwrapped code
+126 -> 510) and with the unit test's parameters; without the ramp the same run errs. 20,000 bits
+(1.25 us) take 1.6 s of CPU at tt once built (the build about 14 s), most of it the channel's sum
+over its 7 ns pulse: a 20 us training run about 25 s.
+
+## With the logic
+
+`model/tb_train.sv` closes the model on the logic (rtl/rx16_logic.sv, its registers at reset
+values) from reset, PRBS7 without end. Runs of 22 us with the logic as it stood on 2026-12-20,
+before its merge (Verilator, no noise, one start phase each; model figures, estimates):
+
+| case | result |
+|---|---|
+| tt, launch shift 0 | locked at 4.71 us, no flag; pc 121 (the code went down through 0 to 127: unwrapped -6), codes 273/233 data, 400 error; no PRBS error counted after 2 us |
+| tt, launch shift half a UI | locked, no flag; pc 89-90 (32 codes from the first: the half UI) |
+| ss, launch shift 0 | locked, no flag; pc 88-89, codes 290/216 data, 333 error |
+| tt, too-lossy channel (R and G x2, 33.3 dB at 8 GHz) | locked and no flag, with the eye closed: dLev settled near 42 codes (the main cursor, 58 mV, above the 16-code floor), the code ran away (unwrapped -6644 at 22 us) and the PRBS errors grew: the time-out flag that the specification asks for (DR-5) does not come |
+| tt, R and G x3 (51.6 dB; parameters made for this run only) | locked at 3.17 us and no flag, the code running away (unwrapped -6986 at 22 us), error thresholds 1-2 codes from the data ones |
+
+The last two are the logic's (its lossy criterion is dLev against a floor, and locked rises with
+the eye closed) and are for the model bench and the logic to settle.
+
+## Open
+
+- ck180's fall is taken half a period after ck0's (the aperture run's clkgen gave 62.39 ps at
+  tt and 62.35 ps at ss at code 0); the odd T/H's shift carries the rest.
+- The code table and the aperture run both simulate the interpolator and clkgen; one deck could
+  give both and save about 150 CPU s a corner.
+- The shift on the lane's clocks comes from a slow ramp, the T/H fit from pulses on the bench's
+  clocks; at tt the model's h1 is 4.4 mV over the lane's. A pulse run on the lane's own clocks
+  would tell the two apart.
+- The code table has four codes; the all-codes pi bench that shows its interpolation error is not
+  built.
+- The slicers' decision memory and kickback (*rx16 design failures*, "Track-and-hold and slicer")
+  and the select loop's timing are not modelled; noise is a bench input, not from a noise run.
+- The too-lossy channel is one fixed scale (R and G x2), chosen by a pin.
+- The DAC table steps back at the mid code (+2.6 mV at 256, -1.3 mV at 257 at tt; *rx16 design
+  failures*, "Real-number model"): the model takes it as measured.
