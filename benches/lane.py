@@ -66,15 +66,6 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
-# The lane powers up: its operating point is the unpowered one (supply, reference current and
-# transmitter at 0 V), which ngspice finds at every corner, where the powered one hung on the
-# corner and the codes (doc/failures.md, clock path, fourth attempt). The supply ramps in
-# SUPPLY_RAMP; rstn stays low and the bench clock still for PREROLL, while the slicers' DAC
-# references settle (about 2.2 ns a time constant at tt, 3.2 ns at ss); then the lane runs as it
-# did from time zero, everything PREROLL later. PREROLL is a whole number of clock periods, so
-# the code table's phases hold.
-SUPPLY_RAMP = 0.1e-9
-PREROLL = 8e-9
 # What the lane's transient tries, in order, when ngspice's solver stops: the bench
 # sources as PULSE and PWL or as breakpoint-free B sources, and solver options. The circuit is the
 # same in each; which one lets Newton through depends on the corner (doc/failures.md, "The merged
@@ -637,51 +628,21 @@ def breakpoint_free(text, rename=None):
     return text
 
 
-def rx_common_mode(netlist, vdd):
-    """rx_term's termination common mode (V): its divider, vdd * Rvb / (Rvt + Rvb), read from the
-    netlist. The bench transmitter sits at it, so the coupling capacitors hold 0 V at the
-    operating point and start from 0 V at power-up: the lane starts at its steady state."""
-    block = re.search(r"^\.subckt\s+rx_term\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
-    top = block and re.search(r"^Rvt\s+vdd\s+vcm\s+\{?([0-9.]+[a-z]*)", block[1], re.M | re.I)
-    bottom = block and re.search(r"^Rvb\s+vcm\s+vss\s+\{?([0-9.]+[a-z]*)", block[1], re.M | re.I)
-    if not (top and bottom):
-        raise BenchError("lane: rx_term's vcm divider (Rvt, Rvb) is not in the netlist")
-    rt, rb = spice_number(top[1]), spice_number(bottom[1])
-    return vdd * rb / (rt + rb)
-
-
-def delayed_pulses(text, delay):
-    """`text` with every PULSE source's delay lengthened by `delay` (s): the bench clock held at its
-    first level while the slice powers up."""
-    def shift(match):
-        values = match[2].split()
-        if len(values) != 7:
-            raise BenchError(f"source {match[1].split()[0]}: a PULSE needs all seven values")
-        values[2] = f"{spice_number(values[2]) + delay:.9g}"
-        return f"{match[1]}PULSE({' '.join(values)})"
-    return re.sub(r"^(V\w+\s+\S+\s+\S+\s+)PULSE\(([^)]*)\)", shift, text, flags=re.M | re.I)
-
-
 def lane_deck(setup, codes, bits, t_launch, tstop, smooth, options):
-    """The lane deck, its bench sources breakpoint-free B sources if `smooth`, with `options`.
-    Everything starts at 0 V; the supply, the reference current and the transmitter's common
-    mode ramp up in SUPPLY_RAMP, and the bench clock and rstn wait PREROLL (see above)."""
+    """The lane deck, its bench sources breakpoint-free B sources if `smooth`, with `options`."""
     pins = ["padp padn ckip ckin ckqp ckqn ref rstn", " ".join(code_pins("pc", codes.pc, 7)),
             " ".join(code_pins("pk", codes.pk, 2)), "0 0 0"]
     pins += [" ".join(code_pins(name, codes.slicers[name], 9)) for name in SLICERS]
     qd = " ".join(f"qd{i}" for i in range(7, -1, -1))
     qe = " ".join(f"qe{i}" for i in range(7, -1, -1))
-    vcm = rx_common_mode(setup.netlist, setup.vdd)
-    tx = tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx", vcm=vcm, ramp=SUPPLY_RAMP)
-    iq = delayed_pulses((ROOT / "benches" / "lib" / "iq_source.sp").read_text(), PREROLL)
-    iq = re.sub(r"^(\.subckt|\.ends)\s+bench_iq\b", r"\1 lane_iq", iq, flags=re.M | re.I)
+    tx, iq = tx_subckt(bits, ui=UI, t0=t_launch, name="lane_tx"), "bench_iq"
     if smooth:
-        tx, iq = breakpoint_free(tx), breakpoint_free(iq)
-    reset = PREROLL + 0.3e-9
-    lines = [tx, iq, "xtx txp txn lane_tx", "xch txp txn padp padn channel",
-             "xiq ckip ckin ckqp ckqn lane_iq", f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})",
-             f"iref vdd ref pwl(0 0 {SUPPLY_RAMP:.4g} 20u)",
-             f"vrst rstn_s 0 pwl(0 0 {reset:.6g} 0 {reset + 20e-12:.6g} {{vdd}})", "rrst rstn_s rstn 100",
+        tx = breakpoint_free(tx)
+        iq = "lane_iq"
+        tx += "\n" + breakpoint_free((ROOT / "benches" / "lib" / "iq_source.sp").read_text(), {"bench_iq": iq})
+    lines = [tx, "xtx txp txn lane_tx", "xch txp txn padp padn channel",
+             f"xiq ckip ckin ckqp ckqn {iq}", "vdd vdd 0 {vdd}", "iref vdd ref 20u",
+             "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
     lines += [f".options {options}"] if options else []
     probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
@@ -696,7 +657,7 @@ def lane_deck(setup, codes, bits, t_launch, tstop, smooth, options):
 
 def run_lane(setup, codes, lsb):
     bits = prbs7(PREAMBLE + PRBS_BITS)
-    t_launch = T_LAUNCH + PREROLL
+    t_launch = T_LAUNCH
     tstop = t_launch + len(bits) * UI + LATENCY_BUDGET
     for smooth, options in SOLVER_TRIES:
         body, probes = lane_deck(setup, codes, bits, t_launch, tstop, smooth, options)
@@ -849,9 +810,7 @@ def choose_codes(setup, log):
     # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and is
     # held t_sample later; the table holds ck0's falls after the bench clock's I crossings (t_ref
     # mod one period), and the lane runs the same bench clock.
-    t_launch = T_LAUNCH           # the lane's launch less PREROLL, a whole number of periods
-    if abs(PREROLL / PERIOD - round(PREROLL / PERIOD)) > 1e-6:
-        raise BenchError("lane: PREROLL must be a whole number of clock periods, or the code table's phases move")
+    t_launch = T_LAUNCH
     wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
     pc, miss = pick_code(table, wanted)
     log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers,
