@@ -846,6 +846,23 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   (the kit's model has no voltage limiting), and an operating point that does not hang on the
   codes the lane is given (the tt lane fails with the codes of the corrected peaking pick).
 
+### The lane's operating point: fourth attempt, the unpowered start (not kept)
+- Tried (design runs, codes of the clean-clone CI lanes): the lane deck started unpowered, as the
+  timing bench does: supply and reference current ramped from 0 V in 0.1 ns, the bench
+  transmitter at rx_term's common mode and ramped with them (so the 100 nF coupling holds 0 V
+  throughout), the bench clock and rstn held for an 8 ns pre-roll, everything else as before.
+- Seen: the operating point is found at once at tt, ff and tt with doubled wires (no gmin or source
+  stepping), and the tt transient, 19.5 ns long, cost 712 CPU s, no more than the powered lane.
+  But the clock did not run: vbn, the tails' bias, was at 0.11 V at the end of the pre-roll and
+  0.20 V 6 ns later (0.40 V in use), so the interpolator's outputs sat at the supply and ck0 stayed
+  still until 13.6 ns; the demux then gave too few words (tt, tt with doubled wires). At ff every
+  solver setting stopped at 10.2 ns with its time step collapsed.
+- Cause: the bench's 20 uA reference charges the bias filter (1 pF) and the CTLE's and the
+  interpolator's tail gates, about 1.4 pF in all, from 0 V: some 30 ns to come up. The slicers' DAC
+  references (2.2 ns a time constant at tt, 3.2 ns at ss) would have needed 8 ns on their own.
+- Not kept: a pre-roll long enough for the bias doubles the lane's transient. The bench
+  transmitter keeps its common-mode and ramp options (tested), unused by the lane.
+
 ### Open: clkgen's duty with the gated, larger drivers
 - Symptom: clk_check at the crossings (doc/crossings.md) now finds an operating point at three of
   six (one before) but gives ck0/ck180 duty 52.9 % (ff, 105 C, 0.665 V), 53.3 % (tt, 105 C) and
