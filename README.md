@@ -15,9 +15,13 @@ is signed off. Today it ends SIGNOFF OPEN: what fails stands in signoff/pending,
 This state: the whole transistor lane carries PRBS7 at the typical and slow corners with its
 sampling instant and thresholds taken from the pulse at the slicer inputs; the demux captures
 on the 8 GHz clocks alone, and the clock path and the interpolator's register reset to a known
-state. At the fast corner the lane still finds no operating point in ngspice (dfe_sel's select
-loop with both clocks low). The logic, the real-number model and most block benches are
-not built yet.
+state. At the fast corner the lane still finds no operating point in ngspice after four recorded
+attempts (*rx16 design failures*, clock path). The logic (rtl/: retimer, PRBS checker, registers,
+trim, LMS, MM CDR, sequencer) is written, lints, synthesises and passes its own benches and the
+reset test; the real-number model (model/) reproduces the lane's eye within 3 % at tt and ss and
+trains with the logic from reset; the co-design budget, the Touchstone views and the logic's
+OpenROAD flow exist. The lane does not yet run on the codes that the logic finds on the model, and
+the model bench, the offset, pi, pistep and dfeloop benches are not built.
 
 ## Block diagram
 
@@ -31,7 +35,7 @@ not built yet.
    dfe_sel   unrolled first tap: previous bit picks the +h1 or -h1 decision; error bits latched alike
    demux x2  1:8 data, 1:8 errors -> 8 + 8 bits at 2 GHz
    bench I/Q 8 GHz -> pi (CML, 7-bit, code registered on ckr) -> clkgen (CML-to-CMOS, /2 /4 /8)
-   logic (clk1g: retimer, PRBS checker, registers, trim -> MM CDR + sign-sign LMS)   [not built yet]
+   logic (clk1g: retimer, PRBS checker, registers, trim -> MM CDR + sign-sign LMS)   rtl/, RTL only
 ```
 
 ## Results
@@ -75,18 +79,81 @@ from that CI run's lane waveforms: `make plots LANE_DIR=...`), and the pulse at 
 inputs at ss (doc/pulse_ss.png, benches/dev/th_frontend.py). Every other row of the
 specification is open; signoff/pending lists each one with its reason.
 
+## Registers
+
+The logic's APB3 register block (rtl/regs.sv), clocked by clk1g: 32-bit registers at word
+addresses, no wait states, pslverr on an address outside the map, not a multiple of 4, or a write
+to a read-only register. Why each reset value is what it is: doc/registers.md.
+
+| address | name | access | bits | field | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | RW | 0 | train_en | 1 | train from reset or restart; 0 returns the sequencer to idle |
+| | | | 1 | prbs_en | 1 | the PRBS7 checker runs |
+| | | | 3:2 | pk | 0 | the CTLE's peaking code (pk pins) |
+| | | | 4 | pc_ovr | 0 | pc pins from PC_OVR; the loop's phase follows it, and goes on from it when cleared |
+| | | | 5 | code_ovr | 0 | the six slicer codes from CODE_OVR0-2 |
+| | | | 6 | lms_hold | 0 | dLev and h1 held; the error slicers' alternation goes on; never counted settled |
+| | | | 7 | cdr_hold | 0 | the loop's phase and frequency held |
+| 0x04 | CMD | W1, reads 0 | 0 | restart | - | start the training again from trim (flags cleared) |
+| | | | 1 | prbs_clr | - | clear the PRBS error count |
+| 0x08 | TRIM_CFG | RW | 6:0 | votes | 64 | decisions a trim step a slicer (64 in silicon, 1 in noiseless transistor benches; 0 is taken as 1) |
+| | | | 15:8 | settle | 40 | clk1g cycles after each trim code write, and words discarded after each lms alternation (see below) |
+| 0x0C | LMS_CFG | RW | 7:0 | block | 128 | words an error threshold is used between alternations (0 is taken as 1) |
+| | | | 15:8 | dlev_init | 64 | dLev at the start of adaptation, codes (96 mV at 1.5 mV a code) |
+| | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (24 mV); below it, or unsettled at the time-out: too lossy |
+| 0x10 | CDR_CFG | RW | 7:0 | kp | 64 | proportional step, 1/256 code a vote (a quarter code); the step with the push is held to half a code |
+| | | | 15:8 | ki | 16 | integral step, 2^-16 code a cycle a vote; the frequency is held to half a code a cycle (488 ppm) |
+| | | | 23:16 | push | 16 | signed, 1/256 of a vote towards later sampling (second review, case 2) |
+| 0x14 | PC_OVR | RW | 6:0 | pc | 0 | the interpolator code while pc_ovr = 1; the pins follow a write at once, so step it a code a write (a larger step can glitch the clock, DR-3) |
+| 0x18 | CODE_OVR0 | RW | 8:0, 24:16 | dhe, dle | 256, 256 | slicer codes while code_ovr = 1 (offset binary, 256 = 0) |
+| 0x1C | CODE_OVR1 | RW | 8:0, 24:16 | ee, dho | 256, 256 | as CODE_OVR0 |
+| 0x20 | CODE_OVR2 | RW | 8:0, 24:16 | dlo, eo | 256, 256 | as CODE_OVR0 |
+| 0x24 | STATUS | RO | 2:0 | state | 0 | sequencer: 0 idle, 1 trim, 2 adapt (CDR and LMS), 3 locked, 4 stopped on a flag |
+| | | | 3 | locked | 0 | as the locked pin |
+| | | | 4 | flag_lossy | 0 | dLev unsettled in 16 us, or settled below its floor: training stopped |
+| | | | 5 | flag_trim | 0 | trim unfinished in 4 us: training stopped |
+| | | | 6 | lms_sat | 0 | a code sum came within 6 codes of the DAC's ends: dLev and h1 frozen until the next start (DR-6) |
+| | | | 7 | lms_settled | 0 | two quiet 512-word windows, decisions used in both modes |
+| | | | 8 | prbs_lock | 0 | the PRBS7 checker is locked |
+| | | | 9 | trim_done | 0 | a trim has ended since reset or restart |
+| 0x28 | PRBS_ERR | RO | 15:0 | errors | 0 | wrong bits while the checker was locked, saturating |
+| 0x2C | ADAPT | RO | 9:0, 25:16 | dlev, h1 | 0, 0 | signed codes |
+| 0x30 | LOOP | RO | 6:0 | pc | 0 | the interpolator code the loop drives |
+| | | | 31:14 | freq | 0 | signed, 2^-16 code a cycle |
+| 0x34 | TRIM0 | RO | 8:0, 24:16 | dhe, dle | 256, 256 | trim results (a pass's results when the pass ends) |
+| 0x38 | TRIM1 | RO | 8:0, 24:16 | ee, dho | 256, 256 | as TRIM0 |
+| 0x3C | TRIM2 | RO | 8:0, 24:16 | dlo, eo | 256, 256 | as TRIM0 |
+
 ## Two commands
 
     make lane     # the transistor lane at the typical corner: errors, bits, inner eye, energy
     make test     # the project's tests, then `signoff run signoff/rx16.toml`, whole
 
+Other targets, each a part of the above or a view of it: `make lint synth reset` (the logic),
+`make model model-eye` (the real-number model at CORNER and its eye beside a lane run's),
+`make budget` (the co-design budget at tt), `make touchstone` (the S-parameter files below),
+`make plots`, `make channel` (generators).
+
 Both install the Python packages they need (requirements.txt) on first use. The EDA tools come
 with this kind of machine: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under
-$PDK_ROOT, and `signoff`. `.ci/run` checks that they are there, installs the rest, runs
+$PDK_ROOT, Icarus, Verilator, Yosys with read_slang, OpenROAD with the flow scripts in
+$FLOW_HOME, KLayout, and `signoff`. `.ci/run` checks that they are there, installs the rest, runs
 `make test` and prints signoff/pending.
 
-How the lane gets its codes: the logic that will train them on the model is not written yet, so
-the lane bench (benches/lane.py) calculates them from its own block runs at the corner. It takes
+Touchstone views: `make touchstone` (or `make touchstone CORNER=ss`) writes
+build/touchstone/channel.s4p and build/touchstone/pad_<corner>.s2p, generated and never
+committed, 10 MHz to 32 GHz in 10 MHz steps, 50 ohm a port. The channel (the FR-4 stripline with
+100 nF coupling a side) is a single-ended 4-port with ports 1 inp, 2 inn, 3 outp, 4 outn (through
+paths 1-3 and 2-4); the pad is rx_term with the CTLE attached, as the return-loss deck has it, from
+an ngspice AC run at the corner, ports 1 padp and 2 padn. A link tool loads them as single-ended
+Touchstone files with that port map; in scikit-rf, `n = skrf.Network("build/touchstone/channel.s4p");
+n.se2gmm(p=2)` gives the mixed-mode network (100 ohm differential, 25 ohm common, ordered d1, d2,
+c1, c2), so SDD21 is `n.s[:, 1, 0]`; for the pad `se2gmm(p=1)` gives SDD11 as `n.s[:, 0, 0]`. Each
+file's header gives the command, the revision and its figures. tests/test_touchstone.py checks
+them against ngspice AC runs (SDD21 within 3e-6 dB of benches/channel.sp, -16.0 dB at 8 GHz) and
+the rl deck (within 0.03 dB from 1 GHz).
+
+How the lane gets its codes: the logic exists but does not yet drive the lane, so the lane bench (benches/lane.py) calculates them from its own block runs at the corner. It takes
 the CTLE peaking code from the pulse at the CTLE output, and the sampling instant, h0, h1 and
 h(-1) from the pulse at the slicer inputs: four copies of transmitter, channel, rx_term, CTLE, the
 T/H pair on bench clocks and the six slicers, launched a quarter UI apart. It takes the
@@ -125,8 +192,10 @@ and with solver options (Gear integration last, the lane only), and says which i
 | path | what |
 |---|---|
 | cells/ | one leaf block a file, ngspice subcircuits written by hand (pi.sp by tools/gen_pi.py); rx_lane.sp wires them |
-| benches/ | lane.py (the lane bench), timing.py (capture slack of dfe_sel and the demuxes), rl.sp (return loss), calshort.sp (cal on live data), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
-| rx16/ | the project's Python: bench transmitter, channel fit, the lane's and the timing bench's measurements |
+| benches/ | lane.py (the lane bench), timing.py (capture slack of dfe_sel and the demuxes), reset.py (the logic's reset test), budget.py (co-design budget), model_params.py and model_eye.py (the model's characterisation and eye), rl.sp (return loss), calshort.sp (cal on live data), pad_sparam.sp (the pads' S-parameters), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
+| rtl/ | the logic, synthesisable SystemVerilog at clk1g, one module a file; top rx16_logic |
+| model/ | the real-number model (Verilator), one model a block, its top rx16_afe and benches; doc/model.md |
+| rx16/ | the project's Python: bench transmitter, channel fit, the lane's, timing bench's, budget's and model fit's measurements, Touchstone maths |
 | tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots |
 | tests/ | pytest tests; faults/ planted bugs; cases/ inputs the project wrote |
 | signoff/ | rx16.toml (benches, cells, faults), rx16.limits.toml (the specification's locked copy), pending |
