@@ -1048,8 +1048,11 @@ fix.
   at 257, where the line through 250 (-5.25 mV) and 262 (+5.25 mV) gives -0.87, 0 and +0.87 mV: a
   step of -3.1 LSB from 256 to 257 (1.25 mV a code), against a DNL of at most 0.5 LSB (DR-7).
   Trim and the data thresholds land near 256.
-- Cause: not found (the slicer is not changed here); a run with 14 bisection steps gave the same
-  (255: +1.31, 256: +2.59, 257: -1.25 mV).
+- Cause: not the ladder. refp - refn from the slicer's operating point at tt reads -2.977,
+  -1.478, -0.021, +1.478 and +2.976 mV at codes 254-258 (1.50 mV a code, DNL 0.01 LSB; design
+  run). The bisection reads the decision, which holds about +-2 mV of memory about its threshold
+  (the open note on the decision memory above): at 255 and 257 it lands on the wrong side. A run
+  with 14 bisection steps gave the same (255: +1.31, 256: +2.59, 257: -1.25 mV).
 - The model takes the table as measured.
 
 ### The T/Hs' instants on the lane's clocks: the first ramp came before ss's clocks settled
