@@ -33,7 +33,6 @@ import argparse
 import datetime
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -44,7 +43,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from rx16 import budget, wave  # noqa: E402
+from rx16 import budget, spice, wave  # noqa: E402
 from rx16.tx import tx_subckt  # noqa: E402
 
 UI = budget.UI
@@ -120,20 +119,10 @@ def deck(header, netlist, caps_ff=CAPS_FF, pk=PK):
 
 def ngspice(folder, name, text):
     """Run one deck with one thread; returns its CPU seconds. BenchError unless it finished."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "tools" / "spiceinit"))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", log, re.M)
-    if done.returncode or bad or "No. of Data Rows" not in log:
-        raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); "
-                         f"see {folder / (name + '.log')}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    try:
+        return spice.run_deck(folder, name, text)[1]
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def pulses(path, probes, caps_ff=CAPS_FF):

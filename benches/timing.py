@@ -31,8 +31,6 @@ ck0's swing and cpu_s. A failed simulation exits non-zero and prints no figure.
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -42,7 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from rx16 import measure, timing, wave  # noqa: E402
+from rx16 import measure, spice, timing, wave  # noqa: E402
 from rx16.prbs import prbs7  # noqa: E402
 
 CELLS = ["th", "slicer", "dfe_sel", "demux", "clkgen"]
@@ -146,20 +144,10 @@ def deck(header, netlist, probes):
 
 def ngspice(folder, text):
     """Run the deck with one thread; return (log, CPU seconds); BenchError unless it finished."""
-    path = folder / "timing.sp"
-    path.write_text(text)
-    env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "tools" / "spiceinit"))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = done.stdout + done.stderr
-    (folder / "timing.log").write_text(log)
-    bad = ERROR.search(log)
-    if done.returncode or bad or "No. of Data Rows" not in log:
-        raise BenchError(f"ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {folder / 'timing.log'}")
-    return log, cpu
+    try:
+        return spice.run_deck(folder, "timing", text, error=ERROR)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def setup(args):
