@@ -43,7 +43,9 @@ results table quotes.
    * - DR-5
      - high
      - train_time only from a locked, unflagged run; the lane refuses flagged codes.
-     - Not built yet: model-bench test on the too-lossy channel.
+     - The model with the logic (model/tb_train.sv) on a channel with twice and three times the
+       loss: the logic locked with no flag while its codes ran away (pending
+       logic_lossy_no_flag). Not built yet: model-bench test on the too-lossy channel.
    * - DR-6
      - high
      - 9-bit DAC with range >= +-300 mV (cells/slicer.sp); lms freezes on a saturated sum.
@@ -54,7 +56,10 @@ results table quotes.
    * - DR-7
      - high
      - DAC weights from ideal resistors, transistors only as switches (cells/slicer.sp).
-     - Not built yet: offset bench prints DNL over the seeds.
+     - The ladder's own DNL at the mid code is 0.01 LSB (refp - refn from the operating point at
+       codes 254-258, tt, design run); the threshold measured through the decision steps back
+       there by 3 LSB, the decision's memory (*rx16 design failures*, pending
+       slicer_dac_mid_code). Not built yet: offset bench prints DNL over the seeds.
    * - DR-8
      - medium
      - One ctle -> th -> slicer chain a seed, one vote a step.
