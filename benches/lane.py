@@ -76,7 +76,12 @@ LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
 SOLVER_TRIES = ((False, ""), (True, "rshunt=1e10 pivtol=1e-20"), (False, "rshunt=1e10 pivtol=1e-20"),
                 (False, "method=gear"))
 SOLVER_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed|"
-                           r"Timestep too small")
+                           r"Timestep too small|Transient op finished")
+# ngspice's last resort for an operating point is a transient of its own (10 us in 100 ns steps by
+# default); its end state is not the lane's DC state: the channel's 100 nF coupling does not settle
+# in it (pads at 2 mV against the termination's 0.45 V in a design run), so a lane started from it
+# is refused and the next solver setting tried (doc/failures.md, clock path, third attempt).
+TRANSIENT_OP = "Transient op finished"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
 
@@ -136,6 +141,11 @@ def solver_failed(setup, name):
     step too small in the transient (and not a deck or a measurement error)."""
     log = setup.folder / f"{name}.log"
     return log.is_file() and bool(SOLVER_FAILED.search(log.read_text()))
+
+
+def op_from_transient(log):
+    """True when ngspice found the operating point only by its own transient (see TRANSIENT_OP)."""
+    return TRANSIENT_OP in log
 
 
 def solver_text(smooth, options):
@@ -662,7 +672,9 @@ def run_lane(setup, codes, lsb):
     for smooth, options in SOLVER_TRIES:
         body, probes = lane_deck(setup, codes, bits, t_launch, tstop, smooth, options)
         try:
-            ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
+            log = ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
+            if op_from_transient(log):
+                raise BenchError("lane: the operating point came from ngspice's transient operating point, not the DC one")
             break
         except BenchError as error:
             if not solver_failed(setup, "lane"):

@@ -376,3 +376,13 @@ def test_solver_tries_start_with_the_plain_sources_and_differ():
     assert lane.SOLVER_TRIES[0] == (False, "")
     assert len(set(lane.SOLVER_TRIES)) == len(lane.SOLVER_TRIES)
     assert lane.solver_text(True, "rshunt=1e10") == "B sources, .options rshunt=1e10"
+
+
+def test_an_operating_point_from_ngspice_s_own_transient_is_refused():
+    """The lane refuses a run whose operating point came from ngspice's transient operating point
+    (its end state is not the DC one), and retries it as a solver failure; a DC one is kept."""
+    dc = "Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 5\n"
+    tr = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert not lane.op_from_transient(dc)
+    assert lane.op_from_transient(tr)
+    assert lane.SOLVER_FAILED.search(tr) and not lane.SOLVER_FAILED.search(dc)
