@@ -165,27 +165,33 @@ and with solver options (Gear integration last, the lane only), and says which i
 
 ## What was run and what was not
 
-- Run: `.ci/run` on a clean clone with the specification beside it (2026-12-20, 1504 s), which
-  gave the table above, and one before it on the clock path as it was (1723 s). The pytest suite
-  (208 tests). Lanes by hand at tt, ss and ff of the clock-path attempts below, op-only
-  bisections of the lane deck at ff, and the timing bench at tt, ss and ff with and without
-  doubled wires. The crossed corners: each block's shortest bench at ss -20 C, ff 105 C and
-  0.665 V, tt -20 C and 105 C, and with R and C +20% on ff and -20% on ss transistors (*Crossed
-  corners: each block's shortest bench*, doc/crossings.md: 146 rows, 27 failed, all listed).
-  clkgen's rows there were rerun on today's clock path; the other blocks' rows, pi's included,
-  come from the runs before it and were not rerun.
-- Tried and not kept (records in *rx16 design failures*): a first retimed demux, and a clock path
-  with a DC-coupled clkgen input. Gating clkgen's second gain stage instead of the drivers'
-  first stage stuck ck0 at ss.
-- Not run or not built: the logic, the model and their benches. The offset, pi, pistep, dfeloop
-  and budget benches. Mismatch. Layout. Each is a row of signoff/pending.
+- Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above.
+  The pytest suite. By hand (design runs, not in CI): the fast-corner lane's operating point in
+  four recorded attempts (*rx16 design failures*, clock path: the `.ic` removal, the reset clock
+  state, a skewed slicer keeper, ideal clocks, node damping and ngspice's transient operating
+  point, and an unpowered start), lanes at tt, ss, ff and tt with doubled wires for them; the tt
+  and ss lanes with a 4 and 5 ps maximum step and with other tolerances (*Lane run time*); the
+  lane with one zero copy a peaking code (not kept: the corrected tt pick then finds no operating
+  point, pending lane_pk_pedestal); the slicer DAC's operating point at its mid code. The logic's
+  module benches, lint, synthesis and reset test; the model's characterisation at tt, ss and ff,
+  its eye at tt and ss and its training with the logic at tt and ss; the budget at tt; the
+  Touchstone views at tt and ss. The crossed corners (*Crossed corners: each block's shortest
+  bench*, doc/crossings.md: 146 rows, 27 failed, all listed); clkgen's rows there were rerun on
+  today's clock path, the other blocks' rows come from runs before it and were not rerun.
+- Tried and not kept (records in *rx16 design failures*): a first retimed demux, a clock path
+  with a DC-coupled clkgen input, gating clkgen's second gain stage, the lane's unpowered start,
+  holding code 0 longer in the code table, a 4-5 ps maximum step in the lane.
+- Not run or not built: the model bench (start phases, training time, margins), the lane on the
+  logic's codes, the offset, pi and pistep benches, mismatch, analog layout. Each is a row of
+  signoff/pending.
 - The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
-  jitter is simulated.
-- The fast-corner lane, and the tt and ff lanes with doubled wires, find no operating point
-  (LR-2: dfe_sel's select loop with both clocks low in reset); clkgen's duty at the crossings is
-  outside 48-52 % where clk_check runs (clkgen_duty); 98 error bits are compared at tt where 100
-  are asked (error_path_bits); the lane's transient took 713 CPU s at tt and 752 at ss, over the
-  600 asked. All are open in signoff/pending.
+  jitter is simulated in the transistor lane.
+- Open and listed in signoff/pending: the fast-corner lane and the tt and ff lanes with doubled
+  wires find no operating point; the tt lane converges only on its second solver setting and not
+  at all with the corrected peaking pick; clkgen's duty at the crossings (clkgen_duty); 98 error
+  bits compared at tt where 100 are asked (error_path_bits); the lane's transient over 600 CPU s
+  (LR-4); the logic's too-lossy flag on the model (logic_lossy_no_flag); the decision memory of
+  the slicer seen at the DAC's mid code (slicer_dac_mid_code).
 
 ## Layout of the tree
 
