@@ -16,7 +16,8 @@ latch changed) and whose own latch changes (bit n differs from bit n-2). On such
 latch's input (its select AOI22's output, !bit) holds bit n before the select moves, whatever the
 slicers hold by then, and can reach !bit n only after it: the selected decision arriving.
 
-    t_sel   = when the other path's select latch's inner output q crossed vdd/2 to bit n-1
+    t_sel   = when the other path's select latch's inner nodes moved to bit n-1: the first of its
+              storage node x (= !q, which the AOI22 takes beside q) and q to cross vdd/2
     t_in    = the last crossing of vdd/2 by the taking latch's input after t_sel and before that
               latch closes (it must end at !bit n; none there fails)
     t_close = the taking latch's closing edge (the earlier of its two clocks' crossings, ck0's fall
@@ -236,7 +237,7 @@ def _last(times, lo, hi):
 
 def loop_slack(t, w, bits, t_first, vdd):
     """Figures of one run. w: waves ck0, ck180, qe, qo, mbe, mbo (the latches' inner outputs and
-    inputs), dhe, dle, dho, dlo; bits: the sent bits; t_first: bit 0's levels are in place from
+    inputs), xe, xo (their storage nodes), dhe, dle, dho, dlo; bits: the sent bits; t_first: bit 0's levels are in place from
     here (its evaluation is the first ck180 rise after it). Returns a dict; BenchError if no figure
     may be printed."""
     half = vdd / 2
@@ -252,7 +253,7 @@ def loop_slack(t, w, bits, t_first, vdd):
         raise BenchError(f"the run holds {edges.size - j0} clock edges after the first bit, "
                          f"{len(bits) + 3} needed")
     cross = {k: (wave.crossings(t, w[k], half, "rise"), wave.crossings(t, w[k], half, "fall"))
-             for k in ("qe", "qo", "mbe", "mbo")}
+             for k in ("qe", "qo", "xe", "xo", "mbe", "mbo")}
     both = {k: np.sort(np.concatenate(v)) for k, v in cross.items()}
 
     # slicer decisions, read as each slicer's evaluation ends (its SR latch holds them)
@@ -280,9 +281,11 @@ def loop_slack(t, w, bits, t_first, vdd):
                 d_pass[path].append(t_q - max(t_open, t_in if t_in is not None else -np.inf))
         # the loop bits
         if n >= 3 and bits[n] != bits[n - 1] and bits[n - 1] != bits[n - 3] and bits[n] != bits[n - 2]:
-            t_sel = _last(cross[q_other][0 if bits[n - 1] else 1], edges[j0 + n - 1], t_close)
-            if t_sel is None:
-                raise BenchError(f"bit {n}: the other latch's q never crossed to bit {n - 1}")
+            t_q_other = _last(cross[q_other][0 if bits[n - 1] else 1], edges[j0 + n - 1], t_close)
+            t_x_other = _last(cross[f"x{other}"][1 if bits[n - 1] else 0], edges[j0 + n - 1], t_close)
+            if t_q_other is None or t_x_other is None:
+                raise BenchError(f"bit {n}: the other latch's q or x never crossed to bit {n - 1}")
+            t_sel = min(t_q_other, t_x_other)
             t_in = _last(both[mb], t_sel, t_close)
             if t_in is None:
                 late.append(f"bit {n}: the select AOI22's output did not cross between the select moving "
@@ -314,7 +317,7 @@ def loop_slack(t, w, bits, t_first, vdd):
 def read_run(folder):
     t, raw = wave.read_wrdata(Path(folder) / "dfeloop.dat")
     w = {k[2:-1].replace("xsel.", ""): v for k, v in raw.items()}
-    need = ("vdd", "ck0", "ck180", "dhe", "dle", "dho", "dlo", "qe", "qo", "mbe", "mbo")
+    need = ("vdd", "ck0", "ck180", "dhe", "dle", "dho", "dlo", "qe", "qo", "xe", "xo", "mbe", "mbo")
     missing = [k for k in need if k not in w]
     if missing:
         raise ValueError(f"dfeloop.dat lacks {', '.join(missing)}")

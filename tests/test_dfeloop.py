@@ -2,7 +2,7 @@
 
 The synthetic run: bit n's slicers evaluate at E(n) = T0 + n UI; its latch opens at E(n+1) and
 closes at E(n+2). The slicers' outputs arrive 5 ps after E(n); the other latch's q (bit n-1)
-moves PASS after it opens, at E(n) + PASS; the taking latch's input (its select AOI22's output,
+moves PASS after it opens, at E(n) + PASS (its storage node x 4 ps before); the taking latch's input (its select AOI22's output,
 !bit) settles at max(E(n) + 5 ps, that + MUX); its q follows PASS after the later of its opening
 and its input. So a loop bit's slack is E(n+2) - PASS - (E(n) + PASS + MUX) = 125 - 20 - 20 = 85 ps
 with the defaults below.
@@ -25,6 +25,8 @@ MUX = 20e-12
 VDD = 0.7
 RAMP = 2e-12
 SLICER = 5e-12
+X_LEAD = 4e-12         # x crosses this long before q
+SKEW = 3e-12           # each edge's falling clock crosses after its rising one: the capture is the earlier
 BITS = [0, 0, 0, 0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0, 0, 1]
 
 
@@ -57,7 +59,7 @@ def synthetic(bits=BITS, mux=None, pass_=None):
         up, down = (ck180, ck0) if k % 2 == 0 else (ck0, ck180)
         up.append((E(k), 1))
         if k > -1:
-            down.append((E(k), 0))
+            down.append((E(k) + SKEW, 0))
     w = {"ck0": ramp_wave(t, ck0, 0), "ck180": ramp_wave(t, ck180, 0)}
     slc = {k: [] for k in ("dhe", "dle", "dho", "dlo")}
     mb = {"e": [], "o": []}
@@ -79,6 +81,8 @@ def synthetic(bits=BITS, mux=None, pass_=None):
     for p in "eo":
         w[f"mb{p}"] = ramp_wave(t, mb[p], 1)
         w[f"q{p}"] = ramp_wave(t, q[p], 0)
+        # the storage node x = !q moves first (the AOI22 answers to it)
+        w[f"x{p}"] = ramp_wave(t, [(when - X_LEAD, 1 - b) for when, b in q[p]], 1)
     return t, w
 
 
@@ -90,7 +94,7 @@ def test_known_slack():
     got = measure(*synthetic())
     assert got["slack_ps"] == pytest.approx(85.0, abs=0.3)
     assert got["pass_delay_even_ps"] == pytest.approx(10.0, abs=0.3)
-    assert got["select_to_input_ps"] == pytest.approx(20.0, abs=0.3)
+    assert got["select_to_input_ps"] == pytest.approx(20.0 + 4.0, abs=0.3)   # from x, 4 ps before q
     assert got["wrong_decisions"] == 0 and got["loop_bits"] >= dfeloop.MIN_LOOP_BITS
 
 

@@ -665,6 +665,36 @@ One note a failure met while designing the unrolled first tap's select latches (
   on the codes of the first runs. If it comes back: gate each transmission gate's NMOS with the
   inverse of its PMOS gate's phase (1 in reset), so every latch passes full levels in reset.
 
+### dfeloop: the deck wrote no waveforms (a net named le)
+- Symptom: the first run of the select-loop deck finished its transient at tt (97 CPU s) and
+  wrote no dfeloop.dat; the log held "PPerror: syntax error in line segment" at the `wrdata`
+  line, and ngspice exited normally.
+- Cause: the even path's level net was `le`, an operator (less or equal) in ngspice's expression
+  parser, so `v(le)` broke the line.
+- Fix: nets lve and lvo. The post step fails on the missing file, so no figure was printed.
+
+### dfeloop: clkgen's driver was not in the deck
+- Symptom: "unknown subckt: xd0 a0 ck0 vdd vdd 0 clkgen_drv".
+- Cause: a deck bench gets only the cells it instantiates by name; clkgen_drv is a helper inside
+  clkgen's file.
+- Fix: the deck carries a renamed copy (dfeloop_ckdrv) written from cells/clkgen.sp, and a test
+  holds the copy equal to clkgen's driver.
+
+### dfeloop: the first slack definition found no crossing on a loop bit
+- Symptom: the post step stopped at bit 5 of the tt run: "the select AOI22's output did not
+  cross after the select moved".
+- Cause: on a bit whose slicers disagree and whose select moved but whose own latch keeps its
+  value (bit n = bit n-2), the AOI22's output starts and ends at !bit n. There the odd slicer's
+  output (13 ps after its edge) and the select (15.6 ps) arrived 2.6 ps apart and left a hazard
+  that did not reach vdd/2: no arrival to time.
+- Fix: the bits that set the figure are those whose latch also changes (bit n differs from bit
+  n-2): the AOI22's output then holds bit n until the select moves and must cross after it. The
+  other bits are still checked for a wrong decision. The pattern carries pairs (1100 1100) so
+  each path has several such bits.
+- Then three of those bits had no crossing either: the AOI22 answers to the other latch's
+  storage node x (= !q), which crosses 7 ps before q, and its output crossed 0.1 ps before q.
+  The select's settling is now the first of x and q to cross.
+
 ## Clock path (pi, clkgen)
 
 
