@@ -49,7 +49,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cpu_time  # noqa: E402
-from rx16 import timing, wave  # noqa: E402
+from rx16 import spice, timing, wave  # noqa: E402
 from rx16.prbs import prbs7  # noqa: E402
 
 UI = 62.5e-12
@@ -337,7 +337,11 @@ def main(argv=None):
         print("dfeloop: no run folder and no $SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:
-        cpu = cpu_time.analysis_cpu_s((Path(folder) / "run.log").read_text(errors="replace"))
+        log = (Path(folder) / "run.log").read_text(errors="replace")
+        bad = spice.ERROR.search(log)
+        if bad or "No. of Data Rows" not in log:
+            raise BenchError(f"ngspice did not finish the deck ({bad[0].strip() if bad else 'no data rows'})")
+        cpu = cpu_time.analysis_cpu_s(log)
         t, w = read_run(folder)
         vdd = float(w["vdd"][-1])
         figures = loop_slack(t, w, pattern(), T_EVAL0 - LEAD, vdd)

@@ -162,6 +162,12 @@ def test_garbled_run_fails(capsys):
     assert "dfeloop:" in capsys.readouterr().err
 
 
+def test_aborted_run_fails(capsys):
+    # the log of a run that stopped: no figure, whatever data it left
+    assert dfeloop.main([str(ROOT / "tests" / "cases" / "dfeloop_aborted")]) == 1
+    assert "did not finish" in capsys.readouterr().err
+
+
 def test_deck_is_up_to_date():
     assert (ROOT / "benches" / "dfeloop.sp").read_text() == dfeloop.deck_text()
 
