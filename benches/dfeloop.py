@@ -219,8 +219,9 @@ def clock_edges(t, ck0, ck180, half, t_from=None):
     'a' edges: ck0 rises with ck180 falling (even latch opens, odd latch closes); 'b' edges:
     ck180 rises with ck0 falling (even closes, odd opens, even slicers evaluate). Each edge is
     the earlier crossing of its pair. ValueError if the two kinds do not alternate."""
-    a, _ = timing.edge_pairs(t, ck0, ck180, half, t_from)
-    b, _ = timing.edge_pairs(t, ck180, ck0, half, t_from)
+    t_to = t[-1] - 0.5 * UI            # a rise at the very end may have no fall beside it yet
+    a, _ = timing.edge_pairs(t, ck0, ck180, half, t_from, t_to)
+    b, _ = timing.edge_pairs(t, ck180, ck0, half, t_from, t_to)
     edges = np.concatenate([a, b])
     kind = np.array(["a"] * a.size + ["b"] * b.size)
     order = np.argsort(edges)
