@@ -31,7 +31,9 @@ Where the slicers' outputs reach the AOI22 after the select, t_in - t_sel holds 
 gate's own delay, so the figure is on the safe side. On this design's latches (each passes in the
 half-period opposite its slicer's evaluation) two such bits cannot follow each other, so the loop
 never adds up over a run; the figure is one bit's.
-slack_ps is the worst (smallest) over the loop bits of both paths. A bit whose latch holds the
+slack_ps is the worst (smallest) over the loop bits of both paths. slicer_clk_to_q_ps is the
+latest data-slicer output crossing after its evaluation edge (15 mV of overdrive), for the
+loop budget's first term. A bit whose latch holds the
 wrong value after closing is a wrong decision; a slicer that decided other than its input asks
 is a slicer error. Any wrong decision or slicer error, a missing crossing, or fewer than
 MIN_LOOP_BITS loop bits prints no figure and exits non-zero. Times are in seconds inside.
@@ -258,7 +260,7 @@ def loop_slack(t, w, bits, t_first, vdd):
     both = {k: np.sort(np.concatenate(v)) for k, v in cross.items()}
 
     # slicer decisions, read as each slicer's evaluation ends (its SR latch holds them)
-    slicer_errors = 0
+    slicer_errors, clk_to_q = 0, []
     for path, (hk, lk) in (("e", ("dhe", "dle")), ("o", ("dho", "dlo"))):
         for n, dh, dl in intended(bits, path):
             if n < 1:
@@ -266,6 +268,10 @@ def loop_slack(t, w, bits, t_first, vdd):
             tr = edges[j0 + n + 1] - 2e-12
             got = [int(wave.sample(t, w[k], [tr])[0] > half) for k in (hk, lk)]
             slicer_errors += got != [dh, dl]
+            for k in (hk, lk):      # the slicer's clock-to-output at 15 mV, where its output moved
+                c = wave.crossings(t, w[k], half, "rise" if got[k == lk] else "fall")
+                c = c[(c > edges[j0 + n]) & (c < tr)]
+                clk_to_q += list(c - edges[j0 + n])
 
     wrong, d_pass, rows, late = 0, {"e": [], "o": []}, [], []
     for n in range(1, len(bits)):
@@ -301,6 +307,8 @@ def loop_slack(t, w, bits, t_first, vdd):
         raise BenchError(f"{wrong} wrong decisions and {slicer_errors} slicer errors in {len(bits) - 1} bits")
     if late:
         raise BenchError("; ".join(late))
+    if not clk_to_q:
+        raise BenchError("no data slicer's output moved")
     if len(rows) < MIN_LOOP_BITS:
         raise BenchError(f"{len(rows)} loop bits, at least {MIN_LOOP_BITS} needed")
     worst_pass = {}
@@ -312,7 +320,7 @@ def loop_slack(t, w, bits, t_first, vdd):
     worst = min(slacks)
     return {"slack_ps": worst[0] * 1e12, "worst_bit": worst[1], "select_to_input_ps": worst[2] * 1e12,
             "pass_delay_even_ps": worst_pass["e"] * 1e12, "pass_delay_odd_ps": worst_pass["o"] * 1e12,
-            "loop_bits": len(rows), "wrong_decisions": 0, "bits_checked": len(bits) - 1}
+            "slicer_clk_to_q_ps": max(clk_to_q) * 1e12, "loop_bits": len(rows), "wrong_decisions": 0, "bits_checked": len(bits) - 1}
 
 
 def read_run(folder):

@@ -94,6 +94,7 @@ def test_known_slack():
     got = measure(*synthetic())
     assert got["slack_ps"] == pytest.approx(85.0, abs=0.3)
     assert got["pass_delay_even_ps"] == pytest.approx(10.0, abs=0.3)
+    assert got["slicer_clk_to_q_ps"] == pytest.approx(5.0, abs=0.3)
     assert got["select_to_input_ps"] == pytest.approx(20.0 + 4.0, abs=0.3)   # from x, 4 ps before q
     assert got["wrong_decisions"] == 0 and got["loop_bits"] >= dfeloop.MIN_LOOP_BITS
 
