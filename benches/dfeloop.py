@@ -273,13 +273,15 @@ def loop_slack(t, w, bits, t_first, vdd):
                 c = c[(c > edges[j0 + n]) & (c < tr)]
                 clk_to_q += list(c - edges[j0 + n])
 
-    wrong, d_pass, rows, late = 0, {"e": [], "o": []}, [], []
+    wrong, wrong_bits, d_pass, rows, late = 0, [], {"e": [], "o": []}, [], []
     for n in range(1, len(bits)):
         path, other = ("e", "o") if n % 2 == 0 else ("o", "e")
         q, q_other, mb = f"q{path}", f"q{other}", f"mb{path}"
         t_eval, t_open, t_close, t_next = edges[j0 + n:j0 + n + 4]
         held = wave.sample(t, w[q], [t_close + 0.8 * (t_next - t_close)])[0] > half
-        wrong += int(held) != bits[n]
+        if int(held) != bits[n]:
+            wrong += 1
+            wrong_bits.append(n)
         # the pass delay, where q changed for this bit
         if n >= 2 and bits[n] != bits[n - 2]:
             t_q = _last(cross[q][0 if bits[n] else 1], t_open - 0.25 * UI, t_next)
@@ -291,7 +293,8 @@ def loop_slack(t, w, bits, t_first, vdd):
             t_q_other = _last(cross[q_other][0 if bits[n - 1] else 1], edges[j0 + n - 1], t_close)
             t_x_other = _last(cross[f"x{other}"][1 if bits[n - 1] else 0], edges[j0 + n - 1], t_close)
             if t_q_other is None or t_x_other is None:
-                raise BenchError(f"bit {n}: the other latch's q or x never crossed to bit {n - 1}")
+                late.append(f"bit {n}: the other latch's q or x never crossed to bit {n - 1}")
+                continue
             t_sel = min(t_q_other, t_x_other)
             t_in = _last(both[mb], t_sel, t_close)
             if t_in is None:
@@ -304,7 +307,8 @@ def loop_slack(t, w, bits, t_first, vdd):
                 continue
             rows.append((n, path, t_sel, t_in, t_close))
     if slicer_errors or wrong:
-        raise BenchError(f"{wrong} wrong decisions and {slicer_errors} slicer errors in {len(bits) - 1} bits")
+        raise BenchError(f"{wrong} wrong decisions ({', '.join(map(str, wrong_bits[:8]))}) and {slicer_errors} "
+                         f"slicer errors in {len(bits) - 1} bits")
     if late:
         raise BenchError("; ".join(late))
     if not clk_to_q:
