@@ -133,6 +133,8 @@ def deck_text(bits=None):
 * latch passes while ck0 = 1, the odd one while ck180 = 1. Bit n is evaluated {T_EVAL0 * 1e12:.0f} ps + n UI after
 * time zero at the clock source (even n on the even path), plus the stand-in's delay.
 .param lsb={{1.098*vdd/512}}
+* the slicers' supply is up at time zero, so their threshold DACs start settled at the operating
+* point (from a ramp their 2-3 ns time constant, LR-9, would outlast the run)
 Vdd vdd 0 {{vdd}}
 * dfe_sel's supply ramps from 0 V with the clocks low: its two latches pass while ck0 = ck180 = 0,
 * so its select AOI22s close a loop with no operating point of its own (as the timing bench found)

@@ -39,7 +39,12 @@ results table quotes.
      - high
      - Select latch transparent opposite its slicer's evaluation; the select mux takes the previous
        bit from the other latch's inner nodes (cells/dfe_sel.sp).
-     - Not built yet: dfeloop bench at every corner (row dfe_loop_slack).
+     - dfeloop bench (row dfe_loop_slack): the six slicers and dfe_sel on a stand-in for
+       clkgen's drivers, 15 mV about each selected threshold, 67 bits, 9 of them decided by a
+       select that has just moved. Slack 92.5 ps at tt, 76.3 at ss, 100.3 at ff, 50.0 at ss
+       with doubled wires; 0 wrong decisions (design runs of ``signoff sim``). With 20 fF more
+       on both select AOI22 outputs (tt, a check of the bench) it made 20 wrong decisions and
+       printed no figure.
    * - DR-5
      - high
      - train_time only from a locked, unflagged run; the lane refuses flagged codes.
