@@ -42,9 +42,11 @@ results table quotes.
      - dfeloop bench (row dfe_loop_slack): the six slicers and dfe_sel on a stand-in for
        clkgen's drivers, 15 mV about each selected threshold, 67 bits, 9 of them decided by a
        select that has just moved. Slack 92.5 ps at tt, 76.3 at ss, 100.3 at ff, 50.0 at ss
-       with doubled wires; 0 wrong decisions (design runs of ``signoff sim``). With 20 fF more
-       on both select AOI22 outputs (tt, a check of the bench) it made 20 wrong decisions and
-       printed no figure.
+       with doubled wires; 0 wrong decisions (design runs of ``signoff sim``). Checks of the
+       bench at tt with load added on both select AOI22 outputs (about 0.5 fF of their own):
+       5 fF took the select-to-input delay from 8.7 to 84.9 ps and the slack to -2.5 ps, which
+       fails the row though no decision was yet wrong; 20 fF made 20 wrong decisions and
+       printed no figure. That node must stay short in layout.
    * - DR-5
      - high
      - train_time only from a locked, unflagged run; the lane refuses flagged codes.
