@@ -21,7 +21,7 @@ trim, LMS, MM CDR, sequencer) is written, lints, synthesises and passes its own 
 reset test; the real-number model (model/) reproduces the lane's eye within 3 % at tt and ss and
 trains with the logic from reset; the co-design budget, the Touchstone views and the logic's
 OpenROAD flow exist. The lane does not yet run on the codes that the logic finds on the model, and
-the model bench, the offset, pi, pistep and dfeloop benches are not built.
+the model bench, the offset, pi and pistep benches are not built.
 
 ## Block diagram
 
