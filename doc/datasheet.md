@@ -1,0 +1,97 @@
+# rx16 datasheet (first issue, incomplete)
+
+rx16 is the receive slice of an accelerator's host link: 16 Gb/s NRZ from a differential pair of
+pads over a 16 dB (8 GHz) FR-4 stripline with 100 nF AC coupling, to 16 data bits and 16 error
+bits a cycle of a 1 GHz clock, on the ASAP7 predictive FinFET kit at 0.7 V +-5 %, -20 to 105 C.
+It trains itself from reset: slicer offset trim, sign-sign LMS of the first DFE tap and the data
+level, and a baud-rate Mueller-Muller clock recovery on a 7-bit phase interpolator.
+
+This issue is incomplete: the rows still open stand in signoff/pending, and each figure below
+names the run that made it and whether it comes from the schematic (ngspice transients of the
+hand-written transistor blocks with estimated wire loads), the model (real-number SystemVerilog
+fitted to block runs at the corner) or a layout (only the logic is laid out). No analog block is
+drawn on this kit: the analog layout step is every wire load doubled (`wscale = 2`).
+
+## Pins
+
+Analog slice (cells/rx_lane.sp):
+
+| pin | dir | what |
+|---|---|---|
+| padp, padn | in | the line, AC-coupled off chip (100 nF a side), terminated in 50 ohm a side to about 0.643 vdd |
+| ckip, ckin, ckqp, ckqn | in | 8 GHz quadrature reference clock for the interpolator, CML (0.40-0.70 V a line) |
+| iref | in | 20 uA reference current, sunk into the slice |
+| rstn | in | reset, active low: clocks held low, dividers and interpolator register reset |
+| pc[6:0], pk[1:0], cal, frc, fval, c_<slicer>[8:0] | in | codes from the logic (static CMOS) |
+| qd[7:0], qe[7:0] | out | data and error bits, 8 each half cycle of clk1g; q[0] the earliest |
+| clk1g | out | 1 GHz clock for the logic |
+| vdd, vss | supply | 0.665-0.735 V |
+
+Logic (rtl/rx16_logic.sv): clk1g, rstn, qd, qe in; the codes above out; locked and flag (training
+stopped on a time-out); an APB3 slave (psel, penable, pwrite, paddr[7:0], pwdata, prdata, pready,
+pslverr). The register map is the table in the README; the reasons for its reset values are in
+doc/registers.md.
+
+## Modes
+
+- Reset: rstn low holds ck0 = ck180 = 0 and every divider and the interpolator's register at 0;
+  the logic's reset is asynchronous and holds with clk1g stopped.
+- Trim (cal = 1, frc = 1): the CTLE's input is opened and its gates shorted, the select is forced
+  with fval; each slicer's code is found by successive approximation against threshold 0, with a
+  settle count after each code write (40 cycles from reset).
+- Adapt: MM clock recovery and LMS together until both settle; a channel too lossy for the slice
+  ends in the flag (time-outs: trim 4 us, lock and adapt 16 us).
+- Locked: the PRBS7 checker counts errors; codes may be overridden over APB3 (pc_ovr, code_ovr).
+
+## Performance
+
+| figure | value | corner | source | run |
+|---|---|---|---|---|
+| PRBS7 errors, 127 bits after 16 preamble bits | 0 | tt, ss | schematic | clean-clone CI lane, 2026-12-20 (aeea122) |
+| PRBS7, fast corner | no operating point in ngspice | ff | schematic | same run; four attempts recorded in *rx16 design failures* |
+| inner eye at the data slicers' clock edges | 262.2 mV tt, 288.1 mV ss (limit 30 mV at ss) | tt, ss | schematic | same run |
+| energy per bit (all supply current) | 0.230 pJ/b tt, 0.190 ss (limit 1.0) | tt, ss | schematic | same run |
+| error bits against their own T/H samples | 0 of 98 tt, 0 of 103 ss | tt, ss | schematic | same run |
+| return loss, 10 MHz to 8 GHz | 15.8 dB (limit 8 dB) | ss | schematic | rl, same run |
+| capture slack, dfe_sel and demuxes | worst 14.83 ps (limit 10 ps) | all | schematic | timing, same run |
+| select-loop slack at 15 mV | 92.5 tt, 76.3 ss, 100.3 ff ps (limit 0) | all | schematic | dfeloop, design runs of 2026-12-20 |
+| outputs unknown after reset | 0 of 102 | - | RTL (Icarus) | reset, design run |
+| model eye against the lane's | +2.4 % tt, +1.9 % ss | tt, ss | model | model_eye, design runs |
+| training time from reset | 4.71 us (one start phase) | tt | model with the RTL | model/tb_train.sv, design run; the 8-phase bench is not built |
+| DFE taps for 20 dB SISIR at 250 fF | 3 | tt | schematic pulses | budget, design run |
+
+## Margins with every wire load doubled
+
+| margin | wires as estimated | doubled | moved | run |
+|---|---|---|---|---|
+| inner eye, ss | 288.1 mV | 272.2 mV | -16 mV | CI lane, 2026-12-20 (aeea122) |
+| PRBS7 errors, ss | 0 | 0 | - | same |
+| energy per bit, ss | 0.190 pJ/b | 0.208 pJ/b | +9 % | same |
+| capture slack, worst | 14.83 ps (ff) | 16.36 ps (ss) | - | timing, same |
+| select-loop slack, ss | 76.3 ps | 50.0 ps | -26 ps | dfeloop, design runs |
+| trimmed offset, ss | not built | not built | - | - |
+
+At tt and ff with doubled wires the lane finds no operating point (signoff/pending).
+
+## Departures from the published link
+
+The slice follows the link of *The effect of on-chip ESD protection on reliable high-speed I/O
+link equalization power consumption* (chapters 2-3). It departs from it in three ways:
+
+- A T-coil absorbs the 250 fF of pad and ESD capacitance, the remedy that the thesis's conclusion
+  (chapter 5) names; the budget script shows the consequence: the SISIR at the pulse peak moves
+  only between 16.3 and 16.6 dB over 100-400 fF, and three taps reach 20 dB from 200 to 400 fF
+  (budget, tt, design run).
+- The clock is recovered by a baud-rate Mueller-Muller loop on a phase interpolator, not an ideal
+  clock at the pulse peak. MM with the unrolled first tap balances where h(-1) is small: on the
+  project's pulse at tt it locks 20.4 ps (0.33 UI) before the peak, where h1 is 53.5 mV against
+  14.0 mV at the peak. Without a DFE the SISIR there is 6.78 dB against 16.58 dB at the peak; with
+  the one tap it is 19.75 dB against 18.81 dB, and three taps reach 20 dB at both (budget, tt,
+  design run). The register-set late push moves the lock towards the peak.
+- A half-rate track-and-hold pair ahead of StrongARM slicers, with the first tap unrolled, in
+  place of the thesis's sample-and-hold DFE.
+
+## Not in this issue
+
+The model bench (8 start phases, training time at every corner, margins, jitter tolerance), the
+lane on the logic's codes, the offset, pi and pistep benches, the analog layout, and a release.
