@@ -19,11 +19,14 @@
 // before), then the phase and the frequency; four cycles with the interpolator's register (at
 // most four, DR-9). The steps for a vote of +1, 0 and -1 change only on register writes and
 // are registered apart; their products with push are made by shift and add.
+// coast (lms checking the eye, its error thresholds moved): votes and push are ignored and the
+// frequency is held, so the phase steps by the frequency alone and follows the data's drift.
 module cdr_mm (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,          // pulse: frequency cleared
     input  logic        en,             // track
+    input  logic        coast,          // phase += freq alone, freq held (use_word low meanwhile)
     input  logic        load,           // phase taken from load_pc (code override)
     input  logic [6:0]  load_pc,
     input  logic [15:0] d,
@@ -159,7 +162,7 @@ module cdr_mm (
             p_0    <= half(kpush);
             s_up   <= p_up + 20'(freq);
             s_dn   <= p_dn + 20'(freq);
-            s_0    <= p_0 + 20'(freq);
+            s_0    <= (coast ? 20'sd0 : p_0) + 20'(freq);
             f_up   <= kipush + $signed({12'b0, ki});
             f_dn   <= kipush - $signed({12'b0, ki});
             d_last <= d[15];
@@ -177,7 +180,7 @@ module cdr_mm (
             dfreq  <= (up > down) ? f_up : (up < down) ? f_dn : kipush;
             // 3: the phase and the frequency
             if (start) freq <= '0;
-            else if (en) freq <= freq_nx;
+            else if (en && !coast) freq <= freq_nx;
             if (load) phase <= {load_pc, 16'b0};
             else if (en) phase <= phase + 23'(step);
         end

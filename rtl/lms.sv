@@ -18,12 +18,21 @@
 // (*rx16 design failures*, Logic).
 // `hold` stops the updates alone (and is never counted settled): the alternation and the
 // filter that cdr_mm reads go on.
+// Eye check (`check`, from seq once settled): the updates stop and the error slicers move to
+// `margin` codes above the data slicer in use (mode 0: h1 + margin, mode 1: -h1 + margin); a
+// used decision whose error bit is 0 lies inside that margin. When each mode has used
+// CHK_USED decisions, `check_done` rises with `check_open` set if fewer than CHK_IN lay
+// inside. A settled dLev says nothing of the eye: on a closed eye sign-sign LMS still settles
+// at the median of the samples (*rx16 design failures*, Logic). Settling is counted afresh after
+// a check, and each change of the error thresholds is discarded like an alternation.
 module lms #(
     parameter int FRAC = 6,             // 64 decisions a code: dither about +-1 code at lock
     parameter int WIN  = 512,           // words a settling window
     parameter int BAND = 4,             // codes of movement a window still counted quiet
     parameter int QUIET = 2,            // quiet windows in a row to count settled
-    parameter int MIN_USED = 64         // decisions each mode must use in a quiet window
+    parameter int MIN_USED = 64,        // decisions each mode must use in a quiet window
+    parameter int CHK_USED = 512,       // decisions each mode uses in an eye check
+    parameter int CHK_IN   = 16         // this many of the 1024 inside the margin: closed (1.6 %)
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -35,6 +44,8 @@ module lms #(
     input  logic [7:0]  settle,         // words discarded after each alternation
     input  logic [7:0]  block,          // words used a block (0 is taken as 1)
     input  logic [7:0]  dlev_init,      // codes
+    input  logic        check,          // eye check (seq): no updates, error slicers at the margin
+    input  logic [7:0]  margin,         // codes of eye asked above each data threshold
     input  logic [8:0]  t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo,   // trim results
     output logic        mode,           // 0: error slicers at dLev + h1, 1: at dLev - h1
     output logic        use_word,       // this word's decisions count (not settling)
@@ -42,6 +53,8 @@ module lms #(
     output logic signed [9:0] h1,
     output logic        sat,
     output logic        settled,
+    output logic        check_done,     // the check has its decisions
+    output logic        check_open,     // and fewer than CHK_IN lay inside the margin
     output logic [8:0]  c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo
 );
     localparam int W = 10 + FRAC;
@@ -66,6 +79,11 @@ module lms #(
     logic                quiet_now;
     logic signed [11:0]  s [8];         // code sums: dhe dho dle dlo, ee +h1, ee -h1, eo +h1, eo -h1
     logic signed [11:0]  lv_p, lv_m;
+    logic                check_q;       // check as last seen: its edges restart alternation
+    logic                check_qq;      // a cycle before: the counts see the check's words only
+    logic [9:0]          chk0, chk1;    // decisions used in the check, each mode, held at CHK_USED
+    logic [4:0]          chk_in;        // of them inside the margin, held at CHK_IN
+    logic [5:0]          chk_in_nx;
 
     assign dlev     = 10'(dlev_acc >>> FRAC);
     assign h1       = 10'(h1_acc >>> FRAC);
@@ -93,7 +111,8 @@ module lms #(
         valid  = d & (mode ? ~dprev : dprev);
         nvalid = pop16(valid);
         used_nx = {1'b0, mode_r ? used1 : used0} + {4'b0, nvalid_r};
-        quiet_now = !sat && !hold && (dmax - dmin <= 10'(BAND)) && (hmax - hmin <= 10'(BAND))
+        chk_in_nx = {1'b0, chk_in} + {1'b0, neg_r};
+        quiet_now = !sat && !hold && !check && (dmax - dmin <= 10'(BAND)) && (hmax - hmin <= 10'(BAND))
                     && used0 >= 8'(MIN_USED) && used1 >= 8'(MIN_USED);
         // Each update moves dLev and h1 by at most a quarter code, so a code sum moves at most
         // 2 codes (both integer parts may step). The sums come from registered dLev +- h1 and
@@ -131,6 +150,13 @@ module lms #(
             used1    <= '0;
             win_cnt  <= '0;
             dmin <= '0; dmax <= '0; hmin <= '0; hmax <= '0;
+            check_q    <= 1'b0;
+            check_qq   <= 1'b0;
+            chk0       <= '0;
+            chk1       <= '0;
+            chk_in     <= '0;
+            check_done <= 1'b0;
+            check_open <= 1'b0;
         end else if (start) begin
             dlev_acc <= W'({2'b0, dlev_init}) <<< FRAC;
             h1_acc   <= '0;
@@ -149,10 +175,23 @@ module lms #(
             win_cnt  <= '0;
             dmin <= 10'({2'b0, dlev_init}); dmax <= 10'({2'b0, dlev_init});
             hmin <= '0; hmax <= '0;
+            check_q    <= 1'b0;
+            check_qq   <= 1'b0;
+            chk0       <= '0;
+            chk1       <= '0;
+            chk_in     <= '0;
+            check_done <= 1'b0;
+            check_open <= 1'b0;
         end else if (en) begin
-            d_last <= d[15];
-            // Alternation: settle words discarded, then block words used, then the other mode.
-            if (cnt != 0) cnt <= cnt - 8'd1;
+            d_last  <= d[15];
+            check_q  <= check;
+            check_qq <= check_q;
+            // Alternation: settle words discarded, then block words used, then the other mode;
+            // a check's start or end moves the error thresholds, so its words are discarded too.
+            if (check != check_q) begin
+                discard <= 1'b1;
+                cnt     <= settle;
+            end else if (cnt != 0) cnt <= cnt - 8'd1;
             else if (discard) begin
                 discard <= 1'b0;
                 cnt     <= (block == 8'd0) ? 8'd0 : block - 8'd1;
@@ -168,11 +207,32 @@ module lms #(
             mode_r   <= mode;
             at_end_r <= at_end;
             if (at_end_r) sat <= 1'b1;
-            else if (!hold && !sat) begin
+            else if (!hold && !sat && !check) begin
                 dlev_acc <= dlev_acc + W'(pos_r) - W'(neg_r);
                 h1_acc   <= mode_r ? h1_acc - W'(pos_r) + W'(neg_r) : h1_acc + W'(pos_r) - W'(neg_r);
             end
+            // Eye check: used decisions and those inside the margin (error bit 0), counted from
+            // its start; settling is counted afresh after it.
+            if (!check || !check_q) begin
+                chk0       <= '0;
+                chk1       <= '0;
+                chk_in     <= '0;
+                check_done <= 1'b0;
+                check_open <= 1'b0;
+            end else if (check && check_qq) begin
+                if (mode_r) chk1 <= (chk1 + 10'(nvalid_r) >= 10'(CHK_USED)) ? 10'(CHK_USED)
+                                                                             : chk1 + 10'(nvalid_r);
+                else        chk0 <= (chk0 + 10'(nvalid_r) >= 10'(CHK_USED)) ? 10'(CHK_USED)
+                                                                             : chk0 + 10'(nvalid_r);
+                chk_in     <= (chk_in_nx >= 6'(CHK_IN)) ? 5'(CHK_IN) : chk_in_nx[4:0];
+                check_done <= chk0 == 10'(CHK_USED) && chk1 == 10'(CHK_USED);
+                check_open <= chk_in < 5'(CHK_IN);
+            end
             // Settling windows on the codes.
+            if (check && !check_q) begin
+                quiet   <= '0;
+                settled <= 1'b0;
+            end
             if (win_cnt == $clog2(WIN)'(WIN - 1)) begin
                 if (!quiet_now) quiet <= '0;
                 else if (quiet != 2'(QUIET)) quiet <= quiet + 2'd1;
@@ -204,8 +264,8 @@ module lms #(
             c_dlo <= 9'd256; c_ee  <= 9'd256; c_eo  <= 9'd256;
         end else begin
             h1_r  <= h1;
-            lv_p  <= 12'(dlev) + 12'(h1);
-            lv_m  <= 12'(dlev) - 12'(h1);
+            lv_p  <= (check ? $signed({4'b0, margin}) : 12'(dlev)) + 12'(h1);
+            lv_m  <= (check ? $signed({4'b0, margin}) : 12'(dlev)) - 12'(h1);
             c_dhe <= clamp(s[0]);
             c_dho <= clamp(s[1]);
             c_dle <= clamp(s[2]);

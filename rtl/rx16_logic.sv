@@ -45,6 +45,7 @@ module rx16_logic #(
     logic [8:0]  o_dhe, o_dle, o_ee, o_dho, o_dlo, o_eo;
     logic [2:0]  state;
     logic        trim_start, adapt_start, adapt_en, flag_lossy, flag_trim;
+    logic        check, check_done, check_open;         // the eye check before locked
     logic        trim_busy, trim_done, trim_fval;
     logic [8:0]  p_dhe, p_dle, p_ee, p_dho, p_dlo, p_eo;   // the trim's pins: trial codes
     logic [8:0]  t_dhe, t_dle, t_ee, t_dho, t_dlo, t_eo;   // the trim's results
@@ -61,7 +62,8 @@ module rx16_logic #(
 
     seq #(.T_TRIM(T_TRIM), .T_ADAPT(T_ADAPT)) u_seq (
         .clk(clk1g), .rstn, .rst_n, .train_en, .restart, .trim_done, .lms_settled, .lms_sat,
-        .dlev, .dlev_floor, .state, .trim_start, .adapt_start, .cal, .frc, .adapt_en, .locked,
+        .check_done, .check_open, .dlev, .dlev_floor, .state, .trim_start, .adapt_start, .cal, .frc,
+        .adapt_en, .check, .locked,
         .flag_lossy, .flag_trim);
 
     retimer u_retimer (.clk(clk1g), .rst_n, .rstn, .qd, .qe, .d, .e);
@@ -74,13 +76,15 @@ module rx16_logic #(
 
     lms u_lms (
         .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en), .hold(lms_hold), .d, .e, .settle,
-        .block, .dlev_init, .t_dhe, .t_dle, .t_ee, .t_dho, .t_dlo, .t_eo, .mode, .use_word,
-        .dlev, .h1, .sat(lms_sat), .settled(lms_settled), .c_dhe(l_dhe), .c_dle(l_dle),
-        .c_ee(l_ee), .c_dho(l_dho), .c_dlo(l_dlo), .c_eo(l_eo));
+        .block, .dlev_init, .check, .margin(dlev_floor), .t_dhe, .t_dle, .t_ee, .t_dho, .t_dlo,
+        .t_eo, .mode, .use_word, .dlev, .h1, .sat(lms_sat), .settled(lms_settled), .check_done,
+        .check_open, .c_dhe(l_dhe), .c_dle(l_dle), .c_ee(l_ee), .c_dho(l_dho), .c_dlo(l_dlo),
+        .c_eo(l_eo));
 
     cdr_mm u_cdr (
-        .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en && !cdr_hold), .load(pc_ovr),
-        .load_pc(pc_val), .d, .e, .mode, .use_word, .kp, .ki, .push, .pc(cdr_pc), .vote, .freq);
+        .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en && !cdr_hold), .coast(check),
+        .load(pc_ovr), .load_pc(pc_val), .d, .e, .mode, .use_word(use_word && !check), .kp, .ki,
+        .push, .pc(cdr_pc), .vote, .freq);
 
     prbs_chk u_prbs (
         .clk(clk1g), .rst_n, .en(prbs_en), .clr(prbs_clr), .d, .locked(prbs_lock),

@@ -6,9 +6,13 @@
 // so clk1g stops while the slice is in reset: DR-12), and releases it on the second clk1g
 // rise after it goes high; rst_n resets every other register here and in the other modules.
 // Training starts when train_en is set (its reset value) or on restart. Trim must end within
-// T_TRIM cycles and dLev must settle within T_ADAPT cycles of the trim's end, at or above its
-// floor; otherwise a flag is raised (trim time-out, or too lossy) and training stops there:
-// cal and the forced bit are released, adaptation and tracking stop, the codes hold.
+// T_TRIM cycles. Once dLev has settled at or above its floor, lms checks the eye (`check`: the
+// error slicers at the floor above the data thresholds, cdr_mm coasting on its frequency); an
+// open eye locks, a closed one goes back to adapting. Locked must come within T_ADAPT cycles of
+// the trim's end. Otherwise a flag is raised (trim time-out, or too lossy; dLev settled below its
+// floor raises the latter at once) and training stops there: cal and the forced bit are released,
+// adaptation and tracking stop, the codes hold. A settled dLev alone is no lock: on a channel
+// too lossy for the slice it settles near the samples' median with the eye closed (DR-5).
 module seq #(
     parameter int T_TRIM  = 4000,       // 4 us of clk1g at 1 GHz
     parameter int T_ADAPT = 16000       // 16 us
@@ -21,6 +25,8 @@ module seq #(
     input  logic        trim_done,
     input  logic        lms_settled,
     input  logic        lms_sat,
+    input  logic        check_done,     // lms's eye check has its decisions
+    input  logic        check_open,     // and found the eye open
     input  logic signed [9:0] dlev,
     input  logic [7:0]  dlev_floor,     // codes
     output logic [2:0]  state,
@@ -29,6 +35,7 @@ module seq #(
     output logic        cal,
     output logic        frc,
     output logic        adapt_en,       // lms and cdr_mm run
+    output logic        check,          // lms checks the eye, cdr_mm coasts (within ADAPT)
     output logic        locked,
     output logic        flag_lossy,     // dLev did not settle in time, or settled below its floor
     output logic        flag_trim       // trim did not end in time
@@ -60,14 +67,17 @@ module seq #(
             timer      <= '0;
             flag_lossy <= 1'b0;
             flag_trim  <= 1'b0;
+            check      <= 1'b0;
         end else if (!train_en) begin
             state <= IDLE;
             timer <= '0;
+            check <= 1'b0;
         end else if (go) begin
             state      <= TRIM;
             timer      <= '0;
             flag_lossy <= 1'b0;
             flag_trim  <= 1'b0;
+            check      <= 1'b0;
         end else begin
             timer <= timer + 15'd1;
             case (state)
@@ -80,15 +90,21 @@ module seq #(
                         flag_trim <= 1'b1;
                     end
                 ADAPT:
-                    if (lms_settled && !lms_sat) begin
-                        if (dlev >= $signed({2'b0, dlev_floor})) state <= LOCKED;
+                    if (check && check_done && check_open) begin
+                        state <= LOCKED;
+                        check <= 1'b0;
+                    end else if (timer == 15'(T_ADAPT - 1)) begin
+                        state      <= STOP;
+                        flag_lossy <= 1'b1;
+                        check      <= 1'b0;
+                    end else if (check) begin
+                        if (check_done) check <= 1'b0;          // closed: adapt again
+                    end else if (lms_settled && !lms_sat) begin
+                        if (dlev >= $signed({2'b0, dlev_floor})) check <= 1'b1;
                         else begin
                             state      <= STOP;
                             flag_lossy <= 1'b1;
                         end
-                    end else if (timer == 15'(T_ADAPT - 1)) begin
-                        state      <= STOP;
-                        flag_lossy <= 1'b1;
                     end
                 default: timer <= timer;
             endcase

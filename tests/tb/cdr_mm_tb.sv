@@ -4,12 +4,14 @@
 // lms's converged levels (data at +-h1, error at h0 +- h1 with lms's alternation), and pc
 // reaching the samples 4 cycles late. pc moves the shorter way round to P from either side,
 // never more than one code a cycle, locks there with no push and later with a push, and
-// tracks a phase ramp with its frequency register; the push's products are exact.
+// tracks a phase ramp with its frequency register; coasting (lms checking the eye) it steps by
+// its held frequency alone, exactly, and takes the ramp up again after; the push's products are
+// exact.
 `timescale 1ns/1ps
 module cdr_mm_tb;
     localparam int LAT = 4;
     localparam real G = 1.5;             // DAC codes of h(-1) a PI code: the eye's 3-4 mV a code (DR-9)
-    logic clk = 0, rst_n = 0, start = 0, en = 0, load = 0;
+    logic clk = 0, rst_n = 0, start = 0, en = 0, load = 0, coast = 0;
     logic [6:0] load_pc = '0;
     logic [15:0] d, e;
     logic mode = 0, use_word = 0;
@@ -26,7 +28,7 @@ module cdr_mm_tb;
     logic [6:0] pc_prev = '0;
     int h0 = 60, h1 = 15;
 
-    cdr_mm dut (.clk, .rst_n, .start, .en, .load, .load_pc, .d, .e, .mode, .use_word, .kp, .ki,
+    cdr_mm dut (.clk, .rst_n, .start, .en, .coast, .load, .load_pc, .d, .e, .mode, .use_word, .kp, .ki,
                 .push, .pc, .vote, .freq);
     always #0.5 clk = ~clk;
 
@@ -49,7 +51,7 @@ module cdr_mm_tb;
         if (hm1 < -30.0) hm1 = -30.0;
         // lms's alternation as it runs: 40 words discarded, 128 used, then the other mode
         cyc++;
-        use_word <= (cyc % 168) >= 40;
+        use_word <= (cyc % 168) >= 40 && !coast;    // as the top gates it in a check
         if (cyc % 168 == 0) mode <= ~mode;
         for (int k = 0; k < 16; k++) begin
             a_next = 1'($urandom(seed));
@@ -138,8 +140,28 @@ module cdr_mm_tb;
                  mr, wr, freq, $itor(freq) / 65536.0);
         check(wr <= 4.0, "tracks the ramp within 4 codes");
         check($itor(freq) / 65536.0 > 0.035 && $itor(freq) / 65536.0 < 0.065, "freq near 0.05 code a cycle");
+        // 5. Coasting through an eye check with the push on: the frequency held, the phase
+        // stepped by it alone (exactly, modulo 128 codes); then the ramp taken up again.
+        push = 8'sd127;
+        coast = 1;
+        repeat (10) @(negedge clk);
+        begin
+            logic [22:0] p0;
+            logic signed [17:0] f0;
+            p0 = dut.phase; f0 = freq;
+            repeat (1000) @(negedge clk);
+            $display("coast 1000 cycles: freq %0d -> %0d, phase moved %0d (freq x 1000 = %0d)", f0, freq,
+                     23'(dut.phase - p0), 23'(1000 * int'(f0)));
+            check(freq == f0, "coasting holds the frequency");
+            check(23'(dut.phase - p0) == 23'(1000 * int'(f0)), "coasting steps the phase by the frequency alone");
+        end
+        coast = 0; push = 8'sd0;
+        repeat (4000) @(negedge clk);
+        mean_error(4000, mr, wr);
+        $display("ramp after the coast: mean error %.2f codes, worst %.1f", mr, wr);
+        check(wr <= 4.0, "tracks the ramp again within 4 codes");
         check(big_steps == 0, "never more than one code a cycle");
-        // 5. The push products, by shift and add: kp push and floor(ki push / 256).
+        // 6. The push products, by shift and add: kp push and floor(ki push / 256).
         en = 0;
         foreach (pushes[i]) begin
             kp = kps[i]; ki = kis[i]; push = pushes[i];

@@ -1,11 +1,13 @@
 // Self-checking bench of seq with reduced time-outs (trim 50, lock and adapt 200 cycles):
 // the reset asserts with clk1g stopped and releases on the second clk1g rise; the order reset
-// -> trim -> adapt -> locked; the trim time-out; the lock-and-adapt time-out; dLev settled
-// below its floor; a saturated lms never locks; restart clears the flags.
+// -> trim -> adapt -> eye check -> locked; the trim time-out; the lock-and-adapt time-out; dLev
+// settled below its floor; a saturated lms never locks; a closed eye goes back to adapting and
+// ends in the time-out flag (DR-5); restart clears the flags.
 `timescale 1ns/1ps
 module seq_tb;
     localparam int TT = 50, TA = 200;
     logic clk = 0, rstn, train_en = 1, restart = 0, trim_done = 0, lms_settled = 0, lms_sat = 0;
+    logic check_done = 0, check_open = 0, chk;
     logic signed [9:0] dlev = 10'sd60;
     logic [7:0] dlev_floor = 8'd16;
     logic rst_n, trim_start, adapt_start, cal, frc, adapt_en, locked, flag_lossy, flag_trim;
@@ -14,8 +16,8 @@ module seq_tb;
     logic run_clk = 0;
 
     seq #(.T_TRIM(TT), .T_ADAPT(TA)) dut (.clk, .rstn, .rst_n, .train_en, .restart, .trim_done,
-        .lms_settled, .lms_sat, .dlev, .dlev_floor, .state, .trim_start, .adapt_start, .cal, .frc,
-        .adapt_en, .locked, .flag_lossy, .flag_trim);
+        .lms_settled, .lms_sat, .check_done, .check_open, .dlev, .dlev_floor, .state, .trim_start,
+        .adapt_start, .cal, .frc, .adapt_en, .check(chk), .locked, .flag_lossy, .flag_trim);
     always #0.5 if (run_clk) clk = ~clk; else clk = 0;
 
     task automatic check(input logic cond, input string what);
@@ -66,7 +68,14 @@ module seq_tb;
         repeat (30) @(negedge clk);
         lms_settled = 1;
         @(negedge clk);
-        check(locked && adapt_en && !flag_lossy && !flag_trim, "then locked, still adapting");
+        check(chk && state == 3'd2 && !locked, "settled: the eye check, not yet locked");
+        lms_settled = 0;
+        repeat (10) @(negedge clk);
+        check(chk && !locked, "the check waits for lms");
+        check_done = 1; check_open = 1;
+        @(negedge clk);
+        check(locked && adapt_en && !chk && !flag_lossy && !flag_trim, "an open eye locks, still adapting");
+        check_done = 0; check_open = 0;
         // 4. Trim time-out: the trim flag after exactly T_TRIM cycles, training stopped.
         trim_done = 0; lms_settled = 0;
         @(negedge clk); restart = 1; @(negedge clk); restart = 0;
@@ -98,7 +107,29 @@ module seq_tb;
         trim_done = 1;
         wait_for(1, 3 * TA, n);
         check(flag_lossy && !locked, "a saturated lms does not lock");
-        // 8. Reset again with the clock stopped mid-training.
+        // 8. Settled above the floor on a closed eye: each check goes back to adapting, and the
+        // time-out flags it; never locked on the way.
+        lms_sat = 0; trim_done = 0;
+        @(negedge clk); restart = 1; @(negedge clk); restart = 0;
+        repeat (3) @(negedge clk);
+        trim_done = 1;
+        begin
+            int checks, cyc, seen_lock;
+            checks = 0; cyc = 0; seen_lock = 0;
+            while (!flag_lossy && cyc < 3 * TA) begin
+                lms_settled = !chk;
+                check_done = chk && (cyc % 7 == 6);
+                check_open = 0;
+                if (chk && check_done) checks++;     // a check that ends at this edge
+                @(negedge clk); cyc++;
+                if (locked) seen_lock++;
+            end
+            lms_settled = 0; check_done = 0;
+            check(flag_lossy && seen_lock == 0 && checks >= 10,
+                  $sformatf("closed eye: %0d checks, flagged at the time-out, never locked", checks));
+            check(!adapt_en && !chk && state == 3'd4, "training stops at the time-out");
+        end
+        // 9. Reset again with the clock stopped mid-training.
         lms_sat = 0; trim_done = 0;
         @(negedge clk); restart = 1; @(negedge clk); restart = 0;
         repeat (5) @(negedge clk);

@@ -964,6 +964,26 @@ fix.
   modes. The same run now ends in the too-lossy flag at the 16 us time-out; the good pulse
   still locks 2.0 us after the trim.
 
+### Locked with the eye closed on a channel too lossy for the slice
+
+- Symptom: on the model at tt with the channel's loss doubled (33.3 dB at 8 GHz) or tripled,
+  the logic reported locked with no flag while the code ran away (unwrapped -6003 at 22 us)
+  and PRBS errors grew (DR-5; pending row logic_lossy_no_flag).
+- Cause: seq locked on a settled dLev above its floor, and a settled dLev says nothing of the
+  eye: sign-sign LMS settles at the median of the samples whatever their spread, here about
+  42 codes with h1 near 31, far above the 16-code floor, with the eye closed.
+- Fix: once settled, lms checks the eye before seq locks: the updates stop, the error slicers
+  move to dlev_floor codes above the data slicer in use (h1 + floor after a 1, -h1 + floor
+  after a 0), and of 512 decisions in each mode fewer than 16 may lie inside that margin; the
+  words after each threshold change are discarded as after an alternation, and cdr_mm coasts on
+  its frequency meanwhile (the error bits no longer mean what its detector takes). A closed
+  eye goes back to adapting, and the lock-and-adapt time-out raises the too-lossy flag with
+  training stopped. On the model (design runs, no noise, one start phase): tt locks at 4.54 us
+  (4.71 before), tt with the launch half a UI later at 5.05 us, ss at 5.56 us; the doubled loss
+  flags at about 17.2 us with pc held from then on, the tripled loss likewise. The module
+  benches have a case each: lms's check open 6 sigma under h0 and closed 4 codes over it, seq's
+  closed eye flagged at the time-out with no lock on the way, cdr_mm's exact coast.
+
 ### Open: the logic at 1 GHz
 
 - Symptom: a quick timing estimate (Yosys and ABC on the kit's RVT slow-corner libraries

@@ -26,7 +26,9 @@ The map itself is the table in the README (section "Registers").
   the largest push (127) moves the lock 2.1 codes later. The model bench sets them, and push,
   for the slice's own pulse and jitter.
 - dlev_init = 64, dlev_floor = 16: inside the 80-150 mV main cursor that the architecture
-  budgets (53-100 codes), and a floor at which the eye left for the error slicers is gone.
+  budgets (53-100 codes), and a floor at which the eye left for the error slicers is gone. The
+  floor is also the eye that lms checks before seq locks: fewer than 16 of 1024 decisions may
+  lie within dlev_floor codes above the data slicer in use (*rx16 design failures*, Logic).
 
 ## Latencies
 
