@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""rx16 logic bench (bench `logic`): the logic's self-checking bench on the real-number model.
+
+Verilator builds the model (model/*.sv) at tt with the logic (rtl/*.sv) under model/tb_logic.sv
+and runs four cases, one run each, each judged here as a pass or a fail with its reasons:
+  training  from reset on the normal channel: locked within 20 us with no flag; no PRBS error
+            over the 4 us checked from 1 us after the lock; dLev and h1 (read over APB, in volts
+            through the DAC table) within TOL_MV of the model pulse's h0 and h1, least-squares
+            cursors of 2048 held samples at the phase the loop found (DR-1);
+  lossy     the too-lossy channel (R and G doubled, 33.3 dB at 8 GHz): the too-lossy flag
+            rises, locked never does, the state reads stopped and no pin training drives moves
+            in the microsecond after the flag (DR-5);
+  registers over APB3: reset values, RW fields, RO writes answered with pslverr and changing
+            nothing, unmapped and misaligned addresses, overrides (pc_ovr, code_ovr, pk) on pins;
+  prbs      after lock, 40 single bits flipped on the logic's data input, each counted once.
+
+Parameters: model/rx16_params_tt.svh, the model's tt parameters as benches/model_params.py
+wrote them, committed as a generated file (its first lines name the run that made it; `make
+logic-params` makes it again, about 900 CPU s of ngspice), so that this bench runs no ngspice.
+Prints failures, cases, lossy_timeout_flag (1: the lossy case flagged with no lock on the way),
+each case's figures and cpu_s (this script and its children). A missing parameter file, a failed
+build or run, or an output line it cannot read exits non-zero with no figure.
+
+    python3 benches/logic.py [--params FILE] [--dir FOLDER]
+"""
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rx16 import measure  # noqa: E402
+from rx16.prbs import prbs7  # noqa: E402
+
+PARAMS = ROOT / "model" / "rx16_params_tt.svh"
+MODEL = ["rx16_model_pkg", "rx16_params_pkg", "rx16_channel", "rx16_ctle", "rx16_th", "rx16_slicer",
+         "rx16_clocks", "rx16_dfe_sel", "rx16_demux", "rx16_afe"]
+CASES = ("train", "lossy", "regs", "prbs")
+T_LOCK_US = 20.0        # the specification's training time
+TOL_MV = 5.0            # dLev and h1 against the pulse: 4 DAC codes (sign-sign dither of a code, the
+                        # DAC table's 3-LSB step at its mid code, a median against a mean)
+MIN_PRBS_BITS = 60000   # bits checked after lock
+REG_CHECKS = 47         # checks the registers case makes
+LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?)$")
+
+
+class BenchError(RuntimeError):
+    """The bench could not run or read a run: no figure may be printed."""
+
+
+def parse_run(text):
+    """A case's output: {name: number} and the list of its own failures. Comments (#), blank
+    lines and Verilator's report lines (- ...) pass; `end` must close it; anything else, a
+    repeated name or a missing end raises BenchError."""
+    values, fails, ended = {}, [], False
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("#") or s.startswith("- "):
+            continue
+        if ended:
+            raise BenchError(f"a line after end: {s!r}")
+        if s == "end":
+            ended = True
+            continue
+        if s.startswith("fail: "):
+            fails.append(s[6:])
+            continue
+        m = LINE.match(s)
+        if not m:
+            raise BenchError(f"unparsed line: {s!r}")
+        if m.group(1) in values:
+            raise BenchError(f"{m.group(1)} printed twice")
+        values[m.group(1)] = float(m.group(2))
+    if not ended:
+        raise BenchError("the run did not end (no `end` line)")
+    return values, fails
+
+
+def need(values, *names):
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError(f"the run printed no {', '.join(missing)}")
+    return [values[n] for n in names]
+
+
+def dac_table(svh_text):
+    """The DAC's code-to-threshold table from a parameter file: (codes, volts)."""
+    def array(name, kind):
+        m = re.search(name + r"\s*\[0:DAC_N-1\]\s*=\s*'\{([^}]*)\}", svh_text)
+        if not m:
+            raise BenchError(f"the parameter file has no {name}")
+        return np.array([kind(x) for x in m.group(1).replace("\n", " ").split(",")])
+    codes, volts = array("DAC_CODE", int), array("DAC_V", float)
+    if codes.size != volts.size or codes.size < 2 or np.any(np.diff(codes) <= 0):
+        raise BenchError("the parameter file's DAC table is garbled")
+    return codes, volts
+
+
+def thr(table, code):
+    """The slicer model's threshold at a code: linear between the table's codes (rx16_slicer)."""
+    codes, volts = table
+    return float(np.interp(code, codes, volts))
+
+
+def read_samples(path):
+    """Held values in time order from the train case's samples.txt (side, time, value rows)."""
+    rows, ended = [], False
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("# end"):
+            ended = True
+            continue
+        parts = line.split()
+        if len(parts) != 3:
+            raise BenchError(f"{path}: garbled row {line!r}")
+        rows.append((float(parts[1]), float(parts[2])))
+    if not ended or len(rows) < 512:
+        raise BenchError(f"{path}: the record is short or did not end")
+    rows.sort()
+    return np.array([v for _, v in rows])
+
+
+def pulse_cursors(samples):
+    """h0 and h1 (V) of the held samples against PRBS7, least squares (h(-1) to h3 and an offset),
+    at the alignment modulo 127 where the samples' signs best follow the bits."""
+    period = np.array(prbs7(127))
+    sent = 2 * period - 1
+    k = np.arange(samples.size)
+    score = [np.mean(np.sign(samples) == sent[(k + m) % 127]) for m in range(127)]
+    m = int(np.argmax(score))
+    if score[m] < 0.9:
+        raise BenchError(f"the held samples follow the bits at no alignment (best {score[m]:.2f})")
+    cur = measure.fit_cursors(samples, period[(k + m) % 127], pre=1, post=3)
+    return cur["h0"], cur["h1"]
+
+
+def judge_train(v, fails, table, run):
+    f = list(fails)
+    if need(v, "locked_us")[0] <= 0:
+        return f + ["no lock"], {}
+    locked_us, flag, lock_end, plock, errors, bits = need(
+        v, "locked_us", "flag", "locked_end", "prbs_lock", "prbs_errors", "prbs_bits")
+    dlev, h1, t_dhe, t_ee = need(v, "dlev_code", "h1_code", "trim_dhe", "trim_ee")
+    if not 0 < locked_us <= T_LOCK_US:
+        f.append(f"locked at {locked_us:.2f} us, not within {T_LOCK_US:g} us")
+    if flag or not lock_end:
+        f.append(f"flag {flag:g}, locked {lock_end:g} at the end")
+    if not plock or errors or bits < MIN_PRBS_BITS:
+        f.append(f"PRBS: lock {plock:g}, {errors:g} errors in {bits:g} bits (0 in at least {MIN_PRBS_BITS})")
+    # thresholds against the held value, through the DAC table from each slicer's trim
+    h1_v = thr(table, t_dhe + h1) - thr(table, t_dhe)
+    dlev_v = thr(table, t_ee + dlev + h1) - thr(table, t_ee) - h1_v
+    h0_p, h1_p = pulse_cursors(read_samples(run / "samples.txt"))
+    if abs(dlev_v - h0_p) * 1e3 > TOL_MV:
+        f.append(f"dLev {dlev_v * 1e3:.1f} mV against h0 {h0_p * 1e3:.1f} mV (within {TOL_MV:g})")
+    if abs(h1_v - h1_p) * 1e3 > TOL_MV:
+        f.append(f"h1 {h1_v * 1e3:.1f} mV against the pulse's {h1_p * 1e3:.1f} mV (within {TOL_MV:g})")
+    figures = {"train_locked_us": locked_us, "train_prbs_errors": errors, "train_prbs_bits": bits,
+               "train_dlev_mv": dlev_v * 1e3, "train_h0_mv": h0_p * 1e3, "train_h1_mv": h1_v * 1e3,
+               "train_pulse_h1_mv": h1_p * 1e3}
+    return f, figures
+
+
+def judge_lossy(v, fails):
+    f = list(fails)
+    flag, ever, state, status, moves, flag_us = need(
+        v, "flag", "ever_locked", "state", "status_flag_lossy", "moves_after_flag", "flag_us")
+    if not flag or not status:
+        f.append(f"no too-lossy flag (pin {flag:g}, status {status:g})")
+    if ever:
+        f.append("locked rose on the too-lossy channel")
+    if state != 4 or moves:
+        f.append(f"training did not stop: state {state:g}, {moves:g} pin changes after the flag")
+    timeout = 1.0 if (flag and status and not ever) else 0.0
+    return f, {"lossy_flag_us": flag_us, "lossy_moves_after_flag": moves}, timeout
+
+
+def judge_regs(v, fails):
+    f = list(fails)
+    checks, reg_fails = need(v, "reg_checks", "reg_fails")
+    if checks != REG_CHECKS:
+        f.append(f"{checks:g} register checks made, {REG_CHECKS} expected")
+    if reg_fails != len(fails):
+        f.append(f"{reg_fails:g} register failures counted, {len(fails)} printed")
+    return f, {"reg_checks": checks}
+
+
+def judge_prbs(v, fails):
+    f = list(fails)
+    locked_us, clean, injected, counted, lock_end = need(
+        v, "locked_us", "prbs_before", "prbs_injected", "prbs_counted", "locked_end")
+    if not 0 < locked_us <= T_LOCK_US or not lock_end:
+        f.append(f"not locked (locked at {locked_us:.2f} us, {lock_end:g} at the end)")
+    if clean:
+        f.append(f"{clean:g} PRBS errors before any bit was flipped")
+    if injected <= 0 or counted != injected:
+        f.append(f"{counted:g} PRBS errors counted for {injected:g} bits flipped")
+    return f, {"prbs_injected": injected, "prbs_counted": counted}
+
+
+def build(params, folder):
+    if not Path(params).is_file():
+        raise BenchError(f"no parameter file {params}: `make logic-params` makes it")
+    exe = shutil.which("verilator")
+    if exe is None:
+        raise BenchError("verilator is not installed")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(params, folder / "rx16_params.svh")     # the name model/rx16_params_pkg.sv includes
+    sources = [str(ROOT / "model" / f"{m}.sv") for m in MODEL]
+    sources += sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    sources.append(str(ROOT / "model" / "tb_logic.sv"))
+    cmd = [exe, "--binary", "--timing", "--timescale", "1ns/1ps", "--assert", "-Wno-fatal", "-Wno-lint",
+           "-Wno-style", f"-I{folder}", "--Mdir", str(folder / "obj"), "-o", "tb_logic",
+           "--top-module", "tb_logic", *sources]
+    done = subprocess.run(cmd, capture_output=True, text=True)
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    binary = folder / "obj" / "tb_logic"
+    if done.returncode or not binary.is_file():
+        raise BenchError(f"the model and logic did not build; see {folder / 'build.log'}")
+    return binary
+
+
+def run_case(binary, folder, name):
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([str(binary), f"+case={name}"], cwd=run, capture_output=True, text=True)
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BenchError(f"case {name}: the run failed; see {run / 'run.log'}")
+    return parse_run(done.stdout), run
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="rx16 logic bench on the model")
+    parser.add_argument("--params", default=str(PARAMS), help="the model's tt parameter file")
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR/logic or build/logic)")
+    args = parser.parse_args(argv)
+    base = Path(args.dir or (Path(os.environ["SIGNOFF_DIR"]) / "logic" if "SIGNOFF_DIR" in os.environ
+                             else ROOT / "build" / "logic")).resolve()
+    t0 = time.process_time()
+    lines, failures, figures, timeout = [], 0, {}, 0.0
+    try:
+        params_text = Path(args.params).read_text() if Path(args.params).is_file() else ""
+        binary = build(args.params, base)
+        table = dac_table(params_text)
+        for name in CASES:
+            (values, fails), run = run_case(binary, base, name)
+            if name == "train":
+                f, fig = judge_train(values, fails, table, run)
+            elif name == "lossy":
+                f, fig, timeout = judge_lossy(values, fails)
+            elif name == "regs":
+                f, fig = judge_regs(values, fails)
+            else:
+                f, fig = judge_prbs(values, fails)
+            figures.update(fig)
+            failures += bool(f)
+            lines.append(f"# case {name}: " + ("pass" if not f else "FAIL: " + "; ".join(f)))
+    except (BenchError, OSError, ValueError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - t0 + children.ru_utime + children.ru_stime
+    print("# rx16 logic bench on the model at tt (Verilator, no noise, one start phase)")
+    print("\n".join(lines))
+    for key, value in figures.items():
+        print(f"{key} = {int(value)}" if float(value).is_integer() else f"{key} = {value:.3f}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(lines)}")
+    print(f"lossy_timeout_flag = {int(timeout)}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,308 @@
+// rx16 logic bench on the model: the model (rx16_afe, one corner's parameters) and the logic
+// (rtl/rx16_logic.sv) from reset, PRBS7 sent without end, the logic's registers over APB3.
+// One case a run (+case=NAME); it prints its measurements as `name = value` and its own
+// failures as `fail: reason`, and ends with `end`. benches/logic.py judges them.
+//   train  training on the normal channel: the time to locked, the flag, then PRBS errors over a
+//          window after lock, the dLev, h1 and trims read over APB, and 2048 held samples
+//          (samples.txt) for the model pulse's cursors at the phase the loop found (DR-1);
+//   lossy  the too-lossy channel: the flag, whether locked ever rose, and the pins after the
+//          flag, which must hold (training stopped: DR-5);
+//   regs   registers over APB3: reset values, RW fields written and read back, a write to each
+//          RO register answered with pslverr and changing nothing, unmapped and misaligned
+//          addresses, and the overrides (pc_ovr, code_ovr, pk) on the pins;
+//   prbs   after lock, PRBS_INJECT single bits flipped on the logic's qd input (the model's data
+//          path), one every 97 clk1g cycles across all 16 bit slots, and the count read back.
+//   +case=NAME [+tlimit=SECONDS]
+`timescale 1ns/1ps
+module tb_logic;
+  localparam int PRBS_INJECT = 40;             // flips in the prbs case
+  localparam int N_SAMPLES = 2048;             // held values recorded in the train case
+  localparam real T_RELEASE = 20e-9;           // reset held for the first 20 ns
+
+  logic tick = 1'b0;
+  always #1 tick = ~tick;
+
+  logic pat [0:126];
+  logic lossy, rstn, txd, cal, frc, fval, clk1g, locked, flag, stb_e, stb_o, pready, pslverr;
+  logic psel, penable, pwrite;
+  logic [7:0] paddr;
+  logic [31:0] pwdata, prdata;
+  logic [6:0] pc;
+  logic [1:0] pk;
+  logic [8:0] c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo;
+  logic [7:0] qd, qe, flip;
+  int tx_index, fails;
+  real t, ye, yo, tlimit;
+  longint code_u;
+  string name;
+
+  assign txd = pat[tx_index % 127];
+
+  rx16_afe afe (.tick, .pc, .pk, .cal, .frc, .fval, .dhe(c_dhe), .dle(c_dle), .ee(c_ee), .dho(c_dho),
+                .dlo(c_dlo), .eo(c_eo), .qd, .qe, .clk1g, .txd, .tx_index, .noise_v(0.0), .rj(0.0),
+                .tx_shift(0.0), .ppm(0.0), .sj_ui(0.0), .sj_hz(0.0), .lossy, .os_dhe(0.0), .os_dle(0.0),
+                .os_ee(0.0), .os_dho(0.0), .os_dlo(0.0), .os_eo(0.0), .t, .y_even(ye), .y_odd(yo),
+                .stb_even(stb_e), .stb_odd(stb_o), .code_u);
+  rx16_logic logic_ (.clk1g, .rstn, .qd(qd ^ flip), .qe, .pc, .c_dhe, .c_dle, .c_ee, .c_dho, .c_dlo,
+                     .c_eo, .pk, .cal, .frc, .fval, .locked, .flag, .psel, .penable, .pwrite, .paddr,
+                     .pwdata, .prdata, .pready, .pslverr);
+
+  // ---- the bus, driven between clk1g's edges as a master clocked by it would
+  task automatic apb(input logic wr, input logic [7:0] a, input logic [31:0] wd,
+                     output logic [31:0] rd, output logic err);
+    @(negedge clk1g); psel = 1'b1; penable = 1'b0; pwrite = wr; paddr = a; pwdata = wd;
+    @(negedge clk1g); penable = 1'b1;
+    @(posedge clk1g); rd = prdata; err = pslverr;  // the access phase, as the edge takes it
+    @(negedge clk1g); psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic rd32(input logic [7:0] a, output logic [31:0] v);
+    logic e;
+    apb(1'b0, a, 32'd0, v, e);
+    if (e) fail($sformatf("read of 0x%02h answered pslverr", a));
+  endtask
+
+  task automatic wr32(input logic [7:0] a, input logic [31:0] v);
+    logic [31:0] x;
+    logic e;
+    apb(1'b1, a, v, x, e);
+    if (e) fail($sformatf("write of 0x%02h answered pslverr", a));
+  endtask
+
+  task automatic fail(input string why);
+    fails++;
+    $display("fail: %s", why);
+  endtask
+
+  task automatic run_to(input real t_stop);       // model time
+    while (t < t_stop) @(posedge tick);
+  endtask
+
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk1g);
+  endtask
+
+  // ---- observation
+  real t_locked = -1.0, t_flag = -1.0;
+  int ever_locked = 0;
+  always @(posedge tick) begin
+    if (t > T_RELEASE) rstn <= 1'b1;
+    if (locked) ever_locked = 1;
+    if (locked && t_locked < 0.0) t_locked = t;
+    if (flag && t_flag < 0.0) t_flag = t;
+    if (t > tlimit + 2e-6) begin
+      $display("fail: the case did not end by %.1f us", (tlimit + 2e-6) * 1e6);
+      $display("end");
+      $finish;
+    end
+  end
+
+  int f_s, n_rec = 0;
+  logic rec = 1'b0;
+  always @(posedge tick) if (rec && n_rec < N_SAMPLES) begin
+    if (stb_e) begin $fdisplay(f_s, "0 %.6e %.9e", afe.u_th.t_hold, ye); n_rec++; end
+    if (stb_o) begin $fdisplay(f_s, "1 %.6e %.9e", afe.u_th.t_hold, yo); n_rec++; end
+  end
+
+  // pins that training drives, to see them hold once it has stopped
+  int moves = 0;
+  logic watch = 1'b0;
+  logic [61:0] pins, pins_last;
+  assign pins = {pc, pk, cal, frc, fval, c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo};
+  always @(posedge clk1g) begin
+    if (watch && pins != pins_last) moves++;
+    pins_last <= pins;
+  end
+
+  // ---- cases
+  task automatic case_train();
+    logic [31:0] st, adapt, tr0, tr1, tr2, perr;
+    int words;
+    while (!locked && !flag && t < tlimit) @(posedge tick);
+    @(posedge tick);                             // the observer has taken the time
+    $display("locked_us = %.4f", t_locked * 1e6);
+    if (!locked) begin
+      fail("no lock");
+      $display("flag = %0d", flag);
+      return;
+    end
+    run_to(t_locked + 1e-6);                      // the loops settle from the lock
+    wr32(8'h04, 32'h2);                          // PRBS count cleared: errors after lock only
+    rec = 1'b1;
+    words = 0;
+    while (t < t_locked + 5e-6) begin @(posedge clk1g); words++; end
+    rd32(8'h28, perr);
+    rd32(8'h24, st);
+    rd32(8'h2c, adapt);
+    rd32(8'h34, tr0);
+    rd32(8'h38, tr1);
+    rd32(8'h3c, tr2);
+    $display("flag = %0d", flag);
+    $display("locked_end = %0d", locked);
+    $display("prbs_lock = %0d", st[9]);
+    $display("prbs_errors = %0d", perr[15:0]);
+    $display("prbs_bits = %0d", 16 * (words + 4));
+    $display("dlev_code = %0d", $signed(adapt[9:0]));
+    $display("h1_code = %0d", $signed(adapt[25:16]));
+    $display("trim_dhe = %0d", tr0[8:0]);
+    $display("trim_ee = %0d", tr1[8:0]);
+    $display("trim_dho = %0d", tr1[24:16]);
+    $display("trim_eo = %0d", tr2[24:16]);
+    $display("samples = %0d", n_rec);
+  endtask
+
+  task automatic case_lossy();
+    logic [31:0] st;
+    while (!flag && t < tlimit) @(posedge tick);
+    @(posedge tick);
+    $display("flag_us = %.4f", t_flag * 1e6);
+    if (flag) begin
+      cycles(4);
+      watch = 1'b1;
+      cycles(1000);                              // 1 us after the flag: the pins hold
+      watch = 1'b0;
+    end
+    rd32(8'h24, st);
+    $display("flag = %0d", flag);
+    $display("ever_locked = %0d", ever_locked);
+    $display("state = %0d", st[2:0]);
+    $display("status_flag_lossy = %0d", st[4]);
+    $display("moves_after_flag = %0d", moves);
+  endtask
+
+  // the RW registers (*rx16 logic registers*): address, reset value, fields
+  localparam int NRW = 9;
+  localparam logic [7:0]  A_RW [NRW] = '{8'h00, 8'h04, 8'h08, 8'h0c, 8'h10, 8'h14, 8'h18, 8'h1c, 8'h20};
+  localparam logic [31:0] RESET_V [NRW] = '{32'h3, 32'h0, 32'h2840, 32'h104080, 32'h101040, 32'h0,
+                                            32'h01000100, 32'h01000100, 32'h01000100};
+  localparam logic [31:0] MASK [NRW] = '{32'hff, 32'h0, 32'hff7f, 32'hffffff, 32'hffffff, 32'h7f,
+                                         32'h01ff01ff, 32'h01ff01ff, 32'h01ff01ff};
+
+  task automatic case_regs();
+    logic [31:0] v, v2, x;
+    logic e;
+    int checks;
+    checks = 0;
+    run_to(T_RELEASE);
+    cycles(4);
+    // 1. reset values, read before any write
+    for (int i = 0; i < NRW; i++) begin
+      rd32(A_RW[i], v); checks++;
+      if (v != RESET_V[i]) fail($sformatf("reset value of 0x%02h: 0x%08h, 0x%08h expected", A_RW[i], v, RESET_V[i]));
+    end
+    // training and PRBS off, so the RO registers stand still
+    wr32(8'h00, 32'h0);
+    cycles(20);
+    // 2. RO registers: a write answers pslverr and changes nothing
+    for (int a = 8'h24; a <= 8'h3c; a += 4) begin
+      rd32(8'(a), v);
+      apb(1'b1, 8'(a), ~v, x, e); checks++;
+      if (!e) fail($sformatf("a write to RO 0x%02h gave no pslverr", a));
+      rd32(8'(a), v2); checks++;
+      if (v2 != v) fail($sformatf("a write to RO 0x%02h changed it: 0x%08h to 0x%08h", a, v, v2));
+    end
+    // 3. unmapped and misaligned addresses answer pslverr; the misaligned write changes nothing
+    apb(1'b0, 8'h40, 32'd0, x, e); checks++;
+    if (!e) fail("a read of unmapped 0x40 gave no pslverr");
+    apb(1'b1, 8'h09, 32'hffffffff, x, e); checks++;
+    if (!e) fail("a write to misaligned 0x09 gave no pslverr");
+    rd32(8'h08, v); checks++;
+    if (v != RESET_V[2]) fail($sformatf("the misaligned write changed TRIM: 0x%08h", v));
+    // 4. RW fields: two patterns each, read back through their masks (CMD reads 0; bit 0 of
+    // CTRL, train_en, kept 0)
+    for (int i = 0; i < NRW; i++) begin
+      if (A_RW[i] == 8'h04) continue;
+      for (int p = 0; p < 2; p++) begin
+        x = p ? 32'h5a5a5a5a : 32'ha5a5a5a4;
+        wr32(A_RW[i], x);
+        rd32(A_RW[i], v); checks++;
+        if (v != (x & MASK[i])) fail($sformatf("RW 0x%02h: wrote 0x%08h, read 0x%08h, 0x%08h expected",
+                                               A_RW[i], x, v, x & MASK[i]));
+      end
+    end
+    // 5. overrides on the pins: pc_ovr with pc_val, code_ovr with the six codes, pk
+    wr32(8'h14, 32'd85);
+    wr32(8'h18, {7'd0, 9'h05a, 7'd0, 9'h1a5});    // dle, dhe
+    wr32(8'h1c, {7'd0, 9'h10f, 7'd0, 9'h0f0});    // dho, ee
+    wr32(8'h20, {7'd0, 9'h0cc, 7'd0, 9'h133});    // eo, dlo
+    wr32(8'h00, 32'h38);                          // code_ovr, pc_ovr, pk = 2
+    cycles(3);
+    checks++;
+    if (pc != 7'd85) fail($sformatf("pc_ovr: pc %0d, 85 expected", pc));
+    checks++;
+    if (c_dhe != 9'h1a5 || c_dle != 9'h05a || c_ee != 9'h0f0 || c_dho != 9'h10f || c_dlo != 9'h133
+        || c_eo != 9'h0cc)
+      fail($sformatf("code_ovr: codes %0d %0d %0d %0d %0d %0d", c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo));
+    checks++;
+    if (pk != 2'd2) fail($sformatf("pk: %0d, 2 expected", pk));
+    wr32(8'h00, 32'h0);                           // released: the loop's phase kept the override
+    cycles(3);
+    checks++;
+    if (pc != 7'd85) fail($sformatf("after pc_ovr: pc %0d, 85 kept expected", pc));
+    checks++;
+    if (c_dhe == 9'h1a5 && c_ee == 9'h0f0) fail("code_ovr released: the pins kept the override");
+    $display("reg_checks = %0d", checks);
+    $display("reg_fails = %0d", fails);
+  endtask
+
+  task automatic case_prbs();
+    logic [31:0] perr;
+    int clean;
+    while (!locked && !flag && t < tlimit) @(posedge tick);
+    @(posedge tick);                             // the observer has taken the time
+    $display("locked_us = %.4f", t_locked * 1e6);
+    if (!locked) begin
+      fail("no lock");
+      return;
+    end
+    run_to(t_locked + 1e-6);
+    wr32(8'h04, 32'h2);
+    cycles(500);
+    rd32(8'h28, perr);
+    clean = perr[15:0];
+    wr32(8'h04, 32'h2);
+    cycles(10);
+    for (int i = 0; i < PRBS_INJECT; i++) begin
+      // one bit of one half-word: set a quarter period after one clk1g edge, cleared a quarter
+      // period after the next, so exactly the edge between takes it (odd i: the rising edge)
+      cycles(97);
+      if (i % 2) @(negedge clk1g); else @(posedge clk1g);
+      repeat (128) @(posedge tick);              // 128 model steps: 250 ps
+      flip = 8'(1) << ((i / 2) % 8);
+      if (i % 2) @(posedge clk1g); else @(negedge clk1g);
+      repeat (128) @(posedge tick);
+      flip = '0;
+    end
+    cycles(20);
+    rd32(8'h28, perr);
+    $display("prbs_before = %0d", clean);
+    $display("prbs_injected = %0d", PRBS_INJECT);
+    $display("prbs_counted = %0d", perr[15:0]);
+    $display("locked_end = %0d", locked);
+  endtask
+
+  initial begin
+    logic [6:0] s;
+    s = 7'h7f;                                   // PRBS7, x^7 + x^6 + 1, from all ones (rx16/prbs.py)
+    for (int i = 0; i < 127; i++) begin s = {s[5:0], s[6] ^ s[5]}; pat[i] = s[0]; end
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "tb_logic: +case= is missing");
+    if (!$value$plusargs("tlimit=%f", tlimit)) tlimit = 22e-6;
+    lossy = name == "lossy";
+    rstn = 1'b0; psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0; flip = '0;
+    fails = 0;
+    f_s = $fopen("samples.txt", "w");
+    $display("# case %s", name);
+    case (name)
+      "train": case_train();
+      "lossy": case_lossy();
+      "regs":  case_regs();
+      "prbs":  case_prbs();
+      default: $fatal(1, "tb_logic: no case %s", name);
+    endcase
+    $fdisplay(f_s, "# end %.6e", t);
+    $fclose(f_s);
+    $display("fails = %0d", fails);
+    $display("end");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,142 @@
+"""The logic bench's reading and judging (benches/logic.py), on known outputs and made-up pulses."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import logic  # noqa: E402
+from rx16.prbs import prbs7  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+# a DAC of exactly 1.25 mV a code about 256, and the true pulse of the samples below
+TABLE = (np.array([0, 256, 511]), np.array([-0.32, 0.0, 0.31875]))
+H0, H1, HM1 = 0.15, 0.02, 0.005
+
+
+def test_a_known_output_reads_back():
+    values, fails = logic.parse_run((CASES / "logic_run_train.txt").read_text())
+    assert fails == []
+    assert values["locked_us"] == pytest.approx(4.5371)
+    assert values["prbs_bits"] == 64048 and values["dlev_code"] == 127 and values["h1_code"] == 20
+
+
+def test_a_garbled_line_fails():
+    with pytest.raises(logic.BenchError, match="unparsed"):
+        logic.parse_run((CASES / "logic_run_garbled.txt").read_text())
+
+
+def test_a_run_with_no_end_fails():
+    with pytest.raises(logic.BenchError, match="end"):
+        logic.parse_run((CASES / "logic_run_unended.txt").read_text())
+
+
+def test_a_name_printed_twice_fails():
+    with pytest.raises(logic.BenchError, match="twice"):
+        logic.parse_run("flag = 1\nflag = 0\nend\n")
+
+
+def test_the_cases_own_failures_are_kept():
+    values, fails = logic.parse_run("fail: pc_ovr: pc 3, 85 expected\nreg_checks = 47\nreg_fails = 1\nend\n")
+    f, _ = logic.judge_regs(values, fails)
+    assert f == ["pc_ovr: pc 3, 85 expected"]
+
+
+def test_a_missing_parameter_file_fails_with_no_figure(tmp_path, capsys):
+    assert logic.main(["--params", str(tmp_path / "none.svh"), "--dir", str(tmp_path / "run")]) == 1
+    out = capsys.readouterr()
+    assert "failures" not in out.out and "cases" not in out.out
+    assert "parameter file" in out.err
+
+
+def test_the_dac_table_reads_from_a_parameter_file():
+    text = (CASES / "model_params_unit.svh").read_text()
+    codes, volts = logic.dac_table(text)
+    assert codes.size == volts.size >= 2
+    with pytest.raises(logic.BenchError):
+        logic.dac_table(text.replace("DAC_CODE", "DAC_KODE"))
+
+
+def samples_for(shift, n=2048, h0=H0, h1=H1):
+    """Held samples of PRBS7 through h(-1), h0, h1, starting at bit `shift` of the period."""
+    b = 2.0 * np.array(prbs7(127)) - 1
+    k = np.arange(n) + shift
+    return h0 * b[k % 127] + h1 * b[(k - 1) % 127] + HM1 * b[(k + 1) % 127]
+
+
+@pytest.mark.parametrize("shift", [0, 5, 126])
+def test_the_pulse_cursors_at_any_alignment(shift):
+    h0, h1 = logic.pulse_cursors(samples_for(shift))
+    assert h0 == pytest.approx(H0, abs=1e-9) and h1 == pytest.approx(H1, abs=1e-9)
+
+
+def test_samples_that_follow_no_bits_fail():
+    noise = np.random.default_rng(1).normal(0, 0.1, 2048)
+    with pytest.raises(logic.BenchError, match="alignment"):
+        logic.pulse_cursors(noise)
+
+
+def write_samples(folder, values):
+    rows = [f"{i % 2} {i * 62.5e-12:.6e} {v:.9e}" for i, v in enumerate(values)]
+    (folder / "samples.txt").write_text("\n".join(rows + ["# end 1e-6"]) + "\n")
+
+
+def train_values(dlev, h1):
+    values, _ = logic.parse_run((CASES / "logic_run_train.txt").read_text())
+    values.update(dlev_code=dlev, h1_code=h1, trim_dhe=256, trim_ee=256)
+    return values
+
+
+def test_train_passes_at_the_pulse_and_fails_at_twice_it(tmp_path):
+    write_samples(tmp_path, samples_for(3))
+    f, fig = logic.judge_train(train_values(120, 16), [], TABLE, tmp_path)      # 150 mV, 20 mV
+    assert f == [] and fig["train_dlev_mv"] == pytest.approx(150.0) and fig["train_h1_mv"] == pytest.approx(20.0)
+    f, _ = logic.judge_train(train_values(60, 16), [], TABLE, tmp_path)         # dLev half of h0
+    assert any("dLev" in x for x in f)
+    f, _ = logic.judge_train(train_values(120, 32), [], TABLE, tmp_path)        # h1 twice
+    assert any("h1" in x for x in f)
+    f, _ = logic.judge_train(train_values(120, -16), [], TABLE, tmp_path)       # h1 of the wrong sign
+    assert any("h1" in x for x in f)
+
+
+def test_train_fails_late_flagged_or_with_errors(tmp_path):
+    write_samples(tmp_path, samples_for(3))
+    for change, word in ((dict(locked_us=20.5), "locked at"), (dict(flag=1), "flag"),
+                         (dict(prbs_errors=1), "PRBS"), (dict(prbs_bits=1000), "PRBS")):
+        values = train_values(120, 16)
+        values.update(change)
+        f, _ = logic.judge_train(values, [], TABLE, tmp_path)
+        assert any(word in x for x in f), change
+    values = train_values(120, 16)
+    values["locked_us"] = -1e6
+    f, _ = logic.judge_train(values, [], TABLE, tmp_path)
+    assert f == ["no lock"]
+
+
+def test_lossy_passes_on_the_known_output_and_fails_on_a_lock_or_a_moving_pin():
+    values, fails = logic.parse_run((CASES / "logic_run_lossy.txt").read_text())
+    f, fig, flag = logic.judge_lossy(values, fails)
+    assert f == [] and flag == 1 and fig["lossy_flag_us"] == pytest.approx(17.121)
+    for change in (dict(ever_locked=1), dict(flag=0, status_flag_lossy=0), dict(moves_after_flag=3), dict(state=3)):
+        bad = dict(values, **change)
+        f, _, flag = logic.judge_lossy(bad, [])
+        assert f, change
+        if "ever_locked" in change or "flag" in change:
+            assert flag == 0
+
+
+def test_prbs_counts_exactly():
+    base = dict(locked_us=4.5, prbs_before=0, prbs_injected=40, prbs_counted=40, locked_end=1)
+    assert logic.judge_prbs(base, [])[0] == []
+    for counted in (39, 41, 80, 20):
+        assert logic.judge_prbs(dict(base, prbs_counted=counted), [])[0]
+    assert logic.judge_prbs(dict(base, prbs_before=2), [])[0]
+
+
+def test_a_case_with_a_missing_figure_fails():
+    with pytest.raises(logic.BenchError, match="prbs_counted"):
+        logic.judge_prbs(dict(locked_us=4.5, prbs_before=0, prbs_injected=40, locked_end=1), [])
