@@ -5,8 +5,9 @@ Verilator builds the model (model/*.sv) at tt with the logic (rtl/*.sv) under mo
 and runs four cases, one run each, each judged here as a pass or a fail with its reasons:
   training  from reset on the normal channel: locked within 20 us with no flag; no PRBS error
             over the 4 us checked from 1 us after the lock; dLev and h1 (read over APB, in volts
-            through the DAC table) within TOL_MV of the model pulse's h0 and h1, least-squares
-            cursors of 2048 held samples at the phase the loop found (DR-1);
+            as the error slicer's two thresholds set them through the DAC table) within TOL_MV of
+            the model pulse's h0 and h1, least-squares cursors of every held sample of the
+            checked window (DR-1); the data slicers' +-h1 through the DAC are printed beside;
   lossy     the too-lossy channel (R and G doubled, 33.3 dB at 8 GHz): the too-lossy flag
             rises, locked never does, the state reads stopped and no pin training drives moves
             in the microsecond after the flag (DR-5);
@@ -17,6 +18,8 @@ and runs four cases, one run each, each judged here as a pass or a fail with its
 Parameters: model/rx16_params_tt.svh, the model's tt parameters as benches/model_params.py
 wrote them, committed as a generated file (its first lines name the run that made it; `make
 logic-params` makes it again, about 900 CPU s of ngspice), so that this bench runs no ngspice.
+The committed file comes from `python3 benches/model_params.py --corner tt` of 2026-12-20, 21:09
+UTC (717 CPU s), on the cells and benches of the merged model (a318744, unchanged at 4d107f3).
 Prints failures, cases, lossy_timeout_flag (1: the lossy case flagged with no lock on the way),
 each case's figures and cpu_s (this script and its children). A missing parameter file, a failed
 build or run, or an output line it cannot read exits non-zero with no figure.
@@ -148,16 +151,22 @@ def judge_train(v, fails, table, run):
         return f + ["no lock"], {}
     locked_us, flag, lock_end, plock, errors, bits = need(
         v, "locked_us", "flag", "locked_end", "prbs_lock", "prbs_errors", "prbs_bits")
-    dlev, h1, t_dhe, t_ee = need(v, "dlev_code", "h1_code", "trim_dhe", "trim_ee")
+    dlev, h1, t_dhe, t_dle, t_ee = need(v, "dlev_code", "h1_code", "trim_dhe", "trim_dle", "trim_ee")
     if not 0 < locked_us <= T_LOCK_US:
         f.append(f"locked at {locked_us:.2f} us, not within {T_LOCK_US:g} us")
     if flag or not lock_end:
         f.append(f"flag {flag:g}, locked {lock_end:g} at the end")
     if not plock or errors or bits < MIN_PRBS_BITS:
         f.append(f"PRBS: lock {plock:g}, {errors:g} errors in {bits:g} bits (0 in at least {MIN_PRBS_BITS})")
-    # thresholds against the held value, through the DAC table from each slicer's trim
-    h1_v = thr(table, t_dhe + h1) - thr(table, t_dhe)
-    dlev_v = thr(table, t_ee + dlev + h1) - thr(table, t_ee) - h1_v
+    # the error slicer's two thresholds against the held value, through the DAC table from its
+    # trim: dLev + h1 and dLev - h1 as lms set them (the DAC is not linear about its mid code,
+    # so dLev and h1 are taken from these, not from the codes' difference)
+    e_hi = thr(table, t_ee + dlev + h1) - thr(table, t_ee)
+    e_lo = thr(table, t_ee + dlev - h1) - thr(table, t_ee)
+    dlev_v, h1_v = (e_hi + e_lo) / 2, (e_hi - e_lo) / 2
+    # the data slicers' thresholds (+h1 and -h1 through the same DAC), for the record
+    dh_v = thr(table, t_dhe + h1) - thr(table, t_dhe)
+    dl_v = thr(table, t_dle - h1) - thr(table, t_dle)
     h0_p, h1_p = pulse_cursors(read_samples(run / "samples.txt"))
     if abs(dlev_v - h0_p) * 1e3 > TOL_MV:
         f.append(f"dLev {dlev_v * 1e3:.1f} mV against h0 {h0_p * 1e3:.1f} mV (within {TOL_MV:g})")
@@ -165,7 +174,8 @@ def judge_train(v, fails, table, run):
         f.append(f"h1 {h1_v * 1e3:.1f} mV against the pulse's {h1_p * 1e3:.1f} mV (within {TOL_MV:g})")
     figures = {"train_locked_us": locked_us, "train_prbs_errors": errors, "train_prbs_bits": bits,
                "train_dlev_mv": dlev_v * 1e3, "train_h0_mv": h0_p * 1e3, "train_h1_mv": h1_v * 1e3,
-               "train_pulse_h1_mv": h1_p * 1e3}
+               "train_pulse_h1_mv": h1_p * 1e3, "train_data_plus_h1_mv": dh_v * 1e3,
+               "train_data_minus_h1_mv": dl_v * 1e3}
     return f, figures
 
 

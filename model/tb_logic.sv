@@ -3,8 +3,9 @@
 // One case a run (+case=NAME); it prints its measurements as `name = value` and its own
 // failures as `fail: reason`, and ends with `end`. benches/logic.py judges them.
 //   train  training on the normal channel: the time to locked, the flag, then PRBS errors over a
-//          window after lock, the dLev, h1 and trims read over APB, and 2048 held samples
-//          (samples.txt) for the model pulse's cursors at the phase the loop found (DR-1);
+//          window after lock, the trims, and dLev and h1 read over APB every 100 ns of it (their
+//          means), and every held sample of the window (samples.txt) for the model pulse's
+//          cursors at the phases the loop took meanwhile (DR-1);
 //   lossy  the too-lossy channel: the flag, whether locked ever rose, and the pins after the
 //          flag, which must hold (training stopped: DR-5);
 //   regs   registers over APB3: reset values, RW fields written and read back, a write to each
@@ -16,7 +17,7 @@
 `timescale 1ns/1ps
 module tb_logic;
   localparam int PRBS_INJECT = 40;             // flips in the prbs case
-  localparam int N_SAMPLES = 2048;             // held values recorded in the train case
+  localparam int N_SAMPLES = 80000;            // held values recorded at most (the 4 us window: 64000)
   localparam real T_RELEASE = 20e-9;           // reset held for the first 20 ns
 
   logic tick = 1'b0;
@@ -97,8 +98,9 @@ module tb_logic;
     end
   end
 
-  int f_s, n_rec = 0;
+  int f_s, n_rec = 0, words = 0;
   logic rec = 1'b0;
+  always @(posedge clk1g) if (rec) words++;       // words checked while recording
   always @(posedge tick) if (rec && n_rec < N_SAMPLES) begin
     if (stb_e) begin $fdisplay(f_s, "0 %.6e %.9e", afe.u_th.t_hold, ye); n_rec++; end
     if (stb_o) begin $fdisplay(f_s, "1 %.6e %.9e", afe.u_th.t_hold, yo); n_rec++; end
@@ -117,7 +119,7 @@ module tb_logic;
   // ---- cases
   task automatic case_train();
     logic [31:0] st, adapt, tr0, tr1, tr2, perr;
-    int words;
+    int sum_dlev, sum_h1, n_adapt;
     while (!locked && !flag && t < tlimit) @(posedge tick);
     @(posedge tick);                             // the observer has taken the time
     $display("locked_us = %.4f", t_locked * 1e6);
@@ -129,11 +131,15 @@ module tb_logic;
     run_to(t_locked + 1e-6);                      // the loops settle from the lock
     wr32(8'h04, 32'h2);                          // PRBS count cleared: errors after lock only
     rec = 1'b1;
-    words = 0;
-    while (t < t_locked + 5e-6) begin @(posedge clk1g); words++; end
+    sum_dlev = 0; sum_h1 = 0; n_adapt = 0;
+    while (t < t_locked + 5e-6) begin               // dLev and h1 read every 100 ns
+      cycles(94);
+      rd32(8'h2c, adapt);
+      sum_dlev += $signed(adapt[9:0]); sum_h1 += $signed(adapt[25:16]); n_adapt++;
+    end
+    rec = 1'b0;
     rd32(8'h28, perr);
     rd32(8'h24, st);
-    rd32(8'h2c, adapt);
     rd32(8'h34, tr0);
     rd32(8'h38, tr1);
     rd32(8'h3c, tr2);
@@ -141,10 +147,12 @@ module tb_logic;
     $display("locked_end = %0d", locked);
     $display("prbs_lock = %0d", st[9]);
     $display("prbs_errors = %0d", perr[15:0]);
-    $display("prbs_bits = %0d", 16 * (words + 4));
-    $display("dlev_code = %0d", $signed(adapt[9:0]));
-    $display("h1_code = %0d", $signed(adapt[25:16]));
+    $display("prbs_bits = %0d", 16 * words);
+    $display("dlev_code = %.3f", real'(sum_dlev) / n_adapt);
+    $display("h1_code = %.3f", real'(sum_h1) / n_adapt);
+    $display("adapt_reads = %0d", n_adapt);
     $display("trim_dhe = %0d", tr0[8:0]);
+    $display("trim_dle = %0d", tr0[24:16]);
     $display("trim_ee = %0d", tr1[8:0]);
     $display("trim_dho = %0d", tr1[24:16]);
     $display("trim_eo = %0d", tr2[24:16]);

@@ -22,7 +22,8 @@ def test_a_known_output_reads_back():
     values, fails = logic.parse_run((CASES / "logic_run_train.txt").read_text())
     assert fails == []
     assert values["locked_us"] == pytest.approx(4.5371)
-    assert values["prbs_bits"] == 64048 and values["dlev_code"] == 127 and values["h1_code"] == 20
+    assert values["prbs_bits"] == 64512 and values["dlev_code"] == pytest.approx(127.238)
+    assert values["h1_code"] == pytest.approx(19.619) and values["trim_dle"] == 253
 
 
 def test_a_garbled_line_fails():
@@ -87,7 +88,7 @@ def write_samples(folder, values):
 
 def train_values(dlev, h1):
     values, _ = logic.parse_run((CASES / "logic_run_train.txt").read_text())
-    values.update(dlev_code=dlev, h1_code=h1, trim_dhe=256, trim_ee=256)
+    values.update(dlev_code=dlev, h1_code=h1, trim_dhe=256, trim_dle=256, trim_ee=256)
     return values
 
 
@@ -140,3 +141,17 @@ def test_prbs_counts_exactly():
 def test_a_case_with_a_missing_figure_fails():
     with pytest.raises(logic.BenchError, match="prbs_counted"):
         logic.judge_prbs(dict(locked_us=4.5, prbs_before=0, prbs_injected=40, locked_end=1), [])
+
+
+def test_dlev_and_h1_come_from_the_error_thresholds_not_the_data_slicers(tmp_path):
+    # a DAC that steps back just above its mid code, where the data slicers sit: dLev and h1 are
+    # the error slicer's, unchanged; the data slicer's +h1 at code 272 reads 17.3 mV, not 20
+    bent = (np.array([0, 256, 258, 300, 511]), np.array([-0.32, 0.0, -0.0015, 0.055, 0.31875]))
+    straight = (np.array([0, 256, 300, 511]), np.array([-0.32, 0.0, 0.055, 0.31875]))
+    write_samples(tmp_path, samples_for(3))
+    f_b, fig_b = logic.judge_train(train_values(120, 16), [], bent, tmp_path)
+    f_s, fig_s = logic.judge_train(train_values(120, 16), [], straight, tmp_path)
+    assert fig_b["train_dlev_mv"] == pytest.approx(fig_s["train_dlev_mv"])
+    assert fig_b["train_h1_mv"] == pytest.approx(fig_s["train_h1_mv"])
+    assert fig_s["train_data_plus_h1_mv"] == pytest.approx(20.0)
+    assert fig_b["train_data_plus_h1_mv"] == pytest.approx(17.0 + 1 / 3)
