@@ -984,6 +984,20 @@ fix.
   benches have a case each: lms's check open 6 sigma under h0 and closed 4 codes over it, seq's
   closed eye flagged at the time-out with no lock on the way, cdr_mm's exact coast.
 
+### The logic bench read dLev through the data slicer's h1
+
+- Symptom: the training case on the model failed DR-1's check, dLev 161.4 mV against the
+  pulse's h0 154.1 mV and h1 20.2 against 25.8 mV, though the error slicer's two thresholds lay
+  within 2 mV of the medians of the samples each uses.
+- Cause: the bench took h1 in volts from the data slicer (trim + h1 through the DAC table) and
+  dLev as the error threshold less that; the DAC steps back about its mid code, where the data
+  slicers sit (+20.2 and -25.4 mV for +-19.6 codes), so the difference was the DAC's, not lms's.
+- Fix: dLev and h1 are half the sum and half the difference of the error slicer's two
+  thresholds (dLev + h1 and dLev - h1 through the DAC from its trim): 157.2 and 24.4 mV; the
+  data slicers' +-h1 are printed beside, for the DAC's own pending row. A short sample window
+  (128 ns) also gave cursors of one moment of the loop's dither; the fit now takes every held
+  sample of the 4 us window and dLev and h1 are the mean of 42 reads.
+
 ### Open: the logic at 1 GHz
 
 - Symptom: a quick timing estimate (Yosys and ABC on the kit's RVT slow-corner libraries

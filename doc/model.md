@@ -105,8 +105,33 @@ before its merge (Verilator, no noise, one start phase each; model figures, esti
 | tt, too-lossy channel (R and G x2, 33.3 dB at 8 GHz) | locked and no flag, with the eye closed: dLev settled near 42 codes (the main cursor, 58 mV, above the 16-code floor), the code ran away (unwrapped -6644 at 22 us) and the PRBS errors grew: the time-out flag that the specification asks for (DR-5) does not come |
 | tt, R and G x3 (51.6 dB; parameters made for this run only) | locked at 3.17 us and no flag, the code running away (unwrapped -6986 at 22 us), error thresholds 1-2 codes from the data ones |
 
-The last two are the logic's (its lossy criterion is dLev against a floor, and locked rises with
-the eye closed) and are for the model bench and the logic to settle.
+Those two lossy runs were the logic's: it locked on a settled dLev above its floor, and a
+settled dLev says nothing of the eye. With the eye check before locked (*rx16 design failures*,
+Logic), runs of the same kind (22 us, no noise, one start phase):
+
+| case | result |
+|---|---|
+| tt, launch shift 0 | locked at 4.54 us, no flag; pc 121-123, codes 274/232 data, 400 error |
+| tt, launch shift half a UI | locked at 5.05 us, no flag |
+| ss, launch shift 0 (parameters of the model branch's ss block runs) | locked at 5.56 us, no flag |
+| tt, too-lossy channel (x2) | no lock; too-lossy flag at 17.1 us (the time-out), pc and codes held from then on |
+| tt, R and G x3 (parameters made for that run only) | no lock; flag at about 17.2 us, pins held |
+
+### The logic bench
+
+`benches/logic.py` (bench `logic`, `make logic`) builds the model at tt with the logic under
+`model/tb_logic.sv` and judges four cases: training from reset, the too-lossy channel,
+registers over APB3 and PRBS errors. It reads `model/rx16_params_tt.svh`, the tt parameters as
+`benches/model_params.py` wrote them, committed as a generated file (`make logic-params`), so
+it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic --corner tt`,
+67 CPU s):
+
+| case | figures |
+|---|---|
+| training | locked at 4.54 us, no flag; 0 PRBS errors in 64,512 bits from 1 us after the lock; dLev 157.2 mV against the pulse's h0 154.1 mV, h1 24.4 against 25.8 mV (error slicer's thresholds; tolerance 5 mV); the data slicers' +h1 / -h1 are +20.2 / -25.4 mV through the DAC, whose mid code steps back |
+| too lossy | flag at 17.12 us, never locked, state stopped, no pin moved in the microsecond after |
+| registers | 47 checks: reset values, RW fields, RO writes and unmapped or misaligned addresses answered with pslverr, pc_ovr, code_ovr and pk on the pins |
+| PRBS errors | 40 single bits flipped on the logic's data input after lock, 40 counted, 0 before |
 
 ## Open
 
