@@ -980,7 +980,7 @@ fix.
   eye goes back to adapting, and the lock-and-adapt time-out raises the too-lossy flag with
   training stopped. On the model (design runs, no noise, one start phase): tt locks at 4.54 us
   (4.71 before), tt with the launch half a UI later at 5.05 us, ss at 5.56 us; the doubled loss
-  flags at about 17.2 us with pc held from then on, the tripled loss likewise. The module
+  flags at 17.1 us (the time-out) with pc held from then on, the tripled loss likewise. The module
   benches have a case each: lms's check open 6 sigma under h0 and closed 4 codes over it, seq's
   closed eye flagged at the time-out with no lock on the way, cdr_mm's exact coast.
 

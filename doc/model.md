@@ -115,7 +115,7 @@ Logic), runs of the same kind (22 us, no noise, one start phase):
 | tt, launch shift half a UI | locked at 5.05 us, no flag |
 | ss, launch shift 0 (parameters of the model branch's ss block runs) | locked at 5.56 us, no flag |
 | tt, too-lossy channel (x2) | no lock; too-lossy flag at 17.1 us (the time-out), pc and codes held from then on |
-| tt, R and G x3 (parameters made for that run only) | no lock; flag at about 17.2 us, pins held |
+| tt, R and G x3 (parameters made for that run only) | no lock; flag between 17 and 18 us (the time-out), pins held |
 
 ### The logic bench
 
