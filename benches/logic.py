@@ -13,7 +13,10 @@ and runs four cases, one run each, each judged here as a pass or a fail with its
             in the microsecond after the flag (DR-5);
   registers over APB3: reset values, RW fields, RO writes answered with pslverr and changing
             nothing, unmapped and misaligned addresses, overrides (pc_ovr, code_ovr, pk) on pins;
-  prbs      after lock, 40 single bits flipped on the logic's data input, each counted once.
+  prbs      after lock, 40 single bits flipped on the logic's data input, each counted once;
+  sat       a saturating slicer (DR-6): both error slicers with -200 mV of offset, their trims
+            near the DAC's top; lms freezes with its status bit before any code reaches the DAC's
+            end (511), never locks, and the time-out raises the flag.
 
 Parameters: model/rx16_params_tt.svh, the model's tt parameters as benches/model_params.py
 wrote them, committed as a generated file (its first lines name the run that made it; `make
@@ -47,7 +50,7 @@ from rx16.prbs import prbs7  # noqa: E402
 PARAMS = ROOT / "model" / "rx16_params_tt.svh"
 MODEL = ["rx16_model_pkg", "rx16_params_pkg", "rx16_channel", "rx16_ctle", "rx16_th", "rx16_slicer",
          "rx16_clocks", "rx16_dfe_sel", "rx16_demux", "rx16_afe"]
-CASES = ("train", "lossy", "regs", "prbs")
+CASES = ("train", "lossy", "regs", "prbs", "sat")
 T_LOCK_US = 20.0        # the specification's training time
 TOL_MV = 5.0            # dLev and h1 against the pulse: 4 DAC codes (sign-sign dither of a code, the
                         # DAC table's 3-LSB step at its mid code, a median against a mean)
@@ -216,6 +219,21 @@ def judge_prbs(v, fails):
     return f, {"prbs_injected": injected, "prbs_counted": counted}
 
 
+def judge_sat(v, fails):
+    f = list(fails)
+    flag, ever, sat, lossy, t_ee, t_eo, hi, lo = need(
+        v, "flag", "ever_locked", "status_lms_sat", "status_flag_lossy", "trim_ee", "trim_eo", "ee_max", "ee_min")
+    if min(t_ee, t_eo) < 400:
+        f.append(f"the error slicers' trims {t_ee:g} and {t_eo:g} are not near the top: nothing to saturate")
+    if not sat:
+        f.append("no saturation status bit")
+    if hi >= 511 or lo < min(t_ee, t_eo):
+        f.append(f"error codes {lo:g} to {hi:g}: at the DAC's end (clamped) or wrapped below the trim")
+    if ever or not flag or not lossy:
+        f.append(f"locked rose {ever:g}, flag {flag:g}, too-lossy status {lossy:g} (no lock, the time-out's flag)")
+    return f, {"sat_ee_max": hi}
+
+
 def build(params, folder):
     if not Path(params).is_file():
         raise BenchError(f"no parameter file {params}: `make logic-params` makes it")
@@ -269,6 +287,8 @@ def main(argv=None):
                 f, fig, timeout = judge_lossy(values, fails)
             elif name == "regs":
                 f, fig = judge_regs(values, fails)
+            elif name == "sat":
+                f, fig = judge_sat(values, fails)
             else:
                 f, fig = judge_prbs(values, fails)
             figures.update(fig)

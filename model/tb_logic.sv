@@ -12,7 +12,9 @@
 //          RO register answered with pslverr and changing nothing, unmapped and misaligned
 //          addresses, and the overrides (pc_ovr, code_ovr, pk) on the pins;
 //   prbs   after lock, PRBS_INJECT single bits flipped on the logic's qd input (the model's data
-//          path), one every 97 clk1g cycles across all 16 bit slots, and the count read back.
+//          path), one every 97 clk1g cycles across all 16 bit slots, and the count read back;
+//   sat    both error slicers with -200 mV of offset, so that their trims land near the DAC's
+//          top and dLev + h1 would pass its end: the codes seen, the status bits (DR-6).
 //   +case=NAME [+tlimit=SECONDS]
 `timescale 1ns/1ps
 module tb_logic;
@@ -33,7 +35,7 @@ module tb_logic;
   logic [8:0] c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo;
   logic [7:0] qd, qe, flip;
   int tx_index, fails;
-  real t, ye, yo, tlimit;
+  real t, ye, yo, tlimit, os_e;
   longint code_u;
   string name;
 
@@ -42,7 +44,7 @@ module tb_logic;
   rx16_afe afe (.tick, .pc, .pk, .cal, .frc, .fval, .dhe(c_dhe), .dle(c_dle), .ee(c_ee), .dho(c_dho),
                 .dlo(c_dlo), .eo(c_eo), .qd, .qe, .clk1g, .txd, .tx_index, .noise_v(0.0), .rj(0.0),
                 .tx_shift(0.0), .ppm(0.0), .sj_ui(0.0), .sj_hz(0.0), .lossy, .os_dhe(0.0), .os_dle(0.0),
-                .os_ee(0.0), .os_dho(0.0), .os_dlo(0.0), .os_eo(0.0), .t, .y_even(ye), .y_odd(yo),
+                .os_ee(os_e), .os_dho(0.0), .os_dlo(0.0), .os_eo(os_e), .t, .y_even(ye), .y_odd(yo),
                 .stb_even(stb_e), .stb_odd(stb_o), .code_u);
   rx16_logic logic_ (.clk1g, .rstn, .qd(qd ^ flip), .qe, .pc, .c_dhe, .c_dle, .c_ee, .c_dho, .c_dlo,
                      .c_eo, .pk, .cal, .frc, .fval, .locked, .flag, .psel, .penable, .pwrite, .paddr,
@@ -289,6 +291,33 @@ module tb_logic;
     $display("locked_end = %0d", locked);
   endtask
 
+  // the error slicers' codes once the trim has ended: the highest and the lowest
+  int ee_max = 0, ee_min = 511;
+  always @(posedge clk1g) if (logic_.trim_done && !cal) begin
+    if (int'(c_ee) > ee_max) ee_max = int'(c_ee);
+    if (int'(c_eo) > ee_max) ee_max = int'(c_eo);
+    if (int'(c_ee) < ee_min) ee_min = int'(c_ee);
+    if (int'(c_eo) < ee_min) ee_min = int'(c_eo);
+  end
+
+  task automatic case_sat();
+    logic [31:0] st, tr1, tr2;
+    while (!flag && t < tlimit) @(posedge tick);
+    @(posedge tick);
+    rd32(8'h24, st);
+    rd32(8'h38, tr1);
+    rd32(8'h3c, tr2);
+    $display("flag_us = %.4f", t_flag * 1e6);
+    $display("flag = %0d", flag);
+    $display("ever_locked = %0d", ever_locked);
+    $display("status_lms_sat = %0d", st[6]);
+    $display("status_flag_lossy = %0d", st[4]);
+    $display("trim_ee = %0d", tr1[8:0]);
+    $display("trim_eo = %0d", tr2[24:16]);
+    $display("ee_max = %0d", ee_max);
+    $display("ee_min = %0d", ee_min);
+  endtask
+
   initial begin
     logic [6:0] s;
     s = 7'h7f;                                   // PRBS7, x^7 + x^6 + 1, from all ones (rx16/prbs.py)
@@ -296,6 +325,7 @@ module tb_logic;
     if (!$value$plusargs("case=%s", name)) $fatal(1, "tb_logic: +case= is missing");
     if (!$value$plusargs("tlimit=%f", tlimit)) tlimit = 22e-6;
     lossy = name == "lossy";
+    os_e = (name == "sat") ? -0.2 : 0.0;
     rstn = 1'b0; psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0; flip = '0;
     fails = 0;
     f_s = $fopen("samples.txt", "w");
@@ -305,6 +335,7 @@ module tb_logic;
       "lossy": case_lossy();
       "regs":  case_regs();
       "prbs":  case_prbs();
+      "sat":   case_sat();
       default: $fatal(1, "tb_logic: no case %s", name);
     endcase
     $fdisplay(f_s, "# end %.6e", t);

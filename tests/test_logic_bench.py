@@ -155,3 +155,12 @@ def test_dlev_and_h1_come_from_the_error_thresholds_not_the_data_slicers(tmp_pat
     assert fig_b["train_h1_mv"] == pytest.approx(fig_s["train_h1_mv"])
     assert fig_s["train_data_plus_h1_mv"] == pytest.approx(20.0)
     assert fig_b["train_data_plus_h1_mv"] == pytest.approx(17.0 + 1 / 3)
+
+
+def test_sat_passes_frozen_below_the_end_and_fails_clamped_or_locked():
+    base = dict(flag=1, ever_locked=0, status_lms_sat=1, status_flag_lossy=1, trim_ee=415, trim_eo=415,
+                ee_max=506, ee_min=415)
+    assert logic.judge_sat(base, [])[0] == []
+    for change in (dict(ee_max=511), dict(ee_min=3), dict(status_lms_sat=0), dict(ever_locked=1),
+                   dict(flag=0), dict(trim_ee=256)):
+        assert logic.judge_sat(dict(base, **change), [])[0], change

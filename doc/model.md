@@ -120,8 +120,8 @@ Logic), runs of the same kind (22 us, no noise, one start phase):
 ### The logic bench
 
 `benches/logic.py` (bench `logic`, `make logic`) builds the model at tt with the logic under
-`model/tb_logic.sv` and judges four cases: training from reset, the too-lossy channel,
-registers over APB3 and PRBS errors. It reads `model/rx16_params_tt.svh`, the tt parameters as
+`model/tb_logic.sv` and judges five cases: training from reset, the too-lossy channel,
+registers over APB3, PRBS errors and a saturating slicer (DR-6). It reads `model/rx16_params_tt.svh`, the tt parameters as
 `benches/model_params.py` wrote them, committed as a generated file (`make logic-params`), so
 it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic --corner tt`,
 67 CPU s):
@@ -132,6 +132,7 @@ it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic 
 | too lossy | flag at 17.12 us, never locked, state stopped, no pin moved in the microsecond after |
 | registers | 47 checks: reset values, RW fields, RO writes and unmapped or misaligned addresses answered with pslverr, pc_ovr, code_ovr and pk on the pins |
 | PRBS errors | 40 single bits flipped on the logic's data input after lock, 40 counted, 0 before |
+| saturating slicer | both error slicers with -200 mV of offset, trimmed to 415: lms froze with its status bit at error codes up to 506 (below the DAC's end), never locked, flag at the time-out (17.12 us) |
 
 ## Open
 
