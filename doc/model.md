@@ -124,7 +124,7 @@ Logic), runs of the same kind (22 us, no noise, one start phase):
 registers over APB3, PRBS errors and a saturating slicer (DR-6). It reads `model/rx16_params_tt.svh`, the tt parameters as
 `benches/model_params.py` wrote them, committed as a generated file (`make logic-params`), so
 it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic --corner tt`,
-67 CPU s):
+93 CPU s, the build's 15 included):
 
 | case | figures |
 |---|---|
