@@ -14,6 +14,7 @@ and runs four cases, one run each, each judged here as a pass or a fail with its
   registers over APB3: reset values, RW fields, RO writes answered with pslverr and changing
             nothing, unmapped and misaligned addresses, overrides (pc_ovr, code_ovr, pk) on pins;
   prbs      after lock, 40 single bits flipped on the logic's data input, each counted once;
+  slow_dac  training as above with the DAC's time constant 1.5 times the slow corner's (LR-9);
   sat       a saturating slicer (DR-6): both error slicers with -200 mV of offset, their trims
             near the DAC's top; lms freezes with its status bit before any code reaches the DAC's
             end (511), never locks, and the time-out raises the flag.
@@ -56,6 +57,8 @@ TOL_MV = 5.0            # dLev and h1 against the pulse: 4 DAC codes (sign-sign 
                         # DAC table's 3-LSB step at its mid code, a median against a mean)
 MIN_PRBS_BITS = 60000   # bits checked after lock
 REG_CHECKS = 47         # checks the registers case makes
+TAU_DAC_SS = 3.28e-9    # the threshold DAC's time constant at ss (*rx16 real-number model*, block runs)
+SLOW_DAC = 1.5          # LR-9: training with the DAC 1.5 times slower than at ss
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?)$")
 
 
@@ -148,7 +151,7 @@ def pulse_cursors(samples):
     return cur["h0"], cur["h1"]
 
 
-def judge_train(v, fails, table, run):
+def judge_train(v, fails, table, run, prefix="train"):
     f = list(fails)
     if need(v, "locked_us")[0] <= 0:
         return f + ["no lock"], {}
@@ -175,11 +178,18 @@ def judge_train(v, fails, table, run):
         f.append(f"dLev {dlev_v * 1e3:.1f} mV against h0 {h0_p * 1e3:.1f} mV (within {TOL_MV:g})")
     if abs(h1_v - h1_p) * 1e3 > TOL_MV:
         f.append(f"h1 {h1_v * 1e3:.1f} mV against the pulse's {h1_p * 1e3:.1f} mV (within {TOL_MV:g})")
-    figures = {"train_locked_us": locked_us, "train_prbs_errors": errors, "train_prbs_bits": bits,
-               "train_dlev_mv": dlev_v * 1e3, "train_h0_mv": h0_p * 1e3, "train_h1_mv": h1_v * 1e3,
-               "train_pulse_h1_mv": h1_p * 1e3, "train_data_plus_h1_mv": dh_v * 1e3,
-               "train_data_minus_h1_mv": dl_v * 1e3}
-    return f, figures
+    figures = {"locked_us": locked_us, "prbs_errors": errors, "prbs_bits": bits, "dlev_mv": dlev_v * 1e3,
+               "h0_mv": h0_p * 1e3, "h1_mv": h1_v * 1e3, "pulse_h1_mv": h1_p * 1e3,
+               "data_plus_h1_mv": dh_v * 1e3, "data_minus_h1_mv": dl_v * 1e3}
+    return f, {f"{prefix}_{k}": x for k, x in figures.items()}
+
+
+def slow_dac(svh_text):
+    """The parameter file with the DAC's time constant at SLOW_DAC times the slow corner's (LR-9)."""
+    pattern = r"(localparam real DAC_TAU = )([-+0-9.eE]+);"
+    if not re.search(pattern, svh_text):
+        raise BenchError("the parameter file has no DAC_TAU")
+    return re.sub(pattern, lambda m: f"{m.group(1)}{SLOW_DAC * TAU_DAC_SS:.9e};", svh_text)
 
 
 def judge_lossy(v, fails):
@@ -294,6 +304,15 @@ def main(argv=None):
             figures.update(fig)
             failures += bool(f)
             lines.append(f"# case {name}: " + ("pass" if not f else "FAIL: " + "; ".join(f)))
+        # LR-9: training again with the DAC's time constant 1.5 times the slow corner's
+        slow = base / "slow_dac"
+        slow.mkdir(parents=True, exist_ok=True)
+        (slow / "params.svh").write_text(slow_dac(params_text))
+        (values, fails), run = run_case(build(slow / "params.svh", slow), slow, "train")
+        f, fig = judge_train(values, fails, table, run, prefix="slow_dac")
+        figures.update(fig)
+        failures += bool(f)
+        lines.append(f"# case slow_dac: " + ("pass" if not f else "FAIL: " + "; ".join(f)))
     except (BenchError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

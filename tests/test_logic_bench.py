@@ -1,4 +1,5 @@
 """The logic bench's reading and judging (benches/logic.py), on known outputs and made-up pulses."""
+import re
 import sys
 from pathlib import Path
 
@@ -164,3 +165,14 @@ def test_sat_passes_frozen_below_the_end_and_fails_clamped_or_locked():
     for change in (dict(ee_max=511), dict(ee_min=3), dict(status_lms_sat=0), dict(ever_locked=1),
                    dict(flag=0), dict(trim_ee=256)):
         assert logic.judge_sat(dict(base, **change), [])[0], change
+
+
+def test_the_slow_dac_parameters_are_one_and_a_half_times_the_slow_corner():
+    text = (CASES / "model_params_unit.svh").read_text()
+    slow = logic.slow_dac(text)
+    tau = float(re.search(r"DAC_TAU = ([-+0-9.eE]+);", slow).group(1))
+    assert tau == pytest.approx(1.5 * 3.28e-9)
+    assert slow.replace(re.search(r"DAC_TAU = [^;]+;", slow).group(0), "") == \
+        text.replace(re.search(r"DAC_TAU = [^;]+;", text).group(0), "")       # nothing else changed
+    with pytest.raises(logic.BenchError, match="DAC_TAU"):
+        logic.slow_dac(text.replace("DAC_TAU", "DAC_TOW"))

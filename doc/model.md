@@ -120,11 +120,12 @@ Logic), runs of the same kind (22 us, no noise, one start phase):
 ### The logic bench
 
 `benches/logic.py` (bench `logic`, `make logic`) builds the model at tt with the logic under
-`model/tb_logic.sv` and judges five cases: training from reset, the too-lossy channel,
-registers over APB3, PRBS errors and a saturating slicer (DR-6). It reads `model/rx16_params_tt.svh`, the tt parameters as
+`model/tb_logic.sv` and judges six cases: training from reset, the too-lossy channel,
+registers over APB3, PRBS errors, a saturating slicer (DR-6) and training again with the DAC's
+time constant 1.5 times the slow corner's (LR-9). It reads `model/rx16_params_tt.svh`, the tt parameters as
 `benches/model_params.py` wrote them, committed as a generated file (`make logic-params`), so
 it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic --corner tt`,
-93 CPU s, the build's 15 included):
+93 CPU s, both builds included):
 
 | case | figures |
 |---|---|
@@ -132,6 +133,7 @@ it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic 
 | too lossy | flag at 17.12 us, never locked, state stopped, no pin moved in the microsecond after |
 | registers | 47 checks: reset values, RW fields, RO writes and unmapped or misaligned addresses answered with pslverr, pc_ovr, code_ovr and pk on the pins |
 | PRBS errors | 40 single bits flipped on the logic's data input after lock, 40 counted, 0 before |
+| DAC 1.5 times slower than at ss (4.92 ns) | locked at 4.54 us, no flag, 0 PRBS errors in 64,512 bits; dLev 157.0 against h0 153.5 mV, h1 24.9 against 26.5 mV |
 | saturating slicer | both error slicers with -200 mV of offset, trimmed to 415: lms froze with its status bit at error codes up to 506 (below the DAC's end), never locked, flag at the time-out (17.12 us) |
 
 ## Open
