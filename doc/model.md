@@ -125,7 +125,7 @@ registers over APB3, PRBS errors, a saturating slicer (DR-6) and training again 
 time constant 1.5 times the slow corner's (LR-9). It reads `model/rx16_params_tt.svh`, the tt parameters as
 `benches/model_params.py` wrote them, committed as a generated file (`make logic-params`), so
 it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic --corner tt`,
-93 CPU s, both builds included):
+127 CPU s with both builds, beside the test suite; 93 s alone):
 
 | case | figures |
 |---|---|
