@@ -994,6 +994,40 @@ fix.
   modes. The same run now ends in the too-lossy flag at the 16 us time-out; the good pulse
   still locks 2.0 us after the trim.
 
+### Locked with the eye closed on a channel too lossy for the slice
+
+- Symptom: on the model at tt with the channel's loss doubled (33.3 dB at 8 GHz) or tripled,
+  the logic reported locked with no flag while the code ran away (unwrapped -6003 at 22 us)
+  and PRBS errors grew (DR-5; pending row logic_lossy_no_flag).
+- Cause: seq locked on a settled dLev above its floor, and a settled dLev says nothing of the
+  eye: sign-sign LMS settles at the median of the samples whatever their spread, here about
+  42 codes with h1 near 31, far above the 16-code floor, with the eye closed.
+- Fix: once settled, lms checks the eye before seq locks: the updates stop, the error slicers
+  move to dlev_floor codes above the data slicer in use (h1 + floor after a 1, -h1 + floor
+  after a 0), and of 512 decisions in each mode fewer than 16 may lie inside that margin; the
+  words after each threshold change are discarded as after an alternation, and cdr_mm coasts on
+  its frequency meanwhile (the error bits no longer mean what its detector takes). A closed
+  eye goes back to adapting, and the lock-and-adapt time-out raises the too-lossy flag with
+  training stopped. On the model (design runs, no noise, one start phase): tt locks at 4.54 us
+  (4.71 before), tt with the launch half a UI later at 5.05 us, ss at 5.56 us; the doubled loss
+  flags at 17.1 us (the time-out) with pc held from then on, the tripled loss likewise. The module
+  benches have a case each: lms's check open 6 sigma under h0 and closed 4 codes over it, seq's
+  closed eye flagged at the time-out with no lock on the way, cdr_mm's exact coast.
+
+### The logic bench read dLev through the data slicer's h1
+
+- Symptom: the training case on the model failed DR-1's check, dLev 161.4 mV against the
+  pulse's h0 154.1 mV and h1 20.2 against 25.8 mV, though the error slicer's two thresholds lay
+  within 2 mV of the medians of the samples each uses.
+- Cause: the bench took h1 in volts from the data slicer (trim + h1 through the DAC table) and
+  dLev as the error threshold less that; the DAC steps back about its mid code, where the data
+  slicers sit (+20.2 and -25.4 mV for +-19.6 codes), so the difference was the DAC's, not lms's.
+- Fix: dLev and h1 are half the sum and half the difference of the error slicer's two
+  thresholds (dLev + h1 and dLev - h1 through the DAC from its trim): 157.2 and 24.4 mV; the
+  data slicers' +-h1 are printed beside, for the DAC's own pending row. A short sample window
+  (128 ns) also gave cursors of one moment of the loop's dither; the fit now takes every held
+  sample of the 4 us window and dLev and h1 are the mean of 42 reads.
+
 ### Open: the logic at 1 GHz
 
 - Symptom: a quick timing estimate (Yosys and ABC on the kit's RVT slow-corner libraries
