@@ -100,7 +100,7 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 | | | | 15:8 | settle | 40 | clk1g cycles after each trim code write, and words discarded after each lms alternation (see below) |
 | 0x0C | LMS_CFG | RW | 7:0 | block | 128 | words an error threshold is used between alternations (0 is taken as 1) |
 | | | | 15:8 | dlev_init | 64 | dLev at the start of adaptation, codes (96 mV at 1.5 mV a code) |
-| | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (24 mV); below it, or unsettled at the time-out: too lossy |
+| | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (24 mV), and the eye asked above each data threshold before locked; below it, or unsettled at the time-out: too lossy |
 | 0x10 | CDR_CFG | RW | 7:0 | kp | 64 | proportional step, 1/256 code a vote (a quarter code); the step with the push is held to half a code |
 | | | | 15:8 | ki | 16 | integral step, 2^-16 code a cycle a vote; the frequency is held to half a code a cycle (488 ppm) |
 | | | | 23:16 | push | 16 | signed, 1/256 of a vote towards later sampling (second review, case 2) |
@@ -110,7 +110,7 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 | 0x20 | CODE_OVR2 | RW | 8:0, 24:16 | dlo, eo | 256, 256 | as CODE_OVR0 |
 | 0x24 | STATUS | RO | 2:0 | state | 0 | sequencer: 0 idle, 1 trim, 2 adapt (CDR and LMS), 3 locked, 4 stopped on a flag |
 | | | | 3 | locked | 0 | as the locked pin |
-| | | | 4 | flag_lossy | 0 | dLev unsettled in 16 us, or settled below its floor: training stopped |
+| | | | 4 | flag_lossy | 0 | no lock within 16 us (dLev unsettled or the eye closed), or dLev settled below its floor: training stopped |
 | | | | 5 | flag_trim | 0 | trim unfinished in 4 us: training stopped |
 | | | | 6 | lms_sat | 0 | a code sum came within 6 codes of the DAC's ends: dLev and h1 frozen until the next start (DR-6) |
 | | | | 7 | lms_settled | 0 | two quiet 512-word windows, decisions used in both modes |
@@ -131,6 +131,8 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 
 Other targets, each a part of the above or a view of it: `make lint synth reset` (the logic),
 `make model model-eye` (the real-number model at CORNER and its eye beside a lane run's),
+`make logic` (the logic's self-checking bench on the model at tt; `make logic-params` remakes its
+generated parameter file),
 `make budget` (the co-design budget at tt), `make touchstone` (the S-parameter files below),
 `make plots`, `make channel` (generators).
 
