@@ -57,7 +57,8 @@ doc/registers.md.
 | select-loop slack at 15 mV | 92.5 tt, 76.3 ss, 100.3 ff ps (limit 0) | all | schematic | dfeloop, design runs of 2026-12-20 |
 | outputs unknown after reset | 0 of 102 | - | RTL (Icarus) | reset, design run |
 | model eye against the lane's | +2.4 % tt, +1.9 % ss | tt, ss | model | model_eye, design runs |
-| training time from reset | 4.71 us (one start phase) | tt | model with the RTL | model/tb_train.sv, design run; the 8-phase bench is not built |
+| training time from reset | 4.54 us (one start phase) | tt | model with the RTL | logic bench, training case, design run; the 8-phase model bench is not built |
+| logic bench on the model | 0 failures in 6 cases (training, too lossy, registers, PRBS errors, saturating slicer, slow DAC) | tt | model with the RTL | logic, design run |
 | DFE taps for 20 dB SISIR at 250 fF | 3 | tt | schematic pulses | budget, design run |
 
 ## Margins with every wire load doubled
