@@ -41,11 +41,12 @@ the model bench, the offset, pi and pistep benches are not built.
 ## Results
 
 All figures are from one run of `.ci/run` on a clean clone with the specification beside it
-(2026-12-20, 8 cores, 1504 s, SIGNOFF OPEN, lock PASS, 208 tests passed), on a machine that ran
-one design bench (clkgen at the crossings) meanwhile. They come from the schematic: ngspice
-transients of the hand-written transistor blocks with ideal R and C and estimated wire loads. No
-figure is from a layout or from the model, which is not built yet. The bench is `lane` unless the
-row names another.
+(2026-12-20, commit 452b37e, 8 cores, 1436 s, SIGNOFF OPEN, lock PASS, faults 2 of 2, 329 tests
+passed), on a machine that ran one design flow run of the logic meanwhile, unless the row names
+another run. "Schematic" is ngspice transients of the hand-written transistor blocks with ideal
+R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
+corner; "RTL" the logic in simulation. No analog figure is from a layout. The bench is `lane`
+unless the row names another.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
@@ -58,26 +59,35 @@ row names another.
 | error_path (error bits against their own T/H samples) | 0 | 0 of 98 at tt, 0 of 103 at ss | tt, ss | schematic | lane; error_path_bits (>= 100) is 98 at tt, open in signoff/pending |
 | capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 14.83 ps (ck4/ck2 hold, ff); 16.36 ps with doubled wires (ss); q held 119-311 ps about each clk1g edge | tt, ss, ff, each also with doubled wires | schematic | timing |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
+| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 76.3 ps at ss, 92.5 at tt, 100.3 at ff; 50.0 at ss with doubled wires (design run) | every corner | schematic | dfeloop |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
+| logic_bench, logic_cases | 0 failures, >= 4 cases | 0 failures in 6 cases (training locks in 4.54 us, dLev and h1 within 5 mV of the pulse's; too lossy; registers; PRBS errors; saturating slicer; slow DAC) | tt | model with the RTL | logic |
+| lossy_timeout | flag = 1 | 1 (at 17.1 us, never locked) | tt | model with the RTL | logic |
+| reset_unknowns | 0 | 0 of 102 output bits | - | RTL, Icarus | reset |
 | inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 272.2 mV and 0.208 pJ/b at ss; tt and ff with doubled wires find no operating point | ss, wires x2 | schematic | lane |
 | prbs_errors_wire2x (stretch) | 0 errors | 0 at ss; tt and ff find no operating point | all, wires x2 | schematic | lane |
+| budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF (MM lock 20.4 ps before the pulse peak) | tt | schematic pulses | budget |
 
-CPU seconds (each bench prints its own): the lane bench took 1240 s at tt (transient 713 s,
-counting a first try without an operating point), 1399 s at ss (transient 752 s) and 1315 s at
-ss with doubled wires (transient 666 s); at ff, and at tt and ff with doubled wires, it stopped
-after four solver settings without an operating point (1223-1340 s). The timing bench took
-181-219 s a corner; rl and calshort a few seconds a run. All benches together: about 9,000 CPU s
-(150 CPU minutes, under the 240 allowed), and the whole CI took 1504 s, inside its 30 minutes.
-The lane's transient is still over 600 CPU s (LR-4); signoff/pending keeps it and the CI time
-open until the fast-corner lanes run.
+CPU seconds (each bench prints its own): the lane bench took 1040 s at tt (transient 619 s,
+counting a first try without an operating point), 1181 s at ss (transient 667 s) and 1087 s at
+ss with doubled wires (transient 598 s); at ff, and at tt and ff with doubled wires, it stopped
+after four solver settings without an operating point (1048-1153 s). The timing bench took
+146-181 s a corner, dfeloop 101-110 s, budget 56-67 s (it runs at each corner with the same
+figures), logic 132 s, reset, rl and calshort a few seconds a run. All benches together: about
+8,200 CPU s (136 CPU minutes, under the 240 allowed) plus the tests, and the whole CI took
+1436 s, inside its 30 minutes. The lane's transient is still over 600 CPU s at tt and ss (LR-4);
+signoff/pending keeps it and the CI time open until the fast-corner lanes run.
 
-The planted fault (tests/faults/rl_term_per_side_100.patch: each side of the termination at
-100 ohm) is caught by return_loss. The plots are the channel's loss (doc/channel_loss.png, from
-its generator), the eye at the data slicers' inputs at tt (doc/eye_tt.png, drawn by tools/plot_eye.py
-from that CI run's lane waveforms: `make plots LANE_DIR=...`), and the pulse at the CTLE output against the slicer
-inputs at ss (doc/pulse_ss.png, benches/dev/th_frontend.py). Every other row of the
-specification is open; signoff/pending lists each one with its reason.
+The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
+termination at 100 ohm) by return_loss, and tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
+phase register without its reset) by reset_unknowns. The plots are the channel's loss
+(doc/channel_loss.png, from its generator), the eye at the data slicers' inputs at tt
+(doc/eye_tt.png, drawn by tools/plot_eye.py from a CI run's lane waveforms: `make plots
+LANE_DIR=...`), the pulse at the CTLE output against the slicer inputs at ss (doc/pulse_ss.png,
+benches/dev/th_frontend.py), the model's pulse and eye against the lane's at tt (doc/model_tt.png)
+and the co-design budget (doc/budget_tt.png). Every other row of the specification is open;
+signoff/pending lists each one with its reason.
 
 ## Registers
 
