@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""rx16 logic flow (bench `flow`): rx16_logic through the kit's stock OpenROAD flow at 1 GHz.
+
+Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` to the finished layout, then the
+platform's KLayout DRC deck, in $SIGNOFF_DIR (build/flow by hand), from a clean folder. Then
+OpenSTA (flow/sta.tcl) times the routed netlist with the SPEF from the routed layout and the
+flow's SDC, once with the slow corner's libraries and once with the fast corner's, one corner
+loaded at a time. Prints:
+
+    drc_errors            items in the DRC deck's report
+    route_violations      the detailed router's violations
+    derate_pct            the derate as OpenSTA applied it (the arrivals' ratio with and without it)
+    setup_slack_slow_ps, hold_slack_slow_ps, setup_slack_fast_ps, hold_slack_fast_ps
+    cpu_s                 CPU seconds of the flow, DRC and STA together
+
+A missing tool or report, a failed step or an unparsed number exits non-zero with no figure.
+No LVS: the flow's `make lvs` fails as installed, and no LVS figure is claimed.
+"""
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rx16 import flow  # noqa: E402
+
+DESIGN = "rx16_logic"
+TOOLS = ("make", "yosys", "openroad", "klayout", "sta")
+CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+
+
+def fail(message):
+    print(f"flow: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime
+
+
+def run(cmd, cwd, log, env):
+    with open(log, "w") as out:
+        done = subprocess.run(cmd, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0:
+        tail = Path(log).read_text(errors="replace").splitlines()[-15:]
+        fail(f"`{' '.join(cmd[:6])} ...` exited {done.returncode}; {log} ends:\n" + "\n".join(tail))
+
+
+def read(path):
+    if not path.is_file():
+        fail(f"missing report {path}")
+    return path.read_text(errors="replace")
+
+
+def main():
+    for tool in TOOLS:
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not on PATH")
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        fail("FLOW_HOME does not hold the stock OpenROAD flow")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for part in ("results", "logs", "reports", "objects"):
+        shutil.rmtree(work / part, ignore_errors=True)
+
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    make = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+            f"WORK_HOME={work}"]
+    run(make + ["finish"], work, work / "flow.log", env)
+    run(make + ["drc"], work, work / "drc.log", env)
+
+    sub = f"asap7/{DESIGN}/base"
+    results, reports, logs = work / "results" / sub, work / "reports" / sub, work / "logs" / sub
+    try:
+        drc = flow.drc_errors(read(reports / "6_drc.lyrdb"))
+        route = flow.route_violations(read(logs / "5_2_route.json"))
+    except ValueError as err:
+        fail(str(err))
+
+    printed = subprocess.run(make + ["-s"] + [f"print-{key}" for key in CORNERS.values()], cwd=work, env=env,
+                             capture_output=True, text=True)
+    if printed.returncode != 0:
+        fail("the flow's corner libraries could not be read: " + printed.stderr[-500:])
+    libs = {}
+    for line in printed.stdout.splitlines():
+        key, _, value = line.partition(":")
+        libs[key.strip()] = value.split()
+    figures, derates = {}, []
+    for corner, key in CORNERS.items():
+        if not libs.get(key):
+            fail(f"no {key} in the flow's configuration")
+        sta_env = dict(env, LIBS=" ".join(libs[key]), NETLIST=str(results / "6_final.v"),
+                       SDC=str(results / "6_final.sdc"), SPEF=str(results / "6_final.spef"))
+        for name in ("NETLIST", "SDC", "SPEF"):
+            read(Path(sta_env[name]))
+        log = work / f"sta_{corner}.log"
+        run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "sta.tcl")], work, log, sta_env)
+        try:
+            found = flow.sta_figures(read(log))
+            derates.append(flow.derate_pct(found["derate_late"], found["derate_early"]))
+        except ValueError as err:
+            fail(f"{corner}: {err}")
+        figures[f"setup_slack_{corner}_ps"] = found["setup_slack_ps"]
+        figures[f"hold_slack_{corner}_ps"] = found["hold_slack_ps"]
+
+    print(f"drc_errors = {drc}")
+    print(f"route_violations = {route}")
+    print(f"derate_pct = {min(derates):g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    main()
