@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane budget test pytest signoff channel plots clean lint synth reset
+.PHONY: setup lane budget test pytest signoff channel plots clean lint synth reset flow layout_plot
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -43,6 +43,15 @@ synth:
 
 reset:
 	$(PYTHON) benches/reset.py
+
+# The logic's stock OpenROAD flow at 1 GHz in build/flow (bench flow), then its layout plot, the
+# caption naming the run. The Python with the klayout module is the flow's own ($PYTHON_EXE).
+flow:
+	$(PYTHON) flow/run.py
+PYTHON_EXE ?= python3
+LAYOUT_CAPTION ?= rx16_logic routed by the stock OpenROAD flow (make flow), $(shell date -u +%Y-%m-%d)
+layout_plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/logic_layout.png "$(LAYOUT_CAPTION)"
 
 # Generated files, with their generators.
 channel: setup

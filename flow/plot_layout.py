@@ -3,9 +3,11 @@
 
 Run with the Python that has the klayout module ($PYTHON_EXE):
     $PYTHON_EXE flow/plot_layout.py build/flow doc/logic_layout.png "caption naming the run"
-The platform's layer colours; the caption is written under the layout in the picture.
+The routing metals M2 to M7, one solid colour each, in the platform's colours (cells, wells and blockages hidden); the
+caption is written under the layout in the picture.
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +15,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH, HEIGHT = 720, 760   # pixels: the layout square and a strip for the caption
+COLOURS = {2: 0x4060e0, 3: 0x30a030, 4: 0xd03030, 5: 0xe09020, 6: 0x9040c0, 7: 0x20b0c0}
 
 
 def main():
@@ -27,6 +30,12 @@ def main():
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(lyp))
+    for layer in view.each_layer():
+        metal = re.search(r"\bM([2-7]) drawing$", layer.name)
+        layer.visible = bool(metal)
+        if metal:
+            layer.fill_color = layer.frame_color = COLOURS[int(metal.group(1))]
+            layer.dither_pattern = 0   # solid
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")

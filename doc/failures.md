@@ -951,3 +951,30 @@ fix.
 - Cause: both were decoded from psel, paddr and pwrite alone, unknown while the bus is.
 - Fix: in reset prdata and pslverr are 0 whatever the bus does (gated by the synchronised
   reset); after the release the bench holds the bus idle, as any bus in reset does.
+
+
+## Logic flow (flow/)
+
+One note a failure met taking rx16_logic through the stock OpenROAD flow: symptom, cause, fix.
+
+### The first RTL missed 1 GHz by 4 ns in the flow
+
+- Symptom: on the first RTL the netlist from synthesis had a 5.3 ns path at the slow corner
+  (cdr_mm's vote), 4.9 ns in lms (h1), 1.6 ns in prbs_chk and 1.2 ns in trim; the flow's repair
+  left -4.0 ns after the clock tree, with 240 failing endpoints, and spent 6 minutes trying.
+- Cause: the RTL's counts of ones were chains of sixteen adders (see "The first cut could not
+  run at 1 GHz" under Logic).
+- Fix: the RTL's adder trees and registers; on it the flow's worst setup slack at the slow
+  corner is -258 ps (next note).
+
+### Open: the routed logic misses 1 GHz at the slow corner by 258 ps
+
+- Symptom: the flow on the RTL brought to 1 GHz routes with 0 violations, and OpenSTA on the
+  routed design with the SPEF and the 5% derate gives -258.09 ps of setup slack at the slow
+  corner (78.33 ps at the fast corner; hold 57.39 and 17.38 ps). The flow's own repair left
+  -261 ps after the tree and -314 ps after global routing, 150 to 203 failing endpoints.
+- Cause: the worst path is cdr_mm's frequency register through its own adder back into it
+  (freq[0] to freq[9]): a carry chain of half and full adders mapped one cell a bit, about
+  25 ps a bit on the kit's slow libraries (0.63 V, 100 C), with the derate on top.
+- Fix: not yet; returned to the RTL (a shorter frequency word or a carry-save split of the
+  update), and the flow's own operator choice (SWAP_ARITH_OPERATORS) not yet tried.
