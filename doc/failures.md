@@ -978,3 +978,14 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
   25 ps a bit on the kit's slow libraries (0.63 V, 100 C), with the derate on top.
 - Fix: not yet; returned to the RTL (a shorter frequency word or a carry-save split of the
   update), and the flow's own operator choice (SWAP_ARITH_OPERATORS) not yet tried.
+
+### Open: the platform's DRC deck spends over 15 minutes on one rule
+
+- Symptom: on the routed logic (51 x 51 um, about 7,000 cells), the platform's KLayout deck
+  passed its first 185 lines in under a minute, then ran 16 minutes (first run, stopped) and
+  over 15 minutes (the bench's run) on one check, with 5 to 6.5 GB of memory: the gate-spacing
+  rule (GATE.S.2) that sizes every gate by 55 nm and keeps those touching no other gate.
+- Cause: the deck runs in deep (hierarchical) mode, in which KLayout's interaction checks on
+  sized shapes that cross cell boundaries are slow; the flow takes 25 minutes before it.
+- Fix: none yet. The deck is the platform's and is not edited; the bench's minutes cover the
+  wait. The flow with its DRC is longer than the CI's 30 minutes by itself.
