@@ -964,6 +964,8 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 - Fix: the bench writes the typical corner's header itself and prints the same everywhere, as its
   row asks; CI pays about 3 CPU minutes for it. While designing, give `--corner tt`.
 
+
+
 ## Logic (rtl/)
 
 One note a failure met while writing the slice's logic and its Icarus benches: symptom, cause,
@@ -1129,3 +1131,41 @@ fix.
 - Fix: the ramp rises from 1.5 ns and falls back to 3.9 ns; falls from 1.8 ns are kept.
 - At ff the first deck found no operating point ("trouble with node ref"); the run now tries the
   code table's solver options, then Gear, as the lane does.
+
+
+## Logic flow (flow/)
+
+One note a failure met taking rx16_logic through the stock OpenROAD flow: symptom, cause, fix.
+
+### The first RTL missed 1 GHz by 4 ns in the flow
+
+- Symptom: on the first RTL the netlist from synthesis had a 5.3 ns path at the slow corner
+  (cdr_mm's vote), 4.9 ns in lms (h1), 1.6 ns in prbs_chk and 1.2 ns in trim; the flow's repair
+  left -4.0 ns after the clock tree, with 240 failing endpoints, and spent 6 minutes trying.
+- Cause: the RTL's counts of ones were chains of sixteen adders (see "The first cut could not
+  run at 1 GHz" under Logic).
+- Fix: the RTL's adder trees and registers; on it the flow's worst setup slack at the slow
+  corner is -258 ps (next note).
+
+### Open: the routed logic misses 1 GHz at the slow corner by 258 ps
+
+- Symptom: the flow on the RTL brought to 1 GHz routes with 0 violations, and OpenSTA on the
+  routed design with the SPEF and the 5% derate gives -258.09 ps of setup slack at the slow
+  corner (78.33 ps at the fast corner; hold 57.39 and 17.38 ps). The flow's own repair left
+  -261 ps after the tree and -314 ps after global routing, 150 to 203 failing endpoints.
+- Cause: the worst path is cdr_mm's frequency register through its own adder back into it
+  (freq[0] to freq[9]): a carry chain of half and full adders mapped one cell a bit, about
+  25 ps a bit on the kit's slow libraries (0.63 V, 100 C), with the derate on top.
+- Fix: not yet; returned to the RTL (a shorter frequency word or a carry-save split of the
+  update), and the flow's own operator choice (SWAP_ARITH_OPERATORS) not yet tried.
+
+### Open: the platform's DRC deck spends over 15 minutes on one rule
+
+- Symptom: on the routed logic (51 x 51 um, about 7,000 cells), the platform's KLayout deck
+  passed its first 185 lines in under a minute, then ran 16 minutes (first run, stopped) and
+  over 15 minutes (the bench's run) on one check, with 5 to 6.5 GB of memory: the gate-spacing
+  rule (GATE.S.2) that sizes every gate by 55 nm and keeps those touching no other gate.
+- Cause: the deck runs in deep (hierarchical) mode, in which KLayout's interaction checks on
+  sized shapes that cross cell boundaries are slow; the flow takes 25 minutes before it.
+- Fix: none yet. The deck is the platform's and is not edited; the bench's minutes cover the
+  wait. The flow with its DRC is longer than the CI's 30 minutes by itself.
