@@ -19,9 +19,13 @@ state. At the fast corner the lane still finds no operating point in ngspice aft
 attempts (*rx16 design failures*, clock path). The logic (rtl/: retimer, PRBS checker, registers,
 trim, LMS, MM CDR, sequencer) is written, lints, synthesises and passes its own benches and the
 reset test; the real-number model (model/) reproduces the lane's eye within 3 % at tt and ss and
-trains with the logic from reset, and the logic's self-checking bench on it passes its six cases at tt; the co-design budget, the Touchstone views and the logic's
-OpenROAD flow exist. The lane does not yet run on the codes that the logic finds on the model, and
-the model bench, the offset, pi and pistep benches are not built.
+trains with the logic from reset, and the logic's self-checking bench on it passes its six cases
+at tt; the co-design budget and the Touchstone views exist. The logic routes in the stock OpenROAD
+flow (by hand: the flow and the platform's DRC deck take longer than CI allows) but misses 1 GHz
+at the slow corner by 258 ps. The logic's layout is judged on DRC, routing and timing only: the
+stock OpenROAD flow's `make lvs` fails as installed on this machine, so no LVS figure is claimed.
+The lane does not yet run on the codes that the logic finds on the model, and the model bench
+and the offset, pi and pistep benches are not built.
 
 ## Block diagram
 
@@ -82,7 +86,8 @@ signoff/pending keeps it and the CI time open until the fast-corner lanes run.
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss, and tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
 phase register without its reset) by reset_unknowns. The plots are the channel's loss
-(doc/channel_loss.png, from its generator), the eye at the data slicers' inputs at tt
+(doc/channel_loss.png, from its generator), the routed logic (doc/logic_layout.png, from a by-hand
+flow run on the RTL of ffd5329, named in its caption), the eye at the data slicers' inputs at tt
 (doc/eye_tt.png, drawn by tools/plot_eye.py from a CI run's lane waveforms: `make plots
 LANE_DIR=...`), the pulse at the CTLE output against the slicer inputs at ss (doc/pulse_ss.png,
 benches/dev/th_frontend.py), the model's pulse and eye against the lane's at tt (doc/model_tt.png)
@@ -143,7 +148,8 @@ Other targets, each a part of the above or a view of it: `make lint synth reset`
 `make model model-eye` (the real-number model at CORNER and its eye beside a lane run's),
 `make logic` (the logic's self-checking bench on the model at tt; `make logic-params` remakes its
 generated parameter file),
-`make budget` (the co-design budget at tt), `make touchstone` (the S-parameter files below),
+`make budget` (the co-design budget at tt), `make flow layout_plot` (the logic's layout, by hand:
+about 23 minutes before DRC), `make touchstone` (the S-parameter files below),
 `make plots`, `make channel` (generators).
 
 Both install the Python packages they need (requirements.txt) on first use. The EDA tools come
@@ -213,6 +219,7 @@ and with solver options (Gear integration last, the lane only), and says which i
 | benches/ | lane.py (the lane bench), timing.py (capture slack of dfe_sel and the demuxes), reset.py (the logic's reset test), budget.py (co-design budget), model_params.py and model_eye.py (the model's characterisation and eye), rl.sp (return loss), calshort.sp (cal on live data), pad_sparam.sp (the pads' S-parameters), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
 | rtl/ | the logic, synthesisable SystemVerilog at clk1g, one module a file; top rx16_logic |
 | model/ | the real-number model (Verilator), one model a block, its top rx16_afe and benches; doc/model.md |
+| flow/ | the logic's stock OpenROAD flow at 1 GHz (config.mk, constraint.sdc, run.py, sta.tcl) and its layout plot; `make flow`, `make layout_plot` |
 | rx16/ | the project's Python: bench transmitter, channel fit, the lane's, timing bench's, budget's and model fit's measurements, Touchstone maths |
 | tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots |
 | tests/ | pytest tests; faults/ planted bugs; cases/ inputs the project wrote |
