@@ -75,13 +75,14 @@ LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
 # ran a clkgen deck through the time point where the trapezoidal rule's run stopped.
 SOLVER_TRIES = ((False, ""), (True, "rshunt=1e10 pivtol=1e-20"), (False, "rshunt=1e10 pivtol=1e-20"),
                 (False, "method=gear"))
-SOLVER_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed|"
-                           r"Timestep too small|Transient op finished")
 # ngspice's last resort for an operating point is a transient of its own (10 us in 100 ns steps by
-# default); its end state is not the lane's DC state: the channel's 100 nF coupling does not settle
-# in it (pads at 2 mV against the termination's 0.45 V in a design run), so a lane started from it
-# is refused and the next solver setting tried (doc/failures.md, clock path, third attempt).
+# default); its end state is not the lane's DC state: the channel's 100 nF coupling (about 10 us
+# with the terminations) does not settle in it (in a design run with a supply ramp, 12 ns long, the
+# pads sat at 2 mV against the termination's 0.45 V), so a lane started from it is refused and the
+# next solver setting tried (doc/failures.md, clock path, third attempt).
 TRANSIENT_OP = "Transient op finished"
+SOLVER_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed|"
+                           r"Timestep too small|" + re.escape(TRANSIENT_OP))
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|Too (few|many) parameters", re.M)
 

@@ -16,6 +16,7 @@ loaded at a time. Prints:
 A missing tool or report, a failed step or an unparsed number exits non-zero with no figure.
 No LVS: the flow's `make lvs` fails as installed, and no LVS figure is claimed.
 """
+import argparse
 import os
 import resource
 import shutil
@@ -56,7 +57,9 @@ def read(path):
     return path.read_text(errors="replace")
 
 
-def main():
+def main(argv=None):
+    # no options: the flow's settings live in flow/config.mk; --help says so and starts nothing
+    argparse.ArgumentParser(description=__doc__.split("\n\n")[0]).parse_args(argv)
     for tool in TOOLS:
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
