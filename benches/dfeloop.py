@@ -177,12 +177,12 @@ Eop inop 0 vol='0.45+v(lvo)/2'
 Eon inon 0 vol='0.45-v(lvo)/2'
 
 * ---- the six slicers: data at +-h1 ({H1_CODES['e']} codes even, {H1_CODES['o']} odd), error slicers at 0 as load ----
-Xs_dhe inep inen ck180 dhe dhe_b {pins(codes['dhe'])} vdd 0 slicer
-Xs_dle inep inen ck180 dle dle_b {pins(codes['dle'])} vdd 0 slicer
-Xs_ee inep inen ck180 ee ee_b {pins(codes['ee'])} vdd 0 slicer
-Xs_dho inop inon ck0 dho dho_b {pins(codes['dho'])} vdd 0 slicer
-Xs_dlo inop inon ck0 dlo dlo_b {pins(codes['dlo'])} vdd 0 slicer
-Xs_eo inop inon ck0 eo eo_b {pins(codes['eo'])} vdd 0 slicer
+Xs_dhe inep inen ck180 dhe dhe_b {pins(codes['dhe'])} vdd vdd 0 slicer
+Xs_dle inep inen ck180 dle dle_b {pins(codes['dle'])} vdd vdd 0 slicer
+Xs_ee inep inen ck180 ee ee_b {pins(codes['ee'])} vdd vdd 0 slicer
+Xs_dho inop inon ck0 dho dho_b {pins(codes['dho'])} vdd vdd 0 slicer
+Xs_dlo inop inon ck0 dlo dlo_b {pins(codes['dlo'])} vdd vdd 0 slicer
+Xs_eo inop inon ck0 eo eo_b {pins(codes['eo'])} vdd vdd 0 slicer
 * slicer outputs to dfe_sel: 5 um of wire each, as in the lane
 Cw_dhe dhe 0 {{1f*wscale*cspread}}
 Cw_dle dle 0 {{1f*wscale*cspread}}
@@ -192,7 +192,7 @@ Cw_dlo dlo 0 {{1f*wscale*cspread}}
 Cw_eo eo 0 {{1f*wscale*cspread}}
 
 * ---- dfe_sel, force off; outputs into 1 fF of wire and a demux input each ----
-Xsel dhe dle dho dlo ee eo 0 0 ck0 ck180 de do ye yo vsel 0 dfe_sel
+Xsel dhe dle dho dlo ee eo 0 0 vsel ck0 ck180 de do ye yo vsel 0 dfe_sel
 Cw_de de 0 {{2f*wscale*cspread}}
 Cw_do do 0 {{2f*wscale*cspread}}
 Cw_ye ye 0 {{2f*wscale*cspread}}

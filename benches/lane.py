@@ -265,7 +265,7 @@ def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9,
             src, ck = ("the", f"ck180{tag}") if name.endswith("e") else ("tho", f"ck0{tag}")
             pins = " ".join(code_pins(name, slicers[name], 9))
             # q and qb: dfe_sel's gates and 1 fF of wire, about 2.5 fF
-            lines += [f"xs_{name}{tag} {src}{tag}p {src}{tag}n {ck} q{name}{tag} qb{name}{tag} {pins} vdd 0 slicer",
+            lines += [f"xs_{name}{tag} {src}{tag}p {src}{tag}n {ck} q{name}{tag} qb{name}{tag} {pins} vdd vdd 0 slicer",
                       f"cq_{name}{tag} q{name}{tag} 0 {{2.5f*cspread}}", f"cqb_{name}{tag} qb{name}{tag} 0 {{2.5f*cspread}}"]
         probes += [f"v(the{tag}p,the{tag}n)", f"v(tho{tag}p,tho{tag}n)", f"v(ck0{tag})", f"v(ck180{tag})"]
     saves = [p.replace(",", ") v(") for p in probes]
@@ -565,7 +565,7 @@ def slicer_threshold(setup, codes, common, lo=-0.5, hi=0.5, steps=12):
             mid = sum(bounds[code]) / 2
             pins = " ".join(code_pins("c", code, 9))
             lines += [f"vip{index} ip{index} 0 {common + mid / 2:.6f}", f"vin{index} in{index} 0 {common - mid / 2:.6f}",
-                      f"xs{index} ip{index} in{index} ck q{index} qb{index} {pins} vdd 0 slicer",
+                      f"xs{index} ip{index} in{index} ck q{index} qb{index} {pins} vdd vdd 0 slicer",
                       f"cq{index} q{index} 0 2f", f"cqb{index} qb{index} 0 2f"]
         lines += [".tran 1p 0.48n 0 1p", ".control", "run"]
         lines += [f"meas tran qend{index} find v(q{index}) at=0.47n" for index in range(len(codes))]

@@ -63,7 +63,7 @@ def dac_settling(setup, common):
         lines += [f"vc{bit} c{bit}_s 0 pwl(0 {v0} {DAC_T_STEP:.4g} {v0} {DAC_T_STEP + 20e-12:.4g} {v1})",
                   f"rc{bit} c{bit}_s c{bit} 100"]
         pins.append(f"c{bit}")
-    lines += [f"xs ip in ck q qb {' '.join(pins)} vdd 0 slicer", "cq q 0 2f", "cqb qb 0 2f",
+    lines += [f"xs ip in ck q qb {' '.join(pins)} vdd vdd 0 slicer", "cq q 0 2f", "cqb qb 0 2f",
               f".tran 2p {DAC_T_STOP:.4g} 0 2p", ".save v(xs.refp) v(xs.refn)",
               ".control", "set wr_singlescale", "run", "wrdata dacstep.dat v(xs.refp,xs.refn)", "quit", ".endc"]
     lane.ngspice(setup, "dacstep", setup.deck("rx16 model: threshold DAC settling", "\n".join(lines)))

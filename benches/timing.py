@@ -128,8 +128,8 @@ def deck(header, netlist, probes):
     for path, ck in (("e", "ck180"), ("o", "ck0")):
         for kind in ("dh", "dl", "e"):
             name = f"{kind}{path}" if kind != "e" else f"e{path}"
-            lines.append(f"xs_{name} he{path}p he{path}n {ck} {name} {name}_b {code_pins(codes[kind])} vdd 0 slicer")
-    lines += ["xsel dhe dle dho dlo ee eo 0 0 ck0 ck180 de do ye yo vdd 0 dfe_sel",
+            lines.append(f"xs_{name} he{path}p he{path}n {ck} {name} {name}_b {code_pins(codes[kind])} rstn vdd 0 slicer")
+    lines += ["xsel dhe dle dho dlo ee eo 0 0 rstn ck0 ck180 de do ye yo vdd 0 dfe_sel",
               "xdmd de do ck0 ck180 ck4 ck2 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0 vdd 0 demux",
               "xdme ye yo ck0 ck180 ck4 ck2 qe7 qe6 qe5 qe4 qe3 qe2 qe1 qe0 vdd 0 demux"]
     for bank in ("qd", "qe"):

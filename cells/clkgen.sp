@@ -44,11 +44,12 @@ Cs2 s2 vss {0.15f*wscale*cspread}
 .ends clkgen_dffr
 * self-biased input inverter behind a coupling capacitor: its input rests at its own trip point,
 * so a symmetric CML swing gives 50% duty whatever the PI's common mode.
-.subckt clkgen_rx in y vdd vss
+.subckt clkgen_rx in y rstn vdd vss
 Cc in a {20f*cspread}  $ 20 fF against about 1 fF of gate: 95% of the swing passes
 Rf a y {10k*rspread}  $ 10 kohm x 21 fF: 0.2 ns, settles within the first two ns; 8 GHz passes
 Np y a vdd vdd pmos_lvt l=20n nfin=2  $ gain about 5 at the trip point from 0.15-0.2 V of swing
 Nn y a vss vss nmos_lvt l=20n nfin=2
+Nra a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: holds a high, off its trip point, and the stages after it at rails; off in use
 Ca a vss {0.15f*wscale*cspread}
 .ends clkgen_rx
 * 8 GHz buffer from the third gain stage to a 30 fF clock line; its first stage is a NAND with
@@ -68,8 +69,8 @@ Cb b vss {0.15f*wscale*cspread}
 
 .subckt clkgen inp inn rstn ck0 ck180 ck4 ck2 clk1g ckr vdd vss
 * ---- CML to CMOS ----
-Xrxp inp ap vdd vss clkgen_rx
-Xrxn inn an vdd vss clkgen_rx
+Xrxp inp ap rstn vdd vss clkgen_rx
+Xrxn inn an rstn vdd vss clkgen_rx
 Np2p bp ap vdd vdd pmos_lvt l=20n nfin=2  $ second gain stage: at its input's trip point too
 Nn2p bp ap vss vss nmos_lvt l=20n nfin=2
 Np2n bn an vdd vdd pmos_lvt l=20n nfin=2

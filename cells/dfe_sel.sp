@@ -37,7 +37,7 @@ Cn2 n2 vss {0.15f*wscale*cspread}
 * only the other path's select mux and the keeper, so the one-UI loop sees no wire; out (= q)
 * is a separate two-inverter buffer for the demux and its wire (first cut drove the wire from q
 * and the loop failed at ss with doubled wires: see the failure notes)
-.subckt dfe_sel_lat db ck ckb q x out vdd vss
+.subckt dfe_sel_lat db ck ckb q x out rstn vdd vss
 * input transmission gate, nfin 2: drives x: the loop inverter, the keeper and one input of the
 * other path's select AOI22
 Ntn db ck x vss nmos_lvt l=20n nfin=2
@@ -45,6 +45,10 @@ Ntp db ckb x vdd pmos_lvt l=20n nfin=2
 * loop inverter, nfin 2: the other path's AOI22 input (nfin 2 pair), the keeper, the buffer
 Nop q x vdd vdd pmos_lvt l=20n nfin=2
 Non q x vss vss nmos_lvt l=20n nfin=2
+* reset: x = 1, q = 0, whatever the select loop holds (both latches pass with both clocks low);
+* one fin, off in use. Forcing the data through frc instead left the loop a ring while Newton
+* moved and gmin stepping failed (design runs at ff)
+Nrx x rstn vdd vdd pmos_lvt l=20n nfin=1
 * keeper: clocked inverter q -> x, on while ck = 0; nfin 1 so the TG overrides it at once
 Nkp1 kp q vdd vdd pmos_lvt l=20n nfin=1
 Nkp2 x ck kp vdd pmos_lvt l=20n nfin=1
@@ -60,7 +64,7 @@ Ckn kn vss {0.15f*wscale*cspread}
 Cqb qb vss {0.15f*wscale*cspread}
 .ends dfe_sel_lat
 
-.subckt dfe_sel dhe dle dho dlo ee eo frc fval ck0 ck180 de do ye yo vdd vss
+.subckt dfe_sel dhe dle dho dlo ee eo frc fval rstn ck0 ck180 de do ye yo vdd vss
 * force decode (static): fl = frc & !fval makes dh' = dl; fh = frc & fval makes dl' = dh
 * (an AOI22 with its b inputs at vss is a NAND2)
 Xfvi fval fvalb vdd vss dfe_sel_inv nf=1
@@ -79,15 +83,15 @@ Xflo1 dho fh dlo fhb dlob vdd vss dfe_sel_aoi22
 Xflo2 dlob dlof vdd vss dfe_sel_inv nf=2
 * even path: select by the odd latch's qo (= do) and its storage node xo = !do
 Xme dhf qo dlf xo mbe vdd vss dfe_sel_aoi22
-Xle mbe ck0 ck180 qe xe de vdd vss dfe_sel_lat
+Xle mbe ck0 ck180 qe xe de rstn vdd vss dfe_sel_lat
 * odd path: select by the even latch's qe (= de) and xe = !de
 Xmo dhof qe dlof xe mbo vdd vss dfe_sel_aoi22
-Xlo mbo ck180 ck0 qo xo do vdd vss dfe_sel_lat
+Xlo mbo ck180 ck0 qo xo do rstn vdd vss dfe_sel_lat
 * error bits: an inverter in place of the AOI22, then the same latch on the same phase
 Xei ee eeb vdd vss dfe_sel_inv nf=1
-Xle2 eeb ck0 ck180 qye xye ye vdd vss dfe_sel_lat
+Xle2 eeb ck0 ck180 qye xye ye rstn vdd vss dfe_sel_lat
 Xoi eo eob vdd vss dfe_sel_inv nf=1
-Xlo2 eob ck180 ck0 qyo xyo yo vdd vss dfe_sel_lat
+Xlo2 eob ck180 ck0 qyo xyo yo rstn vdd vss dfe_sel_lat
 Cfvalb fvalb vss {0.15f*wscale*cspread}
 Cflb flb vss {0.15f*wscale*cspread}
 Cfhb fhb vss {0.15f*wscale*cspread}

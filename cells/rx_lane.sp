@@ -34,15 +34,15 @@ cw_tho_p tho_p vss {1f*wscale*cspread}   $ th to slicers, 5 um
 cw_tho_n tho_n vss {1f*wscale*cspread}   $ th to slicers, 5 um
 
 * slicers: even ones evaluate while ck180 = 1, odd ones while ck0 = 1
-xs_dhe the_p the_n ck180 dhe dhe_b c_dhe8 c_dhe7 c_dhe6 c_dhe5 c_dhe4 c_dhe3 c_dhe2 c_dhe1 c_dhe0 vdd vss slicer
-xs_dle the_p the_n ck180 dle dle_b c_dle8 c_dle7 c_dle6 c_dle5 c_dle4 c_dle3 c_dle2 c_dle1 c_dle0 vdd vss slicer
-xs_ee the_p the_n ck180 ee ee_b c_ee8 c_ee7 c_ee6 c_ee5 c_ee4 c_ee3 c_ee2 c_ee1 c_ee0 vdd vss slicer
-xs_dho tho_p tho_n ck0 dho dho_b c_dho8 c_dho7 c_dho6 c_dho5 c_dho4 c_dho3 c_dho2 c_dho1 c_dho0 vdd vss slicer
-xs_dlo tho_p tho_n ck0 dlo dlo_b c_dlo8 c_dlo7 c_dlo6 c_dlo5 c_dlo4 c_dlo3 c_dlo2 c_dlo1 c_dlo0 vdd vss slicer
-xs_eo tho_p tho_n ck0 eo eo_b c_eo8 c_eo7 c_eo6 c_eo5 c_eo4 c_eo3 c_eo2 c_eo1 c_eo0 vdd vss slicer
+xs_dhe the_p the_n ck180 dhe dhe_b c_dhe8 c_dhe7 c_dhe6 c_dhe5 c_dhe4 c_dhe3 c_dhe2 c_dhe1 c_dhe0 rstn vdd vss slicer
+xs_dle the_p the_n ck180 dle dle_b c_dle8 c_dle7 c_dle6 c_dle5 c_dle4 c_dle3 c_dle2 c_dle1 c_dle0 rstn vdd vss slicer
+xs_ee the_p the_n ck180 ee ee_b c_ee8 c_ee7 c_ee6 c_ee5 c_ee4 c_ee3 c_ee2 c_ee1 c_ee0 rstn vdd vss slicer
+xs_dho tho_p tho_n ck0 dho dho_b c_dho8 c_dho7 c_dho6 c_dho5 c_dho4 c_dho3 c_dho2 c_dho1 c_dho0 rstn vdd vss slicer
+xs_dlo tho_p tho_n ck0 dlo dlo_b c_dlo8 c_dlo7 c_dlo6 c_dlo5 c_dlo4 c_dlo3 c_dlo2 c_dlo1 c_dlo0 rstn vdd vss slicer
+xs_eo tho_p tho_n ck0 eo eo_b c_eo8 c_eo7 c_eo6 c_eo5 c_eo4 c_eo3 c_eo2 c_eo1 c_eo0 rstn vdd vss slicer
 
 * unrolled first tap and the error bits' matching latches
-xsel dhe dle dho dlo ee eo frc fval ck0 ck180 de do ye yo vdd vss dfe_sel
+xsel dhe dle dho dlo ee eo frc fval rstn ck0 ck180 de do ye yo vdd vss dfe_sel
 
 * 1:8 demultiplexers, data and errors
 xdmd de do ck0 ck180 ck4 ck2 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0 vdd vss demux

@@ -10,7 +10,7 @@
 * mode 0.643*vdd = 0.45 V, the input's. With the reference pair equal to the input pair and at
 * the same common mode, the threshold at the input is v(refp) - v(refn) itself, linear to the
 * ends (+-384 mV at tt); an input common mode away from 0.45 V scales it by the pairs' gm ratio.
-.subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
+.subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 rstn vdd vss
 * ---- StrongARM ----
 Ntail t   ck  vss vss nmos_slvt l=20n nfin=12  $ tail: integration current; 12 fins (8 gave 30-32 ps clk-to-q at ss)
 Nin1  a   inp t   vss nmos_slvt l=20n nfin=4   $ input pair: slvt for gm at 0.40-0.55 V common mode; 4 fins keep the input at 0.1-0.25 fF
@@ -44,6 +44,7 @@ Nkq1p q   qb  vdd vdd pmos_rvt l=20n nfin=1    $ keeper: rvt, one fin, loses to 
 Nkq1n q   qb  vss vss nmos_rvt l=20n nfin=1    $ as Nkq1p
 Nkb1p qb  q   vdd vdd pmos_rvt l=20n nfin=1    $ as Nkq1p
 Nkb1n qb  q   vss vss nmos_rvt l=20n nfin=1    $ as Nkq1p
+Nrst  qb  rstn vdd vdd pmos_lvt l=20n nfin=1   $ reset: qb = 1, so q = 0 through the keeper, not the latch's symmetric point; one fin, off in use
 * ---- threshold DAC: R = 100k, 2R = 200k; legs sized so the switches' 0.4-0.9 kohm is small
 * against 2R; each rung carries 0.3 kohm more, half a switch, so every leg and its switch
 * still look like 2R to the ladder (DNL under 0.15 LSB at the three corners in a nodal check).

@@ -51,7 +51,7 @@ chn outn vss 5f
 
 * slicer: decides sign(v(inp) - v(inn) - threshold) at the rising edge of ck, holds it until the
 * next; threshold = (c - 256) * 1.5 mV
-.subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
+.subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 rstn vdd vss
 bd d vss v = 'v(inp, inn) - 1.5m*((256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4)
 + + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/v(vdd) - 256)'
 aad [d ck] [dd dck] bu_adcz
@@ -61,7 +61,7 @@ ada [dq dqb] [q qb] bu_dac
 
 * unrolled first tap: de = (previous odd bit) ? dhe : dle through a latch open while ck0 = 1,
 * do likewise on ck180; frc forces the previous bit to fval; errors through the same latches
-.subckt dfe_sel dhe dle dho dlo ee eo frc fval ck0 ck180 de do ye yo vdd vss
+.subckt dfe_sel dhe dle dho dlo ee eo frc fval rstn ck0 ck180 de do ye yo vdd vss
 aad [dhe dle dho dlo ee eo frc fval ck0 ck180] [a_he a_le a_ho a_lo a_ee a_eo a_frc a_fv a_c0 a_c180] bu_adc
 ainf a_frc a_nfrc bu_inv
 afe1 [a_frc a_fv] fe1 bu_and

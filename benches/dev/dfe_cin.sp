@@ -22,7 +22,7 @@ Vm2 a2 ck2 0
 * slicer-like data: one path toggles every 125 ps, the other every 250 ps
 Vd1 d1 0 PULSE(0 {vdd} 30p 10p 10p 115p 250p)
 Vd2 d2 0 PULSE(0 {vdd} 92.5p 10p 10p 240p 500p)
-Xsel d1 d2 d2 d1 d1 d2 0 0 ck0 ck180 de do ye yo vdd 0 dfe_sel
+Xsel d1 d2 d2 d1 d1 d2 0 0 vdd ck0 ck180 de do ye yo vdd 0 dfe_sel
 Xdm de do ck0d ck180d ck4 ck2 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 demux
 .tran 1p 1500p
 .control

@@ -139,7 +139,7 @@ def dfe_sel_deck(ta=45.0, skew=0.0):
         source("eo", "eo", path(e, 1), wire="1f"),
         source("frc", "frc", frc_wave),
         source("fval", "fval", fval_wave),
-        "Xdut dhe dle dho dlo ee eo frc fval ck0 ck180 de do ye yo vdut 0 dfe_sel",
+        "Xdut dhe dle dho dlo ee eo frc fval vdut ck0 ck180 de do ye yo vdut 0 dfe_sel",
         "* loads: 1 fF of wire and 1 fF for the demux's input (a latch or two flip-flops, about",
         "* 0.5 fF) and the other path's select gates inside dfe_sel",
         "Cwde de 0 {2f*wscale*cspread}", "Cwdo do 0 {2f*wscale*cspread}",

@@ -27,7 +27,7 @@ Rip sp inp {50*rspread}
 Rin sn inn {50*rspread}
 Cip inp vss {1f*wscale*cspread}
 Cin inn vss {1f*wscale*cspread}
-Xs inp inn ck q qb vdds vss vss vss vss vss vss vss vss vdds vss slicer
+Xs inp inn ck q qb vdds vss vss vss vss vss vss vss vss vdds vdds vss slicer
 Cwq q vss {1f*wscale*cspread}
 Cwqb qb vss {1f*wscale*cspread}
 Nlq1p lq1 q vdd vdd pmos_lvt l=20n nfin=2

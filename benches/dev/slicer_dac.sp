@@ -36,7 +36,7 @@ Vc3 c3 0 0
 Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
-Xs inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss slicer
+Xs inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vdd vss slicer
 * output load: wire plus two inverter gates each
 Cwq q vss {1f*wscale*cspread}
 Cwqb qb vss {1f*wscale*cspread}

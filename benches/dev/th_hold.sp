@@ -36,9 +36,9 @@ Cctn ctn vss {1f*cspread+2f*wscale*cspread}
 Xt ctp ctn outp outn ck ckb vdd vss th
 Cwp outp vss {1f*wscale*cspread}
 Cwn outn vss {1f*wscale*cspread}
-Xs1 outp outn ckb q1 qb1 vdd vss vss vss vss vss vss vss vss vdd vss slicer
-Xs2 outp outn ckb q2 qb2 vdd vss vss vss vss vss vss vss vss vdd vss slicer
-Xs3 outp outn ckb q3 qb3 vdd vss vss vss vss vss vss vss vss vdd vss slicer
+Xs1 outp outn ckb q1 qb1 vdd vss vss vss vss vss vss vss vss vdd vdd vss slicer
+Xs2 outp outn ckb q2 qb2 vdd vss vss vss vss vss vss vss vss vdd vdd vss slicer
+Xs3 outp outn ckb q3 qb3 vdd vss vss vss vss vss vss vss vss vdd vdd vss slicer
 Cq1 q1 vss {2.5f*cspread}
 Cq2 q2 vss {2.5f*cspread}
 Cq3 q3 vss {2.5f*cspread}

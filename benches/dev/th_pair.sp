@@ -45,12 +45,12 @@ Cwen en vss {1f*wscale*cspread}
 Cwop op vss {1f*wscale*cspread}
 Cwon on vss {1f*wscale*cspread}
 * even slicers evaluate on ck180, odd on ck0; codes 256 (1 0000 0000), 259 (1 0000 0011), 253 (0 1111 1101)
-Xse0 ep en ck180 qe0 qbe0 vdd vss vss vss vss vss vss vss vss vdd vss slicer
-Xse1 ep en ck180 qe1 qbe1 vdd vss vss vss vss vss vss vdd vdd vdd vss slicer
-Xse2 ep en ck180 qe2 qbe2 vss vdd vdd vdd vdd vdd vdd vss vdd vdd vss slicer
-Xso0 op on ck0 qo0 qbo0 vdd vss vss vss vss vss vss vss vss vdd vss slicer
-Xso1 op on ck0 qo1 qbo1 vdd vss vss vss vss vss vss vdd vdd vdd vss slicer
-Xso2 op on ck0 qo2 qbo2 vss vdd vdd vdd vdd vdd vdd vss vdd vdd vss slicer
+Xse0 ep en ck180 qe0 qbe0 vdd vss vss vss vss vss vss vss vss vdd vdd vss slicer
+Xse1 ep en ck180 qe1 qbe1 vdd vss vss vss vss vss vss vdd vdd vdd vdd vss slicer
+Xse2 ep en ck180 qe2 qbe2 vss vdd vdd vdd vdd vdd vdd vss vdd vdd vdd vss slicer
+Xso0 op on ck0 qo0 qbo0 vdd vss vss vss vss vss vss vss vss vdd vdd vss slicer
+Xso1 op on ck0 qo1 qbo1 vdd vss vss vss vss vss vss vdd vdd vdd vdd vss slicer
+Xso2 op on ck0 qo2 qbo2 vss vdd vdd vdd vdd vdd vdd vss vdd vdd vdd vss slicer
 * each q and qb: 1 fF of wire plus two inverter gates, about 1.5 fF more
 Cqe0 qe0 vss {2.5f*cspread}
 Cqe1 qe1 vss {2.5f*cspread}
