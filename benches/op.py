@@ -65,9 +65,10 @@ def run_one(setup, name, body, probe, mode):
         control = [TRAN, ".control", "run", "rusage all", "quit", ".endc"]
         marker = "No. of Data Rows"
     else:
-        control = [".control", "op", f"print v({probe})", f"echo op_done = 1", "rusage all", "quit", ".endc"]
+        control = [".control", "op", "print all", f"echo op_done = 1", "rusage all", "quit", ".endc"]
         marker = "op_done"
-    text = setup.deck(f"rx16 op: {name} in reset ({mode})", "\n".join(body + control))
+    supply = [] if name == "lane" else ["vdd vdd 0 {vdd}"]
+    text = setup.deck(f"rx16 op: {name} in reset ({mode})", "\n".join(supply + body + control))
     path = setup.folder / f"{name}_{mode}.sp"
     try:
         log, cpu = spice.run_deck(setup.folder, f"{name}_{mode}", text, done_marker="Total analysis time",

@@ -13,7 +13,7 @@ Nn y a vss vss nmos_lvt l=20n nfin=1
 .ends clkgen_inv
 .subckt clkgen_nand2 a b y vdd vss
 Np1 y a vdd vdd pmos_lvt l=20n nfin=1  $ divider logic, minimum
-Np2 y b vdd vdd pmos_lvt l=20n nfin=1
+Np2 y b vdd vdd pmos_lvt l=20n nfin=3  $ b is rstn wherever used: the reset pull-up, 3 fins so reset wins over the flip-flop's loops (gmin stepping failed with 1)
 Nn1 y a x vss nmos_lvt l=20n nfin=2  $ two in series: twice the fins
 Nn2 x b vss vss nmos_lvt l=20n nfin=2
 Cx x vss {0.15f*wscale*cspread}
