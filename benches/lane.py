@@ -66,20 +66,12 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
-# What the lane's transient tries, in order, when ngspice's solver stops: the bench
-# sources as PULSE and PWL or as breakpoint-free B sources, and solver options. The circuit is the
-# same in each; which one lets Newton through depends on the corner (doc/failures.md, "The merged
-# lane found no operating point with the B sources at tt").
-# A run that stops with its time step too small in mid-transient (NaN from one device evaluation;
-# the kit's FinFET model has no voltage limiting) is retried the same way; Gear integration, last,
-# ran a clkgen deck through the time point where the trapezoidal rule's run stopped.
-SOLVER_TRIES = ((False, ""), (True, "rshunt=1e10 pivtol=1e-20"), (False, "rshunt=1e10 pivtol=1e-20"),
-                (False, "method=gear"))
-# ngspice's last resort for an operating point is a transient of its own (10 us in 100 ns steps by
-# default); its end state is not the lane's DC state: the channel's 100 nF coupling (about 10 us
-# with the terminations) does not settle in it (in a design run with a supply ramp, 12 ns long, the
-# pads sat at 2 mV against the termination's 0.45 V), so a lane started from it is refused and the
-# next solver setting tried (doc/failures.md, clock path, third attempt).
+# The lane runs on one solver setting, ngspice's own (no option, the bench's PULSE and PWL sources):
+# in reset the slice has one DC state (cells, "Reset state"), and an operating point that fails
+# fails the bench. ngspice's last resort for an operating point is a transient of its own; its end
+# state is not the lane's DC state (the channel's 100 nF coupling does not settle in it: in a design
+# run with a 12 ns supply ramp the pads sat at 2 mV against the termination's 0.45 V), so a lane
+# started from it is refused too.
 TRANSIENT_OP = "Transient op finished"
 SOLVER_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed|"
                            r"Timestep too small|" + re.escape(TRANSIENT_OP))
@@ -102,7 +94,6 @@ class Setup:
     seconds: dict = field(default_factory=dict)  # wall time of each simulation, for the record
     cpu: dict = field(default_factory=dict)      # CPU seconds of each simulation's ngspice
     notes: list = field(default_factory=list)    # what the bench chose on its own, for the record
-    solver: str = ""                              # the bench sources and options the lane ran with
 
     def deck(self, title, body):
         """A complete deck: title, header, cells, the lane wiring, bench parts and the body."""
@@ -147,10 +138,6 @@ def solver_failed(setup, name):
 def op_from_transient(log):
     """True when ngspice found the operating point only by its own transient (see TRANSIENT_OP)."""
     return TRANSIENT_OP in log
-
-
-def solver_text(smooth, options):
-    return ("B sources" if smooth else "PULSE and PWL sources") + (f", .options {options}" if options else ", no options")
 
 
 def read(setup, name, columns):
@@ -433,25 +420,17 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
 def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
     """The code table from one clk1g cycle a code, or from two or three where fewer do not fit the
     run (see pi_table_run); a longer run is made only then."""
-    tries = ("", SOLVER_TRIES[1][1])   # its two settings as before; Gear is the lane's last try, for a mid-run stop
-    for options in tries:
+    for cycles in (1, 2):
         try:
-            for cycles in (1, 2):
-                try:
-                    return pi_table_run(setup, codes, t_reset, settle, cycles, options)
-                except BenchError as error:
-                    if solver_failed(setup, "pitable"):
-                        raise
-                    setup.notes.append(f"pitable: {cycles} clk1g cycle(s) a code did not fit: {error}")
-            return pi_table_run(setup, codes, t_reset, settle, 3, options)
+            return pi_table_run(setup, codes, t_reset, settle, cycles)
         except BenchError as error:
-            if not solver_failed(setup, "pitable"):
+            if solver_failed(setup, "pitable"):
                 raise
-            setup.notes.append(f"pitable: the solver stopped with {solver_text(False, options)}: {error}")
-    raise BenchError(f"pitable: the solver stopped with each of {len(tries)} solver settings (see notes in lane.json)")
+            setup.notes.append(f"pitable: {cycles} clk1g cycle(s) a code did not fit: {error}")
+    return pi_table_run(setup, codes, t_reset, settle, 3)
 
 
-def pi_table_run(setup, codes, t_reset, settle, cycles, options=""):
+def pi_table_run(setup, codes, t_reset, settle, cycles):
     """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
 
     One code a quadrant: within a quadrant the table at every 16th code lay within about 1 ps of
@@ -491,7 +470,6 @@ def pi_table_run(setup, codes, t_reset, settle, cycles, options=""):
     # lumped here, so that this block run costs the PI and clkgen alone.
     lines += ["cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
     tstop = first_rise + len(codes) * hold
-    lines += [f".options {options}"] if options else []
     lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckr) v(ckip) v(ckin)", ".control", "set wr_singlescale",
               "run", "wrdata pitable.dat v(ck0) v(ckr) v(ckip,ckin)", "quit", ".endc"]
     ngspice(setup, "pitable", setup.deck("rx16 lane: interpolator code table", "\n".join(lines)))
@@ -670,20 +648,10 @@ def run_lane(setup, codes, lsb):
     bits = prbs7(PREAMBLE + PRBS_BITS)
     t_launch = T_LAUNCH
     tstop = t_launch + len(bits) * UI + LATENCY_BUDGET
-    for smooth, options in SOLVER_TRIES:
-        body, probes = lane_deck(setup, codes, bits, t_launch, tstop, smooth, options)
-        try:
-            log = ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
-            if op_from_transient(log):
-                raise BenchError("lane: the operating point came from ngspice's transient operating point, not the DC one")
-            break
-        except BenchError as error:
-            if not solver_failed(setup, "lane"):
-                raise
-            setup.notes.append(f"lane: the solver stopped with {solver_text(smooth, options)}: {error}")
-    else:
-        raise BenchError(f"lane: the solver stopped with each of {len(SOLVER_TRIES)} solver settings (see notes in lane.json)")
-    setup.solver = solver_text(smooth, options)
+    body, probes = lane_deck(setup, codes, bits, t_launch, tstop, False, "")
+    log = ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
+    if op_from_transient(log):
+        raise BenchError("lane: the operating point came from ngspice's transient operating point, not the DC one")
     t, d = read(setup, "lane", probes)
     half = setup.vdd / 2
 
@@ -894,10 +862,9 @@ def main(argv=None):
     log["seconds"] = setup.seconds
     log["cpu_seconds"] = setup.cpu
     log["notes"] = setup.notes
-    log["solver"] = setup.solver
     (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
-    print(f"# lane transient with {setup.solver}; cpu_tran_s counts every try")
+    print("# lane transient with ngspice's own solver setting (no option)")
     for name in ("pk", "pc"):
         print(f"code_{name} = {log[name]}")
     # the pulse at the slicer inputs (front end with the T/H pair, its clocks and slicers) at the

@@ -151,17 +151,8 @@ def run_aperture(setup, arrays, rec):
     ck0's, as the model takes it): the shift the model adds to the code table's instants."""
     common = rec["ctle_common_mode_v"]
     body, probes = aperture_deck(common)
-    for options in ("", lane.SOLVER_TRIES[1][1], "method=gear"):     # the code table's settings, then Gear
-        try:
-            lane.ngspice(setup, "aperture", setup.deck("rx16 model: T/H sampling instants on the lane's and the"
-                                                       " bench's clocks", (f".options {options}\n" if options else "") + body))
-            break
-        except lane.BenchError as error:
-            if not lane.solver_failed(setup, "aperture"):
-                raise
-            setup.notes.append(f"aperture: the solver stopped with {options or 'no options'}: {error}")
-    else:
-        raise lane.BenchError("aperture: the solver stopped with each of its settings")
+    lane.ngspice(setup, "aperture", setup.deck("rx16 model: T/H sampling instants on the lane's and the"
+                                               " bench's clocks", body))
     t, d = lane.read(setup, "aperture", probes)
     half = setup.vdd / 2
     out = {}

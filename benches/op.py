@@ -53,7 +53,7 @@ class BenchError(RuntimeError):
 def verdict(log):
     """How ngspice found the operating point: 'plain', or the stepping that completed it; None
     when it found none, or found it only by its own transient (which the lane refuses)."""
-    if "Transient op started" in log or re.search(r"Timestep too small|could not be simulated|initial timepoint", log):
+    if "Transient op started" in log or re.search(r"Timestep too small|could not be simulated|initial timepoint|op failed", log):
         return None
     steps = STEPPING.findall(log)
     return steps[-1] + " stepping" if steps else "plain"
@@ -72,7 +72,7 @@ def run_one(setup, name, body, probe, mode):
     path = setup.folder / f"{name}_{mode}.sp"
     try:
         log, cpu = spice.run_deck(setup.folder, f"{name}_{mode}", text, done_marker="Total analysis time",
-                                  error=re.compile(r"^\s*(Error|Fatal)\b.*|Unable to open|Too (few|many) parameters", re.M))
+                                  error=re.compile(r"^\s*(Error|Fatal)\b(?!: Transient op failed).*|Unable to open|Too (few|many) parameters", re.M))
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     found = verdict(log)

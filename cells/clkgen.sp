@@ -16,6 +16,7 @@ Np1 y a vdd vdd pmos_lvt l=20n nfin=1  $ divider logic, minimum
 Np2 y b vdd vdd pmos_lvt l=20n nfin=3  $ b is rstn wherever used: the reset pull-up, 3 fins so reset wins over the flip-flop's loops (gmin stepping failed with 1)
 Nn1 y a x vss nmos_lvt l=20n nfin=2  $ two in series: twice the fins
 Nn2 x b vss vss nmos_lvt l=20n nfin=2
+Npx x b vdd vdd pmos_lvt l=20n nfin=1  $ holds the stack node in reset, not left between two off devices; off in use
 Cx x vss {0.15f*wscale*cspread}
 .ends clkgen_nand2
 * positive-edge flip-flop with active-low reset to q = 0; no metastable operating point:
@@ -61,6 +62,7 @@ Np1 b a vdd vdd pmos_lvt l=20n nfin=5  $ taper about 4.5x into the last stage; t
 Npr b rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset pull-up, off in use
 Nn1 b a xr vss nmos_lvt l=20n nfin=10  $ two in series at twice the fins: a 5-fin pull-down
 Nnr xr rstn vss vss nmos_lvt l=20n nfin=10
+Npx xr rstn vdd vdd pmos_lvt l=20n nfin=1  $ holds the stack node in reset; off in use
 Cxr xr vss {0.15f*wscale*cspread}
 Np2 y b vdd vdd pmos_lvt l=20n nfin=24  $ rail to rail at ss with doubled wires (16 fins: 0.01-0.64 V of 0.665); P:N 8:7 as 16/14 for 50% duty
 Nn2 y b vss vss nmos_lvt l=20n nfin=21  $ with Np2

@@ -372,15 +372,17 @@ def test_solver_failed_is_false_without_a_log(tmp_path):
     assert lane.solver_failed(_Setup(tmp_path), "lane") is False
 
 
-def test_solver_tries_start_with_the_plain_sources_and_differ():
-    assert lane.SOLVER_TRIES[0] == (False, "")
-    assert len(set(lane.SOLVER_TRIES)) == len(lane.SOLVER_TRIES)
-    assert lane.solver_text(True, "rshunt=1e10") == "B sources, .options rshunt=1e10"
+def test_the_lane_deck_sets_no_solver_option():
+    """One solver setting: the lane's deck as run carries no .options line, .ic or .nodeset."""
+    setup = _Setup(Path("."))
+    codes = lane.Codes(0, 0, lane.threshold_codes(0.1, 0.02, 1.5e-3), None)
+    body, _ = lane.lane_deck(setup, codes, [0, 1] * 8, lane.T_LAUNCH, 1e-9, False, "")
+    assert not re.search(r"^\s*\.(options|ic|nodeset)\b", body, re.M | re.I)
 
 
 def test_an_operating_point_from_ngspice_s_own_transient_is_refused():
     """The lane refuses a run whose operating point came from ngspice's transient operating point
-    (its end state is not the DC one), and retries it as a solver failure; a DC one is kept."""
+    (its end state is not the DC one); a DC one is kept."""
     dc = "Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 5\n"
     tr = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
     assert not lane.op_from_transient(dc)

@@ -101,6 +101,16 @@ Nn1 y a x vss nmos_lvt l=20n nfin=1
 Nn2 x b vss vss nmos_lvt l=20n nfin=1
 Cx x vss {0.15f*wscale*cspread}
 .ends pi_nand2
+* reset NAND: y = !(a & rstn); in reset y = 1 and the stack node x is held at vdd, not left
+* between two off devices
+.subckt pi_nand2r a rstn y vdd vss
+Np1 y a vdd vdd pmos_lvt l=20n nfin=1  $ static, register rate
+Np2 y rstn vdd vdd pmos_lvt l=20n nfin=3  $ reset pull-up, 3 fins: reset wins over the flip-flop's loops while gmin stepping moves
+Nn1 y a x vss nmos_lvt l=20n nfin=1
+Nn2 x rstn vss vss nmos_lvt l=20n nfin=1
+Npx x rstn vdd vdd pmos_lvt l=20n nfin=1  $ holds the stack node in reset; off in use
+Cx x vss {0.15f*wscale*cspread}
+.ends pi_nand2r
 .subckt pi_nand3 a b c y vdd vss
 Np1 y a vdd vdd pmos_lvt l=20n nfin=1  $ static decode
 Np2 y b vdd vdd pmos_lvt l=20n nfin=1
@@ -163,14 +173,14 @@ Nn y a vss vss nmos_slvt l=20n nfin=1  $ slvt: its gate swings only to vbn (abou
 .subckt pi_dffr d ck ckb q qb rstn vdd vss
 Nt1n d ckb m1 vss nmos_lvt l=20n nfin=1  $ master input gate
 Nt1p d ck m1 vdd pmos_lvt l=20n nfin=1
-Xi1 m1 rstn m2 vdd vss pi_nand2  $ reset forces m2 = 1
+Xi1 m1 rstn m2 vdd vss pi_nand2r  $ reset forces m2 = 1
 Xi2 m2 m3 vdd vss pi_inv
 Nt2n m3 ck m1 vss nmos_lvt l=20n nfin=1  $ master keeper gate
 Nt2p m3 ckb m1 vdd pmos_lvt l=20n nfin=1
 Nt3n m2 ck s1 vss nmos_lvt l=20n nfin=1  $ slave input gate
 Nt3p m2 ckb s1 vdd pmos_lvt l=20n nfin=1
 Xi3 s1 q vdd vss pi_inv
-Xi4 q rstn qb vdd vss pi_nand2  $ reset forces qb = 1, and through the keeper s1 = 1, q = 0
+Xi4 q rstn qb vdd vss pi_nand2r  $ reset forces qb = 1, and through the keeper s1 = 1, q = 0
 Nt4n qb ckb s1 vss nmos_lvt l=20n nfin=1  $ slave keeper gate
 Nt4p qb ck s1 vdd pmos_lvt l=20n nfin=1
 Cm1 m1 vss {0.15f*wscale*cspread}
