@@ -38,9 +38,9 @@ Runs, one ngspice thread each, at most two side by side:
   x2: `ss --set wscale=2`); CPU s of the whole process, before / after: tt 10.3 / 13.4,
   ss 12.0 / 13.6, ff 11.7 / 13.4, ss wires x2 13.2 / 14.2.
 - (b) `signoff sim signoff/rx16.toml dfeloop --corner CORNER` (ss wires x2: `--corner ss --at
-  wscale=2`), figures from its post step on the run's waveforms; ngspice's analysis CPU s
-  (cpu_s), before / after: tt 167.3 / 168.4, ss 161.9 / 160.3, ff 161.4 / 171.5, ss wires x2
-  156.8 / 149.1.
+  wscale=2`), figures by its post step's measurement of the run's waveforms, to two decimals;
+  ngspice's analysis CPU s (cpu_s), before / after: tt 167.3 / 168.4, ss 161.9 / 160.3,
+  ff 161.4 / 171.5, ss wires x2 156.8 / 149.1.
 
 Open: every one of these runs, before and after alike, found its operating point only after
 ngspice's dynamic gmin stepping, not by plain Newton as the reset state asks. The reset devices
