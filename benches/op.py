@@ -72,7 +72,7 @@ def run_one(setup, name, body, probe, mode):
     path = setup.folder / f"{name}_{mode}.sp"
     try:
         log, cpu = spice.run_deck(setup.folder, f"{name}_{mode}", text, done_marker="Total analysis time",
-                                  error=re.compile(r"^\s*(Error|Fatal)\b(?!: Transient op failed).*|Unable to open|Too (few|many) parameters", re.M))
+                                  error=re.compile(r"^\s*(Error|Fatal)\b(?!: (Transient op failed|The operating point could not be simulated)).*|Unable to open|Too (few|many) parameters", re.M))
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     found = verdict(log)

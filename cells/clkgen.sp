@@ -50,7 +50,7 @@ Cc in a {20f*cspread}  $ 20 fF against about 1 fF of gate: 95% of the swing pass
 Rf a y {10k*rspread}  $ 10 kohm x 21 fF: 0.2 ns, settles within the first two ns; 8 GHz passes
 Np y a vdd vdd pmos_lvt l=20n nfin=2  $ gain about 5 at the trip point from 0.15-0.2 V of swing
 Nn y a vss vss nmos_lvt l=20n nfin=2
-Nra a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: holds a high, off its trip point, and the stages after it at rails; off in use
+Nra a rstn vdd vdd pmos_lvt l=20n nfin=3  $ reset: a at 0.55-0.63 V against Rf, y at 0.16-0.19 V, off their trip points, the stages after at rails (1 fin: a 0.43 V at ss); off in use
 Ca a vss {0.15f*wscale*cspread}
 .ends clkgen_rx
 * 8 GHz buffer from the third gain stage to a 30 fF clock line; its first stage is a NAND with

@@ -92,6 +92,7 @@ Np1 x a vdd vdd pmos_lvt l=20n nfin=1  $ static decode, speed irrelevant
 Np2 y b x vdd pmos_lvt l=20n nfin=1
 Nn1 y a vss vss nmos_lvt l=20n nfin=1
 Nn2 y b vss vss nmos_lvt l=20n nfin=1
+Nhx x a vss vss nmos_lvt l=20n nfin=1  $ holds the stack node low while Np1 is off: never between two off devices, no contention
 Cx x vss {0.15f*wscale*cspread}
 .ends pi_nor2
 .subckt pi_nand2 a b y vdd vss
@@ -99,6 +100,7 @@ Np1 y a vdd vdd pmos_lvt l=20n nfin=1  $ static decode
 Np2 y b vdd vdd pmos_lvt l=20n nfin=1
 Nn1 y a x vss nmos_lvt l=20n nfin=1
 Nn2 x b vss vss nmos_lvt l=20n nfin=1
+Nhx x b vdd vdd pmos_lvt l=20n nfin=1  $ holds the stack node high while Nn2 is off (y is high then): no contention
 Cx x vss {0.15f*wscale*cspread}
 .ends pi_nand2
 * reset NAND: y = !(a & rstn); in reset y = 1 and the stack node x is held at vdd, not left
@@ -118,6 +120,8 @@ Np3 y c vdd vdd pmos_lvt l=20n nfin=1
 Nn1 y a x1 vss nmos_lvt l=20n nfin=1
 Nn2 x1 b x2 vss nmos_lvt l=20n nfin=1
 Nn3 x2 c vss vss nmos_lvt l=20n nfin=1
+Nhx1 x1 b vdd vdd pmos_lvt l=20n nfin=1  $ stack-node holders: each high while the device below it is off (y is high then)
+Nhx2 x2 c vdd vdd pmos_lvt l=20n nfin=1
 Cx1 x1 vss {0.15f*wscale*cspread}
 Cx2 x2 vss {0.15f*wscale*cspread}
 .ends pi_nand3
@@ -129,6 +133,7 @@ Np3 y c x vdd pmos_lvt l=20n nfin=1
 Nn1 y a x1 vss nmos_lvt l=20n nfin=1
 Nn2 x1 b vss vss nmos_lvt l=20n nfin=1
 Nn3 y c vss vss nmos_lvt l=20n nfin=1
+Nhx1 x1 b vdd vdd pmos_rvt l=20n nfin=1  $ weak stack-node holder while Nn2 is off; against Nn3 (a = 1, c = 1) it lifts y a few mV
 Cx x vss {0.15f*wscale*cspread}
 Cx1 x1 vss {0.15f*wscale*cspread}
 .ends pi_aoi21
@@ -140,6 +145,7 @@ Np3 y c vdd vdd pmos_lvt l=20n nfin=1
 Nn1 y a x1 vss nmos_lvt l=20n nfin=1
 Nn2 y b x1 vss nmos_lvt l=20n nfin=1
 Nn3 x1 c vss vss nmos_lvt l=20n nfin=1
+Nhx1 x1 c vdd vdd pmos_lvt l=20n nfin=1  $ holds the stack node high while Nn3 is off (y is high then): no contention
 Cx x vss {0.15f*wscale*cspread}
 Cx1 x1 vss {0.15f*wscale*cspread}
 .ends pi_oai21
@@ -159,6 +165,7 @@ Np3 y c x vdd pmos_slvt l=20n nfin=2
 Nn1 y a x1 vss nmos_lvt l=20n nfin=1
 Nn2 x1 b vss vss nmos_lvt l=20n nfin=1
 Nn3 y c vss vss nmos_lvt l=20n nfin=1
+Nhx1 x1 b vbn vdd pmos_rvt l=20n nfin=1  $ weak stack-node holder at vbn while Nn2 is off; against Nn3 (a = 1, c = 1) it lifts a tail gate a few mV
 Cx x vss {0.15f*wscale*cspread}
 Cx1 x1 vss {0.15f*wscale*cspread}
 .ends pi_aoi21v

@@ -893,6 +893,42 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 - Not kept: a pre-roll long enough for the bias doubles the lane's transient. The bench
   transmitter keeps its common-mode and ramp options (tested), unused by the lane.
 
+### The lane's operating point: fifth attempt, a reset state with one DC solution (kept)
+- Symptom: the ff lane, and the tt and ff lanes with doubled wires, found no operating point with
+  any of the bench's four solver settings; the tt lane needed its second (RV-1).
+- Found (design runs, schematic, one-step transients as the lane starts, at ff unless stated):
+  - Each leaf block alone in reset finds its operating point (benches/op.py), the lane does not;
+    with blocks taken out of the lane the failure moved from deck to deck with the codes and the
+    analysis step, so no single block was the cause.
+  - ngspice's plain Newton from its all-zero start gives NaN within a few iterations (at txp, the
+    bench transmitter's output, in a lane run with `set ngdebug`) on this kit's model, which has
+    no voltage limiting: a lone AOI22 or a dfe_sel latch already needs ngspice's gmin stepping. So
+    the one solver setting is ngspice's own, plain Newton then its gmin and source stepping, with
+    no option; what a design can change is whether that stepping gets through.
+  - ngspice's dynamic gmin stepping stalls where gmin passes about 1e-5 S: there the minimum-size
+    logic (30 uA a fin) comes out of the collapsed state all at once, and a loop that a reset
+    holds only weakly folds. clkgen alone stalled at 5.05e-6 S with its dividers at mid-rail
+    (q4b 0.34 V at tt): their reset pull-up was one fin in the flip-flop's NAND. With three fins
+    clkgen alone converged by dynamic gmin stepping in 0.5 CPU s (source stepping, 4 s, before),
+    and the whole ff lane then found its operating point by dynamic gmin stepping (2,224
+    iterations), as did ss and ff with doubled wires; tt needed source stepping.
+  - dfe_sel alone (all inputs 0, clocks low) failed gmin stepping with its data forced through frc
+    in reset (both mux inputs equal, the select loop still a ring while Newton moved); with each
+    latch's x held high by rstn (1-fin PMOS) it completed.
+  - clkgen's self-biased node: a 1-fin reset PMOS held a at only 0.43-0.48 V against Rf (y 0.18-0.23
+    V); 3 fins hold a at 0.55-0.63 V and y at 0.16-0.19 V, and the stages after at the rails.
+- Fix (kept): the reset state of the architecture. rstn sets every slicer's output latch (qb = 1,
+  q = 0 through the keeper), holds each dfe_sel latch at 0 (x = 1), holds clkgen's self-biased
+  node high, and every reset NAND (interpolator register, clkgen's dividers and drivers) holds its
+  stack node at vdd with a 3-fin reset pull-up on its output. The lane, its code table and the
+  model's aperture run have no retry list: a failed operating point fails the bench. The reset
+  devices cost at most 0.42 ps of select-loop slack and nothing measurable of the slicer's
+  clock-to-output (*rx16 reset state*, "What the reset devices cost in speed").
+- Left: the static decode of the interpolator (24 stack nodes of its NAND3s, 8 more of NAND2 and
+  NOR2 gates) and the demux's masters (28 nodes passed a 0 by a PMOS alone) still rest on leakage
+  in reset (a by-hand node check on the leaf operating points at ff); the op bench's CPU seconds
+  (pending op_cpu).
+
 ### Open: clkgen's duty with the gated, larger drivers
 - Symptom: clk_check at the crossings (doc/crossings.md) now finds an operating point at three of
   six (one before) but gives ck0/ck180 duty 52.9 % (ff, 105 C, 0.665 V), 53.3 % (tt, 105 C) and

@@ -23,8 +23,8 @@ subcircuit on ASAP7 (BSIM-CMG through OSDI, device names start with N, `l=20n nf
 | rx_term | `.subckt rx_term padp padn inp inn vcm vdd vss` |
 | ctle    | `.subckt ctle inp inn outp outn pk1 pk0 cal vbn vdd vss` |
 | th      | `.subckt th inp inn outp outn ck ckb vdd vss` |
-| slicer  | `.subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss` |
-| dfe_sel | `.subckt dfe_sel dhe dle dho dlo ee eo frc fval ck0 ck180 de do ye yo vdd vss` |
+| slicer  | `.subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 rstn vdd vss` |
+| dfe_sel | `.subckt dfe_sel dhe dle dho dlo ee eo frc fval rstn ck0 ck180 de do ye yo vdd vss` |
 | demux   | `.subckt demux de do ck0 ck180 ck4 ck2 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss` |
 | pi      | `.subckt pi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn outp outn vbn vdd vss` |
 | clkgen  | `.subckt clkgen inp inn rstn ck0 ck180 ck4 ck2 clk1g ckr vdd vss` |
@@ -53,12 +53,15 @@ Time 0 is a falling edge of ck0.
 
 - slicer: `q` = 1 when v(inp) - v(inn) exceeds the threshold of code c (offset binary, 256 = 0,
   threshold = (c - 256) * LSB, LSB about 1.5 mV, range at least +-300 mV at every corner).
-  `q`/`qb` come from its SR latch and hold through the StrongARM's reset phase.
+  `q`/`qb` come from its SR latch and hold through the StrongARM's reset phase; rstn = 0 sets
+  q = 0 (qb = 1).
 - dfe_sel: de = (previous odd bit) ? dhe : dle; do = (previous even bit) ? dho : dlo; frc = 1
   replaces the previous bit with fval (trim). ye/yo are ee/eo through the same latch phases.
+  rstn = 0 holds all four latches at 0, whatever the select.
 - The even bit is the earlier of each pair, so q0 of the demux is an even bit.
 - clkgen: ck4 toggles on rising edges of ck0, ck2 on rising edges of ck4, clk1g on rising edges
-  of ck2, all dividers held in a known state while rstn = 0, and ck0 = ck180 = 0 then (LR-2).
+  of ck2, all dividers held in a known state while rstn = 0, and ck0 = ck180 = 0 then (LR-2);
+  rstn = 0 also holds each input chain's self-biased node high.
   ckr is the PI's register clock (clk1g, buffered).
 - pi: rstn = 0 holds its code register at code 0 (asynchronous); the first ckr rise after the
   release takes the pins.

@@ -1,4 +1,25 @@
-# What the reset devices cost in speed
+# rx16 reset state
+
+With rstn = 0 no storage node and no gain stage of the slice rests at a trip point, so its DC
+operating point is unique and ngspice finds it with its own solver setting (no option, no `.ic`
+or `.nodeset`) at every corner, crossing and wire scale (bench op, rows op_failures and its
+crossings). What holds each block:
+
+| block | held in reset | by |
+|---|---|---|
+| clkgen | ck0 = ck180 = 0; each chain's self-biased node a high (0.55-0.63 V), its output 0.16-0.19 V, the stages after at the rails; dividers at q = 0 | rstn on each driver's first NAND stage; a 3-fin PMOS on a; the dividers' reset NANDs (3-fin pull-up, stack node held) |
+| pi | code register at code 0 | reset NANDs in each flip-flop (3-fin pull-up, stack node held) |
+| slicer | StrongARM precharged (ck = 0); output latch q = 0, qb = 1 | a 1-fin PMOS on qb; the keeper takes q low |
+| dfe_sel | both select latches and both error latches at 0 (x = 1) whatever the select | a 1-fin PMOS on each latch's x |
+| demux | every latch passing, keepers off, muxes selecting their inputs: combinational | clkgen's clocks at 0 |
+| th | tracking (both clocks low: PMOS on) | clkgen's clocks at 0 |
+| ctle, rx_term, bias | biased analog stages | their own bias |
+
+Left resting on leakage in reset (no reset device; a by-hand node check of the leaf operating
+points at ff): 32 stack nodes of the interpolator's static decode and the demux's 28 master
+nodes that a PMOS alone passes a 0 into. Neither stops the operating point today.
+
+## What the reset devices cost in speed
 
 The reset state adds one device to the slicer and one to each dfe_sel latch: in the slicer a
 1-fin pmos_lvt (Nrst) pulls qb up while rstn = 0, so q = 0 through the keeper; in each latch a
