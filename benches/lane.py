@@ -4,12 +4,14 @@
 Under the sign-off command (bench `lane`) it reads $SIGNOFF_HEADER (models, temperature, vdd and
 the corner's parameters) and $SIGNOFF_NETLIST (every leaf block), works in $SIGNOFF_DIR and prints
 `name = number` figures. By hand (`make lane`, or `python3 benches/lane.py --corner tt`) it writes
-the same header with tools/spice_header.py and takes the leaf blocks from cells/.
+the same header with tools/spice_header.py and takes the leaf blocks from cells/; `--codes-only`
+stops after step 1 and prints the codes and each peaking code's eye after the tap.
 
 What it does, at the corner it is given:
  1. Codes from its own block runs (the logic does not train them yet, so they are the bench's):
     - front end: the channel's pulse response through rx_term and the CTLE, once for each peaking
-      code, at the CTLE output loaded by the two T/Hs, picks the peaking code; then the pulse at the
+      code, at the CTLE output loaded by the two T/Hs, gives each code's eye after the first DFE tap
+      and the peaking code, the middle of those within 2 mV of the best (RV-5); then the pulse at the
       slicer inputs for that code (transmitter to the T/H pair with its bench clocks and the six
       slicers, several copies launched a fraction of a UI apart, sampled at the T/Hs' own hold
       instants) gives the sampling instant (ck0's fall after the bit's launch) that leaves the most
@@ -23,7 +25,8 @@ What it does, at the corner it is given:
  3. Prints bit_errors, bits_compared, inner_eye_mv (at the data slicers' clock edges, T/H outputs),
     energy_pj_per_bit (all supply current of the slice), h0_mv and h1_mv (least-squares cursors at
     the slicer inputs, DR-10) beside h0_pulse_mv, h1_pulse_mv and hm1_pulse_mv (the front end's
-    pulse at the slicer inputs at the picked instant) and frontend_cpu_s (the front-end decks' CPU
+    pulse at the slicer inputs at the picked instant), eye_after_tap_pk0_mv .. eye_after_tap_pk3_mv
+    (each peaking code's, at the CTLE output) and frontend_cpu_s (the front-end decks' CPU
     seconds), the codes used and error_bit_mismatches (the error path, checked against the sign of
     the T/H output less the error threshold).
  4. Prints cpu_tran_s, the CPU seconds of the lane's transient run, and cpu_s, of all its ngspice
@@ -177,17 +180,20 @@ FE_STEP = "0.5p {tstop:.4g} 0 2p"   # its time step: 2 ps at most, as the lane's
 def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
     """Pulse responses at the CTLE output (T/H pair as load, tracking) for each peaking code.
 
-    One deck holds five copies of transmitter, channel, rx_term and CTLE: one sends a lone 1 in
-    zeros for each peaking code, one sends zeros alone; the pulse response is half their
-    difference, which takes out the start-up step through the AC coupling. The lane picks its
-    peaking code here (a copy with the slicers costs ten of these); the instant and the
-    thresholds come from frontend(), at the slicer inputs.
+    One deck holds eight copies of transmitter, channel, rx_term and CTLE, two a peaking code: one
+    sends a lone 1 in zeros, one zeros alone. A code's pulse response is half the difference of its
+    own two copies, which takes out the start-up step through the AC coupling; that step's level
+    follows the code's DC gain, so a zero copy at another code would leave a pedestal on the pulse
+    (doc/failures.md). The lane picks its peaking code here (a copy with the slicers costs ten of
+    these); the instant and the thresholds come from frontend(), at the slicer inputs.
+    Returns ({pk: (t after the pulse bit's launch, pulse)}, the output common mode: the mean over
+    the zero copies).
     """
     bits_pulse = [0] * FE_LEAD + [1] + [0] * 40
     bits_zero = [0] * len(bits_pulse)
     lines = [tx_subckt(bits_pulse, ui=UI, t0=t_launch, name="fe_txp"), tx_subckt(bits_zero, ui=UI, t0=t_launch, name="fe_txz")]
     lines += ["vdd vdd 0 {vdd}"]
-    copies = [("p0", 0, "fe_txp"), ("p1", 1, "fe_txp"), ("p2", 2, "fe_txp"), ("p3", 3, "fe_txp"), ("z", 0, "fe_txz")]
+    copies = [(f"{kind}{pk}", pk, f"fe_tx{kind}") for pk in range(4) for kind in "pz"]
     for tag, pk, tx in copies:
         pk1, pk0 = code_pins("pk", pk, 2)
         lines += [
@@ -201,15 +207,41 @@ def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
             f"xtho_{tag} eq{tag}p eq{tag}n tho{tag}p tho{tag}n vdd 0 vdd 0 th",
         ]
     tstop = t_launch + span
-    names = [f"v(eq{tag}p,eq{tag}n)" for tag, _, _ in copies] + ["v(eqzp)", "v(eqzn)"]
+    names = [f"v(eq{tag}p,eq{tag}n)" for tag, _, _ in copies] + [f"v(eqz{pk}{pol})" for pk in range(4) for pol in "pn"]
     lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(f"v(eq{tag}p) v(eq{tag}n)" for tag, _, _ in copies),
               ".control", "set wr_singlescale", "run", "wrdata frontend.dat " + " ".join(names), "quit", ".endc"]
     ngspice(setup, "frontend", setup.deck("rx16 lane: front-end pulse responses", "\n".join(lines)))
     t, data = read(setup, "frontend", names)
-    zero = data[names[4]]
     t_bit = t_launch + FE_LEAD * UI          # the pulse bit leaves the transmitter here
-    common = float(np.mean((data["v(eqzp)"] + data["v(eqzn)"])[t > t_launch] / 2))
-    return {pk: (t - t_bit, (data[names[pk]] - zero) / 2) for pk in range(4)}, common
+    pulses = {pk: (t - t_bit, (data[f"v(eqp{pk}p,eqp{pk}n)"] - data[f"v(eqz{pk}p,eqz{pk}n)"]) / 2) for pk in range(4)}
+    common = float(np.mean([(data[f"v(eqz{pk}p)"] + data[f"v(eqz{pk}n)"])[t > t_launch] / 2 for pk in range(4)]))
+    return pulses, common
+
+
+PK_BAND = 2e-3       # codes whose eye after the tap lies within this of the best count as equals (V)
+
+
+def pick_peaking(eyes, codes=range(4), band=PK_BAND):
+    """The peaking code from each code's eye after the first DFE tap (V): the middle of the codes
+    whose eye lies within `band` of the best, so that a millivolt between near-equal codes does
+    not push the pick to an end of the range. With an even count of such codes the lower middle
+    is taken: the less peaking, the less noise and crosstalk gained at high frequency.
+
+    eyes: {code: eye} with a finite eye for every code of `codes`, else ValueError.
+    Returns (code, the codes within the band in rising order).
+    """
+    codes = list(codes)
+    missing = [c for c in codes if c not in eyes]
+    if missing or not codes:
+        raise ValueError(f"no eye after the tap for peaking code(s) {missing}")
+    try:
+        values = np.array([eyes[c] for c in codes], dtype=float)
+    except (TypeError, ValueError):
+        values = np.array([np.nan])
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"a garbled or non-finite eye after the tap among {eyes}")
+    near = sorted(c for c, v in zip(codes, values) if v >= values.max() - band)
+    return near[(len(near) - 1) // 2], near
 
 
 # The slicer-input deck's clocks: bench drivers, two CMOS inverters a copy from one pulse source a
@@ -804,8 +836,10 @@ def choose_codes(setup, log):
     cpu0 = children_cpu()
     pulses, common = ctle_pulses(setup)
     picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
-    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
+    pk, band = pick_peaking({k: v["eye_after_tap"] for k, v in picks.items()})
     log["frontend_ctle"] = {str(k): {kk: float(vv) for kk, vv in v.items()} for k, v in picks.items()}
+    log.update({f"eye_after_tap_pk{k}_mv": v["eye_after_tap"] * 1e3 for k, v in picks.items()})
+    log["pk_band"] = band
     cpu_fe = children_cpu() - cpu0
     lo, hi = slicer_threshold(setup, (256 - 64, 256 + 64), common)
     lsb = (hi - lo) / 128
@@ -857,6 +891,19 @@ def make_setup(args):
     return Setup(corner, vdd, header, netlist, folder, extra)
 
 
+def print_codes(log):
+    """The codes, each peaking code's eye after the tap at the CTLE output, and the pulse at the
+    slicer inputs (front end with the T/H pair, its clocks and slicers) at the instant picked,
+    beside which the lane run prints its least-squares cursors."""
+    for name in ("pk", "pc"):
+        print(f"code_{name} = {log[name]}")
+    for name in [f"eye_after_tap_pk{k}_mv" for k in range(4)] + ["h0_pulse_mv", "h1_pulse_mv", "hm1_pulse_mv",
+                                                                 "h0_ctle_mv", "h1_ctle_mv", "t_sample_ps", "frontend_cpu_s"]:
+        if name in log:
+            print(f"{name} = {log[name]:.6g}")
+    print(f"lsb_mv = {log['lsb_mv']:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rx16 transistor lane bench")
     parser.add_argument("--corner", default="tt")
@@ -864,7 +911,10 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", help="bring-up: comma-separated blocks taken from the behavioural models, or 'all'")
     parser.add_argument("--dir")
     parser.add_argument("--reuse-codes", action="store_true", help="while designing: take the codes of the folder's last run")
+    parser.add_argument("--codes-only", action="store_true", help="by hand: stop after the codes; print them and each peaking code's eye")
     args = parser.parse_args(argv)
+    if args.codes_only and args.reuse_codes:
+        parser.error("--codes-only computes the codes; --reuse-codes takes old ones")
     args.behavioural = LEAVES if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
     unknown = set(args.behavioural) - set(LEAVES)
     if unknown:
@@ -880,6 +930,14 @@ def main(argv=None):
             codes, lsb = choose_codes(setup, log)
             (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))  # codes, before the lane
         log["codes"] = codes.text()
+        if args.codes_only:
+            log["cpu_seconds"] = setup.cpu
+            (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
+            print(f"# lane at {setup.corner}, codes only: {codes.text()}")
+            print_codes(log)
+            print(f"pk_band = {' '.join(str(k) for k in log['pk_band'])}")
+            print(f"cpu_ctle_s = {setup.cpu['frontend']:.1f}")
+            return 0
         result = run_lane(setup, codes, lsb)
         if not setup.cpu.get("lane", 0) > 0:
             raise BenchError("no CPU time was recorded for the lane's transient")
@@ -898,14 +956,7 @@ def main(argv=None):
     (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
     print(f"# lane transient with {setup.solver}; cpu_tran_s counts every try")
-    for name in ("pk", "pc"):
-        print(f"code_{name} = {log[name]}")
-    # the pulse at the slicer inputs (front end with the T/H pair, its clocks and slicers) at the
-    # instant the lane picked, beside the least-squares cursors of the lane run below
-    for name in ("h0_pulse_mv", "h1_pulse_mv", "hm1_pulse_mv", "h0_ctle_mv", "h1_ctle_mv", "t_sample_ps", "frontend_cpu_s"):
-        if name in log:
-            print(f"{name} = {log[name]:.6g}")
-    print(f"lsb_mv = {log['lsb_mv']:.4f}")
+    print_codes(log)
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_tran_s = {setup.cpu['lane']:.1f}")

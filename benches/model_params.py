@@ -188,7 +188,7 @@ def run_ctle(setup, arrays, rec):
     for pk, (t, p) in pulses.items():
         arrays[f"ctle_t{pk}"], arrays[f"ctle_p{pk}"] = t, p
     picks = {pk: lane.best_sampling(*pulses[pk]) for pk in pulses}
-    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
+    pk = lane.pick_peaking({k: v["eye_after_tap"] for k, v in picks.items()})[0]
     rec.update(pk=pk, ctle_common_mode_v=common, ctle_picks={str(k): v for k, v in picks.items()})
 
 

@@ -42,7 +42,6 @@ P_FLOOR = 3e-4               # the channel table ends where |p| stays below this
                              # 0.1 % of the DC gain is left out (1.1 % at 1e-3)
 PIPE_TICKS = 2               # registered stages between the channel's output and the T/H (model/)
 LOSSY_SCALE = 2.0            # the too-lossy channel: the ladder's R and G doubled (33.3 dB at 8 GHz)
-ZERO_LEAD = 8                # bits of the zero copy before the pulse bit (benches/lane.py, FE_LEAD)
 TX_T0 = 0.1e-9               # bit 0 leaves the transmitter here, as in the lane (benches/lane.py)
 
 
@@ -126,24 +125,10 @@ def ctle_output(lad, c, dt):
     return t, np.fft.irfft(channel_transfer(lad, f) * ctle_h(f, c) * x, n) / dt
 
 
-def zero_copy_spectrum(f, t_off):
-    """Spectrum of the derivative of the lane's zero copy (mid level, then bit 0 at -1 and every
-    later bit at the repeated level -R), its time axis shifted by t_off; levels as
-    lane_pulse_levels (half the open-circuit differential), the pulse bit launched at 0."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    edge = tx.EDGE
-    with np.errstate(invalid="ignore", divide="ignore"):
-        ramp = np.where(f > 0, (1 - np.exp(-s * edge)) / np.where(f > 0, s * edge, 1), 1.0) * np.exp(s * edge / 2)
-    bit0 = -ZERO_LEAD * UI + t_off
-    return AMP / 2 * ramp * (-np.exp(-s * bit0) + (1 - tx.REPEAT) * np.exp(-s * (bit0 + UI)))
-
-
-def fit_ctle(lad, t_ng, p_ng, zero=None):
+def fit_ctle(lad, t_ng, p_ng):
     """k, fz, fp, f0, q and td so that the channel and H give the ngspice CTLE output pulse p_ng(t_ng).
-    Fitted from 0.3 ns before the peak to 2 ns after it. The lane's pulse for a peaking code is
-    taken against one zero copy at code 0 (benches/lane.py, ctle_pulses), so for another code it
-    also holds half the difference of the two codes' responses to the zero copy's start-up step:
-    `zero` = code 0's fit puts that term in the model."""
+    Fitted from 0.3 ns before the peak to 2 ns after it (each code's pulse is taken against its own
+    zero copy: benches/lane.py, ctle_pulses)."""
     t_ng, p_ng = _vector(t_ng, "ctle pulse times"), _vector(p_ng, "ctle pulse")
     if t_ng.size != p_ng.size or t_ng.size < 100:
         raise ValueError("ctle pulse: times and values differ in length or are too few")
@@ -156,9 +141,6 @@ def fit_ctle(lad, t_ng, p_ng, zero=None):
     s = 2j * np.pi * f
     hch = channel_transfer(lad, f)
     base = hch * pulse_spectrum(f) * (l0 + l1 * np.exp(-s * UI))
-    t_off = 1e-9
-    xz = hch * zero_copy_spectrum(f, t_off)
-    hz = 0 if zero is None else ctle_h(f, zero)
     tgrid = np.arange(n) * dt
 
     def unpack(x):
@@ -167,8 +149,6 @@ def fit_ctle(lad, t_ng, p_ng, zero=None):
     def model(x):
         h = ctle_h(f, unpack(x))
         y = np.fft.irfft(base * h, n) / dt
-        if zero is not None:   # the start-up step's share, integrated from its derivative's response
-            y = y + np.interp(tgrid + t_off, tgrid, np.cumsum(np.fft.irfft(xz * (h - hz), n)))
         return np.interp(tt, tgrid, y)
 
     def err(x):
@@ -305,10 +285,7 @@ def fit_all(arrays, rec, lad=None):
         if lad is None:
             lad = channel.read_fit((Path(__file__).resolve().parent.parent / "benches" / "channel.sp").read_text())
         pk_pick = int(rec["pk"])
-        ctle = {0: fit_ctle(lad, arrays["ctle_t0"], arrays["ctle_p0"])}
-        zero = ctle[0]
-        for pk in range(1, 4):
-            ctle[pk] = fit_ctle(lad, arrays[f"ctle_t{pk}"], arrays[f"ctle_p{pk}"], zero)
+        ctle = {pk: fit_ctle(lad, arrays[f"ctle_t{pk}"], arrays[f"ctle_p{pk}"]) for pk in range(4)}
         fe = rec["frontend_pick"]
         c = ctle[pk_pick]
         t, u = ctle_output(lad, c, DT / FINE)

@@ -52,6 +52,40 @@ def test_best_sampling_counts_the_tail_beyond_the_first_tap():
     assert b["eye_after_tap"] >= eye_after_tap(t, tailed, a["t_sample"]) - 1e-9
 
 
+def mv(*eyes):
+    """{code: eye in V} from eyes in mV, code 0 first."""
+    return {code: eye * 1e-3 for code, eye in enumerate(eyes)}
+
+
+def test_pick_peaking_takes_the_middle_of_the_codes_within_2_mv():
+    # all four within 2 mV of 128.7: the lower middle of four
+    assert lane.pick_peaking(mv(128.2, 128.3, 128.7, 127.1)) == (1, [0, 1, 2, 3])
+    assert lane.pick_peaking(mv(120.0, 129.5, 131.0, 130.5)) == (2, [1, 2, 3])
+    # 1.5 mV under the best is in, 2.5 mV is out: a band of 1 or 4 mV picks otherwise
+    assert lane.pick_peaking(mv(130.0, 128.5, 127.5, 100.0)) == (0, [0, 1])
+    assert lane.pick_peaking(mv(126.0, 130.0, 128.1, 110.0)) == (1, [1, 2])
+
+
+def test_pick_peaking_follows_the_eyes_in_both_orders():
+    assert lane.pick_peaking(mv(100.0, 110.0, 120.0, 130.0)) == (3, [3])
+    assert lane.pick_peaking(mv(130.0, 120.0, 110.0, 100.0)) == (0, [0])
+    assert lane.pick_peaking(mv(-20.0, 35.0, -5.0, -17.0)) == (1, [1])
+
+
+def test_pick_peaking_band_touching_an_end():
+    code, band = lane.pick_peaking(mv(100.0, 120.0, 130.5, 131.0))
+    assert (code, band) == (2, [2, 3]) and band[-1] == 3
+    code, band = lane.pick_peaking(mv(131.0, 130.0, 125.0, 90.0))
+    assert (code, band) == (0, [0, 1]) and band[0] == 0
+
+
+@pytest.mark.parametrize("eyes", [{0: 0.13, 1: 0.12, 3: 0.11}, {0: 0.13, 1: float("nan"), 2: 0.12, 3: 0.11},
+                                  {0: 0.13, 1: 0.12, 2: None, 3: 0.11}, {}])
+def test_pick_peaking_refuses_a_missing_or_garbled_eye(eyes):
+    with pytest.raises(ValueError):
+        lane.pick_peaking(eyes)
+
+
 def linear_table(offset, step=lane.PERIOD / 128):
     return {code: (offset + code * step) % lane.PERIOD for code in range(0, 128, 16)}
 

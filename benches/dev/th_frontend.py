@@ -42,7 +42,7 @@ def fmt(pick):
 def ctle(setup):
     pulses, common = lane.ctle_pulses(setup)
     picks = {pk: lane.best_sampling(*pulses[pk]) for pk in pulses}
-    pk = max(picks, key=lambda k: picks[k]["eye_after_tap"])
+    pk = lane.pick_peaking({k: v["eye_after_tap"] for k, v in picks.items()})[0]
     lo = lane.slicer_threshold(setup, 256 - 64, common)
     hi = lane.slicer_threshold(setup, 256 + 64, common)
     lsb = (hi - lo) / 128
