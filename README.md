@@ -172,7 +172,9 @@ them against ngspice AC runs (SDD21 within 3e-6 dB of benches/channel.sp, -16.0 
 the rl deck (within 0.03 dB from 1 GHz).
 
 How the lane gets its codes: the logic exists but does not yet drive the lane, so the lane bench (benches/lane.py) calculates them from its own block runs at the corner. It takes
-the CTLE peaking code from the pulse at the CTLE output, and the sampling instant, h0, h1 and
+the CTLE peaking code from each code's pulse at the CTLE output, taken against its own all-zeros
+copy: the middle of the codes whose eye after the first tap lies within 2 mV of the best (the
+lower middle of an even count), each code's eye printed; then the sampling instant, h0, h1 and
 h(-1) from the pulse at the slicer inputs: four copies of transmitter, channel, rx_term, CTLE, the
 T/H pair on bench clocks and the six slicers, launched a quarter UI apart. It takes the
 interpolator code from a PI and clkgen run at one code a quadrant, and the slicer thresholds
@@ -189,8 +191,8 @@ and with solver options (Gear integration last, the lane only), and says which i
   state, a skewed slicer keeper, ideal clocks, node damping and ngspice's transient operating
   point, and an unpowered start), lanes at tt, ss, ff and tt with doubled wires for them; the tt
   and ss lanes with a 4 and 5 ps maximum step and with other tolerances (*Lane run time*); the
-  lane with one zero copy a peaking code (not kept: the corrected tt pick then finds no operating
-  point, pending lane_pk_pedestal); the slicer DAC's operating point at its mid code. The logic's
+  lane's codes with one zero copy a peaking code at tt, ss and ff (`--codes-only`; the whole lane
+  was not run with them, pending ctle_pk_band); the slicer DAC's operating point at its mid code. The logic's
   module benches, lint, synthesis and reset test; the model's characterisation at tt, ss and ff,
   its eye at tt and ss and its training with the logic at tt and ss; the budget at tt; the
   Touchstone views at tt and ss. The crossed corners (*Crossed corners: each block's shortest

@@ -100,29 +100,52 @@ are at the typical corner unless a note says otherwise, from the design benches 
 - Cause: it took de on ck0's rising edge, where the select latch opens and de changes.
 - Fix: de is taken at ck0's fall, while it holds (and do at ck180's fall).
 
-### Open: the peaking code is picked on pulses that carry a pedestal
+### The peaking code was picked on pulses that carried a pedestal
 - Symptom: the budget bench, reading the front-end pulses of the clean-clone CI lane at tt, found
   the pulses of peaking codes 1, 2 and 3 standing at 6.2, 13.4 and 20.9 mV before the pulse bit
-  reached the CTLE (1.8 ns into the run), where code 0's stands at 0.0 mV.
-- Cause: the front-end deck has one copy sending zeros, at code 0, and takes it from every code's
-  pulse; the steady level of a run of zeros through the CTLE differs with the code's DC gain. With
-  the pedestal counted in h(-1) and h2..h8, the eye left after the first tap read 128.2, 84.7,
-  35.0 and -16.6 mV for codes 0-3, so the lane picked code 0; with the pedestal (the level at
-  1.8 ns) taken out, the four read 128.2, 128.3, 128.7 and 127.1 mV (the same formula, same run).
-- Fix, written and not kept: one copy sending zeros for each peaking code (eight copies), as the
-  budget bench has one for each capacitance. With it the tt bench picked pk = 2 (eye after the tap
-  at the CTLE output 132.2 mV against 128.2 at pk = 0; at the slicer inputs h0 155.3, h1 3.0 mV)
-  and pc = 124, and the lane's transient then found no operating point with any of its four solver
-  settings (design run), where the pk = 0 codes converge on the second; the ss pick stayed pk = 0
-  and ran as before (0 of 127, eye 288.1 mV, error path 0 of 103, 683 CPU s). The fix waits for
-  an operating point that does not hang on the codes (lane_ff_operating_point); listed as
-  lane_pk_pedestal. The note on the peaking range at ff, which reads the lane's code 0 as the
-  channel's need, rests on the same pick.
+  reached the CTLE (1.8 ns into the run), where code 0's stands at 0.0 mV; the eye left after the
+  first tap read 128.2, 84.7, 35.0 and -16.6 mV for codes 0-3, so the lane picked code 0.
+- Cause: the front-end deck had one copy sending zeros, at code 0, and took it from every code's
+  pulse; the steady level of a run of zeros through the CTLE differs with the code's DC gain.
+- Fix: one copy sending zeros for each peaking code (eight copies at the CTLE output, as the
+  budget bench has one for each capacitance); each pulse now stands at 0.0 mV at 1.8 ns (tt, ss).
+  The best code is the middle of the codes whose eye after the tap lies within 2 mV of the best
+  (the lower middle of an even count), so that a millivolt does not decide it (RV-5); the lane
+  prints each code's eye. Eyes at the CTLE output for pk = 0..3 and the picks (`python3
+  benches/lane.py --corner C --codes-only`, design runs): tt 128.2, 129.9, 132.2, 131.6 mV, pk = 2;
+  ss 151.6, 150.6, 149.4, 148.1 mV, pk = 0; ff 88.9, 88.7, 89.0, 89.6 mV, pk = 1. The CTLE-output
+  deck cost 53.6 CPU s at tt against 27.5 s with five copies (both run side by side on a loaded
+  machine). The model's CTLE fit dropped its term for code 0's zero copy: codes 0-3 fit the new tt
+  pulses to 0.25, 0.21, 0.18 and 0.16 mV rms.
 - Found while at it: an `op` alone and the operating point that starts a `.tran` are not the same
   trial in ngspice here: the tt lane deck with the CI's codes and settings converged as the
-  transient's operating point and failed as an `op`. The third attempt's variants (skewed slicer
-  keeper, frc = 1, every demux and select latch passing through both devices in reset) were rerun
-  as the transient's operating point at ff: each still fails.
+  transient's operating point and failed as an `op`. In an earlier design run, before the reset
+  state (RV-1), the tt lane with pk = 2 found no operating point with any of its four solver
+  settings; the whole lane has not been run with the new pick (its operating point is open:
+  lane_ff_operating_point).
+
+### Open: the band within 2 mV touches an end of the peaking range at every locked corner
+- Symptom: the codes within 2 mV of the best eye after the tap are 2-3 at tt, 0-1 at ss and all
+  four at ff (runs above); the pick is an inner code at tt and ff, code 0 at ss.
+- Cause: the corners want different degeneration and the fast corner hardly cares. Sweeping the
+  degeneration resistance alone (pk = 3's switches off; x in code steps, 0 = pk 0's conductance,
+  3 = pk 3's, design runs of the CTLE-output deck): tt peaks near x = 2.4 (132.9 mV; within 2 mV
+  for x about 1.45 to 3.25), ss at x = 0 (151.8 mV; within 2 mV for x about -0.9 to 1.7), and ff
+  stays within 88.7-92.4 mV from x = -3 to 5 (0.9 mV over today's range). The range is nearly
+  centred between tt and ss (1.2 against 1.5): a shift pulls one of them onto an end, and at
+  today's step ff's band holds all four codes. With a step no larger than today's, inner picks at
+  both tt and ss need code 2 within x 1.45-1.7, with under 1 mV of margin at each.
+- Tried (design runs, not kept): a shift of 0.4 code towards less peaking, Rs 740 -> 630 ohm,
+  picked inner codes at tt (2, band 2-3) and ss (1, band 0-2), code 2 inside each band by 0.5 mV,
+  but lifted pk 0's DC gain above the architecture's 0 dB at every locked corner (+0.11 dB tt,
+  +0.04 ss, +0.08 ff, ctle_ac). With the loads 130 -> 126 ohm as well the DC gain came back
+  (-0.14, -0.20, -0.18 dB; peaking 6.4-8.8 dB tt, 6.5-8.5 ss, 4.9-7.3 ff; output common mode
+  0.449-0.532 V), the picks stayed 2, 1 and 1, but code 2 lay inside the bands by 0.34 mV (tt)
+  and 0.16 mV (ss) and every eye lost 3-4 mV: a pick that a fraction of a millivolt turns is not
+  an inner code by design. A smaller Cs (255 fF) lowered the eyes of codes 0-3 by 7-14 mV.
+- Fix: none yet; the CTLE's range is left as it was. The 2.4 code steps between tt's and ss's
+  best are the CTLE's corner spread (see the crossed-corner note below); listed in
+  signoff/pending as ctle_pk_band.
 
 ## Lane run time
 
@@ -286,10 +309,18 @@ One note each: symptom, cause, fix. Figures are from the design benches named.
   every code into the 4 dB and 3 dB windows. A degeneration capacitor 3x and 5x larger (design
   runs, not kept), which puts 8 GHz past the pole, still left 7 dB between the 8 GHz gains at
   ss_rc_lo and ff_rc_hi.
-- Fix (not done): a tail current that makes g_m track 1/R (a resistor-referenced constant-g_m
-  bias in place of the fixed reference) so the gains follow ratios of resistors; or the
-  architecture reads the window for the code chosen at each corner (as the lane picks pk), in
-  which case ss_rc_lo alone misses (its most peaking code gives 5.8 dB). Listed in
+- Tried (design runs of ctle_ac, not kept): the best a bias whose g_m tracks 1/R could do. At
+  each corner the bench's reference was set by bisection (13-28 uA) so that pk = 3's DC gain
+  equals tt's (-2.42 dB), which holds g_m R_deg at tt's value. Peaking at 8 GHz, pk = 0..3, then:
+  ss_rc_lo 3.6-5.2 dB, ff_hot 4.3-6.4, ff 5.0-7.6, tt_hot 6.1-8.4, ss 6.8-9.0, tt_cold 6.9-9.6,
+  ss_cold 7.8-10.4 and ff_rc_hi 9.0-12.0 dB; DC gain at pk = 0 +0.36 dB at ff_rc_hi, +0.03 at ff
+  and +0.01 at tt_cold, the others inside -3..0 dB; output common mode 0.440-0.516 V. With g_m R
+  held, pk = 0's peaking still spans 5.4 dB between ss_rc_lo and ff_rc_hi: the 8 GHz gain follows
+  the zero's R_s C_s (+-44% between those two) and the transistors' speed at the same g_m R. Such
+  a bias alone cannot hold every code in 6-10 dB, so it was not built.
+- Fix (not done): a zero whose frequency does not follow R C (or a peaking code trained at each
+  corner over a range wide enough for it) besides a bias that holds g_m R; or the architecture
+  reads the window for the code chosen at each corner (as the lane picks pk). Listed in
   signoff/pending.
 
 ## Track-and-hold and slicer
@@ -1083,13 +1114,11 @@ fix.
   0.6 ns before the pulse, so for another code the pulse also holds half the two codes' different
   responses to that step, still settling when the pulse arrives (their DC gains differ: 0.87 to
   0.70 from code 0 to 3).
-- Fix (model): the fit puts that term in: half of (H_pk - H_0) on the zero copy's input, H_0 being
-  code 0's fit. Codes 1-3 then fit to 0.25-0.55 mV rms.
-- Open (lane): the lane picks its peaking code on these pulses, where the step's share counts as
-  ISI: h(-1) 11.1 / 17.8 / 24.9 mV at codes 1-3 against 5.3 mV at code 0. On the fitted model with
-  the step taken out, the eye after the first tap at the CTLE output is 123.8, 126.6, 130.2 and
-  131.1 mV for codes 0-3 (tt): code 0 is picked because of the bench, not the channel. A zero copy
-  for each code in ctle_pulses is the fix (benches/lane.py, not changed here).
+- Fix: first the fit put that term in (half of (H_pk - H_0) on the zero copy's input, H_0 being
+  code 0's fit; codes 1-3 then fit to 0.25-0.55 mV rms). The lane now takes each code's pulse
+  against its own zero copy (*The peaking code was picked on pulses that carried a pedestal*), so
+  the term is gone from the fit: codes 0-3 fit the tt pulses to 0.25, 0.21, 0.18 and 0.16 mV rms
+  (design run of fit_ctle on the codes-only run's pulses).
 
 ### The model's first CTLE form: three real poles
 - Symptom: with K (1 + s/wz) over three real poles the fit of code 0 left 0.46 mV rms, and the
