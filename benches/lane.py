@@ -935,7 +935,7 @@ def main(argv=None):
             (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
             print(f"# lane at {setup.corner}, codes only: {codes.text()}")
             print_codes(log)
-            print(f"pk_band = {' '.join(str(k) for k in log['pk_band'])}")
+            print(f"# codes within {PK_BAND * 1e3:g} mV of the best eye after the tap: {' '.join(str(k) for k in log['pk_band'])}")
             print(f"cpu_ctle_s = {setup.cpu['frontend']:.1f}")
             return 0
         result = run_lane(setup, codes, lsb)
