@@ -68,7 +68,8 @@ T_LAUNCH = 0.1e-9        # bit 0 leaves the transmitter (s), mid level before it
 LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, demux and a word: the
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
-LANE_STEP, LANE_TMAX = 0.5e-12, 3e-12   # .tran print step and maximum step (s)
+LANE_STEP, LANE_TMAX = 0.5e-12, 2e-12   # .tran print step and maximum step (s); at 3 ps a slicer's evaluation
+                                        # at ff gave NaN in Newton's first guess and the run stopped (design runs)
 # The lane runs on one solver setting, ngspice's own (no option, the bench's PULSE and PWL sources):
 # in reset the slice has one DC state (cells, "Reset state"), and an operating point that fails
 # fails the bench. ngspice's last resort for an operating point is a transient of its own; its end

@@ -3,7 +3,8 @@ rx16 review table
 
 Every finding of the reviews so far, in one table: the plan's review (*rx16 plan: design
 review*, DR-1 to DR-14), the second review of the plan (R2-1 to R2-4) and the review of the first
-lane (LR-1 to LR-10). Severity: **high**, a binding row fails or bad data passes unseen; **medium**,
+lane (LR-1 to LR-10), the review of the second landing (RV-1 to RV-7) and its reading of the
+changed plan (RR-1 to RR-5). Severity: **high**, a binding row fails or bad data passes unseen; **medium**,
 a cost or a margin the specification needs; **low**, a record or a lesser margin. "Not built yet"
 means exactly that; each such finding also stands in signoff/pending under its id. Figures are
 from the schematic and name their run; "CI" is the clean-clone ``.ci/run`` that the README's
@@ -217,3 +218,67 @@ results table quotes.
      - benches/dev/th_frontend.py at tt and ss (pair, single, gap=10): at ss the eye after the first
        tap rose from 142.1 to 146.2 mV and h1 fell from 13.9 to 10.3 mV with 10 fins; the lane
        prints the pulse at the slicer inputs at every corner.
+   * - RV-1
+     - high
+     - A reset state with one DC solution: rstn sets every slicer's output latch (q = 0), holds each
+       dfe_sel latch at 0 (x = 1), holds clkgen's self-biased node high; every reset NAND holds its
+       stack node with a 3-fin reset pull-up, and the interpolator's static decode and the demux's
+       NOR hold theirs. The lane and its code table run on ngspice's own setting with no retry
+       list (*rx16 reset state*; *rx16 design failures*, clock path, fifth attempt).
+     - The op bench (rows op_failures at every corner and op_failures_* at the six crossings):
+       each leaf block and the whole lane in reset, one-step transient as the lane starts, plain
+       op beside it. The lane at ff and at tt and ff with doubled wires (prbs_errors, pending
+       rows where a lane stops in its transient).
+   * - RV-2
+     - high
+     - Not built here: the CPU budget of each bench run (the sign-off run's own CPU work).
+     - The README's CPU table from the clean-clone run. Pending ci_time.
+   * - RV-3
+     - high
+     - Not built here: the flow bench in CI with its DRC by rule.
+     - Pending flow rows and flow_drc_runtime.
+   * - RV-4
+     - moderate
+     - clkgen's drivers re-balanced for duty (*rx16 design failures*, clkgen's duty).
+     - The timing bench prints ck0 and ck180 duty and ck180's fall after ck0's at every corner
+       and with doubled wires (project rows ck0_duty, ck180_duty, ck180_fall_spacing); the
+       crossings table's clkgen rows.
+   * - RV-5
+     - moderate
+     - One zero copy a peaking code; the best code is the middle of the codes within 2 mV of the
+       best eye after the tap (benches/lane.py, pick_peaking). The range was not recentred: the
+       band touches an end at every locked corner, but tt's best and ss's best lie at opposite
+       ends (pending ctle_pk_band); a bias whose g_m tracks 1/R cannot hold the 8 GHz peaking,
+       which follows the zero's RC (pending ctle_crossings).
+     - The lane prints eye_after_tap_pk0_mv .. pk3_mv and code_pk at every corner; pick_peaking's
+       tests (known eyes, both orders, a band at each end, a missing or NaN eye).
+   * - RV-6
+     - low
+     - budget_taps names tt (lock copied again).
+     - -
+   * - RV-7
+     - low
+     - Not done here beyond the blocks touched: new devices carry their reason beside them.
+     - Read at the next review.
+   * - RR-1
+     - high
+     - Not built here (the run table and the lane's one training run).
+     - Pending ci_time and lane_codes_from_logic.
+   * - RR-2
+     - high
+     - Not built here (the flow's DRC timed rule by rule).
+     - Pending flow_drc_runtime.
+   * - RR-3
+     - high
+     - Not built here (cdr_mm's frequency recurrence).
+     - Pending flow_setup_slow and logic_timing_1ghz.
+   * - RR-4
+     - moderate
+     - The op bench takes each deck's operating point as the lane does (a one-step transient with
+       the lane's sources and no option) and prints the plain op beside it.
+     - Rows op_failures and op_failures_*; the bench's per-deck lines name how each was found
+       (plain Newton, gmin or source stepping).
+   * - RR-5
+     - moderate
+     - RV-5 as rewritten: the pedestal removed before any redesign.
+     - As RV-5.
