@@ -178,10 +178,10 @@ lower middle of an even count), each code's eye printed; then the sampling insta
 h(-1) from the pulse at the slicer inputs: four copies of transmitter, channel, rx_term, CTLE, the
 T/H pair on bench clocks and the six slicers, launched a quarter UI apart. It takes the
 interpolator code from a PI and clkgen run at one code a quadrant, and the slicer thresholds
-(+h1, -h1, and h0 + h1 for the error slicers) from the DAC's LSB, found by bisection. Where
-ngspice's solver stops for the lane or the code table (no operating point, or a time step
-collapsed in mid-run), the bench tries the same circuit with the bench sources in another form
-and with solver options (Gear integration last, the lane only), and says which it ran with. signoff/pending keeps the codes open (lane_codes_from_logic).
+(+h1, -h1, and h0 + h1 for the error slicers) from the DAC's LSB, found by bisection. Every
+deck runs on ngspice's own solver setting, with no option, `.ic`, `.nodeset` or retry: in reset
+the slice has one DC state (*rx16 reset state*), and a run whose operating point fails, or whose
+time step collapses, fails the bench. signoff/pending keeps the codes open (lane_codes_from_logic).
 
 ## What was run and what was not
 
