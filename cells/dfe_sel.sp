@@ -45,10 +45,7 @@ Ntp db ckb x vdd pmos_lvt l=20n nfin=2
 * loop inverter, nfin 2: the other path's AOI22 input (nfin 2 pair), the keeper, the buffer
 Nop q x vdd vdd pmos_lvt l=20n nfin=2
 Non q x vss vss nmos_lvt l=20n nfin=2
-* reset: x = 1, q = 0, whatever the select loop holds (both latches pass with both clocks low);
-* one fin, off in use. Forcing the data through frc instead left the loop a ring while Newton
-* moved and gmin stepping failed (design runs at ff)
-Nrx x rstn vdd vdd pmos_lvt l=20n nfin=1
+Nrx x rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: x = 1, q = 0 whatever the select (forcing the data through frc left a ring); off in use
 * keeper: clocked inverter q -> x, on while ck = 0; nfin 1 so the TG overrides it at once
 Nkp1 kp q vdd vdd pmos_lvt l=20n nfin=1
 Nkp2 x ck kp vdd pmos_lvt l=20n nfin=1
