@@ -43,7 +43,7 @@ Np1 x a vdd vdd pmos_lvt l=20n nfin=6  $ two in series: twice the fins of a 3-fi
 Np2 y b x vdd pmos_lvt l=20n nfin=6
 Nn1 y a vss vss nmos_lvt l=20n nfin=3  $ drives four mux gates, an inverter and 0.6 fF
 Nn2 y b vss vss nmos_lvt l=20n nfin=3
-Nhx x a vss vss nmos_lvt l=20n nfin=1  $ holds the stack node low while Np1 is off (y is low then): left floating, the gates' edges pumped it 0.11 V above vdd and the ff lane stopped (NaN)
+Nhx x a vss vss nmos_lvt l=20n nfin=1  $ holds the stack node low while Np1 is off (y is low then); left floating, edges pumped it 0.11 V above vdd (ff lane)
 Cx x vss {0.15f*wscale*cspread}
 .ends dmx_nor2
 
