@@ -955,6 +955,14 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   model's aperture run have no retry list: a failed operating point fails the bench. The reset
   devices cost at most 0.42 ps of select-loop slack and nothing measurable of the slicer's
   clock-to-output (*rx16 reset state*, "What the reset devices cost in speed").
+- Then the transient stopped instead, at ff 0.69 ns and at tt 1.22 ns into the run, its step cut
+  to 4e-24 s: always at a slicer evaluation edge (the failing times of the variants lay whole
+  multiples of 62.5 ps apart), and with only the front end, the clock path and the six slicers in
+  the deck it stopped at their first evaluation. Once one Newton guess gives NaN the run never
+  recovers, however small the step. Neither rshunt 1e10, pivtol 1e-20, Gear integration, the
+  channel's delay line taken out nor a holder on the demux's NOR stack node changed the stop (the
+  last is kept: that node had been pumped 0.11 V above vdd). A maximum step of 2 ps (3 before)
+  carried the ff deck past 1.5 ns, as did 1 ps; the lane now runs at 2 ps.
 - Left: the static decode of the interpolator (24 stack nodes of its NAND3s, 8 more of NAND2 and
   NOR2 gates) and the demux's masters (28 nodes passed a 0 by a PMOS alone) still rest on leakage
   in reset (a by-hand node check on the leaf operating points at ff); the op bench's CPU seconds
