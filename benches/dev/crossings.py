@@ -310,14 +310,19 @@ NOTES = """
   clocks through real drivers; a check that compared no bit fails.
 - pi: pi_table --step 16, eight codes (each a multiple of 16, so each at a carry) and three
   unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
-  all-codes INL. The deck sets a .nodeset on the bias nodes (a design bench).
+  all-codes INL. The deck has no .ic or .nodeset; its register starts in reset (code 0).
 - clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
   operating point fails before it prints a duty.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
-  at tt; pi and clkgen were not run at the locked corners for this table.
+  at tt (before the retimed demux and the reset state); pi and clkgen were not run at the
+  locked corners for this table.
 - Cost: the six crossings took about 99 CPU minutes on one core (2026-12-20), 73 of them in
   pi and clkgen, whose failed operating points ran 6-9 CPU minutes of gmin and source stepping
   each; the plan was about 52. rx_term, ctle, bias, th and slicer take about 4 CPU minutes.
+  The rerun of slicer, dfe_sel, demux and pi after the reset state (2026-12-21) took 87 CPU
+  minutes: demux 60 (539-651 s a crossing), pi 19 (161-198 s), dfe_sel 7 and slicer 1.3.
+- In the 2026-12-21 runs every operating point came after ngspice's dynamic gmin stepping
+  (dfe_sel_tb's after source stepping), not from plain Newton: the reset state page's open note.
 - The lane, slicer_dac, th_pair and the other design benches were not run at the crossings.
 """
 

@@ -14,7 +14,7 @@ ranges that the locked corners do not reach. Outside the sign-off command's run.
 | ff_rc_hi | ff | rspread = 1.2, cspread = 1.2 |
 | ss_rc_lo | ss | rspread = 0.8, cspread = 0.8 |
 
-146 rows, 27 failed. A limit marked specification or architecture is
+153 rows, 34 failed. A limit marked specification or architecture is
 theirs; the others say what the bench shows and why it was chosen.
 
 Failed rows, in short:
@@ -29,17 +29,24 @@ Failed rows, in short:
 - ctle at ss_rc_lo (ctle_ac): peaking at 8 GHz, pk = 0..3 4.0, 4.5, 5.1, 5.8 dB, limit 6 to 10 dB
 - ctle at ss_rc_lo (ctle_ac): DC gain, pk = 0..3 -1.5, -1.9, -2.5, -3.2 dB, limit -3 to 0 dB
 - dfe_sel at ss_cold (dfe_sel_tb): did not run no operating point (ngspice: timestep too small at node r_ck0)
-- demux at ss_cold (demux_tb): did not run no operating point (ngspice: timestep too small at node r_ck0)
-- demux at tt_cold (demux_tb): did not run no operating point (ngspice: timestep too small at node r_ck0)
-- demux at ff_rc_hi (demux_tb): did not run no operating point (ngspice: timestep too small at node r_ck0)
-- pi at ss_cold (pi_table --step 16): did not run exit 1: sim: build/sim/pi_table-ss_cold/pi_table.sp at ss_cold failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ss_cold/run.log
-- pi at ff_hot (pi_table --step 16): did not run exit 1: sim: build/sim/pi_table-ff_hot/pi_table.sp at ff_hot failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ff_hot/run.log
-- pi at tt_cold (pi_table --step 16): did not run exit 1: sim: build/sim/pi_table-tt_cold/pi_table.sp at tt_cold failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-tt_cold/run.log
-- pi at tt_hot (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 53.4 deg, limit <= 15 deg
-- pi at tt_hot (pi_table --step 16): slots with a missing or extra ck0 edge 1 of 8, limit = 0 slots
-- pi at ff_rc_hi (pi_table --step 16): did not run exit 1: sim: build/sim/pi_table-ff_rc_hi/pi_table.sp at ff_rc_hi failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ff_rc_hi/run.log
-- pi at ss_rc_lo (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 72.0 deg, limit <= 15 deg
-- pi at ss_rc_lo (pi_table --step 16): slots with a missing or extra ck0 edge 3 of 8, limit = 0 slots
+- demux at ss_cold (demux_tb): bit mismatches 150 of 288, limit = 0 bits
+- demux at ff_hot (demux_tb): bit mismatches 146 of 288, limit = 0 bits
+- demux at tt_cold (demux_tb): bit mismatches 146 of 288, limit = 0 bits
+- demux at tt_hot (demux_tb): bit mismatches 146 of 288, limit = 0 bits
+- demux at ff_rc_hi (demux_tb): bit mismatches 146 of 288, limit = 0 bits
+- demux at ss_rc_lo (demux_tb): bit mismatches 146 of 288, limit = 0 bits
+- pi at ss_cold (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 81.8 deg, limit <= 15 deg
+- pi at ss_cold (pi_table --step 16): slots with a missing or extra ck0 edge 4 of 8, limit = 0 slots
+- pi at ff_hot (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 34.9 deg, limit <= 15 deg
+- pi at ff_hot (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
+- pi at tt_cold (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 35.8 deg, limit <= 15 deg
+- pi at tt_cold (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
+- pi at tt_hot (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 56.0 deg, limit <= 15 deg
+- pi at tt_hot (pi_table --step 16): slots with a missing or extra ck0 edge 3 of 8, limit = 0 slots
+- pi at ff_rc_hi (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 33.7 deg, limit <= 15 deg
+- pi at ff_rc_hi (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
+- pi at ss_rc_lo (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 86.7 deg, limit <= 15 deg
+- pi at ss_rc_lo (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
 - clkgen at ss_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
 - clkgen at ff_hot (clk_check): ck0, ck180 duty (operating point found) 52.89, 52.88 %, limit 48 to 52 %
 - clkgen at tt_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
@@ -151,44 +158,51 @@ Failed rows, in short:
 | slicer | tt | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 17.6, 18.4, 17.6 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block rx_term --block ctle --block bias --block th --block slicer --crossing tt --crossing ss --crossing ff`, 12.9 CPU s |
 | slicer | ss | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 24.0, 25.3, 24.0 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block rx_term --block ctle --block bias --block th --block slicer --crossing tt --crossing ss --crossing ff`, 14.0 CPU s |
 | slicer | ff | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 13.5, 14.2, 13.5 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block rx_term --block ctle --block bias --block th --block slicer --crossing tt --crossing ss --crossing ff`, 13.0 CPU s |
-| slicer | ss_cold | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 21.6, 22.7, 21.6 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 9 CPU s |
-| slicer | ff_hot | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 16.2, 17.2, 16.2 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 8 CPU s |
-| slicer | tt_cold | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 16.8, 17.5, 16.8 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 12 CPU s |
-| slicer | tt_hot | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 18.8, 19.9, 18.8 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 10 CPU s |
-| slicer | ff_rc_hi | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 14.8, 15.6, 14.7 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 9 CPU s |
-| slicer | ss_rc_lo | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 21.5, 22.6, 21.6 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 11 CPU s |
+| slicer | ss_cold | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 21.6, 22.7, 21.6 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 15.8 CPU s |
+| slicer | ff_hot | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 16.2, 17.2, 16.3 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 11.0 CPU s |
+| slicer | tt_cold | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 16.8, 17.5, 16.8 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 11.9 CPU s |
+| slicer | tt_hot | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 18.8, 19.9, 18.8 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 12.6 CPU s |
+| slicer | ff_rc_hi | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 14.8, 15.6, 14.8 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 15.7 CPU s |
+| slicer | ss_rc_lo | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 21.5, 22.6, 21.6 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 11.3 CPU s |
 | dfe_sel | tt | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 70.9 CPU s |
 | dfe_sel | tt | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 70.9 CPU s |
-| dfe_sel | ss_cold | dfe_sel_tb | did not run | no operating point (ngspice: timestep too small at node r_ck0) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing ss_cold`, 6.9 CPU s |
-| dfe_sel | ff_hot | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 53 CPU s |
-| dfe_sel | ff_hot | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 53 CPU s |
-| dfe_sel | tt_cold | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 64 CPU s |
-| dfe_sel | tt_cold | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 64 CPU s |
-| dfe_sel | tt_hot | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 80 CPU s |
-| dfe_sel | tt_hot | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 80 CPU s |
-| dfe_sel | ff_rc_hi | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 82 CPU s |
-| dfe_sel | ff_rc_hi | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 82 CPU s |
-| dfe_sel | ss_rc_lo | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 79 CPU s |
-| dfe_sel | ss_rc_lo | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 79 CPU s |
+| dfe_sel | ss_cold | dfe_sel_tb | did not run | no operating point (ngspice: timestep too small at node r_ck0) | runs | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 8.2 CPU s |
+| dfe_sel | ff_hot | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 80.2 CPU s |
+| dfe_sel | ff_hot | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 80.2 CPU s |
+| dfe_sel | tt_cold | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 82.5 CPU s |
+| dfe_sel | tt_cold | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 82.5 CPU s |
+| dfe_sel | tt_hot | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 80.8 CPU s |
+| dfe_sel | tt_hot | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 80.8 CPU s |
+| dfe_sel | ff_rc_hi | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 92.0 CPU s |
+| dfe_sel | ff_rc_hi | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 92.0 CPU s |
+| dfe_sel | ss_rc_lo | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 84.5 CPU s |
+| dfe_sel | ss_rc_lo | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 84.5 CPU s |
 | demux | tt | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 285.4 CPU s |
 | demux | tt | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 285.4 CPU s |
-| demux | ss_cold | demux_tb | did not run | no operating point (ngspice: timestep too small at node r_ck0) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing ss_cold`, 38.9 CPU s |
-| demux | ff_hot | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 269 CPU s |
-| demux | ff_hot | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 269 CPU s |
-| demux | tt_cold | demux_tb | did not run | no operating point (ngspice: timestep too small at node r_ck0) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block demux --crossing tt_cold --crossing ff_rc_hi`, 46.3 CPU s |
-| demux | tt_hot | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 270 CPU s |
-| demux | tt_hot | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 270 CPU s |
-| demux | ff_rc_hi | demux_tb | did not run | no operating point (ngspice: timestep too small at node r_ck0) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block demux --crossing tt_cold --crossing ff_rc_hi`, 39.7 CPU s |
-| demux | ss_rc_lo | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 310 CPU s |
-| demux | ss_rc_lo | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py`, 310 CPU s |
-| pi | ss_cold | pi_table --step 16 | did not run | exit 1: sim: build/sim/pi_table-ss_cold/pi_table.sp at ss_cold failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ss_cold/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 350 CPU s |
-| pi | ff_hot | pi_table --step 16 | did not run | exit 1: sim: build/sim/pi_table-ff_hot/pi_table.sp at ff_hot failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ff_hot/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 430 CPU s |
-| pi | tt_cold | pi_table --step 16 | did not run | exit 1: sim: build/sim/pi_table-tt_cold/pi_table.sp at tt_cold failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-tt_cold/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 503 CPU s |
-| pi | tt_hot | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 53.4 deg | <= 15 deg (specification) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 158 CPU s |
-| pi | tt_hot | pi_table --step 16 | slots with a missing or extra ck0 edge | 1 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 158 CPU s |
-| pi | ff_rc_hi | pi_table --step 16 | did not run | exit 1: sim: build/sim/pi_table-ff_rc_hi/pi_table.sp at ff_rc_hi failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ff_rc_hi/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 347 CPU s |
-| pi | ss_rc_lo | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 72.0 deg | <= 15 deg (specification) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 171 CPU s |
-| pi | ss_rc_lo | pi_table --step 16 | slots with a missing or extra ck0 edge | 3 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 171 CPU s |
+| demux | ss_cold | demux_tb | bit mismatches | 150 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 619.6 CPU s |
+| demux | ss_cold | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 619.6 CPU s |
+| demux | ff_hot | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 579.4 CPU s |
+| demux | ff_hot | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 579.4 CPU s |
+| demux | tt_cold | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 638.1 CPU s |
+| demux | tt_cold | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 638.1 CPU s |
+| demux | tt_hot | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 591.2 CPU s |
+| demux | tt_hot | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 591.2 CPU s |
+| demux | ff_rc_hi | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block demux --crossing ss_rc_lo --crossing ff_rc_hi`, 651.2 CPU s |
+| demux | ff_rc_hi | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block demux --crossing ss_rc_lo --crossing ff_rc_hi`, 651.2 CPU s |
+| demux | ss_rc_lo | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block demux --crossing ss_rc_lo --crossing ff_rc_hi`, 539.4 CPU s |
+| demux | ss_rc_lo | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block demux --crossing ss_rc_lo --crossing ff_rc_hi`, 539.4 CPU s |
+| pi | ss_cold | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 81.8 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 160.9 CPU s |
+| pi | ss_cold | pi_table --step 16 | slots with a missing or extra ck0 edge | 4 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 160.9 CPU s |
+| pi | ff_hot | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 34.9 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 194.0 CPU s |
+| pi | ff_hot | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 194.0 CPU s |
+| pi | tt_cold | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 35.8 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 198.1 CPU s |
+| pi | tt_cold | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 198.1 CPU s |
+| pi | tt_hot | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 56.0 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 182.4 CPU s |
+| pi | tt_hot | pi_table --step 16 | slots with a missing or extra ck0 edge | 3 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 182.4 CPU s |
+| pi | ff_rc_hi | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 33.7 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 196.2 CPU s |
+| pi | ff_rc_hi | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 196.2 CPU s |
+| pi | ss_rc_lo | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 86.7 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 184.3 CPU s |
+| pi | ss_rc_lo | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 184.3 CPU s |
 | clkgen | ss_cold | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 329.9 CPU s |
 | clkgen | ff_hot | clk_check | ck0, ck180 duty (operating point found) | 52.89, 52.88 % | 48 to 52 % (architecture, blocks and ports) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 186.4 CPU s |
 | clkgen | tt_cold | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 273.2 CPU s |
@@ -213,14 +227,19 @@ Failed rows, in short:
   clocks through real drivers; a check that compared no bit fails.
 - pi: pi_table --step 16, eight codes (each a multiple of 16, so each at a carry) and three
   unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
-  all-codes INL. The deck sets a .nodeset on the bias nodes (a design bench).
+  all-codes INL. The deck has no .ic or .nodeset; its register starts in reset (code 0).
 - clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
   operating point fails before it prints a duty.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
-  at tt; pi and clkgen were not run at the locked corners for this table.
+  at tt (before the retimed demux and the reset state); pi and clkgen were not run at the
+  locked corners for this table.
 - Cost: the six crossings took about 99 CPU minutes on one core (2026-12-20), 73 of them in
   pi and clkgen, whose failed operating points ran 6-9 CPU minutes of gmin and source stepping
   each; the plan was about 52. rx_term, ctle, bias, th and slicer take about 4 CPU minutes.
+  The rerun of slicer, dfe_sel, demux and pi after the reset state (2026-12-21) took 87 CPU
+  minutes: demux 60 (539-651 s a crossing), pi 19 (161-198 s), dfe_sel 7 and slicer 1.3.
+- In the 2026-12-21 runs every operating point came after ngspice's dynamic gmin stepping
+  (dfe_sel_tb's after source stepping), not from plain Newton: the reset state page's open note.
 - The lane, slicer_dac, th_pair and the other design benches were not run at the crossings.
 
 ## Not run

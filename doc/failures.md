@@ -558,6 +558,17 @@ One note a failure met while designing the unrolled first tap's select latches (
   metastable point.
 - Fix: none yet; the crossings table reruns them
   with `python3 benches/dev/crossings.py --block demux --block dfe_sel`.
+- Rerun after the reset state (2026-12-21): demux_tb finds its operating point at every
+  crossing but misses 146-150 of 288 bits: its expected words predate the retimed demux,
+  whose words lie two bits (one ck0 period) apart from them; against the stream shifted two bits
+  every bit compared matches at five crossings, and ss at -20 C misses 12 data bits in three
+  words (cause not found). dfe_sel_tb
+  still finds none at ss and -20 C: the bench ties rstn to its supply, so at its operating point
+  both clocks are low, both latches pass and the select loop is closed; an op of the same deck
+  with rstn = 0 converges after dynamic gmin stepping (1.2 CPU s), with rstn at the supply only
+  after source stepping (5.5 CPU s), and the transient's own does not. Fix (to do): dfe_make.py
+  to write dfe_sel_tb with rstn low at the operating point and released before the first bit,
+  and demux_tb's words for the retimed demux.
 
 ### The bit checks printed 0 errors after a failed operating point
 - Symptom: dfe_sel_tb at ss, -20 C printed dfe_errors = 0 and dfe_checked = 308, and demux_tb
@@ -817,6 +828,9 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   is the suspect: its code register has no reset (listed in signoff/pending), and its gate
   drivers are supplied from vbn.
 - Fix: none yet; `python3 benches/dev/crossings.py --block pi --block clkgen` reruns the rows.
+- Rerun with the stack-node holders in the decode and register (2026-12-21, `--block pi`):
+  pi_table finds its operating point at all six crossings, each after dynamic gmin stepping, and
+  reads 33.7-86.7 deg over the eight carry codes with 2-4 glitch slots: the open carry note above.
 
 ### The clock path's operating point (LR-2), first attempt: a reset and a DC-coupled input
 - Symptom: clkgen alone (CML inputs at DC, rstn = 0) has no operating point at ff -20 C, ff 60 C
