@@ -982,6 +982,17 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   in reset (a by-hand node check on the leaf operating points at ff); the op bench's CPU seconds
   (pending op_cpu).
 
+### Open: the clock's start after reset at ss with doubled wires
+- Symptom (clean-clone CI of 2026-12-21, lane at ss with doubled wires): 6 errors in 127 bits and
+  an inner eye of -214.9 mV; ck0 first rose at 1.32 ns, 1.0 ns after rstn rose, and ck0 and
+  ck180 skipped edges until about 3 ns, so three early PRBS samples were taken on the wrong bit.
+  The other five lanes of that run started in time.
+- Suspects, not yet separated: clkgen's self-biased node, now held at 0.55-0.63 V in reset,
+  recovering through Rf; the interpolator's first code step, 0 to 84, at the first ckr edge. With
+  a bench sine into clkgen alone (ss, doubled wires) the clock started 0.41 ns after the release
+  with no hold on the node, 0.60 ns with a 1-fin hold and 0.73 ns with the 3-fin one (design runs).
+- Not fixed; listed as clock_start_after_reset.
+
 ### Open: clkgen's duty with the gated, larger drivers
 - Symptom: clk_check at the crossings (doc/crossings.md) now finds an operating point at three of
   six (one before) but gives ck0/ck180 duty 52.9 % (ff, 105 C, 0.665 V), 53.3 % (tt, 105 C) and
@@ -995,6 +1006,13 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 
 ## Channel and bench transmitter
 
+
+- A re-balance was tried on the cells before the reset state's NANDs and holders (design runs of
+  the timing bench, 2026-12-21): the gated driver stage 7 P against 9 + 10 N, the last stage
+  25/20, the self-biased stage 4 fins a side with its 10 kohm, gave ck0 duty 50.14 % at ff,
+  50.24 % at ss, 50.36 % at tt and 49.6 % at ss with doubled wires, ck180's fall 62.3 ps after
+  ck0's. Not merged: it was not run in the lane with the reset state, and the clean-clone run had
+  to rest on a verified clock path.
 
 ### A short ladder with the matched-line split misses the target at mid frequencies
 - Symptom: with Rdc, the skin chain (R ~ sqrt(f)) and the dielectric chain (G ~ f) set by the
