@@ -47,14 +47,14 @@ doc/registers.md.
 
 | figure | value | corner | source | run |
 |---|---|---|---|---|
-| PRBS7 errors, 127 bits after 16 preamble bits | 0 | tt, ss | schematic | clean-clone CI lane, 2026-12-20 (aeea122) |
-| PRBS7, fast corner | no operating point in ngspice | ff | schematic | same run; four attempts recorded in *rx16 design failures* |
-| inner eye at the data slicers' clock edges | 262.2 mV tt, 288.1 mV ss (limit 30 mV at ss) | tt, ss | schematic | same run |
-| energy per bit (all supply current) | 0.230 pJ/b tt, 0.190 ss (limit 1.0) | tt, ss | schematic | same run |
-| error bits against their own T/H samples | 0 of 98 tt, 0 of 103 ss | tt, ss | schematic | same run |
+| PRBS7 errors, 127 bits after 16 preamble bits | 0 | tt, ss, ff | schematic | clean-clone CI lane, 2026-12-21 (3c04d94) |
+| operating point in reset, each block and the lane | found at every corner and at six crossings, no solver option | all | schematic | op, same run |
+| inner eye at the data slicers' clock edges | 267.3 mV tt, 289.6 mV ss, 185.7 mV ff (limit 30 mV at ss) | all | schematic | same run |
+| energy per bit (all supply current) | 0.231 pJ/b tt, 0.189 ss, 0.280 ff (limit 1.0) | all | schematic | same run |
+| error bits against their own T/H samples | 0 of 74 tt, 0 of 100 ss, 0 of 99 ff | all | schematic | same run |
 | return loss, 10 MHz to 8 GHz | 15.8 dB (limit 8 dB) | ss | schematic | rl, same run |
-| capture slack, dfe_sel and demuxes | worst 14.83 ps (limit 10 ps) | all | schematic | timing, same run |
-| select-loop slack at 15 mV | 92.5 tt, 76.3 ss, 100.3 ff ps (limit 0) | all | schematic | dfeloop, design runs of 2026-12-20 |
+| capture slack, dfe_sel and demuxes | worst 15.09 ps (limit 10 ps) | all | schematic | timing, same run |
+| select-loop slack at 15 mV | 92.2 tt, 75.9 ss, 100.1 ff ps (limit 0) | all | schematic | dfeloop, same run |
 | outputs unknown after reset | 0 of 102 | - | RTL (Icarus) | reset, design run |
 | model eye against the lane's | +2.4 % tt, +1.9 % ss | tt, ss | model | model_eye, design runs |
 | training time from reset | 4.54 us (one start phase) | tt | model with the RTL | logic bench, training case, design run; the 8-phase model bench is not built |
@@ -66,14 +66,16 @@ doc/registers.md.
 
 | margin | wires as estimated | doubled | moved | run |
 |---|---|---|---|---|
-| inner eye, ss | 288.1 mV | 272.2 mV | -16 mV | CI lane, 2026-12-20 (aeea122) |
-| PRBS7 errors, ss | 0 | 0 | - | same |
-| energy per bit, ss | 0.190 pJ/b | 0.208 pJ/b | +9 % | same |
-| capture slack, worst | 14.83 ps (ff) | 16.36 ps (ss) | - | timing, same |
-| select-loop slack, ss | 76.3 ps | 50.0 ps | -26 ps | dfeloop, design runs |
+| inner eye, tt | 267.3 mV | 263.6 mV | -4 mV | CI lane, 2026-12-21 (3c04d94) |
+| inner eye, ff | 185.7 mV | 182.7 mV | -3 mV | same |
+| inner eye, ss | 289.6 mV | -214.9 mV | the clock's late start after reset (three early samples) | same |
+| PRBS7 errors, tt / ss / ff | 0 / 0 / 0 | 0 / 6 / 0 | 6 at ss | same |
+| energy per bit, tt | 0.231 pJ/b | 0.250 pJ/b | +8 % | same |
+| capture slack, worst | 15.09 ps (ff) | 15.05 ps (ss) | - | timing, same |
+| select-loop slack, ss | 75.9 ps | 49.7 ps | -26 ps | dfeloop, design run of 2026-12-21 |
 | trimmed offset, ss | not built | not built | - | - |
 
-At tt and ff with doubled wires the lane finds no operating point (signoff/pending).
+At ss with doubled wires the clock started about 1 ns after the reset's release and skipped edges until about 3 ns, so three early samples were wrong (clock_start_after_reset in signoff/pending).
 
 ## Departures from the published link
 
