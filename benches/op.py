@@ -17,7 +17,6 @@ from rx16 import spice  # noqa: E402
 # The lane's transient starts from this operating point: its first step is the lane's own print
 # step, with the lane's sources and no option (lane.lane_deck); the plain `op` is printed beside it.
 TRAN = f".tran {lane.LANE_STEP:.4g} {lane.LANE_STEP:.4g} 0 {lane.LANE_TMAX:.4g}"
-OP_DONE = re.compile(r"^op_done\s*=\s*(\S+)", re.M)
 STEPPING = re.compile(r"Note: Starting (dynamic gmin|true gmin|source) stepping")
 IN_CM = "{vdd*18/28}"     # rx_term's divider: the input common mode at the corner's supply
 
@@ -63,10 +62,8 @@ def run_one(setup, name, body, probe, mode):
     """One deck's operating point in reset, as the lane's first step ('tran') or a plain op."""
     if mode == "tran":
         control = [TRAN, ".control", "run", "rusage all", "quit", ".endc"]
-        marker = "No. of Data Rows"
     else:
-        control = [".control", "op", "print all", f"echo op_done = 1", "rusage all", "quit", ".endc"]
-        marker = "op_done"
+        control = [".control", "op", "print all", "rusage all", "quit", ".endc"]
     supply = [] if name == "lane" else ["vdd vdd 0 {vdd}"]
     text = setup.deck(f"rx16 op: {name} in reset ({mode})", "\n".join(supply + body + control))
     path = setup.folder / f"{name}_{mode}.sp"

@@ -81,7 +81,7 @@ At ff the model's pulse against the front end's: h0 127.33 / 127.47 mV (-0.1 %),
 19.63 mV (-1.4 %), h(-1) 5.31 / 5.14 mV (+3.5 %); CTLE fit 0.14 mV rms, T/H 3.92 ps, +0.46 ps,
 1.010, beta 0.015 (0.20 mV rms), shift -3.60 / -3.43 ps and gain x1.028 on the lane's clocks
 (the aperture run needed the code table's second solver setting), DAC 1.207 mV a code, +2.08 mV
-at 256, 1.46 ns. The ff lane now runs (clean-clone CI of 2026-12-21), but the model was not compared with it this session.
+at 256, 1.46 ns. The ff lane now runs (clean-clone CI of 2026-12-21); the model has not yet been compared with it.
 
 ### The interpolator's wrap (LR-8)
 
