@@ -186,7 +186,7 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
 ## What was run and what was not
 
 - Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above
-  (commit 3c04d94; the commits after it change documents and signoff/pending only). The pytest
+  (commit 3c04d94; the commits after it change documents and signoff/pending, and take an unused constant and echo line out of the op bench, rerun by hand for slicer and dfe_sel at tt). The pytest
   suite. By hand (design runs, not in CI): the reset state's bisection (leaf decks of the op
   bench, lane decks with blocks taken out, ngspice's gmin stepping traced with `set ngdebug`),
   the lanes at tt, ss, ff and with doubled wires on it, the lane's maximum step (3, 2 and 1 ps at
