@@ -991,7 +991,15 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   recovering through Rf; the interpolator's first code step, 0 to 84, at the first ckr edge. With
   a bench sine into clkgen alone (ss, doubled wires) the clock started 0.41 ns after the release
   with no hold on the node, 0.60 ns with a 1-fin hold and 0.73 ns with the 3-fin one (design runs).
-- Not fixed; listed as clock_start_after_reset.
+- Reproduced without the data path (design runs, ss with doubled wires: bias, interpolator fixed at
+  code 84, clkgen with the lane's clock loads and both T/Hs, rstn released at 0.3 ns): ck0 ran
+  regularly only from 2.87 ns with the 3-fin hold on clkgen's self-biased node, from 1.87 ns with
+  a 1-fin hold and from 1.73 ns with none; before that it skipped edges in all three. The PRBS
+  bits reach the T/Hs from about 2.4 ns, so the 3-fin hold (taken for the operating point's margin
+  at ss) is what costs the early samples, and the start-up itself is slow with any hold.
+- Not fixed: a 1-fin hold (as in the first run that found the ff lane's operating point) needs its
+  operating point rerun at every corner and crossing and the lane at ss with doubled wires, which
+  did not fit this run; listed as clock_start_after_reset.
 
 ### Open: clkgen's duty with the gated, larger drivers
 - Symptom: clk_check at the crossings (doc/crossings.md) now finds an operating point at three of
