@@ -69,9 +69,9 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 2e-12   # .tran print step and maximum step (s); at 3 ps a slicer's evaluation
-                                        # at ff gave NaN in Newton's first guess and the run stopped (design runs)
+                                        # at ff and tt gave NaN in Newton's first guess and the run stopped (design runs)
 # The lane runs on one solver setting, ngspice's own (no option, the bench's PULSE and PWL sources):
-# in reset the slice has one DC state (cells, "Reset state"), and an operating point that fails
+# in reset the slice has one DC state (*rx16 reset state*), and an operating point that fails
 # fails the bench. ngspice's last resort for an operating point is a transient of its own; its end
 # state is not the lane's DC state (the channel's 100 nF coupling does not settle in it: in a design
 # run with a 12 ns supply ramp the pads sat at 2 mV against the termination's 0.45 V), so a lane
