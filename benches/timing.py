@@ -26,7 +26,8 @@ dfe_sel's select loop hold states at the operating point, and the kit's model ha
 limiting; the demux alone with clkgen converges (it holds no state in reset).
 It prints, for each capture stage, the worst setup and hold slack (ps) over the run (rx16/timing.py
 says how a slack is taken), the demux bits that differ from the expected ones (data and error),
-ck0's swing and cpu_s. A failed simulation exits non-zero and prints no figure.
+ck0's swing, ck0's and ck180's duty (the cycle farthest from 50%) and ck180's fall after ck0's (the
+edge farthest from 62.5 ps), all from SETTLE on, and cpu_s. A failed simulation exits non-zero and prints no figure.
 """
 import argparse
 import os
@@ -216,6 +217,12 @@ def measure_run(folder, vdd, probes):
         out[f"{ck}_high_v"] = float(np.max(d[ck][keep]))
         out[f"{ck}_low_v"] = float(np.min(d[ck][keep]))
         out[f"{ck}_swing_v"] = out[f"{ck}_high_v"] - out[f"{ck}_low_v"]
+    # RV-4: each clock's cycle farthest from 50% and ck180's fall farthest from half a period
+    # after ck0's, once the reset has settled
+    for ck in ("ck0", "ck180"):
+        out[f"{ck}_duty_pct"] = timing.farthest(timing.duty_pct(t, d[ck], half, SETTLE), 50.0, f"{ck} duty")
+    spacing = timing.fall_spacing(t, d["ck0"], d["ck180"], half, SETTLE)
+    out["ck180_fall_after_ck0_ps"] = timing.farthest(spacing, UI, "ck180's fall after ck0's") * 1e12
     # each bench sample must be taken on a flat level: its first switch opens (ck180's fall for the
     # even path, ck0's fall for the odd) away from the level's 10 ps ramps
     margins = []

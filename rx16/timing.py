@@ -1,4 +1,5 @@
-"""Capture timing from waveforms: clock edges, setup and hold slack, and the demux bit check.
+"""Capture timing from waveforms: clock edges, setup and hold slack, the clocks' duty and spacing,
+and the demux bit check.
 
 A flip-flop here takes its input while its master gate passes and keeps it once the gate is off.
 The gate has two clocks (a complementary pair, such as the demux's k0 and k180), and with a duty
@@ -16,7 +17,7 @@ figure. Times are in seconds.
 """
 import numpy as np
 
-from rx16.wave import _vector, crossings
+from rx16.wave import _number, _vector, crossings
 
 
 def all_crossings(t, v, level):
@@ -106,6 +107,49 @@ def window_slack(edges, changes, period):
         if a.size:
             hold[k] = a[0] - e
     return setup, hold
+
+
+def duty_pct(t, v, level, t_from=None):
+    """A clock's duty, high time over period in percent, one value a whole cycle: a cycle runs
+    from a rise through `level` to the next rise, its high time from that rise to the fall between.
+    Cycles that start before t_from are dropped. ValueError when no whole cycle is left."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if t_from is not None:
+        rises = rises[rises >= t_from]
+    if rises.size < 2:
+        raise ValueError("fewer than two rises: no whole cycle to take a duty from")
+    out = []
+    for r0, r1 in zip(rises[:-1], rises[1:]):
+        f = falls[(falls > r0) & (falls < r1)]
+        if f.size != 1:
+            raise ValueError(f"the cycle at {r0 * 1e12:.1f} ps has {f.size} falls")
+        out.append(100 * (f[0] - r0) / (r1 - r0))
+    return np.array(out)
+
+
+def fall_spacing(t, first, second, level, t_from=None):
+    """For each fall of `first` after t_from that some fall of `second` follows, the time to that
+    next fall of `second` (ck180's fall after ck0's: nominally half a period). A missing fall of
+    `second` shows as a spacing over a period, not as an error. ValueError when no pair is left."""
+    a = crossings(t, first, level, "fall")
+    b = crossings(t, second, level, "fall")
+    if t_from is not None:
+        a = a[a >= t_from]
+    a = a[a < (b[-1] if b.size else -np.inf)]
+    if a.size == 0:
+        raise ValueError("no fall of the first clock that a fall of the second follows")
+    return np.array([b[b > x][0] - x for x in a])
+
+
+def farthest(values, nominal, name):
+    """The finite value farthest from `nominal` (a duty from 50%, a spacing from half a period),
+    above or below; ValueError when there is none."""
+    v = np.asarray(values, dtype=float).ravel()
+    v = v[np.isfinite(v)]
+    if v.size == 0:
+        raise ValueError(f"{name}: no value to take a worst from")
+    return float(v[np.argmax(np.abs(v - _number(nominal, "nominal")))])
 
 
 def worst(values, name):

@@ -172,3 +172,62 @@ def test_dfe_bits_refuses_garbled_input():
         timing.dfe_bits([0, 1], [1])
     with pytest.raises(ValueError):
         timing.dfe_bits([0, 2], [1, 1])
+
+
+def test_duty_known_square_waves():
+    # 40 ps high of 100: 40.0 %, not 60 (a swapped rise and fall would read 60)
+    assert timing.duty_pct(T, square(100 * PS, 100 * PS, 40 * PS), 0.5, 150 * PS) == pytest.approx(40.0, abs=0.05)
+    assert timing.duty_pct(T, square(100 * PS, 100 * PS, 60 * PS), 0.5) == pytest.approx(60.0, abs=0.05)
+    # its complement reads the rest of the period
+    assert timing.duty_pct(T, 1 - square(100 * PS, 100 * PS, 40 * PS), 0.5) == pytest.approx(60.0, abs=0.05)
+
+
+def test_duty_and_spacing_worst_both_ways():
+    # cycles of 47 and 51 %: the worst is 47 (below); cycles of 49 and 53: 53 (above)
+    assert timing.farthest([50.2, 47.0, 51.0], 50, "duty") == pytest.approx(47.0)
+    assert timing.farthest([49.0, 53.0, 50.1], 50, "duty") == pytest.approx(53.0)
+    # on a wave whose second cycle is longer high: that cycle sets the figure
+    v = np.where(T < 300 * PS, square(100 * PS, 100 * PS, 48 * PS), square(100 * PS, 100 * PS, 55 * PS))
+    d = timing.duty_pct(T, v, 0.5, 150 * PS)
+    assert timing.farthest(d, 50, "duty") == pytest.approx(55.0, abs=0.05)
+    assert np.min(d) == pytest.approx(48.0, abs=0.05)
+
+
+def test_fall_spacing_known_answer_and_argument_order():
+    ck0 = square(100 * PS, 100 * PS, 50 * PS)              # falls at 151, 251, ...
+    ck180 = square(100 * PS, 140 * PS, 50 * PS)            # falls at 191, 291, ...: 40 ps after ck0's
+    s = timing.fall_spacing(T, ck0, ck180, 0.5, 120 * PS)
+    assert np.allclose(s, 40 * PS, atol=0.2 * PS)
+    # taken the other way round it is the rest of the period
+    assert np.allclose(timing.fall_spacing(T, ck180, ck0, 0.5, 120 * PS), 60 * PS, atol=0.2 * PS)
+    # one ck180 fall later than the rest: the worst is that one, above or below half a period
+    late = np.where((T > 380 * PS) & (T < 420 * PS), 1.0, ck180)     # its fall at 391 moves to 419.5
+    assert timing.farthest(timing.fall_spacing(T, ck0, late, 0.5, 120 * PS), 50 * PS, "spacing") == \
+        pytest.approx(68.5 * PS, abs=0.3 * PS)                       # after ck0's fall at 351
+    # or earlier, the nearest to ck0's: ck180 already low from 370 ps (its fall at 369.5)
+    early = np.where((T >= 370 * PS) & (T < 400 * PS), 0.0, ck180)
+    s = timing.fall_spacing(T, ck0, early, 0.5, 120 * PS)
+    assert timing.farthest(s, 50 * PS, "spacing") == pytest.approx(18.5 * PS, abs=0.3 * PS)
+    # a missing ck180 fall reads as a spacing over the period, not as a pass
+    gone = np.where((T > 380 * PS) & (T < 500 * PS), 1.0, ck180)
+    assert np.max(timing.fall_spacing(T, ck0, gone, 0.5, 120 * PS)) > 100 * PS
+
+
+def test_duty_and_spacing_refuse_missing_or_garbled_input():
+    ck = square(100 * PS, 100 * PS, 50 * PS)
+    with pytest.raises(ValueError):
+        timing.duty_pct(T, np.zeros_like(T), 0.5)               # no edges
+    with pytest.raises(ValueError):
+        timing.duty_pct(T, ck, 0.5, 900 * PS)                   # no whole cycle after t_from
+    with pytest.raises(ValueError):
+        timing.duty_pct(T, ck[:-1], 0.5)                        # lengths differ
+    with pytest.raises(ValueError):
+        timing.duty_pct(T, np.where(T > 500 * PS, np.nan, ck), 0.5)
+    with pytest.raises(ValueError):
+        timing.duty_pct(T[::-1], ck, 0.5)                       # time runs backwards
+    with pytest.raises(ValueError):
+        timing.fall_spacing(T, ck, np.ones_like(T), 0.5)        # the second clock never falls
+    with pytest.raises(ValueError):
+        timing.farthest([np.nan], 50, "duty")
+    with pytest.raises(ValueError):
+        timing.farthest([], 50, "duty")
