@@ -57,9 +57,13 @@ Time 0 is a falling edge of ck0.
 - dfe_sel: de = (previous odd bit) ? dhe : dle; do = (previous even bit) ? dho : dlo; frc = 1
   replaces the previous bit with fval (trim). ye/yo are ee/eo through the same latch phases.
 - The even bit is the earlier of each pair, so q0 of the demux is an even bit.
-- clkgen: ck4 toggles on rising edges of ck0, ck2 on rising edges of ck4, clk1g on rising edges
-  of ck2, all dividers held in a known state while rstn = 0, and ck0 = ck180 = 0 then (LR-2).
-  ckr is the PI's register clock (clk1g, buffered).
+- clkgen: CML to CMOS, 8 GHz buffers ck0/ck180, /2 /4 /8 with reset, ckr. inp/inn take the
+  PI's CML output at any common mode (AC-coupled inside); ck0 is in phase with inp. ck4 toggles
+  on rising edges of ck0, ck2 on rising edges of ck4, clk1g on rising edges of ck2; rstn = 0
+  holds every divider at q = 0 (ck4 = ck2 = clk1g = ckr = 0) at any clock level, and
+  ck0 = ck180 = 0 then (LR-2), so nothing they clock sits half open at the operating point.
+  ckr is the PI's register clock (clk1g, buffered). Loads assumed: ck0 and ck180 30 fF each,
+  ck4 and ck2 8 fF, clk1g 6 fF, ckr the PI's register.
 - pi: rstn = 0 holds its code register at code 0 (asynchronous); the first ckr rise after the
   release takes the pins.
 - demux: 1:8 from de/do (each changing every 125 ps) to q[7:0] at 2 GHz; q0 is the earliest bit;
