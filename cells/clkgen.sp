@@ -33,10 +33,10 @@ Cs1 s1 vss {0.15f*wscale*cspread}  $ wire
 Cs2 s2 vss {0.15f*wscale*cspread}  $ wire
 .ends clkgen_dffr
 .subckt clkgen_rx in y rstn vdd vss
-Cc in a {20f*cspread}  $ AC coupling: a rests at its own trip point, whatever the PI's common mode; 95% of the swing passes
-Rf a y {20k*rspread}  $ self-bias; 20 kohm: at 8 kohm (R -20%) its feed-forward cancelled the 8 GHz gain, ck0 40% at ss; 0.4 ns with Cc
-Np y a vdd vdd pmos_lvt l=20n nfin=2  $ 8 GHz gain 1.1 (ss, R -20%) to 2.0 (tt) at the trip point, with Rf
-Nn y a vss vss nmos_lvt l=20n nfin=2  $ as Np
+Cc in a {20f*cspread}  $ AC coupling: a rests at its own trip point, whatever the PI's common mode; 96% of the swing passes
+Rf a y {10k*rspread}  $ self-bias; 10 kohm x 21 fF: 0.2 ns, settled within four cycles of reset; 8 GHz passes
+Np y a vdd vdd pmos_lvt l=20n nfin=4  $ 8 GHz gain 2 at tt; with 2 fins Rf (8 kohm at R -20%) fed forward enough to cancel it: ck0 40% at ss
+Nn y a vss vss nmos_lvt l=20n nfin=4  $ as Np
 Nra a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: holds a high, off its trip point, and the stages after it at rails; off in use
 Ca a vss {0.15f*wscale*cspread}  $ wire
 .ends clkgen_rx
