@@ -58,8 +58,8 @@ DATA_CODE = 133         # data thresholds 256 +- 133 LSB: +-200 mV at tt, reache
 BIG, SMALL = 0.300, 0.030   # the slicers' DAC settles from the supply ramp in 2-3 ns (its time constant):
                             # the +-30 mV bits split the +h1 and -h1 slicers once it passes 40 mV
 STEP, TMAX = "0.5p", "2p"
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
-                   r"Unable to open|Too (few|many) parameters|singular matrix", re.M)
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|no such vector|Unable to open|Too (few|many) parameters|singular matrix", re.M)
+COLLAPSE = re.compile(r"Timestep too small; time = (\S+),")
 
 
 class BenchError(RuntimeError):
@@ -146,9 +146,22 @@ def deck(header, netlist, probes):
 def ngspice(folder, text):
     """Run the deck with one thread; return (log, CPU seconds); BenchError unless it finished."""
     try:
-        return spice.run_deck(folder, "timing", text, error=ERROR)
+        log, cpu = spice.run_deck(folder, "timing", text, error=ERROR)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
+    check_end(log, TSTOP)
+    return log, cpu
+
+
+def check_end(log, tstop):
+    """BenchError if the transient stopped before `tstop`. ngspice 45 can take its last point a few
+    rounding units short of TSTOP, try one more step of about 1e-24 s and report the time step too
+    small there, after writing every point (tt, exit code 0): a collapse at TSTOP ends a complete
+    run; one earlier, or an abort that names no time, is a failure."""
+    times = [float(x) for x in COLLAPSE.findall(log)]
+    if any(abs(x - tstop) > 1e-14 for x in times) or ("simulation(s) aborted" in log and not times):
+        raise BenchError(f"the transient stopped before {tstop * 1e9:.3f} ns: "
+                         + (", ".join(f"time step too small at {x * 1e9:.4f} ns" for x in times) or "aborted"))
 
 
 def setup(args):
@@ -209,6 +222,8 @@ def net_name(dm, net):
 def measure_run(folder, vdd, probes):
     """Every figure from the run's waves; BenchError when one cannot be taken."""
     t, raw = wave.read_wrdata(folder / "timing.dat")
+    if t[-1] < TSTOP - 1e-14:
+        raise BenchError(f"the waves end at {t[-1] * 1e9:.4f} ns, before {TSTOP * 1e9:.3f} ns")
     d = {k[2:-1]: v for k, v in raw.items()}
     half = vdd / 2
     keep = t >= SETTLE

@@ -1,4 +1,8 @@
-"""Tests of the capture-timing measurement (rx16/timing.py) on made waveforms with known answers."""
+"""Tests of the capture-timing measurement (rx16/timing.py) on made waveforms with known answers, and of the
+timing bench's check that its transient reached its end."""
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -231,3 +235,18 @@ def test_duty_and_spacing_refuse_missing_or_garbled_input():
         timing.farthest([np.nan], 50, "duty")
     with pytest.raises(ValueError):
         timing.farthest([], 50, "duty")
+
+
+def test_bench_refuses_a_transient_that_stopped_early():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import timing as bench
+    end = 5.07e-9
+    bench.check_end("No. of Data Rows : 2830\n", end)                       # a clean run
+    # the last point taken at TSTOP, then one more step refused: the run is complete
+    bench.check_end('doAnalyses: TRAN:  Timestep too small; time = 5.07e-09, timestep = 2.5e-24: '
+                    'trouble with node "ene#branch"\nrun simulation(s) aborted\n', end)
+    with pytest.raises(bench.BenchError):                                   # stopped in mid-run
+        bench.check_end('doAnalyses: TRAN:  Timestep too small; time = 3.1415e-09, timestep = 2.5e-24: '
+                        'trouble with node "x"\nrun simulation(s) aborted\n', end)
+    with pytest.raises(bench.BenchError):                                   # aborted, no time named
+        bench.check_end("run simulation(s) aborted\n", end)
