@@ -4,8 +4,9 @@
     python3 benches/dev/clk_check.py CORNER      # tt, ss, ff or a crossing (tools/spice_header.py)
 
 rstn is released at 0.5 ns; the code is 31 and the bench moves it to 32 at 2.6 ns (pair A's sign
-flips there, at zero weight), registered on the next ckr rise. Prints ck0/ck180 duty, the delay
-from each divider's clock edge to its output, the ck0 fall delay before and after the step,
+flips there, at zero weight), registered on the next ckr rise. Prints ck0/ck180 duty (the cycle
+farthest from 50%) and ck180's fall after ck0's (the edge farthest from 62.5 ps) from SETTLE to the
+step, as the timing bench takes them (rx16/timing.py), the delay from each divider's clock edge to its output, the ck0 fall delay before and after the step,
 the shortest ck0 high and low time (a runt shows there), and the supply currents. About
 3 CPU minutes at tt.
 """
@@ -16,11 +17,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import pi_table as pt  # noqa: E402
+from rx16 import timing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 STEP_AT = 2.6e-9
 STOP = 4.6e-9
+SETTLE = 1.4e-9     # 0.9 ns after the reset's release, as in the timing bench: clkgen's self-bias settled
 
 
 def code_sources(before, after, at):
@@ -71,15 +75,17 @@ def main(argv=None):
     t = d[:, 0]
     names = ["ck0", "ck180", "ck4", "ck2", "clk1g", "ckr", "ipi", "ick", "outp", "outn"]
     v = {n: d[:, 2 * i + 1] for i, n in enumerate(names)}
-    half = (v["ck0"].max() + v["ck0"].min()) / 2
+    import spice_header  # noqa: E402
+    vdd = float(spice_header.resolve(args.corner)[2])  # the corner's or crossing's supply
+    half = vdd / 2
     edges = {n: (pt.crossings(t, v[n], half, True), pt.crossings(t, v[n], half, False))
              for n in names[:6]}
+    steady = t < STEP_AT
     for n in ("ck0", "ck180"):
-        r, f = edges[n]
-        r, f = r[(r > 1.0e-9) & (r < STEP_AT)], f[(f > 1.0e-9) & (f < STEP_AT)]
-        per = np.diff(r).mean()
-        high = np.array([f[f > x][0] - x for x in r[:-1]])
-        print(f"{n}_duty_pct = {high.mean() / per * 100:.2f}")
+        duty = timing.duty_pct(t[steady], v[n][steady], half, SETTLE)
+        print(f"{n}_duty_pct = {timing.farthest(duty, 50.0, n):.2f}")
+    spacing = timing.fall_spacing(t[steady], v["ck0"][steady], v["ck180"][steady], half, SETTLE)
+    print(f"ck180_fall_after_ck0_ps = {timing.farthest(spacing, 62.5e-12, 'spacing') * 1e12:.2f}")
     r0, f0 = edges["ck0"]
     print(f"first ck4 rise after reset release: {edges['ck4'][0][0] * 1e12:.1f} ps")
     for clk, out in (("ck0", "ck4"), ("ck4", "ck2"), ("ck2", "clk1g"), ("clk1g", "ckr")):
@@ -103,8 +109,6 @@ def main(argv=None):
     lows = r[1:n] - f[:n - 1]
     print(f"ck0 high min/max ps = {highs.min() * 1e12:.1f} / {highs.max() * 1e12:.1f}; low min/max = {lows.min() * 1e12:.1f} / {lows.max() * 1e12:.1f}")
     m = t > 1.0e-9
-    import spice_header  # noqa: E402
-    vdd = spice_header.resolve(args.corner)[2]  # the corner's or crossing's supply
     print(f"pi_supply_ma = {-v['ipi'][m].mean() * 1e3:.3f} ({-v['ipi'][m].mean() * vdd * 1e3:.3f} mW)")
     print(f"clkgen_supply_ma = {-v['ick'][m].mean() * 1e3:.3f} ({-v['ick'][m].mean() * vdd * 1e3:.3f} mW)")
     diff = (v["outp"] - v["outn"])[m]

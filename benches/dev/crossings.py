@@ -226,10 +226,30 @@ def bench_pi(crossing, folder):
             (Check("slots with a missing or extra ck0 edge", "slots", 0, 0, "every code gives one edge"), [glitches], f"{glitches:.0f} of {codes:.0f}")]
 
 
-def bench_clk(crossing, folder):
-    out = run_script(["benches/dev/clk_check.py", crossing], crossing)
+def clock_checks(out):
+    """ck0's and ck180's duty and ck180's fall after ck0's, as clk_check and the timing bench print them."""
     duty = [value(out, "ck0_duty_pct"), value(out, "ck180_duty_pct")]
-    return [(Check("ck0, ck180 duty (operating point found)", "%", 48, 52, ARCH), duty, ", ".join(f"{x:.2f}" for x in duty) + " %")]
+    spacing = value(out, "ck180_fall_after_ck0_ps")
+    return [(Check("ck0, ck180 duty (worst cycle)", "%", 48, 52, ARCH), duty, ", ".join(f"{x:.2f}" for x in duty) + " %"),
+            (Check("ck180's fall after ck0's (worst edge)", "ps", 60, 65, ARCH), [spacing], f"{spacing:.2f} ps")]
+
+
+def bench_clk(crossing, folder):
+    return clock_checks(run_script(["benches/dev/clk_check.py", crossing], crossing))
+
+
+CAPTURES = ["sel_to_demux", "demux_shift", "demux_load", "demux_phase", "q_to_logic"]
+
+
+def bench_timing(crossing, folder):
+    out = run_script(["benches/timing.py", "--corner", crossing, "--dir", str(folder)], crossing)
+    slack = {f"{c}_{k}": value(out, f"{c}_{k}_ps") for c in CAPTURES for k in ("setup", "hold")}
+    worst = min(slack, key=slack.get)
+    bits = value(out, "demux_bit_mismatches")
+    return clock_checks(out) + [
+        (Check("worst capture slack, setup or hold", "ps", lo=10, source="architecture, demux"), [slack[worst]],
+         f"{slack[worst]:.1f} ps ({worst})"),
+        (Check("demux bit mismatches", "bits", 0, 0, "project row demux_bits"), [bits], f"{bits:.0f} of {value(out, 'demux_bits_compared'):.0f}")]
 
 
 BLOCKS = {
@@ -241,7 +261,7 @@ BLOCKS = {
     "dfe_sel": [("dfe_sel_tb", bench_bits("dfe_sel_tb", "dfe"))],
     "demux": [("demux_tb", bench_bits("demux_tb", "demux"))],
     "pi": [("pi_table --step 16", bench_pi)],
-    "clkgen": [("clk_check", bench_clk)],
+    "clkgen": [("clk_check", bench_clk), ("timing", bench_timing)],
 }
 
 
@@ -312,7 +332,13 @@ NOTES = """
   unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
   all-codes INL. The deck sets a .nodeset on the bias nodes (a design bench).
 - clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
-  operating point fails before it prints a duty.
+  operating point fails before it prints a duty. And the timing bench (benches/timing.py at the
+  crossing): a bench sine of the PI's swing into clkgen with the lane's clock loads (both T/Hs,
+  the six slicers, dfe_sel, both demuxes), its supply ramped from 0 V; it also gives the
+  captures' worst slack and the demux bit check. Both take the duty as the cycle farthest from
+  50% and the spacing as the edge farthest from 62.5 ps, after the reset settles. At the six
+  crossings the two took about 62 CPU minutes (2026-12-21, two runs at a time): clk_check 34,
+  half of it in three failed operating points, the timing bench 28.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
   at tt; pi and clkgen were not run at the locked corners for this table.
 - Cost: the six crossings took about 99 CPU minutes on one core (2026-12-20), 73 of them in

@@ -14,7 +14,7 @@ ranges that the locked corners do not reach. Outside the sign-off command's run.
 | ff_rc_hi | ff | rspread = 1.2, cspread = 1.2 |
 | ss_rc_lo | ss | rspread = 0.8, cspread = 0.8 |
 
-146 rows, 27 failed. A limit marked specification or architecture is
+173 rows, 24 failed. A limit marked specification or architecture is
 theirs; the others say what the bench shows and why it was chosen.
 
 Failed rows, in short:
@@ -41,11 +41,8 @@ Failed rows, in short:
 - pi at ss_rc_lo (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 72.0 deg, limit <= 15 deg
 - pi at ss_rc_lo (pi_table --step 16): slots with a missing or extra ck0 edge 3 of 8, limit = 0 slots
 - clkgen at ss_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
-- clkgen at ff_hot (clk_check): ck0, ck180 duty (operating point found) 52.89, 52.88 %, limit 48 to 52 %
 - clkgen at tt_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
-- clkgen at tt_hot (clk_check): ck0, ck180 duty (operating point found) 53.32, 53.20 %, limit 48 to 52 %
 - clkgen at ff_rc_hi (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
-- clkgen at ss_rc_lo (clk_check): ck0, ck180 duty (operating point found) 46.18, 54.62 %, limit 48 to 52 %
 
 | block | crossing | bench | figure | value | limit | result | run |
 |---|---|---|---|---|---|---|---|
@@ -189,12 +186,39 @@ Failed rows, in short:
 | pi | ff_rc_hi | pi_table --step 16 | did not run | exit 1: sim: build/sim/pi_table-ff_rc_hi/pi_table.sp at ff_rc_hi failed (Error: Transient op failed, timestep too small); see build/sim/pi_table-ff_rc_hi/run.log | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 347 CPU s |
 | pi | ss_rc_lo | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 72.0 deg | <= 15 deg (specification) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 171 CPU s |
 | pi | ss_rc_lo | pi_table --step 16 | slots with a missing or extra ck0 edge | 3 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py`, 171 CPU s |
-| clkgen | ss_cold | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 329.9 CPU s |
-| clkgen | ff_hot | clk_check | ck0, ck180 duty (operating point found) | 52.89, 52.88 % | 48 to 52 % (architecture, blocks and ports) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 186.4 CPU s |
-| clkgen | tt_cold | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 273.2 CPU s |
-| clkgen | tt_hot | clk_check | ck0, ck180 duty (operating point found) | 53.32, 53.20 % | 48 to 52 % (architecture, blocks and ports) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 160.6 CPU s |
-| clkgen | ff_rc_hi | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 415.9 CPU s |
-| clkgen | ss_rc_lo | clk_check | ck0, ck180 duty (operating point found) | 46.18, 54.62 % | 48 to 52 % (architecture, blocks and ports) | FAIL | 2026-12-20, `python3 benches/dev/crossings.py --block clkgen`, 144.8 CPU s |
+| clkgen | ss_cold | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 337.7 CPU s |
+| clkgen | ss_cold | timing | ck0, ck180 duty (worst cycle) | 50.68, 50.67 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 261.4 CPU s |
+| clkgen | ss_cold | timing | ck180's fall after ck0's (worst edge) | 62.33 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 261.4 CPU s |
+| clkgen | ss_cold | timing | worst capture slack, setup or hold | 29.0 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 261.4 CPU s |
+| clkgen | ss_cold | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 261.4 CPU s |
+| clkgen | ff_hot | clk_check | ck0, ck180 duty (worst cycle) | 50.95, 50.90 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 258.3 CPU s |
+| clkgen | ff_hot | clk_check | ck180's fall after ck0's (worst edge) | 62.33 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 258.3 CPU s |
+| clkgen | ff_hot | timing | ck0, ck180 duty (worst cycle) | 50.35, 50.36 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 287.1 CPU s |
+| clkgen | ff_hot | timing | ck180's fall after ck0's (worst edge) | 62.34 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 287.1 CPU s |
+| clkgen | ff_hot | timing | worst capture slack, setup or hold | 19.7 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 287.1 CPU s |
+| clkgen | ff_hot | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 287.1 CPU s |
+| clkgen | tt_cold | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 383.6 CPU s |
+| clkgen | tt_cold | timing | ck0, ck180 duty (worst cycle) | 50.41, 50.43 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 304.2 CPU s |
+| clkgen | tt_cold | timing | ck180's fall after ck0's (worst edge) | 62.35 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 304.2 CPU s |
+| clkgen | tt_cold | timing | worst capture slack, setup or hold | 21.1 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 304.2 CPU s |
+| clkgen | tt_cold | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold --crossing ff_hot --crossing tt_cold`, 304.2 CPU s |
+| clkgen | tt_hot | clk_check | ck0, ck180 duty (worst cycle) | 50.68, 50.65 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 202.4 CPU s |
+| clkgen | tt_hot | clk_check | ck180's fall after ck0's (worst edge) | 62.32 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 202.4 CPU s |
+| clkgen | tt_hot | timing | ck0, ck180 duty (worst cycle) | 50.37, 50.38 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 255.8 CPU s |
+| clkgen | tt_hot | timing | ck180's fall after ck0's (worst edge) | 62.33 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 255.8 CPU s |
+| clkgen | tt_hot | timing | worst capture slack, setup or hold | 23.4 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 255.8 CPU s |
+| clkgen | tt_hot | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 255.8 CPU s |
+| clkgen | ff_rc_hi | clk_check | did not run | no operating point (ngspice: timestep too small at node iref) | runs | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 585.3 CPU s |
+| clkgen | ff_rc_hi | timing | ck0, ck180 duty (worst cycle) | 49.72, 49.72 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 298.3 CPU s |
+| clkgen | ff_rc_hi | timing | ck180's fall after ck0's (worst edge) | 62.36 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 298.3 CPU s |
+| clkgen | ff_rc_hi | timing | worst capture slack, setup or hold | 18.6 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 298.3 CPU s |
+| clkgen | ff_rc_hi | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 298.3 CPU s |
+| clkgen | ss_rc_lo | clk_check | ck0, ck180 duty (worst cycle) | 49.78, 49.79 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 250.8 CPU s |
+| clkgen | ss_rc_lo | clk_check | ck180's fall after ck0's (worst edge) | 62.25 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 250.8 CPU s |
+| clkgen | ss_rc_lo | timing | ck0, ck180 duty (worst cycle) | 50.30, 50.32 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 284.9 CPU s |
+| clkgen | ss_rc_lo | timing | ck180's fall after ck0's (worst edge) | 62.32 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 284.9 CPU s |
+| clkgen | ss_rc_lo | timing | worst capture slack, setup or hold | 27.4 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 284.9 CPU s |
+| clkgen | ss_rc_lo | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing tt_hot --crossing ff_rc_hi --crossing ss_rc_lo`, 284.9 CPU s |
 
 ## Benches and readings
 
@@ -215,7 +239,13 @@ Failed rows, in short:
   unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
   all-codes INL. The deck sets a .nodeset on the bias nodes (a design bench).
 - clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
-  operating point fails before it prints a duty.
+  operating point fails before it prints a duty. And the timing bench (benches/timing.py at the
+  crossing): a bench sine of the PI's swing into clkgen with the lane's clock loads (both T/Hs,
+  the six slicers, dfe_sel, both demuxes), its supply ramped from 0 V; it also gives the
+  captures' worst slack and the demux bit check. Both take the duty as the cycle farthest from
+  50% and the spacing as the edge farthest from 62.5 ps, after the reset settles. At the six
+  crossings the two took about 62 CPU minutes (2026-12-21, two runs at a time): clk_check 34,
+  half of it in three failed operating points, the timing bench 28.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
   at tt; pi and clkgen were not run at the locked corners for this table.
 - Cost: the six crossings took about 99 CPU minutes on one core (2026-12-20), 73 of them in
