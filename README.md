@@ -63,7 +63,8 @@ unless the row names another.
 | error_path (error bits against their own T/H samples) | 0 | 0 of 98 at tt, 0 of 103 at ss | tt, ss | schematic | lane; error_path_bits (>= 100) is 98 at tt, open in signoff/pending |
 | capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 14.83 ps (ck4/ck2 hold, ff); 16.36 ps with doubled wires (ss); q held 119-311 ps about each clk1g edge | tt, ss, ff, each also with doubled wires | schematic | timing |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
-| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 76.3 ps at ss, 92.5 at tt, 100.3 at ff; 50.0 at ss with doubled wires (design run) | every corner | schematic | dfeloop |
+| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 75.9 ps at ss, 93.4 at tt, 101.3 at ff; 48.0 at ss with doubled wires (design runs, 2026-12-21) | every corner | schematic | dfeloop |
+| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.43 % tt, 50.46 ss, 50.18 ff; with doubled wires 50.42 tt, 50.12 ss, 50.24 ff; ck180's fall 62.28-62.35 ps after ck0's (design runs, 2026-12-21) | tt, ss, ff, each also with doubled wires | schematic | timing |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
 | logic_bench, logic_cases | 0 failures, >= 4 cases | 0 failures in 6 cases (training locks in 4.54 us, dLev and h1 within 5 mV of the pulse's; too lossy; registers; PRBS errors; saturating slicer; slow DAC) | tt | model with the RTL | logic |
@@ -194,11 +195,12 @@ and with solver options (Gear integration last, the lane only), and says which i
   module benches, lint, synthesis and reset test; the model's characterisation at tt, ss and ff,
   its eye at tt and ss and its training with the logic at tt and ss; the budget at tt; the
   Touchstone views at tt and ss. The crossed corners (*Crossed corners: each block's shortest
-  bench*, doc/crossings.md: 146 rows, 27 failed, all listed); clkgen's rows there were rerun on
+  bench*, doc/crossings.md: 173 rows, 24 failed, all listed); clkgen's rows there were rerun on
   today's clock path, the other blocks' rows come from runs before it and were not rerun.
 - Tried and not kept (records in *rx16 design failures*): a first retimed demux, a clock path
-  with a DC-coupled clkgen input, gating clkgen's second gain stage, the lane's unpowered start,
-  holding code 0 longer in the code table, a 4-5 ps maximum step in the lane.
+  with a DC-coupled clkgen input, gating clkgen's second gain stage, a 20 kohm self-bias resistor
+  in clkgen, the lane's unpowered start, holding code 0 longer in the code table, a 4-5 ps maximum
+  step in the lane.
 - Not run or not built: the model bench (start phases, training time, margins), the lane on the
   logic's codes, the offset, pi and pistep benches, mismatch, analog layout. Each is a row of
   signoff/pending.
@@ -206,10 +208,10 @@ and with solver options (Gear integration last, the lane only), and says which i
   jitter is simulated in the transistor lane.
 - Open and listed in signoff/pending: the fast-corner lane and the tt and ff lanes with doubled
   wires find no operating point; the tt lane converges only on its second solver setting and not
-  at all with the corrected peaking pick; clkgen's duty at the crossings (clkgen_duty); 98 error
-  bits compared at tt where 100 are asked (error_path_bits); the lane's transient over 600 CPU s
-  (LR-4); the logic's too-lossy flag on the model (logic_lossy_no_flag); the decision memory of
-  the slicer seen at the DAC's mid code (slicer_dac_mid_code).
+  at all with the corrected peaking pick; 98 error bits compared at tt where 100 are asked
+  (error_path_bits); the lane's transient over 600 CPU s (LR-4); the logic's too-lossy flag on the
+  model (logic_lossy_no_flag); the decision memory of the slicer seen at the DAC's mid code
+  (slicer_dac_mid_code).
 
 ## Layout of the tree
 

@@ -54,7 +54,8 @@ doc/registers.md.
 | error bits against their own T/H samples | 0 of 98 tt, 0 of 103 ss | tt, ss | schematic | same run |
 | return loss, 10 MHz to 8 GHz | 15.8 dB (limit 8 dB) | ss | schematic | rl, same run |
 | capture slack, dfe_sel and demuxes | worst 14.83 ps (limit 10 ps) | all | schematic | timing, same run |
-| select-loop slack at 15 mV | 92.5 tt, 76.3 ss, 100.3 ff ps (limit 0) | all | schematic | dfeloop, design runs of 2026-12-20 |
+| select-loop slack at 15 mV | 93.4 tt, 75.9 ss, 101.3 ff ps (limit 0) | all | schematic | dfeloop, design runs of 2026-12-21 |
+| ck0 and ck180 duty; ck180's fall after ck0's | 50.2-50.5 % at the corners, 49.7-51.0 % at the crossings (limit 48-52 %); 62.25-62.36 ps (limit 60-65 ps) | all, and the six crossings | schematic | timing and clk_check, design runs of 2026-12-21 |
 | outputs unknown after reset | 0 of 102 | - | RTL (Icarus) | reset, design run |
 | model eye against the lane's | +2.4 % tt, +1.9 % ss | tt, ss | model | model_eye, design runs |
 | training time from reset | 4.54 us (one start phase) | tt | model with the RTL | logic bench, training case, design run; the 8-phase model bench is not built |
@@ -70,7 +71,8 @@ doc/registers.md.
 | PRBS7 errors, ss | 0 | 0 | - | same |
 | energy per bit, ss | 0.190 pJ/b | 0.208 pJ/b | +9 % | same |
 | capture slack, worst | 14.83 ps (ff) | 16.36 ps (ss) | - | timing, same |
-| select-loop slack, ss | 76.3 ps | 50.0 ps | -26 ps | dfeloop, design runs |
+| select-loop slack, ss | 75.9 ps | 48.0 ps | -28 ps | dfeloop, design runs of 2026-12-21 |
+| ck0 duty, ss | 50.46 % | 50.12 % | -0.3 % | timing, design runs of 2026-12-21 |
 | trimmed offset, ss | not built | not built | - | - |
 
 At tt and ff with doubled wires the lane finds no operating point (signoff/pending).

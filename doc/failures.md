@@ -649,6 +649,16 @@ One note a failure met while designing the unrolled first tap's select latches (
   point ("trouble with bsw-instance").
 - Fix: a smooth switch, a B source of 1 mS while its clock is high, into 5 fF.
 
+### Timing bench: a complete run refused at its last time point
+- Symptom: at tt with clkgen's 4-fin first stage the bench stopped with "Timestep too small;
+  time = 5.07e-09, timestep = 2.5e-24" (ngspice's exit code 0), its stop time; the same deck
+  ending at 5.08 ns ran through 5.07 ns.
+- Cause: the point at the stop time had been taken and written (the last row of the waves is at
+  5.0700000000e-09); ngspice then tried one more step, which did not converge down to its
+  smallest step (1e-11 of the 2 ps maximum), and reported that.
+- Fix: the bench takes a collapse at its stop time, with the waves reaching it, as a finished run,
+  and still refuses one at any earlier time or an abort that names none (check_end, tested).
+
 ### The ss lane found no operating point with the first retimed demux
 - Symptom: with the retimed demux as first committed (captures on k0/k180, before the later
   masters) the tt lane ran (0 errors in 127 bits, 0 of 98 error bits, inner eye 263 mV,
@@ -893,16 +903,35 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
 - Not kept: a pre-roll long enough for the bias doubles the lane's transient. The bench
   transmitter keeps its common-mode and ramp options (tested), unused by the lane.
 
-### Open: clkgen's duty with the gated, larger drivers
-- Symptom: clk_check at the crossings (doc/crossings.md) now finds an operating point at three of
-  six (one before) but gives ck0/ck180 duty 52.9 % (ff, 105 C, 0.665 V), 53.3 % (tt, 105 C) and
-  46.2/54.6 % (ss, R and C -20 %), outside 48-52 %; at tt itself clk_check found no operating
-  point, while the lane's code table at tt converges.
-- Cause: not found. Suspects: the first driver stage is now a NAND (10 + 10 series NMOS against 5
-  PMOS) and the last 24/21 fins, sized for the rails at ss with doubled wires, not re-balanced for
-  duty; the 16/14 ratio that gave 49.7 % was kept only in proportion.
-- Fix: none yet; listed (clkgen_duty). Re-balance the first stage's P/N and the last stage's
-  ratio against ck180's fall at 62.5 +- 2.5 ps, then rerun `crossings.py --block clkgen`.
+### clkgen's duty off 50% with the gated, larger drivers (RV-4)
+- Symptom: ck0 and ck180 high 52.60 % at tt, 52.06 % at ss, 52.24 % at ff and 50.95 % at ss with
+  doubled wires in the timing bench (worst cycle after the reset; ck180's fall 62.29-62.35 ps
+  after ck0's), 52.4 and 54.7 % in the CI lanes at tt and ss, 46.2-54.6 % in clk_check at the
+  crossings.
+- Cause, in two parts (design runs of clkgen on the bench sine with the lane's clock loads):
+  (1) the gated first driver stage (5 P against 10 + 10 N) trips low on the third stage's
+  edges, so ck0 rises early and falls late, and the last stage's 24/21 left 1.1 % of load
+  dependence between ss and ss with doubled wires; (2) re-balancing the drivers alone (7 P,
+  27/19: 49.7-51.5 % at the corners and five crossings) left ss with R and C -20 % at 40.1 %:
+  there the self-bias resistor (8 kohm) fed the input forward onto the first stage's output
+  strongly enough to cancel the 2-fin stage's 8 GHz gain (56 mV out of 235 mV in, 170 mV at ss),
+  the chain stopped regenerating and the later stages' offsets reached ck0. R -20 % alone did
+  it, C -20 % alone did not.
+- Second attempt (147fbda, not kept): the resistor at 20 kohm, gated stage 7 P against 9 + 10 N,
+  last stage 25/20: the timing bench gave 49.43-50.46 % at the corners and crossings, but the
+  doubled 0.4 ns self-bias time constant stretched every common-mode step from the interpolator:
+  clk_check at ss with R and C -20 % read 57.5 % on the cycles after the register takes its first
+  code, and a 50 mV step at tt took ck0 to 42.7 % and six cycles to recover (three with the kept
+  first stage).
+- Fix (kept): the first stage at 4 fins a side with the 10 kohm resistor (gain 2 at tt, 96 % of
+  the swing at its gate, settled within four cycles of reset), the gated stage 7 P against 9 + 10
+  N (the reset device Nnr kept at 10), the last stage 25/20 (rail to rail at ss with doubled
+  wires). The timing bench then gave 50.43, 50.46, 50.18 and 50.12 % at tt, ss, ff and ss with
+  doubled wires and 49.72-50.68 % at the six crossings, ck180's fall 62.28-62.36 ps after ck0's;
+  clk_check 50.65-50.95 % at the two hot crossings and 49.78 % at ss with R and C -20 %, and still
+  no operating point at the cold crossings and at ff with R and C +20 % (the interpolator's deck:
+  crossings_no_op) (design runs of 2026-12-21, *Crossed corners*); no capture's worst slack fell
+  (worst 16.26 ps, ff).
 
 ## Channel and bench transmitter
 
