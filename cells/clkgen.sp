@@ -41,7 +41,7 @@ Nra a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: holds a high, off its trip po
 Ca a vss {0.15f*wscale*cspread}  $ wire
 .ends clkgen_rx
 .subckt clkgen_drv a y rstn vdd vss
-Np1 b a vdd vdd pmos_lvt l=20n nfin=7  $ 7 P against 9 + 10 N: duty 50 +- 0.5% (5 against 10 + 10 gave 52.6% at tt)
+Np1 b a vdd vdd pmos_lvt l=20n nfin=7  $ 7 P against 9 + 10 N: duty 49.7-51.0% at the corners and crossings (5 against 10 + 10: 52.6% at tt)
 Npr b rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: ck0 = ck180 = 0 (LR-2), gated on a full swing (on a gain stage 15-18 mV of offset stuck ck0 at ss); off in use
 Nn1 b a xr vss nmos_lvt l=20n nfin=9  $ in series with Nnr: with Np1, the trip point for 50% duty
 Nnr xr rstn vss vss nmos_lvt l=20n nfin=10  $ reset: opens the pull-down; 10 fins, on in use
