@@ -66,6 +66,7 @@ unless the row names another.
 | capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.09 ps at ff, 15.05 ps at ss with doubled wires; q held 119-311 ps about each clk1g edge | tt, ss, ff, each also with doubled wires | schematic | timing |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
 | dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 75.9 ps at ss, 92.2 at tt, 100.1 at ff; 49.7 at ss with doubled wires (design run) | every corner | schematic | dfeloop |
+| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | RERUN | tt, ss, ff, each also with doubled wires | schematic | timing |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
 | logic_bench, logic_cases | 0 failures, >= 4 cases | 0 failures in 6 cases (training locks in 4.54 us, dLev and h1 within 5 mV of the pulse's; too lossy; registers; PRBS errors; saturating slicer; slow DAC) | tt | model with the RTL | logic |
@@ -194,8 +195,9 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
   (`--codes-only`), and the crossed corners of slicer, dfe_sel, demux and pi (*Crossed corners:
   each block's shortest bench*); clkgen's rows there come from runs before this reset state.
 - Tried and not kept (records in *rx16 design failures*): a first retimed demux, a clock path
-  with a DC-coupled clkgen input, gating clkgen's second gain stage, the lane's unpowered start,
-  holding code 0 longer in the code table, a 4-5 ps maximum step in the lane.
+  with a DC-coupled clkgen input, gating clkgen's second gain stage, a 20 kohm self-bias resistor
+  in clkgen, the lane's unpowered start, holding code 0 longer in the code table, a 4-5 ps maximum
+  step in the lane.
 - Not run or not built: the model bench (start phases, training time, margins), the lane on the
   logic's codes, the offset, pi and pistep benches, mismatch, analog layout. Each is a row of
   signoff/pending.

@@ -48,11 +48,8 @@ Failed rows, in short:
 - pi at ss_rc_lo (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 86.7 deg, limit <= 15 deg
 - pi at ss_rc_lo (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
 - clkgen at ss_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
-- clkgen at ff_hot (clk_check): ck0, ck180 duty (operating point found) 52.89, 52.88 %, limit 48 to 52 %
 - clkgen at tt_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
-- clkgen at tt_hot (clk_check): ck0, ck180 duty (operating point found) 53.32, 53.20 %, limit 48 to 52 %
 - clkgen at ff_rc_hi (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
-- clkgen at ss_rc_lo (clk_check): ck0, ck180 duty (operating point found) 46.18, 54.62 %, limit 48 to 52 %
 
 | block | crossing | bench | figure | value | limit | result | run |
 |---|---|---|---|---|---|---|---|
@@ -229,7 +226,13 @@ Failed rows, in short:
   unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
   all-codes INL. The deck has no .ic or .nodeset; its register starts in reset (code 0).
 - clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
-  operating point fails before it prints a duty.
+  operating point fails before it prints a duty. And the timing bench (benches/timing.py at the
+  crossing): a bench sine of the PI's swing into clkgen with the lane's clock loads (both T/Hs,
+  the six slicers, dfe_sel, both demuxes), its supply ramped from 0 V; it also gives the
+  captures' worst slack and the demux bit check. Both take the duty as the cycle farthest from
+  50% and the spacing as the edge farthest from 62.5 ps, after the reset settles. At the six
+  crossings the two took about 62 CPU minutes (2026-12-21, two runs at a time): clk_check 34,
+  half of it in three failed operating points, the timing bench 28.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
   at tt (before the retimed demux and the reset state); pi and clkgen were not run at the
   locked corners for this table.
