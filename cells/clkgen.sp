@@ -38,7 +38,7 @@ Cc in a {20f*cspread}  $ AC coupling: a rests at its own trip point, whatever th
 Rf a y {10k*rspread}  $ self-bias; 10 kohm x 21 fF: 0.2 ns, settled within four cycles of reset; 8 GHz passes
 Np y a vdd vdd pmos_lvt l=20n nfin=4  $ 8 GHz gain 2 at tt; with 2 fins Rf (8 kohm at R -20%) fed forward enough to cancel it: ck0 40% at ss
 Nn y a vss vss nmos_lvt l=20n nfin=4  $ as Np
-Nra a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: holds a high, off its trip point, and the stages after it at rails; off in use
+Nra a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: a 0.38-0.49 V, y 0.06-0.24 V, the stages after at the rails; 1 fin: 3 held ck0 irregular to 1.6 ns at ss, wires x2; off in use
 Ca a vss {0.15f*wscale*cspread}  $ wire
 .ends clkgen_rx
 .subckt clkgen_drv a y rstn vdd vss

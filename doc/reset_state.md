@@ -7,7 +7,7 @@ crossings). What holds each block:
 
 | block | held in reset | by |
 |---|---|---|
-| clkgen | ck0 = ck180 = 0; each chain's self-biased node a high (0.55-0.63 V), its output 0.16-0.19 V, the stages after at the rails; dividers at q = 0 | rstn on each driver's first NAND stage; a 3-fin PMOS on a; the dividers' reset NANDs (3-fin pull-up, stack node held) |
+| clkgen | ck0 = ck180 = 0; each chain's self-biased node a high (0.38-0.49 V), its output 0.06-0.24 V, the stages after at the rails; dividers at q = 0 | rstn on each driver's first NAND stage; a 1-fin PMOS on a; the dividers' reset NANDs (3-fin pull-up, stack node held) |
 | pi | code register at code 0 | reset NANDs in each flip-flop (3-fin pull-up, stack node held) |
 | slicer | StrongARM precharged (ck = 0); output latch q = 0, qb = 1 | a 1-fin PMOS on qb; the keeper takes q low |
 | dfe_sel | both select latches and both error latches at 0 (x = 1) whatever the select | a 1-fin PMOS on each latch's x |
