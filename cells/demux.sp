@@ -1,38 +1,4 @@
-* demux: 1:8 demultiplexer of rx16 (rx16 architecture, "Blocks and ports"; interface page; LR-1).
-* de holds the even bit around ck0's fall, do the odd bit around ck0's rise (dfe_sel's latches:
-* de changes while ck0 = 1, do while ck180 = 1; the even bit is the earlier of a pair).
-* Every capture is clocked by k0 or k180 (ck0 and ck180 through four local inverters; the
-* masters close on k0d and k180d, two inverters later), and each takes a signal launched on the
-* other one half a period earlier, or on its own a period earlier: no capture rests on a
-* divider's delay landing inside a window, at any corner or wire load (timing bench, LR-1).
-*   de: e0 on k180; e0 -> e1 -> e2 -> e3 through k0 half-steps, so e3..e0 = 4 even bits.
-*   do: o0 on k0; o0 -> o3 the same way on k180 half-steps.
-*   q: q6 q4 q2 q0 <- e0..e3 on k0, q7 q5 q3 q1 <- o0..o3 62.5 ps later on k180, each once a
-*      word, when its load enable says (le, lo). q0 is the earliest bit.
-* ck4 and ck2 only pick the loading edge; no capture is clocked by them:
-*   a4 = ck4 taken on k0: ck4 toggles D4 after each ck0 rise (50 ps at tt, 80 at ss, about 125
-*        at ss with doubled wires, timing bench), and k0 rises 125 ps + the local buffers later.
-*   b  = ck2 taken on k0 only at the rises where ck4 is low, those that launch ck2: there ck2 has
-*        had 250 ps less its delay D2 (80-185 ps) to settle, and holds D2 after; at the other
-*        rises, where ck2 may be moving, b keeps its value (the mux takes b while ck4 = 1).
-*   a4d: a4 one k0 period later (through a k180 half-step); bh, a4dh: b and a4d on k180.
-*   b, a4d, bh and a4dh run wholly on k0d/k180d, so the enables fall only after the q masters
-*   have closed: an enable falling earlier passes q's old value back into a master still open.
-*   After a rise L that launches ck2's rise, the four k0 cycles are (b, a4) = 00, 01, 10, 11:
-*   le = !(b | a4d) is 1 in the second, a whole period ahead of the k0 rise L + 250 ps at which
-*   q[0,2,4,6] load; lo = !(bh | a4dh), the same half a period on, is 1 a whole period ahead of
-*   the k180 rise L + 312.5 ps at which q[1,3,5,7] load. An enable that falls just after its load
-*   edge changes no mux output: q has just taken the very value the mux passed.
-*   q changes about 250-310 ps after the ck0 rise that launches clk1g's edge, and clk1g's edges
-*   lie 110-250 ps after that rise (tt to ss with doubled wires): q is still from at least 226 ps
-*   before to 119 ps after each clk1g edge, a window of about 435 ps (timing bench; architecture:
-*   at least 300 ps).
-* Reset: clkgen holds ck0 = ck180 = ck4 = ck2 = 0. Every latch here passes while its two clock
-* gates are both 0 (TG PMOS on the other phase) and its keeper is off, the b and q muxes then
-* select their inputs (ck4 = 0, le = lo = 1), so no loop holds a state at the operating point;
-* each keeper is an inverter behind a gate, so no node hangs between two off devices.
-* All devices lvt, l = 20 nm; every internal net carries 0.15 fF of wire (times wscale).
-
+* ---- helpers (prefixed dmx_) ----
 .subckt dmx_inv a y vdd vss nf=1
 Np y a vdd vdd pmos_lvt l=20n nfin={nf}
 Nn y a vss vss nmos_lvt l=20n nfin={nf}
@@ -47,8 +13,7 @@ Nhx x a vss vss nmos_lvt l=20n nfin=1  $ holds the stack node low while Np1 is o
 Cx x vss {0.15f*wscale*cspread}
 .ends dmx_nor2
 
-* keeper: y = !a while en = 1 and enb = 0, off otherwise (also with en = 0 and enb = 1 in reset):
-* an inverter behind a gate, so no node hangs between two off devices at the operating point
+* keeper: y = !a while en = 1 and enb = 0; an inverter behind a gate, so no node floats in reset
 .subckt dmx_cinv a en enb y vdd vss
 Np k a vdd vdd pmos_lvt l=20n nfin=1   $ keeper: minimum, so the input gate overrides it
 Nn k a vss vss nmos_lvt l=20n nfin=1
@@ -63,12 +28,7 @@ Nn a en b vss nmos_lvt l=20n nfin={nf}  $ drives one inverter and a keeper
 Np a enb b vdd pmos_lvt l=20n nfin={nf}
 .ends dmx_tg
 
-* flip-flop o = d taken on p's rise. q is the other phase (q = !p in use), pn and qn their
-* inverses from the clock buffers' third stage; pd, qd, pnd, qnd the same two inverters later,
-* for the master: it closes that much after the slave opens, which moves the capture later by
-* about a clock-to-output's share (setup up, hold down by the same; every hold here is half a
-* period and more). Master gate on qd (NMOS) and pd (PMOS), slave gate on p and q: with all
-* clocks 0 (reset) both pass and both keepers are off.
+* flip-flop o = d on p's rise (q = !p); the master closes on pd/qd, two inverters after p/q
 .subckt dmx_ff d p q pn qn pd qd pnd qnd o vdd vss nfo=1
 Xt1 d m qd pd vdd vss dmx_tg nf=2        $ nfin 2 gates and master inverter: clock-to-output and
 Xi1 m mb vdd vss dmx_inv nf=2            $ setup time within half a period at ss, wires x2
@@ -104,7 +64,7 @@ Xc1e k180 n180d vdd vss dmx_inv nf=10
 Xc1f n180d k180d vdd vss dmx_inv nf=28
 Xc4a ck4 c4n vdd vss dmx_inv nf=1      $ ck4: a4 and b's mux select
 Xc4b c4n c4p vdd vss dmx_inv nf=1
-* ---- word phase from ck4 and ck2 (see the header) ----
+* ---- word phase from ck4 and ck2 (rx16 block interfaces, "Inside the blocks") ----
 Xc4c c4p c4q vdd vss dmx_inv nf=2      $ c4d: ck4 two more inverters on, for a4's hold at ff
 Xc4d c4q c4d vdd vss dmx_inv nf=2
 Xa4 c4d k0 k180 n0 n180 k0d k180d n0d n180d a4 vdd vss dmx_ff

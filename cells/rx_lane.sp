@@ -1,11 +1,3 @@
-* rx_lane: the rx16 receiver slice, pads to 8+8 bits at 2 GHz and clk1g, wiring the leaf blocks
-* of cells/ as in the architecture's signal path and the block interfaces page. Not a leaf: the sign-off
-* lists the leaf blocks and the lane's own deck includes this file. Inter-block wires carry
-* 0.2 fF/um of their route in the 60 x 40 um floorplan sketch, times wscale and cspread.
-*
-* Codes (static in the transistor lane; the logic drives them in the product):
-*   pc[6:0] interpolator, pk[1:0] CTLE peaking, cal, frc/fval (trim), c_<slicer>[8:0] thresholds
-*   slicers: dhe/dle/ee even path data at +h1, data at -h1, error; dho/dlo/eo odd path.
 .subckt rx_lane padp padn ckip ckin ckqp ckqn iref rstn
 + pc6 pc5 pc4 pc3 pc2 pc1 pc0 pk1 pk0 cal frc fval
 + c_dhe8 c_dhe7 c_dhe6 c_dhe5 c_dhe4 c_dhe3 c_dhe2 c_dhe1 c_dhe0

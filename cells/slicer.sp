@@ -1,15 +1,3 @@
-* slicer: StrongARM comparator with an SR latch and a 9-bit threshold DAC.
-* Evaluates while ck = 1, resets while ck = 0; the SR latch holds q/qb through the reset.
-* q = 1 when v(inp) - v(inn) > threshold(c), c = c8..c0 offset binary, 256 = zero threshold.
-* Threshold: a second (reference) NMOS pair in parallel with the input pair compares
-* v(refp) - v(refn) against v(inp) - v(inn). One R-2R ladder a side
-* (ideal R, legs driven from vdd/vss by CMOS inverters used as switches) gives vdd*c/512 on
-* one side and vdd*(512-c)/512 on the other (that ladder's end leg sits at vdd); a resistor
-* pair to vdd and vss scales each by 0.549 and lifts it, so refp = 0.368*vdd + 0.549*vdd*c/512,
-* v(refp) - v(refn) = 1.098*vdd*(c-256)/512: 1.50 mV a code at tt, zero at c = 256, common
-* mode 0.643*vdd = 0.45 V, the input's. With the reference pair equal to the input pair and at
-* the same common mode, the threshold at the input is v(refp) - v(refn) itself, linear to the
-* ends (+-384 mV at tt); an input common mode away from 0.45 V scales it by the pairs' gm ratio.
 .subckt slicer inp inn ck q qb c8 c7 c6 c5 c4 c3 c2 c1 c0 rstn vdd vss
 * ---- StrongARM ----
 Ntail t   ck  vss vss nmos_slvt l=20n nfin=12  $ tail: integration current; 12 fins (8 gave 30-32 ps clk-to-q at ss)
@@ -25,29 +13,21 @@ Nrs1  on  ck  vdd vdd pmos_lvt l=20n nfin=3    $ reset of the outputs to vdd whi
 Nrs2  op  ck  vdd vdd pmos_lvt l=20n nfin=3    $ as Nrs1
 Nrs3  a   ck  vdd vdd pmos_lvt l=20n nfin=1    $ reset of the internal nodes: removes memory of the last decision
 Nrs4  b   ck  vdd vdd pmos_lvt l=20n nfin=1    $ as Nrs3
-* op falls when inp - inn is below the threshold, on falls when it is above.
-* ---- SR latch, driven on both sides, held by a weak keeper ----
-* q is pulled up by a PMOS on on (on falls: decision 1) and pulled down through the buffer opi
-* (op falls: decision 0); qb the mirror. The PMOS stay off until on/op have fallen by |Vtp|,
-* so the latch's state puts almost no charge on the StrongARM's outputs: a NAND latch fed from
-* op/on directly did, and made the slicer repeat its last decision below about 30 mV
-* (rx16 design failures). The keeper holds q/qb through the reset, when all four drivers are off.
+* ---- SR latch: its PMOS drivers stay off until on/op fall by |Vtp|, so q puts no charge on op/on ----
 Nio1p opi op  vdd vdd pmos_slvt l=20n nfin=3    $ opi rises when op falls; the same load on op whatever q holds; slvt for speed at ss
 Nio1n opi op  vss vss nmos_slvt l=20n nfin=2    $ 2 fins: light load on op
 Nio2p oni on  vdd vdd pmos_slvt l=20n nfin=3    $ as Nio1p
 Nio2n oni on  vss vss nmos_slvt l=20n nfin=2    $ as Nio1n
-Nqu   q   on  vdd vdd pmos_slvt l=20n nfin=4    $ sets q: into 1 fF of wire and two inverter gates; slvt, 4 fins for about 23 ps clk-to-q at ss
-Nqd   q   opi vss vss nmos_slvt l=20n nfin=3    $ resets q
+Nqu   q   on  vdd vdd pmos_slvt l=20n nfin=4    $ sets q when on falls (decision 1): into 1 fF of wire and two inverter gates; slvt, 4 fins for about 23 ps clk-to-q at ss
+Nqd   q   opi vss vss nmos_slvt l=20n nfin=3    $ resets q when op falls (decision 0)
 Nbu   qb  op  vdd vdd pmos_slvt l=20n nfin=4    $ as Nqu
 Nbd   qb  oni vss vss nmos_slvt l=20n nfin=3    $ as Nqd
-Nkq1p q   qb  vdd vdd pmos_rvt l=20n nfin=1    $ keeper: rvt, one fin, loses to the drivers
+Nkq1p q   qb  vdd vdd pmos_rvt l=20n nfin=1    $ keeper: holds q/qb through the reset, all four drivers off; rvt, one fin, loses to the drivers
 Nkq1n q   qb  vss vss nmos_rvt l=20n nfin=1    $ as Nkq1p
 Nkb1p qb  q   vdd vdd pmos_rvt l=20n nfin=1    $ as Nkq1p
 Nkb1n qb  q   vss vss nmos_rvt l=20n nfin=1    $ as Nkq1p
 Nrst  qb  rstn vdd vdd pmos_lvt l=20n nfin=1   $ reset: qb = 1, so q = 0 through the keeper, not the latch's symmetric point; one fin, off in use
-* ---- threshold DAC: R = 100k, 2R = 200k; legs sized so the switches' 0.4-0.9 kohm is small
-* against 2R; each rung carries 0.3 kohm more, half a switch, so every leg and its switch
-* still look like 2R to the ladder (DNL under 0.15 LSB at the three corners in a nodal check).
+* ---- threshold DAC: R = 100k, 2R = 200k, one R-2R ladder a side, legs switched to vdd/vss ----
 Rpp   refp vdd {149k*rspread}                   $ with Rdp: scales the ladder by 0.549 (1.5 mV a code) and sets the common mode at 0.643*vdd = 0.45 V, the input's
 Rdp   refp vss {661k*rspread}                   $ as Rpp
 Rpn   refn vdd {149k*rspread}                   $ as Rpp
@@ -125,7 +105,7 @@ Rpl5 lp5 dp5 {200k*rspread}   $ leg 2R, bit 5
 Rpl6 lp6 dp6 {200k*rspread}   $ leg 2R, bit 6
 Rpl7 lp7 dp7 {200k*rspread}   $ leg 2R, bit 7
 Rpl8 refp dp8 {200k*rspread}   $ leg 2R, bit 8
-Rpr0 lp0 lp1 {100.3k*rspread}   $ rung R plus half a switch
+Rpr0 lp0 lp1 {100.3k*rspread}   $ rung R plus half a switch, so each leg with its switch still looks like 2R
 Rpr1 lp1 lp2 {100.3k*rspread}   $ rung R plus half a switch
 Rpr2 lp2 lp3 {100.3k*rspread}   $ rung R plus half a switch
 Rpr3 lp3 lp4 {100.3k*rspread}   $ rung R plus half a switch

@@ -1,6 +1,3 @@
-* th: CMOS track-and-hold, one per path (even on ck0, odd on ck180); tracks while ck = 1 (ckb = 0)
-* and holds the value at ck's fall. Each output drives three slicer input pairs and 1 fF of wire.
-* Figures: schematic; lane front end = the lane's slicer-input pulse deck, th_hold = benches/dev.
 .subckt th inp inn outp outn ck ckb vdd vss
 Nnp inp ck  outp vss nmos_slvt l=20n nfin=10  $ slvt: 0.15-0.3 V of Vgs at the 0.40-0.55 V common mode; 10 fins: lag 9.8 ps at ss (12.8 with 6), eye after the tap +4 mV (lane front end)
 Npp inp ckb outp vdd pmos_slvt l=20n nfin=10  $ PMOS carries most of the conductance at this common mode; as Nnp

@@ -1,5 +1,4 @@
-// rx16 model top: the slice's analog blocks as real-number models, with the pins the logic drives
-// and reads, and the bench's inputs. The bench steps the model by DT on each rise of tick.
+// rx16 model top: the slice's analog blocks with the logic's pins and the bench's inputs.
 //   channel -> ctle -> th pair -> six slicers -> dfe_sel -> demux;  pi and clocks -> th, demux, clk1g
 module rx16_afe import rx16_model_pkg::*, rx16_params_pkg::*; (
   input  logic       tick,

@@ -2,10 +2,6 @@
 //   a_k = 0.8 V (b_k ? 1 : -1) (b_k != b_(k-1) ? 1 : 10^(-3.5/20))       de-emphasis 3.5 dB
 //   t_k = T0 + shift + k UI (1 - ppm 1e-6) + sj UI sin(2 pi f_sj k UI)   launch (50 % of the edge)
 //   v(t) = sum_k a_k p(t - t_k - td)
-// p: the channel's pulse at the pads for one UI at unit level (ladder ABCD into 50 ohm a side, by
-// FFT, at DT; table CH_P from CH_T0, read by linear interpolation; the registered stages after
-// this one taken out of CH_T0); td: the rx_term and CTLE's own delay for the peaking code in use.
-// lossy = 1 reads CH_PL, the same line with its loss scaled (the too-lossy case).
 module rx16_channel import rx16_model_pkg::*, rx16_params_pkg::*; (
   input  logic tick,
   input  real  t,            // model time at this step

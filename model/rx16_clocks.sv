@@ -1,14 +1,6 @@
-// rx16 model: interpolator and clock generator. ck0 falls at
-//   t_m = t_ref + m PERIOD + phi(u) + j_m,       ck180 half a period later,
-// and the T/Hs hold s_e after ck0's fall and s_o after ck180's: what their sampling on these
-// clocks (clkgen's edges and its ck180) adds to or takes from their sampling on the front end
-// deck's bench clocks, where the T/H model was fitted (a ramp through both, at the corner);
-// phi interpolated on the measured code-to-ck0-fall table (absolute from the bench clock's I
-// crossings, the chain PI -> clkgen -> T/H clock as one); u is the code unwrapped: pc is taken
-// on clk1g's rise and a step of k codes modulo 128 moves u by k, so 127 -> 0 moves the sample by
-// one code and adds a period to nothing else (LR-8). j_m: random jitter, rms rj (s).
-// clk1g (= ckr) toggles every fourth ck0 fall (1 GHz); q_load marks the demux's load, half
-// a clk1g half-period after each clk1g edge.
+// rx16 model: interpolator and clock generator.
+//   t_m = t_ref + m PERIOD + phi(u) + j_m       ck0's fall; ck180's half a period later
+//   even T/H at t_m + s_e,   odd T/H at t_m + PERIOD/2 + s_o + j'_m
 module rx16_clocks import rx16_model_pkg::*, rx16_params_pkg::*; (
   input  logic       tick,
   input  real        t,

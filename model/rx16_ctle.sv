@@ -1,11 +1,8 @@
-// rx16 model: rx_term and CTLE, one pole-zero form a peaking code, fitted to the CTLE output pulse
-// of the block run at the corner (channel, rx_term, CTLE, T/H pair as load):
+// rx16 model: rx_term and CTLE, one pole-zero form a peaking code.
 //   H(s) = K (1 + s/wz) / ((1 + s/wp)(1 + s/(Q w0) + (s/w0)^2)) exp(-s td)
 //        = sum_i r_i / (s - p_i) exp(-s td)       (a real pole and a conjugate pair)
-// Each pole's state x_i (dx/dt = p x + r u) steps exactly for an input linear over DT:
-//   x1 = a x0 + r ((a - 1)/p u0 + (a - 1 - p DT)/p^2 (u1 - u0)/DT),   a = exp(p DT),
-// and y = Re(sum_i x_i); td is taken in the channel's table.
-// cal = 1 opens the input switches and shorts the gates: the output is the CTLE's at zero input.
+//   x1 = a x0 + r ((a - 1)/p u0 + (a - 1 - p DT)/p^2 (u1 - u0)/DT),   a = exp(p DT)
+//   y = Re(sum_i x_i)
 module rx16_ctle import rx16_model_pkg::*, rx16_params_pkg::*; (
   input  logic       tick,
   input  real        u,        // differential pad voltage

@@ -1,6 +1,4 @@
-// rx16 model: the two 1:8 demuxes (data and error). Eight bits a word, q[0] the earliest, each
-// word starting on an even bit; a finished word is loaded into q at q_load, midway between
-// clk1g edges, so q holds still around each edge (the logic takes it on both).
+// rx16 model: the two 1:8 demuxes (data and error).
 module rx16_demux (
   input  logic       tick,
   input  logic       d, e, even, stb,

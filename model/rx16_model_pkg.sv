@@ -1,5 +1,4 @@
 // rx16 model: constants and the noise source shared by the real-number block models.
-// Time is real seconds: the bench steps the model by DT (UI/32) on each rising edge of tick.
 package rx16_model_pkg;
   localparam real UI = 62.5e-12;           // 16 Gb/s
   localparam real PERIOD = 2.0 * UI;       // 8 GHz clocks, half rate

@@ -1,8 +1,6 @@
 // rx16 model: one slicer and its threshold DAC.
 //   q = (y + n > v_th + os),   n ~ N(0, noise_v) a decision,
-//   tau_dac dv_th/dt = thr(c) - v_th    (first order: LR-9),
-// thr(c) interpolated on the DAC's measured code-to-threshold table (256 = zero; the table holds
-// the slicer's own offset at the corner); os is a bench input (mismatch).
+//   tau_dac dv_th/dt = thr(c) - v_th    (first order: LR-9)
 module rx16_slicer import rx16_model_pkg::*, rx16_params_pkg::*; #(
   parameter longint unsigned SEED = 64'h9E3779B97F4A7C15
 ) (

@@ -1,10 +1,5 @@
-// rx16 model: the T/H pair on the CTLE output (DR-10, LR-3). Each T/H tracks with one pole while
-// its clock is high and holds from its clock's fall plus the aperture; the slicers see a share
-// beta of the other T/H's last sample (charge sharing on the common node):
+// rx16 model: the T/H pair on the CTLE output (DR-10, LR-3).
 //   tau dv/dt = u - v  (tracking),     y_k = g g_clk v(t_k + t_ap) + beta y_(k-1)
-// tau, t_ap, g, beta fitted to the front end's pulse at the slicer inputs at the corner; g_clk,
-// the ratio of its gain on the lane's clocks to that on the front end deck's (a ramp through both).
-// t_edge/even_edge: the next falling edge of ck0 (even) or ck180 (odd), from the clocks.
 module rx16_th import rx16_model_pkg::*, rx16_params_pkg::*; (
   input  logic tick,
   input  real  t,          // model time at this step

@@ -1,10 +1,4 @@
-// rx16 model bench: the slice with static codes (from the plusargs), the bits of bits.mem sent once,
-// every held T/H value written to samples.txt (path, time, value) for the inner eye, and the data
-// words at each clk1g edge to words.txt. Model only: no logic. With +ramp_ns=R the bench steps pc
-// by +1 on the first clk1g rise after every R ns (an open-loop ramp that follows a frequency offset
-// given by +ppm; a negative ppm, a slower transmitter, asks for a rising code).
-//   +pc=N +pk=N +dhe=N +dle=N +ee=N +dho=N +dlo=N +eo=N +tstop=SECONDS
-//   [+noise=V] [+rj=S] [+shift=S] [+ppm=P] [+ramp_ns=R] [+lossy]
+// rx16 model bench: the slice alone with static codes, for the inner eye and the data words.
 `timescale 1ns/1ps
 module tb_eye;
   logic tick = 1'b0;

@@ -1,21 +1,4 @@
-// rx16 logic bench on the model: the model (rx16_afe, one corner's parameters) and the logic
-// (rtl/rx16_logic.sv) from reset, PRBS7 sent without end, the logic's registers over APB3.
-// One case a run (+case=NAME); it prints its measurements as `name = value` and its own
-// failures as `fail: reason`, and ends with `end`. benches/logic.py judges them.
-//   train  training on the normal channel: the time to locked, the flag, then PRBS errors over a
-//          window after lock, the trims, and dLev and h1 read over APB every 100 ns of it (their
-//          means), and every held sample of the window (samples.txt) for the model pulse's
-//          cursors at the phases the loop took meanwhile (DR-1);
-//   lossy  the too-lossy channel: the flag, whether locked ever rose, and the pins after the
-//          flag, which must hold (training stopped: DR-5);
-//   regs   registers over APB3: reset values, RW fields written and read back, a write to each
-//          RO register answered with pslverr and changing nothing, unmapped and misaligned
-//          addresses, and the overrides (pc_ovr, code_ovr, pk) on the pins;
-//   prbs   after lock, PRBS_INJECT single bits flipped on the logic's qd input (the model's data
-//          path), one every 97 clk1g cycles across all 16 bit slots, and the count read back;
-//   sat    both error slicers with -200 mV of offset, so that their trims land near the DAC's
-//          top and dLev + h1 would pass its end: the codes seen, the status bits (DR-6).
-//   +case=NAME [+tlimit=SECONDS]
+// rx16 logic bench on the model: the model and the logic from reset, one case a run.
 `timescale 1ns/1ps
 module tb_logic;
   localparam int PRBS_INJECT = 40;             // flips in the prbs case

@@ -1,8 +1,4 @@
-// rx16 model with the logic: training from reset. The model (rx16_afe, parameters of one corner)
-// and the logic (rtl/rx16_logic.sv, its registers at their reset values) closed on each other,
-// PRBS7 sent without end; prints each microsecond the logic's pins (state by locked and flag, pc,
-// the six codes) and the model's unwrapped code, the time locked rises, and stops at +tstop.
-//   +tstop=SECONDS [+shift=S] [+noise=V] [+lossy]
+// rx16 model with the logic: training from reset.
 `timescale 1ns/1ps
 module tb_train;
   logic tick = 1'b0;

@@ -1,30 +1,4 @@
 // lms: sign-sign adaptation of dLev and h1 with an alternating error slicer (DR-1).
-//
-// It also sets the six slicers' codes: trim + threshold.
-//
-// The error slicers (ee, eo) alternate in blocks of `block` words between dLev + h1 (mode 0:
-// decisions used only where d[k] = 1 and d[k-1] = 1) and dLev - h1 (mode 1: d[k] = 1,
-// d[k-1] = 0). After each alternation the first `settle` words are discarded while the DAC
-// settles (LR-9). On every used decision dLev += sign(e) and h1 += sign(e) in mode 0,
-// -= sign(e) in mode 1, each step 2^-FRAC of a code (the registers carry FRAC fraction bits);
-// a word's signs are summed in one cycle and added in the next. Data slicers sit at +-h1
-// (dh = trim + h1, dl = trim - h1). When any code sum comes within 6 codes of the DAC's ends
-// (below 6 or above 505) the registers freeze and `sat` stays set until the next start (DR-6).
-// The codes follow dLev and h1 two cycles later. `settled`: in each of the last QUIET windows
-// of WIN words neither dLev nor h1 moved more than BAND codes and each mode used at least
-// MIN_USED decisions. One quiet window can be luck on a closed eye; and with h1 far enough
-// below zero the data stick at one level (the +h1 slicer decides 1 on everything after a 1),
-// mode 1 never finds a 0 before a 1, and dLev and h1 stand still with nothing learnt
-// (*rx16 design failures*, Logic).
-// `hold` stops the updates alone (and is never counted settled): the alternation and the
-// filter that cdr_mm reads go on.
-// Eye check (`check`, from seq once settled): the updates stop and the error slicers move to
-// `margin` codes above the data slicer in use (mode 0: h1 + margin, mode 1: -h1 + margin); a
-// used decision whose error bit is 0 lies inside that margin. When each mode has used
-// CHK_USED decisions, `check_done` rises with `check_open` set if fewer than CHK_IN lay
-// inside. A settled dLev says nothing of the eye: on a closed eye sign-sign LMS still settles
-// at the median of the samples (*rx16 design failures*, Logic). Settling is counted afresh after
-// a check, and each change of the error thresholds is discarded like an alternation.
 module lms #(
     parameter int FRAC = 6,             // 64 decisions a code: dither about +-1 code at lock
     parameter int WIN  = 512,           // words a settling window

@@ -1,15 +1,4 @@
 // prbs_chk: a self-synchronising PRBS7 checker with a saturating error count.
-//
-// PRBS7 is x^7 + x^6 + 1, checked on the 16-bit data words; `locked` says it has the phase.
-//
-// Unlocked, every bit is predicted from the seven received bits before it, b[k] = b[k-6] ^
-// b[k-7], so the checker takes the pattern's phase from the data itself. After LOCK_WORDS
-// words with no wrong prediction it locks and runs on its own predictions, so each received
-// error counts once (predicting from received bits would count it three times: as itself and
-// at both taps). UNLOCK_WORDS words in a row with UNLOCK_ERRS or more errors drop the lock and
-// it takes the phase from the data again. A word's errors are counted two cycles after it
-// comes. An inverted PRBS7 never locks: with two taps every prediction of the inverted
-// pattern is wrong.
 module prbs_chk #(
     parameter int LOCK_WORDS   = 4,     // 64 clean bits: a random stream passes with p = 2^-57
     parameter int UNLOCK_WORDS = 4,

@@ -1,9 +1,4 @@
 // regs: the logic's APB3 register block, clocked by clk1g.
-//
-// Enables, code overrides, the trim's votes and settle count, the adaptation and loop settings,
-// status and flags; the map is the table in *rx16 logic registers*. No wait states (pready =
-// 1); pslverr on an address outside the map or a write to a read-only register. In reset prdata
-// and pslverr are 0 whatever the bus does.
 module regs (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,12 +1,4 @@
 // retimer: the demuxes' half-words, taken on both clk1g edges, as 16-bit words.
-//
-// Two 8-bit half-words at 2 GHz a demux make one 16-bit data word and one 16-bit error word a
-// clk1g cycle, bit 0 the earliest.
-//
-// q changes on the demux's ck2 edge between two clk1g edges and holds about 430 ps around each
-// of them (demux header, timing bench rows capture_q_to_logic_*), so both edges take it cleanly.
-// The half-word taken on the falling edge is the earlier one; it is held to the next rising
-// edge, where the later one joins it. Latency: one rising edge after the later half-word.
 module retimer (
     input  logic        clk,
     input  logic        rst_n,      // synchronised reset, asserted asynchronously

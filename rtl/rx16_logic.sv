@@ -1,12 +1,4 @@
 // rx16_logic: the top of the slice's logic, which wires its modules at clk1g.
-//
-// It takes the demuxed data and error bits, trims the slicers, adapts dLev and h1, recovers the
-// clock on the interpolator code and checks PRBS7, with the slice's analog controls as outputs
-// and an APB3 port for its registers.
-//
-// Codes on the slicer pins (offset binary, 256 = zero threshold): the register overrides when
-// set, the trim's trial codes while training is in trim, otherwise trim + threshold from lms.
-// pc: the override when set (the loop's phase follows it), otherwise cdr_mm's.
 module rx16_logic #(
     parameter int T_TRIM  = 4000,       // clk1g cycles: 4 us
     parameter int T_ADAPT = 16000       // 16 us

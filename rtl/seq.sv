@@ -1,18 +1,4 @@
 // seq: the logic's reset and its training sequence.
-//
-// reset -> trim -> CDR and LMS together -> locked, with the trim and lock-and-adapt time-outs.
-//
-// rstn asserts the logic's reset at once, with clk1g stopped too (clkgen holds its dividers,
-// so clk1g stops while the slice is in reset: DR-12), and releases it on the second clk1g
-// rise after it goes high; rst_n resets every other register here and in the other modules.
-// Training starts when train_en is set (its reset value) or on restart. Trim must end within
-// T_TRIM cycles. Once dLev has settled at or above its floor, lms checks the eye (`check`: the
-// error slicers at the floor above the data thresholds, cdr_mm coasting on its frequency); an
-// open eye locks, a closed one goes back to adapting. Locked must come within T_ADAPT cycles of
-// the trim's end. Otherwise a flag is raised (trim time-out, or too lossy; dLev settled below its
-// floor raises the latter at once) and training stops there: cal and the forced bit are released,
-// adaptation and tracking stop, the codes hold. A settled dLev alone is no lock: on a channel
-// too lossy for the slice it settles near the samples' median with the eye closed (DR-5).
 module seq #(
     parameter int T_TRIM  = 4000,       // 4 us of clk1g at 1 GHz
     parameter int T_ADAPT = 16000       // 16 us

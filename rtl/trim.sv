@@ -1,19 +1,4 @@
 // trim: offset trim of the six slicers by successive approximation.
-//
-// It searches each threshold code with cal = 1 (the CTLE's input shorted, threshold 0) and
-// dfe_sel's previous bit forced.
-//
-// Two passes, even and odd paths together: fval = 1 selects the +h1 data slicers (dhe, dho),
-// trimmed with the error slicers (ee, eo); fval = 0 the -h1 ones (dle, dlo). A pass is nine
-// steps of successive approximation, MSB first (a trial bit is kept where most votes say the
-// input lies above the threshold, so the code that nulls the offset is higher), then the
-// half-LSB round: the result r and r + 1 are voted once more and the code whose share of ones
-// is nearer one half is kept (r on a tie): 11 steps a pass. Each step writes the codes, waits
-// `settle` clk1g cycles (the DAC's settling and the path from the code pins through slicer,
-// dfe_sel, demux and retimer), then takes `votes` decisions a slicer, eight a word: the even
-// slicers' on even bits, the odd ones' on odd bits. A step lasts settle + ceil(votes/8) + 2
-// cycles. Results stay on the pins after the trim; 256 (zero) before the first. The results
-// are also outputs of their own, registers, for lms's sums.
 module trim (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,6 +1,7 @@
 # rx16 block interfaces
 
-The contract between the leaf blocks in cells/ and the lane that wires them (cells/rx_lane.sp).
+The contract between the leaf blocks in cells/ and the lane that wires them (cells/rx_lane.sp),
+and the pins of the logic that drives and reads them.
 Blocks follow *rx16 architecture*, section "Blocks and ports"; this page fixes what that table
 leaves open: port order, levels, clock phases and loads. Every block is a hand-written ngspice
 subcircuit on ASAP7 (BSIM-CMG through OSDI, device names start with N, `l=20n nfin=N`).
@@ -32,13 +33,16 @@ subcircuit on ASAP7 (BSIM-CMG through OSDI, device names start with N, `l=20n nf
 
 ## Levels
 
-- Pads: AC-coupled, common mode set by rx_term's `vcm` (about 0.45 V, a resistive divider).
+- Pads: AC-coupled, common mode set by rx_term's `vcm` (about 0.45 V, a resistive divider);
+  rx_term's `inp`/`inn` go to the CTLE.
 - ctle input common mode = vcm; ctle output common mode 0.40 to 0.55 V at every corner, which the
   T/H passes and the slicer's NMOS input pair accepts.
 - Digital controls (pk, cal, c, pc, frc, fval, rstn) are full-swing CMOS, static in the lane.
 - pi output: differential CML into clkgen's input; its swing and common mode are pi's datasheet
   and clkgen accepts them.
-- bias: the bench sinks 20 uA into `iref` from a current source; `vbn` is an NMOS mirror gate.
+- bias: the bench sinks 20 uA into `iref` from a current source; `vbn` is an NMOS mirror gate:
+  bias's diode-connected NMOS (lvt, l = 20 nm, like the tails) makes it, and the CTLE's and PI's
+  tails mirror it with their own fin counts.
 
 ## Clock phases (half rate: 8 GHz clocks, 16 Gb/s data, UI = 62.5 ps)
 
@@ -67,11 +71,129 @@ Time 0 is a falling edge of ck0.
   rstn = 0 also holds each input chain's self-biased node high.
   ckr is the PI's register clock (clk1g, buffered). Loads assumed: ck0 and ck180 30 fF each,
   ck4 and ck2 8 fF, clk1g 6 fF, ckr the PI's register.
-- pi: rstn = 0 holds its code register at code 0 (asynchronous); the first ckr rise after the
-  release takes the pins.
+- pi: ckip/ckin and ckqp/ckqn are quadrature CML clocks (Q lags I by 90 degrees), common mode
+  about 0.55 V, 0.3 V single-ended swing (the bench source, bench_iq); pc6..pc0 are registered on
+  ckr's rise; outp/outn lag I by code * 2.8125 degrees. rstn = 0 holds its code register at
+  code 0 (asynchronous, as clkgen's dividers); the first ckr rise after the release takes the
+  pins.
 - demux: 1:8 from de/do (each changing every 125 ps) to q[7:0] at 2 GHz; q0 is the earliest bit;
   every capture is on local copies of ck0/ck180, ck4 and ck2 only pick the loading edge; q stays
   still for about 430 ps around each clk1g edge (timing bench).
+
+## Inside the blocks
+
+What each cell's devices do together; the reason for each size stands beside the device.
+
+- rx_lane (cells/rx_lane.sp) is not a leaf: the sign-off lists the leaf blocks and the lane's own
+  deck includes this file. Its codes are static in the transistor lane; the logic drives them in
+  the product. Slicer names: dhe, dle, ee are the even path's data slicer at +h1, data slicer at
+  -h1 and error slicer; dho, dlo, eo the odd path's.
+- rx_term: pad capacitance, T-coil, ESD capacitance and 50 ohm termination, one per side. The
+  T-coil (Galal and Razavi, ISSCC 2003) splits the input's capacitance: the pad's 100 fF sits at
+  the pad, the ESD's 150 fF at the centre tap, and the coil's two halves with their coupling and
+  bridge capacitor make the pad look like the termination up to 8 GHz. A plain termination with
+  the same 250 fF gives 8.2 dB at 8 GHz at the slow corner (60 ohm, 300 fF) with nothing else at
+  the pad, and less once the CTLE is attached. The CTLE taps off at the termination end
+  (inp/inn), not at the centre tap: there its input capacitance sits beside the 50 ohm, and at
+  the slow corner the pad-to-CTLE transfer droops 0.10 dB at 8 GHz (0.6 dB at 16 GHz) against
+  0.26 dB (1.1 dB) from the centre tap, with 1.1 dB more return loss (design bench rxfe_tap).
+  Sizes were found by nodal analysis, then checked in rl. Cpadp, Cpadn, Cesdp and Cesdn carry no
+  comment beside them: the budget bench finds and scales those four lines as they stand.
+- ctle: one source-degenerated NMOS differential stage with resistive loads and a 2-bit peaking
+  code, with the input cal switches in front of it: cal = 1 cuts the inputs from the
+  termination and shorts the gates together and to a common mode made in the cell (vcmi), so
+  trim never runs on live data and the gates never float. outp follows inp. The degeneration's
+  capacitor Cs (300 fF) sets the zero and is fixed: no switch stands in its path, so nothing
+  limits how well it shorts the sources at 8 GHz (a switch's resistance there cost 3 dB of
+  high-frequency gain). The code moves the resistance instead: pk = 3 leaves Rs alone (740 ohm:
+  most peaking, DC gain about -2.4 dB); each bit at 0 adds a resistor in parallel (Ra0/Na0/Rb0,
+  Ra1/Na1/Rb1), which raises the DC gain and leaves the 8 GHz gain almost unchanged. Peaking at
+  8 GHz, pk = 0..3: 6.6, 7.3, 8.2, 9.1 dB at tt; 6.6-8.6 dB at ss; 5.1-7.7 dB at ff, where R and C
+  at -20% move the zero up. The split tails (mirror Nt1/Nt2 beside Rt1/Rt2) hold the output
+  common mode inside 0.40-0.55 V over R +-20% and vdd +-5%: the resistor's share of the current
+  grows as R falls and as the sources rise with vdd and vcm. The figures beside its devices are
+  from the ctle_ac and ctle_cal design benches at tt unless stated (schematic).
+- th: a CMOS track-and-hold, one per path (even on ck0, odd on ck180); it tracks while ck = 1
+  (ckb = 0) and holds the value at ck's fall. Each output drives three slicer input pairs and
+  1 fF of wire. The figures beside its devices are the schematic's; "lane front end" is the
+  lane's slicer-input pulse deck, and th_hold is a design bench in benches/dev.
+- slicer: a StrongARM comparator with an SR latch and a 9-bit threshold DAC. op falls when
+  inp - inn is below the threshold, on falls when it is above. Threshold: a second (reference)
+  NMOS pair in parallel with the input pair compares v(refp) - v(refn) against
+  v(inp) - v(inn). One R-2R ladder a side (ideal R, legs driven from vdd/vss by CMOS inverters
+  used as switches) gives vdd*c/512 on one side and vdd*(512-c)/512 on the other (that ladder's
+  end leg sits at vdd); a resistor pair to vdd and vss (Rpp/Rdp, Rpn/Rdn) scales each by 0.549
+  and lifts it, so refp = 0.368*vdd + 0.549*vdd*c/512 and
+  v(refp) - v(refn) = 1.098*vdd*(c-256)/512: 1.50 mV a code at tt, zero at c = 256, common mode
+  0.643*vdd = 0.45 V, the input's. With the reference pair equal to the input pair and at the
+  same common mode, the threshold at the input is v(refp) - v(refn) itself, linear to the ends
+  (+-384 mV at tt); an input common mode away from 0.45 V scales it by the pairs' gm ratio. The
+  ladder's legs are sized so that the switches' 0.4-0.9 kohm is small against 2R, and each rung
+  carries 0.3 kohm more, half a switch, so every leg and its switch still look like 2R to the
+  ladder (DNL under 0.15 LSB at the three corners in a nodal check). The SR latch: q is pulled
+  up by a PMOS on on (Nqu: on falls, decision 1) and pulled down through the buffer opi (Nqd:
+  op falls, decision 0); qb the mirror. Those PMOS stay off until on/op have fallen by |Vtp|,
+  so the latch's state puts almost no charge on the StrongARM's outputs: a NAND latch fed from
+  op/on directly did, and made the slicer repeat its last decision below about 30 mV
+  (*rx16 design failures*). The keeper (Nkq1p and the three beside it) holds q/qb through the
+  reset, when all four drivers are off.
+- dfe_sel: the unrolled first DFE tap (DR-4). de = prev_e ? dhe : dle, latched transparent while
+  ck0 = 1 (62.5 to 125 ps), prev_e = do; do = prev_o ? dho : dlo, latched transparent while
+  ck180 = 1 (0 to 62.5 ps), prev_o = de. The loop that must close in one UI is: one latch's inner
+  output, the other path's select mux (AOI22), its transmission gate, its inner inverter. The mux
+  takes the previous bit from the other latch's two inner nodes (q and its storage node x = !q),
+  so no gate and no wire stands between a decision and the next select; de/do/ye/yo leave
+  through buffers (a first cut drove the wire from q and the loop failed at ss with doubled
+  wires: *rx16 design failures*). Force is applied on the data side instead, off the loop: with
+  frc = 1 both mux inputs carry the fval-chosen decision (dh' = dl' = fval ? dh : dl), so the
+  select no longer matters; one static-select mux (AOI22 and inverter) per input. The latches
+  take ck0 and ck180 as their two clock phases directly (no local clock inverter), so clkgen's
+  complementary pair sets the skew. All devices lvt, l = 20 nm.
+- demux (LR-1): de holds the even bit around ck0's fall, do the odd bit around ck0's rise
+  (dfe_sel's latches: de changes while ck0 = 1, do while ck180 = 1). Every capture is clocked by
+  k0 or k180 (ck0 and ck180 through four local inverters; the masters close on k0d and k180d,
+  two inverters later, which moves each capture later by about a clock-to-output's share: setup
+  up, hold down by the same, and every hold here is half a period and more), and each takes a
+  signal launched on the other one half a period earlier, or on its own a period earlier: no
+  capture rests on a divider's delay landing inside a window, at any corner or wire load
+  (timing bench).
+  - de: e0 on k180; e0 -> e1 -> e2 -> e3 through k0 half-steps, so e3..e0 are 4 even bits. do:
+    o0 on k0; o0 -> o3 the same way on k180 half-steps.
+  - q: q6 q4 q2 q0 <- e0..e3 on k0, q7 q5 q3 q1 <- o0..o3 62.5 ps later on k180, each once a
+    word, when its load enable says (le, lo).
+  - ck4 and ck2 only pick the loading edge; no capture is clocked by them. a4 is ck4 taken on
+    k0: ck4 toggles D4 after each ck0 rise (50 ps at tt, 80 at ss, about 125 at ss with doubled
+    wires, timing bench), and k0 rises 125 ps plus the local buffers later. b is ck2 taken on
+    k0 only at the rises where ck4 is low, those that launch ck2: there ck2 has had 250 ps less
+    its delay D2 (80-185 ps) to settle, and holds D2 after; at the other rises, where ck2 may be
+    moving, b keeps its value (the mux takes b while ck4 = 1). a4d is a4 one k0 period later
+    (through a k180 half-step); bh and a4dh are b and a4d on k180.
+  - b, a4d, bh and a4dh run wholly on k0d/k180d, so the enables fall only after the q masters
+    have closed: an enable falling earlier passes q's old value back into a master still open.
+    After a rise L that launches ck2's rise, the four k0 cycles are (b, a4) = 00, 01, 10, 11:
+    le = !(b | a4d) is 1 in the second, a whole period ahead of the k0 rise L + 250 ps at which
+    q[0,2,4,6] load; lo = !(bh | a4dh), the same half a period on, is 1 a whole period ahead of
+    the k180 rise L + 312.5 ps at which q[1,3,5,7] load. An enable that falls just after its
+    load edge changes no mux output: q has just taken the very value the mux passed.
+  - q changes about 250-310 ps after the ck0 rise that launches clk1g's edge, and clk1g's edges
+    lie 110-250 ps after that rise (tt to ss with doubled wires): q is still from at least
+    226 ps before to at least 119 ps after each clk1g edge (each the worst of the timing bench's
+    runs), and its worst window is about 435 ps (the architecture asks at least 300 ps).
+  - Reset: clkgen holds ck0 = ck180 = ck4 = ck2 = 0. Every latch passes while its two clock
+    gates are both 0 (TG PMOS on the other phase) and its keeper is off; the b and q muxes then
+    select their inputs (ck4 = 0, le = lo = 1), so no loop holds a state at the operating point;
+    each keeper is an inverter behind a gate, so no node hangs between two off devices.
+  - All devices lvt, l = 20 nm; every internal net carries 0.15 fF of wire (times wscale).
+- pi (generated by tools/gen_pi.py, whose docstring gives the decode): 32 unit tails
+  (nmos_lvt nfin=2, 20 uA each, 0.64 mA in all) steered between pair A (on I) and pair B (on Q)
+  by their gates, which pi_aoi21v and pi_gdrv drive between vss and vbn, so a tail is on or off
+  and no switch stands in series with its current. Each unit cell has its own slvt pairs on I
+  and Q (Nap/Nan/Nbp/Nbn): with one shared pair, the 64-fin tail node's charge at each input
+  crossing added to the small weight (INL 19 degrees); an off pair's source floats at its peak
+  and moves no charge. The code register (pi_dffr) resets to q = 0 at any clock level (LR-2):
+  with rstn = 0 both latches are forced, so the register has one operating point and the lane
+  starts at code 0 until the first ckr rise after reset takes the pins; pi_nand2r holds its
+  stack node at vdd in reset, not between two off devices.
 
 ## Loads between blocks (architecture's floorplan sketch, 0.2 fF/um, at least 0.15 fF)
 
@@ -79,3 +201,17 @@ in to ctle 10 um (2 fF), ctle to th 10 um (2 fF), th to slicers 5 um (1 fF), pi 
 (2 fF), ck0/ck180 to th and slicers 30 um each (6 fF), clkgen to demux 20 um (4 fF), demux to
 the logic 20 um (4 fF); each is `{C*wscale*cspread}` in rx_lane.sp. A block's own bench loads
 its outputs with its next stage, or with these wires plus the next stage's input capacitance.
+
+## The logic's pins (rx16_logic, SystemVerilog at clk1g)
+
+clk1g; rstn (the slice's reset, active low, asynchronous assert, released on the second clk1g
+rise); qd[7:0] and qe[7:0] from the data and error demuxes, q[0] the earliest and qe aligned
+with qd, taken on both clk1g edges (the earlier half-word on the falling edge); pc[6:0] to the
+interpolator; c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo [8:0] to the slicers; pk[1:0] to the CTLE;
+cal, frc, fval to the CTLE and dfe_sel; locked and flag (training stopped on a time-out:
+flag_lossy or flag_trim) as status pins; the APB3 port psel, penable, pwrite, paddr[7:0],
+pwdata[31:0], prdata[31:0], pready, pslverr, clocked by clk1g.
+
+- Slicer codes (offset binary, 256 = zero threshold): the register overrides when set, the
+  trim's trial codes while training is in trim, otherwise trim + threshold from lms.
+- pc: the override when set (the loop's phase follows it), otherwise cdr_mm's.

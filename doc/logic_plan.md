@@ -18,3 +18,75 @@ plan, bind them:
   transmitter sending through rx_term while cal = 1. (Second review, case 1.)
 - lms and cdr_mm pair each error bit with its own data bit: the slice delivers them aligned
   (dfe_sel's error latches), and the lane checks it. (Second review, case 3.)
+
+## The modules (rtl/)
+
+How each module works; the pins of the whole are in *rx16 block interfaces*, section "The
+logic's pins", and the reset values, latencies and their reasons in *rx16 logic registers*.
+
+- rx16_logic wires the modules at clk1g: it takes the demuxed data and error bits, trims the
+  slicers, adapts dLev and h1, recovers the clock on the interpolator code and checks PRBS7, with
+  the slice's analog controls as outputs and an APB3 port for its registers.
+- retimer: two 8-bit half-words at 2 GHz a demux make one 16-bit data word and one 16-bit error
+  word a clk1g cycle, bit 0 the earliest. q changes on the demux's ck2 edge between two clk1g
+  edges and holds about 430 ps around each of them (*rx16 block interfaces*, demux; timing bench
+  rows capture_q_to_logic_*), so both edges take it cleanly. The half-word taken on the falling
+  edge is the earlier one; it is held to the next rising edge, where the later one joins it.
+- seq: reset, then trim, then CDR and LMS together, then locked, with the trim and
+  lock-and-adapt time-outs. rstn asserts the logic's reset at once, with clk1g stopped too
+  (clkgen holds its dividers, so clk1g stops while the slice is in reset: DR-12); rst_n resets
+  every other register in seq and in the other modules. Training starts when train_en is set
+  (its reset value) or on restart. Trim must end within T_TRIM cycles. Once dLev has settled at
+  or above its floor, lms checks the eye (`check`: the error slicers at the floor above the data
+  thresholds, cdr_mm coasting on its frequency); an open eye locks, a closed one goes back to
+  adapting. Locked must come within T_ADAPT cycles of the trim's end. Otherwise a flag is
+  raised (trim time-out, or too lossy; dLev settled below its floor raises the latter at once)
+  and training stops there: cal and the forced bit are released, adaptation and tracking stop,
+  the codes hold. A settled dLev alone is no lock: on a channel too lossy for the slice it
+  settles near the samples' median with the eye closed (DR-5).
+- trim searches each slicer's threshold code with cal = 1 (the CTLE's input shorted, threshold
+  0) and dfe_sel's previous bit forced. Two passes, even and odd paths together: fval = 1
+  selects the +h1 data slicers (dhe, dho), trimmed with the error slicers (ee, eo); fval = 0 the
+  -h1 ones (dle, dlo). A pass is nine steps of successive approximation, MSB first (a trial bit
+  is kept where most votes say the input lies above the threshold, so the code that nulls the
+  offset is higher), then the half-LSB round: the result r and r + 1 are voted once more and the
+  code whose share of ones is nearer one half is kept (r on a tie): 11 steps a pass. Each step
+  writes the codes, waits `settle` clk1g cycles (the DAC's settling and the path from the code
+  pins through slicer, dfe_sel, demux and retimer), then takes `votes` decisions a slicer, eight
+  a word: the even slicers' on even bits, the odd ones' on odd bits. A step lasts
+  settle + ceil(votes/8) + 2 cycles. Results stay on the pins after the trim; 256 (zero) before
+  the first. The results are also outputs of their own, registers, for lms's sums.
+- lms (DR-1) also sets the six slicers' codes: trim + threshold. The error slicers (ee, eo)
+  alternate in blocks of `block` words between dLev + h1 (mode 0: decisions used only where
+  d[k] = 1 and d[k-1] = 1) and dLev - h1 (mode 1: d[k] = 1, d[k-1] = 0). After each alternation
+  the first `settle` words are discarded while the DAC settles (LR-9). On every used decision
+  dLev += sign(e) and h1 += sign(e) in mode 0, -= sign(e) in mode 1, each step 2^-FRAC of a code
+  (the registers carry FRAC fraction bits); a word's signs are summed in one cycle and added in
+  the next. Data slicers sit at +-h1 (dh = trim + h1, dl = trim - h1). When any code sum comes
+  within 6 codes of the DAC's ends (below 6 or above 505) the registers freeze and `sat` stays
+  set until the next start (DR-6).
+  - `settled`: in each of the last QUIET windows of WIN words neither dLev nor h1 moved more
+    than BAND codes and each mode used at least MIN_USED decisions. One quiet window can be luck
+    on a closed eye; and with h1 far enough below zero the data stick at one level (the +h1
+    slicer decides 1 on everything after a 1), mode 1 never finds a 0 before a 1, and dLev and
+    h1 stand still with nothing learnt (*rx16 design failures*, Logic).
+  - `hold` stops the updates alone (and is never counted settled): the alternation and the
+    filter that cdr_mm reads go on.
+  - Eye check (`check`, from seq once settled): the updates stop and the error slicers move to
+    `margin` codes above the data slicer in use (mode 0: h1 + margin, mode 1: -h1 + margin); a
+    used decision whose error bit is 0 lies inside that margin. When each mode has used
+    CHK_USED decisions, `check_done` rises with `check_open` set if fewer than CHK_IN lay
+    inside. A settled dLev says nothing of the eye: on a closed eye sign-sign LMS still settles
+    at the median of the samples (*rx16 design failures*, Logic). Settling is counted afresh
+    after a check, and each change of the error thresholds is discarded like an alternation.
+- prbs_chk: PRBS7 is x^7 + x^6 + 1, checked on the 16-bit data words; `locked` says it has the
+  phase. Unlocked, every bit is predicted from the seven received bits before it,
+  b[k] = b[k-6] ^ b[k-7], so the checker takes the pattern's phase from the data itself. After
+  LOCK_WORDS words with no wrong prediction it locks and runs on its own predictions, so each
+  received error counts once (predicting from received bits would count it three times: as
+  itself and at both taps). UNLOCK_WORDS words in a row with UNLOCK_ERRS or more errors drop the
+  lock and it takes the phase from the data again. A word's errors are counted two cycles after
+  it comes. An inverted PRBS7 never locks: with two taps every prediction of the inverted
+  pattern is wrong.
+- regs holds the enables, code overrides, the trim's votes and settle count, the adaptation and
+  loop settings, status and flags; its bus behaviour is in *rx16 logic registers*.

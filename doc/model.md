@@ -32,6 +32,36 @@ transmitter, a launch shift (the data's phase against the bench clock), the too-
 and an offset for each slicer. Assertions stop the run on an unknown pin, a value out of range
 (a NaN included) or a sampling edge that is not ahead.
 
+What the equations' terms are, model by model:
+
+- rx16_channel: p is the channel's pulse at the pads for one UI at unit level (the ladder's ABCD
+  into 50 ohm a side, by FFT, at DT), a table CH_P from CH_T0 read by linear interpolation, with
+  the registered stages after this one taken out of CH_T0; td is rx_term's and the CTLE's own
+  delay for the peaking code in use. lossy = 1 reads CH_PL, the same line with its loss scaled.
+- rx16_ctle: each pole's state x_i (dx/dt = p x + r u) steps exactly for an input linear over
+  DT; td is taken in the channel's table. cal = 1 opens the input switches and shorts the gates:
+  the output is the CTLE's at zero input.
+- rx16_th: each T/H tracks with one pole while its clock is high and holds from its clock's fall
+  plus the aperture t_ap; the slicers see a share beta of the other T/H's last sample (charge
+  sharing on the common node). tau, t_ap, g and beta are fitted to the front end's pulse at the
+  slicer inputs at the corner; g_clk is the ratio of its gain on the lane's clocks to that on the
+  front end deck's (a ramp through both). t_edge and even_edge, from the clocks, give the next
+  falling edge of ck0 (even) or ck180 (odd).
+- rx16_slicer: n is drawn once a decision; thr(c) is interpolated on the DAC's measured
+  code-to-threshold table (256 = zero; the table holds the slicer's own offset at the corner);
+  os is a bench input (mismatch).
+- rx16_clocks: s_e and s_o are what the T/Hs' sampling on these clocks (clkgen's edges and its
+  ck180) adds to or takes from their sampling on the front end deck's bench clocks, where the
+  T/H model was fitted (a ramp through both, at the corner). phi is interpolated on the measured
+  code-to-ck0-fall table (absolute from the bench clock's I crossings, the chain PI -> clkgen ->
+  T/H clock as one). u is the code unwrapped: pc is taken on clk1g's rise and a step of k codes
+  modulo 128 moves u by k, so 127 -> 0 moves the sample by one code and adds a period to nothing
+  else (LR-8). j_m and j'_m are random jitter, rms rj (s), a draw an edge. clk1g (= ckr) toggles
+  every fourth ck0 fall (1 GHz); q_load marks the demux's load, half a clk1g half-period after
+  each clk1g edge.
+- rx16_demux: each word starts on an even bit; loaded into q at q_load, midway between clk1g
+  edges, q holds still around each edge (the logic takes it on both).
+
 ## Against the transistors (schematic block runs, 2026-12-20)
 
 The model's pulse at the slicer inputs is checked against the front end's at its own instant:
@@ -116,6 +146,37 @@ Logic), runs of the same kind (22 us, no noise, one start phase):
 | ss, launch shift 0 (parameters of the model branch's ss block runs) | locked at 5.56 us, no flag |
 | tt, too-lossy channel (x2) | no lock; too-lossy flag at 17.1 us (the time-out), pc and codes held from then on |
 | tt, R and G x3 (parameters made for that run only) | no lock; flag between 17 and 18 us (the time-out), pins held |
+
+### The model benches (model/tb_*.sv)
+
+- tb_eye: the slice with static codes (from the plusargs), the bits of bits.mem sent once,
+  every held T/H value written to samples.txt (path, time, value) for the inner eye, and the
+  data words at each clk1g edge to words.txt. Model only: no logic. With +ramp_ns=R the bench
+  steps pc by +1 on the first clk1g rise after every R ns (an open-loop ramp that follows a
+  frequency offset given by +ppm; a negative ppm, a slower transmitter, asks for a rising code).
+  Plusargs: `+pc=N +pk=N +dhe=N +dle=N +ee=N +dho=N +dlo=N +eo=N +tstop=SECONDS [+noise=V] [+rj=S]
+  [+shift=S] [+ppm=P] [+ramp_ns=R] [+lossy]`.
+- tb_train (section "With the logic" below): it prints each
+  microsecond the logic's pins (state by locked and flag, pc, the six codes) and the model's
+  unwrapped code, the time locked rises, and stops at +tstop. Plusargs: `+tstop=SECONDS
+  [+shift=S] [+noise=V] [+lossy]`.
+- tb_logic: the model (rx16_afe, one corner's parameters) and the logic (rtl/rx16_logic.sv) from
+  reset, PRBS7 sent without end, the logic's registers over APB3. One case a run (+case=NAME
+  [+tlimit=SECONDS]); it prints its measurements as `name = value` and its own failures as
+  `fail: reason`, and ends with `end`; benches/logic.py judges them. The cases:
+  - train: training on the normal channel: the time to locked, the flag, then PRBS errors over a
+    window after lock, the trims, and dLev and h1 read over APB every 100 ns of it (their means),
+    and every held sample of the window (samples.txt) for the model pulse's cursors at the
+    phases the loop took meanwhile (DR-1);
+  - lossy: the too-lossy channel: the flag, whether locked ever rose, and the pins after the
+    flag, which must hold (training stopped: DR-5);
+  - regs: registers over APB3: reset values, RW fields written and read back, a write to each RO
+    register answered with pslverr and changing nothing, unmapped and misaligned addresses, and
+    the overrides (pc_ovr, code_ovr, pk) on the pins;
+  - prbs: after lock, PRBS_INJECT single bits flipped on the logic's qd input (the model's data
+    path), one every 97 clk1g cycles across all 16 bit slots, and the count read back;
+  - sat: both error slicers with -200 mV of offset, so that their trims land near the DAC's top
+    and dLev + h1 would pass its end: the codes seen, the status bits (DR-6).
 
 ### The logic bench
 

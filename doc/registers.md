@@ -5,7 +5,8 @@ registers at word addresses, no wait states (pready = 1), pslverr on an address 
 or not a multiple of 4, and on a write to a read-only register (the write is dropped). In reset
 prdata and pslverr are 0. RW fields keep their reset values through the training; writes take
 effect at the next clk1g edge. Training starts from reset (train_en = 1); the sequence and the
-modules are described in their files' headers (*rx16 architecture*, "Logic").
+modules are described in *rx16 logic and model plan*, section "The modules" (*rx16
+architecture*, "Logic").
 
 The map itself is the table in the README (section "Registers").
 
@@ -40,8 +41,4 @@ The map itself is the table in the README (section "Registers").
 
 ## Pins of rx16_logic
 
-clk1g; rstn (active low, asynchronous assert, released on the second clk1g rise); qd[7:0] and
-qe[7:0] from the demuxes, taken on both clk1g edges; pc[6:0] to the interpolator;
-c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo [8:0] to the slicers; pk[1:0] to the CTLE; cal, frc,
-fval to the CTLE and dfe_sel; locked and flag (flag_lossy or flag_trim) as status pins; the APB3
-port psel, penable, pwrite, paddr[7:0], pwdata[31:0], prdata[31:0], pready, pslverr.
+In *rx16 block interfaces*, section "The logic's pins".
