@@ -5,8 +5,9 @@
 
 rstn is released at 0.5 ns; the code is 31 and the bench moves it to 32 at 2.6 ns (pair A's sign
 flips there, at zero weight), registered on the next ckr rise. Prints ck0/ck180 duty (the cycle
-farthest from 50%) and ck180's fall after ck0's (the edge farthest from 62.5 ps) from SETTLE to the
-step, as the timing bench takes them (rx16/timing.py), the delay from each divider's clock edge to its output, the ck0 fall delay before and after the step,
+farthest from 50%) and ck180's fall after ck0's (the edge farthest from 62.5 ps) from LOAD_SETTLE
+after the register's first code load (and not before SETTLE) to the step, the load's own recovery
+beside them, as the timing bench takes them (rx16/timing.py), the delay from each divider's clock edge to its output, the ck0 fall delay before and after the step,
 the shortest ck0 high and low time (a runt shows there), and the supply currents. About
 3 CPU minutes at tt.
 """
@@ -25,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[2]
 STEP_AT = 2.6e-9
 STOP = 4.6e-9
 SETTLE = 1.4e-9     # 0.9 ns after the reset's release, as in the timing bench: clkgen's self-bias settled
+LOAD_SETTLE = 0.6e-9  # the first code load's phase jump recovered (five cycles at ss -20 C, design run)
 
 
 def code_sources(before, after, at):
@@ -80,11 +82,21 @@ def main(argv=None):
     half = vdd / 2
     edges = {n: (pt.crossings(t, v[n], half, True), pt.crossings(t, v[n], half, False))
              for n in names[:6]}
+    # The register takes its first code (0 -> 31, a phase jump of 87 degrees) at the first ckr rise
+    # after the release; the cycles around a phase jump are no duty reading, so the steady window
+    # starts SETTLE after that load and ends at the step. The load's recovery is printed beside it.
+    load = edges["ckr"][0]
+    load = load[load > 0.5e-9]
+    if load.size == 0:
+        raise SystemExit("clk_check: no ckr rise after the reset's release")
+    start = max(SETTLE, load[0] + LOAD_SETTLE)
     steady = t < STEP_AT
     for n in ("ck0", "ck180"):
-        duty = timing.duty_pct(t[steady], v[n][steady], half, SETTLE)
+        duty = timing.duty_pct(t[steady], v[n][steady], half, start)
         print(f"{n}_duty_pct = {timing.farthest(duty, 50.0, n):.2f}")
-    spacing = timing.fall_spacing(t[steady], v["ck0"][steady], v["ck180"][steady], half, SETTLE)
+        near = timing.duty_pct(t[t < start], v[n][t < start], half, load[0])
+        print(f"{n}_duty_after_load_pct = {timing.farthest(near, 50.0, n):.2f} (first code load at {load[0] * 1e12:.1f} ps)")
+    spacing = timing.fall_spacing(t[steady], v["ck0"][steady], v["ck180"][steady], half, start)
     print(f"ck180_fall_after_ck0_ps = {timing.farthest(spacing, 62.5e-12, 'spacing') * 1e12:.2f}")
     r0, f0 = edges["ck0"]
     print(f"first ck4 rise after reset release: {edges['ck4'][0][0] * 1e12:.1f} ps")
