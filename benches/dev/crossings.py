@@ -336,9 +336,12 @@ NOTES = """
   crossing): a bench sine of the PI's swing into clkgen with the lane's clock loads (both T/Hs,
   the six slicers, dfe_sel, both demuxes), its supply ramped from 0 V; it also gives the
   captures' worst slack and the demux bit check. Both take the duty as the cycle farthest from
-  50% and the spacing as the edge farthest from 62.5 ps, after the reset settles. At the six
-  crossings the two took about 62 CPU minutes (2026-12-21, two runs at a time): clk_check 34,
-  half of it in three failed operating points, the timing bench 28.
+  50% and the spacing as the edge farthest from 62.5 ps, after the reset settles; clk_check
+  from 0.6 ns after the register's first code load (0 to 31, a phase jump of 87 degrees), whose
+  own cycles it prints beside (26-40 % at the six crossings, 2026-12-21: a jump, not a duty). On
+  the clock path with the 1-fin reset hold (2026-12-21) the six crossings took 46 CPU minutes
+  (clk_check 19, the timing bench 27), one run at a time beside other work, every operating
+  point found.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
   at tt (before the retimed demux and the reset state); pi and clkgen were not run at the
   locked corners for this table.

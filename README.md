@@ -66,7 +66,7 @@ unless the row names another.
 | capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.09 ps at ff, 15.05 ps at ss with doubled wires; q held 119-311 ps about each clk1g edge | tt, ss, ff, each also with doubled wires | schematic | timing |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
 | dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 75.9 ps at ss, 92.2 at tt, 100.1 at ff; 49.7 at ss with doubled wires (design run) | every corner | schematic | dfeloop |
-| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | RERUN | tt, ss, ff, each also with doubled wires | schematic | timing |
+| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.43 % tt, 50.46 ss, 50.18 ff; with doubled wires 50.42 tt, 50.12 ss, 50.24 ff; ck180's fall 62.28-62.35 ps after ck0's (design runs, 2026-12-21) | tt, ss, ff, each also with doubled wires | schematic | timing |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
 | logic_bench, logic_cases | 0 failures, >= 4 cases | 0 failures in 6 cases (training locks in 4.54 us, dLev and h1 within 5 mV of the pulse's; too lossy; registers; PRBS errors; saturating slicer; slow DAC) | tt | model with the RTL | logic |
@@ -203,13 +203,12 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
   signoff/pending.
 - The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
   jitter is simulated in the transistor lane.
-- Open and listed in signoff/pending: the clock's start after reset at ss with doubled wires
-  (clock_start_after_reset: ck0 first rose 1.0 ns after the release and skipped edges until 3 ns,
-  so three early samples were wrong); clkgen's duty (clkgen_duty); 74 error bits compared at tt
-  and 99 at ff where 100 are asked (error_path_bits, error_path_bits_corners); the lane's transient
-  over 600 CPU s (LR-4) and the op bench over 60 CPU s a run (op_cpu); the peaking band at the
-  range's ends (ctle_pk_band); the logic's too-lossy flag on the model (logic_lossy_no_flag); the
-  decision memory of the slicer seen at the DAC's mid code (slicer_dac_mid_code).
+- Open and listed in signoff/pending: 75 error bits compared at tt and 99 at ff where 100 are
+  asked (error_path_bits, error_path_bits_corners: out of reach in 127 bits, with its analysis);
+  the lane's transient over 600 CPU s (LR-4) and the op bench over 60 CPU s a run (op_cpu); the
+  peaking band at the range's ends (ctle_pk_band); the logic's too-lossy flag on the model
+  (logic_lossy_no_flag); the decision memory of the slicer seen at the DAC's mid code
+  (slicer_dac_mid_code).
 
 ## Layout of the tree
 

@@ -14,7 +14,7 @@ ranges that the locked corners do not reach. Outside the sign-off command's run.
 | ff_rc_hi | ff | rspread = 1.2, cspread = 1.2 |
 | ss_rc_lo | ss | rspread = 0.8, cspread = 0.8 |
 
-155 rows, 29 failed. A limit marked specification or architecture is
+183 rows, 28 failed. A limit marked specification or architecture is
 theirs; the others say what the bench shows and why it was chosen.
 
 Failed rows, in short:
@@ -47,7 +47,6 @@ Failed rows, in short:
 - pi at ff_rc_hi (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
 - pi at ss_rc_lo (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 86.7 deg, limit <= 15 deg
 - pi at ss_rc_lo (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
-- clkgen at ss_cold (clk_check): ck0, ck180 duty (worst cycle) 52.63, 51.91 %, limit 48 to 52 %
 
 | block | crossing | bench | figure | value | limit | result | run |
 |---|---|---|---|---|---|---|---|
@@ -198,14 +197,42 @@ Failed rows, in short:
 | pi | ff_rc_hi | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 196.2 CPU s |
 | pi | ss_rc_lo | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 86.7 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 184.3 CPU s |
 | pi | ss_rc_lo | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 184.3 CPU s |
-| clkgen | ss_cold | clk_check | ck0, ck180 duty (worst cycle) | 52.63, 51.91 % | 48 to 52 % (architecture, blocks and ports) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 223.6 CPU s |
-| clkgen | ss_cold | clk_check | ck180's fall after ck0's (worst edge) | 62.07 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 223.6 CPU s |
-| clkgen | ss_cold | timing | ck0, ck180 duty (worst cycle) | 50.68, 50.67 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 265.8 CPU s |
-| clkgen | ss_cold | timing | ck180's fall after ck0's (worst edge) | 62.33 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 265.8 CPU s |
-| clkgen | ss_cold | timing | worst capture slack, setup or hold | 29.0 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 265.8 CPU s |
-| clkgen | ss_cold | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 265.8 CPU s |
+| clkgen | ss_cold | clk_check | ck0, ck180 duty (worst cycle) | 51.09, 50.92 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 188.8 CPU s |
+| clkgen | ss_cold | clk_check | ck180's fall after ck0's (worst edge) | 62.34 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 188.8 CPU s |
+| clkgen | ss_cold | timing | ck0, ck180 duty (worst cycle) | 50.68, 50.67 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 237.6 CPU s |
+| clkgen | ss_cold | timing | ck180's fall after ck0's (worst edge) | 62.33 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 237.6 CPU s |
+| clkgen | ss_cold | timing | worst capture slack, setup or hold | 29.0 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 237.6 CPU s |
+| clkgen | ss_cold | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 237.6 CPU s |
 | clkgen | ff_hot | clk_check | ck0, ck180 duty (worst cycle) | 50.95, 50.90 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 217.8 CPU s |
 | clkgen | ff_hot | clk_check | ck180's fall after ck0's (worst edge) | 62.33 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 217.8 CPU s |
+| clkgen | ff_hot | timing | ck0, ck180 duty (worst cycle) | 50.35, 50.36 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 256.7 CPU s |
+| clkgen | ff_hot | timing | ck180's fall after ck0's (worst edge) | 62.34 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 256.7 CPU s |
+| clkgen | ff_hot | timing | worst capture slack, setup or hold | 19.7 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 256.7 CPU s |
+| clkgen | ff_hot | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 256.7 CPU s |
+| clkgen | tt_cold | clk_check | ck0, ck180 duty (worst cycle) | 51.03, 50.98 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 195.0 CPU s |
+| clkgen | tt_cold | clk_check | ck180's fall after ck0's (worst edge) | 62.29 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 195.0 CPU s |
+| clkgen | tt_cold | timing | ck0, ck180 duty (worst cycle) | 50.42, 50.43 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 297.9 CPU s |
+| clkgen | tt_cold | timing | ck180's fall after ck0's (worst edge) | 62.35 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 297.9 CPU s |
+| clkgen | tt_cold | timing | worst capture slack, setup or hold | 21.1 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 297.9 CPU s |
+| clkgen | tt_cold | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 297.9 CPU s |
+| clkgen | tt_hot | clk_check | ck0, ck180 duty (worst cycle) | 50.67, 50.65 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 184.2 CPU s |
+| clkgen | tt_hot | clk_check | ck180's fall after ck0's (worst edge) | 62.33 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 184.2 CPU s |
+| clkgen | tt_hot | timing | ck0, ck180 duty (worst cycle) | 50.37, 50.38 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 262.5 CPU s |
+| clkgen | tt_hot | timing | ck180's fall after ck0's (worst edge) | 62.33 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 262.5 CPU s |
+| clkgen | tt_hot | timing | worst capture slack, setup or hold | 23.4 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 262.5 CPU s |
+| clkgen | tt_hot | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 262.5 CPU s |
+| clkgen | ff_rc_hi | clk_check | ck0, ck180 duty (worst cycle) | 50.80, 50.80 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 193.0 CPU s |
+| clkgen | ff_rc_hi | clk_check | ck180's fall after ck0's (worst edge) | 62.37 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 193.0 CPU s |
+| clkgen | ff_rc_hi | timing | ck0, ck180 duty (worst cycle) | 49.72, 49.72 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 285.7 CPU s |
+| clkgen | ff_rc_hi | timing | ck180's fall after ck0's (worst edge) | 62.36 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 285.7 CPU s |
+| clkgen | ff_rc_hi | timing | worst capture slack, setup or hold | 18.6 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 285.7 CPU s |
+| clkgen | ff_rc_hi | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 285.7 CPU s |
+| clkgen | ss_rc_lo | clk_check | ck0, ck180 duty (worst cycle) | 49.77, 49.78 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 196.0 CPU s |
+| clkgen | ss_rc_lo | clk_check | ck180's fall after ck0's (worst edge) | 62.25 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 196.0 CPU s |
+| clkgen | ss_rc_lo | timing | ck0, ck180 duty (worst cycle) | 50.30, 50.32 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 241.4 CPU s |
+| clkgen | ss_rc_lo | timing | ck180's fall after ck0's (worst edge) | 62.32 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 241.4 CPU s |
+| clkgen | ss_rc_lo | timing | worst capture slack, setup or hold | 27.4 ps (demux_load_hold) | >= 10 ps (architecture, demux) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 241.4 CPU s |
+| clkgen | ss_rc_lo | timing | demux bit mismatches | 0 of 110 | = 0 bits (project row demux_bits) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen`, 241.4 CPU s |
 
 ## Benches and readings
 
@@ -230,9 +257,12 @@ Failed rows, in short:
   crossing): a bench sine of the PI's swing into clkgen with the lane's clock loads (both T/Hs,
   the six slicers, dfe_sel, both demuxes), its supply ramped from 0 V; it also gives the
   captures' worst slack and the demux bit check. Both take the duty as the cycle farthest from
-  50% and the spacing as the edge farthest from 62.5 ps, after the reset settles. At the six
-  crossings the two took about 62 CPU minutes (2026-12-21, two runs at a time): clk_check 34,
-  half of it in three failed operating points, the timing bench 28.
+  50% and the spacing as the edge farthest from 62.5 ps, after the reset settles; clk_check
+  from 0.6 ns after the register's first code load (0 to 31, a phase jump of 87 degrees), whose
+  own cycles it prints beside (26-40 % at the six crossings, 2026-12-21: a jump, not a duty). On
+  the clock path with the 1-fin reset hold (2026-12-21) the six crossings took 46 CPU minutes
+  (clk_check 19, the timing bench 27), one run at a time beside other work, every operating
+  point found.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
   at tt (before the retimed demux and the reset state); pi and clkgen were not run at the
   locked corners for this table.
@@ -247,7 +277,4 @@ Failed rows, in short:
 
 ## Not run
 
-- clkgen at tt_cold: not run in the runs recorded here.
-- clkgen at tt_hot: not run in the runs recorded here.
-- clkgen at ff_rc_hi: not run in the runs recorded here.
-- clkgen at ss_rc_lo: not run in the runs recorded here.
+- Every block was started at every crossing; a row that says "did not run" is a failure with its reason.

@@ -55,7 +55,7 @@ doc/registers.md.
 | return loss, 10 MHz to 8 GHz | 15.8 dB (limit 8 dB) | ss | schematic | rl, same run |
 | capture slack, dfe_sel and demuxes | worst 15.09 ps (limit 10 ps) | all | schematic | timing, same run |
 | select-loop slack at 15 mV | 92.2 tt, 75.9 ss, 100.1 ff ps (limit 0) | all | schematic | dfeloop, same run |
-| ck0 and ck180 duty; ck180's fall after ck0's | RERUN (limit 48-52 %); (limit 60-65 ps) | all, and the six crossings | schematic | timing and clk_check |
+| ck0 and ck180 duty; ck180's fall after ck0's | 50.12-50.46 % at the corners with wires as estimated and doubled, 49.72-51.09 % at the six crossings (limit 48-52 %); 62.25-62.37 ps (limit 60-65 ps) | all, and the six crossings | schematic | timing and clk_check, design runs of 2026-12-21 |
 | outputs unknown after reset | 0 of 102 | - | RTL (Icarus) | reset, design run |
 | model eye against the lane's | +2.4 % tt, +1.9 % ss | tt, ss | model | model_eye, design runs |
 | training time from reset | 4.54 us (one start phase) | tt | model with the RTL | logic bench, training case, design run; the 8-phase model bench is not built |
@@ -74,7 +74,7 @@ doc/registers.md.
 | energy per bit, tt | 0.231 pJ/b | 0.250 pJ/b | +8 % | same |
 | capture slack, worst | 15.09 ps (ff) | 15.05 ps (ss) | - | timing, same |
 | select-loop slack, ss | 75.9 ps | 49.7 ps | -26 ps | dfeloop, design run of 2026-12-21 |
-| ck0 duty, ss | RERUN | RERUN | - | timing |
+| ck0 duty, ss | 50.46 % | 50.12 % | -0.3 % | timing, design runs of 2026-12-21 |
 | trimmed offset, ss | not built | not built | - | - |
 
 At ss with doubled wires the clock started about 1 ns after the reset's release and skipped edges until about 3 ns, so three early samples were wrong (clock_start_after_reset in signoff/pending).

@@ -992,24 +992,24 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   in reset (a by-hand node check on the leaf operating points at ff); the op bench's CPU seconds
   (pending op_cpu).
 
-### Open: the clock's start after reset at ss with doubled wires
+### The clock's late start after reset at ss with doubled wires (fixed)
 - Symptom (clean-clone CI of 2026-12-21, lane at ss with doubled wires): 6 errors in 127 bits and
   an inner eye of -214.9 mV; ck0 first rose at 1.32 ns, 1.0 ns after rstn rose, and ck0 and
   ck180 skipped edges until about 3 ns, so three early PRBS samples were taken on the wrong bit.
   The other five lanes of that run started in time.
-- Suspects, not yet separated: clkgen's self-biased node, now held at 0.55-0.63 V in reset,
-  recovering through Rf; the interpolator's first code step, 0 to 84, at the first ckr edge. With
-  a bench sine into clkgen alone (ss, doubled wires) the clock started 0.41 ns after the release
-  with no hold on the node, 0.60 ns with a 1-fin hold and 0.73 ns with the 3-fin one (design runs).
-- Reproduced without the data path (design runs, ss with doubled wires: bias, interpolator fixed at
-  code 84, clkgen with the lane's clock loads and both T/Hs, rstn released at 0.3 ns): ck0 ran
-  regularly only from 2.87 ns with the 3-fin hold on clkgen's self-biased node, from 1.87 ns with
-  a 1-fin hold and from 1.73 ns with none; before that it skipped edges in all three. The PRBS
-  bits reach the T/Hs from about 2.4 ns, so the 3-fin hold (taken for the operating point's margin
-  at ss) is what costs the early samples, and the start-up itself is slow with any hold.
-- Not fixed: a 1-fin hold (as in the first run that found the ff lane's operating point) needs its
-  operating point rerun at every corner and crossing and the lane at ss with doubled wires, which
-  did not fit this run; listed as clock_start_after_reset.
+- Found (design runs, ss with doubled wires: bias, interpolator fixed at code 84, clkgen with the
+  lane's clock loads and both T/Hs, rstn released at 0.3 ns): ck0 ran regularly only from 2.87 ns
+  with the 3-fin hold on clkgen's self-biased node, 1.87 ns with a 1-fin hold and 1.73 ns with
+  none, while the PRBS bits reach the T/Hs from about 2.4 ns. The 3-fin hold had been taken for
+  the operating point's margin (a at 0.55-0.63 V against 0.43 V with one fin, 2-fin stage).
+- Cause: the hold drives a far from its trip point against Rf, and the 2-fin self-biased stage
+  then took over 2 ns to bring it back and regenerate on the interpolator's swing.
+- Fix (kept): the hold back to 1 fin, on the self-biased stage of 4 fins a side that the duty
+  re-balance brought (below). In the same reproduction ck0 then runs regularly from 1.37 ns
+  (1.62 ns with 3 fins); in reset a rests at 0.38-0.49 V and y at 0.06-0.24 V with the stages
+  after at the rails, and the op bench found every operating point at tt, ss, ff and the six
+  crossings (0 failures, design runs of `benches/op.py`, 2026-12-21). The lane at ss with doubled
+  wires then gave 0 errors in 127 bits and an inner eye of 290.3 mV (design run, 2026-12-21).
 
 ### clkgen's duty off 50% with the gated, larger drivers (RV-4)
 - Symptom: ck0 and ck180 high 52.60 % at tt, 52.06 % at ss, 52.24 % at ff and 50.95 % at ss with
