@@ -18,6 +18,7 @@ from rx16.prbs import prbs7  # noqa: E402
 UI = 62.5  # ps
 T0 = 250.0  # ps, first ck0 fall of the pattern
 EDGE = 10.0  # ps, source edges
+RESET = 100.0  # ps: dfe_sel's rstn rises here (20 ps ramp), with both clocks still low, as clkgen holds them in reset
 
 
 def pwl(levels, start, step, name_v="vdd"):
@@ -113,6 +114,9 @@ def dfe_sel_deck(ta=45.0, skew=0.0):
         checks.append(("de" if n % 2 == 0 else "do", t, expect[n]))
         checks.append(("ye" if n % 2 == 0 else "yo", t, e[n]))
     t_end = T0 + total * UI + 250.0
+    first_edge = min(T0 - UI, T0 - skew) - EDGE / 2
+    if RESET + 20 > first_edge or RESET + 20 > min(t for _, t, _ in checks):
+        raise ValueError("rstn must rise before the first clock edge and the first checked bit")
     frc_wave = pwl([frc[n] for n in range(total)], T0 - 30.0, UI)
     fval_wave = pwl([fval[n] for n in range(total)], T0 - 30.0, UI)
     lines = [
@@ -126,6 +130,10 @@ def dfe_sel_deck(ta=45.0, skew=0.0):
         DRIVERS,
         "Vdd vdd 0 {vdd}",
         "Vdut vdut 0 {vdd}",
+        "* reset as the lane gives it: rstn = 0 at the operating point (every latch at 0, clocks low,",
+        "* inputs at their first levels), released before the clocks start; 100 ohm like the lane's",
+        f"Vrst s_rst 0 PWL(0 0 {RESET:.1f}p 0 {RESET + 20:.1f}p {{vdd}})",
+        "Rrst s_rst rstn 100",
         "* clocks: time 0 of the interface page = ck0 falling at T0; 6 fF of wire each",
         clock("ck0", "ck0", T0 - UI, 2 * UI, UI, "6f"),
         clock("ck180", "ck180", T0 - skew, 2 * UI, UI, "6f"),
@@ -139,7 +147,7 @@ def dfe_sel_deck(ta=45.0, skew=0.0):
         source("eo", "eo", path(e, 1), wire="1f"),
         source("frc", "frc", frc_wave),
         source("fval", "fval", fval_wave),
-        "Xdut dhe dle dho dlo ee eo frc fval vdut ck0 ck180 de do ye yo vdut 0 dfe_sel",
+        "Xdut dhe dle dho dlo ee eo frc fval rstn ck0 ck180 de do ye yo vdut 0 dfe_sel",
         "* loads: 1 fF of wire and 1 fF for the demux's input (a latch or two flip-flops, about",
         "* 0.5 fF) and the other path's select gates inside dfe_sel",
         "Cwde de 0 {2f*wscale*cspread}", "Cwdo do 0 {2f*wscale*cspread}",
@@ -176,7 +184,77 @@ def dfe_sel_deck(ta=45.0, skew=0.0):
     return "\n".join(lines) + "\n"
 
 
-def demux_deck(d4=20.0, d2=20.0, n_bits=127 + 33):
+def demux_words(n_rises):
+    """The demux's words on this bench's clocks, stepped edge by edge from the order cells/demux.sp
+    documents (its header; the interface page), with ideal flip-flops that each take the value
+    before the edge. Edge r of each clock: ck0 rise r at T0 + (2r - 1) UI, ck180 rise r half a
+    period later; the bench's ck4 and ck2 are low at first and toggle after ck0 rises 0, 1, 2, ..
+    and 0, 2, 4, .. (ck4 rises at 0, 2, 4, .., ck2 at 0, 4, 8, ..). The streams, as dfe_sel gives
+    them: de holds even bit 2r - 2 at ck180 rise r (around ck0's fall), do odd bit 2r - 3 at ck0
+    rise r (around its rise). Returns, per ck0 rise r >= 1, the stream index of each of q0..q7
+    held from ck180 rise r - 1 until ck0 rise r (None: not yet known), and whether q changes at
+    ck180 rise r - 1, ck0 rise r or ck180 rise r (a sample near rise r would race it then)."""
+    if not isinstance(n_rises, int) or n_rises < 2:
+        raise ValueError("n_rises must be a whole number of at least 2")
+
+    def nor(x, y):
+        return None if None in (x, y) and 1 not in (x, y) else int(not (x or y))
+
+    reg = dict.fromkeys(["a4", "b", "a4h", "a4d", "bh", "a4dh", "e0", "e0h", "e1", "e1h", "e2", "e2h",
+                         "e3", "o0", "o0h", "o1", "o1h", "o2", "o2h", "o3"])
+    q = [None] * 8
+    ck4 = ck2 = 0
+    words, loads = {}, []
+
+    def load(sel, pins, srcs):
+        # a mux into each q flip-flop: the new bit when its enable is 1, q kept when 0
+        changed = False
+        for i, src in zip(pins, srcs):
+            new = reg[src] if sel == 1 else (q[i] if sel == 0 else None)
+            changed |= new != q[i] or sel is None
+            q[i] = new
+        return changed
+
+    for r in range(n_rises):
+        if r >= 1:
+            words[r] = list(q)
+        # ck0 rise r (k0): the even half loads when le = !(b | a4d) was 1 before the edge
+        le = nor(reg["b"], reg["a4d"])
+        before = dict(reg)
+        loads.append(("ck0", r, load(le, (0, 2, 4, 6), ("e3", "e2", "e1", "e0"))))
+        reg["a4"] = ck4
+        reg["b"] = ck2 if ck4 == 0 else before["b"]   # ck2 taken only where ck4 is low
+        reg["a4d"] = before["a4h"]
+        for k in range(3):
+            reg[f"e{k}h"] = before[f"e{k}"]
+            reg[f"o{k + 1}"] = before[f"o{k}h"]
+        reg["o0"] = 2 * r - 3 if 2 * r - 3 >= 0 else None
+        ck4 ^= 1
+        if ck4:
+            ck2 ^= 1
+        # ck180 rise r (k180): the odd half loads when lo = !(bh | a4dh) was 1 before the edge
+        lo = nor(reg["bh"], reg["a4dh"])
+        before = dict(reg)
+        loads.append(("ck180", r, load(lo, (1, 3, 5, 7), ("o3", "o2", "o1", "o0"))))
+        reg["a4h"], reg["bh"], reg["a4dh"] = before["a4"], before["b"], before["a4d"]
+        for k in range(3):
+            reg[f"o{k}h"] = before[f"o{k}"]
+            reg[f"e{k + 1}"] = before[f"e{k}h"]
+        reg["e0"] = 2 * r - 2 if 2 * r - 2 >= 0 else None
+    changed = {("ck0", r): c for clock, r, c in loads if clock == "ck0"}
+    changed.update({("ck180", r): c for clock, r, c in loads if clock == "ck180"})
+    return {r: (w, changed[("ck180", r - 1)] or changed[("ck0", r)] or changed.get(("ck180", r), True))
+            for r, w in words.items()}
+
+
+# The bench's ck4 and ck2 follow ck0 as clkgen's do at tt (the demux's header: ck4 50 ps after
+# ck0, ck2 80 ps). The demux takes ck2 into b through a mux that ck4 switches, so ck4 must reach
+# it after b's master closes on k0d; with 20 ps the bench lost that race at ss -20 C and q kept
+# its old word (doc/failures.md). clkgen gives 64-72 ps and 34 ps there (timing bench).
+D4, D2 = 50.0, 30.0
+
+
+def demux_deck(d4=D4, d2=D2, n_bits=127 + 33):
     b = prbs7(n_bits)
     e = [b[(n + 17) % n_bits] ^ b[(n + 5) % n_bits] for n in range(n_bits)]
     tq = 20.0  # ps: dfe_sel latch clock-to-output, at the source
@@ -244,17 +322,21 @@ def demux_deck(d4=20.0, d2=20.0, n_bits=127 + 33):
                       "let lat1 = vecmax(ph*ch - 1*(1-ch))", "let ear1 = -vecmax(-ph*ch - 1*(1-ch))",
                       "if lat1 gt late", "  let late = lat1", "end", "if ear1 lt early", "  let early = ear1", "end"]
     lines += ['echo "q transitions from $&early to $&late s after the ck2 fall at the pin"']
-    # words: sample at ck2 rise (j = 4p) at the sources + 20 ps (clk1g's divider delay)
+    # words: sample at ck2 rise (ck0 rise r = 4p) at the sources + 20 ps (clk1g's divider delay),
+    # as the logic takes them; each holds the bits demux_words gives for that rise
     checks = []
     p = 3
+    model = demux_words(2 * n_bits)
     while True:
         t = T0 + (8 * p - 1) * UI + 20.0  # + d4 + d2, added in the deck
-        first = 8 * (p - 2)
-        if first + 7 >= n_bits or t > t_end - 150:
+        word, moving = model[4 * p]
+        if t > t_end - 150 or None in word or max(word) >= n_bits:
             break
+        if moving:
+            raise ValueError(f"the demux's q changes next to ck0 rise {4 * p}: no word to sample there")
         for j in range(8):
-            checks.append((f"q{j}", t, b[first + j]))
-            checks.append((f"e{j}", t, e[first + j]))
+            checks.append((f"q{j}", t, b[word[j]]))
+            checks.append((f"e{j}", t, e[word[j]]))
         p += 1
     lines += [ln.replace("e-12/tstep", "e-12/tstep + (d4val + d2val)/tstep") for ln in
               control_check(checks, "demux")]
