@@ -326,8 +326,12 @@ NOTES = """
   specification or architecture limit, so the row holds them to 10% of the input.
 - slicer: slicer_ckq, +-15 mV alternating each cycle: a clk-to-q under half a period (62.5 ps)
   shows that it decides each bit; the select loop's 50 ps budget is the dfeloop bench's.
-- dfe_sel, demux: their design benches' bit checks (dfe_sel_tb, demux_tb), ideal-edged bench
-  clocks through real drivers; a check that compared no bit fails.
+- dfe_sel, demux: their design benches' bit checks (dfe_sel_tb, demux_tb, both written by
+  benches/dev/dfe_make.py), ideal-edged bench clocks through real drivers; a check that compared
+  no bit fails. dfe_sel_tb starts in reset: rstn low at the operating point, a 20 ps ramp to vdd
+  at 0.1 ns, before the clocks start. demux_tb's expected words are stepped from the demux's
+  documented order on the bench's clocks; its ck4 and ck2 follow ck0 by 50 and 80 ps (clkgen's
+  at tt).
 - pi: pi_table --step 16, eight codes (each a multiple of 16, so each at a carry) and three
   unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
   all-codes INL. The deck has no .ic or .nodeset; its register starts in reset (code 0).
@@ -340,15 +344,18 @@ NOTES = """
   crossings the two took about 62 CPU minutes (2026-12-21, two runs at a time): clk_check 34,
   half of it in three failed operating points, the timing bench 28.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
-  at tt (before the retimed demux and the reset state); pi and clkgen were not run at the
-  locked corners for this table.
+  at tt (with the benches above, run beside the crossings' rerun); pi and clkgen were not run at
+  the locked corners for this table.
 - Cost: the six crossings took about 99 CPU minutes on one core (2026-12-20), 73 of them in
   pi and clkgen, whose failed operating points ran 6-9 CPU minutes of gmin and source stepping
   each; the plan was about 52. rx_term, ctle, bias, th and slicer take about 4 CPU minutes.
   The rerun of slicer, dfe_sel, demux and pi after the reset state (2026-12-21) took 87 CPU
   minutes: demux 60 (539-651 s a crossing), pi 19 (161-198 s), dfe_sel 7 and slicer 1.3.
+  The rerun of dfe_sel and demux with the mended benches (2026-12-21, two runs at a time with
+  the tt rows) took 64 CPU minutes at the six crossings: demux 56 (438-632 s a crossing),
+  dfe_sel 7.8 (64-89 s).
 - In the 2026-12-21 runs every operating point came after ngspice's dynamic gmin stepping
-  (dfe_sel_tb's after source stepping), not from plain Newton: the reset state page's open note.
+  (none after source stepping), not from plain Newton: the reset state page's open note.
 - The lane, slicer_dac, th_pair and the other design benches were not run at the crossings.
 """
 

@@ -14,7 +14,7 @@ ranges that the locked corners do not reach. Outside the sign-off command's run.
 | ff_rc_hi | ff | rspread = 1.2, cspread = 1.2 |
 | ss_rc_lo | ss | rspread = 0.8, cspread = 0.8 |
 
-153 rows, 34 failed. A limit marked specification or architecture is
+154 rows, 27 failed. A limit marked specification or architecture is
 theirs; the others say what the bench shows and why it was chosen.
 
 Failed rows, in short:
@@ -28,13 +28,6 @@ Failed rows, in short:
 - ctle at ff_rc_hi (ctle_ac): DC gain, pk = 0..3 0.7, -0.1, -1.0, -2.0 dB, limit -3 to 0 dB
 - ctle at ss_rc_lo (ctle_ac): peaking at 8 GHz, pk = 0..3 4.0, 4.5, 5.1, 5.8 dB, limit 6 to 10 dB
 - ctle at ss_rc_lo (ctle_ac): DC gain, pk = 0..3 -1.5, -1.9, -2.5, -3.2 dB, limit -3 to 0 dB
-- dfe_sel at ss_cold (dfe_sel_tb): did not run no operating point (ngspice: timestep too small at node r_ck0)
-- demux at ss_cold (demux_tb): bit mismatches 150 of 288, limit = 0 bits
-- demux at ff_hot (demux_tb): bit mismatches 146 of 288, limit = 0 bits
-- demux at tt_cold (demux_tb): bit mismatches 146 of 288, limit = 0 bits
-- demux at tt_hot (demux_tb): bit mismatches 146 of 288, limit = 0 bits
-- demux at ff_rc_hi (demux_tb): bit mismatches 146 of 288, limit = 0 bits
-- demux at ss_rc_lo (demux_tb): bit mismatches 146 of 288, limit = 0 bits
 - pi at ss_cold (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 81.8 deg, limit <= 15 deg
 - pi at ss_cold (pi_table --step 16): slots with a missing or extra ck0 edge 4 of 8, limit = 0 slots
 - pi at ff_hot (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 34.9 deg, limit <= 15 deg
@@ -48,8 +41,11 @@ Failed rows, in short:
 - pi at ss_rc_lo (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 86.7 deg, limit <= 15 deg
 - pi at ss_rc_lo (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
 - clkgen at ss_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
+- clkgen at ff_hot (clk_check): ck0, ck180 duty (operating point found) 52.89, 52.88 %, limit 48 to 52 %
 - clkgen at tt_cold (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
+- clkgen at tt_hot (clk_check): ck0, ck180 duty (operating point found) 53.32, 53.20 %, limit 48 to 52 %
 - clkgen at ff_rc_hi (clk_check): did not run no operating point (ngspice: timestep too small at node iref)
+- clkgen at ss_rc_lo (clk_check): ck0, ck180 duty (operating point found) 46.18, 54.62 %, limit 48 to 52 %
 
 | block | crossing | bench | figure | value | limit | result | run |
 |---|---|---|---|---|---|---|---|
@@ -161,33 +157,34 @@ Failed rows, in short:
 | slicer | tt_hot | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 18.8, 19.9, 18.8 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 12.6 CPU s |
 | slicer | ff_rc_hi | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 14.8, 15.6, 14.8 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 15.7 CPU s |
 | slicer | ss_rc_lo | slicer_ckq | clk-to-q at +-15 mV (q rise, q fall, qb rise) | 21.5, 22.6, 21.6 ps | 0 to 62.5 ps (decides each bit within its half period) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 11.3 CPU s |
-| dfe_sel | tt | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 70.9 CPU s |
-| dfe_sel | tt | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 70.9 CPU s |
-| dfe_sel | ss_cold | dfe_sel_tb | did not run | no operating point (ngspice: timestep too small at node r_ck0) | runs | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 8.2 CPU s |
-| dfe_sel | ff_hot | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 80.2 CPU s |
-| dfe_sel | ff_hot | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 80.2 CPU s |
-| dfe_sel | tt_cold | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 82.5 CPU s |
-| dfe_sel | tt_cold | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 82.5 CPU s |
-| dfe_sel | tt_hot | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 80.8 CPU s |
-| dfe_sel | tt_hot | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 80.8 CPU s |
-| dfe_sel | ff_rc_hi | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 92.0 CPU s |
-| dfe_sel | ff_rc_hi | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 92.0 CPU s |
-| dfe_sel | ss_rc_lo | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 84.5 CPU s |
-| dfe_sel | ss_rc_lo | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 84.5 CPU s |
-| demux | tt | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 285.4 CPU s |
-| demux | tt | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-20, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 285.4 CPU s |
-| demux | ss_cold | demux_tb | bit mismatches | 150 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 619.6 CPU s |
-| demux | ss_cold | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 619.6 CPU s |
-| demux | ff_hot | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 579.4 CPU s |
-| demux | ff_hot | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 579.4 CPU s |
-| demux | tt_cold | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 638.1 CPU s |
-| demux | tt_cold | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 638.1 CPU s |
-| demux | tt_hot | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 591.2 CPU s |
-| demux | tt_hot | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block slicer --block dfe_sel --block demux`, 591.2 CPU s |
-| demux | ff_rc_hi | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block demux --crossing ss_rc_lo --crossing ff_rc_hi`, 651.2 CPU s |
-| demux | ff_rc_hi | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block demux --crossing ss_rc_lo --crossing ff_rc_hi`, 651.2 CPU s |
-| demux | ss_rc_lo | demux_tb | bit mismatches | 146 of 288 | = 0 bits (0 bit mismatches) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block demux --crossing ss_rc_lo --crossing ff_rc_hi`, 539.4 CPU s |
-| demux | ss_rc_lo | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block demux --crossing ss_rc_lo --crossing ff_rc_hi`, 539.4 CPU s |
+| dfe_sel | tt | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 79.5 CPU s |
+| dfe_sel | tt | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 79.5 CPU s |
+| dfe_sel | ss_cold | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 89.1 CPU s |
+| dfe_sel | ss_cold | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 89.1 CPU s |
+| dfe_sel | ff_hot | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 86.2 CPU s |
+| dfe_sel | ff_hot | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 86.2 CPU s |
+| dfe_sel | tt_cold | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 76.6 CPU s |
+| dfe_sel | tt_cold | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 76.6 CPU s |
+| dfe_sel | tt_hot | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 63.9 CPU s |
+| dfe_sel | tt_hot | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 63.9 CPU s |
+| dfe_sel | ff_rc_hi | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 87.4 CPU s |
+| dfe_sel | ff_rc_hi | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 87.4 CPU s |
+| dfe_sel | ss_rc_lo | dfe_sel_tb | bit mismatches | 0 of 308 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 65.9 CPU s |
+| dfe_sel | ss_rc_lo | dfe_sel_tb | bits checked | 308 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 65.9 CPU s |
+| demux | tt | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 551.3 CPU s |
+| demux | tt | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux --crossing tt`, 551.3 CPU s |
+| demux | ss_cold | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 551.6 CPU s |
+| demux | ss_cold | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 551.6 CPU s |
+| demux | ff_hot | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 608.8 CPU s |
+| demux | ff_hot | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 608.8 CPU s |
+| demux | tt_cold | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 612.9 CPU s |
+| demux | tt_cold | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 612.9 CPU s |
+| demux | tt_hot | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 521.0 CPU s |
+| demux | tt_hot | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 521.0 CPU s |
+| demux | ff_rc_hi | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 631.7 CPU s |
+| demux | ff_rc_hi | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 631.7 CPU s |
+| demux | ss_rc_lo | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 438.2 CPU s |
+| demux | ss_rc_lo | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 438.2 CPU s |
 | pi | ss_cold | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 81.8 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 160.9 CPU s |
 | pi | ss_cold | pi_table --step 16 | slots with a missing or extra ck0 edge | 4 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 160.9 CPU s |
 | pi | ff_hot | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 34.9 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 194.0 CPU s |
@@ -220,8 +217,12 @@ Failed rows, in short:
   specification or architecture limit, so the row holds them to 10% of the input.
 - slicer: slicer_ckq, +-15 mV alternating each cycle: a clk-to-q under half a period (62.5 ps)
   shows that it decides each bit; the select loop's 50 ps budget is the dfeloop bench's.
-- dfe_sel, demux: their design benches' bit checks (dfe_sel_tb, demux_tb), ideal-edged bench
-  clocks through real drivers; a check that compared no bit fails.
+- dfe_sel, demux: their design benches' bit checks (dfe_sel_tb, demux_tb, both written by
+  benches/dev/dfe_make.py), ideal-edged bench clocks through real drivers; a check that compared
+  no bit fails. dfe_sel_tb starts in reset: rstn low at the operating point, a 20 ps ramp to vdd
+  at 0.1 ns, before the clocks start. demux_tb's expected words are stepped from the demux's
+  documented order on the bench's clocks; its ck4 and ck2 follow ck0 by 50 and 80 ps (clkgen's
+  at tt).
 - pi: pi_table --step 16, eight codes (each a multiple of 16, so each at a carry) and three
   unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
   all-codes INL. The deck has no .ic or .nodeset; its register starts in reset (code 0).
@@ -234,15 +235,18 @@ Failed rows, in short:
   crossings the two took about 62 CPU minutes (2026-12-21, two runs at a time): clk_check 34,
   half of it in three failed operating points, the timing bench 28.
 - Rows at tt, ss and ff are for reference: the cheap blocks at all three, dfe_sel and demux
-  at tt (before the retimed demux and the reset state); pi and clkgen were not run at the
-  locked corners for this table.
+  at tt (with the benches above, run beside the crossings' rerun); pi and clkgen were not run at
+  the locked corners for this table.
 - Cost: the six crossings took about 99 CPU minutes on one core (2026-12-20), 73 of them in
   pi and clkgen, whose failed operating points ran 6-9 CPU minutes of gmin and source stepping
   each; the plan was about 52. rx_term, ctle, bias, th and slicer take about 4 CPU minutes.
   The rerun of slicer, dfe_sel, demux and pi after the reset state (2026-12-21) took 87 CPU
   minutes: demux 60 (539-651 s a crossing), pi 19 (161-198 s), dfe_sel 7 and slicer 1.3.
+  The rerun of dfe_sel and demux with the mended benches (2026-12-21, two runs at a time with
+  the tt rows) took 64 CPU minutes at the six crossings: demux 56 (438-632 s a crossing),
+  dfe_sel 7.8 (64-89 s).
 - In the 2026-12-21 runs every operating point came after ngspice's dynamic gmin stepping
-  (dfe_sel_tb's after source stepping), not from plain Newton: the reset state page's open note.
+  (none after source stepping), not from plain Newton: the reset state page's open note.
 - The lane, slicer_dac, th_pair and the other design benches were not run at the crossings.
 
 ## Not run

@@ -548,7 +548,7 @@ One note a failure met while designing the unrolled first tap's select latches (
   both mux inputs carry fval ? dh : dl); the outputs de/do/ye/yo leave through their own
   two-inverter buffers, so no wire loads the loop.
 
-### Open: no operating point at -20 C (crossed corners)
+### No operating point at -20 C (crossed corners; fixed in the benches)
 - Symptom: at the crossings (doc/crossings.md) demux_tb found no operating point at ss, tt and
   ff with R, C +20%, all at -20 C, and dfe_sel_tb none at ss at -20 C ("Transient op failed,
   timestep too small", ngspice naming the bench clock driver's node r_ck0). The same decks
@@ -566,9 +566,34 @@ One note a failure met while designing the unrolled first tap's select latches (
   still finds none at ss and -20 C: the bench ties rstn to its supply, so at its operating point
   both clocks are low, both latches pass and the select loop is closed; an op of the same deck
   with rstn = 0 converges after dynamic gmin stepping (1.2 CPU s), with rstn at the supply only
-  after source stepping (5.5 CPU s), and the transient's own does not. Fix (to do): dfe_make.py
-  to write dfe_sel_tb with rstn low at the operating point and released before the first bit,
-  and demux_tb's words for the retimed demux.
+  after source stepping (5.5 CPU s), and the transient's own does not.
+- Fix (2026-12-21): dfe_make.py writes dfe_sel_tb with rstn low at the operating point (clocks
+  low, inputs at their first levels) and a 20 ps ramp to vdd at 0.1 ns, before the clocks start,
+  as the lane releases it; and demux_tb's words from the demux's documented order, stepped edge by
+  edge on the bench's clocks (q holds bits 8p - 14 to 8p - 7 at the ck2 rise that ck0's rise 4p
+  launches, where the old words began at 8p - 16). The 12 bits that stayed wrong at ss at -20 C
+  were the bench's divider delays (next note). Rerun (`python3 benches/dev/crossings.py --block dfe_sel --block demux`):
+  both find their operating point at all six crossings and tt, with no bit wrong. Each operating
+  point still came after ngspice's dynamic gmin stepping (none after source stepping), as the
+  reset state page's open note says.
+
+### demux_tb: 12 bits wrong at ss at -20 C from the bench's divider delays
+- Symptom: with the retimed demux's words, demux_tb at ss at -20 C missed 12 data bits in three
+  words (those read at 4207.5, 4707.5 and 8707.5 ps) and none of the error demux's; the other five
+  crossings missed none.
+- Cause: the bench, not the demux. Its ck4 and ck2 followed ck0 by 20 ps each at the source
+  (17.8 and 19.9 ps at the pins), left from the first demux's delay sweep. The demux takes ck2
+  into b through a mux that ck4 switches; its select c4p rose 34 ps after ck0 at the pin, 15.5 ps
+  before b's master closed on k0d (49.5 ps after ck0), so at some rises that launch ck2 b kept its
+  old 1 instead of taking ck2's 0, le stayed 0 for a word and q kept the previous word. clkgen
+  gives ck4 64-72 ps after ck0 and ck2 34 ps after ck4 at ss at -20 C (timing bench, `python3
+  benches/timing.py --corner ss_cold`, 2026-12-21: demux_phase hold slack 37.9 ps, 0 of 110 bits
+  wrong).
+- Fix: the bench's ck4 and ck2 follow ck0 by 50 and 80 ps (clkgen's at tt, the demux's header):
+  at ss at -20 C c4p then changes 14.4 ps after k0d rises and 0 of 288 bits are wrong (design
+  run, 2026-12-21). The demux needs ck4's edges to follow ck0's rise by more than about 35 ps
+  there (k0d's 49.5 ps less the 16 ps from ck4 to c4p, an estimate from these runs): the
+  interface page now says so.
 
 ### The bit checks printed 0 errors after a failed operating point
 - Symptom: dfe_sel_tb at ss, -20 C printed dfe_errors = 0 and dfe_checked = 308, and demux_tb

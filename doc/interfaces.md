@@ -71,7 +71,10 @@ Time 0 is a falling edge of ck0.
   release takes the pins.
 - demux: 1:8 from de/do (each changing every 125 ps) to q[7:0] at 2 GHz; q0 is the earliest bit;
   every capture is on local copies of ck0/ck180, ck4 and ck2 only pick the loading edge; q stays
-  still for about 430 ps around each clk1g edge (timing bench).
+  still for about 430 ps around each clk1g edge (timing bench). ck4's edges must follow ck0's
+  rise by more than the demux's k0d delay less two inverters: about 35 ps at ss at -20 C, where
+  its design bench lost words at 18 ps and clkgen gives 64-72 ps (schematic, design runs of
+  demux_tb and the timing bench, 2026-12-21).
 
 ## Loads between blocks (architecture's floorplan sketch, 0.2 fF/um, at least 0.15 fF)
 
