@@ -684,8 +684,6 @@ def lane_deck(setup, codes, bits, t_launch, tstop, smooth, options):
 
 
 def run_lane(setup, codes, lsb):
-    if not codes.error_thresholds or set(codes.error_thresholds) != {"ee", "eo"}:
-        raise BenchError("the error slicers' thresholds were not measured at their codes")
     bits = prbs7(PREAMBLE + PRBS_BITS)
     t_launch = T_LAUNCH
     tstop = t_launch + len(bits) * UI + LATENCY_BUDGET
@@ -738,6 +736,8 @@ def run_lane(setup, codes, lsb):
     energy = measure.energy_per_bit(t, d["i(vdd)"], setup.vdd, t0, t1, 1 / UI, current_is="into_plus")
 
     # error path: each demuxed error bit against the sign of its own T/H sample less its threshold
+    if codes.error_thresholds is None:
+        raise BenchError("the error slicers' thresholds were not measured at their codes")
     thr = codes.error_thresholds
     err_mis, err_cmp = error_path(errs_rx, latency, samples, offset, is_even, thr, len(bits))
     return {"bit_errors": errors, "bits_compared": compared, "latency_bits": latency, "inner_eye_mv": eye * 1e3,

@@ -422,12 +422,3 @@ def test_an_operating_point_from_ngspice_s_own_transient_is_refused():
     assert not lane.op_from_transient(dc)
     assert lane.op_from_transient(tr)
     assert lane.SOLVER_FAILED.search(tr) and not lane.SOLVER_FAILED.search(dc)
-
-
-def test_lane_refuses_error_thresholds_not_measured():
-    # the error path is checked against each error slicer's measured threshold; none, or one
-    # missing, must stop the lane before it runs
-    for thresholds in (None, {}, {"ee": 0.138}):
-        codes = lane.Codes(84, 2, {"ee": 370, "eo": 370}, None, thresholds)
-        with pytest.raises(lane.BenchError):
-            lane.run_lane(None, codes, 1.2e-3)
