@@ -288,8 +288,6 @@ def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9,
             lines += [f"xs_{name}{tag} {src}{tag}p {src}{tag}n {ck} q{name}{tag} qb{name}{tag} {pins} vdd vdd 0 slicer",
                       f"cq_{name}{tag} q{name}{tag} 0 {{2.5f*cspread}}", f"cqb_{name}{tag} qb{name}{tag} 0 {{2.5f*cspread}}"]
         probes += [f"v(the{tag}p,the{tag}n)", f"v(tho{tag}p,tho{tag}n)", f"v(ck0{tag})", f"v(ck180{tag})"]
-    # the zero copy's T/H outputs one by one: the slicers' input common mode, which sets the DAC's scale
-    probes += ["v(thezp)", "v(thezn)", "v(thozp)", "v(thozn)"]
     saves = [p.replace(",", ") v(") for p in probes]
     lines += [".tran " + FE_STEP.format(tstop=tstop), ".save " + " ".join(saves),
               ".control", "set wr_singlescale", "run", "wrdata frontend_si.dat " + " ".join(probes), "quit", ".endc"]
@@ -438,8 +436,6 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
         sets[tag] = hold_samples(t, d[f"v(the{tag}p,the{tag}n)"], d[f"v(tho{tag}p,tho{tag}n)"], d[f"v(ck0{tag})"],
                                  d[f"v(ck180{tag})"], setup.vdd, t_from)
     zt, zv, _ = sets["z"]
-    _, cm, _ = hold_samples(t, (d["v(thezp)"] + d["v(thezn)"]) / 2, (d["v(thozp)"] + d["v(thozn)"]) / 2,
-                            d["v(ck0z)"], d["v(ck180z)"], setup.vdd, t_from)
     pulses = []
     for tag, shift, pulse in copies:
         if pulse:
@@ -449,7 +445,6 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
     n = min(zt.size, *(p[0].size for p in pulses))
     taus, cursors = sampled_pulse([(a[:n], b[:n], c, s) for a, b, c, s in pulses], (zt[:n], zv[:n], 0.0))
     pick = best_instant(taus, cursors, h0_index=-FE_TAPS[0])
-    pick["common"] = float(np.mean(cm))
     return pick, taus, cursors
 
 
@@ -604,7 +599,6 @@ class Codes:
     pk: int
     slicers: dict
     wanted: float = None     # the even T/H's sampling instant the code was picked for, after I's crossing
-    error_thresholds: dict = None  # ee's and eo's thresholds measured at their codes (V), for the error path
 
     def text(self):
         return f"pc={self.pc} pk={self.pk} " + " ".join(f"{k}={v}" for k, v in self.slicers.items())
@@ -736,9 +730,7 @@ def run_lane(setup, codes, lsb):
     energy = measure.energy_per_bit(t, d["i(vdd)"], setup.vdd, t0, t1, 1 / UI, current_is="into_plus")
 
     # error path: each demuxed error bit against the sign of its own T/H sample less its threshold
-    if codes.error_thresholds is None:
-        raise BenchError("the error slicers' thresholds were not measured at their codes")
-    thr = codes.error_thresholds
+    thr = {name: (codes.slicers[name] - 256) * lsb for name in ("ee", "eo")}
     err_mis, err_cmp = error_path(errs_rx, latency, samples, offset, is_even, thr, len(bits))
     return {"bit_errors": errors, "bits_compared": compared, "latency_bits": latency, "inner_eye_mv": eye * 1e3,
             "energy_pj_per_bit": energy * 1e12, "h0_mv": cursors["h0"] * 1e3, "h1_mv": cursors["h1"] * 1e3,
@@ -828,19 +820,7 @@ def choose_codes(setup, log):
     pick, taus, cursors = frontend(setup, pk, first, picks[pk]["t_sample"])
     cpu_fe += children_cpu() - cpu1
     np.savez(setup.folder / "frontend_si.npz", taus=taus, cursors=cursors)
-    # The slicers see the T/H outputs' common mode, not the CTLE's, and the DAC's scale follows it
-    # (about 1 % a mV at ff: code 370 gave 136.8 mV at the CTLE's 0.527 V and 107.5 mV at 0.58 V):
-    # the scale again at the T/Hs' common mode, then each error slicer's threshold at its own code.
-    cpu2 = children_cpu()
-    lo_t, hi_t = slicer_threshold(setup, (256 - 64, 256 + 64), pick["common"])
-    lsb = (hi_t - lo_t) / 128
-    if not 0.2e-3 < lsb < 10e-3:
-        raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV at the T/H common mode is outside any plausible range")
     slicers = threshold_codes(pick["h0"], pick["h1"], lsb)
-    error_codes = sorted({slicers["ee"], slicers["eo"]})
-    measured = dict(zip(error_codes, slicer_threshold(setup, error_codes, pick["common"])))
-    thresholds = {name: measured[slicers[name]] for name in ("ee", "eo")}
-    cpu_fe += children_cpu() - cpu2
     table, t_ref = pi_table(setup)
     log["pi_table_ps"] = {str(k): v * 1e12 for k, v in table.items()}
     # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and is
@@ -851,15 +831,13 @@ def choose_codes(setup, log):
     pc, miss = pick_code(table, wanted)
     log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers,
                 "slicers_in_frontend": first, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3,
-                "lsb_ctle_common_mode_mv": (hi - lo) / 128 * 1e3, "th_common_mode_v": pick["common"],
-                "error_thresholds_mv": {k: v * 1e3 for k, v in thresholds.items()},
-                "slicer_offset_mv": (hi_t + lo_t) / 2 * 1e3,
+                "slicer_offset_mv": (hi + lo) / 2 * 1e3,
                 "h0_ctle_mv": picks[pk]["h0"] * 1e3, "h1_ctle_mv": picks[pk]["h1"] * 1e3,
                 "t_sample_ctle_ps": picks[pk]["t_sample"] * 1e12,
                 "h0_pulse_mv": pick["h0"] * 1e3, "h1_pulse_mv": pick["h1"] * 1e3, "hm1_pulse_mv": pick["h_m1"] * 1e3,
                 "eye_after_tap_pulse_mv": pick["eye_after_tap"] * 1e3, "t_sample_ps": pick["t_sample"] * 1e12,
                 "frontend_cpu_s": cpu_fe})
-    return Codes(pc, pk, slicers, wanted, thresholds), lsb
+    return Codes(pc, pk, slicers, wanted), lsb
 
 
 def make_setup(args):
@@ -893,11 +871,6 @@ def print_codes(log):
         if name in log:
             print(f"{name} = {log[name]:.6g}")
     print(f"lsb_mv = {log['lsb_mv']:.4f}")
-    for name in ("lsb_ctle_common_mode_mv", "th_common_mode_v", "ctle_common_mode_v"):
-        if name in log:
-            print(f"{name} = {log[name]:.4f}")
-    for name, value in log.get("error_thresholds_mv", {}).items():
-        print(f"error_threshold_{name}_mv = {value:.2f}")
 
 
 def main(argv=None):
@@ -921,12 +894,7 @@ def main(argv=None):
         if args.reuse_codes:
             old = json.loads((setup.folder / "lane.json").read_text())
             log.update({k: old[k] for k in ("pk", "pc", "lsb_mv", "slicers", "wanted_ps") if k in old})
-            if "error_thresholds_mv" not in old:
-                raise BenchError("--reuse-codes: the folder's last run has no measured error thresholds")
-            log["error_thresholds_mv"] = old["error_thresholds_mv"]
-            codes = Codes(old["pc"], old["pk"], old["slicers"], log.get("wanted_ps", 0) * 1e-12 or None,
-                          {k: v * 1e-3 for k, v in old["error_thresholds_mv"].items()})
-            lsb = old["lsb_mv"] * 1e-3
+            codes, lsb = Codes(old["pc"], old["pk"], old["slicers"], log.get("wanted_ps", 0) * 1e-12 or None), old["lsb_mv"] * 1e-3
         else:
             codes, lsb = choose_codes(setup, log)
             (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))  # codes, before the lane
