@@ -1280,6 +1280,29 @@ fix.
   with 14 bisection steps gave the same (255: +1.31, 256: +2.59, 257: -1.25 mV).
 - The model takes the table as measured.
 
+### Open: the error slicer's threshold in the lane lies above its static one at ff
+- Symptom (design run of the lane at ff on the re-balanced clock, 2026-12-21): 0 bit errors, but
+  2 of 101 error bits disagree with their T/H samples: +1 samples 17-18 mV above the error
+  threshold (155.7 and 155.2 mV against 138.1 mV at code 370) read 0. The even error slicer read
+  0 on every even sample of that run; the odd one read 1 once, at 160.3 mV. At tt the same holds
+  within the 15 mV guard (0 of 75; no sample below 173 mV read 1 against 157 mV).
+- Found (design runs at ff): the DAC itself is linear (code 370: 136.8 mV static at the CTLE's
+  common mode, 1.211 mV a code). In the lane the even T/H's held differential value drops about
+  10 mV within 3 ps of the slicers' clock edge (kickback of its three slicers), and a DC input
+  through the even T/H and its three slicers puts the threshold at 143.6 mV at code 370 and
+  162.3 mV at code 385 after three evaluations, 158.9 mV after twenty (about 155 mV static):
+  kickback and the decision's memory (the DAC's mid-code note) together reach 5-20 mV, past the
+  check's 15 mV guard at high codes.
+- Tried, not kept: the DAC's scale taken at the T/H outputs' common mode (0.553 V against the
+  CTLE's 0.527 V at ff; 1.078 against 1.211 mV a code) and each error threshold measured at its
+  own code: 3 of 102 at ff, 0 of 85 at tt. Through the T/H the threshold follows the input's
+  common mode, not the held one, so the premise was wrong; the lane went back to the codes as
+  built.
+- Not fixed; listed as error_path_corners. The logic's sign-sign dLev settles where the slicer
+  really decides, so the lane on the logic's codes (lane_codes_from_logic) is the check that
+  counts; the slicer's memory and kickback at high codes belong to the slicer's margins (offset
+  bench).
+
 ### The T/Hs' instants on the lane's clocks: the first ramp came before ss's clocks settled
 - Symptom: the aperture run (a T/H pair on the interpolator and clkgen, one on the front end's
   bench clock buffers, a ramp up and down through both) read the lane pair's held values off the
