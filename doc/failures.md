@@ -67,9 +67,12 @@ are at the typical corner unless a note says otherwise, from the design benches 
   singular matrix fills every node with NaN, where Sparse's pivoting carried on. The steps reach
   those near-singular matrices through the bistable loops that have no reset (the interpolator's
   code register above).
-- Fix: none yet; the lane runs on Sparse 1.3. KLU would save little in the transient anyway: at
-  tt each Newton iteration of the lane costs about 21-23 ms of device evaluation (load) and 3 ms
-  of Sparse's factorisation. Retry once the register has its reset.
+- Fix: none then; the lane ran on Sparse 1.3. Retried once the slice had its reset state with
+  one DC solution (design runs, 2026-12-21): KLU found the lane's operating point by dynamic gmin
+  stepping at tt, ss, ff and the six crossings, the same as Sparse's within 0.4 uV at every saved
+  node, in 0.6 of the time, but clkgen alone (the op bench's leaf deck) went NaN at tt 105 C,
+  where Sparse finds it by dynamic gmin stepping. Not kept: an operating point fails under it
+  ("Lane run time", after the reset state).
 
 ### The merged lane found no operating point with the B sources at tt
 - Symptom: with the 10-fin T/H and the slicer-input front end merged beside the breakpoint-free
@@ -208,6 +211,79 @@ Holding code 0 1 ns longer in the code table, so that ckr's rises at ss fit one 
 did not save the second run there: code 32's ck0 falls then spread 3.3 ps (still settling from the
 quadrant step); not kept.
 
+After the reset state (design runs of 2026-12-21 at tt, schematic; codes pc = 9, pk = 2,
+thresholds 258/254/374 from a baseline run of `python3 benches/lane.py --corner tt`, the
+whole-lane levers rerunning its transient on those codes; two runs side by side with four to six
+other simulations on the machine, so CPU s move by 20-30% with the load while the counts of
+points and iterations do not). The baseline, PULSE and PWL sources, Sparse, 2 ps: 8,765 time
+points, 32,104 Newton iterations (3.7 a point), 1,197 CPU s of transient (963 s device
+evaluation, 131 s factorisation).
+
+First 3.0 ns of the lane deck, operating point included (one run each, side by side in pairs):
+
+| lever | time points | iterations | CPU s (transient) | T/H samples against the run named | kept |
+|---|---|---|---|---|---|
+| baseline: PULSE and PWL sources, Sparse, 2 ps | 2320 | 8244 | 366 (326) | - | - |
+| breakpoint-free B sources, 2 ps | 1516 | 6048 | 240 (198) | 1.07 mV max, 0.5 rms against the baseline; bits the same | yes |
+| B sources and KLU, 2 ps | 1516 | 6048 | 224 (205): factor 8.9 s against 22.0, operating point 20 s against 42 | 0.000 mV against B sources | no (below) |
+| B sources, KLU, 3 ps | 1017 | 4435 | 121 (99) | 2.2 mV, clock edges 0.6 ps | no (whole lane) |
+| B sources, KLU, 3 ps, reltol 2e-3 | 1017 | 4327 | 159 (157) | 0.006 mV against 3 ps | no: 2% fewer iterations |
+| B sources, KLU, 2 ps, vntol 1e-5, abstol 1e-9 | 1516 | 5946 | 183 (173) | 0.004 mV against KLU 2 ps | no: 2% fewer iterations |
+| B sources, KLU, 2 ps, Gear | 1523 | 6120 | 209 (191) | 2.5 mV, clock edges 0.8 ps | no: more iterations, less accurate |
+
+Whole lane, 11.54 ns, against the baseline's figures:
+
+| run | points | iterations | cpu_tran_s | errors | inner eye mV | pJ/b | h0, h1, h(-1) mV | error path |
+|---|---|---|---|---|---|---|---|---|
+| baseline: PULSE and PWL, Sparse, 2 ps | 8765 | 32104 | 1197 | 0 of 127 | 265.114 | 0.230927 | 152.729, -0.813, 4.711 | 0 of 75 |
+| B sources, KLU, 2 ps | 5786 | 23969 | 739 | 0 of 127 | 265.059 | 0.230907 | 153.157, -0.786, 4.754 | 0 of 74 |
+| the same, its own bench run (codes found again, the same) | 5786 | 23969 | 587 | 0 of 127 | 265.059 | 0.230907 | 153.157, -0.786, 4.754 | 0 of 74 |
+| B sources, KLU, 2.5 ps | 4632 | 19963 | 619 | 0 of 127 | 266.420 | 0.231189 | 153.745, -0.883, 4.989 | 0 of 75 |
+| B sources, KLU, 3 ps | 3864 | 17795 | 576 | 0 of 127 | 264.098 | 0.231309 | 152.856, -1.069, 5.255 | 0 of 77 |
+| kept: B sources, Sparse, 2 ps, its own bench run (the same codes) | 5786 | 23969 | 744 | 0 of 127 | 265.059 | 0.230908 | 153.157, -0.786, 4.754 | 0 of 74 |
+
+- Kept: the breakpoint-free B sources (the builder of *Every corner of the bench clock and
+  transmitter set a time point*, unused since the reset state) at 2 ps on Sparse, no option:
+  the figures within 0.43 mV (h0) and 0.00002 pJ/b of the baseline, the same data words; two
+  error-slicer bits (qe7 at 4.97 and 6.47 ns) came out the other way, as only a sample within a
+  few mV of the error threshold can, inside the 15 mV the error path does not compare (0 of 74
+  against 0 of 75). 34% fewer points, 25% fewer iterations, 38% less CPU.
+- Time step: 2.5 ps moved the eye by 1.31 mV and h0 by 1.02 mV, 3 ps the eye by 1.02 mV, so
+  the step stays at 2 ps. With the B sources 3 ps ran the whole tt lane, where with the PULSE
+  and PWL sources it had stopped at 1.22 ns; not run at ff.
+- Tolerances: reltol, vntol and abstol loosened took 2% of the iterations away, so the 4.1
+  iterations a point are the circuit's switching, not the convergence test.
+- KLU: the same samples as Sparse to 0.001 mV and 0.2-0.4 of the factorisation time, 0.6 of the
+  operating point's time, and the lane's operating point found at tt, ss, ff and the six
+  crossings; but clkgen alone, the op bench's leaf deck, went NaN at tt 105 C (dynamic gmin, true
+  gmin and source stepping, then the transient operating point, all failed), where Sparse finds
+  it by dynamic gmin stepping. An operating point that fails under it leaves it unusable: not
+  kept (*KLU: the lane's operating point went NaN*).
+- What is saved: already only the vectors the bench reads (no lever left).
+- Fewer devices switching: every FinFET of the deck is the slice's (the bench transmitter,
+  channel and clock are sources and passives), and the kit's compiled model is evaluated for every
+  device at every iteration (27-30 ms an iteration for 2,175 FinFETs, 13 us each), so no
+  device can be left out without changing the slice.
+- Integration: Gear at 2 ps took as many iterations and moved the clock edges 0.8 ps: not kept.
+- Left: at 2 ps the floor is about 5,770 points of 4.1 iterations, some 650 CPU s under this
+  load, twice the architecture's 300; a cut by half again needs fewer Newton iterations at each
+  slicer and latch edge or fewer devices evaluated an iteration, which ngspice's settings here do
+  not give (LR-4, lane_transient_cpu).
+
+The op bench (the same day, Sparse unless named; CPU s under the same load):
+
+| run | tt | ss | ff | ss -20 C | ff 0.665 V 105 C | tt -20 C | tt 105 C | ff R, C +20% | ss R, C -20% |
+|---|---|---|---|---|---|---|---|---|---|
+| before: PULSE and PWL sources | 121.0 | | | | | | | | |
+| KLU in every deck, B sources | 66.1 | 56.4 | 68.7 | 76.5 | 69.5 | 73.9 | 100.8, clkgen failed | 88.9 | 54.2 |
+| kept: B sources, Sparse | 99.4 | 103.1 | 78.3 | 116.1 | 80.7 | 102.4 | 79.8 | 99.6 | 96.7 |
+
+Each run found every operating point (0 failures) but the one named; the lane's deck with doubled
+wires found its own at tt, ss and ff under both solvers. The lane's two operating points are
+1,324-1,354 iterations each at tt (815-1,031 under KLU), 19-29 ms an iteration; gminfactor 100
+changed nothing (1,342 and 1,312), noopiter (no plain Newton first) saved 100 iterations (7%), not
+kept: rx_term and th find theirs by plain Newton, which it skips, and 7% does not reach 60.
+
 ### Every corner of the bench clock and transmitter set a time point
 - Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
   and a 2 ps maximum step saved only 39% of them.
@@ -237,6 +313,9 @@ quadrant step); not kept.
   in place of declaring the matrix singular. Open: this rests on few runs; the register's reset
   is the real fix, and the lane's operating point is to be checked again at every corner once it
   has one.
+- Checked again on the reset state (op bench, 2026-12-21): with the B sources and no option the
+  lane's operating point is found by dynamic gmin stepping at tt, ss, ff, the six crossings and
+  with doubled wires at tt, ss and ff, and the lane runs on them (*Lane run time*).
 
 ## Input network and CTLE
 
