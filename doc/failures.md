@@ -211,7 +211,7 @@ Holding code 0 1 ns longer in the code table, so that ckr's rises at ss fit one 
 did not save the second run there: code 32's ck0 falls then spread 3.3 ps (still settling from the
 quadrant step); not kept.
 
-After the reset state (design runs of 2026-12-21 at tt, schematic; codes pc = 9, pk = 2,
+After the reset state (design runs of 2026-12-21 at tt, and ss where named, schematic; codes pc = 9, pk = 2,
 thresholds 258/254/374 from a baseline run of `python3 benches/lane.py --corner tt`, the
 whole-lane levers rerunning its transient on those codes; two runs side by side with four to six
 other simulations on the machine, so CPU s move by 20-30% with the load while the counts of
@@ -237,25 +237,29 @@ Whole lane, 11.54 ns, against the baseline's figures:
 |---|---|---|---|---|---|---|---|---|
 | baseline: PULSE and PWL, Sparse, 2 ps | 8765 | 32104 | 1197 | 0 of 127 | 265.114 | 0.230927 | 152.729, -0.813, 4.711 | 0 of 75 |
 | B sources, KLU, 2 ps | 5786 | 23969 | 739 | 0 of 127 | 265.059 | 0.230907 | 153.157, -0.786, 4.754 | 0 of 74 |
-| the same, its own bench run (codes found again, the same) | 5786 | 23969 | 587 | 0 of 127 | 265.059 | 0.230907 | 153.157, -0.786, 4.754 | 0 of 74 |
+| B sources, KLU, 2 ps, its own bench run (the same codes found) | 5786 | 23969 | 587 | 0 of 127 | 265.059 | 0.230907 | 153.157, -0.786, 4.754 | 0 of 74 |
 | B sources, KLU, 2.5 ps | 4632 | 19963 | 619 | 0 of 127 | 266.420 | 0.231189 | 153.745, -0.883, 4.989 | 0 of 75 |
 | B sources, KLU, 3 ps | 3864 | 17795 | 576 | 0 of 127 | 264.098 | 0.231309 | 152.856, -1.069, 5.255 | 0 of 77 |
 | kept: B sources, Sparse, 2 ps, its own bench run (the same codes) | 5786 | 23969 | 744 | 0 of 127 | 265.059 | 0.230908 | 153.157, -0.786, 4.754 | 0 of 74 |
+| ss, baseline: PULSE and PWL, Sparse, 2 ps, on the codes of the kept run below | 8765 | 30335 | 1087 | 0 of 127 | 292.193 | 0.190913 | 176.764, 3.494, 13.191 | 0 of 92 |
+| ss, kept: its own bench run (pc = 117, pk = 0, thresholds 264/248/391) | 5786 | 22274 | 791 | 0 of 127 | 291.929 | 0.190920 | 176.622, 3.452, 13.237 | 0 of 91 |
 
 - Kept: the breakpoint-free B sources (the builder of *Every corner of the bench clock and
   transmitter set a time point*, unused since the reset state) at 2 ps on Sparse, no option:
   the figures within 0.43 mV (h0) and 0.00002 pJ/b of the baseline, the same data words; two
   error-slicer bits (qe7 at 4.97 and 6.47 ns) came out the other way, as only a sample within a
   few mV of the error threshold can, inside the 15 mV the error path does not compare (0 of 74
-  against 0 of 75). 34% fewer points, 25% fewer iterations, 38% less CPU.
+  against 0 of 75). 34% fewer points, 25% fewer iterations, 38% less CPU. At ss the figures
+  moved by 0.26 mV at most (the eye), every data and error bit the same, T/H samples within
+  0.59 mV; 27% less CPU.
 - Time step: 2.5 ps moved the eye by 1.31 mV and h0 by 1.02 mV, 3 ps the eye by 1.02 mV, so
   the step stays at 2 ps. With the B sources 3 ps ran the whole tt lane, where with the PULSE
   and PWL sources it had stopped at 1.22 ns; not run at ff.
 - Tolerances: reltol, vntol and abstol loosened took 2% of the iterations away, so the 4.1
   iterations a point are the circuit's switching, not the convergence test.
 - KLU: the same samples as Sparse to 0.001 mV and 0.2-0.4 of the factorisation time, 0.6 of the
-  operating point's time, and the lane's operating point found at tt, ss, ff and the six
-  crossings; but clkgen alone, the op bench's leaf deck, went NaN at tt 105 C (dynamic gmin, true
+  operating point's time, and the lane's operating point found at tt, ss, ff, the six crossings
+  and tt with doubled wires; but clkgen alone, the op bench's leaf deck, went NaN at tt 105 C (dynamic gmin, true
   gmin and source stepping, then the transient operating point, all failed), where Sparse finds
   it by dynamic gmin stepping. An operating point that fails under it leaves it unusable: not
   kept (*KLU: the lane's operating point went NaN*).
@@ -265,10 +269,10 @@ Whole lane, 11.54 ns, against the baseline's figures:
   device at every iteration (27-30 ms an iteration for 2,175 FinFETs, 13 us each), so no
   device can be left out without changing the slice.
 - Integration: Gear at 2 ps took as many iterations and moved the clock edges 0.8 ps: not kept.
-- Left: at 2 ps the floor is about 5,770 points of 4.1 iterations, some 650 CPU s under this
-  load, twice the architecture's 300; a cut by half again needs fewer Newton iterations at each
-  slicer and latch edge or fewer devices evaluated an iteration, which ngspice's settings here do
-  not give (LR-4, lane_transient_cpu).
+- Left: at 2 ps the points are at the step's floor (5,786 against 5,770), 4.1 iterations each:
+  744 CPU s at tt under this load, 2.5 times the architecture's 300. A cut by more than half
+  needs fewer Newton iterations at each slicer and latch edge or fewer devices evaluated an
+  iteration, which none of ngspice's settings tried here gives (LR-4, lane_transient_cpu).
 
 The op bench (the same day, Sparse unless named; CPU s under the same load):
 
@@ -279,7 +283,7 @@ The op bench (the same day, Sparse unless named; CPU s under the same load):
 | kept: B sources, Sparse | 99.4 | 103.1 | 78.3 | 116.1 | 80.7 | 102.4 | 79.8 | 99.6 | 96.7 |
 
 Each run found every operating point (0 failures) but the one named; the lane's deck with doubled
-wires found its own at tt, ss and ff under both solvers. The lane's two operating points are
+wires found its own at tt, ss and ff (Sparse; KLU tried at tt alone). The lane's two operating points are
 1,324-1,354 iterations each at tt (815-1,031 under KLU), 19-29 ms an iteration; gminfactor 100
 changed nothing (1,342 and 1,312), noopiter (no plain Newton first) saved 100 iterations (7%), not
 kept: rx_term and th find theirs by plain Newton, which it skips, and 7% does not reach 60.
