@@ -6,7 +6,7 @@
 // never more than one code a cycle, locks there with no push and later with a push, and
 // tracks a phase ramp with its frequency register; coasting (lms checking the eye) it steps by
 // its held frequency alone, exactly, and takes the ramp up again after; the push's products are
-// exact.
+// exact; the frequency stops within 512 (2^-16 code) of either end of half a code a cycle.
 `timescale 1ns/1ps
 module cdr_mm_tb;
     localparam int LAT = 4;
@@ -81,6 +81,11 @@ module cdr_mm_tb;
         end
     endtask
 
+    // The loop's phase: its code part with the fraction's carry owed to it, and the fraction.
+    function automatic logic [22:0] phase();
+        return {7'(dut.ph_hi + 7'(dut.ph_c)), dut.ph_lo};
+    endfunction
+
     // Mean phase error (circular) over n cycles.
     task automatic mean_error(input int n, output real m, output real worst);
         real s, x;
@@ -148,12 +153,12 @@ module cdr_mm_tb;
         begin
             logic [22:0] p0;
             logic signed [17:0] f0;
-            p0 = dut.phase; f0 = freq;
+            p0 = phase(); f0 = freq;
             repeat (1000) @(negedge clk);
             $display("coast 1000 cycles: freq %0d -> %0d, phase moved %0d (freq x 1000 = %0d)", f0, freq,
-                     23'(dut.phase - p0), 23'(1000 * int'(f0)));
+                     23'(phase() - p0), 23'(1000 * int'(f0)));
             check(freq == f0, "coasting holds the frequency");
-            check(23'(dut.phase - p0) == 23'(1000 * int'(f0)), "coasting steps the phase by the frequency alone");
+            check(23'(phase() - p0) == 23'(1000 * int'(f0)), "coasting steps the phase by the frequency alone");
         end
         coast = 0; push = 8'sd0;
         repeat (4000) @(negedge clk);
@@ -169,6 +174,21 @@ module cdr_mm_tb;
             check(dut.kpush == int'(kps[i]) * int'(pushes[i]), $sformatf("kp %0d push %0d: kpush %0d", kps[i], pushes[i], dut.kpush));
             check(dut.kipush == ((int'(kis[i]) * int'(pushes[i])) >>> 8), $sformatf("ki %0d push %0d: kipush %0d", kis[i], pushes[i], dut.kipush));
         end
+        // 7. The frequency held within half a code: with no vote it steps by kipush alone, up
+        // to within 512 of +32767 and down to within 512 of -32768, and no further.
+        force dut.use_r = 1'b0;
+        kp = 8'd0; ki = 8'd255; push = 8'sd127; en = 1;
+        repeat (20) @(negedge clk);
+        repeat (400) @(negedge clk);
+        $display("held up: freq %0d", freq);
+        check(freq >= 32256 && freq <= 32767, "freq held within 512 of +32767");
+        push = -8'sd128;
+        repeat (20) @(negedge clk);
+        repeat (600) @(negedge clk);
+        $display("held down: freq %0d", freq);
+        check(freq <= -32257 && freq >= -32768, "freq held within 512 of -32768");
+        check(big_steps == 0, "never more than one code a cycle, the frequency held");
+        release dut.use_r;
         if (fails == 0) $display("PASS cdr_mm");
         else $display("FAIL cdr_mm: %0d checks", fails);
         $finish;
