@@ -1,6 +1,3 @@
-# rx16_logic through the kit's stock OpenROAD flow on ASAP7 at 1 GHz (bench flow, flow/run.py).
-# Build products go to build/flow/ under the project's root; none is committed.
-# (Make keeps the blanks before a trailing comment in a value: comments stand above.)
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
 export PLATFORM        = asap7
@@ -23,8 +20,19 @@ export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  ?= 20
 export SETUP_SLACK_MARGIN ?= 20
 
-# a square core at 40% leaves the router room
+# No map of adders onto the platform's full-adder cells: a ripple of FAx1 costs about 60 ps a
+# bit at the slow corner (20 bits of cdr_mm's frequency: -525 ps before placement), where
+# Yosys's own carry tree, mapped by ABC, meets 1 GHz
+export ADDER_MAP_FILE =
+
+# a square core at 40% leaves the router room (at 55% and a density of 0.65 its first pass
+# left 2,150 violations after 1,012 CPU s: doc/flow.md)
 export CORE_UTILIZATION ?= 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.55
+
+# CPU: no metric reports between steps, no last-gasp repair (the flow's own timing is
+# judged again by flow/sta.tcl on the routed layout)
+export SKIP_REPORT_METRICS = 1
+export SKIP_LAST_GASP      = 1

@@ -1,21 +1,4 @@
 #!/usr/bin/env python3
-"""rx16 logic flow (bench `flow`): rx16_logic through the kit's stock OpenROAD flow at 1 GHz.
-
-Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` to the finished layout, then the
-platform's KLayout DRC deck, in $SIGNOFF_DIR (build/flow by hand), from a clean folder. Then
-OpenSTA (flow/sta.tcl) times the routed netlist with the SPEF from the routed layout and the
-flow's SDC, once with the slow corner's libraries and once with the fast corner's, one corner
-loaded at a time. Prints:
-
-    drc_errors            items in the DRC deck's report
-    route_violations      the detailed router's violations
-    derate_pct            the derate as OpenSTA applied it (the arrivals' ratio with and without it)
-    setup_slack_slow_ps, hold_slack_slow_ps, setup_slack_fast_ps, hold_slack_fast_ps
-    cpu_s                 CPU seconds of the flow, DRC and STA together
-
-A missing tool or report, a failed step or an unparsed number exits non-zero with no figure.
-No LVS: the flow's `make lvs` fails as installed, and no LVS figure is claimed.
-"""
 import argparse
 import os
 import resource
@@ -59,7 +42,7 @@ def read(path):
 
 def main(argv=None):
     # no options: the flow's settings live in flow/config.mk; --help says so and starts nothing
-    argparse.ArgumentParser(description=__doc__.split("\n\n")[0]).parse_args(argv)
+    argparse.ArgumentParser(description="rx16_logic through the stock OpenROAD flow at 1 GHz, its DRC and timing (doc/flow.md)").parse_args(argv)
     for tool in TOOLS:
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
@@ -75,12 +58,16 @@ def main(argv=None):
     make = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
             f"WORK_HOME={work}"]
     run(make + ["finish"], work, work / "flow.log", env)
+    flow_cpu = cpu_seconds()
     run(make + ["drc"], work, work / "drc.log", env)
+    drc_cpu = cpu_seconds() - flow_cpu
 
     sub = f"asap7/{DESIGN}/base"
     results, reports, logs = work / "results" / sub, work / "reports" / sub, work / "logs" / sub
     try:
-        drc = flow.drc_errors(read(reports / "6_drc.lyrdb"))
+        lyrdb = read(reports / "6_drc.lyrdb")
+        drc = flow.drc_errors(lyrdb)
+        by_rule = flow.drc_by_rule(lyrdb)
         route = flow.route_violations(read(logs / "5_2_route.json"))
     except ValueError as err:
         fail(str(err))
@@ -112,10 +99,17 @@ def main(argv=None):
         figures[f"hold_slack_{corner}_ps"] = found["hold_slack_ps"]
 
     print(f"drc_errors = {drc}")
+    names = [flow.figure_name(rule) for rule in by_rule]
+    if len(set(names)) != len(names) or sum(by_rule.values()) != drc:
+        fail(f"the DRC report's rules do not name their markers apart: {by_rule}")
+    for name, count in zip(names, by_rule.values()):
+        print(f"{name} = {count}")
     print(f"route_violations = {route}")
     print(f"derate_pct = {min(derates):g}")
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
+    print(f"flow_cpu_s = {flow_cpu:.0f}")
+    print(f"drc_cpu_s = {drc_cpu:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 

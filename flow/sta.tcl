@@ -1,7 +1,3 @@
-# OpenSTA on the routed rx16_logic at one corner (flow/run.py runs it once a corner, one corner
-# loaded, as sign-off does): the flow's netlist, its SPEF from the routed layout and its SDC,
-# which carries the derate. Environment: LIBS (that corner's Liberty), NETLIST, SDC, SPEF.
-# Prints `flow_sta NAME = VALUE` lines for rx16/flow.py; times in ps.
 foreach lib $::env(LIBS) { read_liberty $lib }
 read_verilog $::env(NETLIST)
 link_design rx16_logic

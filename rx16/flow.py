@@ -1,14 +1,3 @@
-"""Figures of the logic's stock OpenROAD flow (bench flow), read from its own reports.
-
-drc_errors: the items in the KLayout report of the platform's DRC deck (6_drc.lyrdb).
-route_violations: the detailed router's violation count in its metrics (5_2_route.json).
-sta_figures: worst setup and hold slack and the derate factors that flow/sta.tcl prints from
-OpenSTA on the routed design at one corner; its check_setup section must be empty.
-derate_pct: the on-chip variation derate, the smaller of the late and early departures from 1.
-
-Each raises ValueError on a report that is missing a figure, garbled or impossible: the bench
-then prints no figure and fails.
-"""
 import json
 import math
 import re
@@ -21,6 +10,10 @@ STA_NAMES = ("setup_slack_ps", "hold_slack_ps", "derate_late", "derate_early")
 
 def drc_errors(lyrdb):
     """DRC items in a KLayout report database (XML text)."""
+    return len(_report(lyrdb)[1])
+
+
+def _report(lyrdb):
     try:
         root = ET.fromstring(lyrdb)
     except ET.ParseError as err:
@@ -36,7 +29,39 @@ def drc_errors(lyrdb):
     found = items.findall("item")
     if len(found) != len(items):
         raise ValueError("drc: the items section holds something other than items")
-    return len(found)
+    return categories, found
+
+
+def drc_by_rule(lyrdb):
+    """DRC items by rule, {rule: count}, in the report's order of rules; their sum is drc_errors."""
+    categories, found = _report(lyrdb)
+    names = {}
+    for category in categories.findall("category"):
+        raw = category.findtext("name")
+        if raw is None:
+            raise ValueError("drc: a rule category has no name")
+        name = raw.strip()
+        if not name:
+            name = (category.findtext("description") or "").split(" ")[0].strip()
+            if not name:
+                raise ValueError("drc: a rule has neither a name nor a description")
+        names[raw] = name
+    counts = {}
+    for item in found:
+        text = item.findtext("category")
+        if text is None or len(text) < 2 or text[0] != "'" or text[-1] != "'":
+            raise ValueError(f"drc: an item's rule {text!r} is garbled")
+        raw = text[1:-1]
+        if raw not in names:
+            raise ValueError(f"drc: an item names the rule {raw!r}, which the report does not list")
+        counts[names[raw]] = counts.get(names[raw], 0) + 1
+    order = list(dict.fromkeys(names.values()))
+    return {name: counts[name] for name in order if name in counts}
+
+
+def figure_name(rule):
+    """A rule as a figure's name: drc_ and the rule with every other character an underscore."""
+    return "drc_" + re.sub(r"[^A-Za-z0-9]", "_", rule)
 
 
 def route_violations(metrics):

@@ -31,6 +31,24 @@ def test_a_garbled_or_empty_drc_report_fails():
         flow.drc_errors("<report-database><categories/><items/></report-database>")
 
 
+def test_drc_by_rule_names_a_blank_rule_by_its_description():
+    text = case("flow_drc_rules.lyrdb")
+    assert flow.drc_by_rule(text) == {"GATE.S.1": 2, "M1.S.2": 1}
+    assert flow.drc_errors(text) == 3
+    assert flow.drc_by_rule(case("flow_drc_clean.lyrdb")) == {}
+    assert flow.figure_name("LISD.S.4-5") == "drc_LISD_S_4_5"
+
+
+def test_a_drc_item_of_an_unlisted_or_garbled_rule_fails():
+    text = case("flow_drc_rules.lyrdb")
+    with pytest.raises(ValueError):
+        flow.drc_by_rule(text.replace("<category>'GATE.S.1'</category>", "<category>'GATE.S.9'</category>", 1))
+    with pytest.raises(ValueError):
+        flow.drc_by_rule(text.replace("<category>'GATE.S.1'</category>", "<category>GATE.S.1</category>", 1))
+    with pytest.raises(ValueError):
+        flow.drc_by_rule(case("flow_drc_garbled.lyrdb"))
+
+
 def test_route_violations_from_the_router_metrics():
     assert flow.route_violations(case("flow_route_three.json")) == 3
     assert flow.route_violations('{"detailedroute__route__drc_errors": 0}') == 0
