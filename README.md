@@ -22,9 +22,13 @@ trim, LMS, MM CDR, sequencer) is written, lints, synthesises and passes its own 
 reset test; the real-number model (model/) reproduces the lane's eye within 3 % at tt and ss and
 trains with the logic from reset, and the logic's self-checking bench on it passes its six cases
 at tt; the co-design budget and the Touchstone views exist. The logic routes in the stock OpenROAD
-flow (by hand: the flow and the platform's DRC deck take longer than CI allows) but misses 1 GHz
-at the slow corner by 258 ps. The logic's layout is judged on DRC, routing and timing only: the
-stock OpenROAD flow's `make lvs` fails as installed on this machine, so no LVS figure is claimed.
+flow with 0 violations and meets 1 GHz at both corners with the 5% derate (by hand: +26.26 ps of
+setup slack at the slow corner), with cdr_mm's phase and frequency kept as two parts with a
+registered carry and the flow's own setting ADDER_MAP_FILE left empty, so that no adder is a
+ripple of the kit's full-adder cells (doc/flow.md); the flow and the platform's DRC deck take
+far longer than CI allows, so the flow bench is not declared. The logic's layout is judged on
+DRC, routing and timing only: the stock OpenROAD flow's `make lvs` fails as installed on this
+machine, so no LVS figure is claimed.
 The lane does not yet run on the codes that the logic finds on the model, and the model bench
 and the offset, pi and pistep benches are not built.
 
@@ -72,6 +76,8 @@ unless the row names another.
 | logic_bench, logic_cases | 0 failures, >= 4 cases | 0 failures in 6 cases (training locks in 4.54 us, dLev and h1 within 5 mV of the pulse's; too lossy; registers; PRBS errors; saturating slicer; slow DAC) | tt | model with the RTL | logic |
 | lossy_timeout | flag = 1 | 1 (at 17.1 us, never locked) | tt | model with the RTL | logic |
 | reset_unknowns | 0 | 0 of 102 output bits | - | RTL, Icarus | reset |
+| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +26.26 ps slow, +78.19 ps fast; hold +61.75 ps slow, +19.19 ps fast | slow, fast (OpenSTA, one corner loaded) | layout (logic) | flow/run.py by hand (design run C of 2026-12-21, RTL of 460bf95); not declared in CI (flow_drc_runtime) |
+| flow_drc | 0 | not finished: the platform's deck spent 1,957 and 2,045 s on its two latch-up rules (doc/flow.md) | - | layout (logic) | flow/run.py by hand, as above |
 | inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | -214.9 mV at ss (the clock started late after reset: three early samples wrong), 263.6 mV at tt, 182.7 mV at ff; 0.250 pJ/b at tt | all, wires x2 | schematic | lane; open (clock_start_after_reset) |
 | prbs_errors_wire2x (stretch) | 0 errors | 0 at tt and ff, 6 at ss (clock_start_after_reset) | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF (MM lock 20.4 ps before the pulse peak) | tt | schematic pulses | budget |
@@ -87,8 +93,8 @@ benches still to come (ci_time, lane_transient_cpu, op_cpu in signoff/pending).
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss, and tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
 phase register without its reset) by reset_unknowns. The plots are the channel's loss
-(doc/channel_loss.png, from its generator), the routed logic (doc/logic_layout.png, from a by-hand
-flow run on the RTL of ffd5329, named in its caption), the eye at the data slicers' inputs at tt
+(doc/channel_loss.png, from its generator), the routed logic (doc/logic_layout.png, from the
+by-hand flow run C on the RTL of 460bf95, named in its caption), the eye at the data slicers' inputs at tt
 (doc/eye_tt.png, drawn by tools/plot_eye.py from a CI run's lane waveforms: `make plots
 LANE_DIR=...`), the pulse at the CTLE output against the slicer inputs at ss (doc/pulse_ss.png,
 benches/dev/th_frontend.py), the model's pulse and eye against the lane's at tt (doc/model_tt.png)
@@ -150,7 +156,8 @@ Other targets, each a part of the above or a view of it: `make lint synth reset`
 `make logic` (the logic's self-checking bench on the model at tt; `make logic-params` remakes its
 generated parameter file),
 `make budget` (the co-design budget at tt), `make flow layout_plot` (the logic's layout, by hand:
-about 23 minutes before DRC), `make touchstone` (the S-parameter files below),
+about 34 minutes and 3,639 CPU s with two threads before DRC, and over an hour of the
+platform's DRC deck: doc/flow.md), `make touchstone` (the S-parameter files below),
 `make plots`, `make channel` (generators).
 
 Both install the Python packages they need (requirements.txt) on first use. The EDA tools come

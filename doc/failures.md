@@ -1281,25 +1281,51 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
 - Fix: the RTL's adder trees and registers; on it the flow's worst setup slack at the slow
   corner is -258 ps (next note).
 
-### Open: the routed logic misses 1 GHz at the slow corner by 258 ps
+### The routed logic missed 1 GHz at the slow corner by 258 ps
 
-- Symptom: the flow on the RTL brought to 1 GHz routes with 0 violations, and OpenSTA on the
-  routed design with the SPEF and the 5% derate gives -258.09 ps of setup slack at the slow
-  corner (78.33 ps at the fast corner; hold 57.39 and 17.38 ps). The flow's own repair left
-  -261 ps after the tree and -314 ps after global routing, 150 to 203 failing endpoints.
-- Cause: the worst path is cdr_mm's frequency register through its own adder back into it
-  (freq[0] to freq[9]): a carry chain of half and full adders mapped one cell a bit, about
-  25 ps a bit on the kit's slow libraries (0.63 V, 100 C), with the derate on top.
-- Fix: not yet; returned to the RTL (a shorter frequency word or a carry-save split of the
-  update), and the flow's own operator choice (SWAP_ARITH_OPERATORS) not yet tried.
+- Symptom: the flow on the RTL brought to 1 GHz routed with 0 violations, and OpenSTA on the
+  routed design with the SPEF and the 5% derate gave -258.09 ps of setup slack at the slow
+  corner (78.33 ps at the fast corner; hold 57.39 and 17.38 ps). On the RTL of 3483221 the
+  flow's repair stood at -525 ps after the floorplan, -439 ps after the tree and -497 ps after
+  global routing (design run of 2026-12-21, stopped in the detailed router).
+- Cause: the worst path was cdr_mm's frequency register through its own adder and clamp back
+  into it, a one-cycle recurrence; every adder of the logic was mapped by the platform's adder
+  map (ADDER_MAP_FILE) onto a ripple of FAx1 cells, about 60 ps a bit at the slow corner (not
+  the 25 ps first estimated). With the recurrence split (below) the next path was cdr_mm's
+  shift-and-add product, 17 bits of ripple: -297 ps after the floorplan.
+- Fix: cdr_mm keeps its phase and frequency as an upper and a lower part with the lower part's
+  carry registered, the frequency held within 512 (2^-16 code) of either end from its upper
+  part; and the flow maps no adder onto the full-adder cells (ADDER_MAP_FILE empty), so Yosys's
+  carry tree is mapped by ABC: +42 ps after the floorplan with margin, and on the routed layout
+  +26.26 ps of setup slack at the slow corner, hold 61.75 ps slow and 19.19 ps fast, setup
+  78.19 ps fast (design run C of 2026-12-21, doc/flow.md). The SDC is unchanged.
 
-### Open: the platform's DRC deck spends over 15 minutes on one rule
+### Open: the platform's DRC deck spends over half an hour on each latch-up rule
 
-- Symptom: on the routed logic (51 x 51 um, about 7,000 cells), the platform's KLayout deck
-  passed its first 185 lines in under a minute, then ran 16 minutes (first run, stopped) and
-  over 15 minutes (the bench's run) on one check, with 5 to 6.5 GB of memory: the gate-spacing
-  rule (GATE.S.2) that sizes every gate by 55 nm and keeps those touching no other gate.
-- Cause: the deck runs in deep (hierarchical) mode, in which KLayout's interaction checks on
-  sized shapes that cross cell boundaries are slow; the flow takes 25 minutes before it.
-- Fix: none yet. The deck is the platform's and is not edited; the bench's minutes cover the
-  wait. The flow with its DRC is longer than the CI's 30 minutes by itself.
+- Symptom: on the routed logic the platform's KLayout deck passed its first 185 script lines in
+  about 3 minutes, then sat on one line for 16 and 15 minutes in two earlier runs (both stopped,
+  5-7 GB). Timed by rule on design run C (2026-12-21): ACTIVE.LUP.1 took 1,957 s and 8.4 GB on
+  one thread, ACTIVE.LUP.2 2,045 s and 8.4 GB (the deck writes both under the name ACTIVE.LUP.1).
+- Cause: the two latch-up rules grow every NMOS and PMOS active by 30 um and keep what meets no
+  tap; on a 55 um die each grown shape covers nearly all the others, and in the deck's deep mode
+  the merge and the interaction check grow about as the square of the number of shapes. The
+  earlier note put the wait on GATE.S.2, whose operations (a sizing, then not_interacting) are
+  the same: KLayout numbers a .lydrc's lines from its `<text>` line, 17 lines into the file, so
+  the log's line 186 is the file's 203, ACTIVE.LUP.1 (GATE.S.2 takes 3 s).
+- Fix: none kept. The deck is the platform's and is not edited; a smaller logic is the lever
+  (doc/flow.md). The flow bench is not declared (flow_drc_runtime).
+
+### Open: the flow takes 3.6 times its CPU budget before its DRC
+
+- Symptom: asked for at most 1,000 CPU s with its DRC, the stock flow on the logic took 3,639
+  CPU s (34 minutes, two threads) to the finished layout, 2,821 of them in the detailed router.
+- Cause: pin access runs twice (global and detailed routing, about 390 CPU s each) and the
+  router's first two passes cost 1,800 CPU s (1,920 violations after the first): all scale with
+  the logic's 7,540 cells, 26 times the gcd example whose flow took 191 CPU s.
+- Tried (doc/flow.md, three design runs of 2026-12-21): A, the stock settings on the earlier
+  RTL: 1,405 CPU s before routing, 1,140 of them in the tree's and global route's repair of the
+  -497 ps path; B, with the timing closed and a 55 % core at density 0.65: 811 CPU s before
+  routing, but the router's first pass took 1,012 CPU s and left 2,150 violations (stopped); C,
+  the same at 40 %: 3,639 CPU s in all, 0 violations, timing met. None kept as a fix: the cell
+  count is the lever left (flow_drc_runtime).
+

@@ -1,0 +1,127 @@
+# rx16 logic flow
+
+The bench `flow` (flow/run.py, `make flow`) takes rx16_logic through the kit's stock OpenROAD
+flow on ASAP7 at 1 GHz with two OpenROAD threads (`make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk ... finish`), runs the platform's KLayout DRC deck on the finished
+GDS (`make drc`), then times the routed netlist in OpenSTA (flow/sta.tcl) with the SPEF from the
+routed layout and the flow's SDC, once with the slow corner's libraries and once with the fast
+corner's, one corner loaded at a time. It works in $SIGNOFF_DIR (build/flow by hand), from a
+clean folder, and prints:
+
+| figure | what |
+|---|---|
+| drc_errors | markers in the deck's report (6_drc.lyrdb) |
+| drc_RULE | markers of each rule that has any (a rule with a blank name, M1.S.2, by its description) |
+| route_violations | the detailed router's violations (5_2_route.json) |
+| derate_pct | the derate as OpenSTA applied it: the arrivals' ratio with and without it |
+| setup_slack_slow_ps, hold_slack_slow_ps, setup_slack_fast_ps, hold_slack_fast_ps | worst slacks, SDC derate in |
+| flow_cpu_s, drc_cpu_s, cpu_s | CPU seconds of the flow to the finished layout, of the deck, and of all with STA |
+
+flow/sta.tcl takes LIBS (that corner's Liberty), NETLIST, SDC and SPEF from the environment and
+prints `flow_sta NAME = VALUE` lines (times in ps) for rx16/flow.py; its check_setup section
+must be empty. Build products stay in build/ and none is committed. In flow/config.mk comments
+stand above their lines: Make keeps the blanks before a trailing comment in a value.
+
+A missing tool or report, a failed step, a check_setup finding or an unparsed number exits
+non-zero with no figure. There is no LVS: the flow's `make lvs` fails as installed on this
+machine, and no LVS figure is claimed.
+
+## Settings (flow/config.mk)
+
+- Synthesis maps on the slow libraries (CORNER = WC); placement, tree and routing repair both
+  corners (CORNERS = slow fast) with the SDC's 5% derate and 20 ps of setup and hold margin.
+- ADDER_MAP_FILE is empty: the platform's map of adders onto its full-adder cells gives a ripple
+  of FAx1 cells, about 60 ps a bit at the slow corner, so every adder over about 12 bits missed
+  1 GHz there. Yosys's own carry tree, mapped by ABC, meets it (below).
+- A square core at 40% utilisation, placement density 0.55; no metric reports between steps
+  (SKIP_REPORT_METRICS) and no last-gasp repair (SKIP_LAST_GASP): the routed layout's timing is
+  judged again by flow/sta.tcl.
+- Nothing of the SDC is eased: the clock is 1000 ps with 20 ps of uncertainty and the 5% derate
+  (flow/constraint.sdc).
+
+## Timing at 1 GHz
+
+On the routed logic (design run C below), OpenSTA with the SPEF and the SDC's 5% derate: setup
++26.26 ps and hold +61.75 ps at the slow corner, setup +78.19 ps and hold +19.19 ps at the fast
+corner; 0 router violations. The -258 ps of the earlier layout came from ripple adders: the
+platform's adder map puts each adder bit on a FAx1 cell, about 60 ps a bit at the slow corner,
+and cdr_mm's frequency recurrence (freq <= half(freq + dfreq)) had 20 of them in one cycle. Two
+changes closed it, and neither eases the SDC:
+
+- cdr_mm keeps its phase and frequency as an upper and a lower part with the lower part's carry
+  registered (a carry-save form with one carry): the value is exact at every cycle, pc is the
+  upper part with its carry, and the frequency is held within 512 (2^-16 code) of either end
+  from the upper part and carry. Its bench, lint, the reset test and the logic bench on the
+  model pass (training locks in 4.54 us, dLev 157.2 mV, h1 24.4 mV, as before).
+- ADDER_MAP_FILE is empty in flow/config.mk, so Yosys's carry tree is mapped by ABC. With the
+  split alone, cdr_mm's shift-and-add product (17 bits of ripple) stood at -297 ps after the
+  floorplan; with both, +42 ps with the 20 ps margin. The logic is 7,540 cells from synthesis
+  against 7,145 with the ripple map.
+
+The stock flow's other settings for this (SWAP_ARITH_OPERATORS, which needs the hierarchical
+flow, and ASAP7_USE_VT) were not needed and not tried.
+
+## CPU: three attempts
+
+The bench is asked to run in at most 1,000 CPU s with its DRC. It does not: the flow alone took
+3,639 CPU s on the logic. CPU seconds by step (user + system, the flow's own logs), two OpenROAD
+threads, design runs of 2026-12-21 by hand (`SIGNOFF_DIR=build/runX python3 flow/run.py`):
+
+| step | A: RTL of 3483221, stock settings, 40% | B: split RTL, no adder map, 55%, density 0.65 | C: as B at 40%, density 0.55 (declared) |
+|---|---|---|---|
+| synthesis | 47 | 61 | 52 |
+| floorplan (4 steps) | 70 | 62 | 51 |
+| placement (5 steps) | 148 | 147 | 122 |
+| clock tree and its repair | 334 | 67 | 67 |
+| global route (pin access, repair) | 806 | 474 | 472 |
+| detailed route | stopped in its first pass | pin access 379, first pass 1,012 (2,150 violations), stopped in the second | 2,821 (pin access about 380; passes of 948, 853, 368, 79 and 5 s; 1,920, 117, 58, 2, 2 and 0 violations) |
+| fill, GDS, report | - | - | 54 |
+| total | 1,405 before routing | 811 before routing | 3,639 |
+
+What each lever gave: the split recurrence and the carry tree took the tree's and global
+route's repair from 1,140 to 540 CPU s (A to C), since nothing is left to repair; no metric
+reports and no last gasp saved about 30 s; a denser core (B) routed no faster (2,150 violations
+after the first pass against 1,920) and was stopped. What remains is the router: pin access is
+done twice (global route and detailed route, about 390 CPU s each, 231 unique cell patterns
+over 9,569 instances) and the first two passes cost 1,800 CPU s. These scale with the instance
+count; the logic is 7,540 cells from synthesis (about 9,000 placed with buffers and taps)
+against the stock gcd example's 291, whose whole flow took 191 CPU s (150 s) here.
+
+## The platform's DRC deck, rule by rule
+
+The deck (platforms/asap7/drc/asap7.lydrc) runs in deep (hierarchical) mode with threads(8) and
+verbose(true), so its log gives each operation's time and the line of the deck it is on;
+`python3 tools/drc_rule_times.py DECK LOG` sums them by rule (KLayout counts a .lydrc's lines
+from its `<text>` line, 17 lines into the file: the log's line 186 is the file's 203, and an
+earlier note put the wait there on GATE.S.2, which takes 3 s). On the routed logic of design run
+C (55.6 x 55.6 um, 22,089 instances of which 13,077 fill, tap and decap cells), by hand with
+`make drc` inside the bench's run (2026-12-21):
+
+| rule | seconds |
+|---|---|
+| every rule before ACTIVE.LUP.1 (the deck's front-end rules) | 190 |
+| GATE.S.1 (the largest of them) | 63 |
+| ACTIVE.LUP.1: NMOS active sized by 30 um, kept where it meets no substrate tap | 1,957 (8.4 GB, one thread) |
+| the same for PMOS active and the well taps (the deck names it ACTIVE.LUP.1 too) | 2,045 (8.4 GB, one thread) |
+| every rule after them (the local interconnect, metals and vias) | not finished: at the LIG and LISD rules 75 minutes into the run, when this was written |
+
+The two latch-up rules grow every transistor's active by 30 um. On a die of 55 um each grown
+shape covers nearly all the others, so the merge and the interaction check cost about the
+square of the number of active shapes, on one thread: the logic has 26 times the gcd example's
+cells (7,540 against 291 from synthesis), whose whole deck took 65 s. A smaller logic is the
+lever (half the cells, about a quarter of the time), not a denser or sparser core. The deck is
+the platform's and is not edited. The deck's threads(8) do not help these two rules: KLayout
+ran them at 100 % of one core.
+
+## Markers: the logic beside the stock gcd example
+
+The gcd example (291 cells) through the same platform on this machine: my own run of its flow
+(`make ... DESIGN_CONFIG=$FLOW_HOME/designs/asap7/gcd/config.mk NUM_CORES=2 finish`, 2026-12-21)
+took 150 s and 191 CPU s with 0 router violations; its DRC was not rerun here (one KLayout
+process at a time, and the logic's deck held it). The earlier run of the same deck on gcd on
+this machine (tools note, "Logic flow") gave 41 markers in 65 s: GATE.S.1 (exact 54 nm gate
+pitch) 22, M1.S.2 (its category name is blank) 9, V1.S.4 3, LISD.S.4-5 2, and V2.M3, V4.M5 and
+V5.M6 AUX.2 5. So the deck flags the flow's own example.
+
+The logic's markers: none yet, since the deck writes its report only at its end. Whether they
+come only from rules that also fire on gcd is open (flow_drc in signoff/pending).
