@@ -77,7 +77,7 @@ unless the row names another.
 | lossy_timeout | flag = 1 | 1 (at 17.1 us, never locked) | tt | model with the RTL | logic |
 | reset_unknowns | 0 | 0 of 102 output bits | - | RTL, Icarus | reset |
 | flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +26.26 ps slow, +78.19 ps fast; hold +61.75 ps slow, +19.19 ps fast | slow, fast (OpenSTA, one corner loaded) | layout (logic) | flow/run.py by hand (design run C of 2026-12-21, RTL of 460bf95); not declared in CI (flow_drc_runtime) |
-| flow_drc | 0 | not finished: the platform's deck spent 1,957 and 2,045 s on its two latch-up rules (doc/flow.md) | - | layout (logic) | flow/run.py by hand, as above |
+| flow_drc | 0 | not known: the platform's deck spent 1,957 and 2,045 s on its two latch-up rules and was stopped after 78 minutes (doc/flow.md) | - | layout (logic) | flow/run.py by hand, as above |
 | inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | -214.9 mV at ss (the clock started late after reset: three early samples wrong), 263.6 mV at tt, 182.7 mV at ff; 0.250 pJ/b at tt | all, wires x2 | schematic | lane; open (clock_start_after_reset) |
 | prbs_errors_wire2x (stretch) | 0 errors | 0 at tt and ff, 6 at ss (clock_start_after_reset) | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF (MM lock 20.4 ps before the pulse peak) | tt | schematic pulses | budget |

@@ -1305,7 +1305,8 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
 - Symptom: on the routed logic the platform's KLayout deck passed its first 185 script lines in
   about 3 minutes, then sat on one line for 16 and 15 minutes in two earlier runs (both stopped,
   5-7 GB). Timed by rule on design run C (2026-12-21): ACTIVE.LUP.1 took 1,957 s and 8.4 GB on
-  one thread, ACTIVE.LUP.2 2,045 s and 8.4 GB (the deck writes both under the name ACTIVE.LUP.1).
+  one thread, its PMOS twin 2,045 s and 8.4 GB (the deck writes both under the name
+  ACTIVE.LUP.1); the run was stopped after 78 minutes among the V0 and M1 rules, with no report.
 - Cause: the two latch-up rules grow every NMOS and PMOS active by 30 um and keep what meets no
   tap; on a 55 um die each grown shape covers nearly all the others, and in the deck's deep mode
   the merge and the interaction check grow about as the square of the number of shapes. The

@@ -103,7 +103,8 @@ C (55.6 x 55.6 um, 22,089 instances of which 13,077 fill, tap and decap cells), 
 | GATE.S.1 (the largest of them) | 63 |
 | ACTIVE.LUP.1: NMOS active sized by 30 um, kept where it meets no substrate tap | 1,957 (8.4 GB, one thread) |
 | the same for PMOS active and the well taps (the deck names it ACTIVE.LUP.1 too) | 2,045 (8.4 GB, one thread) |
-| every rule after them (the local interconnect, metals and vias) | not finished: at the LIG and LISD rules 75 minutes into the run, when this was written |
+| GCUT.GATE.EX.1, LIG.LISD.S.9B, V0.S.2, V0.S.1 (the slowest after them) | 164, 127, 88, 47 |
+| all operations until the run was stopped (78 minutes, at the script's line 264 of about 545, among the V0 and M1 rules) | 4,777 |
 
 The two latch-up rules grow every transistor's active by 30 um. On a die of 55 um each grown
 shape covers nearly all the others, so the merge and the interaction check cost about the
@@ -115,13 +116,21 @@ ran them at 100 % of one core.
 
 ## Markers: the logic beside the stock gcd example
 
-The gcd example (291 cells) through the same platform on this machine: my own run of its flow
-(`make ... DESIGN_CONFIG=$FLOW_HOME/designs/asap7/gcd/config.mk NUM_CORES=2 finish`, 2026-12-21)
-took 150 s and 191 CPU s with 0 router violations; its DRC was not rerun here (one KLayout
-process at a time, and the logic's deck held it). The earlier run of the same deck on gcd on
-this machine (tools note, "Logic flow") gave 41 markers in 65 s: GATE.S.1 (exact 54 nm gate
-pitch) 22, M1.S.2 (its category name is blank) 9, V1.S.4 3, LISD.S.4-5 2, and V2.M3, V4.M5 and
-V5.M6 AUX.2 5. So the deck flags the flow's own example.
+The gcd example (291 cells) through the same platform on this machine, by hand
+(`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$FLOW_HOME/designs/asap7/gcd/config.mk NUM_CORES=2
+finish drc`, 2026-12-21): the flow took 150 s and 191 CPU s with 0 router violations, the deck
+59 s and 73 CPU s, its two latch-up rules 3.0 s together. Its 41 markers:
 
-The logic's markers: none yet, since the deck writes its report only at its end. Whether they
-come only from rules that also fire on gcd is open (flow_drc in signoff/pending).
+| rule | gcd | logic |
+|---|---|---|
+| GATE.S.1 (exact 54 nm gate pitch) | 22 | not known |
+| M1.S.2 (its category name is blank) | 9 | not known |
+| V1.S.4 | 3 | not known |
+| LIG.S.4-5 | 2 | not known |
+| V2.M3.AUX.2, V4.M5.AUX.2, V5.M6.AUX.2 | 1, 2, 2 | not known |
+
+The deck flags the flow's own example. The logic's markers are not known: the deck writes its
+report only at its end, and the run was stopped after 78 minutes to keep within this session's
+time. Whether they come only from rules that also fire on gcd is open (flow_drc in
+signoff/pending). From gcd's 3.0 s to the logic's 4,002 s, the latch-up rules grew 1,330 times
+for 26 times the cells.
