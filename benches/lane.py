@@ -69,16 +69,14 @@ LATENCY_BUDGET = 2.5e-9  # channel delay (1.2 ns), T/H, slicers, select latch, d
                          # last bit's word is taken about 2.0 ns after it leaves (tt), and one clk1g
                          # half period more is kept for slower corners
 LANE_STEP, LANE_TMAX = 0.5e-12, 2e-12   # .tran print step and maximum step (s); at 3 ps a slicer's evaluation
-                                        # at ff and tt gave NaN in Newton's first guess and the run stopped, and
-                                        # 2.5 and 3 ps moved the eye or h0 by over 1 mV (design runs)
-# The lane runs on one solver setting, ngspice's own (no option), with the bench clock and
-# transmitter as breakpoint-free B sources (lane_deck): in reset the slice has one DC state
-# (*rx16 reset state*), and an operating point that fails fails the bench. KLU, tried for speed,
-# left clkgen alone with no operating point at tt 105 C (*rx16 design failures*, "Lane run time").
-# ngspice's last resort for an operating point is a transient of its own; its end state is not the
-# lane's DC state (the channel's 100 nF coupling does not settle in it: in a design run with a
-# 12 ns supply ramp the pads sat at 2 mV against the termination's 0.45 V), so a lane started from
-# it is refused too.
+                                        # at ff and tt gave NaN in Newton's first guess and the run stopped; 2.5 and 3 ps
+                                        # moved the eye or h0 by over 1 mV (design runs, *rx16 design failures*)
+# The lane runs on one solver setting, ngspice's own (no option, the bench's PULSE and PWL sources):
+# in reset the slice has one DC state (*rx16 reset state*), and an operating point that fails
+# fails the bench. ngspice's last resort for an operating point is a transient of its own; its end
+# state is not the lane's DC state (the channel's 100 nF coupling does not settle in it: in a design
+# run with a 12 ns supply ramp the pads sat at 2 mV against the termination's 0.45 V), so a lane
+# started from it is refused too.
 TRANSIENT_OP = "Transient op finished"
 SOLVER_FAILED = re.compile(r"initial timepoint|operating point could not be simulated|Transient op failed|"
                            r"Timestep too small|" + re.escape(TRANSIENT_OP))
@@ -653,9 +651,8 @@ def breakpoint_free(text, rename=None):
     return text
 
 
-def lane_deck(setup, codes, bits, t_launch, tstop, smooth=True, options=""):
-    """The lane deck, its bench sources breakpoint-free B sources if `smooth`, with `options`
-    (the defaults are the lane's own setting, which the op bench runs too)."""
+def lane_deck(setup, codes, bits, t_launch, tstop, smooth, options):
+    """The lane deck, its bench sources breakpoint-free B sources if `smooth`, with `options`."""
     pins = ["padp padn ckip ckin ckqp ckqn ref rstn", " ".join(code_pins("pc", codes.pc, 7)),
             " ".join(code_pins("pk", codes.pk, 2)), "0 0 0"]
     pins += [" ".join(code_pins(name, codes.slicers[name], 9)) for name in SLICERS]
@@ -685,7 +682,7 @@ def run_lane(setup, codes, lsb):
     bits = prbs7(PREAMBLE + PRBS_BITS)
     t_launch = T_LAUNCH
     tstop = t_launch + len(bits) * UI + LATENCY_BUDGET
-    body, probes = lane_deck(setup, codes, bits, t_launch, tstop)
+    body, probes = lane_deck(setup, codes, bits, t_launch, tstop, False, "")
     log = ngspice(setup, "lane", setup.deck("rx16 lane: PRBS7 through the transistor lane", body))
     if op_from_transient(log):
         raise BenchError("lane: the operating point came from ngspice's transient operating point, not the DC one")
@@ -927,7 +924,7 @@ def main(argv=None):
     log["notes"] = setup.notes
     (setup.folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     print(f"# lane at {setup.corner}: codes {codes.text()} (bench's own calculation on block runs)")
-    print("# lane transient with ngspice's own solver setting (no option), breakpoint-free bench sources")
+    print("# lane transient with ngspice's own solver setting (no option)")
     print_codes(log)
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

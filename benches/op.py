@@ -81,7 +81,7 @@ def run_one(setup, name, body, probe, mode):
 
 def lane_body(setup):
     codes = lane.Codes(0, 0, lane.threshold_codes(0.100, 0.020, 1.5e-3), None)
-    body, _ = lane.lane_deck(setup, codes, lane.prbs7(lane.PREAMBLE + 8), lane.T_LAUNCH, 1e-9)
+    body, _ = lane.lane_deck(setup, codes, lane.prbs7(lane.PREAMBLE + 8), lane.T_LAUNCH, 1e-9, False, "")
     body = re.sub(r"^\.tran .*$", "", body, flags=re.M)
     return [re.sub(r"^\.control.*?\.endc", "", body, flags=re.M | re.S)], "xl.ck0"
 

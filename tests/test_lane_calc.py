@@ -407,15 +407,11 @@ def test_solver_failed_is_false_without_a_log(tmp_path):
 
 
 def test_the_lane_deck_sets_no_solver_option():
-    """One solver setting: the lane's deck as run carries no .options line, .ic or .nodeset, and its
-    bench clock and transmitter set no breakpoints."""
+    """One solver setting: the lane's deck as run carries no .options line, .ic or .nodeset."""
     setup = _Setup(Path("."))
     codes = lane.Codes(0, 0, lane.threshold_codes(0.1, 0.02, 1.5e-3), None)
-    body, _ = lane.lane_deck(setup, codes, [0, 1] * 8, lane.T_LAUNCH, 1e-9)
+    body, _ = lane.lane_deck(setup, codes, [0, 1] * 8, lane.T_LAUNCH, 1e-9, False, "")
     assert not re.search(r"^\s*\.(options|ic|nodeset)\b", body, re.M | re.I)
-    sources = re.findall(r"^\s*(V\w+)\s.*\b(?:PULSE|PWL)\s*\(", body, re.M | re.I)
-    assert sources == ["vrst"]      # the reset's release alone: two corners at 0.3 ns
-    assert re.search(r"^Btxp .*pwl\(time", body, re.M) and re.search(r"^Bip .*pwl\(\(time", body, re.M)
 
 
 def test_an_operating_point_from_ngspice_s_own_transient_is_refused():

@@ -33,15 +33,3 @@ def test_each_leaf_deck_holds_its_block_in_reset():
     for name, pin_index in (("slicer", 15), ("dfe_sel", 9), ("clkgen", 3), ("pi", 13)):
         line = next(l for l in op.LEAVES[name][0] if l.startswith("xdut "))
         assert line.split()[pin_index] == "0", (name, line)
-
-
-def test_the_lane_deck_is_the_lane_s_own(tmp_path):
-    """The op bench's lane deck has the lane's breakpoint-free bench sources and no option."""
-    import re
-
-    class Setup:
-        folder = tmp_path
-
-    body = op.lane_body(Setup())[0][0]
-    assert not re.search(r"^\s*\.(options|ic|nodeset|tran)\b", body, re.M | re.I)
-    assert re.findall(r"^\s*(V\w+)\s.*\b(?:PULSE|PWL)\s*\(", body, re.M | re.I) == ["vrst"]

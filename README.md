@@ -207,9 +207,8 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
   (clock_start_after_reset: ck0 first rose 1.0 ns after the release and skipped edges until 3 ns,
   so three early samples were wrong); clkgen's duty (clkgen_duty); 74 error bits compared at tt
   and 99 at ff where 100 are asked (error_path_bits, error_path_bits_corners); the lane's transient
-  over 300 CPU s (744 at tt and 791 at ss with breakpoint-free bench sources, 1197 before, design
-  runs of 2026-12-21; LR-4) and the op bench over 60 CPU s a run (78-116, op_cpu); the peaking
-  band at the range's ends (ctle_pk_band); the logic's too-lossy flag on the model (logic_lossy_no_flag); the
+  over 300 CPU s (1197 at tt in a design run of 2026-12-21; LR-4) and the op bench over 60 CPU s
+  a run (op_cpu); the peaking band at the range's ends (ctle_pk_band); the logic's too-lossy flag on the model (logic_lossy_no_flag); the
   decision memory of the slicer seen at the DAC's mid code (slicer_dac_mid_code).
 
 ## Layout of the tree

@@ -240,18 +240,25 @@ Whole lane, 11.54 ns, against the baseline's figures:
 | B sources, KLU, 2 ps, its own bench run (the same codes found) | 5786 | 23969 | 587 | 0 of 127 | 265.059 | 0.230907 | 153.157, -0.786, 4.754 | 0 of 74 |
 | B sources, KLU, 2.5 ps | 4632 | 19963 | 619 | 0 of 127 | 266.420 | 0.231189 | 153.745, -0.883, 4.989 | 0 of 75 |
 | B sources, KLU, 3 ps | 3864 | 17795 | 576 | 0 of 127 | 264.098 | 0.231309 | 152.856, -1.069, 5.255 | 0 of 77 |
-| kept: B sources, Sparse, 2 ps, its own bench run (the same codes) | 5786 | 23969 | 744 | 0 of 127 | 265.059 | 0.230908 | 153.157, -0.786, 4.754 | 0 of 74 |
+| B sources, Sparse, 2 ps, its own bench run (the same codes) | 5786 | 23969 | 744 | 0 of 127 | 265.059 | 0.230908 | 153.157, -0.786, 4.754 | 0 of 74 |
 | ss, baseline: PULSE and PWL, Sparse, 2 ps, on the codes of the kept run below | 8765 | 30335 | 1087 | 0 of 127 | 292.193 | 0.190913 | 176.764, 3.494, 13.191 | 0 of 92 |
-| ss, kept: its own bench run (pc = 117, pk = 0, thresholds 264/248/391) | 5786 | 22274 | 791 | 0 of 127 | 291.929 | 0.190920 | 176.622, 3.452, 13.237 | 0 of 91 |
+| ss, B sources, Sparse, 2 ps: its own bench run (pc = 117, pk = 0, thresholds 264/248/391) | 5786 | 22274 | 791 | 0 of 127 | 291.929 | 0.190920 | 176.622, 3.452, 13.237 | 0 of 91 |
 
-- Kept: the breakpoint-free B sources (the builder of *Every corner of the bench clock and
-  transmitter set a time point*, unused since the reset state) at 2 ps on Sparse, no option:
+- B sources (the builder of *Every corner of the bench clock and transmitter set a time point*,
+  unused since the reset state) at 2 ps on Sparse, no option: at tt
   the figures within 0.43 mV (h0) and 0.00002 pJ/b of the baseline, the same data words; two
   error-slicer bits (qe7 at 4.97 and 6.47 ns) came out the other way, as only a sample within a
   few mV of the error threshold can, inside the 15 mV the error path does not compare (0 of 74
   against 0 of 75). 34% fewer points, 25% fewer iterations, 38% less CPU. At ss the figures
   moved by 0.26 mV at most (the eye), every data and error bit the same, T/H samples within
-  0.59 mV; 27% less CPU.
+  0.59 mV; 27% less CPU. But at ff (its own bench run, pc = 28, pk = 1, thresholds 268/244/370:
+  5,786 points, 25,261 iterations, 986 CPU s) against the PULSE and PWL baseline on its codes
+  (8,765 points, 34,120 iterations, 1,278 CPU s) the eye read 179.923 against 181.567 mV, h0
+  119.362 against 120.149, 0.280407 against 0.280119 pJ/b, error path 0 of 102 against 2 of 101,
+  T/H samples up to 2.8 mV apart: over 1 mV, so not kept; the lane stays on the PULSE and PWL
+  sources. With doubled wires at tt the B sources gave 0 errors, eye 259.666 mV, 0.250518 pJ/b,
+  error path 0 of 79 in 862 CPU s (no baseline run). Which of the two lies nearer the exact
+  waveform was not measured.
 - Time step: 2.5 ps moved the eye by 1.31 mV and h0 by 1.02 mV, 3 ps the eye by 1.02 mV, so
   the step stays at 2 ps. With the B sources 3 ps ran the whole tt lane, where with the PULSE
   and PWL sources it had stopped at 1.22 ns; not run at ff.
@@ -269,8 +276,9 @@ Whole lane, 11.54 ns, against the baseline's figures:
   device at every iteration (27-30 ms an iteration for 2,175 FinFETs, 13 us each), so no
   device can be left out without changing the slice.
 - Integration: Gear at 2 ps took as many iterations and moved the clock edges 0.8 ps: not kept.
-- Left: at 2 ps the points are at the step's floor (5,786 against 5,770), 4.1 iterations each:
-  744 CPU s at tt under this load, 2.5 times the architecture's 300. A cut by more than half
+- Left: the lane keeps its 2 ps on the PULSE and PWL sources, 1,197 CPU s at tt. Even the B
+  sources leave the points at the step's floor (5,786 against 5,770), 4.1 iterations each: 744
+  CPU s at tt under this load, 2.5 times the architecture's 300. A cut by more than half
   needs fewer Newton iterations at each slicer and latch edge or fewer devices evaluated an
   iteration, which none of ngspice's settings tried here gives (LR-4, lane_transient_cpu).
 
@@ -280,7 +288,7 @@ The op bench (the same day, Sparse unless named; CPU s under the same load):
 |---|---|---|---|---|---|---|---|---|---|
 | before: PULSE and PWL sources | 121.0 | | | | | | | | |
 | KLU in every deck, B sources | 66.1 | 56.4 | 68.7 | 76.5 | 69.5 | 73.9 | 100.8, clkgen failed | 88.9 | 54.2 |
-| kept: B sources, Sparse | 99.4 | 103.1 | 78.3 | 116.1 | 80.7 | 102.4 | 79.8 | 99.6 | 96.7 |
+| B sources, Sparse (not kept) | 99.4 | 103.1 | 78.3 | 116.1 | 80.7 | 102.4 | 79.8 | 99.6 | 96.7 |
 
 Each run found every operating point (0 failures) but the one named; the lane's deck with doubled
 wires found its own at tt, ss and ff (Sparse; KLU tried at tt alone). The lane's two operating points are
@@ -319,7 +327,8 @@ kept: rx_term and th find theirs by plain Newton, which it skips, and 7% does no
   has one.
 - Checked again on the reset state (op bench, 2026-12-21): with the B sources and no option the
   lane's operating point is found by dynamic gmin stepping at tt, ss, ff, the six crossings and
-  with doubled wires at tt, ss and ff, and the lane runs on them (*Lane run time*).
+  with doubled wires at tt, ss and ff; the lane stays on the PULSE and PWL sources, whose
+  figures the B sources miss by 1.6 mV at ff (*Lane run time*).
 
 ## Input network and CTLE
 
