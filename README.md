@@ -210,14 +210,13 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
   signoff/pending.
 - The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
   jitter is simulated in the transistor lane.
-- Open and listed in signoff/pending: 75 error bits compared at tt and 99 at ff where 100 are
-  asked (error_path_bits, error_path_bits_corners: out of reach in 127 bits, with its analysis);
-  the lane's transient over 300 CPU s (744 at tt and 791 at ss with breakpoint-free bench sources,
-  1197 before, design runs of 2026-12-21; LR-4) and the op bench over 60 CPU s a run (78-116,
-  op_cpu); the
-  peaking band at the range's ends (ctle_pk_band); the logic's too-lossy flag on the model
-  (logic_lossy_no_flag); the decision memory of the slicer seen at the DAC's mid code
-  (slicer_dac_mid_code).
+- Open and listed in signoff/pending: 2 of 101 error bits wrong at ff in a design run
+  (error_path_corners: the error slicer's threshold in the lane above its static one); 75 error
+  bits compared at tt where 100 are asked (error_path_bits, error_path_bits_corners: out of reach
+  in 127 bits, with its analysis); the lane's transient over 300 CPU s (1197 at tt in a design run
+  of 2026-12-21; LR-4) and the op bench over 60 CPU s a run (op_cpu); the peaking band at the
+  range's ends (ctle_pk_band); the logic's too-lossy flag on the model (logic_lossy_no_flag); the
+  decision memory of the slicer seen at the DAC's mid code (slicer_dac_mid_code).
 
 ## Layout of the tree
 
