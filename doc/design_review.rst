@@ -235,7 +235,9 @@ results table quotes.
      - The README's CPU table from the clean-clone run. Pending ci_time.
    * - RV-3
      - high
-     - Not built here: the flow bench in CI with its DRC by rule.
+     - The flow bench prints DRC markers by rule and the flow's and the deck's CPU seconds apart
+       (*rx16 logic flow*); it is not declared: the flow took 3,639 CPU s and the deck's two
+       latch-up rules about 4,000 s (by hand, 2026-12-21).
      - Pending flow rows and flow_drc_runtime.
    * - RV-4
      - moderate
@@ -271,12 +273,17 @@ results table quotes.
      - Pending ci_time and lane_codes_from_logic.
    * - RR-2
      - high
-     - Not built here (the flow's DRC timed rule by rule).
-     - Pending flow_drc_runtime.
+     - Timed rule by rule on the routed logic (by hand, stopped after 4,777 s: the two latch-up
+       rules ACTIVE.LUP.1 1,957 and 2,045 s, every rule before them 190 s); the stock gcd example
+       gave 41 markers in 59 s (*rx16 logic flow*). The logic's own markers are not known yet.
+     - Pending flow_drc and flow_drc_runtime.
    * - RR-3
      - high
-     - Not built here (cdr_mm's frequency recurrence).
-     - Pending flow_setup_slow and logic_timing_1ghz.
+     - cdr_mm's phase and frequency each kept as an upper and a lower part with the lower part's
+       carry registered, and the platform's adder map onto its full-adder cells left out
+       (ADDER_MAP_FILE, named in the README): setup +26.26 ps at the slow corner (by hand, design
+       run of 2026-12-21, *rx16 logic flow*); the RTL, reset and logic benches pass.
+     - flow_setup_slow, once the flow bench runs in CI (pending flow rows).
    * - RR-4
      - moderate
      - The op bench takes each deck's operating point as the lane does (a one-step transient with

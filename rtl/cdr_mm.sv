@@ -1,31 +1,4 @@
 // cdr_mm: Mueller-Muller clock recovery on the interpolator code.
-//
-// A sign-sign detector on lms's filtered errors, a majority vote a word, a register-set push
-// towards later sampling, and a second-order loop on pc, a phase modulo 128 (LR-8).
-//
-// Detector, bit k, with a = +-1 from d and sign(e) from e, where an error counts only where
-// lms uses it (valid: d[k] = 1, d[k-1] as the mode asks, not settling):
-//     valid[k] * e[k] a[k-1]  -  valid[k-1] * e[k-1] a[k]
-// lms drives the first term's mean to zero; the second measures the precursor h(-1), so alone
-// the loop would balance at h(-1) = 0, where an earlier phase meets no restoring force. The
-// push, in 1/256 of a vote, is added to the vote (second review, case 2): the loop balances at
-// a small positive h(-1). Positive means later sampling: pc up (the interpolator's phase lags
-// by pc * 2.8125 degrees).
-// Loop, per word: u = 256 vote + push; freq += ki u / 256 and phase += kp u + freq, both in
-// 2^-16 code (kp = 64: a quarter code a vote). The proportional step is held to half a code
-// and freq to half a code a cycle (488 ppm), so pc moves at most one code a clk1g cycle
-// (DR-9). Three registers from the retimer's word to pc: the word's four counts of +1 and -1
-// terms, then the vote and its steps (the phase step takes the frequency of two cycles
-// before), then the phase and the frequency; four cycles with the interpolator's register (at
-// most four, DR-9). The steps for a vote of +1, 0 and -1 change only on register writes and
-// are registered apart; their products with push are made by shift and add.
-// Phase and frequency are each kept as an upper and a lower part with the lower part's carry
-// registered, so no cycle carries through a whole word: the upper part takes the carry of the
-// cycle before. The value is exact at every cycle (upper + carry, lower): pc is the phase's
-// upper part and carry, and the frequency that the steps take is its value registered. The frequency is held within half a code from its upper part and carry: a
-// value within 512 (2^-16 code) of an end moves no further towards it.
-// coast (lms checking the eye, its error thresholds moved): votes and push are ignored and the
-// frequency is held, so the phase steps by the frequency alone and follows the data's drift.
 module cdr_mm (
     input  logic        clk,
     input  logic        rst_n,

@@ -77,7 +77,7 @@ doc/registers.md.
 | ck0 duty, ss | 50.46 % | 50.12 % | -0.3 % | timing, design runs of 2026-12-21 |
 | trimmed offset, ss | not built | not built | - | - |
 
-At ss with doubled wires the clock started about 1 ns after the reset's release and skipped edges until about 3 ns, so three early samples were wrong (clock_start_after_reset in signoff/pending).
+In the clean-clone run of 3c04d94 the clock at ss with doubled wires started about 1 ns after the reset's release and three early samples were wrong; the hold on clkgen's self-biased node went back to one fin (*rx16 design failures*, the clock's late start after reset).
 
 ## Departures from the published link
 

@@ -56,6 +56,25 @@ logic's pins", and the reset values, latencies and their reasons in *rx16 logic 
   a word: the even slicers' on even bits, the odd ones' on odd bits. A step lasts
   settle + ceil(votes/8) + 2 cycles. Results stay on the pins after the trim; 256 (zero) before
   the first. The results are also outputs of their own, registers, for lms's sums.
+- cdr_mm: a sign-sign detector on lms's filtered errors, a majority vote a word, a register-set
+  push towards later sampling, and a second-order loop on pc, a phase modulo 128 (LR-8). The
+  detector for bit k, with a = +-1 from d and sign(e) from e, counts an error only where lms uses
+  it (valid: d[k] = 1, d[k-1] as the mode asks, not settling): valid[k] e[k] a[k-1] -
+  valid[k-1] e[k-1] a[k]. The push, in 1/256 of a vote, is added to the vote; positive means
+  later sampling, pc up (the interpolator's phase lags by pc times 2.8125 degrees). The loop, a
+  word: u = 256 vote + push; freq += ki u / 256 and phase += kp u + freq, both in 2^-16 code
+  (kp = 64: a quarter code a vote); the proportional step is held to half a code and freq to
+  half a code a cycle (488 ppm), so pc moves at most one code a clk1g cycle (DR-9). Three
+  registers from the retimer's word to pc (the word's counts of +1 and -1 terms, then the vote
+  and its steps, the phase step taking the frequency of two cycles before, then phase and
+  frequency); the steps for votes of +1, 0 and -1 change only on register writes, are registered
+  apart, and their products with push are made by shift and add. Phase and frequency are each
+  kept as an upper and a lower part with the lower part's carry registered, so no cycle carries
+  through a whole word (the slow corner's setup path, *rx16 logic flow*): the value is exact
+  every cycle (upper + carry, lower), pc is the phase's upper part and carry, and the frequency
+  is held within half a code from its upper part and carry (a value within 512 of an end moves
+  no further towards it). In coast (lms checking the eye) votes and push are ignored and the
+  frequency is held, so the phase steps by the frequency alone and follows the data's drift.
 - lms (DR-1) also sets the six slicers' codes: trim + threshold. The error slicers (ee, eo)
   alternate in blocks of `block` words between dLev + h1 (mode 0: decisions used only where
   d[k] = 1 and d[k-1] = 1) and dLev - h1 (mode 1: d[k] = 1, d[k-1] = 0). After each alternation
