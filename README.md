@@ -49,9 +49,12 @@ and the offset, pi and pistep benches are not built.
 
 ## Results
 
-(2026-12-21, commit 267a8e8, 8 cores, 2217 s, lock PASS, 375 tests passed; its verdict was FAIL
-because the rl fault's patch no longer applied to the restyled rx_term; CLEAN2), unless the row
-names another run. "Schematic" is ngspice transients of the hand-written transistor blocks with ideal
+All figures are from runs of `.ci/run` on a clean clone with the specification beside it, unless
+the row names another run: on commit 6115491 (2026-12-21, 8 cores, 1974 s, exit 0, SIGNOFF OPEN,
+lock PASS, faults 2 of 2, 380 tests passed), which gave the same figures as the run on 267a8e8
+before it (2217 s; its verdict was FAIL because the rl fault's patch no longer applied to the
+restyled rx_term, re-based in 6115491 with a test that every fault's patch applies exactly).
+"Schematic" is ngspice transients of the hand-written transistor blocks with ideal
 R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
 corner; "RTL" the logic in simulation. No analog figure is from a layout. The bench is `lane`
 unless the row names another.
@@ -81,13 +84,13 @@ unless the row names another.
 | prbs_errors_wire2x (stretch) | 0 errors | 0 at tt, ss and ff | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF (MM lock 20.4 ps before the pulse peak) | tt | schematic pulses | budget |
 
-CPU seconds (each bench prints its own, this run): the lane bench 1800 s at tt, 1894 at ss and
-1876 at ff, 1749, 1909 and 1835 with doubled wires (transient 1071-1243 s at a 2 ps maximum step);
-op 80-133 s a run (nine runs, 1023 s); timing 215-280 s a corner (1510 s), dfeloop 134-148 s,
-logic 217 s, budget 114 s, reset, rl and calshort a few seconds a run. All benches together:
-14,357 CPU s (239 CPU minutes) plus the tests (155 s), and the whole run took 2217 s: over the
-architecture's 215 CPU minutes, with the model, offset, pi, pistep and flow benches still to come
-(ci_time, lane_transient_cpu, op_cpu in signoff/pending).
+CPU seconds (each bench prints its own, run of 6115491): the lane bench's transient 998-1190 s a
+corner at a 2 ps maximum step (1071-1243 s in the run before), op 80-133 s a run in the run
+before, timing 215-280 s a corner, dfeloop 134-148 s, logic 217 s, budget 114 s, reset, rl and
+calshort a few seconds a run. All benches together: 12,926 CPU s (215 CPU minutes; 14,357 in the
+run before) plus the tests (141 s), and the whole run took 1974 s: at the architecture's 215 CPU
+minutes with the model, offset, pi, pistep and flow benches still to come (ci_time,
+lane_transient_cpu, op_cpu in signoff/pending).
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss, and tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -193,7 +196,8 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
 ## What was run and what was not
 
 - Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above
-  (commit 267a8e8), and a second one on CLEANREF after the rl fault's patch was re-based. The
+  (commits 267a8e8 and 6115491; the second after the rl fault's patch was re-based; the commits
+  after it change documents and signoff/pending only). The
   pytest suite. By hand (design runs, not in CI): the clock's start after reset on the clock path
   alone (bias, interpolator, clkgen, T/Hs) with 1- and 3-fin holds, the op bench at the three
   corners and six crossings, the lanes at tt, ss and ff with doubled wires and at ff on the
