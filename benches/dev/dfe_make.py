@@ -186,8 +186,8 @@ def dfe_sel_deck(ta=45.0, skew=0.0):
 
 def demux_words(n_rises):
     """The demux's words on this bench's clocks, stepped edge by edge from the order cells/demux.sp
-    documents (its header; the interface page), with ideal flip-flops that each take the value
-    before the edge. Edge r of each clock: ck0 rise r at T0 + (2r - 1) UI, ck180 rise r half a
+    documents (*rx16 block interfaces*, "Inside the blocks", demux), with ideal flip-flops that
+    each take the value before the edge. Edge r of each clock: ck0 rise r at T0 + (2r - 1) UI, ck180 rise r half a
     period later; the bench's ck4 and ck2 are low at first and toggle after ck0 rises 0, 1, 2, ..
     and 0, 2, 4, .. (ck4 rises at 0, 2, 4, .., ck2 at 0, 4, 8, ..). The streams, as dfe_sel gives
     them: de holds even bit 2r - 2 at ck180 rise r (around ck0's fall), do odd bit 2r - 3 at ck0
@@ -247,10 +247,11 @@ def demux_words(n_rises):
             for r, w in words.items()}
 
 
-# The bench's ck4 and ck2 follow ck0 as clkgen's do at tt (the demux's header: ck4 50 ps after
-# ck0, ck2 80 ps). The demux takes ck2 into b through a mux that ck4 switches, so ck4 must reach
-# it after b's master closes on k0d; with 20 ps the bench lost that race at ss -20 C and q kept
-# its old word (doc/failures.md). clkgen gives 64-72 ps and 34 ps there (timing bench).
+# The bench's ck4 follows ck0 by D4 = 50 ps, clkgen's figure at tt (*rx16 block interfaces*,
+# "Inside the blocks", demux), and ck2 follows ck4 by D2 = 30 ps (clkgen's 34 ps in the timing
+# bench at ss -20 C). The demux takes ck2 into b through a mux that ck4 switches, so ck4 must
+# reach it after b's master closes on k0d; with 20 ps the bench lost that race at ss -20 C and q
+# kept its old word (doc/failures.md). clkgen gives 64-72 ps for ck4 there (timing bench).
 D4, D2 = 50.0, 30.0
 
 

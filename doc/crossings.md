@@ -245,8 +245,8 @@ Failed rows, in short:
   benches/dev/dfe_make.py), ideal-edged bench clocks through real drivers; a check that compared
   no bit fails. dfe_sel_tb starts in reset: rstn low at the operating point, a 20 ps ramp to vdd
   at 0.1 ns, before the clocks start. demux_tb's expected words are stepped from the demux's
-  documented order on the bench's clocks; its ck4 and ck2 follow ck0 by 50 and 80 ps (clkgen's
-  at tt).
+  documented order on the bench's clocks; its ck4 follows ck0 by 50 ps (clkgen's at tt)
+  and ck2 follows ck4 by 30 ps (clkgen's 34 ps at ss -20 C).
 - pi: pi_table --step 16, eight codes (each a multiple of 16, so each at a carry) and three
   unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
   all-codes INL. The deck has no .ic or .nodeset; its register starts in reset (code 0).

@@ -681,7 +681,8 @@ One note a failure met while designing the unrolled first tap's select latches (
   gives ck4 64-72 ps after ck0 and ck2 34 ps after ck4 at ss at -20 C (timing bench, `python3
   benches/timing.py --corner ss_cold`, 2026-12-21: demux_phase hold slack 37.9 ps, 0 of 110 bits
   wrong).
-- Fix: the bench's ck4 and ck2 follow ck0 by 50 and 80 ps (clkgen's at tt, the demux's header):
+- Fix: the bench's ck4 follows ck0 by 50 ps (clkgen's at tt) and ck2 follows ck4 by 30 ps
+  (clkgen's 34 ps in the timing bench at ss -20 C), 80 ps after ck0 in all:
   at ss at -20 C c4p then changes 14.4 ps after k0d rises and 0 of 288 bits are wrong (design
   run, 2026-12-21). The demux needs ck4's edges to follow ck0's rise by more than about 35 ps
   there (k0d's 49.5 ps less the 16 ps from ck4 to c4p, an estimate from these runs): the
