@@ -512,6 +512,21 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   kicked.
 - Fix (not done): a larger hold capacitor (input capacitance allows about 2 fF more), or
   isolate each slicer's input pair (a cross-coupled neutralising pair or a smaller input pair).
+- In the lane at ff (design run of 2026-12-21: the CI's codes, the error slicers' outputs saved)
+  the even T/H's sample of 157.3 mV at ck180's crossing was 146.4 mV 3 ps later and 147-148 mV
+  until 10 ps; the error slicer at code 370 (138.1 mV static) read 0 on it and on every even
+  sample, while its decisions reached the demux unchanged (0 of 156 differ). Behind the T/H with
+  its three slicers and a DC input (bench clocks, ff, 0.526 V common mode, the CTLE's) the error
+  threshold at the held value was 145.4 mV after a history of 0s and 140.7 mV after 1s (152.5 and
+  147.7 mV at the input). The drop follows the signal (charge shared onto the input pairs' gates
+  as their tails turn on), so it acts as a gain of about 0.93 on the held value at ff.
+- Tried, by the held value's drop in the first 6 ps after the edge for a 155 mV input at ff
+  (base 11.2 mV): a cross-coupled neutralising device on each side (gate on one input, drain and
+  source on the other side's internal node) of 1, 2 and 3 fins made it 16.8, 21.9 and 26.3 mV,
+  as the device's channel charge follows its own gate; a 4 fF and a 5 fF hold capacitor 9.4
+  and 8.4 mV; 3-fin input and reference pairs 7.0 mV, but the threshold at code 370 moved above
+  151 mV. None brings the error slicer within 15 mV of its static threshold in the lane; none
+  is kept (error_path_corners).
 
 ### The lane's instant and thresholds came from the CTLE output, not the slicer inputs
 - Symptom: the lane placed its instant and +-h1 thresholds from the pulse at the CTLE output
