@@ -108,8 +108,9 @@ class Setup:
         return "\n".join(parts + [body, ".end", ""])
 
 
-def ngspice(setup, name, text):
-    """Run one deck in the bench's folder with one thread; raise BenchError unless it finished."""
+def ngspice(setup, name, text, dc_op=False):
+    """Run one deck in the bench's folder with one thread; raise BenchError unless it finished,
+    or, with `dc_op`, when its operating point came from ngspice's own transient (TRANSIENT_OP)."""
     path = setup.folder / f"{name}.sp"
     path.write_text(text)
     env = dict(os.environ)
@@ -125,6 +126,8 @@ def ngspice(setup, name, text):
     bad = ERROR.search(log)
     if done.returncode or bad or "Simulation executed" not in log and "No. of Data Rows" not in log:
         raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {setup.folder / (name + '.log')}")
+    if dc_op and op_from_transient(log):
+        raise BenchError(f"{name}: the operating point came from ngspice's transient operating point, not the DC one")
     return log
 
 
@@ -160,13 +163,17 @@ def code_pins(prefix, code, width):
 # ---------------------------------------------------------------- 1a. front end and peaking code
 
 FE_LEAD = 8          # zeros before the pulse bit: the start-up step through the AC coupling settles
+FE_LINE_TD = 0.5e-9  # the front-end decks' lossless line (the channel's is 1 ns): see fe_channel
+FE_ARRIVAL = 1.3e-9  # the pulse's peak at the CTLE output after its launch, on the whole channel (about
+                     # 1.2 ns at tt, ss and ff), with margin
+CTLE_TAIL = 12 * UI  # the CTLE output run ends this long after the pulse's peak: h8 and half a UI either side
 FE_PHASES = 4        # launch shifts across one UI in the slicer-input deck (15.6 ps apart, cubics between)
 FE_TAPS = (-1, 8)    # cursors kept at each instant: h(-1) .. h8
 FE_SI_LEAD = 6       # zeros before the pulse bit in the slicer-input deck (its zero copy takes out the step)
 FE_STEP = "0.5p {tstop:.4g} 0 2p"   # its time step: 2 ps at most, as the lane's T/H samples allow (tool notes)
 
 
-def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
+def ctle_pulses(setup, t_launch=0.2e-9, span=None, line_td=None):
     """Pulse responses at the CTLE output (T/H pair as load, tracking) for each peaking code.
 
     One deck holds eight copies of transmitter, channel, rx_term and CTLE, two a peaking code: one
@@ -175,9 +182,15 @@ def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
     follows the code's DC gain, so a zero copy at another code would leave a pedestal on the pulse
     (doc/failures.md). The lane picks its peaking code here (a copy with the slicers costs ten of
     these); the instant and the thresholds come from frontend(), at the slicer inputs.
-    Returns ({pk: (t after the pulse bit's launch, pulse)}, the output common mode: the mean over
-    the zero copies).
+    The channel's lossless line is `line_td` long (FE_LINE_TD if None: see fe_channel) and the run
+    ends `span` after the start (by default CTLE_TAIL after the pulse's arrival on that line).
+    Returns ({pk: (t after the pulse bit's launch on the whole channel, pulse)}, the output common
+    mode: the mean over the zero copies).
     """
+    line_td = FE_LINE_TD if line_td is None else line_td
+    early = channel_td() - line_td            # how much earlier the pulse arrives on the short line
+    if span is None:
+        span = FE_LEAD * UI + FE_ARRIVAL - early + CTLE_TAIL
     bits_pulse = [0] * FE_LEAD + [1] + [0] * 40
     bits_zero = [0] * len(bits_pulse)
     lines = [tx_subckt(bits_pulse, ui=UI, t0=t_launch, name="fe_txp"), tx_subckt(bits_zero, ui=UI, t0=t_launch, name="fe_txz")]
@@ -187,7 +200,7 @@ def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
         pk1, pk0 = code_pins("pk", pk, 2)
         lines += [
             f"xtx_{tag} tx{tag}p tx{tag}n {tx}",
-            f"xch_{tag} tx{tag}p tx{tag}n pad{tag}p pad{tag}n channel",
+            f"xch_{tag} tx{tag}p tx{tag}n pad{tag}p pad{tag}n channel_fe",
             f"xterm_{tag} pad{tag}p pad{tag}n tin{tag}p tin{tag}n vcm{tag} vdd 0 rx_term",
             f"xbias_{tag} ref{tag} vbn{tag} vdd 0 bias",
             f"iref_{tag} vdd ref{tag} 20u",
@@ -195,16 +208,46 @@ def ctle_pulses(setup, t_launch=0.2e-9, span=3.0e-9):
             f"xthe_{tag} eq{tag}p eq{tag}n the{tag}p the{tag}n vdd 0 vdd 0 th",
             f"xtho_{tag} eq{tag}p eq{tag}n tho{tag}p tho{tag}n vdd 0 vdd 0 th",
         ]
+    lines.append(fe_channel(line_td))
     tstop = t_launch + span
     names = [f"v(eq{tag}p,eq{tag}n)" for tag, _, _ in copies] + [f"v(eqz{pk}{pol})" for pk in range(4) for pol in "pn"]
     lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(f"v(eq{tag}p) v(eq{tag}n)" for tag, _, _ in copies),
               ".control", "set wr_singlescale", "run", "wrdata frontend.dat " + " ".join(names), "quit", ".endc"]
-    ngspice(setup, "frontend", setup.deck("rx16 lane: front-end pulse responses", "\n".join(lines)))
+    ngspice(setup, "frontend", setup.deck("rx16 lane: front-end pulse responses", "\n".join(lines)), dc_op=True)
     t, data = read(setup, "frontend", names)
-    t_bit = t_launch + FE_LEAD * UI          # the pulse bit leaves the transmitter here
+    t_bit = t_launch + FE_LEAD * UI - early  # the pulse bit leaves here, as seen through the whole channel
     pulses = {pk: (t - t_bit, (data[f"v(eqp{pk}p,eqp{pk}n)"] - data[f"v(eqz{pk}p,eqz{pk}n)"]) / 2) for pk in range(4)}
     common = float(np.mean([(data[f"v(eqz{pk}p)"] + data[f"v(eqz{pk}n)"])[t > t_launch] / 2 for pk in range(4)]))
     return pulses, common
+
+
+def channel_td(text=None):
+    """The delay of the channel's lossless line (benches/channel.sp's T line), in s."""
+    text = (ROOT / "benches" / "channel.sp").read_text() if text is None else text
+    found = re.findall(r"^T\w*\s.*\btd=(\S+)", text, re.M | re.I)
+    if len(found) != 1:
+        raise BenchError(f"channel: {len(found)} lossless lines where one was expected")
+    return spice_number(found[0])
+
+
+def fe_channel(td, text=None):
+    """The channel with its lossless line `td` long, as subcircuit channel_fe (its sides
+    channel_side_fe): the front-end decks' copy. The line is lossless and matched at 50 ohm,
+    so a shorter one gives the same waves sooner by the difference, up to the first reflection
+    between the pads and the transmitter, which comes back 2 (td + the ladder's 120 ps) after
+    each edge: 1.24 ns at 0.5 ns. The slicer-input deck's last hold instant comes about 1.0 ns
+    after the transmitter's first step reaches the pads, so no reflection of it (nor of the pulse)
+    enters; at 0.3 ns that step's came back among the cursors and moved h1 by 1.4 mV at ss
+    (design run). It saves flight time, in which every device is evaluated at each time point."""
+    text = (ROOT / "benches" / "channel.sp").read_text() if text is None else text
+    if not 0.45e-9 <= td <= channel_td(text):
+        raise BenchError(f"channel: a front-end line of {td * 1e9:.3g} ns would bring the reflection into the cursors")
+    out, n = re.subn(r"^(T\w*\s.*\btd=)\S+", lambda m: f"{m[1]}{td:.6g}", text, flags=re.M | re.I)
+    out, k = re.subn(r"^(\.subckt|\.ends)\s+(channel_side|channel)\b", r"\1 \2_fe", out, flags=re.M | re.I)
+    out, j = re.subn(r"^(X\w+\s+\S+\s+\S+\s+)channel_side\b", r"\1channel_side_fe", out, flags=re.M | re.I)
+    if n != 1 or k != 4 or j != 2:
+        raise BenchError("channel: its netlist is not the two-sided line that fe_channel rewrites")
+    return out
 
 
 PK_BAND = 2e-3       # codes whose eye after the tap lies within this of the best count as equals (V)
@@ -247,10 +290,20 @@ Cx x vss {0.15f*wscale*cspread}
 """
 
 
-def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9, span=UI):
-    """Deck body of the slicer-input pulse: `phases` copies of transmitter, channel, rx_term, CTLE,
-    the T/H pair with its own bench clocks and the six slicers at their codes, each sending a lone 1
-    in zeros launched `span / phases` later than the one before, and one copy sending zeros.
+def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9, span=UI,
+                  line_td=None, pi_code=None, extra=None, pi_th_in="vcmx vcmx", held=None):
+    """Deck body of the slicer-input pulse: `phases` copies of transmitter, channel (its line
+    `line_td` long, FE_LINE_TD if None: fe_channel), rx_term, CTLE, the T/H pair with its own
+    bench clocks and the six slicers at their codes, each sending a lone 1 in zeros launched
+    `span / phases` later than the one before, and one copy sending zeros. With `pi_code`, the
+    interpolator at that static code with clkgen and ck0's lane load (pi_code_lines) as well;
+    `extra` (lines, probes) adds a caller's parts and probes to the same deck. With `held`
+    ({code: subcircuit text of slicer_held_dac}) each slicer is its code's held-ladder copy.
+
+    At time zero both bench clocks are low, so every slicer is in its reset phase and every T/H
+    holds, and the slicers' SR latches are reset until 40 ps: with ck180 high from the start the
+    even slicers evaluated at DC and the operating point came from ngspice's transient at tt and
+    ff, with the pads 50 mV from their DC level (doc/failures.md).
 
     Returns (body, copies, probes): copies is a list of (tag, launch shift in s, pulse or not).
     """
@@ -258,16 +311,18 @@ def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9,
     bits_pulse = [0] * FE_SI_LEAD + [1] + [0] * n_tail
     copies = [(f"p{j}", j * span / phases, True) for j in range(phases)] + [("z", 0.0, False)]
     half = UI - 15e-12
-    first = ck0_fall - UI - 7.5e-12       # ck0's source rises one UI before its fall
+    first = ck0_fall - UI - 7.5e-12       # ck0's source rises one UI before its fall; ck180's one UI later
     lines = [FE_CLOCK, "vdd vdd 0 {vdd}",
              f"vck0 ck0s 0 pulse(0 {{vdd}} {first:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck0 ck0s ck0r 100",
-             f"vck180 ck180s 0 pulse({{vdd}} 0 {first:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck180 ck180s ck180r 100"]
+             f"vck180 ck180s 0 pulse(0 {{vdd}} {first + UI:.5g} 15p 15p {half:.5g} {PERIOD:.5g})", "rck180 ck180s ck180r 100",
+             "vsrst srst_s 0 pwl(0 0 20p 0 40p {vdd})", "rsrst srst_s srstn 100",
+             fe_channel(FE_LINE_TD if line_td is None else line_td)]
     probes = []
     for tag, shift, pulse in copies:
         bits = bits_pulse if pulse else [0] * len(bits_pulse)
         lines += [tx_subckt(bits, ui=UI, t0=t_launch + shift, name=f"fe_tx{tag}"),
                   f"xtx_{tag} tx{tag}p tx{tag}n fe_tx{tag}",
-                  f"xch_{tag} tx{tag}p tx{tag}n pad{tag}p pad{tag}n channel",
+                  f"xch_{tag} tx{tag}p tx{tag}n pad{tag}p pad{tag}n channel_fe",
                   f"xterm_{tag} pad{tag}p pad{tag}n tin{tag}p tin{tag}n vcm{tag} vdd 0 rx_term",
                   f"cw_tin{tag}p tin{tag}p 0 {{2f*wscale*cspread}}", f"cw_tin{tag}n tin{tag}n 0 {{2f*wscale*cspread}}",
                   f"xbias_{tag} ref{tag} vbn{tag} vdd 0 bias", f"iref_{tag} vdd ref{tag} 20u",
@@ -285,14 +340,95 @@ def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9,
         for name in SLICERS:
             src, ck = ("the", f"ck180{tag}") if name.endswith("e") else ("tho", f"ck0{tag}")
             pins = " ".join(code_pins(name, slicers[name], 9))
+            cell = f"{pins} srstn vdd 0 slicer" if held is None else f"srstn vdd 0 slicer_k{slicers[name]}"
             # q and qb: dfe_sel's gates and 1 fF of wire, about 2.5 fF
-            lines += [f"xs_{name}{tag} {src}{tag}p {src}{tag}n {ck} q{name}{tag} qb{name}{tag} {pins} vdd vdd 0 slicer",
+            lines += [f"xs_{name}{tag} {src}{tag}p {src}{tag}n {ck} q{name}{tag} qb{name}{tag} {cell}",
                       f"cq_{name}{tag} q{name}{tag} 0 {{2.5f*cspread}}", f"cqb_{name}{tag} qb{name}{tag} 0 {{2.5f*cspread}}"]
         probes += [f"v(the{tag}p,the{tag}n)", f"v(tho{tag}p,tho{tag}n)", f"v(ck0{tag})", f"v(ck180{tag})"]
+    if held is not None:
+        lines += [held[code] for code in sorted(set(slicers.values()))]
+    if pi_code is not None:
+        lines += pi_code_lines(pi_code, th_in=pi_th_in)
+        probes += ["v(ck0)", "v(ckip,ckin)"]
+    if extra is not None:
+        lines += list(extra[0])
+        probes += [p for p in extra[1] if p not in probes]
     saves = [p.replace(",", ") v(") for p in probes]
     lines += [".tran " + FE_STEP.format(tstop=tstop), ".save " + " ".join(saves),
               ".control", "set wr_singlescale", "run", "wrdata frontend_si.dat " + " ".join(probes), "quit", ".endc"]
     return "\n".join(lines), copies, probes
+
+
+DAC_LEGS = [f"{side}{bit}" for side in ("dp", "dn") for bit in range(9)] + ["dpt", "dnt"]   # the ladder's leg nodes
+
+
+def dac_legs_op(setup, codes):
+    """Each code's DAC leg voltages and its refp and refn, {code: {node: V}}, from one operating point
+    of one slicer a code (cells/slicer.sp: clock low, in reset; inputs at 0.45 V): the ladder is
+    static, so its operating point is its state in use."""
+    codes = sorted(set(codes))
+    lines = ["vdd vdd 0 {vdd}", "vcmx vcmx 0 0.45"]
+    nodes = DAC_LEGS + ["refp", "refn"]
+    for index, code in enumerate(codes):
+        lines.append(f"xs{index} vcmx vcmx 0 q{index} qb{index} {' '.join(code_pins('c', code, 9))} vdd vdd 0 slicer")
+    lines += [".control", "op"] + [f"print v(xs{i}.{n})" for i in range(len(codes)) for n in nodes] + ["quit", ".endc"]
+    log = ngspice(setup, "dac_op", setup.deck("rx16 lane: threshold DAC operating point", "\n".join(lines)), dc_op=True)
+    return read_dac_op(log, codes, nodes)
+
+
+def read_dac_op(log, codes, nodes):
+    """dac_legs_op's printed node voltages, v(xsI.NODE) = V, as {code: {node: V}} for the codes
+    in deck order; BenchError if one is missing, garbled, repeated or not finite."""
+    found = {}
+    for index, node, value in re.findall(r"^v\(xs(\d+)\.(\w+)\)\s*=\s*(\S+)", log, re.M | re.I):
+        key = (int(index), node.lower())
+        if key in found:
+            raise BenchError(f"dac_op: {node} of slicer {index} printed twice")
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise BenchError(f"dac_op: {node} of slicer {index} printed {value!r}") from None
+    out = {}
+    for index, code in enumerate(codes):
+        values = [found.get((index, n)) for n in nodes]
+        if None in values or not np.all(np.isfinite(values)):
+            raise BenchError(f"dac_op: the ladder of code {code} was not read in full")
+        out[code] = dict(zip(nodes, values))
+    return out
+
+
+def slicer_held_dac(netlist, code, legs):
+    """The slicer cell of `netlist` as subcircuit slicer_k{code} (pins inp inn ck q qb rstn vdd vss):
+    its StrongARM, SR latch, ladder resistors and reference caps as they are, the DAC's inverters and
+    leg switches (every transistor on a leg node or an inverted code bit) taken out and each leg
+    node held by a source at its operating point at `code` (`legs`, from dac_legs_op). The ladder's
+    60 static FinFETs a slicer are most of the front end deck's; a held leg is the switch's own
+    DC level, and at 0.65 kohm against the ladder's 200 kohm legs the switch is a source already."""
+    found = re.search(r"^\.subckt\s+slicer\s+(.*?)$(.*?)^\.ends\b.*?$", netlist, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("slicer: no subcircuit slicer in the netlist")
+    pins = found[1].split()
+    want = ["inp", "inn", "ck", "q", "qb"] + [f"c{b}" for b in range(8, -1, -1)] + ["rstn", "vdd", "vss"]
+    if pins != want:
+        raise BenchError(f"slicer: pins {' '.join(pins)} are not the ones slicer_held_dac holds")
+    held = set(DAC_LEGS)
+    inverted = {f"cb{b}" for b in range(9)}
+    body, dropped = [], 0
+    for line in found[2].splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "Nn" and (set(w.lower() for w in words[1:5]) & (held | inverted)):
+            dropped += 1
+            continue
+        if words and words[0][0] in "Cc" and words[1].lower() in inverted:
+            continue
+        body.append(line)
+    if dropped != 4 * 9 + 2 * 9 + 4:
+        raise BenchError(f"slicer: {dropped} DAC transistors found where 58 were expected")
+    missing = [n for n in DAC_LEGS if n not in legs]
+    if missing:
+        raise BenchError(f"slicer: no operating point for leg nodes {' '.join(missing)}")
+    body += [f"Vheld_{n} {n} vss {legs[n]:.9g}" for n in DAC_LEGS]
+    return "\n".join([f".subckt slicer_k{code} inp inn ck q qb rstn vdd vss"] + body + [f".ends slicer_k{code}"])
 
 
 def hold_samples(t, v_even, v_odd, ck0, ck180, vdd, t_from):
@@ -416,22 +552,37 @@ def best_sampling(t, p):
     return best_instant(taus, cursors, h0_index=1, points=65)
 
 
-def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
+def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9, pi_code=None, extra=None,
+             pi_th_in="vcmx vcmx", held_dac=True):
     """The pulse at the slicer inputs, sampled at the T/H pair's own hold instants (LR-3, DR-10).
 
     `phases` copies of the whole front end (transmitter to the six slicers, with the T/H clocks)
     send a lone 1 launched 1/phases of a UI apart, one copy sends zeros; the cursors of each copy at
     each hold instant give h(-1) .. h8 against the instant. `guess` is the CTLE output's best
-    instant after launch, which sets how long the transient runs. Returns best_instant()'s dict
-    (t_sample: the T/H's clock fall after the bit's launch) and the table of instants and cursors.
+    instant after launch, which sets how long the transient runs. With `pi_code` the same deck
+    holds the interpolator at that code (pi_code_lines) and gives ck0's fall there (pi_static);
+    `extra` (lines, probes) adds a caller's parts to the deck (frontend_deck), and `pi_th_in` are
+    the inputs of the interpolator's T/H pair (its load on ck0 and ck180). With `held_dac` the
+    slicers' ladders are held at their codes' operating point (dac_legs_op, slicer_held_dac).
+    Returns best_instant()'s dict (t_sample: the T/H's clock fall after the bit's launch, on the
+    whole channel), the table of instants and cursors, (ck0's fall, the reference) or None, and
+    with `extra` the deck's waves (t, {probe: values}) as well.
     """
+    early = channel_td() - FE_LINE_TD        # the short line brings the pulse this much sooner
     t_bit0 = t_launch + FE_SI_LEAD * UI
-    tstop = t_bit0 + guess + (FE_TAPS[1] + 3) * UI
+    tstop = t_bit0 + guess - early + (FE_TAPS[1] + 3) * UI
+    if pi_code is not None:
+        tstop = max(tstop, PI_READ_FROM + PI_READ_SPAN)
     n_tail = int(np.ceil((tstop - t_bit0) / UI))
-    body, copies, probes = frontend_deck(pk, slicers, phases, t_launch, tstop, n_tail)
-    ngspice(setup, "frontend_si", setup.deck("rx16 lane: pulse at the slicer inputs", body))
+    held = None
+    if held_dac:
+        legs = dac_legs_op(setup, slicers.values())
+        held = {code: slicer_held_dac(setup.netlist, code, legs[code]) for code in legs}
+    body, copies, probes = frontend_deck(pk, slicers, phases, t_launch, tstop, n_tail, pi_code=pi_code, extra=extra,
+                                         pi_th_in=pi_th_in, held=held)
+    ngspice(setup, "frontend_si", setup.deck("rx16 lane: pulse at the slicer inputs", body), dc_op=True)
     t, d = read(setup, "frontend_si", probes)
-    t_from = t_bit0 + guess - 4 * UI
+    t_from = t_bit0 + guess - early - 4 * UI
     sets = {}
     for tag, shift, _ in copies:
         sets[tag] = hold_samples(t, d[f"v(the{tag}p,the{tag}n)"], d[f"v(tho{tag}p,tho{tag}n)"], d[f"v(ck0{tag})"],
@@ -442,14 +593,58 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9):
         if pulse:
             times, values, _ = sets[tag]
             n = min(times.size, zt.size)
-            pulses.append((times[:n], values[:n], t_bit0 + shift, shift))
+            pulses.append((times[:n], values[:n], t_bit0 - early + shift, shift))
     n = min(zt.size, *(p[0].size for p in pulses))
     taus, cursors = sampled_pulse([(a[:n], b[:n], c, s) for a, b, c, s in pulses], (zt[:n], zv[:n], 0.0))
     pick = best_instant(taus, cursors, h0_index=-FE_TAPS[0])
-    return pick, taus, cursors
+    pi = None if pi_code is None else pi_static(t, d["v(ck0)"], d["v(ckip,ckin)"], setup.vdd, t[-1] - PI_READ_SPAN)
+    return (pick, taus, cursors, pi) + (() if extra is None else ((t, d),))
 
 
 # ---------------------------------------------------------------- 1b. interpolator code table
+
+PI_READ_FROM = 1.2e-9    # ck0's falls at a static code are read from here: after the reset's release at
+PI_READ_SPAN = 0.4e-9    # 0.2 ns ck0 settled to 0.2 ps by 1.2 ns at ss (to 0.1 ps by 0.8 ns at tt and
+                         # 0.5 ns at ff: code table runs of 6115491's CI), and this long: three falls
+
+
+def pi_code_lines(code, t_reset=0.2e-9, th_in="vcmx vcmx"):
+    """Deck lines of the interpolator at a static code, from the bench quadrature clock, with clkgen
+    and ck0's and ck180's lane load as in pi_table_run (wire, both T/Hs, their inputs `th_in`, the
+    other blocks' pins), reset released at `t_reset`. Its nodes: ck0, ck180, ckip/ckin (the bench
+    clock), pirstn, the T/H outputs pithe_p/n and pitho_p/n; vcmx is 0.45 V."""
+    pins = " ".join(code_pins("pc", code, 7))
+    return ["xiq ckip ckin ckqp ckqn bench_iq", "ipiref vdd piref 20u", "xpibias piref pivbn vdd 0 bias",
+            f"vpirst pirst_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rpirst pirst_s pirstn 100",
+            f"xpi ckip ckin ckqp ckqn {pins} ckr pirstn piop pion pivbn vdd 0 pi",
+            "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
+            "xclk piop pion pirstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
+            "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
+            f"xpithe {th_in} pithe_p pithe_n ck0 ck180 vdd 0 th", f"xpitho {th_in} pitho_p pitho_n ck180 ck0 vdd 0 th",
+            "vcmx vcmx 0 0.45", "cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
+
+
+def pi_static(t, ck0, ref_wave, vdd, t_from, spread=1.5e-12, least=3):
+    """ck0's fall after the bench clock's rising I crossing (s, mod one period), averaged on the
+    circle over the falls after `t_from`, and the first I crossing (mod one period). Fewer than
+    `least` falls, or one more than `spread` from their mean (ck0 not settled), raise BenchError."""
+    t, ck0, ref_wave = (wave._vector(x, name) for x, name in ((t, "t"), (ck0, "ck0"), (ref_wave, "reference")))
+    if not t.size == ck0.size == ref_wave.size:
+        raise BenchError("pi: times and waves differ in length")
+    ref = wave.crossings(t, ref_wave, 0.0, "rise")
+    falls = wave.crossings(t, ck0, vdd / 2, "fall")
+    if len(ref) == 0:
+        raise BenchError("pi: no bench clock crossing")
+    window = falls[(falls > t_from) & (falls > ref[0])]
+    if len(window) < least:
+        raise BenchError(f"pi: {len(window)} ck0 falls after {t_from * 1e9:.3g} ns, {least} needed")
+    phases = np.array([(f - ref[ref <= f][-1]) % PERIOD for f in window])
+    mean = float(np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
+    off = (phases - mean + PERIOD / 2) % PERIOD - PERIOD / 2
+    if np.max(np.abs(off)) > spread:
+        raise BenchError(f"pi: ck0's falls spread {np.max(np.abs(off)) * 1e12:.1f} ps about their mean")
+    return mean, float(ref[0] % PERIOD)
+
 
 def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
     """The code table from one clk1g cycle a code, or from two or three where fewer do not fit the
@@ -553,7 +748,8 @@ def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, guard=0.
 def pick_code(table, wanted):
     """The code whose ck0 fall lies nearest `wanted` (mod one 8 GHz period), interpolating the table."""
     codes = sorted(table)
-    phases = np.unwrap([table[c] * 2 * np.pi / PERIOD for c in codes] + [table[codes[0]] * 2 * np.pi / PERIOD])
+    phases = list(np.unwrap([table[c] * 2 * np.pi / PERIOD for c in codes]))
+    phases.append(phases[0] + 2 * np.pi)    # a full turn over 128 codes; one code alone gives the line
     steps = codes + [codes[0] + 128]
     fine = np.arange(128 + 1)
     curve = np.interp(fine, steps, phases) * PERIOD / (2 * np.pi)
@@ -564,12 +760,15 @@ def pick_code(table, wanted):
 
 # ---------------------------------------------------------------- 1c. slicer LSB
 
-def slicer_threshold(setup, codes, common, lo=-0.5, hi=0.5, steps=12):
+def slicer_threshold(setup, codes, common, lo=-0.125, hi=0.125, steps=10):
     """The DC differential input at which the slicer's decision flips, at each DAC code (bisection),
     at the input common mode the CTLE gives at this corner (the DAC's scale depends on it).
 
     One deck a bisection step holds one slicer a code, each with its own DC input and load, so the
-    codes cost one ngspice run a step between them."""
+    codes cost one ngspice run a step between them. From +-0.125 V in 10 steps the thresholds at
+    codes 192 and 320 (about -+86 mV) are those of +-0.5 V in 12, whose second and third steps
+    only confirmed |threshold| < 0.125 V (each step is a run of its own: no memory between them);
+    a threshold at a bound is refused."""
     bounds = {code: [lo, hi] for code in codes}
     for _ in range(steps):
         lines = ["vdd vdd 0 {vdd}", "vck ck_s 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)", "rck ck_s ck 50"]
@@ -582,13 +781,16 @@ def slicer_threshold(setup, codes, common, lo=-0.5, hi=0.5, steps=12):
         lines += [".tran 1p 0.48n 0 1p", ".control", "run"]
         lines += [f"meas tran qend{index} find v(q{index}) at=0.47n" for index in range(len(codes))]
         lines += ["quit", ".endc"]
-        log = ngspice(setup, "slicer", setup.deck("rx16 lane: slicer threshold", "\n".join(lines)))
+        log = ngspice(setup, "slicer", setup.deck("rx16 lane: slicer threshold", "\n".join(lines)), dc_op=True)
         for index, code in enumerate(codes):
             match = re.search(rf"^qend{index}\s*=\s*(\S+)", log, re.M)
             if not match:
                 raise BenchError(f"slicer: no decision was measured at code {code}")
             mid = sum(bounds[code]) / 2
             bounds[code][1 if float(match[1]) > setup.vdd / 2 else 0] = mid
+    for code in codes:
+        if bounds[code][0] == lo or bounds[code][1] == hi:
+            raise BenchError(f"slicer: the threshold at code {code} lies at or beyond the search's bound")
     return [sum(bounds[code]) / 2 for code in codes]
 
 
@@ -802,7 +1004,8 @@ def threshold_codes(h0, h1, lsb):
 def choose_codes(setup, log):
     # Front end, first the CTLE output for every peaking code (which code), then the slicer inputs
     # for that code (which instant, which thresholds): the T/H pair and its load add most of the
-    # first post-cursor (LR-3), so the CTLE output's h1 is not the slicers'.
+    # first post-cursor (LR-3), so the CTLE output's h1 is not the slicers'. The slicer-input deck
+    # also holds the interpolator at code 0, whose ck0 fall places the code table.
     cpu0 = children_cpu()
     pulses, common = ctle_pulses(setup)
     picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
@@ -810,19 +1013,22 @@ def choose_codes(setup, log):
     log["frontend_ctle"] = {str(k): {kk: float(vv) for kk, vv in v.items()} for k, v in picks.items()}
     log.update({f"eye_after_tap_pk{k}_mv": v["eye_after_tap"] * 1e3 for k, v in picks.items()})
     log["pk_band"] = band
-    cpu_fe = children_cpu() - cpu0
+    cpu1 = children_cpu()
     lo, hi = slicer_threshold(setup, (256 - 64, 256 + 64), common)
     lsb = (hi - lo) / 128
     if not 0.2e-3 < lsb < 10e-3:
         raise BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
     # the slicers in the slicer-input deck sit at the codes the CTLE output's pulse gives
     first = threshold_codes(picks[pk]["h0"], picks[pk]["h1"], lsb)
-    cpu1 = children_cpu()
-    pick, taus, cursors = frontend(setup, pk, first, picks[pk]["t_sample"])
-    cpu_fe += children_cpu() - cpu1
+    cpu2 = children_cpu()
+    pick, taus, cursors, (phase0, t_ref) = frontend(setup, pk, first, picks[pk]["t_sample"], pi_code=0)
+    cpu3 = children_cpu()
     np.savez(setup.folder / "frontend_si.npz", taus=taus, cursors=cursors)
     slicers = threshold_codes(pick["h0"], pick["h1"], lsb)
-    table, t_ref = pi_table(setup)
+    # The code table: code 0's ck0 fall, and one period over the 128 codes (a quadrant of 32 codes
+    # took 31.06-31.35 ps at tt, ss and ff in four-code tables of 6115491's CI against 31.25: the line
+    # through code 0 lay within 0.2 ps of them).
+    table = {0: phase0}
     log["pi_table_ps"] = {str(k): v * 1e12 for k, v in table.items()}
     # The even T/H samples at ck0's fall; bit k leaves the transmitter at t_launch + k UI and is
     # held t_sample later; the table holds ck0's falls after the bench clock's I crossings (t_ref
@@ -830,6 +1036,7 @@ def choose_codes(setup, log):
     t_launch = T_LAUNCH
     wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
     pc, miss = pick_code(table, wanted)
+    cpu = {"ctle_pulses": cpu1 - cpu0, "slicer_threshold": cpu2 - cpu1, "frontend_si": cpu3 - cpu2}
     log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers,
                 "slicers_in_frontend": first, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3,
                 "slicer_offset_mv": (hi + lo) / 2 * 1e3,
@@ -837,7 +1044,8 @@ def choose_codes(setup, log):
                 "t_sample_ctle_ps": picks[pk]["t_sample"] * 1e12,
                 "h0_pulse_mv": pick["h0"] * 1e3, "h1_pulse_mv": pick["h1"] * 1e3, "hm1_pulse_mv": pick["h_m1"] * 1e3,
                 "eye_after_tap_pulse_mv": pick["eye_after_tap"] * 1e3, "t_sample_ps": pick["t_sample"] * 1e12,
-                "frontend_cpu_s": cpu_fe})
+                "frontend_cpu_s": cpu["ctle_pulses"] + cpu["frontend_si"], "characterisation_cpu": cpu,
+                "characterisation_cpu_s": sum(cpu.values())})
     return Codes(pc, pk, slicers, wanted), lsb
 
 
@@ -872,6 +1080,10 @@ def print_codes(log):
         if name in log:
             print(f"{name} = {log[name]:.6g}")
     print(f"lsb_mv = {log['lsb_mv']:.4f}")
+    for part, cpu in log.get("characterisation_cpu", {}).items():
+        print(f"cpu_{part}_s = {cpu:.1f}")
+    if "characterisation_cpu_s" in log:
+        print(f"characterisation_cpu_s = {log['characterisation_cpu_s']:.1f}")
 
 
 def main(argv=None):
@@ -906,7 +1118,6 @@ def main(argv=None):
             print(f"# lane at {setup.corner}, codes only: {codes.text()}")
             print_codes(log)
             print(f"# codes within {PK_BAND * 1e3:g} mV of the best eye after the tap: {' '.join(str(k) for k in log['pk_band'])}")
-            print(f"cpu_ctle_s = {setup.cpu['frontend']:.1f}")
             return 0
         result = run_lane(setup, codes, lsb)
         if not setup.cpu.get("lane", 0) > 0:

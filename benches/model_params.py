@@ -3,18 +3,22 @@
 
 At the corner given by $SIGNOFF_HEADER / $SIGNOFF_NETLIST (or tools/spice_header.py by hand) it
 runs the block decks, one ngspice thread each, one after another, reusing the lane bench's own
-functions (benches/lane.py):
+functions (benches/lane.py) for its own runs:
   - ctle_pulses: the CTLE output pulse for each peaking code (channel, rx_term, CTLE, T/H load);
-  - slicer_threshold: the threshold at eleven DAC codes (the DAC's code-to-threshold table);
-  - frontend: the pulse at the slicer inputs through the T/H pair with its clocks and slicer load,
-    sampled at the T/Hs' own hold instants (h(-1)..h8 against the instant: LR-3, DR-10);
-  - pi_table: ck0's fall against the bench clock at a few codes (LR-8);
+  - the DAC: slicer_threshold at two codes by bisection, and the ladder's operating point at eleven
+    codes, which places the others between them (the DAC's code-to-threshold table);
+  - frontend: one deck for the pulse at the slicer inputs through the T/H pair with its clocks and
+    slicer load, sampled at the T/Hs' own hold instants (h(-1)..h8 against the instant: LR-3,
+    DR-10), the interpolator at code 0 through clkgen (ck0's fall against the bench clock: the
+    code table, LR-8) and the aperture run (a T/H pair on those clocks and one on the front end's
+    bench clock buffers, fed one ramp up and down);
   - dac_settling (here): one slicer clocked at 8 GHz, its code stepped, the DAC reference
     followed to its end: the first-order time constant (LR-9).
 It saves what they gave (raw.npz, raw.json), fits the model (rx16/model_fit.py) and writes the
 parameters into the run folder (rx16_params.svh, which model/rx16_params_pkg.sv includes, and
 params.json), then builds the model (Verilator) and prints its pulse at the slicer inputs beside
-the front end's, with the difference in %. A failed simulation, fit or build exits non-zero.
+the front end's, with the difference in %, and the CPU seconds of each block run and their sum
+(characterisation_cpu_s). A failed simulation, fit or build exits non-zero.
 
     python3 benches/model_params.py --corner tt            # block runs, fit, parameters
     python3 benches/model_params.py --refit build/model/tt # fit again from a folder's raw data
@@ -39,8 +43,7 @@ from rx16 import model_fit  # noqa: E402
 # the DAC's code-to-threshold table: over +-240 mV, denser about the mid code, where every bit
 # switches (256 is the zero threshold, and trim and the data thresholds land near it)
 DAC_CODES = (64, 160, 232, 250, 255, 256, 257, 262, 280, 352, 448)
-PI_CODES = (0, 32, 64, 96)             # one a quadrant: within one the line between them lay within
-                                       # about 1 ps at tt (benches/lane.py, pi_table_run)
+DAC_BISECTED = (192, 320)              # the codes whose thresholds are bisected, as the lane's LSB
 DAC_STEP = (256, 352)                  # the settling run's code step: 96 codes, about 120 mV
 DAC_T_STEP = 1.0e-9                    # when the code pins change
 DAC_T_STOP = 16.0e-9                   # five time constants at ss (3.2 ns) after the step
@@ -74,47 +77,31 @@ def dac_settling(setup, common):
     return t[keep] - DAC_T_STEP, v[keep] - before
 
 
-AP_RAMP = (1.5e-9, 2.7e-9, 3.9e-9)   # the T/Hs' differential input rises, then falls back, over these
-AP_RAMP_V = 0.24                     # by this much (V differential): 0.2 mV a ps, inside the T/H's range
-AP_UP = (1.8e-9, 2.65e-9)            # falls kept on the rise: at ss ck0's first fall comes 0.9 ns after
-AP_DOWN = (2.75e-9, 3.85e-9)         # the reset's release and its period settles within 0.5 ns more
-AP_STOP = 3.9e-9
+AP_RAMP = (0.40e-9, 0.85e-9, 1.30e-9)   # the T/Hs' differential input rises, then falls back, over these
+AP_RAMP_V = 0.24                     # by this much (V differential): 0.53 mV a ps, inside the T/H's range
+AP_UP = (0.44e-9, 0.84e-9)           # falls kept on the rise and on the fall: three or four of each clock;
+AP_DOWN = (0.89e-9, 1.29e-9)         # the ramp is over before ck0's falls are read for the code table
 
 
-def aperture_deck(common):
-    """Deck body: one T/H pair on the lane's clocks (bench I/Q, interpolator at code 0, clkgen,
-    the lane's clock loads as in the code table's run) and one on the front end deck's bench clock
-    buffers (benches/lane.py, FE_CLOCK), both fed the same slow differential ramp up and down at
-    the CTLE's common mode, their outputs loaded alike (wire and three slicer inputs, 1.6 fF a side)."""
+def aperture_lines(common):
+    """Deck lines of the aperture run inside the front end deck (lane.frontend with pi_code=0): the
+    ramp up and down at the CTLE's common mode on nodes apinp/apinn, which feeds the T/H pair of
+    the interpolator's clocks (pi_code_lines' pithe/pitho), and a T/H pair on two more of the front
+    end deck's bench clock buffers (benches/lane.py, FE_CLOCK); every T/H output loaded alike
+    (wire and three slicer inputs, 1.6 fF a side). Returns (lines, probes)."""
     t0, tp, t1 = AP_RAMP
     half = AP_RAMP_V / 4
-    first = 0.5e-9 - lane.UI - 7.5e-12          # the front end copy's ck0 falls at 0.5 ns + m period
-    lines = [lane.FE_CLOCK, "vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias",
-             "xiq ckip ckin ckqp ckqn bench_iq",
-             "vrst rstn_s 0 pwl(0 0 0.2n 0 0.22n {vdd})", "rrst rstn_s rstn 100",
-             f"vrp inp 0 pwl(0 {common - half:.6f} {t0:.4g} {common - half:.6f} {tp:.4g} {common + half:.6f}"
+    lines = [f"vrp apinp 0 pwl(0 {common - half:.6f} {t0:.4g} {common - half:.6f} {tp:.4g} {common + half:.6f}"
              f" {t1:.4g} {common - half:.6f})",
-             f"vrn inn 0 pwl(0 {common + half:.6f} {t0:.4g} {common + half:.6f} {tp:.4g} {common - half:.6f}"
+             f"vrn apinn 0 pwl(0 {common + half:.6f} {t0:.4g} {common + half:.6f} {tp:.4g} {common - half:.6f}"
              f" {t1:.4g} {common + half:.6f})",
-             "xpi ckip ckin ckqp ckqn 0 0 0 0 0 0 0 ckr rstn piop pion vbn vdd 0 pi",
-             "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
-             "xclk piop pion rstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
-             "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
-             "cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f",        # the other blocks' clock pins, as the code table
-             "xthe inp inn lep len ck0 ck180 vdd 0 th", "xtho inp inn lop lon ck180 ck0 vdd 0 th",
-             f"vfck0 fck0s 0 pulse(0 {{vdd}} {first:.5g} 15p 15p {lane.UI - 15e-12:.5g} {lane.PERIOD:.5g})",
-             "rfck0 fck0s fck0r 100",
-             f"vfck180 fck180s 0 pulse({{vdd}} 0 {first:.5g} 15p 15p {lane.UI - 15e-12:.5g} {lane.PERIOD:.5g})",
-             "rfck180 fck180s fck180r 100",
-             "xfck0 fck0r fck0 vdd 0 fe_ckbuf", "xfck180 fck180r fck180 vdd 0 fe_ckbuf",
+             "xfck0 ck0r fck0 vdd 0 fe_ckbuf", "xfck180 ck180r fck180 vdd 0 fe_ckbuf",
              "cw_fck0 fck0 0 {6f*wscale*cspread+0.8f*cspread+2.6f}", "cw_fck180 fck180 0 {6f*wscale*cspread+0.8f*cspread+2.6f}",
-             "xfthe inp inn fep fen fck0 fck180 vdd 0 th", "xftho inp inn fop fon fck180 fck0 vdd 0 th"]
-    for node in ("lep", "len", "lop", "lon", "fep", "fen", "fop", "fon"):
+             "xfthe apinp apinn fep fen fck0 fck180 vdd 0 th", "xftho apinp apinn fop fon fck180 fck0 vdd 0 th"]
+    for node in ("pithe_p", "pithe_n", "pitho_p", "pitho_n", "fep", "fen", "fop", "fon"):
         lines.append(f"cl_{node} {node} 0 {{1f*wscale*cspread+0.6f}}")
-    probes = ["v(ck0)", "v(ck180)", "v(fck0)", "v(fck180)", "v(lep,len)", "v(lop,lon)", "v(fep,fen)", "v(fop,fon)"]
-    lines += [f".tran 0.5p {AP_STOP:.4g} 0 1p", ".save " + " ".join(p.replace(",", ") v(") for p in probes),
-              ".control", "set wr_singlescale", "run", "wrdata aperture.dat " + " ".join(probes), "quit", ".endc"]
-    return "\n".join(lines), probes
+    probes = ["v(ck180)", "v(fck0)", "v(fck180)", "v(pithe_p,pithe_n)", "v(pitho_p,pitho_n)", "v(fep,fen)", "v(fop,fon)"]
+    return lines, probes
 
 
 def aperture(t, v_held, falls, read=None):
@@ -145,22 +132,17 @@ def aperture(t, v_held, falls, read=None):
     return float(a), float(g)
 
 
-def run_aperture(setup, arrays, rec):
+def aperture_from_waves(t, d, vdd, rec):
     """How much earlier or later the T/Hs sample on the lane's clocks than on the front end deck's,
     each path against its own clock fall (the odd one's on the lane's clocks half a period after
     ck0's, as the model takes it): the shift the model adds to the code table's instants."""
-    common = rec["ctle_common_mode_v"]
-    body, probes = aperture_deck(common)
-    lane.ngspice(setup, "aperture", setup.deck("rx16 model: T/H sampling instants on the lane's and the"
-                                               " bench's clocks", body))
-    t, d = lane.read(setup, "aperture", probes)
-    half = setup.vdd / 2
+    half = vdd / 2
     out = {}
-    for tag, c0, c180, even, odd in (("lane", "v(ck0)", "v(ck180)", "v(lep,len)", "v(lop,lon)"),
+    for tag, c0, c180, even, odd in (("lane", "v(ck0)", "v(ck180)", "v(pithe_p,pithe_n)", "v(pitho_p,pitho_n)"),
                                      ("fe", "v(fck0)", "v(fck180)", "v(fep,fen)", "v(fop,fon)")):
         f0 = lane.wave.crossings(t, d[c0], half, "fall")
         f180 = lane.wave.crossings(t, d[c180], half, "fall")
-        f0 = f0[f0 > AP_UP[0] - lane.UI]
+        f0 = f0[(f0 > AP_UP[0] - lane.UI) & (f0 < AP_DOWN[1])]
         f180 = np.array([f180[f180 > f][0] for f in f0 if np.any(f180 > f)])   # the fall after each ck0 fall
         f0, f180 = f0[:f180.size], f180
         keep = f180 > AP_UP[0]
@@ -183,26 +165,44 @@ def run_ctle(setup, arrays, rec):
     rec.update(pk=pk, ctle_common_mode_v=common, ctle_picks={str(k): v for k, v in picks.items()})
 
 
+def dac_from_ladder(codes, ladder, bisected):
+    """The threshold at each code: the ladder's voltage there mapped linearly through the two
+    bisected codes' thresholds, {code: threshold} (the slicer's gain from the ladder to its input
+    and its offset). The two must be among the codes, with different ladder voltages."""
+    if len(codes) != len(ladder) or len(bisected) != 2:
+        raise ValueError("dac: one ladder voltage a code and two bisected codes")
+    at = dict(zip(codes, ladder))
+    (ca, va), (cb, vb) = sorted(bisected.items())
+    if ca not in at or cb not in at or at[cb] == at[ca]:
+        raise ValueError("dac: the bisected codes must be in the table with distinct ladder voltages")
+    gain = (vb - va) / (at[cb] - at[ca])
+    return [float(va + gain * (v - at[ca])) for v in ladder]
+
+
 def run_dac(setup, arrays, rec):
-    thresholds = lane.slicer_threshold(setup, DAC_CODES, rec["ctle_common_mode_v"])
-    rec.update(dac_codes=list(DAC_CODES), dac_thresholds_v=thresholds)
+    lo, hi = lane.slicer_threshold(setup, DAC_BISECTED, rec["ctle_common_mode_v"])
+    codes = sorted(set(DAC_CODES) | set(DAC_BISECTED))
+    op = lane.dac_legs_op(setup, codes)
+    ladder = [op[c]["refp"] - op[c]["refn"] for c in codes]
+    table = dict(zip(codes, dac_from_ladder(codes, ladder, dict(zip(DAC_BISECTED, (lo, hi))))))
+    rec.update(dac_codes=list(DAC_CODES), dac_thresholds_v=[table[c] for c in DAC_CODES],
+               dac_ladder_v=dict(zip(map(str, codes), ladder)), dac_bisected_v={str(DAC_BISECTED[0]): lo, str(DAC_BISECTED[1]): hi})
 
 
 def run_frontend(setup, arrays, rec):
-    lsb = float(np.polyfit(rec["dac_codes"], rec["dac_thresholds_v"], 1)[0])
+    lsb = (rec["dac_bisected_v"][str(DAC_BISECTED[1])] - rec["dac_bisected_v"][str(DAC_BISECTED[0])]) / (DAC_BISECTED[1] - DAC_BISECTED[0])
     if not 0.2e-3 < lsb < 10e-3:
         raise lane.BenchError(f"slicer LSB {lsb * 1e3:.3f} mV is outside any plausible range: the DAC run is wrong")
     pk = rec["pk"]
     pick = rec["ctle_picks"][str(pk)]
     first = lane.threshold_codes(pick["h0"], pick["h1"], lsb)
-    fe, taus, cursors = lane.frontend(setup, pk, first, pick["t_sample"])
+    extra = aperture_lines(rec["ctle_common_mode_v"])
+    fe, taus, cursors, (phase0, t_ref), (t, d) = lane.frontend(setup, pk, first, pick["t_sample"], pi_code=0, extra=extra,
+                                                                pi_th_in="apinp apinn")
     arrays["fe_taus"], arrays["fe_cursors"] = taus, cursors
-    rec.update(frontend_pick=fe, frontend_slicers=first, frontend_taps=list(lane.FE_TAPS))
-
-
-def run_pi(setup, arrays, rec):
-    table, t_ref = lane.pi_table(setup, PI_CODES)
-    rec.update(pi_table_s={str(k): v for k, v in table.items()}, pi_ref_s=t_ref)
+    rec.update(frontend_pick=fe, frontend_slicers=first, frontend_taps=list(lane.FE_TAPS),
+               pi_table_s={"0": phase0}, pi_ref_s=t_ref)
+    aperture_from_waves(t, d, setup.vdd, rec)
 
 
 def run_dacstep(setup, arrays, rec):
@@ -211,8 +211,7 @@ def run_dacstep(setup, arrays, rec):
     rec.update(dac_step=list(DAC_STEP))
 
 
-RUNS = {"ctle": run_ctle, "dac": run_dac, "frontend": run_frontend, "pi": run_pi, "dacstep": run_dacstep,
-        "aperture": run_aperture}
+RUNS = {"ctle": run_ctle, "dac": run_dac, "frontend": run_frontend, "dacstep": run_dacstep}
 
 
 def characterise(setup, arrays=None, rec=None, only=None):
@@ -220,9 +219,13 @@ def characterise(setup, arrays=None, rec=None, only=None):
     returns (arrays, record) of what they gave."""
     arrays = {} if arrays is None else arrays
     rec = {"corner": setup.corner, "vdd": setup.vdd} if rec is None else rec
+    cpu = rec.setdefault("characterisation_cpu", {})
     for name, step in RUNS.items():
         if only is None or name in only:
+            before = lane.children_cpu()
             step(setup, arrays, rec)
+            cpu[name] = lane.children_cpu() - before
+    rec["characterisation_cpu_s"] = sum(cpu.values())
     rec["tx_t0"] = lane.T_LAUNCH
     rec["cpu_seconds"] = {**rec.get("cpu_seconds", {}), **setup.cpu}
     rec["notes"] = rec.get("notes", []) + setup.notes
@@ -269,6 +272,10 @@ def report(params, rec, sv):
         print(f"{name}_python_mv = {py[key] * 1e3:.3f}")
     for key, value in params["summary"].items():
         print(f"{key} = {value:.6g}")
+    for name, value in rec.get("characterisation_cpu", {}).items():
+        print(f"cpu_{name}_s = {value:.1f}")
+    if "characterisation_cpu_s" in rec:
+        print(f"characterisation_cpu_s = {rec['characterisation_cpu_s']:.1f}")
 
 
 def main(argv=None):

@@ -250,9 +250,10 @@ def dac_tau(t, v):
 
 def pi_phases(table):
     """Codes (rising) and ck0-fall phases unwrapped to rise with the code, plus code 128 one
-    period after code 0's: the table the model interpolates (LR-8)."""
-    if len(table) < 2:
-        raise ValueError("pi table: at least two codes")
+    period after code 0's: the table the model interpolates (LR-8). Code 0 alone gives the line
+    of one period over the 128 codes."""
+    if len(table) < 1:
+        raise ValueError("pi table: no code")
     codes = sorted(int(c) for c in table)
     if codes[0] != 0 or codes[-1] > 127:
         raise ValueError("pi table: codes from 0 within 0..127")

@@ -422,3 +422,121 @@ def test_an_operating_point_from_ngspice_s_own_transient_is_refused():
     assert not lane.op_from_transient(dc)
     assert lane.op_from_transient(tr)
     assert lane.SOLVER_FAILED.search(tr) and not lane.SOLVER_FAILED.search(dc)
+
+
+# ---- the characterisation's short line, static code reading and one-code table
+
+def test_pick_code_from_code_0_alone_is_the_line():
+    """Code 0 alone: one period over 128 codes (not a flat table, not twice the step)."""
+    got, miss = lane.pick_code({0: 10e-12}, 60e-12)
+    assert got == 51 and miss < lane.PERIOD / 256
+    got, _ = lane.pick_code({0: 100e-12}, 90e-12)
+    assert got == 118
+
+
+def test_channel_td_reads_the_line_and_refuses_none_or_two():
+    assert lane.channel_td() == pytest.approx(1e-9)
+    text = "T1 a 0 b 0 z0=50 td=0.7n rel=10\n"
+    assert lane.channel_td(text) == pytest.approx(0.7e-9)
+    with pytest.raises(lane.BenchError):
+        lane.channel_td("R1 a b 50\n")
+    with pytest.raises(lane.BenchError):
+        lane.channel_td(text + text)
+
+
+def test_fe_channel_shortens_the_line_alone():
+    """The copy differs from the channel in its line's delay and its subcircuit names alone."""
+    full = (lane.ROOT / "benches" / "channel.sp").read_text()
+    short = lane.fe_channel(0.5e-9)
+    assert lane.channel_td(short) == pytest.approx(0.5e-9)
+    assert re.search(r"^\.subckt channel_fe inp inn outp outn$", short, re.M)
+    assert re.search(r"^Xp inp outp channel_side_fe$", short, re.M)
+    assert not re.search(r"^\.subckt channel\s", short, re.M)
+    keep = lambda text: [l for l in text.splitlines() if not re.match(r"(T\w*|\.subckt|\.ends|X\w+)\s", l)]  # noqa: E731
+    assert keep(short) == keep(full)
+    with pytest.raises(lane.BenchError):          # so short that the reflection lands among the cursors
+        lane.fe_channel(0.3e-9)
+    with pytest.raises(lane.BenchError):          # not the channel it rewrites
+        lane.fe_channel(0.5e-9, "T1 a 0 b 0 z0=50 td=1n rel=10\n")
+
+
+def clocks(phase, t_end=1.7e-9, dt=0.1e-12, settle_from=None, wobble=0.0):
+    """The bench I clock (rising zero crossings at 50 ps + m 125 ps) and a ck0 falling `phase` after
+    each, as square waves; before `settle_from` ck0 falls `wobble` later."""
+    t = np.arange(0, t_end, dt)
+    ref = np.sin(2 * np.pi * (t - 50e-12) / lane.PERIOD)
+    shift = np.where(t < (settle_from or 0), wobble, 0.0)
+    ck0 = np.where(((t - 50e-12 - phase - shift) % lane.PERIOD) < lane.PERIOD / 2, 0.0, 0.7)
+    return t, ck0, ref
+
+
+@pytest.mark.parametrize("phase", [7.3e-12, 38.0e-12, 109.7e-12])
+def test_pi_static_gives_ck0_s_fall_after_the_reference(phase):
+    t, ck0, ref = clocks(phase)
+    got, t_ref = lane.pi_static(t, ck0, ref, 0.7, 1.2e-9)
+    assert got == pytest.approx(phase, abs=0.05e-12)
+    assert t_ref == pytest.approx(50e-12, abs=0.05e-12)
+
+
+def test_pi_static_reads_after_its_start_and_refuses_unsettled_or_short():
+    t, ck0, ref = clocks(20e-12, settle_from=1.2e-9, wobble=10e-12)
+    got, _ = lane.pi_static(t, ck0, ref, 0.7, 1.2e-9)        # the early falls 10 ps late are not read
+    assert got == pytest.approx(20e-12, abs=0.05e-12)
+    with pytest.raises(lane.BenchError, match="spread"):
+        lane.pi_static(t, ck0, ref, 0.7, 0.9e-9)
+    with pytest.raises(lane.BenchError, match="falls"):
+        lane.pi_static(t, ck0, ref, 0.7, 1.5e-9)
+    with pytest.raises(lane.BenchError):
+        lane.pi_static(t, ck0[:-5], ref, 0.7, 1.2e-9)
+    with pytest.raises(lane.BenchError, match="crossing"):
+        lane.pi_static(t, ck0, np.ones_like(t), 0.7, 1.2e-9)
+
+
+def test_the_front_end_deck_starts_with_every_slicer_in_reset():
+    """At time zero both bench clocks are low and the slicers' SR latches in reset; the line is the
+    short copy, and with pi_code the interpolator sits at that code."""
+    slicers = lane.threshold_codes(0.15, 0.01, 1.35e-3)
+    body, copies, probes = lane.frontend_deck(2, slicers, 2, 0.05e-9, 1.6e-9, 20, pi_code=5)
+    for name in ("vck0", "vck180"):
+        assert re.search(rf"^{name} \S+ 0 pulse\(0 \{{vdd\}} ", body, re.M)
+    assert re.search(r"^vsrst srst_s 0 pwl\(0 0 ", body, re.M)
+    assert all(line.split()[-4] == "srstn" for line in body.splitlines() if line.startswith("xs_"))
+    assert " channel_fe" in body and not re.search(r" channel$", body, re.M)
+    assert re.search(r"^xpi ckip ckin ckqp ckqn 0 0 0 0 vdd 0 vdd ckr", body, re.M)
+    assert "v(ck0)" in probes and len(copies) == 3
+
+
+def test_read_dac_op_known_answer_and_refusals():
+    nodes = ["dp0", "refp"]
+    log = "v(xs0.dp0) = 7.000000e-01\nv(xs0.refp) = 4.5e-01\nv(xs1.dp0) = 1.2e-03\nv(xs1.refp) = 4.4e-01\n"
+    got = lane.read_dac_op(log, [192, 320], nodes)
+    assert got == {192: {"dp0": 0.7, "refp": 0.45}, 320: {"dp0": 1.2e-3, "refp": 0.44}}
+    with pytest.raises(lane.BenchError):                          # one node missing
+        lane.read_dac_op(log.replace("v(xs1.refp) = 4.4e-01\n", ""), [192, 320], nodes)
+    with pytest.raises(lane.BenchError):                          # garbled value
+        lane.read_dac_op(log.replace("4.4e-01", "abc"), [192, 320], nodes)
+    with pytest.raises(lane.BenchError):                          # printed twice
+        lane.read_dac_op(log + "v(xs1.refp) = 4.4e-01\n", [192, 320], nodes)
+    with pytest.raises(lane.BenchError):
+        lane.read_dac_op(log.replace("4.4e-01", "nan"), [192, 320], nodes)
+
+
+def test_slicer_held_dac_keeps_the_latch_and_holds_every_leg():
+    """The copy keeps the StrongARM, SR latch, ladder resistors and caps; it loses the 58 DAC
+    transistors and the code pins, and each of the 20 leg nodes is held at its own voltage."""
+    cell = (lane.ROOT / "cells" / "slicer.sp").read_text()
+    legs = {n: 0.001 * i for i, n in enumerate(lane.DAC_LEGS)}
+    text = lane.slicer_held_dac(cell, 300, legs)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt slicer_k300 inp inn ck q qb rstn vdd vss" and lines[-1] == ".ends slicer_k300"
+    fets = [l.split()[0] for l in lines if l.startswith("N")]
+    assert len(fets) == 84 - 58 and {"Ntail", "Nin1", "Nrf2", "Nqu", "Nrst"} <= set(fets)
+    assert not any(re.search(r"\bc[0-8]\b|\bcb[0-8]\b", l.split("$")[0]) for l in lines[1:-1])
+    assert sum(1 for l in lines if re.match(r"R[pn][lrt]", l)) == 36 and re.search(r"^Rpp +refp +vdd ", text, re.M)
+    assert "Vheld_dp3 dp3 vss 0.003" in text and "Vheld_dnt dnt vss 0.019" in text
+    with pytest.raises(lane.BenchError):                          # a leg without its voltage
+        lane.slicer_held_dac(cell, 300, {n: 0.1 for n in lane.DAC_LEGS[1:]})
+    with pytest.raises(lane.BenchError):                          # no slicer in the netlist
+        lane.slicer_held_dac("* nothing\n", 300, legs)
+    with pytest.raises(lane.BenchError):                          # a slicer with other pins
+        lane.slicer_held_dac(cell.replace("rstn vdd vss", "vdd vss", 1), 300, legs)

@@ -55,11 +55,20 @@ def test_pi_table_unwraps_over_the_period():
     assert mf.pi_phase(codes, phases, 300) - mf.pi_phase(codes, phases, 44) == pytest.approx(2 * PERIOD, abs=1e-18)
 
 
+def test_pi_table_of_code_0_alone_is_the_line():
+    """Code 0 alone (the model's characterisation measures no other): one period over 128 codes,
+    so code 32 lies a quarter period after code 0 and a code is PERIOD / 128, not twice that."""
+    codes, phases = mf.pi_phases({"0": 100e-12})
+    assert codes == [0, 128]
+    assert mf.pi_phase(codes, phases, 32) == pytest.approx(100e-12 + PERIOD / 4, abs=1e-18)
+    assert mf.pi_phase(codes, phases, 1) - mf.pi_phase(codes, phases, 0) == pytest.approx(PERIOD / 128, abs=1e-18)
+
+
 def test_pi_table_refuses_garbled_tables():
     with pytest.raises(ValueError):
         mf.pi_phases({"32": 1e-12, "64": 2e-12})          # no code 0
     with pytest.raises(ValueError):
-        mf.pi_phases({"0": 1e-12})
+        mf.pi_phases({})
     with pytest.raises(ValueError):
         mf.pi_phases({"0": 1e-12, "64": float("nan")})
     with pytest.raises(ValueError):
@@ -204,8 +213,8 @@ def test_aperture_known_answer(a_true):
     def ramp(x):
         return np.where(x < tp, v0 + k * (x - t0), v0 + k * (t1 - x))
 
-    falls = np.arange(1.85e-9, 3.85e-9, PERIOD)
-    t = np.arange(0, 4.0e-9, 0.5e-12)
+    falls = np.arange(t0 + 0.05e-9, t1, PERIOD)
+    t = np.arange(0, t1 + 0.1e-9, 0.5e-12)
     held = np.zeros_like(t)
     for f in falls:                                       # each held value from its fall on
         held[t >= f] = 1.04 * ramp(f + a_true) + 2e-3
@@ -216,5 +225,24 @@ def test_aperture_known_answer(a_true):
 
 def test_aperture_refuses_too_few_falls():
     t = np.arange(0, 4.0e-9, 0.5e-12)
+    up, down = model_params.AP_UP, model_params.AP_DOWN
+    falls = np.array([up[0] + 0.05e-9, up[0] + 0.05e-9 + PERIOD, down[0] + 0.05e-9])   # two on the rise
     with pytest.raises(model_params.lane.BenchError, match="fewer than three"):
-        model_params.aperture(t, np.zeros_like(t), np.array([1.9e-9, 2.0e-9, 3.0e-9]))
+        model_params.aperture(t, np.zeros_like(t), falls)
+
+
+def test_dac_from_ladder_maps_through_the_two_bisected_codes():
+    """A ladder linear in the code at 1.5 mV a code, thresholds bisected at 192 and 320 with a
+    gain of 0.9 and 2 mV of offset: every code's threshold on that line (a slope of 1.35 mV, not
+    the ladder's 1.5 and not its sign swapped)."""
+    codes = [64, 192, 256, 320, 448]
+    ladder = [(c - 256) * 1.5e-3 for c in codes]
+    bisected = {192: 0.9 * ladder[1] + 2e-3, 320: 0.9 * ladder[3] + 2e-3}
+    got = model_params.dac_from_ladder(codes, ladder, bisected)
+    assert got == pytest.approx([(c - 256) * 1.35e-3 + 2e-3 for c in codes], abs=1e-9)
+    with pytest.raises(ValueError):
+        model_params.dac_from_ladder(codes, ladder[:-1], bisected)
+    with pytest.raises(ValueError):
+        model_params.dac_from_ladder(codes, ladder, {192: 0.1, 100: 0.2})
+    with pytest.raises(ValueError):
+        model_params.dac_from_ladder(codes, [0.0] * 5, bisected)
