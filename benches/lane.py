@@ -13,13 +13,17 @@ What it does, at the corner it is given:
       code, at the CTLE output loaded by the two T/Hs, gives each code's eye after the first DFE tap
       and the peaking code, the middle of those within 2 mV of the best (RV-5); then the pulse at the
       slicer inputs for that code (transmitter to the T/H pair with its bench clocks and the six
-      slicers, several copies launched a fraction of a UI apart, sampled at the T/Hs' own hold
-      instants) gives the sampling instant (ck0's fall after the bit's launch) that leaves the most
-      eye after the first DFE tap, and h(-1), h0, h1 there (LR-3, DR-10);
+      slicers, their ladders held at their codes' operating point, several copies launched a
+      fraction of a UI apart, sampled at the T/Hs' own hold instants) gives the sampling instant
+      (ck0's fall after the bit's launch) that leaves the most eye after the first DFE tap, and
+      h(-1), h0, h1 there (LR-3, DR-10); both decks run the channel with its lossless line
+      shortened (fe_channel), which saves the pulse's flight and moves no cursor;
     - interpolator: ck0's falling edge (the even T/H's sampling instant) against the bench clock
-      for a set of codes, from a PI + clkgen run; picks the code nearest the wanted instant;
+      at code 0, from a PI + clkgen run, and one period over the 128 codes; picks the code
+      nearest the wanted instant;
     - slicer: its threshold at two DAC codes, by bisection on a DC input, giving the LSB;
       thresholds are then +h1 and -h1 for the data slicers and h0 + h1 for the error slicers.
+    It prints the CPU seconds of each of these parts and their sum, characterisation_cpu_s.
  2. The lane (cells/rx_lane.sp): 16 preamble bits and 127 PRBS7 bits from the fixed seed; the
     demux words, taken at each clk1g edge, are compared with the bits sent by latency search alone.
  3. Prints bit_errors, bits_compared, inner_eye_mv (at the data slicers' clock edges, T/H outputs),
@@ -167,6 +171,7 @@ FE_LINE_TD = 0.5e-9  # the front-end decks' lossless line (the channel's is 1 ns
 FE_ARRIVAL = 1.3e-9  # the pulse's peak at the CTLE output after its launch, on the whole channel (about
                      # 1.2 ns at tt, ss and ff), with margin
 CTLE_TAIL = 12 * UI  # the CTLE output run ends this long after the pulse's peak: h8 and half a UI either side
+CTLE_STEP = "0.5p {tstop:.4g} 0 1p"   # the CTLE output deck's time step
 FE_PHASES = 4        # launch shifts across one UI in the slicer-input deck (15.6 ps apart, cubics between)
 FE_TAPS = (-1, 8)    # cursors kept at each instant: h(-1) .. h8
 FE_SI_LEAD = 6       # zeros before the pulse bit in the slicer-input deck (its zero copy takes out the step)
@@ -211,7 +216,7 @@ def ctle_pulses(setup, t_launch=0.2e-9, span=None, line_td=None):
     lines.append(fe_channel(line_td))
     tstop = t_launch + span
     names = [f"v(eq{tag}p,eq{tag}n)" for tag, _, _ in copies] + [f"v(eqz{pk}{pol})" for pk in range(4) for pol in "pn"]
-    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save " + " ".join(f"v(eq{tag}p) v(eq{tag}n)" for tag, _, _ in copies),
+    lines += [".tran " + CTLE_STEP.format(tstop=tstop), ".save " + " ".join(f"v(eq{tag}p) v(eq{tag}n)" for tag, _, _ in copies),
               ".control", "set wr_singlescale", "run", "wrdata frontend.dat " + " ".join(names), "quit", ".endc"]
     ngspice(setup, "frontend", setup.deck("rx16 lane: front-end pulse responses", "\n".join(lines)), dc_op=True)
     t, data = read(setup, "frontend", names)
@@ -291,13 +296,11 @@ Cx x vss {0.15f*wscale*cspread}
 
 
 def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9, n_tail=14, ck0_fall=0.1e-9, span=UI,
-                  line_td=None, pi_code=None, extra=None, pi_th_in="vcmx vcmx", held=None):
+                  line_td=None, held=None):
     """Deck body of the slicer-input pulse: `phases` copies of transmitter, channel (its line
     `line_td` long, FE_LINE_TD if None: fe_channel), rx_term, CTLE, the T/H pair with its own
     bench clocks and the six slicers at their codes, each sending a lone 1 in zeros launched
-    `span / phases` later than the one before, and one copy sending zeros. With `pi_code`, the
-    interpolator at that static code with clkgen and ck0's lane load (pi_code_lines) as well;
-    `extra` (lines, probes) adds a caller's parts and probes to the same deck. With `held`
+    `span / phases` later than the one before, and one copy sending zeros. With `held`
     ({code: subcircuit text of slicer_held_dac}) each slicer is its code's held-ladder copy.
 
     At time zero both bench clocks are low, so every slicer is in its reset phase and every T/H
@@ -347,12 +350,6 @@ def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9,
         probes += [f"v(the{tag}p,the{tag}n)", f"v(tho{tag}p,tho{tag}n)", f"v(ck0{tag})", f"v(ck180{tag})"]
     if held is not None:
         lines += [held[code] for code in sorted(set(slicers.values()))]
-    if pi_code is not None:
-        lines += pi_code_lines(pi_code, th_in=pi_th_in)
-        probes += ["v(ck0)", "v(ckip,ckin)"]
-    if extra is not None:
-        lines += list(extra[0])
-        probes += [p for p in extra[1] if p not in probes]
     saves = [p.replace(",", ") v(") for p in probes]
     lines += [".tran " + FE_STEP.format(tstop=tstop), ".save " + " ".join(saves),
               ".control", "set wr_singlescale", "run", "wrdata frontend_si.dat " + " ".join(probes), "quit", ".endc"]
@@ -552,34 +549,27 @@ def best_sampling(t, p):
     return best_instant(taus, cursors, h0_index=1, points=65)
 
 
-def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9, pi_code=None, extra=None,
-             pi_th_in="vcmx vcmx", held_dac=True):
+def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9, held_dac=True):
     """The pulse at the slicer inputs, sampled at the T/H pair's own hold instants (LR-3, DR-10).
 
     `phases` copies of the whole front end (transmitter to the six slicers, with the T/H clocks)
     send a lone 1 launched 1/phases of a UI apart, one copy sends zeros; the cursors of each copy at
     each hold instant give h(-1) .. h8 against the instant. `guess` is the CTLE output's best
-    instant after launch, which sets how long the transient runs. With `pi_code` the same deck
-    holds the interpolator at that code (pi_code_lines) and gives ck0's fall there (pi_static);
-    `extra` (lines, probes) adds a caller's parts to the deck (frontend_deck), and `pi_th_in` are
-    the inputs of the interpolator's T/H pair (its load on ck0 and ck180). With `held_dac` the
-    slicers' ladders are held at their codes' operating point (dac_legs_op, slicer_held_dac).
+    instant after launch, which sets how long the transient runs. With `held_dac` the slicers'
+    ladders are held at their codes' operating point (dac_legs_op, slicer_held_dac): at ss the
+    pulse's cursors came within 5 uV of the whole slicers' at 36 % of the CPU (design runs).
     Returns best_instant()'s dict (t_sample: the T/H's clock fall after the bit's launch, on the
-    whole channel), the table of instants and cursors, (ck0's fall, the reference) or None, and
-    with `extra` the deck's waves (t, {probe: values}) as well.
+    whole channel) and the table of instants and cursors.
     """
     early = channel_td() - FE_LINE_TD        # the short line brings the pulse this much sooner
     t_bit0 = t_launch + FE_SI_LEAD * UI
     tstop = t_bit0 + guess - early + (FE_TAPS[1] + 3) * UI
-    if pi_code is not None:
-        tstop = max(tstop, PI_READ_FROM + PI_READ_SPAN)
     n_tail = int(np.ceil((tstop - t_bit0) / UI))
     held = None
     if held_dac:
         legs = dac_legs_op(setup, slicers.values())
         held = {code: slicer_held_dac(setup.netlist, code, legs[code]) for code in legs}
-    body, copies, probes = frontend_deck(pk, slicers, phases, t_launch, tstop, n_tail, pi_code=pi_code, extra=extra,
-                                         pi_th_in=pi_th_in, held=held)
+    body, copies, probes = frontend_deck(pk, slicers, phases, t_launch, tstop, n_tail, held=held)
     ngspice(setup, "frontend_si", setup.deck("rx16 lane: pulse at the slicer inputs", body), dc_op=True)
     t, d = read(setup, "frontend_si", probes)
     t_from = t_bit0 + guess - early - 4 * UI
@@ -597,24 +587,27 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9, pi_c
     n = min(zt.size, *(p[0].size for p in pulses))
     taus, cursors = sampled_pulse([(a[:n], b[:n], c, s) for a, b, c, s in pulses], (zt[:n], zv[:n], 0.0))
     pick = best_instant(taus, cursors, h0_index=-FE_TAPS[0])
-    pi = None if pi_code is None else pi_static(t, d["v(ck0)"], d["v(ckip,ckin)"], setup.vdd, t[-1] - PI_READ_SPAN)
-    return (pick, taus, cursors, pi) + (() if extra is None else ((t, d),))
+    return pick, taus, cursors
 
 
 # ---------------------------------------------------------------- 1b. interpolator code table
 
-PI_READ_FROM = 1.2e-9    # ck0's falls at a static code are read from here: after the reset's release at
-PI_READ_SPAN = 0.4e-9    # 0.2 ns ck0 settled to 0.2 ps by 1.2 ns at ss (to 0.1 ps by 0.8 ns at tt and
-                         # 0.5 ns at ff: code table runs of 6115491's CI), and this long: three falls
+PI_READ_FROM = 1.0e-9    # ck0's falls at a static code are read from here, 0.8 ns after the reset's release
+PI_READ_SPAN = 0.4e-9    # at 0.2 ns, and this long (three falls): at ss the reading from 1.0 ns lay within
+                         # 0.06 ps of that from 1.2 ns, at tt within 0.01 ps (design runs, smooth bench clock)
 
 
-def pi_code_lines(code, t_reset=0.2e-9, th_in="vcmx vcmx"):
+def pi_code_lines(code, t_reset=0.2e-9, th_in="vcmx vcmx", smooth=False):
     """Deck lines of the interpolator at a static code, from the bench quadrature clock, with clkgen
     and ck0's and ck180's lane load as in pi_table_run (wire, both T/Hs, their inputs `th_in`, the
     other blocks' pins), reset released at `t_reset`. Its nodes: ck0, ck180, ckip/ckin (the bench
-    clock), pirstn, the T/H outputs pithe_p/n and pitho_p/n; vcmx is 0.45 V."""
+    clock), pirstn, the T/H outputs pithe_p/n and pitho_p/n; vcmx is 0.45 V. With `smooth` the
+    bench clock is breakpoint_free's copy (the same waves, no breakpoints)."""
     pins = " ".join(code_pins("pc", code, 7))
-    return ["xiq ckip ckin ckqp ckqn bench_iq", "ipiref vdd piref 20u", "xpibias piref pivbn vdd 0 bias",
+    iq = []
+    if smooth:
+        iq = [breakpoint_free((ROOT / "benches" / "lib" / "iq_source.sp").read_text(), {"bench_iq": "pi_iq"})]
+    return iq + [f"xiq ckip ckin ckqp ckqn {'pi_iq' if smooth else 'bench_iq'}", "ipiref vdd piref 20u", "xpibias piref pivbn vdd 0 bias",
             f"vpirst pirst_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rpirst pirst_s pirstn 100",
             f"xpi ckip ckin ckqp ckqn {pins} ckr pirstn piop pion pivbn vdd 0 pi",
             "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
@@ -622,6 +615,27 @@ def pi_code_lines(code, t_reset=0.2e-9, th_in="vcmx vcmx"):
             "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
             f"xpithe {th_in} pithe_p pithe_n ck0 ck180 vdd 0 th", f"xpitho {th_in} pitho_p pitho_n ck180 ck0 vdd 0 th",
             "vcmx vcmx 0 0.45", "cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
+
+
+def pi_static_run(setup, code=0, extra=None, th_in="vcmx vcmx", tstop=PI_READ_FROM + PI_READ_SPAN):
+    """ck0's fall after the bench clock's I crossing at one static code (pi_code_lines, pi_static),
+    from one run at the front end's time step (FE_STEP, as the lane's 2 ps) on the breakpoint-free
+    bench clock (816 time points in 1.6 ns against 1134 with its PULSE sources; code 0 within
+    0.1 ps of the four-code table of 6115491's CI at tt and 0.15 ps at ss, design runs): a code
+    table's entry in 1.4 ns, where a stepped table takes 1 ns a code. `extra` (lines, probes) adds a caller's
+    parts to the deck and `th_in` feeds the T/H pair. Returns (ck0's fall, the reference) and the
+    deck's waves (t, {probe: values})."""
+    lines = ["vdd vdd 0 {vdd}"] + pi_code_lines(code, th_in=th_in, smooth=True)
+    probes = ["v(ck0)", "v(ckip,ckin)"]
+    if extra is not None:
+        lines += list(extra[0])
+        probes += [p for p in extra[1] if p not in probes]
+    saves = [p.replace(",", ") v(") for p in probes]
+    lines += [".tran " + FE_STEP.format(tstop=tstop), ".save " + " ".join(saves), ".control", "set wr_singlescale",
+              "run", "wrdata pistatic.dat " + " ".join(probes), "quit", ".endc"]
+    ngspice(setup, "pistatic", setup.deck("rx16 lane: interpolator at one code", "\n".join(lines)), dc_op=True)
+    t, d = read(setup, "pistatic", probes)
+    return pi_static(t, d["v(ck0)"], d["v(ckip,ckin)"], setup.vdd, t[-1] - PI_READ_SPAN), (t, d)
 
 
 def pi_static(t, ck0, ref_wave, vdd, t_from, spread=1.5e-12, least=3):
@@ -1004,8 +1018,8 @@ def threshold_codes(h0, h1, lsb):
 def choose_codes(setup, log):
     # Front end, first the CTLE output for every peaking code (which code), then the slicer inputs
     # for that code (which instant, which thresholds): the T/H pair and its load add most of the
-    # first post-cursor (LR-3), so the CTLE output's h1 is not the slicers'. The slicer-input deck
-    # also holds the interpolator at code 0, whose ck0 fall places the code table.
+    # first post-cursor (LR-3), so the CTLE output's h1 is not the slicers'. Then the interpolator
+    # at code 0, whose ck0 fall places the code table.
     cpu0 = children_cpu()
     pulses, common = ctle_pulses(setup)
     picks = {pk: best_sampling(*pulses[pk]) for pk in pulses}
@@ -1021,9 +1035,11 @@ def choose_codes(setup, log):
     # the slicers in the slicer-input deck sit at the codes the CTLE output's pulse gives
     first = threshold_codes(picks[pk]["h0"], picks[pk]["h1"], lsb)
     cpu2 = children_cpu()
-    pick, taus, cursors, (phase0, t_ref) = frontend(setup, pk, first, picks[pk]["t_sample"], pi_code=0)
+    pick, taus, cursors = frontend(setup, pk, first, picks[pk]["t_sample"])
     cpu3 = children_cpu()
     np.savez(setup.folder / "frontend_si.npz", taus=taus, cursors=cursors)
+    (phase0, t_ref), _ = pi_static_run(setup, 0)
+    cpu4 = children_cpu()
     slicers = threshold_codes(pick["h0"], pick["h1"], lsb)
     # The code table: code 0's ck0 fall, and one period over the 128 codes (a quadrant of 32 codes
     # took 31.06-31.35 ps at tt, ss and ff in four-code tables of 6115491's CI against 31.25: the line
@@ -1036,7 +1052,7 @@ def choose_codes(setup, log):
     t_launch = T_LAUNCH
     wanted = (t_launch + pick["t_sample"] - t_ref) % PERIOD
     pc, miss = pick_code(table, wanted)
-    cpu = {"ctle_pulses": cpu1 - cpu0, "slicer_threshold": cpu2 - cpu1, "frontend_si": cpu3 - cpu2}
+    cpu = {"ctle_pulses": cpu1 - cpu0, "slicer_threshold": cpu2 - cpu1, "frontend_si": cpu3 - cpu2, "pi_code0": cpu4 - cpu3}
     log.update({"wanted_ps": wanted * 1e12, "ctle_common_mode_v": common, "pi_ref_ps": t_ref * 1e12, "slicers": slicers,
                 "slicers_in_frontend": first, "pk": pk, "pc": pc, "pi_miss_ps": miss * 1e12, "lsb_mv": lsb * 1e3,
                 "slicer_offset_mv": (hi + lo) / 2 * 1e3,

@@ -7,11 +7,11 @@ functions (benches/lane.py) for its own runs:
   - ctle_pulses: the CTLE output pulse for each peaking code (channel, rx_term, CTLE, T/H load);
   - the DAC: slicer_threshold at two codes by bisection, and the ladder's operating point at eleven
     codes, which places the others between them (the DAC's code-to-threshold table);
-  - frontend: one deck for the pulse at the slicer inputs through the T/H pair with its clocks and
-    slicer load, sampled at the T/Hs' own hold instants (h(-1)..h8 against the instant: LR-3,
-    DR-10), the interpolator at code 0 through clkgen (ck0's fall against the bench clock: the
-    code table, LR-8) and the aperture run (a T/H pair on those clocks and one on the front end's
-    bench clock buffers, fed one ramp up and down);
+  - frontend: the pulse at the slicer inputs through the T/H pair with its clocks and slicer
+    load, sampled at the T/Hs' own hold instants (h(-1)..h8 against the instant: LR-3, DR-10);
+  - pi: one deck for the code table and the aperture run: the interpolator at code 0 through
+    clkgen (ck0's fall against the bench clock, LR-8; pi_static_run) with a T/H pair on those
+    clocks and one on the front end deck's bench clock buffers, both fed one ramp up and down;
   - dac_settling (here): one slicer clocked at 8 GHz, its code stepped, the DAC reference
     followed to its end: the first-order time constant (LR-9).
 It saves what they gave (raw.npz, raw.json), fits the model (rx16/model_fit.py) and writes the
@@ -77,25 +77,32 @@ def dac_settling(setup, common):
     return t[keep] - DAC_T_STEP, v[keep] - before
 
 
-AP_RAMP = (0.40e-9, 0.85e-9, 1.30e-9)   # the T/Hs' differential input rises, then falls back, over these
-AP_RAMP_V = 0.24                     # by this much (V differential): 0.53 mV a ps, inside the T/H's range
-AP_UP = (0.44e-9, 0.84e-9)           # falls kept on the rise and on the fall: three or four of each clock;
-AP_DOWN = (0.89e-9, 1.29e-9)         # the ramp is over before ck0's falls are read for the code table
+AP_RAMP = (0.95e-9, 1.45e-9, 1.95e-9)   # the T/Hs' differential input rises, then falls back, over these
+AP_RAMP_V = 0.24                     # by this much (V differential): 0.48 mV a ps, inside the T/H's range
+AP_UP = (1.0e-9, 1.44e-9)            # falls kept on the rise and on the fall, three or four of each clock:
+AP_DOWN = (1.5e-9, 1.94e-9)          # at ss ck180's falls came 146 ps apart until 0.8 ns after the reset
+AP_STOP = 2.0e-9                     # (design run), and a ramp from 0.40 ns missed its line by 2 mV
 
 
 def aperture_lines(common):
-    """Deck lines of the aperture run inside the front end deck (lane.frontend with pi_code=0): the
-    ramp up and down at the CTLE's common mode on nodes apinp/apinn, which feeds the T/H pair of
-    the interpolator's clocks (pi_code_lines' pithe/pitho), and a T/H pair on two more of the front
-    end deck's bench clock buffers (benches/lane.py, FE_CLOCK); every T/H output loaded alike
-    (wire and three slicer inputs, 1.6 fF a side). Returns (lines, probes)."""
+    """Deck lines of the aperture run inside the code table's deck (lane.pi_static_run at code 0):
+    the ramp up and down at the CTLE's common mode on nodes apinp/apinn, which feeds the T/H pair
+    of the interpolator's clocks (pi_code_lines' pithe/pitho), and a T/H pair on the front end
+    deck's bench clocks (its sources, both low at time zero, and buffers: benches/lane.py,
+    FE_CLOCK); every T/H output loaded alike (wire and three slicer inputs, 1.6 fF a side).
+    Returns (lines, probes)."""
     t0, tp, t1 = AP_RAMP
     half = AP_RAMP_V / 4
-    lines = [f"vrp apinp 0 pwl(0 {common - half:.6f} {t0:.4g} {common - half:.6f} {tp:.4g} {common + half:.6f}"
+    first = 0.1e-9 - lane.UI - 7.5e-12          # as the front end deck: ck0 falls at 0.1 ns + m period
+    wide = lane.UI - 15e-12
+    lines = [lane.FE_CLOCK,
+             f"vfck0 fck0s 0 pulse(0 {{vdd}} {first:.5g} 15p 15p {wide:.5g} {lane.PERIOD:.5g})", "rfck0 fck0s fck0r 100",
+             f"vfck180 fck180s 0 pulse(0 {{vdd}} {first + lane.UI:.5g} 15p 15p {wide:.5g} {lane.PERIOD:.5g})",
+             "rfck180 fck180s fck180r 100",f"vrp apinp 0 pwl(0 {common - half:.6f} {t0:.4g} {common - half:.6f} {tp:.4g} {common + half:.6f}"
              f" {t1:.4g} {common - half:.6f})",
              f"vrn apinn 0 pwl(0 {common + half:.6f} {t0:.4g} {common + half:.6f} {tp:.4g} {common - half:.6f}"
              f" {t1:.4g} {common + half:.6f})",
-             "xfck0 ck0r fck0 vdd 0 fe_ckbuf", "xfck180 ck180r fck180 vdd 0 fe_ckbuf",
+             "xfck0 fck0r fck0 vdd 0 fe_ckbuf", "xfck180 fck180r fck180 vdd 0 fe_ckbuf",
              "cw_fck0 fck0 0 {6f*wscale*cspread+0.8f*cspread+2.6f}", "cw_fck180 fck180 0 {6f*wscale*cspread+0.8f*cspread+2.6f}",
              "xfthe apinp apinn fep fen fck0 fck180 vdd 0 th", "xftho apinp apinn fop fon fck180 fck0 vdd 0 th"]
     for node in ("pithe_p", "pithe_n", "pitho_p", "pitho_n", "fep", "fen", "fop", "fon"):
@@ -196,12 +203,15 @@ def run_frontend(setup, arrays, rec):
     pk = rec["pk"]
     pick = rec["ctle_picks"][str(pk)]
     first = lane.threshold_codes(pick["h0"], pick["h1"], lsb)
-    extra = aperture_lines(rec["ctle_common_mode_v"])
-    fe, taus, cursors, (phase0, t_ref), (t, d) = lane.frontend(setup, pk, first, pick["t_sample"], pi_code=0, extra=extra,
-                                                                pi_th_in="apinp apinn")
+    fe, taus, cursors = lane.frontend(setup, pk, first, pick["t_sample"])
     arrays["fe_taus"], arrays["fe_cursors"] = taus, cursors
-    rec.update(frontend_pick=fe, frontend_slicers=first, frontend_taps=list(lane.FE_TAPS),
-               pi_table_s={"0": phase0}, pi_ref_s=t_ref)
+    rec.update(frontend_pick=fe, frontend_slicers=first, frontend_taps=list(lane.FE_TAPS))
+
+
+def run_pi(setup, arrays, rec):
+    (phase0, t_ref), (t, d) = lane.pi_static_run(setup, 0, extra=aperture_lines(rec["ctle_common_mode_v"]),
+                                                 th_in="apinp apinn", tstop=AP_STOP)
+    rec.update(pi_table_s={"0": phase0}, pi_ref_s=t_ref)
     aperture_from_waves(t, d, setup.vdd, rec)
 
 
@@ -211,7 +221,7 @@ def run_dacstep(setup, arrays, rec):
     rec.update(dac_step=list(DAC_STEP))
 
 
-RUNS = {"ctle": run_ctle, "dac": run_dac, "frontend": run_frontend, "dacstep": run_dacstep}
+RUNS = {"ctle": run_ctle, "dac": run_dac, "frontend": run_frontend, "pi": run_pi, "dacstep": run_dacstep}
 
 
 def characterise(setup, arrays=None, rec=None, only=None):

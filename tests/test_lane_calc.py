@@ -494,16 +494,16 @@ def test_pi_static_reads_after_its_start_and_refuses_unsettled_or_short():
 
 def test_the_front_end_deck_starts_with_every_slicer_in_reset():
     """At time zero both bench clocks are low and the slicers' SR latches in reset; the line is the
-    short copy, and with pi_code the interpolator sits at that code."""
+    short copy; the interpolator's deck lines tie its pins to the code."""
     slicers = lane.threshold_codes(0.15, 0.01, 1.35e-3)
-    body, copies, probes = lane.frontend_deck(2, slicers, 2, 0.05e-9, 1.6e-9, 20, pi_code=5)
+    body, copies, probes = lane.frontend_deck(2, slicers, 2, 0.05e-9, 1.6e-9, 20)
     for name in ("vck0", "vck180"):
         assert re.search(rf"^{name} \S+ 0 pulse\(0 \{{vdd\}} ", body, re.M)
     assert re.search(r"^vsrst srst_s 0 pwl\(0 0 ", body, re.M)
     assert all(line.split()[-4] == "srstn" for line in body.splitlines() if line.startswith("xs_"))
     assert " channel_fe" in body and not re.search(r" channel$", body, re.M)
-    assert re.search(r"^xpi ckip ckin ckqp ckqn 0 0 0 0 vdd 0 vdd ckr", body, re.M)
-    assert "v(ck0)" in probes and len(copies) == 3
+    assert len(copies) == 3
+    assert re.search(r"^xpi ckip ckin ckqp ckqn 0 0 0 0 vdd 0 vdd ckr", "\n".join(lane.pi_code_lines(5)), re.M)
 
 
 def test_read_dac_op_known_answer_and_refusals():

@@ -296,6 +296,29 @@ wires found its own at tt, ss and ff (Sparse; KLU tried at tt alone). The lane's
 changed nothing (1,342 and 1,312), noopiter (no plain Newton first) saved 100 iterations (7%), not
 kept: rx_term and th find theirs by plain Newton, which it skips, and 7% does not reach 60.
 
+### The slicer-input deck's operating point came from ngspice's own transient at tt and ff
+- Symptom: in the clean-clone CI of 6115491 and in design runs on 339173f the slicer-input deck
+  (lane.py, frontend) failed gmin and source stepping at tt and ff and took ngspice's transient
+  operating point, which left the pads at 0.400 V against the termination's 0.450 V in the CTLE
+  deck; that operating point alone took 129 CPU s at tt (design run, `.op` on the deck).
+- Cause: ck180's bench source started high, so the even slicers of every copy evaluated at DC,
+  a latch with no reset in force (their reset pin was tied off).
+- Fix: both bench clocks start low (every slicer in reset, both T/Hs holding) and the slicers'
+  reset is held for 40 ps; the operating point is found by dynamic gmin stepping at tt, ss and
+  ff (19 CPU s at tt), and every characterisation deck now refuses a transient operating point.
+  The same deck with only this changed (design runs, CI's codes): h1 3.04 -> 1.68 mV at tt,
+  15.14 -> 14.30 mV at ff, 10.26 mV at ss both ways.
+
+### A 0.3 ns front-end line brought the transmitter's first step back among the cursors
+- Symptom: with the channel's 1 ns lossless line cut to 0.3 ns in the slicer-input deck, h1 at
+  ss went from 10.26 to 8.83 mV and the instant 0.8 ps later; the CTLE deck's eyes moved 0.1 mV.
+- Cause: the transmitter's step from its mid level reflects at the pads and at the transmitter and
+  comes back 2 (td + 0.12 ns) later, 0.84 ns, among the hold instants; the shifted copies'
+  baselines are interpolated over 2 UI and do not cancel it (the CTLE deck's copies share one
+  launch and cancel it exactly).
+- Fix: 0.5 ns (back after 1.24 ns, past the last hold instant): h1 10.265 mV at ss against
+  10.261 on the whole line (design runs).
+
 ### Every corner of the bench clock and transmitter set a time point
 - Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
   and a 2 ps maximum step saved only 39% of them.
