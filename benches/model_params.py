@@ -46,7 +46,7 @@ DAC_CODES = (64, 160, 232, 250, 255, 256, 257, 262, 280, 352, 448)
 DAC_BISECTED = (192, 320)              # the codes whose thresholds are bisected, as the lane's LSB
 DAC_STEP = (256, 352)                  # the settling run's code step: 96 codes, about 120 mV
 DAC_T_STEP = 1.0e-9                    # when the code pins change
-DAC_T_STOP = 16.0e-9                   # five time constants at ss (3.2 ns) after the step
+DAC_T_STOP = 12.0e-9                   # 3.4 time constants at ss (3.28 ns) after the step; dac_tau wants 3
 
 
 def dac_settling(setup, common):
@@ -164,6 +164,9 @@ def aperture_from_waves(t, d, vdd, rec):
 
 
 def run_ctle(setup, arrays, rec):
+    # the lane's run: the fit takes the pulse up to 12 UI after its peak (lane.CTLE_TAIL); up to
+    # 1.2 ns after it the fit's rms at ss rose 0.375 -> 0.397 mV (pk 0) with the model's pulse at
+    # the slicer inputs unchanged to 0.01 mV, at 17 CPU s more (design runs)
     pulses, common = lane.ctle_pulses(setup)
     for pk, (t, p) in pulses.items():
         arrays[f"ctle_t{pk}"], arrays[f"ctle_p{pk}"] = t, p

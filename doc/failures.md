@@ -319,6 +319,14 @@ kept: rx_term and th find theirs by plain Newton, which it skips, and 7% does no
 - Fix: 0.5 ns (back after 1.24 ns, past the last hold instant): h1 10.265 mV at ss against
   10.261 on the whole line (design runs).
 
+### Characterisation levers not kept (design runs of 2026-12-21 on this branch)
+| lever | what it gave |
+|---|---|
+| the interpolator at code 0 inside the slicer-input deck | 168 CPU s against 47 s without it at ss (1652 time points against 1268, and every device iterating as the interpolator's): its own deck costs 30-40 s |
+| the slicer-input deck with two launch phases in place of four | from 6115491's CI tables, every other row: h1 off by 3-11 mV (cubics across 31 ps) |
+| the slicers' reset held for 40 ps in the bisection deck | LSB 1.3008 against 1.3466 mV and offset +2.81 against +0.12 mV at tt: the start state of the SR latch reaches the decision (slicer_dac_mid_code); no CPU saved |
+| the CTLE output deck at a 2 ps maximum step | eyes after the tap 0.35-0.42 mV lower, h1 0.7 mV off at tt; 25 against 35 CPU s |
+
 ### Every corner of the bench clock and transmitter set a time point
 - Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
   and a 2 ps maximum step saved only 39% of them.
