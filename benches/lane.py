@@ -592,9 +592,10 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9, held
 
 # ---------------------------------------------------------------- 1b. interpolator code table
 
-PI_READ_FROM = 1.0e-9    # ck0's falls at a static code are read from here, 0.8 ns after the reset's release
-PI_READ_SPAN = 0.4e-9    # at 0.2 ns, and this long (three falls): at ss the reading from 1.0 ns lay within
-                         # 0.06 ps of that from 1.2 ns, at tt within 0.01 ps (design runs, smooth bench clock)
+PI_READ_FROM = 1.2e-9    # ck0's falls at a static code are read from here to the run's end, 1.0 ns after the
+PI_READ_SPAN = 0.4e-9    # reset's release at 0.2 ns: at ss ck0 still drifts by 0.1 ps a period at 1.2 ns (the
+                         # reading 38.20 ps against 38.05 in two-cycle code tables, 38.33 from 1.0 ns), at tt and
+                         # ff it has settled by 0.8 ns (design runs; code table runs of 6115491's CI)
 
 
 def pi_code_lines(code, t_reset=0.2e-9, th_in="vcmx vcmx", smooth=False):
@@ -622,8 +623,8 @@ def pi_static_run(setup, code=0, extra=None, th_in="vcmx vcmx", tstop=PI_READ_FR
     from one run at the front end's time step (FE_STEP, as the lane's 2 ps) on the breakpoint-free
     bench clock (816 time points in 1.6 ns against 1134 with its PULSE sources; code 0 within
     0.1 ps of the four-code table of 6115491's CI at tt and 0.15 ps at ss, design runs): a code
-    table's entry in 1.4 ns, where a stepped table takes 1 ns a code. `extra` (lines, probes) adds a caller's
-    parts to the deck and `th_in` feeds the T/H pair. Returns (ck0's fall, the reference) and the
+    table's entry in 1.6 ns, where a stepped table takes 1 ns a code. `extra` (lines, probes)
+    adds a caller's parts to the deck and `th_in` feeds the T/H pair. Returns (ck0's fall, the reference) and the
     deck's waves (t, {probe: values})."""
     lines = ["vdd vdd 0 {vdd}"] + pi_code_lines(code, th_in=th_in, smooth=True)
     probes = ["v(ck0)", "v(ckip,ckin)"]
