@@ -178,7 +178,7 @@ FE_SI_LEAD = 6       # zeros before the pulse bit in the slicer-input deck (its 
 FE_STEP = "0.5p {tstop:.4g} 0 2p"   # its time step: 2 ps at most, as the lane's T/H samples allow (tool notes)
 
 
-def ctle_pulses(setup, t_launch=0.2e-9, span=None, line_td=None):
+def ctle_pulses(setup, t_launch=0.05e-9, span=None, line_td=None):
     """Pulse responses at the CTLE output (T/H pair as load, tracking) for each peaking code.
 
     One deck holds eight copies of transmitter, channel, rx_term and CTLE, two a peaking code: one
