@@ -306,7 +306,7 @@ def frontend_deck(pk, slicers, phases=FE_PHASES, t_launch=0.05e-9, tstop=2.8e-9,
     At time zero both bench clocks are low, so every slicer is in its reset phase and every T/H
     holds, and the slicers' SR latches are reset until 40 ps: with ck180 high from the start the
     even slicers evaluated at DC and the operating point came from ngspice's transient at tt and
-    ff, with the pads 50 mV from their DC level (doc/failures.md).
+    ff, with the pads 50 mV from their DC level (*rx16 design failures*, Lane run time).
 
     Returns (body, copies, probes): copies is a list of (tag, launch shift in s, pulse or not).
     """

@@ -59,7 +59,8 @@ def deck(state, phases, span, t_launch=0.05e-9):
     t_bit0 = t_launch + lane.FE_SI_LEAD * UI
     tstop = t_bit0 + state["guess"] + (lane.FE_TAPS[1] + 3) * UI
     n_tail = int(np.ceil((tstop - t_bit0) / UI))
-    body, copies, probes = lane.frontend_deck(state["pk"], state["first"], phases, t_launch, tstop, n_tail, span=span)
+    body, copies, probes = lane.frontend_deck(state["pk"], state["first"], phases, t_launch, tstop, n_tail, span=span,
+                                              line_td=lane.channel_td())   # the whole line, as its instants assume
     return body, copies, probes, t_bit0
 
 

@@ -20,8 +20,8 @@ The bench steps the model by DT = UI/32 on each rise of `tick`; model time is re
 | rx16_channel | a_k = 0.8 V (+-1) (1 or 10^(-3.5/20) for a repeated bit); t_k = T0 + shift + k UI (1 - ppm) + SJ; v(t) = sum_k a_k p(t - t_k - td) | p: the channel's ladder (rx16/channel.py) from a 50 ohm source with 150 fF into 50 ohm, by FFT at DT; the too-lossy table: the ladder's R and G doubled (33.3 dB at 8 GHz) |
 | rx16_ctle | H(s) = K (1 + s/wz) / ((1 + s/wp)(1 + s/(Q w0) + (s/w0)^2)) exp(-s td), one a peaking code; a state a pole, stepped exactly for an input linear over DT | the CTLE output pulse of `ctle_pulses` (channel, rx_term, CTLE, T/H pair as load), through the channel model |
 | rx16_th | tau dv/dt = u - v while tracking, held from the clock's fall + t_ap; y_k = g g_clk v + beta y_(k-1) | the front end's pulse at the slicer inputs (`frontend`: T/H pair with its clocks and slicers), rows within one UI of its instant (LR-3, DR-10) |
-| rx16_slicer | q = (y + n > v_th + os); tau_dac dv_th/dt = thr(c) - v_th; thr interpolated on the code table | `slicer_threshold` at eleven codes, denser about 256; tau_dac from a slicer clocked at 8 GHz stepping its code 256 -> 352 (LR-9) |
-| rx16_clocks | ck0 falls at t_ref + m PERIOD + phi(u), ck180 half a period on; each T/H holds s_e (s_o) after its clock's fall, plus its aperture; u the code unwrapped (a 127 -> 0 step is one code: LR-8); clk1g every fourth ck0 fall, pc taken on its rise | `pi_table` (PI -> clkgen -> T/H clock, ck0's fall against the bench clock's I crossing) at codes 0, 32, 64, 96; s_e, s_o and the T/H's gain on these clocks from the aperture run: a T/H pair on the interpolator and clkgen and one on the front end deck's bench clock buffers, a ramp up and down through both |
+| rx16_slicer | q = (y + n > v_th + os); tau_dac dv_th/dt = thr(c) - v_th; thr interpolated on the code table | the ladder's operating point (v(refp) - v(refn)) at eleven codes, denser about 256, mapped through `slicer_threshold`'s bisection at codes 192 and 320; tau_dac from a slicer clocked at 8 GHz stepping its code 256 -> 352 (LR-9) |
+| rx16_clocks | ck0 falls at t_ref + m PERIOD + phi(u), ck180 half a period on; each T/H holds s_e (s_o) after its clock's fall, plus its aperture; u the code unwrapped (a 127 -> 0 step is one code: LR-8); clk1g every fourth ck0 fall, pc taken on its rise | one deck (`pi_static_run` with the aperture parts): ck0's fall against the bench clock's I crossing at code 0 (PI -> clkgen -> T/H clock) and one period over the 128 codes; s_e, s_o and the T/H's gain on these clocks from the aperture run in the same deck: a T/H pair on the interpolator and clkgen and one on the front end deck's bench clock buffers, a ramp up and down through both |
 | rx16_dfe_sel | d_k = (frc ? fval : d_(k-1)) ? dh_k : dl_k; e_k beside d_k | - |
 | rx16_demux | 8 bits a word, q[0] the earliest, loaded midway between clk1g edges | - |
 
@@ -47,14 +47,17 @@ What the equations' terms are, model by model:
   slicer inputs at the corner; g_clk is the ratio of its gain on the lane's clocks to that on the
   front end deck's (a ramp through both). t_edge and even_edge, from the clocks, give the next
   falling edge of ck0 (even) or ck180 (odd).
-- rx16_slicer: n is drawn once a decision; thr(c) is interpolated on the DAC's measured
-  code-to-threshold table (256 = zero; the table holds the slicer's own offset at the corner);
-  os is a bench input (mismatch).
+- rx16_slicer: n is drawn once a decision; thr(c) is interpolated on the DAC's code-to-threshold
+  table (256 = zero): the ladder's operating point at each code, mapped linearly through the
+  thresholds bisected at codes 192 and 320, so the table holds the slicer's gain and offset at the
+  corner but not the decision's memory about the mid code (slicer_dac_mid_code); os is a bench
+  input (mismatch).
 - rx16_clocks: s_e and s_o are what the T/Hs' sampling on these clocks (clkgen's edges and its
   ck180) adds to or takes from their sampling on the front end deck's bench clocks, where the
-  T/H model was fitted (a ramp through both, at the corner). phi is interpolated on the measured
-  code-to-ck0-fall table (absolute from the bench clock's I crossings, the chain PI -> clkgen ->
-  T/H clock as one). u is the code unwrapped: pc is taken on clk1g's rise and a step of k codes
+  T/H model was fitted (a ramp through both, at the corner). phi is code 0's measured ck0 fall
+  (absolute from the bench clock's I crossings, the chain PI -> clkgen -> T/H clock as one) plus
+  one period over the 128 codes: four-code tables put each quadrant at 31.06-31.35 ps against
+  31.25 (clean-clone CI of 6115491, tt, ss and ff). u is the code unwrapped: pc is taken on clk1g's rise and a step of k codes
   modulo 128 moves u by k, so 127 -> 0 moves the sample by one code and adds a period to nothing
   else (LR-8). j_m and j'_m are random jitter, rms rj (s), a draw an edge. clk1g (= ckr) toggles
   every fourth ck0 fall (1 GHz); q_load marks the demux's load, half a clk1g half-period after
@@ -96,9 +99,10 @@ bits, beside that lane's (transistors, same codes and bits); a model figure is a
 | bit errors (model) | 0 of 127 | 0 of 127 |
 | CPU of the block runs (s) | 898 | 1038 |
 
-The block runs' CPU: the slicer-input pulse 317 / 182 s, the code table 172 / 467 s (two clk1g
-cycles a code at ss), the aperture run 188 / 131 s, the DAC table 190 / 224 s (tt / ss); the fit
-and the model's build and pulse check add about a minute.
+The block runs' CPU then: the slicer-input pulse 317 / 182 s, the code table 172 / 467 s (two
+clk1g cycles a code at ss), the aperture run 188 / 131 s, the DAC table 190 / 224 s (tt / ss); the
+fit and the model's build and pulse check add about a minute. The block runs as they are now, and
+what they cost, are in "CPU of the block runs" below.
 
 The front end deck clocks its T/Hs from bench buffers; the lane clocks them from clkgen, whose
 edges make them sample 3.6-5.3 ps earlier (the aperture run's ramp). Without that shift the model
@@ -120,6 +124,101 @@ drift) through three 127 -> 0 wraps: no bit slipped in 20,000 PRBS7 bits, at tt 
 126 -> 510) and with the unit test's parameters; without the ramp the same run errs. 20,000 bits
 (1.25 us) take 1.6 s of CPU at tt once built (the build about 14 s), most of it the channel's sum
 over its 7 ns pulse: a 20 us training run about 25 s.
+
+## CPU of the block runs
+
+The lane bench and the model's characterisation each run their own block decks (benches share no
+results); both now print the CPU seconds of each part and their sum, `characterisation_cpu_s`.
+What changed (issue "The sign-off run inside its CPU budget", item 1; *rx16 design failures*,
+"Lane run time"):
+
+- slicer-input deck: its operating point from DC (both bench clocks low at time zero, the
+  slicers' latches reset for 40 ps), where at tt and ff it came from ngspice's own transient; the
+  channel's lossless line 0.5 ns in place of 1 ns (`fe_channel`: the same waves 0.5 ns sooner,
+  no echo inside the deck); each slicer's ladder held at its code's operating point
+  (`dac_legs_op`, `slicer_held_dac`: its 58 static FinFETs out of the deck);
+- CTLE output deck: the same line, launched at 0.05 ns, run to 12 UI after the pulse's peak;
+- code table: code 0 alone, from a 1.6 ns deck of the interpolator and clkgen on the
+  breakpoint-free bench clock, and one period over the 128 codes (`pi_static_run`);
+- slicer LSB: bisection from +-0.125 V in 10 runs, the same thresholds as from +-0.5 V in 12 at
+  the same input common mode (each run is a deck of its own); the common mode, the CTLE deck's
+  mean over its run, is 0.02-0.26 mV higher over the shorter run, which moved one bisection step
+  at ss and with doubled wires (LSB 1.3580 against 1.3561 mV at ss);
+- model: its DAC table from the ladder's operating point at the eleven codes, mapped through
+  the lane's two bisected thresholds; its aperture run inside the code table's deck, on a ramp
+  from 0.95 to 1.95 ns; its DAC settling run 12 ns in place of 16 (tau 3.299 against 3.275 ns
+  at ss on the same record cut short).
+
+CPU s by part. "Before" in CI is the clean-clone CI of 6115491 (eight benches side by side);
+every other column is a design run (`python3 benches/lane.py --corner C --codes-only`,
+`python3 benches/model_params.py --corner C`), with two or three of these and another session's
+runs (OpenROAD, a lane) on the machine's eight threads. CPU seconds grow with the load: the same
+slicer-input deck took 47-49 s in the runs that first checked it and 76-82 s in those below; the
+lane's whole characterisation took 159-178 s in runs of 471fcac (code 0 read 0.2 ns earlier).
+
+| lane | corner | CTLE output | slicer LSB | slicer-input pulse | code table | characterisation |
+|---|---|---|---|---|---|---|
+| before: clean-clone CI of 6115491 | tt | 53.9 | 23.5 | 339.3 | 172.2 | 588.9 |
+| before: clean-clone CI of 6115491 | ss | 56.6 | 29.7 | 183.5 | 451.5 | 721.2 |
+| before: clean-clone CI of 6115491 | ff | 55.9 | 25.6 | 339.2 | 178.8 | 599.5 |
+| before: clean-clone CI of 6115491 | tt, wires x2 | 54.7 | 27.2 | 321.1 | 186.2 | 589.3 |
+| before: design run on 339173f | tt | 37.4 | 24.2 | 345.6 | 122.8 | 529.9 |
+| before: design run on 339173f | ff | 38.0 | 31.4 | 355.5 | 132.7 | 557.6 |
+| after: design run of 56387a7 | tt | 42.6 | 30.8 | 81.5 | 40.9 | 195.8 |
+| after: design run of 56387a7 | ss | 42.7 | 34.8 | 76.6 | 38.7 | 192.8 |
+| after: design run of 56387a7 | ff | 41.8 | 30.0 | 76.2 | 46.3 | 194.2 |
+| after: design run of 56387a7 | tt, wires x2 | 42.3 | 31.6 | 78.2 | 44.8 | 196.9 |
+
+| model | corner | CTLE output | DAC table | slicer-input pulse | code table and aperture | DAC settling | characterisation |
+|---|---|---|---|---|---|---|---|
+| before: design runs of 2026-12-20 (above) | tt | 31 with the settling | 190 | 317 | 172 + 188 | - | 898 |
+| before: design runs of 2026-12-20 (above) | ss | 34 with the settling | 224 | 182 | 467 + 131 | - | 1038 |
+| before: design run on 339173f | ss | 59.9 | 325.3 | 241.3 | 636.0 + 206.0 | 26.8 | 1495.3 |
+| after: design run of 3693a46 | tt | 50.3 | 38.3 | 80.1 | 63.1 | 19.8 | 251.7 |
+| after: design run of 3693a46 | ss | 50.9 | 42.3 | 79.8 | 58.8 | 21.1 | 252.8 |
+| after: design run of 56387a7 | tt | 43.0 | 39.2 | 79.3 | 67.0 | 19.4 | 247.9 |
+| after: design run of 56387a7 | ss | 41.3 | 42.8 | 78.8 | 56.3 | 18.8 | 238.0 |
+
+The pulse and the codes. At ss, where the slicer-input deck found its DC operating point before,
+every code is the same and the pulse at the slicer inputs agrees within 0.002 mV rms (h0 172.778
+against 172.78 mV, h1 10.266 against 10.26, h(-1) 8.015 against 8.02, the instant 1227.64 ps
+both). At tt, ff and tt with doubled wires the codes move with the operating point alone: the old
+deck with only the clocks' start changed (design runs with 6115491's CI codes) gave the new
+deck's pulse within 0.007 mV at tt, ff and tt with doubled wires (h1 1.678 against 1.672 mV at
+tt, 14.300 against 14.293 at ff, 2.315 against 2.312 with doubled wires; that old deck took
+243 CPU s with doubled wires against 75 for the new one). Against the CI's pulse from the transient operating point the cursors moved by
+0.51 mV rms at tt, 0.41 at ff and 0.96 with doubled wires, and the eye after the tap rose by 1.3,
+2.2 and 1.2 mV.
+
+| codes | tt | ss | ff | tt, wires x2 |
+|---|---|---|---|---|
+| before (CI of 6115491) | pc 9, pk 2, 258/254, 374 | pc 117, pk 0, 264/248, 391 | pc 28, pk 1, 268/244, 370 | pc 1, pk 2, 260/252, 373 |
+| after (design runs) | pc 9, pk 2, 257/255, 372 | pc 117, pk 0, 264/248, 391 | pc 27, pk 1, 268/244, 370 | pc 2, pk 2, 258/254, 371 |
+| h0 (mV), before / after | 155.34 / 154.97 | 172.78 / 172.78 | 123.36 / 123.46 | 151.74 / 152.13 |
+| h1 (mV), before / after | 3.04 / 1.67 | 10.26 / 10.27 | 15.14 / 14.29 | 5.23 / 2.31 |
+| h(-1) (mV), before / after | 4.55 / 4.35 | 8.02 / 8.02 | 4.60 / 3.90 | 4.42 / 4.83 |
+| eye after the tap (mV), before / after | 130.29 / 131.59 | 146.23 / 146.22 | 86.09 / 88.27 | 127.16 / 128.41 |
+| instant (ps), before / after | 1216.08 / 1216.08 | 1227.64 / 1227.64 | 1212.72 / 1211.75 | 1217.63 / 1218.61 |
+| LSB (mV), before / after | 1.3466 / 1.3466 | 1.3561 / 1.3580 | 1.2112 / 1.2112 | 1.3466 / 1.3485 |
+| code 0's ck0 fall (ps), before / after | 7.32 / 7.41 | 38.05 / 38.20 | 109.67 / 109.81 | 16.42 / 16.51 |
+
+The model against the transistors at ss, same design, before and after (design runs of
+339173f's and of this branch's model_params): pulse at the slicer inputs h0 -0.27 % both, h1
+-6.21 % before and -8.32 % after, h(-1) -8.88 % and -7.41 %; T/H fit 0.334 mV rms both (tau
+8.211 / 8.216 ps, aperture -2.010 / -2.007 ps); shift on the lane's clocks, even / odd, -1.71 /
+-1.62 ps before (a ramp from 1.5 to 3.9 ns) and -1.80 / -1.57 ps after; code 0's ck0 fall 38.05
+ps before (four-code table), 38.11 ps after. The CTLE fit's rms is taken over the run: 0.322,
+0.283, 0.246, 0.221 mV (pk 0-3) over 1.3 ns after the peak before, 0.375, 0.330, 0.288, 0.259 mV
+over 0.83 ns now; the two runs' pulses agree within 0.003 mV rms there, and the old pulse fitted
+over the new span gives the same 0.375 and 0.259 mV: the shorter span, not the fit, moved the
+figure. The DAC table: LSB 1.302 mV before (a line through eleven bisected codes, with a worst step
+of 2.13 LSB at the mid code, the decision's memory) and 1.358 mV after (0.12 LSB), against the
+lane's own 1.358 mV from codes 192 and 320.
+
+At tt the front end's h1 is now 1.67 mV (from its DC operating point) and the model gives 1.32
+mV: -20.8 %, 0.35 mV, outside the 10 % that held for a 12.2 mV h1 (pending row
+model_h1_small);
+h0 -0.18 %, h(-1) -2.95 %, CTLE fit 0.291, 0.248, 0.212, 0.192 mV, T/H fit 0.217 mV, tau 5.08 ps.
 
 ## With the logic
 
@@ -201,15 +300,15 @@ it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic 
 
 - ck180's fall is taken half a period after ck0's (the aperture run's clkgen gave 62.39 ps at
   tt and 62.35 ps at ss at code 0); the odd T/H's shift carries the rest.
-- The code table and the aperture run both simulate the interpolator and clkgen; one deck could
-  give both and save about 150 CPU s a corner.
 - The shift on the lane's clocks comes from a slow ramp, the T/H fit from pulses on the bench's
   clocks; at tt the model's h1 is 4.4 mV over the lane's. A pulse run on the lane's own clocks
   would tell the two apart.
-- The code table has four codes; the all-codes pi bench that shows its interpolation error is not
-  built.
+- The code table is code 0 and one period over the 128 codes; the all-codes pi bench that shows
+  the interpolator's own error against that line is not built.
 - The slicers' decision memory and kickback (*rx16 design failures*, "Track-and-hold and slicer")
   and the select loop's timing are not modelled; noise is a bench input, not from a noise run.
 - The too-lossy channel is one fixed scale (R and G x2), chosen by a pin.
-- The DAC table steps back at the mid code (+2.6 mV at 256, -1.3 mV at 257 at tt; *rx16 design
-  failures*, "Real-number model"): the model takes it as measured.
+- The DAC table is the ladder's operating point through two bisected thresholds, so it no longer
+  carries the step back at the mid code that bisection found at each code (+2.6 mV at 256, -1.3 mV
+  at 257 at tt; *rx16 design failures*, "Real-number model"): that step is the decision's memory,
+  not the ladder's (slicer_dac_mid_code), and the model has no decision memory.
