@@ -326,6 +326,7 @@ kept: rx_term and th find theirs by plain Newton, which it skips, and 7% does no
 | the slicer-input deck with two launch phases in place of four | from 6115491's CI tables, every other row: h1 off by 3-11 mV (cubics across 31 ps) |
 | the slicers' reset held for 40 ps in the bisection deck | LSB 1.3008 against 1.3466 mV and offset +2.81 against +0.12 mV at tt: the start state of the SR latch reaches the decision (slicer_dac_mid_code); no CPU saved |
 | the CTLE output deck at a 2 ps maximum step | eyes after the tap 0.35-0.42 mV lower, h1 0.7 mV off at tt; 25 against 35 CPU s |
+| breakpoint-free bench clocks and transmitters in the slicer-input deck | 921-926 time points against 1268 (about 60 against 77 CPU s), but h0 1.1 mV lower and h1 0.36 mV higher at ff, h1 0.16 mV lower at ss, the instant 0.2 ps later |
 
 ### Every corner of the bench clock and transmitter set a time point
 - Symptom: with a 1 ps maximum step the lane took 1241 time points a ns where 1000 would do,
