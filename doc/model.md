@@ -202,8 +202,9 @@ tt, 14.300 against 14.293 at ff, 2.315 against 2.312 with doubled wires; that ol
 | LSB (mV), before / after | 1.3466 / 1.3466 | 1.3561 / 1.3580 | 1.2112 / 1.2112 | 1.3466 / 1.3485 |
 | code 0's ck0 fall (ps), before / after | 7.32 / 7.41 | 38.05 / 38.20 | 109.67 / 109.81 | 16.42 / 16.51 |
 
-The model against the transistors at ss, same design, before and after (design runs of
-339173f's and of this branch's model_params): pulse at the slicer inputs h0 -0.27 % both, h1
+The model against the transistors at ss, same design, before and after (design runs on 339173f
+and of 56387a7, 2026-12-21, `python3 benches/model_params.py --corner ss`; 3693a46 gave the same
+figures): pulse at the slicer inputs h0 -0.27 % both, h1
 -6.21 % before and -8.32 % after, h(-1) -8.88 % and -7.41 %; T/H fit 0.334 mV rms both (tau
 8.211 / 8.216 ps, aperture -2.010 / -2.007 ps); shift on the lane's clocks, even / odd, -1.71 /
 -1.62 ps before (a ramp from 1.5 to 3.9 ns) and -1.80 / -1.57 ps after; code 0's ck0 fall 38.05
@@ -216,9 +217,11 @@ of 2.13 LSB at the mid code, the decision's memory) and 1.358 mV after (0.12 LSB
 lane's own 1.358 mV from codes 192 and 320.
 
 At tt the front end's h1 is now 1.67 mV (from its DC operating point) and the model gives 1.32
-mV: -20.8 %, 0.35 mV, outside the 10 % that held for a 12.2 mV h1 (pending row
-model_h1_small);
-h0 -0.18 %, h(-1) -2.95 %, CTLE fit 0.291, 0.248, 0.212, 0.192 mV, T/H fit 0.217 mV, tau 5.08 ps.
+mV: -20.8 %, 0.35 mV, outside the 10 % that held for the 12.2 mV h1 of 2026-12-20 (pending row
+model_h1_small); h0 -0.18 %, h(-1) -2.95 %, CTLE fit 0.291, 0.248, 0.212, 0.192 mV, T/H fit
+0.217 mV rms, tau 5.08 ps, shift on the lane's clocks -1.50 / -1.54 ps (design run of 56387a7).
+No run of the model at tt before this branch is on the same front end: there the slicer-input
+deck started from ngspice's transient operating point.
 
 ## With the logic
 
