@@ -188,7 +188,10 @@ deck's pulse within 0.007 mV at tt, ff and tt with doubled wires (h1 1.678 again
 tt, 14.300 against 14.293 at ff, 2.315 against 2.312 with doubled wires; that old deck took
 243 CPU s with doubled wires against 75 for the new one). Against the CI's pulse from the transient operating point the cursors moved by
 0.51 mV rms at tt, 0.41 at ff and 0.96 with doubled wires, and the eye after the tap rose by 1.3,
-2.2 and 1.2 mV.
+2.2 and 1.2 mV. The whole lane on the new tt codes (design run of 56387a7, `python3
+benches/lane.py --corner tt`): 0 of 127 bits wrong, inner eye 265.09 mV against the CI's 265.11,
+least-squares h1 -0.81 mV both, 0 of 72 error bits wrong against 0 of 75; its characterisation
+199.6 CPU s, its transient 1,235.1.
 
 | codes | tt | ss | ff | tt, wires x2 |
 |---|---|---|---|---|
