@@ -653,12 +653,7 @@ def pi_static(t, ck0, ref_wave, vdd, t_from, spread=1.5e-12, least=3):
     window = falls[(falls > t_from) & (falls > ref[0])]
     if len(window) < least:
         raise BenchError(f"pi: {len(window)} ck0 falls after {t_from * 1e9:.3g} ns, {least} needed")
-    phases = np.array([(f - ref[ref <= f][-1]) % PERIOD for f in window])
-    mean = float(np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
-    off = (phases - mean + PERIOD / 2) % PERIOD - PERIOD / 2
-    if np.max(np.abs(off)) > spread:
-        raise BenchError(f"pi: ck0's falls spread {np.max(np.abs(off)) * 1e12:.1f} ps about their mean")
-    return mean, float(ref[0] % PERIOD)
+    return settled_phase(window, ref, spread, "pi: ck0's falls"), float(ref[0] % PERIOD)
 
 
 def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
@@ -721,6 +716,17 @@ def pi_table_run(setup, codes, t_reset, settle, cycles):
     return table_from_waves(t, data["v(ck0)"], data["v(ckr)"], data["v(ckip,ckin)"], setup.vdd, codes, change, settle)
 
 
+def settled_phase(falls, ref, spread, what):
+    """ck0's falls after their last reference crossing, averaged on the circle (s, mod one period);
+    BenchError if a fall lies more than `spread` from the mean."""
+    phases = np.array([(f - ref[ref <= f][-1]) % PERIOD for f in falls])
+    mean = float(np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
+    off = (phases - mean + PERIOD / 2) % PERIOD - PERIOD / 2
+    if np.max(np.abs(off)) > spread:
+        raise BenchError(f"{what} spread {np.max(np.abs(off)) * 1e12:.1f} ps about their mean")
+    return mean
+
+
 def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, guard=0.1e-9, spread=1.5e-12, span=0.6e-9):
     """The table {code: ck0 fall after the reference's rising crossing (s, mod one period)} and the
     first reference crossing (mod one period).
@@ -751,12 +757,7 @@ def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, guard=0.
         window = falls[(falls > max(start + settle, end - span)) & (falls < end) & (falls > ref[0])]
         if len(window) < 3:
             raise BenchError(f"pitable: code {code} gave {len(window)} settled ck0 falls")
-        phases = np.array([(f - ref[ref <= f][-1]) % PERIOD for f in window])
-        mean = float(np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
-        off = (phases - mean + PERIOD / 2) % PERIOD - PERIOD / 2
-        if np.max(np.abs(off)) > spread:
-            raise BenchError(f"pitable: code {code}'s ck0 falls spread {np.max(np.abs(off)) * 1e12:.1f} ps about their mean")
-        table[code] = mean
+        table[code] = settled_phase(window, ref, spread, f"pitable: code {code}'s ck0 falls")
     return table, float(ref[0] % PERIOD)
 
 
