@@ -31,7 +31,8 @@ module lms #(
     output logic        check_open,     // and fewer than CHK_IN lay inside the margin
     output logic [8:0]  c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo
 );
-    localparam int W = 10 + FRAC;
+    localparam int W  = 10 + FRAC;
+    localparam int BW = $clog2(BAND + 2);   // a window's movement, counted up to BAND + 1
 
     logic signed [W-1:0] dlev_acc, h1_acc;
     logic                d_last;        // d[15] of the previous word
@@ -39,20 +40,30 @@ module lms #(
     logic [7:0]          cnt;
     logic [15:0]         dprev, valid;
     logic [4:0]          nvalid;
-    logic [4:0]          pos_r, neg_r;  // this word's +1 and -1 signs and its used decisions,
-    logic [4:0]          nvalid_r;      // registered: the update runs a cycle later
+    logic signed [5:0]   step_nx;       // this word's signs: +1s less -1s, 2 pos - nvalid
+    logic signed [5:0]   step_r;        // registered: the update runs a cycle later
+    logic [4:0]          nvalid_r;      // with its used decisions
+    logic [4:0]          neg;           // of them -1s, (nvalid - step) / 2
     logic                mode_r;
+    logic signed [5:0]   h_step;        // h1's step: the signs' sum, negated in mode 1
+    logic [FRAC+1:0]     d_fr, h_fr;    // fraction plus step: bit FRAC+1 a borrow, FRAC a carry
+    logic                d_up, d_dn, h_up, h_dn;   // an update moves the integer part
+    logic                upd;           // an update is made this cycle
     logic                at_end;        // a code sum within 6 codes of the DAC's ends
-    logic signed [9:0]   h1_r;          // registered h1, dLev + h1 and dLev - h1 for the codes
     logic                at_end_r;
     logic [$clog2(WIN)-1:0] win_cnt;
-    logic signed [9:0]   dmin, dmax, hmin, hmax;
+    logic [BW-1:0]       d_hi, d_lo, h_hi, h_lo;   // this window: codes above its minimum and
+    logic                d_wide, h_wide;           // below its maximum; moved over BAND
     logic [1:0]          quiet;         // quiet windows in a row, held at QUIET
     logic [7:0]          used0, used1;  // decisions used this window in each mode, held at 255
     logic [8:0]          used_nx;
     logic                quiet_now;
-    logic signed [11:0]  s [8];         // code sums: dhe dho dle dlo, ee +h1, ee -h1, eo +h1, eo -h1
-    logic signed [11:0]  lv_p, lv_m;
+    logic [1:0]          slot;          // the code sums, four cycles round: two a cycle
+    logic signed [11:0]  h_s;           // +h1 in slots 0 and 2, -h1 in 1 and 3
+    logic signed [11:0]  s_d, s_e;      // dhe dle dho dlo; ee +h1, ee -h1, eo +h1, eo -h1
+    logic [8:0]          t_d, t_e;
+    logic [8:0]          ee_p, ee_m, eo_p, eo_m;   // the error codes of both modes
+    logic                mode_q;        // mode a cycle later: the error pins follow it
     logic                check_q;       // check as last seen: its edges restart alternation
     logic                check_qq;      // a cycle before: the counts see the check's words only
     logic [9:0]          chk0, chk1;    // decisions used in the check, each mode, held at CHK_USED
@@ -62,6 +73,8 @@ module lms #(
     assign dlev     = 10'(dlev_acc >>> FRAC);
     assign h1       = 10'(h1_acc >>> FRAC);
     assign use_word = en && !discard;
+    assign c_ee     = mode_q ? ee_m : ee_p;
+    assign c_eo     = mode_q ? eo_m : eo_p;
 
     function automatic logic [8:0] clamp(input logic signed [11:0] v);
         if (v < 0) clamp = 9'd0;
@@ -81,74 +94,100 @@ module lms #(
     endfunction
 
     always_comb begin
-        dprev  = {d[14:0], d_last};
-        valid  = d & (mode ? ~dprev : dprev);
-        nvalid = pop16(valid);
+        dprev   = {d[14:0], d_last};
+        valid   = d & (mode ? ~dprev : dprev);
+        nvalid  = pop16(valid);
+        step_nx = $signed({pop16(valid & e), 1'b0}) - $signed({1'b0, nvalid});
+        neg     = 5'(($signed({1'b0, nvalid_r}) - step_r) >>> 1);
+        h_step  = mode_r ? -step_r : step_r;
+        // a step is at most 16 of 2^FRAC (a quarter code), so the integer part moves by one
+        d_fr    = {2'b0, dlev_acc[FRAC-1:0]} + (FRAC+2)'(step_r);
+        h_fr    = {2'b0, h1_acc[FRAC-1:0]} + (FRAC+2)'(h_step);
+        upd     = !at_end_r && !hold && !sat && !check;
+        d_up    = upd && d_fr[FRAC+1:FRAC] == 2'b01;
+        d_dn    = upd && d_fr[FRAC+1];
+        h_up    = upd && h_fr[FRAC+1:FRAC] == 2'b01;
+        h_dn    = upd && h_fr[FRAC+1];
         used_nx = {1'b0, mode_r ? used1 : used0} + {4'b0, nvalid_r};
-        chk_in_nx = {1'b0, chk_in} + {1'b0, neg_r};
-        quiet_now = !sat && !hold && !check && (dmax - dmin <= 10'(BAND)) && (hmax - hmin <= 10'(BAND))
+        chk_in_nx = {1'b0, chk_in} + {1'b0, neg};
+        quiet_now = !sat && !hold && !check && !d_wide && !h_wide
                     && used0 >= 8'(MIN_USED) && used1 >= 8'(MIN_USED);
-        // Each update moves dLev and h1 by at most a quarter code, so a code sum moves at most
-        // 2 codes (both integer parts may step). The sums come from registered dLev +- h1 and
-        // the check is registered, so it stops the third update after the registers it saw:
-        // freezing within 6 codes of the ends keeps every sum inside 0..511.
-        s[0] = $signed({3'b0, t_dhe}) + 12'(h1_r);
-        s[1] = $signed({3'b0, t_dho}) + 12'(h1_r);
-        s[2] = $signed({3'b0, t_dle}) - 12'(h1_r);
-        s[3] = $signed({3'b0, t_dlo}) - 12'(h1_r);
-        s[4] = $signed({3'b0, t_ee}) + lv_p;
-        s[5] = $signed({3'b0, t_ee}) + lv_m;
-        s[6] = $signed({3'b0, t_eo}) + lv_p;
-        s[7] = $signed({3'b0, t_eo}) + lv_m;
-        at_end = 1'b0;
-        for (int i = 0; i < 8; i++) if (s[i] < 12'sd6 || s[i] > 12'sd505) at_end = 1'b1;
+        // Two code sums a cycle, each sum every fourth cycle. Each update moves dLev and h1 by
+        // at most a quarter code, so between a sum's turns and the freeze (the flag is
+        // registered: five updates) it moves at most 4 codes: freezing within 6 codes of the
+        // ends keeps every sum inside 0..511.
+        h_s = slot[0] ? -12'(h1) : 12'(h1);
+        case (slot)
+            2'd0:    begin t_d = t_dhe; t_e = t_ee; end
+            2'd1:    begin t_d = t_dle; t_e = t_ee; end
+            2'd2:    begin t_d = t_dho; t_e = t_eo; end
+            default: begin t_d = t_dlo; t_e = t_eo; end
+        endcase
+        s_d = $signed({3'b0, t_d}) + h_s;
+        s_e = $signed({3'b0, t_e}) + (check ? $signed({4'b0, margin}) : 12'(dlev)) + h_s;
+        at_end = s_d < 12'sd6 || s_d > 12'sd505 || s_e < 12'sd6 || s_e > 12'sd505;
     end
 
+    // Window movement: codes above the window's lowest value and below its highest; a step
+    // beyond either end widens it, and past BAND it is not quiet.
+    function automatic logic [2 * BW:0] track(input logic [BW-1:0] hi, input logic [BW-1:0] lo,
+                                              input logic wide, input logic up, input logic dn);
+        logic [BW-1:0] h, l;
+        logic          w;
+        h = hi; l = lo; w = wide;
+        if (up) begin
+            if (l != 0) l = l - 1'b1;
+            else if (h == BW'(BAND)) w = 1'b1;
+            h = (h == BW'(BAND + 1)) ? h : h + 1'b1;
+        end else if (dn) begin
+            if (h != 0) h = h - 1'b1;
+            else if (l == BW'(BAND)) w = 1'b1;
+            l = (l == BW'(BAND + 1)) ? l : l + 1'b1;
+        end
+        return {h, l, w};
+    endfunction
+
+    // Reset: the registers read over APB (dLev, h1, sat, settled) and those behind the pins.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dlev_acc <= '0;
             h1_acc   <= '0;
-            d_last   <= 1'b0;
             mode     <= 1'b0;
-            discard  <= 1'b1;
-            cnt      <= '0;
-            pos_r    <= '0;
-            neg_r    <= '0;
-            nvalid_r <= '0;
-            mode_r   <= 1'b0;
-            at_end_r <= 1'b0;
             sat      <= 1'b0;
             settled  <= 1'b0;
-            quiet    <= '0;
-            used0    <= '0;
-            used1    <= '0;
-            win_cnt  <= '0;
-            dmin <= '0; dmax <= '0; hmin <= '0; hmax <= '0;
-            check_q    <= 1'b0;
-            check_qq   <= 1'b0;
-            chk0       <= '0;
-            chk1       <= '0;
-            chk_in     <= '0;
-            check_done <= 1'b0;
-            check_open <= 1'b0;
         end else if (start) begin
             dlev_acc <= W'({2'b0, dlev_init}) <<< FRAC;
             h1_acc   <= '0;
             mode     <= 1'b0;
-            discard  <= 1'b1;
-            cnt      <= settle;
-            pos_r    <= '0;
-            neg_r    <= '0;
-            nvalid_r <= '0;
-            at_end_r <= 1'b0;
             sat      <= 1'b0;
             settled  <= 1'b0;
+        end else if (en) begin
+            if (check != check_q) ;
+            else if (cnt == 0 && !discard) mode <= ~mode;
+            if (at_end_r) sat <= 1'b1;
+            else if (upd) begin
+                dlev_acc <= {dlev_acc[W-1:FRAC] + 10'(d_up) - 10'(d_dn), d_fr[FRAC-1:0]};
+                h1_acc   <= {h1_acc[W-1:FRAC] + 10'(h_up) - 10'(h_dn), h_fr[FRAC-1:0]};
+            end
+            if (check && !check_q) settled <= 1'b0;
+            if (win_cnt == $clog2(WIN)'(WIN - 1)) settled <= quiet_now && (quiet >= 2'(QUIET - 1));
+        end
+    end
+
+    // The rest loads at start and runs only with en: no reset.
+    always_ff @(posedge clk) begin
+        if (start) begin
+            discard  <= 1'b1;
+            cnt      <= settle;
+            step_r   <= '0;
+            nvalid_r <= '0;
+            at_end_r <= 1'b0;
             quiet    <= '0;
             used0    <= '0;
             used1    <= '0;
             win_cnt  <= '0;
-            dmin <= 10'({2'b0, dlev_init}); dmax <= 10'({2'b0, dlev_init});
-            hmin <= '0; hmax <= '0;
+            d_hi <= '0; d_lo <= '0; d_wide <= 1'b0;
+            h_hi <= '0; h_lo <= '0; h_wide <= 1'b0;
             check_q    <= 1'b0;
             check_qq   <= 1'b0;
             chk0       <= '0;
@@ -171,20 +210,13 @@ module lms #(
                 cnt     <= (block == 8'd0) ? 8'd0 : block - 8'd1;
             end else begin
                 discard <= 1'b1;
-                mode    <= ~mode;
                 cnt     <= settle;
             end
             // This word's signs, used in the next cycle.
-            pos_r    <= discard ? 5'd0 : pop16(valid & e);
-            neg_r    <= discard ? 5'd0 : pop16(valid & ~e);
+            step_r   <= discard ? 6'sd0 : step_nx;
             nvalid_r <= discard ? 5'd0 : nvalid;
             mode_r   <= mode;
             at_end_r <= at_end;
-            if (at_end_r) sat <= 1'b1;
-            else if (!hold && !sat && !check) begin
-                dlev_acc <= dlev_acc + W'(pos_r) - W'(neg_r);
-                h1_acc   <= mode_r ? h1_acc - W'(pos_r) + W'(neg_r) : h1_acc + W'(pos_r) - W'(neg_r);
-            end
             // Eye check: used decisions and those inside the margin (error bit 0), counted from
             // its start; settling is counted afresh after it.
             if (!check || !check_q) begin
@@ -203,49 +235,49 @@ module lms #(
                 check_open <= chk_in < 5'(CHK_IN);
             end
             // Settling windows on the codes.
-            if (check && !check_q) begin
-                quiet   <= '0;
-                settled <= 1'b0;
-            end
+            if (check && !check_q) quiet <= '0;
             if (win_cnt == $clog2(WIN)'(WIN - 1)) begin
                 if (!quiet_now) quiet <= '0;
                 else if (quiet != 2'(QUIET)) quiet <= quiet + 2'd1;
-                settled <= quiet_now && (quiet >= 2'(QUIET - 1));
                 win_cnt <= '0;
                 used0   <= '0;
                 used1   <= '0;
-                dmin <= dlev; dmax <= dlev; hmin <= h1; hmax <= h1;
+                // the next window starts at the present codes and takes this cycle's step
+                d_hi <= BW'(d_up); d_lo <= BW'(d_dn); d_wide <= 1'b0;
+                h_hi <= BW'(h_up); h_lo <= BW'(h_dn); h_wide <= 1'b0;
             end else begin
                 win_cnt <= win_cnt + 1'b1;
                 if (mode_r) used1 <= used_nx[8] ? 8'hff : used_nx[7:0];
                 else        used0 <= used_nx[8] ? 8'hff : used_nx[7:0];
-                if (dlev < dmin) dmin <= dlev;
-                if (dlev > dmax) dmax <= dlev;
-                if (h1 < hmin) hmin <= h1;
-                if (h1 > hmax) hmax <= h1;
+                {d_hi, d_lo, d_wide} <= track(d_hi, d_lo, d_wide, d_up, d_dn);
+                {h_hi, h_lo, h_wide} <= track(h_hi, h_lo, h_wide, h_up, h_dn);
             end
         end
     end
 
-    // Codes: trim + threshold, two registers after dLev and h1 (the error slicers take the
-    // mode's threshold).
+    // Codes: trim + threshold, two sums a cycle from the present dLev and h1 (the error pins
+    // take the mode's threshold a cycle after the mode).
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            h1_r  <= '0;
-            lv_p  <= '0;
-            lv_m  <= '0;
-            c_dhe <= 9'd256; c_dho <= 9'd256; c_dle <= 9'd256;
-            c_dlo <= 9'd256; c_ee  <= 9'd256; c_eo  <= 9'd256;
+            slot   <= '0;
+            mode_q <= 1'b0;
+            c_dhe <= 9'd256; c_dho <= 9'd256; c_dle <= 9'd256; c_dlo <= 9'd256;
+            ee_p  <= 9'd256; eo_p  <= 9'd256;
         end else begin
-            h1_r  <= h1;
-            lv_p  <= (check ? $signed({4'b0, margin}) : 12'(dlev)) + 12'(h1);
-            lv_m  <= (check ? $signed({4'b0, margin}) : 12'(dlev)) - 12'(h1);
-            c_dhe <= clamp(s[0]);
-            c_dho <= clamp(s[1]);
-            c_dle <= clamp(s[2]);
-            c_dlo <= clamp(s[3]);
-            c_ee  <= clamp(mode ? s[5] : s[4]);
-            c_eo  <= clamp(mode ? s[7] : s[6]);
+            slot   <= slot + 2'd1;
+            mode_q <= mode;
+            case (slot)
+                2'd0:    begin c_dhe <= clamp(s_d); ee_p <= clamp(s_e); end
+                2'd1:    c_dle <= clamp(s_d);
+                2'd2:    begin c_dho <= clamp(s_d); eo_p <= clamp(s_e); end
+                default: c_dlo <= clamp(s_d);
+            endcase
         end
+    end
+
+    // The mode-1 error codes reach the pins only once the mode has turned, long after reset.
+    always_ff @(posedge clk) begin
+        if (slot == 2'd1) ee_m <= clamp(s_e);
+        if (slot == 2'd3) eo_m <= clamp(s_e);
     end
 endmodule
