@@ -32,40 +32,30 @@ module cdr_mm (
     logic               v_last;         // valid[15]
     logic [16:0]        dd;             // d[k] at dd[k+1], d[-1] at dd[0]
     logic [15:0]        valid;
-    logic [16:0]        vv;             // valid at vv[k+1], valid[-1] at vv[0]
-    logic [16:0]        ee;
-    logic [15:0]        t1, t1s, t2, t2s;   // terms present, and their signs (1: +1)
-    logic [4:0]         up1, dn1, up2, dn2; // the word's +1 and -1 counts of each term, registered
+    logic [14:0]        zp, zn;         // bits 0..14: d[k-1] != d[k+1] where valid, by sign
+    logic [5:0]         up, down;       // the word's +1 and -1 terms, weighed
+    logic signed [1:0]  sgn_r;          // their comparison, registered
     logic               use_r;          // and whether lms used the word
-    logic [5:0]         up, down;
-    logic [2:0]         mbit;           // bit of push that the products take this cycle, 7 to 0
-    logic [7:0]         pbits;          // push, kp and ki as taken for this sweep; pbits shifts
-    logic [7:0]         kp_c, ki_c;     // left, so its bit 7 is the bit of this cycle
-    logic signed [16:0] kacc, iacc;     // kp push and ki push, a bit of push a cycle, MSB first
-    logic signed [16:0] kterm, iterm;   // kp and ki where this bit of push is 1, else 0
-    logic signed [16:0] kbase, ibase;   // the sums so far, doubled (0 at bit 7)
-    logic signed [16:0] ksum, isum;     // and with this bit's term: one adder, add or subtract
+    logic signed [1:0]  vote_nx;
+    logic [3:0]         mcnt;           // 15..8: the sweep for kp push, 7..0: for ki push
+    logic [7:0]         pbits;          // push as taken for this sweep; shifts left, so its
+    logic [7:0]         m_c;            // bit 7 is the bit of this cycle; kp or ki as taken
+    logic signed [16:0] macc;           // the sweep's sum, a bit of push a cycle, MSB first
+    logic signed [16:0] mterm;          // kp or ki where this bit of push is 1, else 0
+    logic signed [16:0] mbase;          // the sum so far, doubled (0 at bit 7)
+    logic signed [16:0] msum;           // and with this bit's term: one adder, add or subtract
     logic signed [16:0] kpush;          // kp push, |kpush| <= 32640 (2^-16 code), registered
     logic signed [9:0]  kipush;         // ki push / 256, -128..126
-    logic signed [17:0] p_up, p_dn, p_0;    // proportional steps for a vote of +1, -1, 0
-    logic signed [9:0]  f_up, f_dn;         // frequency steps for a vote of +1, -1 (0: kipush)
-    logic signed [17:0] s_up, s_dn, s_0;    // phase steps for a vote of +1, -1, 0: registered
-                                            // beside the counts (freq a cycle old), not after
+    logic signed [17:0] p_pm;           // kp push + kp or - kp (kp a code a vote), held
+    logic signed [17:0] p_up, p_dn;     // proportional steps for a vote of +1, -1, in turn;
+                                        // for 0 it is kp push (never beyond half a code)
+    logic signed [17:0] p_sel;
+    logic signed [9:0]  f_sel;          // frequency step: ki push + ki, - ki or 0
     logic signed [17:0] step;           // this word's phase step (proportional and frequency)
     logic signed [9:0]  dfreq;          // and frequency step, -383..381, registered
 
-    assign pc = ph_hi + 7'(ph_c);
-
-    // Ones in a 16-bit word, as a tree of adders (four levels, not a chain of sixteen).
-    function automatic logic [4:0] pop16(input logic [15:0] x);
-        logic [15:0] a;                 // eight 2-bit sums
-        logic [11:0] b;                 // four 3-bit sums
-        logic [7:0]  c;                 // two 4-bit sums
-        for (int i = 0; i < 8; i++) a[2 * i +: 2] = {1'b0, x[2 * i]} + {1'b0, x[2 * i + 1]};
-        for (int i = 0; i < 4; i++) b[3 * i +: 3] = {1'b0, a[4 * i +: 2]} + {1'b0, a[4 * i + 2 +: 2]};
-        for (int i = 0; i < 2; i++) c[4 * i +: 4] = {1'b0, b[6 * i +: 3]} + {1'b0, b[6 * i + 3 +: 3]};
-        return {1'b0, c[3:0]} + {1'b0, c[7:4]};
-    endfunction
+    assign pc   = ph_hi + 7'(ph_c);
+    assign freq = {9'(fr_hi + 9'(fr_c)), fr_lo};
 
     // Held to half a code, -32768..32767 (2^-16 code): a value whose bits 17..15 differ is
     // outside, and goes to the end of its sign.
@@ -74,24 +64,41 @@ module cdr_mm (
         else half = x[17] ? -18'sd32768 : 18'sd32767;
     endfunction
 
+    // Ones in 15 bits, by full adders: two counts of seven and the fifteenth bit carried in.
+    function automatic logic [3:0] pop15(input logic [14:0] x);
+        logic [2:0] a, b;
+        for (int i = 0; i < 2; i++) begin
+            logic s1, c1, s2, c2, s3, c3, s4, c4;
+            {c1, s1} = 2'(x[7 * i]) + 2'(x[7 * i + 1]) + 2'(x[7 * i + 2]);
+            {c2, s2} = 2'(x[7 * i + 3]) + 2'(x[7 * i + 4]) + 2'(x[7 * i + 5]);
+            {c3, s3} = 2'(s1) + 2'(s2) + 2'(x[7 * i + 6]);
+            {c4, s4} = 2'(c1) + 2'(c2) + 2'(c3);
+            if (i == 0) a = {c4, s4, s3};
+            else        b = {c4, s4, s3};
+        end
+        return 4'(a) + 4'(b) + 4'(x[14]);
+    endfunction
+
     always_comb begin
-        kterm = pbits[7] ? $signed({9'b0, kp_c}) : 17'sd0;
-        iterm = pbits[7] ? $signed({9'b0, ki_c}) : 17'sd0;
-        kbase = (mbit == 3'd7) ? 17'sd0 : kacc <<< 1;
-        ibase = (mbit == 3'd7) ? 17'sd0 : iacc <<< 1;
-        ksum  = (mbit == 3'd7) ? kbase - kterm : kbase + kterm;
-        isum  = (mbit == 3'd7) ? ibase - iterm : ibase + iterm;
+        mterm = pbits[7] ? $signed({9'b0, m_c}) : 17'sd0;
+        mbase = (mcnt[2:0] == 3'd7) ? 17'sd0 : macc <<< 1;
+        msum  = (mcnt[2:0] == 3'd7) ? mbase - mterm : mbase + mterm;
+        p_pm  = half(18'(kpush) + (mcnt[0] ? -$signed({2'b0, kp, 8'b0}) : $signed({2'b0, kp, 8'b0})));
         dd    = {d, d_last};
         valid = d & (mode ? ~dd[15:0] : dd[15:0]);     // use_word applied to the counts
-        vv    = {valid, v_last};
-        ee    = {e, e_last};
-        // e[k] a[k-1] where valid[k]; - e[k-1] a[k] where valid[k-1]
-        t1    = vv[16:1];
-        t1s   = ~(ee[16:1] ^ dd[15:0]);
-        t2    = vv[15:0];
-        t2s   = ee[15:0] ^ dd[16:1];
-        up    = use_r ? {1'b0, up1} + {1'b0, up2} : 6'd0;
-        down  = use_r ? {1'b0, dn1} + {1'b0, dn2} : 6'd0;
+        // The terms e[k] a[k-1] where valid[k], and - e[k-1] a[k] where valid[k-1], gathered
+        // by bit: bit k of a word (0..14) gives e[k] (a[k-1] - a[k+1]), twice the sign of
+        // e[k] a[k-1] where d[k-1] != d[k+1]; bit 15 gives e[15] a[14] and the last word's
+        // bit 15 gives - e[-1] a[0]. Ones of 15 bits twice, and the two ends.
+        for (int k = 0; k < 15; k++) begin
+            zp[k] = valid[k] && (dd[k] != dd[k + 2]) && (e[k] == dd[k]);
+            zn[k] = valid[k] && (dd[k] != dd[k + 2]) && (e[k] != dd[k]);
+        end
+        up   = {pop15(zp), 1'b0} + 6'(valid[15] && e[15] == d[14]) + 6'(v_last && e_last != d[0]);
+        down = {pop15(zn), 1'b0} + 6'(valid[15] && e[15] != d[14]) + 6'(v_last && e_last == d[0]);
+        vote_nx = !use_r ? 2'sd0 : sgn_r;
+        p_sel   = (vote_nx == 2'sd1) ? p_up : (vote_nx == -2'sd1) ? p_dn : coast ? 18'sd0 : 18'(kpush);
+        f_sel   = (vote_nx == 2'sd1) ? $signed({2'b0, ki}) : (vote_nx == -2'sd1) ? -$signed({2'b0, ki}) : 10'sd0;
         // the lower parts' sums; dfreq's upper part is its sign, 0 or -1 in units of 512
         ph_lo_nx = {1'b0, ph_lo} + {1'b0, step[15:0]};
         fr_lo_nx = {1'b0, fr_lo} + {1'b0, dfreq[8:0]};
@@ -102,6 +109,7 @@ module cdr_mm (
         fr_bot = (fr_hi < -9'sd64) || (fr_hi == -9'sd64 && !fr_c);
     end
 
+    // Reset: the phase (pc, on the pins), the frequency (read over APB) and the sweeps' count.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ph_hi  <= '0;
@@ -110,72 +118,11 @@ module cdr_mm (
             fr_hi  <= '0;
             fr_lo  <= '0;
             fr_c   <= 1'b0;
-            freq   <= '0;
-            vote   <= '0;
-            step   <= '0;
-            dfreq  <= '0;
-            up1    <= '0;
-            dn1    <= '0;
-            up2    <= '0;
-            dn2    <= '0;
-            d_last <= 1'b0;
-            e_last <= 1'b0;
-            v_last <= 1'b0;
-            use_r  <= 1'b0;
-            mbit   <= 3'd7;
-            pbits  <= '0;
-            kp_c   <= '0;
-            ki_c   <= '0;
-            kacc   <= '0;
-            iacc   <= '0;
-            kpush  <= '0;
-            kipush <= '0;
-            p_up   <= '0;
-            p_dn   <= '0;
-            p_0    <= '0;
-            f_up   <= '0;
-            f_dn   <= '0;
-            s_up   <= '0;
-            s_dn   <= '0;
-            s_0    <= '0;
+            mcnt   <= 4'd15;
         end else begin
-            // kp push and ki push by shift and add, one bit of push a cycle from push[7], which
-            // weighs -128, over and over, each sweep on the values taken at its start: a
-            // product is new 9 to 17 cycles after a register write
-            mbit  <= mbit - 3'd1;
-            kacc  <= ksum;
-            iacc  <= isum;
-            pbits <= {pbits[6:0], 1'b0};
-            if (mbit == 3'd0) begin
-                kpush  <= ksum;
-                kipush <= 10'(isum >>> 8);
-                pbits  <= push;         // the next sweep's operands
-                kp_c   <= kp;
-                ki_c   <= ki;
-            end
-            p_up   <= half(18'(kpush) + $signed({2'b0, kp, 8'b0}));
-            p_dn   <= half(18'(kpush) - $signed({2'b0, kp, 8'b0}));
-            p_0    <= half(18'(kpush));
-            s_up   <= p_up + 18'(freq);
-            s_dn   <= p_dn + 18'(freq);
-            s_0    <= (coast ? 18'sd0 : p_0) + 18'(freq);
-            f_up   <= kipush + $signed({2'b0, ki});
-            f_dn   <= kipush - $signed({2'b0, ki});
-            d_last <= d[15];
-            e_last <= e[15];
-            v_last <= valid[15] && use_word;
-            use_r  <= use_word;
-            // 1: the word's counts
-            up1    <= pop16(t1 & t1s);
-            dn1    <= pop16(t1 & ~t1s);
-            up2    <= pop16(t2 & t2s);
-            dn2    <= pop16(t2 & ~t2s);
-            // 2: the vote and its steps
-            vote   <= (up > down) ? 2'sd1 : (up < down) ? -2'sd1 : 2'sd0;
-            step   <= (up > down) ? s_up : (up < down) ? s_dn : s_0;
-            dfreq  <= (up > down) ? f_up : (up < down) ? f_dn : kipush;
+            mcnt <= mcnt - 4'd1;
             // 3: the phase and the frequency, each upper part with the carry of the cycle
-            // before; the frequency that the steps take is its value, a cycle later
+            // before
             if (start) begin
                 fr_hi <= '0;
                 fr_lo <= '0;
@@ -188,7 +135,6 @@ module cdr_mm (
                     fr_c  <= fr_lo_nx[9];
                 end
             end
-            freq <= {9'(fr_hi + 9'(fr_c)), fr_lo};
             if (load) begin
                 ph_hi <= load_pc;
                 ph_lo <= '0;
@@ -199,5 +145,33 @@ module cdr_mm (
                 ph_c  <= ph_lo_nx[16];
             end
         end
+    end
+
+    // The rest is loaded every cycle or every sweep, long before tracking starts: no reset.
+    always_ff @(posedge clk) begin
+        // kp push, then ki push, by shift and add in one adder, a bit of push a cycle from
+        // push[7], which weighs -128, each sweep on the values taken at its start: a product
+        // is new 17 to 25 cycles after a register write
+        macc  <= msum;
+        pbits <= {pbits[6:0], 1'b0};
+        if (mcnt[2:0] == 3'd0) begin
+            if (mcnt[3]) kpush <= msum;
+            else         kipush <= 10'(msum >>> 8);
+            pbits <= push;              // the next sweep's operands
+            m_c   <= mcnt[3] ? ki : kp;
+        end
+        // the steps for a vote of +1 and -1, each every other cycle
+        if (mcnt[0]) p_dn <= p_pm;
+        else         p_up <= p_pm;
+        d_last <= d[15];
+        e_last <= e[15];
+        v_last <= valid[15] && use_word;
+        use_r  <= use_word;
+        // 1: the word's vote, before lms's use of it
+        sgn_r  <= (up > down) ? 2'sd1 : (up < down) ? -2'sd1 : 2'sd0;
+        // 2: the vote and its steps, the phase step with the frequency of the cycle before
+        vote   <= vote_nx;
+        step   <= p_sel + 18'(freq);
+        dfreq  <= kipush + f_sel;
     end
 endmodule

@@ -108,6 +108,9 @@ module cdr_mm_tb;
         for (int i = 0; i < LAT; i++) pc_pipe[i] = '0;
         target = 40.0;
         #2.2 rst_n = 1;
+        // the push's products are new 25 cycles after reset (two sweeps of one adder); seq
+        // starts tracking after the trim, thousands of cycles later
+        repeat (32) @(negedge clk);
         @(negedge clk); start = 1; en = 1; @(negedge clk); start = 0;
         // 1. From pc 0 to P = 40: up (0.25 code a cycle at most with kp = 64).
         repeat (100) @(negedge clk);
@@ -170,7 +173,7 @@ module cdr_mm_tb;
         en = 0;
         foreach (pushes[i]) begin
             kp = kps[i]; ki = kis[i]; push = pushes[i];
-            repeat (20) @(negedge clk);
+            repeat (32) @(negedge clk);             // new 17 to 25 cycles after a write
             check(dut.kpush == int'(kps[i]) * int'(pushes[i]), $sformatf("kp %0d push %0d: kpush %0d", kps[i], pushes[i], dut.kpush));
             check(dut.kipush == ((int'(kis[i]) * int'(pushes[i])) >>> 8), $sformatf("ki %0d push %0d: kipush %0d", kis[i], pushes[i], dut.kipush));
         end
