@@ -23,8 +23,8 @@ module trim (
     logic [7:0]  wait_cnt;
     logic [6:0]  left;                  // votes still to take in this step
     logic [8:0]  res [4];               // this pass: 0 even data, 1 odd data, 2 ee, 3 eo
-    logic [7:0]  ones [4];              // ones counted this step
-    logic [7:0]  ones_r [4];            // ones at r in the round
+    logic [7:0]  ones [4];              // ones counted this step; in the round's second step
+                                        // those at r as well (at most 2 x 127)
 
     logic [7:0]  nvotes;
     logic [7:0]  take;                  // which of this word's eight decisions a slicer count,
@@ -34,6 +34,8 @@ module trim (
     logic [8:0]  res_next [4];
     logic [3:0]  step_next;
     logic [8:0]  code [4];              // trial codes of this step
+    logic [8:0]  twice [4];             // ones against all the votes: doubled, but in the
+                                        // round's second step the ones of r and r + 1
 
     assign nvotes = (votes == 7'd0) ? 8'd1 : {1'b0, votes};
     assign busy   = (state == SETTLE) || (state == VOTE) || (state == DECIDE);
@@ -75,33 +77,51 @@ module trim (
         for (int s = 0; s < 4; s++) begin
             code[s]     = trial(res[s], step);
             res_next[s] = res[s];
-            if (step == ROUND_R1) begin
-                // |ones_r - n/2| > |ones - n/2| with ones_r >= n/2 >= ones: r + 1 is nearer
-                if ({1'b0, ones_r[s]} + {1'b0, ones[s]} > {1'b0, nvotes}) res_next[s] = code[s];
-            end else if (step != ROUND_R) begin
-                if ({ones[s], 1'b0} > {1'b0, nvotes}) res_next[s] = code[s];
-            end
+            // a trial bit is kept where most votes are ones; in the round, r + 1 is nearer one
+            // half where |ones(r) - n/2| > |ones(r + 1) - n/2| with ones(r) >= n/2 >= ones(r + 1),
+            // that is where ones(r) + ones(r + 1) > n
+            twice[s] = (step == ROUND_R1) ? {1'b0, ones[s]} : {ones[s], 1'b0};
+            if (step != ROUND_R && twice[s] > {1'b0, nvotes}) res_next[s] = code[s];
         end
     end
 
+    // Reset: the state, the pass (fval) and the results (on the pins and read over APB).
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state    <= IDLE;
-            pass     <= 1'b0;
-            step     <= 4'd8;
-            wait_cnt <= '0;
-            left     <= '0;
-            take     <= '0;
-            for (int s = 0; s < 4; s++) begin
-                res[s]    <= '0;
-                ones[s]   <= '0;
-                ones_r[s] <= '0;
-            end
+            state <= IDLE;
+            pass  <= 1'b0;
             r_dhe <= 9'd256; r_dho <= 9'd256; r_ee <= 9'd256;
             r_eo  <= 9'd256; r_dle <= 9'd256; r_dlo <= 9'd256;
         end else if (start) begin
-            state    <= SETTLE;
-            pass     <= 1'b0;
+            state <= SETTLE;
+            pass  <= 1'b0;
+        end else begin
+            case (state)
+                SETTLE: if (wait_cnt == 0) state <= VOTE;
+                VOTE:   if (left <= 7'd8) state <= DECIDE;
+                DECIDE:
+                    if (step != ROUND_R1) state <= SETTLE;
+                    else if (!pass) begin
+                        r_dho <= res_next[1];
+                        r_dhe <= res_next[0];
+                        r_ee  <= res_next[2];
+                        r_eo  <= res_next[3];
+                        pass  <= 1'b1;
+                        state <= SETTLE;
+                    end else begin
+                        r_dle <= res_next[0];
+                        r_dlo <= res_next[1];
+                        pass  <= 1'b0;
+                        state <= DONE;
+                    end
+                default: ;
+            endcase
+        end
+    end
+
+    // The search itself loads at start: no reset.
+    always_ff @(posedge clk) begin
+        if (start) begin
             step     <= 4'd8;
             wait_cnt <= settle;
             for (int s = 0; s < 4; s++) res[s] <= '0;
@@ -110,17 +130,15 @@ module trim (
                 SETTLE:
                     if (wait_cnt != 0) wait_cnt <= wait_cnt - 8'd1;
                     else begin
-                        state <= VOTE;
-                        left  <= nvotes[6:0];
-                        take  <= first(nvotes[6:0]);
-                        for (int s = 0; s < 4; s++) ones[s] <= '0;
+                        left <= nvotes[6:0];
+                        take <= first(nvotes[6:0]);
+                        if (step != ROUND_R1) for (int s = 0; s < 4; s++) ones[s] <= '0;
                     end
                 VOTE: begin
                     for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {4'b0, add[s]};
                     if (left <= 7'd8) begin
-                        left  <= '0;
-                        take  <= '0;
-                        state <= DECIDE;
+                        left <= '0;
+                        take <= '0;
                     end else begin
                         left <= left - 7'd8;
                         take <= first(left - 7'd8);
@@ -128,25 +146,12 @@ module trim (
                 end
                 DECIDE: begin
                     wait_cnt <= settle;
-                    if (step == ROUND_R) for (int s = 0; s < 4; s++) ones_r[s] <= ones[s];
                     if (step != ROUND_R1) begin
-                        step  <= step_next;
-                        state <= SETTLE;
+                        step <= step_next;
                         for (int s = 0; s < 4; s++) res[s] <= res_next[s];
                     end else if (!pass) begin
-                        r_dho <= res_next[1];
-                        r_dhe <= res_next[0];
-                        r_ee  <= res_next[2];
-                        r_eo  <= res_next[3];
-                        pass  <= 1'b1;
-                        step  <= 4'd8;
-                        state <= SETTLE;
+                        step <= 4'd8;
                         for (int s = 0; s < 4; s++) res[s] <= '0;
-                    end else begin
-                        r_dle <= res_next[0];
-                        r_dlo <= res_next[1];
-                        pass  <= 1'b0;
-                        state <= DONE;
                     end
                 end
                 default: ;
