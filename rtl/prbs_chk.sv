@@ -47,13 +47,18 @@ module prbs_chk #(
     end
 
     // A word's wrong bits are registered, counted in the next cycle and acted on in the one after.
+    // A word's wrong bits and their count are read only where taken_r says they were taken
+    // (a cycle after taken1): no reset.
+    always_ff @(posedge clk) begin
+        if (en) wrong_r <= wrong;
+        nwrong_r <= pop16(wrong_r);
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             hist       <= '0;
-            wrong_r    <= '0;
             taken1     <= 1'b0;
             checked1   <= 1'b0;
-            nwrong_r   <= '0;
             taken_r    <= 1'b0;
             checked_r  <= 1'b0;
             locked     <= 1'b0;
@@ -63,13 +68,9 @@ module prbs_chk #(
         end else begin
             taken1    <= en;
             checked1  <= locked;        // checked against its own predictions
-            if (en) begin
-                hist    <= seq[22:16];
-                wrong_r <= wrong;
-            end
+            if (en) hist <= seq[22:16];
             taken_r   <= taken1;
             checked_r <= checked1;
-            nwrong_r  <= pop16(wrong_r);
             if (taken_r && !locked && !checked_r) begin
                 bad_words <= '0;
                 if (nwrong_r != 0) good_words <= '0;
