@@ -55,8 +55,9 @@ module lms #(
     logic [BW-1:0]       d_hi, d_lo, h_hi, h_lo;   // this window: codes above its minimum and
     logic                d_wide, h_wide;           // below its maximum; moved over BAND
     logic [1:0]          quiet;         // quiet windows in a row, held at QUIET
-    logic [7:0]          used0, used1;  // decisions used this window in each mode, held at 255
-    logic [8:0]          used_nx;
+    localparam int UW = $clog2(MIN_USED + 1);
+    logic [UW-1:0]       used0, used1;  // decisions used this window in each mode, held at MIN_USED
+    logic [UW:0]         used_nx;
     logic                quiet_now;
     logic [1:0]          slot;          // the code sums, four cycles round: two a cycle
     logic signed [11:0]  h_s;           // +h1 in slots 0 and 2, -h1 in 1 and 3
@@ -67,6 +68,7 @@ module lms #(
     logic                check_q;       // check as last seen: its edges restart alternation
     logic                check_qq;      // a cycle before: the counts see the check's words only
     logic [9:0]          chk0, chk1;    // decisions used in the check, each mode, held at CHK_USED
+    logic [10:0]         chk_nx;
     logic [4:0]          chk_in;        // of them inside the margin, held at CHK_IN
     logic [5:0]          chk_in_nx;
 
@@ -108,10 +110,11 @@ module lms #(
         d_dn    = upd && d_fr[FRAC+1];
         h_up    = upd && h_fr[FRAC+1:FRAC] == 2'b01;
         h_dn    = upd && h_fr[FRAC+1];
-        used_nx = {1'b0, mode_r ? used1 : used0} + {4'b0, nvalid_r};
+        used_nx = {1'b0, mode_r ? used1 : used0} + (UW+1)'(nvalid_r);
+        chk_nx  = {1'b0, mode_r ? chk1 : chk0} + 11'(nvalid_r);
         chk_in_nx = {1'b0, chk_in} + {1'b0, neg};
         quiet_now = !sat && !hold && !check && !d_wide && !h_wide
-                    && used0 >= 8'(MIN_USED) && used1 >= 8'(MIN_USED);
+                    && used0 == UW'(MIN_USED) && used1 == UW'(MIN_USED);
         // Two code sums a cycle, each sum every fourth cycle. Each update moves dLev and h1 by
         // at most a quarter code, so between a sum's turns and the freeze (the flag is
         // registered: five updates) it moves at most 4 codes: freezing within 6 codes of the
@@ -138,11 +141,11 @@ module lms #(
         if (up) begin
             if (l != 0) l = l - 1'b1;
             else if (h == BW'(BAND)) w = 1'b1;
-            h = (h == BW'(BAND + 1)) ? h : h + 1'b1;
+            h = h + 1'b1;               // once wide, the counts no longer matter
         end else if (dn) begin
             if (h != 0) h = h - 1'b1;
             else if (l == BW'(BAND)) w = 1'b1;
-            l = (l == BW'(BAND + 1)) ? l : l + 1'b1;
+            l = l + 1'b1;
         end
         return {h, l, w};
     endfunction
@@ -226,10 +229,8 @@ module lms #(
                 check_done <= 1'b0;
                 check_open <= 1'b0;
             end else if (check && check_qq) begin
-                if (mode_r) chk1 <= (chk1 + 10'(nvalid_r) >= 10'(CHK_USED)) ? 10'(CHK_USED)
-                                                                             : chk1 + 10'(nvalid_r);
-                else        chk0 <= (chk0 + 10'(nvalid_r) >= 10'(CHK_USED)) ? 10'(CHK_USED)
-                                                                             : chk0 + 10'(nvalid_r);
+                if (mode_r) chk1 <= (chk_nx >= 11'(CHK_USED)) ? 10'(CHK_USED) : chk_nx[9:0];
+                else        chk0 <= (chk_nx >= 11'(CHK_USED)) ? 10'(CHK_USED) : chk_nx[9:0];
                 chk_in     <= (chk_in_nx >= 6'(CHK_IN)) ? 5'(CHK_IN) : chk_in_nx[4:0];
                 check_done <= chk0 == 10'(CHK_USED) && chk1 == 10'(CHK_USED);
                 check_open <= chk_in < 5'(CHK_IN);
@@ -247,8 +248,8 @@ module lms #(
                 h_hi <= BW'(h_up); h_lo <= BW'(h_dn); h_wide <= 1'b0;
             end else begin
                 win_cnt <= win_cnt + 1'b1;
-                if (mode_r) used1 <= used_nx[8] ? 8'hff : used_nx[7:0];
-                else        used0 <= used_nx[8] ? 8'hff : used_nx[7:0];
+                if (mode_r) used1 <= (used_nx >= (UW+1)'(MIN_USED)) ? UW'(MIN_USED) : used_nx[UW-1:0];
+                else        used0 <= (used_nx >= (UW+1)'(MIN_USED)) ? UW'(MIN_USED) : used_nx[UW-1:0];
                 {d_hi, d_lo, d_wide} <= track(d_hi, d_lo, d_wide, d_up, d_dn);
                 {h_hi, h_lo, h_wide} <= track(h_hi, h_lo, h_wide, h_up, h_dn);
             end

@@ -23,8 +23,10 @@ module trim (
     logic [7:0]  wait_cnt;
     logic [6:0]  left;                  // votes still to take in this step
     logic [8:0]  res [4];               // this pass: 0 even data, 1 odd data, 2 ee, 3 eo
-    logic [7:0]  ones [4];              // ones counted this step; in the round's second step
-                                        // those at r as well (at most 2 x 127)
+    logic signed [7:0] ones [4];        // ones counted this step, less the count that keeps
+                                        // the trial (a bit: n/2 + 1; the round, over both
+                                        // steps: n + 1), so its sign decides
+    logic signed [7:0] bar;             // that count, negated
 
     logic [7:0]  nvotes;
     logic [7:0]  take;                  // which of this word's eight decisions a slicer count,
@@ -34,10 +36,9 @@ module trim (
     logic [8:0]  res_next [4];
     logic [3:0]  step_next;
     logic [8:0]  code [4];              // trial codes of this step
-    logic [8:0]  twice [4];             // ones against all the votes: doubled, but in the
-                                        // round's second step the ones of r and r + 1
 
     assign nvotes = (votes == 7'd0) ? 8'd1 : {1'b0, votes};
+    assign bar    = (step == ROUND_R) ? -$signed(nvotes + 8'd1) : -$signed({1'b0, nvotes[7:1]} + 8'd1);
     assign busy   = (state == SETTLE) || (state == VOTE) || (state == DECIDE);
     assign done   = (state == DONE);
     assign fval   = ~pass;
@@ -77,11 +78,10 @@ module trim (
         for (int s = 0; s < 4; s++) begin
             code[s]     = trial(res[s], step);
             res_next[s] = res[s];
-            // a trial bit is kept where most votes are ones; in the round, r + 1 is nearer one
-            // half where |ones(r) - n/2| > |ones(r + 1) - n/2| with ones(r) >= n/2 >= ones(r + 1),
-            // that is where ones(r) + ones(r + 1) > n
-            twice[s] = (step == ROUND_R1) ? {1'b0, ones[s]} : {ones[s], 1'b0};
-            if (step != ROUND_R && twice[s] > {1'b0, nvotes}) res_next[s] = code[s];
+            // a trial bit is kept where most votes are ones (2 ones > n); in the round, r + 1 is
+            // nearer one half where |ones(r) - n/2| > |ones(r + 1) - n/2| with ones(r) >= n/2 >=
+            // ones(r + 1), that is where ones(r) + ones(r + 1) > n
+            if (step != ROUND_R && !ones[s][7]) res_next[s] = code[s];
         end
     end
 
@@ -132,10 +132,10 @@ module trim (
                     else begin
                         left <= nvotes[6:0];
                         take <= first(nvotes[6:0]);
-                        if (step != ROUND_R1) for (int s = 0; s < 4; s++) ones[s] <= '0;
+                        if (step != ROUND_R1) for (int s = 0; s < 4; s++) ones[s] <= bar;
                     end
                 VOTE: begin
-                    for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {4'b0, add[s]};
+                    for (int s = 0; s < 4; s++) ones[s] <= ones[s] + $signed({4'b0, add[s]});
                     if (left <= 7'd8) begin
                         left <= '0;
                         take <= '0;
