@@ -52,7 +52,7 @@ lint:
 
 synth:
 	@mkdir -p build/synth
-	yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL_SRC) --top $(RTL_TOP); synth -top $(RTL_TOP); select -assert-none t:$$*latch* t:$$*LATCH*; tee -q -o build/synth/stat.txt stat'
+	yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL_SRC) --top $(RTL_TOP); synth -top $(RTL_TOP); select -assert-none t:$$*latch* t:$$*LATCH*; tee -q -o build/synth/stat.txt stat; write_json build/synth/netlist.json'
 	@grep -E '^ +[0-9]+ +(cells|.*DFF.*)$$' build/synth/stat.txt
 
 reset:

@@ -15,7 +15,8 @@ pass (the logic's output selects are ?: for that reason); and a select between s
 equal values in and just after reset shows nothing whatever its select holds (planted: the code
 override's enable without its reset gives 0 unknown bits, every code source holding 256 then;
 so does lms's h1 register, whose codes are behind the trim's on the pins until training loads
-h1). tests/test_rtl.py checks every flip-flop's reset on the synthesised netlist besides. The
+h1). tests/test_rtl.py checks on the synthesised netlist besides that every flip-flop has its
+reset but the data registers it names, which load before anything reads them. The
 planted fault that this test must catch is cdr_mm's phase register without its reset (pc, 7
 unknown bits).
 """

@@ -59,10 +59,12 @@ module lms #(
     logic [UW-1:0]       used0, used1;  // decisions used this window in each mode, held at MIN_USED
     logic [UW:0]         used_nx;
     logic                quiet_now;
-    logic [1:0]          slot;          // the code sums, four cycles round: two a cycle
-    logic signed [11:0]  h_s;           // +h1 in slots 0 and 2, -h1 in 1 and 3
-    logic signed [11:0]  s_d, s_e;      // dhe dle dho dlo; ee +h1, ee -h1, eo +h1, eo -h1
-    logic [8:0]          t_d, t_e;
+    logic                slot;          // the code sums, two cycles round: four a cycle
+    logic signed [11:0]  h_s;           // +h1 in slot 0, -h1 in slot 1
+    logic signed [11:0]  s_de, s_do;    // dhe, dle; dho, dlo
+    logic signed [11:0]  s_ee, s_eo;    // ee +h1, -h1; eo +h1, -h1
+    logic signed [11:0]  lv;            // the error slicers' threshold: dLev, or the margin in a
+                                        // check, +h1 or -h1
     logic [8:0]          ee_p, ee_m, eo_p, eo_m;   // the error codes of both modes
     logic                mode_q;        // mode a cycle later: the error pins follow it
     logic                check_q;       // check as last seen: its edges restart alternation
@@ -115,20 +117,23 @@ module lms #(
         chk_in_nx = {1'b0, chk_in} + {1'b0, neg};
         quiet_now = !sat && !hold && !check && !d_wide && !h_wide
                     && used0 == UW'(MIN_USED) && used1 == UW'(MIN_USED);
-        // Two code sums a cycle, each sum every fourth cycle. Each update moves dLev and h1 by
+        // Four code sums a cycle, each sum every other cycle. Each update moves dLev and h1 by
         // at most a quarter code, so between a sum's turns and the freeze (the flag is
-        // registered: five updates) it moves at most 4 codes: freezing within 6 codes of the
+        // registered: three updates) it moves at most 4 codes: freezing within 6 codes of the
         // ends keeps every sum inside 0..511.
-        h_s = slot[0] ? -12'(h1) : 12'(h1);
-        case (slot)
-            2'd0:    begin t_d = t_dhe; t_e = t_ee; end
-            2'd1:    begin t_d = t_dle; t_e = t_ee; end
-            2'd2:    begin t_d = t_dho; t_e = t_eo; end
-            default: begin t_d = t_dlo; t_e = t_eo; end
-        endcase
-        s_d = $signed({3'b0, t_d}) + h_s;
-        s_e = $signed({3'b0, t_e}) + (check ? $signed({4'b0, margin}) : 12'(dlev)) + h_s;
-        at_end = s_d < 12'sd6 || s_d > 12'sd505 || s_e < 12'sd6 || s_e > 12'sd505;
+        h_s  = slot ? -12'(h1) : 12'(h1);
+        lv   = check ? $signed({4'b0, margin}) : 12'(dlev);
+        s_de = $signed({3'b0, slot ? t_dle : t_dhe}) + h_s;
+        s_do = $signed({3'b0, slot ? t_dlo : t_dho}) + h_s;
+        lv   = lv + h_s;
+        s_ee = $signed({3'b0, t_ee}) + lv;
+        s_eo = $signed({3'b0, t_eo}) + lv;
+        at_end = 1'b0;
+        for (int i = 0; i < 4; i++) begin
+            logic signed [11:0] v;
+            v = (i == 0) ? s_de : (i == 1) ? s_do : (i == 2) ? s_ee : s_eo;
+            if (v < 12'sd6 || v > 12'sd505) at_end = 1'b1;
+        end
     end
 
     // Window movement: codes above the window's lowest value and below its highest; a step
@@ -256,7 +261,7 @@ module lms #(
         end
     end
 
-    // Codes: trim + threshold, two sums a cycle from the present dLev and h1 (the error pins
+    // Codes: trim + threshold, four sums a cycle from the present dLev and h1 (the error pins
     // take the mode's threshold a cycle after the mode).
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -265,20 +270,25 @@ module lms #(
             c_dhe <= 9'd256; c_dho <= 9'd256; c_dle <= 9'd256; c_dlo <= 9'd256;
             ee_p  <= 9'd256; eo_p  <= 9'd256;
         end else begin
-            slot   <= slot + 2'd1;
+            slot   <= ~slot;
             mode_q <= mode;
-            case (slot)
-                2'd0:    begin c_dhe <= clamp(s_d); ee_p <= clamp(s_e); end
-                2'd1:    c_dle <= clamp(s_d);
-                2'd2:    begin c_dho <= clamp(s_d); eo_p <= clamp(s_e); end
-                default: c_dlo <= clamp(s_d);
-            endcase
+            if (!slot) begin
+                c_dhe <= clamp(s_de);
+                c_dho <= clamp(s_do);
+                ee_p  <= clamp(s_ee);
+                eo_p  <= clamp(s_eo);
+            end else begin
+                c_dle <= clamp(s_de);
+                c_dlo <= clamp(s_do);
+            end
         end
     end
 
     // The mode-1 error codes reach the pins only once the mode has turned, long after reset.
     always_ff @(posedge clk) begin
-        if (slot == 2'd1) ee_m <= clamp(s_e);
-        if (slot == 2'd3) eo_m <= clamp(s_e);
+        if (slot) begin
+            ee_m <= clamp(s_ee);
+            eo_m <= clamp(s_eo);
+        end
     end
 endmodule

@@ -2,6 +2,7 @@
 
 Each test fails, never skips, when its tool is missing or its run fails.
 """
+import json
 import re
 import shutil
 import subprocess
@@ -44,6 +45,24 @@ def test_yosys_synthesises_the_top_with_no_latch():
 
 RESET_FLOP = re.compile(r"^\$_DFFE?_[NP][NP][01][NP]?_$")   # Yosys's flip-flops with an asynchronous reset
 
+# Registers with no asynchronous reset: data that loads at start, at a step's or sweep's turn, or
+# every cycle, before anything reads it, and that reaches no pin and no register read over APB
+# in reset (*rx16 logic and model plan*, "Reset in the logic"). Every other register has one.
+NO_RESET = {
+    "u_retimer.qd_fall", "u_retimer.qe_fall", "u_retimer.d", "u_retimer.e",
+    "u_prbs.wrong_r", "u_prbs.nwrong_r",
+    "u_trim.step", "u_trim.wait_cnt", "u_trim.left", "u_trim.take",
+    *(f"u_trim.res[{i}]" for i in range(4)), *(f"u_trim.ones[{i}]" for i in range(4)),
+    "u_lms.d_last", "u_lms.discard", "u_lms.cnt", "u_lms.step_r", "u_lms.nvalid_r", "u_lms.mode_r",
+    "u_lms.at_end_r", "u_lms.win_cnt", "u_lms.d_hi", "u_lms.d_lo", "u_lms.d_wide", "u_lms.h_hi",
+    "u_lms.h_lo", "u_lms.h_wide", "u_lms.quiet", "u_lms.used0", "u_lms.used1", "u_lms.check_q",
+    "u_lms.check_qq", "u_lms.chk0", "u_lms.chk1", "u_lms.chk_in", "u_lms.check_done",
+    "u_lms.check_open", "u_lms.ee_m", "u_lms.eo_m",
+    "u_cdr.d_last", "u_cdr.e_last", "u_cdr.v_last", "u_cdr.use_r", "u_cdr.sgn_r", "u_cdr.pbits",
+    "u_cdr.m_c", "u_cdr.macc", "u_cdr.kpush", "u_cdr.kipush", "u_cdr.p_up", "u_cdr.p_dn",
+    "u_cdr.vote", "u_cdr.step", "u_cdr.dfreq",
+}
+
 
 def flop_types(stat_text):
     """Flip-flop cell types and counts from a Yosys `stat`."""
@@ -55,12 +74,36 @@ def flop_types(stat_text):
     return found
 
 
-def test_every_register_has_its_asynchronous_reset():
+def unreset_registers(netlist):
+    """Per flip-flop with no asynchronous reset in Yosys's JSON netlist of the top, the names of
+    the nets its output drives (a register's own name among them)."""
+    module = netlist["modules"]["rx16_logic"]
+    names = {}
+    for name, net in module["netnames"].items():
+        if not net.get("hide_name"):
+            for bit in net["bits"]:
+                names.setdefault(bit, set()).add(name)
+    found = []
+    for cell in module["cells"].values():
+        if "DFF" in cell["type"] and not RESET_FLOP.match(cell["type"]):
+            found.append(names.get(cell["connections"]["Q"][0], set()))
+    return found
+
+
+def not_listed(netlist):
+    """Registers with no asynchronous reset that NO_RESET does not name."""
+    return sorted({min(names, default="(unnamed)") for names in unreset_registers(netlist)
+                   if not names & NO_RESET})
+
+
+def test_every_register_that_reset_does_not_list_has_its_asynchronous_reset():
     done = make("synth")
     assert done.returncode == 0, done.stdout + done.stderr
     flops = flop_types((ROOT / "build" / "synth" / "stat.txt").read_text())
-    assert flops
-    assert all(RESET_FLOP.match(kind) for kind in flops), flops
+    assert flops and any(RESET_FLOP.match(kind) for kind in flops), flops
+    netlist = json.loads((ROOT / "build" / "synth" / "netlist.json").read_text())
+    assert len(unreset_registers(netlist)) > 100          # the list is read, not empty
+    assert not_listed(netlist) == []
 
 
 def test_the_reset_check_finds_an_unreset_register(tmp_path):
@@ -73,8 +116,14 @@ def test_the_reset_check_finds_an_unreset_register(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     done = subprocess.run(["make", "-s", "synth"], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    flops = flop_types((copy / "build" / "synth" / "stat.txt").read_text())
-    assert not all(RESET_FLOP.match(kind) for kind in flops), flops
+    netlist = json.loads((copy / "build" / "synth" / "netlist.json").read_text())
+    assert not_listed(netlist) == ["u_cdr.ph_hi"]
+
+
+def test_a_netlist_with_no_flip_flop_names_fails():
+    netlist = {"modules": {"rx16_logic": {"netnames": {}, "cells": {
+        "a": {"type": "$_DFF_P_", "connections": {"Q": [2]}}}}}}
+    assert not_listed(netlist) == ["(unnamed)"]
 
 
 def test_the_latch_check_finds_a_latch():
