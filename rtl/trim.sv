@@ -29,8 +29,7 @@ module trim (
     logic signed [7:0] bar;             // that count, negated
 
     logic [7:0]  nvotes;
-    logic [7:0]  take;                  // which of this word's eight decisions a slicer count,
-                                        // registered with left
+    logic [7:0]  take;                  // which of this word's eight decisions a slicer count
     logic [7:0]  ev_d, od_d, ev_e, od_e;   // the four slicers' eight decisions of this word
     logic [3:0]  add [4];
     logic [8:0]  res_next [4];
@@ -64,6 +63,7 @@ module trim (
     endfunction
 
     always_comb begin
+        take = first(left);
         for (int i = 0; i < 8; i++) begin
             ev_d[i] = d[2 * i];
             od_d[i] = d[2 * i + 1];
@@ -131,17 +131,14 @@ module trim (
                     if (wait_cnt != 0) wait_cnt <= wait_cnt - 8'd1;
                     else begin
                         left <= nvotes[6:0];
-                        take <= first(nvotes[6:0]);
                         if (step != ROUND_R1) for (int s = 0; s < 4; s++) ones[s] <= bar;
                     end
                 VOTE: begin
                     for (int s = 0; s < 4; s++) ones[s] <= ones[s] + $signed({4'b0, add[s]});
                     if (left <= 7'd8) begin
                         left <= '0;
-                        take <= '0;
                     end else begin
                         left <= left - 7'd8;
-                        take <= first(left - 7'd8);
                     end
                 end
                 DECIDE: begin

@@ -51,7 +51,7 @@ RESET_FLOP = re.compile(r"^\$_DFFE?_[NP][NP][01][NP]?_$")   # Yosys's flip-flops
 NO_RESET = {
     "u_retimer.qd_fall", "u_retimer.qe_fall", "u_retimer.d", "u_retimer.e",
     "u_prbs.wrong_r", "u_prbs.nwrong_r",
-    "u_trim.step", "u_trim.wait_cnt", "u_trim.left", "u_trim.take",
+    "u_trim.step", "u_trim.wait_cnt", "u_trim.left",
     *(f"u_trim.res[{i}]" for i in range(4)), *(f"u_trim.ones[{i}]" for i in range(4)),
     "u_lms.d_last", "u_lms.discard", "u_lms.cnt", "u_lms.step_r", "u_lms.nvalid_r", "u_lms.mode_r",
     "u_lms.at_end_r", "u_lms.win_cnt", "u_lms.d_hi", "u_lms.d_lo", "u_lms.d_wide", "u_lms.h_hi",
@@ -60,7 +60,7 @@ NO_RESET = {
     "u_lms.check_open", "u_lms.ee_m", "u_lms.eo_m",
     "u_cdr.d_last", "u_cdr.e_last", "u_cdr.v_last", "u_cdr.use_r", "u_cdr.sgn_r", "u_cdr.pbits",
     "u_cdr.m_c", "u_cdr.macc", "u_cdr.kpush", "u_cdr.kipush", "u_cdr.p_up", "u_cdr.p_dn",
-    "u_cdr.vote", "u_cdr.step", "u_cdr.dfreq",
+    "u_cdr.step", "u_cdr.dfreq",
 }
 
 
@@ -90,6 +90,12 @@ def unreset_registers(netlist):
     return found
 
 
+def listed_but_reset(netlist):
+    """Names in NO_RESET that no flip-flop without an asynchronous reset drives."""
+    driven = set().union(*unreset_registers(netlist))
+    return sorted(NO_RESET - driven)
+
+
 def not_listed(netlist):
     """Registers with no asynchronous reset that NO_RESET does not name."""
     return sorted({min(names, default="(unnamed)") for names in unreset_registers(netlist)
@@ -104,6 +110,7 @@ def test_every_register_that_reset_does_not_list_has_its_asynchronous_reset():
     netlist = json.loads((ROOT / "build" / "synth" / "netlist.json").read_text())
     assert len(unreset_registers(netlist)) > 100          # the list is read, not empty
     assert not_listed(netlist) == []
+    assert listed_but_reset(netlist) == []               # the list names no register in vain
 
 
 def test_the_reset_check_finds_an_unreset_register(tmp_path):
