@@ -1408,6 +1408,29 @@ fix.
   code table's solver options, then Gear, as the lane does.
 
 
+### lms's codes moved on the pins four cycles after the too-lossy flag
+
+- Symptom: with the code sums time-shared two a cycle round four slots, the logic bench's lossy
+  case failed: one pin change in the microsecond after the flag, watched from the fourth cycle
+  after it (design run of 2026-12-21 on the RTL of 64097ca, `python3 benches/logic.py`).
+- Cause: lms's last update comes at the flag's edge; a sum whose turn had just passed reached its
+  pin four cycles later, where the old registered sums took two.
+- Fix: four sums a cycle, each every other cycle (two data adders, two error adders on one
+  shared threshold): every pin holds from the second cycle after dLev and h1 stop; the lossy case
+  then showed 0 moves. Not kept: the four-slot round (1,394 Yosys cells against 1,512).
+
+### cdr_mm's phase unknown in its bench when tracking began two cycles after reset
+
+- Symptom: with the products' registers left unreset, cdr_mm's Icarus bench read pc and freq as
+  x from the start and failed 11 checks.
+- Cause: the bench started tracking two cycles after reset, while kp push and ki push take two
+  sweeps of one adder (25 cycles) to be made; the phase summed unknown steps and kept them.
+- Fix: the products are new 25 cycles after reset, long before seq starts tracking after the
+  trim; the bench starts tracking 32 cycles after reset and reads the products 32 cycles after a
+  write (they are new 17 to 25 cycles after one). The bench then passed: mean errors within
+  0.07 code of the earlier design's, the worst error tracking the ramp after the coast 3.3 codes
+  against 2.7 (its limit 4), the frequency 0.0496 code a cycle for the 0.05 ramp.
+
 ## Logic flow (flow/)
 
 One note a failure met taking rx16_logic through the stock OpenROAD flow: symptom, cause, fix.

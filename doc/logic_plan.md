@@ -31,7 +31,8 @@ logic's pins", and the reset values, latencies and their reasons in *rx16 logic 
   word a clk1g cycle, bit 0 the earliest. q changes on the demux's ck2 edge between two clk1g
   edges and holds about 430 ps around each of them (*rx16 block interfaces*, demux; timing bench
   rows capture_q_to_logic_*), so both edges take it cleanly. The half-word taken on the falling
-  edge is the earlier one; it is held to the next rising edge, where the later one joins it.
+  edge is the earlier one; it is held to the next rising edge, where the later one joins it. Its registers have no reset: the words are taken afresh every
+  cycle, and the first word after a reset is a stale one that no module uses as data (below).
 - seq: reset, then trim, then CDR and LMS together, then locked, with the trim and
   lock-and-adapt time-outs. rstn asserts the logic's reset at once, with clk1g stopped too
   (clkgen holds its dividers, so clk1g stops while the slice is in reset: DR-12); rst_n resets
@@ -54,7 +55,9 @@ logic's pins", and the reset values, latencies and their reasons in *rx16 logic 
   writes the codes, waits `settle` clk1g cycles (the DAC's settling and the path from the code
   pins through slicer, dfe_sel, demux and retimer), then takes `votes` decisions a slicer, eight
   a word: the even slicers' on even bits, the odd ones' on odd bits. A step lasts
-  settle + ceil(votes/8) + 2 cycles. Results stay on the pins after the trim; 256 (zero) before
+  settle + ceil(votes/8) + 2 cycles. Each slicer's count starts at minus the count that keeps
+  the trial (n/2 + 1 of n votes for a bit; n + 1 for the round, counted over both its steps),
+  so its sign decides. Results stay on the pins after the trim; 256 (zero) before
   the first. The results are also outputs of their own, registers, for lms's sums.
 - cdr_mm: a sign-sign detector on lms's filtered errors, a majority vote a word, a register-set
   push towards later sampling, and a second-order loop on pc, a phase modulo 128 (LR-8). The
@@ -65,10 +68,14 @@ logic's pins", and the reset values, latencies and their reasons in *rx16 logic 
   word: u = 256 vote + push; freq += ki u / 256 and phase += kp u + freq, both in 2^-16 code
   (kp = 64: a quarter code a vote); the proportional step is held to half a code and freq to
   half a code a cycle (488 ppm), so pc moves at most one code a clk1g cycle (DR-9). Three
-  registers from the retimer's word to pc (the word's counts of +1 and -1 terms, then the vote
-  and its steps, the phase step taking the frequency of two cycles before, then phase and
-  frequency); the steps for votes of +1, 0 and -1 change only on register writes, are registered
-  apart, and their products with push are made by shift and add. Phase and frequency are each
+  registers from the retimer's word to pc: the word's vote (its +1 and -1 terms gathered by bit,
+  e[k] (a[k-1] - a[k+1]) where valid[k] for bits 0 to 14, counted and compared), then the phase
+  step (the vote's proportional step plus the frequency of the cycle before) and the frequency
+  step, then phase and frequency. The proportional steps for votes of +1 and -1 change only on
+  register writes and are made in turn, one a cycle; the products kp push and ki push are made
+  by shift and add in one adder, a sweep of eight cycles each in turn, so a product is new 17 to
+  25 cycles after a register write and 25 cycles after reset (tracking starts after the trim,
+  much later; these registers have no reset). Phase and frequency are each
   kept as an upper and a lower part with the lower part's carry registered, so no cycle carries
   through a whole word (the slow corner's setup path, *rx16 logic flow*): the value is exact
   every cycle (upper + carry, lower), pc is the phase's upper part and carry, and the frequency
@@ -80,12 +87,18 @@ logic's pins", and the reset values, latencies and their reasons in *rx16 logic 
   d[k] = 1 and d[k-1] = 1) and dLev - h1 (mode 1: d[k] = 1, d[k-1] = 0). After each alternation
   the first `settle` words are discarded while the DAC settles (LR-9). On every used decision
   dLev += sign(e) and h1 += sign(e) in mode 0, -= sign(e) in mode 1, each step 2^-FRAC of a code
-  (the registers carry FRAC fraction bits); a word's signs are summed in one cycle and added in
-  the next. Data slicers sit at +-h1 (dh = trim + h1, dl = trim - h1). When any code sum comes
-  within 6 codes of the DAC's ends (below 6 or above 505) the registers freeze and `sat` stays
-  set until the next start (DR-6).
+  (the registers carry FRAC fraction bits); a word's signs are summed (+1s less -1s, and the
+  used decisions) in one cycle and added in the next. Data slicers sit at +-h1 (dh = trim + h1,
+  dl = trim - h1). The eight code sums are made four a cycle from the present dLev and h1, each
+  sum every other cycle, so a pin follows dLev and h1 one or two cycles later; the error pins
+  take their mode's sum a cycle after the mode. When any code sum comes within 6 codes of the
+  DAC's ends (below 6 or above 505) the registers freeze and `sat` stays set until the next
+  start (DR-6): a sum's turn comes every other cycle and the freeze three updates after it, at
+  most 4 codes of movement, so every sum stays inside 0..511.
   - `settled`: in each of the last QUIET windows of WIN words neither dLev nor h1 moved more
-    than BAND codes and each mode used at least MIN_USED decisions. One quiet window can be luck
+    than BAND codes and each mode used at least MIN_USED decisions. The movement is counted from
+    the integer parts' steps (an update moves each by one code at most): codes above the
+    window's lowest value and below its highest. One quiet window can be luck
     on a closed eye; and with h1 far enough below zero the data stick at one level (the +h1
     slicer decides 1 on everything after a 1), mode 1 never finds a 0 before a 1, and dLev and
     h1 stand still with nothing learnt (*rx16 design failures*, Logic).
@@ -109,3 +122,18 @@ logic's pins", and the reset values, latencies and their reasons in *rx16 logic 
   pattern is wrong.
 - regs holds the enables, code overrides, the trim's votes and settle count, the adaptation and
   loop settings, status and flags; its bus behaviour is in *rx16 logic registers*.
+
+## Reset in the logic
+
+seq's synchroniser gives rst_n, which asserts at once with rstn, clock or no clock (DR-12), and
+resets every register that a pin, a register read over APB or the training's control reads in
+reset or just after it: seq's state, timer and flags; regs; trim's state, pass and results; lms's
+dLev, h1, mode, sat and settled, its code registers and their round; cdr_mm's phase, frequency
+and the products' sweep count; prbs_chk's history, lock, counts and error count. The other
+registers are data with no reset, each loaded before anything reads it: at start (lms's
+alternation, windows and check counts), at a step's turn (trim's search: step, waits, votes
+left, trial results and counts), at a sweep's turn (cdr_mm's products and proportional steps),
+or every cycle (the retimer's words, the previous bits, the vote and the steps, prbs_chk's wrong
+bits and their count). The list is checked on the synthesised netlist (tests/test_rtl.py: a
+register with no reset that it does not name fails, and so does a name it lists in vain), and
+the reset bench counts the output bits unknown with clk1g stopped in reset (0).

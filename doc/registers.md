@@ -35,8 +35,9 @@ The map itself is the table in the README (section "Registers").
 
 - pc: three clk1g cycles from the retimer's word (the later half-word's clk1g edge) to the pins,
   four to the interpolator's register (DR-9: at most four); at most one code a cycle.
-- Slicer codes: lms's codes follow dLev and h1 two cycles later; the trim's trial codes are on
-  the pins from the cycle after each step's decision.
+- Slicer codes: lms's codes follow dLev and h1 one or two cycles later (each code sum every
+  other cycle); the trim's trial codes are on the pins from the cycle after each step's
+  decision.
 - Words: each half-word is in the retimer's word at the clk1g rise after the later half-word.
 
 ## Pins of rx16_logic
