@@ -197,6 +197,14 @@ it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic 
 | DAC 1.5 times slower than at ss (4.92 ns) | locked at 4.54 us, no flag, 0 PRBS errors in 64,512 bits; dLev 157.0 against h0 153.5 mV, h1 24.9 against 26.5 mV |
 | saturating slicer | both error slicers with -200 mV of offset, trimmed to 415: lms froze with its status bit at error codes up to 506 (below the DAC's end), never locked, flag at the time-out (17.12 us) |
 
+On the logic made smaller for its flow (RTL of 7791ec0, design run of 2026-12-21, `python3
+benches/logic.py`, 239 CPU s), beside the RTL before it (339173f) on the same day and the same
+parameter file: 0 failures in the six cases; training locked at 4.537 us in both, dLev 157.15
+against 157.18 mV (the pulse's h0 154.00 and 154.14 mV), h1 24.57 against 24.42 mV (the pulse's
+25.83 and 25.66 mV); the slow DAC case locked at 5.049 against 4.537 us (dLev 156.97 mV, h1
+24.86 mV); too lossy, registers, PRBS errors and the saturating slicer (error codes up to 506) as
+before.
+
 ## Open
 
 - ck180's fall is taken half a period after ck0's (the aperture run's clkgen gave 62.39 ps at
