@@ -22,8 +22,8 @@ trim, LMS, MM CDR, sequencer) is written, lints, synthesises and passes its own 
 reset test; the real-number model (model/) reproduces the lane's eye within 3 % at tt and ss and
 trains with the logic from reset, and the logic's self-checking bench on it passes its six cases
 at tt; the co-design budget and the Touchstone views exist. The logic routes in the stock OpenROAD
-flow with 0 violations and meets 1 GHz at both corners with the 5% derate (by hand: +26.26 ps of
-setup slack at the slow corner), with cdr_mm's phase and frequency kept as two parts with a
+flow with 0 violations and meets 1 GHz at both corners with the 5% derate (by hand, design run D
+on the smaller logic: +12.96 ps of setup slack at the slow corner), with cdr_mm's phase and frequency kept as two parts with a
 registered carry and the flow's own setting ADDER_MAP_FILE left empty, so that no adder is a
 ripple of the kit's full-adder cells (doc/flow.md); the flow and the platform's DRC deck take
 far longer than CI allows, so the flow bench is not declared. The logic's layout is judged on
@@ -78,7 +78,7 @@ unless the row names another.
 | logic_bench, logic_cases | 0 failures, >= 4 cases | 0 failures in 6 cases (training locks in 4.54 us, dLev and h1 within 5 mV of the pulse's; too lossy; registers; PRBS errors; saturating slicer; slow DAC) | tt | model with the RTL | logic |
 | lossy_timeout | flag = 1 | 1 (at 17.1 us, never locked) | tt | model with the RTL | logic |
 | reset_unknowns | 0 | 0 of 102 output bits | - | RTL, Icarus | reset |
-| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +26.26 ps slow, +78.19 ps fast; hold +61.75 ps slow, +19.19 ps fast | slow, fast (OpenSTA, one corner loaded) | layout (logic) | flow/run.py by hand (design run C of 2026-12-21, RTL of 460bf95); not declared in CI (flow_drc_runtime) |
+| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast | slow, fast (OpenSTA, one corner loaded) | layout (logic) | flow/run.py by hand (design run D of 2026-12-21, RTL of 7791ec0; its timing by flow/sta.tcl by hand on the run's results); not declared in CI (flow_drc_runtime) |
 | flow_drc | 0 | not known: the platform's deck spent 1,957 and 2,045 s on its two latch-up rules and was stopped after 78 minutes (doc/flow.md) | - | layout (logic) | flow/run.py by hand, as above |
 | inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 290.3 mV at ss, 259.7 mV at tt, 178.8 mV at ff; 0.251 pJ/b at tt | all, wires x2 | schematic | lane |
 | prbs_errors_wire2x (stretch) | 0 errors | 0 at tt, ss and ff | all, wires x2 | schematic | lane |
@@ -96,7 +96,7 @@ The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each sid
 termination at 100 ohm) by return_loss, and tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
 phase register without its reset) by reset_unknowns. The plots are the channel's loss
 (doc/channel_loss.png, from its generator), the routed logic (doc/logic_layout.png, from the
-by-hand flow run C on the RTL of 460bf95, named in its caption), the eye at the data slicers' inputs at tt
+by-hand flow run D on the RTL of 7791ec0, named in its caption), the eye at the data slicers' inputs at tt
 (doc/eye_tt.png, drawn by tools/plot_eye.py from a CI run's lane waveforms: `make plots
 LANE_DIR=...`), the pulse at the CTLE output against the slicer inputs at ss (doc/pulse_ss.png,
 benches/dev/th_frontend.py), the model's pulse and eye against the lane's at tt (doc/model_tt.png)

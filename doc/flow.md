@@ -58,25 +58,63 @@ changes closed it, and neither eases the SDC:
   floorplan; with both, +42 ps with the 20 ps margin. The logic is 7,540 cells from synthesis
   against 7,145 with the ripple map.
 
+On the smaller logic (design run D, RTL of 7791ec0, same settings), OpenSTA through
+flow/sta.tcl on the routed netlist, SDC and SPEF, run by hand on run D's results while the
+bench's DRC was still running (the bench times the layout only after its deck): setup +12.96 ps
+and hold +54.91 ps at the slow corner, setup +80.97 ps and hold +18.13 ps at the fast corner,
+the 5 % derate applied; 0 router violations. The slow corner's worst setup path is lms's error
+code sum (h1 through its negation, the threshold and the trim into eo_p), which the sums' time
+sharing put in one cycle.
+
 The stock flow's other settings for this (SWAP_ARITH_OPERATORS, which needs the hierarchical
 flow, and ASAP7_USE_VT) were not needed and not tried.
 
-## CPU: three attempts
+## The logic made smaller (design run D)
+
+Design run D (2026-12-21, by hand: `SIGNOFF_DIR=build/flowA python3 flow/run.py` on the RTL of
+7791ec0, the settings of C) takes the logic as cut down for this flow (*rx16 logic and model
+plan*, "The modules" and "Reset in the logic"): lms makes its code sums four a cycle and counts
+one signed step a word, cdr_mm gathers its detector's terms by bit and shares one adder between
+its push products, trim decides on the sign of its counts, and only the registers that a pin,
+APB or the training's control reads in reset keep an asynchronous reset. Cells, from Yosys's
+generic `synth -flatten` with each module as top, and from the flow's synthesis (its synth stat):
+
+| | before (339173f: run C's RTL of 460bf95 but for comments) | after (7791ec0, run D) |
+|---|---|---|
+| lms | 2,312 (243 flops) | 1,512 (199) |
+| cdr_mm | 1,967 (321) | 1,168 (173) |
+| trim | 1,558 (186) | 898 (146) |
+| regs | 701 (134) | 701 (134) |
+| prbs_chk | 274 (55) | 274 (55) |
+| seq | 172 (23) | 172 (23) |
+| retimer | 50 (50) | 48 (48) |
+| the flow's synthesis, ASAP7 cells | 7,540 | 6,133 |
+| of them flops: with asynchronous reset (DFFASRHQNx1, each with a TIEHIx1 for its set) / plain | 1,010 / 0 | 388 / 388 |
+| MOS active shapes (layer 11/0) in the finished GDS | 61,819 | 40,575 |
+
+Of run D's 40,575 active shapes, 10,864 are in the 388 reset flops (28 each), 3,880 in the 388
+plain ones (10 each), 10,936 in decap fill, 780 in ties, 836 in taps, the rest in gates and
+buffers; the die is 49.4 um square against 55.6. The 3,500 cells asked are not reached: what is
+left is the register file's read multiplexer (about 500 generic cells), four vote counters in
+trim, the loops' adders and the flops, each needed by the behaviour that the plan describes
+(logic_cells in signoff/pending).
+
+## CPU: four design runs
 
 The bench is asked to run in at most 1,000 CPU s with its DRC. It does not: the flow alone took
-3,639 CPU s on the logic. CPU seconds by step (user + system, the flow's own logs), two OpenROAD
+3,639 CPU s on the logic in run C and 3,835 CPU s on the smaller logic in run D. CPU seconds by step (user + system, the flow's own logs), two OpenROAD
 threads, design runs of 2026-12-21 by hand (`SIGNOFF_DIR=build/runX python3 flow/run.py`):
 
-| step | A: RTL of 3483221, stock settings, 40% | B: split RTL, no adder map, 55%, density 0.65 | C: as B at 40%, density 0.55 (declared) |
-|---|---|---|---|
-| synthesis | 47 | 61 | 52 |
-| floorplan (4 steps) | 70 | 62 | 51 |
-| placement (5 steps) | 148 | 147 | 122 |
-| clock tree and its repair | 334 | 67 | 67 |
-| global route (pin access, repair) | 806 | 474 | 472 |
-| detailed route | stopped in its first pass | pin access 379, first pass 1,012 (2,150 violations), stopped in the second | 2,821 (pin access about 380; passes of 948, 853, 368, 79 and 5 s; 1,920, 117, 58, 2, 2 and 0 violations) |
-| fill, GDS, report | - | - | 54 |
-| total | 1,405 before routing | 811 before routing | 3,639 |
+| step | A: RTL of 3483221, stock settings, 40% | B: split RTL, no adder map, 55%, density 0.65 | C: as B at 40%, density 0.55 (declared) | D: as C on the smaller RTL of 7791ec0 |
+|---|---|---|---|---|
+| synthesis | 47 | 61 | 52 | 54 |
+| floorplan (4 steps) | 70 | 62 | 51 | 50 |
+| placement (5 steps) | 148 | 147 | 122 | 111 |
+| clock tree and its repair | 334 | 67 | 67 | 69 |
+| global route (pin access, repair) | 806 | 474 | 472 | 508 (pin access 360) |
+| detailed route | stopped in its first pass | pin access 379, first pass 1,012 (2,150 violations), stopped in the second | 2,821 (pin access about 380; passes of 948, 853, 368, 79 and 5 s; 1,920, 117, 58, 2, 2 and 0 violations) | 2,968 (pin access 364; passes of 990, 1,035, 434 and 92 s; 1,420, 125, 67 and 0 violations) |
+| fill, GDS, report | - | - | 54 | 75 |
+| total | 1,405 before routing | 811 before routing | 3,639 | 3,835 |
 
 What each lever gave: the split recurrence and the carry tree took the tree's and global
 route's repair from 1,140 to 540 CPU s (A to C), since nothing is left to repair; no metric
@@ -86,6 +124,15 @@ done twice (global route and detailed route, about 390 CPU s each, 231 unique ce
 over 9,569 instances) and the first two passes cost 1,800 CPU s. These scale with the instance
 count; the logic is 7,540 cells from synthesis (about 9,000 placed with buffers and taps)
 against the stock gcd example's 291, whose whole flow took 191 CPU s (150 s) here.
+
+Run D says otherwise for the router at this size: with 6,133 cells from synthesis (7,359 placed
+instances against 9,569, a die of 49.4 um against 55.6) the flow took 3,835 CPU s, 5 % more
+than C. Pin access cost the same (360 and 364 CPU s, 233 unique cell patterns against 231): it
+goes with the patterns, not the instances. The detailed router's first two passes cost 2,025
+CPU s against 1,801, with fewer violations after the first (1,420 against 1,920) and one pass
+fewer. CPU seconds of runs made hours apart on a shared machine differ by some percent; a fifth
+fewer cells saved none that shows. The router does not come near 1,000 CPU s by cutting cells at
+this scale: the gcd example's 291 cells took 191 CPU s in all.
 
 ## The platform's DRC deck, rule by rule
 
