@@ -78,8 +78,8 @@ unless the row names another.
 | logic_bench, logic_cases | 0 failures, >= 4 cases | 0 failures in 6 cases (training locks in 4.54 us, dLev and h1 within 5 mV of the pulse's; too lossy; registers; PRBS errors; saturating slicer; slow DAC) | tt | model with the RTL | logic |
 | lossy_timeout | flag = 1 | 1 (at 17.1 us, never locked) | tt | model with the RTL | logic |
 | reset_unknowns | 0 | 0 of 102 output bits | - | RTL, Icarus | reset |
-| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast | slow, fast (OpenSTA, one corner loaded) | layout (logic) | flow/run.py by hand (design run D of 2026-12-21, RTL of 7791ec0; its timing by flow/sta.tcl by hand on the run's results); not declared in CI (flow_drc_runtime) |
-| flow_drc | 0 | not known: the platform's deck spent 1,957 and 2,045 s on its two latch-up rules and was stopped after 78 minutes (doc/flow.md) | - | layout (logic) | flow/run.py by hand, as above |
+| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast | slow, fast (OpenSTA, one corner loaded) | layout (logic) | flow/run.py by hand (design run D of 2026-12-21, RTL of 7791ec0); not declared in CI (flow_drc_runtime) |
+| flow_drc | 0 | 276 markers: 136 from rules that also fire on the stock gcd example, 140 from eight that do not (M4.S.5 76, M1.S.6 46; doc/flow.md) | - | layout (logic) | flow/run.py by hand, as above (the deck 4,947 CPU s, the flow 3,873) |
 | inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 290.3 mV at ss, 259.7 mV at tt, 178.8 mV at ff; 0.251 pJ/b at tt | all, wires x2 | schematic | lane |
 | prbs_errors_wire2x (stretch) | 0 errors | 0 at tt, ss and ff | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF (MM lock 20.4 ps before the pulse peak) | tt | schematic pulses | budget |

@@ -61,7 +61,7 @@ doc/registers.md.
 | training time from reset | 4.54 us (one start phase) | tt | model with the RTL | logic bench, training case, design run; the 8-phase model bench is not built |
 | logic bench on the model | 0 failures in 6 cases (training, too lossy, registers, PRBS errors, saturating slicer, slow DAC) | tt | model with the RTL | logic, design run |
 | DFE taps for 20 dB SISIR at 250 fF | 3 | tt | schematic pulses | budget, design run |
-| logic at 1 GHz, routed | 0 route violations; setup +26.26 ps slow, +78.19 ps fast; hold +61.75 ps slow, +19.19 ps fast; 5 % derate; DRC: not known: the platform's deck spent 1,957 and 2,045 s on its two latch-up rules and was stopped after 78 minutes (doc/flow.md) | kit slow and fast Liberty | layout (logic) | flow/run.py by hand on the RTL of 460bf95 with the flow settings of 3b60221 (design run C, 2026-12-21, doc/flow.md); no LVS (`make lvs` fails as installed) |
+| logic at 1 GHz, routed | 0 route violations; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast; 5 % derate; DRC: 276 markers from the platform's deck, 140 of them from rules that do not fire on the stock gcd example (doc/flow.md); 6,133 cells from synthesis | kit slow and fast Liberty | layout (logic) | flow/run.py by hand on the RTL of 7791ec0 with the flow settings of 3b60221 (design run D, 2026-12-21, doc/flow.md); no LVS (`make lvs` fails as installed) |
 
 ## Margins with every wire load doubled
 

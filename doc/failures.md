@@ -1494,3 +1494,23 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
   the same at 40 %: 3,639 CPU s in all, 0 violations, timing met. None kept as a fix: the cell
   count is the lever left (flow_drc_runtime).
 
+### Open: the smaller logic did not bring the flow and its deck within 1,000 CPU s
+
+- Symptom: with the logic cut from 7,540 to 6,133 cells from synthesis and from 1,010 to 388
+  reset flops (61,819 to 40,575 active shapes), the flow bench took 8,836 CPU s (design run D of
+  2026-12-21 on 7791ec0): the flow 3,873, the deck 4,947.
+- Cause: the router's cost did not fall: pin access goes with the 233 unique cell patterns
+  (about 360 CPU s, twice), and its first two passes cost 2,025 CPU s against 1,801 on the larger
+  logic. The latch-up rules fell about in proportion to the shapes (4,002 to 2,500 s), not as
+  their square, and V1.M1.EN.1 alone took 847 s.
+- Fix: none found within the logic; 3,500 cells (not reached) would not have closed it either.
+  The 3,500 cells asked are pending (logic_cells), the budget too (flow_drc_runtime).
+
+### Open: 276 DRC markers on the routed logic
+
+- Symptom: the platform's deck on design run D: 276 markers, 136 from the seven rules that also
+  fire on the stock gcd example and 140 from eight that do not (M4.S.5 76, M1.S.6 46,
+  LIG.LISD.S.7 8, V0.S.1 4, GATE.ACTIVE.S.4 2, LIG.SDT.S.8 2, M4.S.3 and M4.S.4 1 each).
+- Cause: not analysed yet (the first complete run of the deck on the logic).
+- Fix: none yet (flow_drc in signoff/pending).
+

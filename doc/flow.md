@@ -58,11 +58,9 @@ changes closed it, and neither eases the SDC:
   floorplan; with both, +42 ps with the 20 ps margin. The logic is 7,540 cells from synthesis
   against 7,145 with the ripple map.
 
-On the smaller logic (design run D, RTL of 7791ec0, same settings), OpenSTA through
-flow/sta.tcl on the routed netlist, SDC and SPEF, run by hand on run D's results while the
-bench's DRC was still running (the bench times the layout only after its deck): setup +12.96 ps
-and hold +54.91 ps at the slow corner, setup +80.97 ps and hold +18.13 ps at the fast corner,
-the 5 % derate applied; 0 router violations. The slow corner's worst setup path is lms's error
+On the smaller logic (design run D, RTL of 7791ec0, same settings; the bench's own figures):
+setup +12.96 ps and hold +54.91 ps at the slow corner, setup +80.97 ps and hold +18.13 ps at the
+fast corner, the 5 % derate applied; 0 router violations. The slow corner's worst setup path is lms's error
 code sum (h1 through its negation, the threshold and the trim into eo_p), which the sums' time
 sharing put in one cycle.
 
@@ -125,6 +123,9 @@ over 9,569 instances) and the first two passes cost 1,800 CPU s. These scale wit
 count; the logic is 7,540 cells from synthesis (about 9,000 placed with buffers and taps)
 against the stock gcd example's 291, whose whole flow took 191 CPU s (150 s) here.
 
+The bench itself printed flow_cpu_s = 3,873, drc_cpu_s = 4,947 and cpu_s = 8,836 for run D
+(the flow's logs sum to 3,835; make and the scripts around them take the rest).
+
 Run D says otherwise for the router at this size: with 6,133 cells from synthesis (7,359 placed
 instances against 9,569, a die of 49.4 um against 55.6) the flow took 3,835 CPU s, 5 % more
 than C. Pin access cost the same (360 and 364 CPU s, 233 unique cell patterns against 231): it
@@ -141,25 +142,29 @@ verbose(true), so its log gives each operation's time and the line of the deck i
 `python3 tools/drc_rule_times.py DECK LOG` sums them by rule (KLayout counts a .lydrc's lines
 from its `<text>` line, 17 lines into the file: the log's line 186 is the file's 203, and an
 earlier note put the wait there on GATE.S.2, which takes 3 s). On the routed logic of design run
-C (55.6 x 55.6 um, 22,089 instances of which 13,077 fill, tap and decap cells), by hand with
-`make drc` inside the bench's run (2026-12-21):
+C (55.6 x 55.6 um, 22,089 instances of which 13,077 fill, tap and decap cells, 61,819 MOS
+active shapes), by hand with `make drc` inside the bench's run, and of design run D (49.4 x 49.4
+um, 40,575 active shapes), the bench's own `make drc` (2026-12-21):
 
-| rule | seconds |
-|---|---|
-| every rule before ACTIVE.LUP.1 (the deck's front-end rules) | 190 |
-| GATE.S.1 (the largest of them) | 63 |
-| ACTIVE.LUP.1: NMOS active sized by 30 um, kept where it meets no substrate tap | 1,957 (8.4 GB, one thread) |
-| the same for PMOS active and the well taps (the deck names it ACTIVE.LUP.1 too) | 2,045 (8.4 GB, one thread) |
-| GCUT.GATE.EX.1, LIG.LISD.S.9B, V0.S.2, V0.S.1 (the slowest after them) | 164, 127, 88, 47 |
-| all operations until the run was stopped (78 minutes, at the script's line 264 of about 545, among the V0 and M1 rules) | 4,777 |
+| rule | C | D |
+|---|---|---|
+| every rule before ACTIVE.LUP.1 (the deck's front-end rules) | 190 | 220 |
+| GATE.S.1 (the largest of them) | 63 | 76 |
+| ACTIVE.LUP.1: NMOS active sized by 30 um, kept where it meets no substrate tap | 1,957 (8.4 GB, one thread) | 1,297 (5.5 GB, one thread) |
+| the same for PMOS active and the well taps (the deck names it ACTIVE.LUP.1 too) | 2,045 (8.4 GB, one thread) | 1,203 |
+| GCUT.GATE.EX.1, LIG.LISD.S.9B, V0.S.2, V0.S.1 | 164, 127, 88, 47 | 125, 91, 66, 34 |
+| V0.M1.AUX.3 | - | 119 |
+| V1.M1.EN.1 (V1 enclosed by M1 on two opposite sides) | not reached | 847 |
+| V1.M2.AUX.2 | not reached | 218 |
+| all operations | 4,777 until the run was stopped (78 minutes, at the script's line 264 of about 545) | 4,883 to the end (78 minutes; 4,947 CPU s of the deck's process) |
 
-The two latch-up rules grow every transistor's active by 30 um. On a die of 55 um each grown
-shape covers nearly all the others, so the merge and the interaction check cost about the
-square of the number of active shapes, on one thread: the logic has 26 times the gcd example's
-cells (7,540 against 291 from synthesis), whose whole deck took 65 s. A smaller logic is the
-lever (half the cells, about a quarter of the time), not a denser or sparser core. The deck is
-the platform's and is not edited. The deck's threads(8) do not help these two rules: KLayout
-ran them at 100 % of one core.
+The two latch-up rules grow every transistor's active by 30 um; on a die of 50-55 um each grown
+shape covers nearly all the others. The square of the shapes, as first guessed from the gcd
+example (3.0 s), did not hold between C and D: a third fewer active shapes (0.66 of C's) took
+0.62 of the time (2,500 s against 4,002), about in proportion. The deck is the platform's and
+is not edited. The deck's threads(8) do not help these two rules: KLayout ran them at 100 % of
+one core. And past them, the via enclosure rule V1.M1.EN.1 alone took 847 s on run D: the deck
+without its latch-up rules is already near the 1,000 CPU s asked of the whole bench.
 
 ## Markers: the logic beside the stock gcd example
 
@@ -168,16 +173,23 @@ The gcd example (291 cells) through the same platform on this machine, by hand
 finish drc`, 2026-12-21): the flow took 150 s and 191 CPU s with 0 router violations, the deck
 59 s and 73 CPU s, its two latch-up rules 3.0 s together. Its 41 markers:
 
-| rule | gcd | logic |
+| rule | gcd | logic (run D) |
 |---|---|---|
-| GATE.S.1 (exact 54 nm gate pitch) | 22 | not known |
-| M1.S.2 (its category name is blank) | 9 | not known |
-| V1.S.4 | 3 | not known |
-| LIG.S.4-5 | 2 | not known |
-| V2.M3.AUX.2, V4.M5.AUX.2, V5.M6.AUX.2 | 1, 2, 2 | not known |
+| GATE.S.1 (exact 54 nm gate pitch) | 22 | 11 |
+| M1.S.2 (its category name is blank) | 9 | 99 |
+| V1.S.4 | 3 | 18 |
+| LIG.S.4-5 | 2 | 2 |
+| V2.M3.AUX.2, V4.M5.AUX.2, V5.M6.AUX.2 | 1, 2, 2 | 1, 2, 3 |
+| M4.S.5 | - | 76 |
+| M1.S.6 | - | 46 |
+| LIG.LISD.S.7 (corner to corner, LISD to LIG, 15 nm) | - | 8 |
+| V0.S.1 | - | 4 |
+| GATE.ACTIVE.S.4, LIG.SDT.S.8 (14 nm) | - | 2, 2 |
+| M4.S.3, M4.S.4 | - | 1, 1 |
+| all | 41 | 276 |
 
-The deck flags the flow's own example. The logic's markers are not known: the deck writes its
-report only at its end, and the run was stopped after 78 minutes to keep within this session's
-time. Whether they come only from rules that also fire on gcd is open (flow_drc in
-signoff/pending). From gcd's 3.0 s to the logic's 4,002 s, the latch-up rules grew 1,330 times
-for 26 times the cells.
+The deck flags the flow's own example. On the logic (design run D, the bench's report
+6_drc.lyrdb, 2026-12-21) it finds 276 markers: 136 from the seven rules that fire on gcd too,
+and 140 from eight rules that do not, most of them M4.S.5 (76) and M1.S.6 (46) on the routing.
+Whether the flow can avoid those is open (flow_drc in signoff/pending); run C's markers are not
+known (its deck was stopped).
