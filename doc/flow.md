@@ -75,7 +75,10 @@ plan*, "The modules" and "Reset in the logic"): lms makes its code sums four a c
 one signed step a word, cdr_mm gathers its detector's terms by bit and shares one adder between
 its push products, trim decides on the sign of its counts, and only the registers that a pin,
 APB or the training's control reads in reset keep an asynchronous reset. Cells, from Yosys's
-generic `synth -flatten` with each module as top, and from the flow's synthesis (its synth stat):
+generic `synth -flatten` with each module as top (`yosys -p 'read_slang rtl/*.sv --top M; synth
+-flatten -top M; stat'`), and from the flow's synthesis (its synth stat, `make -f
+$FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flowsynth synth`), both
+2026-12-21 on the RTL before (339173f) and after (7791ec0):
 
 | | before (339173f: run C's RTL of 460bf95 but for comments) | after (7791ec0, run D) |
 |---|---|---|
@@ -88,7 +91,7 @@ generic `synth -flatten` with each module as top, and from the flow's synthesis 
 | retimer | 50 (50) | 48 (48) |
 | the flow's synthesis, ASAP7 cells | 7,540 | 6,133 |
 | of them flops: with asynchronous reset (DFFASRHQNx1, each with a TIEHIx1 for its set) / plain | 1,010 / 0 | 388 / 388 |
-| MOS active shapes (layer 11/0) in the finished GDS | 61,819 | 40,575 |
+| MOS active shapes (layer 11/0) in the finished GDS, counted through the cells with KLayout's Python | 61,819 (run C) | 40,575 (run D) |
 
 Of run D's 40,575 active shapes, 10,864 are in the 388 reset flops (28 each), 3,880 in the 388
 plain ones (10 each), 10,936 in decap fill, 780 in ties, 836 in taps, the rest in gates and
@@ -171,7 +174,7 @@ without its latch-up rules is already near the 1,000 CPU s asked of the whole be
 The gcd example (291 cells) through the same platform on this machine, by hand
 (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$FLOW_HOME/designs/asap7/gcd/config.mk NUM_CORES=2
 finish drc`, 2026-12-21): the flow took 150 s and 191 CPU s with 0 router violations, the deck
-59 s and 73 CPU s, its two latch-up rules 3.0 s together. Its 41 markers:
+59 s and 73 CPU s, its two latch-up rules 3.0 s together. Its 41 markers beside the logic's:
 
 | rule | gcd | logic (run D) |
 |---|---|---|
