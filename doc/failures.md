@@ -1455,6 +1455,29 @@ fix.
   code table's solver options, then Gear, as the lane does.
 
 
+### lms's codes moved on the pins four cycles after the too-lossy flag
+
+- Symptom: with the code sums time-shared two a cycle round four slots, the logic bench's lossy
+  case failed: one pin change in the microsecond after the flag, watched from the fourth cycle
+  after it (design run of 2026-12-21 on the RTL of 64097ca, `python3 benches/logic.py`).
+- Cause: lms's last update comes at the flag's edge; a sum whose turn had just passed reached its
+  pin four cycles later, where the old registered sums took two.
+- Fix: four sums a cycle, each every other cycle (two data adders, two error adders on one
+  shared threshold): every pin holds from the second cycle after dLev and h1 stop; the lossy case
+  then showed 0 moves. Not kept: the four-slot round (1,394 Yosys cells against 1,512).
+
+### cdr_mm's phase unknown in its bench when tracking began two cycles after reset
+
+- Symptom: with the products' registers left unreset, cdr_mm's Icarus bench read pc and freq as
+  x from the start and failed 11 checks.
+- Cause: the bench started tracking two cycles after reset, while kp push and ki push take two
+  sweeps of one adder (25 cycles) to be made; the phase summed unknown steps and kept them.
+- Fix: the products are new 25 cycles after reset, long before seq starts tracking after the
+  trim; the bench starts tracking 32 cycles after reset and reads the products 32 cycles after a
+  write (they are new 17 to 25 cycles after one). The bench then passed: mean errors within
+  0.07 code of the earlier design's, the worst error tracking the ramp after the coast 3.3 codes
+  against 2.7 (its limit 4), the frequency 0.0496 code a cycle for the 0.05 ramp.
+
 ## Logic flow (flow/)
 
 One note a failure met taking rx16_logic through the stock OpenROAD flow: symptom, cause, fix.
@@ -1517,4 +1540,24 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
   routing, but the router's first pass took 1,012 CPU s and left 2,150 violations (stopped); C,
   the same at 40 %: 3,639 CPU s in all, 0 violations, timing met. None kept as a fix: the cell
   count is the lever left (flow_drc_runtime).
+
+### Open: the smaller logic did not bring the flow and its deck within 1,000 CPU s
+
+- Symptom: with the logic cut from 7,540 to 6,133 cells from synthesis and from 1,010 to 388
+  reset flops (61,819 to 40,575 active shapes), the flow bench took 8,836 CPU s (design run D of
+  2026-12-21 on 7791ec0): the flow 3,873, the deck 4,947.
+- Cause: the router's cost did not fall: pin access goes with the 233 unique cell patterns
+  (about 360 CPU s, twice), and its first two passes cost 2,025 CPU s against 1,801 on the larger
+  logic. The latch-up rules fell about in proportion to the shapes (4,002 to 2,500 s), not as
+  their square, and V1.M1.EN.1 alone took 847 s.
+- Fix: none found within the logic; 3,500 cells (not reached) would not have closed it either.
+  The 3,500 cells asked are pending (logic_cells), the budget too (flow_drc_runtime).
+
+### Open: 276 DRC markers on the routed logic
+
+- Symptom: the platform's deck on design run D: 276 markers, 136 from the seven rules that also
+  fire on the stock gcd example and 140 from eight that do not (M4.S.5 76, M1.S.6 46,
+  LIG.LISD.S.7 8, V0.S.1 4, GATE.ACTIVE.S.4 2, LIG.SDT.S.8 2, M4.S.3 and M4.S.4 1 each).
+- Cause: not analysed yet (the first complete run of the deck on the logic).
+- Fix: none yet (flow_drc in signoff/pending).
 
