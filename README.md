@@ -50,11 +50,10 @@ and the offset, pi and pistep benches are not built.
 ## Results
 
 All figures are from runs of `.ci/run` on a clean clone with the specification beside it, unless
-the row names another run: on commit 6115491 (2026-12-21, 8 cores, 1974 s, exit 0, SIGNOFF OPEN,
-lock PASS, faults 2 of 2, 380 tests passed), which gave the same figures as the run on 267a8e8
-before it (2217 s; its verdict was FAIL because the rl fault's patch no longer applied to the
-restyled rx_term, re-based in 6115491 with a test that every fault's patch applies exactly).
-"Schematic" is ngspice transients of the hand-written transistor blocks with ideal
+the row names another run: on commit 5a925e8 (2026-12-21, 8 cores, 2023 s, 397 tests passed, lock PASS,
+faults 2 of 2; its verdict was FAIL for one reason: error_path_corners, met at every corner, still
+stood in signoff/pending, which the next commit mended). The logic's rows come from the final
+commit's run named in the closing note. "Schematic" is ngspice transients of the hand-written transistor blocks with ideal
 R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
 corner; "RTL" the logic in simulation. No analog figure is from a layout. The bench is `lane`
 unless the row names another.
@@ -65,11 +64,11 @@ unless the row names another.
 | prbs_bits_typical | >= 127 bits | 127 bits | tt | schematic | lane |
 | prbs_errors, prbs_bits (every corner) | 0 errors, 127 bits | 0 of 127 at tt, ss and ff | all | schematic | lane |
 | op_failures and its six crossings (project rows) | 0 | 0 at tt, ss, ff and ss -20 C, ff 0.665 V 105 C, tt -20 C, tt 105 C, ff R and C +20 %, ss R and C -20 % (each leaf block and the lane in reset) | all, crossings | schematic | op |
-| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 292.2 mV at ss; 265.1 mV at tt, 181.6 mV at ff | ss, tt, ff | schematic | lane |
+| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 292.2 mV at ss; 265.1 mV at tt, 182.1 mV at ff | ss, tt, ff | schematic | lane |
 | energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.231 pJ/b at tt (0.191 at ss, 0.280 at ff) | tt | schematic | lane |
-| h(-1), h0, h1 at the slicer inputs | h0 80-150 mV (budget) | least squares on the PRBS run 4.7, 152.7, -0.8 mV; front-end pulse 4.5, 155.3, 3.0 mV (pk = 2) | tt | schematic | lane |
-| error_path (error bits against their own T/H samples) | 0 | 0 of 75 at tt, 0 of 92 at ss, **2 of 101 at ff** | all | schematic | lane; error_path_corners (ff) and error_path_bits (>= 100: 75 at tt, 92 at ss) open in signoff/pending |
-| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 16.25 ps (demux load hold), 15.70 ps with doubled wires (demux phase setup); q to the logic 116.7 ps or more either side | tt, ss, ff, each also with doubled wires | schematic | timing |
+| h(-1), h0, h1 at the slicer inputs | h0 80-150 mV (budget) | least squares on the PRBS run 4.7, 152.7, -0.8 mV; front-end pulse 4.4, 155.0, 1.7 mV (pk = 2) | tt | schematic | lane |
+| error_path (error bits against their own T/H samples) | 0 | 0 of 72 at tt, 0 of 91 at ss, 0 of 101 at ff (with doubled wires 0 of 69, 97 and 99) | all | schematic | lane; at ff by 1-5 mV of the 15 mV guard (error_slicer_lane_threshold); error_path_bits (>= 100: 72 at tt, 91 at ss) open in signoff/pending |
+| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.7 ps with doubled wires (demux phase setup, ss); q to the logic 116.7 ps or more either side | tt, ss, ff, each also with doubled wires | schematic | timing |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
 | dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 75.9 ps at ss, 93.4 at tt, 101.3 at ff; 48.0 at ss with doubled wires (design run, `signoff sim signoff/rx16.toml dfeloop --corner ss --at wscale=2.0`, 2026-12-21) | every corner | schematic | dfeloop |
 | ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.43 % tt, 50.46 ss, 50.18 ff; with doubled wires 50.42 tt, 50.12 ss, 50.24 ff; ck180's fall 62.28-62.35 ps after ck0's | tt, ss, ff, each also with doubled wires | schematic | timing |
@@ -80,17 +79,28 @@ unless the row names another.
 | reset_unknowns | 0 | 0 of 102 output bits | - | RTL, Icarus | reset |
 | flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast | slow, fast (OpenSTA, one corner loaded) | layout (logic) | flow/run.py by hand (design run D of 2026-12-21, RTL of 7791ec0); not declared in CI (flow_drc_runtime) |
 | flow_drc | 0 | 276 markers: 136 from rules that also fire on the stock gcd example, 140 from eight that do not (M4.S.5 76, M1.S.6 46; doc/flow.md) | - | layout (logic) | flow/run.py by hand, as above (the deck 4,947 CPU s, the flow 3,873) |
-| inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 290.3 mV at ss, 259.7 mV at tt, 178.8 mV at ff; 0.251 pJ/b at tt | all, wires x2 | schematic | lane |
+| inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 290.3 mV at ss, 261.7 mV at tt, 178.8 mV at ff; 0.251 pJ/b at tt | all, wires x2 | schematic | lane |
 | prbs_errors_wire2x (stretch) | 0 errors | 0 at tt, ss and ff | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF (MM lock 20.4 ps before the pulse peak) | tt | schematic pulses | budget |
 
-CPU seconds (each bench prints its own, run of 6115491): the lane bench's transient 998-1190 s a
-corner at a 2 ps maximum step (1071-1243 s in the run before), op 80-133 s a run in the run
-before, timing 215-280 s a corner, dfeloop 134-148 s, logic 217 s, budget 114 s, reset, rl and
-calshort a few seconds a run. All benches together: 12,926 CPU s (215 CPU minutes; 14,357 in the
-run before) plus the tests (141 s), and the whole run took 1974 s: at the architecture's 215 CPU
-minutes with the model, offset, pi, pistep and flow benches still to come (ci_time,
-lane_transient_cpu, op_cpu in signoff/pending).
+CPU seconds, each bench's own cpu_s in the run of 5a925e8 (made by `python3 tools/run_table.py`
+from the run's build/signoff/rx16; the faults' reruns take under a second):
+
+| bench | runs | CPU s a run | CPU s in all |
+|---|---|---|---|
+| lane (characterisation 179-191, transient 1,089-1,275) | tt, ss, ff, each also with doubled wires | 1,269-1,463 | 8,254 |
+| timing | tt, ss, ff, each also with doubled wires | 229-261 | 1,475 |
+| op | tt, ss, ff and six crossings | 100-149 | 1,162 |
+| dfeloop | tt, ss, ff | 175-183 | 534 |
+| logic | tt (model) | 249 | 249 |
+| budget | tt | 116 | 116 |
+| calshort, rl, reset | 3, 1 and 1 | under 5 | 8 |
+| all benches | 33 runs | | 11,798 (197 CPU minutes) |
+
+The tests took 172 s and the whole run 2023 s on 8 cores. The total is inside the architecture's
+215 CPU minutes only because the model, offset, pi, pistep and flow benches are not in it yet;
+the lane's transient (LR-4), the op bench, the code-ramp deck and the flow each miss their own
+caps (lane_transient_cpu, op_cpu, pistep_deck_cpu, flow_drc_runtime, ci_time in signoff/pending).
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss, and tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -158,8 +168,8 @@ Other targets, each a part of the above or a view of it: `make lint synth reset`
 `make logic` (the logic's self-checking bench on the model at tt; `make logic-params` remakes its
 generated parameter file),
 `make budget` (the co-design budget at tt), `make flow layout_plot` (the logic's layout, by hand:
-about 34 minutes and 3,639 CPU s with two threads before DRC, and over an hour of the
-platform's DRC deck: doc/flow.md), `make touchstone` (the S-parameter files below),
+3,873 CPU s with two threads before DRC and 4,947 CPU s of the platform's DRC deck in design
+run D: doc/flow.md), `make touchstone` (the S-parameter files below),
 `make plots`, `make channel` (generators).
 
 Both install the Python packages they need (requirements.txt) on first use. The EDA tools come
@@ -196,17 +206,17 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
 ## What was run and what was not
 
 - Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above
-  (commits 267a8e8 and 6115491; the second after the rl fault's patch was re-based; the commits
-  after it change documents and signoff/pending only). The
-  pytest suite. By hand (design runs, not in CI): the clock's start after reset on the clock path
-  alone (bias, interpolator, clkgen, T/Hs) with 1- and 3-fin holds, the op bench at the three
-  corners and six crossings, the lanes at tt, ss and ff with doubled wires and at ff on the
-  merged clock path, the timing bench at the corners; the crossed corners of clkgen (clk_check
-  and the timing bench), dfe_sel and demux (*Crossed corners: each block's shortest bench*); the
-  error slicer's threshold at ff by DC bisection, through the T/H and in the lane's waveforms;
-  the lane's run-time levers (breakpoint-free sources, KLU, maximum step, tolerances, Gear) at
-  tt, ss and ff; the logic's flow with cdr_mm's recurrences split, three times, and the DRC
-  deck timed by rule (*rx16 logic flow*).
+  (commit 5a925e8; the run on the final commit is named in the closing note). The pytest suite.
+  By hand (design runs, not in CI): the lane's characterisation in one front-end deck from its DC
+  operating point at tt, ss, ff and tt with doubled wires, and the whole lane at tt on it; the
+  model's characterisation at tt and ss; the logic made smaller through the flow and the
+  platform's DRC deck to its end (design run D, *rx16 logic flow*); a code-ramp deck of the
+  interpolator and clkgen at 1-8 ps maximum steps at tt, ss and ff (pistep_deck_cpu); the ff lane
+  with the error slicers' own outputs saved, and the held value's drop at the slicers' edge with
+  neutralising devices, larger hold capacitors and smaller input pairs (error_slicer_lane_threshold);
+  before that: the clock's start after reset, the op bench at the corners and six crossings, the
+  crossed corners of clkgen, dfe_sel and demux (*Crossed corners: each block's shortest bench*),
+  the lane's run-time levers (breakpoint-free sources, KLU, maximum step, tolerances, Gear).
 - Tried and not kept (records in *rx16 design failures*): a first retimed demux, a clock path
   with a DC-coupled clkgen input, gating clkgen's second gain stage, a 20 kohm self-bias resistor
   in clkgen, a 3-fin hold on clkgen's self-biased node, the lane's unpowered start, holding code 0
@@ -218,12 +228,15 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
   signoff/pending.
 - The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
   jitter is simulated in the transistor lane.
-- Open and listed in signoff/pending: 2 of 101 error bits wrong at ff (error_path_corners: the
-  error slicer's threshold in the lane above its static one); 75 and 92 error bits compared at tt
-  and ss where 100 are asked (error_path_bits, error_path_bits_corners: out of reach
-  in 127 bits, with its analysis); the lane's transient over 300 CPU s (1071-1243 in CI; LR-4) and the op bench over 60 CPU s a run (op_cpu); the peaking band at the
-  range's ends (ctle_pk_band); the logic's too-lossy flag on the model (logic_lossy_no_flag); the
-  decision memory of the slicer seen at the DAC's mid code (slicer_dac_mid_code).
+- Open and listed in signoff/pending: the error path at ff met by 1-5 mV of its 15 mV guard
+  (error_slicer_lane_threshold: the error slicer's threshold in the lane above its static one);
+  72 and 91 error bits compared at tt and ss where 100 are asked (error_path_bits,
+  error_path_bits_corners: out of reach in 127 bits, with its analysis); the lane's transient
+  over 300 CPU s (1,089-1,275 in CI; LR-4), the op bench over 60 CPU s a run (op_cpu), the
+  model's characterisation over 200 (characterisation_cpu), the code-ramp deck over 400
+  (pistep_deck_cpu) and the flow with its DRC over 1,000, so the flow is not in CI
+  (flow_drc_runtime); the peaking band at the range's ends (ctle_pk_band); the decision memory of
+  the slicer seen at the DAC's mid code (slicer_dac_mid_code).
 
 ## Layout of the tree
 
@@ -235,7 +248,7 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
 | model/ | the real-number model (Verilator), one model a block, its top rx16_afe and benches; doc/model.md |
 | flow/ | the logic's stock OpenROAD flow at 1 GHz (config.mk, constraint.sdc, run.py, sta.tcl) and its layout plot; `make flow`, `make layout_plot` |
 | rx16/ | the project's Python: bench transmitter, channel fit, the lane's, timing bench's, budget's and model fit's measurements, Touchstone maths |
-| tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots |
+| tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots, drc_rule_times.py (the DRC deck's seconds by rule), run_table.py (the run table above from a sign-off run's folder) |
 | tests/ | pytest tests; faults/ planted bugs; cases/ inputs the project wrote |
 | signoff/ | rx16.toml (benches, cells, faults), rx16.limits.toml (the specification's locked copy), pending |
 | doc/ | interfaces, review table (design_review.rst), crossed corners (generated), bring-up record, design failures, plots |
