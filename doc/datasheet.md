@@ -47,13 +47,13 @@ doc/registers.md.
 
 | figure | value | corner | source | run |
 |---|---|---|---|---|
-| PRBS7 errors, 127 bits after 16 preamble bits | 0 | tt, ss, ff | schematic | clean-clone CI lane, 2026-12-21 (267a8e8) |
+| PRBS7 errors, 127 bits after 16 preamble bits | 0 | tt, ss, ff | schematic | clean-clone CI lane, 2026-12-21 (5a925e8) |
 | operating point in reset, each block and the lane | found at every corner and at six crossings, no solver option | all | schematic | op, same run |
-| inner eye at the data slicers' clock edges | 265.1 mV tt, 292.2 mV ss, 181.6 mV ff (limit 30 mV at ss) | all | schematic | same run |
+| inner eye at the data slicers' clock edges | 265.1 mV tt, 292.2 mV ss, 182.1 mV ff (limit 30 mV at ss) | all | schematic | same run |
 | energy per bit (all supply current) | 0.231 pJ/b tt, 0.191 ss, 0.280 ff (limit 1.0) | all | schematic | same run |
-| error bits against their own T/H samples | 0 of 75 tt, 0 of 92 ss, 2 of 101 ff (limit 0; error_path_corners open) | all | schematic | same run |
+| error bits against their own T/H samples | 0 of 72 tt, 0 of 91 ss, 0 of 101 ff (limit 0; at ff by 1-5 mV of the 15 mV guard, error_slicer_lane_threshold; 100 compared asked, error_path_bits open) | all | schematic | same run |
 | return loss, 10 MHz to 8 GHz | 15.8 dB (limit 8 dB) | ss | schematic | rl, same run |
-| capture slack, dfe_sel and demuxes | worst 16.25 ps (limit 10 ps) | all | schematic | timing, same run |
+| capture slack, dfe_sel and demuxes | worst 15.7 ps, doubled wires at ss (limit 10 ps) | all | schematic | timing, same run |
 | select-loop slack at 15 mV | 93.4 tt, 75.9 ss, 101.3 ff ps (limit 0) | all | schematic | dfeloop, same run |
 | ck0 and ck180 duty; ck180's fall after ck0's | 50.12-50.46 % at the corners with wires as estimated and doubled (limit 48-52 %), 49.72-51.09 % at the six crossings; 62.28-62.35 ps at the corners, 62.25-62.37 ps at the crossings (limit 60-65 ps) | all, and the six crossings | schematic | timing, same run; the crossings by clk_check and the timing bench, design runs of 2026-12-21 |
 | outputs unknown after reset | 0 of 102 | - | RTL (Icarus) | reset, design run |
@@ -67,14 +67,14 @@ doc/registers.md.
 
 | margin | wires as estimated | doubled | moved | run |
 |---|---|---|---|---|
-| inner eye, tt | 265.1 mV | 259.7 mV | -5 mV | CI lane, 2026-12-21 (267a8e8) |
-| inner eye, ff | 181.6 mV | 178.8 mV | -3 mV | same |
+| inner eye, tt | 265.1 mV | 261.7 mV | -3 mV | CI lane, 2026-12-21 (5a925e8) |
+| inner eye, ff | 182.1 mV | 178.8 mV | -3 mV | same |
 | inner eye, ss | 292.2 mV | 290.3 mV | -2 mV | same |
 | PRBS7 errors, tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 | - | same |
 | energy per bit, tt | 0.231 pJ/b | 0.251 pJ/b | +8 % | same |
-| capture slack, worst | 16.25 ps | 15.70 ps (ss) | -0.6 ps | timing, same |
+| capture slack, worst | 16.25 ps (ff) | 15.7 ps (ss) | -0.55 ps | timing, CI of 5a925e8 |
 | select-loop slack, ss | 75.9 ps | 48.0 ps | -28 ps | dfeloop, design run of 2026-12-21 (`--at wscale=2.0`) |
-| ck0 duty, ss | 50.46 % | 50.12 % | -0.3 % | timing, CI of 267a8e8 |
+| ck0 duty, ss | 50.46 % | 50.12 % | -0.3 % | timing, CI of 5a925e8 |
 | trimmed offset, ss | not built | not built | - | - |
 
 In the clean-clone run of 3c04d94 the clock at ss with doubled wires started about 1 ns after the reset's release and three early samples were wrong; with the hold on clkgen's self-biased node back at one fin that lane gives 0 errors (*rx16 design failures*, the clock's late start after reset).
