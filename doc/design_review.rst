@@ -231,13 +231,18 @@ results table quotes.
        rows where a lane stops in its transient).
    * - RV-2
      - high
-     - Not built here: the CPU budget of each bench run (the sign-off run's own CPU work).
-     - The README's CPU table from the clean-clone run. Pending ci_time.
+     - Each bench prints cpu_s and tools/run_table.py makes the run table (bench, corner, fault)
+       from the sign-off run's folder; the lane's characterisation is 179-191 CPU s a run, within
+       its 200 (clean-clone run of 5a925e8, 11,798 CPU s in all). The lane transient, the op
+       bench, the code-ramp deck and the flow miss their caps, each with what was tried.
+     - The README's run table from the clean-clone run. Pending ci_time, lane_transient_cpu,
+       op_cpu, characterisation_cpu, pistep_deck_cpu, flow_drc_runtime.
    * - RV-3
      - high
      - The flow bench prints DRC markers by rule and the flow's and the deck's CPU seconds apart
-       (*rx16 logic flow*); it is not declared: the flow took 3,639 CPU s and the deck's two
-       latch-up rules about 4,000 s (by hand, 2026-12-21).
+       (*rx16 logic flow*); it is not declared: on the logic made smaller (6,133 cells, design
+       run D by hand, 2026-12-21) the flow took 3,873 CPU s and the deck 4,947, its two latch-up
+       rules 2,500 s; one run with its fault would pass CI's two hours.
      - Pending flow rows and flow_drc_runtime.
    * - RV-4
      - moderate
@@ -269,13 +274,16 @@ results table quotes.
      - Read at the next review.
    * - RR-1
      - high
-     - Not built here (the run table and the lane's one training run).
+     - The run table is built (tools/run_table.py, the README's table); the lane's one training
+       run is not.
      - Pending ci_time and lane_codes_from_logic.
    * - RR-2
      - high
      - Timed rule by rule on the routed logic (by hand, stopped after 4,777 s: the two latch-up
        rules ACTIVE.LUP.1 1,957 and 2,045 s, every rule before them 190 s); the stock gcd example
-       gave 41 markers in 59 s (*rx16 logic flow*). The logic's own markers are not known yet.
+       gave 41 markers in 59 s (*rx16 logic flow*). On design run D the deck ran to its end: 276
+       markers, 136 from rules that also fire on gcd and 140 from eight that do not (M4.S.5 76,
+       M1.S.6 46), not yet analysed.
      - Pending flow_drc and flow_drc_runtime.
    * - RR-3
      - high
