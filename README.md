@@ -52,8 +52,8 @@ and the offset, pi and pistep benches are not built.
 All figures are from runs of `.ci/run` on a clean clone with the specification beside it, unless
 the row names another run: on commit 5a925e8 (2026-12-21, 8 cores, 2023 s, 397 tests passed, lock PASS,
 faults 2 of 2; its verdict was FAIL for one reason: error_path_corners, met at every corner, still
-stood in signoff/pending, which the next commit mended). The logic's rows come from the final
-commit's run named in the closing note. "Schematic" is ngspice transients of the hand-written transistor blocks with ideal
+stood in signoff/pending, which the next commit mended), and on fdf10aa, the final code (1866 s,
+exit 0, SIGNOFF OPEN, 398 tests), which gave the same lane figures and the logic's rows. "Schematic" is ngspice transients of the hand-written transistor blocks with ideal
 R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
 corner; "RTL" the logic in simulation. No analog figure is from a layout. The bench is `lane`
 unless the row names another.
@@ -83,24 +83,28 @@ unless the row names another.
 | prbs_errors_wire2x (stretch) | 0 errors | 0 at tt, ss and ff | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF (MM lock 20.4 ps before the pulse peak) | tt | schematic pulses | budget |
 
-CPU seconds, each bench's own cpu_s in the run of 5a925e8 (made by `python3 tools/run_table.py`
-from the run's build/signoff/rx16; the faults' reruns take under a second):
+CPU seconds, each bench's own cpu_s in the clean-clone run of fdf10aa (2026-12-21: exit 0, SIGNOFF
+OPEN, lock PASS, faults 2 of 2, 398 tests; the same lane, timing and op figures as 5a925e8's;
+made by `python3 tools/run_table.py` from the run's build/signoff/rx16; the faults' reruns take
+under a second):
 
 | bench | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| lane (characterisation 179-191, transient 1,089-1,275) | tt, ss, ff, each also with doubled wires | 1,269-1,463 | 8,254 |
-| timing | tt, ss, ff, each also with doubled wires | 229-261 | 1,475 |
-| op | tt, ss, ff and six crossings | 100-149 | 1,162 |
-| dfeloop | tt, ss, ff | 175-183 | 534 |
-| logic | tt (model) | 249 | 249 |
-| budget | tt | 116 | 116 |
+| lane (characterisation 191-208, transient 1,135-1,310) | tt, ss, ff, each also with doubled wires | 1,332-1,514 | 8,620 |
+| timing | tt, ss, ff, each also with doubled wires | 245-291 | 1,638 |
+| op | tt, ss, ff and six crossings | 95-149 | 1,066 |
+| dfeloop | tt, ss, ff | 164-170 | 502 |
+| logic | tt (model) | 253 | 253 |
+| budget | tt | 133 | 133 |
 | calshort, rl, reset | 3, 1 and 1 | under 5 | 8 |
-| all benches | 33 runs | | 11,798 (197 CPU minutes) |
+| all benches | 33 runs | | 12,221 (204 CPU minutes) |
 
-The tests took 172 s and the whole run 2023 s on 8 cores. The total is inside the architecture's
-215 CPU minutes only because the model, offset, pi, pistep and flow benches are not in it yet;
-the lane's transient (LR-4), the op bench, the code-ramp deck and the flow each miss their own
-caps (lane_transient_cpu, op_cpu, pistep_deck_cpu, flow_drc_runtime, ci_time in signoff/pending).
+The tests took 178 s and the whole run 1866 s on 8 cores (5a925e8's: 11,798 CPU s, 2023 s). The
+total is inside the architecture's 215 CPU minutes only because the model, offset, pi, pistep and
+flow benches are not in it yet; the lane's characterisation (over 200 CPU s at tt and ff in this
+run), its transient (LR-4), the op bench, the code-ramp deck and the flow each miss their own
+caps (characterisation_cpu, lane_transient_cpu, op_cpu, pistep_deck_cpu, flow_drc_runtime,
+ci_time in signoff/pending).
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss, and tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -206,7 +210,8 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
 ## What was run and what was not
 
 - Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above
-  (commit 5a925e8; the run on the final commit is named in the closing note). The pytest suite.
+  (commits 5a925e8 and fdf10aa; the commits after fdf10aa change documents and signoff/pending
+  only). The pytest suite.
   By hand (design runs, not in CI): the lane's characterisation in one front-end deck from its DC
   operating point at tt, ss, ff and tt with doubled wires, and the whole lane at tt on it; the
   model's characterisation at tt and ss; the logic made smaller through the flow and the
