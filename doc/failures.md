@@ -558,7 +558,7 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   as the device's channel charge follows its own gate; a 4 fF and a 5 fF hold capacitor 9.4
   and 8.4 mV; 3-fin input and reference pairs 7.0 mV, but the threshold at code 370 moved above
   151 mV. None brings the error slicer within 15 mV of its static threshold in the lane; none
-  is kept (error_path_corners).
+  is kept (error_slicer_lane_threshold).
 
 ### The lane's instant and thresholds came from the CTLE output, not the slicer inputs
 - Symptom: the lane placed its instant and +-h1 thresholds from the pulse at the CTLE output
@@ -1438,7 +1438,9 @@ fix.
   own code: 3 of 102 at ff, 0 of 85 at tt. Through the T/H the threshold follows the input's
   common mode, not the held one, so the premise was wrong; the lane went back to the codes as
   built.
-- Not fixed; listed as error_path_corners. The logic's sign-sign dLev settles where the slicer
+- Not fixed; listed as error_path_corners until the clean-clone run of 5a925e8, where the codes
+  from the slicer-input deck's DC operating point (ff pc 27) met it by 1-5 mV of the guard; now
+  error_slicer_lane_threshold. The logic's sign-sign dLev settles where the slicer
   really decides, so the lane on the logic's codes (lane_codes_from_logic) is the check that
   counts; the slicer's memory and kickback at high codes belong to the slicer's margins (offset
   bench).
@@ -1551,7 +1553,7 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
   logic. The latch-up rules fell about in proportion to the shapes (4,002 to 2,500 s), not as
   their square, and V1.M1.EN.1 alone took 847 s.
 - Fix: none found within the logic; 3,500 cells (not reached) would not have closed it either.
-  The 3,500 cells asked are pending (logic_cells), the budget too (flow_drc_runtime).
+  The budget is pending (flow_drc_runtime), with the 3,500-cell aim that was not reached.
 
 ### Open: 276 DRC markers on the routed logic
 

@@ -98,7 +98,7 @@ plain ones (10 each), 10,936 in decap fill, 780 in ties, 836 in taps, the rest i
 buffers; the die is 49.4 um square against 55.6. The 3,500 cells asked are not reached: what is
 left is the register file's read multiplexer (about 500 generic cells), four vote counters in
 trim, the loops' adders and the flops, each needed by the behaviour that the plan describes
-(logic_cells in signoff/pending).
+(flow_drc_runtime in signoff/pending).
 
 ## CPU: four design runs
 
