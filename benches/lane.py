@@ -600,8 +600,8 @@ PI_READ_SPAN = 0.4e-9    # reset's release at 0.2 ns: at ss ck0 still drifts by 
 
 def pi_code_lines(code, t_reset=0.2e-9, th_in="vcmx vcmx", smooth=False):
     """Deck lines of the interpolator at a static code, from the bench quadrature clock, with clkgen
-    and ck0's and ck180's lane load as in pi_table_run (wire, both T/Hs, their inputs `th_in`, the
-    other blocks' pins), reset released at `t_reset`. Its nodes: ck0, ck180, ckip/ckin (the bench
+    and ck0's and ck180's lane load (wire, both T/Hs, their inputs `th_in`, the other blocks'
+    clock pins as 3.5 fF), reset released at `t_reset`. Its nodes: ck0, ck180, ckip/ckin (the bench
     clock), pirstn, the T/H outputs pithe_p/n and pitho_p/n; vcmx is 0.45 V. With `smooth` the
     bench clock is breakpoint_free's copy (the same waves, no breakpoints)."""
     pins = " ".join(code_pins("pc", code, 7))
@@ -656,66 +656,6 @@ def pi_static(t, ck0, ref_wave, vdd, t_from, spread=1.5e-12, least=3):
     return settled_phase(window, ref, spread, "pi: ck0's falls"), float(ref[0] % PERIOD)
 
 
-def pi_table(setup, codes=(0, 32, 64, 96), t_reset=0.2e-9, settle=0.5e-9):
-    """The code table from one clk1g cycle a code, or from two or three where fewer do not fit the
-    run (see pi_table_run); a longer run is made only then."""
-    for cycles in (1, 2):
-        try:
-            return pi_table_run(setup, codes, t_reset, settle, cycles)
-        except BenchError as error:
-            if solver_failed(setup, "pitable"):
-                raise
-            setup.notes.append(f"pitable: {cycles} clk1g cycle(s) a code did not fit: {error}")
-    return pi_table_run(setup, codes, t_reset, settle, 3)
-
-
-def pi_table_run(setup, codes, t_reset, settle, cycles):
-    """ck0's falling edges against the bench clock for each code, from one PI + clkgen run.
-
-    One code a quadrant: within a quadrant the table at every 16th code lay within about 1 ps of
-    the line through its ends (tt), against 62.5 ps of UI; the lane checks the instant it got.
-
-    The code is stepped by the bench on pins registered inside the PI on ckr (clk1g, buffered),
-    one code each `cycles` clk1g cycles: pins change half a cycle before a ckr rise at tt, and the
-    ck0 falls from `settle` after the rise that took the code to the rise that took the next are
-    kept (after a code step, ck0's phase settles to 0.3 ps in 0.5 ns at tt). At ss ck0 starts
-    later and a quadrant step drops ck0 edges, which stretches ckr's cycle; a run whose rises do not
-    fit the schedule raises BenchError. ck0 carries its lane load: the wire, both T/Hs and the
-    other blocks' clock pins as a lumped capacitance.
-    """
-    hold = cycles * 1e-9                  # clk1g cycles a code
-    first_rise = t_reset + 0.25e-9        # ckr's first rise after reset release (tt, checked below)
-    change = [first_rise + index * hold - 0.5e-9 for index in range(len(codes))]
-    lines = ["vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias", "xiq ckip ckin ckqp ckqn bench_iq",
-             f"vrst rstn_s 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 20e-12:.4g} {{vdd}})", "rrst rstn_s rstn 100"]
-    for bit in range(7):
-        points, level = ["0 0"], 0
-        for index, code in enumerate(codes):
-            new = code >> bit & 1
-            if new != level:
-                start = max(change[index], 0)
-                points += [f"{start:.5g} {'{vdd}' if level else 0}", f"{start + 20e-12:.5g} {'{vdd}' if new else 0}"]
-                level = new
-        lines.append(f"vpc{bit} pc{bit}_s 0 pwl({' '.join(points)})")
-        lines.append(f"rpc{bit} pc{bit}_s pc{bit} 100")
-    lines += ["xpi ckip ckin ckqp ckqn pc6 pc5 pc4 pc3 pc2 pc1 pc0 ckr rstn piop pion vbn vdd 0 pi",
-              "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
-              "xclk piop pion rstn ck0 ck180 ck4 ck2 clk1g ckr vdd 0 clkgen",
-              "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
-              "xthe vcmx vcmx the_p the_n ck0 ck180 vdd 0 th", "xtho vcmx vcmx tho_p tho_n ck180 ck0 vdd 0 th",
-              "vcmx vcmx 0 0.45"]
-    # The six slicers, dfe_sel and both demuxes load each of ck0 and ck180 by about 3.5 fF of clock
-    # pins (slicer 0.87 fF each by charge over a rising edge at tt, dfe_sel 0.65 fF, demux 0.06 fF):
-    # lumped here, so that this block run costs the PI and clkgen alone.
-    lines += ["cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f"]
-    tstop = first_rise + len(codes) * hold
-    lines += [f".tran 0.5p {tstop:.4g} 0 1p", ".save v(ck0) v(ckr) v(ckip) v(ckin)", ".control", "set wr_singlescale",
-              "run", "wrdata pitable.dat v(ck0) v(ckr) v(ckip,ckin)", "quit", ".endc"]
-    ngspice(setup, "pitable", setup.deck("rx16 lane: interpolator code table", "\n".join(lines)))
-    t, data = read(setup, "pitable", ["v(ck0)", "v(ckr)", "v(ckip,ckin)"])
-    return table_from_waves(t, data["v(ck0)"], data["v(ckr)"], data["v(ckip,ckin)"], setup.vdd, codes, change, settle)
-
-
 def settled_phase(falls, ref, spread, what):
     """ck0's falls after their last reference crossing, averaged on the circle (s, mod one period);
     BenchError if a fall lies more than `spread` from the mean."""
@@ -725,40 +665,6 @@ def settled_phase(falls, ref, spread, what):
     if np.max(np.abs(off)) > spread:
         raise BenchError(f"{what} spread {np.max(np.abs(off)) * 1e12:.1f} ps about their mean")
     return mean
-
-
-def table_from_waves(t, ck0, ckr, ref_wave, vdd, codes, change, settle, guard=0.1e-9, spread=1.5e-12, span=0.6e-9):
-    """The table {code: ck0 fall after the reference's rising crossing (s, mod one period)} and the
-    first reference crossing (mod one period).
-
-    Code 0 holds from the first ckr rise, which must come before code 1's pins change; code i is
-    in force from the first ckr rise more than `guard` after its pins change at change[i] (a rise
-    nearer than that may take it or not), and the next code may be in force from the first rise
-    after change[i + 1] - guard. The ck0 falls in the last `span` before the second, and at least
-    `settle` after the first, are averaged on the circle (at ss a quadrant step drops ck0 edges and
-    ck0 settles over about 1 ns). Fewer than 3 falls, or a fall more than `spread` from their mean
-    (not settled, or two codes in one window), raise BenchError."""
-    ref = wave.crossings(t, ref_wave, 0.0, "rise")
-    falls = wave.crossings(t, ck0, vdd / 2, "fall")
-    rises = wave.crossings(t, ckr, vdd / 2, "rise")
-    if len(ref) == 0 or len(rises) == 0:
-        raise BenchError("pitable: no bench clock crossing or no ckr rise")
-
-    def first_rise_after(time):
-        after = rises[rises > time]
-        return after[0] if len(after) else t[-1]
-
-    if len(codes) > 1 and rises[0] > change[1] - guard:
-        raise BenchError(f"pitable: ckr first rose after code {codes[1]}'s pins changed: code {codes[0]} never held alone")
-    table = {}
-    for index, code in enumerate(codes):
-        start = rises[0] if index == 0 else first_rise_after(change[index] + guard)
-        end = first_rise_after(change[index + 1] - guard) if index + 1 < len(codes) else t[-1]
-        window = falls[(falls > max(start + settle, end - span)) & (falls < end) & (falls > ref[0])]
-        if len(window) < 3:
-            raise BenchError(f"pitable: code {code} gave {len(window)} settled ck0 falls")
-        table[code] = settled_phase(window, ref, spread, f"pitable: code {code}'s ck0 falls")
-    return table, float(ref[0] % PERIOD)
 
 
 def pick_code(table, wanted):

@@ -121,65 +121,7 @@ def test_code_pins_msb_first_and_range():
             lane.code_pins("c", bad, 9)
 
 
-# ---- the interpolator code table's measurement (pi_table) and the bench's CPU accounting
-
-def code_table_waves(phases, change, first_rise=0.45e-9, kick=10e-12, dt=0.05e-12, extra=0):
-    """Bench clock with rising zero crossings at 50 ps + m * 125 ps; ckr rising at first_rise + k ns;
-    ck0 falling `phases[i]` after each reference crossing from the ckr rise that takes code i
-    (the first after change[i]), its first two falls after each step off by `kick` (settling)."""
-    period = 125e-12
-    t = np.arange(0, first_rise + (len(phases) + extra) * 1e-9, dt)
-    ref = np.sin(2 * np.pi * (t - 50e-12) / period)
-    ckr = np.where(np.mod(t - first_rise, 1e-9) < 0.5e-9, 0.7, 0.0) * (t >= first_rise)
-    rises = first_rise + 1e-9 * np.arange(len(phases) + extra + 1)
-    taken = [rises[rises > max(c, 0)][0] for c in change]
-    falls = []
-    for m in range(int(t[-1] / period) + 2):
-        r = 50e-12 + m * period
-        index = max([i for i in range(len(phases)) if taken[i] <= r] or [0])
-        late = sum(1 for f in falls if f > taken[index]) < 2 and index > 0
-        falls.append(r + phases[index] + (kick if late else 0))
-    falls = np.array(falls)
-    # ck0: high for the 62.5 ps before each fall, low after it (fall at 50 %)
-    since = t[:, None] - falls[None, :]
-    ck0 = np.where(((since > -62.5e-12) & (since <= 0)).any(axis=1), 0.7, 0.0)
-    return t, ck0, ckr, ref
-
-
-@pytest.mark.parametrize("phases", [(17.3e-12, 48.6e-12, 79.9e-12, 111.2e-12), (111.2e-12, 17.3e-12, 79.9e-12, 48.6e-12)])
-def test_code_table_takes_each_code_after_its_ckr_rise_and_settling(phases):
-    codes = (0, 32, 64, 96)
-    change = [0.45e-9 + (i - 0.5) * 1e-9 for i in range(4)]
-    t, ck0, ckr, ref = code_table_waves(phases, change)
-    table, t_ref = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
-    assert t_ref == pytest.approx(50e-12, abs=0.1e-12)
-    for code, phase in zip(codes, phases):
-        assert table[code] == pytest.approx(phase, abs=0.2e-12)   # the 10 ps settling is left out
-    # with no settling time and the whole cycle kept, the kicked falls enter: refused as unsettled
-    with pytest.raises(lane.BenchError):
-        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.0, span=1e-9)
-
-
-def test_code_table_waits_a_cycle_after_a_change_near_a_ckr_edge():
-    """Pins that change 20 ps before a ckr rise may be taken there or a cycle later: the table
-    keeps only the falls after the later rise, so it reads the right phase either way."""
-    codes = (0, 32, 64)
-    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.98e-9, 0.45e-9 + 2.5e-9]   # 20 ps before the rise at 1.45 ns
-    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12, 80e-12), change, extra=1)
-    table, _ = lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
-    for code, phase in zip(codes, (17e-12, 48e-12, 80e-12)):
-        assert table[code] == pytest.approx(phase, abs=0.2e-12)
-
-
-def test_code_table_refuses_missing_waves():
-    codes = (0, 32)
-    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.5e-9]
-    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12), change)
-    with pytest.raises(lane.BenchError):
-        lane.table_from_waves(t, ck0, np.zeros_like(ckr), ref, 0.7, codes, [c + 0.5e-9 for c in change], 0.5e-9)
-    with pytest.raises(lane.BenchError):
-        lane.table_from_waves(t, np.zeros_like(ck0), ckr, ref, 0.7, codes, [0.45e-9 + (i - 0.5) * 1e-9 for i in range(2)], 0.5e-9)
-
+# ---- the bench's CPU accounting and its sources
 
 def test_child_cpu_adds_user_and_system_time_of_the_children():
     import resource
@@ -242,14 +184,13 @@ def test_breakpoint_free_refuses_garbled_sources():
         lane.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")
 
 
-def test_code_table_refuses_two_codes_taken_by_one_rise():
-    """A slow clock start (ss): ckr first rises after code 1's pins changed, so code 0 is never
-    held alone; the table must not take code 1's falls for code 0's."""
-    codes = (0, 32)
-    change = [0.45e-9 - 0.5e-9, 0.45e-9 + 0.5e-9]
-    t, ck0, ckr, ref = code_table_waves((17e-12, 48e-12), change, first_rise=1.3e-9)
+def test_breakpoint_free_refuses_time_going_back_and_garbled_numbers():
     with pytest.raises(lane.BenchError):
-        lane.table_from_waves(t, ck0, ckr, ref, 0.7, codes, change, 0.5e-9)
+        lane.breakpoint_free("V1 a 0 PWL(0 0 2p 1 1p 0)\n")                  # time going back
+    with pytest.raises(ValueError):
+        lane.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")
+
+
 # ---- the pulse at the slicer inputs, from copies launched a fraction of a UI apart
 
 def skewed(tau):
