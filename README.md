@@ -52,8 +52,9 @@ and the offset, pi and pistep benches are not built.
 All figures are from runs of `.ci/run` on a clean clone with the specification beside it, unless
 the row names another run: on commit 5a925e8 (2026-12-21, 8 cores, 2023 s, 397 tests passed, lock PASS,
 faults 2 of 2; its verdict was FAIL for one reason: error_path_corners, met at every corner, still
-stood in signoff/pending, which the next commit mended), and on fdf10aa, the final code (1866 s,
-exit 0, SIGNOFF OPEN, 398 tests), which gave the same lane figures and the logic's rows. "Schematic" is ngspice transients of the hand-written transistor blocks with ideal
+stood in signoff/pending, which the next commit mended), on fdf10aa (1866 s, exit 0, SIGNOFF OPEN,
+398 tests), and on 0d96a7c, the final code (1713 s, exit 0, SIGNOFF OPEN, 394 tests, 11,494 CPU s
+of benches), both with the same lane figures and the logic's rows. "Schematic" is ngspice transients of the hand-written transistor blocks with ideal
 R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
 corner; "RTL" the logic in simulation. No analog figure is from a layout. The bench is `lane`
 unless the row names another.
@@ -210,8 +211,7 @@ time step collapses, fails the bench. signoff/pending keeps the codes open (lane
 ## What was run and what was not
 
 - Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above
-  (commits 5a925e8 and fdf10aa; the commits after fdf10aa change documents and signoff/pending
-  only). The pytest suite.
+  (commits 5a925e8, fdf10aa and 0d96a7c; the commits after 0d96a7c change documents only). The pytest suite.
   By hand (design runs, not in CI): the lane's characterisation in one front-end deck from its DC
   operating point at tt, ss, ff and tt with doubled wires, and the whole lane at tt on it; the
   model's characterisation at tt and ss; the logic made smaller through the flow and the
