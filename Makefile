@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane budget model model-eye model-plot logic logic-params test pytest signoff channel touchstone plots clean lint synth reset flow layout_plot
+.PHONY: setup lane budget model model-bench model-plots model-eye model-plot logic logic-params test pytest signoff channel touchstone plots clean lint synth reset flow layout_plot
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -30,6 +30,11 @@ model: setup
 
 model-eye: setup
 	$(PYTHON) benches/model_eye.py --params $(MODEL_DIR) --lane-json $(LANE_JSON)
+
+# The model bench at one corner: its block runs, eight start phases of model and RTL from reset,
+# the margin scan, jitter tolerance, the code's wraps and the long run (bench model).
+model-bench: setup
+	$(PYTHON) benches/model.py --corner $(CORNER)
 
 # The model's pulse and eye beside the lane's (after model and model-eye; LANE_DIR as for plots).
 model-plot: setup
@@ -93,6 +98,13 @@ LANE_DIR ?= build/lane/$(CORNER)
 plots: setup
 	$(PYTHON) tools/plot_eye.py $(LANE_DIR) doc/eye_$(CORNER).png
 	$(PYTHON) tools/channel_fit.py
+
+# The training trace and the margin scan from a model bench run (MODEL_BENCH_DIR, e.g. a sign-off
+# run's build/signoff/rx16/spec/model/tt), the caption naming the run (MODEL_BENCH_RUN).
+MODEL_BENCH_DIR ?= build/model-bench/$(CORNER)
+MODEL_BENCH_RUN ?= model bench at $(CORNER), $(shell date -u +%Y-%m-%d)
+model-plots: setup
+	$(PYTHON) tools/plot_model_bench.py $(MODEL_BENCH_DIR) doc/training_$(CORNER).png doc/bathtub_$(CORNER).png "rx16 $(MODEL_BENCH_RUN) (model with the RTL)"
 
 clean:
 	rm -rf build

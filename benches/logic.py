@@ -34,8 +34,6 @@ import argparse
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -45,12 +43,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rx16 import measure  # noqa: E402
+from rx16 import measure, model_run  # noqa: E402
 from rx16.prbs import prbs7  # noqa: E402
 
 PARAMS = ROOT / "model" / "rx16_params_tt.svh"
-MODEL = ["rx16_model_pkg", "rx16_params_pkg", "rx16_channel", "rx16_ctle", "rx16_th", "rx16_slicer",
-         "rx16_clocks", "rx16_dfe_sel", "rx16_demux", "rx16_afe"]
 CASES = ("train", "lossy", "regs", "prbs", "sat")
 T_LOCK_US = 20.0        # the specification's training time
 TOL_MV = 5.0            # dLev and h1 against the pulse: 4 DAC codes (sign-sign dither of a code, the
@@ -59,46 +55,10 @@ MIN_PRBS_BITS = 60000   # bits checked after lock
 REG_CHECKS = 47         # checks the registers case makes
 TAU_DAC_SS = 3.28e-9    # the threshold DAC's time constant at ss (*rx16 real-number model*, block runs)
 SLOW_DAC = 1.5          # LR-9: training with the DAC 1.5 times slower than at ss
-LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?)$")
 
 
-class BenchError(RuntimeError):
-    """The bench could not run or read a run: no figure may be printed."""
-
-
-def parse_run(text):
-    """A case's output: {name: number} and the list of its own failures. Comments (#), blank
-    lines and Verilator's report lines (- ...) pass; `end` must close it; anything else, a
-    repeated name or a missing end raises BenchError."""
-    values, fails, ended = {}, [], False
-    for line in text.splitlines():
-        s = line.strip()
-        if not s or s.startswith("#") or s.startswith("- "):
-            continue
-        if ended:
-            raise BenchError(f"a line after end: {s!r}")
-        if s == "end":
-            ended = True
-            continue
-        if s.startswith("fail: "):
-            fails.append(s[6:])
-            continue
-        m = LINE.match(s)
-        if not m:
-            raise BenchError(f"unparsed line: {s!r}")
-        if m.group(1) in values:
-            raise BenchError(f"{m.group(1)} printed twice")
-        values[m.group(1)] = float(m.group(2))
-    if not ended:
-        raise BenchError("the run did not end (no `end` line)")
-    return values, fails
-
-
-def need(values, *names):
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return [values[n] for n in names]
+BenchError = model_run.ModelRunError    # the bench could not run or read a run: no figure
+parse_run, need = model_run.parse_run, model_run.need
 
 
 def dac_table(svh_text):
@@ -121,20 +81,12 @@ def thr(table, code):
 
 
 def read_samples(path):
-    """Held values in time order from the train case's samples.txt (side, time, value rows)."""
-    rows, ended = [], False
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("# end"):
-            ended = True
-            continue
-        parts = line.split()
-        if len(parts) != 3:
-            raise BenchError(f"{path}: garbled row {line!r}")
-        rows.append((float(parts[1]), float(parts[2])))
-    if not ended or len(rows) < 512:
-        raise BenchError(f"{path}: the record is short or did not end")
-    rows.sort()
-    return np.array([v for _, v in rows])
+    """Held values in time order from the train case's samples.txt (model_run.read_samples), at
+    least 512 of them."""
+    _, _, v = model_run.read_samples(path)
+    if v.size < 512:
+        raise BenchError(f"{path}: the record is short")
+    return v
 
 
 def pulse_cursors(samples):
@@ -245,35 +197,12 @@ def judge_sat(v, fails):
 
 
 def build(params, folder):
-    if not Path(params).is_file():
-        raise BenchError(f"no parameter file {params}: `make logic-params` makes it")
-    exe = shutil.which("verilator")
-    if exe is None:
-        raise BenchError("verilator is not installed")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(params, folder / "rx16_params.svh")     # the name model/rx16_params_pkg.sv includes
-    sources = [str(ROOT / "model" / f"{m}.sv") for m in MODEL]
-    sources += sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    sources.append(str(ROOT / "model" / "tb_logic.sv"))
-    cmd = [exe, "--binary", "--timing", "--timescale", "1ns/1ps", "--assert", "-Wno-fatal", "-Wno-lint",
-           "-Wno-style", f"-I{folder}", "--Mdir", str(folder / "obj"), "-o", "tb_logic",
-           "--top-module", "tb_logic", *sources]
-    done = subprocess.run(cmd, capture_output=True, text=True)
-    (folder / "build.log").write_text(done.stdout + done.stderr)
-    binary = folder / "obj" / "tb_logic"
-    if done.returncode or not binary.is_file():
-        raise BenchError(f"the model and logic did not build; see {folder / 'build.log'}")
-    return binary
+    return model_run.build(params, folder, "tb_logic", rtl=True)
 
 
 def run_case(binary, folder, name):
     run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run([str(binary), f"+case={name}"], cwd=run, capture_output=True, text=True)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise BenchError(f"case {name}: the run failed; see {run / 'run.log'}")
-    return parse_run(done.stdout), run
+    return parse_run(model_run.run(binary, run, [f"+case={name}"])), run
 
 
 def main(argv=None):

@@ -15,8 +15,6 @@ A build or run that fails, or a record that is short, exits non-zero with no fig
 """
 import argparse
 import json
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,97 +24,29 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from rx16 import measure  # noqa: E402
+from rx16 import measure, model_run  # noqa: E402
 from rx16.prbs import prbs7  # noqa: E402
 
 UI = 62.5e-12
 PREAMBLE, PRBS_BITS = 16, 127
-MODEL = ["rx16_model_pkg", "rx16_params_pkg", "rx16_channel", "rx16_ctle", "rx16_th", "rx16_slicer",
-         "rx16_clocks", "rx16_dfe_sel", "rx16_demux", "rx16_afe"]
 SLICERS = ["dhe", "dle", "ee", "dho", "dlo", "eo"]
 
 
-class ModelError(RuntimeError):
-    """The model's build, run or record failed: no figure may be printed."""
+ModelError = model_run.ModelRunError     # the model's build, run or record failed: no figure
 
 
 def build(params_dir, folder, top="tb_eye", top_file=None):
-    """Verilate the model and a bench `top` (model/TOP.sv, or top_file) against
-    params_dir/rx16_params.svh into folder/obj; returns the executable. Verilator missing, a
-    missing parameter file or a failed build raises ModelError."""
-    exe = shutil.which("verilator")
-    if exe is None:
-        raise ModelError("verilator is not installed: the model cannot be built")
-    params = Path(params_dir) / "rx16_params.svh"
-    if not params.is_file():
-        raise ModelError(f"no parameter file {params}: run benches/model_params.py first")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(ROOT / "model" / f"{name}.sv") for name in MODEL]
-    sources.append(str(top_file or ROOT / "model" / f"{top}.sv"))
-    cmd = [exe, "--binary", "--timing", "--timescale", "1ns/1ps", "--assert", "-Wno-fatal", "-Wno-lint",
-           "-Wno-style", f"-I{Path(params_dir).resolve()}", "--Mdir", str(folder / "obj"), "-o", top,
-           "--top-module", top, *sources]
-    done = subprocess.run(cmd, capture_output=True, text=True)
-    (folder / "build.log").write_text(done.stdout + done.stderr)
-    binary = folder / "obj" / top
-    if done.returncode or not binary.is_file():
-        raise ModelError(f"the model did not build; see {folder / 'build.log'}")
-    return binary
+    """Verilate the model and the bench model/TOP.sv (or top_file) against params_dir/rx16_params.svh
+    into folder/obj."""
+    return model_run.build(params_dir, folder, top, top_file=top_file)
+
+
+read_samples, eye_from_samples = model_run.read_samples, model_run.eye_from_samples
+words_bits, final_code = model_run.words_bits, model_run.final_code
 
 
 def run(binary, folder, args):
-    done = subprocess.run([str(binary), *args], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "$finish" not in done.stdout + done.stderr:
-        raise ModelError(f"the model run failed; see {folder / 'run.log'}")
-    return done.stdout
-
-
-def read_samples(path):
-    """(path, time, value) rows of the model's held values; raises on a missing end mark or a garbled row."""
-    rows, ended = [], False
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("# end"):
-            ended = True
-            continue
-        parts = line.split()
-        if len(parts) != 3:
-            raise ModelError(f"{path}: garbled row {line!r}")
-        rows.append((int(parts[0]), float(parts[1]), float(parts[2])))
-    if not ended or len(rows) < 8:
-        raise ModelError(f"{path}: the record is short or did not end")
-    side, t, v = (np.array(x) for x in zip(*rows))
-    if np.any(np.diff(t) <= 0) or np.any(side[1:] == side[:-1]):
-        raise ModelError(f"{path}: the held values do not alternate in time")
-    return side, t, v
-
-
-def eye_from_samples(t, v, bits, t_launch):
-    """Inner eye and cursors of the held values against the bits sent, aligned as the lane aligns."""
-    import lane
-    keep = t > t_launch
-    samples = v[keep]
-    offset = lane.align(samples, bits)
-    index = np.arange(len(samples)) + offset
-    use = (index >= PREAMBLE) & (index < len(bits))
-    sb = np.array(bits)
-    eye = measure.inner_eye(samples[use], sb[index[use]], sb[index[use] - 1])
-    cur = measure.fit_cursors(samples[use], sb[index[use]], pre=1, post=3)
-    return eye, cur
-
-
-def words_bits(path):
-    """The data bits of the words the model gave at its clk1g edges, in order."""
-    words = []
-    for line in Path(path).read_text().splitlines():
-        parts = line.split()
-        if len(parts) != 3:
-            raise ModelError(f"{path}: garbled row {line!r}")
-        words.append([int(b) for b in reversed(parts[1])])     # q0 first
-    if not words:
-        raise ModelError(f"{path}: no words")
-    return measure.words_to_bits(np.array(words))
+    return model_run.run(binary, folder, args)
 
 
 PULSE_LEAD = 6      # zeros before the pulse bit, as the front end's deck (benches/lane.py, FE_SI_LEAD)
@@ -150,14 +80,6 @@ def sv_pulse(binary, folder, params, pk, t_sample, taps=(-1, 0, 1)):
     if abs(tp[n] - want) > 1e-12 or n + min(taps) < 0 or n + max(taps) >= tp.size:
         raise ModelError(f"pulse check: no hold instant at {want * 1e12:.1f} ps")
     return {j: float(vp[n + j] - vz[n + j]) / 2 / th["g_clk"] for j in taps}   # on the front end's clocks
-
-
-def final_code(out):
-    """The unwrapped interpolator code the bench printed at its end."""
-    for line in out.splitlines():
-        if line.startswith("code_u "):
-            return int(line.split()[1])
-    raise ModelError("the model run printed no final code")
 
 
 def codes_from_lane(path):
@@ -196,17 +118,10 @@ def main(argv=None):
         t_launch = float(params["ch"]["tx_t0"])
         folder = Path(args.dir or Path(args.params) / "eye")
         binary = build(args.params, folder)
-        if not PREAMBLE + PRBS_BITS <= args.bits <= 65536:
-            raise ModelError("--bits: from 143 to 65536")
         bits = prbs7(args.bits)
-        (folder / "bits.mem").write_text("\n".join(str(b) for b in bits) + "\n")
-        tstop = t_launch + len(bits) * UI * (1 - args.ppm * 1e-6) + 2.5e-9
-        plus = [f"+{k}={v}" for k, v in codes.items()] + [f"+tstop={tstop:.6e}", f"+noise={args.noise:.6e}",
-                                                          f"+ppm={args.ppm:.6e}", f"+ramp_ns={args.ramp_ns:.6e}"]
-        plus += ["+lossy"] if args.lossy else []
-        out = run(binary, folder, plus)
+        out, t, v, _ = model_run.static_run(binary, folder, codes, bits, t_launch, noise=args.noise, ppm=args.ppm,
+                                         ramp_ns=args.ramp_ns, lossy=args.lossy)
         code_u = final_code(out)
-        side, t, v = read_samples(folder / "samples.txt")
         first = t < t_launch + (PREAMBLE + PRBS_BITS) * UI + 2.5e-9     # the lane's 143 bits
         eye, cur = eye_from_samples(t[first], v[first], bits[:PREAMBLE + PRBS_BITS], t_launch)
         received = words_bits(folder / "words.txt")

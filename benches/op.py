@@ -11,18 +11,19 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
-import lane  # noqa: E402
+from rx16 import decks  # noqa: E402
 from rx16 import spice  # noqa: E402
+from rx16.prbs import prbs7  # noqa: E402
 
 # The lane's transient starts from this operating point: its first step is the lane's own print
-# step, with the lane's sources and no option (lane.lane_deck); the plain `op` is printed beside it.
-TRAN = f".tran {lane.LANE_STEP:.4g} {lane.LANE_STEP:.4g} 0 {lane.LANE_TMAX:.4g}"
+# step, with the lane's sources and no option (decks.lane_deck); the plain `op` is printed beside it.
+TRAN = f".tran {decks.LANE_STEP:.4g} {decks.LANE_STEP:.4g} 0 {decks.LANE_TMAX:.4g}"
 STEPPING = re.compile(r"Note: Starting (dynamic gmin|true gmin|source) stepping")
 IN_CM = "{vdd*18/28}"     # rx_term's divider: the input common mode at the corner's supply
 
 
 def slicer_codes(code=256):
-    return " ".join(lane.code_pins("c", code, 9))
+    return " ".join(decks.code_pins("c", code, 9))
 
 
 # Each leaf alone in reset: rstn = 0, clocks and codes as the lane holds them there, its inputs from
@@ -80,8 +81,8 @@ def run_one(setup, name, body, probe, mode):
 
 
 def lane_body(setup):
-    codes = lane.Codes(0, 0, lane.threshold_codes(0.100, 0.020, 1.5e-3), None)
-    body, _ = lane.lane_deck(setup, codes, lane.prbs7(lane.PREAMBLE + 8), lane.T_LAUNCH, 1e-9, False, "")
+    codes = decks.Codes(0, 0, decks.threshold_codes(0.100, 0.020, 1.5e-3), None)
+    body, _ = decks.lane_deck(setup, codes, prbs7(decks.PREAMBLE + 8), decks.T_LAUNCH, 1e-9, False, "")
     body = re.sub(r"^\.tran .*$", "", body, flags=re.M)
     return [re.sub(r"^\.control.*?\.endc", "", body, flags=re.M | re.S)], "xl.ck0"
 
@@ -96,17 +97,17 @@ def main(argv=None):
     args.behavioural = []
     if not args.dir and not os.environ.get("SIGNOFF_DIR"):
         args.dir = str(ROOT / "build" / "op" / "-".join([args.corner, *args.set]))
-    setup = lane.make_setup(args)
-    decks = {name: (body, probe) for name, (body, probe) in LEAVES.items()}
-    decks["lane"] = lane_body(setup)
+    setup = decks.make_setup(args)
+    runs = {name: (body, probe) for name, (body, probe) in LEAVES.items()}
+    runs["lane"] = lane_body(setup)
     if args.only:
-        unknown = set(args.only.split(",")) - set(decks)
+        unknown = set(args.only.split(",")) - set(runs)
         if unknown:
             parser.error(f"no deck {', '.join(sorted(unknown))}")
-        decks = {k: v for k, v in decks.items() if k in args.only.split(",")}
+        runs = {k: v for k, v in runs.items() if k in args.only.split(",")}
     results = {}
     try:
-        for name, (body, probe) in decks.items():
+        for name, (body, probe) in runs.items():
             results[name] = {mode: run_one(setup, name, body, probe, mode) for mode in ("tran", "op")}
     except BenchError as error:
         print(f"op: {error}", file=sys.stderr)

@@ -4,7 +4,8 @@ rx16 review table
 Every finding of the reviews so far, in one table: the plan's review (*rx16 plan: design
 review*, DR-1 to DR-14), the second review of the plan (R2-1 to R2-4) and the review of the first
 lane (LR-1 to LR-10), the review of the second landing (RV-1 to RV-7) and its reading of the
-changed plan (RR-1 to RR-5). Severity: **high**, a binding row fails or bad data passes unseen; **medium**,
+changed plan (RR-1 to RR-5), and the review of the reset state's landing (RW-1 to RW-6) and its
+reading of the changed plan (RX-1 to RX-5). Severity: **high**, a binding row fails or bad data passes unseen; **medium**,
 a cost or a margin the specification needs; **low**, a record or a lesser margin. "Not built yet"
 means exactly that; each such finding also stands in signoff/pending under its id. Figures are
 from the schematic and name their run; "CI" is the clean-clone ``.ci/run`` that the README's
@@ -23,8 +24,10 @@ results table quotes.
      - The error slicer alternates between dLev + h1 and dLev - h1 (rtl/lms.sv); settled needs
        two quiet windows with decisions used in both modes.
      - lms's own bench (tests/tb/lms_tb.sv): known pulses of h0 60, h1 15 and h0 40, h1 28 codes
-       end at those codes. Not built yet: the logic-bench case on the model; model and RTL
-       converging to the pulse's h0 and h1.
+       end at those codes. The logic bench's training case at tt (dLev and h1 within 5 mV of the
+       held values' h0 and h1). The model bench at tt, ss and ff: dLev and h1 trained from reset
+       against the least-squares h0 and h1 at the trained codes (project rows dr1_dlev_error,
+       dr1_h1_error, within 5 mV).
    * - DR-2
      - high
      - cal opens series switches between the termination and the CTLE gates and shorts the gates
@@ -51,9 +54,10 @@ results table quotes.
    * - DR-5
      - high
      - train_time only from a locked, unflagged run; the lane refuses flagged codes.
-     - The model with the logic (model/tb_train.sv) on a channel with twice and three times the
-       loss: the logic locked with no flag while its codes ran away (pending
-       logic_lossy_no_flag). Not built yet: model-bench test on the too-lossy channel.
+     - The logic bench's lossy case (row lossy_timeout). The model bench prints no figure and exits
+       non-zero on a flagged or unlocked run, and the lane refuses one (rx16/train.py, judge);
+       tests/test_model_bench.py runs the model bench on the too-lossy channel and sees it refuse;
+       tests/test_train.py refuses flagged, unlocked and lost locks.
    * - DR-6
      - high
      - 9-bit DAC with range >= +-300 mV (cells/slicer.sp); lms freezes on a saturated sum.
@@ -78,7 +82,9 @@ results table quotes.
        mean of the last 64 cycles. The loop (rtl/cdr_mm.sv): three cycles from the word to pc,
        four with the interpolator's register; at most one code a cycle.
      - cdr_mm's own bench (tests/tb/cdr_mm_tb.sv): dither within 2 codes, never over one code a
-       cycle. Not built yet: model dither figure; model_eye_agreement.
+       cycle. The model bench's pc_dither_codes at every corner (project row mm_dither, at most 3
+       codes); the lane on the mean code of the last 64 cycles, row model_eye_agreement at every
+       corner.
    * - DR-10
      - medium
      - The T/H pair is benched on the CTLE with its slicers; the lane's pulse is taken at the
@@ -120,8 +126,8 @@ results table quotes.
      - A register-set push towards later sampling in cdr_mm, so the loop balances at a small
        positive h(-1) (rule in *rx16 logic and model plan*).
      - cdr_mm's own bench: the largest push locks 2.1 codes later, still restored from the late
-       side. Not built yet: a long model run shows no phase drift (pending
-       review2-2-mm-late-push).
+       side. The model bench's 10 us run after the lock at every corner: pc_drift_codes over its
+       last 5 us (project row mm_long_run_drift, within 2 codes); pc_settle_codes beside it.
    * - R2-3 error bits two bits away
      - high
      - The error bits pass through copies of the select latches on their data's phases
@@ -132,7 +138,8 @@ results table quotes.
      - medium
      - The model bench trains from at least 8 start phases over one UI and fails on any flagged
        or unlocked run.
-     - Not built yet (pending review2-4-start-phases).
+     - The model bench at tt, ss and ff: eight start phases over one UI, train_time_us the worst
+       (row training_time); one flagged or unlocked phase fails the bench.
    * - LR-1
      - high
      - Fixed: a retimed demux whose every capture is clocked by local copies of ck0 or ck180 and
@@ -197,9 +204,10 @@ results table quotes.
      - high
      - Outside the interpolator the code is a phase modulo 128: circular mean and dither, an
        unwrapped clock phase in the model.
-     - cdr_mm's own bench locks across the 127-to-0 step by the shorter way. Not built yet: a
-       test of the mean on codes that straddle the wrap; a model case at 300 ppm with no
-       slipped bit.
+     - cdr_mm's own bench locks across the 127-to-0 step by the shorter way. tests/test_train.py:
+       the circular mean of 48 codes at 127 and 16 at 0 is 127.25. The model bench's wrap run at
+       every corner, 300 ppm slow from reset (project rows mm_wrap_slips, 0 bits, and mm_wraps,
+       at least 3).
    * - LR-9
      - high
      - First-order DAC settling in the model; a settle count in trim and lms of at least six
@@ -274,9 +282,10 @@ results table quotes.
      - Read at the next review.
    * - RR-1
      - high
-     - The run table is built (tools/run_table.py, the README's table); the lane's one training
-       run is not.
-     - Pending ci_time and lane_codes_from_logic.
+     - The run table is built (tools/run_table.py, the README's table); the lane runs one
+       training run of model and RTL from reset; the start phases, the margins and the long runs
+       are the model bench's.
+     - Pending ci_time; the lane and model benches in the README's run table.
    * - RR-2
      - high
      - Timed rule by rule on the routed logic (by hand, stopped after 4,777 s: the two latch-up
@@ -302,3 +311,62 @@ results table quotes.
      - moderate
      - RV-5 as rewritten: the pedestal removed before any redesign.
      - As RV-5.
+   * - RW-1
+     - high
+     - The interpolator read only after it has settled, shown by a settle sweep; pistep one code a
+       register cycle; the crossings' pi rows rerun so.
+     - Not built yet: the pi bench at ss, the pistep bench at every corner, the crossings' pi rows
+       (pending bench_pi, bench_pistep, pi_crossings).
+   * - RW-2
+     - high
+     - CPU caps are targets in the architecture's run table; a bench over its target is recorded
+       and does not hold back the next; every bench prints cpu_s.
+     - The README's run table from the clean-clone run: every bench, its faults, the total CPU and
+       the wall time (pending ci_time while over the aim).
+   * - RW-3
+     - high
+     - The flow bench declared with its layout fault; the deck in CI as RX-5 asks.
+     - Not built yet (pending flow rows, fault_layout, flow_drc_runtime).
+   * - RW-4
+     - high
+     - The lane bench runs the model's characterisation, one training run of model and RTL from
+       reset and the transistor lane on the codes that the RTL found (pc the circular mean of its
+       last 64 cycles; a flagged run refused), and prints model_eye_error_pct, h0 and h1 beside
+       the model's and the phase MM chose against the front end pulse's best instant and peak
+       (*rx16 lane and model benches*).
+     - Row model_eye_agreement at tt, ss and ff; prbs_errors and prbs_bits on the RTL's codes;
+       mm_vs_best_ps and mm_vs_peak_ps printed by the lane.
+   * - RW-5
+     - medium
+     - The offset bench's residual found by bisection from both sides, the spread printed.
+     - Not built yet (pending bench_offset).
+   * - RW-6
+     - low
+     - tools/channel_fit.py prints its target from LOSS_F0_DB.
+     - tests/test_channel.py: the header at the 16 dB target and at 20 dB.
+   * - RX-1
+     - high
+     - The run table rebuilt from recorded costs, the flow counted as four cores, the layout fault
+       as a command fault stopping before the deck.
+     - The README's run table with the wall time from the clean-clone run. Not built yet: the
+       flow bench and its command fault (pending flow rows, fault_layout).
+   * - RX-2
+     - high
+     - pistep's register clocked from the bench's I/Q at up to 4 GHz, the quadrant carries on
+       ckr, steps judged from edges averaged over a code's cycles, ff's time-step failure mended;
+       pi's settle sweep against several vbn time constants.
+     - Not built yet (pending bench_pi, bench_pistep, pistep_deck_cpu).
+   * - RX-3
+     - high
+     - The offset bench in one transient a seed, the slicer clock stopped while the DAC settles.
+     - Not built yet (pending bench_offset).
+   * - RX-4
+     - high
+     - A +-1 step changes one stored bit: the decode ahead of the register, or a code whose decode
+       is proven hazard-free; tools/gen_pi.py's check walks every intermediate state.
+     - Not built yet (pending pi_step_runt, bench_pistep).
+   * - RX-5
+     - high
+     - The flow bench runs the platform's deck in every run, in four KLayout processes, declared
+       first.
+     - Not built yet (pending flow_drc, flow_drc_runtime).

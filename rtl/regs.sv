@@ -82,7 +82,8 @@ module regs (
             dlev_init  <= 8'd64;        // 96 mV: inside the 80-150 mV main cursor's reach
             dlev_floor <= 8'd16;        // 24 mV: below it the eye is closed (too lossy)
             kp         <= 8'd64;        // a quarter code a vote
-            ki         <= 8'd16;        // 2.4e-4 code a cycle a vote: 300 ppm (0.31 code a cycle) in 1280 votes
+            ki         <= 8'd64;        // 1e-3 code a cycle a vote: 300 ppm (0.31 code a cycle) in 320 votes; at 16 the
+                                        // phase slipped through the eye before the frequency built and +-300 ppm never locked
             push       <= 8'sd16;       // a sixteenth of a vote towards later sampling
             pc_val     <= 7'd0;
             o_dhe <= 9'd256; o_dle <= 9'd256; o_ee <= 9'd256;

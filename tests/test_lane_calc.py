@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from rx16 import decks
 from rx16.prbs import prbs7
 
 spec = importlib.util.spec_from_file_location("lane", Path(__file__).resolve().parent.parent / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
-UI = lane.UI
+UI = decks.UI
 
 
 def pulse(t, peak, width=40e-12, amp=0.15, tail=0.0):
@@ -31,7 +32,7 @@ def test_best_sampling_trades_precursor_for_the_tap():
     its peak: h(-1) = p(ts - UI) shrinks while h1 = p(ts + UI), which the tap removes, grows."""
     t = np.linspace(-0.5e-9, 1.5e-9, 4001)
     p = pulse(t, 300e-12)
-    got = lane.best_sampling(t, p)
+    got = decks.best_sampling(t, p)
     assert 270e-12 < got["t_sample"] < 300e-12
     assert got["h_m1"] < got["h1"]
     assert got["h0"] == pytest.approx(np.interp(got["t_sample"], t, p), abs=1e-9)
@@ -47,7 +48,7 @@ def test_best_sampling_counts_the_tail_beyond_the_first_tap():
     it, and its own pick is at least as good as the plain pulse's instant would be on it."""
     t = np.linspace(-0.5e-9, 2.5e-9, 6001)
     plain, tailed = pulse(t, 300e-12), pulse(t, 300e-12, tail=0.03)
-    a, b = lane.best_sampling(t, plain), lane.best_sampling(t, tailed)
+    a, b = decks.best_sampling(t, plain), decks.best_sampling(t, tailed)
     assert b["eye_after_tap"] < a["eye_after_tap"]
     assert b["eye_after_tap"] >= eye_after_tap(t, tailed, a["t_sample"]) - 1e-9
 
@@ -59,23 +60,23 @@ def mv(*eyes):
 
 def test_pick_peaking_takes_the_middle_of_the_codes_within_2_mv():
     # all four within 2 mV of 128.7: the lower middle of four
-    assert lane.pick_peaking(mv(128.2, 128.3, 128.7, 127.1)) == (1, [0, 1, 2, 3])
-    assert lane.pick_peaking(mv(120.0, 129.5, 131.0, 130.5)) == (2, [1, 2, 3])
+    assert decks.pick_peaking(mv(128.2, 128.3, 128.7, 127.1)) == (1, [0, 1, 2, 3])
+    assert decks.pick_peaking(mv(120.0, 129.5, 131.0, 130.5)) == (2, [1, 2, 3])
     # 1.5 mV under the best is in, 2.5 mV is out: a band of 1 or 4 mV picks otherwise
-    assert lane.pick_peaking(mv(130.0, 128.5, 127.5, 100.0)) == (0, [0, 1])
-    assert lane.pick_peaking(mv(126.0, 130.0, 128.1, 110.0)) == (1, [1, 2])
+    assert decks.pick_peaking(mv(130.0, 128.5, 127.5, 100.0)) == (0, [0, 1])
+    assert decks.pick_peaking(mv(126.0, 130.0, 128.1, 110.0)) == (1, [1, 2])
 
 
 def test_pick_peaking_follows_the_eyes_in_both_orders():
-    assert lane.pick_peaking(mv(100.0, 110.0, 120.0, 130.0)) == (3, [3])
-    assert lane.pick_peaking(mv(130.0, 120.0, 110.0, 100.0)) == (0, [0])
-    assert lane.pick_peaking(mv(-20.0, 35.0, -5.0, -17.0)) == (1, [1])
+    assert decks.pick_peaking(mv(100.0, 110.0, 120.0, 130.0)) == (3, [3])
+    assert decks.pick_peaking(mv(130.0, 120.0, 110.0, 100.0)) == (0, [0])
+    assert decks.pick_peaking(mv(-20.0, 35.0, -5.0, -17.0)) == (1, [1])
 
 
 def test_pick_peaking_band_touching_an_end():
-    code, band = lane.pick_peaking(mv(100.0, 120.0, 130.5, 131.0))
+    code, band = decks.pick_peaking(mv(100.0, 120.0, 130.5, 131.0))
     assert (code, band) == (2, [2, 3]) and band[-1] == 3
-    code, band = lane.pick_peaking(mv(131.0, 130.0, 125.0, 90.0))
+    code, band = decks.pick_peaking(mv(131.0, 130.0, 125.0, 90.0))
     assert (code, band) == (0, [0, 1]) and band[0] == 0
 
 
@@ -83,42 +84,24 @@ def test_pick_peaking_band_touching_an_end():
                                   {0: 0.13, 1: 0.12, 2: None, 3: 0.11}, {}])
 def test_pick_peaking_refuses_a_missing_or_garbled_eye(eyes):
     with pytest.raises(ValueError):
-        lane.pick_peaking(eyes)
-
-
-def linear_table(offset, step=lane.PERIOD / 128):
-    return {code: (offset + code * step) % lane.PERIOD for code in range(0, 128, 16)}
-
-
-@pytest.mark.parametrize("offset,wanted,code", [(10e-12, 60e-12, 51), (10e-12, 5e-12, 123), (100e-12, 90e-12, 118)])
-def test_pick_code_on_a_linear_interpolator(offset, wanted, code):
-    got, miss = lane.pick_code(linear_table(offset), wanted)
-    assert got == code
-    assert miss < lane.PERIOD / 128
-
-
-def test_pick_code_follows_the_table_not_the_code_order():
-    """A table whose phase falls with code (the opposite sense) must give the mirrored code."""
-    table = {code: (110e-12 - code * lane.PERIOD / 128) % lane.PERIOD for code in range(0, 128, 16)}
-    got, _ = lane.pick_code(table, 60e-12)
-    assert got == 51
+        decks.pick_peaking(eyes)
 
 
 def test_align_finds_the_offset_and_refuses_an_inverted_stream():
     bits = prbs7(143)
     signs = 2 * np.array(bits) - 1.0
     samples = 0.1 * signs[7:7 + 130]
-    assert lane.align(samples, bits) == 7
-    with pytest.raises(lane.BenchError):
-        lane.align(-samples, bits)
+    assert decks.align(samples, bits) == 7
+    with pytest.raises(decks.BenchError):
+        decks.align(-samples, bits)
 
 
 def test_code_pins_msb_first_and_range():
-    assert lane.code_pins("c", 5, 3) == ["vdd", "0", "vdd"]
-    assert lane.code_pins("c", 256, 9) == ["vdd"] + ["0"] * 8
+    assert decks.code_pins("c", 5, 3) == ["vdd", "0", "vdd"]
+    assert decks.code_pins("c", 256, 9) == ["vdd"] + ["0"] * 8
     for bad in (-1, 512):
-        with pytest.raises(lane.BenchError):
-            lane.code_pins("c", bad, 9)
+        with pytest.raises(decks.BenchError):
+            decks.code_pins("c", bad, 9)
 
 
 # ---- the bench's CPU accounting and its sources
@@ -130,22 +113,22 @@ def test_child_cpu_adds_user_and_system_time_of_the_children():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"], check=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    assert 0.25 < lane.child_cpu(before, after) < 1.0
-    assert lane.child_cpu(after, after) == 0
+    assert 0.25 < decks.child_cpu(before, after) < 1.0
+    assert decks.child_cpu(after, after) == 0
 
 
 # ---- the lane's breakpoint-free bench sources
 
 def test_spice_number_reads_scale_suffixes():
-    assert lane.spice_number("1.5p") == pytest.approx(1.5e-12)
-    assert lane.spice_number("20f") == pytest.approx(20e-15)
-    assert lane.spice_number("3meg") == pytest.approx(3e6)
-    assert lane.spice_number("3m") == pytest.approx(3e-3)      # milli, not mega
-    assert lane.spice_number("-0.05") == pytest.approx(-0.05)
-    assert lane.spice_number("92.5000p") == pytest.approx(92.5e-12)
+    assert decks.spice_number("1.5p") == pytest.approx(1.5e-12)
+    assert decks.spice_number("20f") == pytest.approx(20e-15)
+    assert decks.spice_number("3meg") == pytest.approx(3e6)
+    assert decks.spice_number("3m") == pytest.approx(3e-3)      # milli, not mega
+    assert decks.spice_number("-0.05") == pytest.approx(-0.05)
+    assert decks.spice_number("92.5000p") == pytest.approx(92.5e-12)
     for bad in ("", "p", "1.2.3", "abc"):
         with pytest.raises(ValueError):
-            lane.spice_number(bad)
+            decks.spice_number(bad)
 
 
 def test_breakpoint_free_sources_give_the_same_waveform(tmp_path):
@@ -154,10 +137,10 @@ def test_breakpoint_free_sources_give_the_same_waveform(tmp_path):
     before the first edge too (a modulo of time alone gave 0.4 V there in place of 0.7 V)."""
     import subprocess
     bits = prbs7(40)
-    tx = lane.tx_subckt(bits, ui=UI, t0=0.1e-9, name="ta")
+    tx = decks.tx_subckt(bits, ui=UI, t0=0.1e-9, name="ta")
     pulse = ".subckt pa a b\nVqn a 0 PULSE(0.70 0.40 71.25p 20p 20p 42.5p 125p)\nRq a b 50\n.ends pa\n"
-    converted = lane.breakpoint_free(tx.replace(".subckt ta", ".subckt tb").replace(".ends ta", ".ends tb")) + \
-        lane.breakpoint_free(pulse, {"pa": "pb"})
+    converted = decks.breakpoint_free(tx.replace(".subckt ta", ".subckt tb").replace(".ends ta", ".ends tb")) + \
+        decks.breakpoint_free(pulse, {"pa": "pb"})
     assert "PWL" not in converted.upper().replace("PWL(TIME", "").replace("PWL((TIME", "")
     assert ".subckt pb" in converted and ".subckt pa" not in converted
     deck = "\n".join(["* breakpoint-free sources", tx, converted, pulse, "xa ap an ta", "xb bp bn tb", "ra ap an 100",
@@ -174,21 +157,21 @@ def test_breakpoint_free_sources_give_the_same_waveform(tmp_path):
 
 
 def test_breakpoint_free_refuses_garbled_sources():
-    with pytest.raises(lane.BenchError):
-        lane.breakpoint_free("V1 a 0 PULSE(0 1 0 1p 1p 5p)\n")               # six values
-    with pytest.raises(lane.BenchError):
-        lane.breakpoint_free("V1 a 0 PWL(0 0 1p)\n")                         # odd count
-    with pytest.raises(lane.BenchError):
-        lane.breakpoint_free("V1 a 0 PWL(0 0 2p 1 1p 0)\n")                  # time going back
+    with pytest.raises(decks.BenchError):
+        decks.breakpoint_free("V1 a 0 PULSE(0 1 0 1p 1p 5p)\n")               # six values
+    with pytest.raises(decks.BenchError):
+        decks.breakpoint_free("V1 a 0 PWL(0 0 1p)\n")                         # odd count
+    with pytest.raises(decks.BenchError):
+        decks.breakpoint_free("V1 a 0 PWL(0 0 2p 1 1p 0)\n")                  # time going back
     with pytest.raises(ValueError):
-        lane.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")
+        decks.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")
 
 
 def test_breakpoint_free_refuses_time_going_back_and_garbled_numbers():
-    with pytest.raises(lane.BenchError):
-        lane.breakpoint_free("V1 a 0 PWL(0 0 2p 1 1p 0)\n")                  # time going back
+    with pytest.raises(decks.BenchError):
+        decks.breakpoint_free("V1 a 0 PWL(0 0 2p 1 1p 0)\n")                  # time going back
     with pytest.raises(ValueError):
-        lane.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")
+        decks.breakpoint_free("V1 a 0 PWL(0 0 1p x)\n")
 
 
 # ---- the pulse at the slicer inputs, from copies launched a fraction of a UI apart
@@ -213,7 +196,7 @@ def copies_of(pulse, phases=4, n=40, t0=0.7e-9, t_bit=0.8e-9, base=lambda t: -0.
 
 def test_sampled_pulse_gives_the_known_cursors_at_each_instant():
     copies, zero = copies_of(skewed)
-    taus, cursors = lane.sampled_pulse(copies, zero)
+    taus, cursors = decks.sampled_pulse(copies, zero)
     assert np.all(np.diff(taus) > 0)
     assert np.diff(taus).max() == pytest.approx(UI / 4, abs=1e-15)
     for tau, row in zip(taus, cursors):
@@ -223,7 +206,7 @@ def test_sampled_pulse_gives_the_known_cursors_at_each_instant():
 
 def test_sampled_pulse_keeps_pre_and_post_cursor_apart():
     copies, zero = copies_of(skewed)
-    taus, cursors = lane.sampled_pulse(copies, zero)
+    taus, cursors = decks.sampled_pulse(copies, zero)
     at = np.argmin(np.abs(taus - 300e-12))
     tau = taus[at]
     assert abs(tau - 300e-12) <= UI / 8
@@ -234,30 +217,30 @@ def test_sampled_pulse_keeps_pre_and_post_cursor_apart():
     assert h1 > 2 * h_m1                                 # the slow fall is after the peak
     # a pulse of the other sign gives cursors of the other sign
     neg, zero = copies_of(lambda t: -skewed(t))
-    assert lane.sampled_pulse(neg, zero)[1][at, 1] == pytest.approx(-h0, abs=1e-9)
+    assert decks.sampled_pulse(neg, zero)[1][at, 1] == pytest.approx(-h0, abs=1e-9)
 
 
 def test_sampled_pulse_refuses_garbled_input():
     copies, zero = copies_of(skewed)
     times, values, t_bit, shift = copies[1]
     with pytest.raises(ValueError):
-        lane.sampled_pulse([(times, np.where(np.arange(times.size) == 9, np.nan, values), t_bit, shift)], zero)
+        decks.sampled_pulse([(times, np.where(np.arange(times.size) == 9, np.nan, values), t_bit, shift)], zero)
     with pytest.raises(ValueError):
-        lane.sampled_pulse([(times[:-1], values[:-1], t_bit, shift)], zero)
+        decks.sampled_pulse([(times[:-1], values[:-1], t_bit, shift)], zero)
     with pytest.raises(ValueError):
-        lane.sampled_pulse([(times + 5e-12, values, t_bit, shift)], zero)
+        decks.sampled_pulse([(times + 5e-12, values, t_bit, shift)], zero)
     with pytest.raises(ValueError):
-        lane.sampled_pulse([(times, values, t_bit, -UI)], zero)
+        decks.sampled_pulse([(times, values, t_bit, -UI)], zero)
     with pytest.raises(ValueError):
-        lane.sampled_pulse([], zero)
+        decks.sampled_pulse([], zero)
 
 
 def test_best_instant_matches_the_continuous_search():
     """On the copies' table the pick lies within a grid step of best_sampling on the whole pulse."""
     t = np.linspace(0, 1.5e-9, 6001)
-    whole = lane.best_sampling(t, skewed(t))
+    whole = decks.best_sampling(t, skewed(t))
     copies, zero = copies_of(skewed, phases=16)
-    got = lane.best_instant(*lane.sampled_pulse(copies, zero))
+    got = decks.best_instant(*decks.sampled_pulse(copies, zero))
     assert got["t_sample"] == pytest.approx(whole["t_sample"], abs=UI / 16)
     assert got["eye_after_tap"] == pytest.approx(whole["eye_after_tap"], abs=1e-3)
     assert got["h1"] == pytest.approx(float(skewed(got["t_sample"] + UI)), abs=2e-3)
@@ -267,19 +250,19 @@ def test_best_instant_trades_h0_for_precursor_either_way():
     """Two instants, the larger h0 with a large precursor: the other wins, in both orders."""
     taus = np.array([0.0, 1e-12, 2e-12])
     rows = np.array([[0.00, 0.10, 0.02], [0.05, 0.13, 0.01], [0.00, 0.10, 0.02]])
-    assert lane.best_instant(taus, rows, points=3)["h0"] == pytest.approx(0.10)
+    assert decks.best_instant(taus, rows, points=3)["h0"] == pytest.approx(0.10)
     rows2 = np.array([[0.05, 0.13, 0.01], [0.0, 0.10, 0.02], [0.05, 0.13, 0.01]])
-    assert lane.best_instant(taus, rows2, points=3)["t_sample"] == pytest.approx(1e-12, abs=0)
+    assert decks.best_instant(taus, rows2, points=3)["t_sample"] == pytest.approx(1e-12, abs=0)
     with pytest.raises(ValueError):
-        lane.best_instant(taus[::-1], rows)
+        decks.best_instant(taus[::-1], rows)
     with pytest.raises(ValueError):
-        lane.best_instant(taus, rows[:, :1])
+        decks.best_instant(taus, rows[:, :1])
 
 
 def clock(t, first_fall, high, vdd=0.7, edge=10e-12):
     """An 8 GHz clock falling at first_fall + k * PERIOD, high `high` of each period, linear edges."""
-    phase = (t - first_fall) % lane.PERIOD
-    rise_at = lane.PERIOD - high
+    phase = (t - first_fall) % decks.PERIOD
+    rise_at = decks.PERIOD - high
     v = np.where(phase < edge, 1 - phase / edge, 0.0)
     v = np.where((phase >= rise_at) & (phase < rise_at + edge), (phase - rise_at) / edge, v)
     v = np.where(phase >= rise_at + edge, 1.0, v)
@@ -290,36 +273,36 @@ def test_hold_samples_takes_each_t_h_at_its_own_fall():
     t = np.arange(0, 2e-9, 0.25e-12)
     ck0, ck180 = clock(t, 0.1e-9, UI), clock(t, 0.1e-9 + UI, UI)
     even_out, odd_out = 0.05 + 0 * t, -0.07 + 0 * t
-    times, values, even = lane.hold_samples(t, even_out, odd_out, ck0, ck180, 0.7, 0.3e-9)
+    times, values, even = decks.hold_samples(t, even_out, odd_out, ck0, ck180, 0.7, 0.3e-9)
     assert np.diff(times) == pytest.approx(np.full(times.size - 1, UI), abs=0.3e-12)
     assert values[even] == pytest.approx(0.05) and values[~even] == pytest.approx(-0.07)
     first_even = times[even][0]
-    assert (first_even - 0.1e-9 - 5e-12) % lane.PERIOD == pytest.approx(0, abs=0.3e-12)   # mid-fall
-    with pytest.raises(lane.BenchError):                 # both T/Hs on one clock: no alternation
-        lane.hold_samples(t, even_out, odd_out, ck0, ck0, 0.7, 0.3e-9)
-    with pytest.raises(lane.BenchError):                 # a clock that never moves
-        lane.hold_samples(t, even_out, odd_out, 0 * t, ck180, 0.7, 0.3e-9)
+    assert (first_even - 0.1e-9 - 5e-12) % decks.PERIOD == pytest.approx(0, abs=0.3e-12)   # mid-fall
+    with pytest.raises(decks.BenchError):                 # both T/Hs on one clock: no alternation
+        decks.hold_samples(t, even_out, odd_out, ck0, ck0, 0.7, 0.3e-9)
+    with pytest.raises(decks.BenchError):                 # a clock that never moves
+        decks.hold_samples(t, even_out, odd_out, 0 * t, ck180, 0.7, 0.3e-9)
 
 
 def test_best_instant_between_the_copies_instants():
     """Four copies a UI (15.6 ps apart): the pick still lands within 2 ps of the continuous best
     and its eye within 1 mV, where straight lines between the instants would cut the peak."""
     t = np.linspace(0, 1.5e-9, 6001)
-    whole = lane.best_sampling(t, skewed(t))
+    whole = decks.best_sampling(t, skewed(t))
     copies, zero = copies_of(skewed, phases=4)
-    got = lane.best_instant(*lane.sampled_pulse(copies, zero))
+    got = decks.best_instant(*decks.sampled_pulse(copies, zero))
     assert got["t_sample"] == pytest.approx(whole["t_sample"], abs=2e-12)
     assert got["eye_after_tap"] == pytest.approx(whole["eye_after_tap"], abs=1e-3)
-    taus, rows = lane.sampled_pulse(copies, zero)
+    taus, rows = decks.sampled_pulse(copies, zero)
     with pytest.raises(ValueError):                      # a repeated instant
-        lane.best_instant(np.repeat(taus[:3], 2), np.repeat(rows[:3], 2, axis=0))
+        decks.best_instant(np.repeat(taus[:3], 2), np.repeat(rows[:3], 2, axis=0))
 
 
 def test_cubic_at_is_exact_on_a_cubic_and_refuses_nothing_silently():
     xs = np.array([0.0, 1.0, 2.5, 3.0, 4.5, 6.0])
     f = lambda x: 2 - x + 0.5 * x ** 2 - 0.1 * x ** 3   # noqa: E731
     for x in (0.3, 2.7, 5.9):
-        assert lane.cubic_at(x, xs, f(xs)) == pytest.approx(f(x), abs=1e-12)
+        assert decks.cubic_at(x, xs, f(xs)) == pytest.approx(f(x), abs=1e-12)
 
 
 # ---- the lane's retry when ngspice finds no operating point
@@ -340,18 +323,18 @@ class _Setup:
 ])
 def test_solver_failed_reads_only_solver_stops(tmp_path, text, failed):
     (tmp_path / "lane.log").write_text(text)
-    assert lane.solver_failed(_Setup(tmp_path), "lane") is failed
+    assert decks.solver_failed(_Setup(tmp_path), "lane") is failed
 
 
 def test_solver_failed_is_false_without_a_log(tmp_path):
-    assert lane.solver_failed(_Setup(tmp_path), "lane") is False
+    assert decks.solver_failed(_Setup(tmp_path), "lane") is False
 
 
 def test_the_lane_deck_sets_no_solver_option():
     """One solver setting: the lane's deck as run carries no .options line, .ic or .nodeset."""
     setup = _Setup(Path("."))
-    codes = lane.Codes(0, 0, lane.threshold_codes(0.1, 0.02, 1.5e-3), None)
-    body, _ = lane.lane_deck(setup, codes, [0, 1] * 8, lane.T_LAUNCH, 1e-9, False, "")
+    codes = decks.Codes(0, 0, decks.threshold_codes(0.1, 0.02, 1.5e-3), None)
+    body, _ = decks.lane_deck(setup, codes, [0, 1] * 8, decks.T_LAUNCH, 1e-9, False, "")
     assert not re.search(r"^\s*\.(options|ic|nodeset)\b", body, re.M | re.I)
 
 
@@ -360,114 +343,106 @@ def test_an_operating_point_from_ngspice_s_own_transient_is_refused():
     (its end state is not the DC one); a DC one is kept."""
     dc = "Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 5\n"
     tr = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
-    assert not lane.op_from_transient(dc)
-    assert lane.op_from_transient(tr)
-    assert lane.SOLVER_FAILED.search(tr) and not lane.SOLVER_FAILED.search(dc)
+    assert not decks.op_from_transient(dc)
+    assert decks.op_from_transient(tr)
+    assert decks.SOLVER_FAILED.search(tr) and not decks.SOLVER_FAILED.search(dc)
 
 
 # ---- the characterisation's short line, static code reading and one-code table
 
-def test_pick_code_from_code_0_alone_is_the_line():
-    """Code 0 alone: one period over 128 codes (not a flat table, not twice the step)."""
-    got, miss = lane.pick_code({0: 10e-12}, 60e-12)
-    assert got == 51 and miss < lane.PERIOD / 256
-    got, _ = lane.pick_code({0: 100e-12}, 90e-12)
-    assert got == 118
-
-
 def test_channel_td_reads_the_line_and_refuses_none_or_two():
-    assert lane.channel_td() == pytest.approx(1e-9)
+    assert decks.channel_td() == pytest.approx(1e-9)
     text = "T1 a 0 b 0 z0=50 td=0.7n rel=10\n"
-    assert lane.channel_td(text) == pytest.approx(0.7e-9)
-    with pytest.raises(lane.BenchError):
-        lane.channel_td("R1 a b 50\n")
-    with pytest.raises(lane.BenchError):
-        lane.channel_td(text + text)
+    assert decks.channel_td(text) == pytest.approx(0.7e-9)
+    with pytest.raises(decks.BenchError):
+        decks.channel_td("R1 a b 50\n")
+    with pytest.raises(decks.BenchError):
+        decks.channel_td(text + text)
 
 
 def test_fe_channel_shortens_the_line_alone():
     """The copy differs from the channel in its line's delay and its subcircuit names alone."""
-    full = (lane.ROOT / "benches" / "channel.sp").read_text()
-    short = lane.fe_channel(0.5e-9)
-    assert lane.channel_td(short) == pytest.approx(0.5e-9)
+    full = (decks.ROOT / "benches" / "channel.sp").read_text()
+    short = decks.fe_channel(0.5e-9)
+    assert decks.channel_td(short) == pytest.approx(0.5e-9)
     assert re.search(r"^\.subckt channel_fe inp inn outp outn$", short, re.M)
     assert re.search(r"^Xp inp outp channel_side_fe$", short, re.M)
     assert not re.search(r"^\.subckt channel\s", short, re.M)
     keep = lambda text: [l for l in text.splitlines() if not re.match(r"(T\w*|\.subckt|\.ends|X\w+)\s", l)]  # noqa: E731
     assert keep(short) == keep(full)
-    with pytest.raises(lane.BenchError):          # so short that the reflection lands among the cursors
-        lane.fe_channel(0.3e-9)
-    with pytest.raises(lane.BenchError):          # not the channel it rewrites
-        lane.fe_channel(0.5e-9, "T1 a 0 b 0 z0=50 td=1n rel=10\n")
+    with pytest.raises(decks.BenchError):          # so short that the reflection lands among the cursors
+        decks.fe_channel(0.3e-9)
+    with pytest.raises(decks.BenchError):          # not the channel it rewrites
+        decks.fe_channel(0.5e-9, "T1 a 0 b 0 z0=50 td=1n rel=10\n")
 
 
 def clocks(phase, t_end=1.7e-9, dt=0.1e-12, settle_from=None, wobble=0.0):
     """The bench I clock (rising zero crossings at 50 ps + m 125 ps) and a ck0 falling `phase` after
     each, as square waves; before `settle_from` ck0 falls `wobble` later."""
     t = np.arange(0, t_end, dt)
-    ref = np.sin(2 * np.pi * (t - 50e-12) / lane.PERIOD)
+    ref = np.sin(2 * np.pi * (t - 50e-12) / decks.PERIOD)
     shift = np.where(t < (settle_from or 0), wobble, 0.0)
-    ck0 = np.where(((t - 50e-12 - phase - shift) % lane.PERIOD) < lane.PERIOD / 2, 0.0, 0.7)
+    ck0 = np.where(((t - 50e-12 - phase - shift) % decks.PERIOD) < decks.PERIOD / 2, 0.0, 0.7)
     return t, ck0, ref
 
 
 @pytest.mark.parametrize("phase", [7.3e-12, 38.0e-12, 109.7e-12])
 def test_pi_static_gives_ck0_s_fall_after_the_reference(phase):
     t, ck0, ref = clocks(phase)
-    got, t_ref = lane.pi_static(t, ck0, ref, 0.7, 1.2e-9)
+    got, t_ref = decks.pi_static(t, ck0, ref, 0.7, 1.2e-9)
     assert got == pytest.approx(phase, abs=0.05e-12)
     assert t_ref == pytest.approx(50e-12, abs=0.05e-12)
 
 
 def test_pi_static_reads_after_its_start_and_refuses_unsettled_or_short():
     t, ck0, ref = clocks(20e-12, settle_from=1.2e-9, wobble=10e-12)
-    got, _ = lane.pi_static(t, ck0, ref, 0.7, 1.2e-9)        # the early falls 10 ps late are not read
+    got, _ = decks.pi_static(t, ck0, ref, 0.7, 1.2e-9)        # the early falls 10 ps late are not read
     assert got == pytest.approx(20e-12, abs=0.05e-12)
-    with pytest.raises(lane.BenchError, match="spread"):
-        lane.pi_static(t, ck0, ref, 0.7, 0.9e-9)
-    with pytest.raises(lane.BenchError, match="falls"):
-        lane.pi_static(t, ck0, ref, 0.7, 1.5e-9)
-    with pytest.raises(lane.BenchError):
-        lane.pi_static(t, ck0[:-5], ref, 0.7, 1.2e-9)
-    with pytest.raises(lane.BenchError, match="crossing"):
-        lane.pi_static(t, ck0, np.ones_like(t), 0.7, 1.2e-9)
+    with pytest.raises(decks.BenchError, match="spread"):
+        decks.pi_static(t, ck0, ref, 0.7, 0.9e-9)
+    with pytest.raises(decks.BenchError, match="falls"):
+        decks.pi_static(t, ck0, ref, 0.7, 1.5e-9)
+    with pytest.raises(decks.BenchError):
+        decks.pi_static(t, ck0[:-5], ref, 0.7, 1.2e-9)
+    with pytest.raises(decks.BenchError, match="crossing"):
+        decks.pi_static(t, ck0, np.ones_like(t), 0.7, 1.2e-9)
 
 
 def test_the_front_end_deck_starts_with_every_slicer_in_reset():
     """At time zero both bench clocks are low and the slicers' SR latches in reset; the line is the
     short copy; the interpolator's deck lines tie its pins to the code."""
-    slicers = lane.threshold_codes(0.15, 0.01, 1.35e-3)
-    body, copies, probes = lane.frontend_deck(2, slicers, 2, 0.05e-9, 1.6e-9, 20)
+    slicers = decks.threshold_codes(0.15, 0.01, 1.35e-3)
+    body, copies, probes = decks.frontend_deck(2, slicers, 2, 0.05e-9, 1.6e-9, 20)
     for name in ("vck0", "vck180"):
         assert re.search(rf"^{name} \S+ 0 pulse\(0 \{{vdd\}} ", body, re.M)
     assert re.search(r"^vsrst srst_s 0 pwl\(0 0 ", body, re.M)
     assert all(line.split()[-4] == "srstn" for line in body.splitlines() if line.startswith("xs_"))
     assert " channel_fe" in body and not re.search(r" channel$", body, re.M)
     assert len(copies) == 3
-    assert re.search(r"^xpi ckip ckin ckqp ckqn 0 0 0 0 vdd 0 vdd ckr", "\n".join(lane.pi_code_lines(5)), re.M)
+    assert re.search(r"^xpi ckip ckin ckqp ckqn 0 0 0 0 vdd 0 vdd ckr", "\n".join(decks.pi_code_lines(5)), re.M)
 
 
 def test_read_dac_op_known_answer_and_refusals():
     nodes = ["dp0", "refp"]
     log = "v(xs0.dp0) = 7.000000e-01\nv(xs0.refp) = 4.5e-01\nv(xs1.dp0) = 1.2e-03\nv(xs1.refp) = 4.4e-01\n"
-    got = lane.read_dac_op(log, [192, 320], nodes)
+    got = decks.read_dac_op(log, [192, 320], nodes)
     assert got == {192: {"dp0": 0.7, "refp": 0.45}, 320: {"dp0": 1.2e-3, "refp": 0.44}}
-    with pytest.raises(lane.BenchError):                          # one node missing
-        lane.read_dac_op(log.replace("v(xs1.refp) = 4.4e-01\n", ""), [192, 320], nodes)
-    with pytest.raises(lane.BenchError):                          # garbled value
-        lane.read_dac_op(log.replace("4.4e-01", "abc"), [192, 320], nodes)
-    with pytest.raises(lane.BenchError):                          # printed twice
-        lane.read_dac_op(log + "v(xs1.refp) = 4.4e-01\n", [192, 320], nodes)
-    with pytest.raises(lane.BenchError):
-        lane.read_dac_op(log.replace("4.4e-01", "nan"), [192, 320], nodes)
+    with pytest.raises(decks.BenchError):                          # one node missing
+        decks.read_dac_op(log.replace("v(xs1.refp) = 4.4e-01\n", ""), [192, 320], nodes)
+    with pytest.raises(decks.BenchError):                          # garbled value
+        decks.read_dac_op(log.replace("4.4e-01", "abc"), [192, 320], nodes)
+    with pytest.raises(decks.BenchError):                          # printed twice
+        decks.read_dac_op(log + "v(xs1.refp) = 4.4e-01\n", [192, 320], nodes)
+    with pytest.raises(decks.BenchError):
+        decks.read_dac_op(log.replace("4.4e-01", "nan"), [192, 320], nodes)
 
 
 def test_slicer_held_dac_keeps_the_latch_and_holds_every_leg():
     """The copy keeps the StrongARM, SR latch, ladder resistors and caps; it loses the 58 DAC
     transistors and the code pins, and each of the 20 leg nodes is held at its own voltage."""
-    cell = (lane.ROOT / "cells" / "slicer.sp").read_text()
-    legs = {n: 0.001 * i for i, n in enumerate(lane.DAC_LEGS)}
-    text = lane.slicer_held_dac(cell, 300, legs)
+    cell = (decks.ROOT / "cells" / "slicer.sp").read_text()
+    legs = {n: 0.001 * i for i, n in enumerate(decks.DAC_LEGS)}
+    text = decks.slicer_held_dac(cell, 300, legs)
     lines = text.splitlines()
     assert lines[0] == ".subckt slicer_k300 inp inn ck q qb rstn vdd vss" and lines[-1] == ".ends slicer_k300"
     fets = [l.split()[0] for l in lines if l.startswith("N")]
@@ -475,9 +450,20 @@ def test_slicer_held_dac_keeps_the_latch_and_holds_every_leg():
     assert not any(re.search(r"\bc[0-8]\b|\bcb[0-8]\b", l.split("$")[0]) for l in lines[1:-1])
     assert sum(1 for l in lines if re.match(r"R[pn][lrt]", l)) == 36 and re.search(r"^Rpp +refp +vdd ", text, re.M)
     assert "Vheld_dp3 dp3 vss 0.003" in text and "Vheld_dnt dnt vss 0.019" in text
-    with pytest.raises(lane.BenchError):                          # a leg without its voltage
-        lane.slicer_held_dac(cell, 300, {n: 0.1 for n in lane.DAC_LEGS[1:]})
-    with pytest.raises(lane.BenchError):                          # no slicer in the netlist
-        lane.slicer_held_dac("* nothing\n", 300, legs)
-    with pytest.raises(lane.BenchError):                          # a slicer with other pins
-        lane.slicer_held_dac(cell.replace("rstn vdd vss", "vdd vss", 1), 300, legs)
+    with pytest.raises(decks.BenchError):                          # a leg without its voltage
+        decks.slicer_held_dac(cell, 300, {n: 0.1 for n in decks.DAC_LEGS[1:]})
+    with pytest.raises(decks.BenchError):                          # no slicer in the netlist
+        decks.slicer_held_dac("* nothing\n", 300, legs)
+    with pytest.raises(decks.BenchError):                          # a slicer with other pins
+        decks.slicer_held_dac(cell.replace("rstn vdd vss", "vdd vss", 1), 300, legs)
+
+
+def test_threshold_codes_refuse_or_hold_a_code_past_the_dac():
+    assert decks.threshold_codes(0.15, 0.01, 1.5e-3) == {"dhe": 263, "dle": 249, "ee": 363, "dho": 263,
+                                                          "dlo": 249, "eo": 363}
+    with pytest.raises(decks.BenchError, match="outside the DAC"):
+        decks.threshold_codes(0.5, 0.01, 1e-3)
+    held = decks.threshold_codes(0.5, 0.01, 1e-3, clamp=True)
+    assert held["ee"] == 511 and held["dhe"] == 266 and held["dle"] == 246
+    low = decks.threshold_codes(0.1, -0.3, 1e-3, clamp=True)
+    assert low["dhe"] == 0 and low["dle"] == 511

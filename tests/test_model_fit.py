@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from rx16 import channel, model_fit as mf  # noqa: E402
 import model_eye  # noqa: E402
-import model_params  # noqa: E402
+from rx16 import charz, decks  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 125e-12
@@ -153,11 +153,11 @@ def test_svh_refuses_missing_parameters():
 
 def test_load_raw_refuses_missing_or_garbled(tmp_path):
     with pytest.raises(ValueError):
-        model_params.load_raw(tmp_path)
+        charz.load_raw(tmp_path)
     (tmp_path / "raw.json").write_text("{ not json")
     np.savez(tmp_path / "raw.npz", a=np.zeros(3))
     with pytest.raises(ValueError):
-        model_params.load_raw(tmp_path)
+        charz.load_raw(tmp_path)
 
 
 def test_eye_from_samples_known_answer():
@@ -206,9 +206,9 @@ def test_aperture_known_answer(a_true):
     """Held values of a T/H of gain 1.04 with a 2 mV pedestal, sampling a_true after each clock
     fall, on the bench's ramp up and down: the sampling instant and the gain come back, and a
     later instant reads later (not swapped)."""
-    t0, tp, t1 = model_params.AP_RAMP
-    k = model_params.AP_RAMP_V / (tp - t0)
-    v0 = -model_params.AP_RAMP_V / 2
+    t0, tp, t1 = charz.AP_RAMP
+    k = charz.AP_RAMP_V / (tp - t0)
+    v0 = -charz.AP_RAMP_V / 2
 
     def ramp(x):
         return np.where(x < tp, v0 + k * (x - t0), v0 + k * (t1 - x))
@@ -218,17 +218,17 @@ def test_aperture_known_answer(a_true):
     held = np.zeros_like(t)
     for f in falls:                                       # each held value from its fall on
         held[t >= f] = 1.04 * ramp(f + a_true) + 2e-3
-    a, g = model_params.aperture(t, held, falls)
+    a, g = charz.aperture(t, held, falls)
     assert a == pytest.approx(a_true, abs=0.05e-12)
     assert g == pytest.approx(1.04, abs=1e-3)
 
 
 def test_aperture_refuses_too_few_falls():
     t = np.arange(0, 4.0e-9, 0.5e-12)
-    up, down = model_params.AP_UP, model_params.AP_DOWN
+    up, down = charz.AP_UP, charz.AP_DOWN
     falls = np.array([up[0] + 0.05e-9, up[0] + 0.05e-9 + PERIOD, down[0] + 0.05e-9])   # two on the rise
-    with pytest.raises(model_params.lane.BenchError, match="fewer than three"):
-        model_params.aperture(t, np.zeros_like(t), falls)
+    with pytest.raises(decks.BenchError, match="fewer than three"):
+        charz.aperture(t, np.zeros_like(t), falls)
 
 
 def test_dac_from_ladder_maps_through_the_two_bisected_codes():
@@ -238,11 +238,11 @@ def test_dac_from_ladder_maps_through_the_two_bisected_codes():
     codes = [64, 192, 256, 320, 448]
     ladder = [(c - 256) * 1.5e-3 for c in codes]
     bisected = {192: 0.9 * ladder[1] + 2e-3, 320: 0.9 * ladder[3] + 2e-3}
-    got = model_params.dac_from_ladder(codes, ladder, bisected)
+    got = charz.dac_from_ladder(codes, ladder, bisected)
     assert got == pytest.approx([(c - 256) * 1.35e-3 + 2e-3 for c in codes], abs=1e-9)
     with pytest.raises(ValueError):
-        model_params.dac_from_ladder(codes, ladder[:-1], bisected)
+        charz.dac_from_ladder(codes, ladder[:-1], bisected)
     with pytest.raises(ValueError):
-        model_params.dac_from_ladder(codes, ladder, {192: 0.1, 100: 0.2})
+        charz.dac_from_ladder(codes, ladder, {192: 0.1, 100: 0.2})
     with pytest.raises(ValueError):
-        model_params.dac_from_ladder(codes, [0.0] * 5, bisected)
+        charz.dac_from_ladder(codes, [0.0] * 5, bisected)

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model_eye  # noqa: E402
+from rx16 import model_run  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 DT = 62.5e-12 / 32
@@ -87,7 +88,7 @@ def test_dac_settles_to_one_minus_1_over_e_in_one_tau(units):
 
 def test_build_fails_without_verilator(tmp_path, monkeypatch):
     shutil.copy(CASES / "model_params_unit.svh", tmp_path / "rx16_params.svh")
-    monkeypatch.setattr(model_eye.shutil, "which", lambda name: None)
+    monkeypatch.setattr(model_run.shutil, "which", lambda name: None)
     with pytest.raises(model_eye.ModelError, match="verilator"):
         model_eye.build(tmp_path, tmp_path)
 

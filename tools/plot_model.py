@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from rx16 import measure, model_fit  # noqa: E402
-import lane  # noqa: E402
+from rx16 import decks  # noqa: E402
 import model_eye  # noqa: E402
 
 PREAMBLE = 16
@@ -40,7 +40,7 @@ def main(model_dir, lane_dir, out):
     arrays, rec = model_fit_raw(model_dir)
     fe = rec["frontend_pick"]
     taps = np.arange(rec["frontend_taps"][0], rec["frontend_taps"][1] + 1)
-    ref = np.array([lane.cubic_at(fe["t_sample"], arrays["fe_taus"], arrays["fe_cursors"][:, i]) for i in range(taps.size)])
+    ref = np.array([decks.cubic_at(fe["t_sample"], arrays["fe_taus"], arrays["fe_cursors"][:, i]) for i in range(taps.size)])
     c = params["ctle"][str(rec["pk"])]
     t, u = model_fit.ctle_output(model_fit.channel.read_fit((ROOT / "benches" / "channel.sp").read_text()), c,
                                  model_fit.DT / model_fit.FINE)
@@ -59,7 +59,7 @@ def main(model_dir, lane_dir, out):
     bits = list(eye["bits"])
     keep = tm > float(params["ch"]["tx_t0"])
     sm = vm[keep]
-    offset = lane.align(sm, bits)
+    offset = decks.align(sm, bits)
     s_m, b_m, p_m = classes(sm, np.array(bits), np.arange(sm.size) + offset)
     for x0, (s, b, p), name in ((0, (s_l, b_l, p_l), "lane"), (0.35, (s_m, b_m, p_m), "model")):
         for value, prev, colour in ((1, 1, "C2"), (1, 0, "C0"), (0, 1, "C3"), (0, 0, "C1")):

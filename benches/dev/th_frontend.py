@@ -29,10 +29,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-import lane  # noqa: E402
+from rx16 import decks  # noqa: E402
 from rx16 import wave  # noqa: E402
 
-UI = lane.UI
+UI = decks.UI
 
 
 def fmt(pick):
@@ -40,14 +40,14 @@ def fmt(pick):
 
 
 def ctle(setup):
-    pulses, common = lane.ctle_pulses(setup)
-    picks = {pk: lane.best_sampling(*pulses[pk]) for pk in pulses}
-    pk = lane.pick_peaking({k: v["eye_after_tap"] for k, v in picks.items()})[0]
-    lo = lane.slicer_threshold(setup, 256 - 64, common)
-    hi = lane.slicer_threshold(setup, 256 + 64, common)
+    pulses, common = decks.ctle_pulses(setup)
+    picks = {pk: decks.best_sampling(*pulses[pk]) for pk in pulses}
+    pk = decks.pick_peaking({k: v["eye_after_tap"] for k, v in picks.items()})[0]
+    lo = decks.slicer_threshold(setup, 256 - 64, common)
+    hi = decks.slicer_threshold(setup, 256 + 64, common)
     lsb = (hi - lo) / 128
     state = {"pk": pk, "guess": picks[pk]["t_sample"], "lsb": lsb,
-             "first": lane.threshold_codes(picks[pk]["h0"], picks[pk]["h1"], lsb)}
+             "first": decks.threshold_codes(picks[pk]["h0"], picks[pk]["h1"], lsb)}
     t, p = pulses[pk]
     np.savez(setup.folder / "ctle_pulse.npz", t=t, p=p)
     (setup.folder / "state.json").write_text(json.dumps(state))
@@ -56,11 +56,11 @@ def ctle(setup):
 
 
 def deck(state, phases, span, t_launch=0.05e-9):
-    t_bit0 = t_launch + lane.FE_SI_LEAD * UI
-    tstop = t_bit0 + state["guess"] + (lane.FE_TAPS[1] + 3) * UI
+    t_bit0 = t_launch + decks.FE_SI_LEAD * UI
+    tstop = t_bit0 + state["guess"] + (decks.FE_TAPS[1] + 3) * UI
     n_tail = int(np.ceil((tstop - t_bit0) / UI))
-    body, copies, probes = lane.frontend_deck(state["pk"], state["first"], phases, t_launch, tstop, n_tail, span=span,
-                                              line_td=lane.channel_td())   # the whole line, as its instants assume
+    body, copies, probes = decks.frontend_deck(state["pk"], state["first"], phases, t_launch, tstop, n_tail, span=span,
+                                              line_td=decks.channel_td())   # the whole line, as its instants assume
     return body, copies, probes, t_bit0
 
 
@@ -72,7 +72,7 @@ def own_clocks(body, copies, probes, gap):
     lines = []
     for name, first, on, off in (("tne", first_e, 0, "{vdd}"), ("tpe", first_e, "{vdd}", 0),
                                  ("tno", first_e + UI, 0, "{vdd}"), ("tpo", first_e + UI, "{vdd}", 0)):
-        lines += [f"v{name} {name}s 0 pulse({on} {off} {first + gap:.5g} 15p 15p {width:.5g} {lane.PERIOD:.5g})",
+        lines += [f"v{name} {name}s 0 pulse({on} {off} {first + gap:.5g} 15p 15p {width:.5g} {decks.PERIOD:.5g})",
                   f"r{name} {name}s {name}r 100"]
     for tag, _, _ in copies:
         even = f"xthe_{tag} eq{tag}p eq{tag}n the{tag}p the{tag}n ck0{tag} ck180{tag} vdd 0 th"
@@ -100,18 +100,18 @@ def run_pair(setup, state, name, gap=None):
     if gap is not None:
         body, probes = own_clocks(body, copies, probes, gap)
         clocks = ("tne", "tno")
-    cpu = lane.children_cpu()
-    lane.ngspice(setup, name, setup.deck(f"th_frontend: {name}", body.replace("frontend_si.dat", f"{name}.dat")))
-    cpu = lane.children_cpu() - cpu
-    t, d = lane.read(setup, name, probes)
-    sets = {tag: lane.hold_samples(t, d[f"v(the{tag}p,the{tag}n)"], d[f"v(tho{tag}p,tho{tag}n)"], d[f"v({clocks[0]}{tag})"],
+    cpu = decks.children_cpu()
+    decks.ngspice(setup, name, setup.deck(f"th_frontend: {name}", body.replace("frontend_si.dat", f"{name}.dat")))
+    cpu = decks.children_cpu() - cpu
+    t, d = decks.read(setup, name, probes)
+    sets = {tag: decks.hold_samples(t, d[f"v(the{tag}p,the{tag}n)"], d[f"v(tho{tag}p,tho{tag}n)"], d[f"v({clocks[0]}{tag})"],
                                    d[f"v({clocks[1]}{tag})"], setup.vdd, t_bit0 + state["guess"] - 4 * UI) for tag, _, _ in copies}
     zt, zv, _ = sets["z"]
     pulses = [(sets[tag][0], sets[tag][1], t_bit0 + shift, shift) for tag, shift, p in copies if p]
     n = min(zt.size, *(p[0].size for p in pulses))
-    taus, cursors = lane.sampled_pulse([(a[:n], b[:n], c, s) for a, b, c, s in pulses], (zt[:n], zv[:n], 0.0))
+    taus, cursors = decks.sampled_pulse([(a[:n], b[:n], c, s) for a, b, c, s in pulses], (zt[:n], zv[:n], 0.0))
     np.savez(setup.folder / f"{name}.npz", taus=taus, cursors=cursors)
-    pick = lane.best_instant(taus, cursors)
+    pick = decks.best_instant(taus, cursors)
     print(f"{name} cpu_s={cpu:.0f} {fmt(pick)}")
     return taus, cursors, pick
 
@@ -122,8 +122,8 @@ def run_single(setup, state):
         odd = f"xtho_{tag} eq{tag}p eq{tag}n tho{tag}p tho{tag}n ck180{tag} ck0{tag} vdd 0 th"
         assert odd in body
         body = body.replace(odd, f"xtho_{tag} eq{tag}p eq{tag}n tho{tag}p tho{tag}n 0 vdd vdd 0 th")
-    lane.ngspice(setup, "single", setup.deck("th_frontend: even T/H alone", body.replace("frontend_si.dat", "single.dat")))
-    t, d = lane.read(setup, "single", probes)
+    decks.ngspice(setup, "single", setup.deck("th_frontend: even T/H alone", body.replace("frontend_si.dat", "single.dat")))
+    t, d = decks.read(setup, "single", probes)
 
     def even(tag):
         f = wave.crossings(t, d[f"v(ck0{tag})"], setup.vdd / 2, "fall")
@@ -150,7 +150,7 @@ def plot(path, corner, tc, pc, t_ctle, taus, cur, t_si):
     fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     ax.plot(tc * 1e12, pc * 1e3, color="0.5", label="CTLE output (T/Hs tracking as load)")
     fine = np.linspace(taus[0], taus[-1], 600)
-    ax.plot(fine * 1e12, [lane.cubic_at(x, taus, cur[:, 1]) * 1e3 for x in fine], color="C0",
+    ax.plot(fine * 1e12, [decks.cubic_at(x, taus, cur[:, 1]) * 1e3 for x in fine], color="C0",
             label="slicer inputs, held at the T/H's clock fall")
     ax.plot(taus * 1e12, cur[:, 1] * 1e3, ".", color="C0", ms=3)
     for t, c, name in ((t_ctle, "0.5", "CTLE pick"), (t_si, "C0", "slicer-input pick")):
@@ -178,7 +178,7 @@ def main(argv=None):
     parser.add_argument("runs", nargs="*", default=["pair"])
     args = parser.parse_args(argv)
     tag = args.corner + ("-" + Path(args.th).stem if args.th else "")
-    setup = lane.make_setup(argparse.Namespace(corner=args.corner, set=args.set, behavioural=[],
+    setup = decks.make_setup(argparse.Namespace(corner=args.corner, set=args.set, behavioural=[],
                                                dir=args.dir or str(ROOT / "build" / "th_frontend" / tag)))
     if args.th:
         cell = (ROOT / "cells" / "th.sp").read_text()
@@ -187,14 +187,14 @@ def main(argv=None):
     state = json.loads(state_file.read_text()) if state_file.exists() else ctle(setup)
     c = np.load(setup.folder / "ctle_pulse.npz")
     tc, pc = c["t"], c["p"]
-    t_ctle = lane.best_sampling(tc, pc)["t_sample"]
+    t_ctle = decks.best_sampling(tc, pc)["t_sample"]
     for run in args.runs:
         if run == "pair" or run.startswith("gap="):
             gap = None if run == "pair" else float(run[4:]) * 1e-12
             taus, cur, pick = run_pair(setup, state, run.replace("=", ""), gap)
             h0 = cur[:, 1]
             fit = min((np.sqrt(np.mean((np.interp(taus - dl, tc, pc) - h0) ** 2)), dl) for dl in np.arange(-20e-12, 40e-12, 0.25e-12))
-            at = [lane.cubic_at(t_ctle, taus, cur[:, i]) for i in range(3)]
+            at = [decks.cubic_at(t_ctle, taus, cur[:, i]) for i in range(3)]
             h1c = np.interp(t_ctle + UI, tc, pc)
             h1d = np.interp(t_ctle - fit[1] + UI, tc, pc)
             print(f"{run}: slicer-input pulse = CTLE pulse delayed {fit[1] * 1e12:.2f} ps (rms {fit[0] * 1e3:.2f} mV); at the "
@@ -206,10 +206,10 @@ def main(argv=None):
             rows = run_single(setup, state)
             pair = np.load(setup.folder / "pair.npz")
             taus, cur = pair["taus"], pair["cursors"]
-            ts = lane.best_instant(taus, cur)["t_sample"]
+            ts = decks.best_instant(taus, cur)["t_sample"]
             for k in (-1, 0, 1, 2):
                 x = ts + k * UI
-                a, b = lane.cubic_at(x, taus, cur[:, 1]), lane.cubic_at(x, rows[:, 0], rows[:, 1])
+                a, b = decks.cubic_at(x, taus, cur[:, 1]), decks.cubic_at(x, rows[:, 0], rows[:, 1])
                 print(f"single: h{k} at the pair's instant: pair {a * 1e3:.2f} mV, even T/H alone {b * 1e3:.2f} mV, "
                       f"difference {(a - b) * 1e3:.2f} mV")
         else:

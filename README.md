@@ -141,7 +141,7 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 | | | | 15:8 | dlev_init | 64 | dLev at the start of adaptation, codes (96 mV at 1.5 mV a code) |
 | | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (24 mV), and the eye asked above each data threshold before locked; below it, or unsettled at the time-out: too lossy |
 | 0x10 | CDR_CFG | RW | 7:0 | kp | 64 | proportional step, 1/256 code a vote (a quarter code); the step with the push is held to half a code |
-| | | | 15:8 | ki | 16 | integral step, 2^-16 code a cycle a vote; the frequency is held to half a code a cycle (488 ppm) |
+| | | | 15:8 | ki | 64 | integral step, 2^-16 code a cycle a vote; the frequency is held to half a code a cycle (488 ppm) |
 | | | | 23:16 | push | 16 | signed, 1/256 of a vote towards later sampling (second review, case 2) |
 | 0x14 | PC_OVR | RW | 6:0 | pc | 0 | the interpolator code while pc_ovr = 1; the pins follow a write at once, so step it a code a write (a larger step can glitch the clock, DR-3) |
 | 0x18 | CODE_OVR0 | RW | 8:0, 24:16 | dhe, dle | 256, 256 | slicer codes while code_ovr = 1 (offset binary, 256 = 0) |

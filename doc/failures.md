@@ -1331,6 +1331,34 @@ fix.
   (128 ns) also gave cursors of one moment of the loop's dither; the fit now takes every held
   sample of the 4 us window and dLev and h1 are the mean of 42 reads.
 
+### The loop never locked with the transmitter 300 ppm off
+
+- Symptom: the model bench's wrap run (the transmitter 300 ppm slow, from reset) and its jitter
+  tolerance run ended in the too-lossy flag at 17.1 us at tt; the code travelled 124 codes a
+  microsecond where the offset needs 307 (design runs of benches/model.py, 2026-12-21, ki 16).
+- Cause: the frequency register builds at ki a vote: 300 ppm is 0.31 code a cycle, about 20,000
+  units, 1,280 consistent votes at ki 16. The proportional path alone follows at most about 0.17
+  code a cycle (kp, a quarter code, on the words lms uses), so the phase slipped through the eye
+  before the frequency had built, the votes turned to noise and the integral never got there.
+- Fix: ki resets to 64 (rtl/regs.sv): 320 votes. At tt the wrap run then locks (4.0 us) and
+  passes 3.6 wraps of the code with 0 wrong bits in 24,000; at 0 ppm the code dithers +-1.5 codes
+  (+-2.3 over 500 cycles) against +-2.1 at ki 16. Tried beside: ki 32 locks at +-300 ppm too (5.6
+  us at +300 ppm), with less margin; kp 128 is needed for the jitter tolerance and dithers +-5.2
+  codes (jtol_at_reset_settings).
+
+### Open: jitter tolerance at the reset settings
+
+- Symptom: with 0.3 UIpp of sinusoidal jitter at 4 MHz on top of the 300 ppm, training from
+  reset ends in the too-lossy flag at tt (model bench; ki 16, 32, 64 and 128 alike) and ss (ki 64); at ff
+  it locks and gives 0 errors in 32,008 bits. With the jitter alone and no offset, tt flags too
+  (ki 16).
+- Cause: the jitter's slope is 0.24 code a cycle at its peak, 0.55 with the offset; the
+  proportional path follows about 0.17 (above), and the frequency path, an integrator, does not
+  follow 4 MHz.
+- Tried: kp 128 (half a code a vote, written over APB): 0 errors in 32,008 bits at tt with ki 32,
+  64 and 128, but +-5.2 codes of dither at 0 ppm against the +-3 budgeted (DR-9). Not kept as the
+  reset value; the stretch row stays unmet (jtol_at_reset_settings).
+
 ### Open: the logic at 1 GHz
 
 - Symptom: a quick timing estimate (Yosys and ABC on the kit's RVT slow-corner libraries
@@ -1439,11 +1467,49 @@ fix.
   common mode, not the held one, so the premise was wrong; the lane went back to the codes as
   built.
 - Not fixed; listed as error_path_corners until the clean-clone run of 5a925e8, where the codes
-  from the slicer-input deck's DC operating point (ff pc 27) met it by 1-5 mV of the guard; now
-  error_slicer_lane_threshold. The logic's sign-sign dLev settles where the slicer
-  really decides, so the lane on the logic's codes (lane_codes_from_logic) is the check that
-  counts; the slicer's memory and kickback at high codes belong to the slicer's margins (offset
-  bench).
+  from the slicer-input deck's DC operating point (ff pc 27) met it by 1-5 mV of the guard; then
+  error_slicer_lane_threshold. On the codes that the logic found on the model (design runs of
+  the lane bench, 2026-12-21) it is met at every corner (0 of 104 at ff), but with the loop's
+  integral step at 16, before the 300 ppm mend, the ff run (pc 92, ee 370) had 2 of 101 wrong:
+  the model's error slicer has no kickback, so the logic trained on it sets dLev on the static
+  threshold, and whether a sample lands 15-20 mV above it is luck. The mend is the slicer's
+  dynamic threshold, with the slicer's margins (offset bench).
+
+### A bench's "no value" written as x in a two-state simulator
+
+- Symptom: with the CDR_CFG write added to the training bench (model/tb_train.sv), the model
+  bench's start phase 3 at tt ended in the too-lossy flag with pc at 0 throughout; phases 0-2 and
+  4-7 "locked" with the code still at 0.
+- Cause: the bench took `cdr_cfg = 'x` for "not given" and wrote the register when the value was
+  not unknown; Verilator is two-state, so 'x read as 0 and every run wrote CDR_CFG = 0: kp, ki and
+  push all 0, the loop frozen. The phases that locked did so where pc 0 happened to sample the eye.
+- Fix: the write follows what $value$plusargs returns. The eight phases then lock at 4.0-4.5 us
+  with the code moving, and the lane's training runs (built before the change) were unaffected.
+
+### The model-row fault stopped in the characterisation, before the model
+
+- Symptom: a planted slip meant to move a model row never reached the model: with the T/H
+  switches at one fin the aperture run refused its held values (off the ramp by more than
+  0.3 mV); with the DAC's scaling dividers ten times too small the slicer-input deck refused its
+  error slicers' code (615, outside the DAC).
+- Cause: the front end deck placed its slicers at the codes the CTLE output's pulse asks for and
+  refused one the DAC cannot reach, though there the slicers are only the T/Hs' load.
+- Fix: that deck holds such a code at the DAC's end (rx16/decks.py, threshold_codes); the DAC
+  table then carries the shortfall into the model. The DAC slip (tests/faults/
+  model_dac_scale_tenth.patch) now reaches training: at tt the error slicers' codes climb to
+  506 and training ends in the too-lossy flag at 17.1 us, so the model bench prints no
+  training_time (design run of 2026-12-21). The T/H slip was not kept as the fault.
+
+### Open: locked while h1 and the phase still adapt
+
+- Symptom: after the lock h1 rises from 13 to 22 codes and the code moves 3.7 codes earlier over
+  about 6 us at tt, 1.6-1.8 codes at ss and ff (model bench, pc_settle_codes), then stands
+  (pc_drift_codes -0.96, -0.86 and -0.06 codes over the last 5 us of 10).
+- Cause: lms counts a window quiet below 4 codes of movement; h1 creeps about a code a
+  microsecond under sign-sign steps of a 64th of a code, so two quiet windows come before it
+  has settled, and MM's balance moves with h1.
+- Not fixed: the lane takes its codes 1 us after the lock, h1 then a few codes short of its
+  settled value, and the model is run on the same codes; listed as lock_before_settled.
 
 ### The T/Hs' instants on the lane's clocks: the first ramp came before ss's clocks settled
 - Symptom: the aperture run (a T/H pair on the interpolator and clkgen, one on the front end's

@@ -125,6 +125,36 @@ drift) through three 127 -> 0 wraps: no bit slipped in 20,000 PRBS7 bits, at tt 
 (1.25 us) take 1.6 s of CPU at tt once built (the build about 14 s), most of it the channel's sum
 over its 7 ns pulse: a 20 us training run about 25 s.
 
+## Training with the logic, and the model bench
+
+model/tb_train.sv runs the model with the logic (rtl/, unchanged) from reset: it writes the
+peaking code and, if asked, CDR_CFG over APB as a user would, restarts training, and traces the
+pins the logic drives once a cycle after the lock (one in eight before it). The lane bench takes
+its codes from one such run; the model bench runs eight start phases, the margin scan, the
+jitter tolerance, the wrap run and a long run (*rx16 lane and model benches*; benches/lane.py,
+benches/model.py). Design runs of the model bench on the block results of `benches/model_params.py`
+at each corner (`--params`, 2026-12-21; the logic with ki 64), model with the RTL, no noise unless
+named:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| training time, worst and best of 8 start phases (us) | 4.54, 4.03 | 5.57, 5.06 | 4.03, 4.03 |
+| MM's lock against the pulse's peak (UI), spread over the phases | -0.236, 0.045 | -0.282, 0.027 | -0.095, 0.004 |
+| code's dither over 64 cycles, worst phase (codes) | 1.48 | 1.23 | 0.80 |
+| code's move from the lock to 10 us after / over the last 5 us (codes) | -3.65 / -0.96 | -1.75 / -0.86 | -1.56 / -0.06 |
+| dLev, h1 through the DAC (mV) | 138.7, 26.9 | 148.0, 46.2 | 124.4, 14.9 |
+| least-squares h0, h1 at those codes (mV) | 137.7, 25.1 | 146.3, 45.3 | 124.0, 14.6 |
+| model's inner eye on 143 bits (mV) | 229.4 | 244.9 | 189.5 |
+| horizontal margin at 1e-12, 5 mV rms and 0.02 UI rms (UI, estimate) | 0.583 | - | - |
+| jitter tolerance, 0.3 UIpp at 4 MHz with +300 ppm | flagged, no lock | flagged, no lock | 0 of 32,008 bits |
+| 300 ppm slow: wraps, errors | 3.59, 0 of 24,000 | 3.60, 0 of 24,000 | 3.59, 0 of 23,992 |
+| CPU s (without the block runs) | 206 | 216 | 193 |
+
+The horizontal margin at ss and ff in that table is left out: those runs scanned +-31 codes,
+inside the eye's right wall, before the scan was widened to +-48; the clean-clone CI run gives
+all three (README). MM locks before the peak at every corner (-0.10 to -0.28 UI), where the
+sign-sign detector balances h(-1) against the push (R2-2).
+
 ## CPU of the block runs
 
 The lane bench and the model's characterisation each run their own block decks (benches share no
@@ -261,10 +291,13 @@ Logic), runs of the same kind (22 us, no noise, one start phase):
   frequency offset given by +ppm; a negative ppm, a slower transmitter, asks for a rising code).
   Plusargs: `+pc=N +pk=N +dhe=N +dle=N +ee=N +dho=N +dlo=N +eo=N +tstop=SECONDS [+noise=V] [+rj=S]
   [+shift=S] [+ppm=P] [+ramp_ns=R] [+lossy]`.
-- tb_train (section "With the logic" below): it prints each
-  microsecond the logic's pins (state by locked and flag, pc, the six codes) and the model's
-  unwrapped code, the time locked rises, and stops at +tstop. Plusargs: `+tstop=SECONDS
-  [+shift=S] [+noise=V] [+lossy]`.
+- tb_train: the model with the logic from reset (section "Training with the logic" above). It
+  writes trace.txt, one row a clk1g cycle after the lock or the flag and one in `every` before
+  (time, the sequencer's state, pc, the unwrapped code, the six codes on the pins, dLev, h1 and
+  lms's mode), and words.txt, the data words at both clk1g edges after the lock; it ends `after`
+  past the lock, 1 us past a flag, or at +tstop, and prints the time to locked, the flags and
+  the state as `name = value`, then `end`. Plusargs: `+tstop=SECONDS [+after=S] [+shift=S]
+  [+noise=V] [+ppm=P] [+sj_ui=UI] [+sj_hz=HZ] [+pk=N] [+cdr_cfg=HEX] [+every=N] [+lossy]`.
 - tb_logic: the model (rx16_afe, one corner's parameters) and the logic (rtl/rx16_logic.sv) from
   reset, PRBS7 sent without end, the logic's registers over APB3. One case a run (+case=NAME
   [+tlimit=SECONDS]); it prints its measurements as `name = value` and its own failures as
@@ -302,7 +335,9 @@ it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic 
 | DAC 1.5 times slower than at ss (4.92 ns) | locked at 4.54 us, no flag, 0 PRBS errors in 64,512 bits; dLev 157.0 against h0 153.5 mV, h1 24.9 against 26.5 mV |
 | saturating slicer | both error slicers with -200 mV of offset, trimmed to 415: lms froze with its status bit at error codes up to 506 (below the DAC's end), never locked, flag at the time-out (17.12 us) |
 
-On the logic made smaller for its flow (RTL of 7791ec0, design run of 2026-12-21, `python3
+The runs above had ki at 16; it resets to 64 since the model bench's 300 ppm runs (*rx16 design
+failures*, the loop at 300 ppm), and the README's results table has the logic bench as the
+clean-clone CI ran it. On the logic made smaller for its flow (RTL of 7791ec0, design run of 2026-12-21, `python3
 benches/logic.py`, 239 CPU s), beside the RTL before it (339173f) on the same day and the same
 parameter file: 0 failures in the six cases; training locked at 4.537 us in both, dLev 157.15
 against 157.18 mV (the pulse's h0 154.00 and 154.14 mV), h1 24.57 against 24.42 mV (the pulse's

@@ -21,11 +21,14 @@ The map itself is the table in the README (section "Registers").
   nine bits and the two-step round) 1.1 us, inside the 2 us budget and the 4 us time-out.
   Settings that make 22 steps exceed 4000 cycles (settle and votes near their maxima) end in
   the trim time-out by construction.
-- kp = 64, ki = 16: in the phase-detector bench (tests/tb/cdr_mm_tb.sv, 1.5 DAC codes of h(-1)
-  a PI code, 3 codes rms of noise) the loop locks within 0.2 code of the detector's zero,
-  dithers within 2 codes (DR-9 asks +-3) and tracks a 0.05 code a cycle ramp within 2.6 codes;
-  the largest push (127) moves the lock 2.1 codes later. The model bench sets them, and push,
-  for the slice's own pulse and jitter.
+- kp = 64, ki = 64: in the phase-detector bench (tests/tb/cdr_mm_tb.sv, at ki 16, 1.5 DAC codes
+  of h(-1) a PI code, 3 codes rms of noise) the loop locks within 0.2 code of the detector's
+  zero, dithers within 2 codes (DR-9 asks +-3) and tracks a 0.05 code a cycle ramp within 2.6
+  codes; the largest push (127) moves the lock 2.1 codes later. On the model with the slice's own
+  pulse (model bench, *rx16 lane and model benches*) ki 16 never locked with the transmitter
+  300 ppm off; ki 64 builds 300 ppm in 320 votes, locks at +-300 ppm and keeps the code within
+  +-1.5 codes of its mean over 64 cycles at 0 ppm (*rx16 design failures*, the loop at 300 ppm).
+  kp 128 tolerates 0.3 UIpp of jitter at 4 MHz with the offset but dithers +-5.2 codes.
 - dlev_init = 64, dlev_floor = 16: inside the 80-150 mV main cursor that the architecture
   budgets (53-100 codes), and a floor at which the eye left for the error slicers is gone. The
   floor is also the eye that lms checks before seq locks: fewer than 16 of 1024 decisions may
