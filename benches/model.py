@@ -42,15 +42,16 @@ WRAP_AFTER = 1.6e-6      # the wrap run: 300 ppm slow, three wraps of the code t
 WRAP_SETTLE = 0.1e-6
 
 
-def start_phases(binary, folder, pk, log):
-    """Training from reset at each start phase. Returns the runs' (locked us, lane codes, trace)
-    in phase order; the first runs on LONG_AFTER past its lock. TrainingRefused if any flags or
-    never locks."""
+def start_phases(binary, folder, pk, log, lossy=False):
+    """Training from reset at each start phase (on the too-lossy channel with `lossy`). Returns the
+    runs' (locked us, lane codes, trace) in phase order, each logged as it locks; the first runs
+    on LONG_AFTER past its lock. TrainingRefused at the first that flags or never locks."""
     runs = []
     for k in range(PHASES):
         shift = k * UI / PHASES
         after = LONG_AFTER if k == 0 else TRAIN_AFTER
-        values, trace = train.run(binary, folder / f"phase{k}", tstop=TSTOP + after, after=after, shift=shift, pk=pk)
+        values, trace = train.run(binary, folder / f"phase{k}", tstop=TSTOP + after, after=after, shift=shift, pk=pk,
+                                  lossy=lossy)
         try:
             locked_us = train.judge(values)
         except train.TrainingRefused as error:
@@ -147,34 +148,44 @@ def main(argv=None):
     cpu0 = time.process_time()
     log = {"phases": []}
     try:
-        if args.lossy and args.params and Path(args.params).is_file():
-            # DR-5 on a parameter file alone (the logic bench's): train on the too-lossy channel
-            folder = Path(args.dir or "build/model-bench/lossy")
+        if args.params and Path(args.params).is_file():
+            # a parameter file alone (the logic bench's): the too-lossy channel's refusal (DR-5)
+            if not args.lossy:
+                raise model_run.ModelRunError("a parameter file alone serves --lossy only; give a folder of block results")
+            folder = Path(args.dir or ROOT / "build" / "model-bench" / "lossy")
+            rec, pk = {"corner": "the parameter file's corner"}, None
             trainer = model_run.build(args.params, folder / "train", "tb_train", rtl=True)
-            train.judge(train.run(trainer, folder / "lossy", tstop=TSTOP, lossy=True)[0])
-            raise model_run.ModelRunError("the too-lossy channel trained with no flag")
-        if args.params:
-            folder = Path(args.dir or Path(args.params) / "bench")
-            folder.mkdir(parents=True, exist_ok=True)
-            arrays, rec = charz.load_raw(args.params)
+            cpu1 = cpu2 = _cpu(cpu0)
         else:
-            args.dir = args.dir or str(ROOT / "build" / "model-bench" / "-".join([args.corner, *args.set]))
-            setup = decks.make_setup(args)
-            folder = setup.folder
-            arrays, rec = charz.characterise(setup)
-            charz.save(folder, arrays, rec)
-            log["characterisation_cpu"] = rec["characterisation_cpu"]
-        params = charz.fit(folder, arrays, rec)
-        pk = int(rec["pk"])
-        cpu1 = _cpu(cpu0)
-        trainer = model_run.build(folder, folder / "train", "tb_train", rtl=True)
+            if args.params:
+                folder = Path(args.dir or Path(args.params) / "bench")
+                folder.mkdir(parents=True, exist_ok=True)
+                arrays, rec = charz.load_raw(args.params)
+            else:
+                args.dir = args.dir or str(ROOT / "build" / "model-bench" / "-".join([args.corner, *args.set]))
+                setup = decks.make_setup(args)
+                folder = setup.folder
+                arrays, rec = charz.characterise(setup)
+                charz.save(folder, arrays, rec)
+                log["characterisation_cpu"] = rec["characterisation_cpu"]
+            params = charz.fit(folder, arrays, rec)
+            pk = int(rec["pk"])
+            cpu1 = _cpu(cpu0)
+            trainer = model_run.build(folder, folder / "train", "tb_train", rtl=True)
+            eyes = model_run.build(folder, folder / "eye", "tb_eye")
+            cpu2 = _cpu(cpu0)
+        try:
+            runs = start_phases(trainer, folder, pk, log["phases"], lossy=args.lossy)
+        except train.TrainingRefused as error:
+            # DR-5: no training time from a flagged or unlocked run; the count of start phases that
+            # locked is printed, so that its row fails with a figure (a bench that stops is no catch)
+            print(f"# model bench at {rec['corner']}: training refused, no training time: {error}")
+            print(f"start_phases = {PHASES}")
+            print(f"start_phases_locked = {len(log['phases'])}")
+            print(f"cpu_s = {_cpu(cpu0):.1f}")
+            return 0
         if args.lossy:
-            values, _ = train.run(trainer, folder / "lossy", tstop=TSTOP, pk=pk, lossy=True)
-            train.judge(values)
             raise model_run.ModelRunError("the too-lossy channel trained with no flag")
-        eyes = model_run.build(folder, folder / "eye", "tb_eye")
-        cpu2 = _cpu(cpu0)
-        runs = start_phases(trainer, folder, pk, log["phases"])
         cpu3 = _cpu(cpu0)
         locked_us, codes, trace = runs[0]
         t0 = params["ch"]["tx_t0"]
@@ -183,7 +194,7 @@ def main(argv=None):
                    for k, (_, c, _) in enumerate(runs)]
         lock_offset = (train.circular_mean(offsets, 1.0) + 0.5) % 1.0 - 0.5
         figures = {"train_time_us": max(r[0] for r in runs), "train_time_best_us": min(r[0] for r in runs),
-                   "start_phases": len(runs), "mm_lock_offset_ui": lock_offset,
+                   "start_phases": PHASES, "start_phases_locked": len(runs), "mm_lock_offset_ui": lock_offset,
                    "mm_lock_offset_spread_ui": float(max(offsets) - min(offsets)),
                    "pc_dither_codes": max(r[1]["pc_dither"] for r in runs),
                    "pc_settle_codes": drift(trace, locked_us * 1e-6),

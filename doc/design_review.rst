@@ -54,8 +54,9 @@ results table quotes.
    * - DR-5
      - high
      - train_time only from a locked, unflagged run; the lane refuses flagged codes.
-     - The logic bench's lossy case (row lossy_timeout). The model bench prints no figure and exits
-       non-zero on a flagged or unlocked run, and the lane refuses one (rx16/train.py, judge);
+     - The logic bench's lossy case (row lossy_timeout). The model bench prints no training time on
+       a flagged or unlocked run, only the count of start phases that locked (row
+       training_start_phases), and the lane refuses one (rx16/train.py, judge);
        tests/test_model_bench.py runs the model bench on the too-lossy channel and sees it refuse;
        tests/test_train.py refuses flagged, unlocked and lost locks.
    * - DR-6

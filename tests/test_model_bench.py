@@ -1,5 +1,6 @@
 """The model bench (benches/model.py): its measurements on traces with known answers, and its
-refusal of a training run on the too-lossy channel (DR-5), run on the logic bench's committed
+refusal of a training run on the too-lossy channel (DR-5: no training time; its count of start
+phases that locked is 0), run on the logic bench's committed
 parameters (Verilator, about a minute)."""
 import subprocess
 import sys
@@ -66,6 +67,8 @@ def test_the_bench_refuses_the_too_lossy_channel(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--lossy", "--params",
                            str(ROOT / "model" / "rx16_params_tt.svh"), "--dir", str(tmp_path)],
                           capture_output=True, text=True, timeout=600)
-    assert done.returncode != 0
-    assert "flagged" in done.stderr
+    # refused: no training time, and the count of start phases that locked fails its row
+    assert done.returncode == 0, done.stderr
+    assert "flagged" in done.stdout
     assert "train_time_us" not in done.stdout
+    assert "start_phases_locked = 0" in done.stdout.splitlines()

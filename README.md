@@ -9,29 +9,6 @@ pad and ESD capacitance, the remedy that the thesis's conclusion names, and the 
 recovered by a baud-rate Mueller-Muller loop on a phase interpolator instead of an ideal clock at
 the pulse peak.
 
-The project is signed off by `signoff`, a sign-off command that this project needs and does not
-contain (`signoff run signoff/rx16.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
-is signed off. Today it ends SIGNOFF OPEN: what fails stands in signoff/pending, which CI prints.
-This state: the slice has a reset state with one DC solution (*rx16 reset state*), which ngspice
-finds with its own solver setting, no option, `.ic`, `.nodeset` or retry, at every corner and at
-the six crossings of the specification's ranges (bench op). On it the whole transistor lane
-carries PRBS7 at tt, ss and ff and with doubled wires, 0 errors in 127 bits each, with its
-sampling instant and thresholds taken from the pulse at the slicer inputs; the demux captures on
-the 8 GHz clocks alone. The logic (rtl/: retimer, PRBS checker, registers,
-trim, LMS, MM CDR, sequencer) is written, lints, synthesises and passes its own benches and the
-reset test; the real-number model (model/) reproduces the lane's eye within 3 % at tt and ss and
-trains with the logic from reset, and the logic's self-checking bench on it passes its six cases
-at tt; the co-design budget and the Touchstone views exist. The logic routes in the stock OpenROAD
-flow with 0 violations and meets 1 GHz at both corners with the 5% derate (by hand, design run D
-on the smaller logic: +12.96 ps of setup slack at the slow corner), with cdr_mm's phase and frequency kept as two parts with a
-registered carry and the flow's own setting ADDER_MAP_FILE left empty, so that no adder is a
-ripple of the kit's full-adder cells (doc/flow.md); the flow and the platform's DRC deck take
-far longer than CI allows, so the flow bench is not declared. The logic's layout is judged on
-DRC, routing and timing only: the stock OpenROAD flow's `make lvs` fails as installed on this
-machine, so no LVS figure is claimed.
-The lane does not yet run on the codes that the logic finds on the model, and the model bench
-and the offset, pi and pistep benches are not built.
-
 ## Block diagram
 
 ```
@@ -49,74 +26,95 @@ and the offset, pi and pistep benches are not built.
 
 ## Results
 
-All figures are from runs of `.ci/run` on a clean clone with the specification beside it, unless
-the row names another run: on commit 5a925e8 (2026-12-21, 8 cores, 2023 s, 397 tests passed, lock PASS,
-faults 2 of 2; its verdict was FAIL for one reason: error_path_corners, met at every corner, still
-stood in signoff/pending, which the next commit mended), on fdf10aa (1866 s, exit 0, SIGNOFF OPEN,
-398 tests), and on 0d96a7c, the final code (1713 s, exit 0, SIGNOFF OPEN, 394 tests, 11,494 CPU s
-of benches), both with the same lane figures and the logic's rows. "Schematic" is ngspice transients of the hand-written transistor blocks with ideal
-R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
-corner; "RTL" the logic in simulation. No analog figure is from a layout. The bench is `lane`
-unless the row names another.
+Every figure is from `.ci/run` on a clean clone with the specification beside it, on CI_FINAL
+(2026-12-21, 8 cores), unless the row names another run; the run of a0757b8 before it gave the
+same figures (deterministic benches; its verdict FAIL for two listing slips that CI_FINAL mends:
+a pending row with nothing left under it, and the model-row fault aimed at a row that cannot fail
+with a figure). "Schematic" is ngspice transients of the hand-written transistor blocks with
+ideal R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
+corner; "RTL" the logic in simulation. No analog figure is from a layout. The lane runs on the
+codes that the logic found on the model at the same corner; the bench is `lane` unless the row
+names another.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| prbs_errors_typical | 0 errors | 0 errors | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
-| prbs_bits_typical | >= 127 bits | 127 bits | tt | schematic | lane |
+| prbs_errors_typical, prbs_bits_typical | 0 errors, >= 127 bits | 0 of 127 | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
 | prbs_errors, prbs_bits (every corner) | 0 errors, 127 bits | 0 of 127 at tt, ss and ff | all | schematic | lane |
-| op_failures and its six crossings (project rows) | 0 | 0 at tt, ss, ff and ss -20 C, ff 0.665 V 105 C, tt -20 C, tt 105 C, ff R and C +20 %, ss R and C -20 % (each leaf block and the lane in reset) | all, crossings | schematic | op |
-| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 292.2 mV at ss; 265.1 mV at tt, 182.1 mV at ff | ss, tt, ff | schematic | lane |
-| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.231 pJ/b at tt (0.191 at ss, 0.280 at ff) | tt | schematic | lane |
-| h(-1), h0, h1 at the slicer inputs | h0 80-150 mV (budget) | least squares on the PRBS run 4.7, 152.7, -0.8 mV; front-end pulse 4.4, 155.0, 1.7 mV (pk = 2) | tt | schematic | lane |
-| error_path (error bits against their own T/H samples) | 0 | 0 of 72 at tt, 0 of 91 at ss, 0 of 101 at ff (with doubled wires 0 of 69, 97 and 99) | all | schematic | lane; at ff by 1-5 mV of the 15 mV guard (error_slicer_lane_threshold); error_path_bits (>= 100: 72 at tt, 91 at ss) open in signoff/pending |
-| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.7 ps with doubled wires (demux phase setup, ss); q to the logic 116.7 ps or more either side | tt, ss, ff, each also with doubled wires | schematic | timing |
+| the logic's codes (pc, pk, data +h1 / -h1, error at dLev + h1) | - | tt 1, 2, 269/241, 377; ss 104, 0, 284/226, 398; ff 93, 1, 267/245, 370 | all | model with the RTL | lane: one training run from reset, locked at 4.03 / 5.06 / 4.03 us |
+| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 257.1 mV at ss; 235.3 mV at tt, 177.6 mV at ff | ss, tt, ff | schematic | lane |
+| model_eye_agreement (model's inner eye less the lane's, same codes and bits) | within 20 % | +2.0 % tt, -4.7 % ss, +7.4 % ff (model 240.1, 244.9, 190.8 mV) | all | model and schematic | lane |
+| h(-1), h0, h1 at the slicer inputs, least squares, lane / model | h0 80-150 mV (budget) | tt 1.0, 140.7, 17.6 / 0.6, 142.1, 19.8 mV; ss 1.5, 154.9, 39.7 / 0.4, 146.3, 45.3; ff 5.0, 118.3, 10.5 / 3.5, 124.7, 13.6 | all | schematic, model | lane |
+| where MM sampled, against the front end pulse's best instant / its peak | - | tt -8.5 / -13.8 ps; ss -14.2 / -18.0 ps; ff -0.3 / -5.1 ps | all | schematic code table | lane |
+| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.231 pJ/b at tt (0.192 at ss, 0.281 at ff) | tt | schematic | lane |
+| training_time (worst of 8 start phases over one UI) | <= 20 us | 4.54 us tt, 5.57 us ss, 4.03 us ff | all | model with the RTL | model |
+| training_start_phases, mm_dither, mm_long_run_drift, dr1_dlev_error, dr1_h1_error (project rows) | 8 phases; <= 3 codes; within 2 codes; within 5 mV | 8 of 8 everywhere; dither 1.48 / 1.23 / 0.80 codes; drift -0.96 / -0.86 / -0.06 codes; dLev less h0 +0.99 / +1.70 / +0.32 mV, h1 less h1 +1.80 / +0.92 / +0.25 mV (tt / ss / ff) | all | model with the RTL | model |
+| mm_wrap_slips, mm_wraps (300 ppm slow, project rows) | 0 bits, >= 3 wraps | 0 of 24,000 bits (ff 23,992), 3.59-3.60 wraps | all | model with the RTL | model |
+| horizontal_margin (stretch) | >= 0.15 UI | 0.583 UI tt, 0.610 ss, 0.542 ff: an estimate with 5 mV rms noise and 0.02 UI rms jitter on 127 noise-free PRBS7 bits a step of the scan | all | model | model |
+| jitter_tolerance (stretch) | 0 errors | ff: 0 of 32,008 bits; tt and ss: training from reset with the jitter and the offset ends in the flag, no figure (jtol_at_reset_settings) | all | model with the RTL | model |
+| mm_lock_offset (stretch) | - | -0.236 UI tt, -0.282 ss, -0.095 ff (before the pulse's peak) | all | model with the RTL | model |
+| op_failures and its six crossings (project rows) | 0 | 0 at tt, ss, ff and the six crossings (each leaf block and the lane in reset) | all, crossings | schematic | op |
+| error_path, error_path_corners (error bits against their own T/H samples) | 0 | 0 of 100 at tt, 0 of 100 at ss, 0 of 104 at ff; with doubled wires 0 of 100, 101 and 99 | all | schematic | lane; a thin margin (error_slicer_lane_threshold) |
+| error_path_bits, error_path_bits_corners | >= 100 bits | 100 tt, 100 ss, 104 ff | all | schematic | lane |
+| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.7 ps with doubled wires (demux phase setup, ss); 16.25 ps as drawn (demux load hold, ff) | tt, ss, ff, each also with doubled wires | schematic | timing |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
-| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 75.9 ps at ss, 93.4 at tt, 101.3 at ff; 48.0 at ss with doubled wires (design run, `signoff sim signoff/rx16.toml dfeloop --corner ss --at wscale=2.0`, 2026-12-21) | every corner | schematic | dfeloop |
-| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.43 % tt, 50.46 ss, 50.18 ff; with doubled wires 50.42 tt, 50.12 ss, 50.24 ff; ck180's fall 62.28-62.35 ps after ck0's | tt, ss, ff, each also with doubled wires | schematic | timing |
+| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 75.9 ps at ss, 101.3 at ff | every corner | schematic | dfeloop |
+| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.12-50.46 %; ck180's fall 62.28-62.35 ps after ck0's | tt, ss, ff, each also with doubled wires | schematic | timing |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
-| cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
-| logic_bench, logic_cases | 0 failures, >= 4 cases | 0 failures in 6 cases (training locks in 4.54 us, dLev and h1 within 5 mV of the pulse's; too lossy; registers; PRBS errors; saturating slicer; slow DAC) | tt | model with the RTL | logic |
-| lossy_timeout | flag = 1 | 1 (at 17.1 us, never locked) | tt | model with the RTL | logic |
-| reset_unknowns | 0 | 0 of 102 output bits | - | RTL, Icarus | reset |
-| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast | slow, fast (OpenSTA, one corner loaded) | layout (logic) | flow/run.py by hand (design run D of 2026-12-21, RTL of 7791ec0); not declared in CI (flow_drc_runtime) |
-| flow_drc | 0 | 276 markers: 136 from rules that also fire on the stock gcd example, 140 from eight that do not (M4.S.5 76, M1.S.6 46; doc/flow.md) | - | layout (logic) | flow/run.py by hand, as above (the deck 4,947 CPU s, the flow 3,873) |
-| inner_eye_wire2x, energy_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b | 290.3 mV at ss, 261.7 mV at tt, 178.8 mV at ff; 0.251 pJ/b at tt | all, wires x2 | schematic | lane |
-| prbs_errors_wire2x (stretch) | 0 errors | 0 at tt, ss and ff | all, wires x2 | schematic | lane |
-| budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF (MM lock 20.4 ps before the pulse peak) | tt | schematic pulses | budget |
+| cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.9 mV (least, ff) | tt, ss, ff | schematic | calshort |
+| logic_bench, logic_cases, lossy_timeout | 0 failures, >= 4 cases, flag 1 | 0 failures in 6 cases; the too-lossy channel flagged with no lock | tt | model with the RTL | logic |
+| reset_unknowns | 0 | 0 | - | RTL, Icarus | reset |
+| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast | slow, fast (OpenSTA) | layout (logic) | flow/run.py by hand (design run D of 2026-12-21, RTL of 7791ec0, ki then 16); not in CI (flow_drc_runtime) |
+| flow_drc | 0 | 276 markers: 136 from rules that also fire on the stock gcd example, 140 from eight that do not (doc/flow.md) | - | layout (logic) | as above |
+| inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 261.5 mV at ss, 239.6 at tt, 178.8 at ff; 0.249 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
+| budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF | tt | schematic pulses | budget |
 
-CPU seconds, each bench's own cpu_s in the clean-clone run of fdf10aa (2026-12-21: exit 0, SIGNOFF
-OPEN, lock PASS, faults 2 of 2, 398 tests; the same lane, timing and op figures as 5a925e8's;
-made by `python3 tools/run_table.py` from the run's build/signoff/rx16; the faults' reruns take
-under a second):
+CPU seconds, each bench's own cpu_s in the clean-clone run of CI_FINAL (`python3 tools/run_table.py`
+on its build/signoff/rx16):
 
-| bench | runs | CPU s a run | CPU s in all |
-|---|---|---|---|
-| lane (characterisation 191-208, transient 1,135-1,310) | tt, ss, ff, each also with doubled wires | 1,332-1,514 | 8,620 |
-| timing | tt, ss, ff, each also with doubled wires | 245-291 | 1,638 |
-| op | tt, ss, ff and six crossings | 95-149 | 1,066 |
-| dfeloop | tt, ss, ff | 164-170 | 502 |
-| logic | tt (model) | 253 | 253 |
-| budget | tt | 133 | 133 |
-| calshort, rl, reset | 3, 1 and 1 | under 5 | 8 |
-| all benches | 33 runs | | 12,221 (204 CPU minutes) |
-
-The tests took 178 s and the whole run 1866 s on 8 cores (5a925e8's: 11,798 CPU s, 2023 s). The
-total is inside the architecture's 215 CPU minutes only because the model, offset, pi, pistep and
-flow benches are not in it yet; the lane's characterisation (over 200 CPU s at tt and ff in this
-run), its transient (LR-4), the op bench, the code-ramp deck and the flow each miss their own
-caps (characterisation_cpu, lane_transient_cpu, op_cpu, pistep_deck_cpu, flow_drc_runtime,
-ci_time in signoff/pending).
+RUN_TABLE
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
-termination at 100 ohm) by return_loss, and tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
-phase register without its reset) by reset_unknowns. The plots are the channel's loss
-(doc/channel_loss.png, from its generator), the routed logic (doc/logic_layout.png, from the
-by-hand flow run D on the RTL of 7791ec0, named in its caption), the eye at the data slicers' inputs at tt
-(doc/eye_tt.png, drawn by tools/plot_eye.py from a CI run's lane waveforms: `make plots
-LANE_DIR=...`), the pulse at the CTLE output against the slicer inputs at ss (doc/pulse_ss.png,
-benches/dev/th_frontend.py), the model's pulse and eye against the lane's at tt (doc/model_tt.png)
-and the co-design budget (doc/budget_tt.png). Every other row of the specification is open;
-signoff/pending lists each one with its reason.
+termination at 100 ohm) by return_loss; tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
+phase register without its reset) by reset_unknowns; tests/faults/model_dac_scale_tenth.patch
+(the slicer DAC's scaling dividers ten times too small) by training_start_phases: the DAC's range
+shrinks below the main cursor and training on the model ends in the flag at every corner, so no
+training time is printed either (DR-5). The layout fault waits with the flow bench.
+
+Plots: the training trace at tt (doc/training_tt.png: the code, dLev and h1 from reset) and the
+margin scan with its bathtub at tt (doc/bathtub_tt.png), both from the model bench of the
+clean-clone CI of a0757b8 (`make model-plots MODEL_BENCH_DIR=...`); the eye at the data slicers'
+inputs at tt (doc/eye_tt.png) and the model's pulse and eye against the lane's at tt
+(doc/model_tt.png), from the lane of the same run (`make plots LANE_DIR=...`, tools/plot_model.py);
+the channel's loss (doc/channel_loss.png, from its generator); the routed logic
+(doc/logic_layout.png, by-hand flow run D, named in its caption); the pulse at the CTLE output
+against the slicer inputs at ss (doc/pulse_ss.png, benches/dev/th_frontend.py); the co-design
+budget (doc/budget_tt.png). Every other row of the specification is open; signoff/pending lists
+each one with its reason.
+
+## State of the work
+
+The project is signed off by `signoff`, a sign-off command that this project needs and does not
+contain (`signoff run signoff/rx16.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
+is signed off. Today it ends SIGNOFF OPEN: what fails stands in signoff/pending, which CI prints.
+
+The slice has a reset state with one DC solution (*rx16 reset state*), which ngspice finds with
+its own solver setting, no option, `.ic`, `.nodeset` or retry, at every corner and at the six
+crossings of the specification's ranges (bench op). The lane is trained by its own logic: at each
+corner the lane bench characterises the blocks for the real-number model, runs the model with
+the logic (rtl/, unchanged: trim, sign-sign MM on the interpolator, sign-sign LMS) from reset,
+and runs the whole transistor lane on the codes that the logic found, with the model beside it
+on the same codes and bits (*rx16 lane and model benches*). The model bench trains from eight
+start phases at every corner and gives the training time, where MM locks, the dither, the
+horizontal margin (estimate), jitter tolerance and the code's wraps at 300 ppm. The logic's
+self-checking bench on the model passes its six cases at tt; the co-design budget and the
+Touchstone views exist. The logic routes in the stock OpenROAD flow with 0 violations and meets
+1 GHz at both corners with the 5% derate (by hand, design run D: +12.96 ps of setup slack at the
+slow corner), with cdr_mm's phase and frequency kept as two parts with a registered carry and
+the flow's own setting ADDER_MAP_FILE left empty, so that no adder is a ripple of the kit's
+full-adder cells (doc/flow.md); the flow and the platform's DRC deck take far longer than CI
+allows, so the flow bench is not declared. The logic's layout is judged on DRC, routing and
+timing only: the stock OpenROAD flow's `make lvs` fails as installed on this machine, so no LVS
+figure is claimed. Not built yet: the offset, pi and pistep benches, the flow in CI.
 
 ## Registers
 
@@ -170,6 +168,7 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 
 Other targets, each a part of the above or a view of it: `make lint synth reset` (the logic),
 `make model model-eye` (the real-number model at CORNER and its eye beside a lane run's),
+`make model-bench model-plots` (the model bench at CORNER and its training trace and margin scan),
 `make logic` (the logic's self-checking bench on the model at tt; `make logic-params` remakes its
 generated parameter file),
 `make budget` (the co-design budget at tt), `make flow layout_plot` (the logic's layout, by hand:
@@ -196,64 +195,70 @@ file's header gives the command, the revision and its figures. tests/test_touchs
 them against ngspice AC runs (SDD21 within 3e-6 dB of benches/channel.sp, -16.0 dB at 8 GHz) and
 the rl deck (within 0.03 dB from 1 GHz).
 
-How the lane gets its codes: the logic exists but does not yet drive the lane, so the lane bench (benches/lane.py) calculates them from its own block runs at the corner. It takes
-the CTLE peaking code from each code's pulse at the CTLE output, taken against its own all-zeros
-copy: the middle of the codes whose eye after the first tap lies within 2 mV of the best (the
-lower middle of an even count), each code's eye printed; then the sampling instant, h0, h1 and
-h(-1) from the pulse at the slicer inputs: four copies of transmitter, channel, rx_term, CTLE, the
-T/H pair on bench clocks and the six slicers, launched a quarter UI apart. It takes the
-interpolator code from a PI and clkgen run at one code a quadrant, and the slicer thresholds
-(+h1, -h1, and h0 + h1 for the error slicers) from the DAC's LSB, found by bisection. Every
-deck runs on ngspice's own solver setting, with no option, `.ic`, `.nodeset` or retry: in reset
-the slice has one DC state (*rx16 reset state*), and a run whose operating point fails, or whose
-time step collapses, fails the bench. signoff/pending keeps the codes open (lane_codes_from_logic).
+How the lane gets its codes: from the logic, trained on the model at the lane's corner. The lane
+bench (benches/lane.py) runs the model's characterisation there (rx16/charz.py: the CTLE output
+pulse for each peaking code, which picks the peaking code; the DAC's thresholds; the pulse at the
+slicer inputs through the T/H pair with its clocks and slicers; the interpolator at code 0 and
+the T/Hs' shift on its clocks; the DAC's settling), fits the model, writes the peaking code over
+APB as a user would and runs model and RTL from reset until 1 us after the lock. pc is the
+circular mean of the code's last 64 cycles, the slicer codes their means (the error slicers' at
+dLev + h1). A flagged or unlocked run is refused and the lane prints no figure. Every deck runs on
+ngspice's own solver setting, with no option, `.ic`, `.nodeset` or retry: in reset the slice has
+one DC state (*rx16 reset state*), and a run whose operating point fails, or whose time step
+collapses, fails the bench.
 
 ## What was run and what was not
 
 - Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above
-  (commits 5a925e8, fdf10aa and 0d96a7c; the commits after 0d96a7c change documents only). The pytest suite.
-  By hand (design runs, not in CI): the lane's characterisation in one front-end deck from its DC
-  operating point at tt, ss, ff and tt with doubled wires, and the whole lane at tt on it; the
-  model's characterisation at tt and ss; the logic made smaller through the flow and the
-  platform's DRC deck to its end (design run D, *rx16 logic flow*); a code-ramp deck of the
-  interpolator and clkgen at 1-8 ps maximum steps at tt, ss and ff (pistep_deck_cpu); the ff lane
-  with the error slicers' own outputs saved, and the held value's drop at the slicers' edge with
-  neutralising devices, larger hold capacitors and smaller input pairs (error_slicer_lane_threshold);
-  before that: the clock's start after reset, the op bench at the corners and six crossings, the
-  crossed corners of clkgen, dfe_sel and demux (*Crossed corners: each block's shortest bench*),
-  the lane's run-time levers (breakpoint-free sources, KLU, maximum step, tolerances, Gear).
-- Tried and not kept (records in *rx16 design failures*): a first retimed demux, a clock path
-  with a DC-coupled clkgen input, gating clkgen's second gain stage, a 20 kohm self-bias resistor
-  in clkgen, a 3-fin hold on clkgen's self-biased node, the lane's unpowered start, holding code 0
-  longer in the code table, a 2.5-5 ps maximum step in the lane, breakpoint-free bench sources
-  (the ff eye moved 1.64 mV), KLU, the slicer codes on the DAC's scale at the T/H outputs' common
-  mode.
-- Not run or not built: the model bench (start phases, training time, margins), the lane on the
-  logic's codes, the offset, pi and pistep benches, mismatch, analog layout. Each is a row of
-  signoff/pending.
-- The 127 bits prove no error rate: ngspice's devices are silent in transient, and no noise or
-  jitter is simulated in the transistor lane.
-- Open and listed in signoff/pending: the error path at ff met by 1-5 mV of its 15 mV guard
-  (error_slicer_lane_threshold: the error slicer's threshold in the lane above its static one);
-  72 and 91 error bits compared at tt and ss where 100 are asked (error_path_bits,
-  error_path_bits_corners: out of reach in 127 bits, with its analysis); the lane's transient
-  over 300 CPU s (1,089-1,275 in CI; LR-4), the op bench over 60 CPU s a run (op_cpu), the
-  model's characterisation over 200 (characterisation_cpu), the code-ramp deck over 400
-  (pistep_deck_cpu) and the flow with its DRC over 1,000, so the flow is not in CI
-  (flow_drc_runtime); the peaking band at the range's ends (ctle_pk_band); the decision memory of
-  the slicer seen at the DAC's mid code (slicer_dac_mid_code).
+  (CI_COMMIT; the commits after it change documents only). The pytest suite.
+- By hand (design runs of 2026-12-21, not in CI): the model's characterisation at tt, ss and ff
+  (`benches/model_params.py`); the lane bench at tt, ss and ff and with doubled wires on the
+  logic's codes, the first three with the loop's integral step at 16, the rest at 64; the model
+  bench on those characterisations (`--params`) at each corner; training runs at +-300 ppm and
+  with 0.3 UIpp of jitter at 4 MHz for kp 64 and 128 and ki 16 to 128 (*rx16 design failures*,
+  the loop at 300 ppm); the model-row fault in a copy at tt (the T/H switches at one fin, then the
+  DAC's dividers ten times too small); the logic bench with ki at 64.
+- Earlier sessions' design runs, still standing: the lane's characterisation in one front-end
+  deck from its DC operating point; the logic made smaller through the flow and the platform's
+  DRC deck to its end (design run D, *rx16 logic flow*); the code-ramp deck of the interpolator
+  and clkgen at 1-8 ps maximum steps (pistep_deck_cpu); the ff lane with the error slicers' own
+  outputs saved and the kickback levers (error_slicer_lane_threshold); the crossed corners of
+  every block's shortest bench (*Crossed corners: each block's shortest bench*); the lane's
+  run-time levers.
+- Tried and not kept (records in *rx16 design failures*): ki 32 (locks at 300 ppm with less
+  margin), kp 128 (tolerates the jitter, dithers +-5.2 codes), the T/H switch at one fin as the
+  model-row fault (refused by the aperture run before the model), and before: a first retimed
+  demux, a DC-coupled clkgen input, gating clkgen's second stage, a 20 kohm self-bias resistor, a
+  3-fin hold on clkgen's self-biased node, the lane's unpowered start, a 2.5-5 ps maximum step in
+  the lane, breakpoint-free bench sources, KLU, the slicer codes on the DAC's scale at the T/H
+  outputs' common mode.
+- Not run or not built: the offset, pi and pistep benches, mismatch, the flow in CI, analog
+  layout. Each is a row of signoff/pending.
+- The 127 bits of the lane prove no error rate: ngspice's devices are silent in transient, and
+  no noise or jitter is simulated in the transistor lane. The model's horizontal margin is an
+  estimate from noise-free held values with 5 mV rms of noise and 0.02 UI rms of jitter assumed;
+  its jitter tolerance and wrap runs count errors over the bits they name, with no noise.
+- Open and listed in signoff/pending: the jitter tolerance with the reset settings
+  (jtol_at_reset_settings: no lock at tt and ss); h1 and the phase still adapting when locked
+  rises (lock_before_settled); the error path met by a thin margin (error_slicer_lane_threshold)
+  and 99 error bits compared at ff with doubled wires where 100 are asked
+  (error_path_bits_corners, with its analysis); the lane's transient over 300 CPU s (LR-4), the
+  op bench over 60 (op_cpu), the characterisation over 200 (characterisation_cpu), the code-ramp
+  deck over 400 (pistep_deck_cpu) and the flow with its DRC over 1,000 (flow_drc_runtime); the
+  peaking band at the range's ends (ctle_pk_band); the slicer's decision memory at the DAC's mid
+  code (slicer_dac_mid_code).
 
 ## Layout of the tree
 
 | path | what |
 |---|---|
 | cells/ | one leaf block a file, ngspice subcircuits written by hand (pi.sp by tools/gen_pi.py); rx_lane.sp wires them |
-| benches/ | lane.py (the lane bench), timing.py (capture slack of dfe_sel and the demuxes), reset.py (the logic's reset test), budget.py (co-design budget), model_params.py and model_eye.py (the model's characterisation and eye), rl.sp (return loss), calshort.sp (cal on live data), pad_sparam.sp (the pads' S-parameters), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
+| benches/ | lane.py (the lane bench), model.py (the model bench), timing.py (capture slack of dfe_sel and the demuxes), reset.py (the logic's reset test), budget.py (co-design budget), model_params.py and model_eye.py (the model's characterisation and eye), rl.sp (return loss), calshort.sp (cal on live data), pad_sparam.sp (the pads' S-parameters), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
 | rtl/ | the logic, synthesisable SystemVerilog at clk1g, one module a file; top rx16_logic |
 | model/ | the real-number model (Verilator), one model a block, its top rx16_afe and benches; doc/model.md |
 | flow/ | the logic's stock OpenROAD flow at 1 GHz (config.mk, constraint.sdc, run.py, sta.tcl) and its layout plot; `make flow`, `make layout_plot` |
-| rx16/ | the project's Python: bench transmitter, channel fit, the lane's, timing bench's, budget's and model fit's measurements, Touchstone maths |
+| rx16/ | the project's Python: the slice's decks (decks.py) and the model's characterisation (charz.py) that the lane and model benches share, the model's build and runs (model_run.py), training runs and what is taken from them (train.py), the horizontal margin (margin.py), bench transmitter, channel fit, the lane's, timing bench's, budget's and model fit's measurements, Touchstone maths |
 | tools/ | generators (channel_fit.py, gen_pi.py), header and run helpers, plots, drc_rule_times.py (the DRC deck's seconds by rule), run_table.py (the run table above from a sign-off run's folder) |
 | tests/ | pytest tests; faults/ planted bugs; cases/ inputs the project wrote |
 | signoff/ | rx16.toml (benches, cells, faults), rx16.limits.toml (the specification's locked copy), pending |
-| doc/ | interfaces, review table (design_review.rst), crossed corners (generated), bring-up record, design failures, plots |
+| doc/ | interfaces, the lane and model benches (lane.md), the model (model.md), review table (design_review.rst), crossed corners (generated), bring-up record, design failures, plots |

@@ -43,8 +43,13 @@ After the same characterisation:
 
 - **Start phases** (R2-4): eight training runs from reset, the transmitter launched k UI / 8 later
   (k = 0..7), each to 1 us past its lock; phase 0 goes on to 10 us past it. train_time_us is the
-  worst time to locked; any run that flags or never locks is refused and the bench prints no
-  figure (DR-5). mm_lock_offset_ui is where each run's mean code samples against the front end
+  worst time to locked. At the first run that flags or never locks the bench stops: it prints no
+  training time and no other figure of the model (DR-5), only start_phases_locked, the count of
+  phases that locked before it, whose row (training_start_phases, all 8) then fails with a
+  figure. It does not exit non-zero for it: the sign-off command voids every figure of a bench
+  that does, and a planted fault must turn a row from passing to failing, which a bench that
+  stops never does; the time-outs end training by 20 us, so training_time itself never fails
+  with a figure. mm_lock_offset_ui is where each run's mean code samples against the front end
   pulse's peak (circular mean over the phases; its spread beside), pc_dither_codes the worst
   departure of the code from its mean over the last 64 cycles.
 - **Long run** (R2-2): over phase 0's 10 us after the lock, pc_settle_codes is the move of the
