@@ -7,7 +7,8 @@ predictive FinFET kit at 0.7 V +-5% over -20 to 105 C. It follows the ESD co-des
 consumption* (A. C. Faust, 2011, chapters 2-3) with two departures: a T-coil absorbs the 250 fF of
 pad and ESD capacitance, the remedy that the thesis's conclusion names, and the clock is
 recovered by a baud-rate Mueller-Muller loop on a phase interpolator instead of an ideal clock at
-the pulse peak.
+the pulse peak. It is signed off by `signoff`, a tool this project needs (below): only a last line
+of **SIGNOFF PASS** is signed off, and today's runs end SIGNOFF OPEN.
 
 ## Block diagram
 
@@ -26,9 +27,10 @@ the pulse peak.
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone with the specification beside it, on CI_FINAL
-(2026-12-21, 8 cores), unless the row names another run; the run of a0757b8 before it gave the
-same figures (deterministic benches; its verdict FAIL for two listing slips that CI_FINAL mends:
+Every figure is from `.ci/run` on a clean clone with the specification beside it, on 8865b33
+(2026-12-21, 8 cores: exit 0, SIGNOFF OPEN, lock PASS, faults 3 of 3, 418 tests, 2,772 s),
+unless the row names another run; the run of a0757b8 before it gave the
+same figures (deterministic benches; its verdict FAIL for two listing slips that 8865b33 mends:
 a pending row with nothing left under it, and the model-row fault aimed at a row that cannot fail
 with a figure). "Schematic" is ngspice transients of the hand-written transistor blocks with
 ideal R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
@@ -68,10 +70,28 @@ names another.
 | inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 261.5 mV at ss, 239.6 at tt, 178.8 at ff; 0.249 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF | tt | schematic pulses | budget |
 
-CPU seconds, each bench's own cpu_s in the clean-clone run of CI_FINAL (`python3 tools/run_table.py`
+CPU seconds, each bench's own cpu_s in the clean-clone run of 8865b33 (`python3 tools/run_table.py`
 on its build/signoff/rx16):
 
-RUN_TABLE
+| bench | runs | CPU s a run | CPU s in all |
+|---|---|---|---|
+| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires | 1,329-1,538 | 8,655 |
+| timing | tt, ss, ff, each also with doubled wires | 222-276 | 1,530 |
+| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 436-439 | 1,314 |
+| op | tt, ss, ff and six crossings | 98-140 | 1,067 |
+| dfeloop | tt, ss, ff | 137-152 | 429 |
+| logic | tt (model) | 216 | 216 |
+| budget | tt | 119 | 119 |
+| calshort, rl, reset | 3, 1 and 1 | under 3 | 6 |
+| fault model_dac_scale_tenth (the model bench, stopping at the first flagged start phase) | tt, ss, ff | 292-301 | 891 |
+| faults reset_cdr_phase_unreset, rl_term_per_side_100 | 1 each | under 1 | 0.2 |
+| all | 39 runs | | 14,227 (237 CPU minutes) |
+
+The tests (418) took 218 s and the whole run 2,772 s on 8 cores (a0757b8's: 2,828 s). Over their
+targets in the architecture's run table: the lane (1,150 a run; its transient, LR-4,
+lane_transient_cpu), the model bench (400; model_bench_cpu), timing (220), op (120) and
+dfeloop (110); the run is inside the architecture's 60 minutes, over the specification's aim of
+30, with the flow, offset, pi and pistep benches still out of it (ci_time).
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss; tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -210,7 +230,8 @@ collapses, fails the bench.
 ## What was run and what was not
 
 - Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above
-  (CI_COMMIT; the commits after it change documents only). The pytest suite.
+  (8865b33; the commit after it changes documents and the notes of signoff/pending only). The
+  pytest suite.
 - By hand (design runs of 2026-12-21, not in CI): the model's characterisation at tt, ss and ff
   (`benches/model_params.py`); the lane bench at tt, ss and ff and with doubled wires on the
   logic's codes, the first three with the loop's integral step at 16, the rest at 64; the model

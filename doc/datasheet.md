@@ -47,18 +47,22 @@ doc/registers.md.
 
 | figure | value | corner | source | run |
 |---|---|---|---|---|
-| PRBS7 errors, 127 bits after 16 preamble bits | 0 | tt, ss, ff | schematic | clean-clone CI lane, 2026-12-21 (5a925e8) |
+| PRBS7 errors, 127 bits after 16 preamble bits, on the codes the logic found on the model | 0 | tt, ss, ff | schematic | clean-clone CI lane, 2026-12-21 (a0757b8) |
 | operating point in reset, each block and the lane | found at every corner and at six crossings, no solver option | all | schematic | op, same run |
-| inner eye at the data slicers' clock edges | 265.1 mV tt, 292.2 mV ss, 182.1 mV ff (limit 30 mV at ss) | all | schematic | same run |
-| energy per bit (all supply current) | 0.231 pJ/b tt, 0.191 ss, 0.280 ff (limit 1.0) | all | schematic | same run |
-| error bits against their own T/H samples | 0 of 72 tt, 0 of 91 ss, 0 of 101 ff (limit 0; at ff by 1-5 mV of the 15 mV guard, error_slicer_lane_threshold; 100 compared asked, error_path_bits open) | all | schematic | same run |
+| inner eye at the data slicers' clock edges | 235.3 mV tt, 257.1 mV ss, 177.6 mV ff (limit 30 mV at ss) | all | schematic | same run |
+| energy per bit (all supply current) | 0.231 pJ/b tt, 0.192 ss, 0.281 ff (limit 1.0) | all | schematic | same run |
+| error bits against their own T/H samples | 0 of 100 tt, 0 of 100 ss, 0 of 104 ff (limit 0, at least 100 compared; a thin margin, error_slicer_lane_threshold) | all | schematic | same run |
+| where MM samples, against the front end pulse's peak | -13.8 ps tt, -18.0 ps ss, -5.1 ps ff (lane); -0.236, -0.282, -0.095 UI (model bench) | all | schematic code table; model | same run |
 | return loss, 10 MHz to 8 GHz | 15.8 dB (limit 8 dB) | ss | schematic | rl, same run |
 | capture slack, dfe_sel and demuxes | worst 15.7 ps, doubled wires at ss (limit 10 ps) | all | schematic | timing, same run |
 | select-loop slack at 15 mV | 93.4 tt, 75.9 ss, 101.3 ff ps (limit 0) | all | schematic | dfeloop, same run |
 | ck0 and ck180 duty; ck180's fall after ck0's | 50.12-50.46 % at the corners with wires as estimated and doubled (limit 48-52 %), 49.72-51.09 % at the six crossings; 62.28-62.35 ps at the corners, 62.25-62.37 ps at the crossings (limit 60-65 ps) | all, and the six crossings | schematic | timing, same run; the crossings by clk_check and the timing bench, design runs of 2026-12-21 |
 | outputs unknown after reset | 0 of 102 | - | RTL (Icarus) | reset, design run |
-| model eye against the lane's | +2.4 % tt, +1.9 % ss | tt, ss | model | model_eye, design runs |
-| training time from reset | 4.54 us (one start phase) | tt | model with the RTL | logic bench, training case, design run; the 8-phase model bench is not built |
+| model eye against the lane's, same codes and bits | +2.0 % tt, -4.7 % ss, +7.4 % ff (limit 20 %) | all | model and schematic | lane, same run |
+| training time from reset, worst of 8 start phases | 4.54 us tt, 5.57 us ss, 4.03 us ff (limit 20 us) | all | model with the RTL | model bench, same run |
+| horizontal margin at 1e-12 (estimate: 5 mV rms noise, 0.02 UI rms jitter) | 0.583 UI tt, 0.610 ss, 0.542 ff | all | model | model bench, same run |
+| jitter tolerance, 0.3 UIpp at 4 MHz with 300 ppm | ff: 0 errors in 32,008 bits; tt and ss: no lock with the reset settings (jtol_at_reset_settings) | all | model with the RTL | model bench, same run |
+| 300 ppm through the code's wraps | 0 of 24,000 bits wrong over 3.6 wraps | all | model with the RTL | model bench, same run |
 | logic bench on the model | 0 failures in 6 cases (training, too lossy, registers, PRBS errors, saturating slicer, slow DAC) | tt | model with the RTL | logic, design run |
 | DFE taps for 20 dB SISIR at 250 fF | 3 | tt | schematic pulses | budget, design run |
 | logic at 1 GHz, routed | 0 route violations; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast; 5 % derate; DRC: 276 markers from the platform's deck, 140 of them from rules that do not fire on the stock gcd example (doc/flow.md); 6,133 cells from synthesis | kit slow and fast Liberty | layout (logic) | flow/run.py by hand on the RTL of 7791ec0 with the flow settings of 3b60221 (design run D, 2026-12-21, doc/flow.md); no LVS (`make lvs` fails as installed) |
@@ -67,11 +71,12 @@ doc/registers.md.
 
 | margin | wires as estimated | doubled | moved | run |
 |---|---|---|---|---|
-| inner eye, tt | 265.1 mV | 261.7 mV | -3 mV | CI lane, 2026-12-21 (5a925e8) |
-| inner eye, ff | 182.1 mV | 178.8 mV | -3 mV | same |
-| inner eye, ss | 292.2 mV | 290.3 mV | -2 mV | same |
+| inner eye, tt | 235.3 mV | 239.6 mV | +4 mV | CI lane, 2026-12-21 (a0757b8), each on its own trained codes |
+| inner eye, ff | 177.6 mV | 178.8 mV | +1 mV | same |
+| inner eye, ss | 257.1 mV | 261.5 mV | +4 mV | same |
 | PRBS7 errors, tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 | - | same |
-| energy per bit, tt | 0.231 pJ/b | 0.251 pJ/b | +8 % | same |
+| energy per bit, tt | 0.231 pJ/b | 0.249 pJ/b | +8 % | same |
+| model eye against the lane's, tt / ss / ff | +2.0 / -4.7 / +7.4 % | -4.8 / -8.2 / +3.7 % | - | same |
 | capture slack, worst | 16.25 ps (ff) | 15.7 ps (ss) | -0.55 ps | timing, CI of 5a925e8 |
 | select-loop slack, ss | 75.9 ps | 48.0 ps | -28 ps | dfeloop, design run of 2026-12-21 (`--at wscale=2.0`) |
 | ck0 duty, ss | 50.46 % | 50.12 % | -0.3 % | timing, CI of 5a925e8 |

@@ -1500,6 +1500,22 @@ fix.
   506 and training ends in the too-lossy flag at 17.1 us, so the model bench prints no
   training_time (design run of 2026-12-21). The T/H slip was not kept as the fault.
 
+### The model-row fault was not counted as caught
+
+- Symptom: in the clean-clone CI of a0757b8 the DAC slip above, aimed at training_time, ended
+  training in the flag at every corner and the model bench exited non-zero with no figure; the
+  sign-off command's fault check answered that no item of training_time went from pass to fail
+  (3 of 3 runs gave no value).
+- Cause: a planted fault must turn a passing row into a failing one, and a bench that stops
+  gives an error, not a failing figure. training_time cannot fail with a figure at all: DR-5
+  forbids a figure from a flagged or unlocked run, and the sequencer's time-outs end training
+  by 20 us, so a time to locked over 20 us never exists.
+- Fix: the model bench prints, beside training_time, start_phases_locked, the count of the
+  eight start phases that locked with no flag; at the first flagged or unlocked phase it stops
+  there, prints that count and no training time, and exits 0. The project row
+  training_start_phases (all 8) then fails with a figure, and the fault is aimed at it; its
+  rerun is still the model bench. A flagged run still gives no training time (DR-5).
+
 ### Open: locked while h1 and the phase still adapt
 
 - Symptom: after the lock h1 rises from 13 to 22 codes and the code moves 3.7 codes earlier over

@@ -145,15 +145,15 @@ named:
 | dLev, h1 through the DAC (mV) | 138.7, 26.9 | 148.0, 46.2 | 124.4, 14.9 |
 | least-squares h0, h1 at those codes (mV) | 137.7, 25.1 | 146.3, 45.3 | 124.0, 14.6 |
 | model's inner eye on 143 bits (mV) | 229.4 | 244.9 | 189.5 |
-| horizontal margin at 1e-12, 5 mV rms and 0.02 UI rms (UI, estimate) | 0.583 | - | - |
+| horizontal margin at 1e-12, 5 mV rms and 0.02 UI rms (UI, estimate) | 0.583 | 0.610 | 0.542 |
 | jitter tolerance, 0.3 UIpp at 4 MHz with +300 ppm | flagged, no lock | flagged, no lock | 0 of 32,008 bits |
 | 300 ppm slow: wraps, errors | 3.59, 0 of 24,000 | 3.60, 0 of 24,000 | 3.59, 0 of 23,992 |
 | CPU s (without the block runs) | 206 | 216 | 193 |
 
-The horizontal margin at ss and ff in that table is left out: those runs scanned +-31 codes,
-inside the eye's right wall, before the scan was widened to +-48; the clean-clone CI run gives
-all three (README). MM locks before the peak at every corner (-0.10 to -0.28 UI), where the
-sign-sign detector balances h(-1) against the push (R2-2).
+The horizontal margin at ss and ff in that table is the clean-clone CI run's of a0757b8 (the
+design runs there scanned +-31 codes, inside the eye's right wall, before the scan was widened
+to +-48); its other figures equal the design runs'. MM locks before the peak at every corner
+(-0.10 to -0.28 UI), where the sign-sign detector balances h(-1) against the push (R2-2).
 
 ## CPU of the block runs
 
