@@ -5,7 +5,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rx16.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/spiceinit
 
-.PHONY: setup lane budget model model-bench model-plots model-eye model-plot logic logic-params test pytest signoff channel touchstone plots clean lint synth reset flow layout_plot
+.PHONY: setup lane budget model model-bench model-plots pi-plot offset-plot model-eye model-plot logic logic-params test pytest signoff channel touchstone plots clean lint synth reset flow layout_plot
 
 # Python packages the project imports (the EDA tools come with this kind of machine).
 setup: build/.setup
@@ -39,6 +39,16 @@ model-bench: setup
 # The model's pulse and eye beside the lane's (after model and model-eye; LANE_DIR as for plots).
 model-plot: setup
 	$(PYTHON) tools/plot_model.py $(MODEL_DIR) $(LANE_DIR) doc/model_$(CORNER).png
+
+# The interpolator's and the offset bench's plots, from a run folder of each (PI_DIR: the pi
+# bench's, e.g. build/signoff/rx16/... of a sign-off run; OFFSET_DIR the offset bench's).
+PI_DIR ?= build/pi/ss
+OFFSET_DIR ?= build/offset/ss
+pi-plot: setup
+	$(PYTHON) tools/plot_pi.py $(PI_DIR) doc/pi_ss.png
+
+offset-plot: setup
+	$(PYTHON) tools/plot_offset.py $(OFFSET_DIR) doc/offset_ss.png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

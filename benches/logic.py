@@ -44,6 +44,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rx16 import measure, model_run  # noqa: E402
+from rx16.train import dac_threshold as thr  # noqa: E402
 from rx16.prbs import prbs7  # noqa: E402
 
 PARAMS = ROOT / "model" / "rx16_params_tt.svh"
@@ -62,7 +63,8 @@ parse_run, need = model_run.parse_run, model_run.need
 
 
 def dac_table(svh_text):
-    """The DAC's code-to-threshold table from a parameter file: (codes, volts)."""
+    """The DAC's code-to-threshold table from a parameter file: {codes, v}, as train.dac_threshold
+    reads it."""
     def array(name, kind):
         m = re.search(name + r"\s*\[0:DAC_N-1\]\s*=\s*'\{([^}]*)\}", svh_text)
         if not m:
@@ -71,13 +73,7 @@ def dac_table(svh_text):
     codes, volts = array("DAC_CODE", int), array("DAC_V", float)
     if codes.size != volts.size or codes.size < 2 or np.any(np.diff(codes) <= 0):
         raise BenchError("the parameter file's DAC table is garbled")
-    return codes, volts
-
-
-def thr(table, code):
-    """The slicer model's threshold at a code: linear between the table's codes (rx16_slicer)."""
-    codes, volts = table
-    return float(np.interp(code, codes, volts))
+    return {"codes": codes, "v": volts}
 
 
 def read_samples(path):

@@ -32,13 +32,18 @@ results table quotes.
      - high
      - cal opens series switches between the termination and the CTLE gates and shorts the gates
        on their side (cells/ctle.sp); the T/Hs keep clocking.
-     - rl runs with the cal switches in place (row return_loss). Offset bench with mismatch on
-       every ctle, th and slicer device: not built yet.
+     - rl runs with the cal switches in place (row return_loss). The offset bench (benches/offset.py,
+       *rx16 offset bench*): 15 mV of delvtrand on every ctle, th and slicer device, trim with cal
+       set and the far end sending, the residual with cal released (rows slicer_offset and
+       slicer_seeds at ss; the sign-off run takes seeds 1-4, a design run of 2026-12-22 seeds 1-6).
    * - DR-3
      - high
-     - pc registered on ckr inside the interpolator, thermometer cells, quadrant flips at zero
-       weight (cells/pi.sp, tools/gen_pi.py).
-     - Not built yet: pistep bench at every corner (row pi_step_glitches).
+     - pc registered on ckr inside the interpolator as Gray code (converted ahead of the
+       register), unit cells moved one a step by a hazard-free static decode, quadrant flips at
+       zero weight (cells/pi.sp, tools/gen_pi.py; RX-4).
+     - The pistep bench at tt, ss and ff (row pi_step_glitches; benches/pistep.py, *rx16
+       interpolator benches*): +1 and -1 through every code and both wraps on a 2 GHz bench
+       register clock, each quadrant carry on clkgen's own ckr; and RX-4's check.
    * - DR-4
      - high
      - Select latch transparent opposite its slicer's evaluation; the select mux takes the previous
@@ -62,9 +67,12 @@ results table quotes.
    * - DR-6
      - high
      - 9-bit DAC with range >= +-300 mV (cells/slicer.sp); lms freezes on a saturated sum.
-     - lms's own bench: a sum at the DAC's end sets the status bit and freezes dLev and h1. Not
-       built yet: offset-bench case at the largest threshold; logic-bench saturating-slicer
-       case on the model. The DAC's range at 0.55 V input common mode is short (pending
+     - lms's own bench: a sum at the DAC's end sets the status bit and freezes dLev and h1; the
+       logic bench's saturating-slicer case. The offset bench's saturating case: the seed with the
+       lowest trim code at code 511 and the highest at code 0, each slicer alone with its draws,
+       thresholds bisected (sat_threshold_error_mv; in the design run of 2026-12-22 the slicer
+       still decides monotonically at 511, 421.0 mV above its trim threshold where the ladder
+       gives 395.6: no saturation, the threshold growing about 6% faster than the ladder). The DAC's range at 0.55 V input common mode is short (pending
        slicer_dac_common_mode).
    * - DR-7
      - high
@@ -72,11 +80,13 @@ results table quotes.
      - The ladder's own DNL at the mid code is 0.01 LSB (refp - refn from the operating point at
        codes 254-258, tt, design run); the threshold measured through the decision steps back
        there by 3 LSB, the decision's memory (*rx16 design failures*, pending
-       slicer_dac_mid_code). Not built yet: offset bench prints DNL over the seeds.
+       slicer_dac_mid_code). The offset bench prints the ladder's DNL about each seed's trim code
+       over the seeds (dac_dnl_lsb: 0.128 LSB worst over seeds 1-6, design run of 2026-12-22).
    * - DR-8
      - medium
      - One ctle -> th -> slicer chain a seed, one vote a step.
-     - Not built yet: offset bench's CPU seconds.
+     - The offset bench prints cpu_s and its parts: 593-698 CPU s a seed, far over the review's
+       five minutes (pending offset_bench_cpu, slicer_seeds).
    * - DR-9
      - medium
      - Fractional proportional step, at most four cycles of latency, the lane's code the circular
@@ -120,8 +130,8 @@ results table quotes.
      - The CTLE's series switches open during cal and the gates are shorted on their side, so the
        far end may send while trim runs.
      - Rows cal_gate_leak (at most 300 uV) and cal_live_input (at least 400 mV), every corner
-       (bench calshort). The transistor trim with the transmitter on needs the offset bench: not
-       built yet (pending review2-1-transistor-trim).
+       (bench calshort). The offset bench trims the transistor chain with the far end sending
+       PRBS7 through 50 ohm while the clock runs (rows slicer_offset, slicer_seeds).
    * - R2-2 h1 adaptation cancels half of MM
      - high
      - A register-set push towards later sampling in cdr_mm, so the loop balances at a small
@@ -186,9 +196,10 @@ results table quotes.
        run at tt.
    * - LR-5
      - medium
-     - Not built yet: mismatch on pi, clkgen and th.
-     - The pi bench with the offset bench's 32 seeds: worst spacing error of the two paths'
-       sampling instants at ss (project row, at most 2.5 ps). Not built yet.
+     - Mismatch on pi, clkgen and th in the pi bench's skew part (bench piskew).
+     - Project rows pi_sampling_skew (at most 2.5 ps) and pi_skew_dead_seeds (0) at ss, 32 fixed
+       seeds, each T/H's instant from a ramp held on both slopes. Unmet: 20 of 32 seeds stop a
+       clock in clkgen (pending pi_skew_dead_seeds).
    * - LR-6
      - low
      - This table replaces the two earlier ones.
@@ -316,8 +327,10 @@ results table quotes.
      - high
      - The interpolator read only after it has settled, shown by a settle sweep; pistep one code a
        register cycle; the crossings' pi rows rerun so.
-     - Not built yet: the pi bench at ss, the pistep bench at every corner, the crossings' pi rows
-       (pending bench_pi, bench_pistep, pi_crossings).
+     - The pi bench at ss (rows pi_inl and pi_settle: benches pi and pisettle, each code read
+       0.9-1 ns after its 1 GHz register edge, the carry codes held 20 ns), the pistep bench at
+       every corner (row pi_step_glitches), and the crossings' pi rows rerun with the pi bench's
+       sweep (pending pi_crossings).
    * - RW-2
      - high
      - CPU caps are targets in the architecture's run table; a bench over its target is recorded
@@ -340,7 +353,8 @@ results table quotes.
    * - RW-5
      - medium
      - The offset bench's residual found by bisection from both sides, the spread printed.
-     - Not built yet (pending bench_offset).
+     - The offset bench prints offset_spread_mv beside trimmed_offset_mv (6.76 mV worst over
+       seeds 1-6, design run of 2026-12-22; the sign-off run's seeds 1-4).
    * - RW-6
      - low
      - tools/channel_fit.py prints its target from LOSS_F0_DB.
@@ -356,16 +370,22 @@ results table quotes.
      - pistep's register clocked from the bench's I/Q at up to 4 GHz, the quadrant carries on
        ckr, steps judged from edges averaged over a code's cycles, ff's time-step failure mended;
        pi's settle sweep against several vbn time constants.
-     - Not built yet (pending bench_pi, bench_pistep, pistep_deck_cpu).
+     - pistep at tt, ss and ff; pi and pisettle at ss (rows pi_step_glitches, pi_inl, pi_settle;
+       tstep_ps and tstep_step_ps printed by both). The ramp runs at 2 GHz, as 4 GHz left the
+       chain unsettled at ss; ff's failure at a 6 ps step is not mended (pending RX-2).
    * - RX-3
      - high
      - The offset bench in one transient a seed, the slicer clock stopped while the DAC settles.
-     - Not built yet (pending bench_offset).
+     - The offset bench at ss: the clocks stop while the DAC settles and run 16 periods before
+       each vote; seed 1 once continuously clocked by hand trimmed to 244 against 242 and moved its
+       residual by +2.64 mV (design run of 2026-12-22, *rx16 offset bench*).
    * - RX-4
      - high
      - A +-1 step changes one stored bit: the decode ahead of the register, or a code whose decode
        is proven hazard-free; tools/gen_pi.py's check walks every intermediate state.
-     - Not built yet (pending pi_step_runt, bench_pistep).
+     - tools/gen_pi.py's check (every step both ways walked through every order of gate
+       switching; tests/test_gen_pi.py, with the old binary decode caught at 31 -> 32); the pistep
+       bench at every corner.
    * - RX-5
      - high
      - The flow bench runs the platform's deck in every run, in four KLayout processes, declared

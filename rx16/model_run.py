@@ -159,10 +159,6 @@ def final_code(out):
     raise ModelRunError("the model run printed no final code")
 
 
-EYE_TAIL = 2.5e-9       # a static run goes on this long after its last bit leaves: the channel's
-                        # delay, the T/H and a word, as the lane's (decks.LATENCY_BUDGET)
-
-
 def static_run(binary, folder, codes, bits, t_launch, noise=0.0, shift=0.0, ppm=0.0, ramp_ns=0.0, lossy=False):
     """The model alone with static codes (model/tb_eye.sv, built by build(..., "tb_eye")): `bits`
     from t_launch + shift, codes {pc, pk, dhe, dle, ee, dho, dlo, eo}. Returns (output, times,
@@ -176,7 +172,7 @@ def static_run(binary, folder, codes, bits, t_launch, noise=0.0, shift=0.0, ppm=
     if missing:
         raise ModelRunError(f"a static run needs the codes {', '.join(sorted(missing))}")
     (folder / "bits.mem").write_text("\n".join(str(int(b)) for b in bits) + "\n")
-    tstop = t_launch + shift + len(bits) * decks.UI * (1 - ppm * 1e-6) + EYE_TAIL
+    tstop = t_launch + shift + len(bits) * decks.UI * (1 - ppm * 1e-6) + decks.LATENCY_BUDGET
     plus = [f"+{k}={int(codes[k])}" for k in ("pc", "pk", *decks.SLICERS)]
     plus += [f"+tstop={tstop:.6e}", f"+noise={noise:.6e}", f"+shift={shift:.6e}", f"+ppm={ppm:.6e}",
              f"+ramp_ns={ramp_ns:.6e}"] + (["+lossy"] if lossy else [])

@@ -15,7 +15,7 @@ from rx16.prbs import prbs7  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 # a DAC of exactly 1.25 mV a code about 256, and the true pulse of the samples below
-TABLE = (np.array([0, 256, 511]), np.array([-0.32, 0.0, 0.31875]))
+TABLE = {"codes": np.array([0, 256, 511]), "v": np.array([-0.32, 0.0, 0.31875])}
 H0, H1, HM1 = 0.15, 0.02, 0.005
 
 
@@ -57,7 +57,8 @@ def test_a_missing_parameter_file_fails_with_no_figure(tmp_path, capsys):
 
 def test_the_dac_table_reads_from_a_parameter_file():
     text = (CASES / "model_params_unit.svh").read_text()
-    codes, volts = logic.dac_table(text)
+    table = logic.dac_table(text)
+    codes, volts = table["codes"], table["v"]
     assert codes.size == volts.size >= 2
     with pytest.raises(logic.BenchError):
         logic.dac_table(text.replace("DAC_CODE", "DAC_KODE"))
@@ -147,8 +148,8 @@ def test_a_case_with_a_missing_figure_fails():
 def test_dlev_and_h1_come_from_the_error_thresholds_not_the_data_slicers(tmp_path):
     # a DAC that steps back just above its mid code, where the data slicers sit: dLev and h1 are
     # the error slicer's, unchanged; the data slicer's +h1 at code 272 reads 17.3 mV, not 20
-    bent = (np.array([0, 256, 258, 300, 511]), np.array([-0.32, 0.0, -0.0015, 0.055, 0.31875]))
-    straight = (np.array([0, 256, 300, 511]), np.array([-0.32, 0.0, 0.055, 0.31875]))
+    bent = {"codes": np.array([0, 256, 258, 300, 511]), "v": np.array([-0.32, 0.0, -0.0015, 0.055, 0.31875])}
+    straight = {"codes": np.array([0, 256, 300, 511]), "v": np.array([-0.32, 0.0, 0.055, 0.31875])}
     write_samples(tmp_path, samples_for(3))
     f_b, fig_b = logic.judge_train(train_values(120, 16), [], bent, tmp_path)
     f_s, fig_s = logic.judge_train(train_values(120, 16), [], straight, tmp_path)

@@ -134,7 +134,18 @@ the flow's own setting ADDER_MAP_FILE left empty, so that no adder is a ripple o
 full-adder cells (doc/flow.md); the flow and the platform's DRC deck take far longer than CI
 allows, so the flow bench is not declared. The logic's layout is judged on DRC, routing and
 timing only: the stock OpenROAD flow's `make lvs` fails as installed on this machine, so no LVS
-figure is claimed. Not built yet: the offset, pi and pistep benches, the flow in CI.
+figure is claimed.
+
+The interpolator stores its code as Gray code, converted ahead of its register, so a +-1 step
+changes one stored bit, and tools/gen_pi.py proves the static decode behind it hazard-free by
+walking every order of gate switching of every step. The interpolator's benches (pi, pisettle,
+piskew at ss; pistep at every corner) and the offset bench at ss run in CI (*rx16 interpolator
+benches*, *rx16 offset bench*). Open from them (signoff/pending): pi_step_glitches (one step of
+2.0 codes at ss on the bench's 2 GHz ramp), clkgen's clocks stopping under mismatch in 20 of 32
+seeds (pi_skew_dead_seeds, pi_sampling_skew), the trimmed offset of 10.3 mV against 6
+(slicer_offset) on four of the 32 seeds (slicer_seeds: a seed costs about 640 CPU s), and the
+error path at ff (error_path_corners: 2 of 102 on the code the logic now finds there). Not built
+yet: the flow in CI.
 
 ## Registers
 

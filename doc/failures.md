@@ -449,8 +449,18 @@ One note each: symptom, cause, fix. Figures are from the design benches named.
 
 ## Track-and-hold and slicer
 
-
 One note each: symptom, cause, fix. Benches named are under benches/dev/.
+
+### Open: the trimmed offset is 2-10 mV with cal released (offset bench)
+- Symptom: the offset bench at ss (design run of 2026-12-22, seeds 1-6) trims each chain to a null
+  at cal = 1 (the held output at the votes on the cal = 0 line at zero input within 0.2 mV), but
+  with cal released the slicer decides 1.8-10.3 mV away (limit 6 mV), on three seeds the same from
+  above and below.
+- Cause: not settled. Suspected: the three even slicers' kickback onto one 2.5 fF hold node (RW-5,
+  the error slicer's threshold in the ff lane), with dhe and ee trimmed together to their own
+  nulls.
+- Fix: not made; next runs: the residual with ee held at a far code, and with ee's kickback
+  removed (pending slicer_offset, *rx16 offset bench*).
 
 ### Device lines written with an M prefix
 - Symptom: every bench run failed at once with "model type mismatch" on each transistor.
@@ -916,6 +926,49 @@ One note a failure met while designing the unrolled first tap's select latches (
 
 
 One note a failure: symptom, cause, fix. Figures at tt unless stated.
+
+### Open: clkgen stops under mismatch (LR-5)
+- Symptom: with 15 mV of delvtrand on every device of pi, clkgen and both T/Hs at ss, 20 of 32
+  seeds gave no sampling instant, 17 of them with ck0 or ck180 stopped; the 12 that ran spread
+  -12.1 to +11.8 ps of spacing error against 2.5 ps (pi bench, part skew, design run of
+  2026-12-21). Seed 1 with mismatch on clkgen alone stopped ck0; on pi and the T/Hs alone both
+  clocks ran.
+- Cause: the interpolator's output is +-39 mV differential at ss, and each of clkgen's
+  single-ended input chains takes about 40 mV peak to peak through its coupling capacitor; the
+  self-biased first stage cancels only its own trip point, and the offsets of the DC-coupled
+  stages behind it are of that order.
+- Fix: not made. A differential stage ahead of the single-ended chains, or a larger interpolator
+  swing; either changes the lane's clock path and its timing (pending pi_skew_dead_seeds,
+  *rx16 interpolator benches*).
+
+### The code ramp read faster than the chain settles (pistep, RX-2)
+- Symptom: on a 4 GHz bench register clock the ramp read steps of 2.08-3.62 codes at ss (18)
+  and one of 2.07 at tt, where the settled 1 GHz sweep of the pi bench steps at most 1.39 codes.
+- Cause: clkgen's self-biased, AC-coupled input follows the interpolator's output with about
+  0.3 ns at ss, so a code's two ck0 periods at 4 GHz are read before the chain has settled.
+- Fix: the ramp runs at 2 GHz (four periods a code): tt 0, ss one step of 2.001 codes (pending
+  pi_step_glitches); the slice's own 1 GHz ckr showed no glitch at any carry and corner.
+
+### The interpolator's code register passed through wrong codes at a carry (RX-4, DR-3)
+- Symptom: with the binary code registered and decoded behind the register, a pi-alone deck at ss
+  stepped one code a 1 GHz register cycle up and down through every quadrant carry showed, at
+  31 -> 32 and 95 -> 96, 26 tail gates crossing vbn/2 twice in one register cycle, and a held tail
+  gate moving 419 mV (the decode passed through code 0); 32 -> 31, 63 -> 64 and 96 -> 95 moved held
+  tail gates by 91-131 mV. Walked under unbounded gate delays, 128 of the 256 +-1 steps of that
+  decode move a net that should hold, or one twice (tests/cases/pi_binary_decode.gates).
+- Cause: several stored bits change at a carry, and a static decode behind them passes through
+  the codes of every order in which they switch.
+- Fix: the pins are turned into Gray code ahead of the register, so a +-1 step changes one
+  stored bit; behind it only static gates, each cell gate with its consensus term; tools/gen_pi.py
+  writes the cell from the gate list that its check walks through every order of switching, for
+  every step both ways (3,928 states, none moving a held net or a net twice). The same deck on the
+  new cell: all 64 steps clean at tt, ss and ff, held tail gates within 2.0-3.4 mV, the last tail
+  switching 103-178 ps after the clock edge (227 ps before at ss). 108 more FinFETs (888); the
+  static code deck costs 7-21% more a simulated ns; ck0's phase at seven codes within 0.2 deg of
+  the old cell's at tt, and 0.5 deg at ss read at 2.8 ns; the tt lane unchanged (0 of 127, eye
+  235.18 against 235.27 mV). The operating point at ss -20 C takes 2,233 Newton iterations for the
+  interpolator alone against 636 (found unaided; 24 stack nodes of the new gates rest on leakage in
+  reset, 45 at the worst code). Design runs of 2026-12-21.
 
 ### ck0 and ck4 short of the rails at ss with doubled wires
 - Symptom: in the capture timing bench at ss with doubled wires ck0 swung 0.011-0.642 V of

@@ -16,7 +16,8 @@ crossings). What holds each block:
 | ctle, rx_term, bias | biased analog stages | their own bias |
 
 Left resting on leakage in reset (no reset device; a by-hand node check of the leaf operating
-points at ff): 32 stack nodes of the interpolator's static decode and the demux's 28 master
+points at ff): 24 stack nodes of the interpolator's static decode (45 at the worst code; gate-level
+connectivity of the Gray-code decode, 2026-12-21) and the demux's 28 master
 nodes that a PMOS alone passes a 0 into. Neither stops the operating point today.
 
 ## What the reset devices cost in speed
