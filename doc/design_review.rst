@@ -330,7 +330,8 @@ results table quotes.
      - The pi bench at ss (rows pi_inl and pi_settle: benches pi and pisettle, each code read
        0.9-1 ns after its 1 GHz register edge, the carry codes held 20 ns), the pistep bench at
        every corner (row pi_step_glitches), and the crossings' pi rows rerun with the pi bench's
-       sweep (pending pi_crossings).
+       sweep (*rx16 crossed corners*: INL 2.75-6.90 deg and no glitch at all six, design runs of
+       2026-12-22).
    * - RW-2
      - high
      - CPU caps are targets in the architecture's run table; a bench over its target is recorded

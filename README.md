@@ -27,12 +27,11 @@ of **SIGNOFF PASS** is signed off, and today's runs end SIGNOFF OPEN.
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone with the specification beside it, on 8865b33
-(2026-12-21, 8 cores: exit 0, SIGNOFF OPEN, lock PASS, faults 3 of 3, 418 tests, 2,772 s),
-unless the row names another run; the run of a0757b8 before it gave the
-same figures (deterministic benches; its verdict FAIL for two listing slips that 8865b33 mends:
-a pending row with nothing left under it, and the model-row fault aimed at a row that cannot fail
-with a figure). "Schematic" is ngspice transients of the hand-written transistor blocks with
+Every figure is from `.ci/run` on a clean clone with the specification beside it, on 49e109d
+(2026-12-22, 8 cores: exit 0, SIGNOFF OPEN, lock PASS, faults 3 of 3, 472 tests, 6,648 s), unless the row names another run. The interpolator's new code register
+moved the model's code table by a few hundredths of a ps, and with it the code that the logic
+finds at ss (104 before, now 106) and ff (93, now 92) and the lane's figures there; tt is as in
+8865b33's run (2026-12-21). "Schematic" is ngspice transients of the hand-written transistor blocks with
 ideal R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
 corner; "RTL" the logic in simulation. No analog figure is from a layout. The lane runs on the
 codes that the logic found on the model at the same corner; the bench is `lane` unless the row
@@ -42,20 +41,25 @@ names another.
 |---|---|---|---|---|---|
 | prbs_errors_typical, prbs_bits_typical | 0 errors, >= 127 bits | 0 of 127 | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
 | prbs_errors, prbs_bits (every corner) | 0 errors, 127 bits | 0 of 127 at tt, ss and ff | all | schematic | lane |
-| the logic's codes (pc, pk, data +h1 / -h1, error at dLev + h1) | - | tt 1, 2, 269/241, 377; ss 104, 0, 284/226, 398; ff 93, 1, 267/245, 370 | all | model with the RTL | lane: one training run from reset, locked at 4.03 / 5.06 / 4.03 us |
-| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 257.1 mV at ss; 235.3 mV at tt, 177.6 mV at ff | ss, tt, ff | schematic | lane |
-| model_eye_agreement (model's inner eye less the lane's, same codes and bits) | within 20 % | +2.0 % tt, -4.7 % ss, +7.4 % ff (model 240.1, 244.9, 190.8 mV) | all | model and schematic | lane |
-| h(-1), h0, h1 at the slicer inputs, least squares, lane / model | h0 80-150 mV (budget) | tt 1.0, 140.7, 17.6 / 0.6, 142.1, 19.8 mV; ss 1.5, 154.9, 39.7 / 0.4, 146.3, 45.3; ff 5.0, 118.3, 10.5 / 3.5, 124.7, 13.6 | all | schematic, model | lane |
-| where MM sampled, against the front end pulse's best instant / its peak | - | tt -8.5 / -13.8 ps; ss -14.2 / -18.0 ps; ff -0.3 / -5.1 ps | all | schematic code table | lane |
-| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.231 pJ/b at tt (0.192 at ss, 0.281 at ff) | tt | schematic | lane |
+| the logic's codes (pc, pk, data +h1 / -h1, error at dLev + h1) | - | tt 1, 2, 269/241, 377; ss 106, 0, 284/226, 398; ff 92, 1, 267/245, 370 | all | model with the RTL | lane: one training run from reset, locked at 4.03 / 5.06 / 4.03 us |
+| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 272.5 mV at ss; 235.2 mV at tt, 181.0 mV at ff | ss, tt, ff | schematic | lane |
+| model_eye_agreement (model's inner eye less the lane's, same codes and bits) | within 20 % | +2.1 % tt, -5.8 % ss, +4.7 % ff (model 240.1, 256.6, 189.5 mV) | all | model and schematic | lane |
+| h(-1), h0, h1 at the slicer inputs, least squares, lane / model | h0 80-150 mV (budget) | tt 1.0, 140.7, 17.7 / 0.6, 142.1, 19.8 mV; ss 2.5, 161.7, 32.0 / 0.7, 151.5, 39.3; ff 4.6, 119.9, 11.2 / 3.0, 124.0, 14.6 | all | schematic, model | lane |
+| where MM sampled, against the front end pulse's best instant / its peak | - | tt -8.6 / -13.9 ps; ss -13.1 / -16.9 ps; ff -1.2 / -5.9 ps | all | schematic code table | lane |
+| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.231 pJ/b at tt (0.192 at ss, 0.280 at ff) | tt | schematic | lane |
 | training_time (worst of 8 start phases over one UI) | <= 20 us | 4.54 us tt, 5.57 us ss, 4.03 us ff | all | model with the RTL | model |
-| training_start_phases, mm_dither, mm_long_run_drift, dr1_dlev_error, dr1_h1_error (project rows) | 8 phases; <= 3 codes; within 2 codes; within 5 mV | 8 of 8 everywhere; dither 1.48 / 1.23 / 0.80 codes; drift -0.96 / -0.86 / -0.06 codes; dLev less h0 +0.99 / +1.70 / +0.32 mV, h1 less h1 +1.80 / +0.92 / +0.25 mV (tt / ss / ff) | all | model with the RTL | model |
+| training_start_phases, mm_dither, mm_long_run_drift, dr1_dlev_error, dr1_h1_error (project rows) | 8 phases; <= 3 codes; within 2 codes; within 5 mV | 8 of 8 everywhere; dither 1.36 / 1.44 / 1.06 codes; drift -0.43 / +0.32 / -0.13 codes; dLev less h0 +1.06 / +1.44 / +0.86 mV, h1 less h1 +1.79 / +1.69 / -1.09 mV (tt / ss / ff) | all | model with the RTL | model |
 | mm_wrap_slips, mm_wraps (300 ppm slow, project rows) | 0 bits, >= 3 wraps | 0 of 24,000 bits (ff 23,992), 3.59-3.60 wraps | all | model with the RTL | model |
-| horizontal_margin (stretch) | >= 0.15 UI | 0.583 UI tt, 0.610 ss, 0.542 ff: an estimate with 5 mV rms noise and 0.02 UI rms jitter on 127 noise-free PRBS7 bits a step of the scan | all | model | model |
+| horizontal_margin (stretch) | >= 0.15 UI | 0.583 UI tt, 0.610 ss, 0.543 ff: an estimate with 5 mV rms noise and 0.02 UI rms jitter on 127 noise-free PRBS7 bits a step of the scan | all | model | model |
 | jitter_tolerance (stretch) | 0 errors | ff: 0 of 32,008 bits; tt and ss: training from reset with the jitter and the offset ends in the flag, no figure (jtol_at_reset_settings) | all | model with the RTL | model |
-| mm_lock_offset (stretch) | - | -0.236 UI tt, -0.282 ss, -0.095 ff (before the pulse's peak) | all | model with the RTL | model |
+| mm_lock_offset (stretch) | - | -0.237 UI tt, -0.279 ss, -0.096 ff (before the pulse's peak) | all | model with the RTL | model |
 | op_failures and its six crossings (project rows) | 0 | 0 at tt, ss, ff and the six crossings (each leaf block and the lane in reset) | all, crossings | schematic | op |
-| error_path, error_path_corners (error bits against their own T/H samples) | 0 | 0 of 100 at tt, 0 of 100 at ss, 0 of 104 at ff; with doubled wires 0 of 100, 101 and 99 | all | schematic | lane; a thin margin (error_slicer_lane_threshold) |
+| error_path, error_path_corners (error bits against their own T/H samples) | 0 | 0 of 100 at tt, 0 of 100 at ss; **2 of 102 at ff** (unmet: the logic now picks pc 92 there, where 8865b33's run had 93; forced to 93 the new cell gives 0 of 104, design run); with doubled wires 0 of 99, 100 and 99 | all | schematic | lane; a thin margin (error_slicer_lane_threshold, error_path_corners) |
+| pi_inl (INL over all 128 codes, best line, mod 360) | <= 15 deg at ss | 6.95 deg (DNL 2.09 deg, largest step 1.70 codes, no glitch over the sweep); at the six crossings 2.75-6.90 deg (design runs, *rx16 crossed corners*) | ss | schematic | pi: one code a 1 GHz register cycle, read 0.9-1 ns after its edge |
+| pi_settle (carry codes read at the bench's delay, against a 20 ns hold; project row) | within 0.3 ps | -0.033 ps, the worst of 7 -> 8, 31 -> 32, 63 -> 64 and 127 -> 0 | ss | schematic | pisettle |
+| pi_step_glitches (missing or extra edges, steps over 2 codes, pulses under 40 %) | 0 | tt 0, ff 0; **ss 1** (one step of 2.001 codes on the 2 GHz ramp; none on the slice's own ckr at any corner; largest step 1.62 tt, 1.65 ff) | all | schematic | pistep |
+| pi_sampling_skew, pi_skew_dead_seeds (project rows, LR-5) | within 2.5 ps; 0 seeds | no skew figure: **20 of 32** seeds give no sampling instant, clkgen's clocks stopping under mismatch; the other 12 spread -12.1 to +11.8 ps (mean +1.5, sigma 7.4) | ss | schematic | piskew: 32 seeds, 15 mV on every device of pi, clkgen and both T/Hs |
+| slicer_offset, slicer_seeds | <= 6 mV; >= 32 seeds | **10.31 mV** (seed 2) on **4** seeds; spread of the two bisections 6.76 mV (seed 4); untrimmed sigma 19.2 mV (worst 32.7); DAC DNL 0.006 LSB about the trim codes; the saturating case decides monotonically at code 511, 25.1 mV past the ladder's line. With doubled wires (stretch): 3.89 mV (seed 2), spread 3.38 mV: the wires' load on the hold nodes halved the residual, as kickback onto them would | ss | schematic | offset: seeds 1-4 of 32 (about 500 CPU s a seed) |
 | error_path_bits, error_path_bits_corners | >= 100 bits | 100 tt, 100 ss, 104 ff | all | schematic | lane |
 | capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.7 ps with doubled wires (demux phase setup, ss); 16.25 ps as drawn (demux load hold, ff) | tt, ss, ff, each also with doubled wires | schematic | timing |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
@@ -67,31 +71,35 @@ names another.
 | reset_unknowns | 0 | 0 | - | RTL, Icarus | reset |
 | flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast | slow, fast (OpenSTA) | layout (logic) | flow/run.py by hand (design run D of 2026-12-21, RTL of 7791ec0, ki then 16); not in CI (flow_drc_runtime) |
 | flow_drc | 0 | 276 markers: 136 from rules that also fire on the stock gcd example, 140 from eight that do not (doc/flow.md) | - | layout (logic) | as above |
-| inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 261.5 mV at ss, 239.6 at tt, 178.8 at ff; 0.249 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
+| inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 262.4 mV at ss, 243.3 at tt, 178.7 at ff; 0.249 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF | tt | schematic pulses | budget |
 
-CPU seconds, each bench's own cpu_s in the clean-clone run of 8865b33 (`python3 tools/run_table.py`
+CPU seconds, each bench's own cpu_s in the clean-clone run of 49e109d (`python3 tools/run_table.py`
 on its build/signoff/rx16):
 
-| bench | runs | CPU s a run | CPU s in all |
-|---|---|---|---|
-| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires | 1,329-1,538 | 8,655 |
-| timing | tt, ss, ff, each also with doubled wires | 222-276 | 1,530 |
-| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 436-439 | 1,314 |
-| op | tt, ss, ff and six crossings | 98-140 | 1,067 |
-| dfeloop | tt, ss, ff | 137-152 | 429 |
-| logic | tt (model) | 216 | 216 |
-| budget | tt | 119 | 119 |
-| calshort, rl, reset | 3, 1 and 1 | under 3 | 6 |
-| fault model_dac_scale_tenth (the model bench, stopping at the first flagged start phase) | tt, ss, ff | 292-301 | 891 |
-| faults reset_cdr_phase_unreset, rl_term_per_side_100 | 1 each | under 1 | 0.2 |
-| all | 39 runs | | 14,227 (237 CPU minutes) |
+| bench | runs | CPU s in all |
+|---|---|---|
+| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires | 8,425 |
+| pistep (2 GHz ramp, carries on ckr, time step) | tt, ss, ff | 5,767 |
+| offset (seeds 1-4, DNL, saturating case) | ss, ss with doubled wires | 4,642 |
+| pi (128 codes, time step) | ss | 2,798 |
+| pisettle (four carry codes held 20 ns) | ss | 2,071 |
+| piskew (32 mismatch seeds) | ss | 1,471 |
+| timing | tt, ss, ff, each also with doubled wires | 1,530 |
+| op | tt, ss, ff and six crossings | 1,170 |
+| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 1,073 |
+| dfeloop | tt, ss, ff | 659 |
+| logic, budget, calshort, rl, reset | 1 each (calshort 3) | 258 |
+| fault model_dac_scale_tenth (the model bench, stopping at the first flagged start phase) | tt, ss, ff | 1,128 |
+| faults reset_cdr_phase_unreset, rl_term_per_side_100 | 1 each | 0.3 |
+| all | 47 runs | 30,992 (517 CPU minutes) |
 
-The tests (418) took 218 s and the whole run 2,772 s on 8 cores (a0757b8's: 2,828 s). Over their
-targets in the architecture's run table: the lane (1,150 a run; its transient, LR-4,
-lane_transient_cpu), the model bench (400; model_bench_cpu), timing (220), op (120) and
-dfeloop (110); the run is inside the architecture's 60 minutes, over the specification's aim of
-30, with the flow, offset, pi and pistep benches still out of it (ci_time).
+The tests (472) took 217 s and the whole run 6,648 s on 8 cores, of which about the first 50
+minutes shared the machine with six design runs of the pi bench at the crossings (one core each):
+over the architecture's 60 minutes and the specification's aim of 30, within CI's 120 (ci_time).
+Over their targets in the architecture's run table: the lane (1,150 a run), pistep (900 a run),
+offset (1,000), pi (1,200 for all three parts: pi_bench_cpu, offset_bench_cpu), timing, op and
+dfeloop; the flow bench is still out of the run.
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss; tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -100,7 +108,11 @@ phase register without its reset) by reset_unknowns; tests/faults/model_dac_scal
 shrinks below the main cursor and training on the model ends in the flag at every corner, so no
 training time is printed either (DR-5). The layout fault waits with the flow bench.
 
-Plots: the training trace at tt (doc/training_tt.png: the code, dLev and h1 from reset) and the
+Plots: the margin plot of the interpolator, ck0's phase and INL over all 128 codes at ss
+(doc/pi_ss.png, from the pi bench's design run of 2026-12-21 on the Gray-code register, the same
+figures as the clean-clone run above: `make pi-plot PI_DIR=...`); the offsets over the seeds
+before and after trim at ss (doc/offset_ss.png, the offset bench's design run of seeds 1-6 on
+2026-12-22: `make offset-plot OFFSET_DIR=...`); the training trace at tt (doc/training_tt.png: the code, dLev and h1 from reset) and the
 margin scan with its bathtub at tt (doc/bathtub_tt.png), both from the model bench of the
 clean-clone CI of a0757b8 (`make model-plots MODEL_BENCH_DIR=...`); the eye at the data slicers'
 inputs at tt (doc/eye_tt.png) and the model's pulse and eye against the lane's at tt
@@ -285,7 +297,7 @@ collapses, fails the bench.
 | path | what |
 |---|---|
 | cells/ | one leaf block a file, ngspice subcircuits written by hand (pi.sp by tools/gen_pi.py); rx_lane.sp wires them |
-| benches/ | lane.py (the lane bench), model.py (the model bench), timing.py (capture slack of dfe_sel and the demuxes), reset.py (the logic's reset test), budget.py (co-design budget), model_params.py and model_eye.py (the model's characterisation and eye), rl.sp (return loss), calshort.sp (cal on live data), pad_sparam.sp (the pads' S-parameters), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
+| benches/ | lane.py (the lane bench), model.py (the model bench), timing.py (capture slack of dfe_sel and the demuxes), pi.py and pistep.py (the interpolator over its codes and its code ramp), offset.py and offset_tb.sv (the trimmed offset under mismatch, the RTL's trim in the loop), reset.py (the logic's reset test), budget.py (co-design budget), model_params.py and model_eye.py (the model's characterisation and eye), rl.sp (return loss), calshort.sp (cal on live data), pad_sparam.sp (the pads' S-parameters), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
 | rtl/ | the logic, synthesisable SystemVerilog at clk1g, one module a file; top rx16_logic |
 | model/ | the real-number model (Verilator), one model a block, its top rx16_afe and benches; doc/model.md |
 | flow/ | the logic's stock OpenROAD flow at 1 GHz (config.mk, constraint.sdc, run.py, sta.tcl) and its layout plot; `make flow`, `make layout_plot` |

@@ -14,7 +14,7 @@ ranges that the locked corners do not reach. Outside the sign-off command's run.
 | ff_rc_hi | ff | rspread = 1.2, cspread = 1.2 |
 | ss_rc_lo | ss | rspread = 0.8, cspread = 0.8 |
 
-184 rows, 21 failed. A limit marked specification or architecture is
+184 rows, 9 failed. A limit marked specification or architecture is
 theirs; the others say what the bench shows and why it was chosen.
 
 Failed rows, in short:
@@ -28,18 +28,6 @@ Failed rows, in short:
 - ctle at ff_rc_hi (ctle_ac): DC gain, pk = 0..3 0.7, -0.1, -1.0, -2.0 dB, limit -3 to 0 dB
 - ctle at ss_rc_lo (ctle_ac): peaking at 8 GHz, pk = 0..3 4.0, 4.5, 5.1, 5.8 dB, limit 6 to 10 dB
 - ctle at ss_rc_lo (ctle_ac): DC gain, pk = 0..3 -1.5, -1.9, -2.5, -3.2 dB, limit -3 to 0 dB
-- pi at ss_cold (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 81.8 deg, limit <= 15 deg
-- pi at ss_cold (pi_table --step 16): slots with a missing or extra ck0 edge 4 of 8, limit = 0 slots
-- pi at ff_hot (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 34.9 deg, limit <= 15 deg
-- pi at ff_hot (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
-- pi at tt_cold (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 35.8 deg, limit <= 15 deg
-- pi at tt_cold (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
-- pi at tt_hot (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 56.0 deg, limit <= 15 deg
-- pi at tt_hot (pi_table --step 16): slots with a missing or extra ck0 edge 3 of 8, limit = 0 slots
-- pi at ff_rc_hi (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 33.7 deg, limit <= 15 deg
-- pi at ff_rc_hi (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
-- pi at ss_rc_lo (pi_table --step 16): INL over 8 codes (a lower bound on all 128) 86.7 deg, limit <= 15 deg
-- pi at ss_rc_lo (pi_table --step 16): slots with a missing or extra ck0 edge 2 of 8, limit = 0 slots
 
 | block | crossing | bench | figure | value | limit | result | run |
 |---|---|---|---|---|---|---|---|
@@ -179,18 +167,18 @@ Failed rows, in short:
 | demux | ff_rc_hi | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 631.7 CPU s |
 | demux | ss_rc_lo | demux_tb | bit mismatches | 0 of 288 | = 0 bits (0 bit mismatches) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 438.2 CPU s |
 | demux | ss_rc_lo | demux_tb | bits checked | 288 | >= 1 bits (a check that checked nothing fails) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block dfe_sel --block demux`, 438.2 CPU s |
-| pi | ss_cold | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 81.8 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 160.9 CPU s |
-| pi | ss_cold | pi_table --step 16 | slots with a missing or extra ck0 edge | 4 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 160.9 CPU s |
-| pi | ff_hot | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 34.9 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 194.0 CPU s |
-| pi | ff_hot | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 194.0 CPU s |
-| pi | tt_cold | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 35.8 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 198.1 CPU s |
-| pi | tt_cold | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 198.1 CPU s |
-| pi | tt_hot | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 56.0 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 182.4 CPU s |
-| pi | tt_hot | pi_table --step 16 | slots with a missing or extra ck0 edge | 3 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 182.4 CPU s |
-| pi | ff_rc_hi | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 33.7 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 196.2 CPU s |
-| pi | ff_rc_hi | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 196.2 CPU s |
-| pi | ss_rc_lo | pi_table --step 16 | INL over 8 codes (a lower bound on all 128) | 86.7 deg | <= 15 deg (specification) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 184.3 CPU s |
-| pi | ss_rc_lo | pi_table --step 16 | slots with a missing or extra ck0 edge | 2 of 8 | = 0 slots (every code gives one edge) | FAIL | 2026-12-21, `python3 benches/dev/crossings.py --block pi`, 184.3 CPU s |
+| pi | ss_cold | pi --part inl | INL over all 128 codes (best line, mod 360) | 6.90 deg (DNL 2.02) | <= 15 deg (specification) | pass | 2026-12-22, `python3 benches/pi.py --corner ss_cold --part inl` (the six crossings side by side, beside the sign-off run), 3105.8 CPU s |
+| pi | ss_cold | pi --part inl | glitches over the 128-code sweep | 0 (missing edges 0, extra edges 0, narrow pulses 0, big steps 0) | = 0 events (as the pistep bench counts them) | pass | 2026-12-22, `python3 benches/pi.py --corner ss_cold --part inl` (the six crossings side by side, beside the sign-off run), 3105.8 CPU s |
+| pi | ff_hot | pi --part inl | INL over all 128 codes (best line, mod 360) | 4.34 deg (DNL 1.27) | <= 15 deg (specification) | pass | 2026-12-22, `python3 benches/pi.py --corner ff_hot --part inl` (the six crossings side by side, beside the sign-off run), 3168.3 CPU s |
+| pi | ff_hot | pi --part inl | glitches over the 128-code sweep | 0 (missing edges 0, extra edges 0, narrow pulses 0, big steps 0) | = 0 events (as the pistep bench counts them) | pass | 2026-12-22, `python3 benches/pi.py --corner ff_hot --part inl` (the six crossings side by side, beside the sign-off run), 3168.3 CPU s |
+| pi | tt_cold | pi --part inl | INL over all 128 codes (best line, mod 360) | 3.61 deg (DNL 1.18) | <= 15 deg (specification) | pass | 2026-12-22, `python3 benches/pi.py --corner tt_cold --part inl` (the six crossings side by side, beside the sign-off run), 3182.6 CPU s |
+| pi | tt_cold | pi --part inl | glitches over the 128-code sweep | 0 (missing edges 0, extra edges 0, narrow pulses 0, big steps 0) | = 0 events (as the pistep bench counts them) | pass | 2026-12-22, `python3 benches/pi.py --corner tt_cold --part inl` (the six crossings side by side, beside the sign-off run), 3182.6 CPU s |
+| pi | tt_hot | pi --part inl | INL over all 128 codes (best line, mod 360) | 3.92 deg (DNL 1.34) | <= 15 deg (specification) | pass | 2026-12-22, `python3 benches/pi.py --corner tt_hot --part inl` (the six crossings side by side, beside the sign-off run), 3207.7 CPU s |
+| pi | tt_hot | pi --part inl | glitches over the 128-code sweep | 0 (missing edges 0, extra edges 0, narrow pulses 0, big steps 0) | = 0 events (as the pistep bench counts them) | pass | 2026-12-22, `python3 benches/pi.py --corner tt_hot --part inl` (the six crossings side by side, beside the sign-off run), 3207.7 CPU s |
+| pi | ff_rc_hi | pi --part inl | INL over all 128 codes (best line, mod 360) | 2.75 deg (DNL 0.87) | <= 15 deg (specification) | pass | 2026-12-22, `python3 benches/pi.py --corner ff_rc_hi --part inl` (the six crossings side by side, beside the sign-off run), 3311.6 CPU s |
+| pi | ff_rc_hi | pi --part inl | glitches over the 128-code sweep | 0 (missing edges 0, extra edges 0, narrow pulses 0, big steps 0) | = 0 events (as the pistep bench counts them) | pass | 2026-12-22, `python3 benches/pi.py --corner ff_rc_hi --part inl` (the six crossings side by side, beside the sign-off run), 3311.6 CPU s |
+| pi | ss_rc_lo | pi --part inl | INL over all 128 codes (best line, mod 360) | 6.29 deg (DNL 1.92) | <= 15 deg (specification) | pass | 2026-12-22, `python3 benches/pi.py --corner ss_rc_lo --part inl` (the six crossings side by side, beside the sign-off run), 2994.2 CPU s |
+| pi | ss_rc_lo | pi --part inl | glitches over the 128-code sweep | 0 (missing edges 0, extra edges 0, narrow pulses 0, big steps 0) | = 0 events (as the pistep bench counts them) | pass | 2026-12-22, `python3 benches/pi.py --corner ss_rc_lo --part inl` (the six crossings side by side, beside the sign-off run), 2994.2 CPU s |
 | clkgen | ss_cold | clk_check | ck0, ck180 duty (worst cycle) | 51.09, 50.92 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 188.8 CPU s |
 | clkgen | ss_cold | clk_check | ck180's fall after ck0's (worst edge) | 62.34 ps | 60 to 65 ps (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 188.8 CPU s |
 | clkgen | ss_cold | timing | ck0, ck180 duty (worst cycle) | 50.68, 50.67 % | 48 to 52 % (architecture, blocks and ports) | pass | 2026-12-21, `python3 benches/dev/crossings.py --block clkgen --crossing ss_cold`, 237.6 CPU s |
@@ -247,9 +235,13 @@ Failed rows, in short:
   at 0.1 ns, before the clocks start. demux_tb's expected words are stepped from the demux's
   documented order on the bench's clocks; its ck4 follows ck0 by 50 ps (clkgen's at tt)
   and ck2 follows ck4 by 30 ps (clkgen's 34 ps at ss -20 C).
-- pi: pi_table --step 16, eight codes (each a multiple of 16, so each at a carry) and three
-  unmeasured codes before the quadrant edges; INL over those codes is a lower bound on the
-  all-codes INL. The deck has no .ic or .nodeset; its register starts in reset (code 0).
+- pi: the pi bench's INL part at the crossing (benches/pi.py --part inl; doc/pi.md): all 128
+  codes stepped +1 on a 1 GHz bench register clock, each read from ck0's fall 875-1000 ps after
+  its edge; INL against the best line, mod 360; the four carry codes held 20 ns, their
+  reading at the read delay against the hold's (RW-1); and the sweep's glitches (missing or extra
+  ck0 edges, pulses under 40 % of the period, steps over 2 codes), as pistep counts them. The
+  deck has no .ic or .nodeset; its register starts in reset (code 0). Before 2026-12-21's rerun
+  these rows came from pi_table read 130 ps after a jump of 16 codes (RW-1).
 - clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
   operating point fails before it prints a duty. And the timing bench (benches/timing.py at the
   crossing): a bench sine of the PI's swing into clkgen with the lane's clock loads (both T/Hs,
