@@ -88,7 +88,7 @@ logic-params: setup
 flow:
 	$(PYTHON) flow/run.py
 PYTHON_EXE ?= python3
-LAYOUT_CAPTION ?= rx16_logic routed by the stock OpenROAD flow (make flow), $(shell date -u +%Y-%m-%d)
+LAYOUT_CAPTION ?= rx16_logic, stock OpenROAD flow (make flow, $(shell date -u +%Y-%m-%d))
 layout_plot:
 	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/logic_layout.png "$(LAYOUT_CAPTION)"
 

@@ -256,14 +256,14 @@ results table quotes.
        its 200 (clean-clone run of 5a925e8, 11,798 CPU s in all). The lane transient, the op
        bench, the code-ramp deck and the flow miss their caps, each with what was tried.
      - The README's run table from the clean-clone run. Pending ci_time, lane_transient_cpu,
-       op_cpu, characterisation_cpu, pistep_deck_cpu, flow_drc_runtime.
+       op_cpu, characterisation_cpu, pi_bench_cpu.
    * - RV-3
      - high
-     - The flow bench prints DRC markers by rule and the flow's and the deck's CPU seconds apart
-       (*rx16 logic flow*); it is not declared: on the logic made smaller (6,133 cells, design
-       run D by hand, 2026-12-21) the flow took 3,873 CPU s and the deck 4,947, its two latch-up
-       rules 2,500 s; one run with its fault would pass CI's two hours.
-     - Pending flow rows and flow_drc_runtime.
+     - The flow bench is declared and runs in every sign-off run: four OpenROAD threads, OpenSTA
+       at both corners with the derate, the platform's deck in four KLayout processes; it prints
+       the markers by rule and the flow's, OpenSTA's and each process's CPU seconds
+       (*rx16 logic flow*); the gcd run and the markers by rule beside it are in its "Markers".
+     - The six flow rows met in the sign-off run; flow_drc printed by rule (pending flow_drc).
    * - RV-4
      - moderate
      - clkgen's drivers re-balanced for duty (*rx16 design failures*, clkgen's duty).
@@ -300,19 +300,18 @@ results table quotes.
      - Pending ci_time; the lane and model benches in the README's run table.
    * - RR-2
      - high
-     - Timed rule by rule on the routed logic (by hand, stopped after 4,777 s: the two latch-up
-       rules ACTIVE.LUP.1 1,957 and 2,045 s, every rule before them 190 s); the stock gcd example
-       gave 41 markers in 59 s (*rx16 logic flow*). On design run D the deck ran to its end: 276
-       markers, 136 from rules that also fire on gcd and 140 from eight that do not (M4.S.5 76,
-       M1.S.6 46), not yet analysed.
-     - Pending flow_drc and flow_drc_runtime.
+     - Timed rule by rule on the routed logic; the four processes' split follows from it. The
+       markers of the rules that do not fire on gcd are read where they lie (inside kit cells,
+       at via-1 pads beside a cell's M1, on M4 and M5) and three attempts with the stock flow's
+       settings are recorded (*rx16 logic flow*, "Markers").
+     - flow_drc in the sign-off run, by rule; pending flow_drc with the analysis and the attempts.
    * - RR-3
      - high
      - cdr_mm's phase and frequency each kept as an upper and a lower part with the lower part's
        carry registered, and the platform's adder map onto its full-adder cells left out
        (ADDER_MAP_FILE, named in the README): setup +26.26 ps at the slow corner (by hand, design
        run of 2026-12-21, *rx16 logic flow*); the RTL, reset and logic benches pass.
-     - flow_setup_slow, once the flow bench runs in CI (pending flow rows).
+     - flow_setup_slow in the sign-off run.
    * - RR-4
      - moderate
      - The op bench takes each deck's operating point as the lane does (a one-step transient with
@@ -341,7 +340,7 @@ results table quotes.
    * - RW-3
      - high
      - The flow bench declared with its layout fault; the deck in CI as RX-5 asks.
-     - Not built yet (pending flow rows, fault_layout, flow_drc_runtime).
+     - The six flow rows met and the layout fault caught in the sign-off run.
    * - RW-4
      - high
      - The lane bench runs the model's characterisation, one training run of model and RTL from
@@ -364,8 +363,9 @@ results table quotes.
      - high
      - The run table rebuilt from recorded costs, the flow counted as four cores, the layout fault
        as a command fault stopping before the deck.
-     - The README's run table with the wall time from the clean-clone run. Not built yet: the
-       flow bench and its command fault (pending flow rows, fault_layout).
+     - The README's run table with the wall time from the clean-clone run; the layout fault as a
+       command (`python3 flow/run.py --to cts`, about 300 CPU s on a patched and on a clean copy).
+       The run is over 60 minutes (pending ci_time).
    * - RX-2
      - high
      - pistep's register clocked from the bench's I/Q at up to 4 GHz, the quadrant carries on
@@ -390,5 +390,7 @@ results table quotes.
    * - RX-5
      - high
      - The flow bench runs the platform's deck in every run, in four KLayout processes, declared
-       first.
-     - Not built yet (pending flow_drc, flow_drc_runtime).
+       first; shown equal to the whole deck on gcd (all 41 markers) and on design run E.
+     - flow_drc printed by rule in the sign-off run. The sign-off command starts its runs in the
+       order of the rows that need them, the locked limits' first, so the flow starts as the
+       eighteenth run, not the first (*rx16 logic flow*, CPU).

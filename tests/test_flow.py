@@ -115,3 +115,42 @@ def test_the_layout_fault_patch_applies_and_says_what_it_is(tmp_path):
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert (tmp_path / "flow" / "config.mk").read_text() != (ROOT / "flow" / "config.mk").read_text()
+
+
+def test_drc_by_cell_tells_a_library_cell_from_the_top():
+    from rx16 import drc_split
+    merged = drc_split.merge([case("drc_split_part_a.lyrdb"), case("drc_split_part_b.lyrdb")])
+    assert flow.drc_by_cell(merged) == {("C.LUP", "top"): 2, ("C.LUP", "sub"): 1, ("AB.S.1", "top"): 1, ("M1.S.2", "top"): 1}
+    with pytest.raises(ValueError):
+        flow.drc_by_cell(case("flow_drc_garbled.lyrdb"))
+
+
+def test_cts_hold_keeps_each_corner_and_its_sign():
+    text = case("flow_cts_hold.log")
+    assert flow.cts_hold_figures(text, ["slow", "fast"]) == {"hold_slack_slow_ps": 33.48, "hold_slack_fast_ps": -20.25}
+    swapped = text.replace("slow_ps = 33.48", "slow_ps = X").replace("fast_ps = -20.25", "slow_ps = -20.25").replace("X", "33.48")
+    with pytest.raises(ValueError):   # a corner twice and the other missing
+        flow.cts_hold_figures(swapped, ["slow", "fast"])
+
+
+@pytest.mark.parametrize("edit", [("flow_cts end\n", ""), ("= 33.48", "= nan"), ("= 33.48", "= 3x"),
+                                  ("flow_cts hold_slack_fast_ps = -20.25\n", ""), ("hold_slack_slow_ps = ", "hold_slack_slow_ps ")])
+def test_a_cut_or_garbled_cts_hold_log_fails(edit):
+    with pytest.raises(ValueError):
+        flow.cts_hold_figures(case("flow_cts_hold.log").replace(*edit), ["slow", "fast"])
+
+
+@pytest.mark.parametrize("args", [["--set", "hold margin"], ["--to", "cts"]])
+def test_the_bench_refuses_a_garbled_setting_and_the_cts_check_needs_the_flow(tmp_path, args):
+    env = {k: v for k, v in os.environ.items() if k != "FLOW_HOME"}
+    env.update(SIGNOFF_DIR=str(tmp_path), FLOW_HOME=str(tmp_path / "noflow"))
+    done = subprocess.run([sys.executable, str(ROOT / "flow" / "run.py"), *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert " = " not in done.stdout and "negative" not in done.stdout
+
+
+def test_a_rule_written_as_two_joined_strings_is_named_by_its_rule():
+    assert flow.rule_of("LIG.LISD.S.7LIG.LISD.S.7 : Min. corner-to-corner spacing : 15nm") == "LIG.LISD.S.7"
+    assert flow.rule_of("M1.S.6") == "M1.S.6"
+    assert flow.rule_of("V0.S.1 : text") == "V0.S.1 : text"

@@ -49,3 +49,22 @@ def test_garbled_cpu_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert run_table.main([str(tmp_path / "nothing")]) == 1
+
+
+def test_a_command_fault_counts_its_patched_and_clean_runs(tmp_path):
+    bench(tmp_path / "spec", "flow", "tt", "cpu_s = 9000\n")
+    (tmp_path / "faults" / "hold").mkdir(parents=True)
+    (tmp_path / "faults" / "hold" / "command.log").write_text("cts_hold_slack_fast_ps = -52.95\ncpu_s = 274\nflow: caught\n")
+    (tmp_path / "faults" / "clean-0a1b2c3d.log").write_text("cpu_s = 302\n")
+    rows = run_table.collect(tmp_path)
+    assert ("fault hold", "command", "patched copy", 274.0) in rows
+    assert ("fault commands", "command", "clean copy (clean-0a1b2c3d)", 302.0) in rows
+    assert "Total: 9,576 CPU s" in run_table.markdown(rows)
+
+
+def test_a_command_fault_without_cpu_fails(tmp_path):
+    bench(tmp_path / "spec", "flow", "tt", "cpu_s = 9000\n")
+    (tmp_path / "faults" / "hold").mkdir(parents=True)
+    (tmp_path / "faults" / "hold" / "command.log").write_text("flow: crashed\n")
+    with pytest.raises(ValueError, match="0 cpu_s lines"):
+        run_table.collect(tmp_path)

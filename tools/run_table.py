@@ -3,7 +3,9 @@
 
 Reads the sign-off command's build folder (build/signoff/rx16 by default): each bench's printed
 `cpu_s = N` in spec/BENCH/WHERE/command.log (a command bench) or post.log (a deck's post step),
-and the same under faults/FAULT/run/spec/ for each planted fault's rerun. A bench folder with no
+and the same under faults/FAULT/run/spec/ for each planted fault's rerun; a fault given as a
+command prints it in faults/FAULT/command.log, and its run on a clean copy in
+faults/clean-HASH.log. A bench folder or command log with no
 cpu_s line, or with two, fails: the table is never printed with a hole in it.
 
     python3 tools/run_table.py [FOLDER]        markdown table on stdout
@@ -15,10 +17,10 @@ from pathlib import Path
 LINE = re.compile(r"^cpu_s\s*=\s*(\S+)\s*$", re.M)
 
 
-def cpu_of(folder):
+def cpu_of(folder, names=("command.log", "post.log")):
     """cpu_s printed in a bench run's folder (command.log or post.log); ValueError if not one."""
     found = []
-    for name in ("command.log", "post.log"):
+    for name in names:
         path = folder / name
         if path.is_file():
             found += LINE.findall(path.read_text())
@@ -53,6 +55,10 @@ def collect(folder):
             spec = fault / "run" / "spec"
             if spec.is_dir():
                 rows += [(f"fault {fault.name}", b, w, c) for (b, w), c in runs(spec).items()]
+            if (fault / "command.log").is_file():
+                rows.append((f"fault {fault.name}", "command", "patched copy", cpu_of(fault, ("command.log",))))
+        for clean in sorted(faults.glob("clean-*.log")):
+            rows.append(("fault commands", "command", f"clean copy ({clean.stem})", cpu_of(faults, (clean.name,))))
     return rows
 
 

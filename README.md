@@ -69,8 +69,8 @@ names another.
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.9 mV (least, ff) | tt, ss, ff | schematic | calshort |
 | logic_bench, logic_cases, lossy_timeout | 0 failures, >= 4 cases, flag 1 | 0 failures in 6 cases; the too-lossy channel flagged with no lock | tt | model with the RTL | logic |
 | reset_unknowns | 0 | 0 | - | RTL, Icarus | reset |
-| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast | slow, fast (OpenSTA) | layout (logic) | flow/run.py by hand (design run D of 2026-12-21, RTL of 7791ec0, ki then 16); not in CI (flow_drc_runtime) |
-| flow_drc | 0 | 276 markers: 136 from rules that also fire on the stock gcd example, 140 from eight that do not (doc/flow.md) | - | layout (logic) | as above |
+| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +29.23 ps slow, +79.74 ps fast; hold +39.95 ps slow, +19.92 ps fast | slow, fast (OpenSTA) | layout (logic) | flow (design run H of 2026-12-22, this landing's settings) |
+| flow_drc | 0 | **187** markers from the platform's deck: 117 from rules that flag the stock gcd example too, 14 inside TIEHIx1 and DFFASRHQNx1, 56 on M4 (doc/flow.md, Markers: three recorded attempts) | - | layout (logic) | as above |
 | inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 262.4 mV at ss, 243.3 at tt, 178.7 at ff; 0.249 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF | tt | schematic pulses | budget |
 
@@ -104,9 +104,12 @@ dfeloop; the flow bench is still out of the run.
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss; tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
 phase register without its reset) by reset_unknowns; tests/faults/model_dac_scale_tenth.patch
-(the slicer DAC's scaling dividers ten times too small) by training_start_phases: the DAC's range
-shrinks below the main cursor and training on the model ends in the flag at every corner, so no
-training time is printed either (DR-5). The layout fault waits with the flow bench.
+(the slicer DAC's scaling dividers ten times too small) by training_start_phases_typical (the
+count of training_start_phases at tt, so that the fault's rerun costs one corner): the DAC's range
+shrinks below the main cursor and training on the model ends in the flag, so no
+training time is printed either (DR-5). The layout fault, tests/faults/flow_hold_margin_negative.patch
+(the flow's hold margin at -100 ps), is a command: the patched flow through its clock tree, whose
+hold check in OpenSTA fails (`python3 flow/run.py --to cts`), and passes on a clean copy.
 
 Plots: the margin plot of the interpolator, ck0's phase and INL over all 128 codes at ss
 (doc/pi_ss.png, from the pi bench's design run of 2026-12-21 on the Gray-code register, the same
@@ -139,14 +142,14 @@ on the same codes and bits (*rx16 lane and model benches*). The model bench trai
 start phases at every corner and gives the training time, where MM locks, the dither, the
 horizontal margin (estimate), jitter tolerance and the code's wraps at 300 ppm. The logic's
 self-checking bench on the model passes its six cases at tt; the co-design budget and the
-Touchstone views exist. The logic routes in the stock OpenROAD flow with 0 violations and meets
-1 GHz at both corners with the 5% derate (by hand, design run D: +12.96 ps of setup slack at the
-slow corner), with cdr_mm's phase and frequency kept as two parts with a registered carry and
-the flow's own setting ADDER_MAP_FILE left empty, so that no adder is a ripple of the kit's
-full-adder cells (doc/flow.md); the flow and the platform's DRC deck take far longer than CI
-allows, so the flow bench is not declared. The logic's layout is judged on DRC, routing and
-timing only: the stock OpenROAD flow's `make lvs` fails as installed on this machine, so no LVS
-figure is claimed.
+Touchstone views exist. The flow bench takes the logic through the stock OpenROAD flow in every
+sign-off run: it routes with 0 violations and meets 1 GHz at both corners with the 5% derate,
+with cdr_mm's phase and frequency kept as two parts with a registered carry and the flow's own
+setting ADDER_MAP_FILE left empty, so that no adder is a ripple of the kit's full-adder cells;
+the platform's DRC deck runs on its GDS in four KLayout processes, and its markers are read by
+rule and where they lie, beside the stock gcd example's (doc/flow.md). The logic's layout is
+judged on DRC, routing and timing only: the stock OpenROAD flow's `make lvs` fails as installed
+on this machine, so no LVS figure is claimed.
 
 The interpolator stores its code as Gray code, converted ahead of its register, so a +-1 step
 changes one stored bit, and tools/gen_pi.py proves the static decode behind it hazard-free by
@@ -156,8 +159,8 @@ benches*, *rx16 offset bench*). Open from them (signoff/pending): pi_step_glitch
 2.0 codes at ss on the bench's 2 GHz ramp), clkgen's clocks stopping under mismatch in 20 of 32
 seeds (pi_skew_dead_seeds, pi_sampling_skew), the trimmed offset of 10.3 mV against 6
 (slicer_offset) on four of the 32 seeds (slicer_seeds: a seed costs about 640 CPU s), and the
-error path at ff (error_path_corners: 2 of 102 on the code the logic now finds there). Not built
-yet: the flow in CI.
+error path at ff (error_path_corners: 2 of 102 on the code the logic now finds there), and the
+deck's markers on the routed logic (flow_drc).
 
 ## Registers
 
@@ -214,9 +217,10 @@ Other targets, each a part of the above or a view of it: `make lint synth reset`
 `make model-bench model-plots` (the model bench at CORNER and its training trace and margin scan),
 `make logic` (the logic's self-checking bench on the model at tt; `make logic-params` remakes its
 generated parameter file),
-`make budget` (the co-design budget at tt), `make flow layout_plot` (the logic's layout, by hand:
-3,873 CPU s with two threads before DRC and 4,947 CPU s of the platform's DRC deck in design
-run D: doc/flow.md), `make touchstone` (the S-parameter files below),
+`make budget` (the co-design budget at tt), `make flow layout_plot` (the flow bench by hand and
+the logic's layout plot: about 6,700 CPU s and 33 minutes with four threads, design run E in
+doc/flow.md; `python3 tools/drc_where.py GDS REPORT` tells where the deck's markers lie),
+`make touchstone` (the S-parameter files below),
 `make plots`, `make channel` (generators).
 
 Both install the Python packages they need (requirements.txt) on first use. The EDA tools come
@@ -276,8 +280,8 @@ collapses, fails the bench.
   3-fin hold on clkgen's self-biased node, the lane's unpowered start, a 2.5-5 ps maximum step in
   the lane, breakpoint-free bench sources, KLU, the slicer codes on the DAC's scale at the T/H
   outputs' common mode.
-- Not run or not built: the offset, pi and pistep benches, mismatch, the flow in CI, analog
-  layout. Each is a row of signoff/pending.
+- Not built: analog layout (every analog figure is the schematic's), and the 28 offset seeds
+  that the sign-off run leaves out (slicer_seeds). Each is a row of signoff/pending.
 - The 127 bits of the lane prove no error rate: ngspice's devices are silent in transient, and
   no noise or jitter is simulated in the transistor lane. The model's horizontal margin is an
   estimate from noise-free held values with 5 mV rms of noise and 0.02 UI rms of jitter assumed;
@@ -288,7 +292,7 @@ collapses, fails the bench.
   and 99 error bits compared at ff with doubled wires where 100 are asked
   (error_path_bits_corners, with its analysis); the lane's transient over 300 CPU s (LR-4), the
   op bench over 60 (op_cpu), the characterisation over 200 (characterisation_cpu), the code-ramp
-  deck over 400 (pistep_deck_cpu) and the flow with its DRC over 1,000 (flow_drc_runtime); the
+  deck and the interpolator's other benches over their targets (pi_bench_cpu); the
   peaking band at the range's ends (ctle_pk_band); the slicer's decision memory at the DAC's mid
   code (slicer_dac_mid_code).
 

@@ -1648,7 +1648,7 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
   +26.26 ps of setup slack at the slow corner, hold 61.75 ps slow and 19.19 ps fast, setup
   78.19 ps fast (design run C of 2026-12-21, doc/flow.md). The SDC is unchanged.
 
-### Open: the platform's DRC deck spends over half an hour on each latch-up rule
+### The platform's DRC deck spends over half an hour on each latch-up rule
 
 - Symptom: on the routed logic the platform's KLayout deck passed its first 185 script lines in
   about 3 minutes, then sat on one line for 16 and 15 minutes in two earlier runs (both stopped,
@@ -1661,10 +1661,12 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
   earlier note put the wait on GATE.S.2, whose operations (a sizing, then not_interacting) are
   the same: KLayout numbers a .lydrc's lines from its `<text>` line, 17 lines into the file, so
   the log's line 186 is the file's 203, ACTIVE.LUP.1 (GATE.S.2 takes 3 s).
-- Fix: none kept. The deck is the platform's and is not edited; a smaller logic is the lever
-  (doc/flow.md). The flow bench is not declared (flow_drc_runtime).
+- Fix: the deck, unchanged, runs in four KLayout processes side by side (each latch-up rule in
+  one of its own, V1.M1.EN.1 with V1.M2.AUX.2, the rest; rx16/drc_split.py), shown equal to the
+  whole deck marker by marker on gcd and on design run E: about 1,000 CPU s a process and 17
+  minutes of wall against 73 (doc/flow.md). The flow bench is declared.
 
-### Open: the flow takes 3.6 times its CPU budget before its DRC
+### The flow takes 3.6 times its CPU budget before its DRC
 
 - Symptom: asked for at most 1,000 CPU s with its DRC, the stock flow on the logic took 3,639
   CPU s (34 minutes, two threads) to the finished layout, 2,821 of them in the detailed router.
@@ -1676,9 +1678,11 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
   -497 ps path; B, with the timing closed and a 55 % core at density 0.65: 811 CPU s before
   routing, but the router's first pass took 1,012 CPU s and left 2,150 violations (stopped); C,
   the same at 40 %: 3,639 CPU s in all, 0 violations, timing met. None kept as a fix: the cell
-  count is the lever left (flow_drc_runtime).
+  count is the lever left.
+- Since: the architecture's run table gives the bench 9,000 CPU s and four cores (RX-1); with
+  four OpenROAD threads the flow took 2,734 CPU s and 16 minutes (design run E, 2026-12-22).
 
-### Open: the smaller logic did not bring the flow and its deck within 1,000 CPU s
+### The smaller logic did not bring the flow and its deck within 1,000 CPU s
 
 - Symptom: with the logic cut from 7,540 to 6,133 cells from synthesis and from 1,010 to 388
   reset flops (61,819 to 40,575 active shapes), the flow bench took 8,836 CPU s (design run D of
@@ -1688,13 +1692,19 @@ One note a failure met taking rx16_logic through the stock OpenROAD flow: sympto
   logic. The latch-up rules fell about in proportion to the shapes (4,002 to 2,500 s), not as
   their square, and V1.M1.EN.1 alone took 847 s.
 - Fix: none found within the logic; 3,500 cells (not reached) would not have closed it either.
-  The budget is pending (flow_drc_runtime), with the 3,500-cell aim that was not reached.
+  The budget was since set at 9,000 CPU s with four cores (the entry above).
 
-### Open: 276 DRC markers on the routed logic
+### Open: 276 DRC markers on the routed logic (187 since)
 
 - Symptom: the platform's deck on design run D: 276 markers, 136 from the seven rules that also
   fire on the stock gcd example and 140 from eight that do not (M4.S.5 76, M1.S.6 46,
   LIG.LISD.S.7 8, V0.S.1 4, GATE.ACTIVE.S.4 2, LIG.SDT.S.8 2, M4.S.3 and M4.S.4 1 each).
-- Cause: not analysed yet (the first complete run of the deck on the logic).
-- Fix: none yet (flow_drc in signoff/pending).
+- Cause (read on design run E, 266 markers, doc/flow.md, Markers): 159 from rules that flag the
+  kit's gcd too; of the rest, 15 inside kit cells (TIEHIx1 and DFFASRHQNx1, which asynchronous
+  resets bring, and AO211x2), 32 M1.S.6 where the router's via-1 pads meet the M1 of AOI21x1,
+  OAI21x1 and AO31x2, and 60 on M4 and M5 where wire ends overlap on adjacent tracks; the
+  technology LEF gives the router neither rule.
+- Fix, in part: three recorded attempts (F cell padding, not kept; G four cells kept out; H G with
+  M4 on half its tracks, kept): 187 markers, 117 of them from rules that flag gcd too, 14 inside
+  TIEHIx1 and DFFASRHQNx1, 56 on M4 (flow_drc in signoff/pending).
 
