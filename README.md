@@ -27,8 +27,8 @@ of **SIGNOFF PASS** is signed off, and today's runs end SIGNOFF OPEN.
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone with the specification beside it, on 49e109d
-(2026-12-22, 8 cores: exit 0, SIGNOFF OPEN, lock PASS, faults 3 of 3, 472 tests, 6,648 s), unless the row names another run. The interpolator's new code register
+Every figure is from `.ci/run` on a clean clone with the specification beside it, on 506e88b
+(2026-12-22, 8 cores: exit 0, SIGNOFF OPEN, lock PASS, faults 4 of 4, 496 tests, 6,806 s), unless the row names another run; every analog and model figure there equals that of 49e109d's run the same day. The interpolator's new code register
 moved the model's code table by a few hundredths of a ps, and with it the code that the logic
 finds at ss (104 before, now 106) and ff (93, now 92) and the lane's figures there; tt is as in
 8865b33's run (2026-12-21). "Schematic" is ngspice transients of the hand-written transistor blocks with
@@ -69,37 +69,43 @@ names another.
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.9 mV (least, ff) | tt, ss, ff | schematic | calshort |
 | logic_bench, logic_cases, lossy_timeout | 0 failures, >= 4 cases, flag 1 | 0 failures in 6 cases; the too-lossy channel flagged with no lock | tt | model with the RTL | logic |
 | reset_unknowns | 0 | 0 | - | RTL, Icarus | reset |
-| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +29.23 ps slow, +79.74 ps fast; hold +39.95 ps slow, +19.92 ps fast | slow, fast (OpenSTA) | layout (logic) | flow (design run H of 2026-12-22, this landing's settings) |
+| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +29.23 ps slow, +79.74 ps fast; hold +39.95 ps slow, +19.92 ps fast | slow, fast (OpenSTA) | layout (logic) | flow (the same as design run H of 2026-12-22 by hand) |
 | flow_drc | 0 | **187** markers from the platform's deck: 117 from rules that flag the stock gcd example too, 14 inside TIEHIx1 and DFFASRHQNx1, 56 on M4 (doc/flow.md, Markers: three recorded attempts) | - | layout (logic) | as above |
 | inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 262.4 mV at ss, 243.3 at tt, 178.7 at ff; 0.249 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF | tt | schematic pulses | budget |
 
-CPU seconds, each bench's own cpu_s in the clean-clone run of 49e109d (`python3 tools/run_table.py`
+CPU seconds, each bench's own cpu_s in the clean-clone run of 506e88b (`python3 tools/run_table.py`
 on its build/signoff/rx16):
 
 | bench | runs | CPU s in all |
 |---|---|---|
-| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires | 8,425 |
-| pistep (2 GHz ramp, carries on ckr, time step) | tt, ss, ff | 5,767 |
-| offset (seeds 1-4, DNL, saturating case) | ss, ss with doubled wires | 4,642 |
-| pi (128 codes, time step) | ss | 2,798 |
-| pisettle (four carry codes held 20 ns) | ss | 2,071 |
-| piskew (32 mismatch seeds) | ss | 1,471 |
-| timing | tt, ss, ff, each also with doubled wires | 1,530 |
-| op | tt, ss, ff and six crossings | 1,170 |
-| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 1,073 |
-| dfeloop | tt, ss, ff | 659 |
-| logic, budget, calshort, rl, reset | 1 each (calshort 3) | 258 |
-| fault model_dac_scale_tenth (the model bench, stopping at the first flagged start phase) | tt, ss, ff | 1,128 |
+| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires | 9,345 |
+| flow (the flow 3,665 with four threads, OpenSTA 15, the deck's four processes 5,268; 1,595 s and 1,631 s of wall) | tt | 8,949 |
+| pistep (2 GHz ramp, carries on ckr, time step) | tt, ss, ff | 7,159 |
+| offset (seeds 1-4, DNL, saturating case) | ss, ss with doubled wires | 5,328 |
+| pi (128 codes, time step) | ss | 3,344 |
+| pisettle (four carry codes held 20 ns) | ss | 2,062 |
+| piskew (32 mismatch seeds) | ss | 1,481 |
+| timing | tt, ss, ff, each also with doubled wires | 1,675 |
+| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 1,457 |
+| op | tt, ss, ff and six crossings | 1,253 |
+| dfeloop | tt, ss, ff | 472 |
+| logic, budget, calshort, rl, reset | 1 each (calshort 3) | 365 |
+| fault model_dac_scale_tenth (the model bench, stopping at the first flagged start phase) | tt | 370 |
+| fault flow_hold_margin_negative (`flow/run.py --to cts` on a patched and on a clean copy) | 2 | 733 |
 | faults reset_cdr_phase_unreset, rl_term_per_side_100 | 1 each | 0.3 |
-| all | 47 runs | 30,992 (517 CPU minutes) |
+| all | 48 runs | 43,993 (733 CPU minutes) |
 
-The tests (472) took 217 s and the whole run 6,648 s on 8 cores, of which about the first 50
-minutes shared the machine with six design runs of the pi bench at the crossings (one core each):
-over the architecture's 60 minutes and the specification's aim of 30, within CI's 120 (ci_time).
-Over their targets in the architecture's run table: the lane (1,150 a run), pistep (900 a run),
-offset (1,000), pi (1,200 for all three parts: pi_bench_cpu, offset_bench_cpu), timing, op and
-dfeloop; the flow bench is still out of the run.
+The tests (496) took 239 s, the benches 5,961 s, the faults 597 s after them, and the whole run
+6,806 s (113 minutes) on an otherwise idle 8-core machine: within CI's 120 minutes by 7, over
+the architecture's 60 and the specification's aim of 30 (ci_time). The sign-off command starts
+its runs in the order of the rows that need them, the locked limits' first, so the flow bench,
+though declared first, started 42 minutes in, as the eighteenth run, and its deck ended the
+benches at about 98 minutes; 8 to 12 threads shared 8 cores for most of the run, and every bench's
+CPU seconds rose by a tenth to a third against 49e109d's run. Over their targets in the
+architecture's run table: the lane (1,150 a run), pistep (900 a run), offset (1,000), pi (1,200
+for all three parts: pi_bench_cpu, offset_bench_cpu), model (400), timing, op and dfeloop; the
+flow (9,000) is within its own.
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss; tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -121,7 +127,7 @@ clean-clone CI of a0757b8 (`make model-plots MODEL_BENCH_DIR=...`); the eye at t
 inputs at tt (doc/eye_tt.png) and the model's pulse and eye against the lane's at tt
 (doc/model_tt.png), from the lane of the same run (`make plots LANE_DIR=...`, tools/plot_model.py);
 the channel's loss (doc/channel_loss.png, from its generator); the routed logic
-(doc/logic_layout.png, by-hand flow run D, named in its caption); the pulse at the CTLE output
+(doc/logic_layout.png, by-hand flow run E, named in its caption); the pulse at the CTLE output
 against the slicer inputs at ss (doc/pulse_ss.png, benches/dev/th_frontend.py); the co-design
 budget (doc/budget_tt.png). Every other row of the specification is open; signoff/pending lists
 each one with its reason.
@@ -269,7 +275,7 @@ collapses, fails the bench.
 - Earlier sessions' design runs, still standing: the lane's characterisation in one front-end
   deck from its DC operating point; the logic made smaller through the flow and the platform's
   DRC deck to its end (design run D, *rx16 logic flow*); the code-ramp deck of the interpolator
-  and clkgen at 1-8 ps maximum steps (pistep_deck_cpu); the ff lane with the error slicers' own
+  and clkgen at 1-8 ps maximum steps (pi_bench_cpu); the ff lane with the error slicers' own
   outputs saved and the kickback levers (error_slicer_lane_threshold); the crossed corners of
   every block's shortest bench (*Crossed corners: each block's shortest bench*); the lane's
   run-time levers.

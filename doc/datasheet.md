@@ -65,7 +65,7 @@ doc/registers.md.
 | 300 ppm through the code's wraps | 0 of 24,000 bits wrong over 3.6 wraps | all | model with the RTL | model bench, same run |
 | logic bench on the model | 0 failures in 6 cases (training, too lossy, registers, PRBS errors, saturating slicer, slow DAC) | tt | model with the RTL | logic, design run |
 | DFE taps for 20 dB SISIR at 250 fF | 3 | tt | schematic pulses | budget, design run |
-| logic at 1 GHz, routed | 0 route violations; setup +12.96 ps slow, +80.97 ps fast; hold +54.91 ps slow, +18.13 ps fast; 5 % derate; DRC: 276 markers from the platform's deck, 140 of them from rules that do not fire on the stock gcd example (doc/flow.md); 6,133 cells from synthesis | kit slow and fast Liberty | layout (logic) | flow/run.py by hand on the RTL of 7791ec0 with the flow settings of 3b60221 (design run D, 2026-12-21, doc/flow.md); no LVS (`make lvs` fails as installed) |
+| logic at 1 GHz, routed | 0 route violations; setup +29.23 ps slow, +79.74 ps fast; hold +39.95 ps slow, +19.92 ps fast; 5 % derate; DRC: 187 markers from the platform's deck, 117 of them from rules that flag the stock gcd example too, 14 inside the kit's TIEHIx1 and DFFASRHQNx1, 56 on M4 (doc/flow.md, Markers) | kit slow and fast Liberty | layout (logic) | flow bench in the clean-clone CI of 506e88b (2026-12-22); no LVS (`make lvs` fails as installed) |
 
 ## Margins with every wire load doubled
 

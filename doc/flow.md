@@ -164,8 +164,12 @@ The architecture's run table gives the bench 9,000 CPU s and counts it as four c
 45 minutes. Design run E (four threads, 2026-12-22, by hand): the flow 2,734 CPU s in 950 s of
 wall (the detailed router 579 s of it), OpenSTA about 20 CPU s, the deck in four processes 3,983
 CPU s in 1,023 s of wall (about 1,000 CPU s a process), 5.2 GB at most a process; about 6,700
-CPU s and 33 minutes in all on an otherwise idle machine. The sign-off run's own figures are in
-the README's run table.
+CPU s and 33 minutes in all on an otherwise idle machine. In the clean-clone CI of 506e88b,
+beside seven other runs on 8 cores: the flow 3,665 CPU s in 1,595 s, OpenSTA 15, the deck 5,268
+CPU s (1,292-1,366 a process) in 1,631 s and 5.3 GB at most a process, 8,949 CPU s in all, the
+same 187 markers and slacks as design run H. The sign-off command starts runs in the order of
+the rows that need them, the locked limits' first, so the bench, declared first, started as the
+eighteenth run, 42 minutes in, and ended the benches at about 98 minutes (README, run table).
 
 The earlier runs, with two threads: the flow alone took 3,639 CPU s on the logic in run C and
 3,835 CPU s on the smaller logic in run D. CPU seconds by step (user + system, the flow's own
