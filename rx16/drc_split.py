@@ -27,7 +27,7 @@ class Unit:
     def __init__(self, lines, top):
         self.text = "\n".join(lines)
         self.top = top
-        code = "\n".join(STRING.sub('""', line).split("#")[0] for line in lines)
+        code = "\n".join(_bare(line) for line in lines)
         self.outputs = [_literal(m["name"]) for m in OUTPUT.finditer(_plain("\n".join(_code(line) for line in lines)))]
         assign, forget = ASSIGN.match(code), FORGET.match(code)
         self.forgets = forget["name"] if forget and len(lines) == 1 else None
@@ -58,6 +58,11 @@ def _code(line):
     return line
 
 
+def _bare(line):
+    """A line's code with its strings emptied and its comment cut."""
+    return STRING.sub('""', _code(line))
+
+
 def _plain(text):
     for entity, char in ENTITIES.items():
         text = text.replace(entity, char)
@@ -72,11 +77,11 @@ def _literal(run):
 def _units(script):
     lines, units, i = script.split("\n"), [], 0
     while i < len(lines):
-        first = lines[i].split("#")[0].split()
-        if first and first[0] in OPENS and not re.search(r"\bend\s*$", lines[i].split("#")[0]):
+        first = _bare(lines[i]).split()
+        if first and first[0] in OPENS and not re.search(r"\bend\s*$", _bare(lines[i])):
             depth, j = 0, i
             while j < len(lines):
-                words = STRING.sub('""', lines[j]).split("#")[0].split()
+                words = _bare(lines[j]).split()
                 if words and words[0] in OPENS:
                     depth += 1
                 depth += len(re.findall(r"\bdo\b(?:\s*\|[^|]*\|)?\s*$", " ".join(words)))
@@ -90,7 +95,7 @@ def _units(script):
             units.append(Unit(lines[i:j + 1], False))
             i = j + 1
             continue
-        plain = STRING.sub('""', lines[i]).split("#")[0]
+        plain = _bare(lines[i])
         if plain.count("(") != plain.count(")"):
             raise ValueError(f"drc deck: line {i + 1} does not close its parentheses")
         units.append(Unit([lines[i]], True))
