@@ -140,17 +140,17 @@ Vdd vdd 0 {{vdd}}
 * so its select AOI22s close a loop with no operating point of its own (as the timing bench found)
 Vsel vsel 0 PWL(0 0 100p {{vdd}})
 
-* ---- clocks: a stand-in for clkgen's drivers: its third gain stage (nfin 2) and a copy of
-* clkgen_drv (device for device, checked by tests/test_dfeloop.py), rstn held high ----
+* ---- clocks: a stand-in for clkgen's drivers: an inverter about as strong as its saturating
+* stage (12:8 slvt fins) and a copy of clkgen_drv (device for device, checked by tests/test_dfeloop.py) ----
 {DRIVER}
 * ck0 is high {T_EVAL0 * 1e12 - period / 2:.1f}..{T_EVAL0 * 1e12:.1f} ps, ck180 from {T_EVAL0 * 1e12:.1f} ps, period {period:.0f} ps, at the source;
 * both low before (the reset state); 12 ps source edges
 Vs0 s0 0 PULSE({{vdd}} 0 {T_EVAL0 * 1e12 - period / 2 - 6:.1f}p 12p 12p {period / 2 - 12:.1f}p {period:.0f}p)
 Vs180 s180 0 PULSE({{vdd}} 0 {T_EVAL0 * 1e12 - 6:.1f}p 12p 12p {period / 2 - 12:.1f}p {period:.0f}p)
-Xg0 s0 a0 vdd 0 dfe_sel_inv nf=2
-Xg180 s180 a180 vdd 0 dfe_sel_inv nf=2
-Xd0 a0 ck0 vdd vdd 0 dfeloop_ckdrv
-Xd180 a180 ck180 vdd vdd 0 dfeloop_ckdrv
+Xg0 s0 a0 vdd 0 dfe_sel_inv nf=10
+Xg180 s180 a180 vdd 0 dfe_sel_inv nf=10
+Xd0 a0 ck0 vdd 0 dfeloop_ckdrv
+Xd180 a180 ck180 vdd 0 dfeloop_ckdrv
 Cwa0 a0 0 {{0.15f*wscale*cspread}}
 Cwa180 a180 0 {{0.15f*wscale*cspread}}
 * the lane's load on the two lines besides the slicers and dfe_sel: 30 um of wire, both T/Hs,

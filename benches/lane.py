@@ -132,6 +132,11 @@ def run_lane(setup, codes, dac):
     got = float(np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) % (2 * np.pi) * PERIOD / (2 * np.pi))
     phase_error = None if codes.wanted is None else (got - codes.wanted + PERIOD / 2) % PERIOD - PERIOD / 2
 
+    # the pins, tied to the trained code, reach the interpolator's register at its first ckr edge (a jump
+    # the product never makes): ck0's edges and the dividers' phase from there on (RZ-5)
+    edge_errors, divider_errors, first_ckr = measure.clock_after_jump(
+        t, d["v(xl.ck0)"], d["v(clk1g)"], d["v(xl.ckr)"], half, PERIOD)
+
     # energy: every supply current of the slice flows from vdd (the 20 uA reference included)
     t0, t1 = t_launch + 1e-9, tstop - 0.5e-9
     energy = measure.energy_per_bit(t, d["i(vdd)"], setup.vdd, t0, t1, 1 / UI, current_is="into_plus")
@@ -142,7 +147,8 @@ def run_lane(setup, codes, dac):
     return {"bit_errors": errors, "bits_compared": compared, "latency_bits": latency, "inner_eye_mv": eye * 1e3,
             "energy_pj_per_bit": energy * 1e12, "h0_mv": cursors["h0"] * 1e3, "h1_mv": cursors["h1"] * 1e3,
             "hm1_mv": cursors["h_m1"] * 1e3, "error_bit_mismatches": err_mis, "error_bits_compared": err_cmp,
-            "ck0_phase_ps": got * 1e12, **({} if phase_error is None else {"pi_phase_error_ps": phase_error * 1e12}),
+            "ck0_phase_ps": got * 1e12, "ck0_edge_errors": edge_errors, "divider_phase_errors": divider_errors,
+            "first_ckr_ns": first_ckr * 1e9, **({} if phase_error is None else {"pi_phase_error_ps": phase_error * 1e12}),
             "samples": samples, "sample_index": index, "is_even": is_even}
 
 

@@ -3,7 +3,10 @@
 // unknown and still (no edge at all), then running, then stopped low for 100 ns (clkgen stops
 // clk1g while the slice is in reset: DR-12), then running again. After the release the bus is
 // idle (psel = penable = 0, address and data still X) and the demux bits stay X.
-// At each check it prints the output bits that are X or Z; benches/reset.py reads the lines.
+// At each check it prints the output bits that are X or Z, and at the end the clk1g rises after
+// the release at which the pc pins lay more than one code from the interpolator's register
+// (code 0 while rstn = 0, the pins from each rise on: RZ-5; unknown pins are the checks'
+// count); benches/reset.py reads the lines.
 `timescale 1ns/1ps
 module reset_tb;
     logic        clk1g, rstn;
@@ -27,6 +30,18 @@ module reset_tb;
 
     always #0.5 if (running) clk1g = ~clk1g;
 
+    logic [6:0] pi_code;                  // the interpolator's code register
+    int pc_rises = 0, pc_jumps = 0;
+    always @(posedge clk1g or negedge rstn) begin
+        if (rstn !== 1'b1) pi_code <= '0;
+        else begin
+            pc_rises++;
+            if (!$isunknown(pc) && !$isunknown(pi_code) && 7'(pc - pi_code) > 7'd1 && 7'(pi_code - pc) > 7'd1)
+                pc_jumps++;
+            pi_code <= pc;
+        end
+    end
+
     task automatic report(input string when);
         int n;
         n = 0;
@@ -47,6 +62,8 @@ module reset_tb;
         #0.2 rstn = 1'b1;
         psel = 1'b0; penable = 1'b0;
         #5 report("5 cycles after the release");
+        #100 $display("reset pc: %0d of %0d clk1g rises after the release moved the pins more than one code",
+                      pc_jumps, pc_rises);
         $display("reset test finished");
         $finish;
     end

@@ -49,8 +49,9 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 RESET = 0.3e-9          # rstn rises here (the lane's reset), 20 ps ramp
 PAIRS = 24              # even/odd bit pairs sent (48 bits, 6 words)
-T_FIRST = 0.67e-9       # the first pair's even level is taken at ck0's rise near here (32 ps after the
-                        # sine's rising crossing at tt, 60 ps at ss with doubled wires)
+T_FIRST = 0.63e-9       # the first pair's even level is taken at ck0's rise near here: the bench samples
+                        # then lie within 8 ps of their nominal phase, half a period from the levels' ramps,
+                        # at ss, tt and ff (clock path design runs of 2026-12-22)
 TSTOP = T_FIRST + PAIRS * PERIOD + 1.4e-9   # the last bits through the demux to a clk1g edge
 SETTLE = 1.2e-9         # slack and bits are counted from here: the clock path's self-bias settles
 MIN_BITS = 40           # each demux must give at least 5 words of the pattern after SETTLE

@@ -33,42 +33,51 @@ Cm3 m3 vss {0.15f*wscale*cspread}  $ wire
 Cs1 s1 vss {0.15f*wscale*cspread}  $ wire
 Cs2 s2 vss {0.15f*wscale*cspread}  $ wire
 .ends clkgen_dffr
-.subckt clkgen_rx in y rstn vdd vss
-Cc in a {20f*cspread}  $ AC coupling: a rests at its own trip point, whatever the PI's common mode; 96% of the swing passes
-Rf a y {10k*rspread}  $ self-bias; 10 kohm x 21 fF: 0.2 ns, settled within four cycles of reset; 8 GHz passes
-Np y a vdd vdd pmos_lvt l=20n nfin=4  $ 8 GHz gain 2 at tt; with 2 fins Rf (8 kohm at R -20%) fed forward enough to cancel it: ck0 40% at ss
-Nn y a vss vss nmos_lvt l=20n nfin=4  $ as Np
-Nra a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: a 0.38-0.49 V, y 0.06-0.24 V, the stages after at the rails; 1 fin: 3 held ck0 irregular to 1.6 ns at ss, wires x2; off in use
+.subckt clkgen_linu in y rstn vdd vss
+Cc in a {20f*cspread}  $ AC coupling: a rests at this stage's own trip point, so no offset before it reaches the decision
+Rf a y {20k*rspread}  $ self-bias; 10 kohm loaded the output enough to take a third of the gain
+Np y a vdd vdd pmos_slvt l=20n nfin=8  $ slvt: 28 uA at the trip point at ss, gain 3 at 8 GHz (lvt, 4 fins, 10 kohm: 1.0)
+Nn y a vss vss nmos_slvt l=20n nfin=8  $ as Np
+Nru a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: a 0.39-0.48 V, y at 30-80 mV; off in use
 Ca a vss {0.15f*wscale*cspread}  $ wire
-.ends clkgen_rx
-.subckt clkgen_drv a y rstn vdd vss
-Np1 b a vdd vdd pmos_lvt l=20n nfin=7  $ 7 P against 9 + 10 N: duty 49.7-51.0% at the corners and crossings (5 against 10 + 10: 52.6% at tt)
-Npr b rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: ck0 = ck180 = 0 (LR-2), gated on a full swing (on a gain stage 15-18 mV of offset stuck ck0 at ss); off in use
-Nn1 b a xr vss nmos_lvt l=20n nfin=9  $ in series with Nnr: with Np1, the trip point for 50% duty
-Nnr xr rstn vss vss nmos_lvt l=20n nfin=10  $ reset: opens the pull-down; 10 fins, on in use
-Npx xr rstn vdd vdd pmos_lvt l=20n nfin=1  $ holds the stack node in reset; off in use
-Cxr xr vss {0.15f*wscale*cspread}  $ wire
-Np2 y b vdd vdd pmos_lvt l=20n nfin=25  $ rail to rail at ss with doubled wires (16 fins: 0.01-0.64 V of 0.665); P:N 5:4, so doubled wires move the duty half as much as 8:7 did
-Nn2 y b vss vss nmos_lvt l=20n nfin=20  $ with Np2
+.ends clkgen_linu
+.subckt clkgen_lind in y rst vdd vss
+Cc in a {20f*cspread}  $ as clkgen_linu
+Rf a y {20k*rspread}  $ as clkgen_linu
+Np y a vdd vdd pmos_slvt l=20n nfin=8  $ as clkgen_linu
+Nn y a vss vss nmos_slvt l=20n nfin=8  $ as clkgen_linu
+Nrd a rst vss vss nmos_lvt l=20n nfin=1  $ reset the other way: a 0.16-0.20 V, y within 60 mV of vdd; the previous stage's rise at release kicks a towards its trip point, not past it; off in use
+Ca a vss {0.15f*wscale*cspread}  $ wire
+.ends clkgen_lind
+.subckt clkgen_sat in y ck rstn vdd vss
+Cc in a {20f*cspread}  $ AC coupling, as clkgen_linu
+Rf a ck {8k*rspread}  $ self-bias from the chain's own clock: the loop holds the clock's mean at this stage's trip point, so the drivers' duty error is divided by 1 + vdd/(pi A); 0.2 ns with a's 25 fF
+Np y a vdd vdd pmos_slvt l=20n nfin=12  $ the first saturating stage, about 0.15 V of input at ss; 12:8 puts the clock's duty at 50.2-50.8% at the three corners
+Nn y a vss vss nmos_slvt l=20n nfin=8  $ as Np
+Nru a rstn vdd vdd pmos_lvt l=20n nfin=4  $ reset: holds a at 0.47-0.58 V against Rf to the low clock, y within 50 mV of ground; with 1 fin a rested at its trip point
+Ca a vss {0.15f*wscale*cspread}  $ wire
+.ends clkgen_sat
+.subckt clkgen_drv a y vdd vss
+Np1 b a vdd vdd pmos_lvt l=20n nfin=18  $ lvt: the loop holds the clock's mean, so its trip point need not match the sat stage's; with slvt here the ff timing deck stopped at a clock edge (time step too small)
+Nn1 b a vss vss nmos_lvt l=20n nfin=12  $ as Np1
+Np2 y b vdd vdd pmos_lvt l=20n nfin=35  $ the clock line: the T/Hs, slicers, dfe_sel, demux and divider; 25 fins gave slower edges, and a T/H switch's 15 mV moves its instant by 15 mV over the edge's slope
+Nn2 y b vss vss nmos_lvt l=20n nfin=28  $ P:N 5:4 as before, so doubled wires move the duty little
 Cb b vss {0.15f*wscale*cspread}  $ wire
 .ends clkgen_drv
 
 .subckt clkgen inp inn rstn ck0 ck180 ck4 ck2 clk1g ckr vdd vss
-* ---- CML to CMOS: two identical chains, no cross-coupled pair (it sat at its metastable point
-* at the self-biased operating point), so the edges stay complementary ----
-Xrxp inp ap rstn vdd vss clkgen_rx  $ self-biased first stage, inp's chain
-Xrxn inn an rstn vdd vss clkgen_rx  $ as Xrxp, inn's chain
-Np2p bp ap vdd vdd pmos_lvt l=20n nfin=2  $ second gain stage: at its input's trip point too
-Nn2p bp ap vss vss nmos_lvt l=20n nfin=2  $ as Np2p
-Np2n bn an vdd vdd pmos_lvt l=20n nfin=2  $ as Np2p
-Nn2n bn an vss vss nmos_lvt l=20n nfin=2  $ as Np2p
-Np3p cp bp vdd vdd pmos_lvt l=20n nfin=2  $ third stage: rail to rail from 0.1 V of input swing
-Nn3p cp bp vss vss nmos_lvt l=20n nfin=2  $ as Np3p
-Np3n cn bn vdd vdd pmos_lvt l=20n nfin=2  $ as Np3p
-Nn3n cn bn vss vss nmos_lvt l=20n nfin=2  $ as Np3p
-* ---- clock buffers ----
-Xd0 cn ck0 rstn vdd vss clkgen_drv  $ cn is inn inverted three times, so ck0 (two more) is in phase with inp
-Xd180 cp ck180 rstn vdd vss clkgen_drv  $ as Xd0
+* ---- CML to CMOS, one chain a side (doc/pi.md, the clock path's budget): two AC-coupled linear
+* stages, each self-biased at its own trip point, then the first saturating stage, self-biased from
+* the chain's clock, and the driver. No stage is DC-coupled to another's offset before the decision ----
+Xrst rstn rst vdd vss clkgen_inv  $ active-high reset for the stages reset low
+Xl1p inn a1p rstn vdd vss clkgen_linu  $ ck0's chain: inn inverted five times, in phase with inp
+Xl2p a1p a2p rst vdd vss clkgen_lind
+Xs3p a2p a3p ck0 rstn vdd vss clkgen_sat
+Xd0 a3p ck0 vdd vss clkgen_drv
+Xl1n inp a1n rstn vdd vss clkgen_linu  $ ck180's chain, as ck0's from inp
+Xl2n a1n a2n rst vdd vss clkgen_lind
+Xs3n a2n a3n ck180 rstn vdd vss clkgen_sat
+Xd180 a3n ck180 vdd vss clkgen_drv
 * ---- dividers: ck4 toggles on ck0's rise, ck2 on ck4's, clk1g on ck2's ----
 Xf4 q4b ck0 q4 q4b rstn vdd vss clkgen_dffr  $ /2 of ck0, q4 = 0 in reset
 Xf2 q2b q4 q2 q2b rstn vdd vss clkgen_dffr  $ as Xf4, of q4
@@ -86,12 +95,13 @@ Xbra q1 qrx vdd vss clkgen_inv  $ ckr buffer, first stage
 Npr ckr qrx vdd vdd pmos_lvt l=20n nfin=2  $ the PI's local clock buffer and wire
 Nnr ckr qrx vss vss nmos_lvt l=20n nfin=2  $ as Npr
 * ---- wire load on every internal net ----
-Cap ap vss {0.15f*wscale*cspread}  $ wire
-Can an vss {0.15f*wscale*cspread}  $ wire
-Cbp bp vss {0.15f*wscale*cspread}  $ wire
-Cbn bn vss {0.15f*wscale*cspread}  $ wire
-Ccp cp vss {0.15f*wscale*cspread}  $ wire
-Ccn cn vss {0.15f*wscale*cspread}  $ wire
+Crst rst vss {0.15f*wscale*cspread}  $ wire
+Ca1p a1p vss {0.15f*wscale*cspread}  $ wire
+Ca2p a2p vss {0.15f*wscale*cspread}  $ wire
+Ca3p a3p vss {0.15f*wscale*cspread}  $ wire
+Ca1n a1n vss {0.15f*wscale*cspread}  $ wire
+Ca2n a2n vss {0.15f*wscale*cspread}  $ wire
+Ca3n a3n vss {0.15f*wscale*cspread}  $ wire
 Cq4 q4 vss {0.15f*wscale*cspread}  $ wire
 Cq4b q4b vss {0.15f*wscale*cspread}  $ wire
 Cq2 q2 vss {0.15f*wscale*cspread}  $ wire

@@ -5,7 +5,8 @@ Every finding of the reviews so far, in one table: the plan's review (*rx16 plan
 review*, DR-1 to DR-14), the second review of the plan (R2-1 to R2-4) and the review of the first
 lane (LR-1 to LR-10), the review of the second landing (RV-1 to RV-7) and its reading of the
 changed plan (RR-1 to RR-5), and the review of the reset state's landing (RW-1 to RW-6) and its
-reading of the changed plan (RX-1 to RX-5). Severity: **high**, a binding row fails or bad data passes unseen; **medium**,
+reading of the changed plan (RX-1 to RX-5), and the review at b27c5ad (RY-1 to RY-5) with its reading
+of the changed plan (RZ-1 to RZ-5). Severity: **high**, a binding row fails or bad data passes unseen; **medium**,
 a cost or a margin the specification needs; **low**, a record or a lesser margin. "Not built yet"
 means exactly that; each such finding also stands in signoff/pending under its id. Figures are
 from the schematic and name their run; "CI" is the clean-clone ``.ci/run`` that the README's
@@ -198,8 +199,9 @@ results table quotes.
      - medium
      - Mismatch on pi, clkgen and th in the pi bench's skew part (bench piskew).
      - Project rows pi_sampling_skew (at most 2.5 ps) and pi_skew_dead_seeds (0) at ss, 32 fixed
-       seeds, each T/H's instant from a ramp held on both slopes. Unmet: 20 of 32 seeds stop a
-       clock in clkgen (pending pi_skew_dead_seeds).
+       seeds, each T/H's instant from a ramp held on both slopes; each seed's duty printed beside
+       its spacing. With clkgen rebuilt (RY-1, RZ-1) no seed stops; the worst spacing error is
+       over 2.5 ps (pending pi_sampling_skew, three recorded attempts).
    * - LR-6
      - low
      - This table replaces the two earlier ones.
@@ -394,3 +396,66 @@ results table quotes.
      - flow_drc printed by rule in the sign-off run. The sign-off command starts its runs in the
        order of the rows that need them, the locked limits' first, so the flow starts as the
        eighteenth run, not the first (*rx16 logic flow*, CPU).
+   * - RY-1
+     - high
+     - clkgen rebuilt to a per-seed error budget (*rx16 interpolator benches*, the clock path
+       under mismatch): each chain two AC-coupled linear stages self-biased at their own trip
+       points, the first saturating stage biased from the chain's own clock, then the driver; no
+       DC-coupled stage ahead of the decision. The lane, op and energy rows held.
+     - piskew at ss: pi_skew_dead_seeds 0 of 32 and the worst spacing error with its seed, each
+       seed's duty beside it; the lane at tt, ss and ff and each with doubled wires; op at every
+       corner and crossing; energy_per_bit at tt.
+   * - RY-2
+     - high
+     - One pi bench at every corner on clkgen's own 1 GHz ckr, +1 through every code and the
+       wrap with a -1 dip inside the ramp at each quadrant carry; INL, DNL, glitches and, at ss,
+       the settle figure and the time-step proof from the same run. pistep and pisettle retired.
+     - pi at tt, ss and ff (rows pi_inl at ss, pi_step_glitches at every corner, pi_settle at ss).
+   * - RY-3
+     - high
+     - Not built yet (the threshold DAC's settle, the offset bench's 32 seeds).
+     - Pending offset_bench_cpu, slicer_seeds.
+   * - RY-4
+     - high
+     - Not built yet (the trimmed residual's cause).
+     - Pending slicer_offset.
+   * - RY-5
+     - medium
+     - The interpolator's pins come from cdr_mm's phase in every mode; PC_OVR is a target walked
+       one code a cycle the shorter way round, and clearing pc_ovr leaves the phase there
+       (rtl/cdr_mm.sv, rtl/rx16_logic.sv).
+     - The logic bench's pin check on every clk1g rise of every case (at most one code a cycle,
+       and the walk's code while pc_ovr is set) through reset, override set, written and
+       cleared, restart and train_en, with its override case; tests/test_cdr_walk.py (cdr_mm
+       alone: 106 -> 0 through 127, a turn mid-walk, 64 away, cleared); the reset test's
+       pc_jumps; a planted jump caught (tests/faults/logic_pc_override_jumps.patch).
+   * - RZ-1
+     - high
+     - The budget over every term, in *rx16 interpolator benches*: offset over slope of the
+       DC-coupled stages (none left before the decision), the saturating stage's duty (its bias
+       from the clock divides the drivers' error by 1 + vdd/(pi A)), the loop's detector (that
+       stage's own trip point through a resistor, no active detector), the drivers and the T/H
+       switches; every self-biased stage with its own reset device.
+     - piskew at ss (as RY-1); design runs with mismatch on one part at a time (8 seeds each,
+       recorded with the budget); op at every corner and crossing.
+   * - RZ-2
+     - medium
+     - The -1 steps as dips inside the ramp (eight cycles), each code also read at 0.5 ns, the
+       20 ns hold on 7 -> 8 at ss.
+     - pi at ss: settle_ps on 7 -> 8 and cpu_s at each corner.
+   * - RZ-3
+     - high
+     - Not built yet (the ladder's switches widened with a lower-impedance ladder).
+     - Pending slicer_offset, offset_bench_cpu.
+   * - RZ-4
+     - high
+     - Not built yet for the offset bench; the README's run table from the clean-clone run, with
+       the flow bench's CPU as the ratio between machines.
+     - Pending ci_time.
+   * - RZ-5
+     - high
+     - As RY-5; the lane counts ck0's edges and checks the dividers' phase from the register's
+       first ckr edge, where its pins, tied to the trained code, arrive at once.
+     - The lane at every corner: divider_phase_errors (project row lane_divider_phase, 0) and
+       ck0_edge_errors (the jump's own short or long pulse about 0.1 ns after that edge,
+       printed); tests/test_clock_after_jump.py.

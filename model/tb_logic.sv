@@ -77,9 +77,8 @@ module tb_logic;
     if (locked && t_locked < 0.0) t_locked = t;
     if (flag && t_flag < 0.0) t_flag = t;
     if (t > tlimit + 2e-6) begin
-      $display("fail: the case did not end by %.1f us", (tlimit + 2e-6) * 1e6);
-      $display("end");
-      $finish;
+      fail($sformatf("the case did not end by %.1f us", (tlimit + 2e-6) * 1e6));
+      close();
     end
   end
 
@@ -91,10 +90,60 @@ module tb_logic;
     if (stb_o) begin $fdisplay(f_s, "1 %.6e %.9e", afe.u_th.t_hold, yo); n_rec++; end
   end
 
+  // ---- the interpolator's pins (RY-5, RZ-5), every clk1g cycle of every case from reset on:
+  // at most one code a cycle, 127 <-> 0 one code, against the code of the cycle before (the
+  // interpolator's register holds 0 in reset); and while the override is set, the walk's own
+  // code: a code towards its target the shorter way round (64 away: down), held there
+  int pc_cycles = 0, pc_jumps = 0, walk_cycles = 0, walk_errors = 0;
+  logic [6:0] pc_held = '0, walk_pc;
+  logic walk_due = 1'b0;
+
+  function automatic logic [6:0] walk_step(input logic [6:0] from, input logic [6:0] to);
+    logic [6:0] to_go;
+    to_go = to - from;
+    return (to_go == 7'd0) ? from : to_go[6] ? from - 7'd1 : from + 7'd1;
+  endfunction
+
+  function automatic int codes_apart(input logic [6:0] a, input logic [6:0] b);
+    logic [6:0] x;
+    x = a - b;
+    return x[6] ? 128 - int'(x) : int'(x);
+  endfunction
+
+  always @(posedge clk1g) begin                  // each edge reads the codes of the cycle before
+    pc_cycles++;
+    if (codes_apart(pc, pc_held) > 1) begin
+      pc_jumps++;
+      if (pc_jumps <= 3) fail($sformatf("the pc pins jumped %0d -> %0d in one clk1g cycle at %.4f us", pc_held,
+                                        pc, t * 1e6));
+    end
+    if (walk_due) begin
+      walk_cycles++;
+      if (pc != walk_pc) begin
+        walk_errors++;
+        if (walk_errors <= 3) fail($sformatf("override: pc %0d where the walk gives %0d at %.4f us", pc, walk_pc,
+                                             t * 1e6));
+      end
+    end
+    walk_due = logic_.pc_ovr;                   // as the register stands through this edge
+    walk_pc = walk_step(pc, logic_.pc_val);
+    pc_held = pc;
+  end
+
+  task automatic close();                         // the pins' figures, then the end
+    $display("pc_cycles = %0d", pc_cycles);
+    $display("pc_jumps = %0d", pc_jumps);
+    $display("walk_cycles = %0d", walk_cycles);
+    $display("walk_errors = %0d", walk_errors);
+    $display("fails = %0d", fails);
+    $display("end");
+    $finish;
+  endtask
+
   // pins that training drives, to see them hold once it has stopped
   int moves = 0;
   logic watch = 1'b0;
-  logic [61:0] pins, pins_last;
+  logic [65:0] pins, pins_last;
   assign pins = {pc, pk, cal, frc, fval, c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo};
   always @(posedge clk1g) begin
     if (watch && pins != pins_last) moves++;
@@ -171,6 +220,27 @@ module tb_logic;
   localparam logic [31:0] MASK [NRW] = '{32'hff, 32'h0, 32'hff7f, 32'hffffff, 32'hffffff, 32'h7f,
                                          32'h01ff01ff, 32'h01ff01ff, 32'h01ff01ff};
 
+  // PC_OVR written with the override set: the pins follow (task follow) from the code they hold
+  // after the write's edge, a code a cycle, there in as many cycles as the shorter way has codes
+  // and held for `hold` cycles more
+  task automatic follow(input logic [6:0] target, input int hold, inout int checks, output int steps);
+    steps = codes_apart(target, pc);
+    cycles(steps);
+    @(negedge clk1g);
+    checks++;
+    if (pc != target) fail($sformatf("override: pc %0d after %0d cycles, at %0d expected", pc, steps, target));
+    cycles(hold);
+    @(negedge clk1g);
+    checks++;
+    if (pc != target) fail($sformatf("override: pc %0d, held at %0d expected", pc, target));
+  endtask
+
+  task automatic walk_to(input logic [6:0] target, input int hold, inout int checks);
+    int steps;
+    wr32(8'h14, {25'd0, target});
+    follow(target, hold, checks, steps);
+  endtask
+
   task automatic case_regs();
     logic [31:0] v, v2, x;
     logic e;
@@ -213,25 +283,40 @@ module tb_logic;
                                                A_RW[i], x, v, x & MASK[i]));
       end
     end
-    // 5. overrides on the pins: pc_ovr with pc_val, code_ovr with the six codes, pk
-    wr32(8'h14, 32'd85);
+    // 5. overrides on the pins, training off. PC_OVR is a target: the phase walks to it a code
+    // a cycle the shorter way round and holds there (the walk of each cycle is the observer's:
+    // walk_errors); a new target written while it walks turns it; cleared, the phase stays.
+    cycles(64);                                   // section 4's walk to 90 has ended
+    checks++;
+    if (pc != 7'd90) fail($sformatf("pc_ovr: pc %0d, PC_OVR's 90 expected", pc));
+    walk_to(7'd85, 20, checks);                   // 5 codes down
+    walk_to(7'd10, 20, checks);                   // 53 up through 127 -> 0, not 75 down
+    wr32(8'h14, 32'd120);                         // 18 down through 0 ...
+    cycles(4);
+    v = {25'd0, pc};
+    walk_to(7'd60, 20, checks);                   // ... turned: up to 60
+    checks++;
+    if (v[6:0] > 7'd10) fail($sformatf("towards 120 from 10 the pins went up to %0d, not down through 0", v[6:0]));
     wr32(8'h18, {7'd0, 9'h05a, 7'd0, 9'h1a5});    // dle, dhe
     wr32(8'h1c, {7'd0, 9'h10f, 7'd0, 9'h0f0});    // dho, ee
     wr32(8'h20, {7'd0, 9'h0cc, 7'd0, 9'h133});    // eo, dlo
     wr32(8'h00, 32'h38);                          // code_ovr, pc_ovr, pk = 2
     cycles(3);
     checks++;
-    if (pc != 7'd85) fail($sformatf("pc_ovr: pc %0d, 85 expected", pc));
+    if (pc != 7'd60) fail($sformatf("pc_ovr: pc %0d, held at 60 expected", pc));
     checks++;
     if (c_dhe != 9'h1a5 || c_dle != 9'h05a || c_ee != 9'h0f0 || c_dho != 9'h10f || c_dlo != 9'h133
         || c_eo != 9'h0cc)
       fail($sformatf("code_ovr: codes %0d %0d %0d %0d %0d %0d", c_dhe, c_dle, c_ee, c_dho, c_dlo, c_eo));
     checks++;
     if (pk != 2'd2) fail($sformatf("pk: %0d, 2 expected", pk));
-    wr32(8'h00, 32'h0);                           // released: the loop's phase kept the override
-    cycles(3);
+    wr32(8'h14, 32'd100);                         // a target, then cleared two cycles into its walk
+    wr32(8'h00, 32'h0);
+    v = {25'd0, pc};
+    cycles(100);
     checks++;
-    if (pc != 7'd85) fail($sformatf("after pc_ovr: pc %0d, 85 kept expected", pc));
+    if (pc != v[6:0] || pc == 7'd60 || pc == 7'd100)
+      fail($sformatf("after pc_ovr: pc %0d, %0d kept (short of 60 and 100) expected", pc, v[6:0]));
     checks++;
     if (c_dhe == 9'h1a5 && c_ee == 9'h0f0) fail("code_ovr released: the pins kept the override");
     $display("reg_checks = %0d", checks);
@@ -274,6 +359,69 @@ module tb_logic;
     $display("locked_end = %0d", locked);
   endtask
 
+  // waits for locked to rise within T_LOCK of now: the time it took (us), or -1
+  task automatic relock(output real took);
+    real t0;
+    t0 = t;
+    while (locked && t < t0 + 1e-6) @(posedge tick);
+    while (!locked && !flag && t < t0 + 20e-6) @(posedge tick);
+    took = locked ? (t - t0) * 1e6 : -1.0;
+  endtask
+
+  // The override on a trained lock (RY-5, RZ-5): the phase walked to 106 and then to PC_OVR's 0
+  // the short way, up through 127; a target written while it walks; cleared with the loop held
+  // it stays, and the loop goes on from there; restart and train_en toggled lock again.
+  task automatic case_override();
+    logic [6:0] p;
+    int checks, steps;
+    real took;
+    checks = 0;
+    while (!locked && !flag && t < tlimit) @(posedge tick);
+    @(posedge tick);
+    $display("locked_us = %.4f", t_locked * 1e6);
+    if (!locked) begin
+      fail("no lock");
+      return;
+    end
+    run_to(t_locked + 0.5e-6);
+    $display("lock_pc = %0d", pc);
+    wr32(8'h14, 32'd106);
+    wr32(8'h00, 32'h13);                          // pc_ovr set, training and PRBS on
+    follow(7'd106, 50, checks, steps);
+    wr32(8'h14, 32'd0);                           // RZ-5's case: from 106 to PC_OVR's reset value
+    follow(7'd0, 50, checks, steps);
+    $display("walk_106_to_0_cycles = %0d", steps);
+    checks++;
+    if (steps != 22) fail($sformatf("from 106 to 0 in %0d cycles, 22 (up through 127) expected", steps));
+    wr32(8'h14, 32'd40);
+    cycles(10);
+    walk_to(7'd100, 50, checks);                  // turned: down through 0
+    wr32(8'h00, 32'h83);                          // cleared with the loop held: stays
+    p = pc;
+    cycles(200);
+    checks++;
+    if (pc != p) fail($sformatf("cleared with cdr_hold: pc %0d, %0d kept expected", pc, p));
+    wr32(8'h00, 32'h03);                          // the loop goes on from there
+    cycles(1000);
+    $display("loop_pc = %0d", pc);
+    wr32(8'h04, 32'h1);                           // restart: trim, then the loop from where it is
+    relock(took);
+    $display("restart_lock_us = %.4f", took);
+    checks++;
+    if (took < 0.0 || took > 20.0) fail("no lock after restart");
+    wr32(8'h00, 32'h02);                          // train_en cleared: idle, the phase held
+    p = pc;
+    cycles(500);
+    checks++;
+    if (pc != p) fail($sformatf("training idle: pc %0d, %0d kept expected", pc, p));
+    wr32(8'h00, 32'h03);
+    relock(took);
+    $display("retrain_lock_us = %.4f", took);
+    checks++;
+    if (took < 0.0 || took > 20.0) fail("no lock after train_en set again");
+    $display("ovr_checks = %0d", checks);
+  endtask
+
   // the error slicers' codes once the trim has ended: the highest and the lowest
   int ee_max = 0, ee_min = 511;
   always @(posedge clk1g) if (logic_.trim_done && !cal) begin
@@ -306,7 +454,7 @@ module tb_logic;
     s = 7'h7f;                                   // PRBS7, x^7 + x^6 + 1, from all ones (rx16/prbs.py)
     for (int i = 0; i < 127; i++) begin s = {s[5:0], s[6] ^ s[5]}; pat[i] = s[0]; end
     if (!$value$plusargs("case=%s", name)) $fatal(1, "tb_logic: +case= is missing");
-    if (!$value$plusargs("tlimit=%f", tlimit)) tlimit = 22e-6;
+    if (!$value$plusargs("tlimit=%f", tlimit)) tlimit = (name == "override") ? 40e-6 : 22e-6;
     lossy = name == "lossy";
     os_e = (name == "sat") ? -0.2 : 0.0;
     rstn = 1'b0; psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0; flip = '0;
@@ -319,12 +467,11 @@ module tb_logic;
       "regs":  case_regs();
       "prbs":  case_prbs();
       "sat":   case_sat();
+      "override": case_override();
       default: $fatal(1, "tb_logic: no case %s", name);
     endcase
     $fdisplay(f_s, "# end %.6e", t);
     $fclose(f_s);
-    $display("fails = %0d", fails);
-    $display("end");
-    $finish;
+    close();
   end
 endmodule

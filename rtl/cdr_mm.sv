@@ -5,8 +5,8 @@ module cdr_mm (
     input  logic        start,          // pulse: frequency cleared
     input  logic        en,             // track
     input  logic        coast,          // phase += freq alone, freq held (use_word low meanwhile)
-    input  logic        load,           // phase taken from load_pc (code override)
-    input  logic [6:0]  load_pc,
+    input  logic        walk,           // the phase walks to target a code a cycle, the shorter way
+    input  logic [6:0]  target,         // round, and holds there; the loop's update is off
     input  logic [15:0] d,
     input  logic [15:0] e,
     input  logic        mode,           // lms's error slicer mode for this word
@@ -53,6 +53,8 @@ module cdr_mm (
     logic signed [9:0]  f_sel;          // frequency step: ki push + ki, - ki or 0
     logic signed [17:0] step;           // this word's phase step (proportional and frequency)
     logic signed [9:0]  dfreq;          // and frequency step, -383..381, registered
+    logic [6:0]         to_go;          // target less pc, modulo 128: 1..63 up, 64..127 down
+    logic [6:0]         pc_walk;        // pc, or a code towards the target
 
     assign pc   = ph_hi + 7'(ph_c);
     assign freq = {9'(fr_hi + 9'(fr_c)), fr_lo};
@@ -107,6 +109,9 @@ module cdr_mm (
         // most half a code, so their sum moves pc one code at most
         fr_top = (fr_hi > 9'sd62) || (fr_hi == 9'sd62 && fr_c);
         fr_bot = (fr_hi < -9'sd64) || (fr_hi == -9'sd64 && !fr_c);
+        // the walk: a compare and a step of the code, the shorter way round (64 away: down)
+        to_go   = target - pc;
+        pc_walk = (to_go == 7'd0) ? pc : to_go[6] ? pc - 7'd1 : pc + 7'd1;
     end
 
     // Reset: the phase (pc, on the pins), the frequency (read over APB) and the sweeps' count.
@@ -127,7 +132,7 @@ module cdr_mm (
                 fr_hi <= '0;
                 fr_lo <= '0;
                 fr_c  <= 1'b0;
-            end else if (en && !coast) begin
+            end else if (en && !coast && !walk) begin
                 // held within 512 of an end while the step points past it
                 if (!(fr_top && !dfreq[9]) && !(fr_bot && dfreq[9])) begin
                     fr_hi <= fr_hi + 9'(fr_c) - 9'(dfreq[9]);
@@ -135,8 +140,8 @@ module cdr_mm (
                     fr_c  <= fr_lo_nx[9];
                 end
             end
-            if (load) begin
-                ph_hi <= load_pc;
+            if (walk) begin
+                ph_hi <= pc_walk;
                 ph_lo <= '0;
                 ph_c  <= 1'b0;
             end else if (en) begin

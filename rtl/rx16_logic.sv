@@ -44,7 +44,6 @@ module rx16_logic #(
     logic        mode, use_word, lms_sat, lms_settled;
     logic signed [9:0] dlev, h1;
     logic [8:0]  l_dhe, l_dle, l_ee, l_dho, l_dlo, l_eo;
-    logic [6:0]  cdr_pc;
     logic signed [17:0] freq;
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [1:0]  vote;           // the detector's output, kept for benches that probe it
@@ -75,8 +74,8 @@ module rx16_logic #(
 
     cdr_mm u_cdr (
         .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en && !cdr_hold), .coast(check),
-        .load(pc_ovr), .load_pc(pc_val), .d, .e, .mode, .use_word(use_word && !check), .kp, .ki,
-        .push, .pc(cdr_pc), .vote, .freq);
+        .walk(pc_ovr), .target(pc_val), .d, .e, .mode, .use_word(use_word && !check), .kp, .ki,
+        .push, .pc, .vote, .freq);
 
     prbs_chk u_prbs (
         .clk(clk1g), .rst_n, .en(prbs_en), .clr(prbs_clr), .d, .locked(prbs_lock),
@@ -92,7 +91,6 @@ module rx16_logic #(
         .st_prbs_errors(prbs_errors), .st_dlev(dlev), .st_h1(h1), .st_pc(pc), .st_freq(freq),
         .t_dhe, .t_dle, .t_ee, .t_dho, .t_dlo, .t_eo);
 
-    assign pc   = pc_ovr ? pc_val : cdr_pc;
     assign fval = frc && trim_fval;
     assign flag = flag_lossy || flag_trim;
 

@@ -58,11 +58,11 @@ def dac_settling(setup, common):
     return t[keep] - DAC_T_STEP, v[keep] - before
 
 
-AP_RAMP = (0.95e-9, 1.45e-9, 1.95e-9)   # the T/Hs' differential input rises, then falls back, over these
+AP_RAMP = (1.95e-9, 2.45e-9, 2.95e-9)   # the T/Hs' differential input rises, then falls back, over these
 AP_RAMP_V = 0.24                     # by this much (V differential): 0.48 mV a ps, inside the T/H's range
-AP_UP = (1.0e-9, 1.44e-9)            # falls kept on the rise and on the fall, three or four of each clock:
-AP_DOWN = (1.5e-9, 1.94e-9)          # at ss ck180's falls came 146 ps apart until 0.8 ns after the reset
-AP_STOP = 2.0e-9                     # (design run), and a ramp from 0.40 ns missed its line by 2 mV
+AP_UP = (2.0e-9, 2.44e-9)            # falls kept on the rise and on the fall, three or four of each clock,
+AP_DOWN = (2.5e-9, 2.94e-9)          # after clkgen's AC-coupled stages have recovered from reset (2.0 ns
+AP_STOP = 3.0e-9                     # at ss, decks.PI_READ_FROM); a ramp from 0.40 ns missed its line by 2 mV
 
 
 def aperture_lines(common):

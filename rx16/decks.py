@@ -553,10 +553,10 @@ def frontend(setup, pk, slicers, guess, phases=FE_PHASES, t_launch=0.05e-9, held
 
 # ---------------------------------------------------------------- 1b. interpolator code table
 
-PI_READ_FROM = 1.2e-9    # ck0's falls at a static code are read from here to the run's end, 1.0 ns after the
-PI_READ_SPAN = 0.4e-9    # reset's release at 0.2 ns: at ss ck0 still drifts by 0.1 ps a period at 1.2 ns (the
-                         # reading 38.20 ps against 38.05 in two-cycle code tables, 38.33 from 1.0 ns), at tt and
-                         # ff it has settled by 0.8 ns (design runs; code table runs of 6115491's CI)
+PI_READ_FROM = 2.2e-9    # ck0's falls at a static code are read from here to the run's end, 2.0 ns after the
+PI_READ_SPAN = 0.4e-9    # reset's release at 0.2 ns: clkgen's AC-coupled stages recover from their reset levels
+                         # one after another, and at ss ck0's fall is within 0.1 ps of its settled phase from
+                         # 2.0 ns (1.5 ns at tt, 1.0 at ff; design runs of the clock path, doc/pi.md)
 
 
 def pi_code_lines(code, t_reset=0.2e-9, th_in="vcmx vcmx", smooth=False):
@@ -740,9 +740,9 @@ def lane_deck(setup, codes, bits, t_launch, tstop, smooth, options):
              "vrst rstn_s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "rrst rstn_s rstn 100",
              "xl " + " ".join(pins) + f" {qd} {qe} clk1g vdd 0 rx_lane"]
     lines += [f".options {options}"] if options else []
-    probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)"]
+    probes = ["v(xl.the_p,xl.the_n)", "v(xl.tho_p,xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "v(xl.ckr)", "i(vdd)"]
     probes += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)] + ["v(ckip,ckin)"]
-    saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "i(vdd)",
+    saves = ["v(xl.the_p)", "v(xl.the_n)", "v(xl.tho_p)", "v(xl.tho_n)", "v(xl.ck0)", "v(xl.ck180)", "v(clk1g)", "v(xl.ckr)", "i(vdd)",
              "v(ckip)", "v(ckin)"]
     saves += [f"v(qd{i})" for i in range(8)] + [f"v(qe{i})" for i in range(8)]
     lines += [f".tran {LANE_STEP:.4g} {tstop:.4g} 0 {LANE_TMAX:.4g}", ".save " + " ".join(saves), ".control",

@@ -221,3 +221,49 @@ def error_slicer_check(error_bits, samples, thresholds, guard):
     expected = (samples > thresholds).astype(int)
     mismatches = int(np.count_nonzero(error_bits[clear] != expected[clear]))
     return mismatches, compared
+
+
+def clock_after_jump(t, ck0, clk1g, ckr, level, period, *, ratio=8, runt=0.4):
+    """ck0's edges and the dividers' phase from ckr's first rise on (RZ-5): the interpolator's register
+    takes the pins there, so a lane whose pins are tied to the trained code jumps from code 0 to it
+    at that edge, a step the product never makes. Returns (ck0_edge_errors, divider_phase_errors,
+    first ckr rise):
+    - ck0_edge_errors: intervals between successive ck0 rises, and between successive falls, that
+      are not one period within `runt` of it (a missing edge makes one of about two periods, an
+      extra one two short ones), and high or low pulses shorter than `runt` of the period;
+    - divider_phase_errors: half-periods of clk1g (between successive clk1g edges, the first whole
+      one after ckr's first rise on) that do not hold ratio / 2 ck0 rises, as a divide-by-`ratio`
+      counting every ck0 rise must.
+    ValueError if a wave is missing, the waves differ in length, ckr never rises, or fewer than
+    two clk1g half-periods follow it."""
+    from rx16.wave import crossings
+    t = _vector(t, "t")
+    waves = {name: _vector(v, name) for name, v in (("ck0", ck0), ("clk1g", clk1g), ("ckr", ckr))}
+    if any(v.size != t.size for v in waves.values()):
+        raise ValueError("clock_after_jump: times and waves differ in length")
+    level, period = _number(level, "level"), _number(period, "period")
+    if period <= 0:
+        raise ValueError("clock_after_jump: the period must be positive")
+    r = crossings(t, waves["ckr"], level, "rise")
+    if r.size == 0:
+        raise ValueError("clock_after_jump: ckr never rises")
+    first = float(r[0])
+    rises, falls = (crossings(t, waves["ck0"], level, e) for e in ("rise", "fall"))
+    rises, falls = rises[rises >= first], falls[falls >= first]
+    if rises.size < 2 or falls.size < 2:
+        raise ValueError("clock_after_jump: ck0 has fewer than two edges after ckr's first rise")
+    edge_errors = 0
+    for edges in (rises, falls):
+        steps = np.diff(edges) / period
+        edge_errors += int(np.sum(np.abs(steps - 1) > runt))
+    for a, b in ((rises, falls), (falls, rises)):      # high pulses, then low pulses
+        widths = np.array([b[b > x][0] - x for x in a if np.any(b > x)])
+        edge_errors += int(np.sum(widths < runt * period))
+    div = np.sort(np.concatenate([crossings(t, waves["clk1g"], level, e) for e in ("rise", "fall")]))
+    div = div[div >= first]
+    if div.size < 3:
+        raise ValueError("clock_after_jump: fewer than two clk1g half-periods after ckr's first rise")
+    all_rises = crossings(t, waves["ck0"], level, "rise")
+    counts = np.array([np.sum((all_rises > a) & (all_rises <= b)) for a, b in zip(div[:-1], div[1:])])
+    divider_errors = int(np.sum(counts != ratio // 2))
+    return edge_errors, divider_errors, first

@@ -1,41 +1,42 @@
-"""What the pi and pistep benches share: the deck of the slice's clock chain (bench I/Q -> pi ->
-clkgen -> ck0/ck180 with the T/H pair and the lane's clock loads) with its code stepped by the
-bench, and the measures on its waves: ck0's phase a code, averaged on the circle over the code's
-register cycle, INL and DNL on the circle, the glitches of a code ramp (missing or extra edges,
-steps over two codes, narrow pulses), the settle difference, the sampling instants of the T/H pair
-from a ramp held on both slopes (skew), and the error of interpolating a sparse code table.
+"""The pi bench's deck and measures: the slice's clock chain (bench I/Q -> pi -> clkgen ->
+ck0/ck180 with the T/H pair and the lane's clock loads), its code register on clkgen's own ckr and
+its code pins stepped by the bench half a ckr cycle or more clear of each rise; the code ramp with
+its dips and hold, ckr's rises predicted from the plan and checked, ck0's phase a code averaged on
+the circle, INL and DNL on the circle, the ramp's glitches (missing or extra edges, steps over two
+codes, narrow pulses), the settle difference, the clocks' duty, the sampling instants of the T/H
+pair from a ramp held on both slopes (skew), and the error of interpolating a sparse code table.
 """
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from rx16 import decks, wave
+from rx16 import decks, timing, wave
 from rx16.decks import BenchError
 
 PERIOD = decks.PERIOD          # 8 GHz
 UI = decks.UI
 CODES = 128
 CODE_S = PERIOD / CODES        # one code of phase: 0.977 ps
-EDGE = 20e-12                  # the bench's code and ckr edges (0-100 %)
-PIN_R = 100                    # the bench's source resistance on pc and ckr
+CKR_CYCLE = 8 * PERIOD         # clkgen's ckr (and clk1g): ck0 / 8, 1 GHz
+EDGE = 20e-12                  # the bench's code pin and reset edges (0-100 %)
+PIN_R = 100                    # the bench's source resistance on pc and rstn
 IQ_C = 20e-15                  # the bench clock driver's output capacitance at each pin (chain_lines)
 T_RESET = 0.2e-9               # rstn released here (ns-scale ramp of 20 ps)
 RUNT_FRACTION = 0.4            # a pulse (high or low) narrower than this of the period is a glitch
 STEP_LIMIT = 2.0               # a step of ck0's phase over this many codes between neighbours is a glitch
 FLAT_TO = 1e-6                 # every PWL ends flat here: a B source's pwl goes on with its last slope
 T_REF = 50e-12                 # bench_iq's first rising I crossing; later ones one period apart
+DIPS = (32, 64, 96, 0)         # the quadrant carries, each stepped back and forth once inside the ramp
 
 
 @dataclass
 class Plan:
-    """A code schedule: the register edge times (s), the code presented for each, and the clock."""
-    edges: list                       # register clock rising edges (s), rising in time
+    """A code schedule on clkgen's own ckr: the register's rising edges (s, predicted), the code
+    on the pins at each, the pins changing `lead` before each edge whose code differs."""
+    edges: list                       # ckr's rising edges (s), rising in time
     codes: list                       # the code the register takes at each edge
-    ckr: str = "bench"                # "bench": pi's ckr from a bench source; "own": clkgen's ckr
-    cycle: float = 250e-12            # the bench ckr's period (s) when ckr is "bench"
+    lead: float = 0.5 * CKR_CYCLE     # the pins change this long before their edge
     tstop: float = None
-    lead: float = None                # the pins change this long before their edge (half a cycle if None)
-    high: float = None                # the bench ckr's high time (half a cycle if None)
     start: int = 0                    # the code on the pins from time zero, before the first change
     notes: dict = field(default_factory=dict)
 
@@ -44,14 +45,65 @@ class Plan:
             raise BenchError("plan: one code for each register edge, at least one")
         if np.any(np.diff(self.edges) <= 0):
             raise BenchError("plan: register edges must rise in time")
-        for c in self.codes:
+        for c in list(self.codes) + [self.start]:
             if not 0 <= int(c) < CODES:
                 raise BenchError(f"plan: code {c} outside 0..127")
 
 
-def bench_plan(codes, t_first, cycle):
-    """The register clocked from the bench at 1/`cycle`: code k taken at t_first + k * cycle."""
-    return Plan([t_first + k * cycle for k in range(len(codes))], list(codes), "bench", cycle)
+def ramp_codes(dips=DIPS, hold_code=None, hold_cycles=0):
+    """The codes of the ramp, one a ckr rise from code 0 in reset: +1 through every code and
+    127 -> 0, and at each carry c of `dips` the step c-1 -> c taken back and again (c-1, c, c-1, c:
+    two cycles more a carry); with `hold_code`, that code (reached by +1) repeated `hold_cycles`
+    more rises, its pins and register still."""
+    out = []
+    for code in list(range(1, CODES)) + [0]:
+        out.append(code)
+        if code in dips:
+            out += [(code - 1) % CODES, code]
+        if code == hold_code and hold_cycles:
+            out += [code] * hold_cycles
+    return out
+
+
+def code_steps(codes, start=0):
+    """Each step of the plan in codes, taken on the circle into -64..63 (127 -> 0 is +1)."""
+    seq = np.array([start] + list(codes), int)
+    return (np.diff(seq) + CODES // 2) % CODES - CODES // 2
+
+
+def predict_rises(t0, codes, start=0, cycle=CKR_CYCLE, code_s=CODE_S):
+    """ckr's rises when the register takes codes[k] at rise k from t0: ckr is ck0 / 8, so each rise
+    comes one cycle after the one before, later by the phase step of the code taken at it
+    (`code_s` a code: the step of codes[k-1] over the code before, on the circle)."""
+    steps = code_steps(codes, start)
+    if np.any(np.abs(steps) > 1):
+        raise BenchError("plan: a step of more than one code")
+    moved = np.concatenate([[0.0], np.cumsum(steps[:-1])]) * code_s
+    return [float(t0 + k * cycle + moved[k]) for k in range(len(codes))]
+
+
+def check_rises(rises, predicted, lead, tol, guard):
+    """ckr's rises against the plan: exactly one rise within `tol` of each predicted one and no
+    other between them, and the pins still across each: the pins of edge k changed `lead` before
+    its predicted rise (for EDGE) and those of edge k+1 change `lead` before its own, both at
+    least `guard` from the rise that came. Returns the rises that came; BenchError otherwise."""
+    rises = np.asarray(rises, float)
+    predicted = np.asarray(predicted, float)
+    if predicted.size == 0:
+        raise BenchError("ckr: no rise planned")
+    span = rises[(rises > predicted[0] - CKR_CYCLE / 2) & (rises < predicted[-1] + CKR_CYCLE / 2)]
+    if span.size != predicted.size:
+        raise BenchError(f"ckr: {span.size} rises came where {predicted.size} were planned")
+    err = span - predicted
+    k = int(np.argmax(np.abs(err)))
+    if abs(err[k]) > tol:
+        raise BenchError(f"ckr: rise {k} came {err[k] * 1e12:+.1f} ps from its predicted time (within {tol * 1e12:g} ps asked)")
+    after = span - (predicted - lead + EDGE)
+    before = np.append(predicted[1:] - lead, np.inf) - span
+    bad = np.nonzero((after < guard) | (before < guard))[0]
+    if bad.size:
+        raise BenchError(f"ckr: the pins changed within {guard * 1e12:g} ps of rise {int(bad[0])}")
+    return span
 
 
 def pin_sources(edges, codes, lead, vdd, start=0):
@@ -77,11 +129,11 @@ def pin_sources(edges, codes, lead, vdd, start=0):
 
 def chain_lines(plan, vdd, th_in="vcmx vcmx", cell="pi", clk_cell="clkgen", th_cell="th", tho_cell=None, smooth=True):
     """Deck lines of the chain: breakpoint-free bench I/Q, the lane's bias block on a 20 uA bench
-    reference, pi (its register on the bench's ckr or on clkgen's own ckr, as `plan` says), clkgen,
-    the T/H pair on ck0/ck180 fed `th_in`, and the lane's loads: 2 fF of wire on pi's outputs, 6 fF
-    on ck0 and ck180 with 3.5 fF of slicer, dfe_sel and demux pins, 4 fF on ck4, ck2 and clk1g,
-    1.6 fF a side on the T/H outputs (wire and three slicer inputs). Nodes: ck0, ck180, ckip/ckin,
-    pickr (pi's register clock), pivbn, pithe_p/n, pitho_p/n. Code pins as in pin_sources."""
+    reference, pi with its register on clkgen's own ckr (as in the lane), clkgen, the T/H pair on
+    ck0/ck180 fed `th_in`, and the lane's loads: 2 fF of wire on pi's outputs, 6 fF on ck0 and
+    ck180 with 3.5 fF of slicer, dfe_sel and demux pins, 4 fF on ck4, ck2 and clk1g, 1.6 fF a side
+    on the T/H outputs (wire and three slicer inputs). Nodes: ck0, ck180, ckip/ckin, pickr (ckr),
+    pivbn, pithe_p/n, pitho_p/n. Code pins as in pin_sources."""
     iq = (decks.ROOT / "benches" / "lib" / "iq_source.sp").read_text().replace("bench_iq", "pi_iq")
     lines = [iq, "xiq ckip ckin ckqp ckqn pi_iq"]
     # the bench clock as a driver with 20 fF of output capacitance a pin (1 ps with its 50 ohm,
@@ -89,27 +141,13 @@ def chain_lines(plan, vdd, th_in="vcmx vcmx", cell="pi", clk_cell="clkgen", th_c
     # it (doc/pi.md, RX-2), and every figure of doc/pi.md was taken with it
     lines += [f"csrc_{n} {n} 0 {IQ_C:.4g}" for n in ("ckip", "ckin", "ckqp", "ckqn")]
     lines += ["ipiref vdd piref 20u", "xpibias piref pivbn vdd 0 bias",
-             f"vpirst pirst_s 0 pwl(0 0 {T_RESET:.4g} 0 {T_RESET + EDGE:.4g} {vdd:.6g} {FLAT_TO:.4g} {vdd:.6g})", f"rpirst pirst_s pirstn {PIN_R}"]
-    lead = plan.lead if plan.lead is not None else plan.cycle / 2 if plan.ckr == "bench" else 0.5e-9
-    lines += pin_sources(plan.edges, plan.codes, lead, vdd, plan.start)
-    if plan.ckr == "bench":
-        # rising edges at plan.edges[0] + k * cycle (10-90 % about the edge), high half a cycle
-        first = plan.edges[0] - EDGE / 2
-        period = plan.cycle
-        high = plan.high if plan.high is not None else period / 2
-        if np.any(np.abs((np.array(plan.edges) - plan.edges[0]) / period - np.round((np.array(plan.edges) - plan.edges[0]) / period)) > 1e-6):
-            raise BenchError("plan: bench register edges must lie on the bench ckr's grid")
-        lines += [f"vckr ckrs 0 pulse(0 {vdd:.6g} {first:.6g} {EDGE:.4g} {EDGE:.4g} {high - EDGE:.6g} {period:.6g})",
-                  f"rckr ckrs pickr {PIN_R}", "ccko ckro 0 0.6f"]
-        ckro = "ckro"
-    elif plan.ckr == "own":
-        ckro = "pickr"
-    else:
-        raise BenchError(f"plan: ckr is 'bench' or 'own', not {plan.ckr!r}")
+              f"vpirst pirst_s 0 pwl(0 0 {T_RESET:.4g} 0 {T_RESET + EDGE:.4g} {vdd:.6g} {FLAT_TO:.4g} {vdd:.6g})",
+              f"rpirst pirst_s pirstn {PIN_R}"]
+    lines += pin_sources(plan.edges, plan.codes, plan.lead, vdd, plan.start)
     pins = " ".join(f"pc{b}" for b in range(6, -1, -1))
     lines += [f"xpi ckip ckin ckqp ckqn {pins} pickr pirstn piop pion pivbn vdd 0 {cell}",
               "cw_piop piop 0 {2f*wscale*cspread}", "cw_pion pion 0 {2f*wscale*cspread}",
-              f"xclk piop pion pirstn ck0 ck180 ck4 ck2 clk1g {ckro} vdd 0 {clk_cell}",
+              f"xclk piop pion pirstn ck0 ck180 ck4 ck2 clk1g pickr vdd 0 {clk_cell}",
               "cw_ck0 ck0 0 {6f*wscale*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread}",
               "cpin0 ck0 0 3.5f", "cpin180 ck180 0 3.5f",
               "cw_ck4 ck4 0 {4f*wscale*cspread}", "cw_ck2 ck2 0 {4f*wscale*cspread}", "cw_clk1g clk1g 0 {4f*wscale*cspread}",
@@ -126,8 +164,8 @@ def tran_lines(tstop, tmax, probes, name, step=0.5e-12):
             "run", "rusage all", f"wrdata {name}.dat " + " ".join(probes), "quit", ".endc"]
 
 
-def run_chain(setup, name, plan, tmax, extra=(), probes=("v(ck0)", "v(ckip,ckin)"), th_in="vcmx vcmx", cells=None,
-              smooth=True):
+def run_chain(setup, name, plan, tmax, extra=(), probes=("v(ck0)", "v(ckip,ckin)", "v(pickr)"), th_in="vcmx vcmx",
+              cells=None, smooth=True):
     """One transient of the chain on `plan`; returns (t, {probe: wave}). `cells` (text) replaces
     the netlist's pi, clkgen and T/Hs by seeded copies: (text, pi, clkgen, even th, odd th names)."""
     names = {}
@@ -281,7 +319,7 @@ def pulses(t, v, level):
     order = np.argsort(edges)
     edges, kind = edges[order], kind[order]
     if edges.size < 2:
-        raise BenchError("pistep: ck0 has fewer than two edges")
+        raise BenchError("glitches: ck0 has fewer than two edges")
     return edges[:-1], np.diff(edges), kind[:-1]
 
 
@@ -316,7 +354,7 @@ def count_glitches(t, ck0, vdd, windows, codes, t_from, t_to, period=PERIOD, t_r
     falls = wave.crossings(t, ck0, level, "fall")
     falls = falls[(falls >= t_from) & (falls < t_to)]
     if falls.size < 3:
-        raise BenchError("pistep: fewer than three ck0 falls in the ramp")
+        raise BenchError("glitches: fewer than three ck0 falls in the ramp")
     n = np.round(np.diff(falls) / period).astype(int)
     missing = int(np.sum(np.maximum(n - 1, 0)))
     extra = int(np.sum(n == 0))
@@ -371,3 +409,64 @@ def worst_abs(values):
         raise BenchError("no finite value to take the worst of")
     i = int(np.argmax(np.abs(values)))
     return i, float(values[i])
+
+
+def ramp_readings(codes, phases, start=0):
+    """Each code's reading on the ramp and the re-readings at its dips.
+
+    codes: the code the register took at each rise (ramp_codes), phases: ck0's phase read in each
+    of those cycles (s, mod period). A code's reading is the one after the first +1 step onto it
+    (code 0's after 127 -> 0, not the one from reset); a later reading after a step of -1 or +1
+    onto a code already read is a re-reading (the dips), a cycle that holds its code none.
+    Returns (phase by code 0..127, [(cycle index, code, re-reading less reading, s)]); BenchError
+    when the lists differ in length, a phase is not finite or a code is never reached by +1."""
+    codes = [int(c) for c in codes]
+    phases = np.asarray(phases, float)
+    if phases.shape != (len(codes),) or not np.all(np.isfinite(phases)):
+        raise BenchError("ramp: one finite phase for each cycle of the plan")
+    steps = code_steps(codes, start)
+    first, again = {}, []
+    for k, (c, s) in enumerate(zip(codes, steps)):
+        if s == 1 and c not in first:
+            first[c] = phases[k]
+        elif s != 0 and c in first:
+            again.append((k, c, float(wrap(phases[k] - first[c]))))
+    missing = sorted(set(range(CODES)) - set(first))
+    if missing:
+        raise BenchError(f"ramp: code(s) {missing[:5]} never reached by a +1 step")
+    return np.array([first[c] for c in range(CODES)]), again
+
+
+def seed_clocks(t, ck0, ck180, level, t_from, t_to):
+    """ck0's and ck180's duty (%) and ck180's fall after ck0's (s) over the whole cycles in
+    [t_from, t_to), each the cycle farthest from its nominal (50 %, half a period), as the timing
+    bench takes them (rx16/timing.py). ValueError when a clock gives no whole cycle there, a cycle
+    with more than one fall or one more than a fifth away from the period (a clock that stopped or
+    ran irregularly)."""
+    t = np.asarray(t, float)
+    sel = (t >= t_from) & (t < t_to)
+    if sel.sum() < 2:
+        raise ValueError("clocks: no samples in the window")
+    t, ck0, ck180 = t[sel], np.asarray(ck0, float)[sel], np.asarray(ck180, float)[sel]
+    for name, v in (("ck0", ck0), ("ck180", ck180)):
+        cycles = np.diff(wave.crossings(t, v, level, "rise"))
+        odd = cycles[np.abs(cycles - PERIOD) > 0.2 * PERIOD]
+        if odd.size:
+            raise ValueError(f"{name} ran irregularly: a cycle of {odd[0] * 1e12:.1f} ps")
+    duty0 = timing.farthest(timing.duty_pct(t, ck0, level), 50.0, "ck0 duty")
+    duty180 = timing.farthest(timing.duty_pct(t, ck180, level), 50.0, "ck180 duty")
+    spacing = timing.farthest(timing.fall_spacing(t, ck0, ck180, level), PERIOD / 2, "ck180's fall after ck0's")
+    return duty0, duty180, spacing
+
+
+def first_phases(falls, starts, t_ref=T_REF, period=PERIOD, within=None):
+    """ck0's phase at its first fall at or after each of `starts` (s, mod period); BenchError when
+    no fall comes within `within` (1.5 periods if None) of a start."""
+    falls = np.sort(wave._vector(falls, "ck0 falls"))
+    starts = np.asarray(starts, float)
+    within = 1.5 * period if within is None else within
+    i = np.searchsorted(falls, starts, side="left")
+    if np.any(i >= falls.size) or np.any(falls[np.minimum(i, falls.size - 1)] - starts > within):
+        k = int(np.nonzero((i >= falls.size) | (falls[np.minimum(i, falls.size - 1)] - starts > within))[0][0])
+        raise BenchError(f"pi: no ck0 fall within {within * 1e12:.0f} ps of {starts[k] * 1e9:.4g} ns")
+    return edge_phases(falls[i], t_ref, period)

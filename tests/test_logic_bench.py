@@ -1,5 +1,7 @@
 """The logic bench's reading and judging (benches/logic.py), on known outputs and made-up pulses."""
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -43,9 +45,12 @@ def test_a_name_printed_twice_fails():
 
 
 def test_the_cases_own_failures_are_kept():
-    values, fails = logic.parse_run("fail: pc_ovr: pc 3, 85 expected\nreg_checks = 47\nreg_fails = 1\nend\n")
+    values, fails = logic.parse_run("fail: override: pc 3 after 5 cycles, at 85 expected\nreg_checks = 55\n"
+                                    "reg_fails = 1\nend\n")
     f, _ = logic.judge_regs(values, fails)
-    assert f == ["pc_ovr: pc 3, 85 expected"]
+    assert f == ["override: pc 3 after 5 cycles, at 85 expected"]
+    values["reg_checks"] = 47                                   # a check left out
+    assert len(logic.judge_regs(values, fails)[0]) == 2
 
 
 def test_a_missing_parameter_file_fails_with_no_figure(tmp_path, capsys):
@@ -177,3 +182,67 @@ def test_the_slow_dac_parameters_are_one_and_a_half_times_the_slow_corner():
         text.replace(re.search(r"DAC_TAU = [^;]+;", text).group(0), "")       # nothing else changed
     with pytest.raises(logic.BenchError, match="DAC_TAU"):
         logic.slow_dac(text.replace("DAC_TAU", "DAC_TOW"))
+
+
+PINS = dict(pc_cycles=16030, pc_jumps=0, walk_cycles=247, walk_errors=0)
+
+
+def test_the_pins_pass_unmoved_and_fail_on_a_jump_or_a_wrong_walk():
+    assert logic.judge_pins(PINS, "override")[0] == []
+    assert logic.judge_pins(dict(PINS, walk_cycles=0), "train")[0] == []      # no override in training
+    for change, word in ((dict(pc_jumps=1), "more than one code"), (dict(walk_errors=2), "walk"),
+                         (dict(pc_cycles=499), "watched"), (dict(walk_cycles=199), "walk")):
+        f, _ = logic.judge_pins(dict(PINS, **change), "regs")
+        assert len(f) == 1 and word in f[0], change
+
+
+def test_the_pins_unwatched_fail_and_a_missing_count_is_no_figure():
+    assert logic.judge_pins(dict(PINS, pc_cycles=0, walk_cycles=0), "sat")[0]
+    with pytest.raises(logic.BenchError, match="pc_jumps"):
+        logic.judge_pins({k: v for k, v in PINS.items() if k != "pc_jumps"}, "train")
+
+
+def test_override_passes_on_the_known_output():
+    values, fails = logic.parse_run((CASES / "logic_run_override.txt").read_text())
+    f, fig = logic.judge_override(values, fails)
+    assert f == [] and fig["override_restart_lock_us"] == pytest.approx(4.5155)
+    assert logic.judge_pins(values, "override")[0] == []
+
+
+def test_override_fails_the_long_way_no_relock_or_a_loop_that_left():
+    values, _ = logic.parse_run((CASES / "logic_run_override.txt").read_text())
+    for change in (dict(walk_106_to_0_cycles=106), dict(walk_106_to_0_cycles=21), dict(restart_lock_us=-1),
+                   dict(retrain_lock_us=20.5), dict(ovr_checks=10), dict(loop_pc=100), dict(locked_us=21)):
+        assert logic.judge_override(dict(values, **change), [])[0], change
+    assert logic.judge_override(dict(values, locked_us=-1e6), [])[0] == ["no lock"]
+
+
+@pytest.mark.parametrize("lock, loop, apart", [(127, 1, 2), (1, 127, 2), (1, 4, 3), (4, 1, 3), (1, 5, 4), (5, 1, 4),
+                                               (120, 1, 9), (1, 120, 9)])
+def test_the_loop_back_to_its_lock_is_counted_round_the_circle(lock, loop, apart):
+    values, _ = logic.parse_run((CASES / "logic_run_override.txt").read_text())
+    f, _ = logic.judge_override(dict(values, lock_pc=lock, loop_pc=loop), [])
+    assert bool(f) == (apart > logic.LOOP_BACK)
+
+
+def test_a_jump_on_the_pc_pins_fires_the_assertion(tmp_path):
+    """The planted bug (tests/faults/logic_pc_override_jumps.patch: the pins from PC_OVR at once)
+    on a copy: the register case's override jumps the pins and the bench fails it."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    copy = tmp_path / "copy"
+    for part in ("rtl", "model", "benches", "rx16"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "logic_pc_override_jumps.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([sys.executable, str(copy / "benches" / "logic.py"), "--case", "regs", "--dir",
+                           str(tmp_path / "run")], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    out = done.stdout.splitlines()
+    jumps = [int(x.split("=")[1]) for x in out if x.startswith("pc_jumps = ")]
+    assert len(jumps) == 1 and jumps[0] > 0, done.stdout
+    assert "failures = 1" in out, done.stdout
+    verdict = [x for x in out if x.startswith("# case regs: ")]
+    assert len(verdict) == 1 and "more than one code" in verdict[0], done.stdout
+    assert "jumped 0 -> 36" in (tmp_path / "run" / "regs" / "run.log").read_text()   # RZ-5's jump

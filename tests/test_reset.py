@@ -81,3 +81,55 @@ def test_a_broken_rtl_fails_and_prints_no_figure(tmp_path):
     done = run_bench(copy, tmp_path / "run")
     assert done.returncode != 0
     assert "unknown_outputs" not in done.stdout
+
+
+PC_LINE = "reset pc: {} of {} clk1g rises after the release moved the pins more than one code"
+
+
+def pc_log(*lines, finished=True):
+    text = (CASES / "reset_log_clean.txt").read_text().replace("reset test finished\n", "")
+    return text + "".join(line + "\n" for line in lines) + ("reset test finished\n" if finished else "")
+
+
+def test_reads_the_pc_jumps_out_of_reset():
+    assert reset.pc_jumps(pc_log(PC_LINE.format(0, 105))) == 0
+    assert reset.pc_jumps(pc_log(PC_LINE.format(3, 105))) == 3          # the count, not the rises
+    assert reset.pc_jumps(pc_log(PC_LINE.format(100, 100))) == 100
+
+
+@pytest.mark.parametrize("lines", [[], [PC_LINE.format(0, 105)] * 2, [PC_LINE.format("x", 105)],
+                                   [PC_LINE.format(0, 5)], [PC_LINE.format(106, 105)],
+                                   [PC_LINE.format(0, 105).replace("one code", "two codes")]])
+def test_a_missing_short_or_garbled_pc_line_fails(lines):
+    with pytest.raises(ValueError):
+        reset.pc_jumps(pc_log(*lines))
+
+
+def test_a_pc_line_after_the_end_fails():
+    text = pc_log(finished=False) + "reset test finished\n" + PC_LINE.format(0, 105) + "\n"
+    with pytest.raises(ValueError):
+        reset.pc_jumps(text)
+
+
+def test_the_pins_never_jump_out_of_reset(tmp_path):
+    done = run_bench(ROOT, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "pc_jumps = 0" in done.stdout.splitlines()
+
+
+def test_pins_held_away_from_code_0_in_reset_fail(tmp_path):
+    """The planted bug tests/faults/reset_pc_code_106.patch on a copy: cdr_mm's phase resets to
+    106, and the interpolator's register (0 in reset) takes it at the first rise after release."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    copy = tmp_path / "copy"
+    for part in ("rtl", "benches"):
+        shutil.copytree(ROOT / part, copy / part)
+    patch = ROOT / "tests" / "faults" / "reset_pc_code_106.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = run_bench(copy, tmp_path / "run")
+    assert done.returncode != 0
+    lines = done.stdout.splitlines()
+    assert "pc_jumps = 1" in lines and "unknown_outputs = 0" in lines, done.stdout
+    assert "jumped out of reset" in done.stderr

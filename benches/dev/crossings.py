@@ -220,13 +220,13 @@ def run_script(args, crossing):
 
 
 def bench_pi(crossing, folder):
-    out = run_script(["benches/pi.py", "--corner", crossing, "--part", "inl", "--dir", str(folder)], crossing)
+    out = run_script(["benches/pi.py", "--corner", crossing, "--part", "ramp", "--dir", str(folder)], crossing)
     inl, dnl = value(out, "inl_deg"), value(out, "dnl_deg")
-    parts = {k: value(out, f"sweep_{k}") for k in ("missing_edges", "extra_edges", "narrow_pulses", "big_steps")}
-    glitches = value(out, "sweep_glitches")
+    parts = {k: value(out, k) for k in ("missing_edges", "extra_edges", "narrow_pulses", "big_steps")}
+    glitches = value(out, "glitches")
     shown = ", ".join(f"{k.replace('_', ' ')} {v:.0f}" for k, v in parts.items())
     return [(Check("INL over all 128 codes (best line, mod 360)", "deg", hi=15, source=SPEC), [inl], f"{inl:.2f} deg (DNL {dnl:.2f})"),
-            (Check("glitches over the 128-code sweep", "events", 0, 0, "as the pistep bench counts them"), [glitches],
+            (Check("glitches over the 128-code ramp", "events", 0, 0, "as the pi bench counts them"), [glitches],
              f"{glitches:.0f} ({shown})")]
 
 
@@ -264,7 +264,7 @@ BLOCKS = {
     "slicer": [("slicer_ckq", bench_slicer_ckq)],
     "dfe_sel": [("dfe_sel_tb", bench_bits("dfe_sel_tb", "dfe"))],
     "demux": [("demux_tb", bench_bits("demux_tb", "demux"))],
-    "pi": [("pi --part inl", bench_pi)],
+    "pi": [("pi --part ramp", bench_pi)],
     "clkgen": [("clk_check", bench_clk), ("timing", bench_timing)],
 }
 
@@ -336,12 +336,12 @@ NOTES = """
   at 0.1 ns, before the clocks start. demux_tb's expected words are stepped from the demux's
   documented order on the bench's clocks; its ck4 follows ck0 by 50 ps (clkgen's at tt)
   and ck2 follows ck4 by 30 ps (clkgen's 34 ps at ss -20 C).
-- pi: the pi bench's INL part at the crossing (benches/pi.py --part inl; doc/pi.md): all 128
-  codes stepped +1 on a 1 GHz bench register clock, each read from ck0's fall 875-1000 ps after
-  its edge; INL against the best line, mod 360; the four carry codes held 20 ns, their
-  reading at the read delay against the hold's (RW-1); and the sweep's glitches (missing or extra
-  ck0 edges, pulses under 40 % of the period, steps over 2 codes), as pistep counts them. The
-  deck has no .ic or .nodeset; its register starts in reset (code 0). Before 2026-12-21's rerun
+- pi: the pi bench's ramp at the crossing (benches/pi.py --part ramp; doc/pi.md): the code
+  stepped +1 a cycle of clkgen's own 1 GHz ckr through all 128 codes and the wrap, with a -1 dip
+  at each quadrant carry, each code read from ck0's falls 0.875 ns after its rise; INL against the
+  best line, mod 360; and the ramp's glitches (missing or extra ck0 edges, pulses under 40 % of
+  the period, steps over 2 codes). The deck has no .ic or .nodeset; its register starts in reset
+  (code 0). The table's pi rows below came from the earlier sweep on a bench register clock; before 2026-12-21's rerun
   these rows came from pi_table read 130 ps after a jump of 16 codes (RW-1).
 - clkgen: clk_check, PI and clkgen with reset released at 0.5 ns; a run that finds no
   operating point fails before it prints a duty. And the timing bench (benches/timing.py at the

@@ -11,8 +11,8 @@
 module cdr_mm_tb;
     localparam int LAT = 4;
     localparam real G = 1.5;             // DAC codes of h(-1) a PI code: the eye's 3-4 mV a code (DR-9)
-    logic clk = 0, rst_n = 0, start = 0, en = 0, load = 0, coast = 0;
-    logic [6:0] load_pc = '0;
+    logic clk = 0, rst_n = 0, start = 0, en = 0, walk = 0, coast = 0;
+    logic [6:0] walk_to = '0;
     logic [15:0] d, e;
     logic mode = 0, use_word = 0;
     logic [7:0] kp = 8'd64, ki = 8'd16;
@@ -28,8 +28,8 @@ module cdr_mm_tb;
     logic [6:0] pc_prev = '0;
     int h0 = 60, h1 = 15;
 
-    cdr_mm dut (.clk, .rst_n, .start, .en, .coast, .load, .load_pc, .d, .e, .mode, .use_word, .kp, .ki,
-                .push, .pc, .vote, .freq);
+    cdr_mm dut (.clk, .rst_n, .start, .en, .coast, .walk, .target(walk_to), .d, .e, .mode, .use_word, .kp,
+                .ki, .push, .pc, .vote, .freq);
     always #0.5 clk = ~clk;
 
     function automatic real wrap(input real x);      // to -64..64
@@ -67,7 +67,7 @@ module cdr_mm_tb;
 
     // At most one code a cycle, every cycle (modulo 128).
     always @(negedge clk) begin
-        if (rst_n && !load && pc != pc_prev && pc != 7'(pc_prev + 7'd1) && pc != 7'(pc_prev - 7'd1)) begin
+        if (rst_n && pc != pc_prev && pc != 7'(pc_prev + 7'd1) && pc != 7'(pc_prev - 7'd1)) begin
             big_steps++;
             $display("FAIL: pc stepped %0d -> %0d in one cycle", pc_prev, pc);
         end

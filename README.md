@@ -179,7 +179,7 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 | 0x00 | CTRL | RW | 0 | train_en | 1 | train from reset or restart; 0 returns the sequencer to idle |
 | | | | 1 | prbs_en | 1 | the PRBS7 checker runs |
 | | | | 3:2 | pk | 0 | the CTLE's peaking code (pk pins) |
-| | | | 4 | pc_ovr | 0 | pc pins from PC_OVR; the loop's phase follows it, and goes on from it when cleared |
+| | | | 4 | pc_ovr | 0 | the loop's phase walks to PC_OVR a code a clk1g cycle, the shorter way round (127 <-> 0 one code), and holds there, the loop's own update off; cleared, the phase stays where it is and the loop goes on from there when enabled |
 | | | | 5 | code_ovr | 0 | the six slicer codes from CODE_OVR0-2 |
 | | | | 6 | lms_hold | 0 | dLev and h1 held; the error slicers' alternation goes on; never counted settled |
 | | | | 7 | cdr_hold | 0 | the loop's phase and frequency held |
@@ -193,7 +193,7 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 | 0x10 | CDR_CFG | RW | 7:0 | kp | 64 | proportional step, 1/256 code a vote (a quarter code); the step with the push is held to half a code |
 | | | | 15:8 | ki | 64 | integral step, 2^-16 code a cycle a vote; the frequency is held to half a code a cycle (488 ppm) |
 | | | | 23:16 | push | 16 | signed, 1/256 of a vote towards later sampling (second review, case 2) |
-| 0x14 | PC_OVR | RW | 6:0 | pc | 0 | the interpolator code while pc_ovr = 1; the pins follow a write at once, so step it a code a write (a larger step can glitch the clock, DR-3) |
+| 0x14 | PC_OVR | RW | 6:0 | pc | 0 | the target of the code override: while pc_ovr = 1 the phase, and with it the pc pins, walks to it a code a cycle from the clk1g edge after a write, so any value may be written (the pins never move more than a code a cycle: DR-3, DR-9) |
 | 0x18 | CODE_OVR0 | RW | 8:0, 24:16 | dhe, dle | 256, 256 | slicer codes while code_ovr = 1 (offset binary, 256 = 0) |
 | 0x1C | CODE_OVR1 | RW | 8:0, 24:16 | ee, dho | 256, 256 | as CODE_OVR0 |
 | 0x20 | CODE_OVR2 | RW | 8:0, 24:16 | dlo, eo | 256, 256 | as CODE_OVR0 |

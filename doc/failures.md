@@ -927,7 +927,7 @@ One note a failure met while designing the unrolled first tap's select latches (
 
 One note a failure: symptom, cause, fix. Figures at tt unless stated.
 
-### Open: clkgen stops under mismatch (LR-5)
+### clkgen stopped under mismatch (LR-5, RY-1, RZ-1; mended)
 - Symptom: with 15 mV of delvtrand on every device of pi, clkgen and both T/Hs at ss, 20 of 32
   seeds gave no sampling instant, 17 of them with ck0 or ck180 stopped; the 12 that ran spread
   -12.1 to +11.8 ps of spacing error against 2.5 ps (pi bench, part skew, design run of
@@ -937,9 +937,56 @@ One note a failure: symptom, cause, fix. Figures at tt unless stated.
   single-ended input chains takes about 40 mV peak to peak through its coupling capacitor; the
   self-biased first stage cancels only its own trip point, and the offsets of the DC-coupled
   stages behind it are of that order.
-- Fix: not made. A differential stage ahead of the single-ended chains, or a larger interpolator
-  swing; either changes the lane's clock path and its timing (pending pi_skew_dead_seeds,
-  *rx16 interpolator benches*).
+- Fix: every stage ahead of the decision AC-coupled and self-biased at its own trip point, the
+  first saturating stage biased from the chain's own clock, built to a per-seed budget
+  (*rx16 interpolator benches*, the clock path under mismatch). No seed stops.
+
+### clkgen's linear stages gave no gain at ss
+- Symptom: a chain of four AC-coupled self-biased stages (lvt, 4 fins, 10 kohm, 20 fF) carried
+  the interpolator's 40 mV peak to peak at ss to 67 mV, and the driver after it stopped (design
+  run, nominal devices).
+- Cause: at ss the lvt inverter at its trip point runs about 15 uA, and the 10 kohm feedback
+  loads its output as much as its own conductance: an AC run of a chain of such stages gave 0.99
+  a stage at 8 GHz (1.2 with slvt, 2.0 with slvt and 20 kohm, 3.1 with 8 slvt fins and 20 kohm).
+- Fix: 8-fin slvt stages with 20 kohm: 120, 350 and 600 mV peak to peak after one, two and three
+  stages at ss.
+
+### clkgen's saturating stage rested at its trip point in reset
+- Symptom: with its input biased from the chain's clock through 8 kohm, the saturating stage's
+  input sat at 331 mV at ss in reset and its output at 357 mV: a gain stage at its trip point,
+  against the reset state (design run).
+- Cause: the 1-fin reset pull-up on its input fought the 8 kohm to the clock, which is low in
+  reset.
+- Fix: a 4-fin pull-up: 0.47-0.58 V on the input, the output within 50 mV of ground at ss, tt and
+  ff; op bench 0 failures at the three corners and six crossings.
+
+### The ff timing deck stopped at a clock edge
+- Symptom: "Timestep too small" at 4.07 ns at ff (ngspice named rstn, which is constant then),
+  at a crossing of ck0 and ck180, with the driver's first stage in slvt (18/12 fins) and its last
+  at 35/28.
+- Cause: not found; the same deck ran with that first stage in lvt, with the last stage at
+  25/20, and with a 1.5 ps maximum step.
+- Fix: the first driver stage in lvt (the loop through the saturating stage holds the clock's
+  mean, so its trip point need not match that stage's). The timing bench then ran at tt, ss, ff
+  and each with doubled wires.
+
+### clkgen's slower start after reset
+- Symptom: at ss ck0's duty read 34-43% over the first nanosecond after reset and its fall was
+  7 ps off its settled phase at 0.8 ns, within 0.1 ps only from 2.0 ns (1.5 ns at tt, 1.0 at ff);
+  the model's aperture run (ramp from 0.95 ns) stopped ("the held values do not follow the ramp
+  within 0.3 mV").
+- Cause: the AC-coupled stages recover from their reset levels one after another: each stage's
+  output swinging from its rail to its trip point kicks the next stage's input through its
+  coupling capacitor, and that input recovers through 20 kohm.
+- Fix: the second stage is reset the other way, so the kick moves its input towards its trip
+  point; the model's code table and aperture run read ck0 from 2.2 ns and the pi benches start
+  1 ns later. The lane's first PRBS bits reach the T/Hs at about 2.4 ns.
+
+### The timing bench's samples off their phase
+- Symptom: "a bench sample lies 10.4 ps from its level's ramp" at ff with the new clkgen.
+- Cause: the chain's delay put ck0's edges 32-47 ps earlier (mod one period) than the bench's
+  nominal phase at ss, tt and ff.
+- Fix: the bench's T_FIRST 0.67 -> 0.63 ns; the samples then lie 43-57 ps from the ramps.
 
 ### The code ramp read faster than the chain settles (pistep, RX-2)
 - Symptom: on a 4 GHz bench register clock the ramp read steps of 2.08-3.62 codes at ss (18)

@@ -68,7 +68,8 @@ Time 0 is a falling edge of ck0.
   on rising edges of ck0, ck2 on rising edges of ck4, clk1g on rising edges of ck2; rstn = 0
   holds every divider at q = 0 (ck4 = ck2 = clk1g = ckr = 0) at any clock level, and
   ck0 = ck180 = 0 then (LR-2), so nothing they clock sits half open at the operating point;
-  rstn = 0 also holds each input chain's self-biased node high.
+  rstn = 0 also holds each chain's three self-biased stages off their trip points (doc/reset_state.md);
+  after the release they settle within 2.0 ns at ss (ck0's fall within 0.1 ps of its phase).
   ckr is the PI's register clock (clk1g, buffered). Loads assumed: ck0 and ck180 30 fF each,
   ck4 and ck2 8 fF, clk1g 6 fF, ckr the PI's register.
 - pi: ckip/ckin and ckqp/ckqn are quadrature CML clocks (Q lags I by 90 degrees), common mode
@@ -223,4 +224,7 @@ pwdata[31:0], prdata[31:0], pready, pslverr, clocked by clk1g.
 
 - Slicer codes (offset binary, 256 = zero threshold): the register overrides when set, the
   trim's trial codes while training is in trim, otherwise trim + threshold from lms.
-- pc: the override when set (the loop's phase follows it), otherwise cdr_mm's.
+- pc: cdr_mm's phase in every mode, so it moves at most one code a clk1g cycle (127 <-> 0 one
+  code) through reset (code 0), training, restart and the override: with pc_ovr set the phase
+  walks to PC_OVR a code a cycle the shorter way round and holds there, and clearing pc_ovr
+  leaves it where it is.

@@ -82,6 +82,11 @@ logic's pins", and the reset values, latencies and their reasons in *rx16 logic 
   is held within half a code from its upper part and carry (a value within 512 of an end moves
   no further towards it). In coast (lms checking the eye) votes and push are ignored and the
   frequency is held, so the phase steps by the frequency alone and follows the data's drift.
+  The pins are the phase in every mode. The code override (`walk`, from regs' pc_ovr, with its
+  `target`, PC_OVR) does not load the phase: each cycle it compares the code with the target
+  and steps it a code up or down, the shorter way round (64 away: down), or holds it there,
+  the fraction and its carry cleared, with the loop's phase and frequency updates off; cleared,
+  the loop goes on from the code where the walk left it (RY-5, RZ-5).
 - lms (DR-1) also sets the six slicers' codes: trim + threshold. The error slicers (ee, eo)
   alternate in blocks of `block` words between dLev + h1 (mode 0: decisions used only where
   d[k] = 1 and d[k-1] = 1) and dLev - h1 (mode 1: d[k] = 1, d[k-1] = 0). After each alternation

@@ -37,7 +37,16 @@ The map itself is the table in the README (section "Registers").
 ## Latencies
 
 - pc: three clk1g cycles from the retimer's word (the later half-word's clk1g edge) to the pins,
-  four to the interpolator's register (DR-9: at most four); at most one code a cycle.
+  four to the interpolator's register (DR-9: at most four); at most one code a cycle, in every
+  mode (the pins are cdr_mm's phase alone).
+- The code override: PC_OVR is a target. From the clk1g edge after the one that sets pc_ovr or
+  writes PC_OVR, the phase steps a code a cycle towards it, the shorter way round (127 <-> 0 is
+  one code; a target 64 codes away is walked down), and holds there: 64 cycles at most. A new
+  value written while it walks turns the walk at the next edge. The loop's phase and frequency
+  updates are off while pc_ovr is set. Clearing pc_ovr leaves the phase where it is, midway or
+  at the target, and the loop goes on from there when enabled. An interpolator whose code
+  changes several stored Gray bits at once can pass through any subset of them (RY-5, RZ-5),
+  so no path to the pins skips the walk.
 - Slicer codes: lms's codes follow dLev and h1 one or two cycles later (each code sum every
   other cycle); the trim's trial codes are on the pins from the cycle after each step's
   decision.

@@ -7,7 +7,7 @@ crossings). What holds each block:
 
 | block | held in reset | by |
 |---|---|---|
-| clkgen | ck0 = ck180 = 0; each chain's self-biased node a high (0.38-0.49 V), its output 0.06-0.24 V, the stages after at the rails; dividers at q = 0 | rstn on each driver's first NAND stage; a 1-fin PMOS on a; the dividers' reset NANDs (3-fin pull-up, stack node held) |
+| clkgen | ck0 = ck180 = 0; in each chain the first linear stage's input high (0.39-0.48 V, output 30-80 mV), the second's low (0.16-0.20 V, output within 60 mV of vdd), the saturating stage's high (0.47-0.58 V, output within 50 mV of ground), the drivers at the rails; dividers at q = 0 | a 1-fin PMOS on the first stage's input, a 1-fin NMOS on the second's (from one reset inverter), a 4-fin PMOS on the saturating stage's; the dividers' reset NANDs (3-fin pull-up, stack node held) |
 | pi | code register at code 0 | reset NANDs in each flip-flop (3-fin pull-up, stack node held) |
 | slicer | StrongARM precharged (ck = 0); output latch q = 0, qb = 1 | a 1-fin PMOS on qb; the keeper takes q low |
 | dfe_sel | both select latches and both error latches at 0 (x = 1) whatever the select | a 1-fin PMOS on each latch's x |
