@@ -147,7 +147,7 @@ and runs the whole transistor lane on the codes that the logic found, with the m
 on the same codes and bits (*rx16 lane and model benches*). The model bench trains from eight
 start phases at every corner and gives the training time, where MM locks, the dither, the
 horizontal margin (estimate), jitter tolerance and the code's wraps at 300 ppm. The logic's
-self-checking bench on the model passes its six cases at tt; the co-design budget and the
+self-checking bench on the model passes its seven cases at tt; the co-design budget and the
 Touchstone views exist. The flow bench takes the logic through the stock OpenROAD flow in every
 sign-off run: it routes with 0 violations and meets 1 GHz at both corners with the 5% derate,
 with cdr_mm's phase and frequency kept as two parts with a registered carry and the flow's own
@@ -159,13 +159,17 @@ on this machine, so no LVS figure is claimed.
 
 The interpolator stores its code as Gray code, converted ahead of its register, so a +-1 step
 changes one stored bit, and tools/gen_pi.py proves the static decode behind it hazard-free by
-walking every order of gate switching of every step. The interpolator's benches (pi, pisettle,
-piskew at ss; pistep at every corner) and the offset bench at ss run in CI (*rx16 interpolator
-benches*, *rx16 offset bench*). Open from them (signoff/pending): pi_step_glitches (one step of
-2.0 codes at ss on the bench's 2 GHz ramp), clkgen's clocks stopping under mismatch in 20 of 32
-seeds (pi_skew_dead_seeds, pi_sampling_skew), the trimmed offset of 10.3 mV against 6
-(slicer_offset) on four of the 32 seeds (slicer_seeds: a seed costs about 640 CPU s), and the
-error path at ff (error_path_corners: 2 of 102 on the code the logic now finds there), and the
+walking every order of gate switching of every step. Its pins come from cdr_mm's phase in every
+mode: a code override (PC_OVR) is a target that the phase walks to one code a clk1g cycle, and the
+logic bench asserts at most one code a cycle on the pins through every mode it drives. The pi
+bench ramps the code one step a cycle of clkgen's own 1 GHz ckr at every corner, as the product
+does (*rx16 interpolator benches*). clkgen is built to a per-seed error budget over every term of
+its chains (the same document, the clock path under mismatch): two AC-coupled linear stages
+self-biased at their own trip points, then the first saturating stage biased from the chain's own
+clock, so no stage's offset can stop a clock; no mismatch seed stops one. Open from these benches
+(signoff/pending): the T/Hs' sampling spacing under mismatch, 2.68 ps at the worst of 32 seeds
+against 2.5 (pi_sampling_skew, three recorded attempts); the trimmed offset of 10.3 mV against 6
+(slicer_offset) on four of the 32 seeds (slicer_seeds: a seed costs about 640 CPU s); and the
 deck's markers on the routed logic (flow_drc).
 
 ## Registers
@@ -307,7 +311,7 @@ collapses, fails the bench.
 | path | what |
 |---|---|
 | cells/ | one leaf block a file, ngspice subcircuits written by hand (pi.sp by tools/gen_pi.py); rx_lane.sp wires them |
-| benches/ | lane.py (the lane bench), model.py (the model bench), timing.py (capture slack of dfe_sel and the demuxes), pi.py and pistep.py (the interpolator over its codes and its code ramp), offset.py and offset_tb.sv (the trimmed offset under mismatch, the RTL's trim in the loop), reset.py (the logic's reset test), budget.py (co-design budget), model_params.py and model_eye.py (the model's characterisation and eye), rl.sp (return loss), calshort.sp (cal on live data), pad_sparam.sp (the pads' S-parameters), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
+| benches/ | lane.py (the lane bench), model.py (the model bench), timing.py (capture slack of dfe_sel and the demuxes), pi.py (the interpolator's code ramp on its own ckr, and its sampling spacing under mismatch), offset.py and offset_tb.sv (the trimmed offset under mismatch, the RTL's trim in the loop), reset.py (the logic's reset test), budget.py (co-design budget), model_params.py and model_eye.py (the model's characterisation and eye), rl.sp (return loss), calshort.sp (cal on live data), pad_sparam.sp (the pads' S-parameters), cpu_time.py (a deck's CPU seconds), channel.sp (generated), lib/ bench sources, dev/ design benches and crossings.py, bringup/ behavioural stand-ins |
 | rtl/ | the logic, synthesisable SystemVerilog at clk1g, one module a file; top rx16_logic |
 | model/ | the real-number model (Verilator), one model a block, its top rx16_afe and benches; doc/model.md |
 | flow/ | the logic's stock OpenROAD flow at 1 GHz (config.mk, constraint.sdc, run.py, sta.tcl) and its layout plot; `make flow`, `make layout_plot` |

@@ -41,7 +41,7 @@ doc/registers.md.
   settle count after each code write (40 cycles from reset).
 - Adapt: MM clock recovery and LMS together until both settle; a channel too lossy for the slice
   ends in the flag (time-outs: trim 4 us, lock and adapt 16 us).
-- Locked: the PRBS7 checker counts errors; codes may be overridden over APB3 (pc_ovr, code_ovr).
+- Locked: the PRBS7 checker counts errors; codes may be overridden over APB3 (code_ovr; pc_ovr walks the interpolator's code to PC_OVR one code a clk1g cycle).
 
 ## Performance
 
@@ -105,4 +105,4 @@ link equalization power consumption* (chapters 2-3). It departs from it in three
 ## Not in this issue
 
 The model bench (8 start phases, training time at every corner, margins, jitter tolerance), the
-lane on the logic's codes, the offset, pi and pistep benches, the analog layout, and a release.
+lane on the logic's codes, the offset and pi benches, the analog layout, and a release.

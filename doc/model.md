@@ -310,7 +310,9 @@ Logic), runs of the same kind (22 us, no noise, one start phase):
     flag, which must hold (training stopped: DR-5);
   - regs: registers over APB3: reset values, RW fields written and read back, a write to each RO
     register answered with pslverr and changing nothing, unmapped and misaligned addresses, and
-    the overrides (pc_ovr, code_ovr, pk) on the pins;
+    the overrides (pc_ovr walked to its target one code a cycle, code_ovr, pk) on the pins;
+  - override: on a trained lock, PC_OVR set, written mid-walk and cleared, restart and train_en
+    toggled, the loop back at its lock point;
   - prbs: after lock, PRBS_INJECT single bits flipped on the logic's qd input (the model's data
     path), one every 97 clk1g cycles across all 16 bit slots, and the count read back;
   - sat: both error slicers with -200 mV of offset, so that their trims land near the DAC's top
@@ -319,9 +321,10 @@ Logic), runs of the same kind (22 us, no noise, one start phase):
 ### The logic bench
 
 `benches/logic.py` (bench `logic`, `make logic`) builds the model at tt with the logic under
-`model/tb_logic.sv` and judges six cases: training from reset, the too-lossy channel,
-registers over APB3, PRBS errors, a saturating slicer (DR-6) and training again with the DAC's
-time constant 1.5 times the slow corner's (LR-9). It reads `model/rx16_params_tt.svh`, the tt parameters as
+`model/tb_logic.sv` and judges seven cases: training from reset, the too-lossy channel,
+registers over APB3, PRBS errors, a saturating slicer (DR-6), training again with the DAC's
+time constant 1.5 times the slow corner's (LR-9) and the code override on a trained lock (RY-5);
+in every case it asserts at most one code a clk1g cycle on the pc pins, from reset on. It reads `model/rx16_params_tt.svh`, the tt parameters as
 `benches/model_params.py` wrote them, committed as a generated file (`make logic-params`), so
 it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic --corner tt`,
 127 CPU s with both builds, beside the test suite; 93 s alone):
@@ -330,7 +333,7 @@ it runs no ngspice. Its run of 2026-12-20 (`signoff sim signoff/rx16.toml logic 
 |---|---|
 | training | locked at 4.54 us, no flag; 0 PRBS errors in 64,512 bits from 1 us after the lock; dLev 157.2 mV against the pulse's h0 154.1 mV, h1 24.4 against 25.8 mV (error slicer's thresholds; tolerance 5 mV); the data slicers' +h1 / -h1 are +20.2 / -25.4 mV through the DAC, whose mid code steps back |
 | too lossy | flag at 17.12 us, never locked, state stopped, no pin moved in the microsecond after |
-| registers | 47 checks: reset values, RW fields, RO writes and unmapped or misaligned addresses answered with pslverr, pc_ovr, code_ovr and pk on the pins |
+| registers | 55 checks: reset values, RW fields, RO writes and unmapped or misaligned addresses answered with pslverr, pc_ovr's walk, code_ovr and pk on the pins |
 | PRBS errors | 40 single bits flipped on the logic's data input after lock, 40 counted, 0 before |
 | DAC 1.5 times slower than at ss (4.92 ns) | locked at 4.54 us, no flag, 0 PRBS errors in 64,512 bits; dLev 157.0 against h0 153.5 mV, h1 24.9 against 26.5 mV |
 | saturating slicer | both error slicers with -200 mV of offset, trimmed to 415: lms froze with its status bit at error codes up to 506 (below the DAC's end), never locked, flag at the time-out (17.12 us) |
