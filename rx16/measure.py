@@ -231,9 +231,10 @@ def clock_after_jump(t, ck0, clk1g, ckr, level, period, *, ratio=8, runt=0.4):
     - ck0_edge_errors: intervals between successive ck0 rises, and between successive falls, that
       are not one period within `runt` of it (a missing edge makes one of about two periods, an
       extra one two short ones), and high or low pulses shorter than `runt` of the period;
-    - divider_phase_errors: half-periods of clk1g (between successive clk1g edges, the first whole
-      one after ckr's first rise on) that do not hold ratio / 2 ck0 rises, as a divide-by-`ratio`
-      counting every ck0 rise must.
+    - divider_phase_errors: half-periods of clk1g (between successive clk1g edges from ckr's first
+      rise on, each moved back by the dividers' delay from the ck0 rise that made it and half a
+      period more, so that no window ends on a ck0 rise) that do not hold ratio / 2 ck0 rises, as a
+      divide-by-`ratio` counting every ck0 rise must.
     ValueError if a wave is missing, the waves differ in length, ckr never rises, or fewer than
     two clk1g half-periods follow it."""
     from rx16.wave import crossings
@@ -264,6 +265,16 @@ def clock_after_jump(t, ck0, clk1g, ckr, level, period, *, ratio=8, runt=0.4):
     if div.size < 3:
         raise ValueError("clock_after_jump: fewer than two clk1g half-periods after ckr's first rise")
     all_rises = crossings(t, waves["ck0"], level, "rise")
-    counts = np.array([np.sum((all_rises > a) & (all_rises <= b)) for a, b in zip(div[:-1], div[1:])])
+    # each clk1g edge follows the ck0 rise that made it by the dividers' delay, which may be near a
+    # whole period: the windows are moved back by that delay modulo one period (its circular mean
+    # over the edges, within half a period of 0) and half a period more, so their ends lie between
+    # ck0 rises, not on them. A ck0 pulse missing or extra next to a clk1g edge can then be taken
+    # into the neighbouring window; ck0_edge_errors counts it on its own
+    lag = np.array([x - all_rises[all_rises < x][-1] for x in div if np.any(all_rises < x)])
+    if lag.size == 0:
+        raise ValueError("clock_after_jump: no ck0 rise before clk1g's edges")
+    delay = float(np.angle(np.mean(np.exp(2j * np.pi * lag / period))) * period / (2 * np.pi))   # in [-P/2, P/2)
+    ends = div - delay - period / 2
+    counts = np.array([np.sum((all_rises > a) & (all_rises <= b)) for a, b in zip(ends[:-1], ends[1:])])
     divider_errors = int(np.sum(counts != ratio // 2))
     return edge_errors, divider_errors, first

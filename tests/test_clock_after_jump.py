@@ -80,3 +80,18 @@ def test_missing_or_garbled_input_fails():
         clock_after_jump(t, ck0, clk1g, ckr, 0.35, -P)
     with pytest.raises(ValueError):
         clock_after_jump(t, ck0, clk1g, ckr, float("nan"), P)
+
+
+def test_a_divider_whose_edges_land_on_ck0_rises_is_in_phase():
+    """clk1g's edges one period after the rises that made them, wobbling +-1 ps about the next
+    ck0 rise: windows ending at the edges would split rises either way."""
+    t, ck0, _, ckr = waves()
+    rises = t[1:][(ck0[1:] > 0.35) & (ck0[:-1] <= 0.35)]
+    clk1g = np.zeros_like(t)
+    state = 0
+    for n, r in enumerate(rises, start=1):
+        if n % 4 == 0:
+            state ^= 1
+            clk1g[t >= r + P + (1e-12 if n % 8 == 0 else -1e-12)] = 0.7 * state
+    e, d, _ = clock_after_jump(t, ck0, clk1g, ckr, 0.35, P)
+    assert (e, d) == (0, 0)
