@@ -27,85 +27,79 @@ of **SIGNOFF PASS** is signed off, and today's runs end SIGNOFF OPEN.
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone with the specification beside it, on 506e88b
-(2026-12-22, 8 cores: exit 0, SIGNOFF OPEN, lock PASS, faults 4 of 4, 496 tests, 6,806 s), unless the row names another run; every analog and model figure there equals that of 49e109d's run the same day. The interpolator's new code register
-moved the model's code table by a few hundredths of a ps, and with it the code that the logic
-finds at ss (104 before, now 106) and ff (93, now 92) and the lane's figures there; tt is as in
-8865b33's run (2026-12-21). "Schematic" is ngspice transients of the hand-written transistor blocks with
-ideal R and C and estimated wire loads; "model" the real-number model fitted to block runs at the
-corner; "RTL" the logic in simulation. No analog figure is from a layout. The lane runs on the
-codes that the logic found on the model at the same corner; the bench is `lane` unless the row
-names another.
+Every figure is from `.ci/run` on a clean clone with the specification beside it, on 4310fe8
+(2026-12-22, 8 cores: SIGNOFF FAIL on four rows then missing from the pending list, which the
+next commit lists: dr1_dlev_error, dr1_h1_error, error_path_bits and error_path_bits_corners;
+lock PASS, faults 4 of 4, 553 tests, 3,225 s), unless the row names another run; 6d945c4's
+clean-clone run repeats it with that pending list (below). "Schematic" is ngspice transients of
+the hand-written transistor blocks with ideal R and C and estimated wire loads; "model" the
+real-number model fitted to block runs at the corner; "RTL" the logic in simulation. No analog
+figure is from a layout. The lane runs on the codes that the logic found on the model at the
+same corner; the bench is `lane` unless the row names another.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
 | prbs_errors_typical, prbs_bits_typical | 0 errors, >= 127 bits | 0 of 127 | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
 | prbs_errors, prbs_bits (every corner) | 0 errors, 127 bits | 0 of 127 at tt, ss and ff | all | schematic | lane |
-| the logic's codes (pc, pk, data +h1 / -h1, error at dLev + h1) | - | tt 1, 2, 269/241, 377; ss 106, 0, 284/226, 398; ff 92, 1, 267/245, 370 | all | model with the RTL | lane: one training run from reset, locked at 4.03 / 5.06 / 4.03 us |
-| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 272.5 mV at ss; 235.2 mV at tt, 181.0 mV at ff | ss, tt, ff | schematic | lane |
-| model_eye_agreement (model's inner eye less the lane's, same codes and bits) | within 20 % | +2.1 % tt, -5.8 % ss, +4.7 % ff (model 240.1, 256.6, 189.5 mV) | all | model and schematic | lane |
-| h(-1), h0, h1 at the slicer inputs, least squares, lane / model | h0 80-150 mV (budget) | tt 1.0, 140.7, 17.7 / 0.6, 142.1, 19.8 mV; ss 2.5, 161.7, 32.0 / 0.7, 151.5, 39.3; ff 4.6, 119.9, 11.2 / 3.0, 124.0, 14.6 | all | schematic, model | lane |
-| where MM sampled, against the front end pulse's best instant / its peak | - | tt -8.6 / -13.9 ps; ss -13.1 / -16.9 ps; ff -1.2 / -5.9 ps | all | schematic code table | lane |
-| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.231 pJ/b at tt (0.192 at ss, 0.280 at ff) | tt | schematic | lane |
-| training_time (worst of 8 start phases over one UI) | <= 20 us | 4.54 us tt, 5.57 us ss, 4.03 us ff | all | model with the RTL | model |
-| training_start_phases, mm_dither, mm_long_run_drift, dr1_dlev_error, dr1_h1_error (project rows) | 8 phases; <= 3 codes; within 2 codes; within 5 mV | 8 of 8 everywhere; dither 1.36 / 1.44 / 1.06 codes; drift -0.43 / +0.32 / -0.13 codes; dLev less h0 +1.06 / +1.44 / +0.86 mV, h1 less h1 +1.79 / +1.69 / -1.09 mV (tt / ss / ff) | all | model with the RTL | model |
-| mm_wrap_slips, mm_wraps (300 ppm slow, project rows) | 0 bits, >= 3 wraps | 0 of 24,000 bits (ff 23,992), 3.59-3.60 wraps | all | model with the RTL | model |
-| horizontal_margin (stretch) | >= 0.15 UI | 0.583 UI tt, 0.610 ss, 0.543 ff: an estimate with 5 mV rms noise and 0.02 UI rms jitter on 127 noise-free PRBS7 bits a step of the scan | all | model | model |
-| jitter_tolerance (stretch) | 0 errors | ff: 0 of 32,008 bits; tt and ss: training from reset with the jitter and the offset ends in the flag, no figure (jtol_at_reset_settings) | all | model with the RTL | model |
-| mm_lock_offset (stretch) | - | -0.237 UI tt, -0.279 ss, -0.096 ff (before the pulse's peak) | all | model with the RTL | model |
+| the logic's codes (pc, pk, data +h1 / -h1, error at dLev + h1) | - | tt 84, 2, 269/241, 378; ss 15, 0, 287/223, 399; ff 102, 1, 267/245, 372 | all | model with the RTL | lane: one training run from reset, locked at 4.03 / 5.57 / 4.03 us |
+| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 251.5 mV at ss; 246.3 mV at tt, 183.0 mV at ff | ss, tt, ff | schematic | lane |
+| model_eye_agreement (model's inner eye less the lane's, same codes and bits) | within 20 % | -0.7 % tt, +0.9 % ss, +5.7 % ff (model 244.6, 253.7, 193.4 mV) | all | model and schematic | lane |
+| h(-1), h0, h1 at the slicer inputs, least squares, lane / model | h0 80-150 mV (budget) | tt 1.4, 146.1, 13.7 / 0.7, 144.3, 18.3 mV; ss 1.0, 152.9, 45.9 / 0.6, 150.1, 41.6; ff 2.9, 120.5, 15.1 / 3.3, 126.4, 14.3 | all | schematic, model | lane |
+| where MM sampled, against the front end pulse's best instant / its peak | - | tt -8.8 / -14.0 ps; ss -13.3 / -17.0 ps; ff -0.2 / -4.9 ps | all | schematic code table | lane |
+| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.244 pJ/b at tt (0.206 at ss, 0.300 at ff) | tt | schematic | lane |
+| lane_divider_phase, ck0_edge_errors (project row, RZ-5) | 0 half-periods | 0 at tt, ss and ff (and with doubled wires, in 6d945c4's run); ck0 shows one short or long pulse as the tied pins jump at the first ckr edge (printed, lane_ck0_jump_pulse) | all | schematic | lane |
+| training_time (worst of 8 start phases over one UI) | <= 20 us | 4.03 us tt, 5.57 us ss, 4.03 us ff | all | model with the RTL | model |
+| training_start_phases, mm_dither, mm_long_run_drift, dr1_dlev_error, dr1_h1_error (project rows) | 8 phases; <= 3 codes; within 2 codes; within 5 mV | 8 of 8 everywhere; dither 1.30 / 1.80 / 1.08 codes; drift -0.47 / -0.20 / -0.13 codes; dLev less h0 +0.47 / **+7.59** / +0.34 mV, h1 less h1 +0.72 / **-5.18** / -0.79 mV (tt / ss / ff) | all | model with the RTL | model |
+| mm_wrap_slips, mm_wraps (300 ppm slow, project rows) | 0 bits, >= 3 wraps | 0 of 24,000 bits (tt and ff 23,992), 3.58-3.60 wraps | all | model with the RTL | model |
+| horizontal_margin (stretch) | >= 0.15 UI | 0.586 UI tt, 0.611 ss, 0.545 ff: an estimate with 5 mV rms noise and 0.02 UI rms jitter on 127 noise-free PRBS7 bits a step of the scan | all | model | model |
+| jitter_tolerance (stretch) | 0 errors | tt and ff 0; ss: training from reset with the jitter and the offset ends in the flag, no figure (jtol_at_reset_settings) | all | model with the RTL | model |
+| mm_lock_offset (stretch) | - | -0.215 UI tt, -0.286 ss, -0.082 ff (before the pulse's peak) | all | model with the RTL | model |
 | op_failures and its six crossings (project rows) | 0 | 0 at tt, ss, ff and the six crossings (each leaf block and the lane in reset) | all, crossings | schematic | op |
-| error_path, error_path_corners (error bits against their own T/H samples) | 0 | 0 of 100 at tt, 0 of 100 at ss; **2 of 102 at ff** (unmet: the logic now picks pc 92 there, where 8865b33's run had 93; forced to 93 the new cell gives 0 of 104, design run); with doubled wires 0 of 99, 100 and 99 | all | schematic | lane; a thin margin (error_slicer_lane_threshold, error_path_corners) |
-| pi_inl (INL over all 128 codes, best line, mod 360) | <= 15 deg at ss | 6.95 deg (DNL 2.09 deg, largest step 1.70 codes, no glitch over the sweep); at the six crossings 2.75-6.90 deg (design runs, *rx16 crossed corners*) | ss | schematic | pi: one code a 1 GHz register cycle, read 0.9-1 ns after its edge |
-| pi_settle (carry codes read at the bench's delay, against a 20 ns hold; project row) | within 0.3 ps | -0.033 ps, the worst of 7 -> 8, 31 -> 32, 63 -> 64 and 127 -> 0 | ss | schematic | pisettle |
-| pi_step_glitches (missing or extra edges, steps over 2 codes, pulses under 40 %) | 0 | tt 0, ff 0; **ss 1** (one step of 2.001 codes on the 2 GHz ramp; none on the slice's own ckr at any corner; largest step 1.62 tt, 1.65 ff) | all | schematic | pistep |
-| pi_sampling_skew, pi_skew_dead_seeds (project rows, LR-5) | within 2.5 ps; 0 seeds | no skew figure: **20 of 32** seeds give no sampling instant, clkgen's clocks stopping under mismatch; the other 12 spread -12.1 to +11.8 ps (mean +1.5, sigma 7.4) | ss | schematic | piskew: 32 seeds, 15 mV on every device of pi, clkgen and both T/Hs |
-| slicer_offset, slicer_seeds | <= 6 mV; >= 32 seeds | **10.31 mV** (seed 2) on **4** seeds; spread of the two bisections 6.76 mV (seed 4); untrimmed sigma 19.2 mV (worst 32.7); DAC DNL 0.006 LSB about the trim codes; the saturating case decides monotonically at code 511, 25.1 mV past the ladder's line. With doubled wires (stretch): 3.89 mV (seed 2), spread 3.38 mV: the wires' load on the hold nodes halved the residual, as kickback onto them would | ss | schematic | offset: seeds 1-4 of 32 (about 500 CPU s a seed) |
-| error_path_bits, error_path_bits_corners | >= 100 bits | 100 tt, 100 ss, 104 ff | all | schematic | lane |
-| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.7 ps with doubled wires (demux phase setup, ss); 16.25 ps as drawn (demux load hold, ff) | tt, ss, ff, each also with doubled wires | schematic | timing |
+| error_path, error_path_corners (error bits against their own T/H samples) | 0 | 0 of 99 at tt, 0 of 100 at ss, 0 of 101 at ff; with doubled wires 0 of 99, 101 and 100 | all | schematic | lane; a thin margin (error_slicer_lane_threshold) |
+| error_path_bits, error_path_bits_corners | >= 100 bits | **99 at tt**, 100 ss, 101 ff | all | schematic | lane |
+| pi_inl (INL over all 128 codes, best line, mod 360) | <= 15 deg at ss | 4.13 deg at ss (DNL 1.58 deg, largest step 1.47 codes); 3.30 deg tt, 5.01 deg ff | ss | schematic | pi: clkgen's own 1 GHz ckr, +1 a cycle with a -1 dip at each quadrant carry, read 0.875 ns after each rise |
+| pi_step_glitches (missing or extra edges, steps over 2 codes, pulses under 40 %) | 0 | 0 at tt, ss and ff (largest step 1.29, 1.47, 1.42 codes) | all | schematic | pi |
+| pi_settle (code 8 read after 7 -> 8, against a 20 ns hold; project row) | within 0.3 ps | -0.018 ps | ss | schematic | pi |
+| pi_sampling_skew, pi_skew_dead_seeds (project rows, LR-5) | within 2.5 ps; 0 seeds | **+2.678 ps** (seed 4; mean +0.31, sigma 1.15); 0 of 32 seeds dead; each seed's duty 47.7-54.4 % | ss | schematic | piskew: 32 seeds, 15 mV on every device of pi, clkgen and both T/Hs |
+| slicer_offset, slicer_seeds | <= 6 mV; >= 32 seeds | **10.31 mV** (seed 2) on **4** seeds; spread of the two bisections 6.76 mV (seed 4); untrimmed sigma 19.2 mV (worst 32.7); DAC DNL 0.006 LSB about the trim codes; the saturating case decides monotonically at code 511, 25.1 mV past the ladder's line. With doubled wires (stretch): 3.89 mV (seed 2) | ss | schematic | offset: seeds 1-4 of 32 (about 500 CPU s a seed) |
+| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.9 ps with doubled wires (demux phase setup, ss); 16.2 ps as drawn (demux load hold, ff) | tt, ss, ff, each also with doubled wires | schematic | timing |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
-| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 75.9 ps at ss, 101.3 at ff | every corner | schematic | dfeloop |
-| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.12-50.46 %; ck180's fall 62.28-62.35 ps after ck0's | tt, ss, ff, each also with doubled wires | schematic | timing |
+| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 78.0 ps at ss | every corner | schematic | dfeloop |
+| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.1-50.5 %; ck180's fall 62.3-62.4 ps after ck0's | tt, ss, ff, each also with doubled wires | schematic | timing |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
-| cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.9 mV (least, ff) | tt, ss, ff | schematic | calshort |
-| logic_bench, logic_cases, lossy_timeout | 0 failures, >= 4 cases, flag 1 | 0 failures in 6 cases; the too-lossy channel flagged with no lock | tt | model with the RTL | logic |
+| cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
+| logic_bench, logic_cases, lossy_timeout | 0 failures, >= 4 cases, flag 1 | 0 failures in 7 cases (the pins at most one code a cycle in every case); the too-lossy channel flagged with no lock | tt | model with the RTL | logic |
 | reset_unknowns | 0 | 0 | - | RTL, Icarus | reset |
-| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +29.23 ps slow, +79.74 ps fast; hold +39.95 ps slow, +19.92 ps fast | slow, fast (OpenSTA) | layout (logic) | flow (the same as design run H of 2026-12-22 by hand) |
-| flow_drc | 0 | **187** markers from the platform's deck: 117 from rules that flag the stock gcd example too, 14 inside TIEHIx1 and DFFASRHQNx1, 56 on M4 (doc/flow.md, Markers: three recorded attempts) | - | layout (logic) | as above |
-| inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 262.4 mV at ss, 243.3 at tt, 178.7 at ff; 0.249 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
+| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +9.13 ps slow, +85.81 ps fast; hold +53.93 ps slow, +19.34 ps fast | slow, fast (OpenSTA) | layout (logic) | flow |
+| flow_drc | 0 | **216** markers from the platform's deck (187 on the logic before cdr_mm's walk; doc/flow.md, Markers: three recorded attempts) | - | layout (logic) | as above |
+| inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 230.3 mV at ss, 239.5 at tt, 181.9 at ff; 0.264 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF | tt | schematic pulses | budget |
 
-CPU seconds, each bench's own cpu_s in the clean-clone run of 506e88b (`python3 tools/run_table.py`
-on its build/signoff/rx16):
+CPU seconds, each bench's own cpu_s in the clean-clone run of 4310fe8 (`python3 tools/run_table.py`
+on its build/signoff/rx16). The flow bench, whose logic changed only by cdr_mm's walk, took 4,163
+CPU s against 3,899 in b27c5ad's run and 8,949 in 506e88b's: this machine counts about 1.07 times
+the machine the architecture's run table is written for.
 
 | bench | runs | CPU s in all |
 |---|---|---|
-| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires | 9,345 |
-| flow (the flow 3,665 with four threads, OpenSTA 15, the deck's four processes 5,268; 1,595 s and 1,631 s of wall) | tt | 8,949 |
-| pistep (2 GHz ramp, carries on ckr, time step) | tt, ss, ff | 7,159 |
-| offset (seeds 1-4, DNL, saturating case) | ss, ss with doubled wires | 5,328 |
-| pi (128 codes, time step) | ss | 3,344 |
-| pisettle (four carry codes held 20 ns) | ss | 2,062 |
-| piskew (32 mismatch seeds) | ss | 1,481 |
-| timing | tt, ss, ff, each also with doubled wires | 1,675 |
-| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 1,457 |
-| op | tt, ss, ff and six crossings | 1,253 |
-| dfeloop | tt, ss, ff | 472 |
-| logic, budget, calshort, rl, reset | 1 each (calshort 3) | 365 |
-| fault model_dac_scale_tenth (the model bench, stopping at the first flagged start phase) | tt | 370 |
-| fault flow_hold_margin_negative (`flow/run.py --to cts` on a patched and on a clean copy) | 2 | 733 |
-| faults reset_cdr_phase_unreset, rl_term_per_side_100 | 1 each | 0.3 |
-| all | 48 runs | 43,993 (733 CPU minutes) |
+| pi (the ramp on clkgen's ckr; at ss the hold and the time step) | tt 1,434, ss 1,725, ff 1,471 | 4,629 |
+| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires | 4,343 |
+| flow (four OpenROAD threads, OpenSTA at both corners, the deck in four processes) | tt | 4,163 |
+| offset (seeds 1-4, DNL, saturating case) | ss, ss with doubled wires | 2,132 |
+| piskew (32 mismatch seeds) | ss | 1,010 |
+| timing | tt, ss, ff, each also with doubled wires | 814 |
+| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 599 |
+| op | tt, ss, ff and six crossings | 550 |
+| dfeloop | tt, ss, ff | 186 |
+| logic, budget, calshort, rl, reset | 1 each (calshort 3) | 177 |
+| faults (model_dac_scale_tenth 145, flow_hold_margin_negative 144 and its clean copy 154, reset and rl) | 5 | 443 |
+| all (the flow bench's 4,163 among them) | 46 runs | 19,047 (317 CPU minutes) |
 
-The tests (496) took 239 s, the benches 5,961 s, the faults 597 s after them, and the whole run
-6,806 s (113 minutes) on an otherwise idle 8-core machine: within CI's 120 minutes by 7, over
-the architecture's 60 and the specification's aim of 30 (ci_time). The sign-off command starts
-its runs in the order of the rows that need them, the locked limits' first, so the flow bench,
-though declared first, started 42 minutes in, as the eighteenth run, and its deck ended the
-benches at about 98 minutes; 8 to 12 threads shared 8 cores for most of the run, and every bench's
-CPU seconds rose by a tenth to a third against 49e109d's run. Over their targets in the
-architecture's run table: the lane (1,150 a run), pistep (900 a run), offset (1,000), pi (1,200
-for all three parts: pi_bench_cpu, offset_bench_cpu), model (400), timing, op and dfeloop; the
-flow (9,000) is within its own.
+The tests (553) took 116 s and the whole run 3,225 s (54 minutes) on an otherwise idle 8-core
+machine, within the architecture's 42 minutes scaled by the flow bench's ratio (about 45 here) by
+CPU but not by wall, and over the specification's aim of 30 (ci_time). Over their targets in the
+architecture's run table: pi (1,000 at tt and ff, 1,500 at ss: pi_bench_cpu), piskew (750), and
+the offset bench, whose 32 seeds are not built yet (offset_bench_cpu).
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss; tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -118,7 +112,7 @@ training time is printed either (DR-5). The layout fault, tests/faults/flow_hold
 hold check in OpenSTA fails (`python3 flow/run.py --to cts`), and passes on a clean copy.
 
 Plots: the margin plot of the interpolator, ck0's phase and INL over all 128 codes at ss
-(doc/pi_ss.png, from the pi bench's design run of 2026-12-21 on the Gray-code register, the same
+(doc/pi_ss.png, from the pi bench's design run of 2026-12-22 on the rebuilt clkgen, the same
 figures as the clean-clone run above: `make pi-plot PI_DIR=...`); the offsets over the seeds
 before and after trim at ss (doc/offset_ss.png, the offset bench's design run of seeds 1-6 on
 2026-12-22: `make offset-plot OFFSET_DIR=...`); the training trace at tt (doc/training_tt.png: the code, dLev and h1 from reset) and the
