@@ -31,7 +31,8 @@ Every figure is from `.ci/run` on a clean clone with the specification beside it
 (2026-12-22, 8 cores: SIGNOFF FAIL on four rows then missing from the pending list, which the
 next commit lists: dr1_dlev_error, dr1_h1_error, error_path_bits and error_path_bits_corners;
 lock PASS, faults 4 of 4, 553 tests, 3,225 s), unless the row names another run; 6d945c4's
-clean-clone run repeats it with that pending list (below). "Schematic" is ngspice transients of
+clean-clone run (exit 0, SIGNOFF OPEN, faults 4 of 4, 554 tests, 3,329 s) gave the same figures
+with that pending list, and the lane's divider check 0 at every corner and wire scale. "Schematic" is ngspice transients of
 the hand-written transistor blocks with ideal R and C and estimated wire loads; "model" the
 real-number model fitted to block runs at the corner; "RTL" the logic in simulation. No analog
 figure is from a layout. The lane runs on the codes that the logic found on the model at the
