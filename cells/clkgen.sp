@@ -36,7 +36,7 @@ Cs2 s2 vss {0.15f*wscale*cspread}  $ wire
 .subckt clkgen_linu in y rstn vdd vss
 Cc in a {20f*cspread}  $ AC coupling: a rests at this stage's own trip point, so no offset before it reaches the decision
 Rf a y {20k*rspread}  $ self-bias; 10 kohm loaded the output enough to take a third of the gain
-Np y a vdd vdd pmos_slvt l=20n nfin=8  $ slvt: 28 uA at the trip point at ss, gain 3 at 8 GHz (lvt, 4 fins, 10 kohm: 1.0)
+Np y a vdd vdd pmos_slvt l=20n nfin=8  $ slvt: about 56 uA at the trip point at ss, gain 3 at 8 GHz (lvt, 4 fins, 10 kohm: 1.0)
 Nn y a vss vss nmos_slvt l=20n nfin=8  $ as Np
 Nru a rstn vdd vdd pmos_lvt l=20n nfin=1  $ reset: a 0.39-0.48 V, y at 30-80 mV; off in use
 Ca a vss {0.15f*wscale*cspread}  $ wire
@@ -46,7 +46,7 @@ Cc in a {20f*cspread}  $ as clkgen_linu
 Rf a y {20k*rspread}  $ as clkgen_linu
 Np y a vdd vdd pmos_slvt l=20n nfin=8  $ as clkgen_linu
 Nn y a vss vss nmos_slvt l=20n nfin=8  $ as clkgen_linu
-Nrd a rst vss vss nmos_lvt l=20n nfin=1  $ reset the other way: a 0.16-0.20 V, y within 60 mV of vdd; the previous stage's rise at release kicks a towards its trip point, not past it; off in use
+Nrd a rst vss vss nmos_lvt l=20n nfin=1  $ reset the other way: a 0.16-0.20 V, y 0.59-0.69 V; the previous stage's rise at release kicks a towards its trip point, not past it; off in use
 Ca a vss {0.15f*wscale*cspread}  $ wire
 .ends clkgen_lind
 .subckt clkgen_sat in y ck rstn vdd vss
