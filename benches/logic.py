@@ -71,7 +71,7 @@ OVR_CHECKS = 11         # and the override case
 MIN_PC_CYCLES = 500     # clk1g cycles a case watches the pc pins on, at least (regs: about 600)
 LOOP_BACK = 3           # codes from its lock where the loop, cleared of the override, is 1 us later
 MIN_WALK_CYCLES = 200   # cycles with pc_ovr set in the register and override cases, at least
-TAU_DAC_SS = 3.28e-9    # the threshold DAC's time constant at ss (*rx16 real-number model*, block runs)
+TAU_DAC_SS = 0.435e-9   # the threshold DAC's time constant at ss (charz.dac_settling, design run of 2026-12-22)
 SLOW_DAC = 1.5          # LR-9: training with the DAC 1.5 times slower than at ss
 
 

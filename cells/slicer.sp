@@ -27,111 +27,111 @@ Nkq1n q   qb  vss vss nmos_rvt l=20n nfin=1    $ as Nkq1p
 Nkb1p qb  q   vdd vdd pmos_rvt l=20n nfin=1    $ as Nkq1p
 Nkb1n qb  q   vss vss nmos_rvt l=20n nfin=1    $ as Nkq1p
 Nrst  qb  rstn vdd vdd pmos_lvt l=20n nfin=1   $ reset: qb = 1, so q = 0 through the keeper, not the latch's symmetric point; one fin, off in use
-* ---- threshold DAC: R = 100k, 2R = 200k, one R-2R ladder a side, legs switched to vdd/vss ----
-Rpp   refp vdd {149k*rspread}                   $ with Rdp: scales the ladder by 0.549 (1.5 mV a code) and sets the common mode at 0.643*vdd = 0.45 V, the input's
-Rdp   refp vss {661k*rspread}                   $ as Rpp
-Rpn   refn vdd {149k*rspread}                   $ as Rpp
-Rdn   refn vss {661k*rspread}                   $ as Rpp
-Crp   refp vss {40f*cspread}                    $ holds refp against the StrongARM's kickback; tau 2.2 ns with the 55 kohm source
+* ---- threshold DAC: R = 12k, 2R = 24k, one R-2R ladder a side, legs switched to vdd/vss ----
+Rpp   refp vdd {17.88k*rspread}                 $ with Rdp: scales the ladder by 0.549 (1.5 mV a code) and sets the common mode at 0.643*vdd = 0.45 V, the input's
+Rdp   refp vss {79.32k*rspread}                 $ as Rpp
+Rpn   refn vdd {17.88k*rspread}                 $ as Rpp
+Rdn   refn vss {79.32k*rspread}                 $ as Rpp
+Crp   refp vss {40f*cspread}                    $ holds refp against the StrongARM's kickback; the source is 6.6 kohm (ladder R || the divider), tau 0.26 ns, 0.4 ns at ss with the gates and wires, so 4 clk1g cycles settle a code write
 Crn   refn vss {40f*cspread}                    $ as Crp
 
-Ncb0p cb0 c0 vdd vdd pmos_lvt l=20n nfin=1   $ bit 0 inverted, to drive the refp leg in phase
-Ncb0n cb0 c0 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp0p dp0 cb0 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp0 = c0; 12 fins match the NMOS's 8
-Ndp0n dp0 cb0 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn0p dn0 c0  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn0 = not c0
-Ndn0n dn0 c0  vss vss nmos_lvt l=20n nfin=8  $ as Ndp0n
-Ncb1p cb1 c1 vdd vdd pmos_lvt l=20n nfin=1   $ bit 1 inverted, to drive the refp leg in phase
-Ncb1n cb1 c1 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp1p dp1 cb1 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp1 = c1; 12 fins match the NMOS's 8
-Ndp1n dp1 cb1 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn1p dn1 c1  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn1 = not c1
-Ndn1n dn1 c1  vss vss nmos_lvt l=20n nfin=8  $ as Ndp1n
-Ncb2p cb2 c2 vdd vdd pmos_lvt l=20n nfin=1   $ bit 2 inverted, to drive the refp leg in phase
-Ncb2n cb2 c2 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp2p dp2 cb2 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp2 = c2; 12 fins match the NMOS's 8
-Ndp2n dp2 cb2 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn2p dn2 c2  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn2 = not c2
-Ndn2n dn2 c2  vss vss nmos_lvt l=20n nfin=8  $ as Ndp2n
-Ncb3p cb3 c3 vdd vdd pmos_lvt l=20n nfin=1   $ bit 3 inverted, to drive the refp leg in phase
-Ncb3n cb3 c3 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp3p dp3 cb3 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp3 = c3; 12 fins match the NMOS's 8
-Ndp3n dp3 cb3 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn3p dn3 c3  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn3 = not c3
-Ndn3n dn3 c3  vss vss nmos_lvt l=20n nfin=8  $ as Ndp3n
-Ncb4p cb4 c4 vdd vdd pmos_lvt l=20n nfin=1   $ bit 4 inverted, to drive the refp leg in phase
-Ncb4n cb4 c4 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp4p dp4 cb4 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp4 = c4; 12 fins match the NMOS's 8
-Ndp4n dp4 cb4 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn4p dn4 c4  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn4 = not c4
-Ndn4n dn4 c4  vss vss nmos_lvt l=20n nfin=8  $ as Ndp4n
-Ncb5p cb5 c5 vdd vdd pmos_lvt l=20n nfin=1   $ bit 5 inverted, to drive the refp leg in phase
-Ncb5n cb5 c5 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp5p dp5 cb5 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp5 = c5; 12 fins match the NMOS's 8
-Ndp5n dp5 cb5 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn5p dn5 c5  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn5 = not c5
-Ndn5n dn5 c5  vss vss nmos_lvt l=20n nfin=8  $ as Ndp5n
-Ncb6p cb6 c6 vdd vdd pmos_lvt l=20n nfin=1   $ bit 6 inverted, to drive the refp leg in phase
-Ncb6n cb6 c6 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp6p dp6 cb6 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp6 = c6; 12 fins match the NMOS's 8
-Ndp6n dp6 cb6 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn6p dn6 c6  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn6 = not c6
-Ndn6n dn6 c6  vss vss nmos_lvt l=20n nfin=8  $ as Ndp6n
-Ncb7p cb7 c7 vdd vdd pmos_lvt l=20n nfin=1   $ bit 7 inverted, to drive the refp leg in phase
-Ncb7n cb7 c7 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp7p dp7 cb7 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp7 = c7; 12 fins match the NMOS's 8
-Ndp7n dp7 cb7 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn7p dn7 c7  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn7 = not c7
-Ndn7n dn7 c7  vss vss nmos_lvt l=20n nfin=8  $ as Ndp7n
-Ncb8p cb8 c8 vdd vdd pmos_lvt l=20n nfin=1   $ bit 8 inverted, to drive the refp leg in phase
-Ncb8n cb8 c8 vss vss nmos_lvt l=20n nfin=1   $ as above
-Ndp8p dp8 cb8 vdd vdd pmos_lvt l=20n nfin=12 $ refp leg switch: dp8 = c8; 12 fins match the NMOS's 8
-Ndp8n dp8 cb8 vss vss nmos_lvt l=20n nfin=8  $ about 0.65 kohm against 200 kohm
-Ndn8p dn8 c8  vdd vdd pmos_lvt l=20n nfin=12 $ refn leg switch: dn8 = not c8
-Ndn8n dn8 c8  vss vss nmos_lvt l=20n nfin=8  $ as Ndp8n
+Ncb0p cb0 c0 vdd vdd pmos_lvt l=20n nfin=3   $ bit 0 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb0n cb0 c0 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp0p dp0 cb0 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp0 = c0; 100 fins match the NMOS's 67
+Ndp0n dp0 cb0 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn0p dn0 c0  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn0 = not c0
+Ndn0n dn0 c0  vss vss nmos_lvt l=20n nfin=67 $ as Ndp0n
+Ncb1p cb1 c1 vdd vdd pmos_lvt l=20n nfin=3   $ bit 1 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb1n cb1 c1 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp1p dp1 cb1 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp1 = c1; 100 fins match the NMOS's 67
+Ndp1n dp1 cb1 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn1p dn1 c1  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn1 = not c1
+Ndn1n dn1 c1  vss vss nmos_lvt l=20n nfin=67 $ as Ndp1n
+Ncb2p cb2 c2 vdd vdd pmos_lvt l=20n nfin=3   $ bit 2 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb2n cb2 c2 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp2p dp2 cb2 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp2 = c2; 100 fins match the NMOS's 67
+Ndp2n dp2 cb2 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn2p dn2 c2  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn2 = not c2
+Ndn2n dn2 c2  vss vss nmos_lvt l=20n nfin=67 $ as Ndp2n
+Ncb3p cb3 c3 vdd vdd pmos_lvt l=20n nfin=3   $ bit 3 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb3n cb3 c3 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp3p dp3 cb3 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp3 = c3; 100 fins match the NMOS's 67
+Ndp3n dp3 cb3 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn3p dn3 c3  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn3 = not c3
+Ndn3n dn3 c3  vss vss nmos_lvt l=20n nfin=67 $ as Ndp3n
+Ncb4p cb4 c4 vdd vdd pmos_lvt l=20n nfin=3   $ bit 4 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb4n cb4 c4 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp4p dp4 cb4 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp4 = c4; 100 fins match the NMOS's 67
+Ndp4n dp4 cb4 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn4p dn4 c4  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn4 = not c4
+Ndn4n dn4 c4  vss vss nmos_lvt l=20n nfin=67 $ as Ndp4n
+Ncb5p cb5 c5 vdd vdd pmos_lvt l=20n nfin=3   $ bit 5 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb5n cb5 c5 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp5p dp5 cb5 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp5 = c5; 100 fins match the NMOS's 67
+Ndp5n dp5 cb5 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn5p dn5 c5  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn5 = not c5
+Ndn5n dn5 c5  vss vss nmos_lvt l=20n nfin=67 $ as Ndp5n
+Ncb6p cb6 c6 vdd vdd pmos_lvt l=20n nfin=3   $ bit 6 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb6n cb6 c6 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp6p dp6 cb6 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp6 = c6; 100 fins match the NMOS's 67
+Ndp6n dp6 cb6 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn6p dn6 c6  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn6 = not c6
+Ndn6n dn6 c6  vss vss nmos_lvt l=20n nfin=67 $ as Ndp6n
+Ncb7p cb7 c7 vdd vdd pmos_lvt l=20n nfin=3   $ bit 7 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb7n cb7 c7 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp7p dp7 cb7 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp7 = c7; 100 fins match the NMOS's 67
+Ndp7n dp7 cb7 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn7p dn7 c7  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn7 = not c7
+Ndn7n dn7 c7  vss vss nmos_lvt l=20n nfin=67 $ as Ndp7n
+Ncb8p cb8 c8 vdd vdd pmos_lvt l=20n nfin=3   $ bit 8 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb8n cb8 c8 vss vss nmos_lvt l=20n nfin=2   $ as above
+Ndp8p dp8 cb8 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp8 = c8; 100 fins match the NMOS's 67
+Ndp8n dp8 cb8 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
+Ndn8p dn8 c8  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn8 = not c8
+Ndn8n dn8 c8  vss vss nmos_lvt l=20n nfin=67 $ as Ndp8n
 * end legs: refp's at vss, refn's at vdd, each through an always-on switch like the others
-Ndptn dpt vdd vss vss nmos_lvt l=20n nfin=8     $ refp end leg held at vss
-Ndptp dpt vdd vdd vdd pmos_lvt l=20n nfin=12    $ off; matches the leg's capacitance
-Ndntp dnt vss vdd vdd pmos_lvt l=20n nfin=12    $ refn end leg held at vdd
-Ndntn dnt vss vss vss nmos_lvt l=20n nfin=8     $ off; as Ndptp
+Ndptn dpt vdd vss vss nmos_lvt l=20n nfin=67    $ refp end leg held at vss
+Ndptp dpt vdd vdd vdd pmos_lvt l=20n nfin=100    $ off; matches the leg's capacitance
+Ndntp dnt vss vdd vdd pmos_lvt l=20n nfin=100    $ refn end leg held at vdd
+Ndntn dnt vss vss vss nmos_lvt l=20n nfin=67    $ off; as Ndptp
 * refp ladder, bit 0 (LSB) at node p0, bit 8 at refp
-Rpt lp0 dpt {200k*rspread}   $ end leg 2R
-Rpl0 lp0 dp0 {200k*rspread}   $ leg 2R, bit 0
-Rpl1 lp1 dp1 {200k*rspread}   $ leg 2R, bit 1
-Rpl2 lp2 dp2 {200k*rspread}   $ leg 2R, bit 2
-Rpl3 lp3 dp3 {200k*rspread}   $ leg 2R, bit 3
-Rpl4 lp4 dp4 {200k*rspread}   $ leg 2R, bit 4
-Rpl5 lp5 dp5 {200k*rspread}   $ leg 2R, bit 5
-Rpl6 lp6 dp6 {200k*rspread}   $ leg 2R, bit 6
-Rpl7 lp7 dp7 {200k*rspread}   $ leg 2R, bit 7
-Rpl8 refp dp8 {200k*rspread}   $ leg 2R, bit 8
-Rpr0 lp0 lp1 {100.3k*rspread}   $ rung R plus half a switch, so each leg with its switch still looks like 2R
-Rpr1 lp1 lp2 {100.3k*rspread}   $ rung R plus half a switch
-Rpr2 lp2 lp3 {100.3k*rspread}   $ rung R plus half a switch
-Rpr3 lp3 lp4 {100.3k*rspread}   $ rung R plus half a switch
-Rpr4 lp4 lp5 {100.3k*rspread}   $ rung R plus half a switch
-Rpr5 lp5 lp6 {100.3k*rspread}   $ rung R plus half a switch
-Rpr6 lp6 lp7 {100.3k*rspread}   $ rung R plus half a switch
-Rpr7 lp7 refp {100.3k*rspread}   $ rung R plus half a switch
+Rpt lp0 dpt {24k*rspread}   $ end leg 2R
+Rpl0 lp0 dp0 {24k*rspread}   $ leg 2R, bit 0
+Rpl1 lp1 dp1 {24k*rspread}   $ leg 2R, bit 1
+Rpl2 lp2 dp2 {24k*rspread}   $ leg 2R, bit 2
+Rpl3 lp3 dp3 {24k*rspread}   $ leg 2R, bit 3
+Rpl4 lp4 dp4 {24k*rspread}   $ leg 2R, bit 4
+Rpl5 lp5 dp5 {24k*rspread}   $ leg 2R, bit 5
+Rpl6 lp6 dp6 {24k*rspread}   $ leg 2R, bit 6
+Rpl7 lp7 dp7 {24k*rspread}   $ leg 2R, bit 7
+Rpl8 refp dp8 {24k*rspread}   $ leg 2R, bit 8
+Rpr0 lp0 lp1 {12.04k*rspread}   $ rung R plus half a switch, so each leg with its switch still looks like 2R
+Rpr1 lp1 lp2 {12.04k*rspread}   $ rung R plus half a switch
+Rpr2 lp2 lp3 {12.04k*rspread}   $ rung R plus half a switch
+Rpr3 lp3 lp4 {12.04k*rspread}   $ rung R plus half a switch
+Rpr4 lp4 lp5 {12.04k*rspread}   $ rung R plus half a switch
+Rpr5 lp5 lp6 {12.04k*rspread}   $ rung R plus half a switch
+Rpr6 lp6 lp7 {12.04k*rspread}   $ rung R plus half a switch
+Rpr7 lp7 refp {12.04k*rspread}   $ rung R plus half a switch
 * refn ladder, bit 0 (LSB) at node n0, bit 8 at refn
-Rnt ln0 dnt {200k*rspread}   $ end leg 2R
-Rnl0 ln0 dn0 {200k*rspread}   $ leg 2R, bit 0
-Rnl1 ln1 dn1 {200k*rspread}   $ leg 2R, bit 1
-Rnl2 ln2 dn2 {200k*rspread}   $ leg 2R, bit 2
-Rnl3 ln3 dn3 {200k*rspread}   $ leg 2R, bit 3
-Rnl4 ln4 dn4 {200k*rspread}   $ leg 2R, bit 4
-Rnl5 ln5 dn5 {200k*rspread}   $ leg 2R, bit 5
-Rnl6 ln6 dn6 {200k*rspread}   $ leg 2R, bit 6
-Rnl7 ln7 dn7 {200k*rspread}   $ leg 2R, bit 7
-Rnl8 refn dn8 {200k*rspread}   $ leg 2R, bit 8
-Rnr0 ln0 ln1 {100.3k*rspread}   $ rung R plus half a switch
-Rnr1 ln1 ln2 {100.3k*rspread}   $ rung R plus half a switch
-Rnr2 ln2 ln3 {100.3k*rspread}   $ rung R plus half a switch
-Rnr3 ln3 ln4 {100.3k*rspread}   $ rung R plus half a switch
-Rnr4 ln4 ln5 {100.3k*rspread}   $ rung R plus half a switch
-Rnr5 ln5 ln6 {100.3k*rspread}   $ rung R plus half a switch
-Rnr6 ln6 ln7 {100.3k*rspread}   $ rung R plus half a switch
-Rnr7 ln7 refn {100.3k*rspread}   $ rung R plus half a switch
+Rnt ln0 dnt {24k*rspread}   $ end leg 2R
+Rnl0 ln0 dn0 {24k*rspread}   $ leg 2R, bit 0
+Rnl1 ln1 dn1 {24k*rspread}   $ leg 2R, bit 1
+Rnl2 ln2 dn2 {24k*rspread}   $ leg 2R, bit 2
+Rnl3 ln3 dn3 {24k*rspread}   $ leg 2R, bit 3
+Rnl4 ln4 dn4 {24k*rspread}   $ leg 2R, bit 4
+Rnl5 ln5 dn5 {24k*rspread}   $ leg 2R, bit 5
+Rnl6 ln6 dn6 {24k*rspread}   $ leg 2R, bit 6
+Rnl7 ln7 dn7 {24k*rspread}   $ leg 2R, bit 7
+Rnl8 refn dn8 {24k*rspread}   $ leg 2R, bit 8
+Rnr0 ln0 ln1 {12.04k*rspread}   $ rung R plus half a switch
+Rnr1 ln1 ln2 {12.04k*rspread}   $ rung R plus half a switch
+Rnr2 ln2 ln3 {12.04k*rspread}   $ rung R plus half a switch
+Rnr3 ln3 ln4 {12.04k*rspread}   $ rung R plus half a switch
+Rnr4 ln4 ln5 {12.04k*rspread}   $ rung R plus half a switch
+Rnr5 ln5 ln6 {12.04k*rspread}   $ rung R plus half a switch
+Rnr6 ln6 ln7 {12.04k*rspread}   $ rung R plus half a switch
+Rnr7 ln7 refn {12.04k*rspread}   $ rung R plus half a switch
 * wire load on every internal net
 Cw_t t vss {0.15f*wscale*cspread}
 Cw_a a vss {0.15f*wscale*cspread}

@@ -77,7 +77,7 @@ module regs (
             restart    <= 1'b0;
             prbs_clr   <= 1'b0;
             votes      <= 7'd64;        // silicon; 1 in noiseless transistor benches
-            settle     <= 8'd40;        // 40 ns: 6 tau at ss (3.2 ns, 19 ns) and 1.5x it (29 ns), + 4 cycles of path
+            settle     <= 8'd8;         // 8 ns: the DAC's 4 cycles (9 tau at ss, 0.44 ns) and 4 cycles of path
             block      <= 8'd128;       // words a block of one error threshold
             dlev_init  <= 8'd64;        // 96 mV: inside the 80-150 mV main cursor's reach
             dlev_floor <= 8'd16;        // 24 mV: below it the eye is closed (too lossy)

@@ -27,7 +27,7 @@ DAC_CODES = (64, 160, 232, 250, 255, 256, 257, 262, 280, 352, 448)
 DAC_BISECTED = (192, 320)              # the codes whose thresholds are bisected, as the lane's LSB
 DAC_STEP = (256, 352)                  # the settling run's code step: 96 codes, about 120 mV
 DAC_T_STEP = 1.0e-9                    # when the code pins change
-DAC_T_STOP = 12.0e-9                   # 3.4 time constants at ss (3.28 ns) after the step; dac_tau wants 3
+DAC_T_STOP = 5.0e-9                    # about ten time constants at ss (0.4-0.5 ns) after the step; dac_tau wants 3
 
 
 def dac_settling(setup, common):

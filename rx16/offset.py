@@ -177,6 +177,57 @@ def sigma(values):
     return float(np.std(values, ddof=1))
 
 
+DAC_MARK = "* ---- threshold DAC"
+
+
+def dac_cut(text, name):
+    """The threshold DAC of slicer subcircuit `name` in `text` (a seed's copy, its draws kept) as a
+    subcircuit of its own, `name`_dac (c8 .. c0 refp refn vdd vss): the lines from the DAC's
+    heading to .ends, capacitors left out (the table is DC). BenchError without the subcircuit or
+    the heading."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not found or DAC_MARK not in found[0]:
+        raise BenchError(f"offset: no slicer {name} with a threshold DAC in the deck")
+    body = found[0].split(DAC_MARK, 1)[1].splitlines()[1:-1]
+    keep = [line for line in body if line.strip() and not line.lstrip().upper().startswith("C")]
+    pins = " ".join(f"c{b}" for b in range(8, -1, -1))
+    return "\n".join([f".subckt {name}_dac {pins} refp refn vdd vss"] + keep + [f".ends {name}_dac"])
+
+
+def dac_codes(around=()):
+    """The DAC codes to measure for DNL over all 511 steps: 0, 511, each bit alone (the weights),
+    each carry's pair (2^b - 1, 2^b) and the same pairs with the other bits set (511 - 2^b,
+    512 - 2^b), where the most legs switch together, and `around` (the trim code's neighbours)."""
+    codes = {0, 511}
+    for b in range(9):
+        codes |= {2 ** b, 2 ** b - 1, 511 - 2 ** b, 512 - 2 ** b}
+    return sorted(codes | {c for c in around if 0 <= c <= 511})
+
+
+SUPERPOSITION_LSB = 0.05   # a measured code may differ from its bits' sum by this much (LSB)
+
+
+def dac_all_steps(table):
+    """refp - refn at all 512 codes (V) from the measured bit weights: the ladder is resistors with
+    its switches in deep triode, so its output is code 0's plus each set bit's own step (superposition).
+    Every other measured code checks it. Returns ({code: V}, worst deviation at a checked code in LSB);
+    BenchError without code 0 or a bit's own code, or where a check differs by over SUPERPOSITION_LSB."""
+    values = {int(k): float(v) for k, v in table.items()}
+    if 0 not in values or any(2 ** b not in values for b in range(9)):
+        raise BenchError("offset: the DAC table lacks code 0 or a bit's own code")
+    if not all(np.isfinite(v) for v in values.values()):
+        raise BenchError("offset: a non-finite DAC voltage")
+    weight = [values[2 ** b] - values[0] for b in range(9)]
+    full = {c: values[0] + sum(weight[b] for b in range(9) if c >> b & 1) for c in range(512)}
+    lsb = (full[511] - full[0]) / 511
+    if not lsb > 0:
+        raise BenchError("offset: the DAC's output does not rise with its code")
+    dev = max(abs(values[c] - full[c]) / lsb for c in values)
+    if dev > SUPERPOSITION_LSB:
+        raise BenchError(f"offset: a measured DAC code lies {dev:.3f} LSB from its bits' sum (not a linear ladder)")
+    return full, dev
+
+
 def dac_dnl(table):
     """The ladder's LSB and DNL from {code: refp - refn (V)}: the LSB is the end-to-end step
     (codes 0 and 511 must be there), the DNL of each pair of neighbouring codes in the table

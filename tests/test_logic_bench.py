@@ -177,7 +177,7 @@ def test_the_slow_dac_parameters_are_one_and_a_half_times_the_slow_corner():
     text = (CASES / "model_params_unit.svh").read_text()
     slow = logic.slow_dac(text)
     tau = float(re.search(r"DAC_TAU = ([-+0-9.eE]+);", slow).group(1))
-    assert tau == pytest.approx(1.5 * 3.28e-9)
+    assert tau == pytest.approx(1.5 * 0.435e-9)
     assert slow.replace(re.search(r"DAC_TAU = [^;]+;", slow).group(0), "") == \
         text.replace(re.search(r"DAC_TAU = [^;]+;", text).group(0), "")       # nothing else changed
     with pytest.raises(logic.BenchError, match="DAC_TAU"):

@@ -13,7 +13,7 @@ module lms_tb;
     logic clk = 0, rst_n = 0, start = 0, en = 0, hold = 0, chk = 0, check_done, check_open;
     logic [7:0] margin = 8'd16;
     logic [15:0] d, e;
-    logic [7:0] settle = 8'd40, block = 8'd128, dlev_init = 8'd64;
+    logic [7:0] settle = 8'd8, block = 8'd128, dlev_init = 8'd64;
     logic [8:0] t_ee = 9'd256;           // the error slicers' trim, and their zero in this model
     logic mode, use_word, sat, settled;
     logic signed [9:0] dlev, h1;

@@ -2,7 +2,7 @@
 // with known offsets, dfe_sel's unrolled tap and forced bit, cal shorting the input, a pulse
 // y[k] = h0 a[k] + h1 a[k-1] + h(-1) a[k+1] + noise (codes) whose precursor grows with the
 // interpolator code, h(-1) = G (pc - P) h0 / 60 (at most h0 / 2), and half-words at both clk1g edges as the demuxes give
-// them. From reset with the register defaults (64 votes, settle 40): trim -> adapt -> locked
+// them. From reset with the register defaults (64 votes, settle 8): trim -> adapt -> locked
 // within the time-outs, each trim within a code of its offset, dLev and h1 within 3 codes of
 // h0 and h1, pc near P, PRBS7 checked clean over 3000 words after the lock; the status read
 // over APB agrees. Then a pulse

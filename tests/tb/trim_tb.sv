@@ -2,8 +2,9 @@
 // below a known threshold (in codes), seen through a 4-cycle path from the code pins to the
 // words, with a DAC that may settle with a first-order time constant and an input noise.
 // Noiseless, with one vote and with 64, each slicer ends on the highest code that decides 1,
-// in 22 steps of settle + ceil(votes/8) + 2 cycles; with a 4.8 ns time constant (1.5 times the
-// slow corner's) the reset settle count (40) still does, and a settle count of 2 does not;
+// in 22 steps of settle + ceil(votes/8) + 2 cycles; with a 0.66 ns time constant (1.5 times the
+// slow corner's) the reset settle count (8) still does, and a settle count of 2 with a 4.8 ns one
+// does not;
 // with 1 code rms of noise and 64 votes every slicer ends within one code of its threshold.
 `timescale 1ns/1ps
 module trim_tb;
@@ -96,20 +97,20 @@ module trim_tb;
         for (int i = 0; i < LAT; i++) begin fpipe[i] = 0; for (int s = 0; s < 6; s++) pipe[i][s] = 9'd256; end
         for (int s = 0; s < 6; s++) dac[s] = 256.0;
         tau = 0.0; sigma = 0.0;
-        votes = 7'd64; settle = 8'd40;
+        votes = 7'd64; settle = 8'd8;
         #2.2 rst_n = 1;
         // offset codes 300 201 346 1 129 511: the highest code deciding 1 is one below each
         // decisions flip half a code above these codes: the search ends on them exactly
         set_case(300.5, 201.5, 346.5, 1.5, 129.5, 510.5, 300, 201, 346, 1, 129, 510);
         run("noiseless, 1 vote", 1, 8, 0.0, 0.0, 0, 0);
-        run("noiseless, 64 votes", 64, 40, 0.0, 0.0, 0, 0);
-        // 4.8 cycles: 1.5 times the slow corner's 3.2 ns; the reset settle count holds it, a
-        // settle count of 2 does not
-        run("tau 4.8 cycles, reset settle", 64, 40, 4.8, 0.0, 0, 0);
+        run("noiseless, 64 votes", 64, 8, 0.0, 0.0, 0, 0);
+        // 0.66 cycles: 1.5 times the slow corner's 0.44 ns; the reset settle count holds it. A
+        // settle count of 2 does not hold a DAC of 4.8 cycles (the former ladder's 3.2 ns at ss x 1.5)
+        run("tau 0.66 cycles, reset settle", 64, 8, 0.66, 0.0, 0, 0);
         run("tau 4.8 cycles, settle 2", 64, 2, 4.8, 0.0, 0, 1);
         // thresholds anywhere between codes, 1 code rms of noise: within one code
         set_case(300.3, 200.7, 346.2, 60.8, 129.5, 410.1, 300, 201, 346, 61, 130, 410);
-        run("noise 1 code rms, 64 votes", 64, 40, 0.0, 1.0, 1, 0);
+        run("noise 1 code rms, 64 votes", 64, 8, 0.0, 1.0, 1, 0);
         if (fails == 0) $display("PASS trim");
         else $display("FAIL trim: %0d checks", fails);
         $finish;
