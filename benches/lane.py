@@ -143,10 +143,11 @@ def run_lane(setup, codes, dac):
 
     # error path: each demuxed error bit against the sign of its own T/H sample less its threshold
     thr = {name: train.dac_threshold(dac, codes.slicers[name]) for name in ("ee", "eo")}
-    err_mis, err_cmp = error_path(errs_rx, latency, samples, offset, is_even, thr, len(bits))
+    err_mis, err_cmp, err_margin = error_path(errs_rx, latency, samples, offset, is_even, thr, len(bits))
     return {"bit_errors": errors, "bits_compared": compared, "latency_bits": latency, "inner_eye_mv": eye * 1e3,
             "energy_pj_per_bit": energy * 1e12, "h0_mv": cursors["h0"] * 1e3, "h1_mv": cursors["h1"] * 1e3,
             "hm1_mv": cursors["h_m1"] * 1e3, "error_bit_mismatches": err_mis, "error_bits_compared": err_cmp,
+            "error_path_margin_mv": err_margin * 1e3,
             "ck0_phase_ps": got * 1e12, "ck0_edge_errors": edge_errors, "divider_phase_errors": divider_errors,
             "first_ckr_ns": first_ckr * 1e9, **({} if phase_error is None else {"pi_phase_error_ps": phase_error * 1e12}),
             "samples": samples, "sample_index": index, "is_even": is_even}
@@ -172,7 +173,8 @@ def error_path(errs_rx, latency, samples, offset, is_even, thr, nbits):
         raise BenchError("no error bit could be paired with its T/H sample")
     values = np.array([r[0] for r in refs])
     thresholds = np.array([r[1] for r in refs])
-    return measure.error_slicer_check(np.array(errs), values, thresholds, guard)
+    mismatches, compared = measure.error_slicer_check(np.array(errs), values, thresholds, guard)
+    return mismatches, compared, measure.error_slicer_margin(np.array(errs), values, thresholds, guard)
 
 
 def print_codes(log):

@@ -25,18 +25,24 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rx16 import mismatch, wave  # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+import spice_header  # noqa: E402
 from rx16.prbs import prbs7  # noqa: E402
 from rx16 import offset as om  # noqa: E402
 from rx16.decks import (ERROR, FE_CLOCK, BenchError, child_cpu, code_pins, dac_legs_op, make_setup,  # noqa: E402
-                        op_from_transient, read_dac_op, slicer_held_dac)
+                        op_from_transient, slicer_held_dac)
 
 SEEDS = list(range(1, 33))   # the fixed seeds
+SEEDS_WIRES = list(range(1, 9))   # with the wires doubled (wscale 2): seeds 1-8
 SIGMA = mismatch.SIGMA       # V, delvtrand sigma a device
 CELLS = ["ctle", "th", "slicer", "slicer_k256"]
 PK = {"ss": 0, "tt": 2, "ff": 1}   # the peaking code the lane's pick gives at each corner (design runs)
-SETTLE = 20                  # trim's settle count, written over APB: six DAC time constants at ss (3.2 ns), the
-                             # architecture's least; the register's reset value 40 also covers lms's 2 h1 steps
-WIN = 2                      # clk1g cycles of running clock before each vote's cycle: 16 periods
+SETTLE = 4                   # trim's settle count, written over APB: the DAC's 4 cycles (9 time constants at ss,
+                             # 0.44 ns); the register's reset value 8 adds the lane's 4 cycles of path
+WIN = 1                      # clk1g cycles whose clock runs before each vote's cycle
+CLOCKED = 4                  # periods of running clock at the end of each such cycle, and of a trial's approach
+                             # and trial cycles: the references' kickback settles in 0.44 ns at ss (RY-3, RZ-4)
+WORKERS = 4                  # seeds run in this many workers, each with its own run folder and one ngspice thread
 DELAY = 100e-12              # the RTL side's output delay: longer than any step, so ngspice never has to
                              # take back a step that the Verilog has already run past (at 1 ps every
                              # run stopped with the time step too small at an event)
@@ -46,10 +52,14 @@ STEPS = 8                    # bisection steps a side: 768 codes to 3 (0.19 mV a
 LO, HI, ALO, AHI = 128, 896, 32, 992   # bracket and approach levels (codes; 512 = 0 V)
 BIS_FS = 0.064               # V: the far end's open-circuit DC input at code 0 (-) and 1024 (+), cal = 0
 TX_OC = 0.8                  # V: the far end's open-circuit data, +-0.8 V differential (1.6 Vppd)
-TSTEP, TMAX = "10p", "5p"    # the transient's print and largest step: at 20 and 50 ps a StrongARM's first
-                             # evaluation stopped the run with the time step too small (design runs)
-GUARD = False                # step_guard: in design runs a sine-forced step stopped the run in a quiet stretch
+TSTEP, TMAX = "10p", "5p"    # the transient's print and largest step: at 10, 20 and 50 ps a StrongARM's first
+                             # evaluation, or a code write, stopped the run with the time step too small, with or
+                             # without breakpoints at the edges or a step guard in the clocked stretches (design runs)
 VOTES = 11                   # trim's steps a pass: nine bits and the round's two
+TRIAL_CYCLES = {True: 2, False: 3}   # clk1g cycles a trial: approach, trial level (read at its end); gated,
+                                     # a third with the clock stopped, read at its end
+HOLDS = {True: (-0.95e-9, -0.05e-9), False: (-1.95e-9, -0.8e-9)}   # the holds judged before a trial's read, at
+                                     # the last ck0 fall before these: the approach's last and the trial level's
 
 
 def cell_text(netlist, name):
@@ -88,49 +98,47 @@ def build_tb(folder, settle, cont):
     done = subprocess.run(cmd, capture_output=True, text=True)
     if done.returncode or not out.is_file():
         raise BenchError(f"offset: iverilog failed: {done.stderr.strip()[:400]}")
-    return out.name
+    return str(out)
 
 
 def schedule(settle, cont):
     """The RTL side's timetable, which no decision changes (s): the eleven votes of the pass, when
-    cal is released, when the trials begin, and the spans in which transistors switch (the clock
-    running, code writes, the releases of reset and cal)."""
+    cal is released, when the trials begin, and the starts of the clk1g cycles whose clock runs
+    (each vote's WIN cycles, each trial's approach and trial cycles; with `cont` the whole trim)."""
     ns = 1e-9
     votes = [(2.5 + (j + 1) * (settle + 3)) * ns for j in range(VOTES)]
     t_cal = votes[-1] + 2 * ns
     t0 = t_cal + 3 * ns
-    spans = [(0.19 * ns, 0.45 * ns), (3.49 * ns, 3.75 * ns), (t_cal - 0.01 * ns, t_cal + 0.3 * ns)]
     if cont:
-        spans.append((3.49 * ns, t_cal + 0.2 * ns))
+        cycles = [3.5 * ns + k * ns for k in range(int(round((t_cal - 3.5 * ns) / ns)))]
     else:
-        spans += [(v - (WIN + 1.01) * ns, v - 0.6 * ns) for v in votes]
-    spans += [(v + 0.99 * ns, v + 1.25 * ns) for v in votes]
-    spans += [(t0 + (3 * k - 0.01) * ns, t0 + (3 * k + 2.2) * ns) for k in range(2 * STEPS)]
-    return votes, t_cal, t0, spans
+        cycles = [v - (w + 2) * ns for v in votes for w in range(WIN)]
+    per = TRIAL_CYCLES[cont]
+    cycles += [t0 + (per * k + a) * ns for k in range(2 * STEPS) for a in (0, 1)]
+    return votes, t_cal, t0, sorted(cycles)
 
 
-def step_guard(spans, period=30e-12):
-    """A source that keeps ngspice's steps to about 2 ps inside `spans` and leaves them free outside:
-    a sine of `period` on a capacitor, whose truncation error sets the step, switched on by a
-    breakpoint-free envelope. (A StrongARM evaluated with a larger step failed in Newton: the
-    lane's 2 ps; a global 5 ps maximum costs the settling spans as much as the clocked ones.)"""
-    merged = []
-    for a, b in sorted(spans):
-        if merged and a <= merged[-1][1] + 30e-12:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], b))
-        else:
-            merged.append((a, b))
-    pts = [(0.0, 0.0)]
-    for a, b in merged:
-        pts += [(a - 10e-12, 0.0), (a, 1.0), (b, 1.0), (b + 10e-12, 0.0)]
-    pairs = ", ".join(f"{t:.6g}, {v:g}" for t, v in pts)
-    return [f"bguard guard 0 v = pwl(time, {pairs}) * sin(6.283185307*time/{period:.4g})", "cguard guard 0 1f"]
+def window_start(clocked=CLOCKED):
+    """When the clock starts running within a gated clk1g cycle, from the cycle's origin (s): the
+    last `clocked` of its eight periods, 20 ps into the low stretch of ck0 before the first rise."""
+    return 125e-12 * (8 - clocked) + 20e-12
 
 
-def tstop(settle):
-    """When the RTL side has printed its end line (s), and a little more: 2 x STEPS trials of 3 ns."""
-    _, _, t0, _ = schedule(settle, False)
-    return t0 + (6 * STEPS + 0.3) * 1e-9
+def window_wave(clocked=CLOCKED):
+    """The gated cycle's window over one clk1g period from its origin: 0, then 1 for the last
+    `clocked` periods, falling 15-25 ps into the next cycle (ck0 low); all 1 at eight periods."""
+    if clocked >= 8:
+        return [(0.0, 1.0), (1e-9, 1.0)]
+    if clocked < 1:
+        raise BenchError(f"offset: {clocked} clocked periods a window")
+    s = window_start(clocked)
+    return [(0.0, 1.0), (15e-12, 1.0), (25e-12, 0.0), (s - 5e-12, 0.0), (s + 5e-12, 1.0), (1e-9, 1.0)]
+
+
+def tstop(settle, cont):
+    """When the RTL side has printed its end line (s), and a little more: 2 x STEPS trials."""
+    _, _, t0, _ = schedule(settle, cont)
+    return t0 + (2 * STEPS * TRIAL_CYCLES[cont] + 0.3) * 1e-9
 
 
 def periodic_pwl(points, period, origin):
@@ -175,14 +183,18 @@ def seed_deck(setup, seed, chain, vvp, settle, tag):
     bisum = " + ".join(f"v(a_b{i})*{2 ** i}" for i in range(10))
     origin = 0.5e-9 + DELAY - 14e-12    # the RTL side's writes land 15-40 ps after this (clk1g's edge, DELAY,
                                         # up to a step of the clock's detection), where ck0 is low
+    cont = "cont" in Path(vvp).name
+    clocked = 8 if cont else CLOCKED    # the continuously clocked check runs every period of its cycles
     ck = periodic_pwl(clock_wave(), 125e-12, origin)
+    win0 = periodic_pwl(window_wave(clocked), 1e-9, origin)
+    win180 = periodic_pwl(window_wave(clocked), 1e-9, origin + 62.5e-12)
     data = periodic_pwl(prbs_wave(), 127 * 62.5e-12, origin)
     lines = [f"* rx16 offset: seed {seed}, delvtrand sigma {SIGMA * 1e3:g} mV on every device of ctle, th and slicer",
              setup.header, setup.netlist, FE_CLOCK, text,
              f'.model ocosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={DELAY:.4g}',
              f".model oadc adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)",
              # code and cal pins: 100 ps edges (at 20 ps, 18 pins switching together stopped the run with the
-             # time step too small in design runs at ss; they settle for 20 ns before any decision)
+             # time step too small in design runs at ss; they settle for 3 ns before any decision)
              f".model opin dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=100e-12 t_fall=100e-12)",
              ".model obit dac_bridge(out_low=0 out_high=1 t_rise=15e-12 t_fall=15e-12)",
              "vdd vdd 0 {vdd}", "iref vdd ref 20u", "xbias ref vbn vdd 0 bias",
@@ -194,8 +206,10 @@ def seed_deck(setup, seed, chain, vvp, settle, tag):
              "abit [d_gate " + " ".join(f"d_{b}" for b in bis) + "] [g0 " + " ".join(f"a_{b}" for b in bis) + "] obit",
              # ck180's gate: ck0's, 62.5 ps later (a matched line: half the voltage)
              "rg0 g0 g0t 50", "tg180 g0t 0 g180 0 z0=50 td=62.5p", "rg180 g180 0 50",
-             f"bck0 ck0s 0 v = {vdd:.6g}*v(g0)*{ck}",
-             f"bck180 ck180s 0 v = {vdd:.6g}*2*v(g180)*(1-{ck})",
+             # within a gated cycle the clock runs for its last `clocked` periods (the windows switch
+             # while the clock they gate is low)
+             f"bck0 ck0s 0 v = {vdd:.6g}*v(g0)*{win0}*{ck}",
+             f"bck180 ck180s 0 v = {vdd:.6g}*2*v(g180)*{win180}*(1-{ck})",
              "rck0 ck0s ck0r 100", "rck180 ck180s ck180r 100",
              "xck0 ck0r ck0 vdd 0 fe_ckbuf", "xck180 ck180r ck180 vdd 0 fe_ckbuf",
              "cw_ck0 ck0 0 {6f*wscale*cspread+0.8f*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread+0.8f*cspread}",
@@ -210,9 +224,7 @@ def seed_deck(setup, seed, chain, vvp, settle, tag):
              f"xc tinp tinn the_p the_n ck0 ck180 cal vbn srstn {cd} {ce} qdhe qee vdd 0 {top}"]
     probes = ["v(tinp,tinn)", "v(the_p,the_n)", "v(the_p)", "v(the_n)", "v(ck0)", "v(qdhe)",
               "v(xc.xs_dhe.refp,xc.xs_dhe.refn)"]
-    if GUARD:
-        lines += step_guard(schedule(settle, "cont" in vvp)[3])
-    lines += [f".tran {TSTEP} {tstop(settle):.6g} 0 {TMAX}",
+    lines += [f".tran {TSTEP} {tstop(settle, cont):.6g} 0 {TMAX}",
               ".save v(tinp) v(tinn) v(the_p) v(the_n) v(ck0) v(qdhe) v(xc.xs_dhe.refp) v(xc.xs_dhe.refn)",
               ".control", "set wr_singlescale", "run", "rusage all", f"wrdata {tag}.dat " + " ".join(probes),
               "quit", ".endc", ".end", ""]
@@ -240,11 +252,11 @@ def run_ngspice(folder, name, text):
     return log, cpu, wall
 
 
-def judge_seed(setup, seed, log, probes, tag, settle, cont):
-    """The seed's record from its log and waves: trim code, residual from each side at the slicer
-    input, the chain's gain, the DC input's scale and the T/H output's common mode."""
+def judge_seed(setup, folder, seed, log, probes, tag, settle, cont):
+    """The seed's record from its log and waves in `folder`: trim code, residual from each side at
+    the slicer input, the chain's gain, the DC input's scale and the T/H output's common mode."""
     rec = om.read_log(log, STEPS, LO, HI)
-    t, d = om.read_trace(setup.folder / f"{tag}.dat", probes)
+    t, d = om.read_trace(folder / f"{tag}.dat", probes)
     if t[-1] < max(tr[-1][0] for tr in rec["trials"].values()):
         raise BenchError(f"offset: seed {seed}: the waves end before the last trial")
     # each trial: the last hold at the approach level and the last at the trial level, the clock
@@ -257,7 +269,8 @@ def judge_seed(setup, seed, log, probes, tag, settle, cont):
     for side, rows in rec["trials"].items():
         approach = AHI if side == "above" else ALO
         for t_read, code, _ in rows:
-            for when, c in ((t_read - 1.95e-9, approach), (t_read - 0.8e-9, code)):
+            for when, c in zip(HOLDS[cont], (approach, code)):
+                when += t_read
                 t_h, v_h = om.hold_values(t, d["v(the_p,the_n)"], d["v(ck0)"], setup.vdd, [when])[0]
                 x_h = om.mean_before(t, d["v(tinp,tinn)"], t_h, 0.4e-9)   # the T/H's kickback averaged out
                 xs.append(x_h)
@@ -282,23 +295,41 @@ def judge_seed(setup, seed, log, probes, tag, settle, cont):
     return rec
 
 
-def dac_table(setup, text, top, trim, seed):
-    """refp - refn of the seed's own dhe slicer (its draws) at codes 0, 511 and trim-4..trim+4,
-    from one operating point (the ladder is static)."""
+DAC_CHUNK = 48    # DAC copies a deck
+
+
+def dac_table(header, folder, text, top, trim, seed, tag):
+    """refp - refn of the seed's own dhe slicer's DAC (its draws; rx16/offset.dac_cut) at every
+    code of dac_codes(trim - 4 .. trim + 4), operating points of DAC_CHUNK copies a deck under
+    `header`: ({code: V}, the slicer's subcircuit name, CPU s)."""
     sub = re.search(r"^xs_dhe\s.*\s(\S+)\s*$", re.search(rf"^\.subckt\s+{top}\s.*?^\.ends", text, re.M | re.S)[0], re.M)
     if not sub:
         raise BenchError("offset: no dhe slicer in the seed's chain")
     name = sub[1]
-    codes = sorted({0, 511, *[c for c in range(trim - 4, trim + 5) if 0 <= c <= 511]})
-    lines = [f"* rx16 offset: DAC of seed {seed}'s dhe slicer", setup.header, setup.netlist, text,
-             "vdd vdd 0 {vdd}", "vcmx vcmx 0 0.45"]
-    for i, code in enumerate(codes):
-        lines.append(f"xs{i} vcmx vcmx 0 q{i} qb{i} {' '.join(code_pins('c', code, 9))} vdd vdd 0 {name}")
-    lines += [".control", "op"] + [f"print v(xs{i}.{n})" for i in range(len(codes)) for n in ("refp", "refn")]
-    lines += ["quit", ".endc", ".end", ""]
-    log, cpu, _ = run_ngspice(setup.folder, f"dac{seed}", "\n".join(lines))
-    ops = read_dac_op(log, codes, ["refp", "refn"])
-    return {c: ops[c]["refp"] - ops[c]["refn"] for c in codes}, name, cpu
+    codes = om.dac_codes(range(trim - 4, trim + 5))
+    table, cpu = {}, 0.0
+    for k in range(0, len(codes), DAC_CHUNK):
+        part = codes[k:k + DAC_CHUNK]
+        lines = [f"* rx16 offset: DAC of seed {seed}'s dhe slicer", header] + [om.dac_cut(text, name, c) for c in part]
+        lines += ["vdd vdd 0 {vdd}"] + [f"xd{i} rp{i} rn{i} vdd 0 {name}_dac{c}" for i, c in enumerate(part)]
+        # the supply swept up from zero, each point solved from the one before, so every node starts at
+        # its solution; the table is the last point (a plain operating point of these ladders landed
+        # on spurious states of the switches' internal drain nodes at ff: design runs)
+        vdd = vdd_of(header)
+        n = int(np.ceil(vdd / 5e-3))
+        lines += [".control", f"dc vdd 0 {vdd:.9g} {vdd / n:.9g}", "let last = length(v(vdd)) - 1", "print v(vdd)[last]"]
+        lines += [f"print v(rp{i})[last] v(rn{i})[last]" for i in range(len(part))] + ["quit", ".endc", ".end", ""]
+        log, c, _ = run_ngspice(folder, f"{tag}_dac{k // DAC_CHUNK}", "\n".join(lines))
+        cpu += c
+        top_v = re.search(r"^v\(vdd\)\[last\]\s*=\s*(\S+)", log, re.M)
+        if not top_v or abs(float(top_v[1]) - vdd) > 1e-6:
+            raise BenchError(f"offset: seed {seed}: the DAC's supply sweep did not end at {vdd} V")
+        for i, code in enumerate(part):
+            vals = [re.search(rf"^v\({n}{i}\)\[last\]\s*=\s*(\S+)", log, re.M) for n in ("rp", "rn")]
+            if not all(vals):
+                raise BenchError(f"offset: seed {seed}: no DAC voltage printed for code {code}")
+            table[code] = float(vals[0][1]) - float(vals[1][1])
+    return table, name, cpu
 
 
 def slicer_thresholds(setup, texts, cases, common, span=0.5, steps=14):
@@ -330,23 +361,64 @@ def slicer_thresholds(setup, texts, cases, common, span=0.5, steps=14):
     return [sum(b) / 2 for b in bounds], cpu
 
 
-def run_seed(setup, seed, chain, vvp, settle, tag=None, judge_only=False):
-    """One seed's transient and its judgement: (record, the seed's chain text, its top name). With
-    `judge_only` the run's own log and waves in the folder are judged again (CPU from its log)."""
+def run_seed(setup, folder, seed, chain, vvp, settle, tag=None, judge_only=False):
+    """One seed's transient in `folder` and its judgement: (record, the seed's chain text, its top
+    name). With `judge_only` the run's own log and waves there are judged again (CPU from its log)."""
     tag = tag or f"seed{seed}"
+    cont = "cont" in Path(vvp).name
     deck, draws, probes, text, top = seed_deck(setup, seed, chain, vvp, settle, tag)
     if judge_only:
-        log = (setup.folder / f"{tag}.log").read_text(errors="replace") if (setup.folder / f"{tag}.log").is_file() else ""
+        log = (folder / f"{tag}.log").read_text(errors="replace") if (folder / f"{tag}.log").is_file() else ""
         found = re.search(r"Total elapsed time \(seconds\) = (\S+)", log)
         if not found or ERROR.search(log):
-            raise BenchError(f"offset: {tag}: no finished run in {setup.folder} to judge")
+            raise BenchError(f"offset: {tag}: no finished run in {folder} to judge")
         cpu, wall = float(found[1]), float(found[1])
     else:
-        log, cpu, wall = run_ngspice(setup.folder, tag, deck)
-    rec = judge_seed(setup, seed, log, probes, tag, settle, "cont" in vvp)
-    pts = re.search(r"Transient time-points\s*=\s*(\d+)", log)
-    rec.update({"cpu_tran": cpu, "wall_tran": wall, "devices": len(draws), "points": int(pts[1]) if pts else None})
+        log, cpu, wall = run_ngspice(folder, tag, deck)
+    rec = judge_seed(setup, folder, seed, log, probes, tag, settle, cont)
+    pts = re.search(r"Transient time-?points\s*=\s*(\d+)", log)
+    if not pts:
+        raise BenchError(f"offset: {tag}: the log gives no count of time points")
+    rec.update({"cpu_tran": cpu, "wall_tran": wall, "devices": len(draws), "points": int(pts[1])})
     return rec, text, top
+
+
+def seed_with_dac(setup, folder, seed, chain, vvp, settle, ff_header, judge_only):
+    """A seed's transient, then its dhe slicer's DAC at every step (superposition from its bit
+    weights, checked at the carries) at the run's corner and at ff: (record, chain text, top)."""
+    rec, text, top = run_seed(setup, folder, seed, chain, vvp, settle, judge_only=judge_only)
+    table, name, c_dac = dac_table(setup.header, folder, text, top, rec["trim"], seed, f"seed{seed}")
+    full, dev = om.dac_all_steps(table)
+    lsb, dnl = om.dac_dnl(full)
+    table_ff, _, c_ff = dac_table(ff_header, folder, text, top, rec["trim"], seed, f"seed{seed}ff")
+    full_ff, dev_ff = om.dac_all_steps(table_ff)
+    lsb_ff, dnl_ff = om.dac_dnl(full_ff)
+    rec.update({"lsb": lsb, "dnl": dnl, "slicer_cell": name, "dac_table": table, "superposition_lsb": max(dev, dev_ff),
+                "lsb_ff": lsb_ff, "dnl_ff": dnl_ff, "cpu_dac": c_dac + c_ff,
+                "range_mv": (full[0] * 1e3, full[511] * 1e3)})
+    return rec, text, top
+
+
+def worker(setup, folder, seeds, chain, vvp, settle, ff_header, judge_only):
+    """One worker: its seeds one after another in its own run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    return [seed_with_dac(setup, folder, s, chain, vvp, settle, ff_header, judge_only) for s in seeds]
+
+
+def vdd_of(header):
+    """The supply that the header sets (.param vdd=...); BenchError without one."""
+    found = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M | re.I)
+    if not found:
+        raise BenchError("offset: the header sets no vdd")
+    return float(found[1])
+
+
+def wscale_of(header):
+    """The wire scale that the run's header sets (.param wscale=...); BenchError without one."""
+    found = re.search(r"^\.param\s+wscale\s*=\s*(\S+)", header, re.M | re.I)
+    if not found:
+        raise BenchError("offset: the run's header sets no wscale")
+    return float(found[1])
 
 
 def main(argv=None):
@@ -355,10 +427,10 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], help="corner parameter override, NAME=VALUE")
     parser.add_argument("--dir")
     parser.add_argument("--seeds", help="a subset, e.g. 1-4 or 3,7 (seeds prints how many ran: slicer_seeds asks 32)")
-    parser.add_argument("--jobs", type=int, default=1, help="by hand: ngspice runs side by side (the sign-off command gives one core)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run in this many workers, each in its own run folder")
     parser.add_argument("--settle", type=int, default=SETTLE, help="trim's settle count (clk1g cycles)")
     parser.add_argument("--pk", type=int, help="the CTLE's peaking code (default: the lane's pick at the corner)")
-    parser.add_argument("--no-compare", action="store_true", help="by hand: skip the continuously clocked seed")
+    parser.add_argument("--gated", action="store_true", help="by hand: the clock stops while the DAC settles and between trials (RX-3's shortcut)")
     parser.add_argument("--judge-only", action="store_true", help="by hand: judge the seeds' finished runs in the folder again")
     args = parser.parse_args(argv)
     args.behavioural = []
@@ -366,6 +438,13 @@ def main(argv=None):
         args.dir = str(ROOT / "build" / "offset" / "-".join([args.corner, *args.set]))
     setup = make_setup(args)
     seeds = SEEDS
+    try:
+        wide = wscale_of(setup.header) != 1.0
+    except BenchError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    if wide:
+        seeds = SEEDS_WIRES
     if args.seeds:
         seeds = []
         for part in args.seeds.split(","):
@@ -379,20 +458,21 @@ def main(argv=None):
         held = slicer_held_dac(setup.netlist, 256, legs[256])
         cells = "\n".join(cell_text(setup.netlist, c) for c in ("ctle", "th", "slicer"))
         chain = "\n".join([cells, held, chain_text(pk)])
-        gated = build_tb(setup.folder, args.settle, cont=False)
+        vvp = build_tb(setup.folder, args.settle, cont=not args.gated)
+        ff_header = spice_header.header("ff")
         cpu["prep"] = child_cpu(t0, resource.getrusage(resource.RUSAGE_CHILDREN))
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = list(pool.map(lambda s: run_seed(setup, s, chain, gated, args.settle, judge_only=args.judge_only), seeds))
+        # the seeds in WORKERS workers, each with its own run folder (w1, w2, ...), seed k in worker
+        # (k - 1) mod WORKERS; each ngspice run has one thread (tools/spiceinit, the sign-off header)
+        n = max(1, min(args.workers, len(seeds)))
+        lists = [seeds[k::n] for k in range(n)]
+        with ThreadPoolExecutor(max_workers=n) as pool:
+            done = list(pool.map(lambda k: worker(setup, setup.folder / f"w{k + 1}", lists[k], chain, vvp, args.settle,
+                                                  ff_header, args.judge_only), range(n)))
+        by_seed = {res[0]["seed"]: res for part in done for res in part}
+        results = [by_seed[s] for s in seeds]
         recs = [r for r, _, _ in results]
         cpu["transients"] = sum(r["cpu_tran"] for r in recs)
-        # the DAC of each seed's slicer, around its trim code
-        c_dac = 0.0
-        for rec, (_, text, top) in zip(recs, results):
-            table, name, c = dac_table(setup, text, top, rec["trim"], rec["seed"])
-            c_dac += c
-            lsb, dnl = om.dac_dnl(table)
-            rec.update({"lsb": lsb, "dnl": dnl, "slicer_cell": name, "dac_table": table})
-        cpu["dac_ops"] = c_dac
+        cpu["dac_ops"] = sum(r["cpu_dac"] for r in recs)
         # the saturating case: the seed with the least trim at code 511, the most at code 0
         lo_i = int(np.argmin([r["trim"] for r in recs]))
         hi_i = int(np.argmax([r["trim"] for r in recs]))
@@ -415,13 +495,6 @@ def main(argv=None):
                         "end_error": om.threshold_error(t_end, t_trim, code, rec["trim"], rec["lsb"]),
                         "mid_error": om.threshold_error(t_mid, t_trim, mid_code, rec["trim"], rec["lsb"]),
                         "thr_trim": t_trim, "thr_mid": t_mid, "thr_end": t_end})
-        # RX-3: the first seed again with the clocks running through the trim
-        compare = None
-        if not args.no_compare:
-            cont = build_tb(setup.folder, args.settle, cont=True)
-            crec, _, _ = run_seed(setup, seeds[0], chain, cont, args.settle, tag=f"cont{seeds[0]}", judge_only=args.judge_only)
-            compare = crec
-            cpu["continuous_seed"] = crec["cpu_tran"]
     except (BenchError, mismatch.MismatchError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
@@ -431,7 +504,8 @@ def main(argv=None):
                      "untrimmed_mv": float(om.untrimmed([r["trim"]], r["lsb"])[0] * 1e3),
                      "residual_mv": r["residual"] * 1e3, "above_mv": r["above"] * 1e3, "below_mv": r["below"] * 1e3,
                      "spread_mv": r["spread"] * 1e3, "gain": r["gain"], "lsb_mv": r["lsb"] * 1e3,
-                     "dnl_lsb": max(abs(v) for v in r["dnl"].values()), "cpu_s": r["cpu_tran"], "points": r["points"]})
+                     "dnl_lsb": max(abs(v) for v in r["dnl"].values()), "dnl_ff_lsb": max(abs(v) for v in r["dnl_ff"].values()),
+                     "cpu_s": r["cpu_tran"], "points": r["points"]})
     with open(setup.folder / "offset_seeds.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
@@ -439,15 +513,17 @@ def main(argv=None):
     i_res, worst_res = om.worst([r["residual"] for r in recs], "residual")
     i_spr, worst_spr = om.worst([r["spread"] for r in recs], "spread")
     i_dnl, worst_dnl = om.worst([max(r["dnl"].values(), key=abs) for r in recs], "DNL")
+    i_dff, worst_dff = om.worst([max(r["dnl_ff"].values(), key=abs) for r in recs], "DNL at ff")
+    step_dnl = max(recs[i_dnl]["dnl"], key=lambda k: abs(recs[i_dnl]["dnl"][k]))
+    step_dff = max(recs[i_dff]["dnl_ff"], key=lambda k: abs(recs[i_dff]["dnl_ff"][k]))
     untr = om.untrimmed([r["trim"] for r in recs], [r["lsb"] for r in recs])
     j_sat, sat_err = om.worst([s["end_error"] for s in sat], "threshold error")
     gains = [r["gain"] for r in recs]
     record = {"corner": setup.corner, "sets": args.set, "pk": pk, "settle": args.settle, "sigma_v": SIGMA,
-              "seeds": rows, "saturation": sat, "cpu": cpu,
-              "compare": None if compare is None else {k: compare[k] for k in ("seed", "trim", "residual", "above", "below", "spread", "cpu_tran", "points")}}
+              "clock": "gated" if args.gated else "continuous", "seeds": rows, "saturation": sat, "cpu": cpu}
     (setup.folder / "offset.json").write_text(json.dumps(record, indent=1, default=float))
     print(f"# offset at {setup.corner} {' '.join(args.set)}: {len(recs)} seeds, delvtrand sigma {SIGMA * 1e3:g} mV on every "
-          f"device of ctle, th and slicer; pk = {pk}; trim's settle {args.settle} cycles, one vote a step")
+          f"device of ctle, th and slicer; pk = {pk}; trim's settle {args.settle} cycles, one vote a step; the clock {'stopped while the DAC settles (gated)' if args.gated else 'running throughout'}")
     print(f"# residual referred to the slicer input by the chain's gain (CTLE input to the even T/H's held "
           f"output, a least-squares line through each seed's own held samples): {min(gains):.3f}-{max(gains):.3f}")
     print(f"trimmed_offset_mv = {abs(worst_res) * 1e3:.4g}")
@@ -456,25 +532,32 @@ def main(argv=None):
     print(f"offset_spread_mv = {abs(worst_spr) * 1e3:.4g}")
     print(f"offset_spread_seed = {recs[i_spr]['seed']}")
     print(f"seeds = {len(recs)}")
-    print(f"untrimmed_offset_sigma_mv = {om.sigma(untr) * 1e3:.4g}")
+    if len(recs) > 1:
+        print(f"untrimmed_offset_sigma_mv = {om.sigma(untr) * 1e3:.4g}")
+    else:
+        print("# untrimmed_offset_sigma_mv needs two seeds")
     print(f"untrimmed_offset_worst_mv = {np.max(np.abs(untr)) * 1e3:.4g}")
+    print(f"# DAC: every step 0..511 of each seed's dhe slicer, from its bit weights (superposition, within "
+          f"{max(r['superposition_lsb'] for r in recs):.2g} LSB at {len(om.dac_codes())} measured codes and more)")
     print(f"dac_dnl_lsb = {abs(worst_dnl):.4g}")
+    print(f"dac_dnl_step = {step_dnl}")
+    print(f"dac_dnl_seed = {recs[i_dnl]['seed']}")
+    print(f"dac_dnl_ff_lsb = {abs(worst_dff):.4g}")
+    print(f"dac_dnl_ff_step = {step_dff}")
     print(f"dac_lsb_mv = {np.mean([r['lsb'] for r in recs]) * 1e3:.4g}")
+    print(f"dac_range_mv = {min(min(abs(a), abs(b)) for a, b in (r['range_mv'] for r in recs)):.4g}")
     print(f"sat_threshold_error_mv = {abs(sat_err) * 1e3:.4g}")
     for s in sat:
         print(f"# saturating case: seed {s['seed']} trim {s['trim']} at code {s['code']}: threshold {s['thr_end'] * 1e3:.2f} mV "
               f"against {s['thr_trim'] * 1e3:.2f} at trim, error {s['end_error'] * 1e3:.3f} mV (mid code {s['mid_error'] * 1e3:.3f} mV)")
-    if compare is not None:
-        g = next(r for r in recs if r["seed"] == compare["seed"])
-        print(f"clocked_trim_code_diff = {compare['trim'] - g['trim']}")
-        print(f"clocked_residual_diff_mv = {(compare['residual'] - g['residual']) * 1e3:.4g}")
     for part, value in cpu.items():
         print(f"cpu_{part}_s = {value:.1f}")
     print(f"cpu_seed_mean_s = {cpu['transients'] / len(recs):.1f}")
+    print(f"points_seed_mean = {np.mean([r['points'] for r in recs]):.0f}")
     use = resource.getrusage(resource.RUSAGE_CHILDREN)
     total = use.ru_utime + use.ru_stime + time.process_time()
     if args.judge_only:     # the judged transients ran before: their CPU from their logs
-        total += cpu["transients"] + cpu.get("continuous_seed", 0.0)
+        total += cpu["transients"]
     print(f"cpu_s = {total:.1f}")
     return 0
 

@@ -3,7 +3,7 @@
 module offset_tb #(
     parameter int SETTLE = 20,          // trim's settle count (clk1g cycles)
     parameter int WIN    = 2,           // clk1g cycles of running clock before each vote's cycle
-    parameter int CONT   = 0,           // 1: the clock runs without a stop through the trim (RX-3)
+    parameter int CONT   = 1,           // 1: the clock runs without a stop, as in the lane; 0: it stops while the DAC settles
     parameter int STEPS  = 8,           // bisection steps a side
     parameter int LO     = 128,         // bisection bracket, far-end codes (512 = 0 V)
     parameter int HI     = 896,
@@ -48,12 +48,12 @@ module offset_tb #(
             0: begin                    // reset, start, the pass that trims dhe and ee (fval = 1)
                 rst_n <= (cyc >= 1);
                 start <= (cyc == 2);
-                if (CONT) gate <= (cyc >= 3) && !u.pass;
+                if (CONT) gate <= (cyc >= 3);
                 else gate <= (cyc >= 3) && (u.state == 3'd1) && (u.wait_cnt != 8'd0) && (u.wait_cnt <= WIN8);
                 if (u.pass) begin
                     $display("offset_tb trimmed t=%0t dhe=%0d ee=%0d", $time, u.r_dhe, u.r_ee);
                     $fflush();
-                    gate <= 1'b0;
+                    if (!CONT) gate <= 1'b0;
                     cal <= 1'b0;
                     phase <= 1;
                     wait_n <= 3;
@@ -66,10 +66,10 @@ module offset_tb #(
                 end
                 wait_n <= wait_n - 1;
             end
-            2: begin                    // a trial: approach, trial level, clock stopped, read
+            2: begin                    // a trial: approach, trial level, read at its end (gated: a cycle later, the clock stopped)
                 case (sub)
-                    0: begin far <= 10'((lo + hi) / 2); mid <= (lo + hi) / 2; sub <= 1; end
-                    1: begin gate <= 1'b0; far <= 10'd512; sub <= 2; end
+                    0: begin far <= 10'((lo + hi) / 2); mid <= (lo + hi) / 2; sub <= CONT ? 2 : 1; end
+                    1: begin gate <= 1'b0; far <= 10'd512; sub <= 2; end   // gated: the clock stops
                     default: begin
                         $display("offset_tb trial t=%0t side=%s step=%0d code=%0d q=%0d", $time,
                                  side ? "below" : "above", k, mid, din[0]);

@@ -13,20 +13,24 @@ Nrs1  on  ck  vdd vdd pmos_lvt l=20n nfin=3    $ reset of the outputs to vdd whi
 Nrs2  op  ck  vdd vdd pmos_lvt l=20n nfin=3    $ as Nrs1
 Nrs3  a   ck  vdd vdd pmos_lvt l=20n nfin=1    $ reset of the internal nodes: removes memory of the last decision
 Nrs4  b   ck  vdd vdd pmos_lvt l=20n nfin=1    $ as Nrs3
-* ---- SR latch: its PMOS drivers stay off until on/op fall by |Vtp|, so q puts no charge on op/on ----
-Nio1p opi op  vdd vdd pmos_slvt l=20n nfin=3    $ opi rises when op falls; the same load on op whatever q holds; slvt for speed at ss
+* ---- SR latch: op and on drive only two matched inverters, so no load on them depends on q ----
+Nio1p opi op  vdd vdd pmos_slvt l=20n nfin=3    $ opi rises when op falls (decision 0); the only load on op besides the StrongARM
 Nio1n opi op  vss vss nmos_slvt l=20n nfin=2    $ 2 fins: light load on op
-Nio2p oni on  vdd vdd pmos_slvt l=20n nfin=3    $ as Nio1p
+Nio2p oni on  vdd vdd pmos_slvt l=20n nfin=3    $ as Nio1p, for on (decision 1)
 Nio2n oni on  vss vss nmos_slvt l=20n nfin=2    $ as Nio1n
-Nqu   q   on  vdd vdd pmos_slvt l=20n nfin=4    $ sets q when on falls (decision 1): into 1 fF of wire and two inverter gates; slvt, 4 fins for about 23 ps clk-to-q at ss
-Nqd   q   opi vss vss nmos_slvt l=20n nfin=3    $ resets q when op falls (decision 0)
-Nbu   qb  op  vdd vdd pmos_slvt l=20n nfin=4    $ as Nqu
-Nbd   qb  oni vss vss nmos_slvt l=20n nfin=3    $ as Nqd
-Nkq1p q   qb  vdd vdd pmos_rvt l=20n nfin=1    $ keeper: holds q/qb through the reset, all four drivers off; rvt, one fin, loses to the drivers
-Nkq1n q   qb  vss vss nmos_rvt l=20n nfin=1    $ as Nkq1p
-Nkb1p qb  q   vdd vdd pmos_rvt l=20n nfin=1    $ as Nkq1p
-Nkb1n qb  q   vss vss nmos_rvt l=20n nfin=1    $ as Nkq1p
-Nrst  qb  rstn vdd vdd pmos_lvt l=20n nfin=1   $ reset: qb = 1, so q = 0 through the keeper, not the latch's symmetric point; one fin, off in use
+Nio3p onb oni vdd vdd pmos_slvt l=20n nfin=2    $ onb falls one stage after oni rises: drives the pull-up of q, away from on
+Nio3n onb oni vss vss nmos_slvt l=20n nfin=2    $ as Nio3p
+Nio4p opb opi vdd vdd pmos_slvt l=20n nfin=2    $ as Nio3p, for qb
+Nio4n opb opi vss vss nmos_slvt l=20n nfin=2    $ as Nio3p
+Nqu   q   onb vdd vdd pmos_slvt l=20n nfin=4    $ sets q on a 1 (its gate two stages from on, so q's state loads neither op nor on)
+Nbu   qb  opb vdd vdd pmos_slvt l=20n nfin=4    $ as Nqu, qb on a 0
+Nqd   q   opi vss vss nmos_slvt l=20n nfin=4    $ pulls q down on a 0, against the keeper's PMOS
+Nbd   qb  oni vss vss nmos_slvt l=20n nfin=4    $ pulls qb down on a 1
+Nkq1p q   qb  vdd vdd pmos_lvt l=20n nfin=2    $ cross-coupled pair: q rises when qb falls; lvt, 2 fins, loses to Nqd
+Nkq1n q   qb  vss vss nmos_rvt l=20n nfin=1    $ holds q low while qb is high
+Nkb1p qb  q   vdd vdd pmos_lvt l=20n nfin=2    $ as Nkq1p
+Nkb1n qb  q   vss vss nmos_rvt l=20n nfin=1    $ as Nkq1n
+Nrst  qb  rstn vdd vdd pmos_lvt l=20n nfin=2   $ reset: qb = 1, so q = 0, not the latch's symmetric point; two fins beat Nkb1n's one
 * ---- threshold DAC: R = 12k, 2R = 24k, one R-2R ladder a side, legs switched to vdd/vss ----
 Rpp   refp vdd {17.88k*rspread}                 $ with Rdp: scales the ladder by 0.549 (1.5 mV a code) and sets the common mode at 0.643*vdd = 0.45 V, the input's
 Rdp   refp vss {79.32k*rspread}                 $ as Rpp
@@ -35,65 +39,65 @@ Rdn   refn vss {79.32k*rspread}                 $ as Rpp
 Crp   refp vss {40f*cspread}                    $ holds refp against the StrongARM's kickback; the source is 6.6 kohm (ladder R || the divider), tau 0.26 ns, 0.4 ns at ss with the gates and wires, so 4 clk1g cycles settle a code write
 Crn   refn vss {40f*cspread}                    $ as Crp
 
-Ncb0p cb0 c0 vdd vdd pmos_lvt l=20n nfin=3   $ bit 0 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ncb0p cb0 c0 vdd vdd pmos_lvt l=20n nfin=3   $ bit 0 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb0n cb0 c0 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp0p dp0 cb0 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp0 = c0; 100 fins match the NMOS's 67
-Ndp0n dp0 cb0 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn0p dn0 c0  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn0 = not c0
-Ndn0n dn0 c0  vss vss nmos_lvt l=20n nfin=67 $ as Ndp0n
-Ncb1p cb1 c1 vdd vdd pmos_lvt l=20n nfin=3   $ bit 1 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ndp0p dp0 cb0 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp0 = c0; 100 fins match the NMOS's 68
+Ndp0n dp0 cb0 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn0p dn0 c0  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn0 = not c0
+Ndn0n dn0 c0  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp0n
+Ncb1p cb1 c1 vdd vdd pmos_lvt l=20n nfin=3   $ bit 1 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb1n cb1 c1 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp1p dp1 cb1 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp1 = c1; 100 fins match the NMOS's 67
-Ndp1n dp1 cb1 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn1p dn1 c1  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn1 = not c1
-Ndn1n dn1 c1  vss vss nmos_lvt l=20n nfin=67 $ as Ndp1n
-Ncb2p cb2 c2 vdd vdd pmos_lvt l=20n nfin=3   $ bit 2 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ndp1p dp1 cb1 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp1 = c1; 100 fins match the NMOS's 68
+Ndp1n dp1 cb1 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn1p dn1 c1  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn1 = not c1
+Ndn1n dn1 c1  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp1n
+Ncb2p cb2 c2 vdd vdd pmos_lvt l=20n nfin=3   $ bit 2 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb2n cb2 c2 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp2p dp2 cb2 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp2 = c2; 100 fins match the NMOS's 67
-Ndp2n dp2 cb2 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn2p dn2 c2  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn2 = not c2
-Ndn2n dn2 c2  vss vss nmos_lvt l=20n nfin=67 $ as Ndp2n
-Ncb3p cb3 c3 vdd vdd pmos_lvt l=20n nfin=3   $ bit 3 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ndp2p dp2 cb2 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp2 = c2; 100 fins match the NMOS's 68
+Ndp2n dp2 cb2 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn2p dn2 c2  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn2 = not c2
+Ndn2n dn2 c2  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp2n
+Ncb3p cb3 c3 vdd vdd pmos_lvt l=20n nfin=3   $ bit 3 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb3n cb3 c3 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp3p dp3 cb3 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp3 = c3; 100 fins match the NMOS's 67
-Ndp3n dp3 cb3 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn3p dn3 c3  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn3 = not c3
-Ndn3n dn3 c3  vss vss nmos_lvt l=20n nfin=67 $ as Ndp3n
-Ncb4p cb4 c4 vdd vdd pmos_lvt l=20n nfin=3   $ bit 4 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ndp3p dp3 cb3 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp3 = c3; 100 fins match the NMOS's 68
+Ndp3n dp3 cb3 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn3p dn3 c3  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn3 = not c3
+Ndn3n dn3 c3  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp3n
+Ncb4p cb4 c4 vdd vdd pmos_lvt l=20n nfin=3   $ bit 4 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb4n cb4 c4 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp4p dp4 cb4 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp4 = c4; 100 fins match the NMOS's 67
-Ndp4n dp4 cb4 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn4p dn4 c4  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn4 = not c4
-Ndn4n dn4 c4  vss vss nmos_lvt l=20n nfin=67 $ as Ndp4n
-Ncb5p cb5 c5 vdd vdd pmos_lvt l=20n nfin=3   $ bit 5 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ndp4p dp4 cb4 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp4 = c4; 100 fins match the NMOS's 68
+Ndp4n dp4 cb4 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn4p dn4 c4  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn4 = not c4
+Ndn4n dn4 c4  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp4n
+Ncb5p cb5 c5 vdd vdd pmos_lvt l=20n nfin=3   $ bit 5 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb5n cb5 c5 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp5p dp5 cb5 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp5 = c5; 100 fins match the NMOS's 67
-Ndp5n dp5 cb5 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn5p dn5 c5  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn5 = not c5
-Ndn5n dn5 c5  vss vss nmos_lvt l=20n nfin=67 $ as Ndp5n
-Ncb6p cb6 c6 vdd vdd pmos_lvt l=20n nfin=3   $ bit 6 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ndp5p dp5 cb5 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp5 = c5; 100 fins match the NMOS's 68
+Ndp5n dp5 cb5 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn5p dn5 c5  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn5 = not c5
+Ndn5n dn5 c5  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp5n
+Ncb6p cb6 c6 vdd vdd pmos_lvt l=20n nfin=3   $ bit 6 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb6n cb6 c6 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp6p dp6 cb6 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp6 = c6; 100 fins match the NMOS's 67
-Ndp6n dp6 cb6 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn6p dn6 c6  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn6 = not c6
-Ndn6n dn6 c6  vss vss nmos_lvt l=20n nfin=67 $ as Ndp6n
-Ncb7p cb7 c7 vdd vdd pmos_lvt l=20n nfin=3   $ bit 7 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ndp6p dp6 cb6 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp6 = c6; 100 fins match the NMOS's 68
+Ndp6n dp6 cb6 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn6p dn6 c6  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn6 = not c6
+Ndn6n dn6 c6  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp6n
+Ncb7p cb7 c7 vdd vdd pmos_lvt l=20n nfin=3   $ bit 7 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb7n cb7 c7 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp7p dp7 cb7 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp7 = c7; 100 fins match the NMOS's 67
-Ndp7n dp7 cb7 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn7p dn7 c7  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn7 = not c7
-Ndn7n dn7 c7  vss vss nmos_lvt l=20n nfin=67 $ as Ndp7n
-Ncb8p cb8 c8 vdd vdd pmos_lvt l=20n nfin=3   $ bit 8 inverted, to drive the refp leg in phase; 3 fins for the 167 fins of switch gate
+Ndp7p dp7 cb7 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp7 = c7; 100 fins match the NMOS's 68
+Ndp7n dp7 cb7 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn7p dn7 c7  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn7 = not c7
+Ndn7n dn7 c7  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp7n
+Ncb8p cb8 c8 vdd vdd pmos_lvt l=20n nfin=3   $ bit 8 inverted, to drive the refp leg in phase; 3 fins for the 168 fins of switch gate
 Ncb8n cb8 c8 vss vss nmos_lvt l=20n nfin=2   $ as above
-Ndp8p dp8 cb8 vdd vdd pmos_lvt l=20n nfin=100 $ refp leg switch: dp8 = c8; 100 fins match the NMOS's 67
-Ndp8n dp8 cb8 vss vss nmos_lvt l=20n nfin=67 $ about 78 ohm against 24 kohm: the same 0.33% of 2R as 8 fins against 200 kohm
-Ndn8p dn8 c8  vdd vdd pmos_lvt l=20n nfin=100 $ refn leg switch: dn8 = not c8
-Ndn8n dn8 c8  vss vss nmos_lvt l=20n nfin=67 $ as Ndp8n
+Ndp8p dp8 cb8 vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refp leg switch: dp8 = c8; 100 fins match the NMOS's 68
+Ndp8n dp8 cb8 vss vss nmos_lvt l=20n nfin=17 nf=4 $ about 78 ohm against 24 kohm, the same 0.33% of 2R as 8 fins against 200 kohm; four fingers (one 67-fin device held its internal drain at -17 kV in an operating point)
+Ndn8p dn8 c8  vdd vdd pmos_lvt l=20n nfin=25 nf=4 $ refn leg switch: dn8 = not c8
+Ndn8n dn8 c8  vss vss nmos_lvt l=20n nfin=17 nf=4 $ as Ndp8n
 * end legs: refp's at vss, refn's at vdd, each through an always-on switch like the others
-Ndptn dpt vdd vss vss nmos_lvt l=20n nfin=67    $ refp end leg held at vss
-Ndptp dpt vdd vdd vdd pmos_lvt l=20n nfin=100    $ off; matches the leg's capacitance
-Ndntp dnt vss vdd vdd pmos_lvt l=20n nfin=100    $ refn end leg held at vdd
-Ndntn dnt vss vss vss nmos_lvt l=20n nfin=67    $ off; as Ndptp
+Ndptn dpt vdd vss vss nmos_lvt l=20n nfin=17 nf=4    $ refp end leg held at vss
+Ndptp dpt vdd vdd vdd pmos_lvt l=20n nfin=25 nf=4    $ off; matches the leg's capacitance
+Ndntp dnt vss vdd vdd pmos_lvt l=20n nfin=25 nf=4    $ refn end leg held at vdd
+Ndntn dnt vss vss vss nmos_lvt l=20n nfin=17 nf=4    $ off; as Ndptp
 * refp ladder, bit 0 (LSB) at node p0, bit 8 at refp
 Rpt lp0 dpt {24k*rspread}   $ end leg 2R
 Rpl0 lp0 dp0 {24k*rspread}   $ leg 2R, bit 0

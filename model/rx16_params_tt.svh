@@ -1,5 +1,5 @@
 // rx16 model parameters at tt, generated: benches/model_params.py --corner tt
-// (block runs at commit 4d107f3, 2026-12-20 21:09 UTC), copied by tools/logic_params.py
+// (block runs at commit 6026c2a, 2026-12-22 22:55 UTC), copied by tools/logic_params.py
 // (`make logic-params`); the logic bench reads it. Never edit: generate it again.
 localparam real DT = 1.953125000000e-12;
 localparam int CH_N = 3009;
@@ -759,25 +759,25 @@ localparam real CH_PL [0:CH_N-1] = '{1.378379578e-05, 1.389254148e-05, 1.4065422
     1.135057415e-04, 1.134248887e-04, 1.133441257e-04, 1.132634523e-04, 1.131828684e-04, 1.131023738e-04, 1.130219685e-04, 1.129416522e-04,
     1.128614250e-04};   // loss x2: 33.3 dB at 8 GHz
 localparam real TX_T0 = 1.000000000000e-10;
-localparam real CTLE_TD [0:3] = '{9.933278034e-12, 1.012376532e-11, 1.033072633e-11, 1.056692929e-11};
-localparam real CTLE_PRE [0:3][0:2] = '{'{-3.693202809e+10, -3.693202809e+10, -4.197496577e+10}, '{-3.987367710e+10, -3.987367710e+10, -4.235568372e+10}, '{-4.329770544e+10, -4.329770544e+10, -4.249066142e+10}, '{-4.737112122e+10, -4.737112122e+10, -4.261862923e+10}};
-localparam real CTLE_PIM [0:3][0:2] = '{'{1.080824864e+11, -1.080824864e+11, 0.000000000e+00}, '{1.104968962e+11, -1.104968962e+11, 0.000000000e+00}, '{1.132533644e+11, -1.132533644e+11, 0.000000000e+00}, '{1.163357958e+11, -1.163357958e+11, 0.000000000e+00}};
-localparam real CTLE_RRE [0:3][0:2] = '{'{2.843110356e+10, 2.843110356e+10, -5.686220713e+10}, '{3.219498883e+10, 3.219498883e+10, -6.438997766e+10}, '{3.619831423e+10, 3.619831423e+10, -7.239662846e+10}, '{4.051479409e+10, 4.051479409e+10, -8.102958817e+10}};
-localparam real CTLE_RIM [0:3][0:2] = '{'{-1.247631548e+11, 1.247631548e+11, 0.000000000e+00}, '{-1.344715730e+11, 1.344715730e+11, 0.000000000e+00}, '{-1.458191750e+11, 1.458191750e+11, 0.000000000e+00}, '{-1.592142322e+11, 1.592142322e+11, 0.000000000e+00}};
-localparam real TH_TAU = 5.999645551e-12;
-localparam real TH_TAP = 4.959808949e-15;
-localparam real TH_G = 1.027489868e+00;
-localparam real TH_BETA = 1.502632517e-03;
-localparam real TH_G_CLK = 1.020714547e+00;   // its gain on the lane's clocks over the front end's
+localparam real CTLE_TD [0:3] = '{9.934969811e-12, 1.022431457e-11, 1.056308303e-11, 1.089505260e-11};
+localparam real CTLE_PRE [0:3][0:2] = '{'{-3.694942934e+10, -3.694942934e+10, -4.199132351e+10}, '{-4.200740251e+10, -4.200740251e+10, -4.392168906e+10}, '{-4.866424426e+10, -4.866424426e+10, -4.568369443e+10}, '{-5.678230370e+10, -5.678230370e+10, -4.706332323e+10}};
+localparam real CTLE_PIM [0:3][0:2] = '{'{1.080934474e+11, -1.080934474e+11, 0.000000000e+00}, '{1.114052704e+11, -1.114052704e+11, 0.000000000e+00}, '{1.154626387e+11, -1.154626387e+11, 0.000000000e+00}, '{1.197324649e+11, -1.197324649e+11, 0.000000000e+00}};
+localparam real CTLE_RRE [0:3][0:2] = '{'{2.845450669e+10, 2.845450669e+10, -5.690901339e+10}, '{3.483118719e+10, 3.483118719e+10, -6.966237438e+10}, '{4.258716800e+10, 4.258716800e+10, -8.517433601e+10}, '{5.102263897e+10, 5.102263897e+10, -1.020452779e+11}};
+localparam real CTLE_RIM [0:3][0:2] = '{'{-1.248138921e+11, 1.248138921e+11, 0.000000000e+00}, '{-1.402962424e+11, 1.402962424e+11, 0.000000000e+00}, '{-1.610708655e+11, 1.610708655e+11, 0.000000000e+00}, '{-1.867144302e+11, 1.867144302e+11, 0.000000000e+00}};
+localparam real TH_TAU = 5.075971556e-12;
+localparam real TH_TAP = -1.031293091e-12;
+localparam real TH_G = 1.015934696e+00;
+localparam real TH_BETA = -5.800554476e-03;
+localparam real TH_G_CLK = 1.016143617e+00;   // its gain on the lane's clocks over the front end's
 localparam int DAC_N = 11;
 localparam int DAC_CODE [0:DAC_N-1] = '{64, 160, 232, 250, 255, 256, 257, 262,
     280, 352, 448};
-localparam real DAC_V [0:DAC_N-1] = '{-2.403564453e-01, -1.204833984e-01, -2.844238281e-02, -5.249023438e-03, 1.342773438e-03, 2.563476562e-03, -1.342773438e-03, 5.249023438e-03,
-    2.844238281e-02, 1.207275391e-01, 2.403564453e-01};
-localparam real DAC_TAU = 2.273265889e-09;
-localparam int PI_N = 5;
-localparam int PI_CODE [0:PI_N-1] = '{0, 32, 64, 96, 128};
-localparam real PI_PHASE [0:PI_N-1] = '{1.999821695e-11, 5.146853031e-11, 8.245266940e-11, 1.141337745e-10, 1.449982169e-10};
-localparam real PI_TREF = 5.021587864251e-11;
-localparam real PI_SHIFT_E = -3.751333544e-12;   // the T/Hs' sampling on the lane's clocks less on the front end's
-localparam real PI_SHIFT_O = -3.594102141e-12;
+localparam real DAC_V [0:DAC_N-1] = '{-2.486361922e-01, -1.243235650e-01, -3.109818612e-02, -7.795579125e-03, -1.323806630e-03, 1.658205860e-05, 1.310710520e-03, 7.782801053e-03,
+    3.108675620e-02, 1.243171386e-01, 2.486361873e-01};
+localparam real DAC_TAU = 3.094279783e-10;
+localparam int PI_N = 2;
+localparam int PI_CODE [0:PI_N-1] = '{0, 128};
+localparam real PI_PHASE [0:PI_N-1] = '{1.135223309e-10, 2.385223309e-10};
+localparam real PI_TREF = 5.021571199552e-11;
+localparam real PI_SHIFT_E = -5.787769400e-13;   // the T/Hs' sampling on the lane's clocks less on the front end's
+localparam real PI_SHIFT_O = -5.912891603e-13;

@@ -223,6 +223,26 @@ def error_slicer_check(error_bits, samples, thresholds, guard):
     return mismatches, compared
 
 
+def error_slicer_margin(error_bits, samples, thresholds, guard):
+    """How far the error path is from failing its check (V): the guard less the largest distance from
+    its threshold of any sample whose error bit is wrong, guard band included; the guard itself when
+    no bit is wrong. Negative: a wrong bit lies outside the guard (a mismatch of the check)."""
+    error_bits = _bits(error_bits, "error_bits")
+    samples = _vector(samples, "samples")
+    if np.ndim(thresholds) == 0:
+        thresholds = np.full(samples.shape, _number(thresholds, "thresholds"))
+    thresholds = _vector(thresholds, "thresholds")
+    if not error_bits.size == samples.size == thresholds.size:
+        raise ValueError("error_bits, samples and thresholds differ in length")
+    guard = _number(guard, "guard")
+    if guard < 0:
+        raise ValueError("guard must be >= 0")
+    wrong = error_bits != (samples > thresholds).astype(int)
+    if not wrong.any():
+        return guard
+    return guard - float(np.max(np.abs(samples[wrong] - thresholds[wrong])))
+
+
 def clock_after_jump(t, ck0, clk1g, ckr, level, period, *, ratio=8, runt=0.4):
     """ck0's edges and the dividers' phase from ckr's first rise on (RZ-5): the interpolator's register
     takes the pins there, so a lane whose pins are tied to the trained code jumps from code 0 to it

@@ -180,18 +180,47 @@ def sigma(values):
 DAC_MARK = "* ---- threshold DAC"
 
 
-def dac_cut(text, name):
-    """The threshold DAC of slicer subcircuit `name` in `text` (a seed's copy, its draws kept) as a
-    subcircuit of its own, `name`_dac (c8 .. c0 refp refn vdd vss): the lines from the DAC's
-    heading to .ends, capacitors left out (the table is DC). BenchError without the subcircuit or
-    the heading."""
+_LEG = re.compile(r"^(ndp|ndn)(\d)([pn])$", re.I)
+
+
+def dac_cut(text, name, code):
+    """The threshold DAC of slicer subcircuit `name` in `text` (a seed's copy, its draws kept) at
+    `code` as a subcircuit of its own, `name`_dac`code` (refp refn vdd vss): the resistors and the
+    conducting switch of each leg, its gate at the rail that turns it on. Left out: capacitors (the
+    table is DC), the bit inverters, and each leg's off switch, whose leakage (nA against the leg's
+    tens of uA) is under 0.01 LSB: an off 100-fin PMOS left in held its internal drain at -26 kV in
+    an operating point at ff, and an inverter left in held its output at 0.05 V against its input
+    (design runs). BenchError without the subcircuit, the heading or a known device."""
+    if not 0 <= code < 512:
+        raise BenchError(f"offset: DAC code {code} is outside 0..511")
     found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
     if not found or DAC_MARK not in found[0]:
         raise BenchError(f"offset: no slicer {name} with a threshold DAC in the deck")
-    body = found[0].split(DAC_MARK, 1)[1].splitlines()[1:-1]
-    keep = [line for line in body if line.strip() and not line.lstrip().upper().startswith("C")]
-    pins = " ".join(f"c{b}" for b in range(8, -1, -1))
-    return "\n".join([f".subckt {name}_dac {pins} refp refn vdd vss"] + keep + [f".ends {name}_dac"])
+    keep = []
+    for line in found[0].split(DAC_MARK, 1)[1].splitlines()[1:-1]:
+        parts = line.split()
+        if not parts or parts[0].startswith("*") or parts[0][0] in "cC":
+            continue
+        if parts[0][0] in "rR":
+            keep.append(line)
+            continue
+        dev = parts[0]
+        leg = _LEG.match(dev)
+        if re.match(r"ncb\d[pn]$", dev, re.I) or dev.lower() in ("ndptp", "ndntn"):
+            continue                                    # bit inverters; the end legs' off halves
+        if dev.lower() in ("ndptn", "ndntp"):
+            keep.append(line)                           # the end legs: on, gates already at the rails
+            continue
+        if not leg:
+            raise BenchError(f"offset: unknown device {dev} in {name}'s DAC")
+        side, bit, kind = leg[1].lower(), int(leg[2]), leg[3].lower()
+        one = code >> bit & 1
+        on_pmos = one if side == "ndp" else 1 - one     # dp follows the bit, dn its complement
+        if (kind == "p") != bool(on_pmos):
+            continue
+        parts[2] = "vss" if kind == "p" else "vdd"
+        keep.append(" ".join(parts))
+    return "\n".join([f".subckt {name}_dac{code} refp refn vdd vss"] + keep + [f".ends {name}_dac{code}"])
 
 
 def dac_codes(around=()):

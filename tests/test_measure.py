@@ -7,6 +7,7 @@ import pytest
 
 from rx16.measure import (compare_prbs, energy_per_bit, error_slicer_check, fit_cursors, inner_eye,
                           s11_from_zin, words_to_bits, worst_return_loss)
+from rx16 import measure
 from rx16.prbs import prbs7
 from rx16.wave import read_wrdata
 
@@ -316,3 +317,27 @@ def test_error_slicer_check_per_bit_thresholds():
 def test_error_slicer_check_rejects_bad_input(args):
     with pytest.raises(ValueError):
         error_slicer_check(*args)
+
+
+def test_error_slicer_margin_from_the_farthest_wrong_bit():
+    samples = np.array([0.100, 0.150, 0.135, 0.160, 0.190])
+    thr = 0.140
+    bits = np.array([0, 1, 0, 1, 1])                       # all right
+    assert measure.error_slicer_margin(bits, samples, thr, 0.015) == pytest.approx(0.015)
+    bits = np.array([0, 1, 1, 1, 1])                       # 135 mV read 1: 5 mV below, inside the guard
+    assert measure.error_slicer_margin(bits, samples, thr, 0.015) == pytest.approx(0.010)
+    bits = np.array([0, 0, 1, 1, 1])                       # 150 mV read 0 too: 10 mV above, the farther
+    assert measure.error_slicer_margin(bits, samples, thr, 0.015) == pytest.approx(0.005)
+    bits = np.array([0, 0, 1, 0, 1])                       # 160 mV read 0: outside the guard, negative
+    assert measure.error_slicer_margin(bits, samples, thr, 0.015) == pytest.approx(-0.005)
+    # per-bit thresholds, the wrong one in either order
+    thrs = np.array([0.140, 0.140, 0.120, 0.140, 0.200])
+    assert measure.error_slicer_margin(np.array([0, 1, 1, 1, 1]), samples, thrs, 0.015) == pytest.approx(0.005)
+    assert measure.error_slicer_margin(np.array([0, 1, 0, 1, 0]), samples, thrs, 0.015) == pytest.approx(0.0)
+    assert measure.error_slicer_margin(np.array([0, 1, 0, 1, 1]), samples, thrs, 0.015) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        measure.error_slicer_margin(np.array([0, 1]), samples, thr, 0.015)
+    with pytest.raises(ValueError):
+        measure.error_slicer_margin(bits, samples, thr, -0.001)
+    with pytest.raises(ValueError):
+        measure.error_slicer_margin(bits, np.array([0.1, np.nan, 0.1, 0.1, 0.1]), thr, 0.015)

@@ -154,3 +154,79 @@ def test_mean_before_a_hold():
     assert om.mean_before(t, v, 1.25e-9, 0.5e-9) == pytest.approx(2.0e-3, abs=2e-5)
     with pytest.raises(BenchError):
         om.mean_before(t, v, 0.2e-9, 0.5e-9)
+
+
+def ladder(weights, v0=-0.384):
+    """A DAC table at every code from bit weights (V)."""
+    return {c: v0 + sum(w for b, w in enumerate(weights) if c >> b & 1) for c in range(512)}
+
+
+def test_dac_codes_hold_the_weights_the_carries_and_the_trim_neighbours():
+    codes = om.dac_codes(range(296, 305))
+    for b in range(9):
+        assert {2 ** b, 2 ** b - 1, 511 - 2 ** b, 512 - 2 ** b} <= set(codes)
+    assert {0, 511, 255, 256, 296, 304} <= set(codes)
+    assert codes == sorted(set(codes)) and min(codes) == 0 and max(codes) == 511
+    assert set(om.dac_codes(range(-4, 5))) >= {0, 1, 4} and -1 not in om.dac_codes(range(-4, 5))
+
+
+def test_dac_all_steps_by_superposition_with_a_known_mid_code_step():
+    lsb = 1.5e-3
+    weights = [lsb * 2 ** b for b in range(9)]
+    weights[8] += 0.6 * lsb                 # the MSB 0.6 LSB heavy: step 255 -> 256 is 1.6 LSB
+    table = ladder(weights)
+    measured = {c: table[c] for c in om.dac_codes()}
+    full, dev = om.dac_all_steps(measured)
+    assert dev == pytest.approx(0.0, abs=1e-9)
+    assert sorted(full) == list(range(512))
+    got_lsb, dnl = om.dac_dnl(full)
+    assert got_lsb == pytest.approx((511 * lsb + 0.6 * lsb) / 511)
+    worst = max(dnl, key=lambda k: abs(dnl[k]))
+    assert worst == 255 and dnl[255] == pytest.approx(1.6 * lsb / got_lsb - 1, rel=1e-6)
+    weights[8] -= 1.2 * lsb                 # now 0.6 LSB light: the same step, the other sign
+    _, dnl2 = om.dac_dnl(om.dac_all_steps({c: ladder(weights)[c] for c in om.dac_codes()})[0])
+    assert max(dnl2, key=lambda k: abs(dnl2[k])) == 255 and dnl2[255] < -0.3
+
+
+def test_dac_all_steps_refuses_a_nonlinear_ladder_and_missing_codes():
+    lsb = 1.5e-3
+    table = ladder([lsb * 2 ** b for b in range(9)])
+    measured = {c: table[c] for c in om.dac_codes()}
+    measured[255] += 0.2 * lsb              # a carry that the weights do not predict
+    with pytest.raises(BenchError):
+        om.dac_all_steps(measured)
+    with pytest.raises(BenchError):
+        om.dac_all_steps({c: table[c] for c in om.dac_codes() if c != 16})
+    with pytest.raises(BenchError):
+        om.dac_all_steps({0: 0.0, **{2 ** b: float("nan") for b in range(9)}})
+    with pytest.raises(BenchError):         # falling with the code
+        om.dac_all_steps({c: -v for c, v in ((c, table[c]) for c in om.dac_codes())})
+
+
+def test_dac_cut_keeps_the_ladder_and_each_legs_conducting_switch():
+    cell = (Path(__file__).parent.parent / "cells" / "slicer.sp").read_text()
+    for code in (0, 1, 256, 511, 0b101010101):
+        cut = om.dac_cut(cell, "slicer", code)
+        lines = cut.splitlines()
+        assert lines[0] == f".subckt slicer_dac{code} refp refn vdd vss" and lines[-1] == f".ends slicer_dac{code}"
+        devices = {line.split()[0]: line.split() for line in lines[1:-1] if line.split()[0].startswith("N")}
+        assert not any(d in devices for d in ("Ntail", "Nin1", "Nrf1", "Nqu", "Ncb0p", "Ncb8n", "Ndptp", "Ndntn"))
+        assert "Ndptn" in devices and "Ndntp" in devices
+        for b in range(9):
+            one = code >> b & 1
+            # dp follows the bit: its PMOS conducts for a 1 (gate at vss), its NMOS for a 0 (gate at vdd)
+            assert (f"Ndp{b}p" in devices) == bool(one) and (f"Ndp{b}n" in devices) == (not one)
+            assert (f"Ndn{b}n" in devices) == bool(one) and (f"Ndn{b}p" in devices) == (not one)
+            for name, dev in devices.items():
+                if name.startswith((f"Ndp{b}", f"Ndn{b}")):
+                    assert dev[2] == ("vss" if name.endswith("p") else "vdd")
+        assert sum(1 for line in lines if line.startswith("R")) == 2 * (2 + 1 + 9 + 8)   # scaling pair, end leg, legs, rungs
+        assert not any(line.lstrip().upper().startswith("C") for line in lines[1:-1])
+    with pytest.raises(BenchError):
+        om.dac_cut(cell, "nosuch", 0)
+    with pytest.raises(BenchError):
+        om.dac_cut(cell.replace(om.DAC_MARK, "* ---- ladder"), "slicer", 0)
+    with pytest.raises(BenchError):
+        om.dac_cut(cell, "slicer", 512)
+    with pytest.raises(BenchError):                     # a device the cut does not know
+        om.dac_cut(cell.replace("Rpt lp0 dpt", "Nxx lp0 dpt vss vss nmos_lvt l=20n nfin=1\nRpt lp0 dpt"), "slicer", 0)

@@ -185,7 +185,7 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 | 0x04 | CMD | W1, reads 0 | 0 | restart | - | start the training again from trim (flags cleared) |
 | | | | 1 | prbs_clr | - | clear the PRBS error count |
 | 0x08 | TRIM_CFG | RW | 6:0 | votes | 64 | decisions a trim step a slicer (64 in silicon, 1 in noiseless transistor benches; 0 is taken as 1) |
-| | | | 15:8 | settle | 40 | clk1g cycles after each trim code write, and words discarded after each lms alternation (see below) |
+| | | | 15:8 | settle | 8 | clk1g cycles after each trim code write, and words discarded after each lms alternation (see below) |
 | 0x0C | LMS_CFG | RW | 7:0 | block | 128 | words an error threshold is used between alternations (0 is taken as 1) |
 | | | | 15:8 | dlev_init | 64 | dLev at the start of adaptation, codes (96 mV at 1.5 mV a code) |
 | | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (24 mV), and the eye asked above each data threshold before locked; below it, or unsettled at the time-out: too lossy |

@@ -38,7 +38,7 @@ doc/registers.md.
   the logic's reset is asynchronous and holds with clk1g stopped.
 - Trim (cal = 1, frc = 1): the CTLE's input is opened and its gates shorted, the select is forced
   with fval; each slicer's code is found by successive approximation against threshold 0, with a
-  settle count after each code write (40 cycles from reset).
+  settle count after each code write (8 cycles from reset: the DAC's 4 and the path's 4).
 - Adapt: MM clock recovery and LMS together until both settle; a channel too lossy for the slice
   ends in the flag (time-outs: trim 4 us, lock and adapt 16 us).
 - Locked: the PRBS7 checker counts errors; codes may be overridden over APB3 (code_ovr; pc_ovr walks the interpolator's code to PC_OVR one code a clk1g cycle).

@@ -132,9 +132,14 @@ What each cell's devices do together; the reason for each size stands beside the
   0.643*vdd = 0.45 V, the input's. With the reference pair equal to the input pair and at the
   same common mode, the threshold at the input is v(refp) - v(refn) itself, linear to the ends
   (+-384 mV at tt); an input common mode away from 0.45 V scales it by the pairs' gm ratio. The
-  ladder's legs are sized so that the switches' 0.4-0.9 kohm is small against 2R, and each rung
-  carries 0.3 kohm more, half a switch, so every leg and its switch still look like 2R to the
-  ladder (DNL under 0.15 LSB at the three corners in a nodal check). The SR latch: q is pulled
+  ladder is R = 12 kohm, 2R = 24 kohm, with the scaling pair 17.88/79.32 kohm, so each reference
+  node sits behind about 6.6 kohm and its 40 fF: a time constant of 0.44 ns at ss with the gates
+  and wires (0.26 ns drawn), so a code write settles in four clk1g cycles and the references'
+  mean shift from kickback (charge x rate x R) is an eighth of the former 55 kohm ladder's (RY-3,
+  RY-4, RZ-3). Each leg switch (67 NMOS and 100 PMOS fins, about 78 ohm) keeps the same 0.33 %
+  of 2R as before, and each rung carries half a switch more (12.04 kohm), so every leg and its
+  switch still look like 2R to the ladder: DNL over all 511 steps 0.058 LSB at ss and 0.056 at
+  ff (the offset bench, each seed's own DAC). The SR latch: q is pulled
   up by a PMOS on on (Nqu: on falls, decision 1) and pulled down through the buffer opi (Nqd:
   op falls, decision 0); qb the mirror. Those PMOS stay off until on/op have fallen by |Vtp|,
   so the latch's state puts almost no charge on the StrongARM's outputs: a NAND latch fed from

@@ -12,13 +12,13 @@ The map itself is the table in the README (section "Registers").
 
 ## Why the reset values
 
-- settle = 40 cycles (40 ns): the threshold DAC settles with about 2.2 ns at tt and 3.2 ns at ss
-  (LR-9); six time constants at ss are 19 ns, at 1.5 times the slow corner's 29 ns, and the path
-  from the code pins through slicer, dfe_sel, demux and retimer adds about 4 cycles. An lms
-  alternation steps the error threshold by 2 h1 (about 100 mV at ss), which settles to a code
-  in under 5 time constants.
-- votes = 64 with settle = 40: a trim step lasts 40 + 8 + 2 = 50 cycles, 22 steps (two passes of
-  nine bits and the two-step round) 1.1 us, inside the 2 us budget and the 4 us time-out.
+- settle = 8 cycles (8 ns): the threshold DAC settles with 0.44 ns at ss (its ladder at 2R = 24
+  kohm: RY-3), so its 4 cycles are nine time constants at ss and six at 1.5 times the slow
+  corner's; the path from the code pins through slicer, dfe_sel, demux and retimer adds about 4
+  cycles. An lms alternation steps the error threshold by 2 h1 (about 100 mV at ss), which settles
+  to a code in under 5 time constants. (With the former 55 kohm ladder it was 40.)
+- votes = 64 with settle = 8: a trim step lasts 8 + 8 + 2 = 18 cycles, 22 steps (two passes of
+  nine bits and the two-step round) 0.4 us, inside the 2 us budget and the 4 us time-out.
   Settings that make 22 steps exceed 4000 cycles (settle and votes near their maxima) end in
   the trim time-out by construction.
 - kp = 64, ki = 64: in the phase-detector bench (tests/tb/cdr_mm_tb.sv, at ki 16, 1.5 DAC codes
