@@ -79,15 +79,15 @@ results table quotes.
      - high
      - DAC weights from ideal resistors, transistors only as switches (cells/slicer.sp).
      - The ladder's own DNL at the mid code is 0.01 LSB (refp - refn from the operating point at
-       codes 254-258, tt, design run); the threshold measured through the decision steps back
-       there by 3 LSB, the decision's memory (*rx16 design failures*, pending
-       slicer_dac_mid_code). The offset bench prints the ladder's DNL about each seed's trim code
-       over the seeds (dac_dnl_lsb: 0.128 LSB worst over seeds 1-6, design run of 2026-12-22).
+       codes 254-258, tt, design run); the threshold measured through the decision stepped back
+       there by 3 LSB, the decision's memory through the SR latch, since removed (RY-4). The
+       offset bench prints each seed's DNL over all 511 steps at ss and ff (dac_dnl_lsb, 0.068
+       LSB worst over seeds 1-4 at 255 -> 256, design run of 2026-12-22; RZ-3).
    * - DR-8
      - medium
      - One ctle -> th -> slicer chain a seed, one vote a step.
-     - The offset bench prints cpu_s and its parts: 593-698 CPU s a seed, far over the review's
-       five minutes (pending offset_bench_cpu, slicer_seeds).
+     - The offset bench prints cpu_s and its parts: 155-210 CPU s a seed (pending
+       offset_bench_cpu).
    * - DR-9
      - medium
      - Fractional proportional step, at most four cycles of latency, the lane's code the circular
@@ -379,9 +379,10 @@ results table quotes.
    * - RX-3
      - high
      - The offset bench in one transient a seed, the slicer clock stopped while the DAC settles.
-     - The offset bench at ss: the clocks stop while the DAC settles and run 16 periods before
-       each vote; seed 1 once continuously clocked by hand trimmed to 244 against 242 and moved its
-       residual by +2.64 mV (design run of 2026-12-22, *rx16 offset bench*).
+     - The offset bench at ss, now with its clock running throughout: the gated bench, kept as
+       ``--gated`` for design runs, trimmed seed 2 to 262 against 258 clocked and moved its residual
+       by about 7 mV with the slicer's band, 3.4 mV of it in the trials' stops (design runs of
+       2026-12-22, *rx16 offset bench*).
    * - RX-4
      - high
      - A +-1 step changes one stored bit: the decode ahead of the register, or a code whose decode
@@ -413,12 +414,25 @@ results table quotes.
      - pi at tt, ss and ff (rows pi_inl at ss, pi_step_glitches at every corner, pi_settle at ss).
    * - RY-3
      - high
-     - Not built yet (the threshold DAC's settle, the offset bench's 32 seeds).
-     - Pending offset_bench_cpu, slicer_seeds.
+     - The threshold DAC's ladder at 2R = 24 kohm (reference nodes behind 6.6 kohm: 0.435 ns at ss),
+       so trim and lms wait 4 cycles (the settle register's reset 8 with the lane's 4 cycles of
+       path); the offset bench runs all 32 seeds in four workers, each with its own run folder and
+       one ngspice thread, and seeds 1-8 with the wires doubled (*rx16 offset bench*).
+     - The offset bench at ss (slicer_seeds, slicer_offset) and at ss with doubled wires in the
+       clean-clone CI; the model's DAC settling from charz.dac_settling; trim's module bench with a
+       0.66 ns DAC at the reset count. A seed costs 155-210 CPU s here against 52: three recorded
+       attempts (*rx16 offset bench*, the bench's price), pending offset_bench_cpu.
    * - RY-4
      - high
-     - Not built yet (the trimmed residual's cause).
-     - Pending slicer_offset.
+     - Separated by design runs on seed 2 at ss (*rx16 offset bench*, the residual's cause): not the
+       references' kickback (stiff references changed nothing), nor a static common-mode difference
+       (a vcmi ten times stiffer changed nothing), the three StrongARMs move where trim lands; the
+       carrier was the slicer's SR latch, whose PMOS on op and on had q and qb on their drains: a
+       7 mV band at ss in which the decisions alternate. The latch is now driven only through
+       matched inverters (cells/slicer.sp), and the bench runs its clock throughout, as the gated
+       clock biased both trim and trials.
+     - The slicer alone at ss, tt and ff (no band on a 0.1-0.25 mV grid; design runs); the offset
+       bench at ss on 32 seeds (slicer_offset); dfeloop at ss (77.3 ps); the lane at every corner.
    * - RY-5
      - medium
      - The interpolator's pins come from cdr_mm's phase in every mode; PC_OVR is a target walked
@@ -445,13 +459,19 @@ results table quotes.
      - pi at ss: settle_ps on 7 -> 8 and cpu_s at each corner.
    * - RZ-3
      - high
-     - Not built yet (the ladder's switches widened with a lower-impedance ladder).
-     - Pending slicer_offset, offset_bench_cpu.
+     - Each leg switch widened with the ladder (68/100 fins, four fingers) to keep 0.33 % of 2R, the
+       rungs with half a switch; the kickback stated as the references' mean shift, which the
+       stiff-reference run showed 0.03 mV at the old ladder; DNL over all 511 steps of each seed's
+       own DAC from its bit weights (superposition checked at 32 or more codes within 0.05 LSB).
+     - The offset bench at ss: dac_dnl_lsb and dac_dnl_ff_lsb over all steps of every seed (design
+       run of seeds 1-4: 0.068 and 0.062 LSB at 255 -> 256); the range, dac_range_mv.
    * - RZ-4
      - high
-     - Not built yet for the offset bench; the README's run table from the clean-clone run, with
-       the flow bench's CPU as the ratio between machines.
-     - Pending ci_time.
+     - A seed priced with the 4-cycle DAC before the count was fixed (seed 2 at ss: 103-177 CPU s,
+       30,000-35,000 time points); the clocked stretches cut to two cycles a trial; the README's run
+       table from the clean-clone run with every bench's cpu_s, the flow bench's CPU as the ratio
+       between machines, the total and the wall.
+     - The README's run table; pending ci_time and offset_bench_cpu while over the table.
    * - RZ-5
      - high
      - As RY-5; the lane counts ck0's edges and checks the dividers' phase from the register's

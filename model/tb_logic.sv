@@ -215,9 +215,9 @@ module tb_logic;
   // the RW registers (*rx16 logic registers*): address, reset value, fields
   localparam int NRW = 9;
   localparam logic [7:0]  A_RW [NRW] = '{8'h00, 8'h04, 8'h08, 8'h0c, 8'h10, 8'h14, 8'h18, 8'h1c, 8'h20};
-  localparam logic [31:0] RESET_V [NRW] = '{32'h3, 32'h0, 32'h0840, 32'h104080, 32'h104040, 32'h0,
+  localparam logic [31:0] RESET_V [NRW] = '{32'h3, 32'h0, 32'h0840, 32'h28104080, 32'h104040, 32'h0,
                                             32'h01000100, 32'h01000100, 32'h01000100};
-  localparam logic [31:0] MASK [NRW] = '{32'hff, 32'h0, 32'hff7f, 32'hffffff, 32'hffffff, 32'h7f,
+  localparam logic [31:0] MASK [NRW] = '{32'hff, 32'h0, 32'hff7f, 32'hffffffff, 32'hffffff, 32'h7f,
                                          32'h01ff01ff, 32'h01ff01ff, 32'h01ff01ff};
 
   // PC_OVR written with the override set: the pins follow (task follow) from the code they hold

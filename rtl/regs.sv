@@ -7,9 +7,7 @@ module regs (
     input  logic        penable,
     input  logic        pwrite,
     input  logic [7:0]  paddr,
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [31:0] pwdata,         // APB3 is 32 bits wide; no field reaches above bit 24
-    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [31:0] pwdata,
     output logic [31:0] prdata,
     output logic        pready,
     output logic        pslverr,
@@ -25,6 +23,7 @@ module regs (
     output logic        prbs_clr,       // pulse
     output logic [6:0]  votes,
     output logic [7:0]  settle,
+    output logic [7:0]  discard,
     output logic [7:0]  block,
     output logic [7:0]  dlev_init,
     output logic [7:0]  dlev_floor,
@@ -77,7 +76,8 @@ module regs (
             restart    <= 1'b0;
             prbs_clr   <= 1'b0;
             votes      <= 7'd64;        // silicon; 1 in noiseless transistor benches
-            settle     <= 8'd8;         // 8 ns: the DAC's 4 cycles (9 tau at ss, 0.44 ns) and 4 cycles of path
+            settle     <= 8'd8;         // trim: the DAC's 4 cycles (9 tau at ss, 0.44 ns) and 4 cycles of path
+            discard    <= 8'd40;        // lms: words after each alternation; 8 left dLev 10 mV and h1 8 mV off at tt
             block      <= 8'd128;       // words a block of one error threshold
             dlev_init  <= 8'd64;        // 96 mV: inside the 80-150 mV main cursor's reach
             dlev_floor <= 8'd16;        // 24 mV: below it the eye is closed (too lossy)
@@ -110,6 +110,7 @@ module regs (
                         block      <= pwdata[7:0];
                         dlev_init  <= pwdata[15:8];
                         dlev_floor <= pwdata[23:16];
+                        discard    <= pwdata[31:24];
                     end
                     A_CDR: begin
                         kp   <= pwdata[7:0];
@@ -131,7 +132,7 @@ module regs (
         case (word)
             A_CTRL:   rd = {24'b0, cdr_hold, lms_hold, code_ovr, pc_ovr, pk, prbs_en, train_en};
             A_TRIM:   rd = {16'b0, settle, 1'b0, votes};
-            A_LMS:    rd = {8'b0, dlev_floor, dlev_init, block};
+            A_LMS:    rd = {discard, dlev_floor, dlev_init, block};
             A_CDR:    rd = {8'b0, push, ki, kp};
             A_PC:     rd = {25'b0, pc_val};
             A_OVR0:   rd = {7'b0, o_dle, 7'b0, o_dhe};

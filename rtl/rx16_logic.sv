@@ -32,7 +32,7 @@ module rx16_logic #(
     logic [15:0] d, e;
     logic        train_en, prbs_en, pc_ovr, code_ovr, lms_hold, cdr_hold, restart, prbs_clr;
     logic [6:0]  votes, pc_val;
-    logic [7:0]  settle, block, dlev_init, dlev_floor, kp, ki;
+    logic [7:0]  settle, discard, block, dlev_init, dlev_floor, kp, ki;
     logic signed [7:0] push;
     logic [8:0]  o_dhe, o_dle, o_ee, o_dho, o_dlo, o_eo;
     logic [2:0]  state;
@@ -66,7 +66,7 @@ module rx16_logic #(
         .r_dho(t_dho), .r_dlo(t_dlo), .r_eo(t_eo));
 
     lms u_lms (
-        .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en), .hold(lms_hold), .d, .e, .settle,
+        .clk(clk1g), .rst_n, .start(adapt_start), .en(adapt_en), .hold(lms_hold), .d, .e, .settle(discard),
         .block, .dlev_init, .check, .margin(dlev_floor), .t_dhe, .t_dle, .t_ee, .t_dho, .t_dlo,
         .t_eo, .mode, .use_word, .dlev, .h1, .sat(lms_sat), .settled(lms_settled), .check_done,
         .check_open, .c_dhe(l_dhe), .c_dle(l_dle), .c_ee(l_ee), .c_dho(l_dho), .c_dlo(l_dlo),
@@ -84,7 +84,7 @@ module rx16_logic #(
     regs u_regs (
         .clk(clk1g), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .pslverr, .train_en, .prbs_en, .pk, .pc_ovr, .code_ovr, .lms_hold, .cdr_hold, .restart,
-        .prbs_clr, .votes, .settle, .block, .dlev_init, .dlev_floor, .kp, .ki, .push, .pc_val,
+        .prbs_clr, .votes, .settle, .discard, .block, .dlev_init, .dlev_floor, .kp, .ki, .push, .pc_val,
         .o_dhe, .o_dle, .o_ee, .o_dho, .o_dlo, .o_eo, .st_state(state), .st_locked(locked),
         .st_flag_lossy(flag_lossy), .st_flag_trim(flag_trim), .st_lms_sat(lms_sat),
         .st_lms_settled(lms_settled), .st_prbs_lock(prbs_lock), .st_trim_done(trim_done),

@@ -60,7 +60,7 @@ module regs_tb;
         // reset values
         expect_read(8'h00, 32'h0000_0003, "CTRL reset: train_en, prbs_en");
         expect_read(8'h08, 32'h0000_0840, "TRIM_CFG reset: votes 64, settle 8");
-        expect_read(8'h0c, 32'h0010_4080, "LMS_CFG reset: block 128, dlev_init 64, floor 16");
+        expect_read(8'h0c, 32'h2810_4080, "LMS_CFG reset: block 128, dlev_init 64, floor 16, discard 40");
         expect_read(8'h10, 32'h0010_4040, "CDR_CFG reset: kp 64, ki 64, push 16");
         expect_read(8'h14, 32'h0000_0000, "PC_OVR reset");
         expect_read(8'h18, 32'h0100_0100, "CODE_OVR0 reset 256, 256");

@@ -185,10 +185,11 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 | 0x04 | CMD | W1, reads 0 | 0 | restart | - | start the training again from trim (flags cleared) |
 | | | | 1 | prbs_clr | - | clear the PRBS error count |
 | 0x08 | TRIM_CFG | RW | 6:0 | votes | 64 | decisions a trim step a slicer (64 in silicon, 1 in noiseless transistor benches; 0 is taken as 1) |
-| | | | 15:8 | settle | 8 | clk1g cycles after each trim code write, and words discarded after each lms alternation (see below) |
+| | | | 15:8 | settle | 8 | clk1g cycles after each trim code write (see below) |
 | 0x0C | LMS_CFG | RW | 7:0 | block | 128 | words an error threshold is used between alternations (0 is taken as 1) |
 | | | | 15:8 | dlev_init | 64 | dLev at the start of adaptation, codes (96 mV at 1.5 mV a code) |
 | | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (24 mV), and the eye asked above each data threshold before locked; below it, or unsettled at the time-out: too lossy |
+| | | | 31:24 | discard | 40 | words discarded after each lms alternation (see below) |
 | 0x10 | CDR_CFG | RW | 7:0 | kp | 64 | proportional step, 1/256 code a vote (a quarter code); the step with the push is held to half a code |
 | | | | 15:8 | ki | 64 | integral step, 2^-16 code a cycle a vote; the frequency is held to half a code a cycle (488 ppm) |
 | | | | 23:16 | push | 16 | signed, 1/256 of a vote towards later sampling (second review, case 2) |

@@ -627,6 +627,32 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   Separate T/H clock drivers in phase with ck0 and ck180 (no gap) would
   take that; clkgen is not changed here.
 
+### The slicer remembered its last decision through its SR latch (RY-4)
+- Symptom: the trimmed offset at ss was 2-10 mV on seeds 1-6 where the trim itself nulled the chain,
+  the same from both sides of the bisection on three seeds; the threshold measured through the
+  decision stepped back 3 LSB at the mid code (slicer_dac_mid_code).
+- Cause: the latch's PMOS pull-ups had their gates on op and on and their drains on q and qb, so the
+  StrongARM's outputs carried a load that depended on the previous decision. Alone at ss, with
+  stiff inputs and references, the slicer decided 0101... anywhere from -3.5 to +3.0 mV: each
+  decision moved the next threshold about 3.5 mV the other way (tt about 4.5 mV wide, ff 3.5), and a
+  one-vote trim could end anywhere in that band (design runs, *rx16 offset bench*).
+- Fix: op and on drive only a matched inverter each; q is pulled down from opi and up through a
+  second inverter from oni (qb the mirror), a 2/1-fin cross-coupled pair holds the state. Alone at
+  ss it switches within 0.1 mV with no band; clk-to-q 32.7/30.6 ps at ss against 30.8/31.3.
+
+### The threshold DAC's operating point on states that are no solution
+- Symptom: the offset bench's DAC table (each seed's own ladder, one operating point of 4 to 41
+  copies) gave codes up to millions of LSB from their bits' sum at ff and once 0.5 LSB at ss.
+- Cause: ngspice's operating point stopped on a state where a leg switch's internal drain node sat
+  at -17 to -26 kV (the external drain at 0.785 V above a 0.735 V supply, or a bit inverter's output
+  at 0.05 V with its input at 0); the state stays put in a transient. Four fingers a switch and
+  leaving out each leg's off switch did not stop it.
+- Fix (bench): the table is the last point of a supply sweep from 0 V in 5 mV steps, each point
+  solved from the one before; the superposition check (0.05 LSB) stays as the guard. The lane and
+  the op bench start the slice from reset with the supply up: no such state has shown there (op
+  failures 0 at every corner and crossing with the rebuilt cells), but an operating point there is
+  not checked for it.
+
 ## dfe_sel and demux
 
 

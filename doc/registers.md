@@ -12,11 +12,18 @@ The map itself is the table in the README (section "Registers").
 
 ## Why the reset values
 
-- settle = 8 cycles (8 ns): the threshold DAC settles with 0.44 ns at ss (its ladder at 2R = 24
-  kohm: RY-3), so its 4 cycles are nine time constants at ss and six at 1.5 times the slow
-  corner's; the path from the code pins through slicer, dfe_sel, demux and retimer adds about 4
-  cycles. An lms alternation steps the error threshold by 2 h1 (about 100 mV at ss), which settles
-  to a code in under 5 time constants. (With the former 55 kohm ladder it was 40.)
+- settle = 8 cycles (8 ns), trim's wait after each code write: the threshold DAC settles with
+  0.44 ns at ss (its ladder at 2R = 24 kohm: RY-3), so its 4 cycles are nine time constants at ss
+  and six at 1.5 times the slow corner's; the path from the code pins through slicer, dfe_sel,
+  demux and retimer adds about 4 cycles. (With the former 55 kohm ladder it was 40.)
+- discard = 40 words, lms's wait after each alternation (LMS_CFG[31:24], split from settle): an
+  alternation steps the error threshold by 2 h1 (about 100 mV at ss), and at 8 words the model
+  bench trained dLev 10.1 mV over h0 and h1 8.3 mV under the pulse's at tt, with the code drifting
+  2.1 codes after the lock and the jitter run flagged too lossy; at 16 and 24 the drift stayed
+  3.0-3.4 codes; at 40 dLev +1.7 / -0.5 mV, h1 -0.7 / +3.8 mV, drift 0.13 codes and the jitter run
+  error-free at ss and tt (design runs of 2026-12-22 on the rebuilt slicer and ladder). The
+  architecture's 4 cycles are the DAC's; what lms needs beyond them is not yet separated (pending
+  lms_discard).
 - votes = 64 with settle = 8: a trim step lasts 8 + 8 + 2 = 18 cycles, 22 steps (two passes of
   nine bits and the two-step round) 0.4 us, inside the 2 us budget and the 4 us time-out.
   Settings that make 22 steps exceed 4000 cycles (settle and votes near their maxima) end in
