@@ -332,7 +332,7 @@ def dac_table(header, folder, text, top, trim, seed, tag):
     return table, name, cpu
 
 
-def slicer_thresholds(setup, texts, cases, common, span=0.5, steps=14):
+def slicer_thresholds(setup, texts, cases, common, span=0.75, steps=15):
     """Thresholds (V) of slicers alone with their seeds' draws at DC inputs (bisection, one deck a
     step, every case in each deck): cases [(subckt name, code)]; a threshold at a bound fails."""
     bounds = [[-span, span] for _ in cases]

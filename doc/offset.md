@@ -120,9 +120,30 @@ bench with the former ladder (55 kohm) and the gated clock; one thread each.
 | before | 55 kohm ladder, gated bench | 1-6 | 10.31 (seed 2) | -5.74/-1.79, +10.31, +6.91, -9.86/-3.10, -4.99, -7.82/-2.92 |
 | 1 | the 24 kohm ladder, 4-cycle settle, the clock running throughout | 1-4 | 5.74 (seed 1) | -5.74/-2.56, -4.44, -5.58/-2.40, -4.26/-0.50 |
 | 2 | 1 and the latch through matched inverters | 1-4 | 3.95 (seed 3) | -1.80, -3.67, -3.95/-3.76, +0.78 |
-| - | 2 with vcmi ten times stiffer (not kept) | 1-4 | 3.95 | the same brackets |
+| 2 | (the same) | 1-32 | 8.76 (seed 26) | every other seed within 5.32 mV, 29 within 4 mV; spreads 0.19 mV at most |
+| 3 | 2 with vcmi ten times stiffer (not kept) | 1-4, 26 | 3.95 | seeds 1-4 the same brackets; seed 26 -7.5 mV |
+| - | 2 with ee's and dle's inputs through ideal buffers (a diagnostic) | 14, 26 | - | seed 14 -5.5 -> -2.9 mV, seed 26 -7.7 mV |
 
-The 32-seed figure is the clean-clone run's (README).
+Seed 26's static shift between trim and operation is neither the CTLE gates' common mode nor the
+other slicers' kickback; it is not yet separated (pending slicer_offset).
+
+### Design run of 2026-12-22 at ss (schematic), all 32 seeds
+
+`python3 benches/offset.py --corner ss --dir DIR` (four workers beside other runs; the saturating
+case judged again with `--judge-only` after its bisection's span went from 0.5 to 0.75 V, as seed
+23 at code 511 lay past 0.5 V), and `--set wscale=2` (seeds 1-8). The clean-clone run's figures
+are in the README.
+
+| figure | ss | ss, wires doubled (seeds 1-8) |
+|---|---|---|
+| trimmed_offset_mv (worst) | 8.76 (seed 26) | 2.37 (seed 2) |
+| offset_spread_mv (worst) | 0.19 | 0.19 |
+| untrimmed_offset_sigma_mv (worst) | 51.7 (119.5, seed 23) | 29.6 (74.0) |
+| chain gain, CTLE input to held T/H output | 0.938-1.033 | 0.944-0.987 |
+| dac_dnl_lsb, all 511 steps (worst, seed; step) | 0.084 (seed 22; 255 -> 256); ff 0.068 | 0.068; ff 0.068 |
+| dac_range_mv, dac_lsb_mv | +-362.9, 1.423 | +-362.9, 1.423 |
+| sat_threshold_error_mv | 75.8 (seed 23, trim 172, at code 511: 536.1 mV against -22.1 at trim) | 16.3 |
+| CPU | 217 s a seed (31,450 time points), DAC tables 106 s, saturating case 64 s, 7,122 s in all | 188 s a seed, 1,594 s in all |
 
 ## The bench's price (RY-3, RZ-4)
 
