@@ -196,14 +196,8 @@ def worst_return_loss(freqs, s11, f_lo, f_hi):
     return float(np.min(-s11_db[band]))
 
 
-def error_slicer_check(error_bits, samples, thresholds, guard):
-    """Check the error path (DR-1): does each error bit equal (sample > threshold)? Returns (mismatches, compared).
-
-    error_bits are the demuxed error-slicer outputs, samples the T/H values at the same clock edges,
-    thresholds the error slicer's threshold at each (a number, or one per bit as the slicer
-    alternates between dLev + h1 and dLev - h1). Samples within `guard` of their threshold are not
-    compared. Nothing left to compare raises.
-    """
+def _error_inputs(error_bits, samples, thresholds, guard):
+    """The error path's inputs checked: bits, samples, one threshold or one a bit, a guard >= 0."""
     error_bits = _bits(error_bits, "error_bits")
     samples = _vector(samples, "samples")
     if np.ndim(thresholds) == 0:
@@ -214,6 +208,18 @@ def error_slicer_check(error_bits, samples, thresholds, guard):
     guard = _number(guard, "guard")
     if guard < 0:
         raise ValueError("guard must be >= 0")
+    return error_bits, samples, thresholds, guard
+
+
+def error_slicer_check(error_bits, samples, thresholds, guard):
+    """Check the error path (DR-1): does each error bit equal (sample > threshold)? Returns (mismatches, compared).
+
+    error_bits are the demuxed error-slicer outputs, samples the T/H values at the same clock edges,
+    thresholds the error slicer's threshold at each (a number, or one per bit as the slicer
+    alternates between dLev + h1 and dLev - h1). Samples within `guard` of their threshold are not
+    compared. Nothing left to compare raises.
+    """
+    error_bits, samples, thresholds, guard = _error_inputs(error_bits, samples, thresholds, guard)
     clear = np.abs(samples - thresholds) > guard
     compared = int(np.count_nonzero(clear))
     if compared == 0:
@@ -227,16 +233,7 @@ def error_slicer_margin(error_bits, samples, thresholds, guard):
     """How far the error path is from failing its check (V): the guard less the largest distance from
     its threshold of any sample whose error bit is wrong, guard band included; the guard itself when
     no bit is wrong. Negative: a wrong bit lies outside the guard (a mismatch of the check)."""
-    error_bits = _bits(error_bits, "error_bits")
-    samples = _vector(samples, "samples")
-    if np.ndim(thresholds) == 0:
-        thresholds = np.full(samples.shape, _number(thresholds, "thresholds"))
-    thresholds = _vector(thresholds, "thresholds")
-    if not error_bits.size == samples.size == thresholds.size:
-        raise ValueError("error_bits, samples and thresholds differ in length")
-    guard = _number(guard, "guard")
-    if guard < 0:
-        raise ValueError("guard must be >= 0")
+    error_bits, samples, thresholds, guard = _error_inputs(error_bits, samples, thresholds, guard)
     wrong = error_bits != (samples > thresholds).astype(int)
     if not wrong.any():
         return guard

@@ -446,7 +446,7 @@ def test_slicer_held_dac_keeps_the_latch_and_holds_every_leg():
     lines = text.splitlines()
     assert lines[0] == ".subckt slicer_k300 inp inn ck q qb rstn vdd vss" and lines[-1] == ".ends slicer_k300"
     fets = [l.split()[0] for l in lines if l.startswith("N")]
-    assert len(fets) == 84 - 58 and {"Ntail", "Nin1", "Nrf2", "Nqu", "Nrst"} <= set(fets)
+    assert len(fets) == 88 - 58 and {"Ntail", "Nin1", "Nrf2", "Nqu", "Nio3p", "Nrst"} <= set(fets)
     assert not any(re.search(r"\bc[0-8]\b|\bcb[0-8]\b", l.split("$")[0]) for l in lines[1:-1])
     assert sum(1 for l in lines if re.match(r"R[pn][lrt]", l)) == 36 and re.search(r"^Rpp +refp +vdd ", text, re.M)
     assert "Vheld_dp3 dp3 vss 0.003" in text and "Vheld_dnt dnt vss 0.019" in text
