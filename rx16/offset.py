@@ -177,42 +177,45 @@ def sigma(values):
     return float(np.std(values, ddof=1))
 
 
-DAC_MARK = "* ---- threshold DAC"
-
-
 _LEG = re.compile(r"^(ndp|ndn)(\d)([pn])$", re.I)
 
 
 def dac_cut(text, name, code):
     """The threshold DAC of slicer subcircuit `name` in `text` (a seed's copy, its draws kept) at
-    `code` as a subcircuit of its own, `name`_dac`code` (refp refn vdd vss): the resistors and the
-    conducting switch of each leg, its gate at the rail that turns it on. Left out: capacitors (the
-    table is DC), the bit inverters, and each leg's off switch, whose leakage (nA against the leg's
-    tens of uA) is under 0.01 LSB: an off 100-fin PMOS left in held its internal drain at -26 kV in
-    an operating point at ff, and an inverter left in held its output at 0.05 V against its input
-    (design runs). BenchError without the subcircuit, the heading or a known device."""
+    `code` as a subcircuit of its own, `name`_dac`code` (refp refn vdd vss): its resistors (the
+    slicer has no others) and the conducting switch of each leg (Nd...), its gate at the rail that
+    turns it on, found by name, as the sign-off netlist carries no comments. Left out: the
+    StrongARM and latch, capacitors (the table is DC), the bit inverters (Ncb...), and each leg's
+    off switch, whose leakage (nA against the leg's tens of uA) is under 0.01 LSB: an off 100-fin
+    PMOS left in held its internal drain at -26 kV in an operating point at ff, and an inverter
+    left in held its output at 0.05 V against its input (design runs). BenchError without the
+    subcircuit, with a switch name the cut does not know, or without all 20 legs and the ladder."""
     if not 0 <= code < 512:
         raise BenchError(f"offset: DAC code {code} is outside 0..511")
     found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
-    if not found or DAC_MARK not in found[0]:
-        raise BenchError(f"offset: no slicer {name} with a threshold DAC in the deck")
-    keep = []
-    for line in found[0].split(DAC_MARK, 1)[1].splitlines()[1:-1]:
-        parts = line.split()
-        if not parts or parts[0].startswith("*") or parts[0][0] in "cC":
-            continue
-        if parts[0][0] in "rR":
-            keep.append(line)
+    if not found:
+        raise BenchError(f"offset: no slicer {name} in the deck")
+    keep, legs, resistors = [], 0, 0
+    for line in found[0].splitlines()[1:-1]:
+        parts = line.split("$")[0].split()
+        if not parts or parts[0].startswith("*"):
             continue
         dev = parts[0]
-        leg = _LEG.match(dev)
-        if re.match(r"ncb\d[pn]$", dev, re.I) or dev.lower() in ("ndptp", "ndntn"):
-            continue                                    # bit inverters; the end legs' off halves
-        if dev.lower() in ("ndptn", "ndntp"):
-            keep.append(line)                           # the end legs: on, gates already at the rails
+        if dev[0] in "rR":
+            keep.append(" ".join(parts))
+            resistors += 1
             continue
+        if not dev.lower().startswith("nd"):
+            continue                                    # StrongARM, latch, bit inverters; capacitors
+        if dev.lower() in ("ndptp", "ndntn"):
+            continue                                    # the end legs' off halves
+        if dev.lower() in ("ndptn", "ndntp"):
+            keep.append(" ".join(parts))                # the end legs: on, gates already at the rails
+            legs += 1
+            continue
+        leg = _LEG.match(dev)
         if not leg:
-            raise BenchError(f"offset: unknown device {dev} in {name}'s DAC")
+            raise BenchError(f"offset: unknown switch {dev} in {name}'s DAC")
         side, bit, kind = leg[1].lower(), int(leg[2]), leg[3].lower()
         one = code >> bit & 1
         on_pmos = one if side == "ndp" else 1 - one     # dp follows the bit, dn its complement
@@ -220,6 +223,9 @@ def dac_cut(text, name, code):
             continue
         parts[2] = "vss" if kind == "p" else "vdd"
         keep.append(" ".join(parts))
+        legs += 1
+    if legs != 20 or resistors != 40:
+        raise BenchError(f"offset: {name}'s DAC has {legs} conducting legs and {resistors} resistors, not 20 and 40")
     return "\n".join([f".subckt {name}_dac{code} refp refn vdd vss"] + keep + [f".ends {name}_dac{code}"])
 
 

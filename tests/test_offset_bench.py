@@ -224,9 +224,12 @@ def test_dac_cut_keeps_the_ladder_and_each_legs_conducting_switch():
         assert not any(line.lstrip().upper().startswith("C") for line in lines[1:-1])
     with pytest.raises(BenchError):
         om.dac_cut(cell, "nosuch", 0)
-    with pytest.raises(BenchError):
-        om.dac_cut(cell.replace(om.DAC_MARK, "* ---- ladder"), "slicer", 0)
+    # the sign-off netlist carries no comments: the same cut from the bare lines
+    bare = "\n".join(line.split("$")[0].rstrip() for line in cell.splitlines() if not line.startswith("*"))
+    assert om.dac_cut(bare, "slicer", 300).split() == om.dac_cut(cell, "slicer", 300).split()
+    with pytest.raises(BenchError):                     # a leg lost
+        om.dac_cut(cell.replace("Rpl3 lp3 dp3", "Xpl3 lp3 dp3"), "slicer", 0)
+    with pytest.raises(BenchError):                     # a switch the cut does not know
+        om.dac_cut(cell.replace("Ndp3n dp3", "Ndq3n dp3"), "slicer", 0)
     with pytest.raises(BenchError):
         om.dac_cut(cell, "slicer", 512)
-    with pytest.raises(BenchError):                     # a device the cut does not know
-        om.dac_cut(cell.replace("Rpt lp0 dpt", "Nxx lp0 dpt vss vss nmos_lvt l=20n nfin=1\nRpt lp0 dpt"), "slicer", 0)

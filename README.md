@@ -161,11 +161,16 @@ bench ramps the code one step a cycle of clkgen's own 1 GHz ckr at every corner,
 does (*rx16 interpolator benches*). clkgen is built to a per-seed error budget over every term of
 its chains (the same document, the clock path under mismatch): two AC-coupled linear stages
 self-biased at their own trip points, then the first saturating stage biased from the chain's own
-clock, so no stage's offset can stop a clock; no mismatch seed stops one. Open from these benches
-(signoff/pending): the T/Hs' sampling spacing under mismatch, 2.68 ps at the worst of 32 seeds
-against 2.5 (pi_sampling_skew, three recorded attempts); the trimmed offset of 10.3 mV against 6
-(slicer_offset) on four of the 32 seeds (slicer_seeds: a seed costs about 640 CPU s); and the
-deck's markers on the routed logic (flow_drc).
+clock, so no stage's offset can stop a clock; no mismatch seed stops one. The slicer's SR latch is driven only through matched inverters, so no load on the StrongARM's
+outputs depends on the last decision (the former latch made a 7 mV band at ss in which decisions
+alternated), and the threshold DAC's ladder is at 2R = 24 kohm, so a code write settles in four
+clk1g cycles (*rx16 offset bench*). The offset bench trims all 32 mismatch seeds in every run,
+with the logic's trim in the loop and the clock running throughout, and gives each seed's DAC
+over all 511 steps. Open from these benches (signoff/pending): the T/Hs' sampling spacing under
+mismatch, 2.68 ps at the worst of 32 seeds against 2.5 (pi_sampling_skew, three recorded
+attempts); the trimmed offset at one seed of 32 (slicer_offset, three recorded attempts); the
+offset bench's CPU, about four times the architecture's (offset_bench_cpu, three recorded
+attempts); and the deck's markers on the routed logic (flow_drc).
 
 ## Registers
 
