@@ -8,7 +8,8 @@ consumption* (A. C. Faust, 2011, chapters 2-3) with two departures: a T-coil abs
 pad and ESD capacitance, the remedy that the thesis's conclusion names, and the clock is
 recovered by a baud-rate Mueller-Muller loop on a phase interpolator instead of an ideal clock at
 the pulse peak. It is signed off by `signoff`, a tool this project needs (below): only a last line
-of **SIGNOFF PASS** is signed off, and today's runs end SIGNOFF OPEN.
+of **SIGNOFF PASS** is signed off; the last clean-clone run ended SIGNOFF ERROR, its timing bench
+at ff stopped (below), and every other failing row stands on the pending list.
 
 ## Block diagram
 
@@ -27,12 +28,11 @@ of **SIGNOFF PASS** is signed off, and today's runs end SIGNOFF OPEN.
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone with the specification beside it, on 4310fe8
-(2026-12-22, 8 cores: SIGNOFF FAIL on four rows then missing from the pending list, which the
-next commit lists: dr1_dlev_error, dr1_h1_error, error_path_bits and error_path_bits_corners;
-lock PASS, faults 4 of 4, 553 tests, 3,225 s), unless the row names another run; 6d945c4's
-clean-clone run (exit 0, SIGNOFF OPEN, faults 4 of 4, 554 tests, 3,329 s) gave the same figures
-with that pending list, and the lane's divider check 0 at every corner and wire scale. "Schematic" is ngspice transients of
+Every figure is from `.ci/run` on a clean clone with the specification beside it, on 4e0b0ff
+(2026-12-23, 8 cores: lock PASS, faults 4 of 4, 559 tests, 4,090 s), unless the row names another
+run. That run ended **SIGNOFF ERROR** (exit 2): the timing bench at ff stopped with the time step
+too small at 0.82 ns, so its fourteen rows at ff were not measured (below, and State of the work);
+every other failing row is on the pending list. "Schematic" is ngspice transients of
 the hand-written transistor blocks with ideal R and C and estimated wire loads; "model" the
 real-number model fitted to block runs at the corner; "RTL" the logic in simulation. No analog
 figure is from a layout. The lane runs on the codes that the logic found on the model at the
@@ -42,65 +42,65 @@ same corner; the bench is `lane` unless the row names another.
 |---|---|---|---|---|---|
 | prbs_errors_typical, prbs_bits_typical | 0 errors, >= 127 bits | 0 of 127 | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
 | prbs_errors, prbs_bits (every corner) | 0 errors, 127 bits | 0 of 127 at tt, ss and ff | all | schematic | lane |
-| the logic's codes (pc, pk, data +h1 / -h1, error at dLev + h1) | - | tt 84, 2, 269/241, 378; ss 15, 0, 287/223, 399; ff 102, 1, 267/245, 372 | all | model with the RTL | lane: one training run from reset, locked at 4.03 / 5.57 / 4.03 us |
-| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 251.5 mV at ss; 246.3 mV at tt, 183.0 mV at ff | ss, tt, ff | schematic | lane |
-| model_eye_agreement (model's inner eye less the lane's, same codes and bits) | within 20 % | -0.7 % tt, +0.9 % ss, +5.7 % ff (model 244.6, 253.7, 193.4 mV) | all | model and schematic | lane |
-| h(-1), h0, h1 at the slicer inputs, least squares, lane / model | h0 80-150 mV (budget) | tt 1.4, 146.1, 13.7 / 0.7, 144.3, 18.3 mV; ss 1.0, 152.9, 45.9 / 0.6, 150.1, 41.6; ff 2.9, 120.5, 15.1 / 3.3, 126.4, 14.3 | all | schematic, model | lane |
-| where MM sampled, against the front end pulse's best instant / its peak | - | tt -8.8 / -14.0 ps; ss -13.3 / -17.0 ps; ff -0.2 / -4.9 ps | all | schematic code table | lane |
-| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.244 pJ/b at tt (0.206 at ss, 0.300 at ff) | tt | schematic | lane |
-| lane_divider_phase, ck0_edge_errors (project row, RZ-5) | 0 half-periods | 0 at tt, ss and ff (and with doubled wires, in 6d945c4's run); ck0 shows one short or long pulse as the tied pins jump at the first ckr edge (printed, lane_ck0_jump_pulse) | all | schematic | lane |
-| training_time (worst of 8 start phases over one UI) | <= 20 us | 4.03 us tt, 5.57 us ss, 4.03 us ff | all | model with the RTL | model |
-| training_start_phases, mm_dither, mm_long_run_drift, dr1_dlev_error, dr1_h1_error (project rows) | 8 phases; <= 3 codes; within 2 codes; within 5 mV | 8 of 8 everywhere; dither 1.30 / 1.80 / 1.08 codes; drift -0.47 / -0.20 / -0.13 codes; dLev less h0 +0.47 / **+7.59** / +0.34 mV, h1 less h1 +0.72 / **-5.18** / -0.79 mV (tt / ss / ff) | all | model with the RTL | model |
-| mm_wrap_slips, mm_wraps (300 ppm slow, project rows) | 0 bits, >= 3 wraps | 0 of 24,000 bits (tt and ff 23,992), 3.58-3.60 wraps | all | model with the RTL | model |
-| horizontal_margin (stretch) | >= 0.15 UI | 0.586 UI tt, 0.611 ss, 0.545 ff: an estimate with 5 mV rms noise and 0.02 UI rms jitter on 127 noise-free PRBS7 bits a step of the scan | all | model | model |
-| jitter_tolerance (stretch) | 0 errors | tt and ff 0; ss: training from reset with the jitter and the offset ends in the flag, no figure (jtol_at_reset_settings) | all | model with the RTL | model |
-| mm_lock_offset (stretch) | - | -0.215 UI tt, -0.286 ss, -0.082 ff (before the pulse's peak) | all | model with the RTL | model |
+| the logic's codes (pc, pk, data +h1 / -h1, error at dLev + h1) | - | tt 85, 2, 268/242, 382; ss 16, 0, 287/225, 405; ff 102, 1, 266/244, 369 | all | model with the RTL | lane: one training run from reset |
+| inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 259.4 mV at ss; 251.4 mV at tt, 183.0 mV at ff | ss, tt, ff | schematic | lane |
+| model_eye_agreement (model's inner eye less the lane's, same codes and bits) | within 20 % | -0.8 % tt, +0.04 % ss, +5.7 % ff (model 249.4, 259.5, 193.4 mV) | all | model and schematic | lane |
+| h(-1), h0, h1 at the slicer inputs, least squares, lane / model | h0 80-150 mV (budget) | tt 1.8, 147.6, 11.3 / 0.9, 146.3, 15.8 mV; ss 1.3, 156.4, 42.1 / 0.8, 152.8, 38.6; ff 2.9, 120.4, 15.2 / 3.3, 126.4, 14.3 | all | schematic, model | lane |
+| where MM sampled, against the front end pulse's best instant / its peak | - | tt -7.3 / -12.6 ps (ss and ff in 4310fe8's run: -13.3 / -17.0, -0.2 / -4.9 ps) | all | schematic code table | lane |
+| energy_per_bit (all supply current of the slice) | <= 1.0 pJ/b | 0.269 pJ/b at tt (0.229 at ss, 0.337 at ff; 0.244 at tt before the 24 kohm ladders and the rebuilt latch) | tt | schematic | lane |
+| lane_divider_phase, ck0_edge_errors (project row, RZ-5) | 0 half-periods | 0 at tt, ss and ff and each with doubled wires; ck0 shows one short or long pulse (two at ff with doubled wires) as the tied pins jump at the first ckr edge (printed, lane_ck0_jump_pulse) | all | schematic | lane |
+| training_time (worst of 8 start phases over one UI) | <= 20 us | 3.84 us tt, 4.86 us ss, 3.33 us ff | all | model with the RTL | model |
+| training_start_phases, mm_dither, mm_long_run_drift, dr1_dlev_error, dr1_h1_error (project rows) | 8 phases; <= 3 codes; within 2 codes; within 5 mV | 8 of 8 everywhere; dither 1.41 / 1.86 / 1.64 codes; drift -0.20 / +0.16 / -0.09 codes; dLev less h0 +1.51 / +4.90 / +1.68 mV, h1 less h1 +1.53 / -4.33 / +0.42 mV (tt / ss / ff) | all | model with the RTL | model |
+| mm_wrap_slips, mm_wraps (300 ppm slow, project rows) | 0 bits, >= 3 wraps | 0 of 24,000 bits, 3.59-3.60 wraps | all | model with the RTL | model |
+| horizontal_margin (stretch) | >= 0.15 UI | 0.585 UI tt, 0.607 ss, 0.545 ff: an estimate with 5 mV rms noise and 0.02 UI rms jitter on 127 noise-free PRBS7 bits a step of the scan | all | model | model |
+| jitter_tolerance (stretch) | 0 errors | ff 0 of 32,008; tt and ss: training from reset with the jitter and the offset ends in the flag, no figure (jtol_at_reset_settings) | all | model with the RTL | model |
+| mm_lock_offset (stretch) | - | -0.211 UI tt, -0.264 ss, -0.082 ff (before the pulse's peak) | all | model with the RTL | model |
 | op_failures and its six crossings (project rows) | 0 | 0 at tt, ss, ff and the six crossings (each leaf block and the lane in reset) | all, crossings | schematic | op |
-| error_path, error_path_corners (error bits against their own T/H samples) | 0 | 0 of 99 at tt, 0 of 100 at ss, 0 of 101 at ff; with doubled wires 0 of 99, 101 and 100 | all | schematic | lane; a thin margin (error_slicer_lane_threshold) |
-| error_path_bits, error_path_bits_corners | >= 100 bits | **99 at tt**, 100 ss, 101 ff | all | schematic | lane |
-| pi_inl (INL over all 128 codes, best line, mod 360) | <= 15 deg at ss | 4.13 deg at ss (DNL 1.58 deg, largest step 1.47 codes); 3.30 deg tt, 5.01 deg ff | ss | schematic | pi: clkgen's own 1 GHz ckr, +1 a cycle with a -1 dip at each quadrant carry, read 0.875 ns after each rise |
-| pi_step_glitches (missing or extra edges, steps over 2 codes, pulses under 40 %) | 0 | 0 at tt, ss and ff (largest step 1.29, 1.47, 1.42 codes) | all | schematic | pi |
+| error_path, error_path_corners (error bits against their own T/H samples) | 0 | 0 of 98 at tt, 0 of 100 at ss, 0 of 101 at ff; with doubled wires 0 of 100 at each; error_path_margin_mv (the 15 mV guard less the farthest wrong sample's distance) 14.6 / 10.9 / 7.9 mV, doubled wires 13.7 / 12.9 / 5.7 | all | schematic | lane |
+| error_path_bits, error_path_bits_corners | >= 100 bits | **98 at tt**, 100 ss, 101 ff | all | schematic | lane |
+| pi_inl (INL over all 128 codes, best line, mod 360) | <= 15 deg at ss | 4.13 deg at ss; 3.30 deg tt, 5.01 deg ff | ss | schematic | pi: clkgen's own 1 GHz ckr, +1 a cycle with a -1 dip at each quadrant carry, read 0.875 ns after each rise |
+| pi_step_glitches (missing or extra edges, steps over 2 codes, pulses under 40 %) | 0 | 0 at tt, ss and ff | all | schematic | pi |
 | pi_settle (code 8 read after 7 -> 8, against a 20 ns hold; project row) | within 0.3 ps | -0.018 ps | ss | schematic | pi |
 | pi_sampling_skew, pi_skew_dead_seeds (project rows, LR-5) | within 2.5 ps; 0 seeds | **+2.678 ps** (seed 4; mean +0.31, sigma 1.15); 0 of 32 seeds dead; each seed's duty 47.7-54.4 % | ss | schematic | piskew: 32 seeds, 15 mV on every device of pi, clkgen and both T/Hs |
-| slicer_offset, slicer_seeds | <= 6 mV; >= 32 seeds | **10.31 mV** (seed 2) on **4** seeds; spread of the two bisections 6.76 mV (seed 4); untrimmed sigma 19.2 mV (worst 32.7); DAC DNL 0.006 LSB about the trim codes; the saturating case decides monotonically at code 511, 25.1 mV past the ladder's line. With doubled wires (stretch): 3.89 mV (seed 2) | ss | schematic | offset: seeds 1-4 of 32 (about 500 CPU s a seed) |
-| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.9 ps with doubled wires (demux phase setup, ss); 16.2 ps as drawn (demux load hold, ff) | tt, ss, ff, each also with doubled wires | schematic | timing |
-| demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing |
-| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 78.0 ps at ss | every corner | schematic | dfeloop |
-| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.1-50.5 %; ck180's fall 62.3-62.4 ps after ck0's | tt, ss, ff, each also with doubled wires | schematic | timing |
+| slicer_offset, slicer_seeds | <= 6 mV; >= 32 seeds | **8.76 mV** (seed 26; every other seed within 5.32 mV) on 32 seeds; spread of the two bisections 0.19 mV at most; untrimmed sigma 51.7 mV (worst 119.5, seed 23); DAC DNL over all 511 steps 0.084 LSB at ss (seed 22, 255 -> 256), 0.068 at ff; range +-362.9 mV, LSB 1.423 mV; at code 511 the seed with the lowest trim decides 75.8 mV past the ladder's line. With doubled wires (stretch, seeds 1-8): 2.37 mV (seed 2) | ss | schematic | offset: 32 seeds in four workers, the clock running throughout |
+| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.6 ps (demux phase setup); **ff as drawn not measured** (the transient stopped at 0.82 ns) | tt, ss, ff with doubled wires | schematic | timing |
+| demux_bits (timing bench) | 0 | 0; **ff as drawn not measured** | tt, ss, ff with doubled wires | schematic | timing |
+| dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 77.3 ps at ss (94.0 tt, 101.3 ff) | every corner | schematic | dfeloop |
+| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.2-50.5 %; ck180's fall 62.3 ps after ck0's; **ff as drawn not measured** | tt, ss, ff with doubled wires | schematic | timing |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
-| logic_bench, logic_cases, lossy_timeout | 0 failures, >= 4 cases, flag 1 | 0 failures in 7 cases (the pins at most one code a cycle in every case); the too-lossy channel flagged with no lock | tt | model with the RTL | logic |
+| logic_bench, logic_cases, lossy_timeout | 0 failures, >= 4 cases, flag 1 | 0 failures in 7 cases (the pins at most one code a cycle in every case; the new LMS_CFG.discard field in the register case); the too-lossy channel flagged with no lock | tt | model with the RTL | logic |
 | reset_unknowns | 0 | 0 | - | RTL, Icarus | reset |
-| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +9.13 ps slow, +85.81 ps fast; hold +53.93 ps slow, +19.34 ps fast | slow, fast (OpenSTA) | layout (logic) | flow |
-| flow_drc | 0 | **216** markers from the platform's deck (187 on the logic before cdr_mm's walk; doc/flow.md, Markers: three recorded attempts) | - | layout (logic) | as above |
-| inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 230.3 mV at ss, 239.5 at tt, 181.9 at ff; 0.264 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
+| flow_route, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, >= 5 %, >= 0 ps | 0; 5 %; setup +31.11 ps slow, +80.12 ps fast; hold +57.53 ps slow, +19.27 ps fast | slow, fast (OpenSTA) | layout (logic) | flow |
+| flow_drc | 0 | **194** markers from the platform's deck (216 before LMS_CFG.discard; doc/flow.md, Markers: three recorded attempts) | - | layout (logic) | as above |
+| inner_eye_wire2x, energy_wire2x, prbs_errors_wire2x (stretch) | >= 30 mV, <= 1.0 pJ/b, 0 | 237.0 mV at ss, 233.6 at tt, 183.9 at ff; 0.290 pJ/b at tt; 0 of 127 everywhere | all, wires x2 | schematic | lane |
 | budget_taps (stretch) | <= 10 taps | 3 taps at 250 fF | tt | schematic pulses | budget |
 
-CPU seconds, each bench's own cpu_s in the clean-clone run of 4310fe8 (`python3 tools/run_table.py`
-on its build/signoff/rx16). The flow bench, whose logic changed only by cdr_mm's walk, took 4,163
-CPU s against 3,899 in b27c5ad's run and 8,949 in 506e88b's: this machine counts about 1.07 times
-the machine the architecture's run table is written for.
+CPU seconds, each bench's own cpu_s in the clean-clone run of 4e0b0ff (from its
+build/signoff/rx16 by hand: tools/run_table.py refuses a table with a hole, and the timing bench
+at ff printed none). The flow bench took 4,012 CPU s against 3,899 in b27c5ad's run: this machine
+counts about 1.03 times the machine the architecture's run table is written for.
 
 | bench | runs | CPU s in all |
 |---|---|---|
-| pi (the ramp on clkgen's ckr; at ss the hold and the time step) | tt 1,434, ss 1,725, ff 1,471 | 4,629 |
-| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires | 4,343 |
-| flow (four OpenROAD threads, OpenSTA at both corners, the deck in four processes) | tt | 4,163 |
-| offset (seeds 1-4, DNL, saturating case) | ss, ss with doubled wires | 2,132 |
-| piskew (32 mismatch seeds) | ss | 1,010 |
-| timing | tt, ss, ff, each also with doubled wires | 814 |
-| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 599 |
-| op | tt, ss, ff and six crossings | 550 |
-| dfeloop | tt, ss, ff | 186 |
-| logic, budget, calshort, rl, reset | 1 each (calshort 3) | 177 |
-| faults (model_dac_scale_tenth 145, flow_hold_margin_negative 144 and its clean copy 154, reset and rl) | 5 | 443 |
-| all (the flow bench's 4,163 among them) | 46 runs | 19,047 (317 CPU minutes) |
+| offset (32 seeds in four workers, DNL over all steps at ss and ff, saturating case; seeds 1-8 with doubled wires) | ss 6,963 (211 a seed), ss with doubled wires 1,713 | 8,676 |
+| pi (the ramp on clkgen's ckr; at ss the hold and the time step) | tt 1,545, ss 1,808, ff 1,570 | 4,922 |
+| lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires (693-826) | 4,591 |
+| flow (four OpenROAD threads, OpenSTA at both corners, the deck in four processes) | tt | 4,012 |
+| piskew (32 mismatch seeds) | ss | 971 |
+| timing | tt, ss, each also with doubled wires, and ff with doubled wires (120-130); ff stopped (timing_ff_stop) | 628 |
+| op | tt, ss, ff and six crossings | 589 |
+| model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 545 |
+| dfeloop | tt, ss, ff | 211 |
+| logic, budget, calshort, rl, reset | 1 each (calshort 3) | 144 |
+| faults (model_dac_scale_tenth 151, flow_hold_margin_negative 136 and its clean copy 137, reset and rl) | 5 | 425 |
+| all (the flow bench's 4,012 among them) | 46 runs | about 25,700 (428 CPU minutes) |
 
-The tests (553) took 116 s and the whole run 3,225 s (54 minutes) on an otherwise idle 8-core
-machine, within the architecture's 42 minutes scaled by the flow bench's ratio (about 45 here) by
-CPU but not by wall, and over the specification's aim of 30 (ci_time). Over their targets in the
-architecture's run table: pi (1,000 at tt and ff, 1,500 at ss: pi_bench_cpu), piskew (750), and
-the offset bench, whose 32 seeds are not built yet (offset_bench_cpu).
+The tests (559) and the whole run took 4,090 s (68 minutes, about 66 on the table's machine by
+the flow bench's ratio) on an otherwise idle 8-core machine, over the architecture's 42 minutes
+and the specification's aim of 30 (ci_time). Over their targets in the architecture's run table:
+the offset bench (1,800 and 500: its seeds cost 211 CPU s against 52, offset_bench_cpu, three
+recorded attempts), pi (1,000 at tt and ff, 1,500 at ss: pi_bench_cpu) and piskew (750).
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss; tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -115,8 +115,8 @@ hold check in OpenSTA fails (`python3 flow/run.py --to cts`), and passes on a cl
 Plots: the margin plot of the interpolator, ck0's phase and INL over all 128 codes at ss
 (doc/pi_ss.png, from the pi bench's design run of 2026-12-22 on the rebuilt clkgen, the same
 figures as the clean-clone run above: `make pi-plot PI_DIR=...`); the offsets over the seeds
-before and after trim at ss (doc/offset_ss.png, the offset bench's design run of seeds 1-6 on
-2026-12-22: `make offset-plot OFFSET_DIR=...`); the training trace at tt (doc/training_tt.png: the code, dLev and h1 from reset) and the
+before and after trim at ss (doc/offset_ss.png, the offset bench's design run of all 32 seeds on
+2026-12-22, the same figures as the clean-clone run: `make offset-plot OFFSET_DIR=...`); the training trace at tt (doc/training_tt.png: the code, dLev and h1 from reset) and the
 margin scan with its bathtub at tt (doc/bathtub_tt.png), both from the model bench of the
 clean-clone CI of a0757b8 (`make model-plots MODEL_BENCH_DIR=...`); the eye at the data slicers'
 inputs at tt (doc/eye_tt.png) and the model's pulse and eye against the lane's at tt
@@ -131,7 +131,9 @@ each one with its reason.
 
 The project is signed off by `signoff`, a sign-off command that this project needs and does not
 contain (`signoff run signoff/rx16.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
-is signed off. Today it ends SIGNOFF OPEN: what fails stands in signoff/pending, which CI prints.
+is signed off. The last clean-clone run (4e0b0ff) ended SIGNOFF ERROR: the timing bench at ff
+stopped with the time step too small at 0.82 ns on the 24 kohm ladder (timing_ff_stop, not yet
+mended); every other row that fails stands in signoff/pending, which CI prints.
 
 The slice has a reset state with one DC solution (*rx16 reset state*), which ngspice finds with
 its own solver setting, no option, `.ic`, `.nodeset` or retry, at every corner and at the six
