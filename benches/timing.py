@@ -58,7 +58,8 @@ MIN_BITS = 40           # each demux must give at least 5 words of the pattern a
 DATA_CODE = 133         # data thresholds 256 +- 133 LSB: +-200 mV at tt, reached after the DAC settles
 BIG, SMALL = 0.300, 0.030   # the slicers' DAC settles from the supply ramp in 2-3 ns (its time constant):
                             # the +-30 mV bits split the +h1 and -h1 slicers once it passes 40 mV
-STEP, TMAX = "0.5p", "2p"
+STEP, TMAX = "0.5p", "1p"     # at 2 ps the ff run stopped with the time step too small at 0.82 ns once the
+                              # DAC's ladder went to 24 kohm (design runs of 2026-12-23); 1 ps runs, about 1.7 times the CPU
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|no such vector|Unable to open|Too (few|many) parameters|singular matrix", re.M)
 COLLAPSE = re.compile(r"Timestep too small; time = (\S+),")
 

@@ -9,7 +9,8 @@ pad and ESD capacitance, the remedy that the thesis's conclusion names, and the 
 recovered by a baud-rate Mueller-Muller loop on a phase interpolator instead of an ideal clock at
 the pulse peak. It is signed off by `signoff`, a tool this project needs (below): only a last line
 of **SIGNOFF PASS** is signed off; the last clean-clone run ended SIGNOFF ERROR, its timing bench
-at ff stopped (below), and every other failing row stands on the pending list.
+at ff stopped (mended since by a 1 ps step, not yet run clean: below), and every other failing row
+stands on the pending list.
 
 ## Block diagram
 
@@ -31,8 +32,9 @@ at ff stopped (below), and every other failing row stands on the pending list.
 Every figure is from `.ci/run` on a clean clone with the specification beside it, on 4e0b0ff
 (2026-12-23, 8 cores: lock PASS, faults 4 of 4, 559 tests, 4,090 s), unless the row names another
 run. That run ended **SIGNOFF ERROR** (exit 2): the timing bench at ff stopped with the time step
-too small at 0.82 ns, so its fourteen rows at ff were not measured (below, and State of the work);
-every other failing row is on the pending list. "Schematic" is ngspice transients of
+too small at 0.82 ns, so its fourteen rows at ff were not measured; every other failing row is on
+the pending list. The timing bench now takes a 1 ps step, and its rows below are from design runs
+of 2026-12-23 at every corner with and without doubled wires, not yet from a clean-clone run. "Schematic" is ngspice transients of
 the hand-written transistor blocks with ideal R and C and estimated wire loads; "model" the
 real-number model fitted to block runs at the corner; "RTL" the logic in simulation. No analog
 figure is from a layout. The lane runs on the codes that the logic found on the model at the
@@ -63,10 +65,10 @@ same corner; the bench is `lane` unless the row names another.
 | pi_settle (code 8 read after 7 -> 8, against a 20 ns hold; project row) | within 0.3 ps | -0.018 ps | ss | schematic | pi |
 | pi_sampling_skew, pi_skew_dead_seeds (project rows, LR-5) | within 2.5 ps; 0 seeds | **+2.678 ps** (seed 4; mean +0.31, sigma 1.15); 0 of 32 seeds dead; each seed's duty 47.7-54.4 % | ss | schematic | piskew: 32 seeds, 15 mV on every device of pi, clkgen and both T/Hs |
 | slicer_offset, slicer_seeds | <= 6 mV; >= 32 seeds | **8.76 mV** (seed 26; every other seed within 5.32 mV) on 32 seeds; spread of the two bisections 0.19 mV at most; untrimmed sigma 51.7 mV (worst 119.5, seed 23); DAC DNL over all 511 steps 0.084 LSB at ss (seed 22, 255 -> 256), 0.068 at ff; range +-362.9 mV, LSB 1.423 mV; at code 511 the seed with the lowest trim decides 75.8 mV past the ladder's line. With doubled wires (stretch, seeds 1-8): 2.37 mV (seed 2) | ss | schematic | offset: 32 seeds in four workers, the clock running throughout |
-| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.6 ps (demux phase setup); **ff as drawn not measured** (the transient stopped at 0.82 ns) | tt, ss, ff with doubled wires | schematic | timing |
-| demux_bits (timing bench) | 0 | 0; **ff as drawn not measured** | tt, ss, ff with doubled wires | schematic | timing |
+| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.7 ps with doubled wires (ss), 16.0 ps as drawn (ff) | tt, ss, ff, each also with doubled wires | schematic | timing at a 1 ps step, design runs of 2026-12-23 (the clean-clone run's ff stopped at 2 ps) |
+| demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing at 1 ps, as above |
 | dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 77.3 ps at ss (94.0 tt, 101.3 ff) | every corner | schematic | dfeloop |
-| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.2-50.5 %; ck180's fall 62.3 ps after ck0's; **ff as drawn not measured** | tt, ss, ff with doubled wires | schematic | timing |
+| ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.1-50.5 %; ck180's fall 62.3-62.4 ps after ck0's | tt, ss, ff, each also with doubled wires | schematic | timing at 1 ps, as above |
 | return_loss, 10 MHz to 8 GHz | >= 8 dB | 15.8 dB | ss | schematic | rl |
 | cal_gate_leak, cal_live_input | <= 300 uV, >= 400 mV | 19.4 uV (worst, ss), 470.8 mV (least, ff) | tt, ss, ff | schematic | calshort |
 | logic_bench, logic_cases, lossy_timeout | 0 failures, >= 4 cases, flag 1 | 0 failures in 7 cases (the pins at most one code a cycle in every case; the new LMS_CFG.discard field in the register case); the too-lossy channel flagged with no lock | tt | model with the RTL | logic |
@@ -88,7 +90,7 @@ counts about 1.03 times the machine the architecture's run table is written for.
 | lane (characterisation, one training run, transient, the model's eye) | tt, ss, ff, each also with doubled wires (693-826) | 4,591 |
 | flow (four OpenROAD threads, OpenSTA at both corners, the deck in four processes) | tt | 4,012 |
 | piskew (32 mismatch seeds) | ss | 971 |
-| timing | tt, ss, each also with doubled wires, and ff with doubled wires (120-130); ff stopped (timing_ff_stop) | 628 |
+| timing | tt, ss, each also with doubled wires, and ff with doubled wires (120-130); ff stopped (at 1 ps since: 194-236 a run, design runs) | 628 |
 | op | tt, ss, ff and six crossings | 589 |
 | model (characterisation, 8 start phases, margins, wraps) | tt, ss, ff | 545 |
 | dfeloop | tt, ss, ff | 211 |
@@ -132,8 +134,9 @@ each one with its reason.
 The project is signed off by `signoff`, a sign-off command that this project needs and does not
 contain (`signoff run signoff/rx16.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
 is signed off. The last clean-clone run (4e0b0ff) ended SIGNOFF ERROR: the timing bench at ff
-stopped with the time step too small at 0.82 ns on the 24 kohm ladder (timing_ff_stop, not yet
-mended); every other row that fails stands in signoff/pending, which CI prints.
+stopped with the time step too small at 0.82 ns on the 24 kohm ladder. Its largest step is now
+1 ps, and design runs at every corner pass; no clean-clone run has been made since. Every other
+row that fails stands in signoff/pending, which CI prints.
 
 The slice has a reset state with one DC solution (*rx16 reset state*), which ngspice finds with
 its own solver setting, no option, `.ic`, `.nodeset` or retry, at every corner and at the six

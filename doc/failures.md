@@ -653,7 +653,7 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   failures 0 at every corner and crossing with the rebuilt cells), but an operating point there is
   not checked for it.
 
-### Open: the timing bench at ff stops at 0.82 ns on the 24 kohm ladder
+### The timing bench at ff stopped at 0.82 ns on the 24 kohm ladder
 - Symptom: in the clean-clone run of 4e0b0ff (2026-12-23) the timing bench at ff as drawn stopped
   with the time step too small at 0.8195 ns ("trouble with node rstn"; 2 ps largest step, the
   supply ramped from 0 V over 100 ps, rstn released at 0.3 ns); ff with doubled wires and every
@@ -662,7 +662,9 @@ One note each: symptom, cause, fix. Benches named are under benches/dev/.
   the 24 kohm ladder stops at the same instant with 68/100-fin four-finger, 67/100-fin single or
   the former 8/12-fin leg switches, and with the former latch or a one-fin reset device. So the
   ladder's resistance, not its switches or the latch, brings it on.
-- Fix: not yet (pending timing_ff_stop).
+- Fix (bench): a largest step of 1 ps (2 ps before): the ff run passes (design run, 226 CPU s against
+  about 130), the step being what the stiffer references' first evaluations need, as in the offset
+  bench; the timing bench at tt, ss and ff with and without doubled wires reran at 1 ps (below).
 
 ## dfe_sel and demux
 
