@@ -39,9 +39,7 @@ CELLS = ["ctle", "th", "slicer", "slicer_k256"]
 PK = {"ss": 0, "tt": 2, "ff": 1}   # the peaking code the lane's pick gives at each corner (design runs)
 SETTLE = 4                   # trim's settle count, written over APB: the DAC's 4 cycles (9 time constants at ss,
                              # 0.44 ns); the register's reset value 8 adds the lane's 4 cycles of path
-WIN = 1                      # clk1g cycles whose clock runs before each vote's cycle
-CLOCKED = 4                  # periods of running clock at the end of each such cycle, and of a trial's approach
-                             # and trial cycles: the references' kickback settles in 0.44 ns at ss (RY-3, RZ-4)
+WIN = 1                      # gated (by hand): clk1g cycles whose clock runs before each vote's cycle
 WORKERS = 4                  # seeds run in this many workers, each with its own run folder and one ngspice thread
 DELAY = 100e-12              # the RTL side's output delay: longer than any step, so ngspice never has to
                              # take back a step that the Verilog has already run past (at 1 ps every
@@ -103,41 +101,16 @@ def build_tb(folder, settle, cont):
 
 def schedule(settle, cont):
     """The RTL side's timetable, which no decision changes (s): the eleven votes of the pass, when
-    cal is released, when the trials begin, and the starts of the clk1g cycles whose clock runs
-    (each vote's WIN cycles, each trial's approach and trial cycles; with `cont` the whole trim)."""
+    cal is released and when the trials begin."""
     ns = 1e-9
     votes = [(2.5 + (j + 1) * (settle + 3)) * ns for j in range(VOTES)]
     t_cal = votes[-1] + 2 * ns
-    t0 = t_cal + 3 * ns
-    if cont:
-        cycles = [3.5 * ns + k * ns for k in range(int(round((t_cal - 3.5 * ns) / ns)))]
-    else:
-        cycles = [v - (w + 2) * ns for v in votes for w in range(WIN)]
-    per = TRIAL_CYCLES[cont]
-    cycles += [t0 + (per * k + a) * ns for k in range(2 * STEPS) for a in (0, 1)]
-    return votes, t_cal, t0, sorted(cycles)
-
-
-def window_start(clocked=CLOCKED):
-    """When the clock starts running within a gated clk1g cycle, from the cycle's origin (s): the
-    last `clocked` of its eight periods, 20 ps into the low stretch of ck0 before the first rise."""
-    return 125e-12 * (8 - clocked) + 20e-12
-
-
-def window_wave(clocked=CLOCKED):
-    """The gated cycle's window over one clk1g period from its origin: 0, then 1 for the last
-    `clocked` periods, falling 15-25 ps into the next cycle (ck0 low); all 1 at eight periods."""
-    if clocked >= 8:
-        return [(0.0, 1.0), (1e-9, 1.0)]
-    if clocked < 1:
-        raise BenchError(f"offset: {clocked} clocked periods a window")
-    s = window_start(clocked)
-    return [(0.0, 1.0), (15e-12, 1.0), (25e-12, 0.0), (s - 5e-12, 0.0), (s + 5e-12, 1.0), (1e-9, 1.0)]
+    return votes, t_cal, t_cal + 3 * ns
 
 
 def tstop(settle, cont):
     """When the RTL side has printed its end line (s), and a little more: 2 x STEPS trials."""
-    _, _, t0, _ = schedule(settle, cont)
+    _, _, t0 = schedule(settle, cont)
     return t0 + (2 * STEPS * TRIAL_CYCLES[cont] + 0.3) * 1e-9
 
 
@@ -184,10 +157,7 @@ def seed_deck(setup, seed, chain, vvp, settle, tag):
     origin = 0.5e-9 + DELAY - 14e-12    # the RTL side's writes land 15-40 ps after this (clk1g's edge, DELAY,
                                         # up to a step of the clock's detection), where ck0 is low
     cont = "cont" in Path(vvp).name
-    clocked = 8 if cont else CLOCKED    # the continuously clocked check runs every period of its cycles
     ck = periodic_pwl(clock_wave(), 125e-12, origin)
-    win0 = periodic_pwl(window_wave(clocked), 1e-9, origin)
-    win180 = periodic_pwl(window_wave(clocked), 1e-9, origin + 62.5e-12)
     data = periodic_pwl(prbs_wave(), 127 * 62.5e-12, origin)
     lines = [f"* rx16 offset: seed {seed}, delvtrand sigma {SIGMA * 1e3:g} mV on every device of ctle, th and slicer",
              setup.header, setup.netlist, FE_CLOCK, text,
@@ -206,10 +176,8 @@ def seed_deck(setup, seed, chain, vvp, settle, tag):
              "abit [d_gate " + " ".join(f"d_{b}" for b in bis) + "] [g0 " + " ".join(f"a_{b}" for b in bis) + "] obit",
              # ck180's gate: ck0's, 62.5 ps later (a matched line: half the voltage)
              "rg0 g0 g0t 50", "tg180 g0t 0 g180 0 z0=50 td=62.5p", "rg180 g180 0 50",
-             # within a gated cycle the clock runs for its last `clocked` periods (the windows switch
-             # while the clock they gate is low)
-             f"bck0 ck0s 0 v = {vdd:.6g}*v(g0)*{win0}*{ck}",
-             f"bck180 ck180s 0 v = {vdd:.6g}*2*v(g180)*{win180}*(1-{ck})",
+             f"bck0 ck0s 0 v = {vdd:.6g}*v(g0)*{ck}",
+             f"bck180 ck180s 0 v = {vdd:.6g}*2*v(g180)*(1-{ck})",
              "rck0 ck0s ck0r 100", "rck180 ck180s ck180r 100",
              "xck0 ck0r ck0 vdd 0 fe_ckbuf", "xck180 ck180r ck180 vdd 0 fe_ckbuf",
              "cw_ck0 ck0 0 {6f*wscale*cspread+0.8f*cspread}", "cw_ck180 ck180 0 {6f*wscale*cspread+0.8f*cspread}",
@@ -261,7 +229,7 @@ def judge_seed(setup, folder, seed, log, probes, tag, settle, cont):
         raise BenchError(f"offset: seed {seed}: the waves end before the last trial")
     # each trial: the last hold at the approach level and the last at the trial level, the clock
     # stopping at the edge a nanosecond before the trial is read
-    votes, _, _, _ = schedule(settle, cont)
+    votes, _, _ = schedule(settle, cont)
     got = [tv for tv, _, _ in rec["votes"]]
     if len(got) != VOTES or max(abs(a - b) for a, b in zip(got, votes)) > 20e-12:
         raise BenchError(f"offset: seed {seed}: the votes came at {[round(x * 1e9, 3) for x in got]} ns, not on the timetable")
@@ -295,40 +263,34 @@ def judge_seed(setup, folder, seed, log, probes, tag, settle, cont):
     return rec
 
 
-DAC_CHUNK = 48    # DAC copies a deck
-
-
 def dac_table(header, folder, text, top, trim, seed, tag):
     """refp - refn of the seed's own dhe slicer's DAC (its draws; rx16/offset.dac_cut) at every
-    code of dac_codes(trim - 4 .. trim + 4), operating points of DAC_CHUNK copies a deck under
-    `header`: ({code: V}, the slicer's subcircuit name, CPU s)."""
+    code of dac_codes(trim - 4 .. trim + 4), one copy a code in one deck under `header`:
+    ({code: V}, the slicer's subcircuit name, CPU s)."""
     sub = re.search(r"^xs_dhe\s.*\s(\S+)\s*$", re.search(rf"^\.subckt\s+{top}\s.*?^\.ends", text, re.M | re.S)[0], re.M)
     if not sub:
         raise BenchError("offset: no dhe slicer in the seed's chain")
     name = sub[1]
     codes = om.dac_codes(range(trim - 4, trim + 5))
-    table, cpu = {}, 0.0
-    for k in range(0, len(codes), DAC_CHUNK):
-        part = codes[k:k + DAC_CHUNK]
-        lines = [f"* rx16 offset: DAC of seed {seed}'s dhe slicer", header] + [om.dac_cut(text, name, c) for c in part]
-        lines += ["vdd vdd 0 {vdd}"] + [f"xd{i} rp{i} rn{i} vdd 0 {name}_dac{c}" for i, c in enumerate(part)]
-        # the supply swept up from zero, each point solved from the one before, so every node starts at
-        # its solution; the table is the last point (a plain operating point of these ladders landed
-        # on spurious states of the switches' internal drain nodes at ff: design runs)
-        vdd = vdd_of(header)
-        n = int(np.ceil(vdd / 5e-3))
-        lines += [".control", f"dc vdd 0 {vdd:.9g} {vdd / n:.9g}", "let last = length(v(vdd)) - 1", "print v(vdd)[last]"]
-        lines += [f"print v(rp{i})[last] v(rn{i})[last]" for i in range(len(part))] + ["quit", ".endc", ".end", ""]
-        log, c, _ = run_ngspice(folder, f"{tag}_dac{k // DAC_CHUNK}", "\n".join(lines))
-        cpu += c
-        top_v = re.search(r"^v\(vdd\)\[last\]\s*=\s*(\S+)", log, re.M)
-        if not top_v or abs(float(top_v[1]) - vdd) > 1e-6:
-            raise BenchError(f"offset: seed {seed}: the DAC's supply sweep did not end at {vdd} V")
-        for i, code in enumerate(part):
-            vals = [re.search(rf"^v\({n}{i}\)\[last\]\s*=\s*(\S+)", log, re.M) for n in ("rp", "rn")]
-            if not all(vals):
-                raise BenchError(f"offset: seed {seed}: no DAC voltage printed for code {code}")
-            table[code] = float(vals[0][1]) - float(vals[1][1])
+    vdd = vdd_of(header)
+    lines = [f"* rx16 offset: DAC of seed {seed}'s dhe slicer", header] + [om.dac_cut(text, name, c) for c in codes]
+    lines += ["vdd vdd 0 {vdd}"] + [f"xd{i} rp{i} rn{i} vdd 0 {name}_dac{c}" for i, c in enumerate(codes)]
+    # the supply swept up from zero, each point solved from the one before, so every node starts at
+    # its solution; the table is the last point (a plain operating point of these ladders landed
+    # on spurious states of the switches' internal drain nodes at ff: design runs)
+    n = int(np.ceil(vdd / 5e-3))
+    lines += [".control", f"dc vdd 0 {vdd:.9g} {vdd / n:.9g}", "let last = length(v(vdd)) - 1", "print v(vdd)[last]"]
+    lines += [f"print v(rp{i})[last] v(rn{i})[last]" for i in range(len(codes))] + ["quit", ".endc", ".end", ""]
+    log, cpu, _ = run_ngspice(folder, f"{tag}_dac", "\n".join(lines))
+    top_v = re.search(r"^v\(vdd\)\[last\]\s*=\s*(\S+)", log, re.M)
+    if not top_v or abs(float(top_v[1]) - vdd) > 1e-6:
+        raise BenchError(f"offset: seed {seed}: the DAC's supply sweep did not end at {vdd} V")
+    table = {}
+    for i, code in enumerate(codes):
+        vals = [re.search(rf"^v\({n}{i}\)\[last\]\s*=\s*(\S+)", log, re.M) for n in ("rp", "rn")]
+        if not all(vals):
+            raise BenchError(f"offset: seed {seed}: no DAC voltage printed for code {code}")
+        table[code] = float(vals[0][1]) - float(vals[1][1])
     return table, name, cpu
 
 

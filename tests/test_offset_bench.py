@@ -233,3 +233,32 @@ def test_dac_cut_keeps_the_ladder_and_each_legs_conducting_switch():
         om.dac_cut(cell.replace("Ndp3n dp3", "Ndq3n dp3"), "slicer", 0)
     with pytest.raises(BenchError):
         om.dac_cut(cell, "slicer", 512)
+
+
+def bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("offset_bench", Path(__file__).parent.parent / "benches" / "offset.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_schedule_of_votes_and_trials():
+    ob = bench()
+    votes, t_cal, t0 = ob.schedule(4, False)
+    assert len(votes) == ob.VOTES and np.allclose(np.diff(votes), 7e-9)
+    assert votes[0] == pytest.approx(9.5e-9)
+    assert t_cal == pytest.approx(votes[-1] + 2e-9) and t0 == pytest.approx(t_cal + 3e-9)
+    assert ob.tstop(4, True) == pytest.approx(t0 + (2 * ob.STEPS * 2 + 0.3) * 1e-9)
+    assert ob.tstop(4, False) == pytest.approx(t0 + (2 * ob.STEPS * 3 + 0.3) * 1e-9)
+
+
+def test_wire_scale_and_supply_from_the_header():
+    ob = bench()
+    assert ob.wscale_of("* ss\n.param vdd=0.665\n.param wscale=2\n") == 2.0
+    assert ob.wscale_of(".PARAM wscale = 1\n") == 1.0
+    assert ob.vdd_of("* ss\n.param vdd=0.665\n.param wscale=2\n") == pytest.approx(0.665)
+    with pytest.raises(BenchError):
+        ob.wscale_of(".param vdd=0.7\n")
+    with pytest.raises(BenchError):
+        ob.vdd_of(".param wscale=1\n")
