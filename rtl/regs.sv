@@ -79,8 +79,8 @@ module regs (
             settle     <= 8'd8;         // trim: the DAC's 4 cycles (9 tau at ss, 0.44 ns) and 4 cycles of path
             discard    <= 8'd40;        // lms: words after each alternation; 8 left dLev 10 mV and h1 8 mV off at tt
             block      <= 8'd128;       // words a block of one error threshold
-            dlev_init  <= 8'd64;        // 96 mV: inside the 80-150 mV main cursor's reach
-            dlev_floor <= 8'd16;        // 24 mV: below it the eye is closed (too lossy)
+            dlev_init  <= 8'd64;        // 83 mV at tt: the low end of the 80-150 mV main cursor
+            dlev_floor <= 8'd16;        // 21 mV at tt: below it the eye is closed (too lossy)
             kp         <= 8'd64;        // a quarter code a vote
             ki         <= 8'd64;        // 1e-3 code a cycle a vote: 300 ppm (0.31 code a cycle) in 320 votes; at 16 the
                                         // phase slipped through the eye before the frequency built and +-300 ppm never locked

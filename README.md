@@ -38,13 +38,14 @@ of 2026-12-23 at every corner with and without doubled wires, not yet from a cle
 the hand-written transistor blocks with ideal R and C and estimated wire loads; "model" the
 real-number model fitted to block runs at the corner; "RTL" the logic in simulation. No analog
 figure is from a layout. The lane runs on the codes that the logic found on the model at the
-same corner; the bench is `lane` unless the row names another.
+same corner, with the CTLE's peaking code that the bench picks and writes (CTRL.pk); the bench is
+`lane` unless the row names another.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
 | prbs_errors_typical, prbs_bits_typical | 0 errors, >= 127 bits | 0 of 127 | tt | schematic | lane: 16 preamble + 127 PRBS7 bits |
 | prbs_errors, prbs_bits (every corner) | 0 errors, 127 bits | 0 of 127 at tt, ss and ff | all | schematic | lane |
-| the logic's codes (pc, pk, data +h1 / -h1, error at dLev + h1) | - | tt 85, 2, 268/242, 382; ss 16, 0, 287/225, 405; ff 102, 1, 266/244, 369 | all | model with the RTL | lane: one training run from reset |
+| the lane's codes (pc, pk, data +h1 / -h1, error at dLev + h1): pk is CTRL.pk, the value the bench wrote over APB3 for that run (its pick from the CTLE output pulses, ctle_pk_band), which the logic does not train; the others the logic found | - | tt 85, 2, 268/242, 382; ss 16, 0, 287/225, 405; ff 102, 1, 266/244, 369 | all | model with the RTL; pk from the schematic CTLE pulses | lane: pk picked and written, then one training run from reset |
 | inner_eye (at the data slicers' clock edges) | >= 30 mV at ss | 259.4 mV at ss; 251.4 mV at tt, 183.0 mV at ff | ss, tt, ff | schematic | lane |
 | model_eye_agreement (model's inner eye less the lane's, same codes and bits) | within 20 % | -0.8 % tt, +0.04 % ss, +5.7 % ff (model 249.4, 259.5, 193.4 mV) | all | model and schematic | lane |
 | h(-1), h0, h1 at the slicer inputs, least squares, lane / model | h0 80-150 mV (budget) | tt 1.8, 147.6, 11.3 / 0.9, 146.3, 15.8 mV; ss 1.3, 156.4, 42.1 / 0.8, 152.8, 38.6; ff 2.9, 120.4, 15.2 / 3.3, 126.4, 14.3 | all | schematic, model | lane |
@@ -60,7 +61,7 @@ same corner; the bench is `lane` unless the row names another.
 | op_failures and its six crossings (project rows) | 0 | 0 at tt, ss, ff and the six crossings (each leaf block and the lane in reset) | all, crossings | schematic | op |
 | error_path, error_path_corners (error bits against their own T/H samples) | 0 | 0 of 98 at tt, 0 of 100 at ss, 0 of 101 at ff; with doubled wires 0 of 100 at each; error_path_margin_mv (the 15 mV guard less the farthest wrong sample's distance) 14.6 / 10.9 / 7.9 mV, doubled wires 13.7 / 12.9 / 5.7 | all | schematic | lane |
 | error_path_bits, error_path_bits_corners | >= 100 bits | **98 at tt**, 100 ss, 101 ff | all | schematic | lane |
-| pi_inl (INL over all 128 codes, best line, mod 360) | <= 15 deg at ss | 4.13 deg at ss; 3.30 deg tt, 5.01 deg ff | ss | schematic | pi: clkgen's own 1 GHz ckr, +1 a cycle with a -1 dip at each quadrant carry, read 0.875 ns after each rise |
+| pi_inl (INL over all 128 codes, best line, mod 360) | <= 15 deg at ss | 4.13 deg at ss; 3.30 deg tt, 5.01 deg ff | ss | schematic | pi: the bench's reference clock, trapezoids of 0.40-0.70 V a line, 20 ps edges (0-100 %), 50 % duty, behind 50 ohm, Q lagging I by 90 deg (sines are not supported: doc/interfaces.md, Clock phases); clkgen's own 1 GHz ckr, +1 a cycle with a -1 dip at each quadrant carry, read 0.875 ns after each rise |
 | pi_step_glitches (missing or extra edges, steps over 2 codes, pulses under 40 %) | 0 | 0 at tt, ss and ff | all | schematic | pi |
 | pi_settle (code 8 read after 7 -> 8, against a 20 ns hold; project row) | within 0.3 ps | -0.018 ps | ss | schematic | pi |
 | pi_sampling_skew, pi_skew_dead_seeds (project rows, LR-5) | within 2.5 ps; 0 seeds | **+2.678 ps** (seed 4; mean +0.31, sigma 1.15); 0 of 32 seeds dead; each seed's duty 47.7-54.4 % | ss | schematic | piskew: 32 seeds, 15 mV on every device of pi, clkgen and both T/Hs |
@@ -143,7 +144,8 @@ its own solver setting, no option, `.ic`, `.nodeset` or retry, at every corner a
 crossings of the specification's ranges (bench op). The lane is trained by its own logic: at each
 corner the lane bench characterises the blocks for the real-number model, runs the model with
 the logic (rtl/, unchanged: trim, sign-sign MM on the interpolator, sign-sign LMS) from reset,
-and runs the whole transistor lane on the codes that the logic found, with the model beside it
+and runs the whole transistor lane on the codes that the logic found (the peaking code is the
+bench's pick, written to CTRL.pk: nothing trains it), with the model beside it
 on the same codes and bits (*rx16 lane and model benches*). The model bench trains from eight
 start phases at every corner and gives the training time, where MM locks, the dither, the
 horizontal margin (estimate), jitter tolerance and the code's wraps at 300 ppm. The logic's
@@ -181,7 +183,11 @@ attempts); and the deck's markers on the routed logic (flow_drc).
 
 The logic's APB3 register block (rtl/regs.sv), clocked by clk1g: 32-bit registers at word
 addresses, no wait states, pslverr on an address outside the map, not a multiple of 4, or a write
-to a read-only register. Why each reset value is what it is: doc/registers.md.
+to a read-only register. Why each reset value is what it is: doc/registers.md. Slicer codes and
+dLev and h1 are the threshold DAC's codes: at the lane's own input common mode (the CTLE's output)
+one code is 1.29 mV at tt, 1.30 at ss and 1.24 at ff, and codes 0 and 511 reach -328.5 / +327.2,
+-332.4 / +331.1 and -319.1 / +317.7 mV (schematic, design runs of 2026-12-23; doc/interfaces.md,
+Clock phases). The 1.50 mV a code of the reference ladder holds at tt for a 0.45 V input only.
 
 | address | name | access | bits | field | reset | meaning |
 |---|---|---|---|---|---|---|
@@ -197,8 +203,8 @@ to a read-only register. Why each reset value is what it is: doc/registers.md.
 | 0x08 | TRIM_CFG | RW | 6:0 | votes | 64 | decisions a trim step a slicer (64 in silicon, 1 in noiseless transistor benches; 0 is taken as 1) |
 | | | | 15:8 | settle | 8 | clk1g cycles after each trim code write (see below) |
 | 0x0C | LMS_CFG | RW | 7:0 | block | 128 | words an error threshold is used between alternations (0 is taken as 1) |
-| | | | 15:8 | dlev_init | 64 | dLev at the start of adaptation, codes (96 mV at 1.5 mV a code) |
-| | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (24 mV), and the eye asked above each data threshold before locked; below it, or unsettled at the time-out: too lossy |
+| | | | 15:8 | dlev_init | 64 | dLev at the start of adaptation, codes (82.7 mV at tt, 83.5 at ss, 79.3 at ff) |
+| | | | 23:16 | dlev_floor | 16 | least settled dLev, codes (20.7 mV at tt, 20.9 at ss, 19.8 at ff), and the eye asked above each data threshold before locked; below it, or unsettled at the time-out: too lossy |
 | | | | 31:24 | discard | 40 | words discarded after each lms alternation (see below) |
 | 0x10 | CDR_CFG | RW | 7:0 | kp | 64 | proportional step, 1/256 code a vote (a quarter code); the step with the push is held to half a code |
 | | | | 15:8 | ki | 64 | integral step, 2^-16 code a cycle a vote; the frequency is held to half a code a cycle (488 ppm) |

@@ -19,7 +19,7 @@ Analog slice (cells/rx_lane.sp):
 | pin | dir | what |
 |---|---|---|
 | padp, padn | in | the line, AC-coupled off chip (100 nF a side), terminated in 50 ohm a side to about 0.643 vdd |
-| ckip, ckin, ckqp, ckqn | in | 8 GHz quadrature reference clock for the interpolator, CML (0.40-0.70 V a line) |
+| ckip, ckin, ckqp, ckqn | in | 8 GHz quadrature reference clock for the interpolator, CML: trapezoids of 0.40-0.70 V a line, 20 ps edges (0-100 %), 50 % duty, behind 50 ohm, Q lagging I by 90 degrees, the waveform every clock and interpolator figure was taken on. Sinusoidal clocks of those levels are not supported: at ss with R and C 20 % low ck0 breaks at mid-quadrant codes (doc/interfaces.md, Clock phases, pi) |
 | iref | in | 20 uA reference current, sunk into the slice |
 | rstn | in | reset, active low: clocks held low, dividers and interpolator register reset |
 | pc[6:0], pk[1:0], cal, frc, fval, c_<slicer>[8:0] | in | codes from the logic (static CMOS) |
@@ -47,7 +47,7 @@ doc/registers.md.
 
 | figure | value | corner | source | run |
 |---|---|---|---|---|
-| PRBS7 errors, 127 bits after 16 preamble bits, on the codes the logic found on the model | 0 | tt, ss, ff | schematic | clean-clone CI lane, 2026-12-21 (a0757b8) |
+| PRBS7 errors, 127 bits after 16 preamble bits, on the codes the logic found on the model (pk written by the bench: the logic does not train it) | 0 | tt, ss, ff | schematic | clean-clone CI lane, 2026-12-21 (a0757b8) |
 | operating point in reset, each block and the lane | found at every corner and at six crossings, no solver option | all | schematic | op, same run |
 | inner eye at the data slicers' clock edges | 235.3 mV tt, 257.1 mV ss, 177.6 mV ff (limit 30 mV at ss) | all | schematic | same run |
 | energy per bit (all supply current) | 0.231 pJ/b tt, 0.192 ss, 0.281 ff (limit 1.0) | all | schematic | same run |

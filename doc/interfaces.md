@@ -56,7 +56,15 @@ Time 0 is a falling edge of ck0.
 | error latch (a copy of the select latch) | same as the data's: `ye` aligned with `de` | `yo` aligned with `do` |
 
 - slicer: `q` = 1 when v(inp) - v(inn) exceeds the threshold of code c (offset binary, 256 = 0,
-  threshold = (c - 256) * LSB, LSB about 1.5 mV, range at least +-300 mV at every corner).
+  threshold about (c - 256) * LSB). LSB and range depend on the input common mode. At the lane's
+  own, the CTLE's output common mode passed by the T/H (0.486 V tt, 0.449 V ss, 0.527 V ff), LSB is
+  1.29 mV a code at tt, 1.30 at ss and 1.24 at ff, and codes 0 and 511 give -328.5 / +327.2 mV at
+  tt, -332.4 / +331.1 at ss and -319.1 / +317.7 at ff. At a 0.55 V common mode the range is short
+  of +-300 mV at every corner (LSB 0.99, 0.88, 1.11 mV; ends about +-250, +-224, +-287 mV:
+  slicer_dac_common_mode). Schematic, design runs of 2026-12-23: the characterisation's bisection
+  (rx16/decks.py slicer_threshold) at codes 0, 192, 320 and 511 from +-0.5 V in 14 steps, LSB
+  from 192 and 320 as the lane takes it, at the CTLE deck's mean common mode (decks.ctle_pulses)
+  and at 0.55 V.
   `q`/`qb` come from its SR latch and hold through the StrongARM's reset phase; rstn = 0 sets
   q = 0 (qb = 1).
 - dfe_sel: de = (previous odd bit) ? dhe : dle; do = (previous even bit) ? dho : dlo; frc = 1
@@ -72,11 +80,20 @@ Time 0 is a falling edge of ck0.
   after the release they settle within 2.0 ns at ss (ck0's fall within 0.1 ps of its phase).
   ckr is the PI's register clock (clk1g, buffered). Loads assumed: ck0 and ck180 30 fF each,
   ck4 and ck2 8 fF, clk1g 6 fF, ckr the PI's register.
-- pi: ckip/ckin and ckqp/ckqn are quadrature CML clocks (Q lags I by 90 degrees), common mode
-  about 0.55 V, 0.3 V single-ended swing (the bench source, bench_iq); pc6..pc0 are registered on
-  ckr's rise; outp/outn lag I by code * 2.8125 degrees. rstn = 0 holds its code register at
-  code 0 (asynchronous, as clkgen's dividers); the first ckr rise after the release takes the
-  pins.
+- pi: ckip/ckin and ckqp/ckqn are quadrature CML clocks, Q lagging I by 90 degrees. Every clock
+  and interpolator figure was taken on the bench source's waveform (bench_iq), which the slice
+  therefore asks of its reference clock: trapezoids of 0.40-0.70 V a line (common mode 0.55 V,
+  0.3 V single-ended swing), 20 ps edges (0-100 %), 50 % duty, behind 50 ohm. Sinusoidal clocks
+  of those levels are not supported: driven with sines through 50 ohm, at ss with R and C 20 %
+  low (ss_rc_lo), ck0 breaks in the middle of every quadrant: runt pulses down to 4 ps and extra
+  edges (the pi bench's glitch criteria) in the cycles of codes 9-23, 39-57, 72-88 and 104-121,
+  69 of 128, and ckr rises where it should not, so the pi bench stops; with the trapezoids at the
+  same corner every code is whole (no glitch, INL 10.37 deg). Schematic, pi bench design runs of
+  2026-12-23 at ss_rc_lo (`python3 benches/pi.py --corner ss_rc_lo`), the sines by a copy of
+  benches/lib/iq_source.sp outside the tree with SIN sources of the same levels and crossings.
+  pc6..pc0 are registered on ckr's rise; outp/outn lag I by code * 2.8125 degrees. rstn = 0
+  holds its code register at code 0 (asynchronous, as clkgen's dividers); the first ckr rise
+  after the release takes the pins.
 - demux: 1:8 from de/do (each changing every 125 ps) to q[7:0] at 2 GHz; q0 is the earliest bit;
   every capture is on local copies of ck0/ck180, ck4 and ck2 only pick the loading edge; q stays
   still for about 430 ps around each clk1g edge (timing bench). ck4's edges must follow ck0's
@@ -128,24 +145,26 @@ What each cell's devices do together; the reason for each size stands beside the
   used as switches) gives vdd*c/512 on one side and vdd*(512-c)/512 on the other (that ladder's
   end leg sits at vdd); a resistor pair to vdd and vss (Rpp/Rdp, Rpn/Rdn) scales each by 0.549
   and lifts it, so refp = 0.368*vdd + 0.549*vdd*c/512 and
-  v(refp) - v(refn) = 1.098*vdd*(c-256)/512: 1.50 mV a code at tt, zero at c = 256, common mode
-  0.643*vdd = 0.45 V, the input's. With the reference pair equal to the input pair and at the
-  same common mode, the threshold at the input is v(refp) - v(refn) itself, linear to the ends
-  (+-384 mV at tt); an input common mode away from 0.45 V scales it by the pairs' gm ratio. The
+  v(refp) - v(refn) = 1.098*vdd*(c-256)/512: the reference ladder's step is 1.50 mV a code at
+  tt, zero at c = 256, its common mode 0.643*vdd (0.45 V at tt). With the reference pair equal to
+  the input pair and an input at that common mode, the threshold at the input is v(refp) - v(refn)
+  itself: at tt with a 0.45 V input, 1.500 mV a code, -384.0 / +382.5 mV at codes 0 and 511
+  (design run of 2026-12-23, as in Clock phases). The lane's input sits elsewhere (the CTLE's
+  output common mode, 0.486 V at tt), and the pairs' gm ratio scales the threshold: 1.29 mV a
+  code at tt, 1.30 at ss and 1.24 at ff there (Clock phases, slicer). The
   ladder is R = 12 kohm, 2R = 24 kohm, with the scaling pair 17.88/79.32 kohm, so each reference
   node sits behind about 6.6 kohm and its 40 fF: a time constant of 0.44 ns at ss with the gates
   and wires (0.26 ns drawn), so a code write settles in four clk1g cycles and the references'
   mean shift from kickback (charge x rate x R) is an eighth of the former 55 kohm ladder's (RY-3,
-  RY-4, RZ-3). Each leg switch (67 NMOS and 100 PMOS fins, about 78 ohm) keeps the same 0.33 %
-  of 2R as before, and each rung carries half a switch more (12.04 kohm), so every leg and its
-  switch still look like 2R to the ladder: DNL over all 511 steps 0.058 LSB at ss and 0.056 at
-  ff (the offset bench, each seed's own DAC). The SR latch: q is pulled
-  up by a PMOS on on (Nqu: on falls, decision 1) and pulled down through the buffer opi (Nqd:
-  op falls, decision 0); qb the mirror. Those PMOS stay off until on/op have fallen by |Vtp|,
-  so the latch's state puts almost no charge on the StrongARM's outputs: a NAND latch fed from
-  op/on directly did, and made the slicer repeat its last decision below about 30 mV
-  (*rx16 design failures*). The keeper (Nkq1p and the three beside it) holds q/qb through the
-  reset, when all four drivers are off.
+  RY-4, RZ-3). Each leg switch (68 NMOS and 100 PMOS fins in four fingers, about 78 ohm) keeps
+  the same 0.33 % of 2R as before, and each rung carries half a switch more (12.04 kohm), so every
+  leg and its switch still look like 2R to the ladder: DNL over all 511 steps 0.084 LSB at ss and
+  0.068 at ff (the offset bench, each seed's own DAC, clean-clone CI of 4e0b0ff). The SR latch:
+  op and on drive only two matched inverters (opi, oni), so no load on them depends on q and no
+  decision moves the next threshold (*rx16 offset bench*). q is pulled down by Nqd on opi (op
+  falls, decision 0) and pulled up by Nqu on onb, one inverter after oni (on falls, decision 1);
+  qb the mirror. The keeper (Nkq1p and the three beside it) holds q/qb through the reset, when
+  all four drivers are off.
 - dfe_sel: the unrolled first DFE tap (DR-4). de = prev_e ? dhe : dle, latched transparent while
   ck0 = 1 (62.5 to 125 ps), prev_e = do; do = prev_o ? dho : dlo, latched transparent while
   ck180 = 1 (0 to 62.5 ps), prev_o = de. The loop that must close in one UI is: one latch's inner

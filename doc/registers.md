@@ -36,8 +36,10 @@ The map itself is the table in the README (section "Registers").
   300 ppm off; ki 64 builds 300 ppm in 320 votes, locks at +-300 ppm and keeps the code within
   +-1.5 codes of its mean over 64 cycles at 0 ppm (*rx16 design failures*, the loop at 300 ppm).
   kp 128 tolerates 0.3 UIpp of jitter at 4 MHz with the offset but dithers +-5.2 codes.
-- dlev_init = 64, dlev_floor = 16: inside the 80-150 mV main cursor that the architecture
-  budgets (53-100 codes), and a floor at which the eye left for the error slicers is gone. The
+- dlev_init = 64, dlev_floor = 16: 64 codes are 82.7 mV at tt, 83.5 at ss and 79.3 at ff at
+  the lane's input common mode (README, Registers), the low end of the 80-150 mV main cursor that
+  the architecture budgets (62-116 codes at tt), 0.7 mV under it at ff; 16 codes (20.7 mV at tt)
+  are a floor at which the eye left for the error slicers is gone. The
   floor is also the eye that lms checks before seq locks: fewer than 16 of 1024 decisions may
   lie within dlev_floor codes above the data slicer in use (*rx16 design failures*, Logic).
 
