@@ -8,9 +8,8 @@ consumption* (A. C. Faust, 2011, chapters 2-3) with two departures: a T-coil abs
 pad and ESD capacitance, the remedy that the thesis's conclusion names, and the clock is
 recovered by a baud-rate Mueller-Muller loop on a phase interpolator instead of an ideal clock at
 the pulse peak. It is signed off by `signoff`, a tool this project needs (below): only a last line
-of **SIGNOFF PASS** is signed off; the last clean-clone run ended SIGNOFF ERROR, its timing bench
-at ff stopped (mended since by a 1 ps step, not yet run clean: below), and every other failing row
-stands on the pending list.
+of **SIGNOFF PASS** is signed off; the last clean-clone run ended SIGNOFF OPEN: every row that
+fails stands on the pending list.
 
 ## Block diagram
 
@@ -32,9 +31,12 @@ stands on the pending list.
 Every figure is from `.ci/run` on a clean clone with the specification beside it, on 4e0b0ff
 (2026-12-23, 8 cores: lock PASS, faults 4 of 4, 559 tests, 4,090 s), unless the row names another
 run. That run ended **SIGNOFF ERROR** (exit 2): the timing bench at ff stopped with the time step
-too small at 0.82 ns, so its fourteen rows at ff were not measured; every other failing row is on
-the pending list. The timing bench now takes a 1 ps step, and its rows below are from design runs
-of 2026-12-23 at every corner with and without doubled wires, not yet from a clean-clone run. "Schematic" is ngspice transients of
+too small at 0.82 ns. The clean-clone run of 404d6e3 (2026-12-23, 8 cores: the timing bench at a
+1 ps step, documents changed since) ended **SIGNOFF OPEN**, exit 0: lock PASS, faults 4 of 4, 561
+tests, 3,323 s, every failing row on the pending list. The timing rows below are from it, and the
+rows read against it (the flow's timing and markers, pi_inl, slicer_offset, inner_eye,
+energy_per_bit, model_eye_agreement, training_time, horizontal_margin, dfe_loop_slack,
+return_loss, cal_gate_leak, cal_live_input, error_path_bits) gave the same figures as 4e0b0ff's. "Schematic" is ngspice transients of
 the hand-written transistor blocks with ideal R and C and estimated wire loads; "model" the
 real-number model fitted to block runs at the corner; "RTL" the logic in simulation. No analog
 figure is from a layout. The lane runs on the codes that the logic found on the model at the
@@ -66,7 +68,7 @@ same corner, with the CTLE's peaking code that the bench picks and writes (CTRL.
 | pi_settle (code 8 read after 7 -> 8, against a 20 ns hold; project row) | within 0.3 ps | -0.018 ps | ss | schematic | pi |
 | pi_sampling_skew, pi_skew_dead_seeds (project rows, LR-5) | within 2.5 ps; 0 seeds | **+2.678 ps** (seed 4; mean +0.31, sigma 1.15); 0 of 32 seeds dead; each seed's duty 47.7-54.4 % | ss | schematic | piskew: 32 seeds, 15 mV on every device of pi, clkgen and both T/Hs |
 | slicer_offset, slicer_seeds | <= 6 mV; >= 32 seeds | **8.76 mV** (seed 26; every other seed within 5.32 mV) on 32 seeds; spread of the two bisections 0.19 mV at most; untrimmed sigma 51.7 mV (worst 119.5, seed 23); DAC DNL over all 511 steps 0.084 LSB at ss (seed 22, 255 -> 256), 0.068 at ff; range +-362.9 mV, LSB 1.423 mV; at code 511 the seed with the lowest trim decides 75.8 mV past the ladder's line. With doubled wires (stretch, seeds 1-8): 2.37 mV (seed 2) | ss | schematic | offset: 32 seeds in four workers, the clock running throughout |
-| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.7 ps with doubled wires (ss), 16.0 ps as drawn (ff) | tt, ss, ff, each also with doubled wires | schematic | timing at a 1 ps step, design runs of 2026-12-23 (the clean-clone run's ff stopped at 2 ps) |
+| capture slack, every capture of dfe_sel and both demuxes (project rows) | >= 10 ps setup and hold | worst 15.7 ps with doubled wires (ss), 16.0 ps as drawn (ff) | tt, ss, ff, each also with doubled wires | schematic | timing at a 1 ps step, clean-clone CI of 404d6e3 |
 | demux_bits (timing bench) | 0 | 0 | all, also doubled wires | schematic | timing at 1 ps, as above |
 | dfe_loop_slack (select loop, 15 mV at the slicers) | >= 0 ps | 77.3 ps at ss (94.0 tt, 101.3 ff) | every corner | schematic | dfeloop |
 | ck0_duty, ck180_duty, ck180_fall_spacing (project rows) | 48-52 %, 60-65 ps | 50.1-50.5 %; ck180's fall 62.3-62.4 ps after ck0's | tt, ss, ff, each also with doubled wires | schematic | timing at 1 ps, as above |
@@ -103,7 +105,11 @@ The tests (559) and the whole run took 4,090 s (68 minutes, about 66 on the tabl
 the flow bench's ratio) on an otherwise idle 8-core machine, over the architecture's 42 minutes
 and the specification's aim of 30 (ci_time). Over their targets in the architecture's run table:
 the offset bench (1,800 and 500: its seeds cost 211 CPU s against 52, offset_bench_cpu, three
-recorded attempts), pi (1,000 at tt and ff, 1,500 at ss: pi_bench_cpu) and piskew (750).
+recorded attempts), pi (1,000 at tt and ff, 1,500 at ss: pi_bench_cpu) and piskew (750). The
+clean-clone run of 404d6e3 took 3,323 s and 21,590 CPU s (tools/run_table.py on its folder: offset
+7,242, pi 3,859, lane 3,674, flow 3,372, timing 958 at a 1 ps step, piskew 776, op 511, model 508,
+dfeloop 207, the rest 136, the faults 349); its flow bench's 3,372 CPU s against b27c5ad's 3,899
+put it at about 64 minutes on the table's machine, still over the 42 (ci_time).
 
 The planted faults are caught: tests/faults/rl_term_per_side_100.patch (each side of the
 termination at 100 ohm) by return_loss; tests/faults/reset_cdr_phase_unreset.patch (cdr_mm's
@@ -134,10 +140,9 @@ each one with its reason.
 
 The project is signed off by `signoff`, a sign-off command that this project needs and does not
 contain (`signoff run signoff/rx16.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
-is signed off. The last clean-clone run (4e0b0ff) ended SIGNOFF ERROR: the timing bench at ff
-stopped with the time step too small at 0.82 ns on the 24 kohm ladder. Its largest step is now
-1 ps, and design runs at every corner pass; no clean-clone run has been made since. Every other
-row that fails stands in signoff/pending, which CI prints.
+is signed off. The last clean-clone run (404d6e3) ended SIGNOFF OPEN, exit 0: the timing bench, at a 1 ps
+largest step since 4e0b0ff's run stopped at ff, passes at every corner. Every row that fails
+stands in signoff/pending, which CI prints.
 
 The slice has a reset state with one DC solution (*rx16 reset state*), which ngspice finds with
 its own solver setting, no option, `.ic`, `.nodeset` or retry, at every corner and at the six
@@ -278,9 +283,9 @@ collapses, fails the bench.
 
 ## What was run and what was not
 
-- Run: `.ci/run` on a clean clone with the specification beside it, which gave the table above
-  (8865b33; the commit after it changes documents and the notes of signoff/pending only). The
-  pytest suite.
+- Run: `.ci/run` on a clean clone with the specification beside it, on 4e0b0ff and on 404d6e3,
+  which gave the table above (the commit after 404d6e3 changes documents and the notes of
+  signoff/pending only). The pytest suite.
 - By hand (design runs of 2026-12-21, not in CI): the model's characterisation at tt, ss and ff
   (`benches/model_params.py`); the lane bench at tt, ss and ff and with doubled wires on the
   logic's codes, the first three with the loop's integral step at 16, the rest at 64; the model
