@@ -85,11 +85,11 @@ Time 0 is a falling edge of ck0.
   therefore asks of its reference clock: trapezoids of 0.40-0.70 V a line (common mode 0.55 V,
   0.3 V single-ended swing), 20 ps edges (0-100 %), 50 % duty, behind 50 ohm. Sinusoidal clocks
   of those levels are not supported: driven with sines through 50 ohm, at ss with R and C 20 %
-  low (ss_rc_lo), ck0 breaks in the middle of every quadrant: runt pulses down to 4 ps and extra
-  edges (the pi bench's glitch criteria) in the cycles of codes 9-23, 39-57, 72-88 and 104-121,
-  69 of 128, and ckr rises where it should not, so the pi bench stops; with the trapezoids at the
-  same corner every code is whole (no glitch, INL 10.37 deg). Schematic, pi bench design runs of
-  2026-12-23 at ss_rc_lo (`python3 benches/pi.py --corner ss_rc_lo`), the sines by a copy of
+  low (ss_rc_lo), ck0 breaks in the middle of every quadrant: ckr rises where it should not, so
+  the pi bench stops, and its saved waveforms, read by the bench's glitch criteria outside it,
+  show runt pulses down to 4 ps and extra edges in the cycles of codes 9-23, 39-57, 72-88 and
+  104-121, 69 of 128; with the trapezoids at the same corner every code is whole (no glitch,
+  INL 10.37 deg). Schematic, pi bench design runs of 2026-12-23 at ss_rc_lo (`python3 benches/pi.py --corner ss_rc_lo`), the sines by a copy of
   benches/lib/iq_source.sp outside the tree with SIN sources of the same levels and crossings.
   pc6..pc0 are registered on ckr's rise; outp/outn lag I by code * 2.8125 degrees. rstn = 0
   holds its code register at code 0 (asynchronous, as clkgen's dividers); the first ckr rise
@@ -149,9 +149,8 @@ What each cell's devices do together; the reason for each size stands beside the
   tt, zero at c = 256, its common mode 0.643*vdd (0.45 V at tt). With the reference pair equal to
   the input pair and an input at that common mode, the threshold at the input is v(refp) - v(refn)
   itself: at tt with a 0.45 V input, 1.500 mV a code, -384.0 / +382.5 mV at codes 0 and 511
-  (design run of 2026-12-23, as in Clock phases). The lane's input sits elsewhere (the CTLE's
-  output common mode, 0.486 V at tt), and the pairs' gm ratio scales the threshold: 1.29 mV a
-  code at tt, 1.30 at ss and 1.24 at ff there (Clock phases, slicer). The
+  (design run of 2026-12-23, as in Clock phases). The lane's input sits at the CTLE's output
+  common mode, where the pairs' gm ratio scales the threshold (Clock phases, slicer). The
   ladder is R = 12 kohm, 2R = 24 kohm, with the scaling pair 17.88/79.32 kohm, so each reference
   node sits behind about 6.6 kohm and its 40 fF: a time constant of 0.44 ns at ss with the gates
   and wires (0.26 ns drawn), so a code write settles in four clk1g cycles and the references'
