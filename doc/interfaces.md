@@ -89,8 +89,9 @@ Time 0 is a falling edge of ck0.
   the pi bench stops, and its saved waveforms, read by the bench's glitch criteria outside it,
   show runt pulses down to 4 ps and extra edges in the cycles of codes 9-23, 39-57, 72-88 and
   104-121, 69 of 128; with the trapezoids at the same corner every code is whole (no glitch,
-  INL 10.37 deg). Schematic, pi bench design runs of 2026-12-23 at ss_rc_lo (`python3 benches/pi.py --corner ss_rc_lo`), the sines by a copy of
-  benches/lib/iq_source.sp outside the tree with SIN sources of the same levels and crossings.
+  INL 10.37 deg). Schematic, pi bench design runs of 2026-12-23 at ss_rc_lo (`python3
+  benches/pi.py --corner ss_rc_lo`), the sines by a copy of benches/lib/iq_source.sp outside the
+  tree with SIN sources of the same levels and crossings.
   pc6..pc0 are registered on ckr's rise; outp/outn lag I by code * 2.8125 degrees. rstn = 0
   holds its code register at code 0 (asynchronous, as clkgen's dividers); the first ckr rise
   after the release takes the pins.
